@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# cli.py: command line of the Siqra study
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import ngspice, report, strike, study
+from .cells import STUDY_CELLS, study_cell
+from .kit import KitError, open_kit
+from .netlist import NetlistError, read_extracted
+from .nodes import NodeSearchError
+from .pool import Cache, Job, run_jobs
+
+
+def positive(text: str) -> int:
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {value}")
+    return value
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="python -m siqra", description="Qcrit of sky130_fd_sc_hd storage nodes")
+    top.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT")
+    top.add_argument("--workers", type=positive, default=2, help="ngspice runs at once (default 2)")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("study", help="run a study scope and write its tables")
+    run.add_argument("--scope", choices=sorted(study.SCOPES), default="ci")
+    run.add_argument("--out", type=Path, default=Path("build/study"))
+
+    search = commands.add_parser("nodes", help="find the storage loops of the study cells")
+    search.add_argument("--cells", nargs="*", default=list(STUDY_CELLS))
+    search.add_argument("--out", type=Path, default=Path("results/nodes.md"))
+
+    one = commands.add_parser("strike", help="one double-exponential bisection")
+    one.add_argument("--cell", required=True)
+    one.add_argument("--role", required=True, help="node role, such as slave.q")
+    one.add_argument("--state", type=int, choices=(0, 1), required=True)
+    one.add_argument("--vdd", type=float, default=1.80)
+    return top
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+def command_study(args, kit) -> int:
+    result = study.run_study(kit, args.scope, args.out, args.workers)
+    folder = args.out / args.scope
+    print(f"wrote {folder / 'qcrit_de.csv'}: {len(result.rows)} rows")
+    for line in result.failures:
+        print(f"no value: {line}", file=sys.stderr)
+    return 1 if result.failures else 0
+
+
+def command_nodes(args, kit) -> int:
+    found = study.find_loops(kit, args.cells, args.workers, Cache())
+    command = "python -m siqra nodes"
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(report.nodes_markdown(found, command))
+    print(f"wrote {args.out}")
+    failed = [f"{cell}: {entry.error}" for cell, entry in found.items() if entry.error]
+    for line in failed:
+        print(f"no loops: {line}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+def command_strike(args, kit) -> int:
+    spec  = study_cell(args.cell)
+    found = study.find_loops(kit, [spec.name], args.workers, Cache())[spec.name]
+    if found.error:
+        print(f"error: {found.error}", file=sys.stderr)
+        return 1
+    chosen = [
+        one for loop in found.loops for one in strike.strikes(loop)
+        if one.node.role == args.role and one.state == args.state
+    ]
+    if not chosen:
+        print(f"error: {spec.short} has no node {args.role}", file=sys.stderr)
+        return 1
+    one = chosen[0]
+    at  = strike.Conditions(vdd=args.vdd)
+    deck = strike.render(read_extracted(spec.name), spec, one, at,
+                         ngspice.header_lines(kit, at.process), ngspice.model_lines(kit, at.process))
+    label = f"{spec.short} {one.node.role} state {one.state} {one.strike} {args.vdd:.2f} V"
+    outcome = run_jobs([Job(label, deck, at.process, strike.parse)], kit, 1, Cache(), title="bisection")[0]
+    if not outcome.ok:
+        print(f"{label} ({one.node.net}): {outcome.error}", file=sys.stderr)
+        return 1
+    print(f"{label} ({one.node.net}): Qcrit {study.significant(outcome.value.qcrit_fc, 4)} fC")
+    return 0
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        kit = open_kit(args.kit)
+        handler = {"study": command_study, "nodes": command_nodes, "strike": command_strike}[args.command]
+        return handler(args, kit)
+    except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError, KeyError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 2

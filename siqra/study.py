@@ -1,0 +1,230 @@
+# ----------------------------------------------------------------------------
+# study.py: plans, runs and tabulates a Qcrit study
+# ----------------------------------------------------------------------------
+
+import csv
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ngspice, nodes, strike
+from .cells import CI_CELLS, STUDY_CELLS, CellSpec, study_cell
+from .decks import environment
+from .kit import Kit, supply_grid
+from .netlist import NetlistError, read_extracted
+from .pool import Cache, Job, Outcome, run_jobs
+
+NOMINAL = strike.Conditions()
+
+SCOPES = {
+    "ci":   {"cells": CI_CELLS,                          "supplies": (1.80, 1.28)},
+    "full": {"cells": ("sky130_fd_sc_hd__dfxtp_1",
+                       "sky130_fd_sc_hd__dlxtn_1"),      "supplies": None},
+}
+
+DE_COLUMNS = [
+    "cell", "loop", "role", "net", "partner_net", "state", "strike", "vector", "netlist",
+    "process", "temp_c", "vdd_v", "tau_r_ps", "tau_f_ps", "load_pin", "load_ff",
+    "qcrit_fc", "q_low_fc", "q_high_fc", "q_delivered_fc", "deck_sha",
+]
+
+RUN_COLUMNS = ["label", "deck_sha", "cached", "seconds", "transients", "transient_seconds", "error"]
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Node search
+# ----------------------------------------------------------------------------
+
+@dataclass
+class CellLoops:
+    spec: CellSpec
+    loops: list[nodes.Loop] = field(default_factory=list)
+    seen: dict = field(default_factory=dict)
+    unsolved: list = field(default_factory=list)
+    error: str | None = None
+
+
+def search_jobs(kit: Kit, spec: CellSpec, conditions: strike.Conditions = NOMINAL):
+    netlist  = read_extracted(spec.name)
+    identity = ngspice.header_lines(kit, conditions.process)
+    jobs = []
+    for vector in nodes.vectors(nodes.input_pins(netlist, spec)):
+        deck = nodes.render_vector_deck(
+            environment(), netlist, spec, vector, identity, ngspice.model_lines(kit, conditions.process),
+            conditions.process, conditions.vdd, conditions.temp_c)
+        text = " ".join(f"{pin}={level}" for pin, level in vector)
+        jobs.append((vector, Job(f"{spec.short} node search {text}", deck, conditions.process, nodes.parse_op)))
+    return netlist, jobs
+
+
+def find_loops(kit: Kit, cell_names, workers: int, cache: Cache,
+               conditions: strike.Conditions = NOMINAL) -> dict[str, CellLoops]:
+    """Loops of every named cell; a cell that fails carries its error instead."""
+    found, planned = {}, []
+    for name in cell_names:
+        spec = study_cell(name)
+        found[spec.name] = CellLoops(spec)
+        try:
+            netlist, jobs = search_jobs(kit, spec, conditions)
+        except (NetlistError, nodes.NodeSearchError) as problem:
+            found[spec.name].error = str(problem)
+            continue
+        planned.append((spec, netlist, jobs))
+
+    all_jobs = [job for _, _, jobs in planned for _, job in jobs]
+    outcomes = iter(run_jobs(all_jobs, kit, workers, cache, title="node search"))
+    for spec, netlist, jobs in planned:
+        entry, per_vector = found[spec.name], {}
+        for vector, _ in jobs:
+            outcome = next(outcomes)
+            if outcome.failure == nodes.SteppingError.__name__:
+                entry.unsolved.append(vector)
+                continue
+            if not outcome.ok:
+                entry.error = entry.error or f"{outcome.job.label}: {outcome.error}"
+                continue
+            try:
+                copies = nodes.copies_from_op(outcome.value, netlist, spec)
+                per_vector[vector] = (nodes.analyse_vector(netlist, spec, vector, copies, conditions.vdd), copies)
+            except Exception as problem:
+                entry.error = entry.error or str(problem)
+        if entry.error:
+            continue
+        try:
+            entry.loops = nodes.choose_loops(netlist, spec, per_vector, conditions.vdd, entry.unsolved)
+        except nodes.NodeSearchError as problem:
+            entry.error = str(problem)
+            continue
+        for loop in entry.loops:
+            entry.seen[loop.name] = [
+                vector for vector, (vector_loops, _) in per_vector.items()
+                if any(set(found_loop.nets) == {node.net for node in loop.nodes} for found_loop in vector_loops)
+            ]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Double-exponential table
+# ----------------------------------------------------------------------------
+
+def significant(value: float, digits: int) -> str:
+    if not math.isfinite(value):
+        raise StudyError(f"value {value} is not finite")
+    text = f"{value:#.{digits}g}"
+    return text.rstrip(".") if "e" not in text else text
+
+
+def strike_jobs(kit: Kit, loops: dict[str, CellLoops], supplies, conditions=NOMINAL):
+    identity = ngspice.header_lines(kit, conditions.process)
+    models   = ngspice.model_lines(kit, conditions.process)
+    planned  = []
+    for cell, entry in loops.items():
+        if entry.error:
+            continue
+        netlist = read_extracted(cell)
+        for vdd in supplies:
+            at = strike.Conditions(conditions.process, conditions.temp_c, vdd,
+                                   conditions.tau_r_ps, conditions.tau_f_ps, conditions.load_ff)
+            for loop in entry.loops:
+                for one in strike.strikes(loop):
+                    deck  = strike.render(netlist, entry.spec, one, at, identity, models)
+                    label = f"{entry.spec.short} {one.node.role} state {one.state} {one.strike} {vdd:.2f} V"
+                    planned.append((entry.spec, one, at, Job(label, deck, at.process, strike.parse)))
+    return planned
+
+
+def de_row(spec: CellSpec, one: strike.Strike, at: strike.Conditions, outcome: Outcome, kind: str) -> dict:
+    result: strike.Bisection = outcome.value
+    return {
+        "cell":           spec.name,
+        "loop":           one.loop.name,
+        "role":           one.node.role,
+        "net":            one.node.net,
+        "partner_net":    one.partner.net,
+        "state":          one.state,
+        "strike":         one.strike,
+        "vector":         one.loop.vector_text,
+        "netlist":        kind,
+        "process":        at.process,
+        "temp_c":         f"{at.temp_c:g}",
+        "vdd_v":          f"{at.vdd:.2f}",
+        "tau_r_ps":       f"{at.tau_r_ps:g}",
+        "tau_f_ps":       f"{at.tau_f_ps:g}",
+        "load_pin":       spec.output,
+        "load_ff":        f"{at.load_ff:g}",
+        "qcrit_fc":       significant(result.qcrit_fc, 4),
+        "q_low_fc":       significant(result.q_low_fc, 6),
+        "q_high_fc":      significant(result.q_high_fc, 6),
+        "q_delivered_fc": significant(result.delivered_fc, 4),
+        "deck_sha":       outcome.job.sha,
+    }
+
+
+def write_csv(path: Path, columns: list[str], rows: list[dict]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def run_row(outcome: Outcome) -> dict:
+    value = outcome.value if outcome.ok else None
+    seconds = getattr(value, "transient_seconds", ()) or ()
+    return {
+        "label":             outcome.job.label,
+        "deck_sha":          outcome.job.sha,
+        "cached":            int(outcome.cached),
+        "seconds":           f"{outcome.seconds:.2f}",
+        "transients":        len(seconds),
+        "transient_seconds": f"{seconds[-1] if seconds else 0:.3f}",
+        "error":             outcome.error or "",
+    }
+
+
+# ----------------------------------------------------------------------------
+# Study run
+# ----------------------------------------------------------------------------
+
+@dataclass
+class StudyResult:
+    rows: list[dict]
+    failures: list[str]
+    loops: dict[str, CellLoops]
+
+
+def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | None = None) -> StudyResult:
+    if scope not in SCOPES:
+        raise StudyError(f"unknown scope {scope!r}; choose from {', '.join(SCOPES)}")
+    cache    = cache or Cache()
+    settings = SCOPES[scope]
+    grid     = supply_grid(kit.liberty_dir)
+    supplies = settings["supplies"] or tuple(grid)
+    missing  = [vdd for vdd in supplies if not any(abs(vdd - value) < 1e-9 for value in grid)]
+    if missing:
+        raise StudyError(f"supplies {missing} are not on the kit's supply grid {grid}")
+
+    for cell in settings["cells"]:
+        read_extracted(cell)
+
+    loops    = find_loops(kit, settings["cells"], workers, cache)
+    failures = [f"{cell}: node search: {entry.error}" for cell, entry in loops.items() if entry.error]
+
+    planned  = strike_jobs(kit, loops, supplies)
+    outcomes = run_jobs([job for *_, job in planned], kit, workers, cache, title="double-exponential")
+    rows = []
+    for (spec, one, at, _), outcome in zip(planned, outcomes):
+        if outcome.ok:
+            rows.append(de_row(spec, one, at, outcome, "extracted"))
+        else:
+            failures.append(f"{outcome.job.label} ({one.node.net}): {outcome.error}")
+
+    folder = out / scope
+    write_csv(folder / "qcrit_de.csv", DE_COLUMNS, rows)
+    write_csv(folder / "runs.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
+    (folder / "failures.txt").write_text("".join(f"{line}\n" for line in failures))
+    return StudyResult(rows, failures, loops)
