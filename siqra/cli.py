@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
-from . import ngspice, report, strike, study
+from . import ngspice, pending, report, strike, study
 from .cells import STUDY_CELLS, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError, read_extracted
@@ -35,6 +36,9 @@ def parser() -> argparse.ArgumentParser:
     search.add_argument("--cells", nargs="*", default=list(STUDY_CELLS))
     search.add_argument("--out", type=Path, default=Path("results/nodes.md"))
 
+    listed = commands.add_parser("pending", help="print signoff/pending and hold it against a study's results")
+    listed.add_argument("--study", type=Path, default=Path("build/study/ci"))
+
     one = commands.add_parser("strike", help="one double-exponential bisection")
     one.add_argument("--cell", required=True)
     one.add_argument("--role", required=True, help="node role, such as slave.q")
@@ -51,9 +55,36 @@ def command_study(args, kit) -> int:
     result = study.run_study(kit, args.scope, args.out, args.workers)
     folder = args.out / args.scope
     print(f"wrote {folder / 'qcrit_de.csv'}: {len(result.rows)} rows")
-    for line in result.failures:
-        print(f"no value: {line}", file=sys.stderr)
-    return 1 if result.failures else 0
+    print(f"wrote {folder / 'de_no_value.csv'}: {len(result.no_value)} measurements without a value")
+    for record in result.no_value:
+        short = record["cell"].removeprefix("sky130_fd_sc_hd__")
+        print(f"  no value: {short} {record['role']} ({record['net']}) {record['strike']} "
+              f"{record['vdd_v']} V: {record['reason']}")
+    return 0
+
+
+def command_pending(args, kit) -> int:
+    text = pending.PENDING.read_text() if pending.PENDING.is_file() else None
+    if text is None:
+        print(f"error: {pending.PENDING} is missing", file=sys.stderr)
+        return 1
+    rows = pending.read_rows(text)
+    problems = [f"{row.key} would waive an accuracy check" for row in pending.accuracy_rows(rows)]
+
+    records = pending.read_no_value(args.study / "de_no_value.csv")
+    covered = set()
+    for table in ("qcrit_de.csv", "de_no_value.csv"):
+        with open(args.study / table, newline="") as handle:
+            for record in csv.DictReader(handle):
+                covered.add((record["cell"].removeprefix("sky130_fd_sc_hd__"), pending.supply_text(record["vdd_v"])))
+    problems += pending.check_no_value(records, rows, covered)
+
+    print(f"{pending.PENDING}: {len(rows)} open rows")
+    for row in rows:
+        print(f"  {row.key:<44} {row.reason}")
+    for line in problems:
+        print(f"error: {line}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def command_nodes(args, kit) -> int:
@@ -98,8 +129,10 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         kit = open_kit(args.kit)
-        handler = {"study": command_study, "nodes": command_nodes, "strike": command_strike}[args.command]
+        handler = {"study": command_study, "nodes": command_nodes, "strike": command_strike,
+                   "pending": command_pending}[args.command]
         return handler(args, kit)
-    except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError, KeyError) as problem:
+    except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
+            pending.PendingError, KeyError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

@@ -12,6 +12,7 @@ from .cells import CI_CELLS, STUDY_CELLS, CellSpec, study_cell
 from .decks import environment
 from .kit import Kit, supply_grid
 from .netlist import NetlistError, read_extracted
+from .pending import NO_VALUE_COLUMNS
 from .pool import Cache, Job, Outcome, run_jobs
 
 NOMINAL = strike.Conditions()
@@ -193,7 +194,7 @@ def run_row(outcome: Outcome) -> dict:
 @dataclass
 class StudyResult:
     rows: list[dict]
-    failures: list[str]
+    no_value: list[dict]
     loops: dict[str, CellLoops]
 
 
@@ -212,7 +213,11 @@ def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
         read_extracted(cell)
 
     loops    = find_loops(kit, settings["cells"], workers, cache)
-    failures = [f"{cell}: node search: {entry.error}" for cell, entry in loops.items() if entry.error]
+    no_value = [
+        {"cell": cell, "role": "*", "net": "*", "state": "*", "strike": "*", "vdd_v": f"{vdd:.2f}",
+         "reason": f"node search: {entry.error}"}
+        for cell, entry in loops.items() if entry.error for vdd in supplies
+    ]
 
     planned  = strike_jobs(kit, loops, supplies)
     outcomes = run_jobs([job for *_, job in planned], kit, workers, cache, title="double-exponential")
@@ -220,11 +225,14 @@ def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
     for (spec, one, at, _), outcome in zip(planned, outcomes):
         if outcome.ok:
             rows.append(de_row(spec, one, at, outcome, "extracted"))
-        else:
-            failures.append(f"{outcome.job.label} ({one.node.net}): {outcome.error}")
+            continue
+        no_value.append({
+            "cell": spec.name, "role": one.node.role, "net": one.node.net, "state": one.state,
+            "strike": one.strike, "vdd_v": f"{at.vdd:.2f}", "reason": outcome.error,
+        })
 
     folder = out / scope
     write_csv(folder / "qcrit_de.csv", DE_COLUMNS, rows)
+    write_csv(folder / "de_no_value.csv", NO_VALUE_COLUMNS, no_value)
     write_csv(folder / "runs.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
-    (folder / "failures.txt").write_text("".join(f"{line}\n" for line in failures))
-    return StudyResult(rows, failures, loops)
+    return StudyResult(rows, no_value, loops)

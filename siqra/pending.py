@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# pending.py: the list of unmet figures against the study's results
+# ----------------------------------------------------------------------------
+
+import csv
+from dataclasses import dataclass
+from pathlib import Path
+
+PENDING = Path("signoff/pending")
+
+NO_VALUE_COLUMNS = ["cell", "role", "net", "state", "strike", "vdd_v", "reason"]
+
+ACCURACY_WORDS = (
+    "replay", "heldout", "held_out", "held-out", "de_misses", "sc_misses", "de_rows", "sc_rows",
+    "model_rows", "model_worst_ratio", "reference", "arcs", "median",
+)
+
+
+class PendingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    key: str
+    reason: str
+
+    @property
+    def parts(self) -> tuple[str, str, str]:
+        name, check, item = (self.key.split(":", 2) + ["", ""])[:3]
+        return name, check, item
+
+
+def read_rows(text: str) -> list[Row]:
+    rows, seen = [], set()
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        key, reason = words[0], (words[1].strip() if len(words) > 1 else "")
+        if ":" not in key:
+            raise PendingError(f"line {number}: key {key!r} has no NAME:CHECK form")
+        if len(reason.split()) < 3:
+            raise PendingError(f"line {number}: {key} needs a reason of three words or more")
+        if key in seen:
+            raise PendingError(f"line {number}: {key} is listed twice")
+        seen.add(key)
+        rows.append(Row(key, reason))
+    return rows
+
+
+def accuracy_rows(rows: list[Row]) -> list[Row]:
+    """Rows that would waive an accuracy check; none may stand on the list."""
+    found = []
+    for row in rows:
+        name, check, _ = row.parts
+        if check == "spec" and not name.startswith("siqra"):
+            found.append(row)
+        elif any(word in row.key.lower() for word in ACCURACY_WORDS):
+            found.append(row)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Nodes without a value
+# ----------------------------------------------------------------------------
+
+def supply_text(vdd_v: str) -> str:
+    return f"{float(vdd_v):.2f}".replace(".", "v")
+
+
+def no_value_key(record: dict) -> str:
+    short = record["cell"].removeprefix("sky130_fd_sc_hd__")
+    return f"siqra:de:{short}/{record['role']}/{record['strike']}/{supply_text(record['vdd_v'])}"
+
+
+def read_no_value(path: Path) -> list[dict]:
+    if not path.is_file():
+        raise PendingError(f"{path} is missing; run the study first")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or [c for c in NO_VALUE_COLUMNS if c not in reader.fieldnames]:
+            raise PendingError(f"{path}: header lacks one of {', '.join(NO_VALUE_COLUMNS)}")
+        records = list(reader)
+    for number, record in enumerate(records, 2):
+        if any(record[column] in (None, "") for column in NO_VALUE_COLUMNS):
+            raise PendingError(f"{path}:{number}: a field is empty")
+    return records
+
+
+def check_no_value(records: list[dict], rows: list[Row], covered: set[tuple[str, str]]) -> list[str]:
+    """Each node without a value stands on the list with its reason, and no other de row of the
+    covered cells and supplies does; covered holds (cell without prefix, supply as 1v80) pairs."""
+    problems = []
+    listed = {}
+    for row in rows:
+        name, check, item = row.parts
+        fields = item.split("/")
+        if (name, check) == ("siqra", "de") and len(fields) == 4 and (fields[0], fields[3]) in covered:
+            listed[row.key] = row
+    wanted = {}
+    for record in records:
+        key = no_value_key(record)
+        wanted[key] = record
+        if key not in listed:
+            problems.append(f"{key} has no value ({record['reason']}) and is not on the pending list")
+        elif record["reason"] not in listed[key].reason:
+            problems.append(f"{key}: the list gives {listed[key].reason!r}, the study found {record['reason']!r}")
+    for key in listed:
+        if key not in wanted:
+            problems.append(f"{key} stands on the pending list but the study gave it a value; remove the row")
+    return problems
