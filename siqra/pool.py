@@ -119,7 +119,7 @@ def run_job(job: Job, kit: Kit, cache: Cache, runs: Path = RUNS) -> Outcome:
 # ----------------------------------------------------------------------------
 
 def run_jobs(jobs: list[Job], kit: Kit, workers: int = 2, cache: Cache | None = None,
-             title: str = "jobs") -> list[Outcome]:
+             title: str = "jobs", runs: Path = RUNS) -> list[Outcome]:
     """Run every job; outcomes come back in the order of the jobs."""
     if workers < 1:
         raise ValueError(f"workers must be at least 1, not {workers}")
@@ -131,7 +131,7 @@ def run_jobs(jobs: list[Job], kit: Kit, workers: int = 2, cache: Cache | None = 
 
     bar = tqdm(total=len(jobs), desc=title, unit="job", file=sys.stderr, dynamic_ncols=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_job, job, kit, cache): index for index, job in enumerate(jobs)}
+        futures = {pool.submit(run_job, job, kit, cache, runs): index for index, job in enumerate(jobs)}
         for future in as_completed(futures):
             outcome = future.result()
             outcomes[futures[future]] = outcome

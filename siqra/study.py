@@ -13,7 +13,7 @@ from .decks import environment
 from .kit import Kit, supply_grid
 from .netlist import NetlistError, read_extracted
 from .pending import NO_VALUE_COLUMNS
-from .pool import Cache, Job, Outcome, run_jobs
+from .pool import Cache, Job, MeasureError, Outcome, run_jobs
 
 NOMINAL = strike.Conditions()
 
@@ -49,35 +49,32 @@ class CellLoops:
     error: str | None = None
 
 
-def search_jobs(kit: Kit, spec: CellSpec, conditions: strike.Conditions = NOMINAL):
-    netlist  = read_extracted(spec.name)
+def search_jobs(kit: Kit, spec: CellSpec, netlist, conditions: strike.Conditions = NOMINAL):
     identity = ngspice.header_lines(kit, conditions.process)
+    models   = ngspice.model_lines(kit, conditions.process)
     jobs = []
     for vector in nodes.vectors(nodes.input_pins(netlist, spec)):
-        deck = nodes.render_vector_deck(
-            environment(), netlist, spec, vector, identity, ngspice.model_lines(kit, conditions.process),
-            conditions.process, conditions.vdd, conditions.temp_c)
+        deck = nodes.render_vector_deck(environment(), netlist, spec, vector, identity, models,
+                                        conditions.process, conditions.vdd, conditions.temp_c)
         text = " ".join(f"{pin}={level}" for pin, level in vector)
         jobs.append((vector, Job(f"{spec.short} node search {text}", deck, conditions.process, nodes.parse_op)))
-    return netlist, jobs
+    return jobs
 
 
-def find_loops(kit: Kit, cell_names, workers: int, cache: Cache,
-               conditions: strike.Conditions = NOMINAL) -> dict[str, CellLoops]:
-    """Loops of every named cell; a cell that fails carries its error instead."""
+def search_cells(kit: Kit, cells, workers: int, cache: Cache, conditions: strike.Conditions = NOMINAL,
+                 runs=None) -> dict[str, CellLoops]:
+    """Loops of each (spec, netlist) pair; a cell that fails carries its error instead."""
     found, planned = {}, []
-    for name in cell_names:
-        spec = study_cell(name)
+    for spec, netlist in cells:
         found[spec.name] = CellLoops(spec)
         try:
-            netlist, jobs = search_jobs(kit, spec, conditions)
-        except (NetlistError, nodes.NodeSearchError) as problem:
+            planned.append((spec, netlist, search_jobs(kit, spec, netlist, conditions)))
+        except nodes.NodeSearchError as problem:
             found[spec.name].error = str(problem)
-            continue
-        planned.append((spec, netlist, jobs))
 
     all_jobs = [job for _, _, jobs in planned for _, job in jobs]
-    outcomes = iter(run_jobs(all_jobs, kit, workers, cache, title="node search"))
+    extra    = {"runs": runs} if runs else {}
+    outcomes = iter(run_jobs(all_jobs, kit, workers, cache, title="node search", **extra))
     for spec, netlist, jobs in planned:
         entry, per_vector = found[spec.name], {}
         for vector, _ in jobs:
@@ -91,7 +88,7 @@ def find_loops(kit: Kit, cell_names, workers: int, cache: Cache,
             try:
                 copies = nodes.copies_from_op(outcome.value, netlist, spec)
                 per_vector[vector] = (nodes.analyse_vector(netlist, spec, vector, copies, conditions.vdd), copies)
-            except Exception as problem:
+            except (MeasureError, nodes.NodeSearchError) as problem:
                 entry.error = entry.error or str(problem)
         if entry.error:
             continue
@@ -101,11 +98,24 @@ def find_loops(kit: Kit, cell_names, workers: int, cache: Cache,
             entry.error = str(problem)
             continue
         for loop in entry.loops:
-            entry.seen[loop.name] = [
-                vector for vector, (vector_loops, _) in per_vector.items()
-                if any(set(found_loop.nets) == {node.net for node in loop.nodes} for found_loop in vector_loops)
-            ]
+            nets = {node.net for node in loop.nodes}
+            entry.seen[loop.name] = [vector for vector, (vector_loops, _) in per_vector.items()
+                                     if any(set(found_loop.nets) == nets for found_loop in vector_loops)]
     return found
+
+
+def find_loops(kit: Kit, cell_names, workers: int, cache: Cache,
+               conditions: strike.Conditions = NOMINAL) -> dict[str, CellLoops]:
+    """Loops of the named study cells, from their extracted netlists."""
+    cells, failed = [], {}
+    for name in cell_names:
+        spec = study_cell(name)
+        try:
+            cells.append((spec, read_extracted(spec.name)))
+        except NetlistError as problem:
+            failed[spec.name] = CellLoops(spec, error=str(problem))
+    found = search_cells(kit, cells, workers, cache, conditions)
+    return {name: found.get(name) or failed[name] for name in (study_cell(n).name for n in cell_names)}
 
 
 # ----------------------------------------------------------------------------

@@ -1,5 +1,6 @@
 * siqra double-exponential bisection: {{ cell }} {{ role }} ({{ net }}) at {{ state }}, {{ strike }} drain strike, {{ vdd }} V
 {{ identity -}}
+{% import "parts.sp.j2" as parts -%}
 * ---------------------------------------------------------------------------
 * Current of eq. (1) of the switched-capacitor paper into one storage node,
 * bisected on Q_total in log space; every step prints its verdict.
@@ -17,17 +18,7 @@ V{{ pin }} {{ pin | lower }} 0 {{ level }}
 XDUT {{ ports }} {{ cell }}
 Cload {{ output | lower }} 0 {{ load_ff }}f
 
-* strike through a 0 V sense source
-{% if strike == "nmos" -%}
-Vsense {{ probe }} strike 0
-Istrike strike 0 EXP(0 0 {{ t_strike }} {{ tau_r }} {{ t_strike }} {{ tau_f }})
-{% else -%}
-Vsense strike {{ probe }} 0
-Istrike vpwr strike EXP(0 0 {{ t_strike }} {{ tau_r }} {{ t_strike }} {{ tau_f }})
-{% endif %}
-* idle source whose corners force time points around the strike
-Vforce force 0 PWL({{ forced }})
-Rforce force 0 1k
+{{ parts.strike_source(strike, probe, t_strike, tau_r, tau_f, forced) }}
 
 .ic v({{ probe }})={{ node_level }} v({{ partner_probe }})={{ partner_level }}
 
@@ -78,23 +69,10 @@ while k lt steps
       quit
     end
 
-    * delivered charge and last crossings
+    * delivered charge
     let qdel = 0
     meas tran qdel integ i(vsense) from=0 to=$&stop
-    let c1 = -1
-    meas tran c1 when v({{ probe }})=$&vhalf cross=LAST
-    let c2 = -1
-    meas tran c2 when v({{ partner_probe }})=$&vhalf cross=LAST
-    let e1 = v({{ probe }})[length(time) - 1]
-    let e2 = v({{ partner_probe }})[length(time) - 1]
-
-    * verdict rule
-    let quiet  = (c1 le stop - settle) and (c2 le stop - settle)
-    let railed = ((abs(e1) le margin) or (abs(e1 - vdd) le margin)) and ((abs(e2) le margin) or (abs(e2 - vdd) le margin))
-    let flip1  = (e1 gt vhalf) ne start1
-    let flip2  = (e2 gt vhalf) ne start2
-    let done   = quiet and railed and (flip1 eq flip2)
-    let result = done * flip1 + (1 - done) * (-1)
+{{ parts.judge(probe, partner_probe) }}
     echo siqra: run step $&k charge $&charge delivered $&qdel stop $&stop last $&c1 $&c2 end $&e1 $&e2 verdict $&result
 
     set result_text = "$&result"

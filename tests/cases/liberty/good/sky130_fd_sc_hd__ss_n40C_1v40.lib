@@ -1,0 +1,9 @@
+library ("sky130_fd_sc_hd__ss_n40C_1v40") {
+    delay_model : "table_lookup";
+    nom_process : 1.0000000000;
+    nom_temperature : -40.0;
+    nom_voltage : 1.4000000000;
+    cell ("sky130_fd_sc_hd__inv_1") {
+        area : 3.75;
+    }
+}

@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# conftest.py: shared fixtures of the Siqra tests
+# ----------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+@pytest.fixture
+def kit():
+    from siqra.kit import open_kit
+    return open_kit()
+
+
+@pytest.fixture
+def extracted():
+    """The study's netlists; they come from make netlists, and their absence fails the test."""
+    folder = ROOT / "build" / "extracted"
+    if not (folder / "sky130_fd_sc_hd__dfxtp_1.spice").is_file():
+        pytest.fail("build/extracted has no dfxtp_1 netlist; run make netlists")
+    return folder
+
+
+@pytest.fixture
+def cache(tmp_path):
+    from siqra.pool import Cache
+    return Cache(tmp_path / "cache")

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# test_pending.py: the pending list and the nodes without a value
+# ----------------------------------------------------------------------------
+
+import csv
+
+import pytest
+
+from siqra import pending
+from siqra.pending import PendingError, Row
+
+from conftest import ROOT
+
+NODE = {"cell": "sky130_fd_sc_hd__dfxtp_1", "role": "master.q", "net": "a_634_159", "state": "1",
+        "strike": "nmos", "vdd_v": "1.80", "reason": "no upset up to 200 fC"}
+KEY  = "siqra:de:dfxtp_1/master.q/nmos/1v80"
+SEEN = {("dfxtp_1", "1v80"), ("dfxtp_1", "1v28")}
+
+
+def test_project_list_reads_and_holds_no_accuracy_check():
+    rows = pending.read_rows((ROOT / "signoff" / "pending").read_text())
+    assert rows
+    assert pending.accuracy_rows(rows) == []
+
+
+@pytest.mark.parametrize("key", [
+    "qcrit:spec:de_misses_dfxtp_1", "qcrit:spec:*", "siqra:replay-de", "siqra:model:heldout",
+    "siqra:sc:sc_misses", "qcrit-plain:spec:de_rows_dlxtn_1",
+])
+def test_accuracy_rows_are_found_under_any_key(key):
+    assert pending.accuracy_rows([Row(key, "waived for a while")]) == [Row(key, "waived for a while")]
+
+
+def test_part_rows_are_not_accuracy_rows():
+    assert pending.accuracy_rows([Row("siqra:sc-injection", "not built yet at all")]) == []
+
+
+@pytest.mark.parametrize("text, words", [
+    ("siqra:de one two three", None),
+    ("siqra:de one two", "three words"),
+    ("nocolon three word reason", "NAME:CHECK"),
+    ("siqra:a one two three\nsiqra:a one two three", "twice"),
+    ("siqra:a", "three words"),
+])
+def test_garbled_list_fails(text, words):
+    if words is None:
+        assert pending.read_rows(text)[0].key == "siqra:de"
+        return
+    with pytest.raises(PendingError, match=words):
+        pending.read_rows(text)
+
+
+def test_comments_and_blank_lines_are_skipped():
+    assert pending.read_rows("# heading\n\n  # indented\nsiqra:x one two three\n") == \
+        [Row("siqra:x", "one two three")]
+
+
+# ----------------------------------------------------------------------------
+# Nodes without a value
+# ----------------------------------------------------------------------------
+
+def test_listed_node_without_value_passes():
+    assert pending.check_no_value([NODE], [Row(KEY, "no upset up to 200 fC at tau_f 5 ps")], SEEN) == []
+
+
+def test_node_without_value_missing_from_the_list_fails():
+    [problem] = pending.check_no_value([NODE], [], SEEN)
+    assert KEY in problem and "not on the pending list" in problem
+
+
+def test_listed_node_that_now_has_a_value_fails():
+    [problem] = pending.check_no_value([], [Row(KEY, "no upset up to 200 fC")], SEEN)
+    assert "remove the row" in problem
+
+
+def test_row_of_a_supply_outside_the_study_is_left_alone():
+    row = Row("siqra:de:dfxtp_1/master.q/nmos/1v56", "no upset up to 200 fC")
+    assert pending.check_no_value([], [row], SEEN) == []
+
+
+def test_reason_that_differs_from_the_study_fails():
+    [problem] = pending.check_no_value([NODE], [Row(KEY, "unsettled at step 11 here")], SEEN)
+    assert "the study found" in problem
+
+
+def test_no_value_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(PendingError, match="missing"):
+        pending.read_no_value(tmp_path / "de_no_value.csv")
+    (tmp_path / "de_no_value.csv").write_text("")
+    with pytest.raises(PendingError, match="header"):
+        pending.read_no_value(tmp_path / "de_no_value.csv")
+    (tmp_path / "de_no_value.csv").write_text("cell,role\nx,y\n")
+    with pytest.raises(PendingError, match="header"):
+        pending.read_no_value(tmp_path / "de_no_value.csv")
+
+
+def test_no_value_file_with_an_empty_field_fails(tmp_path):
+    path = tmp_path / "de_no_value.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=pending.NO_VALUE_COLUMNS)
+        writer.writeheader()
+        writer.writerow(dict(NODE, reason=""))
+    with pytest.raises(PendingError, match="empty"):
+        pending.read_no_value(path)
+
+
+def test_empty_no_value_table_reads_as_no_nodes(tmp_path):
+    path = tmp_path / "de_no_value.csv"
+    path.write_text(",".join(pending.NO_VALUE_COLUMNS) + "\n")
+    assert pending.read_no_value(path) == []

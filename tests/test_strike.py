@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# test_strike.py: bisection output parser and deck text
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from siqra import strike
+from siqra.pool import MeasureError
+
+# ----------------------------------------------------------------------------
+# Printed output of a bisection
+# ----------------------------------------------------------------------------
+
+QCRIT_FC = 7.1
+
+
+def bisection_steps(qcrit_fc=QCRIT_FC):
+    """(step, charge in C, verdict) of a clean bisection around qcrit_fc."""
+    steps = [(0, 0.05e-15, 0), (1, 200e-15, 1)]
+    low, high = 0.05, 200.0
+    for k in range(2, 14):
+        charge = math.sqrt(low * high)
+        upset = charge > qcrit_fc
+        steps.append((k, charge * 1e-15, int(upset)))
+        if upset:
+            high = charge
+        else:
+            low = charge
+    return steps, low, high
+
+
+def step_line(k, charge, verdict, delivered=None, stop=2e-9):
+    delivered = charge if delivered is None else delivered
+    return (f"siqra: run step {k} charge {charge:.6g} delivered {delivered:.6g} stop {stop:g} "
+            f"last 1.2e-10 -1 end 1.8 3e-06 verdict {verdict}")
+
+
+def printed(steps=None, low=None, high=None, extra=(), done=True):
+    if steps is None:
+        steps, low, high = bisection_steps()
+    lines = ["Circuit: * siqra double-exponential bisection", "Transient analysis time = 0.1"]
+    lines += [step_line(*step) for step in steps]
+    lines += list(extra)
+    if done:
+        lines += ["siqra: bracket", f"bracket_low = {low * 1e-15:.12e}",
+                  f"bracket_high = {high * 1e-15:.12e}", "siqra: done"]
+    return "\n".join(lines) + "\n"
+
+
+def test_clean_bisection_gives_the_geometric_mean():
+    steps, low, high = bisection_steps()
+    result = strike.parse(printed(steps, low, high))
+    assert result.q_low_fc == pytest.approx(low, rel=1e-9)
+    assert result.q_high_fc == pytest.approx(high, rel=1e-9)
+    assert result.qcrit_fc == pytest.approx(math.sqrt(low * high), rel=1e-9)
+    assert low < QCRIT_FC < high
+    assert high / low < 1.0021
+
+
+@pytest.mark.parametrize("share, passes", [(1.004, True), (0.996, True), (1.006, False), (0.994, False)])
+def test_delivered_charge_limit_each_side(share, passes):
+    steps, low, high = bisection_steps()
+    k, charge, verdict = steps[7]
+    lines = [step_line(*step) for step in steps]
+    lines[7] = step_line(k, charge, verdict, delivered=charge * share)
+    text = printed([], low, high, extra=lines)
+    if passes:
+        strike.parse(text)
+    else:
+        with pytest.raises(MeasureError, match="delivered"):
+            strike.parse(text)
+
+
+def test_upset_at_the_lower_bracket_end_fails():
+    text = "\n".join([step_line(0, 0.05e-15, 1), "siqra: error upset at the lower bracket end"])
+    with pytest.raises(MeasureError, match="upset at 0.05 fC"):
+        strike.parse(text)
+
+
+def test_no_upset_at_the_upper_bracket_end_fails():
+    text = "\n".join([step_line(0, 0.05e-15, 0), step_line(1, 200e-15, 0),
+                      "siqra: error no upset at the upper bracket end"])
+    with pytest.raises(MeasureError, match="no upset up to 200 fC"):
+        strike.parse(text)
+
+
+def test_unsettled_step_fails():
+    steps, low, high = bisection_steps()
+    lines = [step_line(*step) for step in steps[:5]]
+    lines += [step_line(5, steps[5][1], -1, stop=stop) for stop in (2e-9, 4e-9, 8e-9, 16e-9, 32e-9)]
+    lines.append("siqra: error unsettled at step 5")
+    with pytest.raises(MeasureError, match="unsettled at step 5"):
+        strike.parse("\n".join(lines))
+
+
+def test_doubled_stop_counts_the_settled_run_only():
+    steps, low, high = bisection_steps()
+    lines = [step_line(*step) for step in steps]
+    lines.insert(6, step_line(6, steps[6][1], -1))
+    result = strike.parse(printed([], low, high, extra=lines))
+    assert [step.index for step in result.steps] == list(range(14))
+
+
+def test_step_line_cut_short_fails():
+    text = printed()
+    cut = text.replace("verdict 0\n", "verd\n", 1)
+    with pytest.raises(MeasureError, match="unparsed step line"):
+        strike.parse(cut)
+
+
+def test_garbled_number_fails():
+    text = printed().replace("charge 5e-17", "charge 5e-1x", 1)
+    with pytest.raises(MeasureError, match="unparsed number"):
+        strike.parse(text)
+
+
+def test_output_without_the_end_fails():
+    steps, low, high = bisection_steps()
+    with pytest.raises(MeasureError, match="ends before"):
+        strike.parse(printed(steps, low, high, done=False))
+
+
+def test_empty_output_fails():
+    with pytest.raises(MeasureError):
+        strike.parse("")
+
+
+def test_missing_step_fails():
+    steps, low, high = bisection_steps()
+    del steps[9]
+    with pytest.raises(MeasureError, match="settled steps"):
+        strike.parse(printed(steps, low, high))
+
+
+def test_bracket_that_disagrees_with_the_steps_fails():
+    steps, low, high = bisection_steps()
+    with pytest.raises(MeasureError, match="disagrees"):
+        strike.parse(printed(steps, low * 0.999, high))
+    with pytest.raises(MeasureError, match="disagrees"):
+        strike.parse(printed(steps, low, high * 1.001))
+
+
+def test_wrong_verdicts_at_the_bracket_ends_fail():
+    steps, low, high = bisection_steps()
+    steps[1] = (1, 200e-15, 0)
+    with pytest.raises(MeasureError, match="wrong verdicts"):
+        strike.parse(printed(steps, low, high))
+
+
+# ----------------------------------------------------------------------------
+# Forced time points
+# ----------------------------------------------------------------------------
+
+def test_forced_points_fine_then_tenth_of_tau_f():
+    points = strike.forced_points(1e-10, 5e-12)
+    fine = [b - a for a, b in zip(points, points[1:13])]
+    assert points[0] == 1e-10
+    assert all(step == pytest.approx(25e-15) for step in fine)
+    assert points[12] == pytest.approx(1e-10 + 0.3e-12)
+    assert points[13] - points[12] == pytest.approx(0.5e-12)
+    assert points[-1] <= 1e-10 + 25e-12 * (1 + 1e-9)
+    assert points[-1] > 1e-10 + 25e-12 - 0.5e-12
+
+
+def test_forced_points_follow_tau_f():
+    assert strike.forced_points(1e-10, 50e-12)[13] - strike.forced_points(1e-10, 50e-12)[12] == \
+        pytest.approx(5e-12)
