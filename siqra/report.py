@@ -64,3 +64,42 @@ def nodes_markdown(found: dict, command: str) -> str:
         "",
     ]
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Plot of the double-exponential table
+# ----------------------------------------------------------------------------
+
+def plot_de(rows: list[dict], no_value: list[dict], path, title: str) -> None:
+    """Horizontal bars of Qcrit for each node, state and supply; nodes without a value are marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    def label(record):
+        short = record["cell"].removeprefix("sky130_fd_sc_hd__")
+        return f"{short} {record['role']} {record['strike']}"
+
+    labels   = sorted({label(r) for r in rows} | {label(r) for r in no_value if r["role"] != "*"})
+    supplies = sorted({r["vdd_v"] for r in rows} | {r["vdd_v"] for r in no_value}, reverse=True)
+    values   = {(label(r), r["vdd_v"]): float(r["qcrit_fc"]) for r in rows}
+    missing  = {(label(r), r["vdd_v"]): r["reason"] for r in no_value}
+    height   = 0.8 / max(len(supplies), 1)
+
+    figure, axes = plt.subplots(figsize=(8, 0.45 * len(labels) + 1.5))
+    for index, vdd in enumerate(supplies):
+        positions = [row + index * height for row in range(len(labels))]
+        widths    = [values.get((name, vdd), 0.0) for name in labels]
+        axes.barh(positions, widths, height=height, label=f"{vdd} V")
+        for position, name in zip(positions, labels):
+            if (name, vdd) in missing:
+                axes.text(0.2, position, f"{missing[(name, vdd)]} at {vdd} V", va="center", fontsize=7)
+    axes.set_yticks([row + 0.4 - height / 2 for row in range(len(labels))])
+    axes.set_yticklabels(labels, fontsize=8)
+    axes.invert_yaxis()
+    axes.set_xlabel("Qcrit (fC)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)

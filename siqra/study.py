@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice, nodes, strike
+from . import ngspice, nodes, report, strike
 from .cells import CI_CELLS, STUDY_CELLS, CellSpec, study_cell
 from .decks import environment
 from .kit import Kit, supply_grid
@@ -245,4 +245,6 @@ def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
     write_csv(folder / "qcrit_de.csv", DE_COLUMNS, rows)
     write_csv(folder / "de_no_value.csv", NO_VALUE_COLUMNS, no_value)
     write_csv(folder / "runs.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
+    report.plot_de(rows, no_value, folder / "qcrit_de.png",
+                   f"Double-exponential Qcrit, {scope} scope, tt, 25 C, tau_f {NOMINAL.tau_f_ps:g} ps")
     return StudyResult(rows, no_value, loops)
