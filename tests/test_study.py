@@ -88,3 +88,17 @@ def test_slave_node_at_ss_minus_40_1v28_settles(kit, extracted, tmp_path):
                          runs=tmp_path)
     assert outcome.ok, outcome.error
     assert 1.0 < outcome.value.qcrit_fc < 20.0
+
+
+# ----------------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------------
+
+def test_plot_of_the_table_is_written(tmp_path):
+    from siqra import report
+    rows = [{"cell": "sky130_fd_sc_hd__dfxtp_1", "role": "slave.q", "strike": "nmos", "vdd_v": vdd,
+             "qcrit_fc": value} for vdd, value in (("1.80", "7.101"), ("1.28", "4.912"))]
+    no_value = [{"cell": "sky130_fd_sc_hd__dfxtp_1", "role": "master.q", "strike": "nmos", "vdd_v": "1.80",
+                 "reason": "no upset up to 200 fC"}]
+    report.plot_de(rows, no_value, tmp_path / "qcrit.png", "test")
+    assert (tmp_path / "qcrit.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
