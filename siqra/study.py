@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ngspice, nodes, report, strike
-from .cells import CI_CELLS, STUDY_CELLS, CellSpec, study_cell
+from .cells import CI_CELLS, CellSpec, study_cell
 from .decks import environment
 from .kit import Kit, supply_grid
 from .netlist import NetlistError, read_extracted

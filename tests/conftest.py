@@ -2,7 +2,6 @@
 # conftest.py: shared fixtures of the Siqra tests
 # ----------------------------------------------------------------------------
 
-import os
 from pathlib import Path
 
 import pytest

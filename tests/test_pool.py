@@ -8,7 +8,7 @@ import re
 import pytest
 
 from siqra import ngspice, pool
-from siqra.pool import Cache, Job, MeasureError
+from siqra.pool import Job, MeasureError
 
 
 def small_deck(kit, value="1.5", extra=""):
