@@ -24,6 +24,7 @@ $(STAMP):
 study: setup $(STAMP)
 	$(PYTHON) -m siqra --workers $(WORKERS) nodes
 	$(PYTHON) -m siqra --workers $(WORKERS) study --scope full
+	$(PYTHON) -m siqra pending --study build/study/full
 
 # fixed CI sample, held against the pending list
 ci-sample: setup $(STAMP)

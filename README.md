@@ -29,7 +29,7 @@ The commands below run from the repository's root.
 |---|---|
 | `make netlists` | extracts the 16 cells of `signoff/qcrit.toml` with capacitance into `build/extracted/` |
 | `make ci-sample` | the fixed CI sample study, then holds `signoff/pending` against its nodes without a value |
-| `make study` | node search on the six study cells (`results/nodes.md`), then the full study into `build/study/full/` |
+| `make study` | node search on the six study cells (`results/nodes.md`), the full study into `build/study/full/`, then the pending list held against it |
 | `.venv/bin/python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.28` | one bisection |
 | `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it |
 | `bash .ci/run` | CI: set-up, tests, netlists, CI sample, `signoff run`, the pending list |
