@@ -1,3 +1,6 @@
+{#- ----------------------------------------------------------------------------
+    nodes_op.sp.j2: node search operating point of one vector
+    ---------------------------------------------------------------------------- -#}
 * siqra node search: {{ cell }} at {{ vector_text }}
 {{ identity -}}
 * ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* parts.sp.j2: strike source and verdict rule shared by the deck templates
+* parts.sp.j2: strike source and verdict rule that decks share
 * ---------------------------------------------------------------------------
 
 {#- Double-exponential current through a 0 V sense source; i(vsense) is

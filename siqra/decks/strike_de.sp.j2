@@ -1,3 +1,6 @@
+{#- ----------------------------------------------------------------------------
+    strike_de.sp.j2: double-exponential bisection of one node
+    ---------------------------------------------------------------------------- -#}
 * siqra double-exponential bisection: {{ cell }} {{ role }} ({{ net }}) at {{ state }}, {{ strike }} drain strike, {{ vdd }} V
 {{ identity -}}
 {% import "parts.sp.j2" as parts -%}

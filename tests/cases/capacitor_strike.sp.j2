@@ -1,3 +1,6 @@
+{#- ----------------------------------------------------------------------------
+    capacitor_strike.sp.j2: strike source into a lone capacitor
+    ---------------------------------------------------------------------------- -#}
 * strike into a lone ideal capacitor: the voltage step is Q/C
 {% import "parts.sp.j2" as parts -%}
 * ---------------------------------------------------------------------------

@@ -1,3 +1,6 @@
+{#- ----------------------------------------------------------------------------
+    verdict_probe.sp.j2: verdict rule on two ideal nodes
+    ---------------------------------------------------------------------------- -#}
 * verdict rule probe: two ideal nodes crossing VDD/2 at chosen times
 {% import "parts.sp.j2" as parts -%}
 * ---------------------------------------------------------------------------
