@@ -100,7 +100,7 @@ The repository's folders are given in the following table.
 
 ## 7. Costs
 
-The costs measured in the CI run of 2026-12-20 (`bash .ci/run` on a clean clone with an empty HOME, two workers, one thread a ngspice run) are given in the following table; the bisection and transient figures come from `build/study/ci/runs.csv` of that run.
+The costs measured in the first CI run of 2026-12-20 (`bash .ci/run` on a clean clone with an empty HOME, two workers, one thread a ngspice run; two later runs that day took 160 s and 144 s in all) are given in the following table; the bisection and transient figures come from `build/study/ci/runs.csv` of that run.
 
 | item | cost |
 |---|---|
