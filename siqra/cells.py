@@ -8,6 +8,15 @@ PREFIX   = "sky130_fd_sc_hd__"
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
+class UnknownCellError(LookupError):
+    pass
+
+
+def supply_net(pin: str) -> str:
+    """Top-level net of a supply port in a deck: the supply for VPWR and VPB, ground for VGND and VNB."""
+    return "vpwr" if SUPPLIES[pin] == "vdd" else "0"
+
+
 @dataclass(frozen=True)
 class CellSpec:
     name: str
@@ -65,5 +74,5 @@ def study_cell(name: str) -> CellSpec:
     full = name if name.startswith(PREFIX) else PREFIX + name
     if full not in STUDY_CELLS:
         known = ", ".join(spec.short for spec in STUDY_CELLS.values())
-        raise KeyError(f"{name!r} is not a study cell (known: {known})")
+        raise UnknownCellError(f"{name!r} is not a study cell (known: {known})")
     return STUDY_CELLS[full]

@@ -3,16 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
 from . import ngspice, pending, report, strike, study
-from .cells import STUDY_CELLS, study_cell
+from .cells import STUDY_CELLS, UnknownCellError, study_cell
 from .kit import KitError, open_kit
-from .netlist import NetlistError, read_extracted
+from .netlist import NetlistError
 from .nodes import NodeSearchError
-from .pool import Cache, Job, run_jobs
+from .pool import Cache, run_jobs
 
 
 def positive(text: str) -> int:
@@ -72,12 +71,7 @@ def command_pending(args, kit) -> int:
     problems = [f"{row.key} would waive an accuracy check" for row in pending.accuracy_rows(rows)]
 
     records = pending.read_no_value(args.study / "de_no_value.csv")
-    covered = set()
-    for table in ("qcrit_de.csv", "de_no_value.csv"):
-        with open(args.study / table, newline="") as handle:
-            for record in csv.DictReader(handle):
-                covered.add((record["cell"].removeprefix("sky130_fd_sc_hd__"), pending.supply_text(record["vdd_v"])))
-    problems += pending.check_no_value(records, rows, covered)
+    problems += pending.check_no_value(records, rows, pending.covered_pairs(args.study))
 
     print(f"{pending.PENDING}: {len(rows)} open rows")
     for row in rows:
@@ -113,15 +107,13 @@ def command_strike(args, kit) -> int:
         print(f"error: {spec.short} has no node {args.role}", file=sys.stderr)
         return 1
     one = chosen[0]
-    at  = strike.Conditions(vdd=args.vdd)
-    deck = strike.render(read_extracted(spec.name), spec, one, at,
-                         ngspice.header_lines(kit, at.process), ngspice.model_lines(kit, at.process))
-    label = f"{spec.short} {one.node.role} state {one.state} {one.strike} {args.vdd:.2f} V"
-    outcome = run_jobs([Job(label, deck, at.process, strike.parse)], kit, 1, Cache(), title="bisection")[0]
+    [vdd] = study.check_supplies(kit, [args.vdd])
+    job = study.strike_job(kit, found, one, strike.Conditions(vdd=vdd))
+    [outcome] = run_jobs([job], kit, 1, Cache(), title="bisection")
     if not outcome.ok:
-        print(f"{label} ({one.node.net}): {outcome.error}", file=sys.stderr)
+        print(f"{job.label} ({one.node.net}): {outcome.error}", file=sys.stderr)
         return 1
-    print(f"{label} ({one.node.net}): Qcrit {study.significant(outcome.value.qcrit_fc, 4)} fC")
+    print(f"{job.label} ({one.node.net}): Qcrit {study.significant(outcome.value.qcrit_fc, 4)} fC")
     return 0
 
 
@@ -133,6 +125,6 @@ def main(argv=None) -> int:
                    "pending": command_pending}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
-            pending.PendingError, KeyError) as problem:
+            pending.PendingError, UnknownCellError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

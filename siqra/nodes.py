@@ -6,7 +6,7 @@ import itertools
 import re
 from dataclasses import dataclass
 
-from .cells import SUPPLIES, CellSpec
+from .cells import SUPPLIES, CellSpec, supply_net
 from .netlist import Netlist, Transistor, subckt_text
 from .pool import MeasureError
 
@@ -19,6 +19,10 @@ VALUE_LINE  = re.compile(r"^\s*(\S+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*
 
 class NodeSearchError(RuntimeError):
     pass
+
+
+def vector_text(vector) -> str:
+    return " ".join(f"{pin}={level}" for pin, level in vector)
 
 
 @dataclass(frozen=True)
@@ -36,7 +40,7 @@ class Loop:
 
     @property
     def vector_text(self) -> str:
-        return " ".join(f"{pin}={level}" for pin, level in self.vector)
+        return vector_text(self.vector)
 
     def partner(self, node: StorageNode) -> StorageNode:
         first, second = self.nodes
@@ -74,7 +78,7 @@ def copy_ports(copy: str, netlist: Netlist, inputs: list[str]) -> str:
     nets = []
     for pin in netlist.ports:
         if pin in SUPPLIES:
-            nets.append("vpwr" if SUPPLIES[pin] == "vdd" else "0")
+            nets.append(supply_net(pin))
         elif pin in inputs:
             nets.append(f"in_{pin.lower()}")
         else:
@@ -98,7 +102,7 @@ def render_vector_deck(env, netlist: Netlist, spec: CellSpec, vector, identity: 
                 "prints": " ".join(f"v({probe_name(name, other, netlist.ports)})" for other in nets),
             })
     return env.get_template("nodes_op.sp.j2").render(
-        cell=netlist.cell, vector_text=" ".join(f"{p}={v}" for p, v in vector),
+        cell=netlist.cell, vector_text=vector_text(vector),
         identity=identity, models=models, process=process, temp_c=temp_c, iterations=ITERATIONS,
         subckt=subckt_text(netlist), vdd=f"{vdd:g}",
         inputs=[(pin, f"{level * vdd:g}") for pin, level in vector], copies=copies,
@@ -331,8 +335,8 @@ def choose_loops(netlist: Netlist, spec: CellSpec, per_vector: dict, vdd: float,
         for vector in unsolved:
             if dict(vector).get(spec.clock) == clock_level and \
                     hold_weight(vector, spec.clock)[0] <= hold_weight(hold, spec.clock)[0]:
-                text = " ".join(f"{pin}={level}" for pin, level in vector)
-                raise NodeSearchError(f"{netlist.cell}: no operating point at {text}, which could hold a loop")
+                raise NodeSearchError(
+                    f"{netlist.cell}: no operating point at {vector_text(vector)}, which could hold a loop")
         name = spec.loop_name(clock_level)
         if name in names:
             raise NodeSearchError(

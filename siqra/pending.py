@@ -88,6 +88,25 @@ def read_no_value(path: Path) -> list[dict]:
     return records
 
 
+def covered_pairs(folder: Path) -> set[tuple[str, str]]:
+    """(cell without prefix, supply as 1v80) of every measurement that a study folder's tables hold."""
+    covered = set()
+    for name in ("qcrit_de.csv", "de_no_value.csv"):
+        path = folder / name
+        if not path.is_file():
+            raise PendingError(f"{path} is missing; run the study first")
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"cell", "vdd_v"} <= set(reader.fieldnames):
+                raise PendingError(f"{path}: header lacks cell or vdd_v")
+            for record in reader:
+                try:
+                    covered.add((record["cell"].removeprefix("sky130_fd_sc_hd__"), supply_text(record["vdd_v"])))
+                except (TypeError, ValueError):
+                    raise PendingError(f"{path}: supply {record['vdd_v']!r} is not a number") from None
+    return covered
+
+
 def check_no_value(records: list[dict], rows: list[Row], covered: set[tuple[str, str]]) -> list[str]:
     """Each node without a value stands on the list with its reason, and no other de row of the
     covered cells and supplies does; covered holds (cell without prefix, supply as 1v80) pairs."""

@@ -3,10 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .cells import STUDY_CELLS
-
-
-def vector_text(vector) -> str:
-    return " ".join(f"{pin}={level}" for pin, level in vector)
+from .nodes import vector_text
 
 
 def nodes_markdown(found: dict, command: str) -> str:

@@ -6,7 +6,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from .cells import SUPPLIES, CellSpec
+from .cells import SUPPLIES, CellSpec, supply_net
 from .decks import environment
 from .netlist import Netlist, subckt_text
 from .nodes import Loop, StorageNode, input_pins
@@ -120,12 +120,7 @@ def render(netlist: Netlist, spec: CellSpec, strike: Strike, conditions: Conditi
     if set(inputs) != set(input_pins(netlist, spec)):
         raise MeasureError(f"{netlist.cell}: hold vector {strike.loop.vector_text} does not name every input")
 
-    ports = []
-    for pin in netlist.ports:
-        if pin in SUPPLIES:
-            ports.append("vpwr" if SUPPLIES[pin] == "vdd" else "0")
-        else:
-            ports.append(pin.lower())
+    ports = [supply_net(pin) if pin in SUPPLIES else pin.lower() for pin in netlist.ports]
 
     t_strike = T_STRIKE_NS * 1e-9
     tau_f    = conditions.tau_f_ps * 1e-12

@@ -11,7 +11,7 @@ from . import ngspice, nodes, report, strike
 from .cells import CI_CELLS, CellSpec, study_cell
 from .decks import environment
 from .kit import Kit, supply_grid
-from .netlist import NetlistError, read_extracted
+from .netlist import Netlist, NetlistError, read_extracted
 from .pending import NO_VALUE_COLUMNS
 from .pool import Cache, Job, MeasureError, Outcome, run_jobs
 
@@ -43,6 +43,7 @@ class StudyError(RuntimeError):
 @dataclass
 class CellLoops:
     spec: CellSpec
+    netlist: Netlist | None = None
     loops: list[nodes.Loop] = field(default_factory=list)
     seen: dict = field(default_factory=dict)
     unsolved: list = field(default_factory=list)
@@ -56,8 +57,8 @@ def search_jobs(kit: Kit, spec: CellSpec, netlist, conditions: strike.Conditions
     for vector in nodes.vectors(nodes.input_pins(netlist, spec)):
         deck = nodes.render_vector_deck(environment(), netlist, spec, vector, identity, models,
                                         conditions.process, conditions.vdd, conditions.temp_c)
-        text = " ".join(f"{pin}={level}" for pin, level in vector)
-        jobs.append((vector, Job(f"{spec.short} node search {text}", deck, conditions.process, nodes.parse_op)))
+        label = f"{spec.short} node search {nodes.vector_text(vector)}"
+        jobs.append((vector, Job(label, deck, conditions.process, nodes.parse_op)))
     return jobs
 
 
@@ -66,7 +67,7 @@ def search_cells(kit: Kit, cells, workers: int, cache: Cache, conditions: strike
     """Loops of each (spec, netlist) pair; a cell that fails carries its error instead."""
     found, planned = {}, []
     for spec, netlist in cells:
-        found[spec.name] = CellLoops(spec)
+        found[spec.name] = CellLoops(spec, netlist)
         try:
             planned.append((spec, netlist, search_jobs(kit, spec, netlist, conditions)))
         except nodes.NodeSearchError as problem:
@@ -129,22 +130,24 @@ def significant(value: float, digits: int) -> str:
     return text.rstrip(".") if "e" not in text else text
 
 
+def strike_job(kit: Kit, entry: CellLoops, one: strike.Strike, at: strike.Conditions) -> Job:
+    deck  = strike.render(entry.netlist, entry.spec, one, at, ngspice.header_lines(kit, at.process),
+                          ngspice.model_lines(kit, at.process))
+    label = f"{entry.spec.short} {one.node.role} state {one.state} {one.strike} {at.vdd:.2f} V"
+    return Job(label, deck, at.process, strike.parse)
+
+
 def strike_jobs(kit: Kit, loops: dict[str, CellLoops], supplies, conditions=NOMINAL):
-    identity = ngspice.header_lines(kit, conditions.process)
-    models   = ngspice.model_lines(kit, conditions.process)
-    planned  = []
-    for cell, entry in loops.items():
+    planned = []
+    for entry in loops.values():
         if entry.error:
             continue
-        netlist = read_extracted(cell)
         for vdd in supplies:
             at = strike.Conditions(conditions.process, conditions.temp_c, vdd,
                                    conditions.tau_r_ps, conditions.tau_f_ps, conditions.load_ff)
             for loop in entry.loops:
                 for one in strike.strikes(loop):
-                    deck  = strike.render(netlist, entry.spec, one, at, identity, models)
-                    label = f"{entry.spec.short} {one.node.role} state {one.state} {one.strike} {vdd:.2f} V"
-                    planned.append((entry.spec, one, at, Job(label, deck, at.process, strike.parse)))
+                    planned.append((entry.spec, one, at, strike_job(kit, entry, one, at)))
     return planned
 
 
@@ -208,21 +211,25 @@ class StudyResult:
     loops: dict[str, CellLoops]
 
 
+def check_supplies(kit: Kit, supplies=None) -> tuple[float, ...]:
+    """The given supplies, each of which must lie on the kit's grid; the whole grid when none is given."""
+    grid = supply_grid(kit.liberty_dir)
+    supplies = tuple(supplies or grid)
+    missing = [vdd for vdd in supplies if not any(abs(vdd - value) < 1e-9 for value in grid)]
+    if missing:
+        raise StudyError(f"supplies {missing} are not on the kit's supply grid {grid}")
+    return supplies
+
+
 def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | None = None) -> StudyResult:
     if scope not in SCOPES:
         raise StudyError(f"unknown scope {scope!r}; choose from {', '.join(SCOPES)}")
     cache    = cache or Cache()
     settings = SCOPES[scope]
-    grid     = supply_grid(kit.liberty_dir)
-    supplies = settings["supplies"] or tuple(grid)
-    missing  = [vdd for vdd in supplies if not any(abs(vdd - value) < 1e-9 for value in grid)]
-    if missing:
-        raise StudyError(f"supplies {missing} are not on the kit's supply grid {grid}")
+    supplies = check_supplies(kit, settings["supplies"])
 
-    for cell in settings["cells"]:
-        read_extracted(cell)
-
-    loops    = find_loops(kit, settings["cells"], workers, cache)
+    cells    = [(study_cell(name), read_extracted(name)) for name in settings["cells"]]
+    loops    = search_cells(kit, cells, workers, cache)
     no_value = [
         {"cell": cell, "role": "*", "net": "*", "state": "*", "strike": "*", "vdd_v": f"{vdd:.2f}",
          "reason": f"node search: {entry.error}"}

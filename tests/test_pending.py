@@ -108,3 +108,29 @@ def test_empty_no_value_table_reads_as_no_nodes(tmp_path):
     path = tmp_path / "de_no_value.csv"
     path.write_text(",".join(pending.NO_VALUE_COLUMNS) + "\n")
     assert pending.read_no_value(path) == []
+
+
+# ----------------------------------------------------------------------------
+# Cells and supplies a study covers
+# ----------------------------------------------------------------------------
+
+def write_study(folder, de_rows, no_value_rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, rows in (("qcrit_de.csv", de_rows), ("de_no_value.csv", no_value_rows)):
+        with open(folder / name, "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=pending.NO_VALUE_COLUMNS)
+            writer.writeheader()
+            writer.writerows(rows)
+
+
+def test_covered_pairs_come_from_both_tables(tmp_path):
+    write_study(tmp_path, [dict(NODE, vdd_v="1.28")], [NODE])
+    assert pending.covered_pairs(tmp_path) == {("dfxtp_1", "1v28"), ("dfxtp_1", "1v80")}
+
+
+def test_covered_pairs_of_a_missing_table_or_garbled_supply_fail(tmp_path):
+    with pytest.raises(PendingError, match="missing"):
+        pending.covered_pairs(tmp_path)
+    write_study(tmp_path, [dict(NODE, vdd_v="1.2x8")], [])
+    with pytest.raises(PendingError, match="not a number"):
+        pending.covered_pairs(tmp_path)

@@ -5,7 +5,7 @@
 import pytest
 
 from siqra import ngspice, strike, study
-from siqra.cells import study_cell
+from siqra.cells import UnknownCellError, study_cell
 from siqra.netlist import NetlistError, parse_subckt, read_extracted
 from siqra.nodes import Loop, StorageNode
 from siqra.pool import Cache, Job, run_jobs
@@ -65,7 +65,7 @@ def test_unknown_scope_and_off_grid_supply_fail(kit, monkeypatch, tmp_path):
 
 
 def test_unknown_cell_is_refused():
-    with pytest.raises(KeyError, match="not a study cell"):
+    with pytest.raises(UnknownCellError, match="not a study cell"):
         study_cell("dfxtp_9")
 
 
@@ -102,3 +102,10 @@ def test_plot_of_the_table_is_written(tmp_path):
                  "reason": "no upset up to 200 fC"}]
     report.plot_de(rows, no_value, tmp_path / "qcrit.png", "test")
     assert (tmp_path / "qcrit.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_supplies_of_one_strike_lie_on_the_grid(kit):
+    assert study.check_supplies(kit, [1.28]) == (1.28,)
+    assert study.check_supplies(kit)[0] == 1.80 and len(study.check_supplies(kit)) == 9
+    with pytest.raises(study.StudyError, match="not on the kit's supply grid"):
+        study.check_supplies(kit, [1.29])
