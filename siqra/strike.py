@@ -20,8 +20,8 @@ TAU_R_PS          = 0.05
 TAU_F_PS          = 5.0
 LOAD_FF           = 5.0
 Q_LOW_FC          = 0.05
-Q_HIGH_FC         = 200.0
-HALVINGS          = 12
+Q_HIGH_FC         = 1000.0
+HALVINGS          = 13
 T_STRIKE_NS       = 0.1
 WINDOW_NS         = 2.0
 SETTLE_NS         = 1.0
@@ -34,8 +34,13 @@ FINE_SPAN_PS      = 0.3
 COARSE_SHARE      = 0.1
 COARSE_SPAN_TAUS  = 5
 
+# A strike that drives its node further than this past a rail is marked:
+# no collected charge holds a drain junction that far in forward bias.
+BEYOND_RAIL_LIMIT_V = 0.6
+
 STEP_LINE = re.compile(
-    r"^siqra: run step (\S+) charge (\S+) delivered (\S+) stop (\S+) last (\S+) (\S+) end (\S+) (\S+) verdict (\S+)\s*$")
+    r"^siqra: run step (\S+) charge (\S+) delivered (\S+) stop (\S+) last (\S+) (\S+) end (\S+) (\S+)"
+    r" extreme (\S+) verdict (\S+)\s*$")
 VALUE_LINE = re.compile(r"^\s*(bracket_low|bracket_high)\s*=\s*(\S+)\s*$")
 TRAN_TIME  = re.compile(r"^Transient analysis time\s*=\s*(\S+)")
 ERROR_LINE = re.compile(r"^siqra: error (.*)$")
@@ -73,6 +78,7 @@ class Step:
     q_fc: float
     delivered_fc: float
     stop_ns: float
+    extreme_v: float
     verdict: int
 
 
@@ -91,6 +97,15 @@ class Bisection:
     def delivered_fc(self) -> float:
         """Delivered charge of the last step, the one nearest Qcrit."""
         return self.steps[-1].delivered_fc
+
+    @property
+    def upsetting(self) -> Step:
+        """The step at the upsetting end of the final bracket."""
+        return min((step for step in self.steps if step.verdict == 1), key=lambda step: step.q_fc)
+
+    @property
+    def extreme_v(self) -> float:
+        return self.upsetting.extreme_v
 
 
 def strikes(loop: Loop) -> list[Strike]:
@@ -204,21 +219,31 @@ def parse(output: str) -> Bisection:
 
     steps = []
     for run in runs:
-        k, verdict = int(run[0]), int(run[8])
+        k, verdict = int(run[0]), int(run[9])
         if verdict < 0:
             continue
-        steps.append(Step(k, run[1] * 1e15, run[2] * 1e15, run[3] * 1e9, verdict))
-    expected = HALVINGS + 2
-    if [step.index for step in steps] != list(range(expected)):
-        raise MeasureError(f"ngspice printed {len(steps)} settled steps, expected {expected}")
-    if steps[0].verdict != 0 or steps[1].verdict != 1:
-        raise MeasureError("bracket ends printed with the wrong verdicts")
+        steps.append(Step(k, run[1] * 1e15, run[2] * 1e15, run[3] * 1e9, run[8], verdict))
+    indices = [step.index for step in steps]
+    if indices not in (list(range(HALVINGS + 1)), list(range(HALVINGS + 2))):
+        raise MeasureError(f"ngspice printed settled steps {indices}, expected 0 to {HALVINGS} "
+                           f"and the upper end only when no halving upset")
+    if steps[0].verdict != 0:
+        raise MeasureError("lower bracket end printed as upset")
+    halvings = steps[1:HALVINGS + 1]
+    if len(steps) == HALVINGS + 2:
+        upper = steps[-1]
+        if any(step.verdict for step in halvings) or upper.verdict != 1:
+            raise MeasureError("upper bracket end run although a halving upset, or printed as held")
+        if abs(upper.q_fc - Q_HIGH_FC) > 1e-6 * Q_HIGH_FC:
+            raise MeasureError(f"upper bracket end run at {upper.q_fc:g} fC, not {Q_HIGH_FC:g} fC")
+    elif not any(step.verdict for step in halvings):
+        raise MeasureError("no halving upset and the upper bracket end was not run")
 
     low, high = values["bracket_low"] * 1e15, values["bracket_high"] * 1e15
     if not 0 < low < high:
         raise MeasureError(f"final bracket {low:g} fC to {high:g} fC is not ordered")
-    low_seen  = max((s.q_fc for s in steps[2:] if s.verdict == 0), default=Q_LOW_FC)
-    high_seen = min((s.q_fc for s in steps[2:] if s.verdict == 1), default=Q_HIGH_FC)
+    low_seen  = max((s.q_fc for s in steps if s.verdict == 0))
+    high_seen = min((s.q_fc for s in steps if s.verdict == 1))
     for printed, seen in ((low, low_seen), (high, high_seen)):
         if abs(printed - seen) > 1e-5 * seen:
             raise MeasureError(f"final bracket {low:.6g} to {high:.6g} fC disagrees with the printed steps")

@@ -14,13 +14,21 @@ from siqra.pool import MeasureError
 # ----------------------------------------------------------------------------
 
 QCRIT_FC = 7.1
+HIGH_FC  = strike.Q_HIGH_FC
+LAST     = strike.HALVINGS
+
+
+def extreme_of(charge):
+    """A struck node's least voltage that falls with the charge, so each step's differs."""
+    return 0.1 - charge * 1e13
 
 
 def bisection_steps(qcrit_fc=QCRIT_FC):
-    """(step, charge in C, verdict) of a clean bisection around qcrit_fc."""
-    steps = [(0, 0.05e-15, 0), (1, 200e-15, 1)]
-    low, high = 0.05, 200.0
-    for k in range(2, 14):
+    """(step, charge in C, verdict) of a clean bisection around qcrit_fc; the upper
+    end comes last, and only when no halving upset."""
+    steps = [(0, 0.05e-15, 0)]
+    low, high = 0.05, HIGH_FC
+    for k in range(1, LAST + 1):
         charge = math.sqrt(low * high)
         upset = charge > qcrit_fc
         steps.append((k, charge * 1e-15, int(upset)))
@@ -28,13 +36,16 @@ def bisection_steps(qcrit_fc=QCRIT_FC):
             high = charge
         else:
             low = charge
+    if not any(verdict for _, _, verdict in steps):
+        steps.append((LAST + 1, HIGH_FC * 1e-15, int(HIGH_FC > qcrit_fc)))
     return steps, low, high
 
 
-def step_line(k, charge, verdict, delivered=None, stop=2e-9):
+def step_line(k, charge, verdict, delivered=None, stop=2e-9, extreme=None):
     delivered = charge if delivered is None else delivered
+    extreme = extreme_of(charge) if extreme is None else extreme
     return (f"siqra: run step {k} charge {charge:.6g} delivered {delivered:.6g} stop {stop:g} "
-            f"last 1.2e-10 -1 end 1.8 3e-06 verdict {verdict}")
+            f"last 1.2e-10 -1 end 1.8 3e-06 extreme {extreme:.6g} verdict {verdict}")
 
 
 def printed(steps=None, low=None, high=None, extra=(), done=True):
@@ -56,7 +67,58 @@ def test_clean_bisection_gives_the_geometric_mean():
     assert result.q_high_fc == pytest.approx(high, rel=1e-9)
     assert result.qcrit_fc == pytest.approx(math.sqrt(low * high), rel=1e-9)
     assert low < QCRIT_FC < high
-    assert high / low < 1.0021
+    assert high / low < 1.0024
+
+
+def test_bracket_resolution_from_the_ends_and_halvings():
+    ratio = math.exp(math.log(strike.Q_HIGH_FC / strike.Q_LOW_FC) / 2 ** strike.HALVINGS)
+    assert ratio < 1.0024
+
+
+def test_upper_end_is_not_run_when_a_halving_upset():
+    steps, _, _ = bisection_steps()
+    assert len(steps) == LAST + 1
+    assert max(charge for _, charge, _ in steps) < HIGH_FC * 1e-15
+
+
+def test_node_above_every_halving_closes_on_the_upper_end():
+    steps, low, high = bisection_steps(qcrit_fc=HIGH_FC * 0.9999)
+    assert steps[-1] == (LAST + 1, HIGH_FC * 1e-15, 1)
+    result = strike.parse(printed(steps, low, high))
+    assert result.q_high_fc == pytest.approx(HIGH_FC)
+    assert result.extreme_v == pytest.approx(extreme_of(HIGH_FC * 1e-15), rel=1e-5)
+
+
+def test_upper_end_run_after_an_upsetting_halving_fails():
+    steps, low, high = bisection_steps()
+    steps.append((LAST + 1, HIGH_FC * 1e-15, 1))
+    with pytest.raises(MeasureError, match="upper bracket end run although"):
+        strike.parse(printed(steps, low, high))
+
+
+def test_extreme_comes_from_the_least_upsetting_step():
+    steps, low, high = bisection_steps()
+    result = strike.parse(printed(steps, low, high))
+    assert result.upsetting.q_fc == pytest.approx(high, rel=1e-5)
+    assert result.extreme_v == pytest.approx(extreme_of(high * 1e-15), rel=1e-5)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_upsetting_step_found_in_either_order(reverse):
+    steps, low, high = bisection_steps()
+    upsetting = [step for step in steps if step[2] == 1]
+    assert len(upsetting) >= 2
+    ordered = sorted(upsetting, key=lambda step: step[1], reverse=reverse)
+    chosen = strike.Bisection(
+        tuple(strike.Step(k, q * 1e15, q * 1e15, 2.0, extreme_of(q), 1) for k, q, _ in ordered), low, high)
+    assert chosen.upsetting.q_fc == pytest.approx(high, rel=1e-5)
+
+
+def test_transient_that_stops_is_an_error_not_a_verdict():
+    text = "\n".join([step_line(0, 0.05e-15, 0),
+                      "siqra: error transient stopped at 1.04772E-10 s of 2E-09 s at step 1 charge 2E-11 C"])
+    with pytest.raises(MeasureError, match="transient stopped at 1.04772E-10 s of 2E-09 s at step 1"):
+        strike.parse(text)
 
 
 @pytest.mark.parametrize("share, passes", [(1.004, True), (0.996, True), (1.006, False), (0.994, False)])
@@ -80,10 +142,10 @@ def test_upset_at_the_lower_bracket_end_fails():
 
 
 def test_no_upset_at_the_upper_bracket_end_fails():
-    text = "\n".join([step_line(0, 0.05e-15, 0), step_line(1, 200e-15, 0),
-                      "siqra: error no upset at the upper bracket end"])
-    with pytest.raises(MeasureError, match="no upset up to 200 fC"):
-        strike.parse(text)
+    steps, _, _ = bisection_steps(qcrit_fc=HIGH_FC * 2)
+    lines = [step_line(*step) for step in steps] + ["siqra: error no upset at the upper bracket end"]
+    with pytest.raises(MeasureError, match=f"no upset up to {HIGH_FC:g} fC"):
+        strike.parse("\n".join(lines))
 
 
 def test_unsettled_step_fails():
@@ -100,7 +162,7 @@ def test_doubled_stop_counts_the_settled_run_only():
     lines = [step_line(*step) for step in steps]
     lines.insert(6, step_line(6, steps[6][1], -1))
     result = strike.parse(printed([], low, high, extra=lines))
-    assert [step.index for step in result.steps] == list(range(14))
+    assert [step.index for step in result.steps] == list(range(LAST + 1))
 
 
 def test_step_line_cut_short_fails():
@@ -142,11 +204,24 @@ def test_bracket_that_disagrees_with_the_steps_fails():
         strike.parse(printed(steps, low, high * 1.001))
 
 
-def test_wrong_verdicts_at_the_bracket_ends_fail():
+def test_lower_end_printed_as_upset_fails():
     steps, low, high = bisection_steps()
-    steps[1] = (1, 200e-15, 0)
-    with pytest.raises(MeasureError, match="wrong verdicts"):
+    steps[0] = (0, 0.05e-15, 1)
+    with pytest.raises(MeasureError, match="lower bracket end printed as upset"):
         strike.parse(printed(steps, low, high))
+
+
+def test_upper_end_printed_as_held_fails():
+    steps, low, high = bisection_steps(qcrit_fc=HIGH_FC * 0.9999)
+    steps[-1] = (LAST + 1, HIGH_FC * 1e-15, 0)
+    with pytest.raises(MeasureError, match="printed as held"):
+        strike.parse(printed(steps, low, high))
+
+
+def test_no_upset_without_the_upper_end_fails():
+    steps, low, high = bisection_steps(qcrit_fc=HIGH_FC * 0.9999)
+    with pytest.raises(MeasureError, match="upper bracket end was not run"):
+        strike.parse(printed(steps[:-1], low, high))
 
 
 # ----------------------------------------------------------------------------
