@@ -6,7 +6,7 @@ PYTHON   := .venv/bin/python
 WORKERS  ?= 2
 STAMP    := build/extracted/.extracted
 
-.PHONY: setup netlists study ci-sample test
+.PHONY: setup netlists study de-table test
 
 # set-up
 setup:
@@ -20,16 +20,14 @@ netlists: setup
 $(STAMP):
 	$(MAKE) netlists
 
-# full study of the built methods
-study: setup $(STAMP)
+# full study of the built methods, with the node report
+study: de-table
 	$(PYTHON) -m siqra --workers $(WORKERS) nodes
+
+# double-exponential table over the supply grid, held against the pending list
+de-table: setup $(STAMP)
 	$(PYTHON) -m siqra --workers $(WORKERS) study --scope full
 	$(PYTHON) -m siqra pending --study build/study/full
-
-# fixed CI sample, held against the pending list
-ci-sample: setup $(STAMP)
-	$(PYTHON) -m siqra --workers $(WORKERS) study --scope ci
-	$(PYTHON) -m siqra pending --study build/study/ci
 
 # tests
 test: setup $(STAMP)

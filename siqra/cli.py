@@ -28,15 +28,16 @@ def parser() -> argparse.ArgumentParser:
     commands = top.add_subparsers(dest="command", required=True)
 
     run = commands.add_parser("study", help="run a study scope and write its tables")
-    run.add_argument("--scope", choices=sorted(study.SCOPES), default="ci")
+    run.add_argument("--scope", choices=sorted(study.SCOPES), default="full")
     run.add_argument("--out", type=Path, default=Path("build/study"))
+    run.add_argument("--cells", nargs="+", help="only these cells of the scope (the fault builds use it)")
 
     search = commands.add_parser("nodes", help="find the storage loops of the study cells")
     search.add_argument("--cells", nargs="*", default=list(STUDY_CELLS))
     search.add_argument("--out", type=Path, default=Path("results/nodes.md"))
 
     listed = commands.add_parser("pending", help="print signoff/pending and hold it against a study's results")
-    listed.add_argument("--study", type=Path, default=Path("build/study/ci"))
+    listed.add_argument("--study", type=Path, default=Path("build/study/full"))
 
     one = commands.add_parser("strike", help="one double-exponential bisection")
     one.add_argument("--cell", required=True)
@@ -51,9 +52,11 @@ def parser() -> argparse.ArgumentParser:
 # ----------------------------------------------------------------------------
 
 def command_study(args, kit) -> int:
-    result = study.run_study(kit, args.scope, args.out, args.workers)
+    result = study.run_study(kit, args.scope, args.out, args.workers, only=args.cells)
     folder = args.out / args.scope
-    print(f"wrote {folder / 'qcrit_de.csv'}: {len(result.rows)} rows")
+    marked = sum(int(row["marked"]) for row in result.rows)
+    print(f"wrote {folder / 'qcrit_de.csv'}: {len(result.rows)} rows, {marked} of them with the struck node "
+          f"more than {strike.BEYOND_RAIL_LIMIT_V:g} V beyond a rail")
     print(f"wrote {folder / 'de_no_value.csv'}: {len(result.no_value)} measurements without a value")
     for record in result.no_value:
         short = record["cell"].removeprefix("sky130_fd_sc_hd__")
@@ -113,7 +116,10 @@ def command_strike(args, kit) -> int:
     if not outcome.ok:
         print(f"{job.label} ({one.node.net}): {outcome.error}", file=sys.stderr)
         return 1
-    print(f"{job.label} ({one.node.net}): Qcrit {study.significant(outcome.value.qcrit_fc, 4)} fC")
+    result = outcome.value
+    print(f"{job.label} ({one.node.net}): Qcrit {study.significant(result.qcrit_fc, 4)} fC, bracket "
+          f"{study.significant(result.q_low_fc, 6)} to {study.significant(result.q_high_fc, 6)} fC, "
+          f"struck node reached {result.extreme_v:.3f} V")
     return 0
 
 

@@ -4,6 +4,7 @@
 
 from .cells import STUDY_CELLS
 from .nodes import vector_text
+from .strike import BEYOND_RAIL_LIMIT_V
 
 
 def nodes_markdown(found: dict, command: str) -> str:
@@ -68,35 +69,45 @@ def nodes_markdown(found: dict, command: str) -> str:
 # ----------------------------------------------------------------------------
 
 def plot_de(rows: list[dict], no_value: list[dict], path, title: str) -> None:
-    """Horizontal bars of Qcrit for each node, state and supply; nodes without a value are marked."""
+    """Qcrit against VDD, one panel a cell and one line a node, state and strike type.
+    Hollow markers are nodes driven beyond a rail; nodes without a value are named in their panel."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    def label(record):
-        short = record["cell"].removeprefix("sky130_fd_sc_hd__")
-        return f"{short} {record['role']} {record['strike']}"
+    cells   = [cell for cell in STUDY_CELLS if any(r["cell"] == cell for r in rows + no_value)]
+    columns = min(3, max(len(cells), 1))
+    lines   = (len(cells) + columns - 1) // columns or 1
+    figure, panels = plt.subplots(lines, columns, figsize=(4.2 * columns, 3.6 * lines), squeeze=False)
 
-    labels   = sorted({label(r) for r in rows} | {label(r) for r in no_value if r["role"] != "*"})
-    supplies = sorted({r["vdd_v"] for r in rows} | {r["vdd_v"] for r in no_value}, reverse=True)
-    values   = {(label(r), r["vdd_v"]): float(r["qcrit_fc"]) for r in rows}
-    missing  = {(label(r), r["vdd_v"]): r["reason"] for r in no_value}
-    height   = 0.8 / max(len(supplies), 1)
+    for index, cell in enumerate(cells):
+        axes  = panels[index // columns][index % columns]
+        own   = [r for r in rows if r["cell"] == cell]
+        names = sorted({(r["role"], str(r["state"]), r["strike"]) for r in own})
+        for role, state, strike_type in names:
+            found = sorted((float(r["vdd_v"]), float(r["qcrit_fc"]), str(r.get("marked", "0")) == "1")
+                           for r in own if (r["role"], str(r["state"]), r["strike"]) == (role, state, strike_type))
+            [line] = axes.plot([f[0] for f in found], [f[1] for f in found], linewidth=1,
+                               label=f"{role} {state} {strike_type}")
+            for vdd, qcrit, marked in found:
+                axes.plot(vdd, qcrit, "o", markersize=3, color=line.get_color(),
+                          markerfacecolor="none" if marked else line.get_color())
+        missing = [r for r in no_value if r["cell"] == cell]
+        for offset, record in enumerate(missing[:6]):
+            axes.text(0.02, 0.02 + 0.06 * offset, f"no value: {record['role']} {record['strike']} "
+                      f"{record['vdd_v']} V", transform=axes.transAxes, fontsize=6)
+        if own:
+            axes.set_yscale("log")
+        axes.set_title(cell.removeprefix("sky130_fd_sc_hd__"), fontsize=9)
+        axes.set_xlabel("VDD (V)", fontsize=8)
+        axes.set_ylabel("Qcrit (fC)", fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, which="both", linewidth=0.3)
+        axes.legend(fontsize=5, ncol=2)
+    for index in range(len(cells), lines * columns):
+        panels[index // columns][index % columns].axis("off")
 
-    figure, axes = plt.subplots(figsize=(8, 0.45 * len(labels) + 1.5))
-    for index, vdd in enumerate(supplies):
-        positions = [row + index * height for row in range(len(labels))]
-        widths    = [values.get((name, vdd), 0.0) for name in labels]
-        axes.barh(positions, widths, height=height, label=f"{vdd} V")
-        for position, name in zip(positions, labels):
-            if (name, vdd) in missing:
-                axes.text(0.2, position, f"{missing[(name, vdd)]} at {vdd} V", va="center", fontsize=7)
-    axes.set_yticks([row + 0.4 - height / 2 for row in range(len(labels))])
-    axes.set_yticklabels(labels, fontsize=8)
-    axes.invert_yaxis()
-    axes.set_xlabel("Qcrit (fC)")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=8)
+    figure.suptitle(f"{title}; hollow: struck node more than {BEYOND_RAIL_LIMIT_V:g} V beyond a rail", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)

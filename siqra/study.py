@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ngspice, nodes, report, strike
-from .cells import CI_CELLS, CellSpec, study_cell
+from .cells import CI_CELLS, STUDY_CELLS, CellSpec, study_cell
 from .decks import environment
 from .kit import Kit, supply_grid
 from .netlist import Netlist, NetlistError, read_extracted
@@ -18,15 +18,15 @@ from .pool import Cache, Job, MeasureError, Outcome, run_jobs
 NOMINAL = strike.Conditions()
 
 SCOPES = {
-    "ci":   {"cells": CI_CELLS,                          "supplies": (1.80, 1.28)},
-    "full": {"cells": ("sky130_fd_sc_hd__dfxtp_1",
-                       "sky130_fd_sc_hd__dlxtn_1"),      "supplies": None},
+    "sample": {"cells": CI_CELLS,           "supplies": (1.80, 1.28)},
+    "full":   {"cells": tuple(STUDY_CELLS), "supplies": None},
 }
 
 DE_COLUMNS = [
     "cell", "loop", "role", "net", "partner_net", "state", "strike", "vector", "netlist",
     "process", "temp_c", "vdd_v", "tau_r_ps", "tau_f_ps", "load_pin", "load_ff",
-    "qcrit_fc", "q_low_fc", "q_high_fc", "q_delivered_fc", "deck_sha",
+    "qcrit_fc", "q_low_fc", "q_high_fc", "q_delivered_fc", "v_extreme_v", "beyond_rail_v", "marked",
+    "deck_sha",
 ]
 
 RUN_COLUMNS = ["label", "deck_sha", "cached", "seconds", "transients", "transient_seconds", "error"]
@@ -130,6 +130,12 @@ def significant(value: float, digits: int) -> str:
     return text.rstrip(".") if "e" not in text else text
 
 
+def volts_text(value: float) -> str:
+    """Volts to three decimals, without a negative zero."""
+    text = f"{value:.3f}"
+    return "0.000" if float(text) == 0 else text
+
+
 def strike_job(kit: Kit, entry: CellLoops, one: strike.Strike, at: strike.Conditions) -> Job:
     deck  = strike.render(entry.netlist, entry.spec, one, at, ngspice.header_lines(kit, at.process),
                           ngspice.model_lines(kit, at.process))
@@ -151,8 +157,14 @@ def strike_jobs(kit: Kit, loops: dict[str, CellLoops], supplies, conditions=NOMI
     return planned
 
 
+def beyond_rail(strike_type: str, extreme_v: float, vdd: float) -> float:
+    """How far the struck node went past the rail on its strike's side; negative when inside."""
+    return -extreme_v if strike_type == "nmos" else extreme_v - vdd
+
+
 def de_row(spec: CellSpec, one: strike.Strike, at: strike.Conditions, outcome: Outcome, kind: str) -> dict:
     result: strike.Bisection = outcome.value
+    past   = beyond_rail(one.strike, result.extreme_v, at.vdd)
     return {
         "cell":           spec.name,
         "loop":           one.loop.name,
@@ -174,6 +186,9 @@ def de_row(spec: CellSpec, one: strike.Strike, at: strike.Conditions, outcome: O
         "q_low_fc":       significant(result.q_low_fc, 6),
         "q_high_fc":      significant(result.q_high_fc, 6),
         "q_delivered_fc": significant(result.delivered_fc, 4),
+        "v_extreme_v":    volts_text(result.extreme_v),
+        "beyond_rail_v":  volts_text(past),
+        "marked":         int(past > strike.BEYOND_RAIL_LIMIT_V),
         "deck_sha":       outcome.job.sha,
     }
 
@@ -221,14 +236,23 @@ def check_supplies(kit: Kit, supplies=None) -> tuple[float, ...]:
     return supplies
 
 
-def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | None = None) -> StudyResult:
+def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | None = None,
+              only=None) -> StudyResult:
+    """Runs a scope, or only the named cells of it, and writes its tables into out/scope."""
     if scope not in SCOPES:
         raise StudyError(f"unknown scope {scope!r}; choose from {', '.join(SCOPES)}")
     cache    = cache or Cache()
     settings = SCOPES[scope]
     supplies = check_supplies(kit, settings["supplies"])
 
-    cells    = [(study_cell(name), read_extracted(name)) for name in settings["cells"]]
+    names = [study_cell(name).name for name in settings["cells"]]
+    if only:
+        chosen  = [study_cell(name).name for name in only]
+        outside = [name for name in chosen if name not in names]
+        if outside:
+            raise StudyError(f"{', '.join(outside)} not in the {scope} scope")
+        names = [name for name in names if name in chosen]
+    cells    = [(study_cell(name), read_extracted(name)) for name in names]
     loops    = search_cells(kit, cells, workers, cache)
     no_value = [
         {"cell": cell, "role": "*", "net": "*", "state": "*", "strike": "*", "vdd_v": f"{vdd:.2f}",
@@ -254,4 +278,9 @@ def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
     write_csv(folder / "runs.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
     report.plot_de(rows, no_value, folder / "qcrit_de.png",
                    f"Double-exponential Qcrit, {scope} scope, tt, 25 C, tau_f {NOMINAL.tau_f_ps:g} ps")
+
+    # summaries, from the tables as written
+    from . import summary
+    summary.write_summaries(summary.read_table(folder / "qcrit_de.csv"),
+                            summary.read_no_value(folder / "de_no_value.csv"), folder)
     return StudyResult(rows, no_value, loops)

@@ -8,7 +8,7 @@ from siqra import ngspice, strike, study
 from siqra.cells import UnknownCellError, study_cell
 from siqra.netlist import NetlistError, parse_subckt, read_extracted
 from siqra.nodes import Loop, StorageNode
-from siqra.pool import Cache, Job, run_jobs
+from siqra.pool import Cache, Job, Outcome, run_jobs
 
 from conftest import CASES
 
@@ -29,6 +29,40 @@ def test_four_significant_digits_keep_trailing_zeros(value, text):
 def test_value_that_is_not_finite_is_refused(value):
     with pytest.raises(study.StudyError):
         study.significant(value, 4)
+
+
+@pytest.mark.parametrize("strike_type, extreme, vdd, beyond", [
+    ("nmos", -2.838, 1.80, 2.838), ("nmos", 0.2, 1.80, -0.2),
+    ("pmos", 2.904, 1.80, 1.104), ("pmos", 1.70, 1.80, -0.1), ("pmos", 1.928, 1.28, 0.648),
+])
+def test_distance_beyond_the_rail_on_each_strike_side(strike_type, extreme, vdd, beyond):
+    assert study.beyond_rail(strike_type, extreme, vdd) == pytest.approx(beyond)
+
+
+@pytest.mark.parametrize("value, text", [(-0.0001, "0.000"), (0.0004, "0.000"), (-0.0006, "-0.001"), (-2.8376, "-2.838")])
+def test_volts_keep_three_decimals_and_no_negative_zero(value, text):
+    assert study.volts_text(value) == text
+
+
+def bisection_row(strike_type, extreme, vdd=1.80):
+    state = 1 if strike_type == "nmos" else 0
+    loop  = Loop("sky130_fd_sc_hd__dfxtp_1", "slave", (("CLK", 0), ("D", 0)),
+                 (StorageNode("slave.q", "a_891_413"), StorageNode("slave.qb", "a_1059_315")))
+    steps = (strike.Step(0, 0.05, 0.05, 2.0, vdd * state, 0), strike.Step(1, 7.2, 7.2, 2.0, extreme, 1),
+             strike.Step(2, 7.0, 7.0, 2.0, 0.5, 0))
+    result  = strike.Bisection(steps, 7.0, 7.2)
+    outcome = Outcome(Job("row", "* deck", "tt", strike.parse), result)
+    return study.de_row(study_cell("dfxtp_1"), strike.Strike(loop, loop.nodes[0], state),
+                        strike.Conditions(vdd=vdd), outcome, "extracted")
+
+
+@pytest.mark.parametrize("strike_type, extreme, marked", [
+    ("nmos", -0.599, 0), ("nmos", -0.601, 1), ("pmos", 2.399, 0), ("pmos", 2.401, 1),
+])
+def test_row_marked_just_past_the_limit_on_each_side(strike_type, extreme, marked):
+    row = bisection_row(strike_type, extreme)
+    assert row["marked"] == marked
+    assert float(row["v_extreme_v"]) == pytest.approx(extreme, abs=5e-4)
 
 
 # ----------------------------------------------------------------------------
@@ -59,7 +93,7 @@ def test_written_case_netlist_reads():
 def test_unknown_scope_and_off_grid_supply_fail(kit, monkeypatch, tmp_path):
     with pytest.raises(study.StudyError, match="unknown scope"):
         study.run_study(kit, "everything", tmp_path)
-    monkeypatch.setitem(study.SCOPES, "odd", {"cells": study.SCOPES["ci"]["cells"], "supplies": (1.50,)})
+    monkeypatch.setitem(study.SCOPES, "odd", {"cells": study.SCOPES["sample"]["cells"], "supplies": (1.50,)})
     with pytest.raises(study.StudyError, match=r"not on the kit's supply grid"):
         study.run_study(kit, "odd", tmp_path)
 
@@ -91,15 +125,40 @@ def test_slave_node_at_ss_minus_40_1v28_settles(kit, extracted, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Stopped transient (design review, finding 3.1)
+# ----------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_transient_that_stops_is_an_error_and_never_a_verdict(kit, extracted, tmp_path, monkeypatch):
+    """20 pC in 5 ps drives a_634_159 of dfxtp_1 to tens of volts and stops the transient."""
+    monkeypatch.setattr(strike, "Q_LOW_FC", 20000.0)
+    monkeypatch.setattr(strike, "Q_HIGH_FC", 40000.0)
+    spec = study_cell("dfxtp_1")
+    loop = Loop(spec.name, "master", (("CLK", 1), ("D", 0)),
+                (StorageNode("master.q", "a_634_159"), StorageNode("master.qb", "a_466_413")))
+    one  = strike.Strike(loop, loop.nodes[0], 1)
+    at   = strike.Conditions(vdd=1.80)
+    deck = strike.render(read_extracted(spec.name, extracted), spec, one, at,
+                         ngspice.header_lines(kit, "tt"), ngspice.model_lines(kit, "tt"))
+    [outcome] = run_jobs([Job("stopped transient", deck, "tt", strike.parse)], kit, 1,
+                         Cache(tmp_path / "cache"), runs=tmp_path)
+    assert not outcome.ok
+    assert outcome.value is None
+    assert outcome.error.startswith("transient stopped at ")
+    assert "at step 0 charge 2E-11 C" in outcome.error
+
+
+# ----------------------------------------------------------------------------
 # Plot
 # ----------------------------------------------------------------------------
 
 def test_plot_of_the_table_is_written(tmp_path):
     from siqra import report
-    rows = [{"cell": "sky130_fd_sc_hd__dfxtp_1", "role": "slave.q", "strike": "nmos", "vdd_v": vdd,
-             "qcrit_fc": value} for vdd, value in (("1.80", "7.101"), ("1.28", "4.912"))]
+    rows = [{"cell": "sky130_fd_sc_hd__dfxtp_1", "role": "slave.q", "state": "1", "strike": "nmos", "vdd_v": vdd,
+             "qcrit_fc": value, "marked": marked}
+            for vdd, value, marked in (("1.80", "7.101", "0"), ("1.28", "4.912", "1"))]
     no_value = [{"cell": "sky130_fd_sc_hd__dfxtp_1", "role": "master.q", "strike": "nmos", "vdd_v": "1.80",
-                 "reason": "no upset up to 200 fC"}]
+                 "reason": "no upset up to 1000 fC"}]
     report.plot_de(rows, no_value, tmp_path / "qcrit.png", "test")
     assert (tmp_path / "qcrit.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
