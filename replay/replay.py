@@ -5,21 +5,24 @@
 # A sign-off bench, run once per corner from the project root:
 #
 #   python3 replay/replay.py --cell sky130_fd_sc_hd__dfxtp_1 \
-#       --table build/study/ci/qcrit_de.csv --netlist-kind extracted
+#       --table build/study/full/qcrit_de.csv --netlist-kind extracted
 #
 # Every row of the table for this cell and corner is struck again at 0.98 and
-# at 1.02 of its Qcrit; the first run must hold the node, the second must
-# upset it. Prints de_rows and de_misses on stdout, writes one line per row
-# to $SIGNOFF_DIR/replay_de.csv and every miss to stderr. Standard library
-# only, and nothing shared with the measurement.
+# at 1.02 of its Qcrit, each in a deck and an ngspice run of its own; the
+# first must hold the node, the second must upset it. Prints de_rows and
+# de_misses on stdout, writes one line per row to $SIGNOFF_DIR/replay_de.csv
+# and every miss to stderr. Standard library only, and nothing shared with
+# the measurement.
 
 import argparse
 import csv
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,6 +47,8 @@ VDD_TOLERANCE_V   = 1e-6
 TEMP_TOLERANCE_C  = 1e-6
 FORCE_OHMS        = "1k"
 POINTS_PER_LINE   = 6
+JOBS              = 2
+RUN_FOLDER        = "replay_de"
 
 SUPPLY_NETS  = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 SELECTING    = ("cell", "process", "temp_c", "vdd_v")
@@ -454,11 +459,11 @@ def forced_points(tau_f: float) -> list[float]:
     return times
 
 
-def probe(run: Run, net: str, cell: Cell) -> str:
+def probe(net: str, cell: Cell) -> str:
     port = cell.port(net)
     if port is not None:
-        return f"{run.name}_{port.lower()}"
-    return f"x{run.name}.{net.lower()}"
+        return port.lower()
+    return f"xdut.{net.lower()}"
 
 
 def _pwl(points: list[float]) -> str:
@@ -467,58 +472,47 @@ def _pwl(points: list[float]) -> str:
     return "PWL(\n+ " + "\n+ ".join(chunks) + " )"
 
 
-def render(runs: list[Run], stop: float, cell: Cell, bench: Bench) -> str:
-    vdd   = bench.corner.vdd
-    vhalf = vdd / 2
+def render(run: Run, stop: float, cell: Cell, bench: Bench) -> str:
+    """One deck for one check: a single copy of the cell struck once."""
+    replay  = run.replay
+    vdd     = bench.corner.vdd
+    vhalf   = vdd / 2
+    node    = probe(replay.net, cell)
+    partner = probe(replay.partner, cell)
+    ports   = [SUPPLY_NETS.get(port.upper()) or port.lower() for port in cell.ports]
+    amplitude = run.charge / (replay.tau_f - replay.tau_r)
+    source = (f"EXP(0 {amplitude:.9e} {T_STRIKE_S:.9g} {replay.tau_r:.9g} "
+              f"{T_STRIKE_S:.9g} {replay.tau_f:.9g})")
+
     lines = [
-        f"* replay: {cell.name} at {bench.corner.name or bench.corner.process}, "
-        f"{len(runs)} runs, stop {stop * 1e9:g} ns",
+        f"* replay: {cell.name} at {bench.corner.name or bench.corner.process}, {run.name}: line {replay.line}, "
+        f"{replay.net} at {replay.state}, {replay.strike} strike of {run.charge * 1e15:.6g} fC, stop {stop * 1e9:g} ns",
         f'.include "{bench.header}"',
         f'.include "{bench.netlist}"',
         "",
-        "* supply",
+        "* supply and inputs at the hold vector",
         f"Vsupply vpwr 0 {vdd:.9g}",
-        "",
-        "* idle sources whose corners force time points around the strikes",
     ]
+    for pin, level in replay.vector:
+        lines.append(f"V{pin.lower()} {pin.lower()} 0 {level * vdd:.9g}")
+    lines.append(f"Xdut {' '.join(ports)} {cell.name}")
+    if replay.load_f > 0:
+        lines.append(f"Cload {replay.load_pin.lower()} 0 {replay.load_f:.9g}")
 
-    forcing = {}
-    for run in runs:
-        if run.replay.tau_f not in forcing:
-            index = len(forcing)
-            forcing[run.replay.tau_f] = index
-            lines.append(f"Vforce{index} force{index} 0 {_pwl(forced_points(run.replay.tau_f))}")
-            lines.append(f"Rforce{index} force{index} 0 {FORCE_OHMS}")
-
-    # Every run is its own copy of the cell with its own sources, so one
-    # transient replays both charges of every row at once.
-    for run in runs:
-        replay = run.replay
-        levels = dict(replay.vector)
-        ports  = []
-        for port in cell.ports:
-            ports.append(SUPPLY_NETS.get(port.upper()) or f"{run.name}_{port.lower()}")
-        node, partner = probe(run, replay.net, cell), probe(run, replay.partner, cell)
-        amplitude = run.charge / (replay.tau_f - replay.tau_r)
-        source = (f"EXP(0 {amplitude:.9e} {T_STRIKE_S:.9g} {replay.tau_r:.9g} "
-                  f"{T_STRIKE_S:.9g} {replay.tau_f:.9g})")
-
-        lines += ["", f"* {run.name}: line {replay.line}, {replay.net} at {replay.state}, "
-                      f"{replay.strike} strike of {run.charge * 1e15:.6g} fC"]
-        for pin, level in levels.items():
-            lines.append(f"V{run.name}_{pin.lower()} {run.name}_{pin.lower()} 0 {level * vdd:.9g}")
-        lines.append(f"X{run.name} {' '.join(ports)} {cell.name}")
-        if replay.load_f > 0:
-            lines.append(f"C{run.name}_load {run.name}_{replay.load_pin.lower()} 0 {replay.load_f:.9g}")
-        if replay.strike == "nmos":
-            lines.append(f"V{run.name}_sense {node} {run.name}_strike 0")
-            lines.append(f"I{run.name}_strike {run.name}_strike 0 {source}")
-        else:
-            lines.append(f"V{run.name}_sense {run.name}_strike {node} 0")
-            lines.append(f"I{run.name}_strike vpwr {run.name}_strike {source}")
-        lines.append(f".ic v({node})={replay.state * vdd:.9g} v({partner})={(1 - replay.state) * vdd:.9g}")
-
+    lines += ["", "* strike through a 0 V sense source"]
+    if replay.strike == "nmos":
+        lines.append(f"Vsense {node} strike 0")
+        lines.append(f"Istrike strike 0 {source}")
+    else:
+        lines.append(f"Vsense strike {node} 0")
+        lines.append(f"Istrike vpwr strike {source}")
     lines += [
+        "",
+        "* idle source whose corners force time points around the strike",
+        f"Vforce force 0 {_pwl(forced_points(replay.tau_f))}",
+        f"Rforce force 0 {FORCE_OHMS}",
+        "",
+        f".ic v({node})={replay.state * vdd:.9g} v({partner})={(1 - replay.state) * vdd:.9g}",
         "",
         ".control",
         "set noaskquit",
@@ -526,23 +520,23 @@ def render(runs: list[Run], stop: float, cell: Cell, bench: Bench) -> str:
         f"tran {T_STEP_S:.9g} {stop:.9g}",
         "let replay_tend = time[length(time) - 1]",
         "print replay_tend",
+        "",
+        # A node that never crosses makes its meas fail with an error line;
+        # the -1 set before it then stands for no crossing.
+        f"meas tran qdel integ i(vsense) from=0 to={stop:.9g}",
+        "let cross_a = -1",
+        f"meas tran cross_a when v({node})={vhalf:.9g} cross=LAST",
+        "let cross_b = -1",
+        f"meas tran cross_b when v({partner})={vhalf:.9g} cross=LAST",
+        f"let end_a = v({node})[length(time) - 1]",
+        f"let end_b = v({partner})[length(time) - 1]",
+        "print qdel cross_a cross_b end_a end_b",
+        "",
+        f"echo {DONE_LINE}",
+        ".endc",
+        ".end",
+        "",
     ]
-    # A node that never crosses makes its meas fail with an error line; the
-    # -1 set before it then stands for no crossing.
-    for run in runs:
-        node, partner = probe(run, run.replay.net, cell), probe(run, run.replay.partner, cell)
-        lines += [
-            "",
-            f"meas tran qdel_{run.name} integ i(v{run.name}_sense) from=0 to={stop:.9g}",
-            f"let cross_{run.name}_a = -1",
-            f"meas tran cross_{run.name}_a when v({node})={vhalf:.9g} cross=LAST",
-            f"let cross_{run.name}_b = -1",
-            f"meas tran cross_{run.name}_b when v({partner})={vhalf:.9g} cross=LAST",
-            f"let end_{run.name}_a = v({node})[length(time) - 1]",
-            f"let end_{run.name}_b = v({partner})[length(time) - 1]",
-            f"print qdel_{run.name} cross_{run.name}_a cross_{run.name}_b end_{run.name}_a end_{run.name}_b",
-        ]
-    lines += ["", f"echo {DONE_LINE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -559,7 +553,7 @@ def check_output(output: str) -> None:
             raise BenchError(f"ngspice: {raw.strip()}")
 
 
-def parse_output(output: str, runs: list[Run], stop: float) -> dict[str, Measured]:
+def parse_output(output: str, stop: float) -> Measured:
     check_output(output)
     values = {}
     for line in output.splitlines():
@@ -575,39 +569,36 @@ def parse_output(output: str, runs: list[Run], stop: float) -> dict[str, Measure
     if end is None or end < stop * (1 - 1e-6):
         raise BenchError(f"transient stopped at {end} s of {stop:g} s")
 
-    measured = {}
-    for run in runs:
-        names = [f"qdel_{run.name}", f"cross_{run.name}_a", f"cross_{run.name}_b",
-                 f"end_{run.name}_a", f"end_{run.name}_b"]
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise BenchError(f"ngspice printed no {', '.join(missing)}")
-        found = [values[name] for name in names]
-        if not all(math.isfinite(value) for value in found):
-            raise BenchError(f"ngspice printed a value that is not finite for {run.name}")
-        crossings = tuple(value if value >= 0 else None for value in found[1:3])
-        measured[run.name] = Measured(found[0], crossings, (found[3], found[4]))
-    return measured
+    names   = ["qdel", "cross_a", "cross_b", "end_a", "end_b"]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    found = [values[name] for name in names]
+    if not all(math.isfinite(value) for value in found):
+        raise BenchError("ngspice printed a value that is not finite")
+    crossings = tuple(value if value >= 0 else None for value in found[1:3])
+    return Measured(found[0], crossings, (found[3], found[4]))
 
 
 class Ngspice:
-    """Simulates a list of runs in one deck, one fresh ngspice start per call."""
+    """Simulates each run in a deck and an ngspice process of its own, a few at once."""
 
-    def __init__(self, cell: Cell, bench: Bench, binary: str = "ngspice"):
+    def __init__(self, cell: Cell, bench: Bench, binary: str = "ngspice", jobs: int = JOBS):
         self.cell   = cell
         self.bench  = bench
         self.binary = binary
-        self.passes = 0
-        for stale in bench.folder.glob("replay_de_pass*"):
-            stale.unlink()
+        self.jobs   = jobs
+        self.decks  = 0
+        self.root   = bench.folder / RUN_FOLDER
+        if self.root.exists():
+            shutil.rmtree(self.root)
 
-    def __call__(self, runs: list[Run], stop: float) -> dict[str, Measured]:
-        self.passes += 1
-        folder = self.bench.folder
-        deck   = folder / f"replay_de_pass{self.passes}.sp"
-        log    = folder / f"replay_de_pass{self.passes}.log"
+    def one(self, run: Run, stop: float) -> Measured:
+        folder = self.root / f"{run.name}_{round(stop * 1e12)}ps"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck, log = folder / "replay.sp", folder / "replay.log"
         (folder / ".spiceinit").write_text(STARTUP)
-        deck.write_text(render(runs, stop, self.cell, self.bench))
+        deck.write_text(render(run, stop, self.cell, self.bench))
 
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
@@ -620,9 +611,15 @@ class Ngspice:
         if result.returncode != 0:
             raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
         try:
-            return parse_output(output, runs, stop)
+            return parse_output(output, stop)
         except BenchError as error:
             raise BenchError(f"{error}; see {log}") from None
+
+    def __call__(self, runs: list[Run], stop: float) -> dict[str, Measured]:
+        self.decks += len(runs)
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            found = list(pool.map(lambda run: self.one(run, stop), runs))
+        return {run.name: measured for run, measured in zip(runs, found)}
 
 
 # ----------------------------------------------------------------------------
@@ -710,6 +707,7 @@ def arguments(argv=None) -> argparse.Namespace:
     parser.add_argument("--table", required=True, type=Path, help="Qcrit table (CSV)")
     parser.add_argument("--netlist-kind", required=True, choices=KINDS,
                         help="kind of netlist that $SIGNOFF_NETLIST holds")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once (default {JOBS})")
     return parser.parse_args(argv)
 
 
@@ -718,7 +716,8 @@ def main(argv=None) -> int:
     try:
         bench = bench_from_environment()
         cell  = read_cell(bench.netlist.read_text(errors="replace"), args.cell)
-        report = replay_table(args.table, cell, bench.corner, args.netlist_kind, Ngspice(cell, bench))
+        simulate = Ngspice(cell, bench, jobs=max(1, args.jobs))
+        report = replay_table(args.table, cell, bench.corner, args.netlist_kind, simulate)
     except BenchError as error:
         print(f"replay: {error}", file=sys.stderr)
         return 2
@@ -732,6 +731,7 @@ def main(argv=None) -> int:
             continue
         print(f"replay: miss at line {entry['line']} ({entry['role'] or '-'} {entry['net'] or '-'} "
               f"state {entry['state'] or '-'}): {entry['reason']}", file=sys.stderr)
+    print(f"replay: {simulate.decks} decks, each its own ngspice run", file=sys.stderr)
     print(f"de_rows = {report.rows}")
     print(f"de_misses = {report.misses}")
     return 0

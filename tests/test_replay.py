@@ -380,33 +380,37 @@ def test_forced_points():
     assert points[-1] <= 0.1e-9 + 25e-12 < points[-1] + 0.5e-12
 
 
-def deck_for(**changes):
+def deck_for(share=0.98, **changes):
     bench = replay.Bench(CORNER, Path("header.spice"), Path("cells.spice"), Path("."))
     parsed = replay.parse_row(2, row(**changes), cell(), "extracted")
-    runs = [replay.Run("r0lo", parsed, 0.98), replay.Run("r0hi", parsed, 1.02)]
-    return replay.render(runs, 2e-9, cell(), bench)
+    return replay.render(replay.Run("r0lo", parsed, share), 2e-9, cell(), bench)
 
 
 def test_deck_for_an_nmos_strike():
     deck = deck_for()
-    source = re.search(r"Ir0lo_strike r0lo_strike 0 EXP\(0 (\S+) 1e-10 5e-14 1e-10 5e-12\)", deck)
+    source = re.search(r"Istrike strike 0 EXP\(0 (\S+) 1e-10 5e-14 1e-10 5e-12\)", deck)
     assert float(source.group(1)) == pytest.approx(0.98 * 7.101e-15 / (5e-12 - 0.05e-12), rel=1e-9)
-    assert "Xr0lo r0lo_clk r0lo_d 0 0 vpwr vpwr r0lo_q sky130_fd_sc_hd__dfxtp_1" in deck
-    assert "Vr0lo_sense xr0lo.a_891_413 r0lo_strike 0" in deck
-    assert "Ir0lo_strike r0lo_strike 0 EXP(" in deck
-    assert ".ic v(xr0lo.a_891_413)=1.8 v(xr0lo.a_1059_315)=0" in deck
-    assert "Cr0lo_load r0lo_q 0 5e-15" in deck
+    assert "Xdut clk d 0 0 vpwr vpwr q sky130_fd_sc_hd__dfxtp_1" in deck
+    assert "Vsense xdut.a_891_413 strike 0" in deck
+    assert ".ic v(xdut.a_891_413)=1.8 v(xdut.a_1059_315)=0" in deck
+    assert "Cload q 0 5e-15" in deck
     assert "tran 1e-11 2e-09" in deck
-    assert "meas tran qdel_r0hi integ i(vr0hi_sense) from=0 to=2e-09" in deck
-    assert "meas tran cross_r0hi_b when v(xr0hi.a_1059_315)=0.9 cross=LAST" in deck
-    assert deck.count("Vforce") == 1
+    assert "meas tran qdel integ i(vsense) from=0 to=2e-09" in deck
+    assert "meas tran cross_b when v(xdut.a_1059_315)=0.9 cross=LAST" in deck
+    assert deck.count("Xdut") == 1 and deck.count("Istrike") == 1
+
+
+def test_held_and_upset_checks_are_separate_decks_with_their_own_charge():
+    held, upset = deck_for(0.98), deck_for(1.02)
+    amplitudes = [float(re.search(r"Istrike strike 0 EXP\(0 (\S+) ", deck).group(1)) for deck in (held, upset)]
+    assert amplitudes[1] / amplitudes[0] == pytest.approx(1.02 / 0.98, rel=1e-9)
 
 
 def test_deck_for_a_pmos_strike_on_the_output_port():
     deck = deck_for(net="Q", partner_net="a_1059_315", state="0", strike="pmos")
-    assert "Vr0hi_sense r0hi_strike r0hi_q 0" in deck
-    assert "Ir0hi_strike vpwr r0hi_strike EXP(" in deck
-    assert ".ic v(r0hi_q)=0 v(xr0hi.a_1059_315)=1.8" in deck
+    assert "Vsense strike q 0" in deck
+    assert "Istrike vpwr strike EXP(" in deck
+    assert ".ic v(q)=0 v(xdut.a_1059_315)=1.8" in deck
 
 
 # ----------------------------------------------------------------------------
@@ -415,15 +419,15 @@ def test_deck_for_a_pmos_strike_on_the_output_port():
 
 OUTPUT = """\
 replay_tend = 2.000000000000e-09
-qdel_r0lo           =  6.96156e-15 from=  0.00000e+00 to=  2.00000e-09
- meas tran cross_r0lo_b when v(xr0lo.a_1059_315)=0.9 cross=last failed!
-qdel_r0lo = 6.961560000000e-15
-cross_r0lo_a = 2.921229000000e-10
-cross_r0lo_b = -1.00000000000e+00
-end_r0lo_a = 1.799754956116e+00
-end_r0lo_b = 3.584785720684e-06
+qdel                =  6.96156e-15 from=  0.00000e+00 to=  2.00000e-09
+ meas tran cross_b when v(xdut.a_1059_315)=0.9 cross=last failed!
+qdel = 6.961560000000e-15
+cross_a = 2.921229000000e-10
+cross_b = -1.00000000000e+00
+end_a = 1.799754956116e+00
+end_b = 3.584785720684e-06
 replay: done
-Error: measure  cross_r0lo_b  when(WHEN) : out of interval
+Error: measure  cross_b  when(WHEN) : out of interval
 """
 
 
@@ -433,7 +437,7 @@ def runs_of_one_row():
 
 
 def test_output_is_read():
-    found = replay.parse_output(OUTPUT, runs_of_one_row(), 2e-9)["r0lo"]
+    found = replay.parse_output(OUTPUT, 2e-9)
     assert found.delivered == pytest.approx(6.96156e-15)
     assert found.crossings == (pytest.approx(2.921229e-10), None)
     assert found.ends == (pytest.approx(1.799754956116), pytest.approx(3.584785720684e-06))
@@ -443,13 +447,13 @@ def test_output_is_read():
 @pytest.mark.parametrize("change", [
     ("replay_tend = 2.000000000000e-09", "replay_tend = 1.400000000000e-09"),
     ("replay: done", ""),
-    ("end_r0lo_b = 3.584785720684e-06", ""),
+    ("end_b = 3.584785720684e-06", ""),
     ("replay: done", "doAnalyses: TRAN:  Timestep too small; time = 1e-10\nreplay: done"),
-    ("replay: done", "Error: no such vector xr0lo.a_1\nreplay: done"),
+    ("replay: done", "Error: no such vector xdut.a_1\nreplay: done"),
 ])
 def test_failed_simulation_is_a_bench_error(change):
     with pytest.raises(replay.BenchError):
-        replay.parse_output(OUTPUT.replace(*change), runs_of_one_row(), 2e-9)
+        replay.parse_output(OUTPUT.replace(*change), 2e-9)
 
 
 def test_missing_ngspice_is_a_bench_error(tmp_path):
@@ -457,6 +461,44 @@ def test_missing_ngspice_is_a_bench_error(tmp_path):
     simulate = replay.Ngspice(cell(), bench, binary="no-such-ngspice-here")
     with pytest.raises(replay.BenchError):
         simulate(runs_of_one_row(), 2e-9)
+
+
+FAKE_NGSPICE = """\
+#!/bin/sh
+# Stands in for ngspice: logs the deck it was given and prints a held run.
+echo "$PWD $(grep -c '^Xdut ' "$2") $(grep -o 'EXP(0 [^ ]*' "$2")" >> "$CALLS"
+cat <<'END'
+replay_tend = 2.000000000000e-09
+qdel = 6.9e-15
+cross_a = -1
+cross_b = -1
+end_a = 1.8
+end_b = 0.0
+replay: done
+END
+"""
+
+
+def test_every_check_is_a_deck_and_an_ngspice_run_of_its_own(tmp_path, monkeypatch):
+    binary, calls = tmp_path / "ngspice", tmp_path / "calls.txt"
+    binary.write_text(FAKE_NGSPICE)
+    binary.chmod(0o755)
+    monkeypatch.setenv("CALLS", str(calls))
+    bench = replay.Bench(CORNER, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+    parsed = [replay.parse_row(line, row(qcrit_fc=q), cell(), "extracted") for line, q in ((2, "7.1"), (3, "9.3"))]
+    runs = [replay.Run(f"r{i}{end}", one, share) for i, one in enumerate(parsed)
+            for end, share in (("lo", 0.98), ("hi", 1.02))]
+    simulate = replay.Ngspice(cell(), bench, binary=str(binary), jobs=2)
+    found = simulate(runs, 2e-9)
+
+    logged = [line.split() for line in calls.read_text().splitlines()]
+    assert sorted(found) == sorted(run.name for run in runs)
+    assert simulate.decks == 4
+    assert len({folder for folder, *_ in logged}) == 4
+    assert all(copies == "1" for _, copies, _, _ in logged)
+    amplitudes = sorted(float(amplitude) for *_, amplitude in logged)
+    expected = sorted(run.charge / (5e-12 - 0.05e-12) for run in runs)
+    assert amplitudes == pytest.approx(expected, rel=1e-8)
 
 
 # ----------------------------------------------------------------------------
