@@ -52,15 +52,16 @@ review document.
      - high
      - The fault has no build; its command runs the strike step on one node and must exit non-zero
        with "no upset".
-     - Not built yet: ``siqra:fault:strike-node``. The command it will use,
-       ``python -m siqra strike``, exits 1 and prints "no upset up to 200 fC" on such a node.
+     - The ``strike_node`` fault of ``signoff/qcrit.toml``: with the source moved to the other
+       node, ``python -m siqra strike`` on dfxtp_1 slave.q exits 1 with "no upset up to 1000 fC".
    * - 1.5
      - Re-extraction in the study would erase the patched netlist of the pull-down fault.
      - medium
      - Only ``make netlists`` extracts; the study reads ``build/extracted/`` and stops with the
        cell's name when a file is missing.
-     - ``test_study.py::test_missing_netlist_stops_with_the_cell_name``; the fault itself is not
-       built yet: ``siqra:fault:pulldown-length``.
+     - ``test_study.py::test_missing_netlist_stops_with_the_cell_name``; the ``pulldown_length``
+       fault of ``signoff/qcrit.toml``, whose build reruns the dfxtp_1 study on the patched netlist
+       and is caught by ``de_misses_dfxtp_1``.
    * - 1.6
      - The pulse chain swallows pulses under about 70 ps, so the switched-capacitor threshold was
        never resolved, and the replay could pass by construction.
@@ -84,7 +85,7 @@ review document.
      - Verdict from the last VDD/2 crossing, 1 ns before the end, with the stop time doubled at
        most four times before "unsettled".
      - ``test_deck_rules.py``: last crossings 1.1 ns and 0.9 ns before the end. The slow-corner
-       case is a listed miss, finding 3.4.
+       case is a listed miss, finding P.4.
    * - 1.9
      - A plain-netlist table replayed on the extracted netlist misses on every row.
      - medium
@@ -102,7 +103,7 @@ review document.
      - CI estimated at 46 to 103 minutes on two cores.
      - high
      - Committed sizing, faults that rebuild only their step, single-thread costs.
-     - ``.ci/run`` prints the time of each part; the measured total, 157 s, is in the README, section 7.
+     - ``.ci/run`` prints the time of each part; the measured times are in the README, section 7.
    * - 1.12
      - A sum of one-parameter terms cannot meet the held-out bound at the corners of the VDD and
        tau_f box.
@@ -126,20 +127,20 @@ The findings that the project's own ngspice runs added are given in the followin
      - severity
      - fix
      - covered by
-   * - 3.1
+   * - P.1
      - An NMOS-drain strike on the node driven by the loop's strong forward inverter (dfxtp_1
        master.q and slave.qb, dlxtn_1 latch.qb) finds no upset up to 200 fC at 1.80 V and 1.28 V.
        The node is driven below ground and the forward inverter's gate-drain capacitance drags the
-       partner down with it, so the weak feedback stage cannot raise the partner within the 5 ps
-       strike at any charge.
+       partner down with it, so the weak feedback stage needs far more charge within the 5 ps
+       strike than on the other nodes.
      - high
-     - No value is written; each node stands on ``signoff/pending`` by name with its reason, and
-       ``python -m siqra pending`` fails CI when the study's list and the pending list differ. The
-       replay's row counts are the rows written (6 and 3 a corner).
-     - ``make ci-sample`` writes ``build/study/ci/de_no_value.csv``; ``[[rebuilt]]`` holds the
-       committed copy equal to it; ``test_pending.py``. The fall-time sweep will show the tau_f at
-       which these nodes upset: ``siqra:fall-time-sweep``.
-   * - 3.2
+     - The bracket's upper end was raised by the revision (section 5, finding 3.1) and again by
+       finding P.5; every such node now has a value at every supply, marked when its node went
+       more than 0.6 V beyond a rail.
+     - ``results/qcrit_de.csv``, rebuilt whole by ``make de-table`` in ``.ci/run`` and held equal
+       to the committed copy by ``[[rebuilt]]``; ``python -m siqra pending`` fails CI when a
+       measurement without a value is not on the list.
+   * - P.2
      - ngspice 45 read ``.lib sky130.lib.spice tt`` in about 10 s and the same section's files,
        included one by one, in about 0.5 s; one bisection of dfxtp_1 slave.q at 1.80 V took 10.6 s and then 2.3 s (runs here on 2026-12-20).
      - medium
@@ -148,7 +149,7 @@ The findings that the project's own ngspice runs added are given in the followin
        every file that the section reaches.
      - ``test_kit.py::test_section_text_names_files_from_the_run_folder``; the same Qcrit
        (7.101 fC on dfxtp_1 slave.q at 1.80 V) came from both forms.
-   * - 3.3
+   * - P.3
      - When the operating point of a node-search deck did not converge directly, ngspice fell back
        to gmin stepping, which drops ``.nodeset``; both copies then settled in one state and the
        loop was not seen under that vector (dfxtp_1 at CLK=1 D=1).
@@ -158,7 +159,7 @@ The findings that the project's own ngspice runs added are given in the followin
        than the hold vector of its clock level. ``results/nodes.md`` lists the unsolved vectors.
      - ``test_nodes.py``: a stepped operating point fails to parse; an unsolved vector that could
        hold the loop fails the search, one that could not is allowed.
-   * - 3.4
+   * - P.4
      - At ss, -40 C and 1.28 V the slave loop of dfxtp_1 stays metastable past 32 ns at step 11 of
        the bisection of slave.q under an NMOS-drain strike, so the verdict rule reports the step
        unsettled and the node has no value.
@@ -166,6 +167,27 @@ The findings that the project's own ngspice runs added are given in the followin
      - None yet; the rule is kept, and the miss is listed.
      - ``test_study.py::test_slave_node_at_ss_minus_40_1v28_settles``, a strict expected failure;
        ``siqra:verdict:dfxtp_1/slave.q/nmos/ss_n40C_1v28``.
+   * - P.5
+     - With the revision's upper end of 800 fC, the NMOS-drain strike on dfrtp_4 master.q
+       (a_761_289, stored 1) found no upset at any of the nine supplies (full study, run here on
+       2026-12-20). Runs with a 1600 fC end upset it at 810.1 fC at 1.80 V and 806.5 fC at 1.28 V,
+       with the node near -4.9 V.
+     - high
+     - Upper end 1000 fC, with 13 halvings, which leave a bracket ratio of 1.0012.
+     - ``test_strike.py::test_bracket_resolution_from_the_ends_and_halvings``; the dfrtp_4 rows of
+       ``results/qcrit_de.csv`` at every supply, replayed by ``replay_de_dfrtp_4`` at nine corners.
+   * - P.6
+     - With the upper end simulated first, the transient stopped at 800 fC ("timestep too small"
+       at 0.108 ns) on dfrtp_4 slave.q (a_1108_47, stored 0, PMOS-drain strike) at 1.65 V and
+       below, a node of a few hundred attofarads whose Qcrit is 7 to 13 fC. With a 1600 fC end,
+       the wrong-state strikes of the strike-node fault stopped at 1.16 pC and 1.48 pC on dfxtp_1.
+     - high
+     - The upper end is simulated only when no halving upset. The halvings take the same midpoints
+       as before, and the bracket's upper end is always a simulated upset. At 1000 fC all 16
+       wrong-state strikes of dfxtp_1 at 1.80 V and 1.28 V end in "no upset up to 1000 fC".
+     - ``test_strike.py``: the upper end is not run when a halving upset, a node above every
+       halving closes on the upper end, and an upper end run after an upsetting halving fails to
+       parse; the ``strike_node`` fault of ``signoff run``.
 
 4. Second review
 ================
@@ -193,10 +215,11 @@ held for the plan is given in the following table.
    * - 4.2
      - Tables of the full study that CI neither rebuilds nor replays could ship stale Qcrit.
      - high
-     - ``make study`` ends by playing back every row it wrote and commits a record with the hashes
-       of its tables and decks; CI fails when the record is missing or out of date. Until then no
-       table beyond the CI sample is committed.
-     - Not built yet: ``siqra:de-grid:committed``.
+     - The double-exponential table is rebuilt whole and replayed at all nine supplies in CI, so
+       its committed copy cannot go stale. Tables that CI does not rebuild wait for the record of
+       architecture section 7.3.
+     - ``[[rebuilt]]`` of ``signoff/qcrit.toml`` on ``results/qcrit_de.csv`` and the three other
+       committed tables; the record: ``siqra:record``.
    * - 4.3
      - The cache held parsed values, so a corrected parser kept serving old values from the cache.
      - high
@@ -212,3 +235,91 @@ held for the plan is given in the following table.
        the installation fails; ``make test``, ``make study`` and ``.ci/run`` call it.
      - ``test_setup.py``: a machine without both tools installs them, one with both calls no
        apt-get, a failed installation stops the set-up.
+
+5. Review of the revision for step 2
+====================================
+
+The findings of the review of the plan's revision for step 2 are given in the following table,
+numbered as in section 3 of the design review document. Finding 3.8 came from measurements and is
+covered here by a test; 3.9 belongs to the switched-capacitor step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 3.1
+     - The first landing left 27 NMOS-drain strikes on strong-driver nodes without a value; a
+       separate deck upset a_634_159 of dfxtp_1 at about 375 fC with the node near -2.7 V, and at
+       2 pC the transient stopped.
+     - high
+     - Upper end raised (1000 fC after finding P.5), a transient that stops short of its end is an
+       error with its own message, and every row carries the struck node's extreme voltage at the
+       upsetting end of the bracket, with rows more than 0.6 V beyond a rail marked.
+     - ``test_study.py::test_transient_that_stops_is_an_error_and_never_a_verdict`` (20 pC on
+       a_634_159); ``test_extreme_voltage.py``, a separate deck at the row's charge, within 1% plus
+       5 mV at two rows; ``test_study.py``: rows marked just past 0.6 V on each side;
+       ``results/qcrit_de.csv`` holds 360 rows with a value, 161 of them marked.
+   * - 3.2
+     - With nine corners in ``qcrit.toml``, a switched-capacitor bench would run at seven corners
+       without rows, and the ratio report would ask for 336 rows outside the sample.
+     - high
+     - The switched-capacitor replay and its fault live in ``signoff/sample.toml`` at the sample's
+       two corners; the histograms pair rows over the sample's node list.
+     - Not built yet: ``siqra:sc-bench``, ``siqra:ratio-histograms``.
+   * - 3.3
+     - One replay over all cells would make each double-exponential fault replay 720 decks, about
+       24 minutes of fault trials.
+     - high
+     - One replay bench a cell; the picocoulomb and pull-down faults are caught by the dfxtp_1
+       bench, and the pull-down fault rebuilds only the 72 bisections of dfxtp_1.
+     - The ``faults`` check of ``signoff run``, three of three caught; the cost of each trial is in
+       the README, section 7.
+   * - 3.4
+     - The sizing recompute would hit the cache, the candidate list was unordered, and a node no
+       size serves left no C_SN.
+     - medium
+     - Candidates ordered by W/L, every node sized at each C_SN, the least serving C_SN adopted,
+       the recompute run with a tenth of the step ceiling.
+     - Not built yet: ``siqra:sc-sizing``.
+   * - 3.5
+     - Python that runs after the cache changes no deck hash, so a record of deck hashes alone
+       would not see stale tables.
+     - medium
+     - The record also holds a SHA-256 over the package's source, and CI holds each rebuilt sample
+       row equal to the committed full-study row.
+     - Not built yet: ``siqra:record``. The double-exponential table needs no record: CI rebuilds
+       it whole.
+   * - 3.6
+     - On the strong-driver nodes the VDD by tau_f second difference is at least 112 fC, so a
+       one-parameter sum goes negative and a pair term without a knot at 10 ps cannot follow it.
+     - medium
+     - tau_f knots at 5, 10, 20 and 50 ps; a model at or below zero on its knot grid is rejected
+       for that node; a marked nominal row keeps its mark in the model entry.
+     - Not built yet: ``siqra:superposition-pairs``.
+   * - 3.7
+     - tt_120C_1v75 lies 1.9% of the supply range from a training supply, and one row floor for
+       model_rows could never be met or pass at zero.
+     - low
+     - Corner tt_120C_1v78; model_rows held per cell to the points drawn for it.
+     - Not built yet: ``siqra:model-bench``.
+   * - 3.8
+     - The state set by ``.ic`` leaves the stack node a_1017_47 of dfxtp_1 at its leakage
+       equilibrium, while a clocked write 1.7 ns before the strike leaves it lower, and slave.q
+       (stored 1, 1.28 V) then needs less charge.
+     - low
+     - None to the method, whose state is the held one; the difference is measured at one node
+       and reported, not gated.
+     - ``test_stored_state.py`` measures both: 4.905 fC with a_1017_47 at 0.921 V held, 4.771 fC
+       with it at 0.663 V written, 2.74% lower; README, section 4.
+   * - 3.9
+     - The sizing range could not serve the strong-driver nodes, and a large C_SN makes the weak
+       nodes upset almost at the least on-time.
+     - high
+     - C_SN up to 300 fF, weaker and stronger switch candidates, an on-time limit of 1 ns, and
+       the on-time in every row.
+     - Not built yet: ``siqra:sc-sizing``.
