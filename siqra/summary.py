@@ -83,6 +83,8 @@ def read_table(path) -> list[dict]:
             raise SummaryError(f"{where}: strike {record['strike']!r} is neither nmos nor pmos")
         if record["marked"] not in ("0", "1"):
             raise SummaryError(f"{where}: marked {record['marked']!r} is neither 0 nor 1")
+        if record["state"] != {"nmos": "1", "pmos": "0"}[record["strike"]]:
+            raise SummaryError(f"{where}: state {record['state']!r} does not go with a {record['strike']} strike")
         rows.append(record)
     return rows
 

@@ -184,6 +184,14 @@ def test_garbled_number_in_the_table_fails_with_file_and_line(tmp_path, column, 
         summary.read_table(table)
 
 
+@pytest.mark.parametrize("state, strike_type", [("0", "nmos"), ("1", "pmos"), ("2", "nmos")])
+def test_state_that_does_not_go_with_the_strike_fails(tmp_path, state, strike_type):
+    rows  = [{**measured(DFF, "slave.q", 1, "7.101"), "state": state, "strike": strike_type}]
+    table = write(tmp_path / "qcrit_de.csv", TABLE_COLUMNS, rows)
+    with pytest.raises(SummaryError, match=r"qcrit_de.csv:2: state .* does not go with"):
+        summary.read_table(table)
+
+
 def test_garbled_supply_in_the_no_value_list_fails_with_file_and_line(tmp_path):
     missing = write(tmp_path / "de_no_value.csv", NO_VALUE_COLUMNS, [{**without(DFF, "slave.q", 1), "vdd_v": "high"}])
     with pytest.raises(SummaryError, match=r"de_no_value.csv:2: vdd_v 'high' is not a finite number"):
