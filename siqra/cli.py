@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import ngspice, pending, report, strike, study
+from . import ngspice, pending, report, strike, study, summary
 from .cells import STUDY_CELLS, UnknownCellError, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -131,6 +131,6 @@ def main(argv=None) -> int:
                    "pending": command_pending}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
-            pending.PendingError, UnknownCellError) as problem:
+            pending.PendingError, summary.SummaryError, UnknownCellError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

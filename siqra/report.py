@@ -2,9 +2,20 @@
 # report.py: short reports of the study's results
 # ----------------------------------------------------------------------------
 
+import csv
+from pathlib import Path
+
 from .cells import STUDY_CELLS
 from .nodes import vector_text
 from .strike import BEYOND_RAIL_LIMIT_V
+
+
+def write_csv(path: Path, columns: list[str], rows: list[dict]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
 
 
 def nodes_markdown(found: dict, command: str) -> str:

@@ -2,18 +2,18 @@
 # study.py: plans, runs and tabulates a Qcrit study
 # ----------------------------------------------------------------------------
 
-import csv
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice, nodes, report, strike
+from . import ngspice, nodes, report, strike, summary
 from .cells import CI_CELLS, STUDY_CELLS, CellSpec, study_cell
 from .decks import environment
 from .kit import Kit, supply_grid
 from .netlist import Netlist, NetlistError, read_extracted
 from .pending import NO_VALUE_COLUMNS
 from .pool import Cache, Job, MeasureError, Outcome, run_jobs
+from .report import write_csv
 
 NOMINAL = strike.Conditions()
 
@@ -193,14 +193,6 @@ def de_row(spec: CellSpec, one: strike.Strike, at: strike.Conditions, outcome: O
     }
 
 
-def write_csv(path: Path, columns: list[str], rows: list[dict]) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 def run_row(outcome: Outcome) -> dict:
     value = outcome.value if outcome.ok else None
     seconds = getattr(value, "transient_seconds", ()) or ()
@@ -280,7 +272,6 @@ def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
                    f"Double-exponential Qcrit, {scope} scope, tt, 25 C, tau_f {NOMINAL.tau_f_ps:g} ps")
 
     # summaries, from the tables as written
-    from . import summary
     summary.write_summaries(summary.read_table(folder / "qcrit_de.csv"),
                             summary.read_no_value(folder / "de_no_value.csv"), folder)
     return StudyResult(rows, no_value, loops)

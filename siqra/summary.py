@@ -9,7 +9,7 @@ from pathlib import Path
 from .cells import PREFIX, STUDY_CELLS
 from .pending import NO_VALUE_COLUMNS
 from .strike import BEYOND_RAIL_LIMIT_V
-from .study import write_csv
+from .report import write_csv
 
 TABLE_COLUMNS = ["cell", "loop", "role", "net", "state", "strike", "vdd_v", "qcrit_fc", "marked"]
 STRIKES       = ("nmos", "pmos")

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from siqra import ngspice, strike, study
+from siqra import ngspice, report, strike, study
 from siqra.cells import SUPPLIES, supply_net
 from siqra.decks import environment
 from siqra.netlist import subckt_text
@@ -172,7 +172,7 @@ def test_written_state_against_held_state(kit, extracted, cache, tmp_path):
         {"state_by": "write", "qcrit_fc": study.significant(written_qcrit, 4),
          "v_stack_v": f"{written_levels['stack']:.3f}", "qcrit_difference_pct": f"{difference:.2f}"},
     ]
-    study.write_csv(FIGURES, ["state_by", "qcrit_fc", "v_stack_v", "qcrit_difference_pct"], rows)
+    report.write_csv(FIGURES, ["state_by", "qcrit_fc", "v_stack_v", "qcrit_difference_pct"], rows)
 
     print()
     print(f"held    (.ic):  Qcrit {held_qcrit:.4g} fC, {STACK} {held_levels['stack']:.3f} V, "

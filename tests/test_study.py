@@ -98,6 +98,11 @@ def test_unknown_scope_and_off_grid_supply_fail(kit, monkeypatch, tmp_path):
         study.run_study(kit, "odd", tmp_path)
 
 
+def test_cell_outside_the_scope_is_refused(kit, tmp_path):
+    with pytest.raises(study.StudyError, match="dfrtp_4 not in the sample scope"):
+        study.run_study(kit, "sample", tmp_path, only=["dfrtp_4"])
+
+
 def test_unknown_cell_is_refused():
     with pytest.raises(UnknownCellError, match="not a study cell"):
         study_cell("dfxtp_9")
