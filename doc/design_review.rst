@@ -188,6 +188,14 @@ The findings that the project's own ngspice runs added are given in the followin
      - ``test_strike.py``: the upper end is not run when a halving upset, a node above every
        halving closes on the upper end, and an upper end run after an upsetting halving fails to
        parse; the ``strike_node`` fault of ``signoff run``.
+   * - P.7
+     - The picocoulomb patch was made against the table writer before its voltage columns changed,
+       so in the first CI run of this step it no longer applied and the fault check failed.
+     - medium
+     - The patch was made again against the writer as it is, and every patch is applied to the
+       tree by a test before sign-off.
+     - ``test_faults.py``: each patch of ``signoff/qcrit.toml`` applies with ``patch --dry-run``
+       and says in its first line that it is a deliberate test bug.
 
 4. Second review
 ================
