@@ -171,4 +171,4 @@ The costs measured in the CI run of 2026-12-20 at commit d8e2a6e (`bash .ci/run`
 | fault `strike_node` | 3 s |
 | CI in all | 1333 s |
 
-signoff ran the replay benches several at a time on the 8 cores. On a machine of two cores the replay would take about 300 s (the 592 s of bench time shared by two), so CI there is estimated at about 26 minutes, within the 60 minutes that it must keep.
+signoff ran the replay benches several at a time and kept the 8 cores busy. On a machine of two cores the replay benches would take about four times as long, about 320 s, and the fault replays about 120 s, so CI there is estimated at about 28 minutes, within the 60 minutes that it must keep; this estimate was not run.
