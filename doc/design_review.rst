@@ -180,11 +180,13 @@ The findings that the project's own ngspice runs added are given in the followin
      - With the upper end simulated first, the transient stopped at 800 fC ("timestep too small"
        at 0.108 ns) on dfrtp_4 slave.q (a_1108_47, stored 0, PMOS-drain strike) at 1.65 V and
        below, a node of a few hundred attofarads whose Qcrit is 7 to 13 fC. With a 1600 fC end,
-       the wrong-state strikes of the strike-node fault stopped at 1.16 pC and 1.48 pC on dfxtp_1.
+       the wrong-state strikes of the strike-node fault stopped at 1.16 pC and 1.48 pC on dfxtp_1
+       (runs here on 2026-12-20).
      - high
      - The upper end is simulated only when no halving upset. The halvings take the same midpoints
        as before, and the bracket's upper end is always a simulated upset. At 1000 fC all 16
-       wrong-state strikes of dfxtp_1 at 1.80 V and 1.28 V end in "no upset up to 1000 fC".
+       wrong-state strikes of dfxtp_1 at 1.80 V and 1.28 V ended in "no upset up to 1000 fC" (a
+       run here on 2026-12-20).
      - ``test_strike.py``: the upper end is not run when a halving upset, a node above every
        halving closes on the upper end, and an upper end run after an upsetting halving fails to
        parse; the ``strike_node`` fault of ``signoff run``.
@@ -271,7 +273,8 @@ covered here by a test; 3.9 belongs to the switched-capacitor step.
      - ``test_study.py::test_transient_that_stops_is_an_error_and_never_a_verdict`` (20 pC on
        a_634_159); ``test_extreme_voltage.py``, a separate deck at the row's charge, within 1% plus
        5 mV at two rows; ``test_study.py``: rows marked just past 0.6 V on each side;
-       ``results/qcrit_de.csv`` holds 360 rows with a value, 161 of them marked.
+       ``results/qcrit_de.csv`` holds 360 rows with a value, 161 of them marked (the CI run of
+       2026-12-20 at commit d8e2a6e).
    * - 3.2
      - With nine corners in ``qcrit.toml``, a switched-capacitor bench would run at seven corners
        without rows, and the ratio report would ask for 336 rows outside the sample.
@@ -323,7 +326,8 @@ covered here by a test; 3.9 belongs to the switched-capacitor step.
      - None to the method, whose state is the held one; the difference is measured at one node
        and reported, not gated.
      - ``test_stored_state.py`` measures both: 4.905 fC with a_1017_47 at 0.921 V held, 4.771 fC
-       with it at 0.663 V written, 2.74% lower; README, section 4.
+       with it at 0.663 V written, 2.74% lower, in the CI run of 2026-12-20 at commit d8e2a6e;
+       README, section 4.4.
    * - 3.9
      - The sizing range could not serve the strong-driver nodes, and a large C_SN makes the weak
        nodes upset almost at the least on-time.
