@@ -50,7 +50,7 @@ The method is given in full in the architecture document; this section states wh
 7. **Verdict.** From the last VDD/2 crossing of both loop nodes, which must lie 1 ns before the end with both nodes within 10% of VDD of a rail; otherwise the stop time doubles from 2 ns, four times at most, and then the run is unsettled, which gives no value.
 8. **Load.** 5 fF on the data output.
 
-Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself: ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly.
+Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
 
 ## 4. Results
 
