@@ -701,13 +701,20 @@ def write_outcomes(path: Path, report: Report) -> None:
 # Command line
 # ----------------------------------------------------------------------------
 
+def positive(text: str) -> int:
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {value}")
+    return value
+
+
 def arguments(argv=None) -> argparse.Namespace:
     parser = argparse.ArgumentParser(description="Replays Qcrit rows at 0.98 and 1.02 of Qcrit in ngspice.")
     parser.add_argument("--cell", required=True, help="full cell name, as in the table")
     parser.add_argument("--table", required=True, type=Path, help="Qcrit table (CSV)")
     parser.add_argument("--netlist-kind", required=True, choices=KINDS,
                         help="kind of netlist that $SIGNOFF_NETLIST holds")
-    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once (default {JOBS})")
+    parser.add_argument("--jobs", type=positive, default=JOBS, help=f"ngspice runs at once (default {JOBS})")
     return parser.parse_args(argv)
 
 
@@ -716,7 +723,7 @@ def main(argv=None) -> int:
     try:
         bench = bench_from_environment()
         cell  = read_cell(bench.netlist.read_text(errors="replace"), args.cell)
-        simulate = Ngspice(cell, bench, jobs=max(1, args.jobs))
+        simulate = Ngspice(cell, bench, jobs=args.jobs)
         report = replay_table(args.table, cell, bench.corner, args.netlist_kind, simulate)
     except BenchError as error:
         print(f"replay: {error}", file=sys.stderr)

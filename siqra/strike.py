@@ -128,20 +128,24 @@ def forced_points(t_strike_s: float, tau_f_s: float) -> list[float]:
     return times
 
 
-def render(netlist: Netlist, spec: CellSpec, strike: Strike, conditions: Conditions,
-           identity: str, models: str) -> str:
+def forced_text(t_strike_s: float, tau_f_s: float) -> str:
+    """PWL corners of the idle source that forces time points around the strike."""
+    return " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate([0.0] + forced_points(t_strike_s, tau_f_s)))
+
+
+def deck_values(netlist: Netlist, spec: CellSpec, strike: Strike, conditions: Conditions,
+                identity: str, models: str) -> dict:
+    """The values of a bisection deck, for strike_de.sp.j2 and decks built on its parts."""
     vdd    = conditions.vdd
     inputs = dict(strike.loop.vector)
     if set(inputs) != set(input_pins(netlist, spec)):
         raise MeasureError(f"{netlist.cell}: hold vector {strike.loop.vector_text} does not name every input")
 
-    ports = [supply_net(pin) if pin in SUPPLIES else pin.lower() for pin in netlist.ports]
-
+    ports    = [supply_net(pin) if pin in SUPPLIES else pin.lower() for pin in netlist.ports]
     t_strike = T_STRIKE_NS * 1e-9
     tau_f    = conditions.tau_f_ps * 1e-12
-    forced   = " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate([0.0] + forced_points(t_strike, tau_f)))
 
-    return environment().get_template("strike_de.sp.j2").render(
+    return dict(
         cell=netlist.cell, role=strike.node.role, net=strike.node.net, state=strike.state,
         strike=strike.strike, vdd=f"{vdd:g}", identity=identity, models=models,
         process=conditions.process, temp_c=f"{conditions.temp_c:g}", subckt=subckt_text(netlist),
@@ -151,10 +155,16 @@ def render(netlist: Netlist, spec: CellSpec, strike: Strike, conditions: Conditi
         partner_probe=probe(strike.partner.net, netlist.ports),
         node_level=f"{strike.state * vdd:g}", partner_level=f"{(1 - strike.state) * vdd:g}",
         t_strike=f"{t_strike:g}", tau_r=f"{conditions.tau_r_ps * 1e-12:g}", tau_f=f"{tau_f:g}",
-        forced=forced, rail_share=RAIL_SHARE, settle=f"{SETTLE_NS * 1e-9:g}",
+        forced=forced_text(t_strike, tau_f), rail_share=RAIL_SHARE, settle=f"{SETTLE_NS * 1e-9:g}",
         window=f"{WINDOW_NS * 1e-9:g}", doublings=DOUBLINGS, halvings=HALVINGS,
         q_low=f"{Q_LOW_FC * 1e-15:g}", q_high=f"{Q_HIGH_FC * 1e-15:g}", t_step=f"{T_STEP_PS * 1e-12:g}",
     )
+
+
+def render(netlist: Netlist, spec: CellSpec, strike: Strike, conditions: Conditions,
+           identity: str, models: str) -> str:
+    values = deck_values(netlist, spec, strike, conditions, identity, models)
+    return environment().get_template("strike_de.sp.j2").render(**values)
 
 
 # ----------------------------------------------------------------------------

@@ -548,6 +548,14 @@ def test_plain_row_prints_a_miss_without_simulating(tmp_path):
     assert not list((tmp_path / "run").glob("*.sp"))
 
 
+def test_jobs_below_one_are_refused(tmp_path):
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "--cell", CELL, "--table", "t.csv", "--netlist-kind", "extracted",
+         "--jobs", "0"], cwd=ROOT, env=signoff_environment(tmp_path), capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "must be at least 1" in result.stderr
+
+
 def test_missing_environment_exits_non_zero(tmp_path):
     environment = signoff_environment(tmp_path)
     del environment["SIGNOFF_HEADER"]

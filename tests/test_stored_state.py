@@ -7,9 +7,7 @@ import re
 import pytest
 
 from siqra import ngspice, report, strike, study
-from siqra.cells import SUPPLIES, supply_net
 from siqra.decks import environment
-from siqra.netlist import subckt_text
 from siqra.pool import Job, MeasureError, run_jobs
 
 from conftest import CASES, ROOT
@@ -56,30 +54,12 @@ def wave(vdd: float, edges) -> str:
 # Decks
 # ----------------------------------------------------------------------------
 
-def shared_values(kit, entry, one: strike.Strike, at: strike.Conditions) -> dict:
-    """The values that strike.render gives the study's deck, less the strike timing."""
-    netlist, vdd = entry.netlist, at.vdd
-    ports = [supply_net(pin) if pin in SUPPLIES else pin.lower() for pin in netlist.ports]
-    return dict(
-        cell=netlist.cell, role=one.node.role, net=one.node.net, state=one.state, strike=one.strike,
-        vdd=f"{vdd:g}", identity=ngspice.header_lines(kit, at.process),
-        models=ngspice.model_lines(kit, at.process), process=at.process, temp_c=f"{at.temp_c:g}",
-        subckt=subckt_text(netlist), ports=" ".join(ports), output=entry.spec.output,
-        load_ff=f"{at.load_ff:g}", probe=strike.probe(one.node.net, netlist.ports),
-        partner_probe=strike.probe(one.partner.net, netlist.ports),
-        tau_r=f"{at.tau_r_ps * 1e-12:g}", tau_f=f"{at.tau_f_ps * 1e-12:g}",
-        rail_share=strike.RAIL_SHARE, settle=f"{strike.SETTLE_NS * 1e-9:g}",
-        doublings=strike.DOUBLINGS, halvings=strike.HALVINGS,
-        q_low=f"{strike.Q_LOW_FC * 1e-15:g}", q_high=f"{strike.Q_HIGH_FC * 1e-15:g}",
-        t_step=f"{strike.T_STEP_PS * 1e-12:g}",
-    )
-
-
 def written_deck(kit, entry, one: strike.Strike, at: strike.Conditions) -> str:
-    values   = shared_values(kit, entry, one, at)
+    """The study's deck values, with the strike moved after a clocked write."""
+    values   = strike.deck_values(entry.netlist, entry.spec, one, at, ngspice.header_lines(kit, at.process),
+                                  ngspice.model_lines(kit, at.process))
     t_strike = (WRITE_FALL_NS + AFTER_CLOSE_NS) * 1e-9
     window   = t_strike + (strike.WINDOW_NS - strike.T_STRIKE_NS) * 1e-9
-    points   = [0.0] + strike.forced_points(t_strike, at.tau_f_ps * 1e-12)
     waves    = {
         "CLK": wave(at.vdd, [CLEAR_RISE_NS, CLEAR_FALL_NS, WRITE_RISE_NS, WRITE_FALL_NS]),
         "D":   wave(at.vdd, [DATA_RISE_NS, DATA_FALL_NS]),
@@ -88,7 +68,7 @@ def written_deck(kit, entry, one: strike.Strike, at: strike.Conditions) -> str:
     assert all(level == 0 for _, level in one.loop.vector)
     values.update(
         waves=list(waves.items()), t_strike=f"{t_strike:g}", window=f"{window:g}",
-        forced=" ".join(f"{t:.6e} {i % 2}" for i, t in enumerate(points)),
+        forced=strike.forced_text(t_strike, at.tau_f_ps * 1e-12),
         t_close_ns=f"{WRITE_FALL_NS:g}", delay_ns=f"{AFTER_CLOSE_NS:g}",
         t_look=f"{t_strike - LOOK_AHEAD_PS * 1e-12:g}",
         t_cleared=f"{(DATA_RISE_NS - EDGE_NS) * 1e-9:g}",
