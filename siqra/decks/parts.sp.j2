@@ -169,3 +169,127 @@ print bracket_low bracket_high
 echo siqra: done
 .endc
 {%- endmacro %}
+
+
+{#- Switched-capacitor injector of the switched-capacitor paper (section
+    II): preset switch, C_SN behind a 0 V sense source, a chain of four
+    inverters that shapes the edge pair on "in", the injection switch from
+    C_SN to the node and its half-dummy on the inverted pulse. Reads the
+    deck's values (imported with context); "node" is the struck net. -#}
+{% macro injector(node) -%}
+* preset switch: C_SN starts at {{ preset_level }} V and is left floating
+Vpreset preset 0 PWL(0 {{ preset_on }} {{ t_preset }} {{ preset_on }} {{ t_preset_off }} {{ preset_off }})
+XP_N1 sn preset {{ preset_rail }} {{ preset_body }} {{ preset_device }} w={{ preset_w }} l={{ preset_l }}
+
+* C_SN, ideal and linear, behind a 0 V sense source
+Vsn sn csn 0
+Csn csn 0 {{ csn }}
+
+* pulse chain on its own supply
+Vchain chain 0 {{ chain_supply }}
+Vin in 0 PULSE({{ idle }} {{ active }} {{ t_pulse }} {{ t_edge }} {{ t_edge }} {{ pw_first }} 1)
+{% for stage_in, stage_out in [("in", "s1"), ("s1", "s2"), ("s2", "gb"), ("gb", "g")] -%}
+X{{ stage_out }}_p {{ stage_out }} {{ stage_in }} chain chain {{ chain_pfet }} w={{ chain_pw }} l={{ chain_l }}
+X{{ stage_out }}_n {{ stage_out }} {{ stage_in }} 0 0 {{ chain_nfet }} w={{ chain_nw }} l={{ chain_l }}
+{% endfor %}
+* injection switch and its half-dummy
+Xswitch {{ node }} g sn {{ switch_body }} {{ switch_device }} w={{ switch_w }} l={{ switch_l }} {{ switch_diffusion }}
+Xdummy {{ node }} gb {{ node }} {{ switch_body }} {{ switch_device }} w={{ dummy_w }} l={{ switch_l }} {{ dummy_diffusion }}
+{%- endmacro %}
+
+
+{#- One injection at the width in vector w, with the stop doubled until the
+    verdict rule settles. Widths are whole femtoseconds (w_fs), the time
+    resolution of ngspice's source breakpoints, and stay under a nanosecond
+    where $& writes them exactly. Leaves verdict, charge and on_time in the
+    const plot and prints one run line; needs inject_limits(). -#}
+{% macro inject_once(tag) -%}
+  let w       = w_fs * 1e-15
+  let pw      = w - t_edge
+  let stop    = t_pulse + w + window
+  let tries   = 0
+  let verdict = -1
+
+  while tries le {{ doublings }}
+    alter @vin[pulse] = [ {{ idle }} {{ active }} {{ t_pulse }} {{ t_edge }} {{ t_edge }} $&pw 1 ]
+    tran {{ t_step }} $&stop
+    rusage trantime
+
+    * transient reached its stop; $& writes six digits
+    let tend = time[length(time) - 1]
+    if tend lt stop * 0.9999
+      echo siqra: error transient stopped at $&tend s of $&stop s at width $&w s
+      quit
+    end
+
+    * gate crossings and the on-time
+    let t_first = -1
+    meas tran t_first when v(g)=$&gate_half cross=1
+    let t_second = -1
+    meas tran t_second when v(g)=$&gate_half cross=2
+    let t_last = -1
+    meas tran t_last when v(g)=$&gate_half cross=LAST
+    if t_first lt 0
+      echo siqra: error the gate of the switch never crossed at width $&w s
+      quit
+    end
+    if t_second ne t_last
+      echo siqra: error the gate of the switch crossed other than twice at width $&w s
+      quit
+    end
+    let on_time = t_last - t_first
+
+    * C_SN voltage before and after the injection
+    let t_initial = t_first - lead
+    let t_final   = t_last + lead
+    let v_initial = 0
+    meas tran v_initial find v(sn) at=$&t_initial
+    let v_final = 0
+    meas tran v_final find v(sn) at=$&t_final
+{% if strike == "nmos" %}    let charge = c_sn * (v_final - v_initial)
+{% else %}    let charge = c_sn * (v_initial - v_final)
+{% endif %}
+{{ judge(probe, partner_probe) }}
+{{ extreme(strike, probe) }}
+    echo siqra: run {{ tag }} $&k width $&w on $&on_time first $&t_first last $&t_last initial $&t_initial $&v_initial final $&t_final $&v_final charge $&charge stop $&stop extreme $&vext verdict $&result
+
+    set result_text = "$&result"
+    set on_text     = "$&on_time"
+    set charge_text = "$&charge"
+    set plot_name   = $curplot
+    setplot const
+    destroy $plot_name
+    let verdict = $result_text
+    let on_time = $on_text
+    let charge  = $charge_text
+    if verdict ge 0
+      break
+    end
+    let window = window * 2
+    let stop   = t_pulse + w + window
+    let tries  = tries + 1
+  end
+  let window = {{ window }}
+  if verdict lt 0
+    echo siqra: error unsettled at width $&w s
+    quit
+  end
+{%- endmacro %}
+
+
+{#- Limits that inject_once reads, as the deck's const vectors. -#}
+{% macro inject_limits() -%}
+let vdd       = {{ vdd }}
+let vhalf     = vdd / 2
+let margin    = {{ rail_share }} * vdd
+let settle    = {{ settle }}
+let window    = {{ window }}
+let start1    = {{ state }}
+let start2    = 1 - start1
+let c_sn      = {{ csn }}
+let gate_half = {{ gate_half }}
+let t_pulse   = {{ t_pulse }}
+let t_edge    = {{ t_edge }}
+let lead      = {{ lead }}
+let w_pass_fs = {{ w_pass_fs }}
+{%- endmacro %}
