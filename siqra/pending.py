@@ -69,9 +69,12 @@ def supply_text(vdd_v: str) -> str:
     return f"{float(vdd_v):.2f}".replace(".", "v")
 
 
-def no_value_key(record: dict) -> str:
+METHODS = ("de", "sc")
+
+
+def no_value_key(record: dict, method: str = "de") -> str:
     short = record["cell"].removeprefix("sky130_fd_sc_hd__")
-    return f"siqra:de:{short}/{record['role']}/{record['strike']}/{supply_text(record['vdd_v'])}"
+    return f"siqra:{method}:{short}/{record['role']}/{record['strike']}/{supply_text(record['vdd_v'])}"
 
 
 def read_no_value(path: Path) -> list[dict]:
@@ -88,10 +91,10 @@ def read_no_value(path: Path) -> list[dict]:
     return records
 
 
-def covered_pairs(folder: Path) -> set[tuple[str, str]]:
+def covered_pairs(folder: Path, method: str = "de") -> set[tuple[str, str]]:
     """(cell without prefix, supply as 1v80) of every measurement that a study folder's tables hold."""
     covered = set()
-    for name in ("qcrit_de.csv", "de_no_value.csv"):
+    for name in (f"qcrit_{method}.csv", f"{method}_no_value.csv"):
         path = folder / name
         if not path.is_file():
             raise PendingError(f"{path} is missing; run the study first")
@@ -107,19 +110,20 @@ def covered_pairs(folder: Path) -> set[tuple[str, str]]:
     return covered
 
 
-def check_no_value(records: list[dict], rows: list[Row], covered: set[tuple[str, str]]) -> list[str]:
-    """Each node without a value stands on the list with its reason, and no other de row of the
-    covered cells and supplies does; covered holds (cell without prefix, supply as 1v80) pairs."""
+def check_no_value(records: list[dict], rows: list[Row], covered: set[tuple[str, str]],
+                   method: str = "de") -> list[str]:
+    """Each node without a value stands on the list with its reason, and no other row of the method
+    for the covered cells and supplies does; covered holds (cell without prefix, supply as 1v80) pairs."""
     problems = []
     listed = {}
     for row in rows:
         name, check, item = row.parts
         fields = item.split("/")
-        if (name, check) == ("siqra", "de") and len(fields) == 4 and (fields[0], fields[3]) in covered:
+        if (name, check) == ("siqra", method) and len(fields) == 4 and (fields[0], fields[3]) in covered:
             listed[row.key] = row
     wanted = {}
     for record in records:
-        key = no_value_key(record)
+        key = no_value_key(record, method)
         wanted[key] = record
         if key not in listed:
             problems.append(f"{key} has no value ({record['reason']}) and is not on the pending list")

@@ -78,6 +78,18 @@ def test_row_of_a_supply_outside_the_study_is_left_alone():
     assert pending.check_no_value([], [row], SEEN) == []
 
 
+def test_switched_capacitor_node_stands_under_its_own_key():
+    row = Row("siqra:sc:dfxtp_1/master.q/nmos/1v80", "no injector size serves it: served at no C_SN")
+    record = dict(NODE, reason="no injector size serves it: served at no C_SN")
+    assert pending.check_no_value([record], [row], SEEN, "sc") == []
+    [problem] = pending.check_no_value([record], [row], SEEN, "de")
+    assert KEY in problem
+
+
+def test_double_exponential_row_is_left_alone_by_the_switched_capacitor_check():
+    assert pending.check_no_value([], [Row(KEY, "no upset up to 200 fC")], SEEN, "sc") == []
+
+
 def test_reason_that_differs_from_the_study_fails():
     [problem] = pending.check_no_value([NODE], [Row(KEY, "unsettled at step 11 here")], SEEN)
     assert "the study found" in problem
