@@ -1,0 +1,353 @@
+# ----------------------------------------------------------------------------
+# test_ratios.py: pairing and histograms of the Qcrit ratio
+# ----------------------------------------------------------------------------
+
+import csv
+
+import pytest
+
+from siqra import ratios
+from siqra.ratios import Pair, RatioError
+
+from conftest import ROOT
+
+DFF   = "sky130_fd_sc_hd__dfxtp_1"
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+
+RESULTS   = ROOT / "results" / "qcrit_de.csv"
+PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
+
+NETS = {
+    (DFF, "master.q"):  ("master", "a_634_159"),
+    (DFF, "master.qb"): ("master", "a_466_413"),
+    (DFF, "slave.q"):   ("slave",  "a_891_413"),
+    (DFF, "slave.qb"):  ("slave",  "a_1059_315"),
+    (LATCH, "latch.q"):  ("latch",  "a_560_47"),
+    (LATCH, "latch.qb"): ("latch",  "a_715_21"),
+}
+
+TABLE_COLUMNS = ["cell", "loop", "role", "net", "state", "strike", "vdd_v", "qcrit_fc", "marked"]
+
+
+def node(cell, role, state, vdd="1.80"):
+    loop, net = NETS[(cell, role)]
+    return {"cell": cell, "loop": loop, "role": role, "net": net, "state": str(state),
+            "strike": "nmos" if state == 1 else "pmos", "vdd_v": vdd}
+
+
+def row(cell, role, state, qcrit, vdd="1.80"):
+    return {**node(cell, role, state, vdd), "qcrit_fc": qcrit, "marked": "0"}
+
+
+def write(path, columns, records):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n", extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(records)
+    return path
+
+
+def paired(folder, nodes, sc_rows, de_rows):
+    """Pairs through the files, as the report reads them."""
+    return ratios.pair(ratios.read_nodes(write(folder / "nodes.csv", ratios.NODE_COLUMNS, nodes)),
+                       ratios.read_qcrit(write(folder / "qcrit_sc.csv", TABLE_COLUMNS, sc_rows), "sc"),
+                       ratios.read_qcrit(write(folder / "qcrit_de.csv", TABLE_COLUMNS, de_rows), "de"))
+
+
+def made(ratio, role="slave.q", strike="nmos", vdd=1.80, cell=DFF, de_fc=10.0):
+    return Pair(cell, role, NETS[(cell, role)][1], 1 if strike == "nmos" else 0, strike, vdd,
+                ratio * de_fc, de_fc)
+
+
+SAMPLE = [node(DFF, "slave.q", 1), node(DFF, "master.q", 0), node(LATCH, "latch.qb", 1),
+          node(DFF, "slave.q", 1, vdd="1.28")]
+SC     = [row(DFF, "slave.q", 1, "14.2"), row(DFF, "master.q", 0, "30.57"), row(LATCH, "latch.qb", 1, "4.5"),
+          row(DFF, "slave.q", 1, "9.9", vdd="1.28")]
+DE     = [row(DFF, "slave.q", 1, "7.1"), row(DFF, "master.q", 0, "20.38"), row(LATCH, "latch.qb", 1, "6.0"),
+          row(DFF, "slave.q", 1, "3.96", vdd="1.28")]
+
+
+# ----------------------------------------------------------------------------
+# Pairing
+# ----------------------------------------------------------------------------
+
+def test_pairing_gives_the_ratio_of_each_node_line(tmp_path):
+    pairs = paired(tmp_path, SAMPLE, SC[::-1], DE)
+    assert [(p.cell, p.role, p.net, p.state, p.strike, p.vdd) for p in pairs] == [
+        (DFF, "slave.q", "a_891_413", 1, "nmos", 1.80), (DFF, "master.q", "a_634_159", 0, "pmos", 1.80),
+        (LATCH, "latch.qb", "a_715_21", 1, "nmos", 1.80), (DFF, "slave.q", "a_891_413", 1, "nmos", 1.28)]
+    assert [(p.sc_fc, p.de_fc) for p in pairs] == [(14.2, 7.1), (30.57, 20.38), (4.5, 6.0), (9.9, 3.96)]
+    assert [p.ratio for p in pairs] == pytest.approx([2.0, 1.5, 0.75, 2.5], rel=1e-12)
+
+
+def test_supplies_are_compared_as_numbers(tmp_path):
+    pairs = paired(tmp_path, [node(DFF, "slave.q", 1, vdd="1.8")], [row(DFF, "slave.q", 1, "14.2", vdd="1.80")],
+                   [row(DFF, "slave.q", 1, "7.1", vdd="1.800")])
+    assert [(p.vdd, p.ratio) for p in pairs] == [(1.8, 2.0)]
+
+
+def test_rows_outside_the_node_list_are_ignored(tmp_path):
+    outside = [row(DFF, "slave.q", 1, "5.0", vdd="1.56"), row(DFF, "slave.qb", 1, "abc"),
+               row(LATCH, "latch.q", 0, ""), {**row(DFF, "slave.q", 1, "7.1"), "cell": "sky130_fd_sc_hd__dfxtp_2"},
+               {**row(DFF, "master.qb", 1, "7.5"), "vdd_v": "high"}]
+    pairs = paired(tmp_path, SAMPLE, SC + outside, outside + DE)
+    assert len(pairs) == len(SAMPLE)
+
+
+@pytest.mark.parametrize("method, label", [("sc", "switched-capacitor"), ("de", "double-exponential")])
+def test_missing_row_fails(tmp_path, method, label):
+    sc = SC[:2] + SC[3:] if method == "sc" else SC
+    de = DE[:2] + DE[3:] if method == "de" else DE
+    with pytest.raises(RatioError, match=rf"1 problem pairing.*\n  dlxtn_1 latch.qb state 1 nmos 1.80 V "
+                                         rf"\(.*nodes.csv:4\): no {label} row$"):
+        paired(tmp_path, SAMPLE, sc, de)
+
+
+@pytest.mark.parametrize("method, label", [("sc", "switched-capacitor"), ("de", "double-exponential")])
+def test_duplicate_row_fails_with_both_lines(tmp_path, method, label):
+    again = {**row(DFF, "slave.q", 1, "7.2"), "vdd_v": "1.8"}
+    sc    = SC + [again] if method == "sc" else SC
+    de    = [again] + DE if method == "de" else DE
+    lines = "qcrit_sc.csv:2, .*qcrit_sc.csv:6" if method == "sc" else "qcrit_de.csv:2, .*qcrit_de.csv:3"
+    with pytest.raises(RatioError, match=rf"dfxtp_1 slave.q state 1 nmos 1.80 V \(.*nodes.csv:2\): "
+                                         rf"2 {label} rows \(.*{lines}\)"):
+        paired(tmp_path, SAMPLE, sc, de)
+
+
+@pytest.mark.parametrize("method", ["sc", "de"])
+@pytest.mark.parametrize("text, words", [
+    ("abc", "'abc' is not a finite number"),
+    ("",    "is empty"),
+    ("nan", "'nan' is not a finite number"),
+    ("inf", "'inf' is not a finite number"),
+    ("-1",  "'-1' is not positive"),
+    ("0",   "'0' is not positive"),
+])
+def test_garbled_qcrit_fails(tmp_path, method, text, words):
+    sc = [{**SC[0], "qcrit_fc": text}] + SC[1:] if method == "sc" else SC
+    de = [{**DE[0], "qcrit_fc": text}] + DE[1:] if method == "de" else DE
+    with pytest.raises(RatioError, match=rf"slave.q state 1 nmos 1.80 V .*{ratios.METHODS[method]} "
+                                         rf"qcrit_fc {words} \(.*qcrit_{method}.csv:2\)"):
+        paired(tmp_path, SAMPLE, sc, de)
+
+
+def test_least_positive_qcrit_pairs(tmp_path):
+    pairs = paired(tmp_path, SAMPLE[:1], [{**SC[0], "qcrit_fc": "1e-6"}], DE[:1])
+    assert pairs[0].ratio == pytest.approx(1e-6 / 7.1)
+
+
+def test_garbled_supply_of_a_sample_row_fails(tmp_path):
+    de = [{**DE[0], "vdd_v": "1,80"}, {**DE[0], "qcrit_fc": "7.1"}] + DE[1:]
+    with pytest.raises(RatioError, match=r"qcrit_de.csv:2: double-exponential row of dfxtp_1 slave.q state 1 "
+                                         r"nmos has vdd_v '1,80', not a number"):
+        paired(tmp_path, SAMPLE, SC, de)
+
+
+def test_problem_list_names_every_failing_line(tmp_path):
+    sc = [SC[0], {**SC[1], "qcrit_fc": "abc"}, SC[3]]
+    de = [DE[0], DE[0], DE[1], DE[2]]
+    with pytest.raises(RatioError) as caught:
+        paired(tmp_path, SAMPLE, sc, de)
+    message = str(caught.value)
+    assert message.startswith("4 problems pairing")
+    assert "dfxtp_1 slave.q state 1 nmos 1.80 V (" in message and "2 double-exponential rows" in message
+    assert "dfxtp_1 master.q state 0 pmos 1.80 V (" in message and "qcrit_fc 'abc'" in message
+    assert "dlxtn_1 latch.qb state 1 nmos 1.80 V (" in message and "no switched-capacitor row" in message
+    assert "dfxtp_1 slave.q state 1 nmos 1.28 V (" in message and "no double-exponential row" in message
+    assert len(message.splitlines()) == 5
+
+
+def test_tables_given_in_swapped_places_fail(tmp_path):
+    sc = ratios.read_qcrit(write(tmp_path / "qcrit_sc.csv", TABLE_COLUMNS, SC), "sc")
+    de = ratios.read_qcrit(write(tmp_path / "qcrit_de.csv", TABLE_COLUMNS, DE), "de")
+    with pytest.raises(RatioError, match="is a double-exponential row given as switched-capacitor"):
+        ratios.pair(ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, SAMPLE)), de, sc)
+
+
+# ----------------------------------------------------------------------------
+# Reading the files
+# ----------------------------------------------------------------------------
+
+def test_missing_file_fails_naming_it(tmp_path):
+    with pytest.raises(RatioError, match=r"switched-capacitor table .*qcrit_sc.csv is missing"):
+        ratios.read_qcrit(tmp_path / "qcrit_sc.csv", "sc")
+    with pytest.raises(RatioError, match=r"double-exponential table .*qcrit_de.csv is missing"):
+        ratios.read_qcrit(tmp_path / "qcrit_de.csv", "de")
+    with pytest.raises(RatioError, match=r"node list .*nodes.csv is missing"):
+        ratios.read_nodes(tmp_path / "nodes.csv")
+
+
+@pytest.mark.parametrize("column", ratios.QCRIT_COLUMNS)
+def test_missing_column_of_a_table_fails_naming_it(tmp_path, column):
+    table = write(tmp_path / "qcrit_sc.csv", [c for c in TABLE_COLUMNS if c != column], SC)
+    with pytest.raises(RatioError, match=rf"qcrit_sc.csv: header lacks column {column}$"):
+        ratios.read_qcrit(table, "sc")
+
+
+@pytest.mark.parametrize("column", ratios.NODE_COLUMNS)
+def test_missing_column_of_the_node_list_fails(tmp_path, column):
+    nodes = write(tmp_path / "nodes.csv", [c for c in ratios.NODE_COLUMNS if c != column], SAMPLE)
+    with pytest.raises(RatioError, match=rf"nodes.csv: header lacks column {column}$"):
+        ratios.read_nodes(nodes)
+
+
+def test_empty_files_fail(tmp_path):
+    (tmp_path / "nodes.csv").write_text("")
+    with pytest.raises(RatioError, match="nodes.csv is empty"):
+        ratios.read_nodes(tmp_path / "nodes.csv")
+    with pytest.raises(RatioError, match="nodes.csv holds no node"):
+        ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, []))
+
+
+def test_method_is_named_by_key_or_name(tmp_path):
+    table = write(tmp_path / "qcrit_sc.csv", TABLE_COLUMNS, SC)
+    assert ratios.read_qcrit(table, "switched-capacitor") == ratios.read_qcrit(table, "sc")
+    assert {r["method"] for r in ratios.read_qcrit(table, "double-exponential")} == {"de"}
+    with pytest.raises(RatioError, match="method 'xx' is none of sc, de, switched-capacitor, double-exponential"):
+        ratios.read_qcrit(table, "xx")
+
+
+def test_duplicate_node_line_fails(tmp_path):
+    nodes = SAMPLE + [{**SAMPLE[2], "vdd_v": "1.8"}]
+    with pytest.raises(RatioError, match=r"nodes.csv:6: dlxtn_1 latch.qb state 1 nmos 1.80 V is listed twice "
+                                         r"\(first at .*nodes.csv:4\)"):
+        ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, nodes))
+
+
+@pytest.mark.parametrize("state, strike", [("0", "nmos"), ("1", "pmos"), ("2", "nmos")])
+def test_strike_not_matching_state_fails(tmp_path, state, strike):
+    nodes = [SAMPLE[0], {**SAMPLE[1], "state": state, "strike": strike}]
+    with pytest.raises(RatioError, match=rf"nodes.csv:3: state '{state}' does not go with a {strike} strike"):
+        ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, nodes))
+
+
+@pytest.mark.parametrize("column, text, words", [
+    ("strike", "both", "strike 'both' is neither nmos nor pmos"),
+    ("vdd_v",  "1,80", "vdd_v '1,80' is not a positive number"),
+    ("vdd_v",  "0",    "vdd_v '0' is not a positive number"),
+    ("net",    "",     "net is empty"),
+])
+def test_garbled_node_line_fails(tmp_path, column, text, words):
+    nodes = [SAMPLE[0], {**SAMPLE[1], column: text}]
+    with pytest.raises(RatioError, match=rf"nodes.csv:3: {words}"):
+        ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, nodes))
+
+
+# ----------------------------------------------------------------------------
+# Histogram
+# ----------------------------------------------------------------------------
+
+# Bins [0.707, 1), [1, 1.41), [1.41, 2), [2, 2.83): 2.0 lies on an edge and counts in the bin above it.
+WORKED = [made(0.75, "master.q"), made(1.0, "master.qb"), made(1.2, "slave.q"), made(2.0, "slave.qb"),
+          made(2.5, "latch.q", cell=LATCH)]
+
+
+def test_bins_are_half_octaves_with_an_edge_in_the_bin_above():
+    edges, counts = ratios.histogram([p.ratio for p in WORKED])
+    assert edges == pytest.approx([2 ** -0.5, 1.0, 2 ** 0.5, 2.0, 2 ** 1.5], rel=1e-15)
+    assert counts == [1, 2, 0, 2]
+    assert [ratios.bin_index(r) for r in (0.5, 2 ** -0.5, 0.7, 1.0, 2 ** 0.5, 1.999, 2.0, 2 ** 1.5)] == \
+        [-2, -1, -2, 0, 1, 1, 2, 3]
+
+
+def test_histogram_text_of_the_worked_set():
+    text = ratios.histogram_text(WORKED)
+    assert text.splitlines() == [
+        "Qcrit ratio, switched-capacitor over double-exponential: 5 pairs",
+        "",
+        "1.80 V, nmos strike, state 1",
+        "----------------------------",
+        "pairs     5",
+        "least     0.750",
+        "median    1.20",
+        "greatest  2.50",
+        "",
+        " from  below      count",
+        "0.707   1.00  #       1",
+        " 1.00   1.41  ##      2",
+        " 1.41   2.00          0",
+        " 2.00   2.83  ##      2",
+        "",
+        "cell     role         sc (fC)    de (fC)     ratio",
+        "dfxtp_1  master.q       7.500      10.00     0.750",
+        "dfxtp_1  master.qb      10.00      10.00      1.00",
+        "dfxtp_1  slave.q        12.00      10.00      1.20",
+        "dfxtp_1  slave.qb       20.00      10.00      2.00",
+        "dlxtn_1  latch.q        25.00      10.00      2.50",
+    ]
+    assert text.endswith("2.50\n")
+
+
+def test_histogram_text_is_the_same_in_either_order():
+    assert ratios.histogram_text(WORKED[::-1]) == ratios.histogram_text(WORKED)
+    assert ratios.histogram_text(WORKED[2:] + WORKED[:2]) == ratios.histogram_text(WORKED)
+
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_median_least_and_greatest_of_an_even_count(turned):
+    pairs = [made(0.75, "master.q"), made(3.0, "master.qb"), made(1.25, "slave.q"), made(2.0, "slave.qb")]
+    lines = ratios.histogram_text(pairs[::-1] if turned else pairs).splitlines()
+    assert lines[5:8] == ["least     0.750", "median    1.62", "greatest  3.00"]
+
+
+def test_blocks_fall_in_supply_with_nmos_first_and_empty_groups_left_out():
+    pairs = [made(1.0, "master.q", "pmos", vdd=1.28), made(1.0, "slave.q", vdd=1.28), made(1.0, "slave.q"),
+             made(1.0, "master.q", "pmos", vdd=1.8000000001)]
+    titles = [line for line in ratios.histogram_text(pairs).splitlines() if " V, " in line]
+    assert titles == ["1.80 V, nmos strike, state 1", "1.80 V, pmos strike, state 0",
+                      "1.28 V, nmos strike, state 1", "1.28 V, pmos strike, state 0"]
+    titles = [line for line in ratios.histogram_text(pairs[1:3]).splitlines() if " V, " in line]
+    assert titles == ["1.80 V, nmos strike, state 1", "1.28 V, nmos strike, state 1"]
+
+
+def test_no_pairs_fails(tmp_path):
+    with pytest.raises(RatioError, match="no pairs"):
+        ratios.histogram_text([])
+    with pytest.raises(RatioError, match="no pairs"):
+        ratios.plot_histograms([], tmp_path / "ratios.png", "none")
+
+
+@pytest.mark.parametrize("sc_fc, de_fc", [(1.0, 0.0), (1.0, -2.0), (float("nan"), 1.0), (1.0, float("inf"))])
+def test_pair_without_a_readable_ratio_fails(sc_fc, de_fc):
+    with pytest.raises(RatioError, match="is not a positive number"):
+        Pair(DFF, "slave.q", "a_891_413", 1, "nmos", 1.80, sc_fc, de_fc)
+
+
+# ----------------------------------------------------------------------------
+# Files and plot
+# ----------------------------------------------------------------------------
+
+def test_plot_is_a_png(tmp_path):
+    pairs = WORKED + [made(0.3, "master.q", "pmos", vdd=1.28)]
+    path  = ratios.plot_histograms(pairs, tmp_path / "plots" / "ratios.png", "Qcrit ratio, CI sample")
+    assert path.read_bytes()[:8] == PNG_MAGIC
+
+
+def test_pairs_are_written_with_four_digits(tmp_path):
+    pairs = [made(1.0, "slave.q", vdd=1.28), Pair(LATCH, "latch.q", "a_560_47", 0, "pmos", 1.8, 30.57, 20.38)]
+    path  = ratios.write_pairs(pairs, tmp_path / "ratio_sc_de.csv")
+    with open(path, newline="") as handle:
+        reader  = csv.DictReader(handle)
+        written = list(reader)
+    assert reader.fieldnames == ratios.PAIR_COLUMNS
+    assert [list(r.values()) for r in written] == [
+        [LATCH, "latch.q", "a_560_47", "0", "pmos", "1.80", "30.57", "20.38", "1.500"],
+        [DFF, "slave.q", "a_891_413", "1", "nmos", "1.28", "10.00", "10.00", "1.000"],
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Committed table paired with itself
+# ----------------------------------------------------------------------------
+
+def test_committed_table_paired_with_itself_gives_ratio_one(tmp_path):
+    with open(RESULTS, newline="") as handle:
+        table = list(csv.DictReader(handle))
+    sample = [{column: r[column] for column in ratios.NODE_COLUMNS} for r in table
+              if r["cell"] in (DFF, LATCH) and float(r["vdd_v"]) in (1.80, 1.28)]
+    nodes  = ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, sample))
+    pairs  = ratios.pair(nodes, ratios.read_qcrit(RESULTS, "sc"), ratios.read_qcrit(RESULTS, "de"))
+    assert len(pairs) == 24
+    assert all(p.ratio == 1.0 for p in pairs)
+    assert {(p.cell, p.vdd) for p in pairs} == {(DFF, 1.80), (DFF, 1.28), (LATCH, 1.80), (LATCH, 1.28)}
+    assert "greatest  1.00" in ratios.histogram_text(pairs)
