@@ -48,6 +48,9 @@ REACH_SHARE      = 0.02
 SIZE_HIGH_PS     = 1050.0
 SIZE_HALVINGS    = 10
 
+# Printed values carry six significant digits.
+ECHO_SHARE       = 1e-5
+
 # Stepping search: 2 ps steps, counted to cover 1 ns of on-time from W_pass.
 W_STEP_PS        = 2.0
 STEPS_MAX        = 520
@@ -227,7 +230,7 @@ PASS_LINE  = re.compile(
     r"^siqra: pass step (\S+) width (\S+) peak (\S+) start (\S+) end (\S+) on (\S+) reached (\S+)\s*$")
 RUN_LINE   = re.compile(
     r"^siqra: run (size|step) (\S+) width (\S+) on (\S+) first (\S+) last (\S+) initial (\S+) (\S+)"
-    r" final (\S+) (\S+) charge (\S+) stop (\S+) extreme (\S+) verdict (\S+)\s*$")
+    r" final (\S+) (\S+) step (\S+) charge (\S+) stop (\S+) extreme (\S+) verdict (\S+)\s*$")
 VALUE_LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^siqra: error (.*)$")
 PRINTED    = ("w_fs", "w_pass_fs", "lo", "hi", "w_held", "q_held", "w_upset", "q_upset")
@@ -279,6 +282,7 @@ class Injection:
     v_initial: float
     t_final_ns: float
     v_final: float
+    v_step: float
     charge_fc: float
     stop_ns: float
     extreme_v: float
@@ -359,11 +363,12 @@ def _injections(records, widths, tag: str) -> list[Injection]:
         if match.group(1) != tag:
             raise MeasureError(f"unexpected run line: {line!r}")
         numbers = [_number(text, line) for text in match.groups()[1:]]
-        index, _, on, first, last, t_initial, v_initial, t_final, v_final, charge, stop, extreme, verdict = numbers
+        index, _, on, first, last, t_initial, v_initial, t_final, v_final, v_step, charge, stop, extreme, verdict \
+            = numbers
         if abs(width * 1e-12 - numbers[1]) > 1e-5 * width * 1e-12:
             raise MeasureError(f"printed width {width:g} ps differs from the run line: {line!r}")
         found.append(Injection(int(index), width, on * 1e12, first * 1e9, last * 1e9,
-                               t_initial * 1e9, v_initial, t_final * 1e9, v_final, charge * 1e15,
+                               t_initial * 1e9, v_initial, t_final * 1e9, v_final, v_step, charge * 1e15,
                                stop * 1e9, extreme, int(verdict)))
     for run in found:
         if run.verdict not in (0, 1):
@@ -445,10 +450,13 @@ class Search:
         return self.upset.charge_fc
 
 
-def injected_fc(csn_ff: float, strike: str, v_initial: float, v_final: float) -> float:
-    """Eq. (2) of the switched-capacitor paper, in the sense of the injection."""
-    step = v_final - v_initial if strike == "nmos" else v_initial - v_final
-    return csn_ff * step
+def voltage_step(strike: str, v_initial: float, v_final: float) -> float:
+    """C_SN's voltage step in the sense of the injection, as eq. (2) of the switched-capacitor paper takes it."""
+    return v_final - v_initial if strike == "nmos" else v_initial - v_final
+
+
+def injected_fc(csn_ff: float, run: "Injection") -> float:
+    return csn_ff * run.v_step
 
 
 def parse_search(csn_ff: float, strike: str):
@@ -459,8 +467,13 @@ def parse_search(csn_ff: float, strike: str):
         if [run.index for run in runs] != list(range(len(runs))):
             raise MeasureError(f"search printed runs {[run.index for run in runs]} out of order")
         for run in runs:
-            own = injected_fc(csn_ff, strike, run.v_initial, run.v_final)
-            if abs(own - run.charge_fc) > 1e-4 * max(abs(own), 1e-3):
+            # The deck prints six digits; C_SN near 3.3 V leaves the step to about 1e-5 V.
+            sensed = voltage_step(strike, run.v_initial, run.v_final)
+            if abs(sensed - run.v_step) > ECHO_SHARE * (abs(run.v_initial) + abs(run.v_final)) + 1e-12:
+                raise MeasureError(f"run {run.index}: printed step {run.v_step:.6g} V is not C_SN's voltage step "
+                                   f"{sensed:.6g} V in the sense of {strike} injection")
+            own = injected_fc(csn_ff, run)
+            if abs(own - run.charge_fc) > ECHO_SHARE * max(abs(own), 1e-3):
                 raise MeasureError(f"run {run.index}: printed charge {run.charge_fc:.6g} fC differs from "
                                    f"C_SN times the voltage step, {own:.6g} fC")
         upsets = [run for run in runs if run.verdict == 1]
@@ -475,8 +488,7 @@ def parse_search(csn_ff: float, strike: str):
         for name, run in (("w_held", held), ("w_upset", upset)):
             if name not in values or abs(values[name] / 1000 - run.width_ps) > 1e-9 * run.width_ps:
                 raise MeasureError(f"search's final {name} disagrees with its runs")
-        charges = (injected_fc(csn_ff, strike, held.v_initial, held.v_final),
-                   injected_fc(csn_ff, strike, upset.v_initial, upset.v_final))
+        charges = (injected_fc(csn_ff, held), injected_fc(csn_ff, upset))
         if charges[0] < CHARGE_SHARE * charges[1]:
             raise MeasureError(f"held charge {charges[0]:.4g} fC is under {CHARGE_SHARE:g} of the "
                                f"upsetting {charges[1]:.4g} fC")

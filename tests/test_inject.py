@@ -93,10 +93,10 @@ def test_widths_are_whole_femtoseconds():
         inject.femtoseconds(60.5901)
 
 
-def test_injected_charge_in_the_sense_of_each_injection():
-    assert inject.injected_fc(200, "nmos", -0.004, 0.046) == pytest.approx(10.0)
-    assert inject.injected_fc(200, "pmos", 3.3, 3.25) == pytest.approx(10.0)
-    assert inject.injected_fc(200, "pmos", -0.004, 0.046) == pytest.approx(-10.0)
+def test_voltage_step_in_the_sense_of_each_injection():
+    assert 200 * inject.voltage_step("nmos", -0.004, 0.046) == pytest.approx(10.0)
+    assert 200 * inject.voltage_step("pmos", 3.3, 3.25) == pytest.approx(10.0)
+    assert 200 * inject.voltage_step("pmos", -0.004, 0.046) == pytest.approx(-10.0)
 
 
 def test_injector_values_of_each_injection():
@@ -173,10 +173,11 @@ def test_garbled_pass_output_fails(change):
 
 def run_line(tag, k, w_fs, verdict, v_initial=0.0, v_final=0.05, csn_ff=200.0):
     on = w_fs * 1e-15 + 14e-12
-    charge = csn_ff * 1e-15 * (v_final - v_initial)
+    step = v_final - v_initial
+    charge = csn_ff * 1e-15 * step
     return (f"siqra: run {tag} {k} width {w_fs * 1e-15:g} on {on:g} first 1.55e-09 last {1.55e-9 + on:g} "
-            f"initial 5.5e-10 {v_initial:g} final {2.55e-9 + on:g} {v_final:g} charge {charge:g} stop 4e-09 "
-            f"extreme 0.5 verdict {verdict}\nw_fs = {w_fs:.12e}")
+            f"initial 5.5e-10 {v_initial:g} final {2.55e-9 + on:g} {v_final:g} step {step:g} charge {charge:g} "
+            f"stop 4e-09 extreme 0.5 verdict {verdict}\nw_fs = {w_fs:.12e}")
 
 
 def size_output(threshold_fs=100000, w_pass_fs=60590, high_fs=1050000):
@@ -269,8 +270,23 @@ def test_search_output_with_a_charge_that_does_not_match_c_sn_fails():
 
 def test_search_output_read_in_the_wrong_sense_fails():
     text, _, _ = search_output()
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="in the sense of pmos"):
         inject.parse_search(200.0, "pmos")(text)
+
+
+def test_pmos_search_near_the_high_rail_is_read_to_the_printed_digits():
+    text, held, upset = search_output()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("siqra: run step"):
+            words = line.split()
+            final = float(words[words.index("final") + 2])
+            words[words.index("initial") + 2] = "3.3"
+            words[words.index("final") + 2] = f"{3.3 - final:.6g}"
+            line = " ".join(words)
+        lines.append(line)
+    result = inject.parse_search(200.0, "pmos")("\n".join(lines))
+    assert result.qcrit_fc == pytest.approx(200.0 * 0.05 * upset / 97000, rel=1e-5)
 
 
 def test_search_output_whose_held_charge_is_under_the_share_fails():

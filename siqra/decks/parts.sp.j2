@@ -246,12 +246,13 @@ Xdummy {{ node }} gb {{ node }} {{ switch_body }} {{ switch_device }} w={{ dummy
     meas tran v_initial find v(sn) at=$&t_initial
     let v_final = 0
     meas tran v_final find v(sn) at=$&t_final
-{% if strike == "nmos" %}    let charge = c_sn * (v_final - v_initial)
-{% else %}    let charge = c_sn * (v_initial - v_final)
-{% endif %}
+{% if strike == "nmos" %}    let v_step = v_final - v_initial
+{% else %}    let v_step = v_initial - v_final
+{% endif %}    let charge = c_sn * v_step
+
 {{ judge(probe, partner_probe) }}
 {{ extreme(strike, probe) }}
-    echo siqra: run {{ tag }} $&k width $&w on $&on_time first $&t_first last $&t_last initial $&t_initial $&v_initial final $&t_final $&v_final charge $&charge stop $&stop extreme $&vext verdict $&result
+    echo siqra: run {{ tag }} $&k width $&w on $&on_time first $&t_first last $&t_last initial $&t_initial $&v_initial final $&t_final $&v_final step $&v_step charge $&charge stop $&stop extreme $&vext verdict $&result
 
     set result_text = "$&result"
     set on_text     = "$&on_time"
