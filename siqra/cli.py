@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import ngspice, pending, report, strike, study, summary
+from . import ngspice, pending, ratios, report, sizing, strike, study, summary
 from .cells import STUDY_CELLS, UnknownCellError, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -38,6 +38,21 @@ def parser() -> argparse.ArgumentParser:
 
     listed = commands.add_parser("pending", help="print signoff/pending and hold it against a study's results")
     listed.add_argument("--study", type=Path, default=Path("build/study/full"))
+    listed.add_argument("--method", choices=pending.METHODS, default="de",
+                        help="whose table of nodes without a value to hold against the list")
+
+    sized = commands.add_parser("size", help="characterise the injector and size it on the sample")
+    sized.add_argument("--cells", nargs="+", help="only these cells of the sample")
+    sized.add_argument("--out", type=Path, default=Path("build/sizing"))
+
+    injected = commands.add_parser("inject", help="switched-capacitor Qcrit of the sample with the committed sizing")
+    injected.add_argument("--cells", nargs="+", help="only these cells of the sample (the fault build uses it)")
+    injected.add_argument("--sizing", type=Path, default=Path("results"), help="folder of the committed sizing")
+    injected.add_argument("--out", type=Path, default=Path("build/study"))
+
+    paired = commands.add_parser("ratios", help="switched-capacitor over double-exponential Qcrit, as histograms")
+    paired.add_argument("--study", type=Path, default=Path("build/study/sample"))
+    paired.add_argument("--de-table", type=Path, default=Path("results/qcrit_de.csv"))
 
     one = commands.add_parser("strike", help="one double-exponential bisection")
     one.add_argument("--cell", required=True)
@@ -65,6 +80,42 @@ def command_study(args, kit) -> int:
     return 0
 
 
+def command_size(args, kit) -> int:
+    names, supplies = study.sample_scope(kit, args.cells)
+    loops = study.find_loops(kit, names, args.workers, Cache())
+    found = sizing.size(kit, loops, supplies, args.workers, Cache())
+    sizing.write_sizing(found, loops, supplies, args.out)
+    print(f"wrote {args.out}: C_SN {found.csn_ff:g} fF adopted, {len(found.chosen)} measurements sized, "
+          f"{len(found.unserved)} unserved")
+    for key, reason in sorted(found.unserved.items()):
+        print(f"  unserved: {key[0].removeprefix('sky130_fd_sc_hd__')} {key[1]} state {key[2]} {key[3]} V: {reason}")
+    return 0
+
+
+def command_inject(args, kit) -> int:
+    result = study.run_injection(kit, args.out, args.sizing, args.workers, only=args.cells)
+    folder = args.out / "sample"
+    print(f"wrote {folder / 'qcrit_sc.csv'}: {len(result.rows)} rows")
+    print(f"wrote {folder / 'sc_no_value.csv'}: {len(result.no_value)} measurements without a value")
+    for record in result.no_value:
+        short = record["cell"].removeprefix("sky130_fd_sc_hd__")
+        print(f"  no value: {short} {record['role']} ({record['net']}) {record['strike']} "
+              f"{record['vdd_v']} V: {record['reason']}")
+    return 0
+
+
+def command_ratios(args, kit) -> int:
+    nodes = ratios.read_nodes(args.study / "sample_nodes.csv")
+    pairs = ratios.pair(nodes, ratios.read_qcrit(args.study / "qcrit_sc.csv", "switched-capacitor"),
+                        ratios.read_qcrit(args.de_table, "double-exponential"))
+    print(ratios.histogram_text(pairs))
+    ratios.write_pairs(pairs, args.study / "ratio_sc_de.csv")
+    ratios.plot_histograms(pairs, args.study / "ratio_sc_de.png",
+                           "Switched-capacitor over double-exponential Qcrit, CI sample, tt, 25 C")
+    print(f"wrote {args.study / 'ratio_sc_de.csv'} and {args.study / 'ratio_sc_de.png'}: {len(pairs)} pairs")
+    return 0
+
+
 def command_pending(args, kit) -> int:
     text = pending.PENDING.read_text() if pending.PENDING.is_file() else None
     if text is None:
@@ -73,8 +124,9 @@ def command_pending(args, kit) -> int:
     rows = pending.read_rows(text)
     problems = [f"{row.key} would waive an accuracy check" for row in pending.accuracy_rows(rows)]
 
-    records = pending.read_no_value(args.study / "de_no_value.csv")
-    problems += pending.check_no_value(records, rows, pending.covered_pairs(args.study))
+    records = pending.read_no_value(args.study / f"{args.method}_no_value.csv")
+    problems += pending.check_no_value(records, rows, pending.covered_pairs(args.study, args.method),
+                                       args.method)
 
     print(f"{pending.PENDING}: {len(rows)} open rows")
     for row in rows:
@@ -128,9 +180,11 @@ def main(argv=None) -> int:
     try:
         kit = open_kit(args.kit)
         handler = {"study": command_study, "nodes": command_nodes, "strike": command_strike,
-                   "pending": command_pending}[args.command]
+                   "pending": command_pending, "size": command_size, "inject": command_inject,
+                   "ratios": command_ratios}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
-            pending.PendingError, summary.SummaryError, UnknownCellError) as problem:
+            pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
+            UnknownCellError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice, nodes, report, strike, summary
+from . import inject, ngspice, nodes, report, sizing, strike, summary
 from .cells import CI_CELLS, STUDY_CELLS, CellSpec, study_cell
 from .decks import environment
 from .kit import Kit, supply_grid
@@ -228,6 +228,19 @@ def check_supplies(kit: Kit, supplies=None) -> tuple[float, ...]:
     return supplies
 
 
+def sample_scope(kit: Kit, only=None) -> tuple[list[str], tuple[float, ...]]:
+    """Cells and supplies of the CI sample, or only the named cells of it."""
+    settings = SCOPES["sample"]
+    names = [study_cell(name).name for name in settings["cells"]]
+    if only:
+        chosen  = [study_cell(name).name for name in only]
+        outside = [name for name in chosen if name not in names]
+        if outside:
+            raise StudyError(f"{', '.join(outside)} not in the sample scope")
+        names = [name for name in names if name in chosen]
+    return names, check_supplies(kit, settings["supplies"])
+
+
 def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | None = None,
               only=None) -> StudyResult:
     """Runs a scope, or only the named cells of it, and writes its tables into out/scope."""
@@ -275,3 +288,122 @@ def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
     summary.write_summaries(summary.read_table(folder / "qcrit_de.csv"),
                             summary.read_no_value(folder / "de_no_value.csv"), folder)
     return StudyResult(rows, no_value, loops)
+
+
+# ----------------------------------------------------------------------------
+# Switched-capacitor table of the sample
+# ----------------------------------------------------------------------------
+
+SC_COLUMNS = [
+    "cell", "loop", "role", "net", "partner_net", "state", "strike", "vector", "netlist",
+    "process", "temp_c", "vdd_v", "load_pin", "load_ff", "vcch_v", "csn_ff", "switch_w_um", "switch_l_um",
+    "w_pass_ps", "on_pass_ps", "w_held_ps", "on_held_ps", "q_held_fc", "w_upset_ps", "on_upset_ps",
+    "q_upset_fc", "qcrit_fc", "steps", "halvings", "deck_sha",
+]
+
+NODE_COLUMNS = ["cell", "loop", "role", "net", "state", "strike", "vdd_v"]
+
+
+def search_job(kit: Kit, item, adopted) -> Job:
+    entry, one = item.entry, item.one
+    conditions = strike.Conditions(vdd=item.vdd)
+    deck = inject.render_search(entry.netlist, entry.spec, one, conditions, ngspice.header_lines(kit, "tt"),
+                                ngspice.model_lines(kit, "tt"), adopted.switch, adopted.csn_ff,
+                                adopted.w_pass_ps)
+    label = f"{item.label} {one.strike} injection"
+    return Job(label, deck, "tt", inject.parse_search(adopted.csn_ff, one.strike))
+
+
+def sc_row(item, adopted, outcome: Outcome, kind: str) -> dict:
+    found: inject.Search = outcome.value
+    entry, one = item.entry, item.one
+    held, upset = found.held, found.upset
+    q_held  = inject.injected_fc(adopted.csn_ff, held)
+    q_upset = inject.injected_fc(adopted.csn_ff, upset)
+    return {
+        "cell":        entry.spec.name,
+        "loop":        one.loop.name,
+        "role":        one.node.role,
+        "net":         one.node.net,
+        "partner_net": one.partner.net,
+        "state":       one.state,
+        "strike":      one.strike,
+        "vector":      one.loop.vector_text,
+        "netlist":     kind,
+        "process":     "tt",
+        "temp_c":      f"{NOMINAL.temp_c:g}",
+        "vdd_v":       f"{item.vdd:.2f}",
+        "load_pin":    entry.spec.output,
+        "load_ff":     f"{NOMINAL.load_ff:g}",
+        "vcch_v":      f"{adopted.vcch_v:g}",
+        "csn_ff":      f"{adopted.csn_ff:g}",
+        "switch_w_um": f"{adopted.switch.width_um:g}",
+        "switch_l_um": f"{adopted.switch.length_um:g}",
+        "w_pass_ps":   f"{adopted.w_pass_ps:.3f}",
+        "on_pass_ps":  f"{adopted.on_pass_ps:.3f}",
+        "w_held_ps":   f"{held.width_ps:.3f}",
+        "on_held_ps":  f"{held.on_ps:.3f}",
+        "q_held_fc":   significant(q_held, 6),
+        "w_upset_ps":  f"{upset.width_ps:.3f}",
+        "on_upset_ps": f"{upset.on_ps:.3f}",
+        "q_upset_fc":  significant(q_upset, 6),
+        "qcrit_fc":    significant(q_upset, 4),
+        "steps":       found.steps,
+        "halvings":    found.halvings,
+        "deck_sha":    outcome.job.sha,
+    }
+
+
+def node_line(item) -> dict:
+    return {"cell": item.entry.spec.name, "loop": item.one.loop.name, "role": item.one.node.role,
+            "net": item.one.node.net, "state": item.one.state, "strike": item.one.strike,
+            "vdd_v": f"{item.vdd:.2f}"}
+
+
+def run_injection(kit: Kit, out: Path, sizing_folder: Path, workers: int = 2, cache: Cache | None = None,
+                  only=None) -> StudyResult:
+    """Switched-capacitor Qcrit of the sample with the committed sizing, into out/sample."""
+    cache = cache or Cache()
+    names, supplies = sample_scope(kit, only)
+    adopted, unserved = sizing.read_adopted(sizing_folder)
+    cells = [(study_cell(name), read_extracted(name)) for name in names]
+    loops = search_cells(kit, cells, workers, cache)
+    items = sizing.measurements(loops, supplies)
+
+    planned, no_value = [], []
+    for item in items:
+        if item.key in adopted:
+            planned.append((item, adopted[item.key], search_job(kit, item, adopted[item.key])))
+        elif item.key in unserved:
+            no_value.append(no_value_line(item, f"no injector size serves it: {unserved[item.key]}"))
+        else:
+            raise StudyError(f"{item.label}: the committed sizing in {sizing_folder} neither sizes it nor lists "
+                             f"it as unserved; run python -m siqra size")
+
+    outcomes = run_jobs([job for *_, job in planned], kit, workers, cache, title="switched-capacitor")
+    rows = []
+    for (item, size, _), outcome in zip(planned, outcomes):
+        if not outcome.ok:
+            no_value.append(no_value_line(item, outcome.error))
+            continue
+        least = outcome.value.upset.on_ps
+        verdict = inject.on_time_rule(least, size.on_pass_ps)
+        if verdict != inject.SERVED:
+            no_value.append(no_value_line(
+                item, f"the committed size {size.switch.text} um at C_SN {size.csn_ff:g} fF is {verdict}: least "
+                      f"upsetting on-time {least:.1f} ps against {inject.EARLY_FACTOR:g} x {size.on_pass_ps:.1f} ps "
+                      f"and {inject.LATE_LIMIT_PS:g} ps"))
+            continue
+        rows.append(sc_row(item, size, outcome, "extracted"))
+
+    folder = out / "sample"
+    write_csv(folder / "qcrit_sc.csv", SC_COLUMNS, rows)
+    write_csv(folder / "sc_no_value.csv", NO_VALUE_COLUMNS, no_value)
+    write_csv(folder / "sample_nodes.csv", NODE_COLUMNS, [node_line(item) for item in items])
+    write_csv(folder / "runs_sc.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
+    return StudyResult(rows, no_value, loops)
+
+
+def no_value_line(item, reason: str) -> dict:
+    return {"cell": item.entry.spec.name, "role": item.one.node.role, "net": item.one.node.net,
+            "state": item.one.state, "strike": item.one.strike, "vdd_v": f"{item.vdd:.2f}", "reason": reason}
