@@ -360,6 +360,30 @@ def node_line(item) -> dict:
             "vdd_v": f"{item.vdd:.2f}"}
 
 
+def plan_injection(items, adopted: dict, unserved: dict, sizing_folder: Path):
+    """Measurements with their committed size, and those that the sizing lists as unserved."""
+    sized, no_value = [], []
+    for item in items:
+        if item.key in adopted:
+            sized.append((item, adopted[item.key]))
+        elif item.key in unserved:
+            no_value.append(no_value_line(item, f"no injector size serves it: {unserved[item.key]}"))
+        else:
+            raise StudyError(f"{item.label}: the committed sizing in {sizing_folder} neither sizes it nor lists "
+                             f"it as unserved; run python -m siqra size")
+    return sized, no_value
+
+
+def rule_miss(least_on_ps: float, size) -> str | None:
+    """Why a search's least upsetting on-time breaks the on-time rule under its committed size, if it does."""
+    verdict = inject.on_time_rule(least_on_ps, size.on_pass_ps)
+    if verdict == inject.SERVED:
+        return None
+    return (f"the committed size {size.switch.text} um at C_SN {size.csn_ff:g} fF is {verdict}: least upsetting "
+            f"on-time {least_on_ps:.1f} ps against {inject.EARLY_FACTOR:g} x {size.on_pass_ps:.1f} ps and "
+            f"{inject.LATE_LIMIT_PS:g} ps")
+
+
 def run_injection(kit: Kit, out: Path, sizing_folder: Path, workers: int = 2, cache: Cache | None = None,
                   only=None) -> StudyResult:
     """Switched-capacitor Qcrit of the sample with the committed sizing, into out/sample."""
@@ -370,29 +394,14 @@ def run_injection(kit: Kit, out: Path, sizing_folder: Path, workers: int = 2, ca
     loops = search_cells(kit, cells, workers, cache)
     items = sizing.measurements(loops, supplies)
 
-    planned, no_value = [], []
-    for item in items:
-        if item.key in adopted:
-            planned.append((item, adopted[item.key], search_job(kit, item, adopted[item.key])))
-        elif item.key in unserved:
-            no_value.append(no_value_line(item, f"no injector size serves it: {unserved[item.key]}"))
-        else:
-            raise StudyError(f"{item.label}: the committed sizing in {sizing_folder} neither sizes it nor lists "
-                             f"it as unserved; run python -m siqra size")
-
+    sized, no_value = plan_injection(items, adopted, unserved, sizing_folder)
+    planned  = [(item, size, search_job(kit, item, size)) for item, size in sized]
     outcomes = run_jobs([job for *_, job in planned], kit, workers, cache, title="switched-capacitor")
     rows = []
     for (item, size, _), outcome in zip(planned, outcomes):
-        if not outcome.ok:
-            no_value.append(no_value_line(item, outcome.error))
-            continue
-        least = outcome.value.upset.on_ps
-        verdict = inject.on_time_rule(least, size.on_pass_ps)
-        if verdict != inject.SERVED:
-            no_value.append(no_value_line(
-                item, f"the committed size {size.switch.text} um at C_SN {size.csn_ff:g} fF is {verdict}: least "
-                      f"upsetting on-time {least:.1f} ps against {inject.EARLY_FACTOR:g} x {size.on_pass_ps:.1f} ps "
-                      f"and {inject.LATE_LIMIT_PS:g} ps"))
+        reason = outcome.error if not outcome.ok else rule_miss(outcome.value.upset.on_ps, size)
+        if reason:
+            no_value.append(no_value_line(item, reason))
             continue
         rows.append(sc_row(item, size, outcome, "extracted"))
 

@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# test_injection_plan.py: committed sizing against the sample's nodes
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from siqra import study
+from siqra.inject import Switch
+from siqra.sizing import Adopted
+
+SIZE = Adopted(200.0, Switch("nmos", 0.84, 0.6), 3.3, 60.592, 63.817)
+
+
+@dataclass(frozen=True)
+class Node:
+    net: str
+    role: str
+
+
+@dataclass(frozen=True)
+class Loop:
+    name: str = "slave"
+
+
+@dataclass(frozen=True)
+class One:
+    node: Node
+    state: int
+    strike: str
+    loop: Loop = Loop()
+
+
+@dataclass(frozen=True)
+class Spec:
+    name: str = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@dataclass(frozen=True)
+class Entry:
+    spec: Spec = Spec()
+
+
+@dataclass(frozen=True)
+class Item:
+    one: One
+    vdd: float
+    entry: Entry = Entry()
+
+    @property
+    def key(self):
+        return (self.entry.spec.name, self.one.node.role, self.one.state, f"{self.vdd:.2f}")
+
+    @property
+    def label(self):
+        return f"dfxtp_1 {self.one.node.role} state {self.one.state} {self.vdd:.2f} V"
+
+
+SLAVE_Q  = Item(One(Node("a_891_413", "slave.q"), 1, "nmos"), 1.80)
+SLAVE_QB = Item(One(Node("a_1059_315", "slave.qb"), 1, "nmos"), 1.80)
+
+
+def test_sized_and_unserved_measurements_are_planned():
+    sized, no_value = study.plan_injection([SLAVE_Q, SLAVE_QB], {SLAVE_Q.key: SIZE},
+                                           {SLAVE_QB.key: "served at no C_SN"}, Path("results"))
+    assert sized == [(SLAVE_Q, SIZE)]
+    assert [line["role"] for line in no_value] == ["slave.qb"]
+    assert no_value[0]["reason"] == "no injector size serves it: served at no C_SN"
+
+
+def test_measurement_missing_from_the_committed_sizing_fails():
+    with pytest.raises(study.StudyError, match="neither sizes it nor lists it"):
+        study.plan_injection([SLAVE_Q, SLAVE_QB], {SLAVE_Q.key: SIZE}, {}, Path("results"))
+
+
+def test_least_on_time_inside_the_rule_gives_no_miss():
+    assert study.rule_miss(1.5 * SIZE.on_pass_ps, SIZE) is None
+    assert study.rule_miss(1000.0, SIZE) is None
+
+
+def test_least_on_time_just_past_either_limit_is_a_miss():
+    assert "is early" in study.rule_miss(1.5 * SIZE.on_pass_ps - 0.01, SIZE)
+    assert "is late" in study.rule_miss(1000.01, SIZE)
