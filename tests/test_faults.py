@@ -12,15 +12,17 @@ import pytest
 from conftest import ROOT
 
 FAULTS  = ROOT / "tests" / "faults"
-CONFIG  = ROOT / "signoff" / "qcrit.toml"
+CONFIGS = {"qcrit.toml": 3, "sample.toml": 1}
 PATCHES = sorted(FAULTS.glob("*.patch"))
 
 
-def test_every_patch_is_a_fault_of_the_configuration():
-    entries = tomllib.loads(CONFIG.read_text())["fault"]
-    named = sorted(ROOT / entry["patch"] for entry in entries)
-    assert named == PATCHES
-    assert len(entries) == 3
+def test_every_patch_is_a_fault_of_a_configuration():
+    named = []
+    for name, count in CONFIGS.items():
+        entries = tomllib.loads((ROOT / "signoff" / name).read_text())["fault"]
+        assert len(entries) == count, f"{name} has {len(entries)} faults"
+        named += [ROOT / entry["patch"] for entry in entries if "patch" in entry]
+    assert sorted(named) == PATCHES
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
