@@ -5,8 +5,11 @@
 PYTHON   := .venv/bin/python
 WORKERS  ?= 2
 STAMP    := build/extracted/.extracted
+DE_TABLE ?= build/study/full/qcrit_de.csv
 
-.PHONY: setup netlists study de-table test
+SIZING_FILES := injector_pass.csv sc_sizing.csv sc_sizing_csn.csv sc_unserved.csv
+
+.PHONY: setup netlists study de-table sizing sc-sample test
 
 # set-up
 setup:
@@ -21,13 +24,24 @@ $(STAMP):
 	$(MAKE) netlists
 
 # full study of the built methods, with the node report
-study: de-table
+study: de-table sizing sc-sample
 	$(PYTHON) -m siqra --workers $(WORKERS) nodes
 
 # double-exponential table over the supply grid, held against the pending list
 de-table: setup $(STAMP)
 	$(PYTHON) -m siqra --workers $(WORKERS) study --scope full
 	$(PYTHON) -m siqra pending --study build/study/full
+
+# injector characterisation and sizing of the sample, committed in results/
+sizing: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) size --out build/sizing
+	cp $(addprefix build/sizing/,$(SIZING_FILES)) results/
+
+# switched-capacitor table of the sample with the committed sizing, and its ratios
+sc-sample: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) inject --sizing results
+	$(PYTHON) -m siqra ratios --study build/study/sample --de-table $(DE_TABLE)
+	$(PYTHON) -m siqra pending --study build/study/sample --method sc
 
 # tests
 test: setup $(STAMP)
