@@ -325,3 +325,44 @@ def test_unsettled_run_that_is_never_settled_fails():
     lines[2] = lines[2].rsplit(" verdict ", 1)[0] + " verdict -1"
     with pytest.raises(MeasureError):
         inject.parse_size("\n".join(lines))
+
+
+# ----------------------------------------------------------------------------
+# Supplies of the injector
+# ----------------------------------------------------------------------------
+
+def driven_and_bodies(deck: str) -> tuple[set, set]:
+    driven, bodies, inside = {"0"}, set(), False
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            inside = words[0].lower() == ".subckt"
+            continue
+        if inside or not words or words[0].startswith(("*", ".")):
+            continue
+        if words[0][0] in "Vv" and words[2] == "0":
+            driven.add(words[1].lower())
+        if words[0][0] in "Xx" and words[0].lower() != "xdut":
+            bodies.add(words[4].lower())
+    return driven, bodies
+
+
+@pytest.mark.parametrize("switch", [Switch("nmos", 0.84, 0.6), Switch("pmos", 6.72, 2.0)], ids=lambda s: s.injection)
+def test_every_body_of_the_pass_deck_is_driven(switch):
+    deck = inject.render_pass(switch, 1.28, "* ngspice: x\n* models: y\n", "* models\n")
+    driven, bodies = driven_and_bodies(deck)
+    assert bodies <= driven, f"bodies {sorted(bodies - driven)} have no source"
+
+
+@pytest.mark.parametrize("role, state", [("slave.q", 1), ("slave.q", 0)])
+def test_every_body_of_the_search_deck_is_driven(kit, extracted, role, state):
+    from siqra import ngspice, strike, study
+    from siqra.pool import Cache
+    entry = study.find_loops(kit, ["dfxtp_1"], 1, Cache())["sky130_fd_sc_hd__dfxtp_1"]
+    [one] = [one for loop in entry.loops for one in strike.strikes(loop)
+             if one.node.role == role and one.state == state]
+    switch = inject.candidates(one.strike)[0]
+    deck = inject.render_search(entry.netlist, entry.spec, one, strike.Conditions(vdd=1.28),
+                                ngspice.header_lines(kit, "tt"), "* models\n", switch, 200, 100.0)
+    driven, bodies = driven_and_bodies(deck)
+    assert bodies <= driven, f"bodies {sorted(bodies - driven)} have no source"

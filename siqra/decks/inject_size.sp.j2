@@ -20,8 +20,7 @@ V{{ pin }} {{ pin | lower }} 0 {{ level }}
 {% endfor -%}
 XDUT {{ ports }} {{ cell }}
 Cload {{ output | lower }} 0 {{ load_ff }}f
-{% if vcch %}VCCH vcch 0 {{ vcch }}
-{% endif %}
+
 {{ parts.injector(probe) }}
 
 .ic v({{ probe }})={{ node_level }} v({{ partner_probe }})={{ partner_level }} v(csn)={{ preset_level }}

@@ -177,6 +177,10 @@ echo siqra: done
     C_SN to the node and its half-dummy on the inverted pulse. Reads the
     deck's values (imported with context); "node" is the struck net. -#}
 {% macro injector(node) -%}
+{% if vcch %}* high supply of PMOS injection
+VCCH vcch 0 {{ vcch }}
+
+{% endif -%}
 * preset switch: C_SN starts at {{ preset_level }} V and is left floating
 Vpreset preset 0 PWL(0 {{ preset_on }} {{ t_preset }} {{ preset_on }} {{ t_preset_off }} {{ preset_off }})
 XP_N1 sn preset {{ preset_rail }} {{ preset_body }} {{ preset_device }} w={{ preset_w }} l={{ preset_l }}
