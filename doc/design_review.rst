@@ -68,7 +68,12 @@ review document.
      - high
      - Injector characterised first (W_pass), sized to the on-time rule, refined to 0.98, replayed
        at the held and the upsetting widths.
-     - Not built yet: ``siqra:sc-sizing``, ``siqra:sc-injection``, ``siqra:sc-bench``.
+     - ``results/injector_pass.csv`` (W_pass of every switch candidate at both supplies, from
+       the sizing run of 2026-12-20 at commit 754df56);
+       ``test_injection_probe.py::test_w_pass_against_a_second_simulation``; every row of
+       ``results/ci/qcrit_sc.csv`` holds at its held width and upsets at its upsetting one with
+       the charges within 1% in ``replay_sc_dfxtp_1`` and ``replay_sc_dlxtn_1`` of
+       ``signoff/sample.toml``.
    * - 1.7
      - The cache key hashed only the index file of the models, left out the start-up file, and a
        worker could run another ngspice under the client's key.
@@ -196,8 +201,71 @@ The findings that the project's own ngspice runs added are given in the followin
      - medium
      - The patch was made again against the writer as it is, and every patch is applied to the
        tree by a test before sign-off.
-     - ``test_faults.py``: each patch of ``signoff/qcrit.toml`` applies with ``patch --dry-run``
-       and says in its first line that it is a deliberate test bug.
+     - ``test_faults.py``: each patch of ``signoff/qcrit.toml`` and ``signoff/sample.toml``
+       applies with ``patch --dry-run`` and says in its first line that it is a deliberate test
+       bug.
+   * - P.8
+     - ngspice 45 places the edges of a PULSE source at whole femtoseconds: input widths of
+       304.9446 ps and 304.94449 ps gave 305.945 ps and 305.944 ps between the 50% crossings. Its
+       ``$&`` substitution also writes six significant digits, so a width altered from a vector
+       lost its last digits (probe decks run here on 2026-12-20).
+     - medium
+     - Widths are whole femtoseconds in every injector deck and stay under a nanosecond in the
+       stepping search, where six digits hold them exactly. A halving whose midpoint would fall on
+       the held width ends the search with an error.
+     - ``test_inject.py::test_widths_are_whole_femtoseconds`` and
+       ``test_search_output_with_a_fractional_width_fails``; the widths of
+       ``results/ci/qcrit_sc.csv`` are written to 1 fs.
+   * - P.9
+     - The chain that drives P2 of 6.72 by 2.0 um did not reach 0 V at the gate within an input
+       width of 400 ps, so the characterisation stopped with "the widest input does not reach the
+       rail" (first sizing run here on 2026-12-20).
+     - medium
+     - The W_pass bisection runs from 1 ps to 800 ps with 15 halvings, 24 fs apart at the end.
+     - ``results/injector_pass.csv``: W_pass of all 21 candidates at both supplies.
+   * - P.10
+     - A run whose verdict did not settle prints its line and runs again with a doubled window,
+       so a sizing deck printed more run lines than widths and 10 trials at 10 fF and 20 fF were
+       read as failures (first sizing run here on 2026-12-20).
+     - medium
+     - The reader passes over run lines with verdict -1 and pairs each settled line with its
+       printed width; the sizing run was repeated.
+     - ``test_inject.py::test_unsettled_run_before_its_settled_rerun_is_passed_over`` and
+       ``test_unsettled_run_that_is_never_settled_fails``.
+   * - P.11
+     - ngspice's ``meas ... integ`` takes Simpson's rule wherever successive time steps are
+       equal, and on the current of C_SN, which rings from step to step, it gave 10.3291 fC where
+       C_SN times the voltage step gave 10.4503 fC (1.16% low) on dfxtp_1 slave.q at 1.80 V. A
+       trapezoidal sum over the same points gave 10.4500 fC (replay probe run here on
+       2026-12-20).
+     - medium
+     - The switched-capacitor replay integrates with ``integ()`` (trapezoidal) and reads the
+       running integral at the two ends of the window. The double-exponential study and replay
+       still measure the delivered charge with ``meas ... integ`` against their 0.5% limit; that
+       is left as it is, and its bias has not been measured.
+     - ``test_replay_sc.py``: the real row replays with its charges within 1%, and with them
+       halved it is a miss on the charge.
+   * - P.12
+     - The stepping deck printed C_SN's voltages to six digits, which near 3.3 V leaves about
+       1e-5 V, so the reader's check of the printed charge against C_SN times the printed
+       voltages failed on all six PMOS-injection rows of dfxtp_1 (first injection run here on
+       2026-12-20).
+     - medium
+     - The deck prints C_SN's voltage step in the sense of the injection, and the reader takes
+       the charge from it, after checking its sign and size against the printed voltages.
+     - ``test_inject.py::test_pmos_search_near_the_high_rail_is_read_to_the_printed_digits`` and
+       ``test_search_output_read_in_the_wrong_sense_fails``.
+
+   * - P.13
+     - The W_pass deck of PMOS injection had no source on ``vcch``, so P1's source and the bodies
+       of P1, P2 and the half-dummy floated, and W_pass came out short: a second simulation of the
+       1.68 by 0.5 um chain with its bodies at 3.3 V reached only 0.128 V at the gate at the
+       committed W_pass, against 0.066 V, 2% of VCC_H (test run here on 2026-12-20).
+     - high
+     - The injector macro drives ``vcch`` itself, so no deck that uses it can leave it out; the
+       sizing and the sample table were run again.
+     - ``test_inject.py::test_every_body_of_the_pass_deck_is_driven``, which fails on the old
+       deck; ``test_injection_probe.py::test_w_pass_against_a_second_simulation``.
 
 4. Second review
 ================
@@ -221,7 +289,10 @@ held for the plan is given in the following table.
      - high
      - Sizing chosen for each node, strike type and supply under the same rule, committed, with
        C_SN and the switch size written in every table row for the bench.
-     - Not built yet; the rule stands in ``siqra:sc-sizing``.
+     - ``results/sc_sizing.csv`` from the sizing run of 2026-12-20 at commit 754df56: P2 is chosen
+       per node and supply, 0.84 by 0.5 um at 1.80 V and 0.84 by 1.0 um at 1.28 V on the weak
+       nodes and 6.72 by 1.0 um and 6.72 by 2.0 um on the strong-driver nodes, and every row of
+       ``results/ci/qcrit_sc.csv`` carries C_SN, the switch's width and length and VCC_H.
    * - 4.2
      - Tables of the full study that CI neither rebuilds nor replays could ship stale Qcrit.
      - high
@@ -251,7 +322,8 @@ held for the plan is given in the following table.
 
 The findings of the review of the plan's revision for step 2 are given in the following table,
 numbered as in section 3 of the design review document. Finding 3.8 came from measurements and is
-covered here by a test; 3.9 belongs to the switched-capacitor step.
+covered here by a test; 3.2, 3.4 and 3.9 are covered by the switched-capacitor step on the CI
+sample.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +353,10 @@ covered here by a test; 3.9 belongs to the switched-capacitor step.
      - high
      - The switched-capacitor replay and its fault live in ``signoff/sample.toml`` at the sample's
        two corners; the histograms pair rows over the sample's node list.
-     - Not built yet: ``siqra:sc-bench``, ``siqra:ratio-histograms``.
+     - ``signoff/sample.toml`` at ``tt_025C_1v80`` and ``tt_025C_1v28``: sc_rows 8 and 4 per
+       corner; ``test_ratios.py``: a sample row missing from either table, two rows for one node or
+       an unreadable Qcrit fails, and rows outside the node list are not asked for; the four
+       histograms printed by ``make sc-sample`` in CI.
    * - 3.3
      - One replay over all cells would make each double-exponential fault replay 720 decks, about
        24 minutes of fault trials.
@@ -296,7 +371,11 @@ covered here by a test; 3.9 belongs to the switched-capacitor step.
      - medium
      - Candidates ordered by W/L, every node sized at each C_SN, the least serving C_SN adopted,
        the recompute run with a tenth of the step ceiling.
-     - Not built yet: ``siqra:sc-sizing``.
+     - ``test_inject.py``: candidates weakest first, the first served candidate in both orders
+       of unequal on-times; ``test_sizing.py``: adoption in any order, a measurement no C_SN
+       serves, the move after a recompute at both ends of the list, and a missing or garbled
+       sizing file; the recompute of the sizing run of 2026-12-20 at commit 754df56 met the rule
+       for all 24 measurements with no move, at a 1 ps step ceiling against 10 ps.
    * - 3.5
      - Python that runs after the cache changes no deck hash, so a record of deck hashes alone
        would not see stale tables.
@@ -334,4 +413,9 @@ covered here by a test; 3.9 belongs to the switched-capacitor step.
      - high
      - C_SN up to 300 fF, weaker and stronger switch candidates, an on-time limit of 1 ns, and
        the on-time in every row.
-     - Not built yet: ``siqra:sc-sizing``.
+     - The sizing run of 2026-12-20 at commit 754df56: C_SN of 10 fF to 200 fF served 3 to 23 of
+       the 24 measurements and 300 fF served all of them, with N2 of 0.84 by 0.60 um or 0.84 by
+       0.30 um and P2 from 0.84 by 0.5 um to 6.72 by 2.0 um (``results/sc_sizing_csn.csv``,
+       ``results/sc_sizing.csv``); every row of ``results/ci/qcrit_sc.csv`` carries its on-times,
+       and ``python -m siqra inject`` gives no value to a row whose least upsetting on-time breaks
+       the rule (``test_injection_plan.py``).

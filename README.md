@@ -1,6 +1,6 @@
 # Siqra
 
-Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit with the double-exponential current source on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements, each played back in ngspice by the sign-off.
+Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit with the double-exponential current source on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. It adds the second method, switched-capacitor injection after the switched-capacitor paper, on the CI sample (dfxtp_1 and dlxtn_1, every node and state, at 1.80 V and 1.28 V): 24 measurements, with the ratio of the two methods for each. The sign-off plays every written row back in ngspice.
 
 ## 1. Set-up
 
@@ -13,7 +13,7 @@ Each command installs ngspice and Magic with apt-get when they are missing, crea
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off command; `signoff extract` writes the netlists and `signoff run signoff/qcrit.toml` plays every written row back |
+| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run signoff/qcrit.toml` and `signoff run signoff/sample.toml` play every written row back |
 | ngspice | every measurement and every replay |
 | Magic | extraction, run by `signoff extract` |
 | the sky130A kit under `$PDK_ROOT` | device models, layouts and the Liberty headers of the supply grid |
@@ -29,11 +29,15 @@ The commands below run from the repository's root.
 |---|---|
 | `make netlists` | extracts the 16 cells of `signoff/qcrit.toml` with capacitance into `build/extracted/` |
 | `make de-table` | the double-exponential table of the six cells over the supply grid into `build/study/full/`, then holds `signoff/pending` against its measurements without a value |
-| `make study` | `make de-table`, then the node report `results/nodes.md` |
+| `make sizing` | characterises the injector and sizes it on the CI sample into `build/sizing/`, and copies the adopted sizing into `results/` |
+| `make sc-sample` | the switched-capacitor table of the CI sample with the committed sizing into `build/study/sample/`, its ratio histograms (printed and `ratio_sc_de.png`), and the pending check of its measurements without a value |
+| `make study` | `make de-table`, `make sizing`, `make sc-sample`, then the node report `results/nodes.md` |
 | `.venv/bin/python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.28` | one bisection, with its bracket and the struck node's extreme voltage |
 | `.venv/bin/python -m siqra study --cells dfxtp_1` | the table of some cells only (the fault builds use it) |
-| `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it |
-| `bash .ci/run` | CI: set-up, tests, netlists, the whole table, `signoff run`, the pending list |
+| `.venv/bin/python -m siqra inject --cells dfxtp_1` | the switched-capacitor table of some sample cells only (the sampling fault's build uses it) |
+| `.venv/bin/python -m siqra ratios` | pairs `build/study/sample/qcrit_sc.csv` with the double-exponential table over the sample's node list and prints the histograms |
+| `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it (`--study build/study/sample --method sc` for the switched-capacitor sample) |
+| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the switched-capacitor sample, `signoff run` on both configurations, the pending list |
 
 `--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
@@ -49,6 +53,15 @@ The method is given in full in the architecture document; this section states wh
 6. **Extreme voltage.** Each row carries the struck node's least voltage (NMOS-drain strike) or greatest voltage (PMOS-drain strike) over the run at the upsetting end of the final bracket, and how far that lies beyond the rail on the strike's side. A node that flips without leaving the rails has its flipped level as its extreme, so the distance reads 0. A row whose node went more than 0.6 V beyond a rail is marked, since no collected charge holds a drain junction that far in forward bias; the ideal source is least trustworthy there.
 7. **Verdict.** From the last VDD/2 crossing of both loop nodes, which must lie 1 ns before the end with both nodes within 10% of VDD of a rail; otherwise the stop time doubles from 2 ns, four times at most, and then the run is unsettled, which gives no value.
 8. **Load.** 5 fF on the data output.
+
+The switched-capacitor method follows the switched-capacitor paper (sections II and III) and architecture section 4.3.
+
+9. **Injector.** An ideal linear C_SN sits behind a 0 V sense source. For NMOS injection (a node stored at 1) the preset switch N1 (nfet_01v8, 0.84 by 0.15 um) discharges C_SN to 0 V until 0.25 ns, and the injection switch N2 (nfet_01v8) joins C_SN to the node. For PMOS injection (a node stored at 0) P1 (pfet_g5v0d10v5, 0.84 by 0.5 um) charges C_SN to VCC_H = 3.3 V, and P2 (pfet_g5v0d10v5, body at VCC_H) joins it to the node. Each switch has a half-dummy of half its width, drain and source on the node, on the inverted pulse. An ideal edge pair of width W (50% to 50%, 1 ps edges, from 1.5 ns) drives the switch's gate through four inverters: nfet_01v8 0.42 um and pfet_01v8 0.84 um at 0.15 um and VDD for N2, and the g5v0d10v5 pair at 0.5 um and VCC_H, active low, for P2. Switch and dummy carry drain and source areas of a 0.29 um diffusion. The cell holds its hold vector throughout, and its state is set as in item 3.
+10. **W_pass.** For each switch candidate and supply, a bisection of W (1 ps to 800 ps, 15 halvings) with the node held at its stored level finds the least width whose output at the switch's gate reaches the other rail within 2% of the chain's supply and returns. The on-time is the time between the 50% crossings at the gate.
+11. **Sizing.** Candidates are ordered by W/L, weakest first: N2 0.84, 1.68 and 3.36 um wide at 0.60, 0.30 and 0.15 um; P2 0.84 to 6.72 um wide at 2.0, 1.0 and 0.5 um. A sizing deck bisects the least upsetting width between W_pass, which must hold, and 1050 ps, which must upset (10 halvings, about 1 ps). The first candidate whose least upsetting on-time is at least 1.5 times the on-time at W_pass and at most 1 ns serves the measurement. Every measurement is sized at each C_SN from 10 fF upward in turn, and the least C_SN that serves every measurement that any C_SN serves is adopted. The adopted sizes are then run again with a step ceiling of 1 ps instead of 10 ps, and a size whose on-time breaks the rule there moves to its weaker or stronger neighbour. The adopted sizing and W_pass are committed in `results/`, and CI uses them.
+12. **Search.** In one ngspice process, W steps from W_pass in 2 ps steps until the node upsets, then halves between the last held and the first upsetting width until the charge at the held width is at least 0.98 of the charge at the upsetting one, at most 12 halvings. An upset at W_pass is an error. Widths are whole femtoseconds, because ngspice places source edges no finer.
+13. **Charge.** C_SN's voltage is sampled 1 ns before the first gate crossing (V_initial) and 1 ns after the last (V_final). The charge is C_SN (V_final - V_initial) for NMOS injection and C_SN (V_initial - V_final) for PMOS injection, eq. (2) of the paper; Qcrit is the charge at the least upsetting width. Each row carries both widths with their on-times and charges, C_SN, the switch's width and length, VCC_H and W_pass. A row whose least upsetting on-time breaks the rule under the committed size gets no value.
+14. **Ratio.** The switched-capacitor Qcrit over the double-exponential Qcrit of the same node, state and supply, paired over the sample's node list from the node search. A sample measurement missing from either table, or a ratio that cannot be read, fails the report. No ratio bound is a pass mark.
 
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
 
@@ -116,7 +129,58 @@ The written state needs 2.74% less charge.
 
 ### 4.5 Plots
 
-The study writes two plots under `build/study/full/`: `qcrit_de.png`, Qcrit against VDD with a panel a cell and a line a node, state and strike type; and `least_qcrit_de.png`, the least Qcrit of each cell against VDD.
+The study writes two plots under `build/study/full/`: `qcrit_de.png`, Qcrit against VDD with a panel a cell and a line a node, state and strike type; and `least_qcrit_de.png`, the least Qcrit of each cell against VDD. `make sc-sample` writes `build/study/sample/ratio_sc_de.png`, the histogram of the ratio for each supply and strike type.
+
+### 4.6 Injector sizing
+
+The sizing run of 2026-12-20 at commit 754df56 (`python -m siqra size`, the command of `make sizing`) adopted C_SN = 300 fF. The number of the 24 sample measurements that each C_SN served under the on-time rule is given in the following table (`results/sc_sizing_csn.csv`).
+
+| C_SN (fF) | 10 | 20 | 30 | 50 | 70 | 100 | 150 | 200 | 300 |
+|---|---|---|---|---|---|---|---|---|---|
+| measurements served | 3 | 8 | 11 | 15 | 18 | 22 | 21 | 23 | 24 |
+
+At 300 fF the weak nodes take the weakest switches (N2 0.84 by 0.60 um; P2 0.84 by 0.5 um at 1.80 V and 0.84 by 1.0 um at 1.28 V), and the strong-driver nodes take N2 0.84 by 0.60 um or 0.84 by 0.30 um and P2 6.72 by 1.0 um or 6.72 by 2.0 um. The recompute at a 1 ps step ceiling met the rule for all 24 measurements with no move. W_pass runs from 46.2 ps to 105.6 ps for N2 and from 107.4 ps to 501.0 ps for P2 (`results/injector_pass.csv`).
+
+### 4.7 Switched-capacitor Qcrit of the CI sample
+
+All 24 measurements of the sample have a value. Each row of `results/ci/qcrit_sc.csv`, made by `make sc-sample` with the committed sizing and held equal to the table rebuilt in CI by `[[rebuilt]]`, is given in the following table beside the double-exponential Qcrit of the same node, state and supply from `results/qcrit_de.csv`. The on-time is that of the upsetting width, and the ratio is the switched-capacitor Qcrit over the double-exponential one (`results/ci/ratio_sc_de.csv`).
+
+| cell | node | stored | VDD (V) | switch W/L (um) | W_pass (ps) | held width (ps) | upsetting width (ps) | on-time (ps) | switched-capacitor Qcrit (fC) | double-exponential Qcrit (fC) | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | master.q | 1 | 1.80 | 0.84/0.6 | 60.592 | 396.592 | 398.592 | 416.233 | 42.98 | 382.2 | 0.1125 |
+| dfxtp_1 | master.q | 0 | 1.80 | 6.72/1 | 302.550 | 440.550 | 442.550 | 511.186 | 105.0 | 20.38 | 5.152 |
+| dfxtp_1 | master.qb | 1 | 1.80 | 0.84/0.6 | 60.592 | 102.592 | 104.592 | 120.242 | 11.47 | 7.507 | 1.528 |
+| dfxtp_1 | master.qb | 0 | 1.80 | 0.84/0.5 | 107.433 | 191.433 | 193.433 | 192.448 | 21.15 | 7.841 | 2.697 |
+| dfxtp_1 | slave.q | 1 | 1.80 | 0.84/0.6 | 60.592 | 94.592 | 95.592 | 109.533 | 10.51 | 7.101 | 1.480 |
+| dfxtp_1 | slave.q | 0 | 1.80 | 0.84/0.5 | 107.433 | 197.433 | 199.433 | 198.874 | 21.95 | 8.340 | 2.632 |
+| dfxtp_1 | slave.qb | 1 | 1.80 | 0.84/0.6 | 60.592 | 912.592 | 914.592 | 929.460 | 89.13 | 243.5 | 0.3660 |
+| dfxtp_1 | slave.qb | 0 | 1.80 | 6.72/1 | 302.550 | 446.550 | 448.550 | 520.104 | 107.4 | 18.75 | 5.728 |
+| dfxtp_1 | master.q | 1 | 1.28 | 0.84/0.3 | 82.123 | 620.123 | 622.123 | 651.715 | 28.70 | 276.5 | 0.1038 |
+| dfxtp_1 | master.q | 0 | 1.28 | 6.72/2 | 500.984 | 722.984 | 724.984 | 858.389 | 78.41 | 11.64 | 6.736 |
+| dfxtp_1 | master.qb | 1 | 1.28 | 0.84/0.6 | 105.556 | 197.556 | 199.556 | 242.261 | 7.945 | 5.044 | 1.575 |
+| dfxtp_1 | master.qb | 0 | 1.28 | 0.84/1 | 120.819 | 220.819 | 222.819 | 228.456 | 11.72 | 5.037 | 2.327 |
+| dfxtp_1 | slave.q | 1 | 1.28 | 0.84/0.6 | 105.556 | 185.556 | 187.556 | 227.908 | 7.599 | 4.905 | 1.549 |
+| dfxtp_1 | slave.q | 0 | 1.28 | 0.84/1 | 120.819 | 234.819 | 236.819 | 242.990 | 12.57 | 5.332 | 2.357 |
+| dfxtp_1 | slave.qb | 1 | 1.28 | 0.84/0.3 | 82.123 | 866.123 | 868.123 | 896.637 | 38.74 | 223.7 | 0.1732 |
+| dfxtp_1 | slave.qb | 0 | 1.28 | 6.72/2 | 500.984 | 762.984 | 764.984 | 911.958 | 86.03 | 12.69 | 6.779 |
+| dlxtn_1 | latch.q | 1 | 1.80 | 0.84/0.6 | 60.592 | 94.592 | 95.592 | 109.609 | 10.50 | 7.007 | 1.499 |
+| dlxtn_1 | latch.q | 0 | 1.80 | 0.84/0.5 | 107.433 | 195.433 | 197.433 | 196.750 | 21.69 | 8.289 | 2.617 |
+| dlxtn_1 | latch.qb | 1 | 1.80 | 0.84/0.6 | 60.592 | 820.592 | 822.592 | 837.894 | 82.22 | 236.0 | 0.3484 |
+| dlxtn_1 | latch.qb | 0 | 1.80 | 6.72/1 | 302.550 | 446.550 | 448.550 | 518.158 | 107.2 | 18.66 | 5.745 |
+| dlxtn_1 | latch.q | 1 | 1.28 | 0.84/0.6 | 105.556 | 183.556 | 185.556 | 225.699 | 7.502 | 4.829 | 1.554 |
+| dlxtn_1 | latch.q | 0 | 1.28 | 0.84/1 | 120.819 | 232.819 | 234.819 | 240.933 | 12.45 | 5.313 | 2.343 |
+| dlxtn_1 | latch.qb | 1 | 1.28 | 0.84/0.3 | 82.123 | 834.123 | 836.123 | 864.747 | 37.61 | 217.3 | 0.1731 |
+| dlxtn_1 | latch.qb | 0 | 1.28 | 6.72/2 | 500.984 | 760.984 | 762.984 | 909.791 | 85.67 | 12.64 | 6.778 |
+
+The ratios fall into three groups, as the histograms printed by `make sc-sample` show.
+
+| group | ratio | cause |
+|---|---|---|
+| weak nodes, NMOS injection | 1.48 to 1.58 | the injection lasts 110 ps to 242 ps against the 5 ps source, and the restoring stage returns part of the charge meanwhile |
+| strong-driver nodes, NMOS injection | 0.104 to 0.366 | the double-exponential source drives the node 2.3 V to 6.0 V below ground (every such row is marked, section 4.3), while N2 cannot pull the node below C_SN's voltage, which starts at 0 V |
+| every PMOS injection | 2.33 to 6.78 | the least W_pass of the g5v0d10v5 chain is 107 ps, and the rule gives on-times of 192 ps to 912 ps |
+
+No ratio bound is a pass mark: the ratios are reported, not judged. The switched-capacitor paper reports ratios within 25% for its 65 nm cells at C_SN of 30 fF to 70 fF and on-times of 10 ps to 40 ps; here the chains of kit devices and the on-time rule give on-times several times as long, and Qcrit from a slow injection is the larger.
 
 ## 5. Sign-off
 
@@ -138,19 +202,35 @@ The three faults of the double-exponential method are planted in copies of the p
 
 `[[rebuilt]]` holds `results/qcrit_de.csv`, `results/de_no_value.csv`, `results/worst_node_de.csv` and `results/least_qcrit_de.csv` equal to the rebuilt tables. The miss counts of the faults come from `signoff run` in the same CI run.
 
+`signoff/sample.toml` (kind `models`, kit `sky130`, no Liberty) replays the switched-capacitor table at the sample's two corners, `tt_025C_1v80` and `tt_025C_1v28`, with one bench for each of dfxtp_1 and dlxtn_1. The bench `replay/replay_sc.py` imports nothing from `siqra` and builds its own injector decks from the row alone. For every row at the corner it runs the held width, which must hold, and the upsetting width, which must upset, each a deck and an ngspice run of its own, and in each the integral of C_SN's current from 1 ns before the first gate crossing to 1 ns after the last must lie within 1% of the charge written for it. It integrates with ngspice's trapezoidal `integ()`, because `meas ... integ` takes Simpson's rule on equal steps and read 1.16% low on the ringing current of C_SN (design review, finding P.11). The spec rows are given in the following table.
+
+| row | figure | limit |
+|---|---|---|
+| sc_misses_dfxtp_1, sc_misses_dlxtn_1 | replay_sc_CELL.sc_misses | at most 0 |
+| sc_rows_dfxtp_1 | replay_sc_dfxtp_1.sc_rows | at least 8 |
+| sc_rows_dlxtn_1 | replay_sc_dlxtn_1.sc_rows | at least 4 |
+
+The fault of the switched-capacitor method is given in the following table.
+
+| fault | patch | build | caught by |
+|---|---|---|---|
+| `sampling` | V_initial is sampled halfway through the pulse instead of 1 ns before the first gate crossing | the switched-capacitor table of dfxtp_1 (16 searches) | sc_misses_dfxtp_1: 8 misses at each corner |
+
+`[[rebuilt]]` holds `results/ci/qcrit_sc.csv`, `results/ci/sc_no_value.csv` and `results/ci/ratio_sc_de.csv` equal to the rebuilt ones. CI takes the sizing from the committed `results/sc_sizing.csv` and `results/injector_pass.csv` and does not size again; `python -m siqra inject` gives no value to a row whose least upsetting on-time breaks the rule under that sizing, and the pending check then fails CI unless the row stands on `signoff/pending`.
+
 ## 6. Layout
 
 The repository's folders are given in the following table.
 
 | path | contents |
 |---|---|
-| `siqra/` | the package: kit, cells, netlist, nodes, strike, study, summary, pool, ngspice, pending, report, cli |
-| `siqra/decks/` | Jinja2 deck templates: node search, bisection, and their shared parts |
-| `replay/` | the replay bench |
-| `signoff/` | `qcrit.toml` and `pending` |
+| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, pool, ngspice, pending, report, cli |
+| `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, and their shared parts |
+| `replay/` | the replay benches of the two methods and their shared parts |
+| `signoff/` | `qcrit.toml`, `sample.toml` and `pending` |
 | `scripts/` | `setup.sh` |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass and the adopted sizing; `results/ci/` the switched-capacitor table of the CI sample and its ratios |
 | `doc/` | `design_review.rst` |
 
 ## 7. Costs
