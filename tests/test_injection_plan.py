@@ -83,3 +83,38 @@ def test_least_on_time_inside_the_rule_gives_no_miss():
 def test_least_on_time_just_past_either_limit_is_a_miss():
     assert "is early" in study.rule_miss(1.5 * SIZE.on_pass_ps - 0.01, SIZE)
     assert "is late" in study.rule_miss(1000.01, SIZE)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def test_inject_without_a_committed_sizing_is_an_error(tmp_path, capsys):
+    from siqra import cli
+    assert cli.main(["inject", "--sizing", str(tmp_path), "--out", str(tmp_path / "study")]) == 2
+    assert "missing" in capsys.readouterr().err
+
+
+def test_ratios_of_a_study_folder_without_its_node_list_is_an_error(tmp_path, capsys):
+    from siqra import cli
+    assert cli.main(["ratios", "--study", str(tmp_path)]) == 2
+    assert "error:" in capsys.readouterr().err
+
+
+def test_ratios_of_the_committed_sample_pairs_every_node(tmp_path, capsys):
+    import csv
+    import shutil
+
+    from siqra import cli
+    from conftest import ROOT
+    shutil.copy(ROOT / "results" / "ci" / "qcrit_sc.csv", tmp_path / "qcrit_sc.csv")
+    with open(ROOT / "results" / "ci" / "qcrit_sc.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    columns = study.NODE_COLUMNS
+    with open(tmp_path / "sample_nodes.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+    assert cli.main(["ratios", "--study", str(tmp_path)]) == 0
+    assert "24 pairs" in capsys.readouterr().out
+    assert (tmp_path / "ratio_sc_de.csv").read_text() == (ROOT / "results" / "ci" / "ratio_sc_de.csv").read_text()

@@ -58,7 +58,7 @@ The switched-capacitor method follows the switched-capacitor paper (sections II 
 
 9. **Injector.** An ideal linear C_SN sits behind a 0 V sense source. For NMOS injection (a node stored at 1) the preset switch N1 (nfet_01v8, 0.84 by 0.15 um) discharges C_SN to 0 V until 0.25 ns, and the injection switch N2 (nfet_01v8) joins C_SN to the node. For PMOS injection (a node stored at 0) P1 (pfet_g5v0d10v5, 0.84 by 0.5 um) charges C_SN to VCC_H = 3.3 V, and P2 (pfet_g5v0d10v5, body at VCC_H) joins it to the node. Each switch has a half-dummy of half its width, drain and source on the node, on the inverted pulse. An ideal edge pair of width W (50% to 50%, 1 ps edges, from 1.5 ns) drives the switch's gate through four inverters: nfet_01v8 0.42 um and pfet_01v8 0.84 um at 0.15 um and VDD for N2, and the g5v0d10v5 pair at 0.5 um and VCC_H, active low, for P2. Switch and dummy carry drain and source areas of a 0.29 um diffusion. The cell holds its hold vector throughout, and its state is set as in item 3.
 10. **W_pass.** For each switch candidate and supply, a bisection of W (1 ps to 800 ps, 15 halvings) with the node held at its stored level finds the least width whose output at the switch's gate reaches the other rail within 2% of the chain's supply and returns. The on-time is the time between the 50% crossings at the gate.
-11. **Sizing.** Candidates are ordered by W/L, weakest first: N2 0.84, 1.68 and 3.36 um wide at 0.60, 0.30 and 0.15 um; P2 0.84 to 6.72 um wide at 2.0, 1.0 and 0.5 um. A sizing deck bisects the least upsetting width between W_pass, which must hold, and 1050 ps, which must upset (10 halvings, about 1 ps). The first candidate whose least upsetting on-time is at least 1.5 times the on-time at W_pass and at most 1 ns serves the measurement. Every measurement is sized at each C_SN from 10 fF upward in turn, and the least C_SN that serves every measurement that any C_SN serves is adopted. The adopted sizes are then run again with a step ceiling of 1 ps instead of 10 ps, and a size whose on-time breaks the rule there moves to its weaker or stronger neighbour. The adopted sizing and W_pass are committed in `results/`, and CI uses them.
+11. **Sizing.** Candidates are ordered by W/L, weakest first: N2 0.84, 1.68 and 3.36 um wide at 0.60, 0.30 and 0.15 um; P2 0.84 to 6.72 um wide at 2.0, 1.0 and 0.5 um. A sizing deck runs W_pass and 1050 ps first: an upset at W_pass makes the candidate too early, and a hold at 1050 ps (an on-time past 1 ns) too late. Otherwise it bisects the least upsetting width between them (10 halvings, about 1 ps). The first candidate whose least upsetting on-time is at least 1.5 times the on-time at W_pass and at most 1 ns serves the measurement. Every measurement is sized at each C_SN from 10 fF upward in turn, and the least C_SN that serves every measurement that any C_SN serves is adopted. The adopted sizes are then run again with a step ceiling of 1 ps instead of 10 ps, and a size whose on-time breaks the rule there moves to its weaker or stronger neighbour. The adopted sizing and W_pass are committed in `results/`, and CI uses them.
 12. **Search.** In one ngspice process, W steps from W_pass in 2 ps steps until the node upsets, then halves between the last held and the first upsetting width until the charge at the held width is at least 0.98 of the charge at the upsetting one, at most 12 halvings. An upset at W_pass is an error. Widths are whole femtoseconds, because ngspice places source edges no finer.
 13. **Charge.** C_SN's voltage is sampled 1 ns before the first gate crossing (V_initial) and 1 ns after the last (V_final). The charge is C_SN (V_final - V_initial) for NMOS injection and C_SN (V_initial - V_final) for PMOS injection, eq. (2) of the paper; Qcrit is the charge at the least upsetting width. Each row carries both widths with their on-times and charges, C_SN, the switch's width and length, VCC_H and W_pass. A row whose least upsetting on-time breaks the rule under the committed size gets no value.
 14. **Ratio.** The switched-capacitor Qcrit over the double-exponential Qcrit of the same node, state and supply, paired over the sample's node list from the node search. A sample measurement missing from either table, or a ratio that cannot be read, fails the report. No ratio bound is a pass mark.
