@@ -235,20 +235,19 @@ The repository's folders are given in the following table.
 
 ## 7. Costs
 
-The costs measured in the CI run of 2026-12-20 at commit d8e2a6e (`bash .ci/run` on a clean clone with an empty HOME, two workers, one thread a ngspice run, on a machine of 8 cores) are given in the following table. The bisection and transient figures come from `build/study/full/runs.csv` of that run, and the fault figures from the times of its logs.
+The costs measured in the CI run of 2026-12-20 at commit 19e3a68 (`bash .ci/run` on a clean clone with an empty HOME, two workers, one thread a ngspice run, on a machine of 8 cores) are given in the following table. The bisection, search and transient figures come from `build/study/full/runs.csv` and `build/study/sample/runs_sc.csv` of that run, and the fault figures from the times of its logs.
 
 | item | cost |
 |---|---|
-| one bisection, 14 to 38 transients in one deck (17.4 on average), with the model load | 3.78 s mean over 360, 15.7 s at most |
-| one transient of an extracted cell, 2 ns or longer | 0.173 s mean |
-| set-up and tests | 158 s |
-| netlists | 13 s |
-| double-exponential table (44 node-search decks, 360 bisections) | 914 s |
-| `signoff run` in all | 248 s |
-| replay benches (784 decks, of which 64 with a doubled stop, in 54 bench runs) | 79 s, with signoff running several benches at once; 592 s summed over the bench runs |
-| fault `picocoulomb` | 5 s build, 29 s replay of dfxtp_1 |
-| fault `pulldown_length` | 128 s build (72 bisections), 35 s replay of dfxtp_1 |
-| fault `strike_node` | 3 s |
-| CI in all | 1333 s |
+| set-up and tests (529 tests, 1 expected failure) | 178 s |
+| netlists | 12 s |
+| double-exponential table (44 node-search decks, 360 bisections) | 631 s; one bisection 2.66 s mean |
+| switched-capacitor sample (24 searches, ratios, pending check) | 279 s |
+| one switched-capacitor search, 20 to 428 transients in one deck (134 on average) | 21.1 s mean over 24, 73.9 s at most; one transient 0.142 s mean |
+| `signoff run signoff/qcrit.toml` | 220 s: replay benches 71 s, faults 148 s |
+| `signoff run signoff/sample.toml` | 222 s: replay benches 16 s, fault `sampling` 206 s (186 s build of 16 searches, 18 s replay) |
+| CI in all | 1542 s |
 
-signoff ran the replay benches several at a time and kept the 8 cores busy. On a machine of two cores the replay benches would take about four times as long, about 320 s, and the fault replays about 120 s, so CI there is estimated at about 28 minutes, within the 60 minutes that it must keep; this estimate was not run.
+The sizing is not run in CI. The sizing run of 2026-12-20 at commit 7b7633a (`python -m siqra --workers 6 size` with an empty cache, on the same machine) took 506 s: 42 characterisation decks, 1313 sizing decks (1598 s summed, 1.22 s mean, 4761 transients) and 24 recompute decks at the 1 ps step ceiling (582 s summed). On two workers it would take about 19 minutes; this estimate was not run. Its files were the same as the committed ones.
+
+signoff ran the replay benches several at a time and kept the 8 cores busy. On a machine of two cores the replay benches of both configurations (87 s here) and the replays of the fault trials (about 80 s here) would take about four times as long, about 670 s together, so CI there is estimated at about 34 minutes, within the 60 minutes that it must keep; this estimate was not run.
