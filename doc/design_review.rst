@@ -242,9 +242,10 @@ The findings that the project's own ngspice runs added are given in the followin
      - The switched-capacitor replay integrates with ``integ()`` (trapezoidal) and reads the
        running integral at the two ends of the window. The double-exponential study and replay
        still measure the delivered charge with ``meas ... integ`` against their 0.5% limit; that
-       is left as it is. On a lone 10 fF capacitor that measure and the capacitor's voltage step
-       both lie within 0.5% of the commanded 5 fC, but its bias on a struck cell node has not
-       been measured.
+       is left as it is: on the 16 replay decks of dfxtp_1 at 1.80 V the two integrals of the
+       strike current differed by 0.005% to 0.020%, and both lay 0.034% to 0.054% above the
+       commanded charge (probe run here on 2026-12-20). The strike current is smooth between its
+       forced time points, where C_SN's current rings.
      - ``test_replay_sc.py``: the real row replays with its charges within 1%, and with them
        halved it is a miss on the charge.
    * - P.12
