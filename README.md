@@ -139,7 +139,7 @@ The sizing run of 2026-12-20 at commit 754df56 (`python -m siqra size`, the comm
 |---|---|---|---|---|---|---|---|---|---|
 | measurements served | 3 | 8 | 11 | 15 | 18 | 22 | 21 | 23 | 24 |
 
-At 300 fF the weak nodes take the weakest switches (N2 0.84 by 0.60 um; P2 0.84 by 0.5 um at 1.80 V and 0.84 by 1.0 um at 1.28 V), and the strong-driver nodes take N2 0.84 by 0.60 um or 0.84 by 0.30 um and P2 6.72 by 1.0 um or 6.72 by 2.0 um. The recompute at a 1 ps step ceiling met the rule for all 24 measurements with no move. W_pass runs from 46.2 ps to 105.6 ps for N2 and from 107.4 ps to 501.0 ps for P2 (`results/injector_pass.csv`).
+At 300 fF the weak nodes take N2 0.84 by 0.60 um, the weakest candidate, and P2 0.84 by 0.5 um at 1.80 V and 0.84 by 1.0 um at 1.28 V; the strong-driver nodes take N2 0.84 by 0.60 um or 0.84 by 0.30 um and P2 6.72 by 1.0 um or 6.72 by 2.0 um. The recompute at a 1 ps step ceiling met the rule for all 24 measurements with no move. W_pass of the adopted switches runs from 60.6 ps to 105.6 ps for N2 and from 107.4 ps to 501.0 ps for P2; over all candidates it runs from 41.6 ps to 269.6 ps for N2 (`results/injector_pass.csv`).
 
 ### 4.7 Switched-capacitor Qcrit of the CI sample
 
