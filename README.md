@@ -143,7 +143,7 @@ At 300 fF the weak nodes take N2 0.84 by 0.60 um, the weakest candidate, and P2 
 
 ### 4.7 Switched-capacitor Qcrit of the CI sample
 
-All 24 measurements of the sample have a value. Each row of `results/ci/qcrit_sc.csv`, made by `make sc-sample` with the committed sizing and held equal to the table rebuilt in CI by `[[rebuilt]]`, is given in the following table beside the double-exponential Qcrit of the same node, state and supply from `results/qcrit_de.csv`. The on-time is that of the upsetting width, and the ratio is the switched-capacitor Qcrit over the double-exponential one (`results/ci/ratio_sc_de.csv`).
+All 24 measurements of the sample have a value. Each row of `results/ci/qcrit_sc.csv`, made by `python -m siqra inject` (the command of `make sc-sample`) at commit 754df56 with the committed sizing, and equal to the table rebuilt in the CI run at commit 19e3a68 (`[[rebuilt]]`), is given in the following table beside the double-exponential Qcrit of the same node, state and supply from `results/qcrit_de.csv`. The on-time is that of the upsetting width, and the ratio is the switched-capacitor Qcrit over the double-exponential one (`results/ci/ratio_sc_de.csv`).
 
 | cell | node | stored | VDD (V) | switch W/L (um) | W_pass (ps) | held width (ps) | upsetting width (ps) | on-time (ps) | switched-capacitor Qcrit (fC) | double-exponential Qcrit (fC) | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
