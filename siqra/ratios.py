@@ -2,14 +2,13 @@
 # ratios.py: switched-capacitor over double-exponential Qcrit, per node
 # ----------------------------------------------------------------------------
 
-import csv
 import math
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
 from .cells import PREFIX
-from .report import write_csv
+from .report import read_records, write_csv
 from .study import significant
 from .summary import STRIKES
 
@@ -46,21 +45,6 @@ def measurement(record: dict, vdd: float) -> str:
             f"{record['strike']} {vdd:.2f} V")
 
 
-def open_records(path, columns: list[str], what: str) -> list[tuple[str, dict]]:
-    """Records of a CSV file by column name, each with its file:line for messages."""
-    path = Path(path)
-    if not path.is_file():
-        raise RatioError(f"{what} {path} is missing")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None:
-            raise RatioError(f"{what} {path} is empty; it has no header line")
-        missing = [column for column in columns if column not in reader.fieldnames]
-        if missing:
-            raise RatioError(f"{what} {path}: header lacks column {', '.join(missing)}")
-        return [(f"{path}:{reader.line_num}", record) for record in reader]
-
-
 def node_key(record: dict, where: str) -> tuple:
     """Cell, role, state, strike and supply as a number, of a node line that must be whole."""
     for column in NODE_COLUMNS:
@@ -80,7 +64,7 @@ def node_key(record: dict, where: str) -> tuple:
 def read_nodes(path) -> list[dict]:
     """The sample's node list: one line per node, stored state and supply."""
     nodes, seen = [], {}
-    for where, record in open_records(path, NODE_COLUMNS, "node list"):
+    for where, record in read_records(path, NODE_COLUMNS, RatioError, what="node list "):
         key = node_key(record, where)
         if key in seen:
             raise RatioError(f"{where}: {measurement(record, key[4])} is listed twice (first at {seen[key]})")
@@ -103,7 +87,7 @@ def read_qcrit(path, method: str) -> list[dict]:
     """Rows of a Qcrit table by column name; values are checked when paired, not here."""
     method = method_key(method)
     return [{**{column: record[column] for column in QCRIT_COLUMNS}, "method": method, "where": where}
-            for where, record in open_records(path, QCRIT_COLUMNS, f"{METHODS[method]} table")]
+            for where, record in read_records(path, QCRIT_COLUMNS, RatioError, what=f"{METHODS[method]} table ")]
 
 
 # ----------------------------------------------------------------------------

@@ -10,6 +10,25 @@ from .nodes import vector_text
 from .strike import BEYOND_RAIL_LIMIT_V
 
 
+def read_records(path, columns: list[str], error: type[Exception], what: str = "",
+                 hint: str = "") -> list[tuple[str, dict]]:
+    """Records of a CSV file by column name, each with its file:line for messages."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what}{path} is missing{hint}")
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None:
+                raise error(f"{what}{path} is empty; it has no header line")
+            missing = [column for column in columns if column not in reader.fieldnames]
+            if missing:
+                raise error(f"{what}{path}: header lacks column {', '.join(missing)}")
+            return [(f"{path}:{reader.line_num}", record) for record in reader]
+    except (UnicodeDecodeError, csv.Error) as problem:
+        raise error(f"{what}{path} cannot be read: {problem}") from None
+
+
 def write_csv(path: Path, columns: list[str], rows: list[dict]) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:

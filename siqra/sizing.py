@@ -2,7 +2,6 @@
 # sizing.py: injector characterisation and switch sizing
 # ----------------------------------------------------------------------------
 
-import csv
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,7 +10,7 @@ from . import inject, ngspice, strike
 from .inject import EARLY, LATE, SERVED, Switch
 from .kit import Kit
 from .pool import Cache, Job, Outcome, run_jobs
-from .report import write_csv
+from .report import read_records, write_csv
 
 PASS_COLUMNS = [
     "injection", "vdd_v", "chain_supply_v", "switch_w_um", "switch_l_um", "w_pass_ps", "on_pass_ps",
@@ -396,28 +395,18 @@ class Adopted:
     on_pass_ps: float
 
 
-def _read(path: Path, columns: list[str]) -> list[tuple[int, dict]]:
-    if not path.is_file():
-        raise SizingError(f"{path} is missing; run python -m siqra size and commit its files")
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            missing = [column for column in columns if column not in (reader.fieldnames or [])]
-            if missing:
-                raise SizingError(f"{path} has no column {', '.join(missing)}")
-            return [(reader.line_num, row) for row in reader]
-    except (OSError, UnicodeDecodeError, csv.Error) as problem:
-        raise SizingError(f"{path} cannot be read: {problem}") from None
+def _read(path: Path, columns: list[str]) -> list[tuple[str, dict]]:
+    return read_records(path, columns, SizingError, hint="; run python -m siqra size and commit its files")
 
 
-def _positive(path: Path, line: int, row: dict, column: str) -> float:
+def _positive(where: str, row: dict, column: str) -> float:
     text = (row.get(column) or "").strip()
     try:
         value = float(text)
     except ValueError:
-        raise SizingError(f"{path} line {line}: {column} {text!r} is not a number") from None
+        raise SizingError(f"{where}: {column} {text!r} is not a number") from None
     if not math.isfinite(value) or value <= 0:
-        raise SizingError(f"{path} line {line}: {column} {text!r} is not a positive number")
+        raise SizingError(f"{where}: {column} {text!r} is not a positive number")
     return value
 
 
@@ -425,49 +414,52 @@ def read_adopted(folder: Path) -> tuple[dict, dict]:
     """The committed sizing by measurement key, and the committed reasons of unserved measurements."""
     passes = {}
     path = folder / "injector_pass.csv"
-    for line, row in _read(path, PASS_COLUMNS):
+    for where, row in _read(path, PASS_COLUMNS):
         injection = (row["injection"] or "").strip()
         if injection not in ("nmos", "pmos"):
-            raise SizingError(f"{path} line {line}: injection {injection!r} is neither nmos nor pmos")
-        key = (injection, f"{_positive(path, line, row, 'vdd_v'):.2f}",
-               _positive(path, line, row, "switch_w_um"), _positive(path, line, row, "switch_l_um"))
+            raise SizingError(f"{where}: injection {injection!r} is neither nmos nor pmos")
+        key = (injection, f"{_positive(where, row, 'vdd_v'):.2f}",
+               _positive(where, row, "switch_w_um"), _positive(where, row, "switch_l_um"))
         if key in passes:
-            raise SizingError(f"{path} line {line}: {key} is listed twice")
-        passes[key] = (_positive(path, line, row, "w_pass_ps"), _positive(path, line, row, "on_pass_ps"))
+            raise SizingError(f"{where}: {key} is listed twice")
+        passes[key] = (_positive(where, row, "w_pass_ps"), _positive(where, row, "on_pass_ps"))
 
     adopted, path = {}, folder / "sc_sizing.csv"
     sizes = set()
-    for line, row in _read(path, SIZING_COLUMNS):
+    for where, row in _read(path, SIZING_COLUMNS):
         strike_type, state = (row["strike"] or "").strip(), (row["state"] or "").strip()
         if (strike_type, state) not in (("nmos", "1"), ("pmos", "0")):
-            raise SizingError(f"{path} line {line}: strike {strike_type!r} does not go with state {state!r}")
-        vdd    = _positive(path, line, row, "vdd_v")
-        switch = Switch(strike_type, _positive(path, line, row, "switch_w_um"),
-                        _positive(path, line, row, "switch_l_um"))
+            raise SizingError(f"{where}: strike {strike_type!r} does not go with state {state!r}")
+        vdd    = _positive(where, row, "vdd_v")
+        switch = Switch(strike_type, _positive(where, row, "switch_w_um"),
+                        _positive(where, row, "switch_l_um"))
         if switch not in inject.candidates(strike_type):
-            raise SizingError(f"{path} line {line}: switch {switch.text} um is no {strike_type} candidate")
+            raise SizingError(f"{where}: switch {switch.text} um is no {strike_type} candidate")
         chain = passes.get(pass_key(strike_type, vdd, switch))
         if chain is None:
-            raise SizingError(f"{path} line {line}: no W_pass of {strike_type} {switch.text} um at {vdd:.2f} V "
+            raise SizingError(f"{where}: no W_pass of {strike_type} {switch.text} um at {vdd:.2f} V "
                               f"in injector_pass.csv")
-        w_pass, on_pass = _positive(path, line, row, "w_pass_ps"), _positive(path, line, row, "on_pass_ps")
+        w_pass, on_pass = _positive(where, row, "w_pass_ps"), _positive(where, row, "on_pass_ps")
         if (w_pass, on_pass) != chain:
-            raise SizingError(f"{path} line {line}: W_pass {w_pass:g} ps and on-time {on_pass:g} ps differ from "
+            raise SizingError(f"{where}: W_pass {w_pass:g} ps and on-time {on_pass:g} ps differ from "
                               f"injector_pass.csv")
         key = ((row["cell"] or "").strip(), (row["role"] or "").strip(), int(state), f"{vdd:.2f}")
         if key in adopted:
-            raise SizingError(f"{path} line {line}: {key} is listed twice")
-        csn_ff = _positive(path, line, row, "csn_ff")
+            raise SizingError(f"{where}: {key} is listed twice")
+        csn_ff = _positive(where, row, "csn_ff")
         sizes.add(csn_ff)
-        adopted[key] = Adopted(csn_ff, switch, _positive(path, line, row, "vcch_v"), w_pass, on_pass)
+        adopted[key] = Adopted(csn_ff, switch, _positive(where, row, "vcch_v"), w_pass, on_pass)
     if len(sizes) > 1:
         raise SizingError(f"{path} holds more than one C_SN: {sorted(sizes)}")
 
     unserved, path = {}, folder / "sc_unserved.csv"
-    for line, row in _read(path, UNSERVED_COLUMNS):
-        key = ((row["cell"] or "").strip(), (row["role"] or "").strip(), int(row["state"]),
-               f"{_positive(path, line, row, 'vdd_v'):.2f}")
+    for where, row in _read(path, UNSERVED_COLUMNS):
+        state = (row["state"] or "").strip()
+        if state not in ("0", "1"):
+            raise SizingError(f"{where}: state {state!r} is neither 0 nor 1")
+        key = ((row["cell"] or "").strip(), (row["role"] or "").strip(), int(state),
+               f"{_positive(where, row, 'vdd_v'):.2f}")
         if key in adopted:
-            raise SizingError(f"{path} line {line}: {key} is both sized and unserved")
+            raise SizingError(f"{where}: {key} is both sized and unserved")
         unserved[key] = (row["reason"] or "").strip()
     return adopted, unserved

@@ -2,18 +2,18 @@
 # summary.py: worst nodes and least Qcrit of the table
 # ----------------------------------------------------------------------------
 
-import csv
 import math
 from pathlib import Path
 
 from .cells import PREFIX, STUDY_CELLS
 from .pending import NO_VALUE_COLUMNS
 from .strike import BEYOND_RAIL_LIMIT_V
-from .report import write_csv
+from .report import read_records, write_csv
 
 TABLE_COLUMNS = ["cell", "loop", "role", "net", "state", "strike", "vdd_v", "qcrit_fc", "marked"]
 STRIKES       = ("nmos", "pmos")
 ANY           = "*"
+RUN_FIRST     = "; run the study first"
 
 WORST_COLUMNS = [
     "cell", "vdd_v", "loop", "role", "net", "state", "strike", "qcrit_fc", "marked", "tied", "without_value",
@@ -46,21 +46,6 @@ def number(text, column: str, where: str) -> float:
     return value
 
 
-def open_records(path, columns: list[str]) -> list[tuple[str, dict]]:
-    """Records of a CSV file by column name, each with its file:line for messages."""
-    path = Path(path)
-    if not path.is_file():
-        raise SummaryError(f"{path} is missing; run the study first")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None:
-            raise SummaryError(f"{path} is empty; it has no header line")
-        missing = [column for column in columns if column not in reader.fieldnames]
-        if missing:
-            raise SummaryError(f"{path}: header lacks column {', '.join(missing)}")
-        return [(f"{path}:{reader.line_num}", record) for record in reader]
-
-
 def check_fields(record: dict, columns: list[str], where: str) -> None:
     for column in columns:
         if record.get(column) in (None, ""):
@@ -73,7 +58,7 @@ def check_fields(record: dict, columns: list[str], where: str) -> None:
 def read_table(path) -> list[dict]:
     """Rows of qcrit_de.csv; every row must carry a positive Qcrit."""
     rows = []
-    for where, record in open_records(path, TABLE_COLUMNS):
+    for where, record in read_records(path, TABLE_COLUMNS, SummaryError, hint=RUN_FIRST):
         if record.get("qcrit_fc") in (None, ""):
             raise SummaryError(f"{where}: qcrit_fc is empty; the table holds only measurements with a value")
         check_fields(record, TABLE_COLUMNS, where)
@@ -92,7 +77,7 @@ def read_table(path) -> list[dict]:
 def read_no_value(path) -> list[dict]:
     """Rows of de_no_value.csv; a failed node search stands as one row with role, state and strike '*'."""
     records = []
-    for where, record in open_records(path, NO_VALUE_COLUMNS):
+    for where, record in read_records(path, NO_VALUE_COLUMNS, SummaryError, hint=RUN_FIRST):
         check_fields(record, NO_VALUE_COLUMNS, where)
         if record["strike"] not in STRIKES + (ANY,):
             raise SummaryError(f"{where}: strike {record['strike']!r} is neither nmos, pmos nor *")

@@ -81,7 +81,7 @@ def test_sizing_file_without_a_column_fails(tmp_path, name, column):
     folder = copy_results(tmp_path)
     text = (folder / name).read_text()
     (folder / name).write_text(text.replace(column, "renamed", 1))
-    with pytest.raises(sizing.SizingError, match="no column"):
+    with pytest.raises(sizing.SizingError, match="header lacks column"):
         sizing.read_adopted(folder)
 
 
@@ -130,4 +130,12 @@ def test_binary_sizing_file_fails(tmp_path):
     folder = copy_results(tmp_path)
     (folder / "injector_pass.csv").write_bytes(b"\xff\xfe\x00garbled")
     with pytest.raises(sizing.SizingError):
+        sizing.read_adopted(folder)
+
+
+def test_unserved_row_with_a_garbled_state_fails(tmp_path):
+    folder = copy_results(tmp_path)
+    (folder / "sc_unserved.csv").write_text("cell,role,net,state,strike,vdd_v,reason\n"
+                                            "sky130_fd_sc_hd__dfxtp_1,slave.q,a_891_413,x,nmos,1.80,late\n")
+    with pytest.raises(sizing.SizingError, match="state 'x' is neither 0 nor 1"):
         sizing.read_adopted(folder)
