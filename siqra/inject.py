@@ -10,7 +10,7 @@ from .cells import CellSpec
 from .decks import environment
 from .netlist import Netlist
 from .pool import MeasureError
-from .strike import Conditions, Strike, deck_values
+from .strike import ERROR_LINE, TRAN_TIME, Conditions, Strike, deck_values, printed_number
 
 # ----------------------------------------------------------------------------
 # Method constants (architecture, section 4.3)
@@ -232,19 +232,7 @@ RUN_LINE   = re.compile(
     r"^siqra: run (size|step) (\S+) width (\S+) on (\S+) first (\S+) last (\S+) initial (\S+) (\S+)"
     r" final (\S+) (\S+) step (\S+) charge (\S+) stop (\S+) extreme (\S+) verdict (\S+)\s*$")
 VALUE_LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
-ERROR_LINE = re.compile(r"^siqra: error (.*)$")
 PRINTED    = ("w_fs", "w_pass_fs", "lo", "hi", "w_held", "q_held", "w_upset", "q_upset")
-TRAN_TIME  = re.compile(r"^Transient analysis time\s*=\s*(\S+)")
-
-
-def _number(text: str, line: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"unparsed number {text!r} in: {line}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"value {text!r} is not finite in: {line}")
-    return value
 
 
 @dataclass(frozen=True)
@@ -296,7 +284,7 @@ def _scan(output: str):
         line = raw.strip()
         timing = TRAN_TIME.match(line)
         if timing:
-            seconds.append(_number(timing.group(1), line))
+            seconds.append(printed_number(timing.group(1), line))
             continue
         if line.startswith("siqra: run") or line.startswith("siqra: pass step"):
             match = RUN_LINE.match(line) or PASS_LINE.match(line)
@@ -316,7 +304,7 @@ def _scan(output: str):
             continue
         value = VALUE_LINE.match(line)
         if value and value.group(1) in PRINTED:
-            name, number = value.group(1), _number(value.group(2), line)
+            name, number = value.group(1), printed_number(value.group(2), line)
             if name == "w_fs":
                 if number != round(number):
                     raise MeasureError(f"width {number!r} fs is not whole: {line}")
@@ -342,7 +330,7 @@ def parse_pass(output: str) -> PassResult:
     for (match, line), width in zip(records, widths):
         if not line.startswith("siqra: pass step"):
             raise MeasureError(f"run line in a characterisation deck: {line!r}")
-        index, _, peak, _, _, on, reached = (_number(text, line) for text in match.groups())
+        index, _, peak, _, _, on, reached = (printed_number(text, line) for text in match.groups())
         steps.append(PassStep(int(index), width, peak, on * 1e12, bool(int(reached))))
     if [step.index for step in steps] != list(range(PASS_HALVINGS + 2)):
         raise MeasureError(f"characterisation printed steps {[step.index for step in steps]}, "
@@ -362,7 +350,7 @@ def _injections(records, widths, tag: str) -> list[Injection]:
     for (match, line), width in zip(records, widths):
         if match.group(1) != tag:
             raise MeasureError(f"unexpected run line: {line!r}")
-        numbers = [_number(text, line) for text in match.groups()[1:]]
+        numbers = [printed_number(text, line) for text in match.groups()[1:]]
         index, _, on, first, last, t_initial, v_initial, t_final, v_final, v_step, charge, stop, extreme, verdict \
             = numbers
         if abs(width * 1e-12 - numbers[1]) > 1e-5 * width * 1e-12:

@@ -171,7 +171,7 @@ def render(netlist: Netlist, spec: CellSpec, strike: Strike, conditions: Conditi
 # Reading the printed steps
 # ----------------------------------------------------------------------------
 
-def _number(text: str, line: str) -> float:
+def printed_number(text: str, line: str) -> float:
     try:
         value = float(text)
     except ValueError:
@@ -191,13 +191,13 @@ def parse(output: str) -> Bisection:
         line = raw.strip()
         timing = TRAN_TIME.match(line)
         if timing:
-            seconds.append(_number(timing.group(1), line))
+            seconds.append(printed_number(timing.group(1), line))
             continue
         if line.startswith("siqra: run step"):
             match = STEP_LINE.match(line)
             if not match:
                 raise MeasureError(f"unparsed step line: {line!r}")
-            numbers = [_number(text, line) for text in match.groups()]
+            numbers = [printed_number(text, line) for text in match.groups()]
             runs.append(numbers)
             continue
         error = ERROR_LINE.match(line)
@@ -206,7 +206,7 @@ def parse(output: str) -> Bisection:
             continue
         value = VALUE_LINE.match(line)
         if value:
-            values[value.group(1)] = _number(value.group(2), line)
+            values[value.group(1)] = printed_number(value.group(2), line)
             continue
         if line == "siqra: done":
             done = True
