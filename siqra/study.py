@@ -162,22 +162,29 @@ def beyond_rail(strike_type: str, extreme_v: float, vdd: float) -> float:
     return -extreme_v if strike_type == "nmos" else extreme_v - vdd
 
 
+def node_fields(spec: CellSpec, one: strike.Strike, kind: str, at: strike.Conditions) -> dict:
+    """The columns that name a measurement, first in every Qcrit table."""
+    return {
+        "cell":        spec.name,
+        "loop":        one.loop.name,
+        "role":        one.node.role,
+        "net":         one.node.net,
+        "partner_net": one.partner.net,
+        "state":       one.state,
+        "strike":      one.strike,
+        "vector":      one.loop.vector_text,
+        "netlist":     kind,
+        "process":     at.process,
+        "temp_c":      f"{at.temp_c:g}",
+        "vdd_v":       f"{at.vdd:.2f}",
+    }
+
+
 def de_row(spec: CellSpec, one: strike.Strike, at: strike.Conditions, outcome: Outcome, kind: str) -> dict:
     result: strike.Bisection = outcome.value
     past   = beyond_rail(one.strike, result.extreme_v, at.vdd)
     return {
-        "cell":           spec.name,
-        "loop":           one.loop.name,
-        "role":           one.node.role,
-        "net":            one.node.net,
-        "partner_net":    one.partner.net,
-        "state":          one.state,
-        "strike":         one.strike,
-        "vector":         one.loop.vector_text,
-        "netlist":        kind,
-        "process":        at.process,
-        "temp_c":         f"{at.temp_c:g}",
-        "vdd_v":          f"{at.vdd:.2f}",
+        **node_fields(spec, one, kind, at),
         "tau_r_ps":       f"{at.tau_r_ps:g}",
         "tau_f_ps":       f"{at.tau_f_ps:g}",
         "load_pin":       spec.output,
@@ -321,18 +328,7 @@ def sc_row(item, adopted, outcome: Outcome, kind: str) -> dict:
     q_held  = inject.injected_fc(adopted.csn_ff, held)
     q_upset = inject.injected_fc(adopted.csn_ff, upset)
     return {
-        "cell":        entry.spec.name,
-        "loop":        one.loop.name,
-        "role":        one.node.role,
-        "net":         one.node.net,
-        "partner_net": one.partner.net,
-        "state":       one.state,
-        "strike":      one.strike,
-        "vector":      one.loop.vector_text,
-        "netlist":     kind,
-        "process":     "tt",
-        "temp_c":      f"{NOMINAL.temp_c:g}",
-        "vdd_v":       f"{item.vdd:.2f}",
+        **node_fields(entry.spec, one, kind, strike.Conditions(vdd=item.vdd)),
         "load_pin":    entry.spec.output,
         "load_ff":     f"{NOMINAL.load_ff:g}",
         "vcch_v":      f"{adopted.vcch_v:g}",
