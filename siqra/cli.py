@@ -66,6 +66,13 @@ def parser() -> argparse.ArgumentParser:
 # Commands
 # ----------------------------------------------------------------------------
 
+def print_no_value(records: list[dict]) -> None:
+    for record in records:
+        short = record["cell"].removeprefix("sky130_fd_sc_hd__")
+        print(f"  no value: {short} {record['role']} ({record['net']}) {record['strike']} "
+              f"{record['vdd_v']} V: {record['reason']}")
+
+
 def command_study(args, kit) -> int:
     result = study.run_study(kit, args.scope, args.out, args.workers, only=args.cells)
     folder = args.out / args.scope
@@ -73,15 +80,12 @@ def command_study(args, kit) -> int:
     print(f"wrote {folder / 'qcrit_de.csv'}: {len(result.rows)} rows, {marked} of them with the struck node "
           f"more than {strike.BEYOND_RAIL_LIMIT_V:g} V beyond a rail")
     print(f"wrote {folder / 'de_no_value.csv'}: {len(result.no_value)} measurements without a value")
-    for record in result.no_value:
-        short = record["cell"].removeprefix("sky130_fd_sc_hd__")
-        print(f"  no value: {short} {record['role']} ({record['net']}) {record['strike']} "
-              f"{record['vdd_v']} V: {record['reason']}")
+    print_no_value(result.no_value)
     return 0
 
 
 def command_size(args, kit) -> int:
-    names, supplies = study.sample_scope(kit, args.cells)
+    names, supplies = study.scope_cells(kit, "sample", args.cells)
     loops = study.find_loops(kit, names, args.workers, Cache())
     found = sizing.size(kit, loops, supplies, args.workers, Cache())
     sizing.write_sizing(found, loops, supplies, args.out)
@@ -97,10 +101,7 @@ def command_inject(args, kit) -> int:
     folder = args.out / "sample"
     print(f"wrote {folder / 'qcrit_sc.csv'}: {len(result.rows)} rows")
     print(f"wrote {folder / 'sc_no_value.csv'}: {len(result.no_value)} measurements without a value")
-    for record in result.no_value:
-        short = record["cell"].removeprefix("sky130_fd_sc_hd__")
-        print(f"  no value: {short} {record['role']} ({record['net']}) {record['strike']} "
-              f"{record['vdd_v']} V: {record['reason']}")
+    print_no_value(result.no_value)
     return 0
 
 

@@ -235,28 +235,11 @@ def check_supplies(kit: Kit, supplies=None) -> tuple[float, ...]:
     return supplies
 
 
-def sample_scope(kit: Kit, only=None) -> tuple[list[str], tuple[float, ...]]:
-    """Cells and supplies of the CI sample, or only the named cells of it."""
-    settings = SCOPES["sample"]
-    names = [study_cell(name).name for name in settings["cells"]]
-    if only:
-        chosen  = [study_cell(name).name for name in only]
-        outside = [name for name in chosen if name not in names]
-        if outside:
-            raise StudyError(f"{', '.join(outside)} not in the sample scope")
-        names = [name for name in names if name in chosen]
-    return names, check_supplies(kit, settings["supplies"])
-
-
-def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | None = None,
-              only=None) -> StudyResult:
-    """Runs a scope, or only the named cells of it, and writes its tables into out/scope."""
+def scope_cells(kit: Kit, scope: str, only=None) -> tuple[list[str], tuple[float, ...]]:
+    """Cells and supplies of a scope, or only the named cells of it."""
     if scope not in SCOPES:
         raise StudyError(f"unknown scope {scope!r}; choose from {', '.join(SCOPES)}")
-    cache    = cache or Cache()
     settings = SCOPES[scope]
-    supplies = check_supplies(kit, settings["supplies"])
-
     names = [study_cell(name).name for name in settings["cells"]]
     if only:
         chosen  = [study_cell(name).name for name in only]
@@ -264,6 +247,14 @@ def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
         if outside:
             raise StudyError(f"{', '.join(outside)} not in the {scope} scope")
         names = [name for name in names if name in chosen]
+    return names, check_supplies(kit, settings["supplies"])
+
+
+def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | None = None,
+              only=None) -> StudyResult:
+    """Runs a scope, or only the named cells of it, and writes its tables into out/scope."""
+    cache = cache or Cache()
+    names, supplies = scope_cells(kit, scope, only)
     cells    = [(study_cell(name), read_extracted(name)) for name in names]
     loops    = search_cells(kit, cells, workers, cache)
     no_value = [
@@ -384,7 +375,7 @@ def run_injection(kit: Kit, out: Path, sizing_folder: Path, workers: int = 2, ca
                   only=None) -> StudyResult:
     """Switched-capacitor Qcrit of the sample with the committed sizing, into out/sample."""
     cache = cache or Cache()
-    names, supplies = sample_scope(kit, only)
+    names, supplies = scope_cells(kit, "sample", only)
     adopted, unserved = sizing.read_adopted(sizing_folder)
     cells = [(study_cell(name), read_extracted(name)) for name in names]
     loops = search_cells(kit, cells, workers, cache)
