@@ -374,10 +374,10 @@ sample.
      - medium
      - Candidates ordered by W/L, every node sized at each C_SN, the least serving C_SN adopted,
        the recompute run with a tenth of the step ceiling.
-     - ``test_inject.py``: candidates weakest first, the first served candidate in both orders
-       of unequal on-times; ``test_sizing.py``: adoption in any order, a measurement no C_SN
-       serves, the move after a recompute at both ends of the list, and a missing or garbled
-       sizing file; the recompute of the sizing run of 2026-12-20 at commit 754df56 met the rule
+     - ``test_inject.py``: candidates weakest first; ``test_sizing.py``: the sizing loop takes
+       the first candidate that meets the rule for unequal on-times in both orders and leaves out
+       a measurement that none serves, adoption in any order, a measurement no C_SN serves, the
+       move after a recompute at both ends of the list, and a missing or garbled sizing file; the recompute of the sizing run of 2026-12-20 at commit 754df56 met the rule
        for all 24 measurements with no move, at a 1 ps step ceiling against 10 ps.
    * - 3.5
      - Python that runs after the cache changes no deck hash, so a record of deck hashes alone

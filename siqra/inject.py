@@ -124,14 +124,6 @@ def on_time_rule(least_on_ps: float | None, pass_on_ps: float) -> str:
     return SERVED
 
 
-def first_served(trials) -> int | None:
-    """Index of the first candidate, in the order given, whose verdict is served."""
-    for index, verdict in enumerate(trials):
-        if verdict == SERVED:
-            return index
-    return None
-
-
 # ----------------------------------------------------------------------------
 # Deck values
 # ----------------------------------------------------------------------------

@@ -175,16 +175,18 @@ def run_trials(kit: Kit, trials: list[Trial], passes: dict, workers: int, cache:
         trial.verdict = judge(trial, passes)
 
 
-def size_at(kit: Kit, chosen: list[Measurement], csn_ff: float, passes: dict, workers: int,
-            cache: Cache, log: list) -> dict:
-    """Candidate index that serves each measurement at this C_SN, trying candidates weakest first."""
+def size_at(chosen: list[Measurement], csn_ff: float, run, log: list) -> dict:
+    """Candidate index that serves each measurement at this C_SN, trying candidates weakest first.
+
+    run(trials, title) simulates the trials and sets each one's outcome and verdict.
+    """
     served, open_ = {}, list(chosen)
     for index in range(max(len(inject.candidates(kind)) for kind in ("nmos", "pmos"))):
         trials = [Trial(item, csn_ff, inject.candidates(item.one.strike)[index], inject.T_STEP_PS)
                   for item in open_ if index < len(inject.candidates(item.one.strike))]
         if not trials:
             break
-        run_trials(kit, trials, passes, workers, cache, f"sizing C_SN {csn_ff:g} fF, candidate {index + 1}")
+        run(trials, f"sizing C_SN {csn_ff:g} fF, candidate {index + 1}")
         log.extend(("size", trial) for trial in trials)
         for trial in trials:
             if trial.verdict == SERVED:
@@ -275,9 +277,12 @@ def size(kit: Kit, loops: dict, supplies, workers: int, cache: Cache) -> Sizing:
     passes = characterise(kit, supplies, workers, cache)
     found  = Sizing(passes, None)
 
+    def run(trials, title):
+        run_trials(kit, trials, passes, workers, cache, title)
+
     indices_by_csn = {}
     for csn_ff in inject.CSN_FF:
-        indices = size_at(kit, list(items.values()), csn_ff, passes, workers, cache, found.log)
+        indices = size_at(list(items.values()), csn_ff, run, found.log)
         indices_by_csn[csn_ff] = indices
         found.served_by_csn[csn_ff] = set(indices)
         if len(indices) == len(items):

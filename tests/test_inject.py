@@ -63,26 +63,6 @@ def test_unknown_injection_is_refused():
         inject.candidates("nokit")
 
 
-@pytest.mark.parametrize("trials, expected", [
-    ([EARLY, SERVED, LATE], 1),
-    ([LATE, SERVED, SERVED], 1),
-    ([SERVED, LATE, EARLY], 0),
-    ([LATE, EARLY, SERVED], 2),
-    ([LATE, "error", LATE], None),
-])
-def test_first_served_candidate_in_the_order_given(trials, expected):
-    assert inject.first_served(trials) == expected
-
-
-def test_candidate_choice_follows_the_rule_for_unequal_on_times_in_both_orders():
-    on_pass = 60.0
-    early, served = 80.0, 200.0
-    verdicts = [inject.on_time_rule(value, on_pass) for value in (early, served)]
-    assert inject.first_served(verdicts) == 1
-    verdicts = [inject.on_time_rule(value, on_pass) for value in (served, early)]
-    assert inject.first_served(verdicts) == 0
-
-
 # ----------------------------------------------------------------------------
 # Widths and decks
 # ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import shutil
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -46,6 +47,60 @@ def test_recompute_moves_an_early_node_weaker_and_a_late_one_stronger():
 def test_recompute_cannot_move_past_either_end_of_the_list():
     assert sizing.move(0, EARLY, 9) is None
     assert sizing.move(8, LATE, 9) is None
+
+
+# ----------------------------------------------------------------------------
+# Candidate choice at one C_SN
+# ----------------------------------------------------------------------------
+
+ON_PASS_PS = 60.0
+
+
+@dataclass(frozen=True)
+class One:
+    strike: str
+
+
+@dataclass(frozen=True)
+class Item:
+    name: str
+    one: One = One("nmos")
+
+    @property
+    def key(self):
+        return self.name
+
+
+def choose(least_on_ps: dict[str, list]) -> tuple[dict, list]:
+    """size_at over made-up items whose candidates upset first at the given on-times (None: no upset)."""
+    def run(trials, title):
+        for trial in trials:
+            index = inject.candidates("nmos").index(trial.switch)
+            trial.verdict = inject.on_time_rule(least_on_ps[trial.measurement.name][index], ON_PASS_PS)
+
+    log = []
+    served = sizing.size_at([Item(name) for name in least_on_ps], 200.0, run, log)
+    return served, [(trial.measurement.name, inject.candidates("nmos").index(trial.switch)) for _, trial in log]
+
+
+def test_first_candidate_that_meets_the_rule_is_taken_for_unequal_on_times_in_both_orders():
+    early, served = 80.0, 200.0
+    rest = [None] * 7
+    chosen, log = choose({"a": [early, served] + rest, "b": [served, early] + rest})
+    assert chosen == {"a": 1, "b": 0}
+    assert log == [("a", 0), ("b", 0), ("a", 1)]
+
+
+def test_late_candidates_are_passed_over_until_one_serves():
+    chosen, log = choose({"a": [None, 1000.01, 89.9, 999.0] + [150.0] * 5})
+    assert chosen == {"a": 3}
+    assert [index for _, index in log] == [0, 1, 2, 3]
+
+
+def test_measurement_that_no_candidate_serves_is_left_out():
+    chosen, log = choose({"a": [89.99] * 9})
+    assert chosen == {}
+    assert len(log) == 9
 
 
 # ----------------------------------------------------------------------------
