@@ -366,8 +366,9 @@ def render(run: Run, window: float, cell: Cell, bench: Bench) -> str:
         f"meas tran cross_extra when v(g)={supply / 2:.9g} cross=3",
         "",
         # meas integ takes Simpson's rules wherever steps are of equal length,
-        # and the ringing of the trapezoidal steps' current throws that about
-        # 1% off; the running trapezoidal integral is exact on those steps.
+        # and the current's ringing from step to step throws that about 1%
+        # off; the running trapezoidal integral matched C_SN's voltage step
+        # to 0.003% on dfxtp_1 slave.q at 1.80 V (design review, P.11).
         "* charge through C_SN's sense source, from a lead before the pulse to a lead after it",
         "let injected = 0",
         "if cross_off ge 0",

@@ -5,8 +5,9 @@
 {{ identity -}}
 {% import "parts.sp.j2" as parts with context -%}
 * ---------------------------------------------------------------------------
-* The input width is run at W_pass, which must hold, and at the widest
-* width, which must upset; the least upsetting width is then bisected.
+* The input width is run at W_pass and at the widest width. An upset at
+* W_pass or a hold at the widest width ends the search; otherwise the
+* least upsetting width is bisected between them.
 * ---------------------------------------------------------------------------
 {{ models -}}
 .temp {{ temp_c }}
