@@ -69,7 +69,7 @@ review document.
      - Injector characterised first (W_pass), sized to the on-time rule, refined to 0.98, replayed
        at the held and the upsetting widths.
      - ``results/injector_pass.csv`` (W_pass of every switch candidate at both supplies, from
-       the sizing run of 2026-12-20 at commit 754df56);
+       the sizing runs of 2026-12-20 at commits 754df56 and b7b1c00, which gave the same file);
        ``test_injection_probe.py::test_w_pass_against_a_second_simulation``; every row of
        ``results/ci/qcrit_sc.csv`` holds at its held width and upsets at its upsetting one with
        the charges within 1% in ``replay_sc_dfxtp_1`` and ``replay_sc_dlxtn_1`` of
@@ -292,10 +292,11 @@ held for the plan is given in the following table.
      - high
      - Sizing chosen for each node, strike type and supply under the same rule, committed, with
        C_SN and the switch size written in every table row for the bench.
-     - ``results/sc_sizing.csv`` from the sizing run of 2026-12-20 at commit 754df56: P2 is chosen
-       per node and supply, 0.84 by 0.5 um at 1.80 V and 0.84 by 1.0 um at 1.28 V on the weak
-       nodes and 6.72 by 1.0 um and 6.72 by 2.0 um on the strong-driver nodes, and every row of
-       ``results/ci/qcrit_sc.csv`` carries C_SN, the switch's width and length and VCC_H.
+     - ``results/sc_sizing.csv`` from the sizing runs of 2026-12-20 at commits 754df56 and
+       b7b1c00: P2 is chosen per node and supply, 0.84 by 0.5 um at 1.80 V and 0.84 by 1.0 um at
+       1.28 V on the weak nodes and 6.72 by 1.0 um and 6.72 by 2.0 um on the strong-driver nodes,
+       and every row of ``results/ci/qcrit_sc.csv`` carries C_SN, the switch's width and length
+       and VCC_H.
    * - 4.2
      - Tables of the full study that CI neither rebuilds nor replays could ship stale Qcrit.
      - high
@@ -377,7 +378,8 @@ sample.
      - ``test_inject.py``: candidates weakest first; ``test_sizing.py``: the sizing loop takes
        the first candidate that meets the rule for unequal on-times in both orders and leaves out
        a measurement that none serves, adoption in any order, a measurement no C_SN serves, the
-       move after a recompute at both ends of the list, and a missing or garbled sizing file; the recompute of the sizing run of 2026-12-20 at commit 754df56 met the rule
+       move after a recompute at both ends of the list, and a missing or garbled sizing file;
+       the recompute of the sizing runs of 2026-12-20 at commits 754df56 and b7b1c00 met the rule
        for all 24 measurements with no move, at a 1 ps step ceiling against 10 ps.
    * - 3.5
      - Python that runs after the cache changes no deck hash, so a record of deck hashes alone

@@ -133,7 +133,7 @@ The study writes two plots under `build/study/full/`: `qcrit_de.png`, Qcrit agai
 
 ### 4.6 Injector sizing
 
-The sizing run of 2026-12-20 at commit 754df56 (`python -m siqra size`, the command of `make sizing`) adopted C_SN = 300 fF. The number of the 24 sample measurements that each C_SN served under the on-time rule is given in the following table (`results/sc_sizing_csn.csv`).
+The sizing run of 2026-12-20 at commit 754df56 (`python -m siqra size`, the command of `make sizing`) adopted C_SN = 300 fF; the run at commit b7b1c00, after a comment of the sizing deck changed, gave the same sizes, W_pass and on-times, and its files are the committed ones. The number of the 24 sample measurements that each C_SN served under the on-time rule is given in the following table (`results/sc_sizing_csn.csv`).
 
 | C_SN (fF) | 10 | 20 | 30 | 50 | 70 | 100 | 150 | 200 | 300 |
 |---|---|---|---|---|---|---|---|---|---|
