@@ -18,6 +18,7 @@ from .strike import ERROR_LINE, TRAN_TIME, Conditions, Strike, deck_values, prin
 
 VCC_H_V          = 3.3
 CSN_FF           = (10, 20, 30, 50, 70, 100, 150, 200, 300)
+CSN_EXTRA_FF     = (500, 1000)
 N2_WIDTHS_UM     = (0.84, 1.68, 3.36)
 N2_LENGTHS_UM    = (0.60, 0.30, 0.15)
 P2_WIDTHS_UM     = (0.84, 1.68, 3.36, 6.72)

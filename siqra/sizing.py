@@ -12,6 +12,9 @@ from .kit import Kit
 from .pool import Cache, Job, Outcome, run_jobs
 from .report import read_records, write_csv
 
+# Measurements sized at once, per worker, before a C_SN can be abandoned.
+SIZING_WINDOW = 2
+
 PASS_COLUMNS = [
     "injection", "vdd_v", "chain_supply_v", "switch_w_um", "switch_l_um", "w_pass_ps", "on_pass_ps",
     "peak_v", "deck_sha",
@@ -19,7 +22,7 @@ PASS_COLUMNS = [
 
 SIZING_COLUMNS = [
     "cell", "loop", "role", "net", "state", "strike", "vdd_v", "csn_ff", "switch_w_um", "switch_l_um",
-    "vcch_v", "w_pass_ps", "on_pass_ps", "least_on_ps", "recomputed_on_ps", "moves", "deck_sha",
+    "vcch_v", "w_pass_ps", "on_pass_ps", "least_on_ps", "recomputed_on_ps", "moves", "resized", "deck_sha",
 ]
 
 TRIAL_COLUMNS = [
@@ -27,7 +30,7 @@ TRIAL_COLUMNS = [
     "on_pass_ps", "least_on_ps", "verdict", "cached", "seconds", "transients", "error", "deck_sha",
 ]
 
-CSN_COLUMNS   = ["csn_ff", "measurements", "served", "unserved"]
+CSN_COLUMNS      = ["csn_ff", "measurements", "tried", "served", "abandoned_at", "recompute_unserved"]
 UNSERVED_COLUMNS = ["cell", "role", "net", "state", "strike", "vdd_v", "reason"]
 
 
@@ -175,24 +178,43 @@ def run_trials(kit: Kit, trials: list[Trial], passes: dict, workers: int, cache:
         trial.verdict = judge(trial, passes)
 
 
-def size_at(chosen: list[Measurement], csn_ff: float, run, log: list) -> dict:
+def size_at(chosen: list, csn_ff: float, run, log: list, step_ps: float = inject.T_STEP_PS,
+            kind: str = "size") -> dict:
     """Candidate index that serves each measurement at this C_SN, trying candidates weakest first.
 
     run(trials, title) simulates the trials and sets each one's outcome and verdict.
     """
     served, open_ = {}, list(chosen)
-    for index in range(max(len(inject.candidates(kind)) for kind in ("nmos", "pmos"))):
-        trials = [Trial(item, csn_ff, inject.candidates(item.one.strike)[index], inject.T_STEP_PS)
+    for index in range(max(len(inject.candidates(kind_)) for kind_ in ("nmos", "pmos"))):
+        trials = [Trial(item, csn_ff, inject.candidates(item.one.strike)[index], step_ps)
                   for item in open_ if index < len(inject.candidates(item.one.strike))]
         if not trials:
             break
-        run(trials, f"sizing C_SN {csn_ff:g} fF, candidate {index + 1}")
-        log.extend(("size", trial) for trial in trials)
+        run(trials, f"{kind} at C_SN {csn_ff:g} fF, candidate {index + 1}")
+        log.extend((kind, trial) for trial in trials)
         for trial in trials:
             if trial.verdict == SERVED:
                 served[trial.measurement.key] = index
         open_ = [item for item in open_ if item.key not in served]
     return served
+
+
+def size_ordered(ordered: list, csn_ff: float, run, log: list, window: int) -> tuple[dict, object]:
+    """size_at over the measurements in the given order, a window at a time.
+
+    Stops after the first window that holds a measurement no candidate serves, and returns the
+    first such measurement's key with the indices found so far; the key is None when all are served.
+    """
+    if window < 1:
+        raise ValueError(f"window {window!r} must be at least 1")
+    served = {}
+    for start in range(0, len(ordered), window):
+        part = ordered[start:start + window]
+        served.update(size_at(part, csn_ff, run, log))
+        missing = [item.key for item in part if item.key not in served]
+        if missing:
+            return served, missing[0]
+    return served, None
 
 
 # ----------------------------------------------------------------------------
@@ -221,42 +243,69 @@ def move(index: int, verdict: str, count: int) -> int | None:
 class Sizing:
     passes: dict
     csn_ff: float | None
-    chosen: dict = field(default_factory=dict)         # key -> (Switch, coarse Trial, fine Trial, moves)
+    chosen: dict = field(default_factory=dict)         # key -> Choice
     unserved: dict = field(default_factory=dict)       # key -> reason
-    served_by_csn: dict = field(default_factory=dict)
+    served_by_csn: dict = field(default_factory=dict)  # C_SN -> keys served at the sizing step
+    abandoned: dict = field(default_factory=dict)      # C_SN -> first unserved key, or None
+    recomputed: dict = field(default_factory=dict)     # C_SN -> (chosen, unserved) of its recompute
     log: list = field(default_factory=list)
 
 
-def recompute(kit: Kit, items: dict, csn_ff: float, indices: dict, coarse: dict, passes: dict,
-              workers: int, cache: Cache, log: list):
-    """Reruns each chosen size with a tenth of the step ceiling, moving a failing node to its neighbour."""
+@dataclass(frozen=True)
+class Choice:
+    switch: Switch
+    coarse: Trial | None
+    fine: Trial
+    moves: int
+    resized: bool
+
+
+def recompute(items: dict, csn_ff: float, indices: dict, coarse: dict, run, log: list):
+    """Reruns each chosen size at a tenth of the step ceiling, moving a failing node to its neighbour.
+
+    Each candidate is tried once; a node whose needed neighbour is missing or tried is sized again over
+    the whole list at the fine step, and one that none serves there is unserved at this C_SN.
+    """
     chosen, unserved, moves = {}, {}, {key: 0 for key in indices}
     tried = {key: {index} for key, index in indices.items()}
-    open_ = dict(indices)
+    open_, exhausted = dict(indices), []
     fine_step = inject.T_STEP_PS * inject.RECOMPUTE_SHARE
     while open_:
         trials = [Trial(items[key], csn_ff, inject.candidates(items[key].one.strike)[index], fine_step)
                   for key, index in open_.items()]
-        run_trials(kit, trials, passes, workers, cache, f"recompute at C_SN {csn_ff:g} fF")
+        run(trials, f"recompute at C_SN {csn_ff:g} fF")
         log.extend(("recompute", trial) for trial in trials)
         following = {}
         for trial in trials:
             key, index = trial.measurement.key, open_[trial.measurement.key]
             if trial.verdict == SERVED:
-                chosen[key] = (trial.switch, coarse.get((key, index)), trial, moves[key])
+                chosen[key] = Choice(trial.switch, coarse.get((key, index)), trial, moves[key], False)
                 continue
             if trial.verdict == "error":
                 unserved[key] = f"recompute of {trial.switch.text} um failed: {trial.outcome.error}"
                 continue
             moved = move(index, trial.verdict, len(inject.candidates(trial.measurement.one.strike)))
             if moved is None or moved in tried[key]:
-                unserved[key] = (f"recompute of {trial.switch.text} um at C_SN {csn_ff:g} fF is {trial.verdict} "
-                                 f"({reached(trial)}) and no untried neighbouring candidate is left")
+                exhausted.append(key)
                 continue
             tried[key].add(moved)
             moves[key] += 1
             following[key] = moved
         open_ = following
+
+    # whole list again at the fine step
+    if exhausted:
+        trials_before = len(log)
+        again = size_at([items[key] for key in exhausted], csn_ff, run, log, fine_step, "resize")
+        for key in exhausted:
+            if key in again:
+                index = again[key]
+                fine = next(trial for kind, trial in log[trials_before:]
+                            if trial.measurement.key == key and trial.verdict == SERVED)
+                chosen[key] = Choice(fine.switch, coarse.get((key, index)), fine, moves[key], True)
+            else:
+                unserved[key] = (f"no candidate meets the rule at C_SN {csn_ff:g} fF at the recompute's step of "
+                                 f"{fine_step:g} ps after {moves[key]} moves")
     return chosen, unserved
 
 
@@ -271,40 +320,101 @@ def reached(trial: Trial) -> str:
     return f"least upsetting on-time {result.least_on_ps:.1f} ps"
 
 
-def size(kit: Kit, loops: dict, supplies, workers: int, cache: Cache) -> Sizing:
-    """Characterises the chains, sizes every node at each C_SN in turn, adopts one C_SN and recomputes."""
-    items  = {item.key: item for item in measurements(loops, supplies)}
-    passes = characterise(kit, supplies, workers, cache)
-    found  = Sizing(passes, None)
+def coarse_trials(log: list, csn_ff: float) -> dict:
+    found = {}
+    for kind, trial in log:
+        if trial.csn_ff == csn_ff and kind == "size":
+            index = inject.candidates(trial.measurement.one.strike).index(trial.switch)
+            found[(trial.measurement.key, index)] = trial
+    return found
+
+
+def choose(ordered: list, run, found: Sizing, window: int) -> None:
+    """C_SN ascending with pruning, then the fallback of sizing every C_SN in full (architecture 4.3)."""
+    items = {item.key: item for item in ordered}
+    indices_by_csn = {}
+
+    def settle(csn_ff):
+        chosen, unserved = recompute(items, csn_ff, indices_by_csn[csn_ff], coarse_trials(found.log, csn_ff),
+                                     run, found.log)
+        found.recomputed[csn_ff] = (chosen, unserved)
+        found.served_by_csn[csn_ff] = set(chosen)
+        return chosen, unserved
+
+    # ascending, abandoned at the first unserved measurement
+    for csn_ff in inject.CSN_FF + inject.CSN_EXTRA_FF:
+        indices, first = size_ordered(ordered, csn_ff, run, found.log, window)
+        indices_by_csn[csn_ff] = indices
+        found.served_by_csn[csn_ff] = set(indices)
+        found.abandoned[csn_ff] = first
+        if first is not None:
+            continue
+        chosen, unserved = settle(csn_ff)
+        if not unserved:
+            found.csn_ff, found.chosen = csn_ff, chosen
+            return
+
+    # every C_SN in full
+    for csn_ff in indices_by_csn:
+        if found.abandoned[csn_ff] is None:
+            continue
+        tried = {trial.measurement.key for kind, trial in found.log if kind == "size" and trial.csn_ff == csn_ff}
+        rest = [item for item in ordered if item.key not in tried]
+        indices_by_csn[csn_ff].update(size_at(rest, csn_ff, run, found.log))
+        found.served_by_csn[csn_ff] = set(indices_by_csn[csn_ff])
+
+    # adoption, again without the recompute's unserved nodes
+    while True:
+        csn_ff = adopt(found.served_by_csn)
+        if csn_ff is None:
+            csn_ff = max(found.served_by_csn, key=lambda csn: (len(found.served_by_csn[csn]), -csn))
+        if csn_ff in found.recomputed:
+            found.csn_ff, found.chosen = csn_ff, found.recomputed[csn_ff][0]
+            found.unserved.update(found.recomputed[csn_ff][1])
+            return
+        settle(csn_ff)
+
+
+def size(kit: Kit, loops: dict, supplies, workers: int, cache: Cache, de_qcrit: dict,
+         window: int | None = None) -> Sizing:
+    """Characterises the chains, sizes every measurement and adopts one C_SN after its recompute."""
+    items   = {item.key: item for item in measurements(loops, supplies)}
+    ordered = descending(list(items.values()), de_qcrit)
+    passes  = characterise(kit, supplies, workers, cache)
+    found   = Sizing(passes, None)
 
     def run(trials, title):
         run_trials(kit, trials, passes, workers, cache, title)
 
-    indices_by_csn = {}
-    for csn_ff in inject.CSN_FF:
-        indices = size_at(list(items.values()), csn_ff, run, found.log)
-        indices_by_csn[csn_ff] = indices
-        found.served_by_csn[csn_ff] = set(indices)
-        if len(indices) == len(items):
-            break
-
-    found.csn_ff = adopt(found.served_by_csn)
-    if found.csn_ff is None:
-        found.csn_ff = max(found.served_by_csn, key=lambda csn: (len(found.served_by_csn[csn]), -csn))
-    indices = indices_by_csn[found.csn_ff]
-
-    coarse = {}
-    for kind, trial in found.log:
-        if trial.csn_ff == found.csn_ff and kind == "size":
-            index = inject.candidates(trial.measurement.one.strike).index(trial.switch)
-            coarse[(trial.measurement.key, index)] = trial
-
-    chosen, unserved = recompute(kit, items, found.csn_ff, indices, coarse, passes, workers, cache, found.log)
-    found.chosen = chosen
-    found.unserved.update(unserved)
-    for key, item in items.items():
-        if key not in chosen and key not in found.unserved:
+    choose(ordered, run, found, window or SIZING_WINDOW * workers)
+    for key in items:
+        if key not in found.chosen and key not in found.unserved:
             found.unserved[key] = unserved_reason(key, found)
+    return found
+
+
+def descending(items: list, de_qcrit: dict) -> list:
+    """Measurements in descending order of their double-exponential Qcrit, ties by key."""
+    missing = [item.label for item in items if item.key not in de_qcrit]
+    if missing:
+        raise SizingError(f"no double-exponential Qcrit to order the sizing by: {', '.join(missing)}")
+    return sorted(items, key=lambda item: (-de_qcrit[item.key], item.key))
+
+
+def read_de_qcrit(path: Path) -> dict:
+    """Double-exponential Qcrit by measurement key, from a written supply table."""
+    found = {}
+    records = read_records(path, ["cell", "role", "state", "vdd_v", "qcrit_fc"], SizingError,
+                           hint="; run python -m siqra study --scope full")
+    for where, row in records:
+        state = (row["state"] or "").strip()
+        if state not in ("0", "1"):
+            raise SizingError(f"{where}: state {state!r} is neither 0 nor 1")
+        key = ((row["cell"] or "").strip(), (row["role"] or "").strip(), int(state),
+               f"{_positive(where, row, 'vdd_v'):.2f}")
+        if key in found:
+            raise SizingError(f"{where}: {key} is listed twice")
+        found[key] = _positive(where, row, "qcrit_fc")
     return found
 
 
@@ -314,7 +424,7 @@ def unserved_reason(key: tuple, found: Sizing) -> str:
               and trial.csn_ff == found.csn_ff]
     reached_text = "; ".join(f"{trial.switch.text} um: {reached(trial)}" for trial in trials)
     where = f"served only at C_SN {', '.join(served_at)} fF" if served_at else "served at no C_SN"
-    return f"{where}; at the adopted {found.csn_ff:g} fF: {reached_text}"
+    return f"{where}; at the adopted {found.csn_ff:g} fF: {reached_text or 'not tried'}"
 
 
 # ----------------------------------------------------------------------------
@@ -324,7 +434,8 @@ def unserved_reason(key: tuple, found: Sizing) -> str:
 def sizing_rows(found: Sizing, items: dict) -> list[dict]:
     rows = []
     for key in sorted(found.chosen, key=lambda key: (key[0], -float(key[3]), key[1], -key[2])):
-        switch, coarse, fine, moves = found.chosen[key]
+        choice = found.chosen[key]
+        switch, coarse, fine = choice.switch, choice.coarse, choice.fine
         item  = items[key]
         found_pass = found.passes[pass_key(item.one.strike, item.vdd, switch)]
         rows.append({
@@ -343,7 +454,8 @@ def sizing_rows(found: Sizing, items: dict) -> list[dict]:
             "on_pass_ps":       f"{found_pass.on_pass_ps:.3f}",
             "least_on_ps":      f"{coarse.least_on_ps:.3f}" if coarse and coarse.least_on_ps else "",
             "recomputed_on_ps": f"{fine.least_on_ps:.3f}",
-            "moves":            moves,
+            "moves":            choice.moves,
+            "resized":          int(choice.resized),
             "deck_sha":         fine.outcome.job.sha,
         })
     return rows
@@ -373,17 +485,33 @@ def write_sizing(found: Sizing, loops: dict, supplies, folder: Path) -> None:
     write_csv(folder / "injector_pass.csv", PASS_COLUMNS, pass_rows(found.passes))
     write_csv(folder / "sc_sizing.csv", SIZING_COLUMNS, sizing_rows(found, items))
     write_csv(folder / "sc_sizing_trials.csv", TRIAL_COLUMNS, trial_rows(found))
-    write_csv(folder / "sc_sizing_csn.csv", CSN_COLUMNS, [
-        {"csn_ff": f"{csn:g}", "measurements": len(items), "served": len(keys),
-         "unserved": " ".join(f"{items[key].entry.spec.short}/{key[1]}/{key[2]}/{key[3]}"
-                              for key in sorted(set(items) - keys))}
-        for csn, keys in sorted(found.served_by_csn.items())
-    ])
+    write_csv(folder / "sc_sizing_csn.csv", CSN_COLUMNS, csn_rows(found, items))
     write_csv(folder / "sc_unserved.csv", UNSERVED_COLUMNS, [
         {"cell": key[0], "role": key[1], "net": items[key].one.node.net, "state": key[2],
          "strike": items[key].one.strike, "vdd_v": key[3], "reason": reason}
         for key, reason in sorted(found.unserved.items())
     ])
+
+
+def short_key(items: dict, key: tuple) -> str:
+    return f"{items[key].entry.spec.short}/{key[1]}/{key[2]}/{key[3]}"
+
+
+def csn_rows(found: Sizing, items: dict) -> list[dict]:
+    rows = []
+    for csn, keys in sorted(found.served_by_csn.items()):
+        tried = {trial.measurement.key for kind, trial in found.log if kind == "size" and trial.csn_ff == csn}
+        first = found.abandoned.get(csn)
+        recomputed = found.recomputed.get(csn, ({}, {}))[1]
+        rows.append({
+            "csn_ff":             f"{csn:g}",
+            "measurements":       len(items),
+            "tried":              len(tried),
+            "served":             len(keys),
+            "abandoned_at":       short_key(items, first) if first else "",
+            "recompute_unserved": " ".join(short_key(items, key) for key in sorted(recomputed)),
+        })
+    return rows
 
 
 # ----------------------------------------------------------------------------

@@ -115,7 +115,7 @@ def copy_results(tmp_path) -> Path:
 
 def test_committed_sizing_is_read():
     adopted, unserved = sizing.read_adopted(RESULTS)
-    assert len(adopted) + len(unserved) == 24
+    assert len(adopted) + len(unserved) == 360
     assert len({size.csn_ff for size in adopted.values()}) == 1
     for (cell, role, state, vdd), size in adopted.items():
         assert size.switch in inject.candidates("nmos" if state == 1 else "pmos")
@@ -194,3 +194,105 @@ def test_unserved_row_with_a_garbled_state_fails(tmp_path):
                                             "sky130_fd_sc_hd__dfxtp_1,slave.q,a_891_413,x,nmos,1.80,late\n")
     with pytest.raises(sizing.SizingError, match="state 'x' is neither 0 nor 1"):
         sizing.read_adopted(folder)
+
+
+# ----------------------------------------------------------------------------
+# Whole-grid order, pruning, recompute and fallback
+# ----------------------------------------------------------------------------
+
+SERVED_PS, EARLY_PS = 200.0, 80.0
+
+
+def fake_run(table: dict, calls: list):
+    """Simulation stand-in: table[(name, C_SN, step)] lists the least on-time of each candidate."""
+    def run(trials, title):
+        for trial in trials:
+            calls.append((trial.measurement.name, trial.csn_ff, trial.t_step_ps,
+                          inject.candidates("nmos").index(trial.switch)))
+            on_times = table.get((trial.measurement.name, trial.csn_ff, trial.t_step_ps))
+            if on_times is None:
+                on_times = table.get((trial.measurement.name, trial.csn_ff), [None] * 9)
+            trial.verdict = inject.on_time_rule(on_times[calls[-1][3]], ON_PASS_PS)
+    return run
+
+
+def test_measurements_are_sized_in_descending_double_exponential_qcrit_in_both_orders():
+    items = [Item("a"), Item("b")]
+    assert [one.name for one in sizing.descending(items, {"a": 5.0, "b": 50.0})] == ["b", "a"]
+    assert [one.name for one in sizing.descending(items, {"a": 50.0, "b": 5.0})] == ["a", "b"]
+
+
+def test_measurement_without_a_double_exponential_qcrit_cannot_be_ordered():
+    Labelled = type("Labelled", (Item,), {"label": property(lambda self: f"node {self.name}")})
+    with pytest.raises(sizing.SizingError, match="node b"):
+        sizing.descending([Labelled("a"), Labelled("b")], {"a": 5.0})
+
+
+def test_c_sn_is_abandoned_at_its_first_unserved_measurement_with_no_trial_of_the_rest():
+    ordered = [Item("strong"), Item("middle"), Item("weak")]
+    table = {("strong", 10): [None] * 9, ("middle", 10): [SERVED_PS] * 9, ("weak", 10): [SERVED_PS] * 9}
+    calls = []
+    served, first = sizing.size_ordered(ordered, 10, fake_run(table, calls), [], window=1)
+    assert (served, first) == ({}, "strong")
+    assert {name for name, *_ in calls} == {"strong"}
+    assert len(calls) == 9
+
+
+def test_c_sn_is_abandoned_after_the_window_that_holds_the_unserved_measurement():
+    ordered = [Item("a"), Item("b"), Item("c"), Item("d")]
+    table = {(name, 10): [SERVED_PS] * 9 for name in "abcd"}
+    table[("b", 10)] = [EARLY_PS] * 9
+    calls = []
+    served, first = sizing.size_ordered(ordered, 10, fake_run(table, calls), [], window=2)
+    assert (served, first) == ({"a": 0}, "b")
+    assert {name for name, *_ in calls} == {"a", "b"}
+
+
+def whole(table: dict, names: str, window: int = 1):
+    calls, found = [], sizing.Sizing({}, None)
+    sizing.choose([Item(name) for name in names], fake_run(table, calls), found, window)
+    return found, calls
+
+
+def test_least_c_sn_that_serves_all_after_its_recompute_is_adopted():
+    table = {("a", csn): [SERVED_PS] * 9 for csn in (10, 20)}
+    table[("b", 10)] = [None] * 9
+    table[("b", 20)] = [SERVED_PS] * 9
+    found, calls = whole(table, "ab")
+    assert found.csn_ff == 20
+    assert set(found.chosen) == {"a", "b"}
+    assert found.abandoned == {10: "b", 20: None}
+    assert not [call for call in calls if call[1] > 20]
+
+
+def test_fallback_when_no_c_sn_serves_every_measurement():
+    csns = inject.CSN_FF + inject.CSN_EXTRA_FF
+    table = {("a", csn): [SERVED_PS] * 9 for csn in csns}
+    table.update({("b", csn): [None] * 9 for csn in csns})
+    table[("c", 20)] = [SERVED_PS] * 9
+    found, calls = whole(table, "abc")
+    assert found.csn_ff == 20
+    assert set(found.chosen) == {"a", "c"}
+    assert all(found.abandoned[csn] is not None for csn in csns)
+    assert {name for name, csn, *_ in calls if csn == 1000} == {"a", "b", "c"}
+
+
+def test_recompute_that_runs_out_of_neighbours_sizes_the_node_again_at_the_fine_step():
+    fine = inject.T_STEP_PS * inject.RECOMPUTE_SHARE
+    table = {("a", 10): [SERVED_PS] * 9,
+             ("a", 10, fine): [EARLY_PS, SERVED_PS] + [None] * 7}
+    found, calls = whole(table, "a")
+    choice = found.chosen["a"]
+    assert found.csn_ff == 10
+    assert (inject.candidates("nmos").index(choice.switch), choice.resized) == (1, True)
+    assert [call[3] for call in calls if call[2] == fine] == [0, 0, 1]
+
+
+def test_recompute_that_no_candidate_serves_moves_adoption_to_the_next_c_sn():
+    fine = inject.T_STEP_PS * inject.RECOMPUTE_SHARE
+    table = {("a", csn): [SERVED_PS] * 9 for csn in (10, 20)}
+    table[("a", 10, fine)] = [EARLY_PS] * 9
+    found, calls = whole(table, "a")
+    assert found.csn_ff == 20
+    assert "a" in found.recomputed[10][1]
+    assert found.chosen["a"].resized is False
