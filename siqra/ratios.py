@@ -8,20 +8,34 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cells import PREFIX
-from .report import read_records, write_csv
-from .study import significant
+from .report import read_records, significant, write_csv
+from .strike import BEYOND_RAIL_LIMIT_V
 from .summary import STRIKES
 
-NODE_COLUMNS  = ["cell", "loop", "role", "net", "state", "strike", "vdd_v"]
-QCRIT_COLUMNS = ["cell", "role", "state", "strike", "vdd_v", "qcrit_fc"]
-PAIR_COLUMNS  = [
-    "cell", "role", "net", "state", "strike", "vdd_v", "qcrit_sc_fc", "qcrit_de_fc", "ratio",
+NODE_COLUMNS    = ["cell", "loop", "role", "net", "state", "strike", "vdd_v"]
+QCRIT_COLUMNS   = ["cell", "role", "state", "strike", "vdd_v", "qcrit_fc"]
+METHOD_COLUMNS  = {"sc": ["on_upset_ps"], "de": ["marked"]}
+PAIR_COLUMNS    = [
+    "cell", "role", "net", "state", "strike", "vdd_v", "qcrit_sc_fc", "qcrit_de_fc", "marked", "on_upset_ps",
+    "ratio",
+]
+SUMMARY_COLUMNS = [
+    "vdd_v", "strike", "rows", "count", "least", "median", "greatest", "least_node", "greatest_node",
 ]
 
 METHODS       = {"sc": "switched-capacitor", "de": "double-exponential"}
 STRIKE_STATES = {"nmos": "1", "pmos": "0"}
+ROW_SETS      = {"all": None, "unmarked": 0, "marked": 1}
 
 BINS_PER_OCTAVE = 2
+
+# Figure sizes; the histogram's height is capped so that nine supplies fit a page.
+PANEL_WIDTH_IN   = 4.4
+PANEL_HEIGHT_IN  = 3.2
+FIGURE_HEIGHT_IN = 24.0
+TITLE_HEIGHT_IN  = 0.3
+
+BEYOND_RAIL = "de, node beyond a rail"
 
 
 class RatioError(RuntimeError):
@@ -85,9 +99,10 @@ def method_key(method: str) -> str:
 
 def read_qcrit(path, method: str) -> list[dict]:
     """Rows of a Qcrit table by column name; values are checked when paired, not here."""
-    method = method_key(method)
-    return [{**{column: record[column] for column in QCRIT_COLUMNS}, "method": method, "where": where}
-            for where, record in read_records(path, QCRIT_COLUMNS, RatioError, what=f"{METHODS[method]} table ")]
+    method  = method_key(method)
+    columns = QCRIT_COLUMNS + METHOD_COLUMNS[method]
+    return [{**{column: record[column] for column in columns}, "method": method, "where": where}
+            for where, record in read_records(path, columns, RatioError, what=f"{METHODS[method]} table ")]
 
 
 # ----------------------------------------------------------------------------
@@ -104,11 +119,15 @@ class Pair:
     vdd: float
     sc_fc: float
     de_fc: float
+    marked: int
+    on_upset_ps: float
 
     def __post_init__(self):
         if self.strike not in STRIKES:
             raise RatioError(f"strike {self.strike!r} is neither nmos nor pmos")
-        for name in ("vdd", "sc_fc", "de_fc"):
+        if self.marked not in (0, 1):
+            raise RatioError(f"{self.cell} {self.role}: marked {self.marked!r} is neither 0 nor 1")
+        for name in ("vdd", "sc_fc", "de_fc", "on_upset_ps"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise RatioError(f"{self.cell} {self.role}: {name} {value!r} is not a positive number")
@@ -124,6 +143,10 @@ class Pair:
     @property
     def supply(self) -> str:
         return f"{self.vdd:.2f}"
+
+    @property
+    def node(self) -> str:
+        return f"{self.short} {self.role}"
 
 
 def index_rows(rows: list[dict], method: str, wanted: set, problems: list[str]) -> dict:
@@ -149,8 +172,8 @@ def index_rows(rows: list[dict], method: str, wanted: set, problems: list[str]) 
     return found
 
 
-def qcrit_of(found: list[dict], method: str, problems: list[str], name: str) -> float | None:
-    """The one Qcrit of a node line in one table, or None with the problem noted."""
+def single(found: list[dict], method: str, problems: list[str], name: str) -> dict | None:
+    """The one row of a node line in one table, or None with the problem noted."""
     label = METHODS[method]
     if not found:
         problems.append(f"{name}: no {label} row")
@@ -159,20 +182,41 @@ def qcrit_of(found: list[dict], method: str, problems: list[str], name: str) -> 
         places = ", ".join(row.get("where", "?") for row in found)
         problems.append(f"{name}: {len(found)} {label} rows ({places})")
         return None
-    [row] = found
-    text  = row["qcrit_fc"]
+    return found[0]
+
+
+def positive(row: dict, column: str, method: str, problems: list[str], name: str) -> float | None:
+    """A positive number of a row, or None with the problem noted."""
+    label = METHODS[method]
     place = row.get("where", label)
+    if column not in row:
+        problems.append(f"{name}: {label} row has no {column} ({place})")
+        return None
+    text = row[column]
     if text in (None, ""):
-        problems.append(f"{name}: {label} qcrit_fc is empty ({place})")
+        problems.append(f"{name}: {label} {column} is empty ({place})")
         return None
     value = finite(text)
     if value is None:
-        problems.append(f"{name}: {label} qcrit_fc {text!r} is not a finite number ({place})")
+        problems.append(f"{name}: {label} {column} {text!r} is not a finite number ({place})")
         return None
     if value <= 0:
-        problems.append(f"{name}: {label} qcrit_fc {text!r} is not positive ({place})")
+        problems.append(f"{name}: {label} {column} {text!r} is not positive ({place})")
         return None
     return value
+
+
+def marked_of(row: dict, problems: list[str], name: str) -> int | None:
+    """The beyond-rail mark of a double-exponential row, 0 or 1, or None with the problem noted."""
+    place = row.get("where", METHODS["de"])
+    if "marked" not in row:
+        problems.append(f"{name}: double-exponential row has no marked ({place})")
+        return None
+    text = str(row["marked"])
+    if text not in ("0", "1"):
+        problems.append(f"{name}: double-exponential marked {row['marked']!r} is neither 0 nor 1 ({place})")
+        return None
+    return int(text)
 
 
 def pair(nodes: list[dict], sc_rows: list[dict], de_rows: list[dict]) -> list[Pair]:
@@ -200,12 +244,17 @@ def pair(nodes: list[dict], sc_rows: list[dict], de_rows: list[dict]) -> list[Pa
         name = measurement(node, key[4])
         if "where" in node:
             name = f"{name} ({node['where']})"
-        sc_fc = qcrit_of(sc.get(key, []), "sc", problems, name)
-        de_fc = qcrit_of(de.get(key, []), "de", problems, name)
-        if sc_fc is None or de_fc is None:
+        sc_row = single(sc.get(key, []), "sc", problems, name)
+        de_row = single(de.get(key, []), "de", problems, name)
+
+        sc_fc       = positive(sc_row, "qcrit_fc", "sc", problems, name) if sc_row else None
+        on_upset_ps = positive(sc_row, "on_upset_ps", "sc", problems, name) if sc_row else None
+        de_fc       = positive(de_row, "qcrit_fc", "de", problems, name) if de_row else None
+        marked      = marked_of(de_row, problems, name) if de_row else None
+        if None in (sc_fc, on_upset_ps, de_fc, marked):
             continue
         pairs.append(Pair(node["cell"], node["role"], node["net"], int(key[2]), node["strike"], key[4],
-                          sc_fc, de_fc))
+                          sc_fc, de_fc, marked, on_upset_ps))
 
     if problems:
         raise RatioError(f"{len(problems)} problem{'s' if len(problems) > 1 else ''} pairing the "
@@ -248,7 +297,8 @@ def histogram(ratios: list[float], cover: list[float] = ()) -> tuple[list[float]
 
 
 def order(one: Pair) -> tuple:
-    return (-float(one.supply), STRIKES.index(one.strike), one.cell, one.role, one.net, one.sc_fc, one.de_fc)
+    return (-float(one.supply), STRIKES.index(one.strike), one.cell, one.role, one.net, one.sc_fc, one.de_fc,
+            one.marked, one.on_upset_ps)
 
 
 def groups(pairs: list[Pair]) -> list[tuple[str, str, list[Pair]]]:
@@ -303,7 +353,62 @@ def histogram_text(pairs: list[Pair]) -> str:
 
 
 # ----------------------------------------------------------------------------
-# Files and plot
+# Summary
+# ----------------------------------------------------------------------------
+
+def summary_line(supply: str, strike: str, rows: str, members: list[Pair]) -> dict:
+    line = {"vdd_v": supply, "strike": strike, "rows": rows, "count": len(members),
+            "least": "", "median": "", "greatest": "", "least_node": "", "greatest_node": ""}
+    if not members:
+        return line
+
+    # Ties go to the first pair in report order
+    least    = min(members, key=lambda one: (one.ratio, order(one)))
+    greatest = min(members, key=lambda one: (-one.ratio, order(one)))
+    line.update({
+        "least":         significant(least.ratio, 4),
+        "median":        significant(statistics.median(one.ratio for one in members), 4),
+        "greatest":      significant(greatest.ratio, 4),
+        "least_node":    least.node,
+        "greatest_node": greatest.node,
+    })
+    return line
+
+
+def summary_rows(pairs: list[Pair]) -> list[dict]:
+    """Least, median and greatest ratio per supply and strike type: of all pairs, the unmarked and the marked."""
+    rows = []
+    for supply, strike, members in groups(pairs):
+        for name, mark in ROW_SETS.items():
+            chosen = [one for one in members if mark is None or one.marked == mark]
+            rows.append(summary_line(supply, strike, name, chosen))
+    return rows
+
+
+def write_summary(pairs: list[Pair], path) -> Path:
+    path = Path(path)
+    write_csv(path, SUMMARY_COLUMNS, summary_rows(pairs))
+    return path
+
+
+def summary_text(pairs: list[Pair]) -> str:
+    """The summary as an aligned table for a CI log."""
+    header = {column: column for column in SUMMARY_COLUMNS}
+    rows   = [{column: str(row[column]) for column in SUMMARY_COLUMNS} for row in summary_rows(pairs)]
+    widths = {column: max(len(row[column]) for row in [header] + rows) for column in SUMMARY_COLUMNS}
+    words  = {"strike", "rows", "least_node", "greatest_node"}
+
+    lines = [f"Qcrit ratio, switched-capacitor over double-exponential, by supply and strike type; "
+             f"marked: struck node more than {BEYOND_RAIL_LIMIT_V:g} V beyond a rail", ""]
+    for row in [header] + rows:
+        fields = [f"{row[column]:<{widths[column]}}" if column in words else f"{row[column]:>{widths[column]}}"
+                  for column in SUMMARY_COLUMNS]
+        lines.append("  ".join(fields).rstrip())
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Files and plots
 # ----------------------------------------------------------------------------
 
 def write_pairs(pairs: list[Pair], path) -> Path:
@@ -317,6 +422,8 @@ def write_pairs(pairs: list[Pair], path) -> Path:
         "vdd_v":       one.supply,
         "qcrit_sc_fc": significant(one.sc_fc, 4),
         "qcrit_de_fc": significant(one.de_fc, 4),
+        "marked":      one.marked,
+        "on_upset_ps": f"{one.on_upset_ps:.3f}",
         "ratio":       significant(one.ratio, 4),
     } for one in sorted(pairs, key=order)]
     write_csv(path, PAIR_COLUMNS, rows)
@@ -338,8 +445,9 @@ def plot_histograms(pairs: list[Pair], path, title: str) -> Path:
     # Bins shared by every panel, reaching ratio 1 so that its line is in view.
     cover = [one.ratio for one in pairs] + [1.0]
 
-    figure, panels = plt.subplots(len(supplies), len(strikes), figsize=(4.4 * len(strikes), 3.2 * len(supplies)),
-                                  squeeze=False)
+    height = min(PANEL_HEIGHT_IN, FIGURE_HEIGHT_IN / len(supplies))
+    figure, panels = plt.subplots(len(supplies), len(strikes), figsize=(PANEL_WIDTH_IN * len(strikes),
+                                                                        height * len(supplies)), squeeze=False)
     for line, supply in enumerate(supplies):
         for column, strike in enumerate(strikes):
             axes    = panels[line][column]
@@ -361,7 +469,120 @@ def plot_histograms(pairs: list[Pair], path, title: str) -> Path:
             axes.tick_params(labelsize=7)
             axes.grid(True, which="both", linewidth=0.3)
 
+    # tight_layout leaves no room for the suptitle by itself
     figure.suptitle(title, fontsize=9)
+    figure.tight_layout(rect=(0, 0, 1, 1 - TITLE_HEIGHT_IN / figure.get_figheight()))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
+def plot_qcrit_vdd(pairs: list[Pair], folder) -> list[Path]:
+    """Qcrit against VDD by both methods, one file a cell and one panel a strike type."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
+
+    if not pairs:
+        raise RatioError("no pairs to report")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths  = []
+    for cell in sorted({one.cell for one in pairs}):
+        own    = sorted((one for one in pairs if one.cell == cell), key=order)
+        roles  = sorted({one.role for one in own})
+        colour = {role: f"C{index % 10}" for index, role in enumerate(roles)}
+        figure, panels = plt.subplots(1, len(STRIKES), figsize=(PANEL_WIDTH_IN * len(STRIKES), 3.6), squeeze=False)
+
+        for axes, strike in zip(panels[0], STRIKES):
+            members = [one for one in own if one.strike == strike]
+            if not members:
+                axes.axis("off")
+                continue
+
+            # One line a node and method
+            for role in roles:
+                line = sorted((one for one in members if one.role == role), key=lambda one: one.vdd)
+                if not line:
+                    continue
+                vdd = [one.vdd for one in line]
+                axes.plot(vdd, [one.sc_fc for one in line], "-o", color=colour[role], markersize=3, linewidth=1)
+                axes.plot(vdd, [one.de_fc for one in line], "--", color=colour[role], linewidth=1)
+                for one in line:
+                    if one.marked:
+                        axes.plot(one.vdd, one.de_fc, "D", markersize=4, color=colour[role], markerfacecolor="none")
+                    else:
+                        axes.plot(one.vdd, one.de_fc, "o", markersize=3, color=colour[role])
+
+            # Key
+            handles = [Line2D([], [], color=colour[role], linewidth=1, label=role) for role in roles
+                       if any(one.role == role for one in members)]
+            handles += [Line2D([], [], color="black", linestyle="-", linewidth=1, label="sc"),
+                        Line2D([], [], color="black", linestyle="--", linewidth=1, label="de")]
+            if any(one.marked for one in members):
+                handles.append(Line2D([], [], color="black", linestyle="none", marker="D", markersize=4,
+                                      markerfacecolor="none", label=BEYOND_RAIL))
+            axes.legend(handles=handles, fontsize=6)
+
+            axes.set_yscale("log")
+            axes.set_title(f"{strike} strike, state {STRIKE_STATES[strike]}, {len(members)} pairs", fontsize=9)
+            axes.set_xlabel("VDD (V)", fontsize=8)
+            axes.set_ylabel("Qcrit (fC)", fontsize=8)
+            axes.tick_params(labelsize=7)
+            axes.grid(True, which="both", linewidth=0.3)
+
+        short = cell.removeprefix(PREFIX)
+        figure.suptitle(f"{short}: switched-capacitor (solid) and double-exponential (dashed) Qcrit, tt, 25 C; "
+                        f"hollow: struck node more than {BEYOND_RAIL_LIMIT_V:g} V beyond a rail", fontsize=8)
+        figure.tight_layout(rect=(0, 0, 1, 1 - TITLE_HEIGHT_IN / figure.get_figheight()))
+        path = folder / f"qcrit_vdd_{short}.png"
+        figure.savefig(path, dpi=110)
+        plt.close(figure)
+        paths.append(path)
+    return paths
+
+
+def plot_ratio_on_time(pairs: list[Pair], path) -> Path:
+    """Ratio against the injection switch's on-time at the least upsetting width."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
+    from matplotlib.ticker import FuncFormatter
+
+    if not pairs:
+        raise RatioError("no pairs to report")
+    path   = Path(path)
+    colour = {"nmos": "C0", "pmos": "C3"}
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+
+    # Points by strike type and mark
+    for strike in STRIKES:
+        for mark in (0, 1):
+            chosen = [one for one in sorted(pairs, key=order) if one.strike == strike and one.marked == mark]
+            if chosen:
+                axes.scatter([one.on_upset_ps for one in chosen], [one.ratio for one in chosen], s=16,
+                             edgecolors=colour[strike], facecolors="none" if mark else colour[strike],
+                             linewidths=0.8)
+    axes.axhline(1.0, color="black", linestyle="--", linewidth=1)
+
+    # Key
+    handles = [Line2D([], [], color=colour[strike], linestyle="none", marker="o", markersize=4,
+                      label=f"{strike} strike") for strike in STRIKES if any(one.strike == strike for one in pairs)]
+    if any(one.marked for one in pairs):
+        handles.append(Line2D([], [], color="black", linestyle="none", marker="o", markersize=4,
+                              markerfacecolor="none", label=BEYOND_RAIL))
+    axes.legend(handles=handles, fontsize=7)
+
+    axes.set_yscale("log", base=2)
+    axes.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axes.set_title(f"Qcrit_sc / Qcrit_de against the switch on-time, {len(pairs)} pairs", fontsize=9)
+    axes.set_xlabel("on-time at the least upsetting width (ps)", fontsize=8)
+    axes.set_ylabel("Qcrit_sc / Qcrit_de (fC/fC)", fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=110)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import math
 from pathlib import Path
 
 from .cells import STUDY_CELLS
@@ -35,6 +36,13 @@ def write_csv(path: Path, columns: list[str], rows: list[dict]) -> None:
         writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
+
+
+def significant(value: float, digits: int) -> str:
+    if not math.isfinite(value):
+        raise ValueError(f"value {value} is not finite")
+    text = f"{value:#.{digits}g}"
+    return text.rstrip(".") if "e" not in text else text
 
 
 def nodes_markdown(found: dict, command: str) -> str:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import struct
 
 import pytest
 
@@ -26,7 +27,8 @@ NETS = {
     (LATCH, "latch.qb"): ("latch",  "a_715_21"),
 }
 
-TABLE_COLUMNS = ["cell", "loop", "role", "net", "state", "strike", "vdd_v", "qcrit_fc", "marked"]
+TABLE_COLUMNS = ["cell", "loop", "role", "net", "state", "strike", "vdd_v", "qcrit_fc", "marked", "on_upset_ps"]
+SUPPLIES      = ["1.80", "1.76", "1.65", "1.60", "1.56", "1.44", "1.40", "1.35", "1.28"]
 
 
 def node(cell, role, state, vdd="1.80"):
@@ -35,8 +37,8 @@ def node(cell, role, state, vdd="1.80"):
             "strike": "nmos" if state == 1 else "pmos", "vdd_v": vdd}
 
 
-def row(cell, role, state, qcrit, vdd="1.80"):
-    return {**node(cell, role, state, vdd), "qcrit_fc": qcrit, "marked": "0"}
+def row(cell, role, state, qcrit, vdd="1.80", marked="0", on_time="120.242"):
+    return {**node(cell, role, state, vdd), "qcrit_fc": qcrit, "marked": marked, "on_upset_ps": on_time}
 
 
 def write(path, columns, records):
@@ -54,9 +56,15 @@ def paired(folder, nodes, sc_rows, de_rows):
                        ratios.read_qcrit(write(folder / "qcrit_de.csv", TABLE_COLUMNS, de_rows), "de"))
 
 
-def made(ratio, role="slave.q", strike="nmos", vdd=1.80, cell=DFF, de_fc=10.0):
+def made(ratio, role="slave.q", strike="nmos", vdd=1.80, cell=DFF, de_fc=10.0, marked=0, on_time=120.0):
     return Pair(cell, role, NETS[(cell, role)][1], 1 if strike == "nmos" else 0, strike, vdd,
-                ratio * de_fc, de_fc)
+                ratio * de_fc, de_fc, marked, on_time)
+
+
+def png_size(path) -> tuple[int, int]:
+    data = path.read_bytes()
+    assert data[:8] == PNG_MAGIC
+    return struct.unpack(">II", data[16:24])
 
 
 SAMPLE = [node(DFF, "slave.q", 1), node(DFF, "master.q", 0), node(LATCH, "latch.qb", 1),
@@ -77,6 +85,7 @@ def test_pairing_gives_the_ratio_of_each_node_line(tmp_path):
         (DFF, "slave.q", "a_891_413", 1, "nmos", 1.80), (DFF, "master.q", "a_634_159", 0, "pmos", 1.80),
         (LATCH, "latch.qb", "a_715_21", 1, "nmos", 1.80), (DFF, "slave.q", "a_891_413", 1, "nmos", 1.28)]
     assert [(p.sc_fc, p.de_fc) for p in pairs] == [(14.2, 7.1), (30.57, 20.38), (4.5, 6.0), (9.9, 3.96)]
+    assert [(p.marked, p.on_upset_ps) for p in pairs] == [(0, 120.242)] * 4
     assert [p.ratio for p in pairs] == pytest.approx([2.0, 1.5, 0.75, 2.5], rel=1e-12)
 
 
@@ -129,6 +138,51 @@ def test_garbled_qcrit_fails(tmp_path, method, text, words):
     with pytest.raises(RatioError, match=rf"slave.q state 1 nmos 1.80 V .*{ratios.METHODS[method]} "
                                          rf"qcrit_fc {words} \(.*qcrit_{method}.csv:2\)"):
         paired(tmp_path, SAMPLE, sc, de)
+
+
+def test_mark_and_on_time_come_from_their_own_tables(tmp_path):
+    sc = [{**SC[0], "marked": "1", "on_upset_ps": "416.233"}] + SC[1:]
+    de = [{**DE[0], "marked": "1", "on_upset_ps": "9.999"}] + DE[1:]
+    de[1] = {**de[1], "marked": "1"}
+    pairs = paired(tmp_path, SAMPLE, sc, de)
+    assert [(p.marked, p.on_upset_ps) for p in pairs] == [(1, 416.233), (1, 120.242), (0, 120.242), (0, 120.242)]
+
+
+@pytest.mark.parametrize("method, column", [("de", "marked"), ("sc", "on_upset_ps")])
+def test_table_without_its_method_column_fails(tmp_path, method, column):
+    table = write(tmp_path / f"qcrit_{method}.csv", [c for c in TABLE_COLUMNS if c != column], SC)
+    with pytest.raises(RatioError, match=rf"qcrit_{method}.csv: header lacks column {column}$"):
+        ratios.read_qcrit(table, method)
+
+    # Rows built by hand, not read from a file
+    sc = [{k: v for k, v in r.items() if k != column} for r in SC] if method == "sc" else SC
+    de = [{k: v for k, v in r.items() if k != column} for r in DE] if method == "de" else DE
+    with pytest.raises(RatioError, match=rf"4 problems.*\n  dfxtp_1 slave.q state 1 nmos 1.80 V: "
+                                         rf"{ratios.METHODS[method]} row has no {column}"):
+        ratios.pair(SAMPLE, sc, de)
+
+
+@pytest.mark.parametrize("text", ["2", "x", "", "1.0", "-1"])
+def test_garbled_mark_fails_naming_the_row(tmp_path, text):
+    de = DE[:2] + [{**DE[2], "marked": text}] + DE[3:]
+    with pytest.raises(RatioError, match=rf"1 problem.*\n  dlxtn_1 latch.qb state 1 nmos 1.80 V \(.*nodes.csv:4\): "
+                                         rf"double-exponential marked '{text}' is neither 0 nor 1 "
+                                         rf"\(.*qcrit_de.csv:4\)$"):
+        paired(tmp_path, SAMPLE, SC, de)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("x",   "'x' is not a finite number"),
+    ("",    "is empty"),
+    ("nan", "'nan' is not a finite number"),
+    ("0",   "'0' is not positive"),
+    ("-5",  "'-5' is not positive"),
+])
+def test_garbled_on_time_fails_naming_the_row(tmp_path, text, words):
+    sc = SC[:3] + [{**SC[3], "on_upset_ps": text}]
+    with pytest.raises(RatioError, match=rf"1 problem.*\n  dfxtp_1 slave.q state 1 nmos 1.28 V \(.*nodes.csv:5\): "
+                                         rf"switched-capacitor on_upset_ps {words} \(.*qcrit_sc.csv:5\)$"):
+        paired(tmp_path, SAMPLE, sc, DE)
 
 
 def test_least_positive_qcrit_pairs(tmp_path):
@@ -305,12 +359,76 @@ def test_no_pairs_fails(tmp_path):
         ratios.histogram_text([])
     with pytest.raises(RatioError, match="no pairs"):
         ratios.plot_histograms([], tmp_path / "ratios.png", "none")
+    with pytest.raises(RatioError, match="no pairs"):
+        ratios.summary_rows([])
+    with pytest.raises(RatioError, match="no pairs"):
+        ratios.plot_qcrit_vdd([], tmp_path)
+    with pytest.raises(RatioError, match="no pairs"):
+        ratios.plot_ratio_on_time([], tmp_path / "ratio_on_time.png")
 
 
 @pytest.mark.parametrize("sc_fc, de_fc", [(1.0, 0.0), (1.0, -2.0), (float("nan"), 1.0), (1.0, float("inf"))])
 def test_pair_without_a_readable_ratio_fails(sc_fc, de_fc):
     with pytest.raises(RatioError, match="is not a positive number"):
-        Pair(DFF, "slave.q", "a_891_413", 1, "nmos", 1.80, sc_fc, de_fc)
+        Pair(DFF, "slave.q", "a_891_413", 1, "nmos", 1.80, sc_fc, de_fc, 0, 120.0)
+
+
+@pytest.mark.parametrize("marked, on_time, words", [
+    (2, 120.0, "marked 2 is neither 0 nor 1"),
+    ("1", 120.0, "marked '1' is neither 0 nor 1"),
+    (0, 0.0, "on_upset_ps 0.0 is not a positive number"),
+    (0, float("nan"), "on_upset_ps nan is not a positive number"),
+])
+def test_pair_with_a_garbled_mark_or_on_time_fails(marked, on_time, words):
+    with pytest.raises(RatioError, match=words):
+        Pair(DFF, "slave.q", "a_891_413", 1, "nmos", 1.80, 2.0, 1.0, marked, on_time)
+
+
+# ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+
+# 1.80 V nmos: ratios 0.5 (marked), 2 and 3; 1.28 V pmos: ratios 0.75, 1.25, 2 and 3, none marked.
+SUMMED = [made(2.0, "slave.q"), made(0.5, "master.q", marked=1), made(3.0, "master.qb"),
+          made(1.25, "master.q", "pmos", vdd=1.28), made(3.0, "slave.qb", "pmos", vdd=1.28),
+          made(0.75, "latch.q", "pmos", vdd=1.28, cell=LATCH), made(2.0, "slave.q", "pmos", vdd=1.28)]
+
+
+def read_summary(path):
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        return reader.fieldnames, [list(r.values()) for r in reader]
+
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_summary_by_hand(tmp_path, turned):
+    columns, written = read_summary(ratios.write_summary(SUMMED[::-1] if turned else SUMMED, tmp_path / "s.csv"))
+    assert columns == ["vdd_v", "strike", "rows", "count", "least", "median", "greatest", "least_node",
+                       "greatest_node"]
+    assert written == [
+        ["1.80", "nmos", "all",      "3", "0.5000", "2.000", "3.000", "dfxtp_1 master.q", "dfxtp_1 master.qb"],
+        ["1.80", "nmos", "unmarked", "2", "2.000",  "2.500", "3.000", "dfxtp_1 slave.q",  "dfxtp_1 master.qb"],
+        ["1.80", "nmos", "marked",   "1", "0.5000", "0.5000", "0.5000", "dfxtp_1 master.q", "dfxtp_1 master.q"],
+        ["1.28", "pmos", "all",      "4", "0.7500", "1.625", "3.000", "dlxtn_1 latch.q",  "dfxtp_1 slave.qb"],
+        ["1.28", "pmos", "unmarked", "4", "0.7500", "1.625", "3.000", "dlxtn_1 latch.q",  "dfxtp_1 slave.qb"],
+        ["1.28", "pmos", "marked",   "0", "",       "",      "",      "",                 ""],
+    ]
+
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_summary_ties_go_to_the_first_pair_in_report_order(turned):
+    pairs = [made(1.5, "slave.q"), made(1.5, "master.qb"), made(1.5, "latch.q", cell=LATCH)]
+    [line] = [r for r in ratios.summary_rows(pairs[::-1] if turned else pairs) if r["rows"] == "all"]
+    assert (line["least_node"], line["greatest_node"]) == ("dfxtp_1 master.qb", "dfxtp_1 master.qb")
+
+
+def test_summary_text_is_aligned():
+    assert ratios.summary_text(SUMMED[:3]).splitlines()[2:] == [
+        "vdd_v  strike  rows      count   least  median  greatest  least_node        greatest_node",
+        " 1.80  nmos    all           3  0.5000   2.000     3.000  dfxtp_1 master.q  dfxtp_1 master.qb",
+        " 1.80  nmos    unmarked      2   2.000   2.500     3.000  dfxtp_1 slave.q   dfxtp_1 master.qb",
+        " 1.80  nmos    marked        1  0.5000  0.5000    0.5000  dfxtp_1 master.q  dfxtp_1 master.q",
+    ]
 
 
 # ----------------------------------------------------------------------------
@@ -323,16 +441,35 @@ def test_plot_is_a_png(tmp_path):
     assert path.read_bytes()[:8] == PNG_MAGIC
 
 
+def test_histograms_of_the_whole_grid_keep_a_sane_height(tmp_path):
+    pairs = [made(1.0 + index / 10, role, strike, float(vdd), marked=index % 2)
+             for index, vdd in enumerate(SUPPLIES) for role, strike in (("slave.q", "nmos"), ("master.q", "pmos"))]
+    path  = ratios.plot_histograms(pairs, tmp_path / "ratios.png", "Qcrit ratio, whole grid")
+    width, height = png_size(path)
+    assert height <= ratios.FIGURE_HEIGHT_IN * 110 and width < height
+
+
+def test_qcrit_and_on_time_plots_write_their_files(tmp_path):
+    pairs = WORKED + [made(0.3, "master.q", "pmos", vdd=1.28, marked=1, on_time=416.2),
+                      made(0.6, "master.q", "pmos", marked=1, on_time=302.4)]
+    paths = ratios.plot_qcrit_vdd(pairs, tmp_path / "plots")
+    assert paths == [tmp_path / "plots" / "qcrit_vdd_dfxtp_1.png", tmp_path / "plots" / "qcrit_vdd_dlxtn_1.png"]
+    path  = ratios.plot_ratio_on_time(pairs, tmp_path / "plots" / "ratio_on_time.png")
+    for one in paths + [path]:
+        assert one.stat().st_size > 0 and one.read_bytes()[:8] == PNG_MAGIC
+
+
 def test_pairs_are_written_with_four_digits(tmp_path):
-    pairs = [made(1.0, "slave.q", vdd=1.28), Pair(LATCH, "latch.q", "a_560_47", 0, "pmos", 1.8, 30.57, 20.38)]
+    pairs = [made(1.0, "slave.q", vdd=1.28),
+             Pair(LATCH, "latch.q", "a_560_47", 0, "pmos", 1.8, 30.57, 20.38, 1, 511.1864)]
     path  = ratios.write_pairs(pairs, tmp_path / "ratio_sc_de.csv")
     with open(path, newline="") as handle:
         reader  = csv.DictReader(handle)
         written = list(reader)
     assert reader.fieldnames == ratios.PAIR_COLUMNS
     assert [list(r.values()) for r in written] == [
-        [LATCH, "latch.q", "a_560_47", "0", "pmos", "1.80", "30.57", "20.38", "1.500"],
-        [DFF, "slave.q", "a_891_413", "1", "nmos", "1.28", "10.00", "10.00", "1.000"],
+        [LATCH, "latch.q", "a_560_47", "0", "pmos", "1.80", "30.57", "20.38", "1", "511.186", "1.500"],
+        [DFF, "slave.q", "a_891_413", "1", "nmos", "1.28", "10.00", "10.00", "0", "120.000", "1.000"],
     ]
 
 
@@ -342,12 +479,18 @@ def test_pairs_are_written_with_four_digits(tmp_path):
 
 def test_committed_table_paired_with_itself_gives_ratio_one(tmp_path):
     with open(RESULTS, newline="") as handle:
-        table = list(csv.DictReader(handle))
+        reader = csv.DictReader(handle)
+        table  = list(reader)
     sample = [{column: r[column] for column in ratios.NODE_COLUMNS} for r in table
               if r["cell"] in (DFF, LATCH) and float(r["vdd_v"]) in (1.80, 1.28)]
     nodes  = ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, sample))
-    pairs  = ratios.pair(nodes, ratios.read_qcrit(RESULTS, "sc"), ratios.read_qcrit(RESULTS, "de"))
+
+    # The double-exponential table has no on-time; the copy read as sc is given one
+    as_sc = write(tmp_path / "qcrit_sc.csv", reader.fieldnames + ["on_upset_ps"],
+                  [{**r, "on_upset_ps": "100.000"} for r in table])
+    pairs = ratios.pair(nodes, ratios.read_qcrit(as_sc, "sc"), ratios.read_qcrit(RESULTS, "de"))
     assert len(pairs) == 24
     assert all(p.ratio == 1.0 for p in pairs)
     assert {(p.cell, p.vdd) for p in pairs} == {(DFF, 1.80), (DFF, 1.28), (LATCH, 1.80), (LATCH, 1.28)}
     assert "greatest  1.00" in ratios.histogram_text(pairs)
+    assert {p.marked for p in pairs} == {0, 1}

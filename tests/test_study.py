@@ -27,7 +27,7 @@ def test_four_significant_digits_keep_trailing_zeros(value, text):
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf")])
 def test_value_that_is_not_finite_is_refused(value):
-    with pytest.raises(study.StudyError):
+    with pytest.raises(ValueError, match="not finite"):
         study.significant(value, 4)
 
 
