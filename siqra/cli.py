@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import ngspice, pending, ratios, report, sizing, strike, study, summary
+from . import hashes, ngspice, pending, ratios, report, sizing, strike, study, summary
 from .cells import STUDY_CELLS, UnknownCellError, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -41,18 +41,33 @@ def parser() -> argparse.ArgumentParser:
     listed.add_argument("--method", choices=pending.METHODS, default="de",
                         help="whose table of nodes without a value to hold against the list")
 
-    sized = commands.add_parser("size", help="characterise the injector and size it on the sample")
-    sized.add_argument("--cells", nargs="+", help="only these cells of the sample")
+    sized = commands.add_parser("size", help="characterise the injector and size it over a scope")
+    sized.add_argument("--scope", choices=sorted(study.SCOPES), default="full")
+    sized.add_argument("--cells", nargs="+", help="only these cells of the scope")
+    sized.add_argument("--de-table", type=Path, default=Path("results/qcrit_de.csv"),
+                       help="double-exponential table whose Qcrit orders the measurements")
     sized.add_argument("--out", type=Path, default=Path("build/sizing"))
 
-    injected = commands.add_parser("inject", help="switched-capacitor Qcrit of the sample with the committed sizing")
-    injected.add_argument("--cells", nargs="+", help="only these cells of the sample (the fault build uses it)")
+    injected = commands.add_parser("inject", help="switched-capacitor Qcrit of a scope with the committed sizing")
+    injected.add_argument("--scope", choices=sorted(study.SCOPES), default="sample")
+    injected.add_argument("--cells", nargs="+", help="only these cells of the scope (the fault build uses it)")
     injected.add_argument("--sizing", type=Path, default=Path("results"), help="folder of the committed sizing")
     injected.add_argument("--out", type=Path, default=Path("build/study"))
 
     paired = commands.add_parser("ratios", help="switched-capacitor over double-exponential Qcrit, as histograms")
     paired.add_argument("--study", type=Path, default=Path("build/study/sample"))
     paired.add_argument("--de-table", type=Path, default=Path("results/qcrit_de.csv"))
+    paired.add_argument("--sc-table", type=Path, help="switched-capacitor table (default: the study folder's)")
+    paired.add_argument("--out", type=Path, help="folder of the reports (default: the study folder)")
+    paired.add_argument("--title", default="CI sample", help="what the pairs cover, for the plot titles")
+
+    hashed = commands.add_parser("hashes", help="render the decks behind the committed whole-grid tables again")
+    hashed.add_argument("--results", type=Path, default=Path("results"), help="folder of the committed tables")
+    hashed.add_argument("--cells", nargs="+", help="only these cells of the grid")
+
+    compared = commands.add_parser("compare", help="hold the rebuilt sample rows to the committed whole table")
+    compared.add_argument("--sample", type=Path, default=Path("build/study/sample"))
+    compared.add_argument("--results", type=Path, default=Path("results"))
 
     one = commands.add_parser("strike", help="one double-exponential bisection")
     one.add_argument("--cell", required=True)
@@ -85,20 +100,23 @@ def command_study(args, kit) -> int:
 
 
 def command_size(args, kit) -> int:
-    names, supplies = study.scope_cells(kit, "sample", args.cells)
+    names, supplies = study.scope_cells(kit, args.scope, args.cells)
+    de_qcrit = sizing.read_de_qcrit(args.de_table)
     loops = study.find_loops(kit, names, args.workers, Cache())
-    found = sizing.size(kit, loops, supplies, args.workers, Cache())
+    found = sizing.size(kit, loops, supplies, args.workers, Cache(), de_qcrit)
     sizing.write_sizing(found, loops, supplies, args.out)
+    counted = {kind: sum(1 for step, _ in found.log if step == kind) for kind in ("size", "recompute", "resize")}
     print(f"wrote {args.out}: C_SN {found.csn_ff:g} fF adopted, {len(found.chosen)} measurements sized, "
-          f"{len(found.unserved)} unserved")
+          f"{len(found.unserved)} unserved; {counted['size']} trials, {counted['recompute']} recomputes, "
+          f"{counted['resize']} re-size trials")
     for key, reason in sorted(found.unserved.items()):
         print(f"  unserved: {key[0].removeprefix('sky130_fd_sc_hd__')} {key[1]} state {key[2]} {key[3]} V: {reason}")
     return 0
 
 
 def command_inject(args, kit) -> int:
-    result = study.run_injection(kit, args.out, args.sizing, args.workers, only=args.cells)
-    folder = args.out / "sample"
+    result = study.run_injection(kit, args.out, args.sizing, args.workers, only=args.cells, scope=args.scope)
+    folder = args.out / args.scope
     print(f"wrote {folder / 'qcrit_sc.csv'}: {len(result.rows)} rows")
     print(f"wrote {folder / 'sc_no_value.csv'}: {len(result.no_value)} measurements without a value")
     print_no_value(result.no_value)
@@ -106,14 +124,22 @@ def command_inject(args, kit) -> int:
 
 
 def command_ratios(args, kit) -> int:
-    nodes = ratios.read_nodes(args.study / "sample_nodes.csv")
-    pairs = ratios.pair(nodes, ratios.read_qcrit(args.study / "qcrit_sc.csv", "switched-capacitor"),
+    out = args.out or args.study
+    nodes = ratios.read_nodes(args.study / "nodes.csv")
+    pairs = ratios.pair(nodes, ratios.read_qcrit(args.sc_table or args.study / "qcrit_sc.csv", "switched-capacitor"),
                         ratios.read_qcrit(args.de_table, "double-exponential"))
     print(ratios.histogram_text(pairs))
-    ratios.write_pairs(pairs, args.study / "ratio_sc_de.csv")
-    ratios.plot_histograms(pairs, args.study / "ratio_sc_de.png",
-                           "Switched-capacitor over double-exponential Qcrit, CI sample, tt, 25 C")
-    print(f"wrote {args.study / 'ratio_sc_de.csv'} and {args.study / 'ratio_sc_de.png'}: {len(pairs)} pairs")
+    print(ratios.summary_text(pairs))
+    title = f"Switched-capacitor over double-exponential Qcrit, {args.title}, tt, 25 C"
+
+    # tables
+    written = [ratios.write_pairs(pairs, out / "ratio_sc_de.csv"), ratios.write_summary(pairs, out / "ratio_summary.csv")]
+
+    # plots
+    written.append(ratios.plot_histograms(pairs, out / "ratio_sc_de.png", title))
+    written.append(ratios.plot_ratio_on_time(pairs, out / "ratio_on_time.png"))
+    written += ratios.plot_qcrit_vdd(pairs, out)
+    print(f"wrote {len(pairs)} pairs into {', '.join(str(path) for path in written)}")
     return 0
 
 
@@ -135,6 +161,34 @@ def command_pending(args, kit) -> int:
     for line in problems:
         print(f"error: {line}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def command_hashes(args, kit) -> int:
+    names, supplies = study.scope_cells(kit, "full", args.cells)
+    loops = study.find_loops(kit, names, args.workers, Cache())
+    failed = [f"{cell}: {entry.error}" for cell, entry in loops.items() if entry.error]
+    if failed:
+        print("error: node search failed: " + "; ".join(failed), file=sys.stderr)
+        return 1
+    try:
+        checked = hashes.check(kit, loops, supplies, args.results)
+    except hashes.HashError as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    for one in checked:
+        print(f"{args.results / one.table}: {one.rows} deck hashes equal to the decks rendered now"
+              + (f", {one.without} measurements listed without a value" if one.without else ""))
+    return 0
+
+
+def command_compare(args, kit) -> int:
+    try:
+        counted = hashes.compare_sample(args.sample, args.results)
+    except hashes.HashError as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    print(f"{args.sample}: {counted} sample rows equal to the committed whole-table rows in {args.results}")
+    return 0
 
 
 def command_nodes(args, kit) -> int:
@@ -182,7 +236,7 @@ def main(argv=None) -> int:
         kit = open_kit(args.kit)
         handler = {"study": command_study, "nodes": command_nodes, "strike": command_strike,
                    "pending": command_pending, "size": command_size, "inject": command_inject,
-                   "ratios": command_ratios}[args.command]
+                   "ratios": command_ratios, "hashes": command_hashes, "compare": command_compare}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,

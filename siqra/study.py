@@ -2,7 +2,6 @@
 # study.py: plans, runs and tabulates a Qcrit study
 # ----------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from .kit import Kit, supply_grid
 from .netlist import Netlist, NetlistError, read_extracted
 from .pending import NO_VALUE_COLUMNS
 from .pool import Cache, Job, MeasureError, Outcome, run_jobs
-from .report import write_csv
+from .report import significant, write_csv
 
 NOMINAL = strike.Conditions()
 
@@ -122,13 +121,6 @@ def find_loops(kit: Kit, cell_names, workers: int, cache: Cache,
 # ----------------------------------------------------------------------------
 # Double-exponential table
 # ----------------------------------------------------------------------------
-
-def significant(value: float, digits: int) -> str:
-    if not math.isfinite(value):
-        raise StudyError(f"value {value} is not finite")
-    text = f"{value:#.{digits}g}"
-    return text.rstrip(".") if "e" not in text else text
-
 
 def volts_text(value: float) -> str:
     """Volts to three decimals, without a negative zero."""
@@ -277,6 +269,8 @@ def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
 
     folder = out / scope
     write_csv(folder / "qcrit_de.csv", DE_COLUMNS, rows)
+    write_csv(folder / "nodes.csv", NODE_COLUMNS, [node_line(item) for item in sizing.measurements(
+        {name: entry for name, entry in loops.items() if not entry.error}, supplies)])
     write_csv(folder / "de_no_value.csv", NO_VALUE_COLUMNS, no_value)
     write_csv(folder / "runs.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
     report.plot_de(rows, no_value, folder / "qcrit_de.png",
@@ -372,10 +366,10 @@ def rule_miss(least_on_ps: float, size) -> str | None:
 
 
 def run_injection(kit: Kit, out: Path, sizing_folder: Path, workers: int = 2, cache: Cache | None = None,
-                  only=None) -> StudyResult:
-    """Switched-capacitor Qcrit of the sample with the committed sizing, into out/sample."""
+                  only=None, scope: str = "sample") -> StudyResult:
+    """Switched-capacitor Qcrit of a scope with the committed sizing, into out/scope."""
     cache = cache or Cache()
-    names, supplies = scope_cells(kit, "sample", only)
+    names, supplies = scope_cells(kit, scope, only)
     adopted, unserved = sizing.read_adopted(sizing_folder)
     cells = [(study_cell(name), read_extracted(name)) for name in names]
     loops = search_cells(kit, cells, workers, cache)
@@ -392,10 +386,10 @@ def run_injection(kit: Kit, out: Path, sizing_folder: Path, workers: int = 2, ca
             continue
         rows.append(sc_row(item, size, outcome, "extracted"))
 
-    folder = out / "sample"
+    folder = out / scope
     write_csv(folder / "qcrit_sc.csv", SC_COLUMNS, rows)
     write_csv(folder / "sc_no_value.csv", NO_VALUE_COLUMNS, no_value)
-    write_csv(folder / "sample_nodes.csv", NODE_COLUMNS, [node_line(item) for item in items])
+    write_csv(folder / "nodes.csv", NODE_COLUMNS, [node_line(item) for item in items])
     write_csv(folder / "runs_sc.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
     return StudyResult(rows, no_value, loops)
 

@@ -101,20 +101,38 @@ def test_ratios_of_a_study_folder_without_its_node_list_is_an_error(tmp_path, ca
     assert "error:" in capsys.readouterr().err
 
 
-def test_ratios_of_the_committed_sample_pairs_every_node(tmp_path, capsys):
-    import csv
-    import shutil
+SAMPLE_CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtn_1")
 
+
+def committed_ratios(tmp_path, sample: bool) -> list:
+    import csv
+
+    from conftest import ROOT
+    with open(ROOT / "results" / "qcrit_sc.csv", newline="") as handle:
+        rows = [row for row in csv.DictReader(handle)
+                if not sample or (row["cell"] in SAMPLE_CELLS and row["vdd_v"] in ("1.80", "1.28"))]
+    for name, columns in (("qcrit_sc.csv", study.SC_COLUMNS), ("nodes.csv", study.NODE_COLUMNS)):
+        with open(tmp_path / name, "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore", lineterminator="\n")
+            writer.writeheader()
+            writer.writerows(rows)
+    return rows
+
+
+def test_ratios_of_the_committed_sample_pairs_every_node(tmp_path, capsys):
     from siqra import cli
     from conftest import ROOT
-    shutil.copy(ROOT / "results" / "ci" / "qcrit_sc.csv", tmp_path / "qcrit_sc.csv")
-    with open(ROOT / "results" / "ci" / "qcrit_sc.csv", newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    columns = study.NODE_COLUMNS
-    with open(tmp_path / "sample_nodes.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
-        writer.writeheader()
-        writer.writerows(rows)
+    committed_ratios(tmp_path, sample=True)
     assert cli.main(["ratios", "--study", str(tmp_path)]) == 0
-    assert "24 pairs" in capsys.readouterr().out
+    assert "wrote 24 pairs" in capsys.readouterr().out
     assert (tmp_path / "ratio_sc_de.csv").read_text() == (ROOT / "results" / "ci" / "ratio_sc_de.csv").read_text()
+
+
+def test_ratios_of_the_whole_committed_table_are_the_committed_reports(tmp_path, capsys):
+    from siqra import cli
+    from conftest import ROOT
+    rows = committed_ratios(tmp_path, sample=False)
+    assert cli.main(["ratios", "--study", str(tmp_path), "--title", "whole grid"]) == 0
+    assert f"wrote {len(rows)} pairs" in capsys.readouterr().out
+    for name in ("ratio_sc_de.csv", "ratio_summary.csv"):
+        assert (tmp_path / name).read_text() == (ROOT / "results" / name).read_text()

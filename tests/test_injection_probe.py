@@ -25,7 +25,7 @@ from conftest import CASES, ROOT
 pytestmark = pytest.mark.ngspice
 
 PASS_TABLE   = ROOT / "results" / "injector_pass.csv"
-SC_TABLE     = ROOT / "results" / "ci" / "qcrit_sc.csv"
+SC_TABLE     = ROOT / "results" / "qcrit_sc.csv"
 VCC_H_V      = 3.3
 REACH_SHARE  = 0.02
 WIDTH_MARGIN = 0.5

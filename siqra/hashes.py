@@ -1,0 +1,176 @@
+# ----------------------------------------------------------------------------
+# hashes.py: deck hashes of committed tables, rendered again
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import inject, ngspice, sizing, strike, study
+from .inject import Switch
+from .kit import Kit
+from .report import read_records
+
+PASS_KEYS   = ["injection", "vdd_v", "switch_w_um", "switch_l_um", "deck_sha"]
+SIZING_KEYS = ["cell", "role", "state", "strike", "vdd_v", "csn_ff", "switch_w_um", "switch_l_um", "w_pass_ps",
+               "deck_sha"]
+SC_KEYS     = ["cell", "role", "net", "state", "strike", "vdd_v", "csn_ff", "switch_w_um", "switch_l_um",
+               "w_pass_ps", "deck_sha"]
+NO_VALUE_KEYS = ["cell", "role", "state", "vdd_v", "reason"]
+
+
+class HashError(RuntimeError):
+    pass
+
+
+@dataclass
+class Checked:
+    table: str
+    rows: int
+    without: int = 0
+
+
+def _read(path: Path, columns: list[str]) -> list[tuple[str, dict]]:
+    return read_records(path, columns, HashError, what="committed table ")
+
+
+def _key(where: str, row: dict) -> tuple:
+    state = (row["state"] or "").strip()
+    if state not in ("0", "1"):
+        raise HashError(f"{where}: state {state!r} is neither 0 nor 1")
+    try:
+        vdd = float(row["vdd_v"])
+    except (TypeError, ValueError):
+        raise HashError(f"{where}: vdd_v {row['vdd_v']!r} is not a number") from None
+    return ((row["cell"] or "").strip(), (row["role"] or "").strip(), int(state), f"{vdd:.2f}")
+
+
+def _compare(where: str, what: str, committed: str, deck: str) -> None:
+    rendered = ngspice.deck_sha(deck)
+    if (committed or "").strip() != rendered:
+        raise HashError(f"{where} ({what}): deck hash {committed!r} differs from the deck rendered now, "
+                        f"{rendered}; make the table again")
+
+
+def _rows_by_key(records: list, items: dict, table: str) -> dict:
+    """Rows of the checked cells by measurement key; a duplicate or an unknown measurement fails."""
+    found, cells = {}, {key[0] for key in items}
+    for where, row in records:
+        key = _key(where, row)
+        if key[0] not in cells:
+            continue
+        if key not in items:
+            raise HashError(f"{where}: {'/'.join(map(str, key))} is no measurement that the node search "
+                            f"finds now")
+        if key in found:
+            raise HashError(f"{where}: {'/'.join(map(str, key))} is listed twice in {table} (first at "
+                            f"{found[key][0]})")
+        found[key] = (where, row)
+    return found
+
+
+def _every(items: dict, *tables: tuple[str, dict]) -> None:
+    for key, item in items.items():
+        if not any(key in rows for _, rows in tables):
+            names = " or ".join(name for name, _ in tables)
+            raise HashError(f"{item.label}: a measurement of the grid has no row in {names}")
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def check_passes(kit: Kit, supplies, folder: Path, process: str = "tt") -> Checked:
+    identity, models = ngspice.header_lines(kit, process), ngspice.model_lines(kit, process)
+    wanted = {sizing.pass_key(injection, vdd, switch): (injection, vdd, switch)
+              for vdd in supplies for injection in ("nmos", "pmos") for switch in inject.candidates(injection)}
+    found, path = {}, folder / "injector_pass.csv"
+    for where, row in _read(path, PASS_KEYS):
+        try:
+            key = ((row["injection"] or "").strip(), f"{float(row['vdd_v']):.2f}", float(row["switch_w_um"]),
+                   float(row["switch_l_um"]))
+        except (TypeError, ValueError):
+            raise HashError(f"{where}: supply or switch size is not a number") from None
+        if key not in wanted:
+            raise HashError(f"{where}: {key[0]} {key[2]:g}/{key[3]:g} um at {key[1]} V is no candidate of the "
+                            f"grid")
+        if key in found:
+            raise HashError(f"{where}: {key[0]} {key[2]:g}/{key[3]:g} um at {key[1]} V is listed twice")
+        found[key] = (where, row)
+    for key in wanted:
+        if key not in found:
+            raise HashError(f"{path}: W_pass of {key[0]} {key[2]:g}/{key[3]:g} um at {key[1]} V has no row")
+    for key, (where, row) in found.items():
+        injection, vdd, switch = wanted[key]
+        deck = inject.render_pass(switch, vdd, identity, models, process)
+        _compare(where, f"W_pass {injection} {switch.text} um {vdd:.2f} V", row["deck_sha"], deck)
+    return Checked(path.name, len(found))
+
+
+def check_sizing(kit: Kit, items: dict, folder: Path, process: str = "tt") -> Checked:
+    identity, models = ngspice.header_lines(kit, process), ngspice.model_lines(kit, process)
+    adopted, unserved = sizing.read_adopted(folder)
+    path  = folder / "sc_sizing.csv"
+    rows  = _rows_by_key(_read(path, SIZING_KEYS), items, path.name)
+    other = {key: None for key in unserved if key in items}
+    _every(items, (path.name, rows), ("sc_unserved.csv", other))
+    fine_step = inject.T_STEP_PS * inject.RECOMPUTE_SHARE
+    for key, (where, row) in rows.items():
+        item, size = items[key], adopted[key]
+        deck = inject.render_size(item.entry.netlist, item.entry.spec, item.one, strike.Conditions(vdd=item.vdd),
+                                  identity, models, size.switch, size.csn_ff, size.w_pass_ps, fine_step)
+        _compare(where, f"sizing recompute of {item.label}", row["deck_sha"], deck)
+    return Checked(path.name, len(rows), len(other))
+
+
+def check_table(kit: Kit, items: dict, folder: Path) -> Checked:
+    adopted, _ = sizing.read_adopted(folder)
+    path      = folder / "qcrit_sc.csv"
+    rows      = _rows_by_key(_read(path, SC_KEYS), items, path.name)
+    no_value  = _rows_by_key(_read(folder / "sc_no_value.csv", NO_VALUE_KEYS), items, "sc_no_value.csv")
+    both = sorted(set(rows) & set(no_value))
+    if both:
+        raise HashError(f"{no_value[both[0]][0]}: {'/'.join(map(str, both[0]))} has a row in qcrit_sc.csv too")
+    _every(items, (path.name, rows), ("sc_no_value.csv", no_value))
+    for key, (where, row) in rows.items():
+        item, size = items[key], adopted.get(key)
+        if size is None:
+            raise HashError(f"{where}: {item.label} has no committed size in sc_sizing.csv")
+        if (row["net"] or "").strip() != item.one.node.net:
+            raise HashError(f"{where}: net {row['net']!r} of {item.label} is {item.one.node.net} in the node "
+                            f"search")
+        written = (row["csn_ff"], row["switch_w_um"], row["switch_l_um"], row["w_pass_ps"])
+        if written != (f"{size.csn_ff:g}", f"{size.switch.width_um:g}", f"{size.switch.length_um:g}",
+                       f"{size.w_pass_ps:.3f}"):
+            raise HashError(f"{where}: C_SN, switch or W_pass of {item.label} differs from the committed sizing")
+        deck = study.search_job(kit, item, size).deck
+        _compare(where, f"switched-capacitor search of {item.label}", row["deck_sha"], deck)
+    return Checked(path.name, len(rows), len(no_value))
+
+
+def check(kit: Kit, loops: dict, supplies, folder: Path) -> list[Checked]:
+    """Every deck behind the committed whole-grid tables, rendered again and held to its row's hash."""
+    items = {item.key: item for item in sizing.measurements(loops, supplies)}
+    return [check_passes(kit, supplies, folder), check_sizing(kit, items, folder), check_table(kit, items, folder)]
+
+
+# ----------------------------------------------------------------------------
+# Sample against the whole table
+# ----------------------------------------------------------------------------
+
+def compare_sample(sample: Path, whole: Path) -> int:
+    """Each rebuilt sample row, with or without a value, must equal the committed whole-table row."""
+    counted = 0
+    for name, columns in (("qcrit_sc.csv", SC_KEYS), ("sc_no_value.csv", NO_VALUE_KEYS)):
+        committed = {}
+        for where, row in _read(whole / name, columns):
+            committed.setdefault(_key(where, row), (where, row))
+        for where, row in _read(sample / name, columns):
+            key = _key(where, row)
+            if key not in committed:
+                raise HashError(f"{where}: {'/'.join(map(str, key))} has no row in {whole / name}")
+            other_where, other = committed[key]
+            if other != row:
+                differing = [column for column in row if other.get(column) != row[column]]
+                raise HashError(f"{where}: differs from {other_where} in {', '.join(differing)}")
+            counted += 1
+    return counted

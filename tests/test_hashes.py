@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------------
+# test_hashes.py: deck hashes of the committed whole-grid tables
+# ----------------------------------------------------------------------------
+
+import csv
+import shutil
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from siqra import hashes, inject, study
+from siqra.kit import open_kit
+from siqra.pool import Cache
+
+ROOT    = Path(__file__).resolve().parents[1]
+RESULTS = ROOT / "results"
+TABLES  = ("injector_pass.csv", "sc_sizing.csv", "sc_unserved.csv", "qcrit_sc.csv", "sc_no_value.csv")
+CELL    = "sky130_fd_sc_hd__dlxtn_1"
+
+
+@pytest.fixture(scope="module")
+def grid(tmp_path_factory):
+    """Node search of dlxtn_1 over the supply grid, with a cache of its own."""
+    kit = open_kit()
+    if not (ROOT / "build" / "extracted" / f"{CELL}.spice").is_file():
+        pytest.fail("build/extracted has no dlxtn_1 netlist; run make netlists")
+    names, supplies = study.scope_cells(kit, "full", [CELL])
+    loops = study.find_loops(kit, names, 2, Cache(tmp_path_factory.mktemp("cache")))
+    assert not loops[CELL].error
+    return kit, loops, supplies
+
+
+@pytest.fixture
+def results(tmp_path) -> Path:
+    for name in TABLES:
+        shutil.copy(RESULTS / name, tmp_path / name)
+    return tmp_path
+
+
+def rewrite(path: Path, change) -> None:
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        columns, rows = list(reader.fieldnames), list(reader)
+    columns, rows = change(columns, rows)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore", lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def first_of_cell(rows: list) -> int:
+    return next(index for index, row in enumerate(rows) if row["cell"] == CELL)
+
+
+# ----------------------------------------------------------------------------
+# Committed tables
+# ----------------------------------------------------------------------------
+
+def test_committed_tables_match_the_decks_rendered_now(grid, results):
+    checked = hashes.check(*grid, results)
+    assert [one.table for one in checked] == ["injector_pass.csv", "sc_sizing.csv", "qcrit_sc.csv"]
+    assert checked[0].rows == 9 * (len(inject.candidates("nmos")) + len(inject.candidates("pmos")))
+    assert checked[1].rows + checked[1].without == 36
+    assert checked[2].rows + checked[2].without == 36
+
+
+def test_one_character_change_to_a_template_fails_and_names_a_row(grid, results, tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    shutil.copytree(ROOT / "siqra" / "decks", decks)
+    template = decks / "inject_sc.sp.j2"
+    template.write_text(template.read_text() + "*")
+    changed = jinja2.Environment(loader=jinja2.FileSystemLoader(decks), undefined=jinja2.StrictUndefined,
+                                 keep_trailing_newline=True, trim_blocks=False)
+    monkeypatch.setattr(inject, "environment", lambda: changed)
+    with pytest.raises(hashes.HashError, match=r"qcrit_sc\.csv:\d+ \(switched-capacitor search of dlxtn_1 "):
+        hashes.check(*grid, results)
+
+
+# ----------------------------------------------------------------------------
+# Broken tables
+# ----------------------------------------------------------------------------
+
+def test_garbled_hash_fails_and_names_its_row(grid, results):
+    def change(columns, rows):
+        rows[first_of_cell(rows)]["deck_sha"] = "0" * 64
+        return columns, rows
+    rewrite(results / "qcrit_sc.csv", change)
+    with pytest.raises(hashes.HashError, match=r"qcrit_sc\.csv:\d+ .*deck hash '0{64}' differs"):
+        hashes.check(*grid, results)
+
+
+def test_table_without_its_hash_column_fails(grid, results):
+    rewrite(results / "sc_sizing.csv", lambda columns, rows: ([c for c in columns if c != "deck_sha"], rows))
+    with pytest.raises(hashes.HashError, match="header lacks column deck_sha"):
+        hashes.check(*grid, results)
+
+
+def test_measurement_with_no_row_fails(grid, results):
+    def change(columns, rows):
+        del rows[first_of_cell(rows)]
+        return columns, rows
+    rewrite(results / "qcrit_sc.csv", change)
+    with pytest.raises(hashes.HashError, match="has no row in qcrit_sc.csv or sc_no_value.csv"):
+        hashes.check(*grid, results)
+
+
+def test_duplicated_row_fails(grid, results):
+    def change(columns, rows):
+        rows.append(dict(rows[first_of_cell(rows)]))
+        return columns, rows
+    rewrite(results / "qcrit_sc.csv", change)
+    with pytest.raises(hashes.HashError, match="is listed twice"):
+        hashes.check(*grid, results)
+
+
+def test_row_that_the_node_search_no_longer_finds_fails(grid, results):
+    def change(columns, rows):
+        rows[first_of_cell(rows)]["role"] = "latch.x"
+        return columns, rows
+    rewrite(results / "qcrit_sc.csv", change)
+    with pytest.raises(hashes.HashError, match="latch.x.* is no measurement that the node search finds now"):
+        hashes.check(*grid, results)
+
+
+def test_missing_w_pass_row_fails(grid, results):
+    rewrite(results / "injector_pass.csv", lambda columns, rows: (columns, rows[1:]))
+    with pytest.raises(hashes.HashError, match="W_pass of .* has no row"):
+        hashes.check(*grid, results)
+
+
+def test_missing_table_fails(grid, results):
+    (results / "qcrit_sc.csv").unlink()
+    with pytest.raises(hashes.HashError, match="qcrit_sc.csv is missing"):
+        hashes.check(*grid, results)
+
+
+# ----------------------------------------------------------------------------
+# Sample against the whole table
+# ----------------------------------------------------------------------------
+
+def sample_of(results: Path, folder: Path) -> Path:
+    folder.mkdir()
+    for name in ("qcrit_sc.csv", "sc_no_value.csv"):
+        shutil.copy(results / name, folder / name)
+        rewrite(folder / name, lambda columns, rows: (columns, [row for row in rows if row["cell"] == CELL]))
+    return folder
+
+
+def test_sample_rows_equal_to_the_whole_table_pass(results, tmp_path):
+    sample = sample_of(results, tmp_path / "sample")
+    assert hashes.compare_sample(sample, results) == 36
+
+
+def test_sample_row_that_differs_fails_and_names_the_column(results, tmp_path):
+    sample = sample_of(results, tmp_path / "sample")
+
+    def change(columns, rows):
+        rows[0]["qcrit_fc"] = rows[0]["qcrit_fc"] + "1"
+        return columns, rows
+    rewrite(sample / "qcrit_sc.csv", change)
+    with pytest.raises(hashes.HashError, match=r"qcrit_sc\.csv:2: differs from .* in qcrit_fc$"):
+        hashes.compare_sample(sample, results)
+
+
+def test_sample_row_missing_from_the_whole_table_fails(results, tmp_path):
+    sample = sample_of(results, tmp_path / "sample")
+
+    def change(columns, rows):
+        return columns, [row for row in rows if row["cell"] != CELL]
+    rewrite(results / "qcrit_sc.csv", change)
+    with pytest.raises(hashes.HashError, match="has no row in"):
+        hashes.compare_sample(sample, results)
