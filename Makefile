@@ -8,8 +8,10 @@ STAMP    := build/extracted/.extracted
 DE_TABLE ?= build/study/full/qcrit_de.csv
 
 SIZING_FILES := injector_pass.csv sc_sizing.csv sc_sizing_csn.csv sc_unserved.csv
+SC_FILES     := qcrit_sc.csv sc_no_value.csv
+REPORTS      := build/reports/sc
 
-.PHONY: setup netlists study de-table sizing sc-sample test
+.PHONY: setup netlists study de-table sizing sc-table sc-reports hashes sc-sample test
 
 # set-up
 setup:
@@ -24,7 +26,7 @@ $(STAMP):
 	$(MAKE) netlists
 
 # full study of the built methods, with the node report
-study: de-table sizing sc-sample
+study: de-table sizing sc-table sc-reports sc-sample
 	$(PYTHON) -m siqra --workers $(WORKERS) nodes
 
 # double-exponential table over the supply grid, held against the pending list
@@ -32,14 +34,31 @@ de-table: setup $(STAMP)
 	$(PYTHON) -m siqra --workers $(WORKERS) study --scope full
 	$(PYTHON) -m siqra pending --study build/study/full
 
-# injector characterisation and sizing of the sample, committed in results/
+# injector characterisation and sizing of the whole grid, committed in results/
 sizing: setup $(STAMP)
-	$(PYTHON) -m siqra --workers $(WORKERS) size --out build/sizing
+	$(PYTHON) -m siqra --workers $(WORKERS) size --scope full --out build/sizing
 	cp $(addprefix build/sizing/,$(SIZING_FILES)) results/
 
-# switched-capacitor table of the sample with the committed sizing, and its ratios
+# switched-capacitor table of the whole grid with the committed sizing, committed in results/
+sc-table: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) inject --scope full --sizing results
+	cp $(addprefix build/study/full/,$(SC_FILES)) results/
+	$(PYTHON) -m siqra pending --study results --method sc
+
+# ratio reports of the committed whole-grid tables, without ngspice
+sc-reports: setup
+	$(PYTHON) -m siqra ratios --study build/study/full --sc-table results/qcrit_sc.csv \
+	    --de-table $(DE_TABLE) --out $(REPORTS) --title "whole grid"
+
+# deck hashes of the committed whole-grid tables, rendered again without simulating
+hashes: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) hashes --results results
+	$(PYTHON) -m siqra pending --study results --method sc
+
+# switched-capacitor table of the sample, held to the committed whole table, and its ratios
 sc-sample: setup $(STAMP)
 	$(PYTHON) -m siqra --workers $(WORKERS) inject --sizing results
+	$(PYTHON) -m siqra compare --sample build/study/sample --results results
 	$(PYTHON) -m siqra ratios --study build/study/sample --de-table $(DE_TABLE)
 	$(PYTHON) -m siqra pending --study build/study/sample --method sc
 
