@@ -106,9 +106,16 @@ def check_passes(kit: Kit, supplies, folder: Path, process: str = "tt") -> Check
     return Checked(path.name, len(found))
 
 
+def committed_sizing(folder: Path) -> tuple[dict, dict]:
+    try:
+        return sizing.read_adopted(folder)
+    except sizing.SizingError as problem:
+        raise HashError(str(problem)) from None
+
+
 def check_sizing(kit: Kit, items: dict, folder: Path, process: str = "tt") -> Checked:
     identity, models = ngspice.header_lines(kit, process), ngspice.model_lines(kit, process)
-    adopted, unserved = sizing.read_adopted(folder)
+    adopted, unserved = committed_sizing(folder)
     path  = folder / "sc_sizing.csv"
     rows  = _rows_by_key(_read(path, SIZING_KEYS), items, path.name)
     other = {key: None for key in unserved if key in items}
@@ -123,7 +130,7 @@ def check_sizing(kit: Kit, items: dict, folder: Path, process: str = "tt") -> Ch
 
 
 def check_table(kit: Kit, items: dict, folder: Path) -> Checked:
-    adopted, _ = sizing.read_adopted(folder)
+    adopted, _ = committed_sizing(folder)
     path      = folder / "qcrit_sc.csv"
     rows      = _rows_by_key(_read(path, SC_KEYS), items, path.name)
     no_value  = _rows_by_key(_read(folder / "sc_no_value.csv", NO_VALUE_KEYS), items, "sc_no_value.csv")
