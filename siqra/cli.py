@@ -124,11 +124,16 @@ def command_inject(args, kit) -> int:
 
 
 def command_ratios(args, kit) -> int:
-    out = args.out or args.study
-    nodes = ratios.read_nodes(args.study / "nodes.csv")
-    pairs = ratios.pair(nodes, ratios.read_qcrit(args.sc_table or args.study / "qcrit_sc.csv", "switched-capacitor"),
-                        ratios.read_qcrit(args.de_table, "double-exponential"))
+    out      = args.out or args.study
+    sc_table = args.sc_table or args.study / "qcrit_sc.csv"
+    sc_rows  = ratios.read_qcrit(sc_table, "switched-capacitor")
+    nodes, left_out = ratios.without_value(ratios.read_nodes(args.study / "nodes.csv"),
+                                           ratios.read_no_value(sc_table.parent / "sc_no_value.csv"), sc_rows)
+    pairs = ratios.pair(nodes, sc_rows, ratios.read_qcrit(args.de_table, "double-exponential"))
     print(ratios.histogram_text(pairs))
+    for record in left_out:
+        print(f"  left out, no switched-capacitor value: {ratios.measurement(record, float(record['vdd_v']))}: "
+              f"{record['reason']}")
     print(ratios.summary_text(pairs))
     title = f"Switched-capacitor over double-exponential Qcrit, {args.title}, tt, 25 C"
 

@@ -89,6 +89,33 @@ def read_nodes(path) -> list[dict]:
     return nodes
 
 
+def without_value(nodes: list[dict], records: list[dict], sc_rows: list[dict]) -> tuple[list[dict], list[dict]]:
+    """Node lines less those that the switched-capacitor table lists without a value.
+
+    A listed measurement that is no node line, or that has a table row too, fails."""
+    keys    = {node_key(node, node.get("where", "node list")): node for node in nodes}
+    written = {(row["cell"], row["role"], str(row["state"]), row["strike"], finite(row["vdd_v"])) for row in sc_rows}
+    left_out = {}
+    for record in records:
+        where = record.get("where", "no-value list")
+        key   = node_key({**record, "loop": "-", "net": record.get("net") or "-"}, where)
+        name  = measurement(record, key[4])
+        if key not in keys:
+            raise RatioError(f"{where}: {name} is listed without a value but is no node of the node list")
+        if key in written:
+            raise RatioError(f"{where}: {name} is listed without a value but has a switched-capacitor row")
+        left_out[key] = record
+    kept = [node for key, node in keys.items() if key not in left_out]
+    return kept, list(left_out.values())
+
+
+def read_no_value(path) -> list[dict]:
+    """Measurements that a table lists without a value, with their reasons."""
+    columns = ["cell", "role", "state", "strike", "vdd_v", "reason"]
+    return [{**{column: record[column] for column in columns}, "where": where}
+            for where, record in read_records(path, columns, RatioError, what="no-value list ")]
+
+
 def method_key(method: str) -> str:
     """'sc' or 'de', from either the short key or the method's name."""
     for key, name in METHODS.items():

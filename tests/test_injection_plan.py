@@ -105,18 +105,27 @@ SAMPLE_CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtn_1")
 
 
 def committed_ratios(tmp_path, sample: bool) -> list:
+    """The committed whole table, or its sample part, with its node list and its measurements without a value."""
     import csv
 
     from conftest import ROOT
-    with open(ROOT / "results" / "qcrit_sc.csv", newline="") as handle:
-        rows = [row for row in csv.DictReader(handle)
-                if not sample or (row["cell"] in SAMPLE_CELLS and row["vdd_v"] in ("1.80", "1.28"))]
-    for name, columns in (("qcrit_sc.csv", study.SC_COLUMNS), ("nodes.csv", study.NODE_COLUMNS)):
+
+    def chosen(row):
+        return not sample or (row["cell"] in SAMPLE_CELLS and row["vdd_v"] in ("1.80", "1.28"))
+
+    tables = {}
+    for name in ("qcrit_sc.csv", "sc_no_value.csv"):
+        with open(ROOT / "results" / name, newline="") as handle:
+            reader = csv.DictReader(handle)
+            tables[name] = (reader.fieldnames, [row for row in reader if chosen(row)])
+    unvalued = [{**row, "loop": row["role"].split(".")[0]} for row in tables["sc_no_value.csv"][1]]
+    tables["nodes.csv"] = (study.NODE_COLUMNS, tables["qcrit_sc.csv"][1] + unvalued)
+    for name, (columns, rows) in tables.items():
         with open(tmp_path / name, "w", newline="") as handle:
             writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore", lineterminator="\n")
             writer.writeheader()
             writer.writerows(rows)
-    return rows
+    return tables["qcrit_sc.csv"][1]
 
 
 def test_ratios_of_the_committed_sample_pairs_every_node(tmp_path, capsys):

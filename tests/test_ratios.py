@@ -494,3 +494,40 @@ def test_committed_table_paired_with_itself_gives_ratio_one(tmp_path):
     assert {(p.cell, p.vdd) for p in pairs} == {(DFF, 1.80), (DFF, 1.28), (LATCH, 1.80), (LATCH, 1.28)}
     assert "greatest  1.00" in ratios.histogram_text(pairs)
     assert {p.marked for p in pairs} == {0, 1}
+
+
+# ----------------------------------------------------------------------------
+# Measurements without a switched-capacitor value
+# ----------------------------------------------------------------------------
+
+NO_VALUE_COLUMNS = ["cell", "role", "net", "state", "strike", "vdd_v", "reason"]
+
+
+def listed(tmp_path, records):
+    return ratios.read_no_value(write(tmp_path / "sc_no_value.csv", NO_VALUE_COLUMNS,
+                                      [{**record, "reason": "no injector size serves it"} for record in records]))
+
+
+def test_measurement_listed_without_a_value_is_left_out_of_the_pairs(tmp_path):
+    nodes = [node(DFF, "slave.q", 1), node(DFF, "slave.q", 0)]
+    kept, left_out = ratios.without_value(nodes, listed(tmp_path, [node(DFF, "slave.q", 0)]),
+                                          [row(DFF, "slave.q", 1, "10.5")])
+    assert kept == [nodes[0]]
+    assert [record["strike"] for record in left_out] == ["pmos"]
+
+
+def test_listed_measurement_that_has_a_row_too_fails(tmp_path):
+    with pytest.raises(RatioError, match="has a switched-capacitor row"):
+        ratios.without_value([node(DFF, "slave.q", 1)], listed(tmp_path, [node(DFF, "slave.q", 1)]),
+                             [row(DFF, "slave.q", 1, "10.5")])
+
+
+def test_listed_measurement_that_is_no_node_fails(tmp_path):
+    with pytest.raises(RatioError, match="is no node of the node list"):
+        ratios.without_value([node(DFF, "slave.q", 1)], listed(tmp_path, [node(DFF, "slave.q", 1, "1.28")]), [])
+
+
+def test_no_value_list_without_its_reason_column_fails(tmp_path):
+    path = write(tmp_path / "sc_no_value.csv", NO_VALUE_COLUMNS[:-1], [node(DFF, "slave.q", 1)])
+    with pytest.raises(RatioError, match="header lacks column reason"):
+        ratios.read_no_value(path)
