@@ -296,3 +296,16 @@ def test_recompute_that_no_candidate_serves_moves_adoption_to_the_next_c_sn():
     assert found.csn_ff == 20
     assert "a" in found.recomputed[10][1]
     assert found.chosen["a"].resized is False
+
+
+def test_c_sn_that_serves_the_most_is_adopted_when_none_serves_every_servable_measurement():
+    csns = inject.CSN_FF + inject.CSN_EXTRA_FF
+    table = {(name, csn): [None] * 9 for name in "acd" for csn in csns}
+    table[("a", 10)] = [SERVED_PS] * 9
+    table[("c", 20)] = table[("d", 20)] = [SERVED_PS] * 9
+    found, _ = whole(table, "acd")
+    assert (found.csn_ff, set(found.chosen)) == (20, {"c", "d"})
+
+    table[("d", 20)] = [None] * 9
+    found, _ = whole(table, "acd")
+    assert (found.csn_ff, set(found.chosen)) == (10, {"a"})
