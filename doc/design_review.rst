@@ -68,11 +68,11 @@ review document.
      - high
      - Injector characterised first (W_pass), sized to the on-time rule, refined to 0.98, replayed
        at the held and the upsetting widths.
-     - ``results/injector_pass.csv`` (W_pass of every switch candidate at both supplies, from
-       the sizing runs of 2026-12-20 at commits 754df56 and b7b1c00, which gave the same file);
+     - ``results/injector_pass.csv`` (W_pass of every switch candidate at the nine supplies,
+       from the sizing run of 2026-12-21 with the code of 215ad3c);
        ``test_injection_probe.py::test_w_pass_against_a_second_simulation``; every row of
-       ``results/ci/qcrit_sc.csv`` holds at its held width and upsets at its upsetting one with
-       the charges within 1% in ``replay_sc_dfxtp_1`` and ``replay_sc_dlxtn_1`` of
+       ``results/qcrit_sc.csv`` holds at its held width and upsets at its upsetting one with the
+       charges within 1% in the ``replay_sc`` benches of ``signoff/sc.toml`` and
        ``signoff/sample.toml``.
    * - 1.7
      - The cache key hashed only the index file of the models, left out the start-up file, and a
@@ -215,7 +215,7 @@ The findings that the project's own ngspice runs added are given in the followin
        the held width ends the search with an error.
      - ``test_inject.py::test_widths_are_whole_femtoseconds`` and
        ``test_search_output_with_a_fractional_width_fails``; the widths of
-       ``results/ci/qcrit_sc.csv`` are written to 1 fs.
+       ``results/qcrit_sc.csv`` are written to 1 fs.
    * - P.9
      - The chain that drives P2 of 6.72 by 2.0 um did not reach 0 V at the gate within an input
        width of 400 ps, so the characterisation stopped with "the widest input does not reach the
@@ -269,6 +269,33 @@ The findings that the project's own ngspice runs added are given in the followin
        sizing and the sample table were run again.
      - ``test_inject.py::test_every_body_of_the_pass_deck_is_driven``, which fails on the old
        deck; ``test_injection_probe.py::test_w_pass_against_a_second_simulation``.
+   * - P.14
+     - On the whole grid no C_SN serves every measurement that some C_SN serves: 300 fF served 347
+       and 500 fF 352 of the 360, each some that the other did not. The adoption rule of
+       architecture section 4.3 then names no C_SN, and the architecture gives no rule for it.
+     - medium
+     - The sizing adopts the C_SN that serves the most measurements, the smaller on a tie, and
+       lists the rest by name; the choice is stated in the README.
+     - ``test_sizing.py::test_c_sn_that_serves_the_most_is_adopted_when_none_serves_every_servable_measurement``:
+       on incomparable sets the C_SN with the most served is adopted, and on a tie the smaller;
+       the sizing run of 2026-12-21 with the code of 215ad3c adopted 500 fF
+       (``results/sc_sizing_csn.csv``).
+   * - P.15
+     - PMOS injections on the strong-driver side of a loop at 1.76 V and 1.65 V have no on-time
+       window at 500 fF: every P2 up to 3.36 by 1 um held past 1 ns, and the stronger ones upset
+       under 1.5 times the on-time at W_pass (sizing run of 2026-12-21).
+     - medium
+     - None to the method; the eight measurements are unserved, have no switched-capacitor value
+       and stand on ``signoff/pending`` by name with the on-times they reached.
+     - ``results/sc_unserved.csv``; rows ``siqra:sc:...`` of ``signoff/pending``, held to
+       ``results/sc_no_value.csv`` by ``make hashes`` in CI.
+   * - P.16
+     - The recompute of dfrtp_4 slave.q (stored 1, 1.28 V) with N2 0.84 by 0.6 um at 500 fF and a
+       1 ps step ceiling stayed unsettled at an input width of 256.8 ps after four doublings of the
+       stop time, so the measurement has no sizing (sizing run of 2026-12-21).
+     - low
+     - None; an unsettled run gives no value, and the measurement stands on ``signoff/pending``.
+     - ``results/sc_unserved.csv``; ``siqra:sc:dfrtp_4/slave.q/nmos/1v28``.
 
 4. Second review
 ================
@@ -292,11 +319,9 @@ held for the plan is given in the following table.
      - high
      - Sizing chosen for each node, strike type and supply under the same rule, committed, with
        C_SN and the switch size written in every table row for the bench.
-     - ``results/sc_sizing.csv`` from the sizing runs of 2026-12-20 at commits 754df56 and
-       b7b1c00: P2 is chosen per node and supply, 0.84 by 0.5 um at 1.80 V and 0.84 by 1.0 um at
-       1.28 V on the weak nodes and 6.72 by 1.0 um and 6.72 by 2.0 um on the strong-driver nodes,
-       and every row of ``results/ci/qcrit_sc.csv`` carries C_SN, the switch's width and length
-       and VCC_H.
+     - ``results/sc_sizing.csv`` from the sizing run of 2026-12-21 with the code of 215ad3c: P2
+       is chosen per node and supply, from 0.84 by 2.0 um to 6.72 by 2.0 um, and every row of
+       ``results/qcrit_sc.csv`` carries C_SN, the switch's width and length and VCC_H.
    * - 4.2
      - Tables of the full study that CI neither rebuilds nor replays could ship stale Qcrit.
      - high
@@ -304,7 +329,7 @@ held for the plan is given in the following table.
        its committed copy cannot go stale. Tables that CI does not rebuild wait for the record of
        architecture section 7.3.
      - ``[[rebuilt]]`` of ``signoff/qcrit.toml`` on ``results/qcrit_de.csv`` and the three other
-       committed tables; the record: ``siqra:record``.
+       committed tables; the tables that CI does not rebuild: finding 4.2 of section 6.
    * - 4.3
      - The cache held parsed values, so a corrected parser kept serving old values from the cache.
      - high
@@ -326,8 +351,8 @@ held for the plan is given in the following table.
 
 The findings of the review of the plan's revision for step 2 are given in the following table,
 numbered as in section 3 of the design review document. Finding 3.8 came from measurements and is
-covered here by a test; 3.2, 3.4 and 3.9 are covered by the switched-capacitor step on the CI
-sample.
+covered here by a test; 3.2, 3.4 and 3.9 are covered by the switched-capacitor steps on the CI
+sample and on the whole grid.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +385,8 @@ sample.
      - ``signoff/sample.toml`` at ``tt_025C_1v80`` and ``tt_025C_1v28``: sc_rows 8 and 4 per
        corner; ``test_ratios.py``: a sample row missing from either table, two rows for one node or
        an unreadable Qcrit fails, and rows outside the node list are not asked for; the four
-       histograms printed by ``make sc-sample`` in CI.
+       histograms printed by ``make sc-sample`` in CI; ``signoff/sc.toml`` replays the whole
+       table at the nine corners, with each corner's row floor the rows it must hold.
    * - 3.3
      - One replay over all cells would make each double-exponential fault replay 720 decks, about
        24 minutes of fault trials.
@@ -379,16 +405,18 @@ sample.
        the first candidate that meets the rule for unequal on-times in both orders and leaves out
        a measurement that none serves, adoption in any order, a measurement no C_SN serves, the
        move after a recompute at both ends of the list, and a missing or garbled sizing file;
-       the recompute of the sizing runs of 2026-12-20 at commits 754df56 and b7b1c00 met the rule
-       for all 24 measurements with no move, at a 1 ps step ceiling against 10 ps.
+       the recompute of the sizing run of 2026-12-21 with the code of 215ad3c ran 354
+       measurements at a 1 ps step ceiling against 10 ps (finding 4.5 of section 6).
    * - 3.5
      - Python that runs after the cache changes no deck hash, so a record of deck hashes alone
        would not see stale tables.
      - medium
      - The record also holds a SHA-256 over the package's source, and CI holds each rebuilt sample
        row equal to the committed full-study row.
-     - Not built yet: ``siqra:record``. The double-exponential table needs no record: CI rebuilds
-       it whole.
+     - The package hash was dropped by finding 4.2 of section 6, which takes its place: deck hashes
+       rendered again in CI, the sample's rows held to the committed whole table, and the replay of
+       every committed row. The double-exponential table needs none of these: CI rebuilds it
+       whole.
    * - 3.6
      - On the strong-driver nodes the VDD by tau_f second difference is at least 112 fC, so a
        one-parameter sum goes negative and a pair term without a knot at 10 ps cannot follow it.
@@ -418,9 +446,80 @@ sample.
      - high
      - C_SN up to 300 fF, weaker and stronger switch candidates, an on-time limit of 1 ns, and
        the on-time in every row.
-     - The sizing run of 2026-12-20 at commit 754df56: C_SN of 10 fF to 200 fF served 3 to 23 of
-       the 24 measurements and 300 fF served all of them, with N2 of 0.84 by 0.60 um or 0.84 by
-       0.30 um and P2 from 0.84 by 0.5 um to 6.72 by 2.0 um (``results/sc_sizing_csn.csv``,
-       ``results/sc_sizing.csv``); every row of ``results/ci/qcrit_sc.csv`` carries its on-times,
+     - The sizing run of 2026-12-21 with the code of 215ad3c: C_SN of 10 fF to 1000 fF served
+       52 to 352 of the 360 measurements, 500 fF was adopted with N2 of 0.84 by 0.60 um or 0.84
+       by 0.30 um and P2 from 0.84 by 2.0 um to 6.72 by 2.0 um, and ten measurements stay
+       unserved (findings P.14 to P.16, ``results/sc_sizing_csn.csv``,
+       ``results/sc_sizing.csv``); every row of ``results/qcrit_sc.csv`` carries its on-times,
        and ``python -m siqra inject`` gives no value to a row whose least upsetting on-time breaks
        the rule (``test_injection_plan.py``).
+
+6. Review of the revision for steps 4 to 7
+==========================================
+
+The findings of the review of the plan's revision for steps 4 to 7 that bear on the
+switched-capacitor table of the whole grid are given in the following table, numbered as in
+section 4 of the design review document ("Review of the revision for steps 4 to 7"). These numbers
+are not those of section 4 above, which keeps the numbering of the second review. Findings 4.1,
+4.6 to 4.8, 4.10 and 4.11 bear on later steps and stand on ``signoff/pending`` with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 4.2
+     - A record of one SHA-256 over the package's source would fail CI on any edit, even to a
+       comment, until hours of whole-grid tables were made again.
+     - high
+     - Each committed row carries its deck hash; ``python -m siqra hashes`` renders every deck
+       again without simulating and fails on the first differing row; CI rebuilds the sample's
+       rows and holds each to the committed whole-table row; ``signoff/sc.toml`` replays every
+       committed row.
+     - ``test_hashes.py``: the committed tables pass, and a one-character change to a template,
+       a garbled hash, a missing column, a missing, duplicated or unknown row and a missing W_pass
+       row each fail; ``make hashes`` and ``python -m siqra compare`` in ``.ci/run``.
+   * - 4.3
+     - With the package hash gone, a change to Python that runs after the cache (the ratio or the
+       summary) alters no deck, yet decides what the committed reports say.
+     - medium
+     - CI makes the ratio reports again from the committed tables without ngspice and holds them
+       equal to the committed files.
+     - ``[[rebuilt]]`` of ``signoff/sc.toml`` on ``results/ratio_sc_de.csv`` and
+       ``results/ratio_summary.csv``;
+       ``test_injection_plan.py::test_ratios_of_the_whole_committed_table_are_the_committed_reports``.
+   * - 4.4
+     - Sizing all 360 measurements at every C_SN as on the sample would take about 9 core-hours.
+     - medium
+     - Measurements in descending order of their double-exponential Qcrit; a C_SN is abandoned at
+       its first measurement that no candidate serves; 500 fF and 1000 fF follow 300 fF.
+     - ``test_sizing.py``: the order for unequal Qcrit given in both orders, and a C_SN abandoned
+       at its first unserved measurement with no trial of the rest. In the sizing run of
+       2026-12-21 with the code of 215ad3c no C_SN served every measurement, so the pruning saved
+       nothing and the fallback sized every C_SN in full: 21,475 sizing decks in 108 minutes on
+       7 workers (``results/sc_sizing_csn.csv``, README section 4.6).
+   * - 4.5
+     - The recompute at a tenth of the step ceiling can move a node back and forth between two
+       candidates, or find no weaker candidate at all.
+     - medium
+     - Each candidate at most once; a node with no untried neighbour is sized again over the whole
+       list at the recompute's step; a node that none serves there is unserved at that C_SN and
+       the adoption is made again without it.
+     - ``test_sizing.py``: the recompute that runs out of neighbours, the one that no candidate
+       serves, and the fallback when no C_SN serves every measurement. In the sizing run of
+       2026-12-21, 354 recomputes at the 1 ps step moved one measurement once and sized it again
+       (edfxtp_1 slave.q, stored 0, 1.65 V), and left two unserved (finding P.16 and edfxtp_1
+       master.qb, stored 0, 1.56 V).
+   * - 4.9
+     - Candidates taken strongest first gave shorter NMOS on-times without closer ratios, and a
+       P2 whose chain passes nothing under 521 ps on the weak PMOS nodes.
+     - low
+     - None; the weakest-first order stays, and every row carries its on-time.
+     - ``test_inject.py``: candidates weakest first; the plot of the ratio against the on-time,
+       ``build/reports/sc/ratio_on_time.png`` of ``make sc-reports``; every row of
+       ``results/qcrit_sc.csv`` carries its on-times, and README section 4.7 gives the ratio's
+       groups with their on-times.

@@ -1,6 +1,6 @@
 # Siqra
 
-Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit with the double-exponential current source on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. It adds the second method, switched-capacitor injection after the switched-capacitor paper, on the CI sample (dfxtp_1 and dlxtn_1, every node and state, at 1.80 V and 1.28 V): 24 measurements, with the ratio of the two methods for each. The sign-off plays every written row back in ngspice.
+Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source gives a value for all 360. Switched-capacitor injection after the switched-capacitor paper gives a value for 350, with the ratio of the two methods for each; the ten without one stand on `signoff/pending` with their reasons. The sign-off plays every written row back in ngspice.
 
 ## 1. Set-up
 
@@ -13,7 +13,7 @@ Each command installs ngspice and Magic with apt-get when they are missing, crea
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run signoff/qcrit.toml` and `signoff run signoff/sample.toml` play every written row back |
+| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run` on `signoff/qcrit.toml`, `signoff/sample.toml` and `signoff/sc.toml` plays every written row back |
 | ngspice | every measurement and every replay |
 | Magic | extraction, run by `signoff extract` |
 | the sky130A kit under `$PDK_ROOT` | device models, layouts and the Liberty headers of the supply grid |
@@ -29,15 +29,18 @@ The commands below run from the repository's root.
 |---|---|
 | `make netlists` | extracts the 16 cells of `signoff/qcrit.toml` with capacitance into `build/extracted/` |
 | `make de-table` | the double-exponential table of the six cells over the supply grid into `build/study/full/`, then holds `signoff/pending` against its measurements without a value |
-| `make sizing` | characterises the injector and sizes it on the CI sample into `build/sizing/`, and copies the adopted sizing into `results/` |
-| `make sc-sample` | the switched-capacitor table of the CI sample with the committed sizing into `build/study/sample/`, its ratio histograms (printed and `ratio_sc_de.png`), and the pending check of its measurements without a value |
-| `make study` | `make de-table`, `make sizing`, `make sc-sample`, then the node report `results/nodes.md` |
+| `make sizing` | characterises the injector and sizes it over the whole grid into `build/sizing/`, and copies the adopted sizing into `results/` |
+| `make sc-table` | the switched-capacitor table of the whole grid with the committed sizing into `build/study/full/`, copied into `results/`, and the pending check of its measurements without a value |
+| `make hashes` | renders every deck behind the committed whole-grid tables again without simulating, fails on the first row whose hash differs, and holds `signoff/pending` against the committed table's measurements without a value |
+| `make sc-sample` | the switched-capacitor table of the CI sample with the committed sizing into `build/study/sample/`, held row by row to the committed whole table, with its ratio histograms and the pending check |
+| `make sc-reports` | the ratio reports of the committed whole-grid tables into `build/reports/sc/`, without ngspice: 18 histograms (printed and `ratio_sc_de.png`), `ratio_sc_de.csv`, `ratio_summary.csv`, `ratio_on_time.png` and one `qcrit_vdd_CELL.png` a cell |
+| `make study` | `make de-table`, `make sizing`, `make sc-table`, `make sc-reports`, `make sc-sample`, then the node report `results/nodes.md` |
 | `.venv/bin/python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.28` | one bisection, with its bracket and the struck node's extreme voltage |
 | `.venv/bin/python -m siqra study --cells dfxtp_1` | the table of some cells only (the fault builds use it) |
 | `.venv/bin/python -m siqra inject --cells dfxtp_1` | the switched-capacitor table of some sample cells only (the sampling fault's build uses it) |
-| `.venv/bin/python -m siqra ratios` | pairs `build/study/sample/qcrit_sc.csv` with the double-exponential table over the sample's node list and prints the histograms |
+| `.venv/bin/python -m siqra ratios` | pairs `build/study/sample/qcrit_sc.csv` (or `--sc-table`) with the double-exponential table over the study folder's node list, prints the histograms and the summary, and writes the reports (`--out`) |
 | `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it (`--study build/study/sample --method sc` for the switched-capacitor sample) |
-| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the switched-capacitor sample, `signoff run` on both configurations, the pending list |
+| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the switched-capacitor sample, the ratio reports, `signoff run` on the three configurations, the pending list |
 
 `--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
@@ -58,10 +61,11 @@ The switched-capacitor method follows the switched-capacitor paper (sections II 
 
 9. **Injector.** An ideal linear C_SN sits behind a 0 V sense source. For NMOS injection (a node stored at 1) the preset switch N1 (nfet_01v8, 0.84 by 0.15 um) discharges C_SN to 0 V until 0.25 ns, and the injection switch N2 (nfet_01v8) joins C_SN to the node. For PMOS injection (a node stored at 0) P1 (pfet_g5v0d10v5, 0.84 by 0.5 um) charges C_SN to VCC_H = 3.3 V, and P2 (pfet_g5v0d10v5, body at VCC_H) joins it to the node. Each switch has a half-dummy of half its width, drain and source on the node, on the inverted pulse. An ideal edge pair of width W (50% to 50%, 1 ps edges, from 1.5 ns) drives the switch's gate through four inverters: nfet_01v8 0.42 um and pfet_01v8 0.84 um at 0.15 um and VDD for N2, and the g5v0d10v5 pair at 0.5 um and VCC_H, active low, for P2. Switch and dummy carry drain and source areas of a 0.29 um diffusion. The cell holds its hold vector throughout, and its state is set as in item 3.
 10. **W_pass.** For each switch candidate and supply, a bisection of W (1 ps to 800 ps, 15 halvings) with the node held at its stored level finds the least width whose output at the switch's gate reaches the other rail within 2% of the chain's supply and returns. The on-time is the time between the 50% crossings at the gate.
-11. **Sizing.** Candidates are ordered by W/L, weakest first: N2 0.84, 1.68 and 3.36 um wide at 0.60, 0.30 and 0.15 um; P2 0.84 to 6.72 um wide at 2.0, 1.0 and 0.5 um. A sizing deck runs W_pass and 1050 ps first: an upset at W_pass makes the candidate too early, and a hold at 1050 ps (an on-time past 1 ns) too late. Otherwise it bisects the least upsetting width between them (10 halvings, about 1 ps). The first candidate whose least upsetting on-time is at least 1.5 times the on-time at W_pass and at most 1 ns serves the measurement. Every measurement is sized at each C_SN from 10 fF upward in turn, and the least C_SN that serves every measurement that any C_SN serves is adopted. The adopted sizes are then run again with a step ceiling of 1 ps instead of 10 ps, and a size whose on-time breaks the rule there moves to its weaker or stronger neighbour. The adopted sizing and W_pass are committed in `results/`, and CI uses them.
+11. **Sizing.** Candidates are ordered by W/L, weakest first: N2 0.84, 1.68 and 3.36 um wide at 0.60, 0.30 and 0.15 um; P2 0.84 to 6.72 um wide at 2.0, 1.0 and 0.5 um. A sizing deck runs W_pass and 1050 ps first: an upset at W_pass makes the candidate too early, and a hold at 1050 ps (an on-time past 1 ns) too late. Otherwise it bisects the least upsetting width between them (10 halvings, about 1 ps). The first candidate whose least upsetting on-time is at least 1.5 times the on-time at W_pass and at most 1 ns serves the measurement. The C_SN values 10 fF to 300 fF, then 500 fF and 1000 fF, are taken in ascending order; at each, the 360 measurements are sized in descending order of their double-exponential Qcrit, in groups of twice the worker count, and the C_SN is abandoned after the first group that holds a measurement no candidate serves. The first C_SN that serves every measurement is recomputed and adopted. When none does, every C_SN is sized in full, and the least C_SN that serves every measurement that any C_SN serves is recomputed and adopted; the rest are listed by name in `results/sc_unserved.csv`. The recompute runs the chosen sizes again at a 1 ps step ceiling instead of 10 ps. A size whose on-time breaks the rule there moves to its weaker or stronger neighbour, each candidate at most once; a measurement with no untried neighbour left is sized again over the whole list at 1 ps, and one that none serves there is unserved at that C_SN, and the adoption is made again without it. The adopted sizing and W_pass are committed in `results/`; the CI sample and the whole table use the same files.
 12. **Search.** In one ngspice process, W steps from W_pass in 2 ps steps until the node upsets, then halves between the last held and the first upsetting width until the charge at the held width is at least 0.98 of the charge at the upsetting one, at most 12 halvings. An upset at W_pass is an error. Widths are whole femtoseconds, because ngspice places source edges no finer.
 13. **Charge.** C_SN's voltage is sampled 1 ns before the first gate crossing (V_initial) and 1 ns after the last (V_final). The charge is C_SN (V_final - V_initial) for NMOS injection and C_SN (V_initial - V_final) for PMOS injection, eq. (2) of the paper; Qcrit is the charge at the least upsetting width. Each row carries both widths with their on-times and charges, C_SN, the switch's width and length, VCC_H and W_pass. A row whose least upsetting on-time breaks the rule under the committed size gets no value.
-14. **Ratio.** The switched-capacitor Qcrit over the double-exponential Qcrit of the same node, state and supply, paired over the sample's node list from the node search. A sample measurement missing from either table, or a ratio that cannot be read, fails the report. No ratio bound is a pass mark.
+14. **Ratio.** The switched-capacitor Qcrit over the double-exponential Qcrit of the same node, state and supply, paired over the node list of the node search (`nodes.csv` of the study folder). A measurement missing from either table, or a ratio that cannot be read, fails the report. The summary gives the least, median and greatest ratio of each supply and strike type, over all rows and apart over the unmarked and the marked double-exponential rows. No ratio bound is a pass mark.
+15. **Deck hashes.** Every row of the committed whole-grid tables (`injector_pass.csv`, `sc_sizing.csv`, `qcrit_sc.csv`) carries the SHA-256 of the deck that made it. `python -m siqra hashes` renders each deck again from the current code, netlists, node search and committed sizing, without simulating, and fails on the first row whose hash differs, naming it; a missing table or column, a duplicated row, a row whose measurement the node search no longer finds and a measurement of the grid with no row fail too. Python that runs after the cache changes no hash, so CI also rebuilds the sample's rows and holds each equal to the committed whole-table row (`python -m siqra compare`), and makes the ratio reports again from the committed tables and holds them equal to the committed files.
 
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
 
@@ -129,58 +133,78 @@ The written state needs 2.74% less charge.
 
 ### 4.5 Plots
 
-The study writes two plots under `build/study/full/`: `qcrit_de.png`, Qcrit against VDD with a panel a cell and a line a node, state and strike type; and `least_qcrit_de.png`, the least Qcrit of each cell against VDD. `make sc-sample` writes `build/study/sample/ratio_sc_de.png`, the histogram of the ratio for each supply and strike type.
+The study writes two plots under `build/study/full/`: `qcrit_de.png`, Qcrit against VDD with a panel a cell and a line a node, state and strike type; and `least_qcrit_de.png`, the least Qcrit of each cell against VDD. `make sc-reports` writes under `build/reports/sc/` the histograms of the ratio for each supply and strike type (`ratio_sc_de.png`, 18 panels), the ratio against the on-time at the least upsetting width (`ratio_on_time.png`), and for each cell Qcrit against VDD by both methods on a log scale, with the marked rows drawn hollow (`qcrit_vdd_CELL.png`). `make sc-sample` writes the same plots of the CI sample under `build/study/sample/`.
 
 ### 4.6 Injector sizing
 
-The sizing run of 2026-12-20 at commit 754df56 (`python -m siqra size`, the command of `make sizing`) adopted C_SN = 300 fF; the run at commit b7b1c00, after a comment of the sizing deck changed, gave the same sizes, W_pass and on-times, and its files are the committed ones. The number of the 24 sample measurements that each C_SN served under the on-time rule is given in the following table (`results/sc_sizing_csn.csv`).
+The sizing of the whole grid was run on 2026-12-21 with the code of commit 215ad3c (`python -m siqra --workers 7 size --scope full`, the command of `make sizing`, with an empty cache) and took 108 minutes on 7 workers. Every C_SN was abandoned at a measurement that no candidate served, so the fallback sized every C_SN in full. The number of the 360 measurements that each C_SN served, and the first unserved measurement in descending order of double-exponential Qcrit, are given in the following table (`results/sc_sizing_csn.csv`; the count at 500 fF is the one after its recompute).
 
-| C_SN (fF) | 10 | 20 | 30 | 50 | 70 | 100 | 150 | 200 | 300 |
-|---|---|---|---|---|---|---|---|---|---|
-| measurements served | 3 | 8 | 11 | 15 | 18 | 22 | 21 | 23 | 24 |
-
-At 300 fF the weak nodes take N2 0.84 by 0.60 um, the weakest candidate, and P2 0.84 by 0.5 um at 1.80 V and 0.84 by 1.0 um at 1.28 V; the strong-driver nodes take N2 0.84 by 0.60 um or 0.84 by 0.30 um and P2 6.72 by 1.0 um or 6.72 by 2.0 um. The recompute at a 1 ps step ceiling met the rule for all 24 measurements with no move. W_pass of the adopted switches runs from 60.6 ps to 105.6 ps for N2 and from 107.4 ps to 501.0 ps for P2; over all candidates it runs from 41.6 ps to 269.6 ps for N2 (`results/injector_pass.csv`).
-
-### 4.7 Switched-capacitor Qcrit of the CI sample
-
-All 24 measurements of the sample have a value. Each row of `results/ci/qcrit_sc.csv`, made by `python -m siqra inject` (the command of `make sc-sample`) at commit 754df56 with the committed sizing, and equal to the table rebuilt in the CI run at commit 19e3a68 (`[[rebuilt]]`), is given in the following table beside the double-exponential Qcrit of the same node, state and supply from `results/qcrit_de.csv`. The on-time is that of the upsetting width, and the ratio is the switched-capacitor Qcrit over the double-exponential one (`results/ci/ratio_sc_de.csv`).
-
-| cell | node | stored | VDD (V) | switch W/L (um) | W_pass (ps) | held width (ps) | upsetting width (ps) | on-time (ps) | switched-capacitor Qcrit (fC) | double-exponential Qcrit (fC) | ratio |
+| C_SN (fF) | 10 | 20 | 30 | 50 | 70 | 100 | 150 | 200 | 300 | 500 | 1000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | master.q | 1 | 1.80 | 0.84/0.6 | 60.592 | 396.592 | 398.592 | 416.233 | 42.98 | 382.2 | 0.1125 |
-| dfxtp_1 | master.q | 0 | 1.80 | 6.72/1 | 302.550 | 440.550 | 442.550 | 511.186 | 105.0 | 20.38 | 5.152 |
-| dfxtp_1 | master.qb | 1 | 1.80 | 0.84/0.6 | 60.592 | 102.592 | 104.592 | 120.242 | 11.47 | 7.507 | 1.528 |
-| dfxtp_1 | master.qb | 0 | 1.80 | 0.84/0.5 | 107.433 | 191.433 | 193.433 | 192.448 | 21.15 | 7.841 | 2.697 |
-| dfxtp_1 | slave.q | 1 | 1.80 | 0.84/0.6 | 60.592 | 94.592 | 95.592 | 109.533 | 10.51 | 7.101 | 1.480 |
-| dfxtp_1 | slave.q | 0 | 1.80 | 0.84/0.5 | 107.433 | 197.433 | 199.433 | 198.874 | 21.95 | 8.340 | 2.632 |
-| dfxtp_1 | slave.qb | 1 | 1.80 | 0.84/0.6 | 60.592 | 912.592 | 914.592 | 929.460 | 89.13 | 243.5 | 0.3660 |
-| dfxtp_1 | slave.qb | 0 | 1.80 | 6.72/1 | 302.550 | 446.550 | 448.550 | 520.104 | 107.4 | 18.75 | 5.728 |
-| dfxtp_1 | master.q | 1 | 1.28 | 0.84/0.3 | 82.123 | 620.123 | 622.123 | 651.715 | 28.70 | 276.5 | 0.1038 |
-| dfxtp_1 | master.q | 0 | 1.28 | 6.72/2 | 500.984 | 722.984 | 724.984 | 858.389 | 78.41 | 11.64 | 6.736 |
-| dfxtp_1 | master.qb | 1 | 1.28 | 0.84/0.6 | 105.556 | 197.556 | 199.556 | 242.261 | 7.945 | 5.044 | 1.575 |
-| dfxtp_1 | master.qb | 0 | 1.28 | 0.84/1 | 120.819 | 220.819 | 222.819 | 228.456 | 11.72 | 5.037 | 2.327 |
-| dfxtp_1 | slave.q | 1 | 1.28 | 0.84/0.6 | 105.556 | 185.556 | 187.556 | 227.908 | 7.599 | 4.905 | 1.549 |
-| dfxtp_1 | slave.q | 0 | 1.28 | 0.84/1 | 120.819 | 234.819 | 236.819 | 242.990 | 12.57 | 5.332 | 2.357 |
-| dfxtp_1 | slave.qb | 1 | 1.28 | 0.84/0.3 | 82.123 | 866.123 | 868.123 | 896.637 | 38.74 | 223.7 | 0.1732 |
-| dfxtp_1 | slave.qb | 0 | 1.28 | 6.72/2 | 500.984 | 762.984 | 764.984 | 911.958 | 86.03 | 12.69 | 6.779 |
-| dlxtn_1 | latch.q | 1 | 1.80 | 0.84/0.6 | 60.592 | 94.592 | 95.592 | 109.609 | 10.50 | 7.007 | 1.499 |
-| dlxtn_1 | latch.q | 0 | 1.80 | 0.84/0.5 | 107.433 | 195.433 | 197.433 | 196.750 | 21.69 | 8.289 | 2.617 |
-| dlxtn_1 | latch.qb | 1 | 1.80 | 0.84/0.6 | 60.592 | 820.592 | 822.592 | 837.894 | 82.22 | 236.0 | 0.3484 |
-| dlxtn_1 | latch.qb | 0 | 1.80 | 6.72/1 | 302.550 | 446.550 | 448.550 | 518.158 | 107.2 | 18.66 | 5.745 |
-| dlxtn_1 | latch.q | 1 | 1.28 | 0.84/0.6 | 105.556 | 183.556 | 185.556 | 225.699 | 7.502 | 4.829 | 1.554 |
-| dlxtn_1 | latch.q | 0 | 1.28 | 0.84/1 | 120.819 | 232.819 | 234.819 | 240.933 | 12.45 | 5.313 | 2.343 |
-| dlxtn_1 | latch.qb | 1 | 1.28 | 0.84/0.3 | 82.123 | 834.123 | 836.123 | 864.747 | 37.61 | 217.3 | 0.1731 |
-| dlxtn_1 | latch.qb | 0 | 1.28 | 6.72/2 | 500.984 | 760.984 | 762.984 | 909.791 | 85.67 | 12.64 | 6.778 |
+| measurements served | 52 | 141 | 199 | 221 | 266 | 315 | 341 | 339 | 347 | 350 | 332 |
+| first unserved | dfrtp_4 master.q, 1, 1.44 V | the same | the same | the same | the same | dfrtp_4 master.q, 1, 1.35 V | dfxtp_1 master.q, 0, 1.80 V | dfrtp_4 master.q, 0, 1.56 V | dfrtp_4 master.q, 0, 1.60 V | dfxtp_1 master.q, 0, 1.76 V | dfrtp_4 master.q, 0, 1.28 V |
 
-The ratios fall into three groups, as the histograms printed by `make sc-sample` show.
+No C_SN serves every measurement that some C_SN serves: 300 fF serves measurements that 500 fF does not, and the reverse. The architecture's rule then names no C_SN, and the sizing adopts the one that serves the most, the smaller on a tie (design review, finding P.14). It adopted 500 fF, which served 352 measurements before the recompute. The sizing ran 21,475 sizing decks (29,741 s summed, 1.38 s mean), 354 recompute decks at the 1 ps step ceiling (10,279 s summed, 29.0 s mean) and 20 re-size decks. One measurement, edfxtp_1 slave.q (stored 0, 1.65 V), moved once at the recompute and was sized again over the whole list; two were left unserved by the recompute: dfrtp_4 slave.q (stored 1, 1.28 V), whose recompute at 256.8 ps stayed unsettled, and edfxtp_1 master.qb (stored 0, 1.56 V), which no candidate served at the 1 ps step. The other eight unserved measurements are PMOS injections on the strong-driver side of a loop at 1.76 V or 1.65 V, where every candidate up to 3.36 by 1 um held past 1 ns and the stronger ones upset too early; the switch's current either stays below what the restoring stage sinks or exceeds it at once. Each of the ten is listed with the on-times that it reached in `results/sc_unserved.csv`.
 
-| group | ratio | cause |
-|---|---|---|
-| weak nodes, NMOS injection | 1.48 to 1.58 | the injection lasts 110 ps to 242 ps against the 5 ps source, and the restoring stage returns part of the charge meanwhile |
-| strong-driver nodes, NMOS injection | 0.104 to 0.366 | the double-exponential source drives the node 2.3 V to 6.0 V below ground (every such row is marked, section 4.3), while N2 cannot pull the node below C_SN's voltage, which starts at 0 V |
-| every PMOS injection | 2.33 to 6.78 | the least W_pass of the g5v0d10v5 chain is 107 ps, and the rule gives on-times of 192 ps to 912 ps |
+At 500 fF the NMOS injections take N2 0.84 by 0.60 um (157 measurements) or 0.84 by 0.30 um (22), and the PMOS injections P2 from 0.84 by 2.0 um to 6.72 by 2.0 um, most often 0.84 by 0.5 um (57), 0.84 by 1.0 um (44) and 1.68 by 0.5 um (43). The recomputed on-times run from 107 ps to 999 ps for NMOS and from 120 ps to 828 ps for PMOS injection. W_pass over all candidates runs from 41.6 ps to 269.6 ps for N2 and from 107.4 ps to 501.0 ps for P2 (`results/injector_pass.csv`).
 
-No ratio bound is a pass mark: the ratios are reported, not judged. The switched-capacitor paper reports ratios within 25% for its 65 nm cells at C_SN of 30 fF to 70 fF and on-times of 10 ps to 40 ps; here the chains of kit devices and the on-time rule give on-times several times as long, and Qcrit from a slow injection is the larger.
+### 4.7 Switched-capacitor Qcrit of the whole grid
+
+The switched-capacitor table of the whole grid, `results/qcrit_sc.csv`, was made on 2026-12-21 with the code of commit 3768438 and the committed sizing (`python -m siqra --workers 7 inject --scope full`, the command of `make sc-table`) in 1340 s on 7 workers. 350 of the 360 measurements have a value; the ten without one are the unserved measurements of section 4.6, listed in `results/sc_no_value.csv` and on `signoff/pending` by name with their reasons. The least switched-capacitor Qcrit of each cell over the measurements with a value is given in fC in the following table, with the least double-exponential Qcrit of section 4.1 in brackets.
+
+| VDD (V) | dfxtp_1 | dfrtp_4 | dlxtn_1 | sdfxtp_1 | edfxtp_1 | dlclkp_1 |
+|---|---|---|---|---|---|---|
+| 1.80 | 10.53 (7.101) | 11.79 (7.889) | 10.52 (7.007) | 10.39 (6.990) | 10.50 (7.041) | 10.57 (7.170) |
+| 1.76 | 10.31 (6.940) | 11.50 (7.663) | 10.30 (6.840) | 10.17 (6.823) | 10.28 (6.873) | 10.34 (7.007) |
+| 1.65 | 9.720 (6.478) | 10.79 (7.058) | 9.601 (6.384) | 9.599 (6.369) | 9.684 (6.408) | 9.756 (6.556) |
+| 1.60 | 9.441 (6.262) | 10.34 (6.790) | 9.423 (6.172) | 9.420 (6.164) | 9.404 (6.194) | 9.478 (6.354) |
+| 1.56 | 9.327 (6.098) | 10.14 (6.572) | 9.142 (6.010) | 9.139 (5.995) | 9.123 (6.024) | 9.370 (6.187) |
+| 1.44 | 8.590 (5.589) | 9.336 (5.923) | 8.443 (5.502) | 8.441 (5.489) | 8.425 (5.509) | 8.636 (5.692) |
+| 1.40 | 8.312 (5.416) | 9.092 (5.712) | 8.291 (5.332) | 8.174 (5.326) | 8.272 (5.338) | 8.358 (5.522) |
+| 1.35 | 8.009 (5.205) | 8.698 (5.449) | 7.987 (5.123) | 7.885 (5.117) | 7.968 (5.123) | 8.057 (5.313) |
+| 1.28 | 7.574 (4.905) | 8.212 (5.080) | 7.551 (4.829) | 7.548 (4.823) | 7.533 (4.823) | 7.706 (5.025) |
+
+The least switched-capacitor Qcrit of every cell and supply is an NMOS injection, on the node that gives the double-exponential least in five cells. In dfrtp_4 it is master.qb stored 1, where the double-exponential least is master.qb stored 0.
+
+The ratio of the switched-capacitor Qcrit to the double-exponential Qcrit of the same node, state and supply is summarised in the following table (`results/ratio_summary.csv`, made by `make sc-reports` from the committed tables). The marked rows are those whose struck node went more than 0.6 V beyond a rail under the double-exponential source (section 4.3).
+
+| VDD (V) | strike | pairs | least | median | greatest | unmarked: pairs, median | marked: pairs, median |
+|---|---|---|---|---|---|---|---|
+| 1.80 | nmos | 20 | 0.06811 | 1.366 | 1.605 | 11, 1.491 | 9, 0.1641 |
+| 1.80 | pmos | 20 | 0.8611 | 2.639 | 5.752 | 11, 2.603 | 9, 5.455 |
+| 1.76 | nmos | 20 | 0.06894 | 1.378 | 1.604 | 11, 1.494 | 9, 0.1640 |
+| 1.76 | pmos | 16 | 0.8066 | 2.425 | 5.369 | 11, 2.418 | 5, 5.291 |
+| 1.65 | nmos | 20 | 0.07182 | 1.388 | 1.622 | 11, 1.505 | 9, 0.1641 |
+| 1.65 | pmos | 16 | 1.212 | 2.111 | 6.786 | 11, 2.108 | 5, 6.749 |
+| 1.60 | nmos | 20 | 0.07367 | 1.393 | 1.634 | 11, 1.518 | 9, 0.1642 |
+| 1.60 | pmos | 20 | 0.6478 | 2.023 | 6.146 | 11, 1.993 | 9, 4.550 |
+| 1.56 | nmos | 20 | 0.07580 | 1.401 | 1.638 | 11, 1.521 | 9, 0.1643 |
+| 1.56 | pmos | 19 | 0.5050 | 1.932 | 5.858 | 10, 1.911 | 9, 3.770 |
+| 1.44 | nmos | 20 | 0.04530 | 1.417 | 1.654 | 11, 1.535 | 9, 0.1359 |
+| 1.44 | pmos | 20 | 0.3105 | 3.038 | 6.396 | 11, 5.099 | 9, 2.631 |
+| 1.40 | nmos | 20 | 0.04509 | 1.423 | 1.655 | 11, 1.535 | 9, 0.1372 |
+| 1.40 | pmos | 20 | 0.2760 | 2.619 | 4.108 | 11, 3.686 | 9, 2.400 |
+| 1.35 | nmos | 20 | 0.04473 | 1.431 | 1.664 | 11, 1.541 | 9, 0.1453 |
+| 1.35 | pmos | 20 | 0.2406 | 2.925 | 3.693 | 11, 2.936 | 9, 2.543 |
+| 1.28 | nmos | 19 | 0.04445 | 1.434 | 1.578 | 10, 1.553 | 9, 0.1342 |
+| 1.28 | pmos | 20 | 0.2015 | 2.351 | 6.652 | 12, 2.323 | 8, 6.380 |
+
+The ratios fall into the groups of the following table, over all supplies (`results/ratio_sc_de.csv`).
+
+| group | pairs | ratio | on-time (ps) | cause |
+|---|---|---|---|---|
+| NMOS injection, unmarked | 98 | 1.34 to 1.66 | 107 to 664 | the injection lasts far longer than the 5 ps source, and the restoring stage returns part of the charge meanwhile; the switch's drain and the on half-dummy add capacitance to the node (design review, finding 4.10) |
+| NMOS injection, marked | 81 | 0.044 to 0.311 | 317 to 999 | the double-exponential source drives the node far below ground, while N2 cannot pull the node below C_SN's voltage, which starts at 0 V |
+| PMOS injection, unmarked | 99 | 1.54 to 6.40 | 121 to 829 | the least W_pass of the g5v0d10v5 chain is 107 ps, and the rule gives long on-times |
+| PMOS injection, marked | 72 | 0.20 to 6.79 | 157 to 820 | as above; below 1 only on dfrtp_4 master.q (stored 0) at every supply but 1.65 V, where the double-exponential source needs 122 fC to 143 fC |
+
+The ratio follows the on-time more than the supply, as `ratio_on_time.png` of `make sc-reports` shows (copied in `doc/figures/`, from the committed tables at the commit that added them). On the PMOS side the switched-capacitor Qcrit of one node steps where its sizing changes switch from one supply to the next, as `doc/figures/qcrit_vdd_dfxtp_1.png` shows for dfxtp_1: a slower switch gives a longer on-time and a larger Qcrit. No ratio bound is a pass mark: the ratios are reported, not judged. The switched-capacitor paper reports ratios within 25% for its 65 nm cells at C_SN of 30 fF to 70 fF and on-times of 10 ps to 40 ps; here the chains of kit devices and the on-time rule give on-times several times as long, and Qcrit from a slow injection is the larger.
+
+![Ratio against the on-time](doc/figures/ratio_on_time.png)
+
+![Qcrit against VDD, dfxtp_1](doc/figures/qcrit_vdd_dfxtp_1.png)
+
+The CI sample (dfxtp_1 and dlxtn_1 at 1.80 V and 1.28 V, 24 measurements, all with a value) is rebuilt in CI with the same sizing, and `python -m siqra compare` holds each of its rows equal to the committed whole-table row.
 
 ## 5. Sign-off
 
@@ -216,7 +240,17 @@ The fault of the switched-capacitor method is given in the following table.
 |---|---|---|---|
 | `sampling` | V_initial is sampled halfway through the pulse instead of 1 ns before the first gate crossing | the switched-capacitor table of dfxtp_1 (16 searches) | sc_misses_dfxtp_1: 8 misses at each corner |
 
-`[[rebuilt]]` holds `results/ci/qcrit_sc.csv`, `results/ci/sc_no_value.csv` and `results/ci/ratio_sc_de.csv` equal to the rebuilt ones. CI takes the sizing from the committed `results/sc_sizing.csv` and `results/injector_pass.csv` and does not size again; `python -m siqra inject` gives no value to a row whose least upsetting on-time breaks the rule under that sizing, and the pending check then fails CI unless the row stands on `signoff/pending`.
+`[[rebuilt]]` holds `results/ci/ratio_sc_de.csv` equal to the rebuilt one, and `python -m siqra compare` holds each rebuilt sample row, with or without a value, equal to the committed whole-table row with the same cell, node, state and supply. CI takes the sizing from the committed `results/sc_sizing.csv` and `results/injector_pass.csv` and does not size again; `python -m siqra inject` gives no value to a row whose least upsetting on-time breaks the rule under that sizing, and the pending check then fails CI unless the row stands on `signoff/pending`.
+
+`signoff/sc.toml` (kind `models`, kit `sky130`, no Liberty) replays the committed whole table, `results/qcrit_sc.csv`, at the nine supply corners, with the same bench `replay/replay_sc.py`, one bench a cell. The spec rows are given in the following table; each row floor is the cell's node states, which every supply must hold.
+
+| row | figure | limit |
+|---|---|---|
+| sc_misses_CELL, for each of the six cells | replay_sc_CELL.sc_misses | at most 0 |
+| sc_rows_dfxtp_1, _dfrtp_4, _sdfxtp_1, _edfxtp_1 | replay_sc_CELL.sc_rows | at least 8 |
+| sc_rows_dlxtn_1, _dlclkp_1 | replay_sc_CELL.sc_rows | at least 4 |
+
+`[[rebuilt]]` of `signoff/sc.toml` holds `results/ratio_sc_de.csv` and `results/ratio_summary.csv` equal to the reports that `make sc-reports` makes again from the committed tables in the same CI run.
 
 ## 6. Layout
 
@@ -224,13 +258,13 @@ The repository's folders are given in the following table.
 
 | path | contents |
 |---|---|
-| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, pool, ngspice, pending, report, cli |
+| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, hashes, pool, ngspice, pending, report, cli |
 | `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, and their shared parts |
 | `replay/` | the replay benches of the two methods and their shared parts |
-| `signoff/` | `qcrit.toml`, `sample.toml` and `pending` |
+| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml` and `pending` |
 | `scripts/` | `setup.sh` |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass and the adopted sizing; `results/ci/` the switched-capacitor table of the CI sample and its ratios |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid, the whole switched-capacitor table and its ratio reports; `results/ci/` the ratios of the CI sample |
 | `doc/` | `design_review.rst` |
 
 ## 7. Costs
