@@ -407,11 +407,7 @@ def read_de_qcrit(path: Path) -> dict:
     records = read_records(path, ["cell", "role", "state", "vdd_v", "qcrit_fc"], SizingError,
                            hint="; run python -m siqra study --scope full")
     for where, row in records:
-        state = (row["state"] or "").strip()
-        if state not in ("0", "1"):
-            raise SizingError(f"{where}: state {state!r} is neither 0 nor 1")
-        key = ((row["cell"] or "").strip(), (row["role"] or "").strip(), int(state),
-               f"{_positive(where, row, 'vdd_v'):.2f}")
+        key = record_key(where, row)
         if key in found:
             raise SizingError(f"{where}: {key} is listed twice")
         found[key] = _positive(where, row, "qcrit_fc")
@@ -543,6 +539,15 @@ def _positive(where: str, row: dict, column: str) -> float:
     return value
 
 
+def record_key(where: str, row: dict) -> tuple:
+    """Measurement key of a written row: cell, role, stored state and supply."""
+    state = (row["state"] or "").strip()
+    if state not in ("0", "1"):
+        raise SizingError(f"{where}: state {state!r} is neither 0 nor 1")
+    return ((row["cell"] or "").strip(), (row["role"] or "").strip(), int(state),
+            f"{_positive(where, row, 'vdd_v'):.2f}")
+
+
 def read_adopted(folder: Path) -> tuple[dict, dict]:
     """The committed sizing by measurement key, and the committed reasons of unserved measurements."""
     passes = {}
@@ -587,11 +592,7 @@ def read_adopted(folder: Path) -> tuple[dict, dict]:
 
     unserved, path = {}, folder / "sc_unserved.csv"
     for where, row in _read(path, UNSERVED_COLUMNS):
-        state = (row["state"] or "").strip()
-        if state not in ("0", "1"):
-            raise SizingError(f"{where}: state {state!r} is neither 0 nor 1")
-        key = ((row["cell"] or "").strip(), (row["role"] or "").strip(), int(state),
-               f"{_positive(where, row, 'vdd_v'):.2f}")
+        key = record_key(where, row)
         if key in adopted:
             raise SizingError(f"{where}: {key} is both sized and unserved")
         unserved[key] = (row["reason"] or "").strip()

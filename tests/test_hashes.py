@@ -105,21 +105,23 @@ def test_measurement_with_no_row_fails(grid, results):
         hashes.check(*grid, results)
 
 
-def test_duplicated_row_fails(grid, results):
-    def change(columns, rows):
-        rows.append(dict(rows[first_of_cell(rows)]))
-        return columns, rows
-    rewrite(results / "qcrit_sc.csv", change)
-    with pytest.raises(hashes.HashError, match="is listed twice"):
-        hashes.check(*grid, results)
+def duplicate(columns, rows):
+    rows.append(dict(rows[first_of_cell(rows)]))
+    return columns, rows
 
 
-def test_row_that_the_node_search_no_longer_finds_fails(grid, results):
-    def change(columns, rows):
-        rows[first_of_cell(rows)]["role"] = "latch.x"
-        return columns, rows
+def unknown_role(columns, rows):
+    rows[first_of_cell(rows)]["role"] = "latch.x"
+    return columns, rows
+
+
+@pytest.mark.parametrize("change, message", [
+    (duplicate,    "is listed twice"),
+    (unknown_role, "latch.x.* is no measurement that the node search finds now"),
+], ids=["duplicated", "unknown"])
+def test_duplicated_or_unknown_row_fails(grid, results, change, message):
     rewrite(results / "qcrit_sc.csv", change)
-    with pytest.raises(hashes.HashError, match="latch.x.* is no measurement that the node search finds now"):
+    with pytest.raises(hashes.HashError, match=message):
         hashes.check(*grid, results)
 
 

@@ -154,7 +154,7 @@ def test_table_without_its_method_column_fails(tmp_path, method, column):
     with pytest.raises(RatioError, match=rf"qcrit_{method}.csv: header lacks column {column}$"):
         ratios.read_qcrit(table, method)
 
-    # Rows built by hand, not read from a file
+    # Rows given directly, not read from a file
     sc = [{k: v for k, v in r.items() if k != column} for r in SC] if method == "sc" else SC
     de = [{k: v for k, v in r.items() if k != column} for r in DE] if method == "de" else DE
     with pytest.raises(RatioError, match=rf"4 problems.*\n  dfxtp_1 slave.q state 1 nmos 1.80 V: "
