@@ -309,3 +309,40 @@ def test_c_sn_that_serves_the_most_is_adopted_when_none_serves_every_servable_me
     table[("d", 20)] = [None] * 9
     found, _ = whole(table, "acd")
     assert (found.csn_ff, set(found.chosen)) == (10, {"a"})
+
+
+# ----------------------------------------------------------------------------
+# Double-exponential Qcrit that orders the sizing
+# ----------------------------------------------------------------------------
+
+DE_HEADER = "cell,role,state,vdd_v,qcrit_fc\n"
+DE_LINE   = "sky130_fd_sc_hd__dfxtp_1,slave.q,1,1.80,7.101\n"
+
+
+def test_double_exponential_qcrit_is_read_by_measurement(tmp_path):
+    path = tmp_path / "qcrit_de.csv"
+    path.write_text(DE_HEADER + DE_LINE)
+    assert sizing.read_de_qcrit(path) == {("sky130_fd_sc_hd__dfxtp_1", "slave.q", 1, "1.80"): 7.101}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cell,role,state,vdd_v\n" + DE_LINE,                                  "header lacks column qcrit_fc"),
+    (DE_HEADER + DE_LINE + DE_LINE,                                        "listed twice"),
+    (DE_HEADER + DE_LINE.replace("7.101", "nan"),                          "not a positive number"),
+    (DE_HEADER + DE_LINE.replace(",1,1.80", ",x,1.80"),                    "state 'x' is neither 0 nor 1"),
+], ids=["no column", "twice", "nan", "state"])
+def test_garbled_double_exponential_table_fails(tmp_path, text, message):
+    path = tmp_path / "qcrit_de.csv"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_de_qcrit(path)
+
+
+def test_missing_double_exponential_table_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="is missing; run python -m siqra study --scope full"):
+        sizing.read_de_qcrit(tmp_path / "qcrit_de.csv")
+
+
+def test_window_of_no_measurement_is_refused():
+    with pytest.raises(ValueError, match="window 0 must be at least 1"):
+        sizing.size_ordered([Item("a")], 10, fake_run({}, []), [], window=0)
