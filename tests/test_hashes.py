@@ -173,3 +173,16 @@ def test_sample_row_missing_from_the_whole_table_fails(results, tmp_path):
     rewrite(results / "qcrit_sc.csv", change)
     with pytest.raises(hashes.HashError, match="has no row in"):
         hashes.compare_sample(sample, results)
+
+
+def test_compare_command_fails_on_a_missing_sample(results, tmp_path, capsys):
+    from siqra import cli
+    assert cli.main(["compare", "--sample", str(tmp_path / "none"), "--results", str(results)]) == 1
+    assert "qcrit_sc.csv is missing" in capsys.readouterr().err
+
+
+def test_hashes_command_fails_on_a_missing_table(grid, results, capsys):
+    from siqra import cli
+    (results / "sc_sizing.csv").unlink()
+    assert cli.main(["--workers", "2", "hashes", "--results", str(results), "--cells", "dlxtn_1"]) == 1
+    assert "sc_sizing.csv is missing" in capsys.readouterr().err
