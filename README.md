@@ -269,19 +269,26 @@ The repository's folders are given in the following table.
 
 ## 7. Costs
 
-The costs measured in the CI run of 2026-12-20 at commit 19e3a68 (`bash .ci/run` on a clean clone with an empty HOME, two workers, one thread a ngspice run, on a machine of 8 cores) are given in the following table. The bisection, search and transient figures come from `build/study/full/runs.csv` and `build/study/sample/runs_sc.csv` of that run, and the fault figures from the times of its logs.
+The costs measured in the CI run of 2026-12-21 at commit 14566ad (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run) are given in the following table.
 
-| item | cost |
+| part | time |
 |---|---|
-| set-up and tests (529 tests, 1 expected failure) | 178 s |
-| netlists | 12 s |
-| double-exponential table (44 node-search decks, 360 bisections) | 631 s; one bisection 2.66 s mean |
-| switched-capacitor sample (24 searches, ratios, pending check) | 279 s |
-| one switched-capacitor search, 20 to 428 transients in one deck (134 on average) | 21.1 s mean over 24, 73.9 s at most; one transient 0.142 s mean |
-| `signoff run signoff/qcrit.toml` | 220 s: replay benches 71 s, faults 148 s |
-| `signoff run signoff/sample.toml` | 222 s: replay benches 16 s, fault `sampling` 206 s (186 s build of 16 searches, 18 s replay) |
-| CI in all | 1542 s |
+| set-up and tests (580 tests, 1 expected failure) | 231 s |
+| netlists | 19 s |
+| double-exponential table (44 node-search decks, 360 bisections) | 952 s |
+| deck hashes (189 W_pass, 350 sizing and 350 search decks rendered, node search from the cache) | 61 s |
+| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 242 s |
+| ratio reports of the whole grid | 28 s |
+| `signoff run signoff/qcrit.toml` | 537 s: replay benches 285 s, faults 250 s |
+| `signoff run signoff/sample.toml` | 231 s: replay benches 38 s, fault `sampling` 192 s |
+| `signoff run signoff/sc.toml` (700 replay runs) | 487 s |
+| CI in all | 2788 s (46.5 minutes) |
 
-The sizing is not run in CI. The sizing run of 2026-12-20 at commit 7b7633a (`python -m siqra --workers 6 size` with an empty cache, on the same machine) took 506 s: 42 characterisation decks, 1313 sizing decks (1598 s summed, 1.22 s mean, 4761 transients) and 24 recompute decks at the 1 ps step ceiling (582 s summed). On two workers it would take about 19 minutes; this estimate was not run. Its files were the same as the committed ones.
+The sizing and the whole switched-capacitor table are not run in CI. Their costs on this machine of 8 cores, with one thread a ngspice run and an empty cache, are given in the following table.
 
-signoff ran the replay benches several at a time and kept the 8 cores busy. On a machine of two cores the replay benches of both configurations (87 s here) and the replays of the fault trials (about 80 s here) would take about four times as long, about 670 s together, so CI there is estimated at about 34 minutes, within the 60 minutes that it must keep; this estimate was not run.
+| run | workers | time | decks |
+|---|---|---|---|
+| sizing of the whole grid (`make sizing`, 2026-12-21, code of 215ad3c) | 7 | 108 min (644 min of CPU) | 189 W_pass, 21,475 sizing (1.38 s mean), 354 recompute (29.0 s mean), 20 re-size |
+| whole switched-capacitor table (`make sc-table`, 2026-12-21, code of 3768438) | 7 | 1340 s | 350 searches, 25.2 s mean (2.6 s to 125 s), 15 to 453 transients (115 on average) |
+
+On two workers the sizing would take about 6 hours and the table about 75 minutes; these estimates from the summed deck times were not run.
