@@ -281,9 +281,10 @@ The findings that the project's own ngspice runs added are given in the followin
        the sizing run of 2026-12-21 with the code of 215ad3c adopted 500 fF
        (``results/sc_sizing_csn.csv``).
    * - P.15
-     - PMOS injections on the strong-driver side of a loop at 1.76 V and 1.65 V have no on-time
-       window at 500 fF: every P2 up to 3.36 by 1 um held past 1 ns, and the stronger ones upset
-       under 1.5 times the on-time at W_pass (sizing run of 2026-12-21).
+     - Eight PMOS injections at 1.76 V and 1.65 V have no on-time window at 500 fF: every P2 up
+       to 6.72 by 2.0 um held past 1 ns, and the three stronger ones upset under 1.5 times their
+       on-time at W_pass; 6.72 by 1.0 um missed its early limit of 453.7 ps by under 1% at
+       1.76 V (450 ps to 452 ps) and by about 9% at 1.65 V (sizing run of 2026-12-21).
      - medium
      - None to the method; the eight measurements are unserved, have no switched-capacitor value
        and stand on ``signoff/pending`` by name with the on-times they reached.

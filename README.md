@@ -144,7 +144,7 @@ The sizing of the whole grid was run on 2026-12-21 with the code of commit 215ad
 | measurements served | 52 | 141 | 199 | 221 | 266 | 315 | 341 | 339 | 347 | 350 | 332 |
 | first unserved | dfrtp_4 master.q, 1, 1.44 V | the same | the same | the same | the same | dfrtp_4 master.q, 1, 1.35 V | dfxtp_1 master.q, 0, 1.80 V | dfrtp_4 master.q, 0, 1.56 V | dfrtp_4 master.q, 0, 1.60 V | dfxtp_1 master.q, 0, 1.76 V | dfrtp_4 master.q, 0, 1.28 V |
 
-No C_SN serves every measurement that some C_SN serves: 300 fF serves measurements that 500 fF does not, and the reverse. The architecture's rule then names no C_SN, and the sizing adopts the one that serves the most, the smaller on a tie (design review, finding P.14). It adopted 500 fF, which served 352 measurements before the recompute. The sizing ran 21,475 sizing decks (29,741 s summed, 1.38 s mean), 354 recompute decks at the 1 ps step ceiling (10,279 s summed, 29.0 s mean) and 20 re-size decks. One measurement, edfxtp_1 slave.q (stored 0, 1.65 V), moved once at the recompute and was sized again over the whole list; two were left unserved by the recompute: dfrtp_4 slave.q (stored 1, 1.28 V), whose recompute at 256.8 ps stayed unsettled, and edfxtp_1 master.qb (stored 0, 1.56 V), which no candidate served at the 1 ps step. The other eight unserved measurements are PMOS injections on the strong-driver side of a loop at 1.76 V or 1.65 V, where every candidate up to 3.36 by 1 um held past 1 ns and the stronger ones upset too early; the switch's current either stays below what the restoring stage sinks or exceeds it at once. Each of the ten is listed with the on-times that it reached in `results/sc_unserved.csv`.
+No C_SN serves every measurement that some C_SN serves: 300 fF serves measurements that 500 fF does not, and the reverse. The architecture's rule then names no C_SN, and the sizing adopts the one that serves the most, the smaller on a tie (design review, finding P.14). It adopted 500 fF, which served 352 measurements before the recompute. The sizing ran 21,475 sizing decks (29,741 s summed, 1.38 s mean), 354 recompute decks at the 1 ps step ceiling (10,279 s summed, 29.0 s mean) and 20 re-size decks. One measurement, edfxtp_1 slave.q (stored 0, 1.65 V), moved once at the recompute and was sized again over the whole list; two were left unserved by the recompute: dfrtp_4 slave.q (stored 1, 1.28 V), whose recompute at 256.8 ps stayed unsettled, and edfxtp_1 master.qb (stored 0, 1.56 V), which no candidate served at the 1 ps step. The other eight unserved measurements are PMOS injections at 1.76 V or 1.65 V. On each, every P2 up to 6.72 by 2.0 um held past 1 ns, while 3.36 by 0.5 um, 6.72 by 1.0 um and 6.72 by 0.5 um upset before 1.5 times their on-time at W_pass. 6.72 by 1.0 um upset after 450 ps to 452 ps at 1.76 V, within 1% of its limit of 453.7 ps, and after 412 ps to 416 ps at 1.65 V. Each of the ten is listed with the on-times that it reached in `results/sc_unserved.csv`.
 
 At 500 fF the NMOS injections take N2 0.84 by 0.60 um (157 measurements) or 0.84 by 0.30 um (22), and the PMOS injections P2 from 0.84 by 2.0 um to 6.72 by 2.0 um, most often 0.84 by 0.5 um (57), 0.84 by 1.0 um (44) and 1.68 by 0.5 um (43). The recomputed on-times run from 107 ps to 999 ps for NMOS and from 120 ps to 828 ps for PMOS injection. W_pass over all candidates runs from 41.6 ps to 269.6 ps for N2 and from 107.4 ps to 501.0 ps for P2 (`results/injector_pass.csv`).
 
