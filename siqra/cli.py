@@ -48,6 +48,12 @@ def parser() -> argparse.ArgumentParser:
                        help="double-exponential table whose Qcrit orders the measurements")
     sized.add_argument("--out", type=Path, default=Path("build/sizing"))
 
+    derived = commands.add_parser("derive", help="run the sizing loop again on the committed trial outcomes")
+    derived.add_argument("--results", type=Path, default=Path("results"), help="folder of the committed sizing")
+    derived.add_argument("--de-table", type=Path, default=Path("results/qcrit_de.csv"),
+                         help="double-exponential table whose Qcrit orders the measurements")
+    derived.add_argument("--out", type=Path, default=Path("build/derived"))
+
     injected = commands.add_parser("inject", help="switched-capacitor Qcrit of a scope with the committed sizing")
     injected.add_argument("--scope", choices=sorted(study.SCOPES), default="sample")
     injected.add_argument("--cells", nargs="+", help="only these cells of the scope (the fault build uses it)")
@@ -99,18 +105,38 @@ def command_study(args, kit) -> int:
     return 0
 
 
+def print_sizing(found: sizing.Sizing, out: Path) -> None:
+    counted = {}
+    for kind, trial in found.log:
+        counted[kind] = counted.get(kind, 0) + 1
+    served_from_cache = sum(trial.result.cached for _, trial in found.log)
+    refined = sum(1 for choice in found.chosen.values() if not sizing.kind_listed(choice.switch))
+    print(f"wrote {out}: C_SN {found.csn_ff:g} fF adopted, {len(found.chosen)} measurements sized "
+          f"({refined} on refined widths), {len(found.unserved)} unserved; "
+          + ", ".join(f"{count} {kind}" for kind, count in sorted(counted.items()))
+          + f" trials, {served_from_cache} of them from the cache; {len(found.passes)} W_pass rows")
+    for key, reason in sorted(found.unserved.items()):
+        print(f"  unserved: {key[0].removeprefix('sky130_fd_sc_hd__')} {key[1]} state {key[2]} {key[3]} V: {reason}")
+
+
 def command_size(args, kit) -> int:
     names, supplies = study.scope_cells(kit, args.scope, args.cells)
     de_qcrit = sizing.read_de_qcrit(args.de_table)
     loops = study.find_loops(kit, names, args.workers, Cache())
-    found = sizing.size(kit, loops, supplies, args.workers, Cache(), de_qcrit)
+    found = sizing.size(sizing.Ngspice(kit, args.workers, Cache()), loops, supplies, de_qcrit)
     sizing.write_sizing(found, loops, supplies, args.out)
-    counted = {kind: sum(1 for step, _ in found.log if step == kind) for kind in ("size", "recompute", "resize")}
-    print(f"wrote {args.out}: C_SN {found.csn_ff:g} fF adopted, {len(found.chosen)} measurements sized, "
-          f"{len(found.unserved)} unserved; {counted['size']} trials, {counted['recompute']} recomputes, "
-          f"{counted['resize']} re-size trials")
-    for key, reason in sorted(found.unserved.items()):
-        print(f"  unserved: {key[0].removeprefix('sky130_fd_sc_hd__')} {key[1]} state {key[2]} {key[3]} V: {reason}")
+    print_sizing(found, args.out)
+    return 0
+
+
+def command_derive(args, kit) -> int:
+    names, supplies = study.scope_cells(kit, "full", None)
+    de_qcrit = sizing.read_de_qcrit(args.de_table)
+    loops = study.find_loops(kit, names, args.workers, Cache())
+    found = sizing.derive(loops, supplies, de_qcrit, args.results, args.out)
+    print_sizing(found, args.out)
+    print(f"{', '.join(sizing.DERIVED_FILES)} in {args.results} equal to the sizing derived now from the committed "
+          f"outcomes")
     return 0
 
 
@@ -128,7 +154,7 @@ def command_ratios(args, kit) -> int:
     sc_table = args.sc_table or args.study / "qcrit_sc.csv"
     sc_rows  = ratios.read_qcrit(sc_table, "switched-capacitor")
     nodes, left_out = ratios.without_value(ratios.read_nodes(args.study / "nodes.csv"),
-                                           ratios.read_no_value(sc_table.parent / "sc_no_value.csv"), sc_rows)
+                                           pending.read_no_value(sc_table.parent / "sc_no_value.csv"), sc_rows)
     pairs = ratios.pair(nodes, sc_rows, ratios.read_qcrit(args.de_table, "double-exponential"))
     print(ratios.histogram_text(pairs))
     for record in left_out:
@@ -241,7 +267,8 @@ def main(argv=None) -> int:
         kit = open_kit(args.kit)
         handler = {"study": command_study, "nodes": command_nodes, "strike": command_strike,
                    "pending": command_pending, "size": command_size, "inject": command_inject,
-                   "ratios": command_ratios, "hashes": command_hashes, "compare": command_compare}[args.command]
+                   "ratios": command_ratios, "hashes": command_hashes, "compare": command_compare,
+                   "derive": command_derive}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,

@@ -10,7 +10,6 @@ from .inject import Switch
 from .kit import Kit
 from .report import read_records
 
-PASS_KEYS   = ["injection", "vdd_v", "switch_w_um", "switch_l_um", "deck_sha"]
 SIZING_KEYS = ["cell", "role", "state", "strike", "vdd_v", "csn_ff", "switch_w_um", "switch_l_um", "w_pass_ps",
                "deck_sha"]
 SC_KEYS     = ["cell", "role", "net", "state", "strike", "vdd_v", "csn_ff", "switch_w_um", "switch_l_um",
@@ -34,14 +33,10 @@ def _read(path: Path, columns: list[str]) -> list[tuple[str, dict]]:
 
 
 def _key(where: str, row: dict) -> tuple:
-    state = (row["state"] or "").strip()
-    if state not in ("0", "1"):
-        raise HashError(f"{where}: state {state!r} is neither 0 nor 1")
     try:
-        vdd = float(row["vdd_v"])
-    except (TypeError, ValueError):
-        raise HashError(f"{where}: vdd_v {row['vdd_v']!r} is not a number") from None
-    return ((row["cell"] or "").strip(), (row["role"] or "").strip(), int(state), f"{vdd:.2f}")
+        return sizing.record_key(where, row)
+    except sizing.SizingError as problem:
+        raise HashError(str(problem)) from None
 
 
 def _compare(where: str, what: str, committed: str, deck: str) -> None:
@@ -80,30 +75,26 @@ def _every(items: dict, *tables: tuple[str, dict]) -> None:
 # ----------------------------------------------------------------------------
 
 def check_passes(kit: Kit, supplies, folder: Path, process: str = "tt") -> Checked:
+    """Every W_pass row, listed candidate or refined width, rendered again; each candidate of the grid has one."""
     identity, models = ngspice.header_lines(kit, process), ngspice.model_lines(kit, process)
-    wanted = {sizing.pass_key(injection, vdd, switch): (injection, vdd, switch)
-              for vdd in supplies for injection in ("nmos", "pmos") for switch in inject.candidates(injection)}
-    found, path = {}, folder / "injector_pass.csv"
-    for where, row in _read(path, PASS_KEYS):
-        try:
-            key = ((row["injection"] or "").strip(), f"{float(row['vdd_v']):.2f}", float(row["switch_w_um"]),
-                   float(row["switch_l_um"]))
-        except (TypeError, ValueError):
-            raise HashError(f"{where}: supply or switch size is not a number") from None
-        if key not in wanted:
-            raise HashError(f"{where}: {key[0]} {key[2]:g}/{key[3]:g} um at {key[1]} V is no candidate of the "
-                            f"grid")
-        if key in found:
-            raise HashError(f"{where}: {key[0]} {key[2]:g}/{key[3]:g} um at {key[1]} V is listed twice")
-        found[key] = (where, row)
-    for key in wanted:
-        if key not in found:
-            raise HashError(f"{path}: W_pass of {key[0]} {key[2]:g}/{key[3]:g} um at {key[1]} V has no row")
-    for key, (where, row) in found.items():
-        injection, vdd, switch = wanted[key]
-        deck = inject.render_pass(switch, vdd, identity, models, process)
-        _compare(where, f"W_pass {injection} {switch.text} um {vdd:.2f} V", row["deck_sha"], deck)
-    return Checked(path.name, len(found))
+    try:
+        passes = sizing.read_passes(folder)
+    except sizing.SizingError as problem:
+        raise HashError(str(problem)) from None
+    path, grid = folder / "injector_pass.csv", {f"{vdd:.2f}": vdd for vdd in supplies}
+    for (injection, vdd, width, length), found in passes.items():
+        if vdd not in grid:
+            raise HashError(f"{found.where}: {injection} {width:g}/{length:g} um at {vdd} V is off the supply grid")
+    for vdd in supplies:
+        for injection in ("nmos", "pmos"):
+            for switch in inject.candidates(injection):
+                if sizing.pass_key(injection, vdd, switch) not in passes:
+                    raise HashError(f"{path}: W_pass of {injection} {switch.text} um at {vdd:.2f} V has no row")
+    for (injection, vdd, width, length), found in passes.items():
+        switch = Switch(injection, width, length)
+        deck = inject.render_pass(switch, grid[vdd], identity, models, process)
+        _compare(found.where, f"W_pass {injection} {switch.text} um {vdd} V", found.deck_sha, deck)
+    return Checked(path.name, len(passes))
 
 
 def committed_sizing(folder: Path) -> tuple[dict, dict]:

@@ -27,6 +27,10 @@ P2_LENGTHS_UM    = (2.0, 1.0, 0.5)
 EARLY_FACTOR     = 1.5
 LATE_LIMIT_PS    = 1000.0
 
+# Refinement between two bracketing widths: log-scale halvings to 0.01 um.
+REFINE_HALVINGS  = 6
+REFINE_DIGITS    = 2
+
 T_PRESET_NS      = 0.20
 T_PRESET_OFF_NS  = 0.25
 T_PULSE_NS       = 1.5
@@ -91,16 +95,31 @@ class Switch:
         return f"{self.width_um:g}/{self.length_um:g}"
 
 
+def listed_sizes(injection: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """Listed widths and lengths of the injection switch."""
+    if injection == "nmos":
+        return N2_WIDTHS_UM, N2_LENGTHS_UM
+    if injection == "pmos":
+        return P2_WIDTHS_UM, P2_LENGTHS_UM
+    raise ValueError(f"injection {injection!r} is neither nmos nor pmos")
+
+
 def candidates(injection: str) -> list[Switch]:
     """Switch candidates ordered by W/L, weakest first; ties by the shorter width first."""
-    if injection == "nmos":
-        widths, lengths = N2_WIDTHS_UM, N2_LENGTHS_UM
-    elif injection == "pmos":
-        widths, lengths = P2_WIDTHS_UM, P2_LENGTHS_UM
-    else:
-        raise ValueError(f"injection {injection!r} is neither nmos nor pmos")
+    widths, lengths = listed_sizes(injection)
     found = [Switch(injection, width, length) for width in widths for length in lengths]
     return sorted(found, key=lambda switch: (switch.ratio, switch.width_um))
+
+
+def on_grid(switch: Switch) -> bool:
+    """A listed candidate, or a width refined between two listed widths of one listed length."""
+    widths, lengths = listed_sizes(switch.injection)
+    if switch.length_um not in lengths:
+        return False
+    if switch.width_um in widths:
+        return True
+    return (min(widths) < switch.width_um < max(widths)
+            and abs(switch.width_um - round(switch.width_um, REFINE_DIGITS)) < 1e-9)
 
 
 # ----------------------------------------------------------------------------

@@ -6,6 +6,8 @@ import csv
 from dataclasses import dataclass
 from pathlib import Path
 
+from .report import read_records
+
 PENDING = Path("signoff/pending")
 
 NO_VALUE_COLUMNS = ["cell", "role", "net", "state", "strike", "vdd_v", "reason"]
@@ -78,17 +80,12 @@ def no_value_key(record: dict, method: str = "de") -> str:
 
 
 def read_no_value(path: Path) -> list[dict]:
-    if not path.is_file():
-        raise PendingError(f"{path} is missing; run the study first")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or [c for c in NO_VALUE_COLUMNS if c not in reader.fieldnames]:
-            raise PendingError(f"{path}: header lacks one of {', '.join(NO_VALUE_COLUMNS)}")
-        records = list(reader)
-    for number, record in enumerate(records, 2):
-        if any(record[column] in (None, "") for column in NO_VALUE_COLUMNS):
-            raise PendingError(f"{path}:{number}: a field is empty")
-    return records
+    """Measurements that a table lists without a value, each with its reason and its file:line as 'where'."""
+    records = read_records(path, NO_VALUE_COLUMNS, PendingError, hint="; run the study first")
+    for where, record in records:
+        if any(not (record[column] or "").strip() for column in NO_VALUE_COLUMNS):
+            raise PendingError(f"{where}: a field is empty")
+    return [{**{column: record[column] for column in NO_VALUE_COLUMNS}, "where": where} for where, record in records]
 
 
 def covered_pairs(folder: Path, method: str = "de") -> set[tuple[str, str]]:

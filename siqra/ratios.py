@@ -109,13 +109,6 @@ def without_value(nodes: list[dict], records: list[dict], sc_rows: list[dict]) -
     return kept, list(left_out.values())
 
 
-def read_no_value(path) -> list[dict]:
-    """Measurements that a table lists without a value, with their reasons."""
-    columns = ["cell", "role", "state", "strike", "vdd_v", "reason"]
-    return [{**{column: record[column] for column in columns}, "where": where}
-            for where, record in read_records(path, columns, RatioError, what="no-value list ")]
-
-
 def method_key(method: str) -> str:
     """'sc' or 'de', from either the short key or the method's name."""
     for key, name in METHODS.items():

@@ -12,8 +12,9 @@ from .kit import Kit
 from .pool import Cache, Job, Outcome, run_jobs
 from .report import read_records, write_csv
 
-# Measurements sized at once, per worker, before a C_SN can be abandoned.
-SIZING_WINDOW = 2
+# Measurements sized at once before a C_SN can be abandoned. A count, not a
+# share of the workers, so that the trials run do not depend on the machine.
+SIZING_WINDOW = 14
 
 PASS_COLUMNS = [
     "injection", "vdd_v", "chain_supply_v", "switch_w_um", "switch_l_um", "w_pass_ps", "on_pass_ps",
@@ -22,13 +23,22 @@ PASS_COLUMNS = [
 
 SIZING_COLUMNS = [
     "cell", "loop", "role", "net", "state", "strike", "vdd_v", "csn_ff", "switch_w_um", "switch_l_um",
-    "vcch_v", "w_pass_ps", "on_pass_ps", "least_on_ps", "recomputed_on_ps", "moves", "resized", "deck_sha",
+    "vcch_v", "w_pass_ps", "on_pass_ps", "least_on_ps", "recomputed_on_ps", "moves", "resized", "refined_between",
+    "deck_sha",
 ]
 
-TRIAL_COLUMNS = [
+LOG_COLUMNS = [
     "pass", "cell", "role", "state", "strike", "vdd_v", "csn_ff", "switch_w_um", "switch_l_um", "t_step_ps",
     "on_pass_ps", "least_on_ps", "verdict", "cached", "seconds", "transients", "error", "deck_sha",
 ]
+
+OUTCOME_COLUMNS = [
+    "cell", "role", "state", "strike", "vdd_v", "csn_ff", "switch_w_um", "switch_l_um", "t_step_ps", "ended",
+    "on_ps", "error", "deck_sha",
+]
+
+# Files that the derivation from the committed outcomes writes again.
+DERIVED_FILES = ("injector_pass.csv", "sc_sizing.csv", "sc_sizing_csn.csv", "sc_unserved.csv", "sc_trials.csv")
 
 CSN_COLUMNS      = ["csn_ff", "measurements", "tried", "served", "abandoned_at", "recompute_unserved"]
 UNSERVED_COLUMNS = ["cell", "role", "net", "state", "strike", "vdd_v", "reason"]
@@ -75,8 +85,20 @@ def pass_key(injection: str, vdd: float, switch: Switch) -> tuple:
 
 
 # ----------------------------------------------------------------------------
-# Injector characterisation (W_pass)
+# Outcomes as the rule reads them
 # ----------------------------------------------------------------------------
+
+# How a sizing deck ended.
+UPSET, UPSET_AT_PASS, HELD, FAILED = "upset", "upset at W_pass", "held", "error"
+
+COARSE_STEP_PS = inject.T_STEP_PS
+FINE_STEP_PS   = inject.T_STEP_PS * inject.RECOMPUTE_SHARE
+
+
+def written(value: float) -> float:
+    """A time at the precision that the sizing files write, 1 fs, so that a derivation reads what a run saw."""
+    return round(value, 3)
+
 
 @dataclass(frozen=True)
 class Pass:
@@ -84,53 +106,38 @@ class Pass:
     on_pass_ps: float
     peak_v: float
     deck_sha: str
+    where: str = field(default="", compare=False)
 
 
-def characterise(kit: Kit, supplies, workers: int, cache: Cache, process: str = "tt") -> dict:
-    """W_pass of the chain for every switch candidate at every supply."""
-    identity, models = ngspice.header_lines(kit, process), ngspice.model_lines(kit, process)
-    planned = []
-    for vdd in supplies:
-        for injection in ("nmos", "pmos"):
-            for switch in inject.candidates(injection):
-                deck  = inject.render_pass(switch, vdd, identity, models, process)
-                label = f"W_pass {injection} {switch.text} um {vdd:.2f} V"
-                planned.append((pass_key(injection, vdd, switch), Job(label, deck, process, inject.parse_pass)))
-    outcomes = run_jobs([job for _, job in planned], kit, workers, cache, title="injector characterisation")
-    failed = [f"{outcome.job.label}: {outcome.error}" for outcome in outcomes if not outcome.ok]
-    if failed:
-        raise SizingError("injector characterisation failed: " + "; ".join(failed))
-    return {key: Pass(outcome.value.w_pass_ps, outcome.value.on_pass_ps, outcome.value.at_pass.peak_v,
-                      outcome.job.sha)
-            for (key, _), outcome in zip(planned, outcomes)}
+@dataclass(frozen=True)
+class Result:
+    """How one sizing deck ended: the on-time is the least upsetting one, the one at W_pass, or the widest held."""
+    ended: str
+    on_ps: float | None
+    error: str = ""
+    deck_sha: str = ""
+    cached: bool = False
+    seconds: float = 0.0
+    transients: int = 0
+
+    @property
+    def least_on_ps(self) -> float | None:
+        return self.on_ps if self.ended in (UPSET, UPSET_AT_PASS) else None
 
 
-def pass_rows(passes: dict) -> list[dict]:
-    rows = []
-    for (injection, vdd, width, length), found in sorted(passes.items(), key=lambda item: (
-            item[0][0], -float(item[0][1]), width_order(item[0]))):
-        rows.append({
-            "injection":      injection,
-            "vdd_v":          vdd,
-            "chain_supply_v": vdd if injection == "nmos" else f"{inject.VCC_H_V:g}",
-            "switch_w_um":    f"{width:g}",
-            "switch_l_um":    f"{length:g}",
-            "w_pass_ps":      f"{found.w_pass_ps:.3f}",
-            "on_pass_ps":     f"{found.on_pass_ps:.3f}",
-            "peak_v":         f"{found.peak_v:.3f}",
-            "deck_sha":       found.deck_sha,
-        })
-    return rows
+def size_result(outcome: Outcome) -> Result:
+    common = dict(deck_sha=outcome.job.sha, cached=outcome.cached, seconds=outcome.seconds)
+    if not outcome.ok:
+        return Result(FAILED, None, error=outcome.error, **common)
+    found: inject.SizeResult = outcome.value
+    if found.upset_at_pass:
+        ended, on_ps = UPSET_AT_PASS, found.runs[0].on_ps
+    elif found.least_on_ps is None:
+        ended, on_ps = HELD, found.runs[-1].on_ps
+    else:
+        ended, on_ps = UPSET, found.least_on_ps
+    return Result(ended, written(on_ps), transients=len(found.runs), **common)
 
-
-def width_order(key: tuple) -> float:
-    injection, _, width, length = key
-    return Switch(injection, width, length).ratio
-
-
-# ----------------------------------------------------------------------------
-# Sizing trials
-# ----------------------------------------------------------------------------
 
 @dataclass
 class Trial:
@@ -138,87 +145,399 @@ class Trial:
     csn_ff: float
     switch: Switch
     t_step_ps: float
-    outcome: Outcome | None = None
+    result: Result | None = None
     verdict: str = ""
 
     @property
     def least_on_ps(self) -> float | None:
-        if self.outcome is None or not self.outcome.ok:
-            return None
-        return self.outcome.value.least_on_ps
+        return None if self.result is None else self.result.least_on_ps
 
-
-def trial_job(kit: Kit, trial: Trial, passes: dict, process: str = "tt") -> Job:
-    one, entry = trial.measurement.one, trial.measurement.entry
-    found = passes[pass_key(one.strike, trial.measurement.vdd, trial.switch)]
-    conditions = strike.Conditions(vdd=trial.measurement.vdd)
-    deck = inject.render_size(entry.netlist, entry.spec, one, conditions, ngspice.header_lines(kit, process),
-                              ngspice.model_lines(kit, process), trial.switch, trial.csn_ff, found.w_pass_ps,
-                              trial.t_step_ps)
-    label = (f"sizing {trial.measurement.label} C_SN {trial.csn_ff:g} fF {trial.switch.text} um "
-             f"step {trial.t_step_ps:g} ps")
-    return Job(label, deck, process, inject.parse_size)
+    @property
+    def label(self) -> str:
+        return (f"sizing {self.measurement.label} C_SN {self.csn_ff:g} fF {self.switch.text} um "
+                f"step {self.t_step_ps:g} ps")
 
 
 def judge(trial: Trial, passes: dict) -> str:
     """The rule's verdict on a finished trial; a failed run serves nothing."""
-    if not trial.outcome.ok:
-        return "error"
-    result = trial.outcome.value
-    on_pass = passes[pass_key(trial.measurement.one.strike, trial.measurement.vdd, trial.switch)].on_pass_ps
-    if result.upset_at_pass:
+    if trial.result.ended == FAILED:
+        return FAILED
+    if trial.result.ended == UPSET_AT_PASS:
         return EARLY
-    return inject.on_time_rule(result.least_on_ps, on_pass)
+    on_pass = passes[pass_key(trial.measurement.one.strike, trial.measurement.vdd, trial.switch)].on_pass_ps
+    return inject.on_time_rule(trial.result.least_on_ps, on_pass)
 
 
-def run_trials(kit: Kit, trials: list[Trial], passes: dict, workers: int, cache: Cache, title: str) -> None:
-    jobs = [trial_job(kit, trial, passes) for trial in trials]
-    for trial, outcome in zip(trials, run_jobs(jobs, kit, workers, cache, title=title)):
-        trial.outcome = outcome
-        trial.verdict = judge(trial, passes)
-
-
-def size_at(chosen: list, csn_ff: float, run, log: list, step_ps: float = inject.T_STEP_PS,
-            kind: str = "size") -> dict:
-    """Candidate index that serves each measurement at this C_SN, trying candidates weakest first.
-
-    run(trials, title) simulates the trials and sets each one's outcome and verdict.
-    """
-    served, open_ = {}, list(chosen)
-    for index in range(max(len(inject.candidates(kind_)) for kind_ in ("nmos", "pmos"))):
-        trials = [Trial(item, csn_ff, inject.candidates(item.one.strike)[index], step_ps)
-                  for item in open_ if index < len(inject.candidates(item.one.strike))]
-        if not trials:
-            break
-        run(trials, f"{kind} at C_SN {csn_ff:g} fF, candidate {index + 1}")
-        log.extend((kind, trial) for trial in trials)
-        for trial in trials:
-            if trial.verdict == SERVED:
-                served[trial.measurement.key] = index
-        open_ = [item for item in open_ if item.key not in served]
-    return served
-
-
-def size_ordered(ordered: list, csn_ff: float, run, log: list, window: int) -> tuple[dict, object]:
-    """size_at over the measurements in the given order, a window at a time.
-
-    Stops after the first window that holds a measurement no candidate serves, and returns the
-    first such measurement's key with the indices found so far; the key is None when all are served.
-    """
-    if window < 1:
-        raise ValueError(f"window {window!r} must be at least 1")
-    served = {}
-    for start in range(0, len(ordered), window):
-        part = ordered[start:start + window]
-        served.update(size_at(part, csn_ff, run, log))
-        missing = [item.key for item in part if item.key not in served]
-        if missing:
-            return served, missing[0]
-    return served, None
+def reached(trial: Trial) -> str:
+    result = trial.result
+    if result is None:
+        return "not run"
+    if result.ended == FAILED:
+        return f"error: {result.error}"
+    if result.ended == UPSET_AT_PASS:
+        return f"upset at W_pass, on-time {result.on_ps:.1f} ps"
+    if result.ended == HELD:
+        return f"held at on-time {result.on_ps:.1f} ps"
+    return f"least upsetting on-time {result.on_ps:.1f} ps"
 
 
 # ----------------------------------------------------------------------------
-# Adoption and recompute
+# Simulations: ngspice, or the committed outcomes
+# ----------------------------------------------------------------------------
+
+class Ngspice:
+    """Runs W_pass decks and sizing decks in the job pool."""
+
+    def __init__(self, kit: Kit, workers: int, cache: Cache, process: str = "tt"):
+        self.kit, self.workers, self.cache, self.process = kit, workers, cache, process
+
+    def passes(self, wanted: list[tuple[str, float, Switch]], title: str) -> dict:
+        identity, models = ngspice.header_lines(self.kit, self.process), ngspice.model_lines(self.kit, self.process)
+        jobs = [Job(f"W_pass {injection} {switch.text} um {vdd:.2f} V",
+                    inject.render_pass(switch, vdd, identity, models, self.process), self.process, inject.parse_pass)
+                for injection, vdd, switch in wanted]
+        outcomes = run_jobs(jobs, self.kit, self.workers, self.cache, title=title)
+        failed = [f"{outcome.job.label}: {outcome.error}" for outcome in outcomes if not outcome.ok]
+        if failed:
+            raise SizingError("injector characterisation failed: " + "; ".join(failed))
+        return {pass_key(injection, vdd, switch): Pass(outcome.value.w_pass_ps, written(outcome.value.on_pass_ps),
+                                                       round(outcome.value.at_pass.peak_v, 3), outcome.job.sha)
+                for (injection, vdd, switch), outcome in zip(wanted, outcomes)}
+
+    def trials(self, trials: list[Trial], passes: dict, title: str) -> None:
+        jobs = [self.job(trial, passes) for trial in trials]
+        for trial, outcome in zip(trials, run_jobs(jobs, self.kit, self.workers, self.cache, title=title)):
+            trial.result = size_result(outcome)
+
+    def job(self, trial: Trial, passes: dict) -> Job:
+        one, entry = trial.measurement.one, trial.measurement.entry
+        found = passes[pass_key(one.strike, trial.measurement.vdd, trial.switch)]
+        deck = inject.render_size(entry.netlist, entry.spec, one, strike.Conditions(vdd=trial.measurement.vdd),
+                                  ngspice.header_lines(self.kit, self.process),
+                                  ngspice.model_lines(self.kit, self.process), trial.switch, trial.csn_ff,
+                                  found.w_pass_ps, trial.t_step_ps)
+        return Job(trial.label, deck, self.process, inject.parse_size)
+
+
+class Recorded:
+    """Reads every outcome from the committed tables instead of ngspice; one it lacks stops the sizing."""
+
+    def __init__(self, passes: dict, trials: dict):
+        self.recorded_passes, self.recorded_trials = passes, trials
+
+    def passes(self, wanted: list[tuple[str, float, Switch]], title: str) -> dict:
+        found = {}
+        for injection, vdd, switch in wanted:
+            key = pass_key(injection, vdd, switch)
+            if key not in self.recorded_passes:
+                raise SizingError(f"W_pass of {injection} {switch.text} um at {vdd:.2f} V is not in the committed "
+                                  f"injector_pass.csv")
+            found[key] = self.recorded_passes[key]
+        return found
+
+    def trials(self, trials: list[Trial], passes: dict, title: str) -> None:
+        for trial in trials:
+            key = trial_key(trial.measurement.key, trial.csn_ff, trial.switch, trial.t_step_ps)
+            if key not in self.recorded_trials:
+                raise SizingError(f"{trial.label} is not in the committed sc_trials.csv")
+            trial.result = self.recorded_trials[key]
+
+
+def trial_key(measurement: tuple, csn_ff: float, switch: Switch, t_step_ps: float) -> tuple:
+    return (*measurement, f"{csn_ff:g}", f"{switch.width_um:g}", f"{switch.length_um:g}", f"{t_step_ps:g}")
+
+
+def characterise(simulation, supplies, title: str = "injector characterisation") -> dict:
+    """W_pass of the chain for every listed switch candidate at every supply."""
+    wanted = [(injection, vdd, switch) for vdd in supplies for injection in ("nmos", "pmos")
+              for switch in inject.candidates(injection)]
+    return simulation.passes(wanted, title)
+
+
+# ----------------------------------------------------------------------------
+# Trials against the rule, in one deck or in both
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Sizing:
+    passes: dict
+    csn_ff: float | None
+    chosen: dict = field(default_factory=dict)         # key -> Choice
+    unserved: dict = field(default_factory=dict)       # key -> reason
+    served_by_csn: dict = field(default_factory=dict)  # C_SN -> keys served, recomputed where it was
+    abandoned: dict = field(default_factory=dict)      # C_SN -> first unserved key, or None
+    recomputed: dict = field(default_factory=dict)     # C_SN -> (chosen, unserved) of its recompute
+    log: list = field(default_factory=list)            # (kind, trial) in the order run
+
+
+@dataclass(frozen=True)
+class Bracket:
+    """Two neighbouring listed widths of one length: the narrower late, the wider early."""
+    narrow: Switch
+    wide: Switch
+
+    @property
+    def text(self) -> str:
+        return f"{self.narrow.text} to {self.wide.text} um"
+
+
+@dataclass(frozen=True)
+class Tried:
+    """One size at one step, with its trial in the stepping deck when both decks must agree."""
+    trial: Trial
+    coarse: Trial
+    verdict: str
+
+
+@dataclass(frozen=True)
+class Served:
+    tried: Tried
+    bracket: Bracket | None
+
+
+@dataclass(frozen=True)
+class Choice:
+    switch: Switch
+    coarse: Trial
+    fine: Trial
+    moves: int
+    resized: bool
+    bracket: Bracket | None = None
+
+
+def agreed(trial: Trial, coarse: Trial) -> str:
+    """Verdict of a size that must meet the rule in both decks; the finer deck's miss decides the direction."""
+    if FAILED in (trial.verdict, coarse.verdict):
+        return FAILED
+    if trial.verdict != SERVED:
+        return trial.verdict
+    return coarse.verdict
+
+
+class Sizer:
+    """Runs trials through a simulation, judges them and keeps the log."""
+
+    def __init__(self, simulation, found: Sizing):
+        self.simulation, self.found = simulation, found
+
+    def need_passes(self, sizes: list[tuple[str, float, Switch]], title: str) -> None:
+        wanted, seen = [], set()
+        for injection, vdd, switch in sizes:
+            key = pass_key(injection, vdd, switch)
+            if key not in self.found.passes and key not in seen:
+                seen.add(key)
+                wanted.append((injection, vdd, switch))
+        if wanted:
+            self.found.passes.update(self.simulation.passes(wanted, title))
+
+    def try_sizes(self, sizes: list[tuple[Measurement, Switch]], csn_ff: float, step_ps: float, kind: str,
+                  both: bool = False) -> list[Tried]:
+        """Each size at this step; with both, also in the stepping deck, and served only when both serve."""
+        trials = [Trial(item, csn_ff, switch, step_ps) for item, switch in sizes]
+        confirm = [Trial(item, csn_ff, switch, COARSE_STEP_PS) for item, switch in sizes] \
+            if both and step_ps != COARSE_STEP_PS else []
+        self.need_passes([(item.one.strike, item.vdd, switch) for item, switch in sizes],
+                         f"W_pass of refined widths at C_SN {csn_ff:g} fF")
+        self.simulation.trials(trials + confirm, self.found.passes, f"{kind} at C_SN {csn_ff:g} fF")
+        for trial in trials + confirm:
+            trial.verdict = judge(trial, self.found.passes)
+        self.found.log.extend((kind, trial) for trial in trials)
+        self.found.log.extend(("confirm", trial) for trial in confirm)
+        if not confirm:
+            return [Tried(trial, trial, trial.verdict) for trial in trials]
+        return [Tried(trial, coarse, agreed(trial, coarse)) for trial, coarse in zip(trials, confirm)]
+
+    # ------------------------------------------------------------------------
+    # Listed candidates, then refinement
+    # ------------------------------------------------------------------------
+
+    def size_at(self, group: list, csn_ff: float, step_ps: float = COARSE_STEP_PS, kind: str = "size",
+                both: bool = False) -> dict:
+        """The size that serves each measurement at this C_SN: listed candidates weakest first, then widths
+        refined between bracketing neighbours."""
+        served, open_ = {}, list(group)
+        verdicts = {item.key: {} for item in group}
+        for index in range(max(len(inject.candidates(injection)) for injection in ("nmos", "pmos"))):
+            sizes = [(item, inject.candidates(item.one.strike)[index]) for item in open_
+                     if index < len(inject.candidates(item.one.strike))]
+            if not sizes:
+                break
+            for tried in self.try_sizes(sizes, csn_ff, step_ps, kind, both):
+                key = tried.trial.measurement.key
+                verdicts[key][tried.trial.switch] = tried.verdict
+                if tried.verdict == SERVED:
+                    served[key] = Served(tried, None)
+            open_ = [item for item in open_ if item.key not in served]
+
+        bracketed = [(item, brackets(verdicts[item.key], item.one.strike)) for item in open_]
+        served.update(self.refine(bracketed, csn_ff, step_ps, "refine" if kind == "size" else f"{kind}-refine",
+                                  both))
+        return served
+
+    def refine(self, bracketed: list, csn_ff: float, step_ps: float, kind: str, both: bool) -> dict:
+        """Log-scale bisection of the width inside each bracket, longest length first, at most
+        REFINE_HALVINGS halvings a bracket; the first width that meets the rule is taken."""
+        states = [Refining(item, list(found)) for item, found in bracketed if found]
+        served = {}
+        while True:
+            active = [state for state in states if state.next_width() is not None]
+            if not active:
+                return served
+            tried = self.try_sizes([(state.item, state.next_width()) for state in active], csn_ff, step_ps, kind,
+                                   both)
+            for state, one in zip(active, tried):
+                if one.verdict == SERVED:
+                    served[state.item.key] = Served(one, state.bracket)
+                    state.close()
+                else:
+                    state.advance(one.verdict)
+
+    def size_ordered(self, ordered: list, csn_ff: float, window: int) -> tuple[dict, object]:
+        """size_at over the measurements in the given order, a window at a time.
+
+        Stops after the first window that holds a measurement that neither a listed nor a refined width
+        serves, and returns the first such key with the sizes found so far; the key is None when all are served.
+        """
+        if window < 1:
+            raise ValueError(f"window {window!r} must be at least 1")
+        served = {}
+        for start in range(0, len(ordered), window):
+            part = ordered[start:start + window]
+            served.update(self.size_at(part, csn_ff))
+            missing = [item.key for item in part if item.key not in served]
+            if missing:
+                return served, missing[0]
+        return served, None
+
+    # ------------------------------------------------------------------------
+    # Recompute at a tenth of the step ceiling
+    # ------------------------------------------------------------------------
+
+    def recompute(self, items: dict, csn_ff: float, sized: dict) -> tuple[dict, dict]:
+        """Reruns each chosen size at the fine step and keeps it only where both decks meet the rule.
+
+        A listed size that misses moves to its neighbour, each candidate once; a refined one is refined again
+        between the same pair at the fine step; a node with no untried neighbour is sized again over the whole
+        list at the fine step. A node that none of these serves is unserved at this C_SN.
+        """
+        chosen, unserved = {}, {}
+        moves = {key: 0 for key in sized}
+        tried = {key: {served.tried.trial.switch} for key, served in sized.items()}
+        open_ = {key: served.tried.trial.switch for key, served in sized.items()}
+        again, exhausted = [], []
+        while open_:
+            outcomes = self.try_sizes([(items[key], switch) for key, switch in open_.items()], csn_ff,
+                                      FINE_STEP_PS, "recompute", both=True)
+            following = {}
+            for one in outcomes:
+                key, switch = one.trial.measurement.key, one.trial.switch
+                if one.verdict == SERVED:
+                    bracket = sized[key].bracket if switch == sized[key].tried.trial.switch else None
+                    chosen[key] = Choice(switch, one.coarse, one.trial, moves[key], False, bracket)
+                    continue
+                if one.verdict == FAILED:
+                    failed = one.trial if one.trial.verdict == FAILED else one.coarse
+                    unserved[key] = f"recompute of {switch.text} um failed: {failed.result.error}"
+                    continue
+                if switch not in inject.candidates(switch.injection):
+                    again.append(key)
+                    continue
+                listed = inject.candidates(switch.injection)
+                moved = move(listed.index(switch), one.verdict, len(listed))
+                if moved is None or listed[moved] in tried[key]:
+                    exhausted.append(key)
+                    continue
+                tried[key].add(listed[moved])
+                moves[key] += 1
+                following[key] = listed[moved]
+            open_ = following
+
+        # refined sizes, refined again between the same pair
+        if again:
+            found = self.refine([(items[key], [sized[key].bracket]) for key in again], csn_ff, FINE_STEP_PS,
+                                "recompute-refine", both=True)
+            for key in again:
+                if key in found:
+                    chosen[key] = Choice(found[key].tried.trial.switch, found[key].tried.coarse,
+                                         found[key].tried.trial, moves[key], False, found[key].bracket)
+                else:
+                    unserved[key] = (f"no width between {sized[key].bracket.text} meets the rule in both decks at "
+                                     f"C_SN {csn_ff:g} fF at the recompute's step of {FINE_STEP_PS:g} ps")
+
+        # whole list again at the fine step
+        if exhausted:
+            found = self.size_at([items[key] for key in exhausted], csn_ff, FINE_STEP_PS, "resize", both=True)
+            for key in exhausted:
+                if key in found:
+                    chosen[key] = Choice(found[key].tried.trial.switch, found[key].tried.coarse,
+                                         found[key].tried.trial, moves[key], True, found[key].bracket)
+                else:
+                    unserved[key] = (f"no candidate meets the rule in both decks at C_SN {csn_ff:g} fF at the "
+                                     f"recompute's step of {FINE_STEP_PS:g} ps after {moves[key]} moves")
+        return chosen, unserved
+
+
+def brackets(verdicts: dict, injection: str) -> list[Bracket]:
+    """Neighbouring listed widths of one length whose narrower is late and wider early, longest length first."""
+    widths, lengths = inject.listed_sizes(injection)
+    found = []
+    for length in sorted(lengths, reverse=True):
+        for narrow, wide in zip(sorted(widths), sorted(widths)[1:]):
+            pair = Bracket(Switch(injection, narrow, length), Switch(injection, wide, length))
+            if verdicts.get(pair.narrow) == LATE and verdicts.get(pair.wide) == EARLY:
+                found.append(pair)
+    return found
+
+
+def midpoint(narrow_um: float, wide_um: float) -> float | None:
+    """Geometric mean of two widths at 0.01 um, or None when no such width lies strictly between them."""
+    middle = round(math.sqrt(narrow_um * wide_um), inject.REFINE_DIGITS)
+    return middle if narrow_um < middle < wide_um else None
+
+
+@dataclass
+class Refining:
+    """One measurement's refinement: its brackets in turn, and the current bounds of the width."""
+    item: Measurement
+    waiting: list
+    bracket: Bracket | None = None
+    narrow_um: float = 0.0
+    wide_um: float = 0.0
+    halvings: int = 0
+    width: Switch | None = None
+
+    def next_width(self) -> Switch | None:
+        """The width to try next, kept until advance or close; None when every bracket is spent."""
+        while self.width is None:
+            if self.bracket is None:
+                if not self.waiting:
+                    return None
+                self.bracket = self.waiting.pop(0)
+                self.narrow_um, self.wide_um = self.bracket.narrow.width_um, self.bracket.wide.width_um
+                self.halvings = 0
+            middle = midpoint(self.narrow_um, self.wide_um)
+            if self.halvings < inject.REFINE_HALVINGS and middle is not None:
+                self.width = Switch(self.bracket.narrow.injection, middle, self.bracket.narrow.length_um)
+            else:
+                self.bracket = None
+        return self.width
+
+    def advance(self, verdict: str) -> None:
+        self.halvings += 1
+        if verdict == EARLY:
+            self.wide_um = self.width.width_um
+        elif verdict == LATE:
+            self.narrow_um = self.width.width_um
+        else:
+            self.bracket = None
+        self.width = None
+
+    def close(self) -> None:
+        self.waiting, self.bracket, self.width = [], None, None
+
+
+# ----------------------------------------------------------------------------
+# Adoption
 # ----------------------------------------------------------------------------
 
 def adopt(served_by_csn: dict[float, set]) -> float | None:
@@ -239,113 +558,38 @@ def move(index: int, verdict: str, count: int) -> int | None:
     return moved if 0 <= moved < count else None
 
 
-@dataclass
-class Sizing:
-    passes: dict
-    csn_ff: float | None
-    chosen: dict = field(default_factory=dict)         # key -> Choice
-    unserved: dict = field(default_factory=dict)       # key -> reason
-    served_by_csn: dict = field(default_factory=dict)  # C_SN -> keys served at the sizing step
-    abandoned: dict = field(default_factory=dict)      # C_SN -> first unserved key, or None
-    recomputed: dict = field(default_factory=dict)     # C_SN -> (chosen, unserved) of its recompute
-    log: list = field(default_factory=list)
+def decide(served_by_csn: dict, recomputed: dict, settle) -> float:
+    """The C_SN adopted after the recompute (architecture 4.3).
 
-
-@dataclass(frozen=True)
-class Choice:
-    switch: Switch
-    coarse: Trial | None
-    fine: Trial
-    moves: int
-    resized: bool
-
-
-def recompute(items: dict, csn_ff: float, indices: dict, coarse: dict, run, log: list):
-    """Reruns each chosen size at a tenth of the step ceiling, moving a failing node to its neighbour.
-
-    Each candidate is tried once; a node whose needed neighbour is missing or tried is sized again over
-    the whole list at the fine step, and one that none serves there is unserved at this C_SN.
+    The least C_SN that serves every servable measurement, or else the one that serves the most, the smaller
+    on a tie. A C_SN not recomputed yet counts its stepping measurements; it is recomputed, which replaces its
+    count, and the choice is made again until it falls on a recomputed C_SN.
     """
-    chosen, unserved, moves = {}, {}, {key: 0 for key in indices}
-    tried = {key: {index} for key, index in indices.items()}
-    open_, exhausted = dict(indices), []
-    fine_step = inject.T_STEP_PS * inject.RECOMPUTE_SHARE
-    while open_:
-        trials = [Trial(items[key], csn_ff, inject.candidates(items[key].one.strike)[index], fine_step)
-                  for key, index in open_.items()]
-        run(trials, f"recompute at C_SN {csn_ff:g} fF")
-        log.extend(("recompute", trial) for trial in trials)
-        following = {}
-        for trial in trials:
-            key, index = trial.measurement.key, open_[trial.measurement.key]
-            if trial.verdict == SERVED:
-                chosen[key] = Choice(trial.switch, coarse.get((key, index)), trial, moves[key], False)
-                continue
-            if trial.verdict == "error":
-                unserved[key] = f"recompute of {trial.switch.text} um failed: {trial.outcome.error}"
-                continue
-            moved = move(index, trial.verdict, len(inject.candidates(trial.measurement.one.strike)))
-            if moved is None or moved in tried[key]:
-                exhausted.append(key)
-                continue
-            tried[key].add(moved)
-            moves[key] += 1
-            following[key] = moved
-        open_ = following
-
-    # whole list again at the fine step
-    if exhausted:
-        trials_before = len(log)
-        again = size_at([items[key] for key in exhausted], csn_ff, run, log, fine_step, "resize")
-        for key in exhausted:
-            if key in again:
-                index = again[key]
-                fine = next(trial for kind, trial in log[trials_before:]
-                            if trial.measurement.key == key and trial.verdict == SERVED)
-                chosen[key] = Choice(fine.switch, coarse.get((key, index)), fine, moves[key], True)
-            else:
-                unserved[key] = (f"no candidate meets the rule at C_SN {csn_ff:g} fF at the recompute's step of "
-                                 f"{fine_step:g} ps after {moves[key]} moves")
-    return chosen, unserved
+    while True:
+        csn_ff = adopt(served_by_csn)
+        if csn_ff is None:
+            csn_ff = max(served_by_csn, key=lambda csn: (len(served_by_csn[csn]), -csn))
+        if csn_ff in recomputed:
+            return csn_ff
+        settle(csn_ff)
 
 
-def reached(trial: Trial) -> str:
-    if trial.outcome is None or not trial.outcome.ok:
-        return f"error: {trial.outcome.error if trial.outcome else 'not run'}"
-    result = trial.outcome.value
-    if result.upset_at_pass:
-        return f"upset at W_pass, on-time {result.runs[0].on_ps:.1f} ps"
-    if result.least_on_ps is None:
-        return f"held at on-time {result.runs[-1].on_ps:.1f} ps"
-    return f"least upsetting on-time {result.least_on_ps:.1f} ps"
-
-
-def coarse_trials(log: list, csn_ff: float) -> dict:
-    found = {}
-    for kind, trial in log:
-        if trial.csn_ff == csn_ff and kind == "size":
-            index = inject.candidates(trial.measurement.one.strike).index(trial.switch)
-            found[(trial.measurement.key, index)] = trial
-    return found
-
-
-def choose(ordered: list, run, found: Sizing, window: int) -> None:
+def choose(ordered: list, simulation, found: Sizing, window: int) -> None:
     """C_SN ascending with pruning, then the fallback of sizing every C_SN in full (architecture 4.3)."""
+    sizer = Sizer(simulation, found)
     items = {item.key: item for item in ordered}
-    indices_by_csn = {}
+    sized = {}
 
     def settle(csn_ff):
-        chosen, unserved = recompute(items, csn_ff, indices_by_csn[csn_ff], coarse_trials(found.log, csn_ff),
-                                     run, found.log)
+        chosen, unserved = sizer.recompute(items, csn_ff, sized[csn_ff])
         found.recomputed[csn_ff] = (chosen, unserved)
         found.served_by_csn[csn_ff] = set(chosen)
         return chosen, unserved
 
     # ascending, abandoned at the first unserved measurement
     for csn_ff in inject.CSN_FF + inject.CSN_EXTRA_FF:
-        indices, first = size_ordered(ordered, csn_ff, run, found.log, window)
-        indices_by_csn[csn_ff] = indices
-        found.served_by_csn[csn_ff] = set(indices)
+        sized[csn_ff], first = sizer.size_ordered(ordered, csn_ff, window)
+        found.served_by_csn[csn_ff] = set(sized[csn_ff])
         found.abandoned[csn_ff] = first
         if first is not None:
             continue
@@ -355,38 +599,25 @@ def choose(ordered: list, run, found: Sizing, window: int) -> None:
             return
 
     # every C_SN in full
-    for csn_ff in indices_by_csn:
+    for csn_ff in sized:
         if found.abandoned[csn_ff] is None:
             continue
         tried = {trial.measurement.key for kind, trial in found.log if kind == "size" and trial.csn_ff == csn_ff}
-        rest = [item for item in ordered if item.key not in tried]
-        indices_by_csn[csn_ff].update(size_at(rest, csn_ff, run, found.log))
-        found.served_by_csn[csn_ff] = set(indices_by_csn[csn_ff])
+        sized[csn_ff].update(sizer.size_at([item for item in ordered if item.key not in tried], csn_ff))
+        found.served_by_csn[csn_ff] = set(sized[csn_ff])
 
-    # adoption, again without the recompute's unserved nodes
-    while True:
-        csn_ff = adopt(found.served_by_csn)
-        if csn_ff is None:
-            csn_ff = max(found.served_by_csn, key=lambda csn: (len(found.served_by_csn[csn]), -csn))
-        if csn_ff in found.recomputed:
-            found.csn_ff, found.chosen = csn_ff, found.recomputed[csn_ff][0]
-            found.unserved.update(found.recomputed[csn_ff][1])
-            return
-        settle(csn_ff)
+    # adoption on recomputed counts
+    csn_ff = decide(found.served_by_csn, found.recomputed, settle)
+    found.csn_ff, found.chosen = csn_ff, found.recomputed[csn_ff][0]
+    found.unserved.update(found.recomputed[csn_ff][1])
 
 
-def size(kit: Kit, loops: dict, supplies, workers: int, cache: Cache, de_qcrit: dict,
-         window: int | None = None) -> Sizing:
+def size(simulation, loops: dict, supplies, de_qcrit: dict, window: int = SIZING_WINDOW) -> Sizing:
     """Characterises the chains, sizes every measurement and adopts one C_SN after its recompute."""
     items   = {item.key: item for item in measurements(loops, supplies)}
     ordered = descending(list(items.values()), de_qcrit)
-    passes  = characterise(kit, supplies, workers, cache)
-    found   = Sizing(passes, None)
-
-    def run(trials, title):
-        run_trials(kit, trials, passes, workers, cache, title)
-
-    choose(ordered, run, found, window or SIZING_WINDOW * workers)
+    found   = Sizing(characterise(simulation, supplies), None)
+    choose(ordered, simulation, found, window)
     for key in items:
         if key not in found.chosen and key not in found.unserved:
             found.unserved[key] = unserved_reason(key, found)
@@ -415,25 +646,53 @@ def read_de_qcrit(path: Path) -> dict:
 
 
 def unserved_reason(key: tuple, found: Sizing) -> str:
+    """Where a measurement was served, and what every width reached at the adopted C_SN in the stepping deck."""
     served_at = [f"{csn:g}" for csn, keys in sorted(found.served_by_csn.items()) if key in keys]
-    trials = [trial for kind, trial in found.log if kind == "size" and trial.measurement.key == key
+    trials = [trial for kind, trial in found.log if kind in ("size", "refine") and trial.measurement.key == key
               and trial.csn_ff == found.csn_ff]
-    reached_text = "; ".join(f"{trial.switch.text} um: {reached(trial)}" for trial in trials)
+    reached_text = "; ".join(f"{trial.switch.text} um{'' if kind_listed(trial.switch) else ' refined'}: "
+                             f"{reached(trial)}" for trial in trials)
     where = f"served only at C_SN {', '.join(served_at)} fF" if served_at else "served at no C_SN"
     return f"{where}; at the adopted {found.csn_ff:g} fF: {reached_text or 'not tried'}"
+
+
+def kind_listed(switch: Switch) -> bool:
+    return switch in inject.candidates(switch.injection)
 
 
 # ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
 
+def pass_rows(passes: dict) -> list[dict]:
+    rows = []
+    for (injection, vdd, width, length), found in sorted(passes.items(), key=lambda item: (
+            item[0][0], -float(item[0][1]), width_order(item[0]))):
+        rows.append({
+            "injection":      injection,
+            "vdd_v":          vdd,
+            "chain_supply_v": vdd if injection == "nmos" else f"{inject.VCC_H_V:g}",
+            "switch_w_um":    f"{width:g}",
+            "switch_l_um":    f"{length:g}",
+            "w_pass_ps":      f"{found.w_pass_ps:.3f}",
+            "on_pass_ps":     f"{found.on_pass_ps:.3f}",
+            "peak_v":         f"{found.peak_v:.3f}",
+            "deck_sha":       found.deck_sha,
+        })
+    return rows
+
+
+def width_order(key: tuple) -> tuple:
+    injection, _, width, length = key
+    return (Switch(injection, width, length).ratio, width)
+
+
 def sizing_rows(found: Sizing, items: dict) -> list[dict]:
     rows = []
     for key in sorted(found.chosen, key=lambda key: (key[0], -float(key[3]), key[1], -key[2])):
         choice = found.chosen[key]
-        switch, coarse, fine = choice.switch, choice.coarse, choice.fine
-        item  = items[key]
-        found_pass = found.passes[pass_key(item.one.strike, item.vdd, switch)]
+        item   = items[key]
+        found_pass = found.passes[pass_key(item.one.strike, item.vdd, choice.switch)]
         rows.append({
             "cell":             item.entry.spec.name,
             "loop":             item.one.loop.name,
@@ -443,24 +702,27 @@ def sizing_rows(found: Sizing, items: dict) -> list[dict]:
             "strike":           item.one.strike,
             "vdd_v":            f"{item.vdd:.2f}",
             "csn_ff":           f"{found.csn_ff:g}",
-            "switch_w_um":      f"{switch.width_um:g}",
-            "switch_l_um":      f"{switch.length_um:g}",
+            "switch_w_um":      f"{choice.switch.width_um:g}",
+            "switch_l_um":      f"{choice.switch.length_um:g}",
             "vcch_v":           f"{inject.VCC_H_V:g}",
             "w_pass_ps":        f"{found_pass.w_pass_ps:.3f}",
             "on_pass_ps":       f"{found_pass.on_pass_ps:.3f}",
-            "least_on_ps":      f"{coarse.least_on_ps:.3f}" if coarse and coarse.least_on_ps else "",
-            "recomputed_on_ps": f"{fine.least_on_ps:.3f}",
+            "least_on_ps":      f"{choice.coarse.least_on_ps:.3f}",
+            "recomputed_on_ps": f"{choice.fine.least_on_ps:.3f}",
             "moves":            choice.moves,
             "resized":          int(choice.resized),
-            "deck_sha":         fine.outcome.job.sha,
+            "refined_between":  (f"{choice.bracket.narrow.text} {choice.bracket.wide.text}"
+                                 if not kind_listed(choice.switch) else ""),
+            "deck_sha":         choice.fine.result.deck_sha,
         })
     return rows
 
 
-def trial_rows(found: Sizing) -> list[dict]:
+def log_rows(found: Sizing) -> list[dict]:
+    """Every trial in the order run, with its pass, cache hit and time: the run's own log."""
     rows = []
     for kind, trial in found.log:
-        item = trial.measurement
+        item, result = trial.measurement, trial.result
         on_pass = found.passes[pass_key(item.one.strike, item.vdd, trial.switch)].on_pass_ps
         least = trial.least_on_ps
         rows.append({
@@ -469,18 +731,44 @@ def trial_rows(found: Sizing) -> list[dict]:
             "switch_w_um": f"{trial.switch.width_um:g}", "switch_l_um": f"{trial.switch.length_um:g}",
             "t_step_ps": f"{trial.t_step_ps:g}", "on_pass_ps": f"{on_pass:.3f}",
             "least_on_ps": f"{least:.3f}" if least else "", "verdict": trial.verdict,
-            "cached": int(trial.outcome.cached), "seconds": f"{trial.outcome.seconds:.2f}",
-            "transients": len(trial.outcome.value.runs) if trial.outcome.ok else "",
-            "error": trial.outcome.error or "", "deck_sha": trial.outcome.job.sha,
+            "cached": int(result.cached), "seconds": f"{result.seconds:.2f}", "transients": result.transients,
+            "error": result.error, "deck_sha": result.deck_sha,
         })
     return rows
+
+
+def outcome_rows(found: Sizing) -> list[dict]:
+    """One row for each distinct trial: how its deck ended, which is all that the sizing's decisions read.
+
+    The deck hash is kept for the recompute's step only, whose decks the sizing file names; the stepping
+    deck's trials are not hashed (about 20,000 renders).
+    """
+    rows = {}
+    for _, trial in found.log:
+        item, result = trial.measurement, trial.result
+        key = trial_key(item.key, trial.csn_ff, trial.switch, trial.t_step_ps)
+        rows.setdefault(key, {
+            "cell": item.entry.spec.name, "role": item.one.node.role, "state": item.one.state,
+            "strike": item.one.strike, "vdd_v": f"{item.vdd:.2f}", "csn_ff": f"{trial.csn_ff:g}",
+            "switch_w_um": f"{trial.switch.width_um:g}", "switch_l_um": f"{trial.switch.length_um:g}",
+            "t_step_ps": f"{trial.t_step_ps:g}", "ended": result.ended,
+            "on_ps": "" if result.on_ps is None else f"{result.on_ps:.3f}", "error": result.error,
+            "deck_sha": result.deck_sha if trial.t_step_ps == FINE_STEP_PS else "",
+        })
+    return [rows[key] for key in sorted(rows, key=outcome_order)]
+
+
+def outcome_order(key: tuple) -> tuple:
+    cell, role, state, vdd, csn, width, length, step = key
+    return (cell, role, state, -float(vdd), float(csn), -float(length), float(width), -float(step))
 
 
 def write_sizing(found: Sizing, loops: dict, supplies, folder: Path) -> None:
     items = {item.key: item for item in measurements(loops, supplies)}
     write_csv(folder / "injector_pass.csv", PASS_COLUMNS, pass_rows(found.passes))
     write_csv(folder / "sc_sizing.csv", SIZING_COLUMNS, sizing_rows(found, items))
-    write_csv(folder / "sc_sizing_trials.csv", TRIAL_COLUMNS, trial_rows(found))
+    write_csv(folder / "sc_trials.csv", OUTCOME_COLUMNS, outcome_rows(found))
+    write_csv(folder / "sc_sizing_log.csv", LOG_COLUMNS, log_rows(found))
     write_csv(folder / "sc_sizing_csn.csv", CSN_COLUMNS, csn_rows(found, items))
     write_csv(folder / "sc_unserved.csv", UNSERVED_COLUMNS, [
         {"cell": key[0], "role": key[1], "net": items[key].one.node.net, "state": key[2],
@@ -548,40 +836,45 @@ def record_key(where: str, row: dict) -> tuple:
             f"{_positive(where, row, 'vdd_v'):.2f}")
 
 
-def read_adopted(folder: Path) -> tuple[dict, dict]:
-    """The committed sizing by measurement key, and the committed reasons of unserved measurements."""
+def read_passes(folder: Path) -> dict:
+    """W_pass rows of the committed sizing by injection, supply and switch; a size off the grid fails."""
     passes = {}
-    path = folder / "injector_pass.csv"
-    for where, row in _read(path, PASS_COLUMNS):
+    for where, row in _read(folder / "injector_pass.csv", PASS_COLUMNS):
         injection = (row["injection"] or "").strip()
         if injection not in ("nmos", "pmos"):
             raise SizingError(f"{where}: injection {injection!r} is neither nmos nor pmos")
-        key = (injection, f"{_positive(where, row, 'vdd_v'):.2f}",
-               _positive(where, row, "switch_w_um"), _positive(where, row, "switch_l_um"))
+        switch = Switch(injection, _positive(where, row, "switch_w_um"), _positive(where, row, "switch_l_um"))
+        if not inject.on_grid(switch):
+            raise SizingError(f"{where}: switch {switch.text} um is neither a {injection} candidate nor a width "
+                              f"refined between two of them")
+        key = pass_key(injection, _positive(where, row, "vdd_v"), switch)
         if key in passes:
-            raise SizingError(f"{where}: {key} is listed twice")
-        passes[key] = (_positive(where, row, "w_pass_ps"), _positive(where, row, "on_pass_ps"))
+            raise SizingError(f"{where}: {injection} {switch.text} um at {key[1]} V is listed twice")
+        passes[key] = Pass(_positive(where, row, "w_pass_ps"), _positive(where, row, "on_pass_ps"),
+                           _number(where, row, "peak_v"), (row["deck_sha"] or "").strip(), where)
+    return passes
 
+
+def read_adopted(folder: Path) -> tuple[dict, dict]:
+    """The committed sizing by measurement key, and the committed reasons of unserved measurements."""
+    passes = read_passes(folder)
     adopted, path = {}, folder / "sc_sizing.csv"
     sizes = set()
     for where, row in _read(path, SIZING_COLUMNS):
-        strike_type, state = (row["strike"] or "").strip(), (row["state"] or "").strip()
-        if (strike_type, state) not in (("nmos", "1"), ("pmos", "0")):
-            raise SizingError(f"{where}: strike {strike_type!r} does not go with state {state!r}")
-        vdd    = _positive(where, row, "vdd_v")
-        switch = Switch(strike_type, _positive(where, row, "switch_w_um"),
-                        _positive(where, row, "switch_l_um"))
-        if switch not in inject.candidates(strike_type):
-            raise SizingError(f"{where}: switch {switch.text} um is no {strike_type} candidate")
-        chain = passes.get(pass_key(strike_type, vdd, switch))
+        key    = record_key(where, row)
+        strike_type = strike_of(where, row)
+        switch = Switch(strike_type, _positive(where, row, "switch_w_um"), _positive(where, row, "switch_l_um"))
+        if not inject.on_grid(switch):
+            raise SizingError(f"{where}: switch {switch.text} um is neither a {strike_type} candidate nor a width "
+                              f"refined between two of them")
+        chain = passes.get(pass_key(strike_type, float(key[3]), switch))
         if chain is None:
-            raise SizingError(f"{where}: no W_pass of {strike_type} {switch.text} um at {vdd:.2f} V "
+            raise SizingError(f"{where}: no W_pass of {strike_type} {switch.text} um at {key[3]} V "
                               f"in injector_pass.csv")
         w_pass, on_pass = _positive(where, row, "w_pass_ps"), _positive(where, row, "on_pass_ps")
-        if (w_pass, on_pass) != chain:
+        if (w_pass, on_pass) != (chain.w_pass_ps, chain.on_pass_ps):
             raise SizingError(f"{where}: W_pass {w_pass:g} ps and on-time {on_pass:g} ps differ from "
                               f"injector_pass.csv")
-        key = ((row["cell"] or "").strip(), (row["role"] or "").strip(), int(state), f"{vdd:.2f}")
         if key in adopted:
             raise SizingError(f"{where}: {key} is listed twice")
         csn_ff = _positive(where, row, "csn_ff")
@@ -597,3 +890,67 @@ def read_adopted(folder: Path) -> tuple[dict, dict]:
             raise SizingError(f"{where}: {key} is both sized and unserved")
         unserved[key] = (row["reason"] or "").strip()
     return adopted, unserved
+
+
+def strike_of(where: str, row: dict) -> str:
+    """The strike type of a written row, which its stored state decides."""
+    strike_type, state = (row["strike"] or "").strip(), (row["state"] or "").strip()
+    if (strike_type, state) not in (("nmos", "1"), ("pmos", "0")):
+        raise SizingError(f"{where}: strike {strike_type!r} does not go with state {state!r}")
+    return strike_type
+
+
+def _number(where: str, row: dict, column: str) -> float:
+    text = (row.get(column) or "").strip()
+    try:
+        value = float(text)
+    except ValueError:
+        raise SizingError(f"{where}: {column} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SizingError(f"{where}: {column} {text!r} is not a finite number")
+    return value
+
+
+def read_outcomes(path: Path) -> dict:
+    """Committed trial outcomes by measurement, C_SN, switch and step ceiling."""
+    found = {}
+    for where, row in _read(path, OUTCOME_COLUMNS):
+        measurement = record_key(where, row)
+        strike_type = strike_of(where, row)
+        switch  = Switch(strike_type, _positive(where, row, "switch_w_um"), _positive(where, row, "switch_l_um"))
+        step_ps = _positive(where, row, "t_step_ps")
+        if step_ps not in (COARSE_STEP_PS, FINE_STEP_PS):
+            raise SizingError(f"{where}: step ceiling {step_ps:g} ps is neither the stepping deck's nor the "
+                              f"recompute's")
+        ended, error = (row["ended"] or "").strip(), (row["error"] or "").strip()
+        if ended not in (UPSET, UPSET_AT_PASS, HELD, FAILED):
+            raise SizingError(f"{where}: ended {ended!r} is none of {UPSET}, {UPSET_AT_PASS}, {HELD}, {FAILED}")
+        if (ended == FAILED) != bool(error):
+            raise SizingError(f"{where}: a failed trial must give its error, and only a failed one")
+        on_ps = None if ended == FAILED else _positive(where, row, "on_ps")
+        key = trial_key(measurement, _positive(where, row, "csn_ff"), switch, step_ps)
+        if key in found:
+            raise SizingError(f"{where}: trial {'/'.join(key)} is listed twice")
+        found[key] = Result(ended, on_ps, error=error, deck_sha=(row["deck_sha"] or "").strip())
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Sizing derived again from the committed outcomes
+# ----------------------------------------------------------------------------
+
+def derive(loops: dict, supplies, de_qcrit: dict, committed: Path, out: Path) -> Sizing:
+    """Runs the sizing loop on the committed outcomes and holds each derived file equal to the committed one."""
+    simulation = Recorded(read_passes(committed), read_outcomes(committed / "sc_trials.csv"))
+    found = size(simulation, loops, supplies, de_qcrit)
+    write_sizing(found, loops, supplies, out)
+    for name in DERIVED_FILES:
+        first, second = (committed / name).read_text().splitlines(), (out / name).read_text().splitlines()
+        for number, (left, right) in enumerate(zip(first, second), 1):
+            if left != right:
+                raise SizingError(f"{committed / name}:{number} differs from the sizing derived now, "
+                                  f"{out / name}:{number}: {left!r} against {right!r}")
+        if len(first) != len(second):
+            raise SizingError(f"{committed / name} holds {len(first)} lines and the sizing derived now "
+                              f"{len(second)}")
+    return found

@@ -276,6 +276,20 @@ def test_search_output_whose_held_charge_is_under_the_share_fails():
         inject.parse_search(200.0, "nmos")("\n".join(lines))
 
 
+def test_search_output_whose_held_charge_is_exactly_the_share_is_read():
+    lines = [run_line("step", 0, 60590, 0, v_final=0.049), run_line("step", 1, 62590, 1, v_final=0.05),
+             f"w_held = {60590:.12e}", "q_held = 1", f"w_upset = {62590:.12e}", "q_upset = 1", "siqra: done"]
+    result = inject.parse_search(200.0, "nmos")("\n".join(lines))
+    held, upset = inject.injected_fc(200.0, result.held), inject.injected_fc(200.0, result.upset)
+    assert held == inject.CHARGE_SHARE * upset
+
+
+def test_search_run_with_no_voltage_step_on_c_sn_is_read():
+    text, held, upset = search_output(charge_at=lambda w_fs: 0.0 if w_fs == 60590 else 0.05 * w_fs / 97000)
+    result = inject.parse_search(200.0, "nmos")(text)
+    assert result.runs[0].v_step == 0.0 and result.runs[0].charge_fc == 0.0
+
+
 def test_search_output_with_an_error_fails():
     text, _, _ = search_output()
     with pytest.raises(MeasureError, match="upset at the first width"):

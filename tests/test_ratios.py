@@ -7,7 +7,8 @@ import struct
 
 import pytest
 
-from siqra import ratios
+from siqra import pending, ratios
+from siqra.pending import PendingError
 from siqra.ratios import Pair, RatioError
 
 from conftest import ROOT
@@ -504,8 +505,8 @@ NO_VALUE_COLUMNS = ["cell", "role", "net", "state", "strike", "vdd_v", "reason"]
 
 
 def listed(tmp_path, records):
-    return ratios.read_no_value(write(tmp_path / "sc_no_value.csv", NO_VALUE_COLUMNS,
-                                      [{**record, "reason": "no injector size serves it"} for record in records]))
+    return pending.read_no_value(write(tmp_path / "sc_no_value.csv", NO_VALUE_COLUMNS,
+                                       [{**record, "reason": "no injector size serves it"} for record in records]))
 
 
 def test_measurement_listed_without_a_value_is_left_out_of_the_pairs(tmp_path):
@@ -529,5 +530,17 @@ def test_listed_measurement_that_is_no_node_fails(tmp_path):
 
 def test_no_value_list_without_its_reason_column_fails(tmp_path):
     path = write(tmp_path / "sc_no_value.csv", NO_VALUE_COLUMNS[:-1], [node(DFF, "slave.q", 1)])
-    with pytest.raises(RatioError, match="header lacks column reason"):
-        ratios.read_no_value(path)
+    with pytest.raises(PendingError, match="header lacks column reason"):
+        pending.read_no_value(path)
+
+
+def test_every_plot_has_the_size_its_panels_call_for(tmp_path):
+    pairs = WORKED + [made(0.3, "master.q", "pmos", vdd=1.28, marked=1, on_time=416.2)]
+    dpi, panel_width = 110, ratios.PANEL_WIDTH_IN * len(ratios.STRIKES)
+    histograms = ratios.plot_histograms(pairs, tmp_path / "ratios.png", "Qcrit ratio")
+    supplies = len({one.vdd for one in pairs})
+    height = min(ratios.PANEL_HEIGHT_IN, ratios.FIGURE_HEIGHT_IN / supplies) * supplies
+    assert png_size(histograms) == (round(panel_width * dpi), round(height * dpi))
+    [qcrit] = [path for path in ratios.plot_qcrit_vdd(pairs, tmp_path) if path.name == "qcrit_vdd_dfxtp_1.png"]
+    assert png_size(qcrit) == (round(panel_width * dpi), round(3.6 * dpi))
+    assert png_size(ratios.plot_ratio_on_time(pairs, tmp_path / "on.png")) == (round(6.4 * dpi), round(4.4 * dpi))

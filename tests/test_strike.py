@@ -242,3 +242,8 @@ def test_forced_points_fine_then_tenth_of_tau_f():
 def test_forced_points_follow_tau_f():
     assert strike.forced_points(1e-10, 50e-12)[13] - strike.forced_points(1e-10, 50e-12)[12] == \
         pytest.approx(5e-12)
+
+
+def test_forced_point_that_lands_on_five_fall_times_is_kept():
+    points = strike.forced_points(1e-10, 3e-12)
+    assert points[-1] == pytest.approx(1e-10 + 15e-12, abs=1e-18)
