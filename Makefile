@@ -7,11 +7,11 @@ WORKERS  ?= 2
 STAMP    := build/extracted/.extracted
 DE_TABLE ?= build/study/full/qcrit_de.csv
 
-SIZING_FILES := injector_pass.csv sc_sizing.csv sc_sizing_csn.csv sc_unserved.csv
+SIZING_FILES := injector_pass.csv sc_sizing.csv sc_sizing_csn.csv sc_unserved.csv sc_trials.csv
 SC_FILES     := qcrit_sc.csv sc_no_value.csv
 REPORTS      := build/reports/sc
 
-.PHONY: setup netlists study de-table sizing sc-table sc-reports hashes sc-sample test
+.PHONY: setup netlists study de-table sizing derive sc-table sc-reports hashes sc-sample test
 
 # set-up
 setup:
@@ -25,8 +25,8 @@ netlists: setup
 $(STAMP):
 	$(MAKE) netlists
 
-# full study of the built methods, with the node report
-study: de-table sizing sc-table sc-reports sc-sample
+# full study of the built methods with the committed sizing, with the node report
+study: de-table sc-table sc-reports sc-sample
 	$(PYTHON) -m siqra --workers $(WORKERS) nodes
 
 # double-exponential table over the supply grid, held against the pending list
@@ -38,6 +38,10 @@ de-table: setup $(STAMP)
 sizing: setup $(STAMP)
 	$(PYTHON) -m siqra --workers $(WORKERS) size --scope full --out build/sizing
 	cp $(addprefix build/sizing/,$(SIZING_FILES)) results/
+
+# sizing derived again from the committed trial outcomes, without ngspice, held equal to the committed files
+derive: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) derive --results results --out build/derived
 
 # switched-capacitor table of the whole grid with the committed sizing, committed in results/
 sc-table: setup $(STAMP)

@@ -290,12 +290,6 @@ class Tried:
 
 
 @dataclass(frozen=True)
-class Served:
-    tried: Tried
-    bracket: Bracket | None
-
-
-@dataclass(frozen=True)
 class Choice:
     switch: Switch
     coarse: Trial
@@ -303,6 +297,16 @@ class Choice:
     moves: int
     resized: bool
     bracket: Bracket | None = None
+
+
+@dataclass(frozen=True)
+class Served:
+    tried: Tried
+    bracket: Bracket | None
+
+    def choice(self, moves: int, resized: bool) -> Choice:
+        """The size as taken at the recompute, whose trial is the fine one."""
+        return Choice(self.tried.trial.switch, self.tried.coarse, self.tried.trial, moves, resized, self.bracket)
 
 
 def agreed(trial: Trial, coarse: Trial) -> str:
@@ -458,8 +462,7 @@ class Sizer:
                                 "recompute-refine", both=True)
             for key in again:
                 if key in found:
-                    chosen[key] = Choice(found[key].tried.trial.switch, found[key].tried.coarse,
-                                         found[key].tried.trial, moves[key], False, found[key].bracket)
+                    chosen[key] = found[key].choice(moves[key], resized=False)
                 else:
                     unserved[key] = (f"no width between {sized[key].bracket.text} meets the rule in both decks at "
                                      f"C_SN {csn_ff:g} fF at the recompute's step of {FINE_STEP_PS:g} ps")
@@ -469,8 +472,7 @@ class Sizer:
             found = self.size_at([items[key] for key in exhausted], csn_ff, FINE_STEP_PS, "resize", both=True)
             for key in exhausted:
                 if key in found:
-                    chosen[key] = Choice(found[key].tried.trial.switch, found[key].tried.coarse,
-                                         found[key].tried.trial, moves[key], True, found[key].bracket)
+                    chosen[key] = found[key].choice(moves[key], resized=True)
                 else:
                     unserved[key] = (f"no candidate meets the rule in both decks at C_SN {csn_ff:g} fF at the "
                                      f"recompute's step of {FINE_STEP_PS:g} ps after {moves[key]} moves")
@@ -817,13 +819,9 @@ def _read(path: Path, columns: list[str]) -> list[tuple[str, dict]]:
 
 
 def _positive(where: str, row: dict, column: str) -> float:
-    text = (row.get(column) or "").strip()
-    try:
-        value = float(text)
-    except ValueError:
-        raise SizingError(f"{where}: {column} {text!r} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise SizingError(f"{where}: {column} {text!r} is not a positive number")
+    value = _number(where, row, column)
+    if value <= 0:
+        raise SizingError(f"{where}: {column} {row[column].strip()!r} is not a positive number")
     return value
 
 

@@ -565,9 +565,10 @@ def test_double_exponential_qcrit_is_read_by_measurement(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("cell,role,state,vdd_v\n" + DE_LINE,                                  "header lacks column qcrit_fc"),
     (DE_HEADER + DE_LINE + DE_LINE,                                        "listed twice"),
-    (DE_HEADER + DE_LINE.replace("7.101", "nan"),                          "not a positive number"),
+    (DE_HEADER + DE_LINE.replace("7.101", "nan"),                          "not a finite number"),
+    (DE_HEADER + DE_LINE.replace("7.101", "-7.101"),                       "not a positive number"),
     (DE_HEADER + DE_LINE.replace(",1,1.80", ",x,1.80"),                    "state 'x' is neither 0 nor 1"),
-], ids=["no column", "twice", "nan", "state"])
+], ids=["no column", "twice", "nan", "negative", "state"])
 def test_garbled_double_exponential_table_fails(tmp_path, text, message):
     path = tmp_path / "qcrit_de.csv"
     path.write_text(text)
