@@ -133,10 +133,11 @@ def command_derive(args, kit) -> int:
     names, supplies = study.scope_cells(kit, "full", None)
     de_qcrit = sizing.read_de_qcrit(args.de_table)
     loops = study.find_loops(kit, names, args.workers, Cache())
-    found = sizing.derive(loops, supplies, de_qcrit, args.results, args.out)
+    found = sizing.derive(loops, supplies, de_qcrit, args.results, args.out, kit)
     print_sizing(found, args.out)
     print(f"{', '.join(sizing.DERIVED_FILES)} in {args.results} equal to the sizing derived now from the committed "
-          f"outcomes")
+          f"outcomes, and the deck of each of its {len(sizing.outcome_rows(found))} distinct trials equal to its "
+          f"committed hash")
     return 0
 
 

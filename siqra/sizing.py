@@ -119,6 +119,7 @@ class Result:
     cached: bool = False
     seconds: float = 0.0
     transients: int = 0
+    where: str = field(default="", compare=False)
 
     @property
     def least_on_ps(self) -> float | None:
@@ -220,10 +221,13 @@ class Ngspice:
 
 
 class Recorded:
-    """Reads every outcome from the committed tables instead of ngspice; one it lacks stops the sizing."""
+    """Reads every outcome from the committed tables instead of ngspice; one it lacks stops the sizing.
 
-    def __init__(self, passes: dict, trials: dict):
-        self.recorded_passes, self.recorded_trials = passes, trials
+    With a deck renderer, each trial's deck is rendered again and held to the hash committed with it.
+    """
+
+    def __init__(self, passes: dict, trials: dict, render: Ngspice | None = None):
+        self.recorded_passes, self.recorded_trials, self.render = passes, trials, render
 
     def passes(self, wanted: list[tuple[str, float, Switch]], title: str) -> dict:
         found = {}
@@ -241,6 +245,11 @@ class Recorded:
             if key not in self.recorded_trials:
                 raise SizingError(f"{trial.label} is not in the committed sc_trials.csv")
             trial.result = self.recorded_trials[key]
+            if self.render is not None:
+                rendered = self.render.job(trial, passes).sha
+                if rendered != trial.result.deck_sha:
+                    raise SizingError(f"{trial.result.where}: deck hash {trial.result.deck_sha!r} of {trial.label} "
+                                      f"differs from the deck rendered now, {rendered}; size again")
 
 
 def trial_key(measurement: tuple, csn_ff: float, switch: Switch, t_step_ps: float) -> tuple:
@@ -740,11 +749,8 @@ def log_rows(found: Sizing) -> list[dict]:
 
 
 def outcome_rows(found: Sizing) -> list[dict]:
-    """One row for each distinct trial: how its deck ended, which is all that the sizing's decisions read.
-
-    The deck hash is kept for the recompute's step only, whose decks the sizing file names; the stepping
-    deck's trials are not hashed (about 20,000 renders).
-    """
+    """One row for each distinct trial: how its deck ended, which is all that the sizing's decisions read,
+    and the hash of the deck that made it."""
     rows = {}
     for _, trial in found.log:
         item, result = trial.measurement, trial.result
@@ -755,7 +761,7 @@ def outcome_rows(found: Sizing) -> list[dict]:
             "switch_w_um": f"{trial.switch.width_um:g}", "switch_l_um": f"{trial.switch.length_um:g}",
             "t_step_ps": f"{trial.t_step_ps:g}", "ended": result.ended,
             "on_ps": "" if result.on_ps is None else f"{result.on_ps:.3f}", "error": result.error,
-            "deck_sha": result.deck_sha if trial.t_step_ps == FINE_STEP_PS else "",
+            "deck_sha": result.deck_sha,
         })
     return [rows[key] for key in sorted(rows, key=outcome_order)]
 
@@ -929,7 +935,7 @@ def read_outcomes(path: Path) -> dict:
         key = trial_key(measurement, _positive(where, row, "csn_ff"), switch, step_ps)
         if key in found:
             raise SizingError(f"{where}: trial {'/'.join(key)} is listed twice")
-        found[key] = Result(ended, on_ps, error=error, deck_sha=(row["deck_sha"] or "").strip())
+        found[key] = Result(ended, on_ps, error=error, deck_sha=(row["deck_sha"] or "").strip(), where=where)
     return found
 
 
@@ -937,9 +943,11 @@ def read_outcomes(path: Path) -> dict:
 # Sizing derived again from the committed outcomes
 # ----------------------------------------------------------------------------
 
-def derive(loops: dict, supplies, de_qcrit: dict, committed: Path, out: Path) -> Sizing:
-    """Runs the sizing loop on the committed outcomes and holds each derived file equal to the committed one."""
-    simulation = Recorded(read_passes(committed), read_outcomes(committed / "sc_trials.csv"))
+def derive(loops: dict, supplies, de_qcrit: dict, committed: Path, out: Path, kit: Kit | None = None) -> Sizing:
+    """Runs the sizing loop on the committed outcomes and holds each derived file equal to the committed one;
+    with the kit, every trial's deck is rendered again and held to its committed hash as well."""
+    render = Ngspice(kit, 1, Cache()) if kit is not None else None
+    simulation = Recorded(read_passes(committed), read_outcomes(committed / "sc_trials.csv"), render)
     found = size(simulation, loops, supplies, de_qcrit)
     write_sizing(found, loops, supplies, out)
     for name in DERIVED_FILES:

@@ -6,9 +6,10 @@ import csv
 import shutil
 from pathlib import Path
 
+import jinja2
 import pytest
 
-from siqra import cli, sizing, study
+from siqra import cli, inject, sizing, study
 from siqra.kit import open_kit
 from siqra.pool import Cache
 
@@ -106,6 +107,38 @@ def test_derivation_fails_on_an_extra_trial_row(grid, committed, tmp_path):
     write(committed / "sc_trials.csv", columns, rows + [extra])
     with pytest.raises(sizing.SizingError, match="sc_trials.csv holds .* lines and the sizing derived now"):
         sizing.derive(loops, supplies, de_qcrit, committed, tmp_path / "derived")
+
+
+def test_derivation_with_the_kit_renders_every_trial_deck_equal_to_its_hash(grid, committed, tmp_path):
+    loops, supplies, de_qcrit = grid
+    found = sizing.derive(loops, supplies, de_qcrit, committed, tmp_path / "derived", open_kit())
+    assert found.csn_ff is not None
+
+
+def test_one_character_change_to_the_sizing_template_fails_and_names_a_trial(grid, committed, tmp_path,
+                                                                             monkeypatch):
+    loops, supplies, de_qcrit = grid
+    decks = tmp_path / "decks"
+    shutil.copytree(ROOT / "siqra" / "decks", decks)
+    template = decks / "inject_size.sp.j2"
+    template.write_text(template.read_text() + "*")
+    changed = jinja2.Environment(loader=jinja2.FileSystemLoader(decks), undefined=jinja2.StrictUndefined,
+                                 keep_trailing_newline=True, trim_blocks=False)
+    monkeypatch.setattr(inject, "environment", lambda: changed)
+    with pytest.raises(sizing.SizingError, match=r"sc_trials\.csv:\d+: deck hash '[0-9a-f]{64}' of sizing .* "
+                                                 r"differs from the deck rendered now"):
+        sizing.derive(loops, supplies, de_qcrit, committed, tmp_path / "derived", open_kit())
+
+
+def test_garbled_trial_hash_fails_and_names_its_row(grid, committed, tmp_path):
+    loops, supplies, de_qcrit = grid
+    _, trial = adopted_trial(committed, "10")
+    columns, rows = read(committed / "sc_trials.csv")
+    index = rows.index(trial)
+    rows[index]["deck_sha"] = "0" * 64
+    write(committed / "sc_trials.csv", columns, rows)
+    with pytest.raises(sizing.SizingError, match=rf"sc_trials\.csv:{index + 2}: deck hash '0{{64}}'"):
+        sizing.derive(loops, supplies, de_qcrit, committed, tmp_path / "derived", open_kit())
 
 
 # ----------------------------------------------------------------------------

@@ -49,6 +49,14 @@ def rewrite(path: Path, change) -> None:
         writer.writerows(rows)
 
 
+def refined_passes(folder: Path) -> list[dict]:
+    """W_pass rows of widths refined between two listed candidates."""
+    with open(folder / "injector_pass.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    return [row for row in rows if inject.Switch(row["injection"], float(row["switch_w_um"]),
+                                                 float(row["switch_l_um"])) not in inject.candidates(row["injection"])]
+
+
 def first_of_cell(rows: list) -> int:
     return next(index for index, row in enumerate(rows) if row["cell"] == CELL)
 
@@ -60,7 +68,8 @@ def first_of_cell(rows: list) -> int:
 def test_committed_tables_match_the_decks_rendered_now(grid, results):
     checked = hashes.check(*grid, results)
     assert [one.table for one in checked] == ["injector_pass.csv", "sc_sizing.csv", "qcrit_sc.csv"]
-    assert checked[0].rows == 9 * (len(inject.candidates("nmos")) + len(inject.candidates("pmos")))
+    listed = 9 * (len(inject.candidates("nmos")) + len(inject.candidates("pmos")))
+    assert checked[0].rows == listed + len(refined_passes(results))
     assert checked[1].rows + checked[1].without == 36
     assert checked[2].rows + checked[2].without == 36
 

@@ -29,18 +29,19 @@ The commands below run from the repository's root.
 |---|---|
 | `make netlists` | extracts the 16 cells of `signoff/qcrit.toml` with capacitance into `build/extracted/` |
 | `make de-table` | the double-exponential table of the six cells over the supply grid into `build/study/full/`, then holds `signoff/pending` against its measurements without a value |
-| `make sizing` | characterises the injector and sizes it over the whole grid into `build/sizing/`, and copies the adopted sizing into `results/` |
+| `make sizing` | characterises the injector and sizes it over the whole grid into `build/sizing/`, and copies the adopted sizing and the outcome of every trial into `results/`; hours of ngspice, and not part of `make study` |
+| `make derive` | runs the sizing loop again on the committed outcomes of its trials and W_pass runs instead of ngspice, into `build/derived/`, and fails unless every sizing file it writes equals the committed one |
 | `make sc-table` | the switched-capacitor table of the whole grid with the committed sizing into `build/study/full/`, copied into `results/`, and the pending check of its measurements without a value |
 | `make hashes` | renders every deck behind the committed whole-grid tables again without simulating, fails on the first row whose hash differs, and holds `signoff/pending` against the committed table's measurements without a value |
 | `make sc-sample` | the switched-capacitor table of the CI sample with the committed sizing into `build/study/sample/`, held row by row to the committed whole table, with its ratio histograms and the pending check |
 | `make sc-reports` | the ratio reports of the committed whole-grid tables into `build/reports/sc/`, without ngspice: 18 histograms (printed and `ratio_sc_de.png`), `ratio_sc_de.csv`, `ratio_summary.csv`, `ratio_on_time.png` and one `qcrit_vdd_CELL.png` a cell |
-| `make study` | `make de-table`, `make sizing`, `make sc-table`, `make sc-reports`, `make sc-sample`, then the node report `results/nodes.md` |
+| `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, then the node report `results/nodes.md` |
 | `.venv/bin/python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.28` | one bisection, with its bracket and the struck node's extreme voltage |
 | `.venv/bin/python -m siqra study --cells dfxtp_1` | the table of some cells only (the fault builds use it) |
 | `.venv/bin/python -m siqra inject --cells dfxtp_1` | the switched-capacitor table of some sample cells only (the sampling fault's build uses it) |
 | `.venv/bin/python -m siqra ratios` | pairs `build/study/sample/qcrit_sc.csv` (or `--sc-table`) with the double-exponential table over the study folder's node list, prints the histograms and the summary, and writes the reports (`--out`) |
 | `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it (`--study build/study/sample --method sc` for the switched-capacitor sample) |
-| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the switched-capacitor sample, the ratio reports, `signoff run` on the three configurations, the pending list |
+| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, `signoff run` on the three configurations, the pending list |
 
 `--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
@@ -61,11 +62,16 @@ The switched-capacitor method follows the switched-capacitor paper (sections II 
 
 9. **Injector.** An ideal linear C_SN sits behind a 0 V sense source. For NMOS injection (a node stored at 1) the preset switch N1 (nfet_01v8, 0.84 by 0.15 um) discharges C_SN to 0 V until 0.25 ns, and the injection switch N2 (nfet_01v8) joins C_SN to the node. For PMOS injection (a node stored at 0) P1 (pfet_g5v0d10v5, 0.84 by 0.5 um) charges C_SN to VCC_H = 3.3 V, and P2 (pfet_g5v0d10v5, body at VCC_H) joins it to the node. Each switch has a half-dummy of half its width, drain and source on the node, on the inverted pulse. An ideal edge pair of width W (50% to 50%, 1 ps edges, from 1.5 ns) drives the switch's gate through four inverters: nfet_01v8 0.42 um and pfet_01v8 0.84 um at 0.15 um and VDD for N2, and the g5v0d10v5 pair at 0.5 um and VCC_H, active low, for P2. Switch and dummy carry drain and source areas of a 0.29 um diffusion. The cell holds its hold vector throughout, and its state is set as in item 3.
 10. **W_pass.** For each switch candidate and supply, a bisection of W (1 ps to 800 ps, 15 halvings) with the node held at its stored level finds the least width whose output at the switch's gate reaches the other rail within 2% of the chain's supply and returns. The on-time is the time between the 50% crossings at the gate.
-11. **Sizing.** Candidates are ordered by W/L, weakest first: N2 0.84, 1.68 and 3.36 um wide at 0.60, 0.30 and 0.15 um; P2 0.84 to 6.72 um wide at 2.0, 1.0 and 0.5 um. A sizing deck runs W_pass and 1050 ps first: an upset at W_pass makes the candidate too early, and a hold at 1050 ps (an on-time past 1 ns) too late. Otherwise it bisects the least upsetting width between them (10 halvings, about 1 ps). The first candidate whose least upsetting on-time is at least 1.5 times the on-time at W_pass and at most 1 ns serves the measurement. The C_SN values 10 fF to 300 fF, then 500 fF and 1000 fF, are taken in ascending order; at each, the 360 measurements are sized in descending order of their double-exponential Qcrit, in groups of twice the worker count, and the C_SN is abandoned after the first group that holds a measurement no candidate serves. The first C_SN that serves every measurement is recomputed and adopted. When none does, every C_SN is sized in full, and the least C_SN that serves every measurement that any C_SN serves is recomputed and adopted; the rest are listed by name in `results/sc_unserved.csv`. The recompute runs the chosen sizes again at a 1 ps step ceiling instead of 10 ps. A size whose on-time breaks the rule there moves to its weaker or stronger neighbour, each candidate at most once; a measurement with no untried neighbour left is sized again over the whole list at 1 ps, and one that none serves there is unserved at that C_SN, and the adoption is made again without it. The adopted sizing and W_pass are committed in `results/`; the CI sample and the whole table use the same files.
+11. **Sizing.** Candidates are ordered by W/L, weakest first: N2 0.84, 1.68 and 3.36 um wide at 0.60, 0.30 and 0.15 um; P2 0.84 to 6.72 um wide at 2.0, 1.0 and 0.5 um. A sizing deck runs W_pass and 1050 ps first: an upset at W_pass makes the size too early, and a hold at 1050 ps (an on-time past 1 ns) too late. Otherwise it bisects the least upsetting width between them (10 halvings, about 1 ps). A size serves the measurement when its least upsetting on-time is at least 1.5 times the on-time at W_pass of its own chain and at most 1 ns; on-times are read at the 1 fs that the files write.
+    - *Refinement.* When no listed candidate serves, every pair of neighbouring widths of one length whose narrower is late and wider early brackets the rule's window, longest length first. The width is bisected between the pair on a log scale, rounded to 0.01 um, at most six halvings a pair; each new width has its own W_pass run, and the first that serves is taken.
+    - *C_SN.* The values 10 fF to 300 fF, then 500 fF and 1000 fF, are taken in ascending order. At each, the 360 measurements are sized in descending order of their double-exponential Qcrit, 14 at a time, and the C_SN is abandoned after the first group that holds a measurement that neither a listed nor a refined width serves. The first C_SN that serves every measurement, after its recompute, is adopted. When none does, every C_SN is sized in full; the least C_SN that serves every measurement that any C_SN serves is adopted, or else the one that serves the most, the smaller on a tie. Counts are compared after the recompute: the choice falls on the best count, a C_SN not yet recomputed is recomputed, which replaces its count, and the choice is made again until it falls on a recomputed C_SN. The measurements that the adopted C_SN leaves are listed by name with what every width reached in `results/sc_unserved.csv`.
+    - *Recompute.* Every chosen size runs again at a 1 ps step ceiling instead of 10 ps. A size taken there, by a move, a refinement or a re-size, is kept only when it serves in both decks. A listed size that misses moves to its weaker neighbour when early and its stronger one when late, each candidate at most once; a refined width that misses is refined again between the same pair; a measurement with no untried neighbour is sized again over the whole list, refinement included. One that none of these serves is unserved at that C_SN.
+    - *Files.* `results/injector_pass.csv` holds W_pass of every listed and refined width that the sizing ran, `results/sc_sizing.csv` the adopted size of each measurement, `results/sc_sizing_csn.csv` the count of each C_SN and `results/sc_unserved.csv` the rest. `results/sc_trials.csv` holds how every distinct sizing deck ended (the least upsetting on-time, an upset at W_pass, a hold at the widest width, or an error), which is all that the sizing's decisions read. The CI sample and the whole table use the same files.
+    - *Derivation.* `make derive` runs the same sizing loop with a simulation that reads `results/injector_pass.csv` and `results/sc_trials.csv` instead of ngspice, and holds every one of these five files equal to the committed one; a trial or W_pass run that the tables lack stops it with the trial's name. As it reads each trial, it renders the trial's deck again and holds it to the hash committed with the outcome, so a changed template, netlist, node search or kit fails it until the sizing is run again. A deck renders in about 0.6 ms, so the whole grid's trials cost CI seconds, not the half hour that the architecture estimated.
 12. **Search.** In one ngspice process, W steps from W_pass in 2 ps steps until the node upsets, then halves between the last held and the first upsetting width until the charge at the held width is at least 0.98 of the charge at the upsetting one, at most 12 halvings. An upset at W_pass is an error. Widths are whole femtoseconds, because ngspice places source edges no finer.
 13. **Charge.** C_SN's voltage is sampled 1 ns before the first gate crossing (V_initial) and 1 ns after the last (V_final). The charge is C_SN (V_final - V_initial) for NMOS injection and C_SN (V_initial - V_final) for PMOS injection, eq. (2) of the paper; Qcrit is the charge at the least upsetting width. Each row carries both widths with their on-times and charges, C_SN, the switch's width and length, VCC_H and W_pass. A row whose least upsetting on-time breaks the rule under the committed size gets no value.
 14. **Ratio.** The switched-capacitor Qcrit over the double-exponential Qcrit of the same node, state and supply, paired over the node list of the node search (`nodes.csv` of the study folder). A measurement missing from either table, or a ratio that cannot be read, fails the report. The summary gives the least, median and greatest ratio of each supply and strike type, over all rows and apart over the unmarked and the marked double-exponential rows. No ratio bound is a pass mark.
-15. **Deck hashes.** Every row of the committed whole-grid tables (`injector_pass.csv`, `sc_sizing.csv`, `qcrit_sc.csv`) carries the SHA-256 of the deck that made it. `python -m siqra hashes` renders each deck again from the current code, netlists, node search and committed sizing, without simulating, and fails on the first row whose hash differs, naming it; a missing table or column, a duplicated row, a row whose measurement the node search no longer finds and a measurement of the grid with no row fail too. Python that runs after the cache changes no hash, so CI also rebuilds the sample's rows and holds each equal to the committed whole-table row (`python -m siqra compare`), and makes the ratio reports again from the committed tables and holds them equal to the committed files.
+15. **Deck hashes.** Every row of the committed whole-grid tables (`injector_pass.csv` with its refined widths, `sc_sizing.csv`, `qcrit_sc.csv`) carries the SHA-256 of the deck that made it. `python -m siqra hashes` renders each deck again from the current code, netlists, node search and committed sizing, without simulating, and fails on the first row whose hash differs, naming it; a missing table or column, a duplicated row, a row whose measurement the node search no longer finds and a measurement of the grid with no row fail too. Python that runs after the cache changes no hash, so CI also rebuilds the sample's rows and holds each equal to the committed whole-table row (`python -m siqra compare`), and makes the ratio reports again from the committed tables and holds them equal to the committed files.
 
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
 
