@@ -275,28 +275,33 @@ The findings that the project's own ngspice runs added are given in the followin
        architecture section 4.3 then names no C_SN, and the architecture gives no rule for it.
      - medium
      - The sizing adopts the C_SN that serves the most measurements, the smaller on a tie, and
-       lists the rest by name; the choice is stated in the README.
+       lists the rest by name; finding 5.2 of the later review makes it the design's rule, with
+       counts compared after the recompute.
      - ``test_sizing.py::test_c_sn_that_serves_the_most_is_adopted_when_none_serves_every_servable_measurement``:
        on incomparable sets the C_SN with the most served is adopted, and on a tie the smaller;
-       the sizing run of 2026-12-21 with the code of 215ad3c adopted 500 fF
-       (``results/sc_sizing_csn.csv``).
+       the sizing run of 2026-12-21 with the code of 215ad3c adopted 500 fF. The sizing run with
+       the code of 85d267b, with refinement, found 150 fF to serve all 360 measurements and did
+       not reach this rule (``results/sc_sizing_csn.csv``).
    * - P.15
      - Eight PMOS injections at 1.76 V and 1.65 V have no on-time window at 500 fF: every P2 up
        to 6.72 by 2.0 um held past 1 ns, and the three stronger ones upset under 1.5 times their
        on-time at W_pass; 6.72 by 1.0 um missed its early limit of 453.7 ps by under 1% at
        1.76 V (450 ps to 452 ps) and by about 9% at 1.65 V (sizing run of 2026-12-21).
      - medium
-     - None to the method; the eight measurements are unserved, have no switched-capacitor value
-       and stand on ``signoff/pending`` by name with the on-times they reached.
-     - ``results/sc_unserved.csv``; rows ``siqra:sc:...`` of ``signoff/pending``, held to
-       ``results/sc_no_value.csv`` by ``make hashes`` in CI.
+     - The refinement of finding 5.1. In the sizing run with the code of 85d267b the adopted
+       150 fF serves all eight: seven with a listed P2 (6.72 by 1.0 um) and dlclkp_1 latch.q
+       (stored 0, 1.76 V) with a refined 2.83 by 0.5 um.
+     - ``results/sc_sizing.csv``; ``results/sc_unserved.csv`` and ``results/sc_no_value.csv``
+       are empty, held so by ``make hashes`` and ``make derive`` in CI.
    * - P.16
      - The recompute of dfrtp_4 slave.q (stored 1, 1.28 V) with N2 0.84 by 0.6 um at 500 fF and a
        1 ps step ceiling stayed unsettled at an input width of 256.8 ps after four doublings of the
        stop time, so the measurement has no sizing (sizing run of 2026-12-21).
      - low
-     - None; an unsettled run gives no value, and the measurement stands on ``signoff/pending``.
-     - ``results/sc_unserved.csv``; ``siqra:sc:dfrtp_4/slave.q/nmos/1v28``.
+     - None; an unsettled run gives no value. At the 150 fF of the sizing run with the code of
+       85d267b its recompute with N2 0.84 by 0.6 um settles and serves (366.5 ps).
+     - ``results/sc_sizing.csv``; the row of dfrtp_4 slave.q (stored 1, 1.28 V) in
+       ``results/qcrit_sc.csv``, replayed by ``signoff/sc.toml``.
 
 4. Second review
 ================
@@ -524,3 +529,100 @@ are not those of section 4 above, which keeps the numbering of the second review
        ``build/reports/sc/ratio_on_time.png`` of ``make sc-reports``; every row of
        ``results/qcrit_sc.csv`` carries its on-times, and README section 4.7 gives the ratio's
        groups with their on-times.
+
+7. Review of the whole-grid switched-capacitor table and the sizing's revision
+==============================================================================
+
+The findings of the review of the whole-grid sizing and table, and of the revised sizing rule,
+are given in the following table, numbered as in the design review document. The sizing run
+named below is ``make sizing`` with the code of 85d267b on 7 workers, whose files were written
+again from the cache with the code of bcac204.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 5.1
+     - The listed switch widths double from one to the next, and the on-time window of the rule
+       can fall between two of them: at 500 fF eight PMOS injections at 1.76 V and 1.65 V had a
+       P2 that held past 1 ns beside one that upset too early.
+     - high
+     - A measurement that no listed candidate serves is refined between neighbouring widths of
+       one length whose narrower is late and wider early, longest length first: log-scale
+       bisection to 0.01 um, at most six halvings, each width with its own W_pass run
+       (``siqra/sizing.py``, ``Sizer.refine``).
+     - ``test_sizing.py``: a bracket served at its second halving at 2.83 um, six halvings that
+       all miss with no seventh, two bracketing lengths with the longer refined first, a narrower
+       width that holds or upsets late in both orders of the pair, and a failed W_pass run at a
+       refined width. In the sizing run, 20 of the 360 measurements took a refined width at
+       150 fF (P2 2.83 by 0.5 um, 2.38 by 2.0 um and 2.0 by 2.0 um).
+   * - 5.2
+     - No rule named a C_SN when none serves every servable measurement, and the counts compared
+       came from the stepping deck for one C_SN and from the recompute for another.
+     - medium
+     - The C_SN that serves the most, the smaller on a tie, with counts compared after the
+       recompute: a C_SN not yet recomputed is recomputed, which replaces its count, until the
+       choice falls on a recomputed one (``sizing.decide``). A C_SN that loses measurements at
+       its recompute does not end the ascending pass.
+     - ``test_sizing.py``: adoption on recomputed counts with the best stepping count losing below
+       the next, in both orders of the two C_SN; ``decide`` recomputing while the best recomputed
+       count falls below the next stepping count; the ascending pass going on past a C_SN that
+       loses a measurement at its recompute. The sizing run did not reach the fallback: 150 fF
+       served all 360 measurements after its recompute.
+   * - 5.3
+     - A size taken at the recompute (a move, a re-size or a refinement) was adopted on the fine
+       deck alone, though the stepping deck had usually rejected it.
+     - medium
+     - Every size taken at the recompute runs in both decks and serves only when both meet the
+       rule; a miss in the stepping deck alone gives the direction of the next move.
+     - ``test_sizing.py``: a move that meets the rule at one step ceiling only does not serve;
+       the recompute that refines again between the same pair. In the sizing run one measurement
+       (dlclkp_1 latch.q, stored 0, 1.76 V) moved once and was sized again to a refined width
+       that serves in both decks.
+   * - 5.4
+     - The sizing's decisions were not derived again in CI: a change to the bracket test, the
+       midpoint, the rounding or the adoption rule would alter no deck and no sample row.
+     - medium
+     - ``results/sc_trials.csv`` holds how each of the 2514 distinct sizing decks ended, with its
+       deck hash; ``make derive`` runs the sizing loop on it and on ``results/injector_pass.csv``
+       instead of ngspice, holds the five sizing files equal to the committed ones, and renders
+       every trial's deck again against its hash (finding P.17).
+     - ``test_derive.py``: the derivation equal on the committed files; a removed trial row, an
+       on-time moved across the early limit, an extra row, a garbled hash, a one-character change
+       to the sizing template and garbled rows each fail. ``make derive`` in CI.
+   * - 5.5
+     - The plan did not say how row floors, the sample's comparison and the ratio reports count a
+       measurement without a value.
+     - low
+     - Each counts only the measurements with a value and names the rest, which stand on
+       ``signoff/pending`` by name.
+     - ``test_ratios.py``: a listed measurement left out of the pairs. After the sizing run no
+       measurement lacks a switched-capacitor value, so every row floor of ``signoff/sc.toml``
+       is the cell's node states.
+   * - 5.6
+     - CI after step 4 took 2788 s and 2110 s on two cores, too near the 60 minutes that the plan
+       allowed for the steps to come.
+     - medium
+     - CI must end within 80 minutes on two cores, and each issue states its parts' times.
+     - README section 7, with the CI run of this issue.
+   * - P.17
+     - The architecture leaves the sizing decks unhashed because rendering about 20,000 of them
+       would cost CI some 25 minutes; a deck of the sizing template renders and hashes in about
+       0.6 ms on this machine (210 decks of dfxtp_1), so the whole grid's trials take seconds.
+     - low
+     - The outcome table keeps every trial's deck hash, and ``make derive`` renders each trial's
+       deck again as it reads it.
+     - ``test_derive.py::test_one_character_change_to_the_sizing_template_fails_and_names_a_trial``
+       and ``::test_garbled_trial_hash_fails_and_names_its_row``.
+   * - P.18
+     - The sizing sized measurements in groups of twice the worker count, so the trials that a run
+       made, and with them the outcome table, depended on the machine, and a derivation on
+       another worker count could ask for a trial that the table lacks.
+     - low
+     - The group is a fixed count of 14 measurements (``sizing.SIZING_WINDOW``).
+     - ``make derive`` on two workers in CI against the table that the sizing run wrote on 7.

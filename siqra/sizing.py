@@ -934,7 +934,7 @@ def read_outcomes(path: Path) -> dict:
         on_ps = None if ended == FAILED else _positive(where, row, "on_ps")
         key = trial_key(measurement, _positive(where, row, "csn_ff"), switch, step_ps)
         if key in found:
-            raise SizingError(f"{where}: trial {'/'.join(key)} is listed twice")
+            raise SizingError(f"{where}: trial {'/'.join(map(str, key))} is listed twice")
         found[key] = Result(ended, on_ps, error=error, deck_sha=(row["deck_sha"] or "").strip(), where=where)
     return found
 

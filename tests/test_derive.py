@@ -149,10 +149,11 @@ def test_garbled_trial_hash_fails_and_names_its_row(grid, committed, tmp_path):
     ("ended",     "maybe", "ended 'maybe' is none of"),
     ("on_ps",     "abc",   "on_ps 'abc' is not a number"),
     ("on_ps",     "",      "on_ps '' is not a number"),
-    ("error",     "late",  "only a failed one"),
+    ("error",     "late",  "a failed trial must give its error, and only a failed one"),
+    ("ended",     "error", "a failed trial must give its error, and only a failed one"),
     ("t_step_ps", "5",     "step ceiling 5 ps is neither"),
     ("state",     "2",     "state '2' is neither 0 nor 1"),
-], ids=["ended", "on-time", "no on-time", "error", "step", "state"])
+], ids=["ended", "on-time", "no on-time", "error", "failed without error", "step", "state"])
 def test_garbled_outcome_row_fails_and_names_its_line(committed, column, value, message):
     columns, rows = read(committed / "sc_trials.csv")
     index = next(index for index, row in enumerate(rows) if row["ended"] == sizing.UPSET)

@@ -195,3 +195,41 @@ def test_hashes_command_fails_on_a_missing_table(grid, results, capsys):
     (results / "sc_sizing.csv").unlink()
     assert cli.main(["--workers", "2", "hashes", "--results", str(results), "--cells", "dlxtn_1"]) == 1
     assert "sc_sizing.csv is missing" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Refined widths
+# ----------------------------------------------------------------------------
+
+def refined_row_of_cell(rows: list) -> int:
+    return next(index for index, row in enumerate(rows) if row["cell"] == CELL and row["refined_between"])
+
+
+def test_committed_sizing_of_the_cell_holds_a_refined_width_and_its_decks_match(grid, results):
+    with open(results / "sc_sizing.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    row = rows[refined_row_of_cell(rows)]
+    assert inject.Switch("pmos", float(row["switch_w_um"]), float(row["switch_l_um"])) not in \
+        inject.candidates("pmos")
+    assert refined_passes(results)
+    hashes.check(*grid, results)
+
+
+def test_refined_width_of_a_sizing_row_moved_by_a_hundredth_fails_and_names_the_row(grid, results):
+    def change(columns, rows):
+        index = refined_row_of_cell(rows)
+        rows[index]["switch_w_um"] = f"{float(rows[index]['switch_w_um']) + 0.01:g}"
+        return columns, rows
+    rewrite(results / "sc_sizing.csv", change)
+    with pytest.raises(hashes.HashError, match=r"sc_sizing\.csv:\d+: no W_pass of pmos \d\.\d+/[\d.]+ um at "):
+        hashes.check(*grid, results)
+
+
+def test_refined_width_of_a_w_pass_row_moved_by_a_hundredth_fails_and_names_the_row(grid, results):
+    def change(columns, rows):
+        index = next(index for index, row in enumerate(rows) if row in refined_passes(results))
+        rows[index]["switch_w_um"] = f"{float(rows[index]['switch_w_um']) + 0.01:g}"
+        return columns, rows
+    rewrite(results / "injector_pass.csv", change)
+    with pytest.raises(hashes.HashError, match=r"injector_pass\.csv:\d+ \(W_pass pmos .*\): deck hash .* differs"):
+        hashes.check(*grid, results)

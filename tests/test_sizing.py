@@ -2,6 +2,7 @@
 # test_sizing.py: adoption of C_SN and the committed sizing files
 # ----------------------------------------------------------------------------
 
+import csv
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -312,8 +313,12 @@ def test_committed_sizing_is_read():
     assert len(adopted) + len(unserved) == 360
     assert len({size.csn_ff for size in adopted.values()}) == 1
     for (cell, role, state, vdd), size in adopted.items():
-        assert size.switch in inject.candidates("nmos" if state == 1 else "pmos")
+        assert size.switch.injection == ("nmos" if state == 1 else "pmos") and inject.on_grid(size.switch)
         assert size.vcch_v == inject.VCC_H_V
+    with open(RESULTS / "sc_sizing.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            switch = Switch(row["strike"], float(row["switch_w_um"]), float(row["switch_l_um"]))
+            assert (switch not in inject.candidates(row["strike"])) == bool(row["refined_between"])
 
 
 @pytest.mark.parametrize("name", ["injector_pass.csv", "sc_sizing.csv", "sc_unserved.csv"])

@@ -1,6 +1,6 @@
 # Siqra
 
-Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source gives a value for all 360. Switched-capacitor injection after the switched-capacitor paper gives a value for 350, with the ratio of the two methods for each; the ten without one stand on `signoff/pending` with their reasons. The sign-off plays every written row back in ngspice.
+Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. The sign-off plays every written row back in ngspice.
 
 ## 1. Set-up
 
@@ -143,66 +143,81 @@ The study writes two plots under `build/study/full/`: `qcrit_de.png`, Qcrit agai
 
 ### 4.6 Injector sizing
 
-The sizing of the whole grid was run on 2026-12-21 with the code of commit 215ad3c (`python -m siqra --workers 7 size --scope full`, the command of `make sizing`, with an empty cache) and took 108 minutes on 7 workers. Every C_SN was abandoned at a measurement that no candidate served, so the fallback sized every C_SN in full. The number of the 360 measurements that each C_SN served, and the first unserved measurement in descending order of double-exponential Qcrit, are given in the following table (`results/sc_sizing_csn.csv`; the count at 500 fF is the one after its recompute).
+The sizing of the whole grid was run on 2026-12-21 with the code of commit 85d267b (`python -m siqra --workers 7 size --scope full`, the command of `make sizing`) and took 1410 s on 7 workers. The cache held 1355 of its 2888 trials from a partial run of the sizing of commit ea0bc7c, whose sizing decks are the same. Its files were written again from the cache with the code of bcac204, which adds every trial's deck hash to the outcome table, and the committed files are those (42 s; every trial but two failed runs, which are never cached, came from the cache). The number of measurements that each C_SN served before it was abandoned, and the measurement that ended it, are given in the following table (`results/sc_sizing_csn.csv`).
 
-| C_SN (fF) | 10 | 20 | 30 | 50 | 70 | 100 | 150 | 200 | 300 | 500 | 1000 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| measurements served | 52 | 141 | 199 | 221 | 266 | 315 | 341 | 339 | 347 | 350 | 332 |
-| first unserved | dfrtp_4 master.q, 1, 1.44 V | the same | the same | the same | the same | dfrtp_4 master.q, 1, 1.35 V | dfxtp_1 master.q, 0, 1.80 V | dfrtp_4 master.q, 0, 1.56 V | dfrtp_4 master.q, 0, 1.60 V | dfxtp_1 master.q, 0, 1.76 V | dfrtp_4 master.q, 0, 1.28 V |
+| C_SN (fF) | 10 | 20 | 30 | 50 | 70 | 100 | 150 |
+|---|---|---|---|---|---|---|---|
+| measurements tried | 14 | 14 | 14 | 14 | 14 | 14 | 360 |
+| measurements served | 0 | 0 | 0 | 0 | 7 | 11 | 360 |
+| first unserved | dfrtp_4 master.q, 1, 1.44 V | the same | the same | the same | the same | dfrtp_4 master.q, 1, 1.35 V | none |
 
-No C_SN serves every measurement that some C_SN serves: 300 fF serves measurements that 500 fF does not, and the reverse. The architecture's rule then names no C_SN, and the sizing adopts the one that serves the most, the smaller on a tie (design review, finding P.14). It adopted 500 fF, which served 352 measurements before the recompute. The sizing ran 21,475 sizing decks (29,741 s summed, 1.38 s mean), 354 recompute decks at the 1 ps step ceiling (10,279 s summed, 29.0 s mean) and 20 re-size decks. One measurement, edfxtp_1 slave.q (stored 0, 1.65 V), moved once at the recompute and was sized again over the whole list; two were left unserved by the recompute: dfrtp_4 slave.q (stored 1, 1.28 V), whose recompute at 256.8 ps stayed unsettled, and edfxtp_1 master.qb (stored 0, 1.56 V), which no candidate served at the 1 ps step. The other eight unserved measurements are PMOS injections at 1.76 V or 1.65 V. On each, every P2 up to 6.72 by 2.0 um held past 1 ns, while 3.36 by 0.5 um, 6.72 by 1.0 um and 6.72 by 0.5 um upset before 1.5 times their on-time at W_pass. 6.72 by 1.0 um upset after 450 ps to 452 ps at 1.76 V, within 1% of its limit of 453.7 ps, and after 412 ps to 416 ps at 1.65 V. Each of the ten is listed with the on-times that it reached in `results/sc_unserved.csv`.
+C_SN 150 fF is the first in ascending order that serves every measurement, in the stepping deck and after its recompute, so it is adopted and no larger C_SN is tried. The C_SN below it are ended by dfrtp_4 master.q stored 1, the strong-driver node whose double-exponential Qcrit is the grid's largest: every N2 held it past 1 ns at 1.44 V from 10 fF to 70 fF and at 1.35 V at 100 fF. The adopted sizing is the first with no measurement unserved; the landed sizing at 500 fF left ten. Of the ten, nine take a listed candidate at 150 fF, and dlclkp_1 latch.q (stored 0, 1.76 V) a refined width.
 
-At 500 fF the NMOS injections take N2 0.84 by 0.60 um (157 measurements) or 0.84 by 0.30 um (22), and the PMOS injections P2 from 0.84 by 2.0 um to 6.72 by 2.0 um, most often 0.84 by 0.5 um (57), 0.84 by 1.0 um (44) and 1.68 by 0.5 um (43). The recomputed on-times run from 107 ps to 999 ps for NMOS and from 120 ps to 828 ps for PMOS injection. W_pass over all candidates runs from 41.6 ps to 269.6 ps for N2 and from 107.4 ps to 501.0 ps for P2 (`results/injector_pass.csv`).
+The run's decks are given in the following table, by the pass of the sizing that ran them (`build/sizing/sc_sizing_log.csv`, not committed).
+
+| pass | decks | from the cache | ngspice time, summed over the rest |
+|---|---|---|---|
+| sizing at the 10 ps step | 2108 | 981 | 1395 s (1.24 s mean) |
+| refinement at the 10 ps step | 30 | 0 | 42 s |
+| recompute at the 1 ps step | 361 | 0 | 6515 s (18.0 s mean) |
+| stepping-deck trials of the recompute's sizes | 375 | 372 | 5 s |
+| re-size and its refinement at the 1 ps step | 14 | 2 | 51 s |
+
+Twenty measurements take a refined width, every one a PMOS injection: P2 2.83 by 0.5 um (11 measurements, at 1.80 V and 1.76 V), 2.38 by 2.0 um (8, at 1.65 V, 1.44 V and 1.40 V) and 2.0 by 2.0 um (1, at 1.40 V). Each refined width has W_pass rows of its own in `results/injector_pass.csv` (8 rows beside the 189 of the listed candidates). The recompute moved one measurement, dlclkp_1 latch.q (stored 0, 1.76 V), which was sized again over the whole list and took P2 2.83 by 0.5 um in both decks; every other chosen size met the rule in both decks.
+
+At 150 fF the NMOS injections take N2 0.84 by 0.60 um (110 measurements), 0.84 by 0.30 um (47), 0.84 by 0.15 um (19), 1.68 by 0.30 um (2) and 1.68 by 0.15 um (2). The PMOS injections take P2 from 0.84 by 2.0 um to 6.72 by 2.0 um, most often 0.84 by 0.5 um (61), 0.84 by 1.0 um (31), 1.68 by 0.5 um (29) and 6.72 by 1.0 um (27). The recomputed on-times run from 113 ps to 976 ps for NMOS and from 124 ps to 902 ps for PMOS injection.
+
+The derivation of `make derive` reads the 2514 distinct trial outcomes of `results/sc_trials.csv` (every deck of the run, once) and the 197 W_pass rows, runs the same sizing loop and holds `injector_pass.csv`, `sc_sizing.csv`, `sc_sizing_csn.csv`, `sc_unserved.csv` and `sc_trials.csv` equal to the committed files, rendering each trial's deck against its hash as it goes.
 
 ### 4.7 Switched-capacitor Qcrit of the whole grid
 
-The switched-capacitor table of the whole grid, `results/qcrit_sc.csv`, was made on 2026-12-21 with the code of commit 3768438 and the committed sizing (`python -m siqra --workers 7 inject --scope full`, the command of `make sc-table`) in 1340 s on 7 workers. 350 of the 360 measurements have a value; the ten without one are the unserved measurements of section 4.6, listed in `results/sc_no_value.csv` and on `signoff/pending` by name with their reasons. The least switched-capacitor Qcrit of each cell over the measurements with a value is given in fC in the following table, with the least double-exponential Qcrit of section 4.1 in brackets.
+The switched-capacitor table of the whole grid, `results/qcrit_sc.csv`, was made on 2026-12-21 with the code of commit 52e60d6 and the committed sizing of section 4.6 (`python -m siqra --workers 7 inject --scope full`, the command of `make sc-table`) in 802 s on 7 workers, with no search from the cache. All 360 measurements have a value, and `results/sc_no_value.csv` is empty. The least switched-capacitor Qcrit of each cell is given in fC in the following table, with the least double-exponential Qcrit of section 4.1 in brackets.
 
 | VDD (V) | dfxtp_1 | dfrtp_4 | dlxtn_1 | sdfxtp_1 | edfxtp_1 | dlclkp_1 |
 |---|---|---|---|---|---|---|
-| 1.80 | 10.53 (7.101) | 11.79 (7.889) | 10.52 (7.007) | 10.39 (6.990) | 10.50 (7.041) | 10.57 (7.170) |
-| 1.76 | 10.31 (6.940) | 11.50 (7.663) | 10.30 (6.840) | 10.17 (6.823) | 10.28 (6.873) | 10.34 (7.007) |
-| 1.65 | 9.720 (6.478) | 10.79 (7.058) | 9.601 (6.384) | 9.599 (6.369) | 9.684 (6.408) | 9.756 (6.556) |
-| 1.60 | 9.441 (6.262) | 10.34 (6.790) | 9.423 (6.172) | 9.420 (6.164) | 9.404 (6.194) | 9.478 (6.354) |
-| 1.56 | 9.327 (6.098) | 10.14 (6.572) | 9.142 (6.010) | 9.139 (5.995) | 9.123 (6.024) | 9.370 (6.187) |
-| 1.44 | 8.590 (5.589) | 9.336 (5.923) | 8.443 (5.502) | 8.441 (5.489) | 8.425 (5.509) | 8.636 (5.692) |
-| 1.40 | 8.312 (5.416) | 9.092 (5.712) | 8.291 (5.332) | 8.174 (5.326) | 8.272 (5.338) | 8.358 (5.522) |
-| 1.35 | 8.009 (5.205) | 8.698 (5.449) | 7.987 (5.123) | 7.885 (5.117) | 7.968 (5.123) | 8.057 (5.313) |
-| 1.28 | 7.574 (4.905) | 8.212 (5.080) | 7.551 (4.829) | 7.548 (4.823) | 7.533 (4.823) | 7.706 (5.025) |
+| 1.80 | 10.50 (7.101) | 11.74 (7.889) | 10.48 (7.007) | 10.47 (6.990) | 10.66 (7.041) | 10.53 (7.170) |
+| 1.76 | 10.45 (6.940) | 11.43 (7.663) | 10.23 (6.840) | 10.23 (6.823) | 10.41 (6.873) | 10.29 (7.007) |
+| 1.65 | 9.680 (6.478) | 10.79 (7.058) | 9.660 (6.384) | 9.658 (6.369) | 9.638 (6.408) | 9.724 (6.556) |
+| 1.60 | 9.440 (6.262) | 10.44 (6.790) | 9.418 (6.172) | 9.416 (6.164) | 9.396 (6.194) | 9.487 (6.354) |
+| 1.56 | 9.271 (6.098) | 10.18 (6.572) | 9.115 (6.010) | 9.112 (5.995) | 9.225 (6.024) | 9.322 (6.187) |
+| 1.44 | 8.558 (5.589) | 9.345 (5.923) | 8.434 (5.502) | 8.432 (5.489) | 8.511 (5.509) | 8.612 (5.692) |
+| 1.40 | 8.342 (5.416) | 9.052 (5.712) | 8.230 (5.332) | 8.227 (5.326) | 8.209 (5.338) | 8.400 (5.522) |
+| 1.35 | 8.064 (5.205) | 8.746 (5.449) | 7.964 (5.123) | 7.961 (5.117) | 7.942 (5.123) | 8.124 (5.313) |
+| 1.28 | 7.613 (4.905) | 8.272 (5.080) | 7.527 (4.829) | 7.524 (4.823) | 7.507 (4.823) | 7.736 (5.025) |
 
-The least switched-capacitor Qcrit of every cell and supply is an NMOS injection, on the node that gives the double-exponential least in five cells. In dfrtp_4 it is master.qb stored 1, where the double-exponential least is master.qb stored 0.
+The least switched-capacitor Qcrit of every cell and supply is an NMOS injection, on the node that gives the double-exponential least in five cells. In dfrtp_4 it is master.qb stored 1, where the double-exponential least is master.qb stored 0. Against the table of the landed 500 fF sizing, the least values moved by 1.5% at most (edfxtp_1 at 1.80 V, 10.50 fC to 10.66 fC).
 
 The ratio of the switched-capacitor Qcrit to the double-exponential Qcrit of the same node, state and supply is summarised in the following table (`results/ratio_summary.csv`, made by `make sc-reports` from the committed tables). The marked rows are those whose struck node went more than 0.6 V beyond a rail under the double-exponential source (section 4.3).
 
 | VDD (V) | strike | pairs | least | median | greatest | unmarked: pairs, median | marked: pairs, median |
 |---|---|---|---|---|---|---|---|
-| 1.80 | nmos | 20 | 0.06811 | 1.366 | 1.605 | 11, 1.491 | 9, 0.1641 |
-| 1.80 | pmos | 20 | 0.8611 | 2.639 | 5.752 | 11, 2.603 | 9, 5.455 |
-| 1.76 | nmos | 20 | 0.06894 | 1.378 | 1.604 | 11, 1.494 | 9, 0.1640 |
-| 1.76 | pmos | 16 | 0.8066 | 2.425 | 5.369 | 11, 2.418 | 5, 5.291 |
-| 1.65 | nmos | 20 | 0.07182 | 1.388 | 1.622 | 11, 1.505 | 9, 0.1641 |
-| 1.65 | pmos | 16 | 1.212 | 2.111 | 6.786 | 11, 2.108 | 5, 6.749 |
-| 1.60 | nmos | 20 | 0.07367 | 1.393 | 1.634 | 11, 1.518 | 9, 0.1642 |
-| 1.60 | pmos | 20 | 0.6478 | 2.023 | 6.146 | 11, 1.993 | 9, 4.550 |
-| 1.56 | nmos | 20 | 0.07580 | 1.401 | 1.638 | 11, 1.521 | 9, 0.1643 |
-| 1.56 | pmos | 19 | 0.5050 | 1.932 | 5.858 | 10, 1.911 | 9, 3.770 |
-| 1.44 | nmos | 20 | 0.04530 | 1.417 | 1.654 | 11, 1.535 | 9, 0.1359 |
-| 1.44 | pmos | 20 | 0.3105 | 3.038 | 6.396 | 11, 5.099 | 9, 2.631 |
-| 1.40 | nmos | 20 | 0.04509 | 1.423 | 1.655 | 11, 1.535 | 9, 0.1372 |
-| 1.40 | pmos | 20 | 0.2760 | 2.619 | 4.108 | 11, 3.686 | 9, 2.400 |
-| 1.35 | nmos | 20 | 0.04473 | 1.431 | 1.664 | 11, 1.541 | 9, 0.1453 |
-| 1.35 | pmos | 20 | 0.2406 | 2.925 | 3.693 | 11, 2.936 | 9, 2.543 |
-| 1.28 | nmos | 19 | 0.04445 | 1.434 | 1.578 | 10, 1.553 | 9, 0.1342 |
-| 1.28 | pmos | 20 | 0.2015 | 2.351 | 6.652 | 12, 2.323 | 8, 6.380 |
+| 1.80 | nmos | 20 | 0.05445 | 1.407 | 1.618 | 11, 1.496 | 9, 0.1547 |
+| 1.80 | pmos | 20 | 0.4757 | 2.889 | 3.769 | 11, 2.811 | 9, 3.258 |
+| 1.76 | nmos | 20 | 0.05522 | 1.411 | 1.623 | 11, 1.499 | 9, 0.1673 |
+| 1.76 | pmos | 20 | 0.4447 | 2.621 | 7.361 | 11, 2.571 | 9, 3.096 |
+| 1.65 | nmos | 20 | 0.05832 | 1.434 | 1.643 | 11, 1.505 | 9, 0.1674 |
+| 1.65 | pmos | 20 | 0.7907 | 2.196 | 5.929 | 11, 2.168 | 9, 5.767 |
+| 1.60 | nmos | 20 | 0.06085 | 1.451 | 1.653 | 11, 1.517 | 9, 0.1570 |
+| 1.60 | pmos | 20 | 0.6917 | 2.048 | 5.496 | 11, 2.034 | 9, 5.277 |
+| 1.56 | nmos | 20 | 0.06442 | 1.461 | 1.658 | 11, 1.520 | 9, 0.1618 |
+| 1.56 | pmos | 20 | 0.6281 | 1.953 | 5.223 | 11, 1.950 | 9, 4.976 |
+| 1.44 | nmos | 20 | 0.04525 | 1.471 | 1.676 | 11, 1.536 | 9, 0.1310 |
+| 1.44 | pmos | 20 | 0.3564 | 3.155 | 5.928 | 11, 3.201 | 9, 3.008 |
+| 1.40 | nmos | 20 | 0.04618 | 1.478 | 1.681 | 11, 1.544 | 9, 0.1325 |
+| 1.40 | pmos | 20 | 0.3001 | 2.701 | 4.808 | 11, 4.581 | 9, 2.633 |
+| 1.35 | nmos | 20 | 0.04831 | 1.483 | 1.687 | 11, 1.555 | 9, 0.1359 |
+| 1.35 | pmos | 20 | 0.2524 | 2.469 | 3.478 | 11, 3.149 | 9, 2.322 |
+| 1.28 | nmos | 20 | 0.04098 | 1.342 | 1.692 | 11, 1.557 | 9, 0.1365 |
+| 1.28 | pmos | 20 | 0.2029 | 2.472 | 3.876 | 12, 2.408 | 8, 3.444 |
 
 The ratios fall into the groups of the following table, over all supplies (`results/ratio_sc_de.csv`).
 
 | group | pairs | ratio | on-time (ps) | cause |
 |---|---|---|---|---|
-| NMOS injection, unmarked | 98 | 1.34 to 1.66 | 107 to 664 | the injection lasts far longer than the 5 ps source, and the restoring stage returns part of the charge meanwhile; the switch's drain and the on half-dummy add capacitance to the node (design review, finding 4.10) |
-| NMOS injection, marked | 81 | 0.044 to 0.311 | 317 to 999 | the double-exponential source drives the node far below ground, while N2 cannot pull the node below C_SN's voltage, which starts at 0 V |
-| PMOS injection, unmarked | 99 | 1.54 to 6.40 | 121 to 829 | the least W_pass of the g5v0d10v5 chain is 107 ps, and the rule gives long on-times |
-| PMOS injection, marked | 72 | 0.20 to 6.79 | 157 to 820 | as above; below 1 only on dfrtp_4 master.q (stored 0) at every supply but 1.65 V, where the double-exponential source needs 122 fC to 143 fC |
+| NMOS injection, unmarked | 99 | 1.24 to 1.69 | 113 to 885 | the injection lasts far longer than the 5 ps source, and the restoring stage returns part of the charge meanwhile; the switch's drain and the on half-dummy add capacitance to the node (design review, finding 4.10) |
+| NMOS injection, marked | 81 | 0.041 to 0.232 | 315 to 974 | the double-exponential source drives the node far below ground, while N2 cannot pull the node below C_SN's voltage, which starts at 0 V |
+| PMOS injection, unmarked | 100 | 1.49 to 5.93 | 125 to 904 | the least W_pass of the g5v0d10v5 chain is 107 ps, and the rule gives long on-times |
+| PMOS injection, marked | 80 | 0.20 to 7.36 | 139 to 747 | as above; below 1 only on dfrtp_4 master.q (stored 0), at every supply, where the double-exponential source needs 122 fC to 143 fC |
 
 The ratio follows the on-time more than the supply, as `ratio_on_time.png` of `make sc-reports` shows (copied in `doc/figures/`, from the committed tables at the commit that added them). On the PMOS side the switched-capacitor Qcrit of one node steps where its sizing changes switch from one supply to the next, as `doc/figures/qcrit_vdd_dfxtp_1.png` shows for dfxtp_1: a slower switch gives a longer on-time and a larger Qcrit. No ratio bound is a pass mark: the ratios are reported, not judged. The switched-capacitor paper reports ratios within 25% for its 65 nm cells at C_SN of 30 fF to 70 fF and on-times of 10 ps to 40 ps; here the chains of kit devices and the on-time rule give on-times several times as long, and Qcrit from a slow injection is the larger.
 
