@@ -105,7 +105,7 @@ def command_study(args, kit) -> int:
     return 0
 
 
-def print_sizing(found: sizing.Sizing, out: Path) -> None:
+def print_sizing(found: sizing.Sizing, out: Path, simulated: bool = True) -> None:
     counted = {}
     for kind, trial in found.log:
         counted[kind] = counted.get(kind, 0) + 1
@@ -113,8 +113,9 @@ def print_sizing(found: sizing.Sizing, out: Path) -> None:
     refined = sum(1 for choice in found.chosen.values() if not sizing.kind_listed(choice.switch))
     print(f"wrote {out}: C_SN {found.csn_ff:g} fF adopted, {len(found.chosen)} measurements sized "
           f"({refined} on refined widths), {len(found.unserved)} unserved; "
-          + ", ".join(f"{count} {kind}" for kind, count in sorted(counted.items()))
-          + f" trials, {served_from_cache} of them from the cache; {len(found.passes)} W_pass rows")
+          + ", ".join(f"{count} {kind}" for kind, count in sorted(counted.items())) + " trials"
+          + (f", {served_from_cache} of them from the cache" if simulated else "")
+          + f"; {len(found.passes)} W_pass rows")
     for key, reason in sorted(found.unserved.items()):
         print(f"  unserved: {key[0].removeprefix('sky130_fd_sc_hd__')} {key[1]} state {key[2]} {key[3]} V: {reason}")
 
@@ -134,7 +135,7 @@ def command_derive(args, kit) -> int:
     de_qcrit = sizing.read_de_qcrit(args.de_table)
     loops = study.find_loops(kit, names, args.workers, Cache())
     found = sizing.derive(loops, supplies, de_qcrit, args.results, args.out, kit)
-    print_sizing(found, args.out)
+    print_sizing(found, args.out, simulated=False)
     print(f"{', '.join(sizing.DERIVED_FILES)} in {args.results} equal to the sizing derived now from the committed "
           f"outcomes, and the deck of each of its {len(sizing.outcome_rows(found))} distinct trials equal to its "
           f"committed hash")
