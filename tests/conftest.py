@@ -2,8 +2,10 @@
 # conftest.py: shared fixtures of the Siqra tests
 # ----------------------------------------------------------------------------
 
+import shutil
 from pathlib import Path
 
+import jinja2
 import pytest
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -34,3 +36,13 @@ def extracted():
 def cache(tmp_path):
     from siqra.pool import Cache
     return Cache(tmp_path / "cache")
+
+
+def changed_templates(tmp_path: Path, name: str):
+    """A Jinja2 environment over a copy of the deck templates with one character added to one template."""
+    decks = tmp_path / "decks"
+    shutil.copytree(ROOT / "siqra" / "decks", decks)
+    template = decks / name
+    template.write_text(template.read_text() + "*")
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(decks), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=False)

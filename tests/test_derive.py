@@ -6,12 +6,13 @@ import csv
 import shutil
 from pathlib import Path
 
-import jinja2
 import pytest
 
 from siqra import cli, inject, sizing, study
 from siqra.kit import open_kit
 from siqra.pool import Cache
+
+from conftest import changed_templates
 
 ROOT    = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "results"
@@ -118,12 +119,7 @@ def test_derivation_with_the_kit_renders_every_trial_deck_equal_to_its_hash(grid
 def test_one_character_change_to_the_sizing_template_fails_and_names_a_trial(grid, committed, tmp_path,
                                                                              monkeypatch):
     loops, supplies, de_qcrit = grid
-    decks = tmp_path / "decks"
-    shutil.copytree(ROOT / "siqra" / "decks", decks)
-    template = decks / "inject_size.sp.j2"
-    template.write_text(template.read_text() + "*")
-    changed = jinja2.Environment(loader=jinja2.FileSystemLoader(decks), undefined=jinja2.StrictUndefined,
-                                 keep_trailing_newline=True, trim_blocks=False)
+    changed = changed_templates(tmp_path, "inject_size.sp.j2")
     monkeypatch.setattr(inject, "environment", lambda: changed)
     with pytest.raises(sizing.SizingError, match=r"sc_trials\.csv:\d+: deck hash '[0-9a-f]{64}' of sizing .* "
                                                  r"differs from the deck rendered now"):

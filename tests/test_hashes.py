@@ -6,12 +6,13 @@ import csv
 import shutil
 from pathlib import Path
 
-import jinja2
 import pytest
 
 from siqra import hashes, inject, study
 from siqra.kit import open_kit
 from siqra.pool import Cache
+
+from conftest import changed_templates
 
 ROOT    = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "results"
@@ -75,12 +76,7 @@ def test_committed_tables_match_the_decks_rendered_now(grid, results):
 
 
 def test_one_character_change_to_a_template_fails_and_names_a_row(grid, results, tmp_path, monkeypatch):
-    decks = tmp_path / "decks"
-    shutil.copytree(ROOT / "siqra" / "decks", decks)
-    template = decks / "inject_sc.sp.j2"
-    template.write_text(template.read_text() + "*")
-    changed = jinja2.Environment(loader=jinja2.FileSystemLoader(decks), undefined=jinja2.StrictUndefined,
-                                 keep_trailing_newline=True, trim_blocks=False)
+    changed = changed_templates(tmp_path, "inject_sc.sp.j2")
     monkeypatch.setattr(inject, "environment", lambda: changed)
     with pytest.raises(hashes.HashError, match=r"qcrit_sc\.csv:\d+ \(switched-capacitor search of dlxtn_1 "):
         hashes.check(*grid, results)
