@@ -616,7 +616,8 @@ again from the cache with the code of bcac204.
        0.6 ms on this machine (210 decks of dfxtp_1), so the whole grid's trials take seconds.
      - low
      - The outcome table keeps every trial's deck hash, and ``make derive`` renders each trial's
-       deck again as it reads it.
+       deck again as it reads it. The outcomes themselves are not simulated again in CI; only the
+       adopted sizes are, through the sample's searches and the replay of every table row.
      - ``test_derive.py::test_one_character_change_to_the_sizing_template_fails_and_names_a_trial``
        and ``::test_garbled_trial_hash_fails_and_names_its_row``.
    * - P.18

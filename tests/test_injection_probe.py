@@ -97,10 +97,14 @@ def reaches(waves, row) -> bool:
     return min(values) <= REACH_SHARE * supply
 
 
-@pytest.mark.parametrize("injection, vdd", [("nmos", "1.28"), ("pmos", "1.80")])
-def test_w_pass_against_a_second_simulation(kit, tmp_path, injection, vdd):
-    chosen = rows(PASS_TABLE, injection=injection, vdd_v=vdd)
-    assert chosen, f"no W_pass row of {injection} injection at {vdd} V"
+@pytest.mark.parametrize("injection, vdd, width", [("nmos", "1.28", None), ("pmos", "1.80", None),
+                                                   ("pmos", "1.80", "2.83")],
+                         ids=["nmos", "pmos", "pmos refined"])
+def test_w_pass_against_a_second_simulation(kit, tmp_path, injection, vdd, width):
+    match = dict(injection=injection, vdd_v=vdd) if width is None else \
+        dict(injection=injection, vdd_v=vdd, switch_w_um=width)
+    chosen = rows(PASS_TABLE, **match)
+    assert chosen, f"no W_pass row of {injection} injection at {vdd} V for width {width}"
     row = chosen[len(chosen) // 2]
     w_pass = float(row["w_pass_ps"])
 

@@ -248,6 +248,12 @@ def test_recorded_simulation_without_a_w_pass_row_fails_and_names_the_width():
         recorded.passes([("pmos", 1.76, Switch("pmos", 2.38, 0.5))], "refined")
 
 
+def test_midpoint_is_the_geometric_mean_at_a_hundredth_and_none_when_no_width_lies_between():
+    assert sizing.midpoint(0.84, 1.68) == 1.19
+    assert sizing.midpoint(2.49, 2.51) == 2.5
+    assert sizing.midpoint(2.5, 2.51) is None
+
+
 def test_width_on_the_refinement_grid():
     assert inject.on_grid(Switch("pmos", 2.38, 0.5))
     assert inject.on_grid(Switch("pmos", 3.36, 0.5))
