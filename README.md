@@ -43,7 +43,7 @@ The commands below run from the repository's root.
 | `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it (`--study build/study/sample --method sc` for the switched-capacitor sample) |
 | `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, `signoff run` on the three configurations, the pending list |
 
-`--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
+`--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about an hour and `make sizing` about 83 minutes from an empty cache (section 7.2). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
 ## 3. Method
 
@@ -67,7 +67,7 @@ The switched-capacitor method follows the switched-capacitor paper (sections II 
     - *C_SN.* The values 10 fF to 300 fF, then 500 fF and 1000 fF, are taken in ascending order. At each, the 360 measurements are sized in descending order of their double-exponential Qcrit, 14 at a time, and the C_SN is abandoned after the first group that holds a measurement that neither a listed nor a refined width serves. The first C_SN that serves every measurement, after its recompute, is adopted. When none does, every C_SN is sized in full; the least C_SN that serves every measurement that any C_SN serves is adopted, or else the one that serves the most, the smaller on a tie. Counts are compared after the recompute: the choice falls on the best count, a C_SN not yet recomputed is recomputed, which replaces its count, and the choice is made again until it falls on a recomputed C_SN. The measurements that the adopted C_SN leaves are listed by name with what every width reached in `results/sc_unserved.csv`.
     - *Recompute.* Every chosen size runs again at a 1 ps step ceiling instead of 10 ps. A size taken there, by a move, a refinement or a re-size, is kept only when it serves in both decks. A listed size that misses moves to its weaker neighbour when early and its stronger one when late, each candidate at most once; a refined width that misses is refined again between the same pair; a measurement with no untried neighbour is sized again over the whole list, refinement included. One that none of these serves is unserved at that C_SN.
     - *Files.* `results/injector_pass.csv` holds W_pass of every listed and refined width that the sizing ran, `results/sc_sizing.csv` the adopted size of each measurement, `results/sc_sizing_csn.csv` the count of each C_SN and `results/sc_unserved.csv` the rest. `results/sc_trials.csv` holds how every distinct sizing deck ended (the least upsetting on-time, an upset at W_pass, a hold at the widest width, or an error), which is all that the sizing's decisions read. The CI sample and the whole table use the same files.
-    - *Derivation.* `make derive` runs the same sizing loop with a simulation that reads `results/injector_pass.csv` and `results/sc_trials.csv` instead of ngspice, and holds every one of these five files equal to the committed one; a trial or W_pass run that the tables lack stops it with the trial's name. As it reads each trial, it renders the trial's deck again and holds it to the hash committed with the outcome, so a changed template, netlist, node search or kit fails it until the sizing is run again. A deck renders in about 0.6 ms, so the whole grid's trials cost CI seconds, not the half hour that the architecture estimated.
+    - *Derivation.* `make derive` runs the same sizing loop with a simulation that reads `results/injector_pass.csv` and `results/sc_trials.csv` instead of ngspice, and holds every one of these five files equal to the committed one; a trial or W_pass run that the tables lack stops it with the trial's name. As it reads each trial, it renders the trial's deck again and holds it to the hash committed with the outcome, so a changed template, netlist, node search or kit fails it until the sizing is run again. A deck renders in about 0.6 ms, so the whole grid's trials cost CI seconds, not the half hour that the architecture estimated. CI does not simulate a sizing deck again: each outcome is taken as the sizing run wrote it, and only the adopted sizes are simulated again in CI, through the sample's searches and the replay of every table row.
 12. **Search.** In one ngspice process, W steps from W_pass in 2 ps steps until the node upsets, then halves between the last held and the first upsetting width until the charge at the held width is at least 0.98 of the charge at the upsetting one, at most 12 halvings. An upset at W_pass is an error. Widths are whole femtoseconds, because ngspice places source edges no finer.
 13. **Charge.** C_SN's voltage is sampled 1 ns before the first gate crossing (V_initial) and 1 ns after the last (V_final). The charge is C_SN (V_final - V_initial) for NMOS injection and C_SN (V_initial - V_final) for PMOS injection, eq. (2) of the paper; Qcrit is the charge at the least upsetting width. Each row carries both widths with their on-times and charges, C_SN, the switch's width and length, VCC_H and W_pass. A row whose least upsetting on-time breaks the rule under the committed size gets no value.
 14. **Ratio.** The switched-capacitor Qcrit over the double-exponential Qcrit of the same node, state and supply, paired over the node list of the node search (`nodes.csv` of the study folder). A measurement missing from either table, or a ratio that cannot be read, fails the report. The summary gives the least, median and greatest ratio of each supply and strike type, over all rows and apart over the unmarked and the marked double-exponential rows. No ratio bound is a pass mark.
@@ -261,7 +261,7 @@ The fault of the switched-capacitor method is given in the following table.
 |---|---|---|---|
 | `sampling` | V_initial is sampled halfway through the pulse instead of 1 ns before the first gate crossing | the switched-capacitor table of dfxtp_1 (16 searches) | sc_misses_dfxtp_1: 8 misses at each corner |
 
-`[[rebuilt]]` holds `results/ci/ratio_sc_de.csv` equal to the rebuilt one, and `python -m siqra compare` holds each rebuilt sample row, with or without a value, equal to the committed whole-table row with the same cell, node, state and supply. CI takes the sizing from the committed `results/sc_sizing.csv` and `results/injector_pass.csv` and does not size again; `python -m siqra inject` gives no value to a row whose least upsetting on-time breaks the rule under that sizing, and the pending check then fails CI unless the row stands on `signoff/pending`.
+`[[rebuilt]]` holds `results/ci/ratio_sc_de.csv` equal to the rebuilt one, and `python -m siqra compare` holds each rebuilt sample row, with or without a value, equal to the committed whole-table row with the same cell, node, state and supply. CI takes the sizing from the committed `results/sc_sizing.csv` and `results/injector_pass.csv` and runs no sizing deck; `make derive` runs the sizing loop again on the committed outcomes and holds the sizing files to it; `python -m siqra inject` gives no value to a row whose least upsetting on-time breaks the rule under that sizing, and the pending check then fails CI unless the row stands on `signoff/pending`.
 
 `signoff/sc.toml` (kind `models`, kit `sky130`, no Liberty) replays the committed whole table, `results/qcrit_sc.csv`, at the nine supply corners, with the same bench `replay/replay_sc.py`, one bench a cell. The spec rows are given in the following table; each row floor is the cell's node states, which every supply must hold.
 
@@ -290,26 +290,41 @@ The repository's folders are given in the following table.
 
 ## 7. Costs
 
-The costs measured in the CI run of 2026-12-21 at commit 14566ad (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run) are given in the following table.
+The costs measured in the CI run of 2026-12-21 at commit 8ece6ad (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run) are given in the following table. Two other runs shared the machine's other cores at the time (section 7.2), each held to two cores of its own.
 
 | part | time |
 |---|---|
-| set-up and tests (580 tests, 1 expected failure) | 231 s |
-| netlists | 19 s |
-| double-exponential table (44 node-search decks, 360 bisections) | 952 s |
-| deck hashes (189 W_pass, 350 sizing and 350 search decks rendered, node search from the cache) | 61 s |
-| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 242 s |
-| ratio reports of the whole grid | 28 s |
-| `signoff run signoff/qcrit.toml` | 537 s: replay benches 285 s, faults 250 s |
-| `signoff run signoff/sample.toml` | 231 s: replay benches 38 s, fault `sampling` 192 s |
-| `signoff run signoff/sc.toml` (700 replay runs) | 487 s |
-| CI in all | 2788 s (46.5 minutes) |
+| set-up and tests (631 tests, 1 expected failure) | 264 s |
+| netlists | 12 s |
+| double-exponential table (44 node-search decks, 360 bisections) | 475 s |
+| deck hashes (197 W_pass, 360 sizing and 360 search decks rendered, node search from the cache) | 35 s |
+| sizing derived again (2514 trial outcomes read and their decks rendered) | 34 s |
+| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 157 s |
+| ratio reports of the whole grid | 15 s |
+| `signoff run signoff/qcrit.toml` | 340 s |
+| `signoff run signoff/sample.toml` | 185 s |
+| `signoff run signoff/sc.toml` (720 replay runs) | 316 s |
+| CI in all | 1833 s (30.6 minutes) |
 
-The sizing and the whole switched-capacitor table are not run in CI. Their costs on this machine of 8 cores, with one thread a ngspice run and an empty cache, are given in the following table.
+### 7.1 Sizing and the whole table
+
+The sizing and the whole switched-capacitor table are not run in CI. Their costs on this machine of 8 cores, with one thread a ngspice run, are given in the following table.
 
 | run | workers | time | decks |
 |---|---|---|---|
-| sizing of the whole grid (`make sizing`, 2026-12-21, code of 215ad3c) | 7 | 108 min (644 min of CPU) | 189 W_pass, 21,475 sizing (1.38 s mean), 354 recompute (29.0 s mean), 20 re-size |
-| whole switched-capacitor table (`make sc-table`, 2026-12-21, code of 3768438) | 7 | 1340 s | 350 searches, 25.2 s mean (2.6 s to 125 s), 15 to 453 transients (115 on average) |
+| sizing of the whole grid (`make sizing`, 2026-12-21, code of 85d267b) | 7 | 1410 s (8054 s of CPU) | 189 W_pass and 8 refined W_pass, 2888 trials of which 1355 from the cache of a partial run (section 4.6) |
+| whole switched-capacitor table (`make sc-table`, 2026-12-21, code of 52e60d6) | 7 | 802 s | 360 searches, 14.4 s mean (1.7 s to 64.1 s), 17 to 495 transients (111 on average) |
 
-On two workers the sizing would take about 6 hours and the table about 75 minutes; these estimates from the summed deck times were not run.
+### 7.2 Targets on two workers
+
+The make targets were run on 2026-12-21 at commit 8ece6ad, each on a clean clone with an empty HOME and an empty cache, limited to two cores with `taskset` and run with two workers (`WORKERS=2`), while the CI run of section 7 held two other cores. Their times are given in the following table, in the order that `make study` runs them; each target after the first finds the cache that the ones before it left.
+
+| target | time on two workers | note |
+|---|---|---|
+| `make netlists` | 42 s | set-up of `.venv` included |
+| `make de-table` | 554 s | |
+| `make sc-table` | 2785 s | the 360 searches; the table written equals the committed `results/qcrit_sc.csv` byte for byte |
+| `make sc-reports` | 16 s | |
+| `make sc-sample` | 12 s | the sample's 24 searches come from the cache of `make sc-table` |
+| `make study` | about 57 minutes | the sum of the five rows above, each run as its own target; the node report that `make study` adds reads the node search from the cache |
+| `make sizing` | 4990 s (83 minutes, 9343 s of ngspice) | a clone of its own with an empty cache; all five sizing files written equal the committed ones byte for byte, so the trials do not depend on the worker count (design review, finding P.18) |
