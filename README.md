@@ -285,8 +285,8 @@ The repository's folders are given in the following table.
 | `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml` and `pending` |
 | `scripts/` | `setup.sh` |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid, the whole switched-capacitor table and its ratio reports; `results/ci/` the ratios of the CI sample |
-| `doc/` | `design_review.rst` |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports; `results/ci/` the ratios of the CI sample |
+| `doc/` | `design_review.rst`, and the two figures of section 4.7 in `figures/` |
 
 ## 7. Costs
 
