@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import hashes, ngspice, pending, ratios, report, sizing, strike, study, summary
+from . import hashes, inject, ngspice, pending, ratios, report, sizing, strike, study, summary
 from .cells import STUDY_CELLS, UnknownCellError, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -110,7 +110,7 @@ def print_sizing(found: sizing.Sizing, out: Path, simulated: bool = True) -> Non
     for kind, trial in found.log:
         counted[kind] = counted.get(kind, 0) + 1
     served_from_cache = sum(trial.result.cached for _, trial in found.log)
-    refined = sum(1 for choice in found.chosen.values() if not sizing.kind_listed(choice.switch))
+    refined = sum(1 for choice in found.chosen.values() if not inject.listed(choice.switch))
     print(f"wrote {out}: C_SN {found.csn_ff:g} fF adopted, {len(found.chosen)} measurements sized "
           f"({refined} on refined widths), {len(found.unserved)} unserved; "
           + ", ".join(f"{count} {kind}" for kind, count in sorted(counted.items())) + " trials"

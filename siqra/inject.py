@@ -111,6 +111,11 @@ def candidates(injection: str) -> list[Switch]:
     return sorted(found, key=lambda switch: (switch.ratio, switch.width_um))
 
 
+def listed(switch: Switch) -> bool:
+    """One of the listed candidates, not a width refined between two of them."""
+    return switch in candidates(switch.injection)
+
+
 def on_grid(switch: Switch) -> bool:
     """A listed candidate, or a width refined between two listed widths of one listed length."""
     widths, lengths = listed_sizes(switch.injection)

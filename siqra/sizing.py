@@ -452,7 +452,7 @@ class Sizer:
                     failed = one.trial if one.trial.verdict == FAILED else one.coarse
                     unserved[key] = f"recompute of {switch.text} um failed: {failed.result.error}"
                     continue
-                if switch not in inject.candidates(switch.injection):
+                if not inject.listed(switch):
                     again.append(key)
                     continue
                 listed = inject.candidates(switch.injection)
@@ -661,14 +661,10 @@ def unserved_reason(key: tuple, found: Sizing) -> str:
     served_at = [f"{csn:g}" for csn, keys in sorted(found.served_by_csn.items()) if key in keys]
     trials = [trial for kind, trial in found.log if kind in ("size", "refine") and trial.measurement.key == key
               and trial.csn_ff == found.csn_ff]
-    reached_text = "; ".join(f"{trial.switch.text} um{'' if kind_listed(trial.switch) else ' refined'}: "
+    reached_text = "; ".join(f"{trial.switch.text} um{'' if inject.listed(trial.switch) else ' refined'}: "
                              f"{reached(trial)}" for trial in trials)
     where = f"served only at C_SN {', '.join(served_at)} fF" if served_at else "served at no C_SN"
     return f"{where}; at the adopted {found.csn_ff:g} fF: {reached_text or 'not tried'}"
-
-
-def kind_listed(switch: Switch) -> bool:
-    return switch in inject.candidates(switch.injection)
 
 
 # ----------------------------------------------------------------------------
@@ -723,7 +719,7 @@ def sizing_rows(found: Sizing, items: dict) -> list[dict]:
             "moves":            choice.moves,
             "resized":          int(choice.resized),
             "refined_between":  (f"{choice.bracket.narrow.text} {choice.bracket.wide.text}"
-                                 if not kind_listed(choice.switch) else ""),
+                                 if not inject.listed(choice.switch) else ""),
             "deck_sha":         choice.fine.result.deck_sha,
         })
     return rows

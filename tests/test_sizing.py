@@ -255,6 +255,7 @@ def test_midpoint_is_the_geometric_mean_at_a_hundredth_and_none_when_no_width_li
 
 
 def test_width_on_the_refinement_grid():
+    assert inject.listed(Switch("pmos", 3.36, 0.5)) and not inject.listed(Switch("pmos", 2.38, 0.5))
     assert inject.on_grid(Switch("pmos", 2.38, 0.5))
     assert inject.on_grid(Switch("pmos", 3.36, 0.5))
     assert not inject.on_grid(Switch("pmos", 2.385, 0.5))
