@@ -2,16 +2,20 @@
 # Makefile: set-up, netlists, study and tests of Siqra
 # ----------------------------------------------------------------------------
 
-PYTHON   := .venv/bin/python
-WORKERS  ?= 2
-STAMP    := build/extracted/.extracted
-DE_TABLE ?= build/study/full/qcrit_de.csv
+PYTHON        := .venv/bin/python
+WORKERS       ?= 2
+STAMP         := build/extracted/.extracted
+DE_TABLE      ?= build/study/full/qcrit_de.csv
 
-SIZING_FILES := injector_pass.csv sc_sizing.csv sc_sizing_csn.csv sc_unserved.csv sc_trials.csv
-SC_FILES     := qcrit_sc.csv sc_no_value.csv
-REPORTS      := build/reports/sc
+SIZING_FILES  := injector_pass.csv sc_sizing.csv sc_sizing_csn.csv sc_unserved.csv sc_trials.csv
+SC_FILES      := qcrit_sc.csv sc_no_value.csv
+SWEEP_FILES   := qcrit_sweep.csv sweep_no_value.csv
+SWEEP_DERIVED := ratio_sweep.csv matching_fall_time.csv sweep_summary.csv
+REPORTS       := build/reports/sc
+SWEEP_REPORTS := build/reports/sweep
 
-.PHONY: setup netlists study de-table sizing derive sc-table sc-reports hashes sc-sample test
+.PHONY: setup netlists study de-table sizing derive sc-table sc-reports hashes sc-sample sweep sweep-reports \
+        sweep-sample test
 
 # set-up
 setup:
@@ -26,7 +30,7 @@ $(STAMP):
 	$(MAKE) netlists
 
 # full study of the built methods with the committed sizing, with the node report
-study: de-table sc-table sc-reports sc-sample
+study: de-table sc-table sc-reports sc-sample sweep
 	$(PYTHON) -m siqra --workers $(WORKERS) nodes
 
 # double-exponential table over the supply grid, held against the pending list
@@ -65,6 +69,25 @@ sc-sample: setup $(STAMP)
 	$(PYTHON) -m siqra compare --sample build/study/sample --results results
 	$(PYTHON) -m siqra ratios --study build/study/sample --de-table $(DE_TABLE)
 	$(PYTHON) -m siqra pending --study build/study/sample --method sc
+
+# fall-time sweep of the whole grid, committed in results/ with its derived files
+sweep: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) sweep --scope full
+	cp $(addprefix build/sweep/full/,$(SWEEP_FILES)) results/
+	$(PYTHON) -m siqra pending --study results --method sweep
+	$(MAKE) sweep-reports
+	cp $(addprefix $(SWEEP_REPORTS)/,$(SWEEP_DERIVED)) results/
+
+# ratio against tau_f and matching fall times of the committed tables, without ngspice
+sweep-reports: setup
+	$(PYTHON) -m siqra sweep-reports --sweep results/qcrit_sweep.csv --sc-table results/qcrit_sc.csv \
+	    --out $(SWEEP_REPORTS)
+
+# sweep points of dfxtp_1 at 20 ps and 1.28 V, held to the committed sweep table
+sweep-sample: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) sweep --scope sample
+	$(PYTHON) -m siqra compare --table sweep --sample build/sweep/sample --results results
+	$(PYTHON) -m siqra pending --study results --method sweep
 
 # tests
 test: setup $(STAMP)

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import hashes, inject, ngspice, pending, ratios, report, sizing, strike, study, summary
+from . import hashes, inject, ngspice, pending, ratios, report, sizing, strike, study, summary, sweep
 from .cells import STUDY_CELLS, UnknownCellError, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -74,6 +74,18 @@ def parser() -> argparse.ArgumentParser:
     compared = commands.add_parser("compare", help="hold the rebuilt sample rows to the committed whole table")
     compared.add_argument("--sample", type=Path, default=Path("build/study/sample"))
     compared.add_argument("--results", type=Path, default=Path("results"))
+    compared.add_argument("--table", choices=("sc", "sweep"), default="sc",
+                          help="the switched-capacitor sample or the fall-time sweep sample")
+
+    swept = commands.add_parser("sweep", help="double-exponential Qcrit against tau_f over a sweep scope")
+    swept.add_argument("--scope", choices=sorted(study.SWEEP_SCOPES), default="full")
+    swept.add_argument("--out", type=Path, default=Path("build/sweep"))
+
+    curves = commands.add_parser("sweep-reports", help="ratio against tau_f and matching fall times, with plots")
+    curves.add_argument("--sweep", type=Path, default=Path("results/qcrit_sweep.csv"), help="fall-time sweep table")
+    curves.add_argument("--sc-table", type=Path, default=Path("results/qcrit_sc.csv"),
+                        help="switched-capacitor table of the whole grid")
+    curves.add_argument("--out", type=Path, default=Path("build/reports/sweep"))
 
     one = commands.add_parser("strike", help="one double-exponential bisection")
     one.add_argument("--cell", required=True)
@@ -184,7 +196,7 @@ def command_pending(args, kit) -> int:
     rows = pending.read_rows(text)
     problems = [f"{row.key} would waive an accuracy check" for row in pending.accuracy_rows(rows)]
 
-    records = pending.read_no_value(args.study / f"{args.method}_no_value.csv")
+    records = pending.read_no_value(args.study / f"{args.method}_no_value.csv", args.method)
     problems += pending.check_no_value(records, rows, pending.covered_pairs(args.study, args.method),
                                        args.method)
 
@@ -216,11 +228,41 @@ def command_hashes(args, kit) -> int:
 
 def command_compare(args, kit) -> int:
     try:
-        counted = hashes.compare_sample(args.sample, args.results)
+        compare = hashes.compare_sweep if args.table == "sweep" else hashes.compare_sample
+        counted = compare(args.sample, args.results)
     except hashes.HashError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
-    print(f"{args.sample}: {counted} sample rows equal to the committed whole-table rows in {args.results}")
+    what = "sweep sample points" if args.table == "sweep" else "sample rows"
+    print(f"{args.sample}: {counted} {what} equal to the committed whole-table rows in {args.results}")
+    return 0
+
+
+def command_sweep(args, kit) -> int:
+    result = study.run_sweep(kit, args.scope, args.out, args.workers)
+    folder = args.out / args.scope
+    marked = sum(int(row["marked"]) for row in result.rows)
+    print(f"wrote {folder / sweep.SWEEP_FILE}: {len(result.rows)} rows, {marked} of them with the struck node "
+          f"more than {strike.BEYOND_RAIL_LIMIT_V:g} V beyond a rail")
+    print(f"wrote {folder / sweep.NO_VALUE_FILE}: {len(result.no_value)} points without a value")
+    for record in result.no_value:
+        print(f"  no value: {record['cell'].removeprefix('sky130_fd_sc_hd__')} {record['role']} ({record['net']}) "
+              f"{record['strike']} {record['vdd_v']} V {record['tau_f_ps']} ps: {record['reason']}")
+    return 0
+
+
+def command_sweep_reports(args, kit) -> int:
+    curves   = sweep.read_curves(args.sweep, args.sweep.parent / sweep.NO_VALUE_FILE)
+    switched = sweep.read_switched(args.sc_table, args.sc_table.parent / "sc_no_value.csv")
+    pairs    = sweep.paired(curves, switched)
+
+    # tables
+    written = sweep.write_reports(pairs, args.out)
+
+    # plots
+    written += sweep.plot_curves(pairs, args.out, "ratio") + sweep.plot_curves(pairs, args.out, "qcrit")
+    matched = sum(1 for curve, switched in pairs if sweep.curve_match(curve, switched).tau_ps is not None)
+    print(f"{len(pairs)} curves, {matched} with a matching fall time; wrote {len(written)} files into {args.out}")
     return 0
 
 
@@ -270,10 +312,11 @@ def main(argv=None) -> int:
         handler = {"study": command_study, "nodes": command_nodes, "strike": command_strike,
                    "pending": command_pending, "size": command_size, "inject": command_inject,
                    "ratios": command_ratios, "hashes": command_hashes, "compare": command_compare,
-                   "derive": command_derive}[args.command]
+                   "derive": command_derive, "sweep": command_sweep,
+                   "sweep-reports": command_sweep_reports}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
-            UnknownCellError) as problem:
+            UnknownCellError, sweep.SweepError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

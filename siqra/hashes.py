@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import inject, ngspice, sizing, strike, study
+from . import inject, ngspice, sizing, strike, study, sweep
 from .inject import Switch
 from .kit import Kit
 from .report import read_records
@@ -15,6 +15,8 @@ SIZING_KEYS = ["cell", "role", "state", "strike", "vdd_v", "csn_ff", "switch_w_u
 SC_KEYS     = ["cell", "role", "net", "state", "strike", "vdd_v", "csn_ff", "switch_w_um", "switch_l_um",
                "w_pass_ps", "deck_sha"]
 NO_VALUE_KEYS = ["cell", "role", "state", "vdd_v", "reason"]
+SWEEP_KEYS    = ["cell", "role", "net", "state", "strike", "vdd_v", "tau_f_ps", "deck_sha"]
+POINT_KEYS    = ["cell", "role", "state", "strike", "vdd_v", "tau_f_ps"]
 
 
 class HashError(RuntimeError):
@@ -145,10 +147,73 @@ def check_table(kit: Kit, items: dict, folder: Path) -> Checked:
     return Checked(path.name, len(rows), len(no_value))
 
 
+def point_key(where: str, row: dict) -> tuple:
+    """Measurement key of a sweep row with its fall time on the sweep grid."""
+    key = _key(where, row)
+    try:
+        tau = float(row["tau_f_ps"])
+    except (TypeError, ValueError):
+        raise HashError(f"{where}: tau_f_ps {row['tau_f_ps']!r} is not a number") from None
+    if tau not in sweep.FALL_TIMES_PS:
+        raise HashError(f"{where}: tau_f {tau:g} ps is not on the sweep grid")
+    return key + (tau,)
+
+
+def _sweep_rows(records: list, points: dict, table: str) -> dict:
+    found, cells = {}, {key[0] for key in points}
+    for where, row in records:
+        key = point_key(where, row)
+        if key[0] not in cells:
+            continue
+        name = "/".join(map(str, key[:4])) + f" at {key[4]:g} ps"
+        if key not in points:
+            raise HashError(f"{where}: {name} is no point of the sweep that the node search finds now")
+        if key in found:
+            raise HashError(f"{where}: {name} is listed twice in {table} (first at {found[key][0]})")
+        found[key] = (where, row)
+    return found
+
+
+def check_sweep(kit: Kit, loops: dict, folder: Path) -> Checked:
+    """Every sweep row's deck rendered again; the 5 ps rows are the supply table's own rows."""
+    points = {}
+    for item in sizing.measurements(loops, sweep.SUPPLIES):
+        for tau in sweep.FALL_TIMES_PS:
+            points[item.key + (tau,)] = (item, strike.Conditions(vdd=item.vdd, tau_f_ps=tau))
+    path     = folder / sweep.SWEEP_FILE
+    rows     = _sweep_rows(_read(path, sweep.SWEEP_COLUMNS + ["deck_sha"]), points, path.name)
+    no_value = _sweep_rows(_read(folder / sweep.NO_VALUE_FILE, POINT_KEYS + ["reason"]), points,
+                           sweep.NO_VALUE_FILE)
+    both = sorted(set(rows) & set(no_value))
+    if both:
+        raise HashError(f"{no_value[both[0]][0]}: {'/'.join(map(str, both[0]))} has a row in {path.name} too")
+    for key, (item, _) in points.items():
+        if key not in rows and key not in no_value:
+            raise HashError(f"{item.label} at {key[4]:g} ps: a point of the sweep has no row in {path.name} or "
+                            f"{sweep.NO_VALUE_FILE}")
+
+    # supply table at the sweep's first fall time
+    supply = {_key(where, row): (where, row) for where, row in _read(folder / "qcrit_de.csv", study.DE_COLUMNS)}
+    first  = sweep.FALL_TIMES_PS[0]
+    for key, (where, row) in rows.items():
+        item, at = points[key]
+        if (row["net"] or "").strip() != item.one.node.net:
+            raise HashError(f"{where}: net {row['net']!r} of {item.label} is {item.one.node.net} in the node search")
+        deck = study.strike_job(kit, item.entry, item.one, at).deck
+        _compare(where, f"sweep bisection of {item.label} at {key[4]:g} ps", row["deck_sha"], deck)
+        if key[4] == first:
+            other = supply.get(key[:4])
+            if other is None or any(other[1][column] != row[column] for column in study.DE_COLUMNS):
+                raise HashError(f"{where}: the {first:g} ps row of {item.label} differs from its row in "
+                                f"qcrit_de.csv{f' ({other[0]})' if other else ''}")
+    return Checked(path.name, len(rows), len(no_value))
+
+
 def check(kit: Kit, loops: dict, supplies, folder: Path) -> list[Checked]:
     """Every deck behind the committed whole-grid tables, rendered again and held to its row's hash."""
     items = {item.key: item for item in sizing.measurements(loops, supplies)}
-    return [check_passes(kit, supplies, folder), check_sizing(kit, items, folder), check_table(kit, items, folder)]
+    return [check_passes(kit, supplies, folder), check_sizing(kit, items, folder), check_table(kit, items, folder),
+            check_sweep(kit, loops, folder)]
 
 
 # ----------------------------------------------------------------------------
@@ -172,3 +237,32 @@ def compare_sample(sample: Path, whole: Path) -> int:
                 raise HashError(f"{where}: differs from {other_where} in {', '.join(differing)}")
             counted += 1
     return counted
+
+
+def compare_sweep(sample: Path, whole: Path) -> int:
+    """Each point that the sweep sample planned has one rebuilt row, equal to the committed row of its keys."""
+    planned = {point_key(where, row): where for where, row in _read(sample / "points.csv", POINT_KEYS)}
+    if not planned:
+        raise HashError(f"{sample / 'points.csv'} plans no point")
+    counted = {}
+    for name, columns in ((sweep.SWEEP_FILE, study.DE_COLUMNS), (sweep.NO_VALUE_FILE, sweep.NO_VALUE_COLUMNS)):
+        committed = {}
+        for where, row in _read(whole / name, columns):
+            committed.setdefault(point_key(where, row), (where, row))
+        for where, row in _read(sample / name, columns):
+            key = point_key(where, row)
+            if key not in planned:
+                raise HashError(f"{where}: {'/'.join(map(str, key))} is no point that the sample planned")
+            if key in counted:
+                raise HashError(f"{where}: {'/'.join(map(str, key))} is written twice (first at {counted[key]})")
+            if key not in committed:
+                raise HashError(f"{where}: {'/'.join(map(str, key))} has no row in {whole / name}")
+            other_where, other = committed[key]
+            if other != row:
+                differing = [column for column in row if other.get(column) != row[column]]
+                raise HashError(f"{where}: differs from {other_where} in {', '.join(differing)}")
+            counted[key] = where
+    left = sorted(set(planned) - set(counted))
+    if left:
+        raise HashError(f"{planned[left[0]]}: {'/'.join(map(str, left[0]))} was planned but has no rebuilt row")
+    return len(counted)

@@ -71,21 +71,30 @@ def supply_text(vdd_v: str) -> str:
     return f"{float(vdd_v):.2f}".replace(".", "v")
 
 
-METHODS = ("de", "sc")
+METHODS = ("de", "sc", "sweep")
+
+# The sweep's points carry a fall time as well, as a fifth field of the key.
+SWEEP_COLUMNS = NO_VALUE_COLUMNS[:-1] + ["tau_f_ps", "reason"]
+
+
+def no_value_columns(method: str = "de") -> list[str]:
+    return SWEEP_COLUMNS if method == "sweep" else NO_VALUE_COLUMNS
 
 
 def no_value_key(record: dict, method: str = "de") -> str:
     short = record["cell"].removeprefix("sky130_fd_sc_hd__")
-    return f"siqra:{method}:{short}/{record['role']}/{record['strike']}/{supply_text(record['vdd_v'])}"
+    key   = f"siqra:{method}:{short}/{record['role']}/{record['strike']}/{supply_text(record['vdd_v'])}"
+    return f"{key}/{float(record['tau_f_ps']):g}ps" if method == "sweep" else key
 
 
-def read_no_value(path: Path) -> list[dict]:
+def read_no_value(path: Path, method: str = "de") -> list[dict]:
     """Measurements that a table lists without a value, each with its reason and its file:line as 'where'."""
-    records = read_records(path, NO_VALUE_COLUMNS, PendingError, hint="; run the study first")
+    columns = no_value_columns(method)
+    records = read_records(path, columns, PendingError, hint="; run the study first")
     for where, record in records:
-        if any(not (record[column] or "").strip() for column in NO_VALUE_COLUMNS):
+        if any(not (record[column] or "").strip() for column in columns):
             raise PendingError(f"{where}: a field is empty")
-    return [{**{column: record[column] for column in NO_VALUE_COLUMNS}, "where": where} for where, record in records]
+    return [{**{column: record[column] for column in columns}, "where": where} for where, record in records]
 
 
 def covered_pairs(folder: Path, method: str = "de") -> set[tuple[str, str]]:
@@ -111,12 +120,13 @@ def check_no_value(records: list[dict], rows: list[Row], covered: set[tuple[str,
                    method: str = "de") -> list[str]:
     """Each node without a value stands on the list with its reason, and no other row of the method
     for the covered cells and supplies does; covered holds (cell without prefix, supply as 1v80) pairs."""
-    problems = []
-    listed = {}
+    problems   = []
+    listed     = {}
+    key_fields = 5 if method == "sweep" else 4
     for row in rows:
         name, check, item = row.parts
         fields = item.split("/")
-        if (name, check) == ("siqra", method) and len(fields) == 4 and (fields[0], fields[3]) in covered:
+        if (name, check) == ("siqra", method) and len(fields) == key_fields and (fields[0], fields[3]) in covered:
             listed[row.key] = row
     wanted = {}
     for record in records:

@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import inject, ngspice, nodes, report, sizing, strike, summary
+from . import inject, ngspice, nodes, report, sizing, strike, summary, sweep
 from .cells import CI_CELLS, STUDY_CELLS, CellSpec, study_cell
 from .decks import environment
 from .kit import Kit, supply_grid
@@ -132,6 +132,8 @@ def strike_job(kit: Kit, entry: CellLoops, one: strike.Strike, at: strike.Condit
     deck  = strike.render(entry.netlist, entry.spec, one, at, ngspice.header_lines(kit, at.process),
                           ngspice.model_lines(kit, at.process))
     label = f"{entry.spec.short} {one.node.role} state {one.state} {one.strike} {at.vdd:.2f} V"
+    if at.tau_f_ps != strike.TAU_F_PS:
+        label += f" tau_f {at.tau_f_ps:g} ps"
     return Job(label, deck, at.process, strike.parse)
 
 
@@ -279,6 +281,81 @@ def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
     # summaries, from the tables as written
     summary.write_summaries(summary.read_table(folder / "qcrit_de.csv"),
                             summary.read_no_value(folder / "de_no_value.csv"), folder)
+    return StudyResult(rows, no_value, loops)
+
+
+# ----------------------------------------------------------------------------
+# Fall-time sweep
+# ----------------------------------------------------------------------------
+
+SWEEP_SCOPES = {
+    "full":   {"cells": tuple(STUDY_CELLS),        "supplies": sweep.SUPPLIES, "fall_times": sweep.FALL_TIMES_PS},
+    "sample": {"cells": (CI_CELLS[0],),            "supplies": (1.28,),        "fall_times": (20.0,)},
+}
+
+POINT_COLUMNS = ["cell", "loop", "role", "net", "state", "strike", "vdd_v", "tau_f_ps"]
+
+
+def sweep_grid(kit: Kit, scope: str) -> tuple[list[str], tuple[float, ...], tuple[float, ...]]:
+    if scope not in SWEEP_SCOPES:
+        raise StudyError(f"unknown sweep scope {scope!r}; choose from {', '.join(SWEEP_SCOPES)}")
+    settings = SWEEP_SCOPES[scope]
+    names    = [study_cell(name).name for name in settings["cells"]]
+    return names, check_supplies(kit, settings["supplies"]), settings["fall_times"]
+
+
+def sweep_jobs(kit: Kit, loops: dict, supplies, fall_times) -> list:
+    """One bisection a point, ordered so that each node's curve is whole: cell, supply, node, state, tau_f."""
+    planned = []
+    for entry in loops.values():
+        if entry.error:
+            continue
+        for vdd in supplies:
+            for loop in entry.loops:
+                for one in strike.strikes(loop):
+                    for tau_f in fall_times:
+                        at = strike.Conditions(vdd=vdd, tau_f_ps=tau_f)
+                        planned.append((entry.spec, one, at, strike_job(kit, entry, one, at)))
+    return planned
+
+
+def sweep_point(spec: CellSpec, one: strike.Strike, at: strike.Conditions) -> dict:
+    return {"cell": spec.name, "loop": one.loop.name, "role": one.node.role, "net": one.node.net,
+            "state": one.state, "strike": one.strike, "vdd_v": f"{at.vdd:.2f}", "tau_f_ps": f"{at.tau_f_ps:g}"}
+
+
+def sweep_no_value(point: dict, reason: str) -> dict:
+    return {**{column: point[column] for column in sweep.NO_VALUE_COLUMNS[:-1]}, "reason": reason}
+
+
+def run_sweep(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | None = None) -> StudyResult:
+    """Bisections of a sweep scope, written into out/scope with the list of points planned."""
+    cache = cache or Cache()
+    names, supplies, fall_times = sweep_grid(kit, scope)
+    cells = [(study_cell(name), read_extracted(name)) for name in names]
+    loops = search_cells(kit, cells, workers, cache)
+    no_value = [
+        {"cell": cell, "role": "*", "net": "*", "state": "*", "strike": "*", "vdd_v": f"{vdd:.2f}",
+         "tau_f_ps": f"{tau_f:g}", "reason": f"node search: {entry.error}"}
+        for cell, entry in loops.items() if entry.error for vdd in supplies for tau_f in fall_times
+    ]
+
+    planned  = sweep_jobs(kit, loops, supplies, fall_times)
+    outcomes = run_jobs([job for *_, job in planned], kit, workers, cache, title="fall-time sweep")
+    rows, points = [], []
+    for (spec, one, at, _), outcome in zip(planned, outcomes):
+        point = sweep_point(spec, one, at)
+        points.append(point)
+        if outcome.ok:
+            rows.append(de_row(spec, one, at, outcome, "extracted"))
+        else:
+            no_value.append(sweep_no_value(point, outcome.error))
+
+    folder = out / scope
+    write_csv(folder / sweep.SWEEP_FILE, DE_COLUMNS, rows)
+    write_csv(folder / sweep.NO_VALUE_FILE, sweep.NO_VALUE_COLUMNS, no_value)
+    write_csv(folder / "points.csv", POINT_COLUMNS, points)
+    write_csv(folder / "runs_sweep.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
     return StudyResult(rows, no_value, loops)
 
 

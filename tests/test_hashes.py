@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from siqra import hashes, inject, study
+from siqra import hashes, inject, study, sweep
 from siqra.kit import open_kit
 from siqra.pool import Cache
 
@@ -16,7 +16,8 @@ from conftest import changed_templates
 
 ROOT    = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "results"
-TABLES  = ("injector_pass.csv", "sc_sizing.csv", "sc_unserved.csv", "qcrit_sc.csv", "sc_no_value.csv")
+TABLES  = ("injector_pass.csv", "sc_sizing.csv", "sc_unserved.csv", "qcrit_sc.csv", "sc_no_value.csv",
+           "qcrit_de.csv", "qcrit_sweep.csv", "sweep_no_value.csv")
 CELL    = "sky130_fd_sc_hd__dlxtn_1"
 
 
@@ -68,11 +69,12 @@ def first_of_cell(rows: list) -> int:
 
 def test_committed_tables_match_the_decks_rendered_now(grid, results):
     checked = hashes.check(*grid, results)
-    assert [one.table for one in checked] == ["injector_pass.csv", "sc_sizing.csv", "qcrit_sc.csv"]
+    assert [one.table for one in checked] == ["injector_pass.csv", "sc_sizing.csv", "qcrit_sc.csv", "qcrit_sweep.csv"]
     listed = 9 * (len(inject.candidates("nmos")) + len(inject.candidates("pmos")))
     assert checked[0].rows == listed + len(refined_passes(results))
     assert checked[1].rows + checked[1].without == 36
     assert checked[2].rows + checked[2].without == 36
+    assert checked[3].rows + checked[3].without == 4 * len(sweep.SUPPLIES) * len(sweep.FALL_TIMES_PS)
 
 
 def test_one_character_change_to_a_template_fails_and_names_a_row(grid, results, tmp_path, monkeypatch):
@@ -229,3 +231,88 @@ def test_refined_width_of_a_w_pass_row_moved_by_a_hundredth_fails_and_names_the_
     rewrite(results / "injector_pass.csv", change)
     with pytest.raises(hashes.HashError, match=r"injector_pass\.csv:\d+ \(W_pass pmos .*\): deck hash .* differs"):
         hashes.check(*grid, results)
+
+
+# ----------------------------------------------------------------------------
+# Fall-time sweep
+# ----------------------------------------------------------------------------
+
+def sweep_row_of_cell(rows: list, tau: str) -> int:
+    return next(index for index, row in enumerate(rows) if row["cell"] == CELL and row["tau_f_ps"] == tau)
+
+
+def test_garbled_sweep_hash_fails_and_names_its_row(grid, results):
+    def change(columns, rows):
+        rows[sweep_row_of_cell(rows, "30")]["deck_sha"] = "f" * 64
+        return columns, rows
+    rewrite(results / "qcrit_sweep.csv", change)
+    with pytest.raises(hashes.HashError, match=r"qcrit_sweep\.csv:\d+ \(sweep bisection of dlxtn_1 .* at 30 ps\): "
+                                               r"deck hash 'f{64}' differs"):
+        hashes.check(*grid, results)
+
+
+def test_sweep_row_at_5_ps_that_differs_from_the_supply_table_fails(grid, results):
+    def change(columns, rows):
+        rows[sweep_row_of_cell(rows, "5")]["v_extreme_v"] = "9.999"
+        return columns, rows
+    rewrite(results / "qcrit_sweep.csv", change)
+    with pytest.raises(hashes.HashError, match=r"the 5 ps row of dlxtn_1 .* differs from its row in qcrit_de\.csv"):
+        hashes.check(*grid, results)
+
+
+def test_sweep_point_with_no_row_fails(grid, results):
+    def change(columns, rows):
+        del rows[sweep_row_of_cell(rows, "50")]
+        return columns, rows
+    rewrite(results / "qcrit_sweep.csv", change)
+    with pytest.raises(hashes.HashError, match="at 50 ps: a point of the sweep has no row"):
+        hashes.check(*grid, results)
+
+
+def test_sweep_row_off_the_fall_time_grid_fails(grid, results):
+    def change(columns, rows):
+        rows[sweep_row_of_cell(rows, "40")]["tau_f_ps"] = "45"
+        return columns, rows
+    rewrite(results / "qcrit_sweep.csv", change)
+    with pytest.raises(hashes.HashError, match="tau_f 45 ps is not on the sweep grid"):
+        hashes.check(*grid, results)
+
+
+def sweep_sample_of(results: Path, folder: Path, tau: str = "20", vdd: str = "1.28") -> Path:
+    """The committed rows of dlxtn_1 at one point of the grid, as a rebuilt sample would write them."""
+    folder.mkdir()
+    chosen = lambda row: row["cell"] == CELL and row["tau_f_ps"] == tau and row["vdd_v"] == vdd
+    for name in (sweep.SWEEP_FILE, sweep.NO_VALUE_FILE):
+        shutil.copy(results / name, folder / name)
+        rewrite(folder / name, lambda columns, rows: (columns, [row for row in rows if chosen(row)]))
+    shutil.copy(results / sweep.SWEEP_FILE, folder / "points.csv")
+    rewrite(folder / "points.csv", lambda columns, rows: (study.POINT_COLUMNS, [row for row in rows if chosen(row)]))
+    return folder
+
+
+def test_sweep_sample_equal_to_the_committed_rows_passes(results, tmp_path):
+    assert hashes.compare_sweep(sweep_sample_of(results, tmp_path / "sample"), results) == 4
+
+
+def test_sweep_sample_row_that_differs_fails_and_names_the_column(results, tmp_path):
+    sample = sweep_sample_of(results, tmp_path / "sample")
+
+    def change(columns, rows):
+        rows[1]["q_high_fc"] = rows[1]["q_high_fc"] + "1"
+        return columns, rows
+    rewrite(sample / sweep.SWEEP_FILE, change)
+    with pytest.raises(hashes.HashError, match=r"qcrit_sweep\.csv:3: differs from .* in q_high_fc$"):
+        hashes.compare_sweep(sample, results)
+
+
+def test_sweep_sample_point_planned_without_a_row_fails(results, tmp_path):
+    sample = sweep_sample_of(results, tmp_path / "sample")
+    rewrite(sample / sweep.SWEEP_FILE, lambda columns, rows: (columns, rows[1:]))
+    with pytest.raises(hashes.HashError, match="was planned but has no rebuilt row"):
+        hashes.compare_sweep(sample, results)
+
+
+def test_sweep_sample_that_plans_nothing_fails(results, tmp_path):
+    sample = sweep_sample_of(results, tmp_path / "sample", tau="25")
+    with pytest.raises(hashes.HashError, match="plans no point"):
+        hashes.compare_sweep(sample, results)
