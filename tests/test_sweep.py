@@ -293,3 +293,18 @@ def test_sweep_point_without_a_value_must_stand_on_the_list():
         "siqra:sweep:dfxtp_1/slave.q/nmos/1v28/30ps has no value")
     assert "remove the row" in pending.check_no_value([], rows, covered, "sweep")[0]
 
+
+
+# ----------------------------------------------------------------------------
+# Committed reports
+# ----------------------------------------------------------------------------
+
+def test_committed_reports_are_made_again_from_the_committed_tables(tmp_path):
+    from conftest import ROOT
+    results  = ROOT / "results"
+    curves   = sweep.read_curves(results / sweep.SWEEP_FILE, results / sweep.NO_VALUE_FILE)
+    switched = sweep.read_switched(results / "qcrit_sc.csv", results / "sc_no_value.csv")
+    written  = sweep.write_reports(sweep.paired(curves, switched), tmp_path)
+    assert len(curves) == 120
+    for path in written:
+        assert path.read_text() == (results / path.name).read_text(), path.name
