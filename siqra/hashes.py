@@ -220,21 +220,30 @@ def check(kit: Kit, loops: dict, supplies, folder: Path) -> list[Checked]:
 # Sample against the whole table
 # ----------------------------------------------------------------------------
 
+def _committed(path: Path, columns: list[str], key) -> dict:
+    """Committed rows by key; the first row of a key stands for it."""
+    committed = {}
+    for where, row in _read(path, columns):
+        committed.setdefault(key(where, row), (where, row))
+    return committed
+
+
+def _held_equal(where: str, row: dict, key: tuple, committed: dict, path: Path) -> None:
+    if key not in committed:
+        raise HashError(f"{where}: {'/'.join(map(str, key))} has no row in {path}")
+    other_where, other = committed[key]
+    if other != row:
+        differing = [column for column in row if other.get(column) != row[column]]
+        raise HashError(f"{where}: differs from {other_where} in {', '.join(differing)}")
+
+
 def compare_sample(sample: Path, whole: Path) -> int:
     """Each rebuilt sample row, with or without a value, must equal the committed whole-table row."""
     counted = 0
     for name, columns in (("qcrit_sc.csv", SC_KEYS), ("sc_no_value.csv", NO_VALUE_KEYS)):
-        committed = {}
-        for where, row in _read(whole / name, columns):
-            committed.setdefault(_key(where, row), (where, row))
+        committed = _committed(whole / name, columns, _key)
         for where, row in _read(sample / name, columns):
-            key = _key(where, row)
-            if key not in committed:
-                raise HashError(f"{where}: {'/'.join(map(str, key))} has no row in {whole / name}")
-            other_where, other = committed[key]
-            if other != row:
-                differing = [column for column in row if other.get(column) != row[column]]
-                raise HashError(f"{where}: differs from {other_where} in {', '.join(differing)}")
+            _held_equal(where, row, _key(where, row), committed, whole / name)
             counted += 1
     return counted
 
@@ -246,21 +255,14 @@ def compare_sweep(sample: Path, whole: Path) -> int:
         raise HashError(f"{sample / 'points.csv'} plans no point")
     counted = {}
     for name, columns in ((sweep.SWEEP_FILE, study.DE_COLUMNS), (sweep.NO_VALUE_FILE, sweep.NO_VALUE_COLUMNS)):
-        committed = {}
-        for where, row in _read(whole / name, columns):
-            committed.setdefault(point_key(where, row), (where, row))
+        committed = _committed(whole / name, columns, point_key)
         for where, row in _read(sample / name, columns):
             key = point_key(where, row)
             if key not in planned:
                 raise HashError(f"{where}: {'/'.join(map(str, key))} is no point that the sample planned")
             if key in counted:
                 raise HashError(f"{where}: {'/'.join(map(str, key))} is written twice (first at {counted[key]})")
-            if key not in committed:
-                raise HashError(f"{where}: {'/'.join(map(str, key))} has no row in {whole / name}")
-            other_where, other = committed[key]
-            if other != row:
-                differing = [column for column in row if other.get(column) != row[column]]
-                raise HashError(f"{where}: differs from {other_where} in {', '.join(differing)}")
+            _held_equal(where, row, key, committed, whole / name)
             counted[key] = where
     left = sorted(set(planned) - set(counted))
     if left:

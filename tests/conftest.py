@@ -2,6 +2,7 @@
 # conftest.py: shared fixtures of the Siqra tests
 # ----------------------------------------------------------------------------
 
+import csv
 import shutil
 from pathlib import Path
 
@@ -46,3 +47,12 @@ def changed_templates(tmp_path: Path, name: str):
     template.write_text(template.read_text() + "*")
     return jinja2.Environment(loader=jinja2.FileSystemLoader(decks), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True, trim_blocks=False)
+
+
+def write_table(path: Path, columns: list[str], records) -> Path:
+    """A CSV table of the given columns; keys of a record outside them are left out."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n", extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(records)
+    return path

@@ -11,7 +11,7 @@ from siqra import pending, ratios
 from siqra.pending import PendingError
 from siqra.ratios import Pair, RatioError
 
-from conftest import ROOT
+from conftest import ROOT, write_table
 
 DFF   = "sky130_fd_sc_hd__dfxtp_1"
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
@@ -42,19 +42,11 @@ def row(cell, role, state, qcrit, vdd="1.80", marked="0", on_time="120.242"):
     return {**node(cell, role, state, vdd), "qcrit_fc": qcrit, "marked": marked, "on_upset_ps": on_time}
 
 
-def write(path, columns, records):
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n", extrasaction="ignore")
-        writer.writeheader()
-        writer.writerows(records)
-    return path
-
-
 def paired(folder, nodes, sc_rows, de_rows):
     """Pairs through the files, as the report reads them."""
-    return ratios.pair(ratios.read_nodes(write(folder / "nodes.csv", ratios.NODE_COLUMNS, nodes)),
-                       ratios.read_qcrit(write(folder / "qcrit_sc.csv", TABLE_COLUMNS, sc_rows), "sc"),
-                       ratios.read_qcrit(write(folder / "qcrit_de.csv", TABLE_COLUMNS, de_rows), "de"))
+    return ratios.pair(ratios.read_nodes(write_table(folder / "nodes.csv", ratios.NODE_COLUMNS, nodes)),
+                       ratios.read_qcrit(write_table(folder / "qcrit_sc.csv", TABLE_COLUMNS, sc_rows), "sc"),
+                       ratios.read_qcrit(write_table(folder / "qcrit_de.csv", TABLE_COLUMNS, de_rows), "de"))
 
 
 def made(ratio, role="slave.q", strike="nmos", vdd=1.80, cell=DFF, de_fc=10.0, marked=0, on_time=120.0):
@@ -151,7 +143,7 @@ def test_mark_and_on_time_come_from_their_own_tables(tmp_path):
 
 @pytest.mark.parametrize("method, column", [("de", "marked"), ("sc", "on_upset_ps")])
 def test_table_without_its_method_column_fails(tmp_path, method, column):
-    table = write(tmp_path / f"qcrit_{method}.csv", [c for c in TABLE_COLUMNS if c != column], SC)
+    table = write_table(tmp_path / f"qcrit_{method}.csv", [c for c in TABLE_COLUMNS if c != column], SC)
     with pytest.raises(RatioError, match=rf"qcrit_{method}.csv: header lacks column {column}$"):
         ratios.read_qcrit(table, method)
 
@@ -213,10 +205,10 @@ def test_problem_list_names_every_failing_line(tmp_path):
 
 
 def test_tables_given_in_swapped_places_fail(tmp_path):
-    sc = ratios.read_qcrit(write(tmp_path / "qcrit_sc.csv", TABLE_COLUMNS, SC), "sc")
-    de = ratios.read_qcrit(write(tmp_path / "qcrit_de.csv", TABLE_COLUMNS, DE), "de")
+    sc = ratios.read_qcrit(write_table(tmp_path / "qcrit_sc.csv", TABLE_COLUMNS, SC), "sc")
+    de = ratios.read_qcrit(write_table(tmp_path / "qcrit_de.csv", TABLE_COLUMNS, DE), "de")
     with pytest.raises(RatioError, match="is a double-exponential row given as switched-capacitor"):
-        ratios.pair(ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, SAMPLE)), de, sc)
+        ratios.pair(ratios.read_nodes(write_table(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, SAMPLE)), de, sc)
 
 
 # ----------------------------------------------------------------------------
@@ -234,14 +226,14 @@ def test_missing_file_fails_naming_it(tmp_path):
 
 @pytest.mark.parametrize("column", ratios.QCRIT_COLUMNS)
 def test_missing_column_of_a_table_fails_naming_it(tmp_path, column):
-    table = write(tmp_path / "qcrit_sc.csv", [c for c in TABLE_COLUMNS if c != column], SC)
+    table = write_table(tmp_path / "qcrit_sc.csv", [c for c in TABLE_COLUMNS if c != column], SC)
     with pytest.raises(RatioError, match=rf"qcrit_sc.csv: header lacks column {column}$"):
         ratios.read_qcrit(table, "sc")
 
 
 @pytest.mark.parametrize("column", ratios.NODE_COLUMNS)
 def test_missing_column_of_the_node_list_fails(tmp_path, column):
-    nodes = write(tmp_path / "nodes.csv", [c for c in ratios.NODE_COLUMNS if c != column], SAMPLE)
+    nodes = write_table(tmp_path / "nodes.csv", [c for c in ratios.NODE_COLUMNS if c != column], SAMPLE)
     with pytest.raises(RatioError, match=rf"nodes.csv: header lacks column {column}$"):
         ratios.read_nodes(nodes)
 
@@ -251,11 +243,11 @@ def test_empty_files_fail(tmp_path):
     with pytest.raises(RatioError, match="nodes.csv is empty"):
         ratios.read_nodes(tmp_path / "nodes.csv")
     with pytest.raises(RatioError, match="nodes.csv holds no node"):
-        ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, []))
+        ratios.read_nodes(write_table(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, []))
 
 
 def test_method_is_named_by_key_or_name(tmp_path):
-    table = write(tmp_path / "qcrit_sc.csv", TABLE_COLUMNS, SC)
+    table = write_table(tmp_path / "qcrit_sc.csv", TABLE_COLUMNS, SC)
     assert ratios.read_qcrit(table, "switched-capacitor") == ratios.read_qcrit(table, "sc")
     assert {r["method"] for r in ratios.read_qcrit(table, "double-exponential")} == {"de"}
     with pytest.raises(RatioError, match="method 'xx' is none of sc, de, switched-capacitor, double-exponential"):
@@ -266,14 +258,14 @@ def test_duplicate_node_line_fails(tmp_path):
     nodes = SAMPLE + [{**SAMPLE[2], "vdd_v": "1.8"}]
     with pytest.raises(RatioError, match=r"nodes.csv:6: dlxtn_1 latch.qb state 1 nmos 1.80 V is listed twice "
                                          r"\(first at .*nodes.csv:4\)"):
-        ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, nodes))
+        ratios.read_nodes(write_table(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, nodes))
 
 
 @pytest.mark.parametrize("state, strike", [("0", "nmos"), ("1", "pmos"), ("2", "nmos")])
 def test_strike_not_matching_state_fails(tmp_path, state, strike):
     nodes = [SAMPLE[0], {**SAMPLE[1], "state": state, "strike": strike}]
     with pytest.raises(RatioError, match=rf"nodes.csv:3: state '{state}' does not go with a {strike} strike"):
-        ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, nodes))
+        ratios.read_nodes(write_table(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, nodes))
 
 
 @pytest.mark.parametrize("column, text, words", [
@@ -285,7 +277,7 @@ def test_strike_not_matching_state_fails(tmp_path, state, strike):
 def test_garbled_node_line_fails(tmp_path, column, text, words):
     nodes = [SAMPLE[0], {**SAMPLE[1], column: text}]
     with pytest.raises(RatioError, match=rf"nodes.csv:3: {words}"):
-        ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, nodes))
+        ratios.read_nodes(write_table(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, nodes))
 
 
 # ----------------------------------------------------------------------------
@@ -484,10 +476,10 @@ def test_committed_table_paired_with_itself_gives_ratio_one(tmp_path):
         table  = list(reader)
     sample = [{column: r[column] for column in ratios.NODE_COLUMNS} for r in table
               if r["cell"] in (DFF, LATCH) and float(r["vdd_v"]) in (1.80, 1.28)]
-    nodes  = ratios.read_nodes(write(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, sample))
+    nodes  = ratios.read_nodes(write_table(tmp_path / "nodes.csv", ratios.NODE_COLUMNS, sample))
 
     # The double-exponential table has no on-time; the copy read as sc is given one
-    as_sc = write(tmp_path / "qcrit_sc.csv", reader.fieldnames + ["on_upset_ps"],
+    as_sc = write_table(tmp_path / "qcrit_sc.csv", reader.fieldnames + ["on_upset_ps"],
                   [{**r, "on_upset_ps": "100.000"} for r in table])
     pairs = ratios.pair(nodes, ratios.read_qcrit(as_sc, "sc"), ratios.read_qcrit(RESULTS, "de"))
     assert len(pairs) == 24
@@ -505,7 +497,7 @@ NO_VALUE_COLUMNS = ["cell", "role", "net", "state", "strike", "vdd_v", "reason"]
 
 
 def listed(tmp_path, records):
-    return pending.read_no_value(write(tmp_path / "sc_no_value.csv", NO_VALUE_COLUMNS,
+    return pending.read_no_value(write_table(tmp_path / "sc_no_value.csv", NO_VALUE_COLUMNS,
                                        [{**record, "reason": "no injector size serves it"} for record in records]))
 
 
@@ -529,7 +521,7 @@ def test_listed_measurement_that_is_no_node_fails(tmp_path):
 
 
 def test_no_value_list_without_its_reason_column_fails(tmp_path):
-    path = write(tmp_path / "sc_no_value.csv", NO_VALUE_COLUMNS[:-1], [node(DFF, "slave.q", 1)])
+    path = write_table(tmp_path / "sc_no_value.csv", NO_VALUE_COLUMNS[:-1], [node(DFF, "slave.q", 1)])
     with pytest.raises(PendingError, match="header lacks column reason"):
         pending.read_no_value(path)
 

@@ -10,7 +10,7 @@ from siqra import summary
 from siqra.pending import NO_VALUE_COLUMNS
 from siqra.summary import SummaryError
 
-from conftest import ROOT
+from conftest import ROOT, write_table
 
 DFF   = "sky130_fd_sc_hd__dfxtp_1"
 RESET = "sky130_fd_sc_hd__dfrtp_4"
@@ -29,14 +29,6 @@ def measured(cell, role, state, qcrit, vdd="1.80", marked=0):
 def without(cell, role, state, vdd="1.80"):
     return {"cell": cell, "role": role, "net": f"n_{role}", "state": str(state),
             "strike": "nmos" if state == 1 else "pmos", "vdd_v": vdd, "reason": "no upset up to 200 fC"}
-
-
-def write(path, columns, records):
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n", extrasaction="ignore")
-        writer.writeheader()
-        writer.writerows(records)
-    return path
 
 
 # ----------------------------------------------------------------------------
@@ -134,10 +126,10 @@ def test_measurement_with_and_without_value_fails():
 # ----------------------------------------------------------------------------
 
 def test_tables_read_and_summaries_are_written(tmp_path):
-    table    = write(tmp_path / "qcrit_de.csv", TABLE_COLUMNS,
+    table    = write_table(tmp_path / "qcrit_de.csv", TABLE_COLUMNS,
                      [measured(DFF, "slave.q", 1, "7.101"), measured(DFF, "slave.q", 1, "3.9", vdd="1.28", marked=1),
                       measured(DFF, "master.q", 0, "20.39")])
-    missing  = write(tmp_path / "de_no_value.csv", NO_VALUE_COLUMNS, [without(LATCH, "latch.qb", 1)])
+    missing  = write_table(tmp_path / "de_no_value.csv", NO_VALUE_COLUMNS, [without(LATCH, "latch.qb", 1)])
     paths    = summary.write_summaries(summary.read_table(table), summary.read_no_value(missing), tmp_path / "out")
     assert [path.name for path in paths] == ["worst_node_de.csv", "least_qcrit_de.csv", "least_qcrit_de.png"]
     with open(paths[0], newline="") as handle:
@@ -159,11 +151,11 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_column_is_named(tmp_path):
-    table = write(tmp_path / "qcrit_de.csv", [c for c in TABLE_COLUMNS if c != "marked"],
+    table = write_table(tmp_path / "qcrit_de.csv", [c for c in TABLE_COLUMNS if c != "marked"],
                   [measured(DFF, "slave.q", 1, "7.101")])
     with pytest.raises(SummaryError, match="header lacks column marked"):
         summary.read_table(table)
-    missing = write(tmp_path / "de_no_value.csv", [c for c in NO_VALUE_COLUMNS if c != "vdd_v"],
+    missing = write_table(tmp_path / "de_no_value.csv", [c for c in NO_VALUE_COLUMNS if c != "vdd_v"],
                     [without(DFF, "slave.q", 1)])
     with pytest.raises(SummaryError, match="header lacks column vdd_v"):
         summary.read_no_value(missing)
@@ -179,7 +171,7 @@ def test_missing_column_is_named(tmp_path):
 ])
 def test_garbled_number_in_the_table_fails_with_file_and_line(tmp_path, column, text, words):
     rows  = [measured(DFF, "slave.q", 1, "7.101"), {**measured(DFF, "master.q", 0, "20.39"), column: text}]
-    table = write(tmp_path / "qcrit_de.csv", TABLE_COLUMNS, rows)
+    table = write_table(tmp_path / "qcrit_de.csv", TABLE_COLUMNS, rows)
     with pytest.raises(SummaryError, match=words):
         summary.read_table(table)
 
@@ -187,13 +179,13 @@ def test_garbled_number_in_the_table_fails_with_file_and_line(tmp_path, column, 
 @pytest.mark.parametrize("state, strike_type", [("0", "nmos"), ("1", "pmos"), ("2", "nmos")])
 def test_state_that_does_not_go_with_the_strike_fails(tmp_path, state, strike_type):
     rows  = [{**measured(DFF, "slave.q", 1, "7.101"), "state": state, "strike": strike_type}]
-    table = write(tmp_path / "qcrit_de.csv", TABLE_COLUMNS, rows)
+    table = write_table(tmp_path / "qcrit_de.csv", TABLE_COLUMNS, rows)
     with pytest.raises(SummaryError, match=r"qcrit_de.csv:2: state .* does not go with"):
         summary.read_table(table)
 
 
 def test_garbled_supply_in_the_no_value_list_fails_with_file_and_line(tmp_path):
-    missing = write(tmp_path / "de_no_value.csv", NO_VALUE_COLUMNS, [{**without(DFF, "slave.q", 1), "vdd_v": "high"}])
+    missing = write_table(tmp_path / "de_no_value.csv", NO_VALUE_COLUMNS, [{**without(DFF, "slave.q", 1), "vdd_v": "high"}])
     with pytest.raises(SummaryError, match=r"de_no_value.csv:2: vdd_v 'high' is not a finite number"):
         summary.read_no_value(missing)
 

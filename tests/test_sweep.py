@@ -2,12 +2,12 @@
 # test_sweep.py: matching fall time, sweep reader and derived reports
 # ----------------------------------------------------------------------------
 
-import csv
-
 import pytest
 
 from siqra import pending, sweep
 from siqra.sweep import Point, SweepError
+
+from conftest import ROOT, write_table
 
 DFF   = "sky130_fd_sc_hd__dfxtp_1"
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
@@ -19,14 +19,6 @@ FALLING = (100.0, 70.0, 55.0, 40.0, 28.0, 20.0, 10.0)
 
 def curve(values, taus=TAUS):
     return [Point(tau, value, 0) for tau, value in zip(taus, values)]
-
-
-def write(path, columns, records):
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n", extrasaction="ignore")
-        writer.writeheader()
-        writer.writerows(records)
-    return path
 
 
 def sweep_row(tau, qcrit, role="slave.q", state=1, vdd="1.28", cell=DFF, marked="0"):
@@ -45,10 +37,10 @@ def tables(tmp_path):
     """A sweep of one node with the falling curve, and a switched-capacitor value of 15 fC."""
     def make(rows=None, no_value=(), sc=None, sc_no_value=()):
         rows = [sweep_row(tau, f"{value:g}") for tau, value in zip(TAUS, FALLING)] if rows is None else rows
-        write(tmp_path / sweep.SWEEP_FILE, sweep.SWEEP_COLUMNS, rows)
-        write(tmp_path / sweep.NO_VALUE_FILE, sweep.NO_VALUE_COLUMNS, list(no_value))
-        write(tmp_path / "qcrit_sc.csv", sweep.SC_COLUMNS, [sc_row("15")] if sc is None else sc)
-        write(tmp_path / "sc_no_value.csv", pending.NO_VALUE_COLUMNS, list(sc_no_value))
+        write_table(tmp_path / sweep.SWEEP_FILE, sweep.SWEEP_COLUMNS, rows)
+        write_table(tmp_path / sweep.NO_VALUE_FILE, sweep.NO_VALUE_COLUMNS, list(no_value))
+        write_table(tmp_path / "qcrit_sc.csv", sweep.SC_COLUMNS, [sc_row("15")] if sc is None else sc)
+        write_table(tmp_path / "sc_no_value.csv", pending.NO_VALUE_COLUMNS, list(sc_no_value))
         curves   = sweep.read_curves(tmp_path / sweep.SWEEP_FILE, tmp_path / sweep.NO_VALUE_FILE)
         switched = sweep.read_switched(tmp_path / "qcrit_sc.csv", tmp_path / "sc_no_value.csv")
         return sweep.paired(curves, switched)
@@ -300,7 +292,6 @@ def test_sweep_point_without_a_value_must_stand_on_the_list():
 # ----------------------------------------------------------------------------
 
 def test_committed_reports_are_made_again_from_the_committed_tables(tmp_path):
-    from conftest import ROOT
     results  = ROOT / "results"
     curves   = sweep.read_curves(results / sweep.SWEEP_FILE, results / sweep.NO_VALUE_FILE)
     switched = sweep.read_switched(results / "qcrit_sc.csv", results / "sc_no_value.csv")
