@@ -466,8 +466,9 @@ sample and on the whole grid.
 The findings of the review of the plan's revision for steps 4 to 7 that bear on the
 switched-capacitor table of the whole grid are given in the following table, numbered as in
 section 4 of the design review document ("Review of the revision for steps 4 to 7"). These numbers
-are not those of section 4 above, which keeps the numbering of the second review. Findings 4.1,
-4.6 to 4.8, 4.10 and 4.11 bear on later steps and stand on ``signoff/pending`` with them.
+are not those of section 4 above, which keeps the numbering of the second review. Findings 4.1
+and 4.3 as they bear on the fall-time sweep are given in section 8; 4.6 to 4.8, 4.10 and 4.11
+bear on later steps and stand on ``signoff/pending`` with them.
 
 .. list-table::
    :header-rows: 1
@@ -627,3 +628,48 @@ again from the cache with the code of bcac204.
      - low
      - The group is a fixed count of 14 measurements (``sizing.SIZING_WINDOW``).
      - ``make derive`` on two workers in CI against the table that the sizing run wrote on 7.
+
+8. Fall-time sweep
+==================
+
+The findings of the review of the plan's revision for steps 4 to 7 that bear on the fall-time
+sweep are given in the following table, numbered as in section 4 of the design review document.
+The sweep run named below is ``python -m siqra --workers 7 sweep --scope full`` of 2026-12-21,
+whose 840 deck hashes equal the decks that 5166a75 renders; the replay is ``signoff run
+signoff/sweep.toml`` at 0a1a006 on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 4.1
+     - With an upper bracket end of 800 fC, dfrtp_4 master.q (stored 1) had no value at any
+       supply, and simulating the end first stopped the transient on dfrtp_4 slave.q at 1.65 V
+       and below.
+     - high
+     - The bracket runs to 1000 fC with 13 halvings, and the end is simulated only when no
+       halving upset.
+     - ``test_strike.py``: the upper end not run after an upsetting halving, a node above every
+       halving closed on the upper end, and an upper end run after an upsetting halving failing.
+       In the sweep run all 840 points have a value; the largest is the supply table's 810.8 fC
+       at 5 ps (dfrtp_4 master.q, stored 1), and no point beyond 5 ps needs more than 350.0 fC.
+       The replay of ``signoff/sweep.toml`` played every row back with no miss.
+   * - 4.3
+     - A change to the matching fall time's interpolation, or to the ratio or summary of the
+       sweep, alters no deck and no sample row, yet decides what the committed files say.
+     - medium
+     - CI makes ``ratio_sweep.csv``, ``matching_fall_time.csv`` and ``sweep_summary.csv`` again
+       from the committed tables without ngspice (``make sweep-reports``) and holds each equal to
+       its committed file.
+     - ``[[rebuilt]]`` of ``signoff/sweep.toml`` on the three files;
+       ``test_sweep.py::test_committed_reports_are_made_again_from_the_committed_tables``; the
+       interpolation against hand calculations in the first, an inner and the last interval, on
+       a falling and a rising curve whose values all differ; ``test_sweep_probe.py``, a
+       bisection at the matching fall time of dfxtp_1 master.q (stored 1, 1.28 V), 12.36 ps,
+       which gives 25.67 fC against 27.30 fC, 6.0% off and inside the 10% of architecture
+       section 4.4.

@@ -1,6 +1,6 @@
 # Siqra
 
-Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. The sign-off plays every written row back in ngspice.
+Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. A sweep of the double-exponential strike's fall time from 5 ps to 50 ps at 1.80, 1.56 and 1.28 V gives the ratio against tau_f and the fall time at which the two methods agree. The sign-off plays every written row back in ngspice.
 
 ## 1. Set-up
 
@@ -13,7 +13,7 @@ Each command installs ngspice and Magic with apt-get when they are missing, crea
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run` on `signoff/qcrit.toml`, `signoff/sample.toml` and `signoff/sc.toml` plays every written row back |
+| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run` on `signoff/qcrit.toml`, `signoff/sample.toml`, `signoff/sc.toml` and `signoff/sweep.toml` plays every written row back |
 | ngspice | every measurement and every replay |
 | Magic | extraction, run by `signoff extract` |
 | the sky130A kit under `$PDK_ROOT` | device models, layouts and the Liberty headers of the supply grid |
@@ -35,13 +35,16 @@ The commands below run from the repository's root.
 | `make hashes` | renders every deck behind the committed whole-grid tables again without simulating, fails on the first row whose hash differs, and holds `signoff/pending` against the committed table's measurements without a value |
 | `make sc-sample` | the switched-capacitor table of the CI sample with the committed sizing into `build/study/sample/`, held row by row to the committed whole table, with its ratio histograms and the pending check |
 | `make sc-reports` | the ratio reports of the committed whole-grid tables into `build/reports/sc/`, without ngspice: 18 histograms (printed and `ratio_sc_de.png`), `ratio_sc_de.csv`, `ratio_summary.csv`, `ratio_on_time.png` and one `qcrit_vdd_CELL.png` a cell |
-| `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, then the node report `results/nodes.md` |
+| `make sweep` | the fall-time sweep of the six cells into `build/sweep/full/`, copied into `results/` with the pending check of its points without a value, then `make sweep-reports`, whose three tables are copied into `results/` |
+| `make sweep-reports` | from the committed sweep and switched-capacitor tables, without ngspice, into `build/reports/sweep/`: `ratio_sweep.csv`, `matching_fall_time.csv`, `sweep_summary.csv`, and for each cell and supply `ratio_tau_f_CELL_SUPPLY.png` and `qcrit_tau_f_CELL_SUPPLY.png` |
+| `make sweep-sample` | the sweep points of dfxtp_1 at 20 ps and 1.28 V (8 bisections) into `build/sweep/sample/`, each held equal to the committed sweep row with the same keys (`python -m siqra compare --table sweep`) |
+| `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, `make sweep`, then the node report `results/nodes.md` |
 | `.venv/bin/python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.28` | one bisection, with its bracket and the struck node's extreme voltage |
 | `.venv/bin/python -m siqra study --cells dfxtp_1` | the table of some cells only (the fault builds use it) |
 | `.venv/bin/python -m siqra inject --cells dfxtp_1` | the switched-capacitor table of some sample cells only (the sampling fault's build uses it) |
 | `.venv/bin/python -m siqra ratios` | pairs `build/study/sample/qcrit_sc.csv` (or `--sc-table`) with the double-exponential table over the study folder's node list, prints the histograms and the summary, and writes the reports (`--out`) |
 | `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it (`--study build/study/sample --method sc` for the switched-capacitor sample) |
-| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, `signoff run` on the three configurations, the pending list |
+| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, `signoff run` on the four configurations, the pending list |
 
 `--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about an hour and `make sizing` about 83 minutes from an empty cache (section 7.2). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
@@ -71,7 +74,14 @@ The switched-capacitor method follows the switched-capacitor paper (sections II 
 12. **Search.** In one ngspice process, W steps from W_pass in 2 ps steps until the node upsets, then halves between the last held and the first upsetting width until the charge at the held width is at least 0.98 of the charge at the upsetting one, at most 12 halvings. An upset at W_pass is an error. Widths are whole femtoseconds, because ngspice places source edges no finer.
 13. **Charge.** C_SN's voltage is sampled 1 ns before the first gate crossing (V_initial) and 1 ns after the last (V_final). The charge is C_SN (V_final - V_initial) for NMOS injection and C_SN (V_initial - V_final) for PMOS injection, eq. (2) of the paper; Qcrit is the charge at the least upsetting width. Each row carries both widths with their on-times and charges, C_SN, the switch's width and length, VCC_H and W_pass. A row whose least upsetting on-time breaks the rule under the committed size gets no value.
 14. **Ratio.** The switched-capacitor Qcrit over the double-exponential Qcrit of the same node, state and supply, paired over the node list of the node search (`nodes.csv` of the study folder). A measurement missing from either table, or a ratio that cannot be read, fails the report. The summary gives the least, median and greatest ratio of each supply and strike type, over all rows and apart over the unmarked and the marked double-exponential rows. No ratio bound is a pass mark.
-15. **Deck hashes.** Every row of the committed whole-grid tables (`injector_pass.csv` with its refined widths, `sc_sizing.csv`, `qcrit_sc.csv`) carries the SHA-256 of the deck that made it. `python -m siqra hashes` renders each deck again from the current code, netlists, node search and committed sizing, without simulating, and fails on the first row whose hash differs, naming it; a missing table or column, a duplicated row, a row whose measurement the node search no longer finds and a measurement of the grid with no row fail too. Python that runs after the cache changes no hash, so CI also rebuilds the sample's rows and holds each equal to the committed whole-table row (`python -m siqra compare`), and makes the ratio reports again from the committed tables and holds them equal to the committed files.
+15. **Deck hashes.** Every row of the committed whole-grid tables (`injector_pass.csv` with its refined widths, `sc_sizing.csv`, `qcrit_sc.csv`, `qcrit_sweep.csv`) carries the SHA-256 of the deck that made it. `python -m siqra hashes` renders each deck again from the current code, netlists, node search and committed sizing, without simulating, and fails on the first row whose hash differs, naming it; a missing table or column, a duplicated row, a row whose measurement the node search no longer finds and a measurement of the grid with no row fail too. Python that runs after the cache changes no hash, so CI also rebuilds the sample's rows and holds each equal to the committed whole-table row (`python -m siqra compare`), and makes the ratio reports again from the committed tables and holds them equal to the committed files.
+
+The fall-time sweep follows architecture section 4.4.
+
+16. **Sweep.** The bisection of items 4 to 8 at tau_f of 5, 10, 15, 20, 30, 40 and 50 ps (tau_r 50 fs) and at 1.80, 1.56 and 1.28 V, on every node and state of the six cells: 840 points, 720 of them beyond the supply table. The 5 ps points are made by the supply table's own decks, and the hash check holds every column of each 5 ps row equal to the supply table's row. The rows are ordered by cell, supply, node, state and tau_f, so that each curve is whole; each carries its deck hash, the struck node's extreme voltage and its mark. A point without a value is listed in `sweep_no_value.csv` and stands on `signoff/pending` as `siqra:sweep:CELL/ROLE/STRIKE/SUPPLY/TAUps`.
+17. **Ratio against tau_f.** The switched-capacitor Qcrit of the node, state and supply over the double-exponential Qcrit at each tau_f (`ratio_sweep.csv`). A measurement that one table has and the other lacks, a curve with a point neither written nor listed, a duplicated point and a value that is not a positive number stop the report.
+18. **Matching fall time.** The tau_f at which the double-exponential Qcrit equals the switched-capacitor Qcrit, by linear interpolation of log Qcrit in log tau_f between neighbouring sweep points, written with the two sweep points that bracket it (`matching_fall_time.csv`). A point equal to the value is the match itself. A curve that meets the value more than once, a value outside the curve over 5 ps to 50 ps (with the curve's least or greatest point, the shorter tau_f on a tie), a curve with a point without a value, and a measurement without a switched-capacitor value give none, with the reason.
+19. **Summary.** For each cell and supply, the least and greatest ratio at 5 ps and at 50 ps, the count of node states with a matching fall time, and the least and greatest of those (`sweep_summary.csv`).
 
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
 
@@ -227,6 +237,45 @@ The ratio follows the on-time more than the supply, as `ratio_on_time.png` of `m
 
 The CI sample (dfxtp_1 and dlxtn_1 at 1.80 V and 1.28 V, 24 measurements, all with a value) is rebuilt in CI with the same sizing, and `python -m siqra compare` holds each of its rows equal to the committed whole-table row.
 
+### 4.8 Fall-time sweep
+
+The sweep table, `results/qcrit_sweep.csv`, was made on 2026-12-21 by `python -m siqra --workers 7 sweep --scope full` (the command of `make sweep`) in 321 s on 7 workers; 8 of its 840 bisections came from the cache of a sample run. The run used the code committed minutes later as 5166a75, and every one of its 840 deck hashes equals the deck that 5166a75 renders (`python -m siqra hashes`). All 840 points have a value, and `results/sweep_no_value.csv` is empty. The replay of `signoff/sweep.toml` played every row back at its own tau_f with no miss (section 5). The reports below were made by `make sweep-reports` from the committed tables at a37e0e0.
+
+The largest Qcrit of the sweep is that of the supply table, dfrtp_4 master.q stored 1 at 5 ps (806.9 fC to 810.8 fC); at 10 ps it needs 175.3 fC at 1.80 V, and no point beyond 5 ps needs more than 350.0 fC (dlclkp_1 latch.q stored 1, 1.28 V, 15 ps). The strong-driver nodes are not monotonic in tau_f: dfxtp_1 slave.qb stored 1 at 1.28 V needs 223.7 fC at 5 ps, 311.6 fC at 10 ps, 105.6 fC at 20 ps and 21.52 fC at 50 ps. Of the 840 rows, 182 are marked as driven more than 0.6 V beyond a rail.
+
+The ratio of the switched-capacitor Qcrit to the double-exponential Qcrit at 5 ps and at 50 ps, and the matching fall times in ps by node (stored state in brackets), are given for each cell and supply in the following table (`results/sweep_summary.csv` and `results/matching_fall_time.csv`).
+
+| cell | VDD (V) | ratio at 5 ps | ratio at 50 ps | matching fall time (ps) |
+|---|---|---|---|---|
+| dfxtp_1 | 1.80 | 0.151 to 3.34 | 1.19 to 2.19 | master.q (1) 9.490; slave.qb (1) 27.32 |
+| dfxtp_1 | 1.56 | 0.0934 to 4.99 | 1.12 to 2.91 | master.q (1) 12.07; slave.qb (1) 24.76 |
+| dfxtp_1 | 1.28 | 0.0987 to 3.46 | 1.38 to 2.20 | master.q (1) 12.36; slave.qb (1) 34.83 |
+| dfrtp_4 | 1.80 | 0.0545 to 3.77 | 1.15 to 2.73 | master.q (1) 16.17; master.q (0) 7.346 |
+| dfrtp_4 | 1.56 | 0.0644 to 3.20 | 1.28 to 2.75 | master.q (1) 13.83; master.q (0) 6.280 |
+| dfrtp_4 | 1.28 | 0.0410 to 3.88 | 1.17 to 2.71 | master.q (1) 14.90; master.q (0) 11.90 |
+| dlxtn_1 | 1.80 | 0.176 to 3.35 | 1.20 to 1.88 | latch.qb (1) 26.90 |
+| dlxtn_1 | 1.56 | 0.211 to 4.98 | 1.12 to 2.90 | latch.qb (1) 24.55 |
+| dlxtn_1 | 1.28 | 0.169 to 3.44 | 1.38 to 2.18 | latch.qb (1) 29.58 |
+| sdfxtp_1 | 1.80 | 0.154 to 3.36 | 1.20 to 2.16 | master.q (1) 9.417; slave.qb (1) 26.74 |
+| sdfxtp_1 | 1.56 | 0.0972 to 5.03 | 1.12 to 2.90 | master.q (1) 11.85; slave.qb (1) 24.20 |
+| sdfxtp_1 | 1.28 | 0.102 to 3.49 | 1.38 to 2.19 | master.q (1) 12.17; slave.qb (1) 29.16 |
+| edfxtp_1 | 1.80 | 0.144 to 3.29 | 1.19 to 1.85 | master.q (1) 18.66; slave.q (1) 22.41 |
+| edfxtp_1 | 1.56 | 0.133 to 5.22 | 1.12 to 2.93 | master.q (1) 23.92; slave.q (1) 19.85 |
+| edfxtp_1 | 1.28 | 0.107 to 3.52 | 1.32 to 2.14 | master.q (1) 24.69; slave.q (1) 25.16 |
+| dlclkp_1 | 1.80 | 0.155 to 3.26 | 1.18 to 1.87 | latch.q (1) 29.72 |
+| dlclkp_1 | 1.56 | 0.183 to 5.05 | 1.14 to 2.98 | latch.q (1) 28.02 |
+| dlclkp_1 | 1.28 | 0.146 to 3.44 | 1.37 to 2.19 | latch.q (1) 35.23 |
+
+At 50 ps every ratio lies between 1.12 and 2.98, so the switched-capacitor Qcrit stays above the double-exponential one on every node even at the longest strike. The longer strike closes most of the gap on the weak nodes: dfxtp_1 slave.q stored 1 at 1.80 V goes from 1.48 at 5 ps to 1.19 at 50 ps. The 30 node states with a matching fall time are exactly those whose ratio at 5 ps lies below 1, and every one of them is a strong-driver node whose 5 ps row is marked as driven beyond a rail; their double-exponential Qcrit falls steeply with tau_f and crosses the switched-capacitor Qcrit once, between 6.28 ps and 35.2 ps. The other 90 node states have none, each because the switched-capacitor Qcrit lies above the whole curve from 5 ps to 50 ps; none is crossed twice. A double-exponential strike therefore stands in for the switched-capacitor injection only on the strong-driver nodes, at the fall time that the file gives for each; on every other node the two methods differ by more than the fall time can explain over this range.
+
+The matching fall time of one node was checked by a second simulation, `tests/test_sweep_probe.py`: a bisection of dfxtp_1 master.q stored 1 at 1.28 V at its matching fall time of 12.36 ps gives 25.67 fC against the switched-capacitor Qcrit of 27.30 fC, 6.0% low, within the 10% of architecture section 4.4. The curve is convex between its bracketing points (36.89 fC at 10 ps and 20.75 fC at 15 ps), so the interpolation overestimates the fall time a little.
+
+The figures below are `qcrit_tau_f_dfxtp_1_1v28.png` and `ratio_tau_f_dlxtn_1_1v28.png` of `make sweep-reports` at a37e0e0, copied into `doc/figures/`. The dotted lines in the first are the switched-capacitor Qcrit of each node, and the crosses the matching fall times.
+
+![Qcrit against tau_f, dfxtp_1 at 1.28 V](doc/figures/qcrit_tau_f_dfxtp_1_1v28.png)
+
+![Ratio against tau_f, dlxtn_1 at 1.28 V](doc/figures/ratio_tau_f_dlxtn_1_1v28.png)
+
 ## 5. Sign-off
 
 `signoff/qcrit.toml` (kind `models`, kit `sky130`, no Liberty) replays the whole table at the nine corners `tt_025C_1v80` to `tt_025C_1v28` on signoff's own extraction, with one bench a cell, because signoff's netlist holds only the bench's cell. The bench `replay/replay.py` imports nothing from `siqra`; for every row at the corner it runs one strike at 0.98 Qcrit, which must hold, and one at 1.02 Qcrit, which must upset, each a deck and an ngspice run of its own, with its delivered charge within 0.5%. The spec rows are given in the following table.
@@ -273,20 +322,30 @@ The fault of the switched-capacitor method is given in the following table.
 
 `[[rebuilt]]` of `signoff/sc.toml` holds `results/ratio_sc_de.csv` and `results/ratio_summary.csv` equal to the reports that `make sc-reports` makes again from the committed tables in the same CI run.
 
+`signoff/sweep.toml` (kind `models`, kit `sky130`, no Liberty) replays the committed sweep table, `results/qcrit_sweep.csv`, at `tt_025C_1v80`, `tt_025C_1v56` and `tt_025C_1v28`, with the bench `replay/replay.py` of the supply table, one bench a cell. The bench reads tau_r and tau_f from each row, so every sweep point is struck at 0.98 and 1.02 of its Qcrit with its own fall time: 1680 decks over the three corners. The spec rows are given in the following table; each row floor is the cell's node states times the seven fall times.
+
+| row | figure | limit |
+|---|---|---|
+| de_misses_sweep_CELL, for each of the six cells | replay_sweep_CELL.de_misses | at most 0 |
+| de_rows_sweep_dfxtp_1, _dfrtp_4, _sdfxtp_1, _edfxtp_1 | replay_sweep_CELL.de_rows | at least 56 |
+| de_rows_sweep_dlxtn_1, _dlclkp_1 | replay_sweep_CELL.de_rows | at least 28 |
+
+`[[rebuilt]]` of `signoff/sweep.toml` holds `results/ratio_sweep.csv`, `results/matching_fall_time.csv` and `results/sweep_summary.csv` equal to the files that `make sweep-reports` makes again from the committed tables in the same CI run, and `make sweep-sample` rebuilds the 8 sweep points of dfxtp_1 at 20 ps and 1.28 V and holds each equal to the committed row. The run of `signoff run signoff/sweep.toml` at 0a1a006 on two cores (`taskset -c 0,1`) passed every spec row in 441 s, with 0 misses in the 840 rows.
+
 ## 6. Layout
 
 The repository's folders are given in the following table.
 
 | path | contents |
 |---|---|
-| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, hashes, pool, ngspice, pending, report, cli |
+| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, hashes, pool, ngspice, pending, report, cli |
 | `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, and their shared parts |
 | `replay/` | the replay benches of the two methods and their shared parts |
-| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml` and `pending` |
+| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml` and `pending` |
 | `scripts/` | `setup.sh` |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports; `results/ci/` the ratios of the CI sample |
-| `doc/` | `design_review.rst`, and the two figures of section 4.7 in `figures/` |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary; `results/ci/` the ratios of the CI sample |
+| `doc/` | `design_review.rst`, and the figures of sections 4.7 and 4.8 in `figures/` |
 
 ## 7. Costs
 
@@ -306,14 +365,15 @@ The costs measured in the CI run of 2026-12-21 at commit 8ece6ad (`bash .ci/run`
 | `signoff run signoff/sc.toml` (720 replay runs) | 316 s |
 | CI in all | 1833 s (30.6 minutes) |
 
-### 7.1 Sizing and the whole table
+### 7.1 Sizing, the whole table and the sweep
 
-The sizing and the whole switched-capacitor table are not run in CI. Their costs on this machine of 8 cores, with one thread a ngspice run, are given in the following table.
+The sizing, the whole switched-capacitor table and the fall-time sweep are not run in CI. Their costs on this machine of 8 cores, with one thread a ngspice run, are given in the following table.
 
 | run | workers | time | decks |
 |---|---|---|---|
 | sizing of the whole grid (`make sizing`, 2026-12-21, code of 85d267b) | 7 | 1410 s (8054 s of CPU) | 189 W_pass and 8 refined W_pass, 2888 trials of which 1355 from the cache of a partial run (section 4.6) |
 | whole switched-capacitor table (`make sc-table`, 2026-12-21, code of 52e60d6) | 7 | 802 s | 360 searches, 14.4 s mean (1.7 s to 64.1 s), 17 to 495 transients (111 on average) |
+| fall-time sweep (`python -m siqra sweep --scope full`, 2026-12-21, code of 5166a75) | 7 | 321 s (2072 s of CPU) | 840 bisections, 8 of them from the cache |
 
 ### 7.2 Targets on two workers
 
