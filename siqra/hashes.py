@@ -147,16 +147,23 @@ def check_table(kit: Kit, items: dict, folder: Path) -> Checked:
     return Checked(path.name, len(rows), len(no_value))
 
 
-def point_key(where: str, row: dict) -> tuple:
-    """Measurement key of a sweep row with its fall time on the sweep grid."""
-    key = _key(where, row)
+def _on_grid(where: str, row: dict, column: str, grid, unit: str) -> float:
     try:
-        tau = float(row["tau_f_ps"])
+        value = float(row[column])
     except (TypeError, ValueError):
-        raise HashError(f"{where}: tau_f_ps {row['tau_f_ps']!r} is not a number") from None
-    if tau not in sweep.FALL_TIMES_PS:
-        raise HashError(f"{where}: tau_f {tau:g} ps is not on the sweep grid")
-    return key + (tau,)
+        raise HashError(f"{where}: {column} {row[column]!r} is not a number") from None
+    for point in grid:
+        if abs(value - point) < 1e-9:
+            return point
+    raise HashError(f"{where}: {column} {value:g} {unit} is not on the sweep grid")
+
+
+def point_key(where: str, row: dict) -> tuple:
+    """Measurement key of a sweep row with its supply and fall time on the sweep grid."""
+    if (row.get("role") or "").strip() == "*":
+        raise HashError(f"{where}: {row.get('cell')} has no sweep point: {row.get('reason')}")
+    _on_grid(where, row, "vdd_v", sweep.SUPPLIES, "V")
+    return _key(where, row) + (_on_grid(where, row, "tau_f_ps", sweep.FALL_TIMES_PS, "ps"),)
 
 
 def _sweep_rows(records: list, points: dict, table: str) -> dict:
@@ -181,7 +188,7 @@ def check_sweep(kit: Kit, loops: dict, folder: Path) -> Checked:
         for tau in sweep.FALL_TIMES_PS:
             points[item.key + (tau,)] = (item, strike.Conditions(vdd=item.vdd, tau_f_ps=tau))
     path     = folder / sweep.SWEEP_FILE
-    rows     = _sweep_rows(_read(path, sweep.SWEEP_COLUMNS + ["deck_sha"]), points, path.name)
+    rows     = _sweep_rows(_read(path, study.DE_COLUMNS), points, path.name)
     no_value = _sweep_rows(_read(folder / sweep.NO_VALUE_FILE, POINT_KEYS + ["reason"]), points,
                            sweep.NO_VALUE_FILE)
     both = sorted(set(rows) & set(no_value))
@@ -193,12 +200,18 @@ def check_sweep(kit: Kit, loops: dict, folder: Path) -> Checked:
                             f"{sweep.NO_VALUE_FILE}")
 
     # supply table at the sweep's first fall time
-    supply = {_key(where, row): (where, row) for where, row in _read(folder / "qcrit_de.csv", study.DE_COLUMNS)}
+    supply = _committed(folder / "qcrit_de.csv", study.DE_COLUMNS, _key)
     first  = sweep.FALL_TIMES_PS[0]
+    for key, (where, row) in no_value.items():
+        if key[4] == first and key[:4] in supply:
+            raise HashError(f"{where}: the {first:g} ps point of {points[key][0].label} is listed without a value, "
+                            f"but qcrit_de.csv has it ({supply[key[:4]][0]})")
     for key, (where, row) in rows.items():
         item, at = points[key]
-        if (row["net"] or "").strip() != item.one.node.net:
-            raise HashError(f"{where}: net {row['net']!r} of {item.label} is {item.one.node.net} in the node search")
+        written = tuple((row[column] or "").strip() for column in ("net", "loop", "strike"))
+        if written != (item.one.node.net, item.one.loop.name, item.one.strike):
+            raise HashError(f"{where}: net, loop and strike {', '.join(written)} of {item.label} are "
+                            f"{item.one.node.net}, {item.one.loop.name}, {item.one.strike} in the node search")
         deck = study.strike_job(kit, item.entry, item.one, at).deck
         _compare(where, f"sweep bisection of {item.label} at {key[4]:g} ps", row["deck_sha"], deck)
         if key[4] == first:
@@ -221,10 +234,13 @@ def check(kit: Kit, loops: dict, supplies, folder: Path) -> list[Checked]:
 # ----------------------------------------------------------------------------
 
 def _committed(path: Path, columns: list[str], key) -> dict:
-    """Committed rows by key; the first row of a key stands for it."""
+    """Committed rows by key; a key written twice fails."""
     committed = {}
     for where, row in _read(path, columns):
-        committed.setdefault(key(where, row), (where, row))
+        found = key(where, row)
+        if found in committed:
+            raise HashError(f"{where}: {'/'.join(map(str, found))} is written twice (first at {committed[found][0]})")
+        committed[found] = (where, row)
     return committed
 
 
@@ -250,7 +266,12 @@ def compare_sample(sample: Path, whole: Path) -> int:
 
 def compare_sweep(sample: Path, whole: Path) -> int:
     """Each point that the sweep sample planned has one rebuilt row, equal to the committed row of its keys."""
-    planned = {point_key(where, row): where for where, row in _read(sample / "points.csv", POINT_KEYS)}
+    planned = {}
+    for where, row in _read(sample / "points.csv", POINT_KEYS):
+        key = point_key(where, row)
+        if key in planned:
+            raise HashError(f"{where}: {'/'.join(map(str, key))} is planned twice (first at {planned[key]})")
+        planned[key] = where
     if not planned:
         raise HashError(f"{sample / 'points.csv'} plans no point")
     counted = {}

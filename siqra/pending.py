@@ -126,7 +126,11 @@ def check_no_value(records: list[dict], rows: list[Row], covered: set[tuple[str,
     for row in rows:
         name, check, item = row.parts
         fields = item.split("/")
-        if (name, check) == ("siqra", method) and len(fields) == key_fields and (fields[0], fields[3]) in covered:
+        if (name, check) != ("siqra", method):
+            continue
+        if len(fields) != key_fields:
+            problems.append(f"{row.key} has {len(fields)} fields, not the {key_fields} of a {method} point")
+        elif (fields[0], fields[3]) in covered:
             listed[row.key] = row
     wanted = {}
     for record in records:

@@ -127,9 +127,18 @@ def _fall_time(where: str, row: dict, fall_times) -> float:
                      f"{', '.join(f'{tau:g}' for tau in fall_times)} ps")
 
 
-def _curve(curves: dict, where: str, row: dict, net: str) -> Curve:
+def _supply(where: str, row: dict, supplies) -> str:
+    value = _positive(where, row, "vdd_v")
+    for vdd in supplies:
+        if abs(value - vdd) < 1e-9:
+            return f"{vdd:.2f}"
+    raise SweepError(f"{where}: VDD {row['vdd_v']} V is not a supply of the sweep "
+                     f"({', '.join(f'{vdd:.2f}' for vdd in supplies)} V)")
+
+
+def _curve(curves: dict, where: str, row: dict, net: str, supplies) -> Curve:
     state, strike = _state(where, row)
-    vdd = f"{_positive(where, row, 'vdd_v'):.2f}"
+    vdd = _supply(where, row, supplies)
     key = (_text(where, row, "cell"), _text(where, row, "role"), state, vdd)
     curve = curves.setdefault(key, Curve(key[0], key[1], net, state, strike, vdd))
     if curve.net != net:
@@ -137,11 +146,11 @@ def _curve(curves: dict, where: str, row: dict, net: str) -> Curve:
     return curve
 
 
-def read_curves(table: Path, no_value: Path, fall_times=FALL_TIMES_PS) -> dict:
+def read_curves(table: Path, no_value: Path, fall_times=FALL_TIMES_PS, supplies=SUPPLIES) -> dict:
     """Curves of a sweep table; every point of a curve has a row or a listed reason, never both."""
     curves, seen = {}, {}
     for where, row in read_records(table, SWEEP_COLUMNS, SweepError, what="sweep table "):
-        curve  = _curve(curves, where, row, _text(where, row, "net"))
+        curve  = _curve(curves, where, row, _text(where, row, "net"), supplies)
         tau    = _fall_time(where, row, fall_times)
         marked = _text(where, row, "marked")
         if marked not in ("0", "1"):
@@ -154,7 +163,7 @@ def read_curves(table: Path, no_value: Path, fall_times=FALL_TIMES_PS) -> dict:
     for where, row in read_records(no_value, NO_VALUE_COLUMNS, SweepError, what="sweep no-value list "):
         if _text(where, row, "role") == "*":
             raise SweepError(f"{where}: {row['cell']} has no sweep curve: {row['reason']}")
-        curve = _curve(curves, where, row, _text(where, row, "net"))
+        curve = _curve(curves, where, row, _text(where, row, "net"), supplies)
         tau   = _fall_time(where, row, fall_times)
         if (curve.key, tau) in seen:
             raise SweepError(f"{where}: {curve.name} at {tau:g} ps is listed without a value, but "
@@ -162,6 +171,8 @@ def read_curves(table: Path, no_value: Path, fall_times=FALL_TIMES_PS) -> dict:
         seen[curve.key, tau] = where
         curve.missing[tau] = _text(where, row, "reason")
 
+    if not curves:
+        raise SweepError(f"{table} and {no_value} hold no point of the sweep")
     for curve in curves.values():
         for tau in fall_times:
             if tau not in curve.points and tau not in curve.missing:
@@ -170,14 +181,14 @@ def read_curves(table: Path, no_value: Path, fall_times=FALL_TIMES_PS) -> dict:
 
 
 def read_switched(table: Path, no_value: Path) -> dict:
-    """Switched-capacitor Qcrit by measurement: a number, or the reason that the table gives none."""
+    """Switched-capacitor Qcrit by measurement, with its net: a number, or the reason that the table gives none."""
     found = {}
     for where, row in read_records(table, SC_COLUMNS, SweepError, what="switched-capacitor table "):
         state, _ = _state(where, row)
         key = (_text(where, row, "cell"), _text(where, row, "role"), state, f"{_positive(where, row, 'vdd_v'):.2f}")
         if key in found:
             raise SweepError(f"{where}: {'/'.join(map(str, key))} is listed twice")
-        found[key] = _positive(where, row, "qcrit_fc")
+        found[key] = (_text(where, row, "net"), _positive(where, row, "qcrit_fc"))
     try:
         records = read_no_value(no_value)
     except PendingError as problem:
@@ -188,7 +199,7 @@ def read_switched(table: Path, no_value: Path) -> dict:
         key = (record["cell"], record["role"], state, f"{_positive(where, record, 'vdd_v'):.2f}")
         if key in found:
             raise SweepError(f"{where}: {'/'.join(map(str, key))} is listed without a value but has a row")
-        found[key] = f"no switched-capacitor value: {record['reason']}"
+        found[key] = (record["net"], f"no switched-capacitor value: {record['reason']}")
     return found
 
 
@@ -273,17 +284,22 @@ def curve_order(curve: Curve) -> tuple:
 
 
 def paired(curves: dict, switched: dict, supplies=SUPPLIES) -> list[tuple[Curve, object]]:
-    """Each curve with its switched-capacitor value or reason; a measurement on one side only fails."""
+    """Each curve with its switched-capacitor value or reason.
+
+    Every measurement of the switched-capacitor table at a sweep supply needs a curve and every
+    curve a measurement, so a cell or supply missing from either side fails."""
     grid = {f"{vdd:.2f}" for vdd in supplies}
-    lone = sorted(key for key in switched if key[3] in grid and key[0] in {c.cell for c in curves.values()}
-                  and key not in curves)
+    lone = sorted(key for key in switched if key[3] in grid and key not in curves)
     if lone:
         raise SweepError(f"{'/'.join(map(str, lone[0]))}: the switched-capacitor table has it, the sweep has no curve")
     result = []
     for curve in sorted(curves.values(), key=curve_order):
         if curve.key not in switched:
             raise SweepError(f"{curve.name}: the switched-capacitor table has no row and no listed reason")
-        result.append((curve, switched[curve.key]))
+        net, value = switched[curve.key]
+        if net != curve.net:
+            raise SweepError(f"{curve.name}: net {curve.net} in the sweep is {net} in the switched-capacitor table")
+        result.append((curve, value))
     return result
 
 

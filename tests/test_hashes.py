@@ -274,7 +274,7 @@ def test_sweep_row_off_the_fall_time_grid_fails(grid, results):
         rows[sweep_row_of_cell(rows, "40")]["tau_f_ps"] = "45"
         return columns, rows
     rewrite(results / "qcrit_sweep.csv", change)
-    with pytest.raises(hashes.HashError, match="tau_f 45 ps is not on the sweep grid"):
+    with pytest.raises(hashes.HashError, match="tau_f_ps 45 ps is not on the sweep grid"):
         hashes.check(*grid, results)
 
 
@@ -315,4 +315,67 @@ def test_sweep_sample_point_planned_without_a_row_fails(results, tmp_path):
 def test_sweep_sample_that_plans_nothing_fails(results, tmp_path):
     sample = sweep_sample_of(results, tmp_path / "sample", tau="25")
     with pytest.raises(hashes.HashError, match="plans no point"):
+        hashes.compare_sweep(sample, results)
+
+
+def test_sweep_row_whose_strike_differs_from_the_node_search_fails(grid, results):
+    def change(columns, rows):
+        index = sweep_row_of_cell(rows, "20")
+        rows[index]["strike"] = "pmos" if rows[index]["strike"] == "nmos" else "nmos"
+        return columns, rows
+    rewrite(results / "qcrit_sweep.csv", change)
+    with pytest.raises(hashes.HashError, match="net, loop and strike .* in the node search"):
+        hashes.check(*grid, results)
+
+
+def test_sweep_row_off_the_supply_grid_fails(grid, results):
+    def change(columns, rows):
+        rows[sweep_row_of_cell(rows, "20")]["vdd_v"] = "1.804"
+        return columns, rows
+    rewrite(results / "qcrit_sweep.csv", change)
+    with pytest.raises(hashes.HashError, match="vdd_v 1.804 V is not on the sweep grid"):
+        hashes.check(*grid, results)
+
+
+def test_supply_table_with_a_row_written_twice_fails(grid, results):
+    def change(columns, rows):
+        rows.append(dict(rows[first_of_cell(rows)]))
+        return columns, rows
+    rewrite(results / "qcrit_de.csv", change)
+    with pytest.raises(hashes.HashError, match="is written twice"):
+        hashes.check(*grid, results)
+
+
+def test_sweep_point_at_5_ps_listed_without_a_value_that_the_supply_table_holds_fails(grid, results):
+    moved = {}
+
+    def drop(columns, rows):
+        index = sweep_row_of_cell(rows, "5")
+        moved.update(rows[index])
+        return columns, rows[:index] + rows[index + 1:]
+    rewrite(results / "qcrit_sweep.csv", drop)
+    rewrite(results / sweep.NO_VALUE_FILE,
+            lambda columns, rows: (columns, rows + [{**{c: moved[c] for c in sweep.NO_VALUE_COLUMNS[:-1]},
+                                                     "reason": "no upset up to 1000 fC"}]))
+    with pytest.raises(hashes.HashError, match="the 5 ps point of dlxtn_1 .* is listed without a value, but "
+                                               r"qcrit_de\.csv has it"):
+        hashes.check(*grid, results)
+
+
+def test_sweep_sample_point_written_twice_or_not_planned_fails(results, tmp_path):
+    sample = sweep_sample_of(results, tmp_path / "twice")
+    rewrite(sample / sweep.SWEEP_FILE, lambda columns, rows: (columns, rows + [dict(rows[0])]))
+    with pytest.raises(hashes.HashError, match="is written twice"):
+        hashes.compare_sweep(sample, results)
+
+    sample = sweep_sample_of(results, tmp_path / "unplanned")
+    rewrite(sample / "points.csv", lambda columns, rows: (columns, rows[1:]))
+    with pytest.raises(hashes.HashError, match="is no point that the sample planned"):
+        hashes.compare_sweep(sample, results)
+
+
+def test_sweep_sample_point_planned_twice_fails(results, tmp_path):
+    sample = sweep_sample_of(results, tmp_path / "sample")
+    rewrite(sample / "points.csv", lambda columns, rows: (columns, rows + [dict(rows[0])]))
+    with pytest.raises(hashes.HashError, match="is planned twice"):
         hashes.compare_sweep(sample, results)

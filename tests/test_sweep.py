@@ -113,6 +113,13 @@ def test_value_just_past_the_end_of_the_curve_has_no_match():
     assert sweep.match(curve(FALLING), 10.0).tau_ps == 50.0
 
 
+def test_curve_that_touches_the_value_at_its_least_point_matches_there_only():
+    points = curve((10.0, 8.0, 6.0, 5.0, 6.0, 8.0, 10.0))
+    assert sweep.match(points, 5.0).tau_ps == 20.0
+    assert "crossed 2 times" in sweep.match(points, 5.001).reason
+    assert "lies below" in sweep.match(points, 4.999).reason
+
+
 def test_curve_of_one_point_fails():
     with pytest.raises(SweepError, match="no interval"):
         sweep.match(curve((10.0,)), 10.0)
@@ -179,6 +186,28 @@ def test_missing_sweep_table_fails(tables, tmp_path):
     (tmp_path / sweep.SWEEP_FILE).unlink()
     with pytest.raises(SweepError, match="qcrit_sweep.csv is missing"):
         sweep.read_curves(tmp_path / sweep.SWEEP_FILE, tmp_path / sweep.NO_VALUE_FILE)
+
+
+def test_empty_sweep_fails(tables):
+    with pytest.raises(SweepError, match="hold no point of the sweep"):
+        tables([])
+
+
+def test_cell_missing_from_the_sweep_fails(tables):
+    with pytest.raises(SweepError, match="dlxtn_1/latch.q/1/1.28: the switched-capacitor table has it, the sweep "
+                                         "has no curve"):
+        tables(sc=[sc_row("15"), sc_row("15", role="latch.q", cell=LATCH)])
+
+
+def test_supply_off_the_sweep_fails(tables):
+    rows = [sweep_row(tau, f"{value:g}", vdd="1.804") for tau, value in zip(TAUS, FALLING)]
+    with pytest.raises(SweepError, match="VDD 1.804 V is not a supply of the sweep"):
+        tables(rows)
+
+
+def test_net_that_differs_between_the_tables_fails(tables):
+    with pytest.raises(SweepError, match="net net_slave.q in the sweep is a_1 in the switched-capacitor table"):
+        tables(sc=[{**sc_row("15"), "net": "a_1"}])
 
 
 def test_point_listed_without_a_value_gives_no_match_with_its_reason(tables):
@@ -272,8 +301,14 @@ def test_unknown_plot_quantity_fails(tables, tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_sweep_point_without_a_value_has_a_key_with_its_fall_time():
-    record = {**sweep_row(30.0, ""), "reason": "no upset up to 1000 fC"}
-    assert pending.no_value_key(record, "sweep") == "siqra:sweep:dfxtp_1/slave.q/nmos/1v28/30ps"
+    record = {**sweep_row(30.0, "", vdd="1.8"), "tau_f_ps": "30.0", "reason": "no upset up to 1000 fC"}
+    assert pending.no_value_key(record, "sweep") == "siqra:sweep:dfxtp_1/slave.q/nmos/1v80/30ps"
+
+
+def test_sweep_row_on_the_list_without_its_fall_time_fails():
+    rows = pending.read_rows("siqra:sweep:dfxtp_1/slave.q/nmos/1v28   no upset up to 1000 fC\n")
+    assert pending.check_no_value([], rows, {("dfxtp_1", "1v28")}, "sweep") == [
+        "siqra:sweep:dfxtp_1/slave.q/nmos/1v28 has 4 fields, not the 5 of a sweep point"]
 
 
 def test_sweep_point_without_a_value_must_stand_on_the_list():

@@ -80,7 +80,7 @@ The fall-time sweep follows architecture section 4.4.
 
 16. **Sweep.** The bisection of items 4 to 8 at tau_f of 5, 10, 15, 20, 30, 40 and 50 ps (tau_r 50 fs) and at 1.80, 1.56 and 1.28 V, on every node and state of the six cells: 840 points, 720 of them beyond the supply table. The 5 ps points are made by the supply table's own decks, and the hash check holds every column of each 5 ps row equal to the supply table's row. The rows are ordered by cell, supply, node, state and tau_f, so that each curve is whole; each carries its deck hash, the struck node's extreme voltage and its mark. A point without a value is listed in `sweep_no_value.csv` and stands on `signoff/pending` as `siqra:sweep:CELL/ROLE/STRIKE/SUPPLY/TAUps`.
 17. **Ratio against tau_f.** The switched-capacitor Qcrit of the node, state and supply over the double-exponential Qcrit at each tau_f (`ratio_sweep.csv`). A measurement that one table has and the other lacks, a curve with a point neither written nor listed, a duplicated point and a value that is not a positive number stop the report.
-18. **Matching fall time.** The tau_f at which the double-exponential Qcrit equals the switched-capacitor Qcrit, by linear interpolation of log Qcrit in log tau_f between neighbouring sweep points, written with the two sweep points that bracket it (`matching_fall_time.csv`). A point equal to the value is the match itself. A curve that meets the value more than once, a value outside the curve over 5 ps to 50 ps (with the curve's least or greatest point, the shorter tau_f on a tie), a curve with a point without a value, and a measurement without a switched-capacitor value give none, with the reason.
+18. **Matching fall time.** The tau_f at which the double-exponential Qcrit equals the switched-capacitor Qcrit, by linear interpolation of log Qcrit in log tau_f between neighbouring sweep points, written with the two sweep points that bracket it (`matching_fall_time.csv`). A point equal to the value is the match itself, also where the curve only touches the value there, so a value a hair above such a minimum is crossed twice and one a hair below lies outside. A curve that meets the value more than once, a value outside the curve over 5 ps to 50 ps (with the curve's least or greatest point, the shorter tau_f on a tie), a curve with a point without a value, and a measurement without a switched-capacitor value give none, with the reason.
 19. **Summary.** For each cell and supply, the least and greatest ratio at 5 ps and at 50 ps, the count of node states with a matching fall time, and the least and greatest of those (`sweep_summary.csv`).
 
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
