@@ -46,7 +46,7 @@ The commands below run from the repository's root.
 | `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it (`--study build/study/sample --method sc` for the switched-capacitor sample) |
 | `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, `signoff run` on the four configurations, the pending list |
 
-`--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about an hour and `make sizing` about 83 minutes from an empty cache (section 7.2). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
+`--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about 75 minutes and `make sizing` about 83 minutes from an empty cache (section 7.2). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
 ## 3. Method
 
@@ -349,21 +349,24 @@ The repository's folders are given in the following table.
 
 ## 7. Costs
 
-The costs measured in the CI run of 2026-12-21 at commit 8ece6ad (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run) are given in the following table. Two other runs shared the machine's other cores at the time (section 7.2), each held to two cores of its own.
+The costs measured in the CI run of 2026-12-21 at commit 216d5bc (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 4,5`, two workers, one thread a ngspice run) are given in the following table. Another CI run, of 0a1a006, and the `make sweep` run of section 7.2 shared the machine's other cores at the time, each held to two cores of its own; the CI run of 0a1a006 took 2445 s.
 
 | part | time |
 |---|---|
-| set-up and tests (631 tests, 1 expected failure) | 264 s |
-| netlists | 12 s |
-| double-exponential table (44 node-search decks, 360 bisections) | 475 s |
-| deck hashes (197 W_pass, 360 sizing and 360 search decks rendered, node search from the cache) | 35 s |
-| sizing derived again (2514 trial outcomes read and their decks rendered) | 34 s |
-| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 157 s |
-| ratio reports of the whole grid | 15 s |
-| `signoff run signoff/qcrit.toml` | 340 s |
-| `signoff run signoff/sample.toml` | 185 s |
-| `signoff run signoff/sc.toml` (720 replay runs) | 316 s |
-| CI in all | 1833 s (30.6 minutes) |
+| set-up and tests (694 tests, 1 expected failure) | 279 s |
+| netlists | 11 s |
+| double-exponential table (44 node-search decks, 360 bisections) | 386 s |
+| deck hashes (197 W_pass, 360 sizing, 360 search and 840 sweep decks rendered, node search from the cache) | 43 s |
+| sizing derived again (2514 trial outcomes read and their decks rendered) | 43 s |
+| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 220 s |
+| ratio reports of the whole grid | 16 s |
+| fall-time sweep sample (8 bisections, comparison with the committed sweep, pending check) | 21 s |
+| sweep reports (three tables and 36 plots) | 38 s |
+| `signoff run signoff/qcrit.toml` | 383 s |
+| `signoff run signoff/sample.toml` | 184 s |
+| `signoff run signoff/sc.toml` (720 replay runs) | 371 s |
+| `signoff run signoff/sweep.toml` (1680 replay runs) | 462 s |
+| CI in all | 2457 s (41.0 minutes) |
 
 ### 7.1 Sizing, the whole table and the sweep
 
@@ -386,5 +389,6 @@ The make targets were run on 2026-12-21 at commit 8ece6ad, each on a clean clone
 | `make sc-table` | 2785 s | the 360 searches; the table written equals the committed `results/qcrit_sc.csv` byte for byte |
 | `make sc-reports` | 16 s | |
 | `make sc-sample` | 12 s | the sample's 24 searches come from the cache of `make sc-table` |
-| `make study` | about 57 minutes | the sum of the five rows above, each run as its own target; the node report that `make study` adds reads the node search from the cache |
+| `make sweep` | 1093 s | run on 2026-12-21 at 1c52009 on a clean clone with an empty HOME and an empty cache, two cores and two workers; the 840 bisections, the pending check and the sweep reports; all five sweep files written equal the committed ones byte for byte |
+| `make study` | about 75 minutes | the sum of the six rows above, each run as its own target; the node report that `make study` adds reads the node search from the cache |
 | `make sizing` | 4990 s (83 minutes, 9343 s of ngspice) | a clone of its own with an empty cache; all five sizing files written equal the committed ones byte for byte, so the trials do not depend on the worker count (design review, finding P.18) |
