@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_sweep_probe.py: matching fall time against a bisection at it
+# test_sweep_probe.py: matching fall times against bisections at them
 # ----------------------------------------------------------------------------
 
 import pytest
@@ -12,35 +12,41 @@ from siqra.strike import Conditions, strikes
 from conftest import ROOT
 
 MATCHES = ROOT / "results" / sweep.MATCH_FILE
-
-# The first node of the CI cell at the study's lowest sweep supply that has a
-# matching fall time, in the committed file's order.
-CELL, VDD = "sky130_fd_sc_hd__dfxtp_1", "1.28"
-BOUND     = 0.10
+BOUND   = 0.10
 
 
-def first_match() -> dict:
-    rows = [row for _, row in read_records(MATCHES, sweep.MATCH_COLUMNS, AssertionError)
-            if row["cell"] == CELL and row["vdd_v"] == VDD and row["tau_match_ps"]]
-    assert rows, f"{MATCHES} has no matching fall time for {CELL} at {VDD} V"
-    return rows[0]
+def matched_rows() -> list[dict]:
+    rows = [row for _, row in read_records(MATCHES, sweep.MATCH_COLUMNS, AssertionError) if row["tau_match_ps"]]
+    assert rows, f"{MATCHES} has no matching fall time"
+    return rows
 
 
 @pytest.mark.ngspice
-def test_bisection_at_the_matching_fall_time_gives_the_switched_capacitor_qcrit(kit, extracted, tmp_path):
-    row   = first_match()
+def test_bisection_at_every_matching_fall_time_gives_the_switched_capacitor_qcrit(kit, extracted, tmp_path):
+    rows  = matched_rows()
     cache = Cache(tmp_path / "cache")
-    entry = study.find_loops(kit, [CELL], 1, cache)[CELL]
-    assert not entry.error, entry.error
-    [one] = [one for loop in entry.loops for one in strikes(loop)
-             if one.node.role == row["role"] and str(one.state) == row["state"]]
+    loops = study.find_loops(kit, sorted({row["cell"] for row in rows}), 2, cache)
 
-    at = Conditions(vdd=float(VDD), tau_f_ps=float(row["tau_match_ps"]))
-    [outcome] = run_jobs([study.strike_job(kit, entry, one, at)], kit, 1, cache, runs=tmp_path)
-    assert outcome.ok, outcome.error
+    # one bisection a match, at its interpolated fall time
+    jobs = []
+    for row in rows:
+        entry = loops[row["cell"]]
+        assert not entry.error, entry.error
+        [one] = [one for loop in entry.loops for one in strikes(loop)
+                 if one.node.role == row["role"] and str(one.state) == row["state"]]
+        at = Conditions(vdd=float(row["vdd_v"]), tau_f_ps=float(row["tau_match_ps"]))
+        jobs.append(study.strike_job(kit, entry, one, at))
+    outcomes = run_jobs(jobs, kit, 2, cache, runs=tmp_path)
 
-    switched = float(row["qcrit_sc_fc"])
-    error    = abs(outcome.value.qcrit_fc - switched) / switched
-    assert error <= BOUND, (f"{row['role']} state {row['state']} at {row['tau_match_ps']} ps: bisection gives "
-                            f"{outcome.value.qcrit_fc:.4g} fC against {switched:.4g} fC switched-capacitor, "
-                            f"{100 * error:.1f}% off")
+    misses = []
+    for row, outcome in zip(rows, outcomes):
+        name = f"{row['cell']} {row['role']} state {row['state']} {row['vdd_v']} V at {row['tau_match_ps']} ps"
+        if not outcome.ok:
+            misses.append(f"{name}: {outcome.error}")
+            continue
+        switched = float(row["qcrit_sc_fc"])
+        error    = abs(outcome.value.qcrit_fc - switched) / switched
+        if error > BOUND:
+            misses.append(f"{name}: bisection gives {outcome.value.qcrit_fc:.4g} fC against {switched:.4g} fC "
+                          f"switched-capacitor, {100 * error:.1f}% off")
+    assert not misses, "\n".join(misses)
