@@ -670,6 +670,5 @@ signoff/sweep.toml`` at 0a1a006 on two cores.
        ``test_sweep.py::test_committed_reports_are_made_again_from_the_committed_tables``; the
        interpolation against hand calculations in the first, an inner and the last interval, on
        a falling and a rising curve whose values all differ; ``test_sweep_probe.py``, a
-       bisection at the matching fall time of dfxtp_1 master.q (stored 1, 1.28 V), 12.36 ps,
-       which gives 25.67 fC against 27.30 fC, 6.0% off and inside the 10% of architecture
-       section 4.4.
+       bisection at each of the 30 matching fall times, which gave the switched-capacitor Qcrit
+       within -8.6% to +5.9%, inside the 10% of architecture section 4.4.

@@ -268,7 +268,7 @@ The ratio of the switched-capacitor Qcrit to the double-exponential Qcrit at 5 p
 
 At 50 ps every ratio lies between 1.12 and 2.98, so the switched-capacitor Qcrit stays above the double-exponential one on every node even at the longest strike. The longer strike closes most of the gap on the weak nodes: dfxtp_1 slave.q stored 1 at 1.80 V goes from 1.48 at 5 ps to 1.19 at 50 ps. The 30 node states with a matching fall time are exactly those whose ratio at 5 ps lies below 1, and every one of them is a strong-driver node whose 5 ps row is marked as driven beyond a rail; their double-exponential Qcrit falls steeply with tau_f and crosses the switched-capacitor Qcrit once, between 6.28 ps and 35.2 ps. The other 90 node states have none, each because the switched-capacitor Qcrit lies above the whole curve from 5 ps to 50 ps; none is crossed twice. A double-exponential strike therefore stands in for the switched-capacitor injection only on the strong-driver nodes, at the fall time that the file gives for each; on every other node the two methods differ by more than the fall time can explain over this range.
 
-The matching fall time of one node was checked by a second simulation, `tests/test_sweep_probe.py`: a bisection of dfxtp_1 master.q stored 1 at 1.28 V at its matching fall time of 12.36 ps gives 25.67 fC against the switched-capacitor Qcrit of 27.30 fC, 6.0% low, within the 10% of architecture section 4.4. The curve is convex between its bracketing points (36.89 fC at 10 ps and 20.75 fC at 15 ps), so the interpolation overestimates the fall time a little.
+Every matching fall time is checked by a second simulation, `tests/test_sweep_probe.py`: a bisection at the interpolated fall time must give the switched-capacitor Qcrit within the 10% of architecture section 4.4. In the run of that test on 2026-12-21 at e300413, the 30 bisections gave errors from -8.6% (dfrtp_4 master.q stored 0 at 1.80 V, 7.346 ps) to +5.9% (the same node at 1.56 V, 6.280 ps); 29 of the 30 are low, because the curves are convex between their bracketing points and the interpolation overestimates the fall time a little. For dfxtp_1 master.q stored 1 at 1.28 V, the bisection at 12.36 ps gives 25.67 fC against 27.30 fC (6.0% low), between 36.89 fC at 10 ps and 20.75 fC at 15 ps.
 
 The figures below are `qcrit_tau_f_dfxtp_1_1v28.png` and `ratio_tau_f_dlxtn_1_1v28.png` of `make sweep-reports` at a37e0e0, copied into `doc/figures/`. The dotted lines in the first are the switched-capacitor Qcrit of each node, and the crosses the matching fall times.
 
