@@ -42,6 +42,9 @@ SUMMARY_COLUMNS  = [
 
 STRIKE_STATES = {"nmos": 1, "pmos": 0}
 
+# A bisection at the matching fall time must give the switched-capacitor Qcrit within this share.
+MATCH_BOUND = 0.10
+
 # Figure sizes
 PANEL_WIDTH_IN  = 4.4
 PANEL_HEIGHT_IN = 3.6
@@ -262,6 +265,17 @@ def match(points: list[Point], target: float) -> Match:
                                   f"over {span}, whose least is {low.qcrit_fc:.4g} fC at {low.tau_f_ps:g} ps")
     return Match(None, reason=f"outside the range: {target:.4g} fC lies above the double-exponential Qcrit "
                               f"over {span}, whose greatest is {high.qcrit_fc:.4g} fC at {high.tau_f_ps:g} ps")
+
+
+def match_miss(bisected_fc: float, switched_fc: float, bound: float = MATCH_BOUND) -> str | None:
+    """Why a bisection at the matching fall time misses the switched-capacitor Qcrit, if it does."""
+    if not (math.isfinite(bisected_fc) and bisected_fc > 0 and math.isfinite(switched_fc) and switched_fc > 0):
+        raise SweepError(f"Qcrit {bisected_fc!r} fC or {switched_fc!r} fC is not a positive number")
+    error = (bisected_fc - switched_fc) / switched_fc
+    if abs(error) <= bound:
+        return None
+    return (f"bisection gives {bisected_fc:.4g} fC against {switched_fc:.4g} fC switched-capacitor, "
+            f"{100 * error:+.1f}%, beyond {100 * bound:g}%")
 
 
 def curve_match(curve: Curve, switched) -> Match:

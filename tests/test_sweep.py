@@ -126,6 +126,28 @@ def test_curve_of_one_point_fails():
 
 
 # ----------------------------------------------------------------------------
+# Bound of the second simulation
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bisected, missed", [
+    (22.0, False), (18.0, False), (22.01, True), (17.99, True),
+], ids=["10%-high", "10%-low", "just-past-high", "just-past-low"])
+def test_second_simulation_bound_on_both_sides(bisected, missed):
+    assert (sweep.match_miss(bisected, 20.0) is not None) == missed
+
+
+def test_second_simulation_names_the_sense_of_its_miss():
+    assert "-50.0%, beyond 10%" in sweep.match_miss(10.0, 20.0)
+    assert "+100.0%, beyond 10%" in sweep.match_miss(40.0, 20.0)
+
+
+@pytest.mark.parametrize("bisected", [float("nan"), 0.0, -3.0])
+def test_second_simulation_without_a_number_fails(bisected):
+    with pytest.raises(SweepError, match="not a positive number"):
+        sweep.match_miss(bisected, 20.0)
+
+
+# ----------------------------------------------------------------------------
 # Least and greatest
 # ----------------------------------------------------------------------------
 

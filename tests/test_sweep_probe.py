@@ -12,7 +12,6 @@ from siqra.strike import Conditions, strikes
 from conftest import ROOT
 
 MATCHES = ROOT / "results" / sweep.MATCH_FILE
-BOUND   = 0.10
 
 
 def matched_rows() -> list[dict]:
@@ -44,9 +43,7 @@ def test_bisection_at_every_matching_fall_time_gives_the_switched_capacitor_qcri
         if not outcome.ok:
             misses.append(f"{name}: {outcome.error}")
             continue
-        switched = float(row["qcrit_sc_fc"])
-        error    = abs(outcome.value.qcrit_fc - switched) / switched
-        if error > BOUND:
-            misses.append(f"{name}: bisection gives {outcome.value.qcrit_fc:.4g} fC against {switched:.4g} fC "
-                          f"switched-capacitor, {100 * error:.1f}% off")
+        miss = sweep.match_miss(outcome.value.qcrit_fc, float(row["qcrit_sc_fc"]))
+        if miss:
+            misses.append(f"{name}: {miss}")
     assert not misses, "\n".join(misses)
