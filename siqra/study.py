@@ -289,8 +289,8 @@ def run_study(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
 # ----------------------------------------------------------------------------
 
 SWEEP_SCOPES = {
-    "full":   {"cells": tuple(STUDY_CELLS),        "supplies": sweep.SUPPLIES, "fall_times": sweep.FALL_TIMES_PS},
-    "sample": {"cells": (CI_CELLS[0],),            "supplies": (1.28,),        "fall_times": (20.0,)},
+    "full":   {"cells": tuple(STUDY_CELLS), "supplies": sweep.SUPPLIES, "fall_times": sweep.FALL_TIMES_PS},
+    "sample": {"cells": (CI_CELLS[0],),     "supplies": (1.28,),        "fall_times": (20.0,)},
 }
 
 POINT_COLUMNS = ["cell", "loop", "role", "net", "state", "strike", "vdd_v", "tau_f_ps"]

@@ -24,7 +24,6 @@ NO_VALUE_FILE = "sweep_no_value.csv"
 RATIO_FILE    = "ratio_sweep.csv"
 MATCH_FILE    = "matching_fall_time.csv"
 SUMMARY_FILE  = "sweep_summary.csv"
-DERIVED_FILES = (RATIO_FILE, MATCH_FILE, SUMMARY_FILE)
 
 SWEEP_COLUMNS    = ["cell", "loop", "role", "net", "state", "strike", "vdd_v", "tau_f_ps", "qcrit_fc", "marked"]
 SC_COLUMNS       = ["cell", "role", "net", "state", "strike", "vdd_v", "qcrit_fc"]
