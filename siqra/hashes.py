@@ -48,20 +48,20 @@ def _compare(where: str, what: str, committed: str, deck: str) -> None:
                         f"{rendered}; make the table again")
 
 
-def _rows_by_key(records: list, items: dict, table: str) -> dict:
-    """Rows of the checked cells by measurement key; a duplicate or an unknown measurement fails."""
-    found, cells = {}, {key[0] for key in items}
+def _rows_by_key(records: list, items: dict, table: str, key=_key) -> dict:
+    """Rows of the checked cells by key; a duplicate or an unknown measurement or point fails."""
+    found, cells = {}, {name[0] for name in items}
     for where, row in records:
-        key = _key(where, row)
-        if key[0] not in cells:
+        found_key = key(where, row)
+        if found_key[0] not in cells:
             continue
-        if key not in items:
-            raise HashError(f"{where}: {'/'.join(map(str, key))} is no measurement that the node search "
+        if found_key not in items:
+            raise HashError(f"{where}: {'/'.join(map(str, found_key))} is no measurement that the node search "
                             f"finds now")
-        if key in found:
-            raise HashError(f"{where}: {'/'.join(map(str, key))} is listed twice in {table} (first at "
-                            f"{found[key][0]})")
-        found[key] = (where, row)
+        if found_key in found:
+            raise HashError(f"{where}: {'/'.join(map(str, found_key))} is listed twice in {table} (first at "
+                            f"{found[found_key][0]})")
+        found[found_key] = (where, row)
     return found
 
 
@@ -166,21 +166,6 @@ def point_key(where: str, row: dict) -> tuple:
     return _key(where, row) + (_on_grid(where, row, "tau_f_ps", sweep.FALL_TIMES_PS, "ps"),)
 
 
-def _sweep_rows(records: list, points: dict, table: str) -> dict:
-    found, cells = {}, {key[0] for key in points}
-    for where, row in records:
-        key = point_key(where, row)
-        if key[0] not in cells:
-            continue
-        name = "/".join(map(str, key[:4])) + f" at {key[4]:g} ps"
-        if key not in points:
-            raise HashError(f"{where}: {name} is no point of the sweep that the node search finds now")
-        if key in found:
-            raise HashError(f"{where}: {name} is listed twice in {table} (first at {found[key][0]})")
-        found[key] = (where, row)
-    return found
-
-
 def check_sweep(kit: Kit, loops: dict, folder: Path) -> Checked:
     """Every sweep row's deck rendered again; the 5 ps rows are the supply table's own rows."""
     points = {}
@@ -188,9 +173,9 @@ def check_sweep(kit: Kit, loops: dict, folder: Path) -> Checked:
         for tau in sweep.FALL_TIMES_PS:
             points[item.key + (tau,)] = (item, strike.Conditions(vdd=item.vdd, tau_f_ps=tau))
     path     = folder / sweep.SWEEP_FILE
-    rows     = _sweep_rows(_read(path, study.DE_COLUMNS), points, path.name)
-    no_value = _sweep_rows(_read(folder / sweep.NO_VALUE_FILE, POINT_KEYS + ["reason"]), points,
-                           sweep.NO_VALUE_FILE)
+    rows     = _rows_by_key(_read(path, study.DE_COLUMNS), points, path.name, point_key)
+    no_value = _rows_by_key(_read(folder / sweep.NO_VALUE_FILE, POINT_KEYS + ["reason"]), points,
+                            sweep.NO_VALUE_FILE, point_key)
     both = sorted(set(rows) & set(no_value))
     if both:
         raise HashError(f"{no_value[both[0]][0]}: {'/'.join(map(str, both[0]))} has a row in {path.name} too")
