@@ -167,11 +167,21 @@ The findings that the project's own ngspice runs added are given in the followin
    * - P.4
      - At ss, -40 C and 1.28 V the slave loop of dfxtp_1 stays metastable past 32 ns at step 11 of
        the bisection of slave.q under an NMOS-drain strike, so the verdict rule reports the step
-       unsettled and the node has no value.
+       unsettled and the node has no value. The model's design table met the same at tt: in its
+       first sample run, 17 of the 100 points of dfxtp slave.q (stored 1) were unsettled, among
+       them 17 of the 18 bench points at -35 C and 1.30 V. Decks of the same node run with more
+       doublings decided after up to 64 ns at tt, -40 C, 1.28 V and at tt, -35 C, 1.30 V, and
+       after up to 256 ns at ss, -40 C, 1.28 V, always in the last halvings of the bracket.
      - medium
-     - None yet; the rule is kept, and the miss is listed.
-     - ``test_study.py::test_slave_node_at_ss_minus_40_1v28_settles``, a strict expected failure;
-       ``siqra:verdict:dfxtp_1/slave.q/nmos/ss_n40C_1v28``.
+     - The double-exponential rule doubles the stop time up to eight times (512 ns from a 2 ns
+       window); the replay of the double-exponential rows uses the same limit. The verdict itself
+       is unchanged, and the switched-capacitor decks and their replay keep four doublings. The
+       values of every row of the supply table and the fall-time sweep came out equal under the
+       new decks; only their deck hashes changed.
+     - ``test_study.py::test_slave_node_at_ss_minus_40_1v28_settles`` (4.753 fC, a step stopped
+       past 32 ns); ``test_replay.py::test_run_still_unsettled_at_512_ns_is_a_miss`` and
+       ``test_run_that_settles_at_512_ns_is_judged``; the supply table and the sweep made again
+       with the new decks, equal in every column but the deck hash.
    * - P.5
      - With the revision's upper end of 800 fC, the NMOS-drain strike on dfrtp_4 master.q
        (a_761_289, stored 1) found no upset at any of the nine supplies (full study, run here on

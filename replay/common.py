@@ -355,21 +355,22 @@ def verdict(state: int, vdd: float, stop: float, measured) -> str | None:
     return "upset" if flips[0] else "held"
 
 
-def settle_runs(runs: list, simulate, decide, first_window: float) -> dict[str, Settled]:
-    """Runs every transient, doubling the window of those not yet settled.
+def settle_runs(runs: list, simulate, decide, first_window: float,
+                doublings: int = DOUBLINGS) -> dict[str, Settled]:
+    """Runs every transient, doubling the window of those not yet settled, at most doublings times.
 
     simulate(runs, window) gives each run's measurement by its name, and
     decide(run, window, measured) its verdict or None while unsettled.
     """
     settled, pending, window = {}, list(runs), first_window
-    for doubling in range(DOUBLINGS + 1):
+    for doubling in range(doublings + 1):
         measured = simulate(pending, window)
         unsettled = []
         for run in pending:
             found = decide(run, window, measured[run.name])
             if found is None:
                 unsettled.append(run)
-                if doubling == DOUBLINGS:
+                if doubling == doublings:
                     settled[run.name] = Settled("unsettled", measured[run.name], window)
                 continue
             settled[run.name] = Settled(found, measured[run.name], window)

@@ -46,6 +46,7 @@ COARSE_SHARE      = 0.1
 COARSE_SPAN_TAUS  = 5
 T_STEP_S          = 10e-12
 FIRST_STOP_S      = 2e-9
+STOP_DOUBLINGS    = 8
 DELIVERY_LIMIT    = 0.005
 FORCE_OHMS        = "1k"
 POINTS_PER_LINE   = 6
@@ -138,7 +139,7 @@ def settle(runs: list[Run], vdd: float, simulate) -> dict[str, Outcome]:
     def decide(run: Run, stop: float, measured: Measured) -> str | None:
         return verdict(run.replay.state, vdd, stop, measured)
 
-    settled = settle_runs(runs, simulate, decide, FIRST_STOP_S)
+    settled = settle_runs(runs, simulate, decide, FIRST_STOP_S, STOP_DOUBLINGS)
     return {run.name: Outcome(settled[run.name].verdict, run.charge, settled[run.name].measured.delivered,
                               settled[run.name].window)
             for run in runs}

@@ -37,6 +37,7 @@ T_PULSE_NS       = 1.5
 T_EDGE_PS        = 1.0
 LEAD_NS          = 1.0
 WINDOW_NS        = 2.0
+DOUBLINGS        = 4
 T_STEP_PS        = 10.0
 RECOMPUTE_SHARE  = 0.1
 
@@ -220,7 +221,7 @@ def cell_values(netlist: Netlist, spec: CellSpec, one: Strike, conditions: Condi
         raise MeasureError(f"{switch.injection} injection cannot serve a {one.strike}-drain strike")
     values = deck_values(netlist, spec, one, conditions, identity, models)
     values.update(injector_values(switch, conditions.vdd, csn_ff, w_pass_ps, t_step_ps))
-    values.update(window=_seconds(WINDOW_NS * 1e-9))
+    values.update(window=_seconds(WINDOW_NS * 1e-9), doublings=DOUBLINGS)
     return values
 
 

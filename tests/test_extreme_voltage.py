@@ -20,6 +20,7 @@ TABLE    = ROOT / "results" / "qcrit_de.csv"
 CELL     = "sky130_fd_sc_hd__dfxtp_1"
 SHARE    = 0.01
 FLOOR_V  = 0.005
+STOP_S   = 32e-9
 
 MEASURE_LINE = re.compile(r"^(probe_extreme|partner_extreme|probe_end|delivered)\s*=\s*(\S+)", re.M)
 
@@ -54,7 +55,7 @@ def probe_deck(kit, row: dict) -> str:
     tau_r    = float(row["tau_r_ps"]) * 1e-12
     tau_f    = float(row["tau_f_ps"]) * 1e-12
     charge   = float(row["q_high_fc"]) * 1e-15
-    stop     = strike.WINDOW_NS * 1e-9 * 2 ** strike.DOUBLINGS
+    stop     = STOP_S
     points   = [0.0] + strike.forced_points(t_strike, tau_f)
 
     values = dict(

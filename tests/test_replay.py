@@ -189,14 +189,22 @@ def test_unsettled_runs_are_rerun_alone_with_doubled_stops(tmp_path):
     assert [line["held_stop_ns"] for line in report.lines] == ["2", "8"]
 
 
-def test_run_still_unsettled_at_32_ns_is_a_miss(tmp_path):
+def test_run_still_unsettled_at_512_ns_is_a_miss(tmp_path):
     table = write_table(tmp_path / "table.csv", [row()])
     latch = Latch(settles_at={2: 1.0})
     report = replay.replay_table(table, cell(), CORNER, "extracted", latch)
-    assert [stop for stop, _ in latch.calls] == pytest.approx([2e-9, 4e-9, 8e-9, 16e-9, 32e-9])
+    assert [stop for stop, _ in latch.calls] == pytest.approx([2e-9 * 2 ** k for k in range(9)])
     assert (report.rows, report.misses) == (1, 1)
     assert report.lines[0]["held_verdict"] == "unsettled"
-    assert report.lines[0]["upset_stop_ns"] == "32"
+    assert report.lines[0]["upset_stop_ns"] == "512"
+
+
+def test_run_that_settles_at_512_ns_is_judged(tmp_path):
+    table = write_table(tmp_path / "table.csv", [row()])
+    latch = Latch(settles_at={2: 512e-9})
+    report = replay.replay_table(table, cell(), CORNER, "extracted", latch)
+    assert (report.rows, report.misses) == (1, 0)
+    assert report.lines[0]["held_stop_ns"] == "512"
 
 
 @pytest.mark.parametrize("late_first", [True, False])

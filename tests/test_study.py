@@ -113,9 +113,8 @@ def test_unknown_cell_is_refused():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: at ss, -40 C and 1.28 V the slave loop of dfxtp_1 stays "
-                                       "metastable past 32 ns at bisection step 11; see signoff/pending")
 def test_slave_node_at_ss_minus_40_1v28_settles(kit, extracted, tmp_path):
+    """Near Qcrit the slave loop needs up to 256 ns to decide here; the window reaches 512 ns."""
     spec = study_cell("dfxtp_1")
     loop = Loop(spec.name, "slave", (("CLK", 0), ("D", 0)),
                 (StorageNode("slave.q", "a_891_413"), StorageNode("slave.qb", "a_1059_315")))
@@ -126,7 +125,8 @@ def test_slave_node_at_ss_minus_40_1v28_settles(kit, extracted, tmp_path):
     [outcome] = run_jobs([Job("slow corner", deck, "ss", strike.parse)], kit, 1, Cache(tmp_path / "cache"),
                          runs=tmp_path)
     assert outcome.ok, outcome.error
-    assert 1.0 < outcome.value.qcrit_fc < 20.0
+    assert outcome.value.qcrit_fc == pytest.approx(4.753, rel=2e-3)
+    assert max(step.stop_ns for step in outcome.value.steps) > 32
 
 
 # ----------------------------------------------------------------------------
