@@ -11,11 +11,15 @@ SIZING_FILES  := injector_pass.csv sc_sizing.csv sc_sizing_csn.csv sc_unserved.c
 SC_FILES      := qcrit_sc.csv sc_no_value.csv
 SWEEP_FILES   := qcrit_sweep.csv sweep_no_value.csv
 SWEEP_DERIVED := ratio_sweep.csv matching_fall_time.csv sweep_summary.csv
+MODEL_FILES   := model_training.csv model_heldout.csv model_no_value.csv
+MODEL_DERIVED := model_one_at_a_time.csv
 REPORTS       := build/reports/sc
 SWEEP_REPORTS := build/reports/sweep
+MODEL_REPORTS := build/reports/model
+MODEL_RUN     ?= the committed results/model_training.csv
 
 .PHONY: setup netlists study de-table sizing derive sc-table sc-reports hashes sc-sample sweep sweep-reports \
-        sweep-sample test
+        sweep-sample nodes model-runs model-reports model-sample test
 
 # set-up
 setup:
@@ -30,7 +34,7 @@ $(STAMP):
 	$(MAKE) netlists
 
 # full study of the built methods with the committed sizing, with the node report
-study: de-table sc-table sc-reports sc-sample sweep
+study: de-table sc-table sc-reports sc-sample sweep model-runs
 	$(PYTHON) -m siqra --workers $(WORKERS) nodes
 
 # double-exponential table over the supply grid, held against the pending list
@@ -88,6 +92,29 @@ sweep-sample: setup $(STAMP)
 	$(PYTHON) -m siqra --workers $(WORKERS) sweep --scope sample
 	$(PYTHON) -m siqra compare --table sweep --sample build/sweep/sample --results results
 	$(PYTHON) -m siqra pending --study results --method sweep
+
+
+# node search of every drive of the study families, into build/reports/nodes.md
+nodes: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) nodes --out build/reports/nodes.md
+
+# training and held-out runs of the model over the six families, committed in results/ with the reports
+model-runs: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) model-runs --scope full
+	cp $(addprefix build/model/full/,$(MODEL_FILES)) results/
+	$(PYTHON) -m siqra pending --study results --method model
+	$(MAKE) model-reports
+	cp $(addprefix $(MODEL_REPORTS)/,$(MODEL_DERIVED)) results/
+
+# one-at-a-time tables and plots of the committed model tables, without ngspice
+model-reports: setup
+	$(PYTHON) -m siqra model-reports --results results --out $(MODEL_REPORTS) --run "$(MODEL_RUN)"
+
+# model runs of the dfxtp family's slave.q (stored 1), held to the committed tables
+model-sample: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) model-runs --scope sample
+	$(PYTHON) -m siqra compare --table model --sample build/model/sample --results results
+	$(PYTHON) -m siqra pending --study results --method model
 
 # tests
 test: setup $(STAMP)

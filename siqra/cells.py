@@ -76,3 +76,35 @@ def study_cell(name: str) -> CellSpec:
         known = ", ".join(spec.short for spec in STUDY_CELLS.values())
         raise UnknownCellError(f"{name!r} is not a study cell (known: {known})")
     return STUDY_CELLS[full]
+
+
+# ----------------------------------------------------------------------------
+# Drive variants (architecture, section 2.3)
+# ----------------------------------------------------------------------------
+
+def family_study_cell(family: str) -> CellSpec:
+    """The study cell of a family, whose roles every drive of the family must match."""
+    found = [spec for spec in STUDY_CELLS.values() if spec.family == family]
+    if not found:
+        raise UnknownCellError(f"{family!r} is no family of the study (known: {', '.join(DRIVES)})")
+    return found[0]
+
+
+def library_cell(name: str) -> CellSpec:
+    """Any drive of a study family, with its family's kind, clock, data output and loops."""
+    full = name if name.startswith(PREFIX) else PREFIX + name
+    if full not in LIBRARY_CELLS:
+        known = ", ".join(cell.removeprefix(PREFIX) for cell in LIBRARY_CELLS)
+        raise UnknownCellError(f"{name!r} is no drive of a study family (known: {known})")
+    study = family_study_cell(full.removeprefix(PREFIX).rsplit("_", 1)[0])
+    return CellSpec(full, study.kind, study.clock, study.output, study.loops)
+
+
+def drive_of(name: str) -> int:
+    return int(library_cell(name).short.rsplit("_", 1)[1])
+
+
+def family_cells(family: str) -> list[str]:
+    """Every drive of a family that the kit has, weakest first."""
+    family_study_cell(family)
+    return [f"{PREFIX}{family}_{drive}" for drive in DRIVES[family]]

@@ -6,8 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import hashes, inject, ngspice, pending, ratios, report, sizing, strike, study, summary, sweep
-from .cells import STUDY_CELLS, UnknownCellError, study_cell
+from . import hashes, inject, model, ngspice, pending, ratios, report, sizing, strike, study, summary, sweep
+from .cells import LIBRARY_CELLS, UnknownCellError, family_cells, library_cell, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
 from .nodes import NodeSearchError
@@ -33,7 +33,8 @@ def parser() -> argparse.ArgumentParser:
     run.add_argument("--cells", nargs="+", help="only these cells of the scope (the fault builds use it)")
 
     search = commands.add_parser("nodes", help="find the storage loops of the study cells")
-    search.add_argument("--cells", nargs="*", default=list(STUDY_CELLS))
+    search.add_argument("--cells", nargs="*", default=list(LIBRARY_CELLS),
+                        help="cells of the study families (default: every drive of every family)")
     search.add_argument("--out", type=Path, default=Path("results/nodes.md"))
 
     listed = commands.add_parser("pending", help="print signoff/pending and hold it against a study's results")
@@ -69,13 +70,13 @@ def parser() -> argparse.ArgumentParser:
 
     hashed = commands.add_parser("hashes", help="render the decks behind the committed whole-grid tables again")
     hashed.add_argument("--results", type=Path, default=Path("results"), help="folder of the committed tables")
-    hashed.add_argument("--cells", nargs="+", help="only these cells of the grid")
+    hashed.add_argument("--cells", nargs="+", help="only the families of these cells")
 
     compared = commands.add_parser("compare", help="hold the rebuilt sample rows to the committed whole table")
     compared.add_argument("--sample", type=Path, default=Path("build/study/sample"))
     compared.add_argument("--results", type=Path, default=Path("results"))
-    compared.add_argument("--table", choices=("sc", "sweep"), default="sc",
-                          help="the switched-capacitor sample or the fall-time sweep sample")
+    compared.add_argument("--table", choices=("sc", "sweep", "model"), default="sc",
+                          help="the switched-capacitor sample, the fall-time sweep sample or the model sample")
 
     swept = commands.add_parser("sweep", help="double-exponential Qcrit against tau_f over a sweep scope")
     swept.add_argument("--scope", choices=sorted(study.SWEEP_SCOPES), default="full")
@@ -86,6 +87,16 @@ def parser() -> argparse.ArgumentParser:
     curves.add_argument("--sc-table", type=Path, default=Path("results/qcrit_sc.csv"),
                         help="switched-capacitor table of the whole grid")
     curves.add_argument("--out", type=Path, default=Path("build/reports/sweep"))
+
+    trained = commands.add_parser("model-runs", help="training and held-out runs of the superposition model")
+    trained.add_argument("--scope", choices=sorted(study.MODEL_SCOPES), default="full")
+    trained.add_argument("--out", type=Path, default=Path("build/model"))
+
+    modelled = commands.add_parser("model-reports", help="one-at-a-time tables and plots of the model tables")
+    modelled.add_argument("--results", type=Path, default=Path("results"), help="folder of the model tables")
+    modelled.add_argument("--out", type=Path, default=Path("build/reports/model"))
+    modelled.add_argument("--run", default="training table in results/",
+                          help="the run that made the table, for the plot titles")
 
     one = commands.add_parser("strike", help="one double-exponential bisection")
     one.add_argument("--cell", required=True)
@@ -209,14 +220,12 @@ def command_pending(args, kit) -> int:
 
 
 def command_hashes(args, kit) -> int:
-    names, supplies = study.scope_cells(kit, "full", args.cells)
-    loops = study.find_loops(kit, names, args.workers, Cache())
-    failed = [f"{cell}: {entry.error}" for cell, entry in loops.items() if entry.error]
-    if failed:
-        print("error: node search failed: " + "; ".join(failed), file=sys.stderr)
-        return 1
+    supplies = study.check_supplies(kit)
+    families = list(dict.fromkeys(library_cell(name).family for name in args.cells)) if args.cells \
+        else list(study.MODEL_FAMILIES)
+    loops = study.family_loops(kit, families, args.workers, Cache())
     try:
-        checked = hashes.check(kit, loops, supplies, args.results)
+        checked = hashes.check(kit, loops, supplies, args.results, families)
     except hashes.HashError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
@@ -228,12 +237,12 @@ def command_hashes(args, kit) -> int:
 
 def command_compare(args, kit) -> int:
     try:
-        compare = hashes.compare_sweep if args.table == "sweep" else hashes.compare_sample
-        counted = compare(args.sample, args.results)
+        compare = {"sc": hashes.compare_sample, "sweep": hashes.compare_sweep, "model": hashes.compare_model}
+        counted = compare[args.table](args.sample, args.results)
     except hashes.HashError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
-    what = "sweep sample points" if args.table == "sweep" else "sample rows"
+    what = {"sc": "sample rows", "sweep": "sweep sample points", "model": "model sample points"}[args.table]
     print(f"{args.sample}: {counted} {what} equal to the committed whole-table rows in {args.results}")
     return 0
 
@@ -248,6 +257,39 @@ def command_sweep(args, kit) -> int:
     for record in result.no_value:
         print(f"  no value: {record['cell'].removeprefix('sky130_fd_sc_hd__')} {record['role']} ({record['net']}) "
               f"{record['strike']} {record['vdd_v']} V {record['tau_f_ps']} ps: {record['reason']}")
+    return 0
+
+
+def command_model_runs(args, kit) -> int:
+    result = study.run_model(kit, args.scope, args.out, args.workers)
+    folder = args.out / args.scope
+    for kind, name in study.MODEL_FILES.items():
+        print(f"wrote {folder / name}: {len(result.tables[kind])} points")
+    print(f"wrote {folder / study.MODEL_NO_VALUE_FILE}: {len(result.no_value)} points without a value")
+    for record in result.no_value:
+        print(f"  no value: {record['cell'].removeprefix('sky130_fd_sc_hd__')} {record['role']} ({record['net']}) "
+              f"{record['strike']} {record['design']} at {record['load_ff']} fF, {record['vdd_v']} V, "
+              f"{record['temp_c']} C, {record['tau_f_ps']} ps: {record['reason']}")
+    return 0
+
+
+def command_model_reports(args, kit) -> int:
+    training = model.read_table(args.results / model.TRAINING_FILE)
+    heldout  = model.read_table(args.results / model.HELD_OUT_FILE)
+    no_value = model.read_no_value(args.results / model.NO_VALUE_FILE)
+
+    # tables
+    written = model.write_reports(training, no_value, args.out)
+
+    # plots
+    families = [family for family in model.FAMILIES if any(record.family == family for record in training)]
+    written += [model.plot_family(training, family, args.out / f"qcrit_temp_load_{family}.png", args.run)
+                for family in families]
+    print(f"{len(training)} training and {len(heldout)} held-out rows, {len(no_value)} points without a value; "
+          f"wrote {len(written)} files into {args.out}")
+    for record in no_value:
+        print(f"  no value: {record['cell'].removeprefix('sky130_fd_sc_hd__')} {record['role']} {record['strike']} "
+              f"{record['design']}: {record['reason']}")
     return 0
 
 
@@ -267,10 +309,13 @@ def command_sweep_reports(args, kit) -> int:
 
 
 def command_nodes(args, kit) -> int:
-    found = study.find_loops(kit, args.cells, args.workers, Cache())
+    found    = study.find_loops(kit, args.cells, args.workers, Cache())
+    families = [family for family in dict.fromkeys(entry.spec.family for entry in found.values())
+                if all(name in found for name in family_cells(family))]
+    study.match_families(found, families)
     command = "python -m siqra nodes"
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(report.nodes_markdown(found, command))
+    args.out.write_text(report.nodes_markdown(found, command, families))
     print(f"wrote {args.out}")
     failed = [f"{cell}: {entry.error}" for cell, entry in found.items() if entry.error]
     for line in failed:
@@ -313,10 +358,11 @@ def main(argv=None) -> int:
                    "pending": command_pending, "size": command_size, "inject": command_inject,
                    "ratios": command_ratios, "hashes": command_hashes, "compare": command_compare,
                    "derive": command_derive, "sweep": command_sweep,
-                   "sweep-reports": command_sweep_reports}[args.command]
+                   "sweep-reports": command_sweep_reports, "model-runs": command_model_runs,
+                   "model-reports": command_model_reports}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
-            UnknownCellError, sweep.SweepError) as problem:
+            UnknownCellError, sweep.SweepError, model.ModelError, hashes.HashError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

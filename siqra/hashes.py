@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import inject, ngspice, sizing, strike, study, sweep
+from .cells import PREFIX, STUDY_CELLS
 from .inject import Switch
 from .kit import Kit
 from .report import read_records
@@ -207,11 +208,125 @@ def check_sweep(kit: Kit, loops: dict, folder: Path) -> Checked:
     return Checked(path.name, len(rows), len(no_value))
 
 
-def check(kit: Kit, loops: dict, supplies, folder: Path) -> list[Checked]:
-    """Every deck behind the committed whole-grid tables, rendered again and held to its row's hash."""
-    items = {item.key: item for item in sizing.measurements(loops, supplies)}
+# ----------------------------------------------------------------------------
+# Training and held-out tables of the model
+# ----------------------------------------------------------------------------
+
+MEASURED = ["qcrit_fc", "q_low_fc", "q_high_fc", "q_delivered_fc", "v_extreme_v", "beyond_rail_v", "marked"]
+
+
+def _number(where: str, row: dict, column: str) -> float:
+    try:
+        value = float(row[column])
+    except (TypeError, ValueError):
+        raise HashError(f"{where}: {column} {row.get(column)!r} is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise HashError(f"{where}: {column} {row[column]!r} is not a finite number")
+    return value
+
+
+def model_key(where: str, row: dict) -> tuple:
+    """Key of a model row: family, role, state and the point (drive, load, supply, temperature, tau_f)."""
+    family = (row.get("family") or "").strip()
+    state  = (row.get("state") or "").strip()
+    if state not in ("0", "1"):
+        raise HashError(f"{where}: state {state!r} is neither 0 nor 1")
+    drive = _number(where, row, "drive")
+    if drive != int(drive):
+        raise HashError(f"{where}: drive {row['drive']!r} is not a whole number")
+    cell = (row.get("cell") or "").strip()
+    if cell != f"{PREFIX}{family}_{int(drive)}":
+        raise HashError(f"{where}: cell {cell!r} is not drive {int(drive)} of family {family!r}")
+    return (family, (row.get("role") or "").strip(), int(state), int(drive), _number(where, row, "load_ff"),
+            round(_number(where, row, "vdd_v"), 3), _number(where, row, "temp_c"), _number(where, row, "tau_f_ps"))
+
+
+def point_of(item) -> tuple:
+    point = item.point
+    return (item.family, item.one.node.role, item.one.state, point.drive, point.load_ff, round(point.vdd, 3),
+            point.temp_c, point.tau_f_ps)
+
+
+def _text(key: tuple) -> str:
+    family, role, state, drive, load, vdd, temp, tau = key
+    return f"{family}_{drive} {role} state {state} at {load:g} fF, {vdd:.3f} V, {temp:g} C, {tau:g} ps"
+
+
+def _by_sha(folder: Path) -> dict:
+    """Measured columns of the supply table's and the sweep's rows, by deck hash."""
+    found = {}
+    for name in ("qcrit_de.csv", sweep.SWEEP_FILE):
+        for where, row in _read(folder / name, study.DE_COLUMNS):
+            found[(row["deck_sha"] or "").strip()] = (where, row)
+    return found
+
+
+def check_model(kit: Kit, loops: dict, supplies, folder: Path, families) -> list[Checked]:
+    """Every point of the families' designs in exactly one model table; each row's deck rendered again and held
+    to its hash, and its measured columns held equal to any supply-table or sweep row of the same deck."""
+    if not families:
+        raise HashError("no family named for the model tables' check")
+    planned  = {point_of(item): item for item in study.model_points(loops, families, supplies)}
+    tables   = {}
+    for kind, name in study.MODEL_FILES.items():
+        tables[kind] = _rows_by_key(_read(folder / name, study.MODEL_COLUMNS), planned, name, model_key)
+    no_value = _rows_by_key(_read(folder / study.MODEL_NO_VALUE_FILE, study.MODEL_NO_VALUE_COLUMNS), planned,
+                            study.MODEL_NO_VALUE_FILE, model_key)
+
+    # one table a point, the table of its set
+    owners = {}
+    for name, rows in [(study.MODEL_FILES[kind], tables[kind]) for kind in tables] + \
+            [(study.MODEL_NO_VALUE_FILE, no_value)]:
+        for key, (where, _) in rows.items():
+            if key in owners:
+                raise HashError(f"{where}: {_text(key)} is in {owners[key]} too")
+            owners[key] = name
+    for key, item in planned.items():
+        if key not in owners:
+            raise HashError(f"{_text(key)}: a {item.kind} point of the design has no row in "
+                            f"{study.MODEL_FILES[item.kind]} or {study.MODEL_NO_VALUE_FILE}")
+        if owners[key] not in (study.MODEL_FILES[item.kind], study.MODEL_NO_VALUE_FILE):
+            raise HashError(f"{_text(key)}: a {item.kind} point is written to {owners[key]}")
+    for key, (where, row) in no_value.items():
+        if (row["set"] or "").strip() != planned[key].kind:
+            raise HashError(f"{where}: set {row['set']!r} of {_text(key)} is {planned[key].kind} in the design")
+
+    # decks, and the rows that the supply table or the sweep also holds
+    shared = _by_sha(folder)
+    for kind, rows in tables.items():
+        for key, (where, row) in rows.items():
+            item    = planned[key]
+            written = tuple((row[column] or "").strip() for column in ("net", "loop", "strike", "design"))
+            wanted  = (item.one.node.net, item.one.loop.name, item.one.strike, item.origin)
+            if written != wanted:
+                raise HashError(f"{where}: net, loop, strike and design {', '.join(written)} of {_text(key)} are "
+                                f"{', '.join(wanted)} in the node search and the design")
+            deck = study.model_job(kit, item).deck
+            _compare(where, f"model bisection of {_text(key)}", row["deck_sha"], deck)
+            if row["deck_sha"].strip() in shared:
+                other_where, other = shared[row["deck_sha"].strip()]
+                differing = [column for column in MEASURED if other[column] != row[column]]
+                if differing:
+                    raise HashError(f"{where}: {', '.join(differing)} of {_text(key)} differ from {other_where}, "
+                                    f"a row of the same deck")
+    for key, (where, row) in no_value.items():
+        sha = study.model_job(kit, planned[key]).sha
+        if sha in shared:
+            raise HashError(f"{where}: {_text(key)} is listed without a value, but {shared[sha][0]} holds a value "
+                            f"from the same deck")
+    return [Checked(study.MODEL_FILES[kind], len(rows), sum(planned[key].kind == kind for key in no_value))
+            for kind, rows in tables.items()]
+
+
+def check(kit: Kit, loops: dict, supplies, folder: Path, families) -> list[Checked]:
+    """Every deck behind the committed whole-grid tables, rendered again and held to its row's hash.
+
+    loops holds every drive of the named families; the supply-grid tables use the study cells among them.
+    """
+    cells = {name: entry for name, entry in loops.items() if name in STUDY_CELLS}
+    items = {item.key: item for item in sizing.measurements(cells, supplies)}
     return [check_passes(kit, supplies, folder), check_sizing(kit, items, folder), check_table(kit, items, folder),
-            check_sweep(kit, loops, folder)]
+            check_sweep(kit, cells, folder)] + check_model(kit, loops, supplies, folder, families)
 
 
 # ----------------------------------------------------------------------------
@@ -273,4 +388,34 @@ def compare_sweep(sample: Path, whole: Path) -> int:
     left = sorted(set(planned) - set(counted))
     if left:
         raise HashError(f"{planned[left[0]]}: {'/'.join(map(str, left[0]))} was planned but has no rebuilt row")
+    return len(counted)
+
+
+def compare_model(sample: Path, whole: Path) -> int:
+    """Each point that the model sample planned has one rebuilt row, equal to the committed row of its keys
+    in the same file."""
+    planned = {}
+    for where, row in _read(sample / study.MODEL_POINTS_FILE, study.MODEL_POINT_COLUMNS):
+        key = model_key(where, row)
+        if key in planned:
+            raise HashError(f"{where}: {_text(key)} is planned twice (first at {planned[key]})")
+        planned[key] = where
+    if not planned:
+        raise HashError(f"{sample / study.MODEL_POINTS_FILE} plans no point")
+    files = [(name, study.MODEL_COLUMNS) for name in study.MODEL_FILES.values()] + \
+        [(study.MODEL_NO_VALUE_FILE, study.MODEL_NO_VALUE_COLUMNS)]
+    counted = {}
+    for name, columns in files:
+        committed = _committed(whole / name, columns, model_key)
+        for where, row in _read(sample / name, columns):
+            key = model_key(where, row)
+            if key not in planned:
+                raise HashError(f"{where}: {_text(key)} is no point that the sample planned")
+            if key in counted:
+                raise HashError(f"{where}: {_text(key)} is written twice (first at {counted[key]})")
+            _held_equal(where, row, key, committed, whole / name)
+            counted[key] = where
+    left = sorted(set(planned) - set(counted))
+    if left:
+        raise HashError(f"{planned[left[0]]}: {_text(left[0])} was planned but has no rebuilt row")
     return len(counted)

@@ -380,3 +380,30 @@ def copies_from_op(values: dict[str, float], netlist: Netlist, spec: CellSpec) -
                 table[net] = values[probe]
             copies[(held, level)] = table
     return copies
+
+
+# ----------------------------------------------------------------------------
+# Roles across the drives of a family
+# ----------------------------------------------------------------------------
+
+def match_roles(cell: str, study: list[Loop], variant: list[Loop]) -> dict[str, str]:
+    """Net of each of the study cell's roles in a drive variant, matched by loop and level, never by net name."""
+    wanted = [(loop.name, node.role) for loop in study for node in loop.nodes]
+    found: dict[tuple[str, str], list[str]] = {}
+    for loop in variant:
+        for node in loop.nodes:
+            found.setdefault((loop.name, node.role), []).append(node.net)
+
+    extra = sorted(set(found) - set(wanted))
+    if extra:
+        raise NodeSearchError(f"{cell}: loop {extra[0][0]} role {extra[0][1]} is not one of its family's study cell")
+    nets = {}
+    for name, role in wanted:
+        matched = sorted(found.get((name, role), []))
+        if not matched:
+            raise NodeSearchError(f"{cell}: role {role} of loop {name} matches no net")
+        if len(matched) > 1:
+            raise NodeSearchError(f"{cell}: role {role} of loop {name} matches {len(matched)} nets, "
+                                  f"{', '.join(matched)}")
+        nets[role] = matched[0]
+    return nets

@@ -67,23 +67,37 @@ def accuracy_rows(rows: list[Row]) -> list[Row]:
 # Nodes without a value
 # ----------------------------------------------------------------------------
 
-def supply_text(vdd_v: str) -> str:
-    return f"{float(vdd_v):.2f}".replace(".", "v")
+def supply_text(vdd_v: str, digits: int = 2) -> str:
+    return f"{float(vdd_v):.{digits}f}".replace(".", "v")
 
 
-METHODS = ("de", "sc", "sweep")
+METHODS = ("de", "sc", "sweep", "model")
 
-# The sweep's points carry a fall time as well, as a fifth field of the key.
+# The sweep's points carry a fall time as a fifth field of the key; the model's points carry
+# temperature, load and fall time, with the supply in millivolts, since held-out points lie off the grid.
 SWEEP_COLUMNS = NO_VALUE_COLUMNS[:-1] + ["tau_f_ps", "reason"]
+MODEL_COLUMNS = ["family", "cell", "drive", "role", "net", "state", "strike", "set", "design", "load_ff", "vdd_v",
+                 "temp_c", "tau_f_ps", "reason"]
+
+TABLES     = {"de": ("qcrit_de.csv",), "sc": ("qcrit_sc.csv",), "sweep": ("qcrit_sweep.csv",),
+              "model": ("model_training.csv", "model_heldout.csv")}
+KEY_FIELDS = {"de": 4, "sc": 4, "sweep": 5, "model": 7}
 
 
 def no_value_columns(method: str = "de") -> list[str]:
-    return SWEEP_COLUMNS if method == "sweep" else NO_VALUE_COLUMNS
+    return {"sweep": SWEEP_COLUMNS, "model": MODEL_COLUMNS}.get(method, NO_VALUE_COLUMNS)
+
+
+def supply_digits(method: str) -> int:
+    return 3 if method == "model" else 2
 
 
 def no_value_key(record: dict, method: str = "de") -> str:
     short = record["cell"].removeprefix("sky130_fd_sc_hd__")
-    key   = f"siqra:{method}:{short}/{record['role']}/{record['strike']}/{supply_text(record['vdd_v'])}"
+    key   = f"siqra:{method}:{short}/{record['role']}/{record['strike']}/" \
+            f"{supply_text(record['vdd_v'], supply_digits(method))}"
+    if method == "model":
+        return f"{key}/{float(record['temp_c']):g}C/{float(record['load_ff']):g}ff/{float(record['tau_f_ps']):g}ps"
     return f"{key}/{float(record['tau_f_ps']):g}ps" if method == "sweep" else key
 
 
@@ -100,7 +114,7 @@ def read_no_value(path: Path, method: str = "de") -> list[dict]:
 def covered_pairs(folder: Path, method: str = "de") -> set[tuple[str, str]]:
     """(cell without prefix, supply as 1v80) of every measurement that a study folder's tables hold."""
     covered = set()
-    for name in (f"qcrit_{method}.csv", f"{method}_no_value.csv"):
+    for name in TABLES[method] + (f"{method}_no_value.csv",):
         path = folder / name
         if not path.is_file():
             raise PendingError(f"{path} is missing; run the study first")
@@ -110,7 +124,8 @@ def covered_pairs(folder: Path, method: str = "de") -> set[tuple[str, str]]:
                 raise PendingError(f"{path}: header lacks cell or vdd_v")
             for record in reader:
                 try:
-                    covered.add((record["cell"].removeprefix("sky130_fd_sc_hd__"), supply_text(record["vdd_v"])))
+                    covered.add((record["cell"].removeprefix("sky130_fd_sc_hd__"),
+                                 supply_text(record["vdd_v"], supply_digits(method))))
                 except (TypeError, ValueError):
                     raise PendingError(f"{path}: supply {record['vdd_v']!r} is not a number") from None
     return covered
@@ -122,7 +137,7 @@ def check_no_value(records: list[dict], rows: list[Row], covered: set[tuple[str,
     for the covered cells and supplies does; covered holds (cell without prefix, supply as 1v80) pairs."""
     problems   = []
     listed     = {}
-    key_fields = 5 if method == "sweep" else 4
+    key_fields = KEY_FIELDS[method]
     for row in rows:
         name, check, item = row.parts
         fields = item.split("/")

@@ -5,11 +5,13 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import inject, ngspice, nodes, report, sizing, strike, summary, sweep
-from .cells import CI_CELLS, STUDY_CELLS, CellSpec, study_cell
+from . import design, inject, ngspice, nodes, report, sizing, strike, summary, sweep
+from .cells import (CI_CELLS, STUDY_CELLS, CellSpec, drive_of, family_cells, family_study_cell,
+                    library_cell, study_cell)
 from .decks import environment
 from .kit import Kit, supply_grid
 from .netlist import Netlist, NetlistError, read_extracted
+from . import pending
 from .pending import NO_VALUE_COLUMNS
 from .pool import Cache, Job, MeasureError, Outcome, run_jobs
 from .report import significant, write_csv
@@ -106,16 +108,46 @@ def search_cells(kit: Kit, cells, workers: int, cache: Cache, conditions: strike
 
 def find_loops(kit: Kit, cell_names, workers: int, cache: Cache,
                conditions: strike.Conditions = NOMINAL) -> dict[str, CellLoops]:
-    """Loops of the named study cells, from their extracted netlists."""
+    """Loops of the named cells of the study families, from their extracted netlists."""
     cells, failed = [], {}
     for name in cell_names:
-        spec = study_cell(name)
+        spec = library_cell(name)
         try:
             cells.append((spec, read_extracted(spec.name)))
         except NetlistError as problem:
             failed[spec.name] = CellLoops(spec, error=str(problem))
     found = search_cells(kit, cells, workers, cache, conditions)
-    return {name: found.get(name) or failed[name] for name in (study_cell(n).name for n in cell_names)}
+    return {name: found.get(name) or failed[name] for name in (library_cell(n).name for n in cell_names)}
+
+
+def match_families(found: dict[str, CellLoops], families) -> list[str]:
+    """Holds each drive variant's roles to its family's study cell; a variant that differs carries the error."""
+    failed = []
+    for family in families:
+        study = found[family_study_cell(family).name]
+        for name in family_cells(family):
+            entry = found[name]
+            if entry.error:
+                failed.append(f"{entry.spec.short}: {entry.error}")
+                continue
+            if name == study.spec.name or study.error:
+                continue
+            try:
+                nodes.match_roles(entry.spec.short, study.loops, entry.loops)
+            except nodes.NodeSearchError as problem:
+                entry.error = str(problem)
+                failed.append(str(problem))
+    return failed
+
+
+def family_loops(kit: Kit, families, workers: int, cache: Cache) -> dict[str, CellLoops]:
+    """Loops of every drive of the named families; any cell that fails or differs from its family stops the run."""
+    names  = [name for family in families for name in family_cells(family)]
+    found  = find_loops(kit, names, workers, cache)
+    failed = match_families(found, families)
+    if failed:
+        raise StudyError("node search of the families failed: " + "; ".join(failed))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -134,6 +166,10 @@ def strike_job(kit: Kit, entry: CellLoops, one: strike.Strike, at: strike.Condit
     label = f"{entry.spec.short} {one.node.role} state {one.state} {one.strike} {at.vdd:.2f} V"
     if at.tau_f_ps != strike.TAU_F_PS:
         label += f" tau_f {at.tau_f_ps:g} ps"
+    if at.temp_c != NOMINAL.temp_c:
+        label += f" {at.temp_c:g} C"
+    if at.load_ff != NOMINAL.load_ff:
+        label += f" load {at.load_ff:g} fF"
     return Job(label, deck, at.process, strike.parse)
 
 
@@ -357,6 +393,136 @@ def run_sweep(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | 
     write_csv(folder / "points.csv", POINT_COLUMNS, points)
     write_csv(folder / "runs_sweep.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
     return StudyResult(rows, no_value, loops)
+
+
+# ----------------------------------------------------------------------------
+# Training and held-out runs of the superposition model
+# ----------------------------------------------------------------------------
+
+MODEL_FAMILIES = tuple(spec.family for spec in STUDY_CELLS.values())
+
+MODEL_SCOPES = {
+    "full":   {"families": MODEL_FAMILIES, "nodes": None},
+    "sample": {"families": ("dfxtp",),     "nodes": (("slave.q", 1),)},
+}
+
+TRAINING, HELD_OUT = "training", "heldout"
+MODEL_FILES = {TRAINING: "model_training.csv", HELD_OUT: "model_heldout.csv"}
+MODEL_NO_VALUE_FILE = "model_no_value.csv"
+MODEL_POINTS_FILE   = "model_points.csv"
+
+MODEL_COLUMNS       = ["family", "drive", "design"] + DE_COLUMNS
+MODEL_POINT_COLUMNS = ["family", "cell", "drive", "role", "state", "strike", "set", "design",
+                       "load_ff", "vdd_v", "temp_c", "tau_f_ps"]
+MODEL_NO_VALUE_COLUMNS = pending.MODEL_COLUMNS
+
+
+@dataclass(frozen=True)
+class ModelPoint:
+    family: str
+    kind: str
+    origin: str
+    point: design.Point
+    entry: CellLoops
+    one: strike.Strike
+
+    @property
+    def conditions(self) -> strike.Conditions:
+        point = self.point
+        return strike.Conditions(temp_c=point.temp_c, vdd=point.vdd, tau_f_ps=point.tau_f_ps, load_ff=point.load_ff)
+
+    @property
+    def fields(self) -> dict:
+        point = self.point
+        return {"family": self.family, "cell": self.entry.spec.name, "drive": point.drive,
+                "role": self.one.node.role, "state": self.one.state, "strike": self.one.strike, "set": self.kind,
+                "design": self.origin, "load_ff": f"{point.load_ff:g}", "vdd_v": f"{point.vdd:.3f}",
+                "temp_c": f"{point.temp_c:g}", "tau_f_ps": f"{point.tau_f_ps:g}"}
+
+
+def model_scope(scope: str) -> dict:
+    if scope not in MODEL_SCOPES:
+        raise StudyError(f"unknown model scope {scope!r}; choose from {', '.join(MODEL_SCOPES)}")
+    return MODEL_SCOPES[scope]
+
+
+def family_strikes(entry: CellLoops) -> list[strike.Strike]:
+    return [one for loop in entry.loops for one in strike.strikes(loop)]
+
+
+def variant_strike(entry: CellLoops, role: str, state: int) -> strike.Strike:
+    found = [one for one in family_strikes(entry) if one.node.role == role and one.state == state]
+    if len(found) != 1:
+        raise StudyError(f"{entry.spec.short}: {len(found)} nodes take role {role}")
+    return found[0]
+
+
+def model_points(loops: dict[str, CellLoops], families, supplies, chosen=None) -> list[ModelPoint]:
+    """Every point of the families' designs for each node state, training first, each node's points together."""
+    planned = []
+    for family in families:
+        plan  = design.design(family, supplies)
+        study = loops[family_study_cell(family).name]
+        cells = {drive_of(name): loops[name] for name in family_cells(family)}
+        sets  = [(TRAINING, point, "; ".join(labels)) for point, labels in plan.training] + \
+                [(HELD_OUT, point, label) for point, label in plan.heldout]
+        for own in family_strikes(study):
+            if chosen and (own.node.role, own.state) not in chosen:
+                continue
+            for kind, point, label in sets:
+                entry = cells[point.drive]
+                planned.append(ModelPoint(family, kind, label, point, entry,
+                                          variant_strike(entry, own.node.role, own.state)))
+    return planned
+
+
+def model_job(kit: Kit, item: ModelPoint) -> Job:
+    return strike_job(kit, item.entry, item.one, item.conditions)
+
+
+def model_row(item: ModelPoint, outcome: Outcome) -> dict:
+    row = de_row(item.entry.spec, item.one, item.conditions, outcome, "extracted")
+    row["vdd_v"] = f"{item.point.vdd:.3f}"
+    return {"family": item.family, "drive": item.point.drive, "design": item.origin, **row}
+
+
+def model_no_value(item: ModelPoint, reason: str) -> dict:
+    fields = item.fields
+    return {**{column: fields[column] for column in MODEL_POINT_COLUMNS if column != "net"},
+            "net": item.one.node.net, "reason": reason}
+
+
+@dataclass
+class ModelResult:
+    tables: dict[str, list[dict]]
+    no_value: list[dict]
+    points: list[ModelPoint]
+
+
+def run_model(kit: Kit, scope: str, out: Path, workers: int = 2, cache: Cache | None = None) -> ModelResult:
+    """Double-exponential Qcrit at every training and held-out point of a model scope, into out/scope."""
+    cache    = cache or Cache()
+    settings = model_scope(scope)
+    supplies = check_supplies(kit)
+    loops    = family_loops(kit, settings["families"], workers, cache)
+    planned  = model_points(loops, settings["families"], supplies, settings["nodes"])
+    jobs     = [model_job(kit, item) for item in planned]
+    outcomes = run_jobs(jobs, kit, workers, cache, title="model runs")
+
+    tables, no_value = {TRAINING: [], HELD_OUT: []}, []
+    for item, outcome in zip(planned, outcomes):
+        if outcome.ok:
+            tables[item.kind].append(model_row(item, outcome))
+        else:
+            no_value.append(model_no_value(item, outcome.error))
+
+    folder = out / scope
+    for kind, name in MODEL_FILES.items():
+        write_csv(folder / name, MODEL_COLUMNS, tables[kind])
+    write_csv(folder / MODEL_NO_VALUE_FILE, MODEL_NO_VALUE_COLUMNS, no_value)
+    write_csv(folder / MODEL_POINTS_FILE, MODEL_POINT_COLUMNS, [item.fields for item in planned])
+    write_csv(folder / "runs_model.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
+    return ModelResult(tables, no_value, planned)
 
 
 # ----------------------------------------------------------------------------

@@ -17,20 +17,21 @@ from conftest import changed_templates
 ROOT    = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "results"
 TABLES  = ("injector_pass.csv", "sc_sizing.csv", "sc_unserved.csv", "qcrit_sc.csv", "sc_no_value.csv",
-           "qcrit_de.csv", "qcrit_sweep.csv", "sweep_no_value.csv")
+           "qcrit_de.csv", "qcrit_sweep.csv", "sweep_no_value.csv", "model_training.csv", "model_heldout.csv",
+           "model_no_value.csv")
 CELL    = "sky130_fd_sc_hd__dlxtn_1"
+FAMILY  = "dlxtn"
 
 
 @pytest.fixture(scope="module")
 def grid(tmp_path_factory):
-    """Node search of dlxtn_1 over the supply grid, with a cache of its own."""
+    """Node search of the dlxtn family's three drives, with a cache of its own, and the supply grid."""
     kit = open_kit()
     if not (ROOT / "build" / "extracted" / f"{CELL}.spice").is_file():
         pytest.fail("build/extracted has no dlxtn_1 netlist; run make netlists")
-    names, supplies = study.scope_cells(kit, "full", [CELL])
-    loops = study.find_loops(kit, names, 2, Cache(tmp_path_factory.mktemp("cache")))
-    assert not loops[CELL].error
-    return kit, loops, supplies
+    supplies = study.check_supplies(kit)
+    loops = study.family_loops(kit, [FAMILY], 2, Cache(tmp_path_factory.mktemp("cache")))
+    return kit, loops, supplies, [FAMILY]
 
 
 @pytest.fixture
@@ -63,25 +64,33 @@ def first_of_cell(rows: list) -> int:
     return next(index for index, row in enumerate(rows) if row["cell"] == CELL)
 
 
+def check(grid, folder: Path):
+    kit, loops, supplies, families = grid
+    return hashes.check(kit, loops, supplies, folder, families)
+
+
 # ----------------------------------------------------------------------------
 # Committed tables
 # ----------------------------------------------------------------------------
 
 def test_committed_tables_match_the_decks_rendered_now(grid, results):
-    checked = hashes.check(*grid, results)
-    assert [one.table for one in checked] == ["injector_pass.csv", "sc_sizing.csv", "qcrit_sc.csv", "qcrit_sweep.csv"]
+    kit, loops, supplies, families = grid
+    checked = hashes.check(kit, loops, supplies, results, families)
+    assert [one.table for one in checked] == ["injector_pass.csv", "sc_sizing.csv", "qcrit_sc.csv", "qcrit_sweep.csv",
+                                              "model_training.csv", "model_heldout.csv"]
     listed = 9 * (len(inject.candidates("nmos")) + len(inject.candidates("pmos")))
     assert checked[0].rows == listed + len(refined_passes(results))
     assert checked[1].rows + checked[1].without == 36
     assert checked[2].rows + checked[2].without == 36
     assert checked[3].rows + checked[3].without == 4 * len(sweep.SUPPLIES) * len(sweep.FALL_TIMES_PS)
+    assert (checked[4].rows, checked[4].without, checked[5].rows) == (4 * 52, 0, 4 * 12)
 
 
 def test_one_character_change_to_a_template_fails_and_names_a_row(grid, results, tmp_path, monkeypatch):
     changed = changed_templates(tmp_path, "inject_sc.sp.j2")
     monkeypatch.setattr(inject, "environment", lambda: changed)
     with pytest.raises(hashes.HashError, match=r"qcrit_sc\.csv:\d+ \(switched-capacitor search of dlxtn_1 "):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 # ----------------------------------------------------------------------------
@@ -94,13 +103,13 @@ def test_garbled_hash_fails_and_names_its_row(grid, results):
         return columns, rows
     rewrite(results / "qcrit_sc.csv", change)
     with pytest.raises(hashes.HashError, match=r"qcrit_sc\.csv:\d+ .*deck hash '0{64}' differs"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_table_without_its_hash_column_fails(grid, results):
     rewrite(results / "sc_sizing.csv", lambda columns, rows: ([c for c in columns if c != "deck_sha"], rows))
     with pytest.raises(hashes.HashError, match="header lacks column deck_sha"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_measurement_with_no_row_fails(grid, results):
@@ -109,7 +118,7 @@ def test_measurement_with_no_row_fails(grid, results):
         return columns, rows
     rewrite(results / "qcrit_sc.csv", change)
     with pytest.raises(hashes.HashError, match="has no row in qcrit_sc.csv or sc_no_value.csv"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def duplicate(columns, rows):
@@ -129,19 +138,19 @@ def unknown_role(columns, rows):
 def test_duplicated_or_unknown_row_fails(grid, results, change, message):
     rewrite(results / "qcrit_sc.csv", change)
     with pytest.raises(hashes.HashError, match=message):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_missing_w_pass_row_fails(grid, results):
     rewrite(results / "injector_pass.csv", lambda columns, rows: (columns, rows[1:]))
     with pytest.raises(hashes.HashError, match="W_pass of .* has no row"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_missing_table_fails(grid, results):
     (results / "qcrit_sc.csv").unlink()
     with pytest.raises(hashes.HashError, match="qcrit_sc.csv is missing"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 # ----------------------------------------------------------------------------
@@ -210,7 +219,7 @@ def test_committed_sizing_of_the_cell_holds_a_refined_width_and_its_decks_match(
     assert inject.Switch("pmos", float(row["switch_w_um"]), float(row["switch_l_um"])) not in \
         inject.candidates("pmos")
     assert refined_passes(results)
-    hashes.check(*grid, results)
+    check(grid, results)
 
 
 def test_refined_width_of_a_sizing_row_moved_by_a_hundredth_fails_and_names_the_row(grid, results):
@@ -220,7 +229,7 @@ def test_refined_width_of_a_sizing_row_moved_by_a_hundredth_fails_and_names_the_
         return columns, rows
     rewrite(results / "sc_sizing.csv", change)
     with pytest.raises(hashes.HashError, match=r"sc_sizing\.csv:\d+: no W_pass of pmos \d\.\d+/[\d.]+ um at "):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_refined_width_of_a_w_pass_row_moved_by_a_hundredth_fails_and_names_the_row(grid, results):
@@ -230,7 +239,7 @@ def test_refined_width_of_a_w_pass_row_moved_by_a_hundredth_fails_and_names_the_
         return columns, rows
     rewrite(results / "injector_pass.csv", change)
     with pytest.raises(hashes.HashError, match=r"injector_pass\.csv:\d+ \(W_pass pmos .*\): deck hash .* differs"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 # ----------------------------------------------------------------------------
@@ -248,7 +257,7 @@ def test_garbled_sweep_hash_fails_and_names_its_row(grid, results):
     rewrite(results / "qcrit_sweep.csv", change)
     with pytest.raises(hashes.HashError, match=r"qcrit_sweep\.csv:\d+ \(sweep bisection of dlxtn_1 .* at 30 ps\): "
                                                r"deck hash 'f{64}' differs"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_sweep_row_at_5_ps_that_differs_from_the_supply_table_fails(grid, results):
@@ -257,7 +266,7 @@ def test_sweep_row_at_5_ps_that_differs_from_the_supply_table_fails(grid, result
         return columns, rows
     rewrite(results / "qcrit_sweep.csv", change)
     with pytest.raises(hashes.HashError, match=r"the 5 ps row of dlxtn_1 .* differs from its row in qcrit_de\.csv"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_sweep_point_with_no_row_fails(grid, results):
@@ -266,7 +275,7 @@ def test_sweep_point_with_no_row_fails(grid, results):
         return columns, rows
     rewrite(results / "qcrit_sweep.csv", change)
     with pytest.raises(hashes.HashError, match="at 50 ps: a point of the sweep has no row"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_sweep_row_off_the_fall_time_grid_fails(grid, results):
@@ -275,7 +284,7 @@ def test_sweep_row_off_the_fall_time_grid_fails(grid, results):
         return columns, rows
     rewrite(results / "qcrit_sweep.csv", change)
     with pytest.raises(hashes.HashError, match="tau_f_ps 45 ps is not on the sweep grid"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def sweep_sample_of(results: Path, folder: Path, tau: str = "20", vdd: str = "1.28") -> Path:
@@ -325,7 +334,7 @@ def test_sweep_row_whose_strike_differs_from_the_node_search_fails(grid, results
         return columns, rows
     rewrite(results / "qcrit_sweep.csv", change)
     with pytest.raises(hashes.HashError, match="net, loop and strike .* in the node search"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_sweep_row_off_the_supply_grid_fails(grid, results):
@@ -334,7 +343,7 @@ def test_sweep_row_off_the_supply_grid_fails(grid, results):
         return columns, rows
     rewrite(results / "qcrit_sweep.csv", change)
     with pytest.raises(hashes.HashError, match="vdd_v 1.804 V is not on the sweep grid"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_supply_table_with_a_row_written_twice_fails(grid, results):
@@ -343,7 +352,7 @@ def test_supply_table_with_a_row_written_twice_fails(grid, results):
         return columns, rows
     rewrite(results / "qcrit_de.csv", change)
     with pytest.raises(hashes.HashError, match="is written twice"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_sweep_point_at_5_ps_listed_without_a_value_that_the_supply_table_holds_fails(grid, results):
@@ -359,7 +368,7 @@ def test_sweep_point_at_5_ps_listed_without_a_value_that_the_supply_table_holds_
                                                      "reason": "no upset up to 1000 fC"}]))
     with pytest.raises(hashes.HashError, match="the 5 ps point of dlxtn_1 .* is listed without a value, but "
                                                r"qcrit_de\.csv has it"):
-        hashes.check(*grid, results)
+        check(grid, results)
 
 
 def test_sweep_sample_point_written_twice_or_not_planned_fails(results, tmp_path):
@@ -379,3 +388,121 @@ def test_sweep_sample_point_planned_twice_fails(results, tmp_path):
     rewrite(sample / "points.csv", lambda columns, rows: (columns, rows + [dict(rows[0])]))
     with pytest.raises(hashes.HashError, match="is planned twice"):
         hashes.compare_sweep(sample, results)
+
+
+# ----------------------------------------------------------------------------
+# Training and held-out tables of the model
+# ----------------------------------------------------------------------------
+
+def model_row_of_family(rows: list, design: str = "latin hypercube") -> int:
+    return next(index for index, row in enumerate(rows) if row["family"] == FAMILY and row["design"] == design)
+
+
+def test_garbled_model_hash_fails_and_names_its_row(grid, results):
+    def change(columns, rows):
+        rows[model_row_of_family(rows)]["deck_sha"] = "0" * 64
+        return columns, rows
+    rewrite(results / "model_training.csv", change)
+    with pytest.raises(hashes.HashError, match=r"model_training\.csv:\d+ \(model bisection of dlxtn_\d latch.* "
+                                               r"deck hash '0{64}' differs"):
+        check(grid, results)
+
+
+def test_missing_training_row_fails(grid, results):
+    def change(columns, rows):
+        del rows[model_row_of_family(rows)]
+        return columns, rows
+    rewrite(results / "model_training.csv", change)
+    with pytest.raises(hashes.HashError, match="a training point of the design has no row in model_training.csv"):
+        check(grid, results)
+
+
+def test_missing_held_out_row_fails(grid, results):
+    def change(columns, rows):
+        del rows[model_row_of_family(rows, "held-out")]
+        return columns, rows
+    rewrite(results / "model_heldout.csv", change)
+    with pytest.raises(hashes.HashError, match="a heldout point of the design has no row in model_heldout.csv"):
+        check(grid, results)
+
+
+def test_garbled_held_out_row_fails(grid, results):
+    def change(columns, rows):
+        rows[model_row_of_family(rows, "held-out")]["temp_c"] = "9x"
+        return columns, rows
+    rewrite(results / "model_heldout.csv", change)
+    with pytest.raises(hashes.HashError, match=r"model_heldout\.csv:\d+: temp_c '9x' is not a number"):
+        check(grid, results)
+
+
+def test_missing_held_out_table_fails(grid, results):
+    (results / "model_heldout.csv").unlink()
+    with pytest.raises(hashes.HashError, match="model_heldout.csv is missing"):
+        check(grid, results)
+
+
+def test_training_row_written_to_the_held_out_table_fails(grid, results):
+    moved = []
+
+    def take(columns, rows):
+        moved.append(rows.pop(model_row_of_family(rows)))
+        return columns, rows
+    rewrite(results / "model_training.csv", take)
+    rewrite(results / "model_heldout.csv", lambda columns, rows: (columns, rows + moved))
+    with pytest.raises(hashes.HashError, match="a training point is written to model_heldout.csv"):
+        check(grid, results)
+
+
+def test_point_written_to_both_tables_fails(grid, results):
+    copied = []
+
+    def take(columns, rows):
+        copied.append(dict(rows[model_row_of_family(rows)]))
+        return columns, rows
+    rewrite(results / "model_training.csv", take)
+    rewrite(results / "model_no_value.csv", lambda columns, rows: (columns, rows + [dict(
+        copied[0], set="training", reason="no upset up to 1000 fC")]))
+    with pytest.raises(hashes.HashError, match="is in model_training.csv too"):
+        check(grid, results)
+
+
+def test_model_row_whose_measured_value_differs_from_the_supply_table_fails(grid, results):
+    def change(columns, rows):
+        rows[model_row_of_family(rows, "one-at-a-time vdd")]["qcrit_fc"] = "1.234"
+        return columns, rows
+    rewrite(results / "model_training.csv", change)
+    with pytest.raises(hashes.HashError, match=r"qcrit_fc of dlxtn_1 .* differ from .*qcrit_de\.csv:\d+, a row of "
+                                               r"the same deck"):
+        check(grid, results)
+
+
+def test_model_point_listed_without_a_value_that_the_supply_table_holds_fails(grid, results):
+    taken = []
+
+    def take(columns, rows):
+        taken.append(rows.pop(model_row_of_family(rows, "one-at-a-time vdd")))
+        return columns, rows
+    rewrite(results / "model_training.csv", take)
+    rewrite(results / "model_no_value.csv", lambda columns, rows: (columns, rows + [dict(
+        taken[0], set="training", reason="no upset up to 1000 fC")]))
+    with pytest.raises(hashes.HashError, match="is listed without a value, but .*qcrit_de.csv:\\d+ holds a value"):
+        check(grid, results)
+
+
+def test_model_row_with_another_net_fails(grid, results):
+    def change(columns, rows):
+        rows[model_row_of_family(rows)]["net"] = "a_999_999"
+        return columns, rows
+    rewrite(results / "model_training.csv", change)
+    with pytest.raises(hashes.HashError, match="net, loop, strike and design a_999_999"):
+        check(grid, results)
+
+
+def test_model_row_of_a_cell_that_is_not_its_drive_fails(grid, results):
+    def change(columns, rows):
+        index = model_row_of_family(rows)
+        rows[index]["cell"] = f"sky130_fd_sc_hd__dlxtn_{8}"
+        return columns, rows
+    rewrite(results / "model_training.csv", change)
+    with pytest.raises(hashes.HashError, match="is not drive"):
+        check(grid, results)

@@ -8,6 +8,7 @@ from siqra import nodes, study
 from siqra.cells import CellSpec, study_cell
 from siqra.netlist import parse_subckt, read_extracted
 from siqra.nodes import NodeSearchError, VectorLoop
+from siqra.pool import Cache
 
 from conftest import CASES
 
@@ -156,3 +157,59 @@ def test_garbled_or_stepped_operating_point_fails(text, words):
 def test_more_than_sixteen_vectors_fail():
     with pytest.raises(NodeSearchError, match="more than 16"):
         nodes.vectors(["A", "B", "C", "D", "E"])
+
+
+# ----------------------------------------------------------------------------
+# Roles across the drives of a family
+# ----------------------------------------------------------------------------
+
+def family_loop(name, nets, roles=("q", "qb")):
+    return nodes.Loop("cell", name, (("CLK", 0), ("D", 0)),
+                      tuple(nodes.StorageNode(f"{name}.{role}", net) for role, net in zip(roles, nets)))
+
+
+STUDY_LOOPS = [family_loop("master", ("a_1", "a_2")), family_loop("slave", ("a_3", "a_4"))]
+
+
+def test_variant_roles_are_matched_by_loop_and_level_whatever_the_net_names():
+    variant = [family_loop("slave", ("b_9", "b_8")), family_loop("master", ("b_7", "b_6"))]
+    assert nodes.match_roles("dfxtp_4", STUDY_LOOPS, variant) == {
+        "master.q": "b_7", "master.qb": "b_6", "slave.q": "b_9", "slave.qb": "b_8"}
+
+
+def test_role_that_matches_two_nets_in_a_variant_fails():
+    variant = [family_loop("master", ("b_7", "b_6")), family_loop("slave", ("b_9", "b_8"), ("q", "q"))]
+    with pytest.raises(NodeSearchError, match="dfxtp_4: role slave.q of loop slave matches 2 nets, b_8, b_9"):
+        nodes.match_roles("dfxtp_4", STUDY_LOOPS, variant)
+
+
+def test_role_that_matches_no_net_in_a_variant_fails():
+    variant = [family_loop("master", ("b_7", "b_6"))]
+    with pytest.raises(NodeSearchError, match="dfxtp_4: role slave.q of loop slave matches no net"):
+        nodes.match_roles("dfxtp_4", STUDY_LOOPS, variant)
+
+
+def test_variant_loop_that_the_study_cell_lacks_fails():
+    variant = STUDY_LOOPS + [family_loop("latch", ("b_5", "b_4"))]
+    with pytest.raises(NodeSearchError, match="dfxtp_4: loop latch"):
+        nodes.match_roles("dfxtp_4", STUDY_LOOPS, variant)
+
+
+@pytest.mark.ngspice
+def test_family_with_a_missing_variant_netlist_fails_with_the_cell_name(kit, extracted, tmp_path, monkeypatch):
+    for drive in (1, 4):
+        name = f"sky130_fd_sc_hd__dfxtp_{drive}.spice"
+        (tmp_path / name).write_text((extracted / name).read_text())
+    monkeypatch.setattr(study, "read_extracted", lambda cell: read_extracted(cell, tmp_path))
+    with pytest.raises(study.StudyError, match="dfxtp_2: sky130_fd_sc_hd__dfxtp_2: no extracted netlist"):
+        study.family_loops(kit, ["dfxtp"], 2, Cache(tmp_path / "cache"))
+
+
+@pytest.mark.ngspice
+def test_variant_whose_roles_differ_stops_with_the_cell_name(kit, extracted, tmp_path, monkeypatch):
+    found = study.find_loops(kit, ["dfxtp_1", "dfxtp_2", "dfxtp_4"], 2, Cache(tmp_path / "cache"))
+    entry = found["sky130_fd_sc_hd__dfxtp_4"]
+    entry.loops = entry.loops[:1]
+    monkeypatch.setattr(study, "find_loops", lambda *args, **kwargs: found)
+    with pytest.raises(study.StudyError, match="dfxtp_4: role slave.q of loop slave matches no net"):
+        study.family_loops(kit, ["dfxtp"], 2, Cache(tmp_path / "cache"))

@@ -146,3 +146,47 @@ def test_covered_pairs_of_a_missing_table_or_garbled_supply_fail(tmp_path):
     write_study(tmp_path, [dict(NODE, vdd_v="1.2x8")], [])
     with pytest.raises(PendingError, match="not a number"):
         pending.covered_pairs(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Model points without a value
+# ----------------------------------------------------------------------------
+
+POINT     = {"family": "dfxtp", "cell": "sky130_fd_sc_hd__dfxtp_2", "drive": "2", "role": "slave.q",
+             "net": "a_891_413", "state": "1", "strike": "nmos", "set": "heldout", "design": "bench tt_n35C_1v30",
+             "load_ff": "45.33", "vdd_v": "1.300", "temp_c": "-35", "tau_f_ps": "30.61",
+             "reason": "unsettled at step 11"}
+POINT_KEY = "siqra:model:dfxtp_2/slave.q/nmos/1v300/-35C/45.33ff/30.61ps"
+
+
+def test_model_point_stands_under_its_seven_field_key():
+    assert pending.no_value_key(POINT, "model") == POINT_KEY
+    covered = {("dfxtp_2", "1v300")}
+    assert pending.check_no_value([POINT], [Row(POINT_KEY, "unsettled at step 11 of the bisection")], covered,
+                                  "model") == []
+    [problem] = pending.check_no_value([POINT], [], covered, "model")
+    assert POINT_KEY in problem and "not on the pending list" in problem
+
+
+def test_model_row_of_the_wrong_field_count_is_a_problem():
+    row = Row("siqra:model:dfxtp_2/slave.q/nmos/1v300/30.61ps", "unsettled at step 11 of the bisection")
+    [problem] = pending.check_no_value([], [row], {("dfxtp_2", "1v300")}, "model")
+    assert "not the 7 of a model point" in problem
+
+
+def test_model_point_keys_keep_the_supply_in_millivolts():
+    assert pending.no_value_key(dict(POINT, vdd_v="1.368"), "model").split("/")[3] == "1v368"
+
+
+def test_model_covered_pairs_come_from_both_model_tables(tmp_path):
+    for name, vdd in (("model_training.csv", "1.800"), ("model_heldout.csv", "1.368"),
+                      ("model_no_value.csv", "1.300")):
+        with open(tmp_path / name, "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=["cell", "vdd_v"])
+            writer.writeheader()
+            writer.writerow({"cell": POINT["cell"], "vdd_v": vdd})
+    assert pending.covered_pairs(tmp_path, "model") == {("dfxtp_2", "1v800"), ("dfxtp_2", "1v368"),
+                                                        ("dfxtp_2", "1v300")}
+    (tmp_path / "model_heldout.csv").unlink()
+    with pytest.raises(PendingError, match="model_heldout.csv is missing"):
+        pending.covered_pairs(tmp_path, "model")

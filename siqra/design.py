@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------------
+# design.py: training and held-out points of the superposition model
+# ----------------------------------------------------------------------------
+
+import random
+from dataclasses import dataclass, replace
+
+from .cells import DRIVES
+
+# ----------------------------------------------------------------------------
+# Parameters (architecture, sections 5.1 and 5.2)
+# ----------------------------------------------------------------------------
+
+NOMINAL_DRIVE    = 1
+NOMINAL_LOAD_FF  = 5.0
+NOMINAL_VDD      = 1.80
+NOMINAL_TEMP_C   = 25.0
+NOMINAL_TAU_F_PS = 5.0
+
+LOADS_FF       = (1.0, 5.0, 20.0, 50.0)
+TEMPS_C        = (-40.0, 25.0, 85.0, 125.0)
+FALL_TIMES_PS  = (5.0, 10.0, 20.0, 35.0, 50.0)
+
+LHS_POINTS     = 16
+LHS_SEED       = 1
+HELD_OUT_COUNT = 12
+HELD_OUT_SEED  = 2
+EXCLUSION      = 0.02
+DRAW_LIMIT     = 10000
+
+# Knots of the pair terms; the VDD knots are the grid's ends and the grid value nearest its middle.
+PAIR_TEMPS_C       = (-40.0, 25.0, 125.0)
+PAIR_FALL_TIMES_PS = (5.0, 10.0, 20.0, 50.0)
+PAIRS              = (("vdd", "tau_f"), ("temp", "tau_f"), ("vdd", "temp"))
+
+# Held-out bench of architecture section 7.1: six points a cell at each corner.
+BENCH_FAMILY  = "dfxtp"
+BENCH_SEED    = 3
+BENCH_POINTS  = 6
+BENCH_CORNERS = (("tt_n35C_1v30", 1.30, -35.0), ("tt_120C_1v78", 1.78, 120.0))
+
+PARAMETERS = ("drive", "load", "vdd", "temp", "tau_f")
+FIELDS     = {"drive": "drive", "load": "load_ff", "vdd": "vdd", "temp": "temp_c", "tau_f": "tau_f_ps"}
+
+NOMINAL_LABEL  = "nominal"
+LHS_LABEL      = "latin hypercube"
+HELD_OUT_LABEL = "held-out"
+
+
+class DesignError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    drive: int
+    load_ff: float
+    vdd: float
+    temp_c: float
+    tau_f_ps: float
+
+    def value(self, parameter: str) -> float:
+        return getattr(self, FIELDS[parameter])
+
+    def moved(self, **values) -> "Point":
+        return replace(self, **{FIELDS[name]: value for name, value in values.items()})
+
+    @property
+    def text(self) -> str:
+        return (f"drive {self.drive}, {self.load_ff:g} fF, {self.vdd:.3f} V, {self.temp_c:g} C, "
+                f"{self.tau_f_ps:g} ps")
+
+
+@dataclass(frozen=True)
+class Axis:
+    name: str
+    values: tuple
+    low: float
+    high: float
+    digits: int
+
+    @property
+    def exclusion(self) -> float:
+        return EXCLUSION * (self.high - self.low)
+
+    def clear(self, value: float) -> bool:
+        """A held-out coordinate must lie at least 2% of the range from every training value."""
+        return self.low <= value <= self.high and all(abs(value - own) >= self.exclusion for own in self.values)
+
+
+@dataclass(frozen=True)
+class Design:
+    family: str
+    axes: dict
+    nominal: Point
+    training: list      # (Point, labels), each point once
+    heldout: list       # (Point, label)
+
+
+# ----------------------------------------------------------------------------
+# Axes
+# ----------------------------------------------------------------------------
+
+def axes_of(family: str, supplies) -> dict[str, Axis]:
+    if family not in DRIVES:
+        raise DesignError(f"{family!r} is no family of the study (known: {', '.join(DRIVES)})")
+    grid = tuple(sorted(float(vdd) for vdd in supplies))
+    if len(grid) < 3:
+        raise DesignError(f"the supply grid {grid} has fewer than three values")
+    if not any(abs(vdd - NOMINAL_VDD) < 1e-9 for vdd in grid):
+        raise DesignError(f"the supply grid {grid} lacks the nominal {NOMINAL_VDD:.2f} V")
+    drives = tuple(float(drive) for drive in DRIVES[family])
+    return {
+        "drive": Axis("drive", drives, min(drives), max(drives), 0),
+        "load":  Axis("load",  LOADS_FF, LOADS_FF[0], LOADS_FF[-1], 2),
+        "vdd":   Axis("vdd",   grid, grid[0], grid[-1], 3),
+        "temp":  Axis("temp",  TEMPS_C, TEMPS_C[0], TEMPS_C[-1], 1),
+        "tau_f": Axis("tau_f", FALL_TIMES_PS, FALL_TIMES_PS[0], FALL_TIMES_PS[-1], 2),
+    }
+
+
+def pair_knots(axes: dict[str, Axis]) -> dict[str, tuple]:
+    grid   = axes["vdd"].values
+    middle = min(grid, key=lambda vdd: (abs(vdd - (grid[0] + grid[-1]) / 2), vdd))
+    return {"vdd": (grid[0], middle, grid[-1]), "temp": PAIR_TEMPS_C, "tau_f": PAIR_FALL_TIMES_PS}
+
+
+def nominal_point(axes: dict[str, Axis]) -> Point:
+    vdd = next(value for value in axes["vdd"].values if abs(value - NOMINAL_VDD) < 1e-9)
+    return Point(NOMINAL_DRIVE, NOMINAL_LOAD_FF, vdd, NOMINAL_TEMP_C, NOMINAL_TAU_F_PS)
+
+
+def _typed(parameter: str, value: float):
+    return int(value) if parameter == "drive" else value
+
+
+# ----------------------------------------------------------------------------
+# Training points
+# ----------------------------------------------------------------------------
+
+def one_at_a_time(axes: dict[str, Axis], nominal: Point) -> list[tuple[Point, str]]:
+    found = []
+    for parameter in PARAMETERS:
+        for value in axes[parameter].values:
+            if value != nominal.value(parameter):
+                found.append((nominal.moved(**{parameter: _typed(parameter, value)}), f"one-at-a-time {parameter}"))
+    return found
+
+
+def pair_grids(axes: dict[str, Axis], nominal: Point) -> list[tuple[Point, str]]:
+    knots, found = pair_knots(axes), []
+    for first, second in PAIRS:
+        for one in knots[first]:
+            for other in knots[second]:
+                found.append((nominal.moved(**{first: one, second: other}), f"pair {first}-{second}"))
+    return found
+
+
+def latin_hypercube(axes: dict[str, Axis], count: int = LHS_POINTS, seed: int = LHS_SEED) -> list[Point]:
+    """count points over the training values, each value of an axis used equally often (to within one).
+
+    Each axis gets its values in a shuffled order, repeated to count entries and shuffled again, so the
+    values that take one use more than the others are drawn too. An axis of one value is constant.
+    """
+    generator = random.Random(seed)
+    columns   = {}
+    for parameter in PARAMETERS:
+        values = list(axes[parameter].values)
+        if len(values) == 1:
+            columns[parameter] = values * count
+            continue
+        generator.shuffle(values)
+        column = [values[index % len(values)] for index in range(count)]
+        generator.shuffle(column)
+        columns[parameter] = column
+    return [Point(int(columns["drive"][index]), columns["load"][index], columns["vdd"][index],
+                  columns["temp"][index], columns["tau_f"][index]) for index in range(count)]
+
+
+def training_points(axes: dict[str, Axis], nominal: Point) -> list[tuple[Point, tuple[str, ...]]]:
+    """Every training point once, with every design that asks for it, in the order first asked."""
+    merged: dict[Point, list[str]] = {nominal: [NOMINAL_LABEL]}
+    asked = one_at_a_time(axes, nominal) + pair_grids(axes, nominal) + \
+        [(point, LHS_LABEL) for point in latin_hypercube(axes)]
+    for point, label in asked:
+        labels = merged.setdefault(point, [])
+        if label not in labels:
+            labels.append(label)
+    return [(point, tuple(labels)) for point, labels in merged.items()]
+
+
+# ----------------------------------------------------------------------------
+# Held-out points
+# ----------------------------------------------------------------------------
+
+def draw(generator: random.Random, axis: Axis) -> float:
+    """A coordinate drawn uniformly over the axis's range, rounded, at least 2% of the range off its training values."""
+    for _ in range(DRAW_LIMIT):
+        value = round(generator.uniform(axis.low, axis.high), axis.digits)
+        if axis.clear(value):
+            return value
+    raise DesignError(f"no {axis.name} value clear of the training values in {DRAW_LIMIT} draws")
+
+
+def held_out_points(axes: dict[str, Axis], count: int = HELD_OUT_COUNT, seed: int = HELD_OUT_SEED) -> list[Point]:
+    generator = random.Random(seed)
+    drives    = [int(drive) for drive in axes["drive"].values]
+    found     = []
+    for _ in range(count):
+        drive = generator.choice(drives)
+        load, vdd, temp, tau = (draw(generator, axes[name]) for name in ("load", "vdd", "temp", "tau_f"))
+        found.append(Point(drive, load, vdd, temp, tau))
+    return found
+
+
+def bench_points(axes: dict[str, Axis]) -> list[tuple[Point, str]]:
+    """The held-out bench's points: six a drive at each corner's supply and temperature, load and tau_f drawn."""
+    for corner, vdd, temp in BENCH_CORNERS:
+        for name, value in (("vdd", vdd), ("temp", temp)):
+            if not axes[name].clear(value):
+                raise DesignError(f"bench corner {corner}: {name} {value:g} lies within {EXCLUSION:.0%} of the "
+                                  f"range of a training value")
+    generator, found = random.Random(BENCH_SEED), []
+    for drive in (int(value) for value in axes["drive"].values):
+        for corner, vdd, temp in BENCH_CORNERS:
+            for _ in range(BENCH_POINTS):
+                load, tau = draw(generator, axes["load"]), draw(generator, axes["tau_f"])
+                found.append((Point(drive, load, vdd, temp, tau), f"bench {corner}"))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Design of a family
+# ----------------------------------------------------------------------------
+
+def design(family: str, supplies) -> Design:
+    axes     = axes_of(family, supplies)
+    nominal  = nominal_point(axes)
+    training = training_points(axes, nominal)
+    heldout  = [(point, HELD_OUT_LABEL) for point in held_out_points(axes)]
+    if family == BENCH_FAMILY:
+        heldout += bench_points(axes)
+    trained, held = {point for point, _ in training}, set()
+    for point, label in heldout:
+        if point in trained:
+            raise DesignError(f"{family}: {label} point {point.text} is a training point too")
+        if point in held:
+            raise DesignError(f"{family}: {label} point {point.text} is drawn twice")
+        held.add(point)
+    return Design(family, axes, nominal, training, heldout)

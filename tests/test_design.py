@@ -1,0 +1,179 @@
+# ----------------------------------------------------------------------------
+# test_design.py: training and held-out points of the model
+# ----------------------------------------------------------------------------
+
+import random
+from collections import Counter
+
+import pytest
+
+from siqra import design
+from siqra.design import DesignError, Point
+
+GRID = (1.80, 1.76, 1.65, 1.60, 1.56, 1.44, 1.40, 1.35, 1.28)
+
+
+@pytest.fixture
+def axes():
+    return design.axes_of("dfxtp", GRID)
+
+
+# ----------------------------------------------------------------------------
+# Latin hypercube
+# ----------------------------------------------------------------------------
+
+def test_latin_hypercube_uses_each_training_value_equally_often(axes):
+    points = design.latin_hypercube(axes)
+    assert len(points) == design.LHS_POINTS
+    for parameter in design.PARAMETERS:
+        counts = Counter(point.value(parameter) for point in points)
+        assert set(counts) == set(axes[parameter].values), parameter
+        assert max(counts.values()) - min(counts.values()) <= 1, parameter
+    assert set(Counter(point.load_ff for point in points).values()) == {4}
+    assert set(Counter(point.temp_c for point in points).values()) == {4}
+
+
+def test_latin_hypercube_of_seed_1_is_the_same_on_every_run(axes):
+    first, again = design.latin_hypercube(axes), design.latin_hypercube(axes)
+    assert first == again
+    assert first[:2] == [Point(4, 50.0, 1.44, 125.0, 5.0), Point(1, 20.0, 1.60, 25.0, 10.0)]
+    assert design.latin_hypercube(axes, seed=7) != first
+
+
+def test_every_coordinate_of_a_training_point_is_a_training_value(axes):
+    nominal = design.nominal_point(axes)
+    for point, _ in design.training_points(axes, nominal):
+        for parameter in design.PARAMETERS:
+            assert point.value(parameter) in axes[parameter].values, (point, parameter)
+
+
+# ----------------------------------------------------------------------------
+# One-at-a-time sweeps and pair grids
+# ----------------------------------------------------------------------------
+
+def test_one_at_a_time_moves_one_parameter_off_the_nominal_point(axes):
+    nominal = design.nominal_point(axes)
+    swept   = design.one_at_a_time(axes, nominal)
+    assert len(swept) == 2 + 3 + 8 + 3 + 4
+    for point, label in swept:
+        moved = [name for name in design.PARAMETERS if point.value(name) != nominal.value(name)]
+        assert moved == [label.removeprefix("one-at-a-time ")]
+
+
+def test_pair_grids_cover_every_pair_of_knots(axes):
+    nominal = design.nominal_point(axes)
+    grids   = design.pair_grids(axes, nominal)
+    labels  = Counter(label for _, label in grids)
+    assert labels == {"pair vdd-tau_f": 12, "pair temp-tau_f": 12, "pair vdd-temp": 9}
+    knots = design.pair_knots(axes)
+    assert knots["vdd"] == (1.28, 1.56, 1.80)
+    assert knots["tau_f"] == (5.0, 10.0, 20.0, 50.0)
+    wanted = {(vdd, tau) for vdd in knots["vdd"] for tau in knots["tau_f"]}
+    assert {(p.vdd, p.tau_f_ps) for p, label in grids if label == "pair vdd-tau_f"} == wanted
+
+
+def test_pair_grid_middle_supply_is_the_grid_value_nearest_the_middle():
+    axes = design.axes_of("dfxtp", (1.80, 1.60, 1.50, 1.20))
+    assert design.pair_knots(axes)["vdd"] == (1.20, 1.50, 1.80)
+    axes = design.axes_of("dfxtp", (1.80, 1.45, 1.20))
+    assert design.pair_knots(axes)["vdd"] == (1.20, 1.45, 1.80)
+
+
+def test_training_points_are_listed_once_with_every_design_that_asks_for_them(axes):
+    nominal  = design.nominal_point(axes)
+    training = design.training_points(axes, nominal)
+    points   = [point for point, _ in training]
+    assert len(points) == len(set(points))
+    labels = dict(training)
+    assert labels[nominal][0] == "nominal"
+    assert labels[nominal.moved(vdd=1.28)] == ("one-at-a-time vdd", "pair vdd-tau_f", "pair vdd-temp")
+
+
+# ----------------------------------------------------------------------------
+# Families
+# ----------------------------------------------------------------------------
+
+def test_edfxtp_has_no_drive_axis():
+    found = design.design("edfxtp", GRID)
+    assert found.axes["drive"].values == (1.0,)
+    assert {point.drive for point, _ in found.training + found.heldout} == {1}
+    assert not any("one-at-a-time drive" in labels for _, labels in found.training)
+    assert len(found.training) == 49
+
+
+def test_family_with_every_drive_draws_every_drive():
+    found = design.design("dlxtn", GRID)
+    assert {point.drive for point, _ in found.training} == {1, 2, 4}
+    assert len(found.training) == 52 and len(found.heldout) == 12
+
+
+def test_unknown_family_fails():
+    with pytest.raises(DesignError, match="nokit_dff"):
+        design.design("nokit_dff", GRID)
+
+
+def test_grid_without_the_nominal_supply_fails():
+    with pytest.raises(DesignError, match="nominal"):
+        design.axes_of("dfxtp", (1.76, 1.65, 1.28))
+
+
+# ----------------------------------------------------------------------------
+# Held-out points
+# ----------------------------------------------------------------------------
+
+def test_held_out_coordinate_just_inside_the_exclusion_is_refused_and_just_outside_taken(axes):
+    vdd   = axes["vdd"]
+    limit = 0.02 * (1.80 - 1.28)
+    assert vdd.exclusion == pytest.approx(limit)
+    assert not vdd.clear(1.28 + limit - 1e-4)
+    assert vdd.clear(1.28 + limit + 1e-4)
+    assert not vdd.clear(1.44 - limit + 1e-4)
+    assert vdd.clear(1.44 - limit - 1e-4)
+    temp = axes["temp"]
+    assert not temp.clear(125 - 3.3 + 0.01) and temp.clear(125 - 3.3 - 0.01)
+
+
+def test_held_out_coordinate_outside_the_range_is_refused(axes):
+    assert not axes["load"].clear(50.5)
+    assert not axes["tau_f"].clear(4.0)
+
+
+def test_held_out_points_lie_clear_of_every_training_value(axes):
+    found = design.design("dfxtp", GRID)
+    assert len(found.heldout) == 12 + 36
+    for point, label in found.heldout:
+        for name in ("load", "vdd", "temp", "tau_f"):
+            assert axes[name].clear(point.value(name)), (label, point, name)
+        assert point.drive in (1, 2, 4)
+
+
+def test_held_out_draw_of_seed_2_is_the_same_on_every_run(axes):
+    assert design.held_out_points(axes) == design.held_out_points(axes)
+    assert design.held_out_points(axes)[0] == Point(1, 18.69, 1.368, 93.5, 43.42)
+
+
+def test_bench_points_sit_at_their_corners_six_a_drive():
+    found = design.design("dfxtp", GRID)
+    bench = Counter((point.drive, label) for point, label in found.heldout if label.startswith("bench"))
+    assert bench == {(drive, f"bench {corner}"): 6 for drive in (1, 2, 4) for corner, _, _ in design.BENCH_CORNERS}
+    for point, label in found.heldout:
+        for corner, vdd, temp in design.BENCH_CORNERS:
+            if label == f"bench {corner}":
+                assert (point.vdd, point.temp_c) == (vdd, temp)
+
+
+def test_only_the_bench_family_gets_bench_points():
+    found = design.design("sdfxtp", GRID)
+    assert {label for _, label in found.heldout} == {"held-out"}
+
+
+def test_bench_corner_inside_the_exclusion_fails(monkeypatch, axes):
+    monkeypatch.setattr(design, "BENCH_CORNERS", (("tt_n35C_1v30", 1.285, -35.0),))
+    with pytest.raises(DesignError, match="tt_n35C_1v30"):
+        design.bench_points(axes)
+
+
+def test_draw_that_never_clears_the_exclusion_fails():
+    dense = design.Axis("load", tuple(1 + step / 100 for step in range(101)), 1.0, 2.0, 2)
+    with pytest.raises(DesignError, match="10000 draws"):
+        design.draw(random.Random(2), dense)

@@ -1,0 +1,90 @@
+# ----------------------------------------------------------------------------
+# test_model_replay.py: held-out rows played back by the replay script
+# ----------------------------------------------------------------------------
+
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+pytestmark = pytest.mark.ngspice
+
+SCRIPT  = ROOT / "replay" / "replay.py"
+HELDOUT = ROOT / "results" / "model_heldout.csv"
+
+
+def held_out_rows() -> list[dict]:
+    if not HELDOUT.is_file():
+        pytest.fail("results/model_heldout.csv is missing; it is the committed held-out table")
+    with open(HELDOUT, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def coldest_row() -> dict:
+    """The first dfxtp_1 slave.q (stored 1) row at the least held-out temperature; no held-out point lies at
+    -40 C, since the 2% exclusion keeps every point 3.3 C from it, so the bench corner at -35 C is the coldest."""
+    rows  = [row for row in held_out_rows() if (row["cell"], row["role"], row["state"]) ==
+             ("sky130_fd_sc_hd__dfxtp_1", "slave.q", "1")]
+    least = min(float(row["temp_c"]) for row in rows)
+    return next(row for row in rows if float(row["temp_c"]) == least)
+
+
+def drive_4_row() -> dict:
+    """The first seed-2 held-out row of dlxtn_4 latch.q (stored 1), a variant whose nets differ from drive 1."""
+    return next(row for row in held_out_rows() if (row["cell"], row["role"], row["state"], row["design"]) ==
+                ("sky130_fd_sc_hd__dlxtn_4", "latch.q", "1", "held-out"))
+
+
+def replay(tmp_path, row: dict) -> tuple[subprocess.CompletedProcess, list[dict]]:
+    pdk     = os.environ.get("PDK_ROOT", "")
+    library = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    netlist = ROOT / "build" / "extracted" / f"{row['cell']}.spice"
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not os.path.isfile(library):
+        pytest.fail("the sky130A models are not under $PDK_ROOT")
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist at {netlist}; run make netlists")
+
+    table  = tmp_path / "row.csv"
+    header = tmp_path / "header.spice"
+    with open(table, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(row), lineterminator="\n")
+        writer.writeheader()
+        writer.writerow(row)
+    header.write_text(f'.lib "{library}" tt\n.temp {row["temp_c"]}\n')
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD=row["vdd_v"], SIGNOFF_TEMP=row["temp_c"],
+                       SIGNOFF_PROCESS="tt", SIGNOFF_CORNER="held-out row")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--cell", row["cell"], "--table", str(table),
+                             "--netlist-kind", "extracted"], cwd=ROOT, env=environment, capture_output=True,
+                            text=True)
+    with open(tmp_path / "run" / "replay_de.csv", newline="") as handle:
+        return result, list(csv.DictReader(handle))
+
+
+@pytest.mark.parametrize("pick", [coldest_row, drive_4_row], ids=["coldest", "drive_4"])
+def test_held_out_row_replays_at_0_98_and_1_02_of_its_qcrit(tmp_path, pick):
+    row = pick()
+    result, lines = replay(tmp_path, row)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["de_rows", "=", "1", "de_misses", "=", "0"], result.stderr
+    decks = re.search(r"replay: (\d+) decks, each its own ngspice run", result.stderr)
+    assert decks and int(decks.group(1)) >= 2, result.stderr
+    [line] = lines
+    qcrit = float(row["qcrit_fc"])
+    assert (line["held_verdict"], line["upset_verdict"]) == ("held", "upset")
+    assert float(line["held_delivered_fc"]) == pytest.approx(0.98 * qcrit, rel=5e-3)
+    assert float(line["upset_delivered_fc"]) == pytest.approx(1.02 * qcrit, rel=5e-3)
+
+
+def test_the_rows_played_back_are_the_ones_named():
+    cold, strong = coldest_row(), drive_4_row()
+    assert (cold["temp_c"], cold["vdd_v"], cold["design"]) == ("-35", "1.300", "bench tt_n35C_1v30")
+    assert (strong["drive"], strong["net"]) == ("4", "a_561_413")
