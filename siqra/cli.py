@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import hashes, inject, model, ngspice, pending, ratios, report, sizing, strike, study, summary, sweep
+from . import design, hashes, inject, model, ngspice, pending, ratios, report, sizing, strike, study, summary, sweep
 from .cells import LIBRARY_CELLS, UnknownCellError, family_cells, library_cell, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -277,14 +277,16 @@ def command_model_reports(args, kit) -> int:
     training = model.read_table(args.results / model.TRAINING_FILE)
     heldout  = model.read_table(args.results / model.HELD_OUT_FILE)
     no_value = model.read_no_value(args.results / model.NO_VALUE_FILE)
+    supplies = study.check_supplies(kit)
+    plans    = {family: design.design(family, supplies) for family in model.FAMILIES}
 
     # tables
-    written = model.write_reports(training, no_value, args.out)
+    written = model.write_reports(training, no_value, plans, args.out)
 
     # plots
-    families = [family for family in model.FAMILIES if any(record.family == family for record in training)]
-    written += [model.plot_family(training, family, args.out / f"qcrit_temp_load_{family}.png", args.run)
-                for family in families]
+    rows = model.one_at_a_time_rows(training, no_value, plans)
+    written += [model.plot_family(rows, family, args.out / f"qcrit_temp_load_{family}.png", args.run)
+                for family in model.FAMILIES]
     print(f"{len(training)} training and {len(heldout)} held-out rows, {len(no_value)} points without a value; "
           f"wrote {len(written)} files into {args.out}")
     for record in no_value:
@@ -363,6 +365,7 @@ def main(argv=None) -> int:
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
-            UnknownCellError, sweep.SweepError, model.ModelError, hashes.HashError) as problem:
+            UnknownCellError, sweep.SweepError, model.ModelError, hashes.HashError,
+            design.DesignError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

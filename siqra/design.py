@@ -84,8 +84,14 @@ class Axis:
         return EXCLUSION * (self.high - self.low)
 
     def clear(self, value: float) -> bool:
-        """A held-out coordinate must lie at least 2% of the range from every training value."""
-        return self.low <= value <= self.high and all(abs(value - own) >= self.exclusion for own in self.values)
+        """A held-out coordinate must lie at least 2% of the range from every training value.
+
+        Distances are compared in the coordinate's own rounding unit, so a value exactly 2% away is taken
+        on either side of a training value, whatever the binary fractions make of it.
+        """
+        unit = 10.0 ** -self.digits
+        return self.low <= value <= self.high and \
+            all(round(abs(value - own) / unit, 6) >= round(self.exclusion / unit, 6) for own in self.values)
 
 
 @dataclass(frozen=True)
@@ -156,11 +162,17 @@ def pair_grids(axes: dict[str, Axis], nominal: Point) -> list[tuple[Point, str]]
     return found
 
 
+def shuffled(generator: random.Random, items: list) -> list:
+    """items in an order drawn from random() alone, the one draw that Python keeps across versions."""
+    keys = [generator.random() for _ in items]
+    return [items[index] for _, index in sorted(zip(keys, range(len(items))))]
+
+
 def latin_hypercube(axes: dict[str, Axis], count: int = LHS_POINTS, seed: int = LHS_SEED) -> list[Point]:
     """count points over the training values, each value of an axis used equally often (to within one).
 
-    Each axis gets its values in a shuffled order, repeated to count entries and shuffled again, so the
-    values that take one use more than the others are drawn too. An axis of one value is constant.
+    Each axis gets its values in a drawn order, repeated to count entries and put in a drawn order again,
+    so the values that take one use more than the others are drawn too. An axis of one value is constant.
     """
     generator = random.Random(seed)
     columns   = {}
@@ -169,10 +181,8 @@ def latin_hypercube(axes: dict[str, Axis], count: int = LHS_POINTS, seed: int = 
         if len(values) == 1:
             columns[parameter] = values * count
             continue
-        generator.shuffle(values)
-        column = [values[index % len(values)] for index in range(count)]
-        generator.shuffle(column)
-        columns[parameter] = column
+        values = shuffled(generator, values)
+        columns[parameter] = shuffled(generator, [values[index % len(values)] for index in range(count)])
     return [Point(int(columns["drive"][index]), columns["load"][index], columns["vdd"][index],
                   columns["temp"][index], columns["tau_f"][index]) for index in range(count)]
 
@@ -207,7 +217,7 @@ def held_out_points(axes: dict[str, Axis], count: int = HELD_OUT_COUNT, seed: in
     drives    = [int(drive) for drive in axes["drive"].values]
     found     = []
     for _ in range(count):
-        drive = generator.choice(drives)
+        drive = drives[int(generator.random() * len(drives))]
         load, vdd, temp, tau = (draw(generator, axes[name]) for name in ("load", "vdd", "temp", "tau_f"))
         found.append(Point(drive, load, vdd, temp, tau))
     return found

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import inject, ngspice, sizing, strike, study, sweep
+from . import inject, model, ngspice, sizing, strike, study, sweep
 from .cells import PREFIX, STUDY_CELLS
 from .inject import Switch
 from .kit import Kit
@@ -49,7 +49,8 @@ def _compare(where: str, what: str, committed: str, deck: str) -> None:
                         f"{rendered}; make the table again")
 
 
-def _rows_by_key(records: list, items: dict, table: str, key=_key) -> dict:
+def _rows_by_key(records: list, items: dict, table: str, key=_key,
+                 unknown: str = "no measurement that the node search finds now") -> dict:
     """Rows of the checked cells by key; a duplicate or an unknown measurement or point fails."""
     found, cells = {}, {name[0] for name in items}
     for where, row in records:
@@ -57,8 +58,7 @@ def _rows_by_key(records: list, items: dict, table: str, key=_key) -> dict:
         if found_key[0] not in cells:
             continue
         if found_key not in items:
-            raise HashError(f"{where}: {'/'.join(map(str, found_key))} is no measurement that the node search "
-                            f"finds now")
+            raise HashError(f"{where}: {'/'.join(map(str, found_key))} is {unknown}")
         if found_key in found:
             raise HashError(f"{where}: {'/'.join(map(str, found_key))} is listed twice in {table} (first at "
                             f"{found[found_key][0]})")
@@ -261,6 +261,29 @@ def _by_sha(folder: Path) -> dict:
     return found
 
 
+def _unvalued(folder: Path) -> dict:
+    """Measurements and sweep points that the supply table and the sweep list without a value."""
+    found = {}
+    for where, row in _read(folder / "de_no_value.csv", NO_VALUE_KEYS):
+        if (row.get("role") or "").strip() != "*":
+            found[("supply",) + _key(where, row)] = where
+    for where, row in _read(folder / sweep.NO_VALUE_FILE, POINT_KEYS + ["reason"]):
+        found[("sweep",) + point_key(where, row)] = where
+    return found
+
+
+def _same_deck(item) -> tuple | None:
+    """The key of the supply-table or sweep point whose deck a model point shares, if it shares one."""
+    point, cell = item.point, item.entry.spec.name
+    if cell not in STUDY_CELLS or (point.load_ff, point.temp_c) != (strike.LOAD_FF, 25.0):
+        return None
+    measurement = (cell, item.one.node.role, item.one.state, f"{point.vdd:.2f}")
+    if point.tau_f_ps == strike.TAU_F_PS:
+        return ("supply",) + measurement
+    on_grid = any(abs(point.vdd - vdd) < 1e-9 for vdd in sweep.SUPPLIES)
+    return ("sweep",) + measurement + (point.tau_f_ps,) if on_grid and point.tau_f_ps in sweep.FALL_TIMES_PS else None
+
+
 def check_model(kit: Kit, loops: dict, supplies, folder: Path, families) -> list[Checked]:
     """Every point of the families' designs in exactly one model table; each row's deck rendered again and held
     to its hash, and its measured columns held equal to any supply-table or sweep row of the same deck."""
@@ -268,10 +291,11 @@ def check_model(kit: Kit, loops: dict, supplies, folder: Path, families) -> list
         raise HashError("no family named for the model tables' check")
     planned  = {point_of(item): item for item in study.model_points(loops, families, supplies)}
     tables   = {}
+    unknown  = "no point of the design of its family and node"
     for kind, name in study.MODEL_FILES.items():
-        tables[kind] = _rows_by_key(_read(folder / name, study.MODEL_COLUMNS), planned, name, model_key)
+        tables[kind] = _rows_by_key(_read(folder / name, study.MODEL_COLUMNS), planned, name, model_key, unknown)
     no_value = _rows_by_key(_read(folder / study.MODEL_NO_VALUE_FILE, study.MODEL_NO_VALUE_COLUMNS), planned,
-                            study.MODEL_NO_VALUE_FILE, model_key)
+                            study.MODEL_NO_VALUE_FILE, model_key, unknown)
 
     # one table a point, the table of its set
     owners = {}
@@ -292,15 +316,24 @@ def check_model(kit: Kit, loops: dict, supplies, folder: Path, families) -> list
             raise HashError(f"{where}: set {row['set']!r} of {_text(key)} is {planned[key].kind} in the design")
 
     # decks, and the rows that the supply table or the sweep also holds
-    shared = _by_sha(folder)
+    shared, unvalued = _by_sha(folder), _unvalued(folder)
+    columns = ("net", "partner_net", "loop", "strike", "vector", "design")
     for kind, rows in tables.items():
         for key, (where, row) in rows.items():
             item    = planned[key]
-            written = tuple((row[column] or "").strip() for column in ("net", "loop", "strike", "design"))
-            wanted  = (item.one.node.net, item.one.loop.name, item.one.strike, item.origin)
+            written = tuple((row[column] or "").strip() for column in columns)
+            wanted  = (item.one.node.net, item.one.partner.net, item.one.loop.name, item.one.strike,
+                       item.one.loop.vector_text, item.origin)
             if written != wanted:
-                raise HashError(f"{where}: net, loop, strike and design {', '.join(written)} of {_text(key)} are "
-                                f"{', '.join(wanted)} in the node search and the design")
+                raise HashError(f"{where}: {', '.join(columns)} {' / '.join(written)} of {_text(key)} are "
+                                f"{' / '.join(wanted)} in the node search and the design")
+            try:
+                model.check_measured(where, row)
+            except model.ModelError as problem:
+                raise HashError(str(problem)) from None
+            other = unvalued.get(_same_deck(item))
+            if other:
+                raise HashError(f"{where}: {_text(key)} has a value, but {other} lists the same deck without one")
             deck = study.model_job(kit, item).deck
             _compare(where, f"model bisection of {_text(key)}", row["deck_sha"], deck)
             if row["deck_sha"].strip() in shared:

@@ -6,26 +6,34 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cells import PREFIX, STUDY_CELLS
-from .design import NOMINAL_LABEL, PARAMETERS
+from .cells import PREFIX, STUDY_CELLS, family_study_cell
+from .design import NOMINAL_LABEL, PARAMETERS, Design, one_at_a_time
+from .pending import MODEL_COLUMNS as NO_VALUE_COLUMNS
 from .report import read_records, significant, write_csv
+from .strike import BEYOND_RAIL_LIMIT_V, DELIVERY_LIMIT, HALVINGS, Q_HIGH_FC, Q_LOW_FC, TAU_R_PS
 
 TRAINING_FILE = "model_training.csv"
 HELD_OUT_FILE = "model_heldout.csv"
 NO_VALUE_FILE = "model_no_value.csv"
 ONE_AT_A_TIME_FILE = "model_one_at_a_time.csv"
 
-COLUMNS = ["family", "drive", "design", "cell", "role", "state", "strike", "load_ff", "vdd_v", "temp_c",
-           "tau_f_ps", "qcrit_fc", "marked"]
-NO_VALUE_COLUMNS = ["family", "cell", "drive", "role", "state", "strike", "set", "design", "load_ff", "vdd_v",
-                    "temp_c", "tau_f_ps", "reason"]
+COLUMNS = ["family", "drive", "design", "cell", "role", "state", "strike", "netlist", "process", "load_pin",
+           "load_ff", "vdd_v", "temp_c", "tau_r_ps", "tau_f_ps", "qcrit_fc", "q_low_fc", "q_high_fc",
+           "q_delivered_fc", "v_extreme_v", "beyond_rail_v", "marked"]
 
 ONE_AT_A_TIME_COLUMNS = ["family", "cell", "role", "state", "strike", "parameter", "value", "qcrit_fc", "marked",
-                         "least"]
+                         "least", "listed"]
+
+# Widest final bracket of the bisection, with room for the six digits that the ends are written to,
+# and the delivered charge's reach: the last step lies in the bracket, delivered within the limit.
+BRACKET_RATIO   = (Q_HIGH_FC / Q_LOW_FC) ** (1 / 2 ** HALVINGS) * (1 + 2e-5)
+QCRIT_DIGITS    = 5e-4
+DELIVERY_REACH  = DELIVERY_LIMIT + (BRACKET_RATIO - 1)
+VOLTS_UNIT      = 1.5e-3
 
 LABELS = {"drive": "drive", "load": "load (fF)", "vdd": "VDD (V)", "temp": "temperature (C)", "tau_f": "tau_f (ps)"}
-ONE_AT_A_TIME = "one-at-a-time "
 FAMILIES = tuple(spec.family for spec in STUDY_CELLS.values())
+NO_VALUE_MARK = "n/v"
 
 
 class ModelError(RuntimeError):
@@ -61,6 +69,11 @@ class Record:
                 "tau_f": self.tau_f_ps}[parameter]
 
 
+def point_of(point) -> tuple:
+    """The key of a design point, as a record gives it."""
+    return (point.drive, point.load_ff, round(point.vdd, 3), point.temp_c, point.tau_f_ps)
+
+
 # ----------------------------------------------------------------------------
 # Reading the tables
 # ----------------------------------------------------------------------------
@@ -73,6 +86,37 @@ def _number(where: str, row: dict, column: str) -> float:
     if not math.isfinite(value):
         raise ModelError(f"{where}: {column} {row[column]!r} is not a finite number")
     return value
+
+
+def check_measured(where: str, row: dict) -> None:
+    """The bisection's columns of a row agree with one another and with the method."""
+    family = (row.get("family") or "").strip()
+    fixed  = {"process": "tt", "netlist": "extracted", "load_pin": family_study_cell(family).output}
+    for column, wanted in fixed.items():
+        if (row.get(column) or "").strip() != wanted:
+            raise ModelError(f"{where}: {column} {row.get(column)!r} is not {wanted}")
+    if abs(_number(where, row, "tau_r_ps") - TAU_R_PS) > 1e-9:
+        raise ModelError(f"{where}: tau_r_ps {row['tau_r_ps']!r} is not {TAU_R_PS:g}")
+
+    qcrit, low, high = (_number(where, row, column) for column in ("qcrit_fc", "q_low_fc", "q_high_fc"))
+    if qcrit <= 0:
+        raise ModelError(f"{where}: qcrit_fc {qcrit:g} is not positive")
+    if not 0 < low < high or high / low > BRACKET_RATIO:
+        raise ModelError(f"{where}: bracket {low:g} fC to {high:g} fC is not a final bracket of the bisection")
+    if abs(qcrit / math.sqrt(low * high) - 1) > QCRIT_DIGITS:
+        raise ModelError(f"{where}: qcrit_fc {qcrit:g} is not the geometric mean of its bracket")
+    if abs(_number(where, row, "q_delivered_fc") / qcrit - 1) > DELIVERY_REACH:
+        raise ModelError(f"{where}: delivered {row['q_delivered_fc']} fC lies too far from Qcrit {qcrit:g} fC")
+
+    extreme, vdd = _number(where, row, "v_extreme_v"), _number(where, row, "vdd_v")
+    beyond = -extreme if (row.get("strike") or "").strip() == "nmos" else extreme - vdd
+    if abs(_number(where, row, "beyond_rail_v") - beyond) > VOLTS_UNIT:
+        raise ModelError(f"{where}: beyond_rail_v {row['beyond_rail_v']} does not follow from v_extreme_v "
+                         f"{extreme:g} at {vdd:g} V")
+    # volts are written to the millivolt, so a row within that of the limit may carry either mark
+    marks = {str(int(beyond > BEYOND_RAIL_LIMIT_V + sign * VOLTS_UNIT)) for sign in (-1, 1)}
+    if (row.get("marked") or "").strip() not in marks:
+        raise ModelError(f"{where}: mark {row.get('marked')!r} does not follow from {beyond:.3f} V beyond the rail")
 
 
 def read_table(path: Path) -> list[Record]:
@@ -95,12 +139,11 @@ def read_table(path: Path) -> list[Record]:
         design = tuple(label.strip() for label in (row["design"] or "").split(";") if label.strip())
         if not design:
             raise ModelError(f"{where}: the design column is empty")
-        qcrit = _number(where, row, "qcrit_fc")
-        if qcrit <= 0:
-            raise ModelError(f"{where}: qcrit_fc {qcrit:g} is not positive")
+        check_measured(where, row)
         record = Record(where, family, int(drive), design, (row["role"] or "").strip(), int(state), strike,
                         _number(where, row, "load_ff"), round(_number(where, row, "vdd_v"), 3),
-                        _number(where, row, "temp_c"), _number(where, row, "tau_f_ps"), qcrit, marked == "1")
+                        _number(where, row, "temp_c"), _number(where, row, "tau_f_ps"),
+                        _number(where, row, "qcrit_fc"), marked == "1")
         key = (family, record.node, record.point)
         if key in seen:
             raise ModelError(f"{where}: the point is written twice for {family} {record.role} state {state} "
@@ -113,11 +156,20 @@ def read_table(path: Path) -> list[Record]:
 
 
 def read_no_value(path: Path) -> list[dict]:
-    records = read_records(path, NO_VALUE_COLUMNS, ModelError)
-    for where, row in records:
+    """Points listed without a value, each with its node and point keys."""
+    found = []
+    for where, row in read_records(path, NO_VALUE_COLUMNS, ModelError):
         if any(not (row[column] or "").strip() for column in NO_VALUE_COLUMNS):
             raise ModelError(f"{where}: a field is empty")
-    return [dict(row, where=where) for where, row in records]
+        state = (row["state"] or "").strip()
+        if state not in ("0", "1"):
+            raise ModelError(f"{where}: state {state!r} is neither 0 nor 1")
+        node  = (row["role"].strip(), int(state), row["strike"].strip())
+        point = (int(_number(where, row, "drive")), _number(where, row, "load_ff"),
+                 round(_number(where, row, "vdd_v"), 3), _number(where, row, "temp_c"),
+                 _number(where, row, "tau_f_ps"))
+        found.append(dict(row, where=where, node=node, point=point))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -143,44 +195,40 @@ def least_node(records: list[Record], family: str) -> tuple:
     return min(sorted(nominal), key=lambda node: nominal[node].qcrit_fc)
 
 
-def sweep_of(records: list[Record], family: str, node: tuple, parameter: str) -> list[Record]:
+def sweep_points(plan: Design, parameter: str) -> list:
     """The nominal point and the one-at-a-time points of one parameter, in ascending order of it."""
-    nominal = nominal_records(records, family)
-    if node not in nominal:
-        raise ModelError(f"{family} {node[0]} state {node[1]} has no nominal row")
-    found = [nominal[node]] + [record for record in records if record.family == family and record.node == node
-                               and ONE_AT_A_TIME + parameter in record.design]
-    return sorted(found, key=lambda record: record.value(parameter))
+    points = [plan.nominal] + [point for point, label in one_at_a_time(plan.axes, plan.nominal)
+                               if label == f"one-at-a-time {parameter}"]
+    return sorted(points, key=lambda point: point.value(parameter))
 
 
-def unlisted_nodes(records: list[Record], no_value: list[dict], family: str) -> list[tuple]:
-    """Node states of a family with rows but no nominal row, and whose nominal point is not listed either."""
-    nominal = nominal_records(records, family) if any(NOMINAL_LABEL in record.design for record in records
-                                                      if record.family == family) else {}
-    listed  = {((row["role"] or "").strip(), int(row["state"]), (row["strike"] or "").strip()) for row in no_value
-               if row["family"] == family and NOMINAL_LABEL in row["design"].split("; ")}
-    return sorted({record.node for record in records if record.family == family} - set(nominal) - listed)
-
-
-def one_at_a_time_rows(records: list[Record], no_value: list[dict] = ()) -> list[dict]:
-    """One-at-a-time rows of every node state with a nominal row; a node state without one must be listed."""
+def one_at_a_time_rows(records: list[Record], no_value: list[dict], plans: dict[str, Design]) -> list[dict]:
+    """Every one-at-a-time point of the designs for each node state; a point must have a row or be listed."""
     rows = []
     for family in FAMILIES:
-        if not any(record.family == family for record in records):
+        if family not in plans:
             continue
-        missing = unlisted_nodes(records, list(no_value), family)
-        if missing:
-            raise ModelError(f"{family} {missing[0][0]} state {missing[0][1]} has neither a nominal row nor a "
-                             f"nominal point listed without a value")
+        own    = {(record.node, record.point): record for record in records if record.family == family}
+        listed = {(row["node"], row["point"]) for row in no_value if row["family"] == family}
+        nodes  = sorted({node for node, _ in own} | {node for node, _ in listed})
+        if not nodes:
+            raise ModelError(f"{family} has no row in the training table and none listed without a value")
         least = least_node(records, family)
-        for node in sorted(nominal_records(records, family)):
+        for node in nodes:
             for parameter in PARAMETERS:
-                for record in sweep_of(records, family, node, parameter):
+                for point in sweep_points(plans[family], parameter):
+                    key = (node, point_of(point))
+                    if key not in own and key not in listed:
+                        raise ModelError(f"{family}_{point.drive} {node[0]} state {node[1]} at {point.text}: a "
+                                         f"one-at-a-time point with no row that is not listed either")
+                    record = own.get(key)
                     rows.append({
-                        "family": family, "cell": f"{PREFIX}{family}_{record.drive}", "role": node[0],
+                        "family": family, "cell": f"{PREFIX}{family}_{point.drive}", "role": node[0],
                         "state": node[1], "strike": node[2], "parameter": parameter,
-                        "value": f"{record.value(parameter):g}", "qcrit_fc": significant(record.qcrit_fc, 4),
-                        "marked": int(record.marked), "least": int(node == least),
+                        "value": f"{point.value(parameter):g}",
+                        "qcrit_fc": significant(record.qcrit_fc, 4) if record else "",
+                        "marked": int(record.marked) if record else "", "least": int(node == least),
+                        "listed": int(record is None),
                     })
     return rows
 
@@ -197,17 +245,24 @@ def one_at_a_time_markdown(rows: list[dict]) -> str:
                                                     for value in values) + " |",
                   "|---|---|" + "---|" * len(values)]
         for family in dict.fromkeys(row["family"] for row in own):
-            mine = {float(row["value"]): row for row in own if row["family"] == family}
+            mine  = {float(row["value"]): row for row in own if row["family"] == family}
             first = next(iter(mine.values()))
-            cells = [(mine[value]["qcrit_fc"] + ("*" if mine[value]["marked"] else "")) if value in mine else "-"
-                     for value in values]
+            cells = []
+            for value in values:
+                row = mine.get(value)
+                if row is None:
+                    cells.append("-")
+                elif row["listed"]:
+                    cells.append(NO_VALUE_MARK)
+                else:
+                    cells.append(row["qcrit_fc"] + ("*" if row["marked"] else ""))
             parts.append(f"| {family} | {first['role']} ({first['state']}) | " + " | ".join(cells) + " |")
         parts.append("")
     return "\n".join(parts)
 
 
-def write_reports(records: list[Record], no_value: list[dict], out: Path) -> list[Path]:
-    rows = one_at_a_time_rows(records, no_value)
+def write_reports(records: list[Record], no_value: list[dict], plans: dict[str, Design], out: Path) -> list[Path]:
+    rows = one_at_a_time_rows(records, no_value, plans)
     written = [out / ONE_AT_A_TIME_FILE, out / "one_at_a_time.md"]
     write_csv(written[0], ONE_AT_A_TIME_COLUMNS, rows)
     written[1].write_text(one_at_a_time_markdown(rows))
@@ -218,22 +273,30 @@ def write_reports(records: list[Record], no_value: list[dict], out: Path) -> lis
 # Plots
 # ----------------------------------------------------------------------------
 
-def plot_family(records: list[Record], family: str, path: Path, run: str) -> Path:
-    """Qcrit against temperature and against load, one line a node state, the other parameters nominal."""
+def plot_family(rows: list[dict], family: str, path: Path, run: str) -> Path:
+    """Qcrit against temperature and against load, one line a node state, the other parameters nominal;
+    a point listed without a value is named in its panel."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, panels = plt.subplots(1, 2, figsize=(9.0, 3.8))
-    nodes = sorted(nominal_records(records, family))
+    own   = [row for row in rows if row["family"] == family]
+    nodes = list(dict.fromkeys((row["role"], row["state"], row["strike"]) for row in own))
     for axes, parameter in zip(panels, ("temp", "load")):
+        missing = []
         for node in nodes:
-            found = sweep_of(records, family, node, parameter)
-            [line] = axes.plot([record.value(parameter) for record in found], [record.qcrit_fc for record in found],
+            found = [row for row in own if (row["role"], row["state"], row["strike"]) == node
+                     and row["parameter"] == parameter]
+            shown = [row for row in found if not row["listed"]]
+            missing += [f"no value: {node[0]} ({node[1]}) at {row['value']}" for row in found if row["listed"]]
+            [line] = axes.plot([float(row["value"]) for row in shown], [float(row["qcrit_fc"]) for row in shown],
                                linewidth=1, label=f"{node[0]} ({node[1]}) {node[2]}")
-            for record in found:
-                axes.plot(record.value(parameter), record.qcrit_fc, "o", markersize=3, color=line.get_color(),
-                          markerfacecolor="none" if record.marked else line.get_color())
+            for row in shown:
+                axes.plot(float(row["value"]), float(row["qcrit_fc"]), "o", markersize=3, color=line.get_color(),
+                          markerfacecolor="none" if row["marked"] else line.get_color())
+        for offset, text in enumerate(missing[:4]):
+            axes.text(0.02, 0.03 + 0.06 * offset, text, transform=axes.transAxes, fontsize=6)
         axes.set_yscale("log")
         if parameter == "load":
             axes.set_xscale("log")

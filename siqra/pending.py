@@ -74,7 +74,7 @@ def supply_text(vdd_v: str, digits: int = 2) -> str:
 METHODS = ("de", "sc", "sweep", "model")
 
 # The sweep's points carry a fall time as a fifth field of the key; the model's points carry
-# temperature, load and fall time, with the supply in millivolts, since held-out points lie off the grid.
+# temperature, load and fall time, with the supply to the millivolt, since held-out points lie off the grid.
 SWEEP_COLUMNS = NO_VALUE_COLUMNS[:-1] + ["tau_f_ps", "reason"]
 MODEL_COLUMNS = ["family", "cell", "drive", "role", "net", "state", "strike", "set", "design", "load_ff", "vdd_v",
                  "temp_c", "tau_f_ps", "reason"]

@@ -25,6 +25,8 @@ HALVINGS          = 13
 T_STRIKE_NS       = 0.1
 WINDOW_NS         = 2.0
 SETTLE_NS         = 1.0
+# Near Qcrit a loop at -40 C and 1.28 V decides slowly: at tt the last steps
+# needed up to 64 ns and at ss up to 256 ns, so the window doubles up to 512 ns.
 DOUBLINGS         = 8
 RAIL_SHARE        = 0.10
 T_STEP_PS         = 10.0
@@ -33,9 +35,6 @@ FINE_STEP_PS      = 0.025
 FINE_SPAN_PS      = 0.3
 COARSE_SHARE      = 0.1
 COARSE_SPAN_TAUS  = 5
-
-# Near Qcrit a loop at -40 C and 1.28 V decides slowly: at tt the last steps
-# needed up to 64 ns and at ss up to 256 ns, so the window doubles up to 512 ns.
 
 # A strike that drives its node further than this past a rail is marked:
 # no collected charge holds a drain junction that far in forward bias.

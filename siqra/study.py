@@ -5,13 +5,12 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import design, inject, ngspice, nodes, report, sizing, strike, summary, sweep
+from . import design, inject, ngspice, nodes, pending, report, sizing, strike, summary, sweep
 from .cells import (CI_CELLS, STUDY_CELLS, CellSpec, drive_of, family_cells, family_study_cell,
                     library_cell, study_cell)
 from .decks import environment
 from .kit import Kit, supply_grid
 from .netlist import Netlist, NetlistError, read_extracted
-from . import pending
 from .pending import NO_VALUE_COLUMNS
 from .pool import Cache, Job, MeasureError, Outcome, run_jobs
 from .report import significant, write_csv

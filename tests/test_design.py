@@ -36,7 +36,7 @@ def test_latin_hypercube_uses_each_training_value_equally_often(axes):
 def test_latin_hypercube_of_seed_1_is_the_same_on_every_run(axes):
     first, again = design.latin_hypercube(axes), design.latin_hypercube(axes)
     assert first == again
-    assert first[:2] == [Point(4, 50.0, 1.44, 125.0, 5.0), Point(1, 20.0, 1.60, 25.0, 10.0)]
+    assert first[:2] == [Point(4, 5.0, 1.35, 125.0, 5.0), Point(1, 50.0, 1.80, -40.0, 35.0)]
     assert design.latin_hypercube(axes, seed=7) != first
 
 
@@ -133,6 +133,30 @@ def test_held_out_coordinate_just_inside_the_exclusion_is_refused_and_just_outsi
     assert not temp.clear(125 - 3.3 + 0.01) and temp.clear(125 - 3.3 - 0.01)
 
 
+@pytest.mark.parametrize("name, value, taken", [
+    ("tau_f", 10.9, True), ("tau_f", 19.1, True), ("tau_f", 10.89, False), ("tau_f", 19.11, False),
+    ("temp", 28.3, True), ("temp", -36.7, True), ("temp", 28.2, False), ("temp", -36.8, False),
+    ("load", 1.98, True), ("load", 49.02, True), ("load", 1.97, False), ("load", 49.03, False),
+    ("vdd", 1.291, True), ("vdd", 1.290, False),
+])
+def test_held_out_coordinate_exactly_at_the_exclusion_is_taken_on_both_sides(axes, name, value, taken):
+    assert axes[name].clear(value) is taken
+
+
+class RandomOnly(random.Random):
+    """A generator that refuses every draw but random(), whose sequence Python keeps across versions."""
+
+    def getrandbits(self, k):
+        raise AssertionError("the design's draws must come from random() alone")
+
+
+def test_every_draw_of_the_design_comes_from_random_alone(monkeypatch, axes):
+    expected = (design.latin_hypercube(axes), design.held_out_points(axes), design.bench_points(axes))
+    monkeypatch.setattr(design.random, "Random", RandomOnly)
+    assert (design.latin_hypercube(axes), design.held_out_points(axes), design.bench_points(axes)) == expected
+    assert sorted(design.shuffled(RandomOnly(1), list(range(9)))) == list(range(9))
+
+
 def test_held_out_coordinate_outside_the_range_is_refused(axes):
     assert not axes["load"].clear(50.5)
     assert not axes["tau_f"].clear(4.0)
@@ -149,7 +173,7 @@ def test_held_out_points_lie_clear_of_every_training_value(axes):
 
 def test_held_out_draw_of_seed_2_is_the_same_on_every_run(axes):
     assert design.held_out_points(axes) == design.held_out_points(axes)
-    assert design.held_out_points(axes)[0] == Point(1, 18.69, 1.368, 93.5, 43.42)
+    assert design.held_out_points(axes)[0] == Point(4, 47.44, 1.309, -26.0, 42.6)
 
 
 def test_bench_points_sit_at_their_corners_six_a_drive():

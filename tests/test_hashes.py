@@ -17,8 +17,8 @@ from conftest import changed_templates
 ROOT    = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "results"
 TABLES  = ("injector_pass.csv", "sc_sizing.csv", "sc_unserved.csv", "qcrit_sc.csv", "sc_no_value.csv",
-           "qcrit_de.csv", "qcrit_sweep.csv", "sweep_no_value.csv", "model_training.csv", "model_heldout.csv",
-           "model_no_value.csv")
+           "qcrit_de.csv", "de_no_value.csv", "qcrit_sweep.csv", "sweep_no_value.csv", "model_training.csv",
+           "model_heldout.csv", "model_no_value.csv")
 CELL    = "sky130_fd_sc_hd__dlxtn_1"
 FAMILY  = "dlxtn"
 
@@ -468,11 +468,13 @@ def test_point_written_to_both_tables_fails(grid, results):
 
 def test_model_row_whose_measured_value_differs_from_the_supply_table_fails(grid, results):
     def change(columns, rows):
-        rows[model_row_of_family(rows, "one-at-a-time vdd")]["qcrit_fc"] = "1.234"
+        row = rows[model_row_of_family(rows, "one-at-a-time vdd")]
+        for column, digits in (("qcrit_fc", 4), ("q_low_fc", 6), ("q_high_fc", 6), ("q_delivered_fc", 4)):
+            row[column] = f"{float(row[column]) * 1.01:.{digits}g}"
         return columns, rows
     rewrite(results / "model_training.csv", change)
-    with pytest.raises(hashes.HashError, match=r"qcrit_fc of dlxtn_1 .* differ from .*qcrit_de\.csv:\d+, a row of "
-                                               r"the same deck"):
+    with pytest.raises(hashes.HashError, match=r"qcrit_fc, q_low_fc, q_high_fc, q_delivered_fc of dlxtn_1 .* differ "
+                                               r"from .*qcrit_de\.csv:\d+, a row of the same deck"):
         check(grid, results)
 
 
@@ -494,7 +496,7 @@ def test_model_row_with_another_net_fails(grid, results):
         rows[model_row_of_family(rows)]["net"] = "a_999_999"
         return columns, rows
     rewrite(results / "model_training.csv", change)
-    with pytest.raises(hashes.HashError, match="net, loop, strike and design a_999_999"):
+    with pytest.raises(hashes.HashError, match="net, partner_net, loop, strike, vector, design a_999_999 / "):
         check(grid, results)
 
 
@@ -505,4 +507,37 @@ def test_model_row_of_a_cell_that_is_not_its_drive_fails(grid, results):
         return columns, rows
     rewrite(results / "model_training.csv", change)
     with pytest.raises(hashes.HashError, match="is not drive"):
+        check(grid, results)
+
+
+def test_model_row_with_a_garbled_bracket_fails(grid, results):
+    def change(columns, rows):
+        rows[model_row_of_family(rows)]["q_low_fc"] = "abc"
+        return columns, rows
+    rewrite(results / "model_training.csv", change)
+    with pytest.raises(hashes.HashError, match="q_low_fc 'abc' is not a number"):
+        check(grid, results)
+
+
+def test_model_row_with_another_hold_vector_fails(grid, results):
+    def change(columns, rows):
+        rows[model_row_of_family(rows, "held-out")]["vector"] = "D=1 GATE_N=1"
+        return columns, rows
+    rewrite(results / "model_heldout.csv", change)
+    with pytest.raises(hashes.HashError, match="D=1 GATE_N=1"):
+        check(grid, results)
+
+
+def test_model_row_with_a_value_whose_deck_the_supply_table_lists_without_one_fails(grid, results):
+    taken = []
+
+    def take(columns, rows):
+        index = next(index for index, row in enumerate(rows) if row["cell"] == CELL and row["vdd_v"] == "1.44")
+        taken.append(rows.pop(index))
+        return columns, rows
+    rewrite(results / "qcrit_de.csv", take)
+    row = taken[0]
+    rewrite(results / "de_no_value.csv", lambda columns, rows: (columns, rows + [dict(
+        row, reason="no upset up to 1000 fC")]))
+    with pytest.raises(hashes.HashError, match=r"has a value, but .*de_no_value\.csv:2 lists the same deck"):
         check(grid, results)

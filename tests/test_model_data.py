@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from siqra import hashes, model, study
+from siqra import design, hashes, model, study
 from siqra.hashes import HashError
 from siqra.model import ModelError
 
@@ -16,10 +16,19 @@ RESULTS = ROOT / "results"
 
 
 def record(**changed) -> dict:
+    """A model row; its bracket, delivered charge and extreme voltage follow from its Qcrit unless given."""
     base = {"family": "dfxtp", "drive": "1", "design": "nominal", "cell": "sky130_fd_sc_hd__dfxtp_1",
             "loop": "slave", "role": "slave.q", "net": "a_891_413", "state": "1", "strike": "nmos",
-            "load_ff": "5", "vdd_v": "1.800", "temp_c": "25", "tau_f_ps": "5", "qcrit_fc": "7.101", "marked": "0"}
-    return {**base, **changed}
+            "netlist": "extracted", "process": "tt", "load_pin": "Q", "load_ff": "5", "vdd_v": "1.800",
+            "temp_c": "25", "tau_r_ps": "0.05", "tau_f_ps": "5", "qcrit_fc": "7.101", "beyond_rail_v": "0.000",
+            "marked": "0"}
+    row = {**base, **changed}
+    row.setdefault("v_extreme_v", "0.000" if row["strike"] != "pmos" else row["vdd_v"])
+    qcrit = float(row["qcrit_fc"]) if row["qcrit_fc"].replace(".", "", 1).isdigit() else 7.101
+    row.setdefault("q_low_fc", f"{qcrit / 1.0006:.6g}")
+    row.setdefault("q_high_fc", f"{qcrit * 1.0006:.6g}")
+    row.setdefault("q_delivered_fc", f"{qcrit:.4g}")
+    return row
 
 
 def table(tmp_path, rows, name="model_training.csv", columns=None):
@@ -60,6 +69,20 @@ def test_table_without_a_column_fails(tmp_path):
     ({"drive": "1.5"}, "not drive"),
     ({"family": "nokit_dff"}, "not one of the study's"),
     ({"design": " "}, "design column is empty"),
+    ({"q_low_fc": "abc"}, "q_low_fc 'abc' is not a number"),
+    ({"q_low_fc": "7.0", "q_high_fc": "7.2"}, "not a final bracket"),
+    ({"q_low_fc": "7.2", "q_high_fc": "7.1"}, "not a final bracket"),
+    ({"qcrit_fc": "7.110", "q_low_fc": "7.09676", "q_high_fc": "7.10534"}, "geometric mean"),
+    ({"q_delivered_fc": "7.1470"}, "too far from Qcrit"),
+    ({"q_delivered_fc": "7.0550"}, "too far from Qcrit"),
+    ({"v_extreme_v": ""}, "v_extreme_v"),
+    ({"v_extreme_v": "-0.700", "beyond_rail_v": "0.000"}, "does not follow from v_extreme_v"),
+    ({"v_extreme_v": "-0.602", "beyond_rail_v": "0.602", "marked": "0"}, "does not follow from 0.602 V"),
+    ({"v_extreme_v": "-0.598", "beyond_rail_v": "0.598", "marked": "1"}, "does not follow from 0.598 V"),
+    ({"process": "ss"}, "process 'ss' is not tt"),
+    ({"netlist": "plain"}, "netlist 'plain' is not extracted"),
+    ({"load_pin": "GCLK"}, "load_pin 'GCLK' is not Q"),
+    ({"tau_r_ps": "0.1"}, "tau_r_ps '0.1' is not 0.05"),
 ])
 def test_garbled_row_fails(tmp_path, changed, message):
     with pytest.raises(ModelError, match=message):
@@ -85,17 +108,42 @@ def test_no_value_list_with_an_empty_field_fails(tmp_path):
         model.read_no_value(path)
 
 
+def test_row_just_inside_each_bound_of_the_bisection_reads(tmp_path):
+    rows = [record(v_extreme_v="-0.600", beyond_rail_v="0.600", marked="0"),
+            record(v_extreme_v="-0.600", beyond_rail_v="0.600", marked="1", load_ff="1"),
+            record(v_extreme_v="-0.601", beyond_rail_v="0.601", marked="1", load_ff="20"),
+            record(q_low_fc="7.09676", q_high_fc="7.10534", q_delivered_fc="7.1450", load_ff="50"),
+            record(role="slave.qb", state="0", strike="pmos", v_extreme_v="2.400", beyond_rail_v="0.600",
+                   marked="0")]
+    assert len(model.read_table(table(tmp_path, rows))) == 5
+
+
 # ----------------------------------------------------------------------------
 # One-at-a-time sweeps
 # ----------------------------------------------------------------------------
 
-def sweep_rows(qcrit_q="7.101", qcrit_qb="9.0"):
-    rows = []
-    for role, state, strike, nominal in (("slave.q", "1", "nmos", qcrit_q), ("slave.qb", "0", "pmos", qcrit_qb)):
-        rows.append(record(role=role, state=state, strike=strike, qcrit_fc=nominal))
-        for temp, qcrit in (("-40", "7.09"), ("125", "7.14"), ("85", "7.13")):
-            rows.append(record(role=role, state=state, strike=strike, temp_c=temp, qcrit_fc=qcrit,
-                               design="one-at-a-time temp"))
+GRID = (1.80, 1.76, 1.65, 1.60, 1.56, 1.44, 1.40, 1.35, 1.28)
+PLAN = {"dfxtp": design.design("dfxtp", GRID)}
+NODES = (("slave.q", "1", "nmos"), ("slave.qb", "0", "pmos"))
+
+
+def sweep_rows(nominal=("7.101", "9.0"), skip=()):
+    """Every one-at-a-time point of two node states; a point's Qcrit grows with its distance from nominal."""
+    plan, rows, seen = PLAN["dfxtp"], [], set()
+    for (role, state, strike_type), base in zip(NODES, nominal):
+        for parameter in design.PARAMETERS:
+            for point in model.sweep_points(plan, parameter):
+                key = (role, model.point_of(point))
+                if key in seen or key in skip:
+                    continue
+                seen.add(key)
+                moved = [name for name in design.PARAMETERS if point.value(name) != plan.nominal.value(name)]
+                qcrit = float(base) * (1 + 0.01 * len(moved) * (1 + design.PARAMETERS.index(parameter)))
+                rows.append(record(role=role, state=state, strike=strike_type, drive=str(point.drive),
+                                   cell=f"sky130_fd_sc_hd__dfxtp_{point.drive}", load_ff=f"{point.load_ff:g}",
+                                   vdd_v=f"{point.vdd:.3f}", temp_c=f"{point.temp_c:g}",
+                                   tau_f_ps=f"{point.tau_f_ps:g}", qcrit_fc=f"{qcrit:.4g}" if moved else base,
+                                   design="nominal" if not moved else f"one-at-a-time {moved[0]}"))
     return rows
 
 
@@ -105,34 +153,61 @@ def sweep_rows(qcrit_q="7.101", qcrit_qb="9.0"):
     ("7.101", "7.101", ("slave.q", 1, "nmos")),
 ])
 def test_least_node_is_picked_from_unequal_values_in_both_orders(tmp_path, first, second, least):
-    records = model.read_table(table(tmp_path, sweep_rows(first, second)))
+    records = model.read_table(table(tmp_path, sweep_rows((first, second))))
     assert model.least_node(records, "dfxtp") == least
 
 
-def test_sweep_runs_through_the_nominal_point_in_ascending_order(tmp_path):
-    records = model.read_table(table(tmp_path, sweep_rows()))
-    found = model.sweep_of(records, "dfxtp", ("slave.q", 1, "nmos"), "temp")
-    assert [(record.temp_c, record.qcrit_fc) for record in found] == [
-        (-40.0, 7.09), (25.0, 7.101), (85.0, 7.13), (125.0, 7.14)]
+def test_sweep_runs_through_the_nominal_point_in_ascending_order():
+    temps = [point.temp_c for point in model.sweep_points(PLAN["dfxtp"], "temp")]
+    assert temps == [-40.0, 25.0, 85.0, 125.0]
+    assert [point.vdd for point in model.sweep_points(PLAN["dfxtp"], "vdd")][-1] == 1.80
 
 
 def test_markdown_gives_the_least_node_at_each_value_and_marks_rows_beyond_a_rail(tmp_path):
     rows = sweep_rows()
-    rows[1]["marked"] = "1"
+    first = next(row for row in rows if row["role"] == "slave.q" and row["temp_c"] == "-40")
+    first.update(v_extreme_v="-0.700", beyond_rail_v="0.700", marked="1")
     records = model.read_table(table(tmp_path, rows))
-    text = model.one_at_a_time_markdown(model.one_at_a_time_rows(records))
-    assert "| dfxtp | slave.q (1) | 7.090* | 7.101 | 7.130 | 7.140 |" in text
+    text = model.one_at_a_time_markdown(model.one_at_a_time_rows(records, [], PLAN))
+    assert "| dfxtp | slave.q (1) | 7.385* | 7.101 | 7.385 | 7.385 |" in text
     assert "Qcrit (fC) against load (fF):" in text
 
 
-def test_node_state_without_a_nominal_row_must_be_listed(tmp_path):
-    rows = [row for row in sweep_rows() if not (row["role"] == "slave.qb" and row["design"] == "nominal")]
+def listing(node, point, design_label="one-at-a-time temp") -> dict:
+    role, state, strike_type = node
+    return {"family": "dfxtp", "cell": f"sky130_fd_sc_hd__dfxtp_{point[0]}", "drive": str(point[0]), "role": role,
+            "net": "a_891_413", "state": state, "strike": strike_type, "set": "training", "design": design_label,
+            "load_ff": f"{point[1]:g}", "vdd_v": f"{point[2]:.3f}", "temp_c": f"{point[3]:g}",
+            "tau_f_ps": f"{point[4]:g}", "reason": "no upset up to 1000 fC"}
+
+
+def test_one_at_a_time_point_without_a_row_must_be_listed(tmp_path):
+    hot  = model.point_of(PLAN["dfxtp"].nominal.moved(temp=125.0))
+    rows = sweep_rows(skip={("slave.q", hot)})
     records = model.read_table(table(tmp_path, rows))
-    with pytest.raises(ModelError, match="slave.qb state 0 has neither a nominal row"):
-        model.one_at_a_time_rows(records)
-    listed = {"family": "dfxtp", "role": "slave.qb", "state": "0", "strike": "pmos", "design": "nominal"}
-    found = model.one_at_a_time_rows(records, [listed])
-    assert {row["role"] for row in found} == {"slave.q"}
+    with pytest.raises(ModelError, match="slave.q state 1 at .*125 C.*not listed either"):
+        model.one_at_a_time_rows(records, [], PLAN)
+
+    path = write_table(tmp_path / "model_no_value.csv", model.NO_VALUE_COLUMNS, [listing(NODES[0], hot)])
+    found = model.one_at_a_time_rows(records, model.read_no_value(path), PLAN)
+    [listed] = [row for row in found if row["listed"]]
+    assert (listed["role"], listed["parameter"], listed["value"], listed["qcrit_fc"]) == ("slave.q", "temp", "125", "")
+    assert "| dfxtp | slave.q (1) | 7.385 | 7.101 | 7.385 | n/v |" in model.one_at_a_time_markdown(found)
+
+
+def test_missing_nominal_row_of_the_least_node_is_listed_and_the_next_least_taken(tmp_path):
+    nominal = model.point_of(PLAN["dfxtp"].nominal)
+    rows = sweep_rows(skip={("slave.q", nominal)})
+    records = model.read_table(table(tmp_path, rows))
+    path = write_table(tmp_path / "model_no_value.csv", model.NO_VALUE_COLUMNS,
+                       [listing(NODES[0], nominal, "nominal")])
+    found = model.one_at_a_time_rows(records, model.read_no_value(path), PLAN)
+    assert {row["role"] for row in found if row["least"]} == {"slave.qb"}
+
+
+def test_edfxtp_drive_sweep_is_its_nominal_point_alone():
+    plan = design.design("edfxtp", GRID)
+    assert [point.drive for point in model.sweep_points(plan, "drive")] == [1]
 
 
 @pytest.mark.parametrize("name", [model.TRAINING_FILE, model.HELD_OUT_FILE])
@@ -144,7 +219,8 @@ def test_committed_tables_read_whole(name):
 def test_committed_one_at_a_time_file_is_made_again(tmp_path):
     records  = model.read_table(RESULTS / model.TRAINING_FILE)
     no_value = model.read_no_value(RESULTS / model.NO_VALUE_FILE)
-    model.write_reports(records, no_value, tmp_path)
+    plans    = {family: design.design(family, GRID) for family in model.FAMILIES}
+    model.write_reports(records, no_value, plans, tmp_path)
     assert (tmp_path / model.ONE_AT_A_TIME_FILE).read_text() == (RESULTS / model.ONE_AT_A_TIME_FILE).read_text()
 
 

@@ -151,7 +151,7 @@ def test_no_upset_at_the_upper_bracket_end_fails():
 def test_unsettled_step_fails():
     steps, low, high = bisection_steps()
     lines = [step_line(*step) for step in steps[:5]]
-    lines += [step_line(5, steps[5][1], -1, stop=stop) for stop in (2e-9, 4e-9, 8e-9, 16e-9, 32e-9)]
+    lines += [step_line(5, steps[5][1], -1, stop=2e-9 * 2 ** doubling) for doubling in range(strike.DOUBLINGS + 1)]
     lines.append("siqra: error unsettled at step 5")
     with pytest.raises(MeasureError, match="unsettled at step 5"):
         strike.parse("\n".join(lines))
