@@ -168,8 +168,9 @@ The findings that the project's own ngspice runs added are given in the followin
      - At ss, -40 C and 1.28 V the slave loop of dfxtp_1 stays metastable past 32 ns at step 11 of
        the bisection of slave.q under an NMOS-drain strike, so the verdict rule reports the step
        unsettled and the node has no value. The model's design table met the same at tt: in its
-       first sample run, 17 of the 100 points of dfxtp slave.q (stored 1) were unsettled, among
-       them 17 of the 18 bench points at -35 C and 1.30 V. Decks of the same node run with more
+       first sample run, 17 of the 100 points of dfxtp slave.q (stored 1) were unsettled: 15 of
+       the 18 bench points at -35 C and 1.30 V, and two training points at -40 C (1.28 V, 5 ps and
+       1.35 V, 50 ps). Decks of the same node run with more
        doublings decided after up to 64 ns at tt, -40 C, 1.28 V and at tt, -35 C, 1.30 V, and
        after up to 256 ns at ss, -40 C, 1.28 V, always in the last halvings of the bracket.
      - medium
@@ -682,3 +683,108 @@ signoff/sweep.toml`` at 0a1a006 on two cores.
        a falling and a rising curve whose values all differ; ``test_sweep_probe.py``, a
        bisection at each of the 30 matching fall times, which gave the switched-capacitor Qcrit
        within -8.6% to +5.9%, inside the 10% of architecture section 4.4.
+
+9. Data of the superposition model
+==================================
+
+The findings of the review of the plan's revision for steps 4 to 7 that bear on the model's
+training and held-out data are given in the following table, numbered as in section 4 of the
+design review document, followed by the findings of this step's own runs. The model run named
+below is ``python -m siqra --workers 6 model-runs --scope full`` of 2026-12-21, whose deck hashes
+equal the decks that 5e60014 renders; its tables are ``results/model_training.csv`` and
+``results/model_heldout.csv``. The fit, the model files and the held-out gate follow in the next
+step, and the rows that name them stand on ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 4.6
+     - A pair term on tau_f knots 5, 10, 20 and 50 ps and three knots on the other axis has six
+       free values; a 3 by 3 grid through the nominal point would leave the 10 ps values to the
+       few Latin-hypercube points that land there.
+     - medium
+     - The pair grids are 3 by 4 on the term's own knots (VDD 1.28, 1.56 and 1.80 V, temperature
+       -40, 25 and 125 C, tau_f 5, 10, 20 and 50 ps), and 3 by 3 for VDD with temperature. The
+       rank check that stops a fit with the node's name comes with the fit.
+     - ``test_design.py::test_pair_grids_cover_every_pair_of_knots``; the model run wrote every
+       pair point of every node state but two: dfrtp_1 master.q (stored 1) at 1.80 V, 125 C and
+       5 ps, a knot of both temperature pairs, and the same at 85 C, both listed (finding P.19).
+       The rank check is part of ``siqra:superposition-pairs``.
+   * - 4.7
+     - A node written because its 12 seed-2 points pass could miss at a seed-3 point of the
+       held-out bench, and the gate, which may not stand on the pending list, would then fail
+       every landing.
+     - medium
+     - The bench's points (six a drive of dfxtp at each of ``tt_n35C_1v30`` and
+       ``tt_120C_1v78``, load and tau_f drawn with seed 3 off the training values) belong to the
+       held-out set, so membership is decided on every point that a gate checks.
+     - ``test_design.py::test_bench_points_sit_at_their_corners_six_a_drive`` and
+       ``::test_held_out_points_lie_clear_of_every_training_value``; ``model_heldout.csv``
+       holds all 288 bench rows of the eight dfxtp node states with a value, and the hash check
+       holds each point to its set.
+   * - 4.8
+     - A sum of one-parameter terms misses the interaction of VDD with tau_f even on a weak node.
+     - medium
+     - None to the form, which the specification defines; its misses are listed with their error
+       when the fit lands, and the pair form is the one expected to pass.
+     - The data of the miss: in ``model_training.csv``, dfxtp_1 slave.q (stored 1) needs
+       7.101 fC at the nominal point, 4.905 fC at 1.28 V, 8.817 fC at 50 ps and 5.522 fC at
+       1.28 V and 50 ps together, where the one-parameter sum gives 4.905 + 8.817 - 7.101 =
+       6.621 fC, 19.9% high. The fit's miss list shows it in the next step.
+   * - P.19
+     - The bisection of dfrtp_1 master.q (stored 1) at 1.80 V and 5 ps stopped its transient at
+       0.100 ns, the strike's start, at step 4 (538.5 fC) at 85 C and at 125 C. The same node
+       gives 830.6 fC at 25 C and 729.0 fC at 125 C and 1.28 V, with the node near -4.5 V to
+       -5 V.
+     - low
+     - None; a transient that stops is an error and never a verdict (architecture section 4.2).
+       Both points are listed in ``results/model_no_value.csv`` and stand on
+       ``signoff/pending`` by name.
+     - ``python -m siqra pending --study results --method model``, run by ``make model-runs``
+       and ``make model-sample``; ``hashes.check_model`` fails a listed point whose deck the
+       supply table or the sweep holds with a value.
+   * - P.20
+     - The model's node search and design need every drive of a family; a variant whose roles
+       were matched by net name would pair the wrong nodes, since the nets of a role differ
+       between drives (dlxtn latch.q is a_560_47, a_565_413 and a_561_413 in drives 1, 2 and 4).
+     - medium
+     - Roles are matched by loop name and level against the family's study cell; a role that
+       matches no net or two, a loop that the study cell lacks, or a missing netlist stops the
+       run with the cell's name.
+     - ``test_nodes.py``: matched across differing net names, a role on two nets, a role on
+       none, an extra loop, a missing variant netlist and a variant that lost a loop;
+       ``results/nodes.md`` section 2, made again in CI and held equal by ``[[rebuilt]]``.
+   * - P.21
+     - The design drew its Latin-hypercube orders with ``shuffle`` and its held-out drives with
+       ``choice``, which Python builds on ``getrandbits`` and does not promise to keep across
+       versions; a new Python could move the points and void the tables. The 2% exclusion was
+       compared in binary fractions, so a value exactly 2% from a training value was taken on one
+       side (10.9 ps) and refused on the other (19.1 ps).
+     - medium
+     - Every draw comes from ``random()``, whose sequence Python keeps for a seed, and the
+       exclusion is compared in the coordinate's own rounding unit. The changed draws moved the
+       Latin-hypercube and seed-2 points, and the tables were made again (1066 new bisections).
+     - ``test_design.py::test_every_draw_of_the_design_comes_from_random_alone``, with a generator
+       that refuses ``getrandbits``; ``::test_held_out_coordinate_exactly_at_the_exclusion_is_taken_on_both_sides``.
+   * - P.22
+     - The readers of the model tables held only the keys, net, design and deck hash of a row, so a
+       garbled bracket, delivered charge, extreme voltage, mark, hold vector or partner net passed
+       on every row whose deck the supply table and the sweep do not share, and a one-at-a-time
+       point missing from the table showed as '-' in the report.
+     - medium
+     - Every row is held to its own bisection: a final bracket no wider than 20000^(1/8192), Qcrit
+       the geometric mean of it to four digits, the delivered charge within the delivery limit
+       and the bracket, the distance beyond the rail and the mark following from the extreme
+       voltage, and tt, extracted, tau_r 50 fs and the family's data output; the hash check also
+       holds vector and partner net to the node search, and a model row with a value whose deck
+       the supply table or the sweep lists without one fails. The report asks every one-at-a-time
+       point of the design for a row or a listing, and shows a listed point as n/v.
+     - ``test_model_data.py``: each column garbled, each bound just past and just inside;
+       ``test_hashes.py``: a garbled bracket, another hold vector, and a supply-table listing of a
+       model row's deck; a missing one-at-a-time point, and a listed one.

@@ -1,6 +1,6 @@
 # Siqra
 
-Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. A sweep of the double-exponential strike's fall time from 5 ps to 50 ps at 1.80, 1.56 and 1.28 V gives the ratio against tau_f and the fall time at which the two methods agree. The sign-off plays every written row back in ngspice.
+Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. A sweep of the double-exponential strike's fall time from 5 ps to 50 ps at 1.80, 1.56 and 1.28 V gives the ratio against tau_f and the fall time at which the two methods agree. The data of the third method, the superposition model, are the double-exponential Qcrit of every storage node of the six families over drive, load, VDD, temperature and tau_f, at 2824 training and held-out points; the fit itself follows in the next release step. The sign-off plays every written row of the supply table, the switched-capacitor table and the sweep back in ngspice.
 
 ## 1. Set-up
 
@@ -32,33 +32,37 @@ The commands below run from the repository's root.
 | `make sizing` | characterises the injector and sizes it over the whole grid into `build/sizing/`, and copies the adopted sizing and the outcome of every trial into `results/`; hours of ngspice, and not part of `make study` |
 | `make derive` | runs the sizing loop again on the committed outcomes of its trials and W_pass runs instead of ngspice, into `build/derived/`, and fails unless every sizing file it writes equals the committed one |
 | `make sc-table` | the switched-capacitor table of the whole grid with the committed sizing into `build/study/full/`, copied into `results/`, and the pending check of its measurements without a value |
-| `make hashes` | renders every deck behind the committed whole-grid tables again without simulating, fails on the first row whose hash differs, and holds `signoff/pending` against the committed table's measurements without a value |
+| `make hashes` | renders every deck behind the committed whole-grid, sweep and model tables again without simulating, fails on the first row whose hash differs, and holds `signoff/pending` against the committed table's measurements without a value |
 | `make sc-sample` | the switched-capacitor table of the CI sample with the committed sizing into `build/study/sample/`, held row by row to the committed whole table, with its ratio histograms and the pending check |
 | `make sc-reports` | the ratio reports of the committed whole-grid tables into `build/reports/sc/`, without ngspice: 18 histograms (printed and `ratio_sc_de.png`), `ratio_sc_de.csv`, `ratio_summary.csv`, `ratio_on_time.png` and one `qcrit_vdd_CELL.png` a cell |
 | `make sweep` | the fall-time sweep of the six cells into `build/sweep/full/`, copied into `results/` with the pending check of its points without a value, then `make sweep-reports`, whose three tables are copied into `results/` |
 | `make sweep-reports` | from the committed sweep and switched-capacitor tables, without ngspice, into `build/reports/sweep/`: `ratio_sweep.csv`, `matching_fall_time.csv`, `sweep_summary.csv`, and for each cell and supply `ratio_tau_f_CELL_SUPPLY.png` and `qcrit_tau_f_CELL_SUPPLY.png` |
 | `make sweep-sample` | the sweep points of dfxtp_1 at 20 ps and 1.28 V (8 bisections) into `build/sweep/sample/`, each held equal to the committed sweep row with the same keys (`python -m siqra compare --table sweep`) |
-| `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, `make sweep`, then the node report `results/nodes.md` |
+| `make nodes` | the node search of all 16 cells, with each drive variant's roles matched to its family's study cell, into `build/reports/nodes.md` |
+| `make model-runs` | the training and held-out runs of the model (2824 bisections) into `build/model/full/`, copied into `results/` with the pending check of the points without a value, then `make model-reports`, whose `model_one_at_a_time.csv` is copied into `results/` |
+| `make model-reports` | from the committed model tables, without ngspice, into `build/reports/model/`: `model_one_at_a_time.csv`, the tables of section 4.9 (`one_at_a_time.md`) and one `qcrit_temp_load_FAMILY.png` a family |
+| `make model-sample` | the training and held-out points of the dfxtp family's slave.q stored 1 (100 bisections over the three drives) into `build/model/sample/`, each held equal to the committed row with the same keys (`python -m siqra compare --table model`) |
+| `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, `make sweep`, `make model-runs`, then the node report `results/nodes.md` |
 | `.venv/bin/python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.28` | one bisection, with its bracket and the struck node's extreme voltage |
 | `.venv/bin/python -m siqra study --cells dfxtp_1` | the table of some cells only (the fault builds use it) |
 | `.venv/bin/python -m siqra inject --cells dfxtp_1` | the switched-capacitor table of some sample cells only (the sampling fault's build uses it) |
 | `.venv/bin/python -m siqra ratios` | pairs `build/study/sample/qcrit_sc.csv` (or `--sc-table`) with the double-exponential table over the study folder's node list, prints the histograms and the summary, and writes the reports (`--out`) |
 | `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it (`--study build/study/sample --method sc` for the switched-capacitor sample) |
-| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, `signoff run` on the four configurations, the pending list |
+| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the node report of all 16 cells, the model sample, the model reports, `signoff run` on the four configurations, the pending list |
 
-`--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about 75 minutes and `make sizing` about 83 minutes from an empty cache (section 7.2). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
+`--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about two hours and `make sizing` about 83 minutes from an empty cache (section 7.2). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
 ## 3. Method
 
 The method is given in full in the architecture document; this section states what the code does.
 
 1. **Supply grid.** Every distinct `nom_voltage` of the kit's hd Liberty headers from 1.80 V down: 1.80, 1.76, 1.65, 1.60, 1.56, 1.44, 1.40, 1.35 and 1.28 V. Only headers are read.
-2. **Node search.** For each input vector, one operating point solves two copies of the cell for each net, one held low and one held high by `.nodeset`. Loops are the bistable nets on a cycle of conducting stages; followers and nets behind on pass gates are left out. The result is `results/nodes.md`.
+2. **Node search.** For each input vector, one operating point solves two copies of the cell for each net, one held low and one held high by `.nodeset`. Loops are the bistable nets on a cycle of conducting stages; followers and nets behind on pass gates are left out. The search runs on all 16 cells of the six families, and the result is `results/nodes.md`.
 3. **Stored state.** `.ic` sets the loop's two nodes at the hold vector, and every other node starts at its DC operating point. This stands for a state held long enough for the nodes between stacked off and on devices to reach leakage equilibrium (section 4.4 gives the difference to a state written just before the strike).
 4. **Strike.** The current of eq. (1) of the switched-capacitor paper (tau_r 50 fs, tau_f 5 ps) is drawn out of a node at VDD (NMOS drains) or driven into a node at 0 V (PMOS drains), through a 0 V sense source. An idle PWL source forces time points every 25 fs for 0.3 ps and every tau_f/10 out to 5 tau_f. A run whose delivered charge is more than 0.5% off voids the measurement.
 5. **Bisection.** In one ngspice process: 0.05 fC must hold, then 13 halvings in log space between 0.05 fC and 1000 fC. The upper end, 1000 fC, is simulated only when no halving upset, and must then upset; so the final bracket's upper end is always a simulated upset. The final bracket ratio is below 1.0012. Qcrit is the geometric mean of the final bracket, written to four significant digits with both bracket ends. A transient that stops short of its end is an error with its own message, never a verdict.
 6. **Extreme voltage.** Each row carries the struck node's least voltage (NMOS-drain strike) or greatest voltage (PMOS-drain strike) over the run at the upsetting end of the final bracket, and how far that lies beyond the rail on the strike's side. A node that flips without leaving the rails has its flipped level as its extreme, so the distance reads 0. A row whose node went more than 0.6 V beyond a rail is marked, since no collected charge holds a drain junction that far in forward bias; the ideal source is least trustworthy there.
-7. **Verdict.** From the last VDD/2 crossing of both loop nodes, which must lie 1 ns before the end with both nodes within 10% of VDD of a rail; otherwise the stop time doubles from 2 ns, eight times at most (512 ns), and then the run is unsettled, which gives no value. Near Qcrit a loop at -40 C and 1.28 V can take 64 ns (tt) to 256 ns (ss) to decide, which the limit covers; the switched-capacitor decks keep four doublings.
+7. **Verdict.** From the last VDD/2 crossing of both loop nodes, which must lie 1 ns before the end with both nodes within 10% of VDD of a rail; otherwise the stop time doubles from 2 ns, eight times at most (512 ns), and then the run is unsettled, which gives no value. Near Qcrit a loop at -40 C and 1.28 V can take 64 ns (tt) to 256 ns (ss) to decide, which the limit covers (design review, finding P.4). The architecture (section 4.1) gives four doublings; this study departs from it for the double-exponential decks and their replay only, and the switched-capacitor decks keep four.
 8. **Load.** 5 fF on the data output.
 
 The switched-capacitor method follows the switched-capacitor paper (sections II and III) and architecture section 4.3.
@@ -83,11 +87,24 @@ The fall-time sweep follows architecture section 4.4.
 18. **Matching fall time.** The tau_f at which the double-exponential Qcrit equals the switched-capacitor Qcrit, by linear interpolation of log Qcrit in log tau_f between neighbouring sweep points, written with the two sweep points that bracket it (`matching_fall_time.csv`). A point equal to the value is the match itself, also where the curve only touches the value there, so a value a hair above such a minimum is crossed twice and one a hair below lies outside. A curve that meets the value more than once, a value outside the curve over 5 ps to 50 ps (with the curve's least or greatest point, the shorter tau_f on a tie), a curve with a point without a value, and a measurement without a switched-capacitor value give none, with the reason.
 19. **Summary.** For each cell and supply, the least and greatest ratio at 5 ps and at 50 ps, the count of node states with a matching fall time, and the least and greatest of those (`sweep_summary.csv`).
 
+The data of the superposition model follow architecture sections 2.3, 5.1 and 5.2.
+
+20. **Drive variants.** Every drive of the six families that the kit has: dfxtp, dfrtp, dlxtn, sdfxtp and dlclkp in _1, _2 and _4, and edfxtp in _1 only. Each variant's loops and roles must equal those of its family's study cell (dfrtp_4 for dfrtp, drive 1 for the rest), matched by loop name and by the node's level against the stored bit, never by net name; a role that matches no net or two nets, a loop that the study cell lacks, or a missing netlist stops the run with the cell's name. The nets of each role in each drive are given in section 2 of `results/nodes.md`.
+21. **Design table.** For each family, node role and stored state (40 node states), with the nominal point at drive 1, 5 fF, 1.80 V, 25 C and 5 ps, and the training values of architecture section 5.1 (drive 1, 2, 4; load 1, 5, 20, 50 fF; the nine supplies; -40, 25, 85, 125 C; tau_f 5, 10, 20, 35, 50 ps):
+    - *One at a time.* Each parameter through the nominal point over its training values: 21 points with the nominal one (19 for edfxtp, which has no drive axis).
+    - *Latin hypercube.* 16 points drawn with seed 1 over the training values. Each axis takes its values in a shuffled order, repeated to 16 entries and shuffled again, so each value of an axis is used equally often, to within one where the count of values does not divide 16.
+    - *Pair grids.* The pair terms' own knots: VDD 1.28, 1.56 and 1.80 V (the grid's ends and the grid value nearest its middle), temperature -40, 25 and 125 C, tau_f 5, 10, 20 and 50 ps; 3 by 4 for VDD with tau_f and for temperature with tau_f, 3 by 3 for VDD with temperature.
+    - *Held out.* 12 points drawn with seed 2 uniformly in the box, drive from the family's set, load, VDD, temperature and tau_f rounded to 0.01 fF, 1 mV, 0.1 C and 0.01 ps, each at least 2% of its range away from every training value of its axis (0.98 fF, 10.4 mV, 3.3 C, 0.9 ps). A coordinate is drawn again until it clears, at most 10000 times.
+    - *Bench points.* For the dfxtp family, six points a drive at each of `tt_n35C_1v30` and `tt_120C_1v78`, load and tau_f drawn with seed 3 under the same exclusion; they belong to the held-out set (design review, finding 4.7).
+    - *Points.* A point asked for by several designs is run once and carries every design's name. Each family draws its own points with these seeds, so every node state of a family shares them: 52 training and 12 held-out points a node state (49 and 12 for edfxtp), and 36 more held-out points for dfxtp, 2824 in all.
+22. **Model runs.** Every point is one bisection of items 4 to 8 with the supply table's deck, the load on the data output, `.temp` and tau_f set by the point. A point of the supply table or of the fall-time sweep is the same deck and comes from the cache. `results/model_training.csv` and `results/model_heldout.csv` hold the rows with the family, drive and design in front of the supply table's columns, VDD in volts to the millivolt. A point without a value is listed in `results/model_no_value.csv` with its set and reason and stands on `signoff/pending` as `siqra:model:CELL/ROLE/STRIKE/SUPPLY/TEMPC/LOADff/TAUps`.
+23. **Checks of the model tables.** `python -m siqra hashes` renders the deck of every row again and holds it to its hash; every point of the design must stand in the table of its set or in the list without a value, and in no other; net, loop, strike and design must equal the node search's and the design's; and a row whose deck is also a row of the supply table or the sweep must give the same Qcrit, bracket, delivered charge, extreme voltage and mark. `make model-sample` rebuilds the 100 points of dfxtp slave.q stored 1 and holds each row equal to the committed row with the same keys.
+
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
 
 ## 4. Results
 
-The figures of this section come from `make de-table` as run by `.ci/run` on a clean clone on 2026-12-20 at commit d8e2a6e, with an empty HOME and two workers. The committed tables are in `results/`, and `signoff run` holds each of them equal to the one that run rebuilt.
+The figures of sections 4.1 to 4.5 come from `make de-table` as run by `.ci/run` on a clean clone on 2026-12-20 at commit d8e2a6e, with an empty HOME and two workers. With the 512 ns verdict window of item 7 of section 3, `python -m siqra --workers 7 study --scope full` made the table again on 2026-12-21 with the decks of 6e3c715 in 151 s, equal in every column but the deck hash. The committed tables are in `results/`, and `signoff run` holds each of them equal to the one that run rebuilt.
 
 ### 4.1 Least Qcrit of each cell
 
@@ -239,7 +256,7 @@ The CI sample (dfxtp_1 and dlxtn_1 at 1.80 V and 1.28 V, 24 measurements, all wi
 
 ### 4.8 Fall-time sweep
 
-The sweep table, `results/qcrit_sweep.csv`, was made on 2026-12-21 by `python -m siqra --workers 7 sweep --scope full` (the command of `make sweep`) in 321 s on 7 workers; 8 of its 840 bisections came from the cache of a sample run. The run used the code committed minutes later as 5166a75, and every one of its 840 deck hashes equals the deck that 5166a75 renders (`python -m siqra hashes`). All 840 points have a value, and `results/sweep_no_value.csv` is empty. The replay of `signoff/sweep.toml` played every row back at its own tau_f with no miss (section 5). The reports below were made by `make sweep-reports` from the committed tables at a37e0e0.
+The sweep table, `results/qcrit_sweep.csv`, was made on 2026-12-21 by `python -m siqra --workers 7 sweep --scope full` (the command of `make sweep`) in 321 s on 7 workers; 8 of its 840 bisections came from the cache of a sample run. The run used the code committed minutes later as 5166a75. When the verdict window grew to 512 ns (item 7), the same command made the table again in 287 s with the decks of 6e3c715; every column but the deck hash came out equal, and every deck hash equals the deck that the current code renders (`python -m siqra hashes`). All 840 points have a value, and `results/sweep_no_value.csv` is empty. The replay of `signoff/sweep.toml` played every row back at its own tau_f with no miss (section 5). The reports below were made by `make sweep-reports` from the committed tables at a37e0e0.
 
 The largest Qcrit of the sweep is that of the supply table, dfrtp_4 master.q stored 1 at 5 ps (806.9 fC to 810.8 fC); at 10 ps it needs 175.3 fC at 1.80 V, and no point beyond 5 ps needs more than 350.0 fC (dlclkp_1 latch.q stored 1, 1.28 V, 15 ps). The strong-driver nodes are not monotonic in tau_f: dfxtp_1 slave.qb stored 1 at 1.28 V needs 223.7 fC at 5 ps, 311.6 fC at 10 ps, 105.6 fC at 20 ps and 21.52 fC at 50 ps. Of the 840 rows, 182 are marked as driven more than 0.6 V beyond a rail.
 
@@ -276,6 +293,99 @@ The figures below are `qcrit_tau_f_dfxtp_1_1v28.png` and `ratio_tau_f_dlxtn_1_1v
 
 ![Ratio against tau_f, dlxtn_1 at 1.28 V](doc/figures/ratio_tau_f_dlxtn_1_1v28.png)
 
+### 4.9 Data of the superposition model
+
+The training and held-out tables, `results/model_training.csv` and `results/model_heldout.csv`, were first made on 2026-12-21 by `python -m siqra --workers 7 model-runs --scope full` (the command of `make model-runs`) in 826 s on 7 workers, with the code committed minutes later as 64c4d04. The design's draws were then moved to Python's `random()` alone, whose sequence Python keeps across versions, which moved the Latin-hypercube and seed-2 held-out points, and the same command on 6 workers made the committed tables in 466 s: 1066 bisections ran and 1758 came from the cache of the first run, the supply table and the sweep. Every deck hash of both tables equals the deck that 5e60014 renders (`python -m siqra hashes`). A bisection took 2.5 s on average in both runs and 54.3 s at most. Of the 2824 points, 2822 have a value: 2054 training rows and 768 held-out rows, of which 288 are the bench's points of the dfxtp family. 576 training rows and 117 held-out rows are marked as driven more than 0.6 V beyond a rail; Qcrit spans 4.731 fC to 870.7 fC.
+
+The two points without a value are given in the following table; each stands on `signoff/pending` by name.
+
+| point | reason |
+|---|---|
+| dfrtp_1 master.q stored 1, 1.80 V, 85 C, 5 fF, 5 ps (one at a time) | the transient stopped at 0.100 ns of 2 ns at bisection step 4, 538.5 fC, which drives the node near -5 V |
+| dfrtp_1 master.q stored 1, 1.80 V, 125 C, 5 fF, 5 ps (one at a time and both pair grids on temperature) | the same, at 125 C |
+
+The same node gives 830.6 fC at the nominal point and 729.0 fC at 125 C and 1.28 V or 1.56 V, with the node near -4.5 V; it is a strong-driver node of the kind that architecture section 4.2 marks, whose rows are least trustworthy.
+
+The tables below give the Qcrit of the least-Qcrit node of each family (the node state of least Qcrit at the nominal point; stored state in brackets) against each parameter, through the nominal point. They were made by `make model-reports` from the committed tables (`results/model_one_at_a_time.csv` holds every node state); a value marked * was driven beyond a rail, and '-' is a drive that the kit lacks.
+
+Qcrit in fC against drive, the other parameters nominal, is given in the following table.
+
+| family | node | 1 | 2 | 4 |
+|---|---|---|---|---|
+| dfxtp | slave.q (1) | 7.101 | 7.444 | 7.860 |
+| dfrtp | slave.q (1) | 7.444 | 7.917 | 8.753 |
+| dlxtn | latch.q (1) | 7.007 | 7.390 | 7.927 |
+| sdfxtp | slave.q (1) | 6.990 | 7.337 | 7.879 |
+| edfxtp | master.qb (1) | 7.041 | - | - |
+| dlclkp | latch.qb (1) | 7.170 | 7.170 | 7.067 |
+
+Qcrit in fC against load (fF), the other parameters nominal, is given in the following table.
+
+| family | node | 1 | 5 | 20 | 50 |
+|---|---|---|---|---|---|
+| dfxtp | slave.q (1) | 7.110 | 7.101 | 7.101 | 7.101 |
+| dfrtp | slave.q (1) | 7.444 | 7.444 | 7.444 | 7.444 |
+| dlxtn | latch.q (1) | 7.007 | 7.007 | 7.007 | 7.007 |
+| sdfxtp | slave.q (1) | 6.999 | 6.990 | 6.990 | 6.990 |
+| edfxtp | master.qb (1) | 7.041 | 7.041 | 7.041 | 7.041 |
+| dlclkp | latch.qb (1) | 7.170 | 7.170 | 7.170 | 7.170 |
+
+Qcrit in fC against VDD (V), the other parameters nominal, is given in the following table.
+
+| family | node | 1.28 | 1.35 | 1.40 | 1.44 | 1.56 | 1.60 | 1.65 | 1.76 | 1.80 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dfxtp | slave.q (1) | 4.905 | 5.205 | 5.416 | 5.589 | 6.098 | 6.262 | 6.478 | 6.940 | 7.101 |
+| dfrtp | slave.q (1) | 4.917 | 5.255 | 5.496 | 5.692 | 6.277 | 6.470 | 6.717 | 7.248 | 7.444 |
+| dlxtn | latch.q (1) | 4.829 | 5.123 | 5.332 | 5.502 | 6.010 | 6.172 | 6.384 | 6.840 | 7.007 |
+| sdfxtp | slave.q (1) | 4.823 | 5.117 | 5.326 | 5.489 | 5.995 | 6.164 | 6.369 | 6.823 | 6.990 |
+| edfxtp | master.qb (1) | 4.823 | 5.123 | 5.338 | 5.509 | 6.024 | 6.194 | 6.408 | 6.873 | 7.041 |
+| dlclkp | latch.qb (1) | 5.025 | 5.313 | 5.522 | 5.692 | 6.187 | 6.354 | 6.556 | 7.007 | 7.170 |
+
+Qcrit in fC against temperature (C), the other parameters nominal, is given in the following table.
+
+| family | node | -40 | 25 | 85 | 125 |
+|---|---|---|---|---|---|
+| dfxtp | slave.q (1) | 7.092 | 7.101 | 7.127 | 7.135 |
+| dfrtp | slave.q (1) | 7.275 | 7.444 | 7.580 | 7.654 |
+| dlxtn | latch.q (1) | 6.990 | 7.007 | 7.033 | 7.041 |
+| sdfxtp | slave.q (1) | 6.973 | 6.990 | 7.024 | 7.033 |
+| edfxtp | master.qb (1) | 7.007 | 7.041 | 7.092 | 7.118 |
+| dlclkp | latch.qb (1) | 7.179 | 7.170 | 7.187 | 7.187 |
+
+Qcrit in fC against tau_f (ps), the other parameters nominal, is given in the following table.
+
+| family | node | 5 | 10 | 20 | 35 | 50 |
+|---|---|---|---|---|---|---|
+| dfxtp | slave.q (1) | 7.101 | 7.292 | 7.682 | 8.259 | 8.817 |
+| dfrtp | slave.q (1) | 7.444 | 7.635 | 8.023 | 8.596 | 9.142 |
+| dlxtn | latch.q (1) | 7.007 | 7.205 | 7.589 | 8.170 | 8.732 |
+| sdfxtp | slave.q (1) | 6.990 | 7.187 | 7.571 | 8.150 | 8.711 |
+| edfxtp | master.qb (1) | 7.041 | 7.231 | 7.608 | 8.170 | 8.721 |
+| dlclkp | latch.qb (1) | 7.170 | 7.363 | 7.756 | 8.340 | 8.902 |
+
+On these weak nodes the load on the data output moves Qcrit by 0.13% at most, since the output buffer stands between the loop and the pin. From 25 C, temperature moves it by 2.8% at most (dfrtp slave.q, 7.275 fC at -40 C to 7.654 fC at 125 C). Drive 4 raises it by 10.7% to 17.6%, except in dlclkp, whose latch.qb falls by 1.4%. From 1.80 V to 1.28 V it falls by 29.9% to 33.9%, and from 5 ps to 50 ps it rises by 22.8% to 24.6%.
+
+The figures below give, for each family, Qcrit of every node state against temperature and against load at drive 1 and the other parameters nominal (`qcrit_temp_load_FAMILY.png` of `make model-reports`, run on the committed tables at 5e60014 and copied into `doc/figures/`). Hollow markers were driven beyond a rail, and a point without a value is named in its panel. Over -40 C to 125 C, the 19 node states whose Qcrit lies below 10 fC at the nominal point move by 7.2% at most, while the other 21 move by 0.5% (dfrtp slave.qb stored 0, 10.8 fC) to 61% (dfxtp master.q stored 0, 20.4 fC).
+
+![Qcrit against temperature and load, dfxtp](doc/figures/qcrit_temp_load_dfxtp.png)
+
+![Qcrit against temperature and load, dfrtp](doc/figures/qcrit_temp_load_dfrtp.png)
+
+![Qcrit against temperature and load, dlxtn](doc/figures/qcrit_temp_load_dlxtn.png)
+
+![Qcrit against temperature and load, sdfxtp](doc/figures/qcrit_temp_load_sdfxtp.png)
+
+![Qcrit against temperature and load, edfxtp](doc/figures/qcrit_temp_load_edfxtp.png)
+
+![Qcrit against temperature and load, dlclkp](doc/figures/qcrit_temp_load_dlclkp.png)
+
+Two held-out rows were played back by the replay script run directly, outside signoff (`tests/test_model_replay.py`, run on 2026-12-21 at 5e60014), each at 0.98 and 1.02 of its Qcrit in ngspice runs of their own, with the kit's `.lib` and the row's `.temp` in the header. The results are given in the following table. No held-out point lies at -40 C, since the 2% exclusion keeps every point 3.3 C from it, so the coldest held-out rows, the bench's points at -35 C, stand in for it.
+
+| row | Qcrit | at 0.98 | at 1.02 |
+|---|---|---|---|
+| dfxtp_1 slave.q stored 1, bench `tt_n35C_1v30`: 1.300 V, -35 C, 12.66 fF, 29.49 ps | 5.300 fC | held (5.195 fC delivered, settled by 4 ns) | upset (5.407 fC delivered) |
+| dlxtn_4 latch.q stored 1 (net a_561_413), seed 2: 1.309 V, -26 C, 47.44 fF, 42.6 ps | 5.782 fC | held (5.667 fC delivered, settled by 4 ns) | upset (5.898 fC delivered) |
+
 ## 5. Sign-off
 
 `signoff/qcrit.toml` (kind `models`, kit `sky130`, no Liberty) replays the whole table at the nine corners `tt_025C_1v80` to `tt_025C_1v28` on signoff's own extraction, with one bench a cell, because signoff's netlist holds only the bench's cell. The bench `replay/replay.py` imports nothing from `siqra`; for every row at the corner it runs one strike at 0.98 Qcrit, which must hold, and one at 1.02 Qcrit, which must upset, each a deck and an ngspice run of its own, with its delivered charge within 0.5%. The spec rows are given in the following table.
@@ -294,7 +404,7 @@ The three faults of the double-exponential method are planted in copies of the p
 | `strike_node` | the source strikes the loop's other node | none | its command, the strike step on dfxtp_1 slave.q at 1.80 V, exits 1 with "no upset up to 1000 fC" |
 | `pulldown_length` | X21, slave.qb's pull-down in the extracted dfxtp_1, twice as long | the dfxtp_1 study on the patched netlist | de_misses_dfxtp_1: 5 or 6 misses at each corner |
 
-`[[rebuilt]]` holds `results/qcrit_de.csv`, `results/de_no_value.csv`, `results/worst_node_de.csv` and `results/least_qcrit_de.csv` equal to the rebuilt tables. The miss counts of the faults come from `signoff run` in the same CI run.
+`[[rebuilt]]` holds `results/qcrit_de.csv`, `results/de_no_value.csv`, `results/worst_node_de.csv` and `results/least_qcrit_de.csv` equal to the rebuilt tables, `results/nodes.md` equal to the node report of all 16 cells that `make nodes` writes, and `results/model_one_at_a_time.csv` equal to the file that `make model-reports` makes again from the committed model tables. The miss counts of the faults come from `signoff run` in the same CI run.
 
 `signoff/sample.toml` (kind `models`, kit `sky130`, no Liberty) replays the switched-capacitor table at the sample's two corners, `tt_025C_1v80` and `tt_025C_1v28`, with one bench for each of dfxtp_1 and dlxtn_1. The bench `replay/replay_sc.py` imports nothing from `siqra` and builds its own injector decks from the row alone. For every row at the corner it runs the held width, which must hold, and the upsetting width, which must upset, each a deck and an ngspice run of its own, and in each the integral of C_SN's current from 1 ns before the first gate crossing to 1 ns after the last must lie within 1% of the charge written for it. It integrates with ngspice's trapezoidal `integ()`, because `meas ... integ` takes Simpson's rule on equal steps and read 1.16% low on the ringing current of C_SN (design review, finding P.11). The spec rows are given in the following table.
 
@@ -332,20 +442,22 @@ The fault of the switched-capacitor method is given in the following table.
 
 `[[rebuilt]]` of `signoff/sweep.toml` holds `results/ratio_sweep.csv`, `results/matching_fall_time.csv` and `results/sweep_summary.csv` equal to the files that `make sweep-reports` makes again from the committed tables in the same CI run, and `make sweep-sample` rebuilds the 8 sweep points of dfxtp_1 at 20 ps and 1.28 V and holds each equal to the committed row. The run of `signoff run signoff/sweep.toml` at 0a1a006 on two cores (`taskset -c 0,1`) passed every spec row in 441 s, with 0 misses in the 840 rows.
 
+The model tables are not replayed by signoff yet: `signoff/model.toml` and its held-out bench come with the model files (`siqra:model-bench` on `signoff/pending`). Until then CI renders every deck of both tables again against its hash (`make hashes`), rebuilds the 100 points of dfxtp slave.q stored 1 and holds each equal to the committed row (`make model-sample`), and the two replays of section 4.9 stand as the second simulation.
+
 ## 6. Layout
 
 The repository's folders are given in the following table.
 
 | path | contents |
 |---|---|
-| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, hashes, pool, ngspice, pending, report, cli |
+| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), hashes, pool, ngspice, pending, report, cli |
 | `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, and their shared parts |
 | `replay/` | the replay benches of the two methods and their shared parts |
 | `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml` and `pending` |
 | `scripts/` | `setup.sh` |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary; `results/ci/` the ratios of the CI sample |
-| `doc/` | `design_review.rst`, and the figures of sections 4.7 and 4.8 in `figures/` |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file; `results/ci/` the ratios of the CI sample |
+| `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.9 in `figures/` |
 
 ## 7. Costs
 
@@ -368,15 +480,18 @@ The costs measured in the CI run of 2026-12-21 at commit 216d5bc (`bash .ci/run`
 | `signoff run signoff/sweep.toml` (1680 replay runs) | 462 s |
 | CI in all | 2457 s (41.0 minutes) |
 
-### 7.1 Sizing, the whole table and the sweep
+### 7.1 Sizing, the whole table, the sweep and the model runs
 
-The sizing, the whole switched-capacitor table and the fall-time sweep are not run in CI. Their costs on this machine of 8 cores, with one thread a ngspice run, are given in the following table.
+The sizing, the whole switched-capacitor table, the fall-time sweep and the model runs are not run in CI. Their costs on this machine of 8 cores, with one thread a ngspice run, are given in the following table.
 
 | run | workers | time | decks |
 |---|---|---|---|
 | sizing of the whole grid (`make sizing`, 2026-12-21, code of 85d267b) | 7 | 1410 s (8054 s of CPU) | 189 W_pass and 8 refined W_pass, 2888 trials of which 1355 from the cache of a partial run (section 4.6) |
 | whole switched-capacitor table (`make sc-table`, 2026-12-21, code of 52e60d6) | 7 | 802 s | 360 searches, 14.4 s mean (1.7 s to 64.1 s), 17 to 495 transients (111 on average) |
 | fall-time sweep (`python -m siqra sweep --scope full`, 2026-12-21, code of 5166a75) | 7 | 321 s (2072 s of CPU) | 840 bisections, 8 of them from the cache |
+| fall-time sweep again with the 512 ns window (the same command, 2026-12-21, code of 6e3c715) | 7 | 287 s (1838 s of CPU) | 840 bisections, 120 of them from the cache |
+| model runs (`python -m siqra model-runs --scope full`, 2026-12-21, code of 64c4d04) | 7 | 826 s (5439 s of CPU) | 2824 bisections, 584 of them from the cache; 5603 s of ngspice, 2.5 s mean, 29.3 s at most |
+| model runs again after the draws moved to `random()` (the same command, 2026-12-21, code of 5e60014) | 6 | 466 s (2583 s of CPU) | 2824 bisections, 1758 of them from the cache; 2627 s of ngspice, 2.5 s mean, 54.3 s at most |
 
 ### 7.2 Targets on two workers
 
@@ -390,5 +505,6 @@ The make targets were run on 2026-12-21 at commit 8ece6ad, each on a clean clone
 | `make sc-reports` | 16 s | |
 | `make sc-sample` | 12 s | the sample's 24 searches come from the cache of `make sc-table` |
 | `make sweep` | 1093 s | run on 2026-12-21 at 1c52009 on a clean clone with an empty HOME and an empty cache, two cores and two workers; the 840 bisections, the pending check and the sweep reports; all five sweep files written equal the committed ones byte for byte |
-| `make study` | about 75 minutes | the sum of the six rows above, each run as its own target; the node report that `make study` adds reads the node search from the cache |
+| `make model-runs` | about 47 minutes (estimate) | not run on two workers; the first run of section 7.1 spent 5603 s of ngspice on the 2240 bisections that the supply table and the sweep did not leave in the cache, which is 47 minutes over two workers |
+| `make study` | about two hours (estimate) | the sum of the seven rows above, each run as its own target; the node report that `make study` adds reads the node search from the cache |
 | `make sizing` | 4990 s (83 minutes, 9343 s of ngspice) | a clone of its own with an empty cache; all five sizing files written equal the committed ones byte for byte, so the trials do not depend on the worker count (design review, finding P.18) |
