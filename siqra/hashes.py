@@ -397,58 +397,45 @@ def compare_sample(sample: Path, whole: Path) -> int:
     return counted
 
 
-def compare_sweep(sample: Path, whole: Path) -> int:
-    """Each point that the sweep sample planned has one rebuilt row, equal to the committed row of its keys."""
+def _compare_planned(sample: Path, whole: Path, points: tuple[str, list[str]], files: list, key, text) -> int:
+    """Each point that a sample planned has one rebuilt row, equal to the committed row of its keys in the
+    same file; points is the plan's file and columns, files the tables' names and columns."""
     planned = {}
-    for where, row in _read(sample / "points.csv", POINT_KEYS):
-        key = point_key(where, row)
-        if key in planned:
-            raise HashError(f"{where}: {'/'.join(map(str, key))} is planned twice (first at {planned[key]})")
-        planned[key] = where
+    for where, row in _read(sample / points[0], points[1]):
+        found = key(where, row)
+        if found in planned:
+            raise HashError(f"{where}: {text(found)} is planned twice (first at {planned[found]})")
+        planned[found] = where
     if not planned:
-        raise HashError(f"{sample / 'points.csv'} plans no point")
+        raise HashError(f"{sample / points[0]} plans no point")
     counted = {}
-    for name, columns in ((sweep.SWEEP_FILE, study.DE_COLUMNS), (sweep.NO_VALUE_FILE, sweep.NO_VALUE_COLUMNS)):
-        committed = _committed(whole / name, columns, point_key)
+    for name, columns in files:
+        committed = _committed(whole / name, columns, key)
         for where, row in _read(sample / name, columns):
-            key = point_key(where, row)
-            if key not in planned:
-                raise HashError(f"{where}: {'/'.join(map(str, key))} is no point that the sample planned")
-            if key in counted:
-                raise HashError(f"{where}: {'/'.join(map(str, key))} is written twice (first at {counted[key]})")
-            _held_equal(where, row, key, committed, whole / name)
-            counted[key] = where
+            found = key(where, row)
+            if found not in planned:
+                raise HashError(f"{where}: {text(found)} is no point that the sample planned")
+            if found in counted:
+                raise HashError(f"{where}: {text(found)} is written twice (first at {counted[found]})")
+            _held_equal(where, row, found, committed, whole / name)
+            counted[found] = where
     left = sorted(set(planned) - set(counted))
     if left:
-        raise HashError(f"{planned[left[0]]}: {'/'.join(map(str, left[0]))} was planned but has no rebuilt row")
+        raise HashError(f"{planned[left[0]]}: {text(left[0])} was planned but has no rebuilt row")
     return len(counted)
+
+
+def compare_sweep(sample: Path, whole: Path) -> int:
+    """Each point that the sweep sample planned has one rebuilt row, equal to the committed row of its keys."""
+    files = [(sweep.SWEEP_FILE, study.DE_COLUMNS), (sweep.NO_VALUE_FILE, sweep.NO_VALUE_COLUMNS)]
+    return _compare_planned(sample, whole, ("points.csv", POINT_KEYS), files, point_key,
+                            lambda key: "/".join(map(str, key)))
 
 
 def compare_model(sample: Path, whole: Path) -> int:
     """Each point that the model sample planned has one rebuilt row, equal to the committed row of its keys
     in the same file."""
-    planned = {}
-    for where, row in _read(sample / study.MODEL_POINTS_FILE, study.MODEL_POINT_COLUMNS):
-        key = model_key(where, row)
-        if key in planned:
-            raise HashError(f"{where}: {_text(key)} is planned twice (first at {planned[key]})")
-        planned[key] = where
-    if not planned:
-        raise HashError(f"{sample / study.MODEL_POINTS_FILE} plans no point")
     files = [(name, study.MODEL_COLUMNS) for name in study.MODEL_FILES.values()] + \
         [(study.MODEL_NO_VALUE_FILE, study.MODEL_NO_VALUE_COLUMNS)]
-    counted = {}
-    for name, columns in files:
-        committed = _committed(whole / name, columns, model_key)
-        for where, row in _read(sample / name, columns):
-            key = model_key(where, row)
-            if key not in planned:
-                raise HashError(f"{where}: {_text(key)} is no point that the sample planned")
-            if key in counted:
-                raise HashError(f"{where}: {_text(key)} is written twice (first at {counted[key]})")
-            _held_equal(where, row, key, committed, whole / name)
-            counted[key] = where
-    left = sorted(set(planned) - set(counted))
-    if left:
-        raise HashError(f"{planned[left[0]]}: {_text(left[0])} was planned but has no rebuilt row")
-    return len(counted)
+    return _compare_planned(sample, whole, (study.MODEL_POINTS_FILE, study.MODEL_POINT_COLUMNS), files,
+                            model_key, _text)
