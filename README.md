@@ -50,7 +50,7 @@ The commands below run from the repository's root.
 | `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it (`--study build/study/sample --method sc` for the switched-capacitor sample) |
 | `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the node report of all 16 cells, the model sample, the model reports, `signoff run` on the four configurations, the pending list |
 
-`--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about two hours and `make sizing` about 83 minutes from an empty cache (section 7.2). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
+`--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about 140 minutes and `make sizing` about 83 minutes from an empty cache (section 7.2). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
 ## 3. Method
 
@@ -96,7 +96,7 @@ The data of the superposition model follow architecture sections 2.3, 5.1 and 5.
     - *Pair grids.* The pair terms' own knots: VDD 1.28, 1.56 and 1.80 V (the grid's ends and the grid value nearest its middle), temperature -40, 25 and 125 C, tau_f 5, 10, 20 and 50 ps; 3 by 4 for VDD with tau_f and for temperature with tau_f, 3 by 3 for VDD with temperature.
     - *Held out.* 12 points drawn with seed 2 uniformly in the box, drive from the family's set, load, VDD, temperature and tau_f rounded to 0.01 fF, 1 mV, 0.1 C and 0.01 ps, each at least 2% of its range away from every training value of its axis (0.98 fF, 10.4 mV, 3.3 C, 0.9 ps). A coordinate is drawn again until it clears, at most 10000 times.
     - *Bench points.* For the dfxtp family, six points a drive at each of `tt_n35C_1v30` and `tt_120C_1v78`, load and tau_f drawn with seed 3 under the same exclusion; they belong to the held-out set (design review, finding 4.7).
-    - *Points.* A point asked for by several designs is run once and carries every design's name. Each family draws its own points with these seeds, so every node state of a family shares them: 52 training and 12 held-out points a node state (49 and 12 for edfxtp), and 36 more held-out points for dfxtp, 2824 in all.
+    - *Points.* A point asked for by several designs is run once and carries every design's name. Each family draws its points afresh with these seeds, so every node state of a family shares them, and the five families with three drives draw the same Latin-hypercube and held-out points: 52 training and 12 held-out points a node state (49 and 12 for edfxtp), and 36 more held-out points for dfxtp, 2824 in all.
 22. **Model runs.** Every point is one bisection of items 4 to 8 with the supply table's deck, the load on the data output, `.temp` and tau_f set by the point. A point of the supply table or of the fall-time sweep is the same deck and comes from the cache. `results/model_training.csv` and `results/model_heldout.csv` hold the rows with the family, drive and design in front of the supply table's columns, VDD in volts to the millivolt. A point without a value is listed in `results/model_no_value.csv` with its set and reason and stands on `signoff/pending` as `siqra:model:CELL/ROLE/STRIKE/SUPPLY/TEMPC/LOADff/TAUps`.
 23. **Checks of the model tables.** `python -m siqra hashes` renders the deck of every row again and holds it to its hash; every point of the design must stand in the table of its set or in the list without a value, and in no other; net, loop, strike and design must equal the node search's and the design's; and a row whose deck is also a row of the supply table or the sweep must give the same Qcrit, bracket, delivered charge, extreme voltage and mark. `make model-sample` rebuilds the 100 points of dfxtp slave.q stored 1 and holds each row equal to the committed row with the same keys.
 
@@ -461,24 +461,27 @@ The repository's folders are given in the following table.
 
 ## 7. Costs
 
-The costs measured in the CI run of 2026-12-21 at commit 216d5bc (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 4,5`, two workers, one thread a ngspice run) are given in the following table. Another CI run, of 0a1a006, and the `make sweep` run of section 7.2 shared the machine's other cores at the time, each held to two cores of its own; the CI run of 0a1a006 took 2445 s.
+The costs measured in the CI run of 2026-12-21 at commit 296c021 (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run) are given in the following table. A clean-clone `make model-runs` on two other cores (section 7.2) shared the machine for the whole run; a CI run of 64c4d04 on the same two cores, beside lighter work, took 2793 s.
 
 | part | time |
 |---|---|
-| set-up and tests (694 tests, 1 expected failure) | 279 s |
+| set-up and tests (815 tests) | 526 s |
 | netlists | 11 s |
-| double-exponential table (44 node-search decks, 360 bisections) | 386 s |
-| deck hashes (197 W_pass, 360 sizing, 360 search and 840 sweep decks rendered, node search from the cache) | 43 s |
-| sizing derived again (2514 trial outcomes read and their decks rendered) | 43 s |
-| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 220 s |
-| ratio reports of the whole grid | 16 s |
+| double-exponential table (44 node-search decks, 360 bisections) | 472 s |
+| deck hashes (node search of the ten drive variants; 197 W_pass, 360 sizing, 360 search, 840 sweep and 2822 model decks rendered) | 180 s |
+| sizing derived again (2514 trial outcomes read and their decks rendered) | 39 s |
+| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 190 s |
+| ratio reports of the whole grid | 17 s |
 | fall-time sweep sample (8 bisections, comparison with the committed sweep, pending check) | 21 s |
-| sweep reports (three tables and 36 plots) | 38 s |
-| `signoff run signoff/qcrit.toml` | 383 s |
-| `signoff run signoff/sample.toml` | 184 s |
-| `signoff run signoff/sc.toml` (720 replay runs) | 371 s |
-| `signoff run signoff/sweep.toml` (1680 replay runs) | 462 s |
-| CI in all | 2457 s (41.0 minutes) |
+| sweep reports (three tables and 36 plots) | 40 s |
+| node report of the 16 cells (node search from the cache) | 68 s |
+| model sample (100 bisections, 90 of them not in the cache; comparison with the committed tables, pending check) | 141 s |
+| model reports (one-at-a-time file, six plots) | 11 s |
+| `signoff run signoff/qcrit.toml` | 332 s |
+| `signoff run signoff/sample.toml` | 182 s |
+| `signoff run signoff/sc.toml` (720 replay runs) | 334 s |
+| `signoff run signoff/sweep.toml` (1680 replay runs) | 435 s |
+| CI in all | 3000 s (50.0 minutes) |
 
 ### 7.1 Sizing, the whole table, the sweep and the model runs
 
@@ -505,6 +508,6 @@ The make targets were run on 2026-12-21 at commit 8ece6ad, each on a clean clone
 | `make sc-reports` | 16 s | |
 | `make sc-sample` | 12 s | the sample's 24 searches come from the cache of `make sc-table` |
 | `make sweep` | 1093 s | run on 2026-12-21 at 1c52009 on a clean clone with an empty HOME and an empty cache, two cores and two workers; the 840 bisections, the pending check and the sweep reports; all five sweep files written equal the committed ones byte for byte |
-| `make model-runs` | about 47 minutes (estimate) | not run on two workers; the first run of section 7.1 spent 5603 s of ngspice on the 2240 bisections that the supply table and the sweep did not leave in the cache, which is 47 minutes over two workers |
-| `make study` | about two hours (estimate) | the sum of the seven rows above, each run as its own target; the node report that `make study` adds reads the node search from the cache |
+| `make model-runs` | 3772 s | run on 2026-12-21 at 296c021 on a clean clone with an empty HOME and an empty cache, two cores and two workers, after `make netlists` (48 s) and beside the CI run of section 7; all 2824 bisections, the pending check and the model reports; the four model files written equal the committed ones byte for byte |
+| `make study` | about 140 minutes | the sum of the seven rows above, each run as its own target and `make model-runs` from an empty cache; after the supply table and the sweep, `make model-runs` finds 584 of its decks in the cache |
 | `make sizing` | 4990 s (83 minutes, 9343 s of ngspice) | a clone of its own with an empty cache; all five sizing files written equal the committed ones byte for byte, so the trials do not depend on the worker count (design review, finding P.18) |
