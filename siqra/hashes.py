@@ -217,12 +217,9 @@ MEASURED = ["qcrit_fc", "q_low_fc", "q_high_fc", "q_delivered_fc", "v_extreme_v"
 
 def _number(where: str, row: dict, column: str) -> float:
     try:
-        value = float(row[column])
-    except (TypeError, ValueError):
-        raise HashError(f"{where}: {column} {row.get(column)!r} is not a number") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise HashError(f"{where}: {column} {row[column]!r} is not a finite number")
-    return value
+        return model.number(where, row, column)
+    except model.ModelError as problem:
+        raise HashError(str(problem)) from None
 
 
 def model_key(where: str, row: dict) -> tuple:
@@ -242,9 +239,7 @@ def model_key(where: str, row: dict) -> tuple:
 
 
 def point_of(item) -> tuple:
-    point = item.point
-    return (item.family, item.one.node.role, item.one.state, point.drive, point.load_ff, round(point.vdd, 3),
-            point.temp_c, point.tau_f_ps)
+    return (item.family, item.one.node.role, item.one.state) + model.point_of(item.point)
 
 
 def _text(key: tuple) -> str:

@@ -64,10 +64,6 @@ class Record:
     def point(self) -> tuple:
         return (self.drive, self.load_ff, self.vdd, self.temp_c, self.tau_f_ps)
 
-    def value(self, parameter: str) -> float:
-        return {"drive": self.drive, "load": self.load_ff, "vdd": self.vdd, "temp": self.temp_c,
-                "tau_f": self.tau_f_ps}[parameter]
-
 
 def point_of(point) -> tuple:
     """The key of a design point, as a record gives it."""
@@ -78,7 +74,7 @@ def point_of(point) -> tuple:
 # Reading the tables
 # ----------------------------------------------------------------------------
 
-def _number(where: str, row: dict, column: str) -> float:
+def number(where: str, row: dict, column: str) -> float:
     try:
         value = float(row[column])
     except (TypeError, ValueError):
@@ -95,22 +91,22 @@ def check_measured(where: str, row: dict) -> None:
     for column, wanted in fixed.items():
         if (row.get(column) or "").strip() != wanted:
             raise ModelError(f"{where}: {column} {row.get(column)!r} is not {wanted}")
-    if abs(_number(where, row, "tau_r_ps") - TAU_R_PS) > 1e-9:
+    if abs(number(where, row, "tau_r_ps") - TAU_R_PS) > 1e-9:
         raise ModelError(f"{where}: tau_r_ps {row['tau_r_ps']!r} is not {TAU_R_PS:g}")
 
-    qcrit, low, high = (_number(where, row, column) for column in ("qcrit_fc", "q_low_fc", "q_high_fc"))
+    qcrit, low, high = (number(where, row, column) for column in ("qcrit_fc", "q_low_fc", "q_high_fc"))
     if qcrit <= 0:
         raise ModelError(f"{where}: qcrit_fc {qcrit:g} is not positive")
     if not 0 < low < high or high / low > BRACKET_RATIO:
         raise ModelError(f"{where}: bracket {low:g} fC to {high:g} fC is not a final bracket of the bisection")
     if abs(qcrit / math.sqrt(low * high) - 1) > QCRIT_DIGITS:
         raise ModelError(f"{where}: qcrit_fc {qcrit:g} is not the geometric mean of its bracket")
-    if abs(_number(where, row, "q_delivered_fc") / qcrit - 1) > DELIVERY_REACH:
+    if abs(number(where, row, "q_delivered_fc") / qcrit - 1) > DELIVERY_REACH:
         raise ModelError(f"{where}: delivered {row['q_delivered_fc']} fC lies too far from Qcrit {qcrit:g} fC")
 
-    extreme, vdd = _number(where, row, "v_extreme_v"), _number(where, row, "vdd_v")
+    extreme, vdd = number(where, row, "v_extreme_v"), number(where, row, "vdd_v")
     beyond = -extreme if (row.get("strike") or "").strip() == "nmos" else extreme - vdd
-    if abs(_number(where, row, "beyond_rail_v") - beyond) > VOLTS_UNIT:
+    if abs(number(where, row, "beyond_rail_v") - beyond) > VOLTS_UNIT:
         raise ModelError(f"{where}: beyond_rail_v {row['beyond_rail_v']} does not follow from v_extreme_v "
                          f"{extreme:g} at {vdd:g} V")
     # volts are written to the millivolt, so a row within that of the limit may carry either mark
@@ -127,7 +123,7 @@ def read_table(path: Path) -> list[Record]:
         family = (row["family"] or "").strip()
         if family not in FAMILIES:
             raise ModelError(f"{where}: family {family!r} is not one of the study's")
-        drive = _number(where, row, "drive")
+        drive = number(where, row, "drive")
         if drive != int(drive) or (row["cell"] or "").strip() != f"{PREFIX}{family}_{int(drive)}":
             raise ModelError(f"{where}: cell {row['cell']!r} is not drive {row['drive']!r} of {family}")
         state, marked = (row["state"] or "").strip(), (row["marked"] or "").strip()
@@ -141,9 +137,9 @@ def read_table(path: Path) -> list[Record]:
             raise ModelError(f"{where}: the design column is empty")
         check_measured(where, row)
         record = Record(where, family, int(drive), design, (row["role"] or "").strip(), int(state), strike,
-                        _number(where, row, "load_ff"), round(_number(where, row, "vdd_v"), 3),
-                        _number(where, row, "temp_c"), _number(where, row, "tau_f_ps"),
-                        _number(where, row, "qcrit_fc"), marked == "1")
+                        number(where, row, "load_ff"), round(number(where, row, "vdd_v"), 3),
+                        number(where, row, "temp_c"), number(where, row, "tau_f_ps"),
+                        number(where, row, "qcrit_fc"), marked == "1")
         key = (family, record.node, record.point)
         if key in seen:
             raise ModelError(f"{where}: the point is written twice for {family} {record.role} state {state} "
@@ -165,9 +161,9 @@ def read_no_value(path: Path) -> list[dict]:
         if state not in ("0", "1"):
             raise ModelError(f"{where}: state {state!r} is neither 0 nor 1")
         node  = (row["role"].strip(), int(state), row["strike"].strip())
-        point = (int(_number(where, row, "drive")), _number(where, row, "load_ff"),
-                 round(_number(where, row, "vdd_v"), 3), _number(where, row, "temp_c"),
-                 _number(where, row, "tau_f_ps"))
+        point = (int(number(where, row, "drive")), number(where, row, "load_ff"),
+                 round(number(where, row, "vdd_v"), 3), number(where, row, "temp_c"),
+                 number(where, row, "tau_f_ps"))
         found.append(dict(row, where=where, node=node, point=point))
     return found
 

@@ -398,16 +398,6 @@ def model_row_of_family(rows: list, design: str = "latin hypercube") -> int:
     return next(index for index, row in enumerate(rows) if row["family"] == FAMILY and row["design"] == design)
 
 
-def test_garbled_model_hash_fails_and_names_its_row(grid, results):
-    def change(columns, rows):
-        rows[model_row_of_family(rows)]["deck_sha"] = "0" * 64
-        return columns, rows
-    rewrite(results / "model_training.csv", change)
-    with pytest.raises(hashes.HashError, match=r"model_training\.csv:\d+ \(model bisection of dlxtn_\d latch.* "
-                                               r"deck hash '0{64}' differs"):
-        check(grid, results)
-
-
 def test_missing_training_row_fails(grid, results):
     def change(columns, rows):
         del rows[model_row_of_family(rows)]
@@ -423,15 +413,6 @@ def test_missing_held_out_row_fails(grid, results):
         return columns, rows
     rewrite(results / "model_heldout.csv", change)
     with pytest.raises(hashes.HashError, match="a heldout point of the design has no row in model_heldout.csv"):
-        check(grid, results)
-
-
-def test_garbled_held_out_row_fails(grid, results):
-    def change(columns, rows):
-        rows[model_row_of_family(rows, "held-out")]["temp_c"] = "9x"
-        return columns, rows
-    rewrite(results / "model_heldout.csv", change)
-    with pytest.raises(hashes.HashError, match=r"model_heldout\.csv:\d+: temp_c '9x' is not a number"):
         check(grid, results)
 
 
@@ -491,41 +472,6 @@ def test_model_point_listed_without_a_value_that_the_supply_table_holds_fails(gr
         check(grid, results)
 
 
-def test_model_row_with_another_net_fails(grid, results):
-    def change(columns, rows):
-        rows[model_row_of_family(rows)]["net"] = "a_999_999"
-        return columns, rows
-    rewrite(results / "model_training.csv", change)
-    with pytest.raises(hashes.HashError, match="net, partner_net, loop, strike, vector, design a_999_999 / "):
-        check(grid, results)
-
-
-def test_model_row_of_a_cell_that_is_not_its_drive_fails(grid, results):
-    def change(columns, rows):
-        index = model_row_of_family(rows)
-        rows[index]["cell"] = f"sky130_fd_sc_hd__dlxtn_{8}"
-        return columns, rows
-    rewrite(results / "model_training.csv", change)
-    with pytest.raises(hashes.HashError, match="is not drive"):
-        check(grid, results)
-
-
-def test_model_row_with_a_garbled_bracket_fails(grid, results):
-    def change(columns, rows):
-        rows[model_row_of_family(rows)]["q_low_fc"] = "abc"
-        return columns, rows
-    rewrite(results / "model_training.csv", change)
-    with pytest.raises(hashes.HashError, match="q_low_fc 'abc' is not a number"):
-        check(grid, results)
-
-
-def test_model_row_with_another_hold_vector_fails(grid, results):
-    def change(columns, rows):
-        rows[model_row_of_family(rows, "held-out")]["vector"] = "D=1 GATE_N=1"
-        return columns, rows
-    rewrite(results / "model_heldout.csv", change)
-    with pytest.raises(hashes.HashError, match="D=1 GATE_N=1"):
-        check(grid, results)
 
 
 def test_model_row_with_a_value_whose_deck_the_supply_table_lists_without_one_fails(grid, results):
@@ -540,4 +486,23 @@ def test_model_row_with_a_value_whose_deck_the_supply_table_lists_without_one_fa
     rewrite(results / "de_no_value.csv", lambda columns, rows: (columns, rows + [dict(
         row, reason="no upset up to 1000 fC")]))
     with pytest.raises(hashes.HashError, match=r"has a value, but .*de_no_value\.csv:2 lists the same deck"):
+        check(grid, results)
+
+
+@pytest.mark.parametrize("table, design, column, value, message", [
+    ("model_training.csv", "latin hypercube", "deck_sha", "0" * 64,
+     r"model_training\.csv:\d+ \(model bisection of dlxtn_\d latch.* deck hash '0{64}' differs"),
+    ("model_heldout.csv", "held-out", "temp_c", "9x", r"model_heldout\.csv:\d+: temp_c '9x' is not a number"),
+    ("model_training.csv", "latin hypercube", "net", "a_999_999",
+     "net, partner_net, loop, strike, vector, design a_999_999 / "),
+    ("model_heldout.csv", "held-out", "vector", "D=1 GATE_N=1", "D=1 GATE_N=1"),
+    ("model_training.csv", "latin hypercube", "cell", "sky130_fd_sc_hd__dlxtn_8", "is not drive"),
+    ("model_training.csv", "latin hypercube", "q_low_fc", "abc", "q_low_fc 'abc' is not a number"),
+])
+def test_model_row_with_one_column_changed_fails_and_names_it(grid, results, table, design, column, value, message):
+    def change(columns, rows):
+        rows[model_row_of_family(rows, design)][column] = value
+        return columns, rows
+    rewrite(results / table, change)
+    with pytest.raises(hashes.HashError, match=message):
         check(grid, results)

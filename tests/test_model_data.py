@@ -260,10 +260,15 @@ def edit_first_row(path, column, value):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_sample_row_that_differs_fails(tmp_path):
+@pytest.mark.parametrize("column, value, message", [
+    ("qcrit_fc", "7.102", "differs from .* in qcrit_fc"),
+    ("load_ff", "7", "no point that the sample planned"),
+    ("vdd_v", "1.8x", "vdd_v '1.8x' is not a number"),
+])
+def test_sample_row_with_one_column_changed_fails(tmp_path, column, value, message):
     committed_sample(tmp_path / "sample")
-    edit_first_row(tmp_path / "sample" / study.MODEL_FILES[study.TRAINING], "qcrit_fc", "7.102")
-    with pytest.raises(HashError, match="differs from .* in qcrit_fc"):
+    edit_first_row(tmp_path / "sample" / study.MODEL_FILES[study.TRAINING], column, value)
+    with pytest.raises(HashError, match=message):
         hashes.compare_model(tmp_path / "sample", RESULTS)
 
 
@@ -273,20 +278,6 @@ def test_sample_point_without_a_row_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:1] + lines[2:]) + "\n")
     with pytest.raises(HashError, match="planned but has no rebuilt row"):
-        hashes.compare_model(tmp_path / "sample", RESULTS)
-
-
-def test_sample_row_of_an_unplanned_point_fails(tmp_path):
-    committed_sample(tmp_path / "sample")
-    edit_first_row(tmp_path / "sample" / study.MODEL_FILES[study.TRAINING], "load_ff", "7")
-    with pytest.raises(HashError, match="no point that the sample planned"):
-        hashes.compare_model(tmp_path / "sample", RESULTS)
-
-
-def test_garbled_sample_row_fails(tmp_path):
-    committed_sample(tmp_path / "sample")
-    edit_first_row(tmp_path / "sample" / study.MODEL_FILES[study.TRAINING], "vdd_v", "1.8x")
-    with pytest.raises(HashError, match="vdd_v '1.8x' is not a number"):
         hashes.compare_model(tmp_path / "sample", RESULTS)
 
 
