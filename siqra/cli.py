@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, hashes, inject, model, ngspice, pending, ratios, report, sizing, strike, study, summary, sweep
+from . import design, fit, hashes, inject, model, ngspice, pending, ratios, report, sizing, strike, study, summary, sweep
 from .cells import LIBRARY_CELLS, UnknownCellError, family_cells, library_cell, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -39,8 +39,9 @@ def parser() -> argparse.ArgumentParser:
 
     listed = commands.add_parser("pending", help="print signoff/pending and hold it against a study's results")
     listed.add_argument("--study", type=Path, default=Path("build/study/full"))
-    listed.add_argument("--method", choices=pending.METHODS, default="de",
-                        help="whose table of nodes without a value to hold against the list")
+    listed.add_argument("--method", choices=pending.METHODS + (pending.FIT_METHOD,), default="de",
+                        help="whose table of nodes without a value, or the model's miss lists, to hold against "
+                             "the list")
 
     sized = commands.add_parser("size", help="characterise the injector and size it over a scope")
     sized.add_argument("--scope", choices=sorted(study.SCOPES), default="full")
@@ -97,6 +98,19 @@ def parser() -> argparse.ArgumentParser:
     modelled.add_argument("--out", type=Path, default=Path("build/reports/model"))
     modelled.add_argument("--run", default="training table in results/",
                           help="the run that made the table, for the plot titles")
+
+    fitted = commands.add_parser("model", help="both forms of the superposition model, fitted and judged")
+    fitted.add_argument("--results", type=Path, default=Path("results"),
+                        help="folder of the training and held-out tables")
+    fitted.add_argument("--out", type=Path, default=Path("build/reports/model"))
+    fitted.add_argument("--hold", type=Path, help="folder of the committed model files that each node fitted here "
+                                                  "must equal")
+    fitted.add_argument("--run", default="training and held-out tables in results/",
+                        help="the run that made the tables, for the plot titles")
+
+    gated = commands.add_parser("model-gate", help="every written node at its held-out points, without ngspice")
+    gated.add_argument("--results", type=Path, default=Path("results"),
+                       help="folder of the model files and the held-out table")
 
     one = commands.add_parser("strike", help="one double-exponential bisection")
     one.add_argument("--cell", required=True)
@@ -199,6 +213,17 @@ def command_ratios(args, kit) -> int:
     return 0
 
 
+def fit_problems(folder: Path, rows: list) -> list[str]:
+    """The model's miss lists against the list, with the sample node's bench row."""
+    misses  = {form: fit.read_misses(folder / fit.MISS_FILES[form]) for form in fit.FORMS}
+    wanted  = {fit.miss_key(row): row["reason"] for form in fit.FORMS for row in misses[form]}
+    family  = study.MODEL_SCOPES["sample"]["families"][0]
+    [(role, state)] = study.MODEL_SCOPES["sample"]["nodes"]
+    missed  = all(any((row["family"], row["role"], row["state"]) == (family, role, str(state)) for row in misses[form])
+                  for form in fit.FORMS)
+    return pending.check_misses(wanted, rows, missed)
+
+
 def command_pending(args, kit) -> int:
     text = pending.PENDING.read_text() if pending.PENDING.is_file() else None
     if text is None:
@@ -207,9 +232,12 @@ def command_pending(args, kit) -> int:
     rows = pending.read_rows(text)
     problems = [f"{row.key} would waive an accuracy check" for row in pending.accuracy_rows(rows)]
 
-    records = pending.read_no_value(args.study / f"{args.method}_no_value.csv", args.method)
-    problems += pending.check_no_value(records, rows, pending.covered_pairs(args.study, args.method),
-                                       args.method)
+    if args.method == pending.FIT_METHOD:
+        problems += fit_problems(args.study, rows)
+    else:
+        records = pending.read_no_value(args.study / f"{args.method}_no_value.csv", args.method)
+        problems += pending.check_no_value(records, rows, pending.covered_pairs(args.study, args.method),
+                                           args.method)
 
     print(f"{pending.PENDING}: {len(rows)} open rows")
     for row in rows:
@@ -295,6 +323,57 @@ def command_model_reports(args, kit) -> int:
     return 0
 
 
+def command_model(args, kit) -> int:
+    training = model.read_table(args.results / model.TRAINING_FILE)
+    heldout  = model.read_table(args.results / model.HELD_OUT_FILE)
+    supplies = study.check_supplies(kit)
+    plans    = {family: design.design(family, supplies) for family in model.FAMILIES}
+    found    = fit.fit_all(training, heldout, plans)
+
+    # files
+    written = fit.write_files(found, args.out)
+    summary = args.out / fit.SUMMARY_FILE
+    summary.write_text(fit.summary_markdown(found))
+    written.append(summary)
+
+    # plots
+    families = list(dict.fromkeys(outcome.model.family for outcome in found[fit.FORMS[0]]))
+    written += [fit.plot_family(found, family, args.out / f"model_heldout_{family}.png", args.run)
+                for family in families]
+
+    for form in fit.FORMS:
+        kept = sum(outcome.written for outcome in found[form])
+        print(f"{form} form: {kept} of {len(found[form])} node states written, {len(found[form]) - kept} missed")
+        for outcome in found[form]:
+            if not outcome.written:
+                print(f"  {fit.miss_key(fit.miss_row(outcome)):<44} {'; '.join(outcome.reasons)}")
+    print(f"wrote {len(written)} files into {args.out}")
+    if args.hold:
+        held = fit.hold_to_committed(found, args.hold)
+        print(f"{held} fitted node states equal to their entries or miss rows in {args.hold}")
+    return 0
+
+
+def command_model_gate(args, kit) -> int:
+    heldout, problems = model.read_table(args.results / model.HELD_OUT_FILE), []
+    for form in fit.FORMS:
+        path = args.results / fit.MODEL_FILES[form]
+        found, models = fit.read_model_file(path)
+        if found != form:
+            raise fit.FitError(f"{path} holds the {found} form")
+        failed, judged = fit.gate(models, heldout)
+        problems += failed
+        print(f"{path}: {len(models)} written node states at {sum(len(checks) for _, checks in judged)} held-out "
+              f"points")
+        for one, checks in judged:
+            check = fit.worst(checks)
+            print(f"  {one.family} {one.role} ({one.state}): worst ratio {report.significant(check.ratio, 4)} at "
+                  f"{fit.check_text(check)}")
+    for line in problems:
+        print(f"error: {line}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def command_sweep_reports(args, kit) -> int:
     curves   = sweep.read_curves(args.sweep, args.sweep.parent / sweep.NO_VALUE_FILE)
     switched = sweep.read_switched(args.sc_table, args.sc_table.parent / "sc_no_value.csv")
@@ -361,7 +440,8 @@ def main(argv=None) -> int:
                    "ratios": command_ratios, "hashes": command_hashes, "compare": command_compare,
                    "derive": command_derive, "sweep": command_sweep,
                    "sweep-reports": command_sweep_reports, "model-runs": command_model_runs,
-                   "model-reports": command_model_reports}[args.command]
+                   "model-reports": command_model_reports, "model": command_model,
+                   "model-gate": command_model_gate}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
