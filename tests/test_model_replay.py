@@ -42,13 +42,13 @@ def drive_4_row() -> dict:
 
 
 def replay(tmp_path, row: dict) -> tuple[subprocess.CompletedProcess, list[dict]]:
-    pdk     = os.environ.get("PDK_ROOT", "")
-    library = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    """The replay script on one row, with the tt section's own lines and the row's .temp as the header,
+    as signoff writes it; the .lib line of the combined library takes about 10 s a run."""
+    from siqra.kit import open_kit, section_text
+    library = open_kit().model_library
     netlist = ROOT / "build" / "extracted" / f"{row['cell']}.spice"
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    if not os.path.isfile(library):
-        pytest.fail("the sky130A models are not under $PDK_ROOT")
     if not netlist.is_file():
         pytest.fail(f"no extracted netlist at {netlist}; run make netlists")
 
@@ -58,7 +58,7 @@ def replay(tmp_path, row: dict) -> tuple[subprocess.CompletedProcess, list[dict]
         writer = csv.DictWriter(handle, fieldnames=list(row), lineterminator="\n")
         writer.writeheader()
         writer.writerow(row)
-    header.write_text(f'.lib "{library}" tt\n.temp {row["temp_c"]}\n')
+    header.write_text(section_text(library, "tt", str(library.parent)) + f'\n.temp {row["temp_c"]}\n')
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD=row["vdd_v"], SIGNOFF_TEMP=row["temp_c"],
                        SIGNOFF_PROCESS="tt", SIGNOFF_CORNER="held-out row")
@@ -82,6 +82,36 @@ def test_held_out_row_replays_at_0_98_and_1_02_of_its_qcrit(tmp_path, pick):
     assert (line["held_verdict"], line["upset_verdict"]) == ("held", "upset")
     assert float(line["held_delivered_fc"]) == pytest.approx(0.98 * qcrit, rel=5e-3)
     assert float(line["upset_delivered_fc"]) == pytest.approx(1.02 * qcrit, rel=5e-3)
+
+
+def worst_miss(form: str, family: str, role: str, state: str) -> tuple[dict, dict]:
+    """A node's row of a miss list and the held-out row at its worst point."""
+    from siqra import fit
+    miss = next(row for row in fit.read_misses(ROOT / "results" / fit.MISS_FILES[form])
+                if (row["family"], row["role"], row["state"]) == (family, role, state))
+    keys = ("cell", "role", "state", "load_ff", "vdd_v", "temp_c", "tau_f_ps")
+    [row] = [row for row in held_out_rows()
+             if all(float(row[key]) == float(miss[key]) if key.endswith(("_ff", "_v", "_c", "_ps")) else
+                    row[key] == miss[key] for key in keys)]
+    return miss, row
+
+
+MISSES = [("single", "dfxtp", "slave.q", "1"), ("pairs", "dfxtp", "slave.q", "0")]
+
+
+@pytest.mark.parametrize("form, family, role, state", MISSES, ids=[case[0] for case in MISSES])
+def test_worst_error_of_a_miss_stands_on_a_replay_of_its_point(tmp_path, form, family, role, state):
+    """The direct Qcrit that the worst error is measured against holds at 0.98 and upsets at 1.02 of it,
+    and the error is the model's value less that Qcrit."""
+    miss, row = worst_miss(form, family, role, state)
+    assert float(miss["q_direct_fc"]) == float(row["qcrit_fc"])
+    assert abs(float(miss["q_model_fc"]) - float(miss["q_direct_fc"])) == \
+        pytest.approx(float(miss["worst_error_fc"]), abs=2e-3)
+    result, lines = replay(tmp_path, row)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["de_rows", "=", "1", "de_misses", "=", "0"], result.stderr
+    [line] = lines
+    assert (line["held_verdict"], line["upset_verdict"]) == ("held", "upset")
 
 
 def test_the_rows_played_back_are_the_ones_named():

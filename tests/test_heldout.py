@@ -1,0 +1,253 @@
+# ----------------------------------------------------------------------------
+# test_heldout.py: tests of the held-out bench of the model files
+# ----------------------------------------------------------------------------
+
+import csv
+import importlib.util
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+SCRIPT = ROOT / "replay" / "heldout.py"
+
+spec  = importlib.util.spec_from_file_location("heldout_bench", SCRIPT)
+bench = importlib.util.module_from_spec(spec)
+sys.modules["heldout_bench"] = bench
+spec.loader.exec_module(bench)
+replay = sys.modules["replay"]
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+SUBCKT = """\
+.subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
+X0 Q a_1059_315 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X7 VPWR a_891_413 a_1059_315 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X21 VGND a_891_413 a_1059_315 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+"""
+CORNER = bench.Corner("tt_n35C_1v30", "tt", -35.0, 1.30)
+
+ROW = {
+    "family": "dfxtp", "drive": "1", "design": "bench tt_n35C_1v30", "cell": CELL, "loop": "slave",
+    "role": "slave.q", "net": "a_891_413", "partner_net": "a_1059_315", "state": "1", "strike": "nmos",
+    "vector": "CLK=0 D=0", "netlist": "extracted", "process": "tt", "temp_c": "-35", "vdd_v": "1.300",
+    "tau_r_ps": "0.05", "tau_f_ps": "29.49", "load_pin": "Q", "load_ff": "12.66", "qcrit_fc": "5.338",
+}
+
+ENTRY = {
+    "family": "dfxtp", "role": "slave.q", "state": 1, "strike": "nmos",
+    "ranges": {"drive": [1, 4], "load": [1, 50], "vdd": [1.28, 1.8], "temp": [-40, 125], "tau_f": [5, 50]},
+    "q_nominal_fc": 7.0,
+    "terms": [{"parameters": ["vdd"], "knots": [[1.28, 1.8]], "values_fc": [-2.0, 0.0]},
+              {"parameters": ["vdd", "tau_f"], "knots": [[1.28, 1.8], [5, 50]], "values_fc": [[0, 0.4], [0, 0]]}],
+}
+
+
+def cell():
+    return bench.read_cell(SUBCKT, CELL)
+
+
+class Latch:
+    """Stands in for ngspice: every node upsets above true_fc, settles at once, delivers a share of its charge."""
+
+    def __init__(self, true_fc=5.3, delivered_share=1.0, settles=True):
+        self.true_fc, self.delivered_share, self.settles = true_fc, delivered_share, settles
+        self.charges = []
+
+    def __call__(self, runs, stop):
+        found = {}
+        for run in runs:
+            self.charges.append(run.charge * 1e15)
+            upset  = run.charge > self.true_fc * 1e-15
+            starts = (1.30, 0.0)
+            ends   = (0.0, 1.30) if upset else starts
+            if not self.settles:
+                ends = (0.65, 0.65)
+            found[run.name] = replay.Measured(run.charge * self.delivered_share,
+                                              (0.3e-9, 0.35e-9) if upset else (None, None), ends)
+        return found
+
+
+def searches(count=1):
+    return [bench.Search(index + 2, ROW, bench.parse_row(index + 2, ROW, cell(), "extracted")) for index in range(count)]
+
+
+def write_files(tmp_path, rows=(ROW,), entries=(ENTRY,), form="pairs"):
+    table = tmp_path / "heldout.csv"
+    with open(table, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(ROW), extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+    models = tmp_path / f"model_{form}.json"
+    models.write_text(json.dumps({"form": form, "entries": list(entries)}))
+    return table, models
+
+
+# ----------------------------------------------------------------------------
+# Direct bisection
+# ----------------------------------------------------------------------------
+
+def test_bisection_brackets_the_threshold_within_the_study_resolution():
+    found = searches()
+    latch = Latch(true_fc=5.3)
+    bench.bisect(found, 1.30, latch)
+    [search] = found
+    assert search.low * 1e15 < 5.3 <= search.high * 1e15
+    assert search.high / search.low <= (1000 / 0.05) ** (1 / 2 ** 13) * (1 + 1e-9)
+    assert latch.charges[0] == pytest.approx(0.05) and len(latch.charges) == 14
+
+
+def test_threshold_above_the_last_halving_needs_the_upper_end():
+    found, latch = searches(), Latch(true_fc=999.9)
+    bench.bisect(found, 1.30, latch)
+    assert latch.charges[-1] == pytest.approx(1000.0) and len(latch.charges) == 15
+    assert found[0].high == pytest.approx(1000e-15)
+
+
+@pytest.mark.parametrize("latch, message", [
+    (Latch(true_fc=1200.0), "no upset up to 1000 fC"),
+    (Latch(true_fc=0.01), "upset at 0.05 fC"),
+    (Latch(delivered_share=1.006), "delivered"),
+    (Latch(delivered_share=0.994), "delivered"),
+    (Latch(settles=False), "unsettled"),
+])
+def test_bisection_without_a_value_stops_the_bench(latch, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.bisect(searches(), 1.30, latch)
+
+
+def test_delivery_within_half_a_percent_is_taken():
+    found = searches()
+    bench.bisect(found, 1.30, Latch(delivered_share=1.004))
+    assert found[0].low * 1e15 < 5.3 <= found[0].high * 1e15
+
+
+def test_points_with_unequal_thresholds_keep_their_own_brackets_in_either_order():
+    class Two(Latch):
+        def __call__(self, runs, stop):
+            found = {}
+            for run in runs:
+                self.true_fc = 5.0 if run.name.startswith("p0") else 9.0
+                found.update(Latch.__call__(self, [run], stop))
+            return found
+    found = searches(2)
+    bench.bisect(found, 1.30, Two())
+    assert found[0].low * 1e15 < 5.0 <= found[0].high * 1e15
+    assert found[1].low * 1e15 < 9.0 <= found[1].high * 1e15
+
+
+# ----------------------------------------------------------------------------
+# Model evaluation
+# ----------------------------------------------------------------------------
+
+def test_model_value_against_a_hand_calculation(tmp_path):
+    _, models = write_files(tmp_path)
+    _, [entry] = bench.read_models(models)
+    # 1.30 V lies 0.02 / 0.52 up from 1.28 V, 29.49 ps 24.49 / 45 up from 5 ps:
+    # 7 - 2 * (1 - 0.02 / 0.52) + 0.4 * (1 - 0.02 / 0.52) * 24.49 / 45
+    share = 0.02 / 0.52
+    hand  = 7 - 2 * (1 - share) + 0.4 * (1 - share) * 24.49 / 45
+    point = {"drive": 1, "load": 12.66, "vdd": 1.30, "temp": -35.0, "tau_f": 29.49}
+    assert bench.model_value(entry, point) == pytest.approx(hand, abs=1e-12)
+
+
+@pytest.mark.parametrize("name, value", [("vdd", 1.279999), ("tau_f", 50.0001), ("drive", 8)])
+def test_point_outside_a_range_stops_the_bench(tmp_path, name, value):
+    _, models = write_files(tmp_path)
+    _, [entry] = bench.read_models(models)
+    point = {"drive": 1, "load": 12.66, "vdd": 1.30, "temp": -35.0, "tau_f": 29.49, name: value}
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.model_value(entry, point)
+
+
+@pytest.mark.parametrize("change", [
+    lambda entry: entry.pop("q_nominal_fc"),
+    lambda entry: entry.update(q_nominal_fc="7"),
+    lambda entry: entry["terms"][0].update(parameters=["width"]),
+    lambda entry: entry["ranges"].pop("temp"),
+])
+def test_garbled_model_file_stops_the_bench(tmp_path, change):
+    entry = json.loads(json.dumps(ENTRY))
+    change(entry)
+    _, models = write_files(tmp_path, entries=[entry])
+    with pytest.raises(bench.BenchError, match="cannot be read|not a finite number"):
+        bench.read_models(models)
+
+
+def test_missing_model_file_stops_the_bench(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot be read"):
+        bench.read_models(tmp_path / "none.json")
+
+
+# ----------------------------------------------------------------------------
+# Rows, figures and the script
+# ----------------------------------------------------------------------------
+
+def test_bench_rows_of_written_nodes_only_each_form_counted(tmp_path):
+    seed_two = dict(ROW, design="held-out")
+    other    = dict(ROW, role="slave.qb", net="a_1059_315", partner_net="a_891_413")
+    table, models = write_files(tmp_path, rows=[ROW, seed_two, other])
+    (tmp_path / "single").mkdir()
+    _, single = write_files(tmp_path / "single", entries=[], form="single")
+    figures, lines = bench.run_bench(table, [single, models], cell(), CORNER, Latch(true_fc=5.3))
+    assert len(figures["single"]) == 0 and len(figures["pairs"]) == 1
+    [line] = lines
+    expected = 7 - 2 * (1 - 0.02 / 0.52) + 0.4 * (1 - 0.02 / 0.52) * 24.49 / 45
+    assert float(line["q_model_fc"]) == pytest.approx(expected, rel=1e-5)
+    assert figures["pairs"][0] == pytest.approx(abs(expected - float(line["q_direct_fc"])) /
+                                                max(0.05 * float(line["q_direct_fc"]), 0.2), rel=1e-3)
+
+
+def test_row_that_cannot_be_replayed_stops_the_bench(tmp_path):
+    table, models = write_files(tmp_path, rows=[dict(ROW, vector="CLK=0")])
+    with pytest.raises(bench.BenchError, match="undriven"):
+        bench.run_bench(table, [models], cell(), CORNER, Latch())
+
+
+def signoff_environment(tmp_path, header=".temp -35\n", netlist=SUBCKT):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(netlist)
+    return dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path / "run"),
+                SIGNOFF_VDD="1.3", SIGNOFF_TEMP="-35", SIGNOFF_PROCESS="tt", SIGNOFF_CORNER="tt_n35C_1v30")
+
+
+def test_script_without_the_signoff_environment_exits_non_zero(tmp_path):
+    table, models = write_files(tmp_path)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(SCRIPT), "--cell", CELL, "--table", str(table), "--model",
+                             str(models)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 2 and "SIGNOFF_" in result.stderr
+
+
+@pytest.mark.ngspice
+def test_bench_row_measured_afresh_gives_the_committed_qcrit(tmp_path, kit):
+    """The first bench row of dfxtp_1 slave.q (stored 1) at tt_n35C_1v30, bisected by the script on the
+    kit's models and the extracted netlist; the direct value must equal the committed row within the bracket.
+    The header carries the tt section's own lines, as signoff's does, since the .lib line takes 10 s a run."""
+    from siqra.kit import section_text
+    netlist = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    if shutil.which("ngspice") is None or not netlist.is_file():
+        pytest.fail("ngspice or the extracted dfxtp_1 netlist is missing")
+    library = kit.model_library
+    with open(ROOT / "results" / "model_heldout.csv", newline="") as handle:
+        row = next(one for one in csv.DictReader(handle) if (one["cell"], one["role"], one["state"], one["design"])
+                   == (CELL, "slave.q", "1", "bench tt_n35C_1v30"))
+    table, models = write_files(tmp_path, rows=[row], entries=[ENTRY])
+    header = section_text(library, "tt", str(library.parent)) + "\n.temp -35\n"
+    environment = signoff_environment(tmp_path, header=header, netlist=netlist.read_text())
+    result = subprocess.run([sys.executable, str(SCRIPT), "--cell", CELL, "--table", str(table), "--model",
+                             str(models)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "model_rows_pairs = 1" in result.stdout
+    with open(tmp_path / "run" / "heldout.csv", newline="") as handle:
+        [line] = list(csv.DictReader(handle))
+    low, high = float(line["q_low_fc"]), float(line["q_high_fc"])
+    assert low <= float(row["qcrit_fc"]) * 1.0006 and float(row["qcrit_fc"]) / 1.0006 <= high
+    assert math.isclose(float(line["q_direct_fc"]), float(row["qcrit_fc"]), rel_tol=2e-3)
