@@ -13,13 +13,14 @@ SWEEP_FILES   := qcrit_sweep.csv sweep_no_value.csv
 SWEEP_DERIVED := ratio_sweep.csv matching_fall_time.csv sweep_summary.csv
 MODEL_FILES   := model_training.csv model_heldout.csv model_no_value.csv
 MODEL_DERIVED := model_one_at_a_time.csv
+FIT_FILES     := model_single.json model_pairs.json model_miss_single.csv model_miss_pairs.csv
 REPORTS       := build/reports/sc
 SWEEP_REPORTS := build/reports/sweep
 MODEL_REPORTS := build/reports/model
 MODEL_RUN     ?= the committed results/model_training.csv
 
 .PHONY: setup netlists study de-table sizing derive sc-table sc-reports hashes sc-sample sweep sweep-reports \
-        sweep-sample nodes model-runs model-reports model-sample test
+        sweep-sample nodes model-runs model-reports model-sample model model-check test
 
 # set-up
 setup:
@@ -105,16 +106,31 @@ model-runs: setup $(STAMP)
 	$(PYTHON) -m siqra pending --study results --method model
 	$(MAKE) model-reports
 	cp $(addprefix $(MODEL_REPORTS)/,$(MODEL_DERIVED)) results/
+	$(MAKE) model
 
 # one-at-a-time tables and plots of the committed model tables, without ngspice
 model-reports: setup
 	$(PYTHON) -m siqra model-reports --results results --out $(MODEL_REPORTS) --run "$(MODEL_RUN)"
 
-# model runs of the dfxtp family's slave.q (stored 1), held to the committed tables
+# model runs of the dfxtp family's slave.q (stored 1), held to the committed tables, and fitted afresh
 model-sample: setup $(STAMP)
 	$(PYTHON) -m siqra --workers $(WORKERS) model-runs --scope sample
 	$(PYTHON) -m siqra compare --table model --sample build/model/sample --results results
 	$(PYTHON) -m siqra pending --study results --method model
+	$(PYTHON) -m siqra model --results build/model/sample --out build/model/sample/fit --hold results \
+	    --run "the CI sample in build/model/sample"
+
+# both forms of the superposition model fitted on the committed tables, without ngspice, committed in results/
+model: setup
+	$(PYTHON) -m siqra model --results results --out $(MODEL_REPORTS) --run "$(MODEL_RUN)"
+	cp $(addprefix $(MODEL_REPORTS)/,$(FIT_FILES)) results/
+	$(PYTHON) -m siqra pending --study results --method fit
+
+# model files and miss lists made again into build/, the held-out gate on the committed files, the pending check
+model-check: setup
+	$(PYTHON) -m siqra model --results results --out $(MODEL_REPORTS) --run "$(MODEL_RUN)"
+	$(PYTHON) -m siqra model-gate --results results
+	$(PYTHON) -m siqra pending --study results --method fit
 
 # tests
 test: setup $(STAMP)
