@@ -38,7 +38,11 @@ review document.
        had no netlist.
      - high
      - Points at the corner's supply and temperature; the bench names dfxtp_1, _2 and _4.
-     - Not built yet: ``siqra:model-bench``.
+     - The ``heldout_dfxtp_N`` benches of ``signoff/model.toml`` at ``tt_n35C_1v30`` and
+       ``tt_120C_1v78``: six bench points a drive and corner, each measured afresh on signoff's
+       netlist of that drive (section 9, finding 4.7). The sample node is on both miss lists, so
+       the bench checks the one dfxtp node state that a form writes; ``siqra:model-bench`` stands
+       for the sample node.
    * - 1.3
      - Only the two sample cells were extracted, so the full study and the drive axis had no
        netlist.
@@ -115,8 +119,9 @@ review document.
      - high
      - Both the one-parameter form and a form with three pair terms, each with its own miss list;
        held-out corners at tt_n35C_1v30 and tt_120C_1v75.
-     - Not built yet: ``siqra:superposition-single``, ``siqra:superposition-pairs``,
-       ``siqra:model-bench``.
+     - ``results/model_single.json`` and ``results/model_pairs.json`` with their miss lists
+       (section 9, findings 4.8 and P.23); the held-out gate ``python -m siqra model-gate`` in
+       ``.ci/run``; corners ``tt_n35C_1v30`` and ``tt_120C_1v78`` (finding 3.7).
 
 3. Findings from this project's runs
 ====================================
@@ -440,13 +445,17 @@ sample and on the whole grid.
      - medium
      - tau_f knots at 5, 10, 20 and 50 ps; a model at or below zero on its knot grid is rejected
        for that node; a marked nominal row keeps its mark in the model entry.
-     - Not built yet: ``siqra:superposition-pairs``.
+     - ``test_fit.py::test_model_that_reaches_zero_at_one_knot_grid_point_is_rejected`` and
+       ``::test_model_just_above_zero_on_its_knot_grid_is_kept``; ``::test_nominal_mark_is_kept_in_the_entry``.
+       In the fit of section 9, 15 node states are rejected on their knot grid (finding 4.11).
    * - 3.7
      - tt_120C_1v75 lies 1.9% of the supply range from a training supply, and one row floor for
        model_rows could never be met or pass at zero.
      - low
      - Corner tt_120C_1v78; model_rows held per cell to the points drawn for it.
-     - Not built yet: ``siqra:model-bench``.
+     - ``signoff/model.toml``: model_rows of each form held to six points for each node state
+       that the form writes in the dfxtp family, at each corner and drive;
+       ``test_fit.py::test_model_toml_asks_six_bench_points_a_corner_for_each_written_node_of_the_bench_family``.
    * - 3.8
      - The state set by ``.ic`` leaves the stack node a_1017_47 of dfxtp_1 at its leakage
        equilibrium, while a clocked write 1.7 ns before the strike leaves it lower, and slave.q
@@ -684,16 +693,16 @@ signoff/sweep.toml`` at 0a1a006 on two cores.
        bisection at each of the 30 matching fall times, which gave the switched-capacitor Qcrit
        within -8.6% to +5.9%, inside the 10% of architecture section 4.4.
 
-9. Data of the superposition model
-==================================
+9. Superposition model: data and fit
+====================================
 
-The findings of the review of the plan's revision for steps 4 to 7 that bear on the model's
-training and held-out data are given in the following table, numbered as in section 4 of the
-design review document, followed by the findings of this step's own runs. The model run named
-below is ``python -m siqra --workers 6 model-runs --scope full`` of 2026-12-21, whose deck hashes
-equal the decks that 5e60014 renders; its tables are ``results/model_training.csv`` and
-``results/model_heldout.csv``. The fit, the model files and the held-out gate follow in the next
-step, and the rows that name them stand on ``signoff/pending`` until then.
+The findings of the review of the plan's revision for steps 4 to 7 that bear on the model are
+given in the following table, numbered as in section 4 of the design review document, followed by
+the findings of the project's own runs. The model run named below is
+``python -m siqra --workers 6 model-runs --scope full`` of 2026-12-21, whose deck hashes equal the
+decks that 5e60014 renders; its tables are ``results/model_training.csv`` and
+``results/model_heldout.csv``. The fit named below is ``make model`` of 2026-12-21 at 8c32e8b,
+which wrote the committed model files and miss lists from those tables.
 
 .. list-table::
    :header-rows: 1
@@ -715,7 +724,9 @@ step, and the rows that name them stand on ``signoff/pending`` until then.
      - ``test_design.py::test_pair_grids_cover_every_pair_of_knots``; the model run wrote every
        pair point of every node state but two: dfrtp_1 master.q (stored 1) at 1.80 V, 125 C and
        5 ps, a knot of both temperature pairs, and the same at 85 C, both listed (finding P.19).
-       The rank check is part of ``siqra:superposition-pairs``.
+       The rank check: ``test_fit.py::test_rank_deficient_training_set_stops_with_the_node_and_form``
+       and ``::test_pair_knot_that_no_training_row_reaches_stops_the_pair_fit``; the fit set every
+       free value of both forms of all 40 node states, dfrtp master.q (stored 1) included.
    * - 4.7
      - A node written because its 12 seed-2 points pass could miss at a seed-3 point of the
        held-out bench, and the gate, which may not stand on the pending list, would then fail
@@ -727,7 +738,10 @@ step, and the rows that name them stand on ``signoff/pending`` until then.
      - ``test_design.py::test_bench_points_sit_at_their_corners_six_a_drive`` and
        ``::test_held_out_points_lie_clear_of_every_training_value``; ``model_heldout.csv``
        holds all 288 bench rows of the eight dfxtp node states with a value, and the hash check
-       holds each point to its set.
+       holds each point to its set. The fit judged every dfxtp node state on its 48 held-out
+       rows, the 36 bench rows among them; the bench of ``signoff/model.toml`` gave a worst
+       ratio of 0.335 for dfxtp master.qb (stored 1) in the pair form, against 0.336 at the same
+       point from the committed table (``signoff run signoff/model.toml`` in the CI run at 400894b).
    * - 4.8
      - A sum of one-parameter terms misses the interaction of VDD with tau_f even on a weak node.
      - medium
@@ -736,7 +750,27 @@ step, and the rows that name them stand on ``signoff/pending`` until then.
      - The data of the miss: in ``model_training.csv``, dfxtp_1 slave.q (stored 1) needs
        7.101 fC at the nominal point, 4.905 fC at 1.28 V, 8.817 fC at 50 ps and 5.522 fC at
        1.28 V and 50 ps together, where the one-parameter sum gives 4.905 + 8.817 - 7.101 =
-       6.621 fC, 19.9% high. The fit's miss list shows it in the next step.
+       6.621 fC, 19.9% high. The fit: the one-parameter form misses 39 of the 40 node states and
+       writes only edfxtp slave.qb (stored 1), worst ratio 0.849. All 22 node states whose nominal
+       row lies within the rails have their worst held-out point at VDD below 1.45 V and tau_f
+       above 25 ps; dfxtp slave.q (stored 1) misses by 0.999 fC, 3.52 times the limit,
+       at dfxtp_4, 1.300 V, -35 C, 48.41 ps (``results/model_miss_single.csv``). The pair form
+       cuts that error to 0.410 fC, 1.44 times the limit, at the same point, and misses too
+       (finding P.23). ``test_model_replay.py::test_worst_error_of_a_miss_stands_on_a_replay_of_its_point``
+       plays that held-out row back at 0.98 and 1.02 of its Qcrit.
+   * - 4.11
+     - On the strong-driver nodes, whose Qcrit falls from hundreds of fC at 5 ps to tens at
+       20 ps, the pair form misses by many times the limit between 5 ps and 20 ps.
+     - low
+     - None; such nodes are marked beyond the rails at short fall times and are expected on the
+       miss lists of both forms with their measured error.
+     - The fit: of the 18 node states whose nominal row is marked beyond a rail, the pair form
+       writes one (edfxtp master.q, stored 0, worst ratio 0.783) and the one-parameter form none.
+       The ten marked NMOS-drain states miss both forms, in the pair form by 1.20 fC (dfrtp
+       slave.qb) to 174.6 fC (dfxtp slave.qb), and 14 of the 80 fits give zero or less on their
+       knot grid, all on marked NMOS-drain states (dfxtp slave.qb stored 1 in
+       the pair form: -162.7 fC at drive 4, 50 fF, 1.35 V, -40 C, 50 ps; worst held-out error
+       174.6 fC, 137 times the limit). Each stands on ``signoff/pending`` with its error.
    * - P.19
      - The bisection of dfrtp_1 master.q (stored 1) at 1.80 V and 5 ps stopped its transient at
        0.100 ns, the strike's start, at step 4 (538.5 fC) at 85 C and at 125 C. The same node
@@ -788,3 +822,31 @@ step, and the rows that name them stand on ``signoff/pending`` until then.
      - ``test_model_data.py``: each column garbled, each bound just past and just inside;
        ``test_hashes.py``: a garbled bracket, another hold vector, and a supply-table listing of a
        model row's deck; a missing one-at-a-time point, and a listed one.
+   * - P.23
+     - The pair form misses 12 of the 22 node states whose nominal row lies within the rails.
+       Their failing held-out points gather where drive, supply and fall time are all away from
+       nominal: of the 29 failing points of those 12 states, 24 have drive 2 or 4 with VDD below
+       1.45 V and tau_f above 25 ps. No term of either form couples drive with VDD or tau_f; on
+       dfxtp slave.q (stored 1) the pair form gives 6.088 fC at dfxtp_4, 43.17 fF, 1.300 V,
+       -35 C, 48.41 ps, where the direct run needs 5.678 fC.
+     - medium
+     - None in this step, since the forms are the specification's. Every such node state stands
+       on its form's miss list and on ``signoff/pending`` with its worst error. A drive term
+       paired with VDD and with tau_f would need pair grids on the drive axis, which the
+       training design lacks.
+     - The fit; ``results/model_miss_pairs.csv``; the plots ``model_heldout_FAMILY.png`` of
+       ``make model`` (``doc/figures/model_heldout_dfxtp.png``).
+   * - P.24
+     - The sample node of the model, dfxtp slave.q (stored 1), is missed by both forms, so the
+       held-out bench of ``signoff/model.toml`` would have no entry of it to check.
+     - medium
+     - The bench checks every node state of the dfxtp family that a committed model file writes,
+       which holds the sample node whenever a form writes it; today that is master.qb (stored 1)
+       of the pair form, at 36 points. ``siqra:model-bench`` stands on the list while both forms
+       miss the sample node, and ``python -m siqra pending --method fit`` fails when it stands
+       otherwise. ``make model-sample`` still fits the sample afresh and holds each form's miss
+       row of it equal to the committed one.
+     - ``signoff run signoff/model.toml`` in ``.ci/run``;
+       ``test_fit.py::test_bench_row_stands_exactly_while_both_forms_miss_the_sample_node``,
+       ``::test_sample_node_fitted_afresh_equals_its_committed_rows`` and
+       ``::test_sample_node_held_to_a_miss_list_that_differs_fails``.

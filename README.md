@@ -1,6 +1,6 @@
 # Siqra
 
-Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. A sweep of the double-exponential strike's fall time from 5 ps to 50 ps at 1.80, 1.56 and 1.28 V gives the ratio against tau_f and the fall time at which the two methods agree. The data of the third method, the superposition model, are the double-exponential Qcrit of every storage node of the six families over drive, load, VDD, temperature and tau_f, at 2824 training and held-out points; the fit itself follows in the next release step. The sign-off plays every written row of the supply table, the switched-capacitor table and the sweep back in ngspice.
+Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. A sweep of the double-exponential strike's fall time from 5 ps to 50 ps at 1.80, 1.56 and 1.28 V gives the ratio against tau_f and the fall time at which the two methods agree. The third method, the superposition model after eq. (1) of the SET-generation paper, is fitted in two forms on the double-exponential Qcrit of every storage node of the six families over drive, load, VDD, temperature and tau_f (2054 training rows) and judged on 768 held-out rows: a node state is written to a form's model file only where every held-out point lies within 5% or 0.2 fC, and the others stand on the miss lists with their measured error. The sign-off plays every written row of the supply table, the switched-capacitor table and the sweep back in ngspice, and the model files against direct bisections at two held-out corners.
 
 ## 1. Set-up
 
@@ -13,7 +13,7 @@ Each command installs ngspice and Magic with apt-get when they are missing, crea
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run` on `signoff/qcrit.toml`, `signoff/sample.toml`, `signoff/sc.toml` and `signoff/sweep.toml` plays every written row back |
+| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run` on `signoff/qcrit.toml`, `signoff/sample.toml`, `signoff/sc.toml`, `signoff/sweep.toml` and `signoff/model.toml` plays every written row and model file back |
 | ngspice | every measurement and every replay |
 | Magic | extraction, run by `signoff extract` |
 | the sky130A kit under `$PDK_ROOT` | device models, layouts and the Liberty headers of the supply grid |
@@ -39,16 +39,19 @@ The commands below run from the repository's root.
 | `make sweep-reports` | from the committed sweep and switched-capacitor tables, without ngspice, into `build/reports/sweep/`: `ratio_sweep.csv`, `matching_fall_time.csv`, `sweep_summary.csv`, and for each cell and supply `ratio_tau_f_CELL_SUPPLY.png` and `qcrit_tau_f_CELL_SUPPLY.png` |
 | `make sweep-sample` | the sweep points of dfxtp_1 at 20 ps and 1.28 V (8 bisections) into `build/sweep/sample/`, each held equal to the committed sweep row with the same keys (`python -m siqra compare --table sweep`) |
 | `make nodes` | the node search of all 16 cells, with each drive variant's roles matched to its family's study cell, into `build/reports/nodes.md` |
-| `make model-runs` | the training and held-out runs of the model (2824 bisections) into `build/model/full/`, copied into `results/` with the pending check of the points without a value, then `make model-reports`, whose `model_one_at_a_time.csv` is copied into `results/` |
+| `make model-runs` | the training and held-out runs of the model (2824 bisections) into `build/model/full/`, copied into `results/` with the pending check of the points without a value, then `make model-reports`, whose `model_one_at_a_time.csv` is copied into `results/`, and `make model` |
 | `make model-reports` | from the committed model tables, without ngspice, into `build/reports/model/`: `model_one_at_a_time.csv`, the tables of section 4.9 (`one_at_a_time.md`) and one `qcrit_temp_load_FAMILY.png` a family |
-| `make model-sample` | the training and held-out points of the dfxtp family's slave.q stored 1 (100 bisections over the three drives) into `build/model/sample/`, each held equal to the committed row with the same keys (`python -m siqra compare --table model`) |
-| `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, `make sweep`, `make model-runs`, then the node report `results/nodes.md` |
+| `make model-sample` | the training and held-out points of the dfxtp family's slave.q stored 1 (100 bisections over the three drives) into `build/model/sample/`, each held equal to the committed row with the same keys (`python -m siqra compare --table model`), then both forms fitted afresh on them and held equal to the committed entry or miss row (`python -m siqra model --hold results`) |
+| `make model` | both forms of the superposition model fitted on the committed training table and judged on the held-out table, without ngspice, into `build/reports/model/`: the two model files and two miss lists, copied into `results/`, `model_fit.md` (the tables of section 4.10) and one `model_heldout_FAMILY.png` a family; then the pending check of the misses |
+| `make model-check` | the model files and miss lists made again into `build/reports/model/`, the held-out gate on the committed files (`python -m siqra model-gate`) and the pending check of the misses; CI runs it, and `signoff/model.toml` holds the made files equal to the committed ones |
+| `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, `make sweep`, `make model-runs` (with `make model`), then the node report `results/nodes.md` |
 | `.venv/bin/python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.28` | one bisection, with its bracket and the struck node's extreme voltage |
 | `.venv/bin/python -m siqra study --cells dfxtp_1` | the table of some cells only (the fault builds use it) |
 | `.venv/bin/python -m siqra inject --cells dfxtp_1` | the switched-capacitor table of some sample cells only (the sampling fault's build uses it) |
 | `.venv/bin/python -m siqra ratios` | pairs `build/study/sample/qcrit_sc.csv` (or `--sc-table`) with the double-exponential table over the study folder's node list, prints the histograms and the summary, and writes the reports (`--out`) |
 | `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it (`--study build/study/sample --method sc` for the switched-capacitor sample) |
-| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the node report of all 16 cells, the model sample, the model reports, `signoff run` on the four configurations, the pending list |
+| `.venv/bin/python -m siqra model-gate` | every entry of the committed model files at every held-out row of its node, without ngspice; fails naming the node when a point lies past the limit |
+| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the node report of all 16 cells, the model sample with its fit, the model reports, the model files made again with the held-out gate, `signoff run` on the five configurations, the pending list |
 
 `--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about 140 minutes and `make sizing` about 83 minutes from an empty cache (section 7.2). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
@@ -99,6 +102,16 @@ The data of the superposition model follow architecture sections 2.3, 5.1 and 5.
     - *Points.* A point asked for by several designs is run once and carries every design's name. Each family draws its points afresh with these seeds, so every node state of a family shares them, and the five families with three drives draw the same Latin-hypercube and held-out points: 52 training and 12 held-out points a node state (49 and 12 for edfxtp), and 36 more held-out points for dfxtp, 2824 in all.
 22. **Model runs.** Every point is one bisection of items 4 to 8 with the supply table's deck, the load on the data output, `.temp` and tau_f set by the point. A point of the supply table or of the fall-time sweep is the same deck and comes from the cache. `results/model_training.csv` and `results/model_heldout.csv` hold the rows with the family, drive and design in front of the supply table's columns, VDD in volts to the millivolt. A point without a value is listed in `results/model_no_value.csv` with its set and reason and stands on `signoff/pending` as `siqra:model:CELL/ROLE/STRIKE/SUPPLY/TEMPC/LOADff/TAUps`.
 23. **Checks of the model tables.** `python -m siqra hashes` renders the deck of every row again and holds it to its hash; every point of the design must stand in the table of its set or in the list without a value, and in no other; net, loop, strike and design must equal the node search's and the design's; and a row whose deck is also a row of the supply table or the sweep must give the same Qcrit, bracket, delivered charge, extreme voltage and mark. `make model-sample` rebuilds the 100 points of dfxtp slave.q stored 1 and holds each row equal to the committed row with the same keys.
+
+The superposition model follows architecture sections 5.1 to 5.3, after eq. (1) of the SET-generation paper.
+
+24. **Forms.** For each family, node role and stored state (40 node states), Qcrit = Q_nominal plus a sum of terms, in two forms:
+    - *One-parameter form* (`single`): one term a parameter, piecewise linear on that parameter's training values (drive 1, 2, 4; load 1, 5, 20, 50 fF; the nine supplies; -40, 25, 85, 125 C; tau_f 5, 10, 20, 35, 50 ps) and zero at its nominal value. edfxtp, whose family has one drive, has no drive term.
+    - *Pair form* (`pairs`): the same sum with three bilinear terms, VDD with tau_f, VDD with temperature and temperature with tau_f, on the knots of the pair grids (VDD 1.28, 1.56, 1.80 V; temperature -40, 25, 125 C; tau_f 5, 10, 20, 50 ps), each zero where either coordinate is nominal.
+25. **Fit.** Q_nominal and every free value of every term are fitted together by least squares on the node's rows of `results/model_training.csv` alone (52 rows, 49 for edfxtp, 50 for dfrtp master.q stored 1, whose two listed points are missing). The solver is a Householder QR in plain Python floats, so the same table gives the same bits on any machine; values are written to 0.1 aC (four decimals of a fC) and every later step uses the written values. A column that the training rows do not set apart from the columns before it makes the matrix rank-deficient, and the fit stops with the node, the form and the knot of that column.
+26. **Rejection and judgement.** A fitted model is evaluated at every point of its knot grid (every knot of every parameter, 2160 points with a drive term), and one that gives zero or less at any of them is rejected. It is then evaluated at every held-out row of its node in `results/model_heldout.csv`, the bench's seed-3 points of the dfxtp family included, and the error ratio is |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). A node state is written to its form's model file when it is not rejected and its worst ratio is at most 1; otherwise it goes to its form's miss list with its worst error in fC, the ratio, the point and the reason, and stands on `signoff/pending` as `siqra:model-single:FAMILY/ROLE/STRIKE` or `siqra:model-pairs:FAMILY/ROLE/STRIKE` with that reason. The worst point is the one of greatest ratio; of equal ratios, the first in the table.
+27. **Files.** `python -m siqra model` (`make model`) writes, without ngspice, `results/model_single.json` and `results/model_pairs.json` (one entry a node state: family, role, state, strike type, form, nominal point, whether the nominal row is marked beyond a rail, the range of every parameter, Q_nominal, the knots and values of every term, the training rows used, the held-out points and the worst ratio) and `results/model_miss_single.csv` and `results/model_miss_pairs.csv`. Each file names the command that generated it. Evaluation outside a parameter's range is an error, not an extrapolation.
+28. **Checks.** `python -m siqra model-gate` evaluates every entry of both committed model files at every held-out row of its node and fails, naming the node, when one point lies past the limit; it is an accuracy gate and never stands on `signoff/pending`. `python -m siqra pending --method fit --study results` holds the list to both miss lists, and holds `siqra:model-bench` on it exactly while both forms miss the sample node. `make model-sample` fits the rebuilt rows of dfxtp slave.q stored 1 afresh (`--hold results`) and holds each form's entry or miss row equal to the committed one.
 
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
 
@@ -379,12 +392,102 @@ The figures below give, for each family, Qcrit of every node state against tempe
 
 ![Qcrit against temperature and load, dlclkp](doc/figures/qcrit_temp_load_dlclkp.png)
 
-Two held-out rows were played back by the replay script run directly, outside signoff (`tests/test_model_replay.py`, run on 2026-12-21 at 5e60014), each at 0.98 and 1.02 of its Qcrit in ngspice runs of their own, with the kit's `.lib` and the row's `.temp` in the header. The results are given in the following table. No held-out point lies at -40 C, since the 2% exclusion keeps every point 3.3 C from it, so the coldest held-out rows, the bench's points at -35 C, stand in for it.
+Two held-out rows were played back by the replay script run directly, outside signoff (`tests/test_model_replay.py`, run on 2026-12-21 at 5e60014), each at 0.98 and 1.02 of its Qcrit in ngspice runs of their own, with the kit's `.lib` and the row's `.temp` in the header. The results are given in the following table. Since 59f86e3 the test writes the lines of the kit's tt section into the header instead, as signoff's header has them, because the `.lib` line takes about 10 s a run; at 400894b both rows gave the same verdicts. No held-out point lies at -40 C, since the 2% exclusion keeps every point 3.3 C from it, so the coldest held-out rows, the bench's points at -35 C, stand in for it.
 
 | row | Qcrit | at 0.98 | at 1.02 |
 |---|---|---|---|
 | dfxtp_1 slave.q stored 1, bench `tt_n35C_1v30`: 1.300 V, -35 C, 12.66 fF, 29.49 ps | 5.300 fC | held (5.195 fC delivered, settled by 4 ns) | upset (5.407 fC delivered) |
 | dlxtn_4 latch.q stored 1 (net a_561_413), seed 2: 1.309 V, -26 C, 47.44 fF, 42.6 ps | 5.782 fC | held (5.667 fC delivered, settled by 4 ns) | upset (5.898 fC delivered) |
+
+### 4.10 Superposition model
+
+The model files and miss lists in `results/` were made by `make model` on 2026-12-21 at commit 8c32e8b from the committed training and held-out tables of section 4.9, in 3.4 s and without ngspice; the tables below are its `model_fit.md`. CI makes the four files again and holds them equal to the committed ones. The node states that each form writes and misses are given for each family in the following table.
+
+| family | node states | one-parameter: written | missed | pair: written | missed |
+|---|---|---|---|---|---|
+| dfxtp | 8 | 0 | 8 | 1 | 7 |
+| dfrtp | 8 | 0 | 8 | 1 | 7 |
+| dlxtn | 4 | 0 | 4 | 0 | 4 |
+| sdfxtp | 8 | 0 | 8 | 2 | 6 |
+| edfxtp | 8 | 1 | 7 | 6 | 2 |
+| dlclkp | 4 | 0 | 4 | 1 | 3 |
+
+The pair form writes 11 of the 40 node states and the one-parameter form one (edfxtp slave.qb stored 1). The other 29 and 39 node states stand on the miss lists and on `signoff/pending` with their worst error. The worst held-out error ratio of every node state in both forms, with its error and the point where the pair form does worst, is given in the following table.
+
+| family | node (stored) | one-parameter: ratio | error (fC) | pair: ratio | error (fC) | worst pair point |
+|---|---|---|---|---|---|---|
+| dfxtp | master.q (0) | 3.81* | 3.71 | 3.77* | 3.73 | dfxtp_1 33.9 fF 1.780 V 120 C 7.88 ps |
+| dfxtp | master.q (1) | 73.1* | 63.1 | 41.8* | 43.8 | dfxtp_4 33.82 fF 1.582 V -13.9 C 24.38 ps |
+| dfxtp | master.qb (0) | 3.46* | 1.47 | 1.18* | 0.499 | dfxtp_4 43.17 fF 1.300 V -35 C 48.41 ps |
+| dfxtp | master.qb (1) | 2.42* | 0.668 | 0.336 | 0.0928 | dfxtp_4 43.17 fF 1.300 V -35 C 48.41 ps |
+| dfxtp | slave.q (0) | 4.78* | 2.10 | 2.44* | 1.07 | dfxtp_4 43.17 fF 1.300 V -35 C 48.41 ps |
+| dfxtp | slave.q (1) | 3.52* | 0.999 | 1.44* | 0.410 | dfxtp_4 43.17 fF 1.300 V -35 C 48.41 ps |
+| dfxtp | slave.qb (0) | 2.25* | 2.72 | 2.95* | 1.96 | dfxtp_1 32.31 fF 1.300 V -35 C 11.78 ps |
+| dfxtp | slave.qb (1) | 93.3* | 119 | 137* | 175 | dfxtp_4 43.17 fF 1.300 V -35 C 48.41 ps |
+| dfrtp | master.q (0) | 13.1* | 14.9 | 6.18* | 8.60 | dfrtp_1 7.7 fF 1.545 V 71.3 C 13.18 ps |
+| dfrtp | master.q (1) | 68.5* | 65.3 | 18.0* | 77.6 | dfrtp_1 7.7 fF 1.545 V 71.3 C 13.18 ps |
+| dfrtp | master.qb (0) | 2.87* | 1.04 | 1.01* | 0.367 | dfrtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| dfrtp | master.qb (1) | 1.95* | 0.578 | 0.274 | 0.0814 | dfrtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| dfrtp | slave.q (0) | 5.37* | 2.50 | 3.09* | 1.43 | dfrtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| dfrtp | slave.q (1) | 3.79* | 1.10 | 1.75* | 0.506 | dfrtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| dfrtp | slave.qb (0) | 3.70* | 3.09 | 1.93* | 1.61 | dfrtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| dfrtp | slave.qb (1) | 1.46* | 1.22 | 2.17* | 1.20 | dfrtp_1 45.49 fF 1.419 V 110.4 C 18.93 ps |
+| dlxtn | latch.q (0) | 4.55* | 1.97 | 2.01* | 0.869 | dlxtn_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| dlxtn | latch.q (1) | 3.12* | 0.901 | 1.29* | 0.373 | dlxtn_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| dlxtn | latch.qb (0) | 2.17* | 4.41 | 2.18* | 1.76 | dlxtn_1 45.49 fF 1.419 V 110.4 C 18.93 ps |
+| dlxtn | latch.qb (1) | 87.9* | 112 | 120* | 153 | dlxtn_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| sdfxtp | master.q (0) | 3.84* | 3.74 | 1.66* | 1.58 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| sdfxtp | master.q (1) | 73.0* | 89.3 | 30.3* | 31.7 | sdfxtp_4 33.82 fF 1.582 V -13.9 C 24.38 ps |
+| sdfxtp | master.qb (0) | 3.51* | 1.42 | 0.955 | 0.386 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| sdfxtp | master.qb (1) | 2.11* | 0.583 | 0.281 | 0.0778 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| sdfxtp | slave.q (0) | 4.75* | 2.02 | 2.17* | 0.922 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| sdfxtp | slave.q (1) | 3.17* | 0.907 | 1.31* | 0.376 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| sdfxtp | slave.qb (0) | 2.40* | 3.26 | 2.08* | 1.67 | sdfxtp_1 45.49 fF 1.419 V 110.4 C 18.93 ps |
+| sdfxtp | slave.qb (1) | 94.1* | 121 | 127* | 163 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| edfxtp | master.q (0) | 1.62* | 2.25 | 0.783 | 0.720 | edfxtp_1 47.44 fF 1.309 V -26 C 42.6 ps |
+| edfxtp | master.q (1) | 18.6* | 13.9 | 6.03* | 8.25 | edfxtp_1 18.34 fF 1.739 V 108.5 C 25.75 ps |
+| edfxtp | master.qb (0) | 2.10* | 0.848 | 0.464 | 0.187 | edfxtp_1 47.44 fF 1.309 V -26 C 42.6 ps |
+| edfxtp | master.qb (1) | 1.19* | 0.322 | 0.143 | 0.0387 | edfxtp_1 47.44 fF 1.309 V -26 C 42.6 ps |
+| edfxtp | slave.q (0) | 1.47* | 1.10 | 0.435 | 0.325 | edfxtp_1 47.44 fF 1.309 V -26 C 42.6 ps |
+| edfxtp | slave.q (1) | 15.2* | 18.1 | 9.13* | 15.8 | edfxtp_1 18.34 fF 1.739 V 108.5 C 25.75 ps |
+| edfxtp | slave.qb (0) | 1.77* | 0.907 | 0.336 | 0.172 | edfxtp_1 47.44 fF 1.309 V -26 C 42.6 ps |
+| edfxtp | slave.qb (1) | 0.849 | 0.301 | 0.133 | 0.0459 | edfxtp_1 2.76 fF 1.294 V 36.7 C 22.1 ps |
+| dlclkp | latch.q (0) | 2.43* | 2.51 | 2.02* | 1.58 | dlclkp_1 45.49 fF 1.419 V 110.4 C 18.93 ps |
+| dlclkp | latch.q (1) | 22.2* | 30.8 | 21.5* | 29.8 | dlclkp_4 18.34 fF 1.780 V -13.4 C 38.93 ps |
+| dlclkp | latch.qb (0) | 3.84* | 1.61 | 1.43* | 0.598 | dlclkp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| dlclkp | latch.qb (1) | 2.12* | 0.585 | 0.461 | 0.127 | dlclkp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+
+A ratio marked * belongs to a node state that the form misses. A model that gives zero or less on its knot grid is missed whatever its ratio. A ratio of 1 is an error of 5% of the direct Qcrit, or 0.2 fC below 4 fC; no held-out Qcrit lies below 4.7 fC, so every point here was judged on its 5%.
+
+The misses fall into two groups.
+
+- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the pair form writes 10, with worst ratios from 0.133 to 0.955; the one-parameter form writes one. The misses of the pair form on the other 12 lie where drive, supply and fall time are all away from nominal: 24 of their 29 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps. Neither form has a term that couples drive with VDD or tau_f (design review, finding P.23). The one-parameter form misses every such node state, each at its worst point below 1.45 V and above 25 ps, the VDD and tau_f interaction of finding 4.8.
+- *Node states marked beyond a rail.* Of the 18 node states whose nominal row is marked, the pair form writes one (edfxtp master.q stored 0) and the one-parameter form none. The ten marked NMOS-drain states miss both forms by up to 174.6 fC (dfxtp slave.qb stored 1, pair form), and 14 of the 80 fits give zero or less on their knot grid, all on those states (finding 4.11). Their double-exponential Qcrit falls by an order of magnitude from 5 ps to 20 ps, which no sum of these terms follows.
+
+So the model stands in for a direct run only on the node states of its files, within 5% over the whole box; for every other node state, `python -m siqra strike` measures the point directly.
+
+The figures below give, for each family, the model over the direct Qcrit at every held-out point in both forms, with the band of the limit (`model_heldout_FAMILY.png` of `make model` at 8c32e8b, copied into `doc/figures/`). Filled markers belong to node states that the form writes, hollow ones to node states that it misses, and points beyond the axis are drawn as triangles at its edge.
+
+![Model against direct Qcrit, dfxtp](doc/figures/model_heldout_dfxtp.png)
+
+![Model against direct Qcrit, dfrtp](doc/figures/model_heldout_dfrtp.png)
+
+![Model against direct Qcrit, dlxtn](doc/figures/model_heldout_dlxtn.png)
+
+![Model against direct Qcrit, sdfxtp](doc/figures/model_heldout_sdfxtp.png)
+
+![Model against direct Qcrit, edfxtp](doc/figures/model_heldout_edfxtp.png)
+
+![Model against direct Qcrit, dlclkp](doc/figures/model_heldout_dlclkp.png)
+
+Two figures that signoff does not play back are checked by a second calculation. The error of the worst point of one node state on each miss list is checked by playing its held-out row back with the replay script run directly (`tests/test_model_replay.py`, run on 2026-12-21 at 400894b), at 0.98 and 1.02 of its committed Qcrit, each an ngspice run of its own; the results are given in the following table.
+
+| miss list | node state | point | direct Qcrit | model | at 0.98 | at 1.02 |
+|---|---|---|---|---|---|---|
+| one-parameter | dfxtp slave.q stored 1 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 5.678 fC | 6.677 fC | held | upset |
+| pair | dfxtp slave.q stored 0 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 8.774 fC | 9.843 fC | held | upset |
+
+The value of one written entry at a point off every knot is computed term by term from its JSON file in `tests/test_fit.py::test_committed_entry_at_an_off_knot_point_against_a_hand_calculation`: dfxtp master.qb stored 1 in the pair form gives 6.372 fC at drive 2, 12 fF, 1.50 V, 60 C and 15 ps, and the package's evaluation and the held-out bench's own reading of the file give the same value to 1e-9 fC.
 
 ## 5. Sign-off
 
@@ -442,7 +545,14 @@ The fault of the switched-capacitor method is given in the following table.
 
 `[[rebuilt]]` of `signoff/sweep.toml` holds `results/ratio_sweep.csv`, `results/matching_fall_time.csv` and `results/sweep_summary.csv` equal to the files that `make sweep-reports` makes again from the committed tables in the same CI run, and `make sweep-sample` rebuilds the 8 sweep points of dfxtp_1 at 20 ps and 1.28 V and holds each equal to the committed row. The run of `signoff run signoff/sweep.toml` at 0a1a006 on two cores (`taskset -c 0,1`) passed every spec row in 441 s, with 0 misses in the 840 rows.
 
-The model tables are not replayed by signoff yet: `signoff/model.toml` and its held-out bench come with the model files (`siqra:model-bench` on `signoff/pending`). Until then CI renders every deck of both tables again against its hash (`make hashes`), rebuilds the 100 points of dfxtp slave.q stored 1 and holds each equal to the committed row (`make model-sample`), and the two replays of section 4.9 stand as the second simulation.
+`signoff/model.toml` (kind `models`, kit `sky130`, no Liberty) plays the committed model files back at `tt_n35C_1v30` and `tt_120C_1v78`, the held-out corners of architecture section 7.1, with one bench for each of dfxtp_1, dfxtp_2 and dfxtp_4. The bench `replay/heldout.py` imports nothing from `siqra`. It takes the bench rows of the committed held-out table for its cell at the corner (six a corner, load and tau_f drawn with seed 3 off the training values), keeps those whose node state a model file writes, measures each afresh by the bisection of section 3, item 5 (0.05 fC to 1000 fC, 13 halvings, the upper end last), with every step a deck and an ngspice run of its own on signoff's header and netlist, and evaluates each form that writes the node by its own reading of the JSON file. A row or a run without a value stops the bench with exit 2. It prints `model_rows_FORM` and `model_worst_ratio_FORM`, the worst |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). The spec rows are given in the following table; a form has rows only where its committed file writes a node state of the dfxtp family, six points a corner for each.
+
+| row | figure | limit |
+|---|---|---|
+| model_worst_ratio_pairs_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_worst_ratio_pairs | at most 1 |
+| model_rows_pairs_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_rows_pairs | at least 6 |
+
+The pair form writes one node state of the dfxtp family, master.qb stored 1, so the bench checks it at 36 points. The one-parameter form writes none, so it has no rows; its eight misses stand on `signoff/pending`. The sample node, dfxtp slave.q stored 1, is on both miss lists, so no bench row checks it, and `siqra:model-bench` stands on the list with that reason. `[[rebuilt]]` holds the two model files and the two miss lists equal to the files that `make model-check` makes again from the committed tables in the same CI run. Before signoff, CI runs the held-out gate on the committed files, and `make model-sample` rebuilds the 100 points of dfxtp slave.q stored 1, holds each equal to the committed row and fits both forms on them afresh.
 
 ## 6. Layout
 
@@ -450,14 +560,14 @@ The repository's folders are given in the following table.
 
 | path | contents |
 |---|---|
-| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), hashes, pool, ngspice, pending, report, cli |
+| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), fit (both forms of the model, their judgement and files), hashes, pool, ngspice, pending, report, cli |
 | `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, and their shared parts |
-| `replay/` | the replay benches of the two methods and their shared parts |
-| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml` and `pending` |
+| `replay/` | the replay benches of the two methods, the held-out bench of the model files, and their shared parts |
+| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml` and `pending` |
 | `scripts/` | `setup.sh` |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file; `results/ci/` the ratios of the CI sample |
-| `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.9 in `figures/` |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the two model files and their miss lists; `results/ci/` the ratios of the CI sample |
+| `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.10 in `figures/` |
 
 ## 7. Costs
 
