@@ -131,6 +131,12 @@ def bench_from_environment() -> Bench:
     return Bench(corner, header, netlist, folder)
 
 
+def open_bench(cell_name: str) -> tuple[Bench, Cell]:
+    """The bench of this run, from signoff's environment, and the named cell of its netlist."""
+    bench = bench_from_environment()
+    return bench, read_cell(bench.netlist.read_text(errors="replace"), cell_name)
+
+
 def _logical_lines(text: str) -> list[str]:
     lines = []
     for raw in text.splitlines():

@@ -31,7 +31,7 @@ if BENCH_FOLDER not in sys.path:
 
 from common import (  # noqa: E402
     JOBS, BenchError, Cell, Corner, RowError, TableError,
-    bench_from_environment, number, positive, read_cell, read_table, selected, write_lines,
+    open_bench, number, positive, read_cell, read_table, selected, write_lines,
 )
 from replay import DELIVERY_LIMIT, Ngspice, Run, delivery_error, parse_row, settle  # noqa: E402
 
@@ -265,8 +265,7 @@ def arguments(argv=None) -> argparse.Namespace:
 def main(argv=None) -> int:
     args = arguments(argv)
     try:
-        bench = bench_from_environment()
-        cell  = read_cell(bench.netlist.read_text(errors="replace"), args.cell)
+        bench, cell = open_bench(args.cell)
         simulate = Direct(cell, bench, jobs=args.jobs)
         figures, lines = run_bench(args.table, args.model, cell, bench.corner, simulate)
     except BenchError as error:

@@ -31,9 +31,9 @@ if BENCH_FOLDER not in sys.path:
 from common import (  # noqa: E402
     DONE_LINE, JOBS, KINDS, SUPPLY_NETS,
     Bench, BenchError, Cell, Corner, Report, RowError, Runner, TableError,
-    bench_from_environment, finite_values, hold_inputs, load_farads, loop_nets, miss_messages,
-    missing_columns, number, positive, printed_values, probe, read_cell, read_table, selected,
-    settle_runs, strike_state, verdict, write_lines,
+    finite_values, hold_inputs, load_farads, loop_nets, miss_messages, missing_columns, number,
+    open_bench, positive, printed_values, probe, read_cell, read_table, selected, settle_runs,
+    strike_state, verdict, write_lines,
 )
 
 # ----------------------------------------------------------------------------
@@ -503,8 +503,7 @@ def arguments(argv=None) -> argparse.Namespace:
 def main(argv=None) -> int:
     args = arguments(argv)
     try:
-        bench = bench_from_environment()
-        cell  = read_cell(bench.netlist.read_text(errors="replace"), args.cell)
+        bench, cell = open_bench(args.cell)
         simulate = Ngspice(cell, bench, jobs=args.jobs)
         report = replay_table(args.table, cell, bench.corner, args.netlist_kind, simulate)
     except BenchError as error:
