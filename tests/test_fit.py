@@ -438,7 +438,7 @@ def test_model_toml_asks_six_bench_points_a_corner_for_each_written_node_of_the_
 # Sample model and commands
 # ----------------------------------------------------------------------------
 
-def sample_tables(folder, qcrit_change=None):
+def sample_tables(folder, qcrit_change=None, table=model.TRAINING_FILE):
     """The committed training and held-out rows of the sample node, dfxtp slave.q (stored 1)."""
     [(role, state)] = study.MODEL_SCOPES["sample"]["nodes"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -447,7 +447,7 @@ def sample_tables(folder, qcrit_change=None):
             reader = csv.DictReader(handle)
             rows = [row for row in reader if (row["family"], row["role"], row["state"]) == ("dfxtp", role, str(state))]
             columns = reader.fieldnames
-        if qcrit_change and name == model.TRAINING_FILE:
+        if qcrit_change and name == table:
             qcrit_change(rows[0])
         with open(folder / name, "w", newline="") as handle:
             writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
@@ -478,6 +478,13 @@ def test_model_command_fails_on_a_garbled_training_row(tmp_path, capsys):
     folder = sample_tables(tmp_path / "sample", qcrit_change=lambda row: row.update(qcrit_fc="7.1x"))
     assert cli.main(["model", "--results", str(folder), "--out", str(tmp_path / "out")]) == 2
     assert "qcrit_fc '7.1x' is not a number" in capsys.readouterr().err
+
+
+def test_model_command_fails_on_a_garbled_held_out_row(tmp_path, capsys):
+    folder = sample_tables(tmp_path / "sample", qcrit_change=lambda row: row.update(vdd_v="1.3OO"),
+                           table=model.HELD_OUT_FILE)
+    assert cli.main(["model", "--results", str(folder), "--out", str(tmp_path / "out")]) == 2
+    assert "vdd_v '1.3OO' is not a number" in capsys.readouterr().err
 
 
 def test_model_command_fails_without_a_held_out_table(tmp_path, capsys):
