@@ -401,7 +401,7 @@ Two held-out rows were played back by the replay script run directly, outside si
 
 ### 4.10 Superposition model
 
-The model files and miss lists in `results/` were made by `make model` on 2026-12-21 at commit 8c32e8b from the committed training and held-out tables of section 4.9, in 3.4 s and without ngspice; the tables below are its `model_fit.md`. CI makes the four files again and holds them equal to the committed ones. The node states that each form writes and misses are given for each family in the following table.
+The model files and miss lists in `results/` were made by `make model` on 2026-12-21 at commit 8c32e8b from the committed training and held-out tables of section 4.9, without ngspice (8 s on one core of this machine, about 3.4 s of it the fit and the rest the six plots); the tables below are its `model_fit.md`. CI makes the four files again and holds them equal to the committed ones. The node states that each form writes and misses are given for each family in the following table.
 
 | family | node states | one-parameter: written | missed | pair: written | missed |
 |---|---|---|---|---|---|
@@ -461,7 +461,7 @@ A ratio marked * belongs to a node state that the form misses. A model that give
 
 The misses fall into two groups.
 
-- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the pair form writes 10, with worst ratios from 0.133 to 0.955; the one-parameter form writes one. The misses of the pair form on the other 12 lie where drive, supply and fall time are all away from nominal: 24 of their 29 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps. Neither form has a term that couples drive with VDD or tau_f (design review, finding P.23). The one-parameter form misses every such node state, each at its worst point below 1.45 V and above 25 ps, the VDD and tau_f interaction of finding 4.8.
+- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the pair form writes 10, with worst ratios from 0.133 to 0.955; the one-parameter form writes one. The misses of the pair form on the other 12 lie where drive, supply and fall time are all away from nominal: 24 of their 29 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps. Neither form has a term that couples drive with VDD or tau_f (design review, finding P.23). The one-parameter form misses 21 of the 22, and the worst point of all 22 lies below 1.45 V and above 25 ps, where VDD and tau_f interact (finding 4.8).
 - *Node states marked beyond a rail.* Of the 18 node states whose nominal row is marked, the pair form writes one (edfxtp master.q stored 0) and the one-parameter form none. The ten marked NMOS-drain states miss both forms by up to 174.6 fC (dfxtp slave.qb stored 1, pair form), and 14 of the 80 fits give zero or less on their knot grid, all on those states (finding 4.11). Their double-exponential Qcrit falls by an order of magnitude from 5 ps to 20 ps, which no sum of these terms follows.
 
 So the model stands in for a direct run only on the node states of its files, within 5% over the whole box; for every other node state, `python -m siqra strike` measures the point directly.
