@@ -571,27 +571,31 @@ The repository's folders are given in the following table.
 
 ## 7. Costs
 
-The costs measured in the CI run of 2026-12-21 at commit 296c021 (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run) are given in the following table. A clean-clone `make model-runs` on two other cores (section 7.2) shared the machine for the whole run; a CI run of 64c4d04 on the same two cores, beside lighter work, took 2793 s.
+The costs measured in the CI run of 2026-12-21 at commit 400894b (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run) are given in the following table. The test suite of the same code ran on other cores of the machine for part of the run. The run passed: 924 tests, and SIGNOFF PASS on all five configurations.
 
 | part | time |
 |---|---|
-| set-up and tests (815 tests) | 526 s |
-| netlists | 11 s |
-| double-exponential table (44 node-search decks, 360 bisections) | 472 s |
-| deck hashes (node search of the ten drive variants; 197 W_pass, 360 sizing, 360 search, 840 sweep and 2822 model decks rendered) | 180 s |
-| sizing derived again (2514 trial outcomes read and their decks rendered) | 39 s |
-| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 190 s |
-| ratio reports of the whole grid | 17 s |
-| fall-time sweep sample (8 bisections, comparison with the committed sweep, pending check) | 21 s |
-| sweep reports (three tables and 36 plots) | 40 s |
-| node report of the 16 cells (node search from the cache) | 68 s |
-| model sample (100 bisections, 90 of them not in the cache; comparison with the committed tables, pending check) | 141 s |
-| model reports (one-at-a-time file, six plots) | 11 s |
-| `signoff run signoff/qcrit.toml` | 332 s |
-| `signoff run signoff/sample.toml` | 182 s |
-| `signoff run signoff/sc.toml` (720 replay runs) | 334 s |
-| `signoff run signoff/sweep.toml` (1680 replay runs) | 435 s |
-| CI in all | 3000 s (50.0 minutes) |
+| set-up and tests (924 tests) | 541 s |
+| netlists | 10 s |
+| double-exponential table (44 node-search decks, 360 bisections) | 443 s |
+| deck hashes (node search of the ten drive variants; 197 W_pass, 360 sizing, 360 search, 840 sweep and 2822 model decks rendered) | 176 s |
+| sizing derived again (2514 trial outcomes read and their decks rendered) | 41 s |
+| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 164 s |
+| ratio reports of the whole grid | 14 s |
+| fall-time sweep sample (8 bisections, comparison with the committed sweep, pending check) | 17 s |
+| sweep reports (three tables and 36 plots) | 32 s |
+| node report of the 16 cells (node search from the cache) | 60 s |
+| model sample (100 bisections, comparison with the committed tables, pending check, both forms fitted afresh and held to the committed files) | 139 s |
+| model reports (one-at-a-time file, six plots) | 9 s |
+| model files and miss lists made again, held-out gate, pending check of the misses | 13 s |
+| `signoff run signoff/qcrit.toml` | 309 s |
+| `signoff run signoff/sample.toml` | 156 s |
+| `signoff run signoff/sc.toml` (720 replay runs) | 326 s |
+| `signoff run signoff/sweep.toml` (1680 replay runs) | 410 s |
+| `signoff run signoff/model.toml` (36 bisections, 819 runs) | 191 s |
+| CI in all | 3051 s (50.9 minutes) |
+
+The specification's bound is 60 minutes on two cores. The configurations still to come (`split.toml`, `qcrit-plain.toml`, `set.toml` and `set_model.toml`) add about 12 to 15 minutes by the costs of architecture section 6.3, which would pass the bound; the CI-time repair of architecture section 7.3 comes before them.
 
 ### 7.1 Sizing, the whole table, the sweep and the model runs
 
