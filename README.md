@@ -571,7 +571,7 @@ The repository's folders are given in the following table.
 
 ## 7. Costs
 
-The costs measured in the CI run of 2026-12-21 at commit 400894b (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run) are given in the following table. The test suite of the same code ran on other cores of the machine for part of the run. The run passed: 924 tests, and SIGNOFF PASS on all five configurations.
+The costs measured in the CI run of 2026-12-21 at commit 400894b (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run) are given in the following table. Other test runs used other cores of the machine during part of the run. The run passed: 924 tests, and SIGNOFF PASS on all five configurations.
 
 | part | time |
 |---|---|
