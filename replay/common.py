@@ -525,3 +525,12 @@ def positive(text: str) -> int:
     if value < 1:
         raise argparse.ArgumentTypeError(f"must be at least 1, not {value}")
     return value
+
+
+def bench_parser(description: str, table: str) -> argparse.ArgumentParser:
+    """The options that every bench takes: its cell, its table and how many ngspice runs go at once."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--cell", required=True, help="full cell name, as in the table")
+    parser.add_argument("--table", required=True, type=Path, help=table)
+    parser.add_argument("--jobs", type=positive, default=JOBS, help=f"ngspice runs at once (default {JOBS})")
+    return parser

@@ -30,8 +30,8 @@ if BENCH_FOLDER not in sys.path:
     sys.path.insert(0, BENCH_FOLDER)
 
 from common import (  # noqa: E402
-    JOBS, BenchError, Cell, Corner, RowError, TableError,
-    open_bench, number, positive, read_cell, read_table, selected, write_lines,
+    BenchError, Cell, Corner, RowError, TableError,
+    bench_parser, number, open_bench, read_table, selected, write_lines,
 )
 from replay import DELIVERY_LIMIT, Ngspice, Run, delivery_error, parse_row, settle  # noqa: E402
 
@@ -254,11 +254,8 @@ def run_bench(table: Path, models: list[Path], cell: Cell, corner: Corner, simul
 # ----------------------------------------------------------------------------
 
 def arguments(argv=None) -> argparse.Namespace:
-    parser = argparse.ArgumentParser(description="Model files against direct double-exponential bisections.")
-    parser.add_argument("--cell", required=True, help="full cell name, as in the table")
-    parser.add_argument("--table", required=True, type=Path, help="held-out table (CSV)")
+    parser = bench_parser("Model files against direct double-exponential bisections.", "held-out table (CSV)")
     parser.add_argument("--model", required=True, type=Path, action="append", help="model file (JSON), repeated")
-    parser.add_argument("--jobs", type=positive, default=JOBS, help=f"ngspice runs at once (default {JOBS})")
     return parser.parse_args(argv)
 
 

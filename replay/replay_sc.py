@@ -29,11 +29,11 @@ if BENCH_FOLDER not in sys.path:
     sys.path.insert(0, BENCH_FOLDER)
 
 from common import (  # noqa: E402
-    DONE_LINE, JOBS, KINDS, SUPPLY_NETS,
+    DONE_LINE, KINDS, SUPPLY_NETS,
     Bench, BenchError, Cell, Corner, Report, RowError, Runner, TableError,
-    finite_values, hold_inputs, load_farads, loop_nets, miss_messages, missing_columns, number,
-    open_bench, positive, printed_values, probe, read_cell, read_table, selected, settle_runs,
-    strike_state, verdict, write_lines,
+    bench_parser, finite_values, hold_inputs, load_farads, loop_nets, miss_messages, missing_columns,
+    number, open_bench, printed_values, probe, read_table, selected, settle_runs, strike_state, verdict,
+    write_lines,
 )
 
 # ----------------------------------------------------------------------------
@@ -490,13 +490,10 @@ def replay_table(table: Path, cell: Cell, corner: Corner, netlist_kind: str, sim
 # ----------------------------------------------------------------------------
 
 def arguments(argv=None) -> argparse.Namespace:
-    parser = argparse.ArgumentParser(
-        description="Replays switched-capacitor Qcrit rows at their held and upsetting widths in ngspice.")
-    parser.add_argument("--cell", required=True, help="full cell name, as in the table")
-    parser.add_argument("--table", required=True, type=Path, help="switched-capacitor Qcrit table (CSV)")
+    parser = bench_parser("Replays switched-capacitor Qcrit rows at their held and upsetting widths in ngspice.",
+                          "switched-capacitor Qcrit table (CSV)")
     parser.add_argument("--netlist-kind", required=True, choices=KINDS,
                         help="kind of netlist that $SIGNOFF_NETLIST holds")
-    parser.add_argument("--jobs", type=positive, default=JOBS, help=f"ngspice runs at once (default {JOBS})")
     return parser.parse_args(argv)
 
 

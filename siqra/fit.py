@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import PREFIX
-from .design import FIELDS, NOMINAL_LABEL, PARAMETERS, Design, pair_knots
+from .design import FIELDS, NOMINAL_LABEL, PARAMETERS, Design, Point, pair_knots
 from .model import FAMILIES, ModelError, Record
 from .report import significant
 
@@ -77,8 +77,7 @@ class Model:
 
 
 def point_text(point: dict) -> str:
-    return (f"drive {point['drive']:g}, {point['load']:g} fF, {point['vdd']:.3f} V, {point['temp']:g} C, "
-            f"{point['tau_f']:g} ps")
+    return Point(int(point["drive"]), point["load"], point["vdd"], point["temp"], point["tau_f"]).text
 
 
 def record_point(record: Record) -> dict:
@@ -599,10 +598,9 @@ def hold_to_committed(found: dict[str, list[Outcome]], committed: Path) -> int:
         text = json.loads(model_text(form, found[form]))["entries"]
         mine = {(item["family"], item["role"], item["state"]): item for item in text}
         path = committed / MODEL_FILES[form]
-        if not path.is_file():
-            raise FitError(f"{path} is missing")
+        read_model_file(path)
         theirs = {(item.get("family"), item.get("role"), item.get("state")): item
-                  for item in json.loads(path.read_text()).get("entries", [])}
+                  for item in json.loads(path.read_text())["entries"]}
         misses = {(row["family"], row["role"], int(row["state"])): row for row in read_misses(committed / MISS_FILES[form])}
         for outcome in found[form]:
             model = outcome.model

@@ -22,6 +22,7 @@ bench = importlib.util.module_from_spec(spec)
 sys.modules["heldout_bench"] = bench
 spec.loader.exec_module(bench)
 replay = sys.modules["replay"]
+common = sys.modules["common"]
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 SUBCKT = """\
@@ -50,7 +51,7 @@ ENTRY = {
 
 
 def cell():
-    return bench.read_cell(SUBCKT, CELL)
+    return common.read_cell(SUBCKT, CELL)
 
 
 class Latch:

@@ -22,6 +22,7 @@ spec   = importlib.util.spec_from_file_location("replay_bench", SCRIPT)
 replay = importlib.util.module_from_spec(spec)
 sys.modules["replay_bench"] = replay
 spec.loader.exec_module(replay)
+common = sys.modules["common"]
 
 SUBCKT = """\
 * two storage nets of the slave latch and the output
@@ -58,7 +59,7 @@ CORNER_LOW = replay.Corner("tt_025C_1v28", "tt", 25.0, 1.28)
 # ----------------------------------------------------------------------------
 
 def cell():
-    return replay.read_cell(SUBCKT, CELL)
+    return common.read_cell(SUBCKT, CELL)
 
 
 def row(**changes):
@@ -367,7 +368,7 @@ def test_row_of_this_cell_with_unreadable_supply_is_counted_as_a_miss(tmp_path):
 
 def test_port_order_comes_from_the_subckt_line():
     assert cell().ports == ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
-    latch = replay.read_cell(LATCH, "sky130_fd_sc_hd__dlxtn_1")
+    latch = common.read_cell(LATCH, "sky130_fd_sc_hd__dlxtn_1")
     assert latch.ports == ("D", "GATE_N", "VGND", "VNB", "VPB", "VPWR", "Q")
     assert latch.signals == ("D", "GATE_N", "Q")
     assert {"a_560_47", "a_711_307", "q"} <= latch.nets
@@ -375,7 +376,7 @@ def test_port_order_comes_from_the_subckt_line():
 
 def test_netlist_without_the_cell_is_a_bench_error():
     with pytest.raises(replay.BenchError):
-        replay.read_cell(LATCH, CELL)
+        common.read_cell(LATCH, CELL)
 
 
 def test_forced_points():

@@ -24,6 +24,7 @@ spec      = importlib.util.spec_from_file_location("replay_sc_bench", SCRIPT)
 replay_sc = importlib.util.module_from_spec(spec)
 sys.modules["replay_sc_bench"] = replay_sc
 spec.loader.exec_module(replay_sc)
+common = sys.modules["common"]
 
 SUBCKT = """\
 * two storage nets of the slave latch and the output
@@ -59,7 +60,7 @@ CORNER_LOW = replay_sc.Corner("tt_025C_1v28", "tt", 25.0, 1.28)
 # ----------------------------------------------------------------------------
 
 def cell():
-    return replay_sc.read_cell(SUBCKT, CELL)
+    return common.read_cell(SUBCKT, CELL)
 
 
 def row(**changes):
