@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from .cells import SUPPLIES, CellSpec, supply_net
 from .netlist import Netlist, Transistor, subckt_text
-from .pool import MeasureError
+from .pool import MeasureError, Verdict
 
 RAIL_SHARE  = 0.10
 MAX_VECTORS = 16
@@ -305,7 +305,7 @@ def output_level(copies: dict, net: str, level: int, output: str, vdd: float) ->
     raise NodeSearchError(f"data output at {value:.3f} V, off both rails, with {net} held at {level}")
 
 
-class SteppingError(MeasureError):
+class SteppingError(Verdict):
     """An operating point that needed gmin or source stepping, which drops .nodeset."""
 
 

@@ -25,6 +25,14 @@ class MeasureError(RuntimeError):
     """A run that gives no value; the message names what failed."""
 
 
+class Verdict(MeasureError):
+    """A run that ended cleanly and whose output reads as an answer without a value.
+
+    Its output is cached like a value's, so that the same deck gives the same
+    verdict on the next read without running ngspice again.
+    """
+
+
 @dataclass
 class Job:
     label: str
@@ -58,8 +66,8 @@ class Outcome:
 class Cache:
     """ngspice's printed output under the deck's SHA-256; parsed again on every read."""
 
-    def __init__(self, folder: Path = CACHE):
-        self.folder = folder
+    def __init__(self, folder: Path | None = None):
+        self.folder = folder if folder is not None else CACHE
 
     def path(self, sha: str) -> Path:
         return self.folder / f"{sha}.json"
@@ -90,12 +98,20 @@ class Cache:
 # Running one job
 # ----------------------------------------------------------------------------
 
-def run_job(job: Job, kit: Kit, cache: Cache, runs: Path = RUNS) -> Outcome:
+def _failed(job: Job, problem: Exception, start: float, cached: bool = False) -> Outcome:
+    return Outcome(job, error=str(problem), failure=type(problem).__name__, cached=cached,
+                   seconds=time.monotonic() - start)
+
+
+def run_job(job: Job, kit: Kit, cache: Cache, runs: Path | None = None) -> Outcome:
     start = time.monotonic()
+    runs  = runs if runs is not None else RUNS
     output = cache.get(job.sha)
     if output is not None:
         try:
             return Outcome(job, job.parse(output), cached=True, seconds=time.monotonic() - start)
+        except Verdict as verdict:
+            return _failed(job, verdict, start, cached=True)
         except MeasureError as problem:
             warnings.warn(f"{job.label}: cached output no longer parses ({problem}); the deck runs again")
             cache.path(job.sha).unlink(missing_ok=True)
@@ -106,9 +122,11 @@ def run_job(job: Job, kit: Kit, cache: Cache, runs: Path = RUNS) -> Outcome:
         if run.returncode != 0:
             raise MeasureError(f"ngspice exited with {run.returncode}; see {run.folder}/ngspice.log")
         value = job.parse(run.output)
+    except Verdict as verdict:
+        cache.put(job.sha, run.output)
+        return _failed(job, verdict, start)
     except (MeasureError, ngspice.SimulationError) as problem:
-        return Outcome(job, error=str(problem), failure=type(problem).__name__,
-                       seconds=time.monotonic() - start)
+        return _failed(job, problem, start)
 
     cache.put(job.sha, run.output)
     return Outcome(job, value, seconds=time.monotonic() - start)
@@ -119,7 +137,7 @@ def run_job(job: Job, kit: Kit, cache: Cache, runs: Path = RUNS) -> Outcome:
 # ----------------------------------------------------------------------------
 
 def run_jobs(jobs: list[Job], kit: Kit, workers: int = 2, cache: Cache | None = None,
-             title: str = "jobs", runs: Path = RUNS) -> list[Outcome]:
+             title: str = "jobs", runs: Path | None = None) -> list[Outcome]:
     """Run every job; outcomes come back in the order of the jobs."""
     if workers < 1:
         raise ValueError(f"workers must be at least 1, not {workers}")

@@ -8,7 +8,7 @@ import re
 import pytest
 
 from siqra import ngspice, pool
-from siqra.pool import Job, MeasureError
+from siqra.pool import Job, MeasureError, Verdict
 
 
 def small_deck(kit, value="1.5", extra=""):
@@ -25,6 +25,14 @@ def read_value(output: str) -> float:
 
 def halved(output: str) -> float:
     return read_value(output) / 2
+
+
+def refused_above_one(output: str) -> float:
+    """A verdict without a value for any v(a) above 1 V, as the node search gives for gmin stepping."""
+    value = read_value(output)
+    if value > 1:
+        raise Verdict(f"v(a) at {value:g} V is above 1 V")
+    return value
 
 
 # ----------------------------------------------------------------------------
@@ -70,6 +78,26 @@ def test_failed_run_is_not_cached(kit, cache, tmp_path):
     deck = small_deck(kit, extra="* no print follows\n").replace("print v(a)\n", "")
     outcome = pool.run_job(Job("failing", deck, "tt", read_value), kit, cache, tmp_path)
     assert not outcome.ok and "no v(a)" in outcome.error
+    assert not cache.path(outcome.job.sha).exists()
+
+
+@pytest.mark.ngspice
+def test_verdict_is_cached_and_read_back_as_the_same_verdict(kit, cache, tmp_path):
+    deck = small_deck(kit)
+    first = pool.run_job(Job("verdict", deck, "tt", refused_above_one), kit, cache, tmp_path / "first")
+    assert not first.ok and not first.cached and first.failure == "Verdict"
+    assert cache.path(first.job.sha).is_file()
+
+    again = pool.run_job(Job("verdict", deck, "tt", refused_above_one), kit, cache, tmp_path / "again")
+    assert again.cached and again.failure == "Verdict" and again.error == first.error
+    assert not (tmp_path / "again").exists()
+
+
+@pytest.mark.ngspice
+def test_verdict_of_a_run_that_exits_non_zero_is_not_cached(kit, cache, tmp_path):
+    deck = small_deck(kit).replace(".endc", "quit 3\n.endc")
+    outcome = pool.run_job(Job("exits 3", deck, "tt", refused_above_one), kit, cache, tmp_path)
+    assert not outcome.ok and "exited with" in outcome.error
     assert not cache.path(outcome.job.sha).exists()
 
 
@@ -122,6 +150,14 @@ def test_two_jobs_with_one_deck_are_refused(kit, cache):
     deck = small_deck(kit)
     with pytest.raises(ValueError, match="share one deck"):
         pool.run_jobs([Job("a", deck, "tt", read_value), Job("b", deck, "tt", read_value)], kit, cache=cache)
+
+
+def test_jobs_without_a_cache_use_the_default_one(kit, tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "CACHE", tmp_path / "default")
+    job = Job("default cache", small_deck(kit), "tt", read_value)
+    pool.Cache().put(job.sha, "v(a) = 4.25\n")
+    [outcome] = pool.run_jobs([job], kit, runs=tmp_path / "runs")
+    assert outcome.cached and outcome.value == 4.25
 
 
 def test_zero_workers_are_refused(kit, cache):
