@@ -134,4 +134,4 @@ model-check: setup
 
 # tests
 test: setup $(STAMP)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n 2 --dist loadgroup

@@ -170,6 +170,11 @@ def command_size(args, kit) -> int:
 def command_derive(args, kit) -> int:
     names, supplies = study.scope_cells(kit, "full", None)
     de_qcrit = sizing.read_de_qcrit(args.de_table)
+
+    # committed outcomes read before the node search
+    sizing.read_passes(args.results)
+    sizing.read_outcomes(args.results / "sc_trials.csv")
+
     loops = study.find_loops(kit, names, args.workers, Cache())
     found = sizing.derive(loops, supplies, de_qcrit, args.results, args.out, kit)
     print_sizing(found, args.out, simulated=False)
@@ -251,6 +256,12 @@ def command_hashes(args, kit) -> int:
     supplies = study.check_supplies(kit)
     families = list(dict.fromkeys(library_cell(name).family for name in args.cells)) if args.cells \
         else list(study.MODEL_FAMILIES)
+    try:
+        hashes.require_tables(args.results)
+    except hashes.HashError as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+
     loops = study.family_loops(kit, families, args.workers, Cache())
     try:
         checked = hashes.check(kit, loops, supplies, args.results, families)

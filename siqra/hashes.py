@@ -18,6 +18,9 @@ SC_KEYS     = ["cell", "role", "net", "state", "strike", "vdd_v", "csn_ff", "swi
 NO_VALUE_KEYS = ["cell", "role", "state", "vdd_v", "reason"]
 SWEEP_KEYS    = ["cell", "role", "net", "state", "strike", "vdd_v", "tau_f_ps", "deck_sha"]
 POINT_KEYS    = ["cell", "role", "state", "strike", "vdd_v", "tau_f_ps"]
+HASHED_TABLES = ("injector_pass.csv", "sc_sizing.csv", "sc_unserved.csv", "qcrit_sc.csv", "sc_no_value.csv",
+                 "qcrit_de.csv", "de_no_value.csv", "qcrit_sweep.csv", "sweep_no_value.csv", "model_training.csv",
+                 "model_heldout.csv", "model_no_value.csv")
 
 
 class HashError(RuntimeError):
@@ -267,15 +270,19 @@ def _unvalued(folder: Path) -> dict:
     return found
 
 
-def _same_deck(item) -> tuple | None:
+def _on(value: float, grid) -> bool:
+    return any(abs(value - one) < 1e-9 for one in grid)
+
+
+def _same_deck(item, supplies) -> tuple | None:
     """The key of the supply-table or sweep point whose deck a model point shares, if it shares one."""
     point, cell = item.point, item.entry.spec.name
     if cell not in STUDY_CELLS or (point.load_ff, point.temp_c) != (strike.LOAD_FF, 25.0):
         return None
     measurement = (cell, item.one.node.role, item.one.state, f"{point.vdd:.2f}")
     if point.tau_f_ps == strike.TAU_F_PS:
-        return ("supply",) + measurement
-    on_grid = any(abs(point.vdd - vdd) < 1e-9 for vdd in sweep.SUPPLIES)
+        return ("supply",) + measurement if _on(point.vdd, supplies) else None
+    on_grid = _on(point.vdd, sweep.SUPPLIES)
     return ("sweep",) + measurement + (point.tau_f_ps,) if on_grid and point.tau_f_ps in sweep.FALL_TIMES_PS else None
 
 
@@ -326,7 +333,7 @@ def check_model(kit: Kit, loops: dict, supplies, folder: Path, families) -> list
                 model.check_measured(where, row)
             except model.ModelError as problem:
                 raise HashError(str(problem)) from None
-            other = unvalued.get(_same_deck(item))
+            other = unvalued.get(_same_deck(item, supplies))
             if other:
                 raise HashError(f"{where}: {_text(key)} has a value, but {other} lists the same deck without one")
             deck = study.model_job(kit, item).deck
@@ -344,6 +351,13 @@ def check_model(kit: Kit, loops: dict, supplies, folder: Path, families) -> list
                             f"from the same deck")
     return [Checked(study.MODEL_FILES[kind], len(rows), sum(planned[key].kind == kind for key in no_value))
             for kind, rows in tables.items()]
+
+
+def require_tables(folder: Path) -> None:
+    """Every committed table that the check reads is there; run before the node search."""
+    for name in HASHED_TABLES:
+        if not (folder / name).is_file():
+            raise HashError(f"committed table {folder / name} is missing")
 
 
 def check(kit: Kit, loops: dict, supplies, folder: Path, families) -> list[Checked]:

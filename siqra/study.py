@@ -106,7 +106,7 @@ def search_cells(kit: Kit, cells, workers: int, cache: Cache, conditions: strike
 
 
 def find_loops(kit: Kit, cell_names, workers: int, cache: Cache,
-               conditions: strike.Conditions = NOMINAL) -> dict[str, CellLoops]:
+               conditions: strike.Conditions = NOMINAL, runs=None) -> dict[str, CellLoops]:
     """Loops of the named cells of the study families, from their extracted netlists."""
     cells, failed = [], {}
     for name in cell_names:
@@ -115,7 +115,7 @@ def find_loops(kit: Kit, cell_names, workers: int, cache: Cache,
             cells.append((spec, read_extracted(spec.name)))
         except NetlistError as problem:
             failed[spec.name] = CellLoops(spec, error=str(problem))
-    found = search_cells(kit, cells, workers, cache, conditions)
+    found = search_cells(kit, cells, workers, cache, conditions, runs)
     return {name: found.get(name) or failed[name] for name in (library_cell(n).name for n in cell_names)}
 
 

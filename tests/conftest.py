@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import fcntl
+import os
 import shutil
 from pathlib import Path
 
@@ -12,10 +14,70 @@ import pytest
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
+SEARCHED = ("dfxtp_1", "dfxtp_2", "dfxtp_4", "dfrtp_4", "dlxtn_1", "dlxtn_2", "dlxtn_4",
+            "sdfxtp_1", "edfxtp_1", "dlclkp_1")
+
+
+def pytest_collection_modifyitems(items):
+    """Tests on the shared node search go to one pytest-xdist process, under --dist loadgroup."""
+    for item in items:
+        if "node_cache" in getattr(item, "fixturenames", ()):
+            item.add_marker(pytest.mark.xdist_group("node_search"))
+
 
 @pytest.fixture(autouse=True)
 def project_root(monkeypatch):
     monkeypatch.chdir(ROOT)
+
+
+@pytest.fixture(autouse=True)
+def own_folders(tmp_path, monkeypatch):
+    """The default cache and run folders of the pool in the test's own folder, never the product's build/."""
+    from siqra import pool
+    monkeypatch.setattr(pool, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(pool, "RUNS", tmp_path / "runs")
+
+
+@pytest.fixture(scope="session")
+def node_cache(tmp_path_factory) -> Path:
+    """A cache that holds the node search of the SEARCHED cells, run from empty once for the whole session.
+
+    Under pytest-xdist the first process to get here runs the search while the
+    others wait on the lock; they then read every deck from the same cache.
+    """
+    from siqra import study
+    from siqra.kit import open_kit
+    from siqra.pool import Cache
+
+    shared = tmp_path_factory.getbasetemp()
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        shared = shared.parent
+    folder = shared / "node_search"
+    for name in SEARCHED:
+        if not (ROOT / "build" / "extracted" / f"sky130_fd_sc_hd__{name}.spice").is_file():
+            pytest.fail(f"build/extracted has no {name} netlist; run make netlists")
+
+    with open(shared / "node_search.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        found = study.find_loops(open_kit(), SEARCHED, 2, Cache(folder / "cache"), runs=folder / "runs")
+    failed = [f"{cell}: {entry.error}" for cell, entry in found.items() if entry.error]
+    if failed:
+        pytest.fail("node search of the shared cache failed: " + "; ".join(failed))
+    return folder / "cache"
+
+
+@pytest.fixture
+def searched(node_cache):
+    """Loops of the named SEARCHED cells, fresh objects read from the session's node-search cache."""
+    from siqra import study
+    from siqra.kit import open_kit
+    from siqra.pool import Cache
+
+    def loops(names):
+        missing = [name for name in names if name.removeprefix("sky130_fd_sc_hd__") not in SEARCHED]
+        assert not missing, f"{missing} are not in the shared node search"
+        return study.find_loops(open_kit(), names, 1, Cache(node_cache))
+    return loops
 
 
 @pytest.fixture

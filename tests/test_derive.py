@@ -19,14 +19,11 @@ RESULTS = ROOT / "results"
 
 
 @pytest.fixture(scope="module")
-def grid():
-    """Node search of the six study cells; its decks are the study's, so the project's cache serves them."""
+def grid(node_cache):
+    """Loops of the six study cells from the session's node search, the supply grid and the committed table."""
     kit = open_kit()
     names, supplies = study.scope_cells(kit, "full", None)
-    for name in names:
-        if not (ROOT / "build" / "extracted" / f"{name}.spice").is_file():
-            pytest.fail(f"build/extracted has no {name} netlist; run make netlists")
-    loops = study.find_loops(kit, names, 2, Cache(ROOT / "build" / "cache"))
+    loops = study.find_loops(kit, names, 1, Cache(node_cache))
     assert not [cell for cell, entry in loops.items() if entry.error]
     return loops, supplies, sizing.read_de_qcrit(RESULTS / "qcrit_de.csv")
 
@@ -68,6 +65,9 @@ def adopted_trial(committed: Path, step: str) -> tuple[dict, dict]:
 # ----------------------------------------------------------------------------
 
 def test_derivation_from_the_committed_outcomes_equals_the_committed_files(grid, committed, tmp_path):
+    """The whole grid, as `make derive` in CI: one C_SN is adopted over every measurement, so no part of the
+    grid gives the committed files. Without ngspice it takes under a second; the session's node search is
+    the cost, and the sweep probe needs that search anyway."""
     loops, supplies, de_qcrit = grid
     found = sizing.derive(loops, supplies, de_qcrit, committed, tmp_path / "derived")
     adopted, unserved = sizing.read_adopted(RESULTS)
@@ -172,7 +172,10 @@ def test_missing_outcome_table_fails(committed):
         sizing.read_outcomes(committed / "sc_trials.csv")
 
 
-def test_derive_command_fails_on_a_missing_outcome_table(grid, committed, capsys):
-    (committed / "sc_trials.csv").unlink()
+@pytest.mark.parametrize("name", ["sc_trials.csv", "injector_pass.csv"])
+def test_derive_command_fails_on_a_missing_committed_file_before_any_node_search(committed, name, capsys,
+                                                                                 monkeypatch):
+    monkeypatch.setattr(study, "find_loops", lambda *args: pytest.fail("node search before the outcomes were read"))
+    (committed / name).unlink()
     assert cli.main(["derive", "--results", str(committed), "--out", str(committed.parent / "out")]) == 2
-    assert "sc_trials.csv is missing" in capsys.readouterr().err
+    assert f"{name} is missing" in capsys.readouterr().err

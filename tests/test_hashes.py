@@ -5,6 +5,7 @@
 import csv
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -16,21 +17,17 @@ from conftest import changed_templates
 
 ROOT    = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "results"
-TABLES  = ("injector_pass.csv", "sc_sizing.csv", "sc_unserved.csv", "qcrit_sc.csv", "sc_no_value.csv",
-           "qcrit_de.csv", "de_no_value.csv", "qcrit_sweep.csv", "sweep_no_value.csv", "model_training.csv",
-           "model_heldout.csv", "model_no_value.csv")
+TABLES  = hashes.HASHED_TABLES
 CELL    = "sky130_fd_sc_hd__dlxtn_1"
 FAMILY  = "dlxtn"
 
 
 @pytest.fixture(scope="module")
-def grid(tmp_path_factory):
-    """Node search of the dlxtn family's three drives, with a cache of its own, and the supply grid."""
+def grid(node_cache):
+    """Loops of the dlxtn family's three drives from the session's node search, and the supply grid."""
     kit = open_kit()
-    if not (ROOT / "build" / "extracted" / f"{CELL}.spice").is_file():
-        pytest.fail("build/extracted has no dlxtn_1 netlist; run make netlists")
     supplies = study.check_supplies(kit)
-    loops = study.family_loops(kit, [FAMILY], 2, Cache(tmp_path_factory.mktemp("cache")))
+    loops = study.family_loops(kit, [FAMILY], 1, Cache(node_cache))
     return kit, loops, supplies, [FAMILY]
 
 
@@ -197,11 +194,20 @@ def test_compare_command_fails_on_a_missing_sample(results, tmp_path, capsys):
     assert "qcrit_sc.csv is missing" in capsys.readouterr().err
 
 
-def test_hashes_command_fails_on_a_missing_table(grid, results, capsys):
+@pytest.mark.parametrize("name", TABLES)
+def test_hashes_command_fails_on_a_missing_table_before_any_node_search(results, name, capsys, monkeypatch):
     from siqra import cli
-    (results / "sc_sizing.csv").unlink()
+    monkeypatch.setattr(study, "family_loops", lambda *args: pytest.fail("node search before the tables were read"))
+    (results / name).unlink()
     assert cli.main(["--workers", "2", "hashes", "--results", str(results), "--cells", "dlxtn_1"]) == 1
-    assert "sc_sizing.csv is missing" in capsys.readouterr().err
+    assert f"{name} is missing" in capsys.readouterr().err
+
+
+def test_check_fails_on_a_missing_table(grid, results):
+    kit, loops, supplies, families = grid
+    (results / "sc_sizing.csv").unlink()
+    with pytest.raises(hashes.HashError, match="sc_sizing.csv is missing"):
+        hashes.check(kit, loops, supplies, results, families)
 
 
 # ----------------------------------------------------------------------------
@@ -506,3 +512,33 @@ def test_model_row_with_one_column_changed_fails_and_names_it(grid, results, tab
     rewrite(results / table, change)
     with pytest.raises(hashes.HashError, match=message):
         check(grid, results)
+
+
+# ----------------------------------------------------------------------------
+# Model points that share a deck with the supply table or the sweep
+# ----------------------------------------------------------------------------
+
+def model_item(vdd, tau_f_ps, load_ff=5.0, temp_c=25.0, cell="sky130_fd_sc_hd__dfxtp_1"):
+    return SimpleNamespace(point=SimpleNamespace(vdd=vdd, tau_f_ps=tau_f_ps, load_ff=load_ff, temp_c=temp_c),
+                           entry=SimpleNamespace(spec=SimpleNamespace(name=cell)),
+                           one=SimpleNamespace(node=SimpleNamespace(role="slave.q"), state=1))
+
+
+SUPPLIES = (1.80, 1.56, 1.28)
+
+
+@pytest.mark.parametrize("vdd, tau_f_ps, key", [
+    (1.28,  10.0, ("sweep", "sky130_fd_sc_hd__dfxtp_1", "slave.q", 1, "1.28", 10.0)),
+    (1.281, 10.0, None),
+    (1.28,  12.0, None),
+    (1.30,  12.0, None),
+    (1.28,  5.0,  ("supply", "sky130_fd_sc_hd__dfxtp_1", "slave.q", 1, "1.28")),
+    (1.281, 5.0,  None),
+], ids=["sweep", "off the sweep supply", "off the sweep fall times", "off both", "supply", "off the supply grid"])
+def test_model_point_shares_a_deck_only_on_the_grid_of_the_other_table(vdd, tau_f_ps, key):
+    assert hashes._same_deck(model_item(vdd, tau_f_ps), SUPPLIES) == key
+
+
+@pytest.mark.parametrize("changes", [{"load_ff": 7.0}, {"temp_c": 30.0}, {"cell": "sky130_fd_sc_hd__dfxtp_2"}])
+def test_model_point_off_the_nominal_load_temperature_or_cell_shares_no_deck(changes):
+    assert hashes._same_deck(model_item(1.28, 10.0, **changes), SUPPLIES) is None

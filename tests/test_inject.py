@@ -102,12 +102,12 @@ def test_pass_deck_names_the_switch_and_its_dummy():
 # Reading the characterisation deck
 # ----------------------------------------------------------------------------
 
-def pass_output(reached_at=41.6, low=1.0, high=800.0, drop=None, extra=""):
+def pass_output(reached_at=41.6, low=1.0, high=800.0, drop=None, extra="", lag_ps=5.0):
     lines, lo, hi = [], low * 1000, high * 1000
     for k in range(inject.PASS_HALVINGS + 2):
         w_fs = hi if k == 0 else lo if k == 1 else (lo + hi) // 2
         reached = int(w_fs >= reached_at * 1000)
-        on = (w_fs / 1000 - 5) * 1e-12 if reached else -1
+        on = (w_fs / 1000 - lag_ps) * 1e-12 if reached else -1
         if k != drop:
             lines.append(f"siqra: pass step {k} width {w_fs * 1e-15:g} peak 1.77 start 0 end 0 on {on:g} "
                          f"reached {reached}")
@@ -126,6 +126,13 @@ def test_pass_output_is_read():
     assert result.w_pass_ps == pytest.approx(expected)
     assert expected - 0.025 < 41.6 <= expected
     assert result.on_pass_ps == pytest.approx(expected - 5, rel=1e-5)
+
+
+def test_on_time_at_w_pass_of_exactly_zero_fails_and_just_above_is_read():
+    _, w_pass = pass_output()
+    with pytest.raises(MeasureError, match="on-time at W_pass 0 ps is not positive"):
+        inject.parse_pass(pass_output(lag_ps=w_pass)[0])
+    assert inject.parse_pass(pass_output(lag_ps=w_pass - 0.001)[0]).on_pass_ps == pytest.approx(0.001)
 
 
 def test_pass_output_with_a_step_missing_fails():
@@ -183,6 +190,17 @@ def test_size_output_gives_the_least_upsetting_on_time():
     assert result.least_width_ps >= 100.0
     assert result.least_width_ps - 100.0 < 1.0
     assert result.least_on_ps == pytest.approx(result.least_width_ps + 14, rel=1e-5)
+
+
+def test_run_line_times_and_charge_are_read_in_their_units():
+    run = inject.parse_size(size_output()).runs[0]
+    w_ps, on_ns = 60.59, (60.59 + 14) / 1000
+    assert (run.width_ps, run.on_ps) == (pytest.approx(w_ps), pytest.approx(on_ns * 1000))
+    assert (run.t_first_ns, run.t_last_ns) == (pytest.approx(1.55), pytest.approx(1.55 + on_ns))
+    assert (run.t_initial_ns, run.t_final_ns) == (pytest.approx(0.55), pytest.approx(2.55 + on_ns))
+    assert (run.v_initial, run.v_final, run.v_step) == (0.0, 0.05, 0.05)
+    assert run.charge_fc == pytest.approx(200 * 0.05)
+    assert run.stop_ns == pytest.approx(4.0)
 
 
 def test_size_output_upset_at_w_pass():
@@ -349,10 +367,9 @@ def test_every_body_of_the_pass_deck_is_driven(switch):
 
 
 @pytest.mark.parametrize("role, state", [("slave.q", 1), ("slave.q", 0)])
-def test_every_body_of_the_search_deck_is_driven(kit, extracted, role, state):
-    from siqra import ngspice, strike, study
-    from siqra.pool import Cache
-    entry = study.find_loops(kit, ["dfxtp_1"], 1, Cache())["sky130_fd_sc_hd__dfxtp_1"]
+def test_every_body_of_the_search_deck_is_driven(kit, extracted, searched, role, state):
+    from siqra import ngspice, strike
+    entry = searched(["dfxtp_1"])["sky130_fd_sc_hd__dfxtp_1"]
     [one] = [one for loop in entry.loops for one in strike.strikes(loop)
              if one.node.role == role and one.state == state]
     switch = inject.candidates(one.strike)[0]

@@ -74,6 +74,21 @@ def per_vector(netlist, spec, vectors):
     return {vector: ([VectorLoop(("m", "mb"), vector)], copies) for vector in vectors}
 
 
+def test_device_whose_far_side_reaches_a_rail_only_through_its_own_drain_closes_no_loop():
+    spec    = CellSpec("dangling_feedback", "latch", "GATE", "Q", ("latch",))
+    netlist = parse_subckt((CASES / "dangling_feedback.spice").read_text(), "dangling_feedback", "written")
+    high_a  = {"a": VDD, "b": 0.0, "Q": VDD, "x": 0.0}
+    low_a   = {"a": 0.0, "b": VDD, "Q": 0.0, "x": 0.0}
+    copies  = {("a", 0): low_a, ("a", 1): high_a, ("b", 0): high_a, ("b", 1): low_a,
+               ("x", 0): low_a, ("x", 1): dict(low_a, x=VDD), ("Q", 0): low_a, ("Q", 1): high_a}
+    vector  = (("D", 0), ("GATE", 1))
+    assert nodes.analyse_vector(netlist, spec, vector, copies, VDD) == []
+
+    closed = parse_subckt((CASES / "dangling_feedback.spice").read_text().replace(
+        "Xd0 a b x VNB", "Xd0 a b VGND VNB"), "dangling_feedback", "written")
+    assert nodes.analyse_vector(closed, spec, vector, copies, VDD) == [VectorLoop(("a", "b"), vector)]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_hold_vector_has_the_fewest_data_inputs_at_one_in_either_order(order):
     netlist = latch_netlist()
@@ -196,18 +211,19 @@ def test_variant_loop_that_the_study_cell_lacks_fails():
 
 
 @pytest.mark.ngspice
-def test_family_with_a_missing_variant_netlist_fails_with_the_cell_name(kit, extracted, tmp_path, monkeypatch):
+def test_family_with_a_missing_variant_netlist_fails_with_the_cell_name(kit, extracted, node_cache, tmp_path,
+                                                                       monkeypatch):
     for drive in (1, 4):
         name = f"sky130_fd_sc_hd__dfxtp_{drive}.spice"
         (tmp_path / name).write_text((extracted / name).read_text())
     monkeypatch.setattr(study, "read_extracted", lambda cell: read_extracted(cell, tmp_path))
     with pytest.raises(study.StudyError, match="dfxtp_2: sky130_fd_sc_hd__dfxtp_2: no extracted netlist"):
-        study.family_loops(kit, ["dfxtp"], 2, Cache(tmp_path / "cache"))
+        study.family_loops(kit, ["dfxtp"], 2, Cache(node_cache))
 
 
 @pytest.mark.ngspice
-def test_variant_whose_roles_differ_stops_with_the_cell_name(kit, extracted, tmp_path, monkeypatch):
-    found = study.find_loops(kit, ["dfxtp_1", "dfxtp_2", "dfxtp_4"], 2, Cache(tmp_path / "cache"))
+def test_variant_whose_roles_differ_stops_with_the_cell_name(kit, extracted, searched, tmp_path, monkeypatch):
+    found = searched(["dfxtp_1", "dfxtp_2", "dfxtp_4"])
     entry = found["sky130_fd_sc_hd__dfxtp_4"]
     entry.loops = entry.loops[:1]
     monkeypatch.setattr(study, "find_loops", lambda *args, **kwargs: found)

@@ -117,8 +117,8 @@ def written_parse(output: str):
 # Held against written
 # ----------------------------------------------------------------------------
 
-def test_written_state_against_held_state(kit, extracted, cache, tmp_path):
-    entry = study.find_loops(kit, ["dfxtp_1"], 2, cache)[CELL]
+def test_written_state_against_held_state(kit, extracted, searched, cache, tmp_path):
+    entry = searched(["dfxtp_1"])[CELL]
     assert entry.error is None, entry.error
     [one] = [s for loop in entry.loops for s in strike.strikes(loop) if s.node.role == ROLE and s.state == STATE]
     assert one.strike == "nmos"

@@ -21,10 +21,11 @@ def matched_rows() -> list[dict]:
 
 
 @pytest.mark.ngspice
-def test_bisection_at_every_matching_fall_time_gives_the_switched_capacitor_qcrit(kit, extracted, tmp_path):
+def test_bisection_at_every_matching_fall_time_gives_the_switched_capacitor_qcrit(kit, extracted, searched,
+                                                                                   tmp_path):
     rows  = matched_rows()
     cache = Cache(tmp_path / "cache")
-    loops = study.find_loops(kit, sorted({row["cell"] for row in rows}), 2, cache)
+    loops = searched(sorted({row["cell"] for row in rows}))
 
     # one bisection a match, at its interpolated fall time
     jobs = []
