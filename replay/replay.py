@@ -9,7 +9,9 @@
 #
 # Every row of the table for this cell and corner is struck again at 0.98 and
 # at 1.02 of its Qcrit, each in a deck and an ngspice run of its own; the
-# first must hold the node, the second must upset it. Prints de_rows and
+# first must hold the node, the second must upset it. With --least-tau-f PS,
+# rows of a shorter fall time are left to the configuration that plays their
+# decks back already (the sweep's 5 ps rows are the supply table's). Prints de_rows and
 # de_misses on stdout, writes one line per row to $SIGNOFF_DIR/replay_de.csv
 # and every miss to stderr. Standard library only, and nothing shared with
 # the measurement.
@@ -37,20 +39,21 @@ from common import (  # noqa: E402
 # Method constants
 # ----------------------------------------------------------------------------
 
-HELD_SHARE        = 0.98
-UPSET_SHARE       = 1.02
-T_STRIKE_S        = 0.1e-9
-FINE_STEP_S       = 25e-15
-FINE_SPAN_S       = 0.3e-12
-COARSE_SHARE      = 0.1
-COARSE_SPAN_TAUS  = 5
-T_STEP_S          = 10e-12
-FIRST_STOP_S      = 2e-9
-STOP_DOUBLINGS    = 8
-DELIVERY_LIMIT    = 0.005
-FORCE_OHMS        = "1k"
-POINTS_PER_LINE   = 6
-RUN_FOLDER        = "replay_de"
+HELD_SHARE         = 0.98
+UPSET_SHARE        = 1.02
+T_STRIKE_S         = 0.1e-9
+FINE_STEP_S        = 25e-15
+FINE_SPAN_S        = 0.3e-12
+COARSE_SHARE       = 0.1
+COARSE_SPAN_TAUS   = 5
+T_STEP_S           = 10e-12
+FIRST_STOP_S       = 2e-9
+STOP_DOUBLINGS     = 8
+DELIVERY_LIMIT     = 0.005
+FORCE_OHMS         = "1k"
+POINTS_PER_LINE    = 6
+RUN_FOLDER         = "replay_de"
+TAU_F_TOLERANCE_PS = 1e-6
 
 NEEDED       = ("net", "partner_net", "state", "strike", "vector", "netlist",
                 "tau_r_ps", "tau_f_ps", "load_pin", "load_ff", "qcrit_fc")
@@ -297,12 +300,31 @@ def _outcome_line(line: int | str, row: dict, outcome: str, reason: str,
     return entry
 
 
-def replay_table(table: Path, cell: Cell, corner: Corner, netlist_kind: str, simulate) -> Report:
+def played_elsewhere(chosen: list, least_tau_f_ps: float | None) -> tuple[list, list]:
+    """Rows kept, and rows whose fall time lies below the least one; a fall time that can't be read is kept."""
+    if least_tau_f_ps is None:
+        return chosen, []
+    kept, left = [], []
+    for entry in chosen:
+        try:
+            shorter = number(entry[1], "tau_f_ps") < least_tau_f_ps - TAU_F_TOLERANCE_PS
+        except RowError:
+            shorter = False
+        (left if shorter else kept).append(entry)
+    return kept, left
+
+
+def replay_table(table: Path, cell: Cell, corner: Corner, netlist_kind: str, simulate,
+                 least_tau_f_ps: float | None = None) -> Report:
     try:
         columns, rows = read_table(table)
         chosen = selected(columns, rows, cell.name, corner)
     except TableError as error:
         return Report(0, 1, [_outcome_line("", {"cell": cell.name}, "miss", str(error))])
+    chosen, left = played_elsewhere(chosen, least_tau_f_ps)
+    if left:
+        print(f"replay: {len(left)} rows below tau_f {least_tau_f_ps:g} ps are played back by another "
+              f"configuration", file=sys.stderr)
 
     replays, reasons = {}, {}
     for line, row, unread in chosen:
@@ -345,6 +367,8 @@ def arguments(argv=None) -> argparse.Namespace:
     parser = bench_parser("Replays Qcrit rows at 0.98 and 1.02 of Qcrit in ngspice.", "Qcrit table (CSV)")
     parser.add_argument("--netlist-kind", required=True, choices=KINDS,
                         help="kind of netlist that $SIGNOFF_NETLIST holds")
+    parser.add_argument("--least-tau-f", type=float, default=None, metavar="PS",
+                        help="leave rows of a shorter fall time to another configuration")
     return parser.parse_args(argv)
 
 
@@ -353,7 +377,7 @@ def main(argv=None) -> int:
     try:
         bench, cell = open_bench(args.cell)
         simulate = Ngspice(cell, bench, jobs=args.jobs)
-        report = replay_table(args.table, cell, bench.corner, args.netlist_kind, simulate)
+        report = replay_table(args.table, cell, bench.corner, args.netlist_kind, simulate, args.least_tau_f)
     except BenchError as error:
         print(f"replay: {error}", file=sys.stderr)
         return 2

@@ -363,6 +363,31 @@ def test_row_of_this_cell_with_unreadable_supply_is_counted_as_a_miss(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Rows left to another configuration
+# ----------------------------------------------------------------------------
+
+def test_rows_below_the_least_fall_time_are_left_out_and_the_rest_replayed(tmp_path, capsys):
+    rows = [row(tau_f_ps="5"), row(tau_f_ps="9.999"), row(tau_f_ps="10"), row(tau_f_ps="50")]
+    table = write_table(tmp_path / "table.csv", rows)
+    report = replay.replay_table(table, cell(), CORNER, "extracted", Latch(vdd=CORNER.vdd), 10.0)
+    assert (report.rows, report.misses) == (2, 0)
+    assert [line["line"] for line in report.lines] == [4, 5]
+    assert "2 rows below tau_f 10 ps are played back by another configuration" in capsys.readouterr().err
+
+
+def test_row_whose_fall_time_cannot_be_read_is_kept_and_a_miss(tmp_path):
+    table = write_table(tmp_path / "table.csv", [row(tau_f_ps="1x"), row(tau_f_ps="5")])
+    report = replay.replay_table(table, cell(), CORNER, "extracted", Latch(vdd=CORNER.vdd), 10.0)
+    assert (report.rows, report.misses) == (1, 1)
+    assert "tau_f_ps" in report.lines[0]["reason"]
+
+
+def test_without_a_least_fall_time_every_row_is_replayed(tmp_path):
+    report, _ = replay_rows(tmp_path, [row(tau_f_ps="5"), row(tau_f_ps="10")])
+    assert report.rows == 2
+
+
+# ----------------------------------------------------------------------------
 # Netlist and deck
 # ----------------------------------------------------------------------------
 
