@@ -45,6 +45,23 @@ def test_bad_header_fails_with_the_file_name(case, words):
     assert "sky130_fd_sc_hd__ss_n40C_1v28.lib" in str(raised.value)
 
 
+@pytest.mark.parametrize("text, fails", [
+    ("0.1",     True),
+    ("0.10001", False),
+    ("10.0",    True),
+    ("9.9999",  False),
+])
+def test_nom_voltage_at_either_end_of_its_range_fails(tmp_path, text, fails):
+    header = (LIBERTY / "good" / "sky130_fd_sc_hd__ss_n40C_1v28.lib").read_text()
+    path = tmp_path / "sky130_fd_sc_hd__ss_n40C_1v28.lib"
+    path.write_text(re.sub(r"nom_voltage : [^;]*;", f"nom_voltage : {text};", header))
+    if fails:
+        with pytest.raises(KitError, match=r"outside 0\.1 V to 10 V"):
+            kits.nom_voltage(path)
+    else:
+        assert kits.nom_voltage(path) == float(text)
+
+
 def test_missing_liberty_folder_fails(tmp_path):
     with pytest.raises(KitError, match="Liberty folder not found"):
         kits.supply_grid(tmp_path / "lib")

@@ -72,6 +72,8 @@ def test_table_without_a_column_fails(tmp_path):
     ({"q_low_fc": "abc"}, "q_low_fc 'abc' is not a number"),
     ({"q_low_fc": "7.0", "q_high_fc": "7.2"}, "not a final bracket"),
     ({"q_low_fc": "7.2", "q_high_fc": "7.1"}, "not a final bracket"),
+    ({"q_low_fc": "7.101", "q_high_fc": "7.101"}, "not a final bracket"),
+    ({"q_low_fc": "0", "q_high_fc": "7.101"}, "not a final bracket"),
     ({"qcrit_fc": "7.110", "q_low_fc": "7.09676", "q_high_fc": "7.10534"}, "geometric mean"),
     ({"q_delivered_fc": "7.1470"}, "too far from Qcrit"),
     ({"q_delivered_fc": "7.0550"}, "too far from Qcrit"),

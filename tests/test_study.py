@@ -2,8 +2,11 @@
 # test_study.py: study planning, table values and one slow corner
 # ----------------------------------------------------------------------------
 
+import math
+
 import pytest
 
+from siqra import kit as kits
 from siqra import ngspice, strike, study
 from siqra.cells import UnknownCellError, study_cell
 from siqra.netlist import NetlistError, parse_subckt, read_extracted
@@ -173,3 +176,13 @@ def test_supplies_of_one_strike_lie_on_the_grid(kit):
     assert study.check_supplies(kit)[0] == 1.80 and len(study.check_supplies(kit)) == 9
     with pytest.raises(study.StudyError, match="not on the kit's supply grid"):
         study.check_supplies(kit, [1.29])
+
+
+def test_no_supply_lies_exactly_1e_9_from_a_grid_value(kit):
+    """The reason of the pending row siqra:mutant:siqra/study.py:261: doubles above 2^-4 are multiples of
+    2^-56, so their difference is one too, and 1e-9 is not; < and <= of that match therefore agree."""
+    assert math.ldexp(1e-9, 56) % 1 != 0
+    assert min(kits.supply_grid(kit.liberty_dir)) > 2 ** -4
+    for value in kits.supply_grid(kit.liberty_dir):
+        for near in (value + 1e-9, value - 1e-9, math.nextafter(value + 1e-9, 0), math.nextafter(value - 1e-9, 9)):
+            assert abs(near - value) != 1e-9

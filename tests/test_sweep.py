@@ -84,6 +84,13 @@ def test_match_does_not_depend_on_the_order_of_the_points():
     assert sweep.match(points[::-1], 15.0) == sweep.match(points, 15.0)
 
 
+def test_curve_of_two_points_matches_and_of_one_point_fails():
+    found = sweep.match(curve((40.0, 10.0), (5.0, 50.0)), 20.0)
+    assert found.tau_ps == pytest.approx(5.0 * 10 ** 0.5)
+    with pytest.raises(sweep.SweepError, match="a curve of 1 points has no interval"):
+        sweep.match(curve((40.0,), (5.0,)), 20.0)
+
+
 def test_curve_crossed_twice_has_no_match():
     found = sweep.match(curve((30.0, 20.0, 12.0, 8.0, 9.0, 14.0, 25.0)), 10.0)
     assert found.tau_ps is None
