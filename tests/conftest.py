@@ -14,8 +14,7 @@ import pytest
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-SEARCHED = ("dfxtp_1", "dfxtp_2", "dfxtp_4", "dfrtp_4", "dlxtn_1", "dlxtn_2", "dlxtn_4",
-            "sdfxtp_1", "edfxtp_1", "dlclkp_1")
+SEARCHED = ("dfxtp_1", "dfxtp_2", "dfxtp_4", "dlxtn_1", "dlxtn_2", "dlxtn_4")
 
 
 def pytest_collection_modifyitems(items):
@@ -64,6 +63,40 @@ def node_cache(tmp_path_factory) -> Path:
     if failed:
         pytest.fail("node search of the shared cache failed: " + "; ".join(failed))
     return folder / "cache"
+
+
+@pytest.fixture(scope="session")
+def committed_loops():
+    """Loops of the named study cells as the committed supply table names them, without a node search.
+
+    In CI the node search finds them in make de-table and make nodes;
+    test_nodes.py holds this reading equal to the search on the SEARCHED cells.
+    """
+    from siqra.cells import library_cell
+    from siqra.netlist import read_extracted
+    from siqra.nodes import Loop, StorageNode
+    from siqra.study import CellLoops
+
+    found = {}
+    with open(ROOT / "results" / "qcrit_de.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            vector = tuple((pin, int(level)) for pin, level in (one.split("=") for one in row["vector"].split()))
+            entry = found.setdefault(row["cell"], {}).setdefault(row["loop"], [vector, {}])
+            assert entry[0] == vector, f"{row['cell']} loop {row['loop']} has two hold vectors"
+            entry[1][row["role"]] = row["net"]
+
+    def loops(names):
+        result = {}
+        for name in names:
+            spec  = library_cell(name)
+            built = []
+            for loop, (vector, roles) in found[spec.name].items():
+                nodes = tuple(StorageNode(role, net) for role, net in sorted(roles.items()))
+                built.append(Loop(spec.name, loop, vector, nodes))
+            built.sort(key=lambda one: spec.loops.index(one.name))
+            result[spec.name] = CellLoops(spec, read_extracted(spec.name), built)
+        return result
+    return loops
 
 
 @pytest.fixture

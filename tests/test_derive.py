@@ -10,7 +10,6 @@ import pytest
 
 from siqra import cli, inject, sizing, study
 from siqra.kit import open_kit
-from siqra.pool import Cache
 
 from conftest import changed_templates
 
@@ -19,11 +18,12 @@ RESULTS = ROOT / "results"
 
 
 @pytest.fixture(scope="module")
-def grid(node_cache):
-    """Loops of the six study cells from the session's node search, the supply grid and the committed table."""
+def grid(committed_loops):
+    """Loops of the six study cells as the committed supply table names them, the supply grid and that table;
+    `make derive` in CI runs the same derivation on the node search's loops."""
     kit = open_kit()
     names, supplies = study.scope_cells(kit, "full", None)
-    loops = study.find_loops(kit, names, 1, Cache(node_cache))
+    loops = committed_loops(names)
     assert not [cell for cell, entry in loops.items() if entry.error]
     return loops, supplies, sizing.read_de_qcrit(RESULTS / "qcrit_de.csv")
 
@@ -66,8 +66,7 @@ def adopted_trial(committed: Path, step: str) -> tuple[dict, dict]:
 
 def test_derivation_from_the_committed_outcomes_equals_the_committed_files(grid, committed, tmp_path):
     """The whole grid, as `make derive` in CI: one C_SN is adopted over every measurement, so no part of the
-    grid gives the committed files. Without ngspice it takes under a second; the session's node search is
-    the cost, and the sweep probe needs that search anyway."""
+    grid gives the committed files. Without ngspice it takes under a second."""
     loops, supplies, de_qcrit = grid
     found = sizing.derive(loops, supplies, de_qcrit, committed, tmp_path / "derived")
     adopted, unserved = sizing.read_adopted(RESULTS)

@@ -104,13 +104,16 @@ def test_ratios_of_a_study_folder_without_its_node_list_is_an_error(tmp_path, ca
 SAMPLE_CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtn_1")
 
 
-def committed_ratios(tmp_path, sample: bool) -> list:
-    """The committed whole table, or its sample part, with its node list and its measurements without a value."""
+def committed_ratios(tmp_path, sample: bool, cells=None) -> list:
+    """The committed whole table, its sample part or the named cells' rows, with the node list and the
+    measurements without a value."""
     import csv
 
     from conftest import ROOT
 
     def chosen(row):
+        if cells is not None:
+            return row["cell"] in cells
         return not sample or (row["cell"] in SAMPLE_CELLS and row["vdd_v"] in ("1.80", "1.28"))
 
     tables = {}
@@ -137,11 +140,16 @@ def test_ratios_of_the_committed_sample_pairs_every_node(tmp_path, capsys):
     assert (tmp_path / "ratio_sc_de.csv").read_text() == (ROOT / "results" / "ci" / "ratio_sc_de.csv").read_text()
 
 
-def test_ratios_of_the_whole_committed_table_are_the_committed_reports(tmp_path, capsys):
+def test_ratios_of_one_cell_of_the_committed_table_are_its_committed_rows(tmp_path, capsys):
+    """dlclkp_1 at all nine supplies, a cell outside the CI sample. `make sc-reports` in CI makes the reports
+    of the whole table, and the [[rebuilt]] rows of signoff/sc.toml hold ratio_sc_de.csv and
+    ratio_summary.csv equal to the committed ones."""
     from siqra import cli
     from conftest import ROOT
-    rows = committed_ratios(tmp_path, sample=False)
-    assert cli.main(["ratios", "--study", str(tmp_path), "--title", "whole grid"]) == 0
-    assert f"wrote {len(rows)} pairs" in capsys.readouterr().out
-    for name in ("ratio_sc_de.csv", "ratio_summary.csv"):
-        assert (tmp_path / name).read_text() == (ROOT / "results" / name).read_text()
+    cell = "sky130_fd_sc_hd__dlclkp_1"
+    rows = committed_ratios(tmp_path, sample=False, cells=(cell,))
+    assert cli.main(["ratios", "--study", str(tmp_path), "--title", "dlclkp_1"]) == 0
+    assert f"wrote {len(rows)} pairs" in capsys.readouterr().out and len(rows) == 36
+    header, *lines = (ROOT / "results" / "ratio_sc_de.csv").read_text().splitlines()
+    assert (tmp_path / "ratio_sc_de.csv").read_text().splitlines() == [header] + \
+        [line for line in lines if line.startswith(cell + ",")]

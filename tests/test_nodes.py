@@ -229,3 +229,10 @@ def test_variant_whose_roles_differ_stops_with_the_cell_name(kit, extracted, sea
     monkeypatch.setattr(study, "find_loops", lambda *args, **kwargs: found)
     with pytest.raises(study.StudyError, match="dfxtp_4: role slave.q of loop slave matches no net"):
         study.family_loops(kit, ["dfxtp"], 2, Cache(tmp_path / "cache"))
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cell", ["dfxtp_1", "dlxtn_1"])
+def test_committed_loops_equal_the_node_search(cell, searched, committed_loops):
+    found = searched([cell])[f"sky130_fd_sc_hd__{cell}"]
+    assert committed_loops([cell])[f"sky130_fd_sc_hd__{cell}"].loops == found.loops

@@ -21,11 +21,11 @@ def matched_rows() -> list[dict]:
 
 
 @pytest.mark.ngspice
-def test_bisection_at_every_matching_fall_time_gives_the_switched_capacitor_qcrit(kit, extracted, searched,
+def test_bisection_at_every_matching_fall_time_gives_the_switched_capacitor_qcrit(kit, extracted, committed_loops,
                                                                                    tmp_path):
     rows  = matched_rows()
     cache = Cache(tmp_path / "cache")
-    loops = searched(sorted({row["cell"] for row in rows}))
+    loops = committed_loops(sorted({row["cell"] for row in rows}))
 
     # one bisection a match, at its interpolated fall time
     jobs = []
