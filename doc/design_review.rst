@@ -850,3 +850,97 @@ which wrote the committed model files and miss lists from those tables.
        ``test_fit.py::test_bench_row_stands_exactly_while_both_forms_miss_the_sample_node``,
        ``::test_sample_node_fitted_afresh_equals_its_committed_rows`` and
        ``::test_sample_node_held_to_a_miss_list_that_differs_fails``.
+
+10. CI time
+===========
+
+The finding of the review of the plan for steps 8 to 10 on CI time is given in the following
+table, numbered as in section 6 of the design review document, followed by the findings of this
+project's runs while CI was repaired. The CI run named below is ``bash .ci/run`` on a clean clone
+of main at 5bfc50b with an empty HOME, limited to two cores with ``taskset -c 0,1``, on
+2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 6.1
+     - CI had been allowed 80 minutes on two cores, which is not the specification's 60 minutes;
+       at e76803f set-up and tests alone took 586 s, and the split, plain-netlist and SET
+       configurations still to come add about 12 to 15 minutes.
+     - high
+     - The bound is the specification's 60 minutes on two cores. The tests run on two
+       pytest-xdist processes, each test in its own cache and run folders, with one node search
+       of the dfxtp and dlxtn families from an empty cache a session, and the derivation tests
+       and the sweep probe take the study cells' loops from the committed supply table
+       (finding P.26); ``signoff/sweep.toml`` leaves its 5 ps rows to
+       ``signoff/qcrit.toml``, which plays the same decks back at the same corners; the node
+       search of the 16 cells runs once in CI, since its gmin-stepping verdicts are now cached
+       (finding P.25). No replayed row, test case or fault was dropped.
+     - The CI run: 2725 s in all (45.4 minutes), against 3304 s at a965fa5, with SIGNOFF PASS
+       on all five configurations; the configurations still to come bring the projection to
+       57.4 to 60.4 minutes (README section 7.1). ``test_replay_partition.py::test_every_committed_sweep_row_is_replayed_by_exactly_one_configuration``
+       and the cases that break the partition.
+   * - P.25
+     - The node search refuses a vector whose operating point needed gmin stepping, and that
+       refusal was never cached, so every node search ran those decks again: one vector of each
+       sdfxtp drive and two of each edfxtp drive, 16 s to 24 s each. A node report read "from the
+       cache" took 60 s to 74 s in CI, and ``make derive`` 41 s to 46 s.
+     - medium
+     - A run that ends cleanly and whose output reads as a verdict without a value
+       (``pool.Verdict``; the node search's gmin stepping is one) is cached with its output and
+       read back as the same verdict. A run that exits non-zero, is refused or parses to any
+       other failure is still never cached.
+     - ``test_pool.py::test_verdict_is_cached_and_read_back_as_the_same_verdict`` and
+       ``::test_verdict_of_a_run_that_exits_non_zero_is_not_cached``; in the CI run the node
+       report of the 16 cells took 6 s and ``make derive`` 8 s.
+   * - P.26
+     - The tests shared the product's cache: the derivation tests ran the node search of the six
+       cells into ``build/cache``, which the derive command's test, ``test_inject.py`` and, in CI,
+       ``make de-table`` then read. A test's result could rest on another test's entries, and
+       ``make de-table`` looked about 70 s cheaper than it is.
+     - medium
+     - Every test gets its own cache and run folders (``own_folders`` in ``tests/conftest.py``);
+       the tests that need loops of the dfxtp or dlxtn family read one node search run from an
+       empty cache once a session (``node_cache``), behind a lock that the pytest-xdist
+       processes share, and those tests go to one process (``--dist loadgroup``). The derivation
+       tests and the sweep probe read the six study cells' loops from ``results/qcrit_de.csv``
+       (``committed_loops``). The derive and hashes commands read their committed inputs before
+       any node search.
+     - ``test_derive.py::test_derive_command_fails_on_a_missing_committed_file_before_any_node_search``,
+       ``test_hashes.py::test_hashes_command_fails_on_a_missing_table_before_any_node_search``;
+       ``test_nodes.py::test_committed_loops_equal_the_node_search`` and the derivation test
+       with the kit, which renders every trial deck from the committed loops equal to its hash;
+       in the CI run the tests took 171 s on two processes and ``make de-table`` 531 s.
+   * - P.27
+     - A model point at 5 ps, 5 fF and 25 C was matched to the supply-table row whose supply has
+       the same two decimals, without a check that its supply lies on the grid: a point at
+       1.281 V would have been held to the row at 1.28 V. No committed point is such a point,
+       so no result changed.
+     - low
+     - The supply-table branch checks the supply grid as the sweep branch checks the sweep's
+       supplies.
+     - ``test_hashes.py::test_model_point_shares_a_deck_only_on_the_grid_of_the_other_table``.
+   * - P.28
+     - A mutation score of the package against its own tests (24 operator swaps) left nine swaps
+       alive.
+     - medium
+     - Eight are killed by short tests; the ninth, ``<`` to ``<=`` in the supply-grid match of
+       ``siqra/study.py``, cannot change a result, since no difference of two doubles above
+       2^-4 equals the double nearest 1e-9, and stands on ``signoff/pending`` as
+       ``siqra:mutant:siqra/study.py:261``.
+     - ``test_kit.py::test_nom_voltage_at_either_end_of_its_range_fails``,
+       ``test_inject.py::test_on_time_at_w_pass_of_exactly_zero_fails_and_just_above_is_read``
+       and ``::test_run_line_times_and_charge_are_read_in_their_units``,
+       ``test_pool.py::test_jobs_without_a_cache_use_the_default_one``,
+       ``test_sweep.py::test_curve_of_two_points_matches_and_of_one_point_fails``,
+       ``test_nodes.py::test_device_whose_far_side_reaches_a_rail_only_through_its_own_drain_closes_no_loop``,
+       ``test_model_data.py::test_garbled_row_fails`` (equal bracket ends, a zero low end),
+       ``test_hashes.py::test_model_point_shares_a_deck_only_on_the_grid_of_the_other_table``,
+       ``test_study.py::test_no_supply_lies_exactly_1e_9_from_a_grid_value`` for the ninth. Each
+       of the eight swaps was applied to a copy of the package, and its test failed there.

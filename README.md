@@ -51,9 +51,11 @@ The commands below run from the repository's root.
 | `.venv/bin/python -m siqra ratios` | pairs `build/study/sample/qcrit_sc.csv` (or `--sc-table`) with the double-exponential table over the study folder's node list, prints the histograms and the summary, and writes the reports (`--out`) |
 | `.venv/bin/python -m siqra pending` | prints `signoff/pending` and checks it (`--study build/study/sample --method sc` for the switched-capacitor sample) |
 | `.venv/bin/python -m siqra model-gate` | every entry of the committed model files at every held-out row of its node, without ngspice; fails naming the node when a point lies past the limit |
+| `make test` | the tests, on two pytest-xdist processes (section 7.2) |
+| `.venv/bin/python scripts/replay_cost.py` | times one replay deck of each configuration's last signoff run whole and without its analyses (section 7.3) |
 | `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the node report of all 16 cells, the model sample with its fit, the model reports, the model files made again with the held-out gate, `signoff run` on the five configurations, the pending list |
 
-`--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about 140 minutes and `make sizing` about 83 minutes from an empty cache (section 7.2). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
+`--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about 140 minutes and `make sizing` about 83 minutes from an empty cache (section 7.5). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
 ## 3. Method
 
@@ -535,15 +537,15 @@ The fault of the switched-capacitor method is given in the following table.
 
 `[[rebuilt]]` of `signoff/sc.toml` holds `results/ratio_sc_de.csv` and `results/ratio_summary.csv` equal to the reports that `make sc-reports` makes again from the committed tables in the same CI run.
 
-`signoff/sweep.toml` (kind `models`, kit `sky130`, no Liberty) replays the committed sweep table, `results/qcrit_sweep.csv`, at `tt_025C_1v80`, `tt_025C_1v56` and `tt_025C_1v28`, with the bench `replay/replay.py` of the supply table, one bench a cell. The bench reads tau_r and tau_f from each row, so every sweep point is struck at 0.98 and 1.02 of its Qcrit with its own fall time: 1680 decks over the three corners. The spec rows are given in the following table; each row floor is the cell's node states times the seven fall times.
+`signoff/sweep.toml` (kind `models`, kit `sky130`, no Liberty) replays the committed sweep table, `results/qcrit_sweep.csv`, at `tt_025C_1v80`, `tt_025C_1v56` and `tt_025C_1v28`, with the bench `replay/replay.py` of the supply table, one bench a cell. The bench reads tau_r and tau_f from each row, so every sweep point is struck at 0.98 and 1.02 of its Qcrit with its own fall time. It replays the rows from 10 ps to 50 ps (`--least-tau-f 10`): 720 rows and 1440 decks over the three corners. The 120 rows at 5 ps are the supply table's own decks, equal to their rows of `results/qcrit_de.csv` in every column (the hash check holds them so), and `signoff/qcrit.toml` plays those rows back at the same three corners. `tests/test_replay_partition.py` holds that every committed sweep row is replayed by exactly one configuration, and names each row that is replayed twice or not at all. The spec rows are given in the following table; each row floor is the cell's node states times the six fall times from 10 ps to 50 ps.
 
 | row | figure | limit |
 |---|---|---|
 | de_misses_sweep_CELL, for each of the six cells | replay_sweep_CELL.de_misses | at most 0 |
-| de_rows_sweep_dfxtp_1, _dfrtp_4, _sdfxtp_1, _edfxtp_1 | replay_sweep_CELL.de_rows | at least 56 |
-| de_rows_sweep_dlxtn_1, _dlclkp_1 | replay_sweep_CELL.de_rows | at least 28 |
+| de_rows_sweep_dfxtp_1, _dfrtp_4, _sdfxtp_1, _edfxtp_1 | replay_sweep_CELL.de_rows | at least 48 |
+| de_rows_sweep_dlxtn_1, _dlclkp_1 | replay_sweep_CELL.de_rows | at least 24 |
 
-`[[rebuilt]]` of `signoff/sweep.toml` holds `results/ratio_sweep.csv`, `results/matching_fall_time.csv` and `results/sweep_summary.csv` equal to the files that `make sweep-reports` makes again from the committed tables in the same CI run, and `make sweep-sample` rebuilds the 8 sweep points of dfxtp_1 at 20 ps and 1.28 V and holds each equal to the committed row. The run of `signoff run signoff/sweep.toml` at 0a1a006 on two cores (`taskset -c 0,1`) passed every spec row in 441 s, with 0 misses in the 840 rows.
+`[[rebuilt]]` of `signoff/sweep.toml` holds `results/ratio_sweep.csv`, `results/matching_fall_time.csv` and `results/sweep_summary.csv` equal to the files that `make sweep-reports` makes again from the committed tables in the same CI run, and `make sweep-sample` rebuilds the 8 sweep points of dfxtp_1 at 20 ps and 1.28 V and holds each equal to the committed row. In the CI run at 5bfc50b (section 7.1), `signoff run signoff/sweep.toml` passed every spec row in 342 s, with 0 misses in the 720 rows.
 
 `signoff/model.toml` (kind `models`, kit `sky130`, no Liberty) plays the committed model files back at `tt_n35C_1v30` and `tt_120C_1v78`, the held-out corners of architecture section 7.1, with one bench for each of dfxtp_1, dfxtp_2 and dfxtp_4. The bench `replay/heldout.py` imports nothing from `siqra`. It takes the bench rows of the committed held-out table for its cell at the corner (six a corner, load and tau_f drawn with seed 3 off the training values), keeps those whose node state a model file writes, measures each afresh by the bisection of section 3, item 5 (0.05 fC to 1000 fC, 13 halvings, the upper end last), with every step a deck and an ngspice run of its own on signoff's header and netlist, and evaluates each form that writes the node by its own reading of the JSON file. A row or a run without a value stops the bench with exit 2. It prints `model_rows_FORM` and `model_worst_ratio_FORM`, the worst |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). The spec rows are given in the following table; a form has rows only where its committed file writes a node state of the dfxtp family, six points a corner for each.
 
@@ -564,40 +566,79 @@ The repository's folders are given in the following table.
 | `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, and their shared parts |
 | `replay/` | the replay benches of the two methods, the held-out bench of the model files, and their shared parts |
 | `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml` and `pending` |
-| `scripts/` | `setup.sh` |
+| `scripts/` | `setup.sh`, and `replay_cost.py`, which splits a replay deck's time (section 7.3) |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the two model files and their miss lists; `results/ci/` the ratios of the CI sample |
 | `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.10 in `figures/` |
 
 ## 7. Costs
 
-The costs measured in the CI run of 2026-12-21 at commit 400894b (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run) are given in the following table. Other test runs used other cores of the machine during part of the run. The run passed: 924 tests, and SIGNOFF PASS on all five configurations.
+### 7.1 CI budget
+
+CI must end within the specification's 60 minutes on two cores, the smallest machine that CI may get (architecture section 7.3). The costs measured in the CI run of 2026-12-22 at commit 5bfc50b (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run, nothing else heavy on the machine) are given in the following table, followed by an estimate for each configuration still to come from the costs of architecture section 6.3. The run passed: 985 tests, and SIGNOFF PASS on all five configurations.
 
 | part | time |
 |---|---|
-| set-up and tests (924 tests) | 541 s |
+| set-up and tests (985 tests on two pytest-xdist processes) | 230 s |
 | netlists | 10 s |
-| double-exponential table (44 node-search decks, 360 bisections) | 443 s |
+| double-exponential table (node search of the six cells, 360 bisections) | 531 s |
 | deck hashes (node search of the ten drive variants; 197 W_pass, 360 sizing, 360 search, 840 sweep and 2822 model decks rendered) | 176 s |
-| sizing derived again (2514 trial outcomes read and their decks rendered) | 41 s |
-| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 164 s |
-| ratio reports of the whole grid | 14 s |
-| fall-time sweep sample (8 bisections, comparison with the committed sweep, pending check) | 17 s |
-| sweep reports (three tables and 36 plots) | 32 s |
-| node report of the 16 cells (node search from the cache) | 60 s |
-| model sample (100 bisections, comparison with the committed tables, pending check, both forms fitted afresh and held to the committed files) | 139 s |
+| sizing derived again (node search read from the cache, 2514 trial outcomes read and their decks rendered) | 8 s |
+| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 200 s |
+| ratio reports of the whole grid | 16 s |
+| fall-time sweep sample (8 bisections, comparison with the committed sweep, pending check) | 20 s |
+| sweep reports (three tables and 36 plots) | 38 s |
+| node report of the 16 cells (node search read whole from the cache) | 6 s |
+| model sample (100 bisections, comparison with the committed tables, pending check, both forms fitted afresh and held to the committed files) | 145 s |
 | model reports (one-at-a-time file, six plots) | 9 s |
 | model files and miss lists made again, held-out gate, pending check of the misses | 13 s |
-| `signoff run signoff/qcrit.toml` | 309 s |
-| `signoff run signoff/sample.toml` | 156 s |
-| `signoff run signoff/sc.toml` (720 replay runs) | 326 s |
-| `signoff run signoff/sweep.toml` (1680 replay runs) | 410 s |
-| `signoff run signoff/model.toml` (36 bisections, 819 runs) | 191 s |
-| CI in all | 3051 s (50.9 minutes) |
+| `signoff run signoff/qcrit.toml` (720 replay runs) | 326 s |
+| `signoff run signoff/sample.toml` (48 replay runs) | 158 s |
+| `signoff run signoff/sc.toml` (720 replay runs) | 297 s |
+| `signoff run signoff/sweep.toml` (1440 replay runs) | 342 s |
+| `signoff run signoff/model.toml` (36 bisections) | 200 s |
+| CI in all, measured | 2725 s (45.4 minutes) |
+| `split.toml` with the split sample (estimate) | 6 to 9 minutes |
+| `qcrit-plain.toml` with the plain node search (estimate) | 3 minutes |
+| `set.toml` on the rebuilt sample and `set_model.toml` (estimate, the two together) | 3 minutes |
+| CI projected with the four configurations still to come | 57.4 to 60.4 minutes |
 
-The specification's bound is 60 minutes on two cores. The configurations still to come (`split.toml`, `qcrit-plain.toml`, `set.toml` and `set_model.toml`) add about 12 to 15 minutes by the costs of architecture section 6.3, which would pass the bound; the CI-time repair of architecture section 7.3 comes before them.
+The measured total lies within the bound, 14.6 minutes under it. The projected total, 57.4 to 60.4 minutes, lies under the bound at the lower estimates and 0.4 minutes over it at the upper ones, so the configurations still to come have no room beyond their estimates: each must come in at or under its estimate, or bring a saving with it.
 
-### 7.1 Sizing, the whole table, the sweep and the model runs
+The repair of this step came from four changes, none of which drops a replayed row, a test case or a fault:
+
+1. The tests run on two pytest-xdist processes, each test with its own cache and run folders (section 7.2).
+2. The node search's refusals of a vector whose operating point needed gmin stepping are cached with their output (`pool.Verdict`), so the node search of the 16 cells runs once: `make de-table` searches the six study cells, `make hashes` the ten drive variants, and `make derive` and `make nodes` read every deck from the cache. Before, each of those commands ran the refused decks again (16 s to 24 s each), and the node report took 74 s in the CI run at a965fa5.
+3. `signoff/sweep.toml` replays the 720 sweep rows from 10 ps to 50 ps; the 120 rows at 5 ps are played back by `signoff/qcrit.toml` (section 5).
+4. The derive and hashes commands read their committed inputs before any node search, so a missing file fails at once.
+
+Before this step the tests ran the node search of the six cells into the product's cache, which `make de-table` then read; the tests now keep their own cache, so `make de-table` carries its own node search, which is why it took 531 s here against 465 s at a965fa5.
+
+### 7.2 Tests
+
+The suite is run by `make test` as `pytest -q -n 2 --dist loadgroup`. Each test has its own cache and run folders (`own_folders` in `tests/conftest.py`), so no test reads what another wrote and none reads the product's `build/cache`. The tests that need loops of the dfxtp or dlxtn family read one node search of those six cells, run from an empty cache once a session behind a lock that the two processes share (`node_cache`), and `--dist loadgroup` sends them to one process. The derivation tests and the sweep probe take the six study cells' loops as `results/qcrit_de.csv` names them, and `test_nodes.py::test_committed_loops_equal_the_node_search` holds that reading equal to the node search on dfxtp_1 and dlxtn_1; the derivation test with the kit renders every trial deck from those loops equal to its committed hash. The suite's times on two cores are given in the following table.
+
+| run | tests | processes | time |
+|---|---|---|---|
+| `taskset -c 2,3 pytest -q` on a clean clone at a965fa5 (2026-12-22) | 925 | 1 | 592 s (995 s of CPU) |
+| `taskset -c 4,5 pytest -q -n 2 --dist loadgroup` at 5bfc50b (2026-12-22) | 985 | 2 | 221 s (419 s of CPU) |
+| the same inside the CI run at 5bfc50b | 985 | 2 | 171 s |
+
+At a965fa5 three items took 730 s of 996 s on one core: the setup of the derivation tests (a node search of the six cells), the sweep probe (30 bisections and its own node search of the six cells) and the derive command's test (a node search before it read its inputs). Now the sweep probe takes about 80 s for its 30 bisections, which are its own runs, and the two others take seconds. One test shrank: the ratio reports of the whole table became those of dlclkp_1's 36 rows (`test_injection_plan.py::test_ratios_of_one_cell_of_the_committed_table_are_its_committed_rows`), since `make sc-reports` and the `[[rebuilt]]` rows of `signoff/sc.toml` hold the whole; with the ratio inverted in a copy of the package (DE over SC), the shrunk test fails.
+
+### 7.3 Replay decks
+
+Each replay run is one verdict in one deck, and reading the kit's models takes 37% to 84% of its time. `scripts/replay_cost.py` takes the first replay deck of each configuration's last signoff run and runs it whole and with its `.control` block emptied, each seven times on an idle core; the median of the emptied runs is the model read, and the rest is the transient. The figures from the signoff runs of the CI run at 5bfc50b are given in the following table.
+
+| configuration | deck | whole run | model read | transient |
+|---|---|---|---|---|
+| `qcrit.toml` | `replay_de_dfrtp_4/tt_025C_1v28/replay_de/r0hi_2000ps/replay.sp` | 0.43 s | 0.30 s | 0.13 s |
+| `sample.toml` | `replay_sc_dfxtp_1/tt_025C_1v28/replay_sc/r0held_16000ps/replay.sp` | 0.76 s | 0.32 s | 0.44 s |
+| `sc.toml` | `replay_sc_dfrtp_4/tt_025C_1v28/replay_sc/r0held_16000ps/replay.sp` | 0.89 s | 0.33 s | 0.56 s |
+| `sweep.toml` | `replay_sweep_dfrtp_4/tt_025C_1v28/replay_de/r0hi_16000ps/replay.sp` | 0.67 s | 0.29 s | 0.38 s |
+| `model.toml` | `heldout_dfxtp_1/tt_120C_1v78/heldout/p0k0_2000ps/replay.sp` | 0.32 s | 0.27 s | 0.05 s |
+
+### 7.4 Sizing, the whole table, the sweep and the model runs
 
 The sizing, the whole switched-capacitor table, the fall-time sweep and the model runs are not run in CI. Their costs on this machine of 8 cores, with one thread a ngspice run, are given in the following table.
 
@@ -610,9 +651,9 @@ The sizing, the whole switched-capacitor table, the fall-time sweep and the mode
 | model runs (`python -m siqra model-runs --scope full`, 2026-12-21, code of 64c4d04) | 7 | 826 s (5439 s of CPU) | 2824 bisections, 584 of them from the cache; 5603 s of ngspice, 2.5 s mean, 29.3 s at most |
 | model runs again after the draws moved to `random()` (the same command, 2026-12-21, code of 5e60014) | 6 | 466 s (2583 s of CPU) | 2824 bisections, 1758 of them from the cache; 2627 s of ngspice, 2.5 s mean, 54.3 s at most |
 
-### 7.2 Targets on two workers
+### 7.5 Targets on two workers
 
-The make targets were run on 2026-12-21 at commit 8ece6ad, each on a clean clone with an empty HOME and an empty cache, limited to two cores with `taskset` and run with two workers (`WORKERS=2`), while the CI run of section 7 held two other cores. Their times are given in the following table, in the order that `make study` runs them; each target after the first finds the cache that the ones before it left.
+The make targets were run on 2026-12-21 at commit 8ece6ad, each on a clean clone with an empty HOME and an empty cache, limited to two cores with `taskset` and run with two workers (`WORKERS=2`), while a CI run held two other cores. Their times are given in the following table, in the order that `make study` runs them; each target after the first finds the cache that the ones before it left.
 
 | target | time on two workers | note |
 |---|---|---|
@@ -622,6 +663,6 @@ The make targets were run on 2026-12-21 at commit 8ece6ad, each on a clean clone
 | `make sc-reports` | 16 s | |
 | `make sc-sample` | 12 s | the sample's 24 searches come from the cache of `make sc-table` |
 | `make sweep` | 1093 s | run on 2026-12-21 at 1c52009 on a clean clone with an empty HOME and an empty cache, two cores and two workers; the 840 bisections, the pending check and the sweep reports; all five sweep files written equal the committed ones byte for byte |
-| `make model-runs` | 3772 s | run on 2026-12-21 at 296c021 on a clean clone with an empty HOME and an empty cache, two cores and two workers, after `make netlists` (48 s) and beside the CI run of section 7; all 2824 bisections, the pending check and the model reports; the four model files written equal the committed ones byte for byte |
+| `make model-runs` | 3772 s | run on 2026-12-21 at 296c021 on a clean clone with an empty HOME and an empty cache, two cores and two workers, after `make netlists` (48 s) and beside a CI run; all 2824 bisections, the pending check and the model reports; the four model files written equal the committed ones byte for byte |
 | `make study` | about 140 minutes | the sum of the seven rows above, each run as its own target and `make model-runs` from an empty cache; after the supply table and the sweep, `make model-runs` finds 584 of its decks in the cache |
 | `make sizing` | 4990 s (83 minutes, 9343 s of ngspice) | a clone of its own with an empty cache; all five sizing files written equal the committed ones byte for byte, so the trials do not depend on the worker count (design review, finding P.18) |
