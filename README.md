@@ -600,7 +600,8 @@ CI must end within the specification's 60 minutes on two cores, the smallest mac
 | CI in all, measured | 2725 s (45.4 minutes) |
 | `split.toml` with the split sample (estimate) | 6 to 9 minutes |
 | `qcrit-plain.toml` with the plain node search (estimate) | 3 minutes |
-| `set.toml` on the rebuilt sample and `set_model.toml` (estimate, the two together) | 3 minutes |
+| `set.toml` on the rebuilt sample (estimate) | 3 minutes with `set_model.toml`; architecture section 7.3 gives one estimate for the two |
+| `set_model.toml` (estimate) | in the row above |
 | CI projected with the four configurations still to come | 57.4 to 60.4 minutes |
 
 The measured total lies within the bound, 14.6 minutes under it. The projected total, 57.4 to 60.4 minutes, lies under the bound at the lower estimates and 0.4 minutes over it at the upper ones, so the configurations still to come have no room beyond their estimates: each must come in at or under its estimate, or bring a saving with it.
