@@ -883,8 +883,9 @@ of main at 5bfc50b with an empty HOME, limited to two cores with ``taskset -c 0,
        search of the 16 cells runs once in CI, since its gmin-stepping verdicts are now cached
        (finding P.25). No replayed row, test case or fault was dropped.
      - The CI run: 2725 s in all (45.4 minutes), against 3304 s at a965fa5, with SIGNOFF PASS
-       on all five configurations; the configurations still to come bring the projection to
-       57.4 to 60.4 minutes (README section 7.1). ``test_replay_partition.py::test_every_committed_sweep_row_is_replayed_by_exactly_one_configuration``
+       on all five configurations; a second run at c166757 took 3010 s (50.2 minutes). The
+       configurations still to come bring the projection to 57.4 to 60.4 minutes from the first
+       run and 62.2 to 65.2 minutes from the second, over the bound (README section 7.1). ``test_replay_partition.py::test_every_committed_sweep_row_is_replayed_by_exactly_one_configuration``
        and the cases that break the partition.
    * - P.25
      - The node search refuses a vector whose operating point needed gmin stepping, and that

@@ -606,6 +606,19 @@ CI must end within the specification's 60 minutes on two cores, the smallest mac
 
 The measured total lies within the bound, 14.6 minutes under it. The projected total, 57.4 to 60.4 minutes, lies under the bound at the lower estimates and 0.4 minutes over it at the upper ones, so the configurations still to come have no room beyond their estimates: each must come in at or under its estimate, or bring a saving with it.
 
+The same CI on the same terms varies from run to run on this machine. Its times in the run above and in a second run on 2026-12-22 at c166757, whose commits after 5bfc50b change only the README and the review table, are given in the following table for the parts that moved most.
+
+| part | run at 5bfc50b | run at c166757 |
+|---|---|---|
+| set-up and tests | 230 s | 218 s |
+| double-exponential table | 531 s | 663 s |
+| deck hashes | 176 s | 222 s |
+| `signoff run signoff/sweep.toml` | 342 s | 420 s |
+| `signoff run signoff/model.toml` | 200 s | 264 s |
+| CI in all | 2725 s (45.4 minutes) | 3010 s (50.2 minutes) |
+
+Both runs lie within the bound. From the slower run the projection comes to 62.2 to 65.2 minutes, over the bound by 2.2 to 5.2 minutes, so on a slow day the configurations still to come would not fit without a further saving.
+
 The repair of this step came from four changes, none of which drops a replayed row, a test case or a fault:
 
 1. The tests run on two pytest-xdist processes, each test with its own cache and run folders (section 7.2).
