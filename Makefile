@@ -18,9 +18,14 @@ REPORTS       := build/reports/sc
 SWEEP_REPORTS := build/reports/sweep
 MODEL_REPORTS := build/reports/model
 MODEL_RUN     ?= the committed results/model_training.csv
+SPLIT_WORKERS ?= $(shell echo $$(( $$(nproc) - 1 )))
+SPLIT_FILES   := split_sc.csv split_no_value.csv
+SPLIT_DERIVED := split_summary.csv split_on_time.csv
+SPLIT_REPORTS := build/reports/split
 
 .PHONY: setup netlists study de-table sizing derive sc-table sc-reports hashes sc-sample sweep sweep-reports \
-        sweep-sample nodes model-runs model-reports model-sample model model-check test
+        sweep-sample nodes model-runs model-reports model-sample model model-check split split-reports \
+        split-sample test
 
 # set-up
 setup:
@@ -94,6 +99,24 @@ sweep-sample: setup $(STAMP)
 	$(PYTHON) -m siqra compare --table sweep --sample build/sweep/sample --results results
 	$(PYTHON) -m siqra pending --study results --method sweep
 
+
+# split of every switched-capacitor row at the sweep's supplies, committed in results/ with its reports
+split: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(SPLIT_WORKERS) split --scope full --results results --out build/split
+	cp $(addprefix build/split/full/,$(SPLIT_FILES)) results/
+	$(PYTHON) -m siqra pending --study results --method split
+	$(MAKE) split-reports
+	cp $(addprefix $(SPLIT_REPORTS)/,$(SPLIT_DERIVED)) results/
+
+# factor summary, plots and least on-times of the committed split, without ngspice
+split-reports: setup
+	$(PYTHON) -m siqra split-reports --results results --out $(SPLIT_REPORTS)
+
+# split of dfxtp_1 at 1.80 V and 1.28 V, held to the committed split
+split-sample: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(WORKERS) split --scope sample --results results --out build/split
+	$(PYTHON) -m siqra compare --table split --sample build/split/sample --results results
+	$(PYTHON) -m siqra pending --study results --method split
 
 # node search of every drive of the study families, into build/reports/nodes.md
 nodes: setup $(STAMP)

@@ -4,9 +4,11 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
-from . import design, fit, hashes, inject, model, ngspice, pending, ratios, report, sizing, strike, study, summary, sweep
+from . import (design, fit, hashes, inject, model, ngspice, pending, ratios, report, sizing, split, strike, study,
+               split_report, summary, sweep)
 from .cells import LIBRARY_CELLS, UnknownCellError, family_cells, library_cell, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -76,8 +78,8 @@ def parser() -> argparse.ArgumentParser:
     compared = commands.add_parser("compare", help="hold the rebuilt sample rows to the committed whole table")
     compared.add_argument("--sample", type=Path, default=Path("build/study/sample"))
     compared.add_argument("--results", type=Path, default=Path("results"))
-    compared.add_argument("--table", choices=("sc", "sweep", "model"), default="sc",
-                          help="the switched-capacitor sample, the fall-time sweep sample or the model sample")
+    compared.add_argument("--table", choices=("sc", "sweep", "model", "split"), default="sc",
+                          help="the switched-capacitor, fall-time sweep, model or split sample")
 
     swept = commands.add_parser("sweep", help="double-exponential Qcrit against tau_f over a sweep scope")
     swept.add_argument("--scope", choices=sorted(study.SWEEP_SCOPES), default="full")
@@ -88,6 +90,17 @@ def parser() -> argparse.ArgumentParser:
     curves.add_argument("--sc-table", type=Path, default=Path("results/qcrit_sc.csv"),
                         help="switched-capacitor table of the whole grid")
     curves.add_argument("--out", type=Path, default=Path("build/reports/sweep"))
+
+    divided = commands.add_parser("split", help="split each switched-capacitor ratio into shape, load and switching")
+    divided.add_argument("--scope", choices=sorted(split.SCOPES), default="full")
+    divided.add_argument("--results", type=Path, default=Path("results"), help="folder of the committed tables")
+    divided.add_argument("--out", type=Path, default=Path("build/split"))
+
+    factored = commands.add_parser("split-reports", help="factor summary, plots and least on-times of the split")
+    factored.add_argument("--results", type=Path, default=Path("results"), help="folder of the committed tables")
+    factored.add_argument("--out", type=Path, default=Path("build/reports/split"))
+    factored.add_argument("--run", default="the committed results/split_sc.csv",
+                          help="the run that made the split, for the plot titles")
 
     trained = commands.add_parser("model-runs", help="training and held-out runs of the superposition model")
     trained.add_argument("--scope", choices=sorted(study.MODEL_SCOPES), default="full")
@@ -276,12 +289,14 @@ def command_hashes(args, kit) -> int:
 
 def command_compare(args, kit) -> int:
     try:
-        compare = {"sc": hashes.compare_sample, "sweep": hashes.compare_sweep, "model": hashes.compare_model}
+        compare = {"sc": hashes.compare_sample, "sweep": hashes.compare_sweep, "model": hashes.compare_model,
+                   "split": hashes.compare_split}
         counted = compare[args.table](args.sample, args.results)
     except hashes.HashError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
-    what = {"sc": "sample rows", "sweep": "sweep sample points", "model": "model sample points"}[args.table]
+    what = {"sc": "sample rows", "sweep": "sweep sample points", "model": "model sample points",
+            "split": "split sample rows"}[args.table]
     print(f"{args.sample}: {counted} {what} equal to the committed whole-table rows in {args.results}")
     return 0
 
@@ -296,6 +311,26 @@ def command_sweep(args, kit) -> int:
     for record in result.no_value:
         print(f"  no value: {record['cell'].removeprefix('sky130_fd_sc_hd__')} {record['role']} ({record['net']}) "
               f"{record['strike']} {record['vdd_v']} V {record['tau_f_ps']} ps: {record['reason']}")
+    return 0
+
+
+def command_split(args, kit) -> int:
+    names, _ = split.SCOPES[args.scope]
+    cells = [(study.study_cell(name), study.read_extracted(name)) for name in names]
+    loops = study.search_cells(kit, cells, args.workers, Cache())
+    started = time.monotonic()
+    result = split.run_split(kit, loops, args.results, args.out, args.scope, args.workers)
+    folder = args.out / args.scope
+    print(f"wrote {folder / split.SPLIT_FILE}: {len(result.rows)} of {len(result.planned)} rows split, "
+          f"{time.monotonic() - started:.0f} s on {args.workers} workers")
+    print(f"wrote {folder / split.NO_VALUE_FILE}: {len(result.no_value)} rows without factors")
+    print_no_value(result.no_value)
+    return 0
+
+
+def command_split_reports(args, kit) -> int:
+    for path in split_report.write_reports(args.results, args.out, args.run):
+        print(f"wrote {path}")
     return 0
 
 
@@ -449,7 +484,8 @@ def main(argv=None) -> int:
         handler = {"study": command_study, "nodes": command_nodes, "strike": command_strike,
                    "pending": command_pending, "size": command_size, "inject": command_inject,
                    "ratios": command_ratios, "hashes": command_hashes, "compare": command_compare,
-                   "derive": command_derive, "sweep": command_sweep,
+                   "derive": command_derive, "sweep": command_sweep, "split": command_split,
+                   "split-reports": command_split_reports,
                    "sweep-reports": command_sweep_reports, "model-runs": command_model_runs,
                    "model-reports": command_model_reports, "model": command_model,
                    "model-gate": command_model_gate}[args.command]
@@ -457,6 +493,6 @@ def main(argv=None) -> int:
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
             UnknownCellError, sweep.SweepError, model.ModelError, hashes.HashError,
-            design.DesignError) as problem:
+            design.DesignError, split.SplitError, split_report.SplitReportError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import inject, model, ngspice, sizing, strike, study, sweep
+from . import inject, model, ngspice, sizing, split, strike, study, sweep
 from .cells import PREFIX, STUDY_CELLS
 from .inject import Switch
 from .kit import Kit
@@ -18,9 +18,10 @@ SC_KEYS     = ["cell", "role", "net", "state", "strike", "vdd_v", "csn_ff", "swi
 NO_VALUE_KEYS = ["cell", "role", "state", "vdd_v", "reason"]
 SWEEP_KEYS    = ["cell", "role", "net", "state", "strike", "vdd_v", "tau_f_ps", "deck_sha"]
 POINT_KEYS    = ["cell", "role", "state", "strike", "vdd_v", "tau_f_ps"]
+SPLIT_KEYS    = ["cell", "role", "net", "state", "strike", "vdd_v", "w_upset_ps", "q_upset_fc", "deck_sha"]
 HASHED_TABLES = ("injector_pass.csv", "sc_sizing.csv", "sc_unserved.csv", "qcrit_sc.csv", "sc_no_value.csv",
                  "qcrit_de.csv", "de_no_value.csv", "qcrit_sweep.csv", "sweep_no_value.csv", "model_training.csv",
-                 "model_heldout.csv", "model_no_value.csv")
+                 "model_heldout.csv", "model_no_value.csv", "split_sc.csv", "split_no_value.csv")
 
 
 class HashError(RuntimeError):
@@ -353,6 +354,35 @@ def check_model(kit: Kit, loops: dict, supplies, folder: Path, families) -> list
             for kind, rows in tables.items()]
 
 
+def check_split(kit: Kit, loops: dict, folder: Path) -> Checked:
+    """Every split row's deck rendered again from its committed switched-capacitor row; each such row at the
+    split's supplies is split or listed without factors."""
+    try:
+        planned = {one.item.key: one for one in split.plan(loops, folder)}
+    except (split.SplitError, sizing.SizingError) as problem:
+        raise HashError(str(problem)) from None
+    path     = folder / split.SPLIT_FILE
+    rows     = _rows_by_key(_read(path, SPLIT_KEYS), planned, path.name,
+                            unknown="no switched-capacitor row with a value at the split's supplies")
+    no_value = _rows_by_key(_read(folder / split.NO_VALUE_FILE, NO_VALUE_KEYS), planned, split.NO_VALUE_FILE,
+                            unknown="no switched-capacitor row with a value at the split's supplies")
+    both = sorted(set(rows) & set(no_value))
+    if both:
+        raise HashError(f"{no_value[both[0]][0]}: {'/'.join(map(str, both[0]))} has a row in {path.name} too")
+    missing = sorted(set(planned) - set(rows) - set(no_value))
+    if missing:
+        raise HashError(f"{planned[missing[0]].item.label}: a switched-capacitor row at the split's supplies has "
+                        f"no row in {path.name} or {split.NO_VALUE_FILE}")
+    for key, (where, row) in rows.items():
+        one = planned[key]
+        for column in ("net", "w_upset_ps", "q_upset_fc"):
+            if (row[column] or "").strip() != one.sc[column].strip():
+                raise HashError(f"{where}: {column} {row[column]!r} of {one.item.label} differs from qcrit_sc.csv")
+        deck = split.split_job(kit, one.item, one.size, one.sc).deck
+        _compare(where, f"split of {one.item.label}", row["deck_sha"], deck)
+    return Checked(path.name, len(rows), len(no_value))
+
+
 def require_tables(folder: Path) -> None:
     """Every committed table that the check reads is there; run before the node search."""
     for name in HASHED_TABLES:
@@ -368,7 +398,8 @@ def check(kit: Kit, loops: dict, supplies, folder: Path, families) -> list[Check
     cells = {name: entry for name, entry in loops.items() if name in STUDY_CELLS}
     items = {item.key: item for item in sizing.measurements(cells, supplies)}
     return [check_passes(kit, supplies, folder), check_sizing(kit, items, folder), check_table(kit, items, folder),
-            check_sweep(kit, cells, folder)] + check_model(kit, loops, supplies, folder, families)
+            check_sweep(kit, cells, folder), check_split(kit, cells, folder)] + \
+        check_model(kit, loops, supplies, folder, families)
 
 
 # ----------------------------------------------------------------------------
@@ -448,3 +479,16 @@ def compare_model(sample: Path, whole: Path) -> int:
         [(study.MODEL_NO_VALUE_FILE, study.MODEL_NO_VALUE_COLUMNS)]
     return _compare_planned(sample, whole, (study.MODEL_POINTS_FILE, study.MODEL_POINT_COLUMNS), files,
                             model_key, _text)
+
+
+def split_key(where: str, row: dict) -> tuple:
+    """Measurement key of a split row, with its supply one of the split's."""
+    _on_grid(where, row, "vdd_v", split.SUPPLIES, "V")
+    return _key(where, row)
+
+
+def compare_split(sample: Path, whole: Path) -> int:
+    """Each row that the split sample planned has one rebuilt row, equal to the committed row of its keys."""
+    files = [(split.SPLIT_FILE, split.SPLIT_COLUMNS), (split.NO_VALUE_FILE, NO_VALUE_KEYS)]
+    return _compare_planned(sample, whole, (split.POINTS_FILE, split.POINT_COLUMNS), files, split_key,
+                            lambda key: "/".join(map(str, key)))

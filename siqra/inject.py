@@ -247,7 +247,7 @@ def render_search(netlist, spec, one, conditions, identity, models, switch, csn_
 PASS_LINE  = re.compile(
     r"^siqra: pass step (\S+) width (\S+) peak (\S+) start (\S+) end (\S+) on (\S+) reached (\S+)\s*$")
 RUN_LINE   = re.compile(
-    r"^siqra: run (size|step) (\S+) width (\S+) on (\S+) first (\S+) last (\S+) initial (\S+) (\S+)"
+    r"^siqra: run (size|step|capture) (\S+) width (\S+) on (\S+) first (\S+) last (\S+) initial (\S+) (\S+)"
     r" final (\S+) (\S+) step (\S+) charge (\S+) stop (\S+) extreme (\S+) verdict (\S+)\s*$")
 VALUE_LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 PRINTED    = ("w_fs", "w_pass_fs", "lo", "hi", "w_held", "q_held", "w_upset", "q_upset")

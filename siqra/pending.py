@@ -14,7 +14,7 @@ NO_VALUE_COLUMNS = ["cell", "role", "net", "state", "strike", "vdd_v", "reason"]
 
 ACCURACY_WORDS = (
     "replay", "heldout", "held_out", "held-out", "de_misses", "sc_misses", "de_rows", "sc_rows",
-    "model_rows", "model_worst_ratio", "reference", "arcs", "median",
+    "model_rows", "model_worst_ratio", "split_rows", "split_misses", "reference", "arcs", "median",
 )
 
 
@@ -71,7 +71,7 @@ def supply_text(vdd_v: str, digits: int = 2) -> str:
     return f"{float(vdd_v):.{digits}f}".replace(".", "v")
 
 
-METHODS = ("de", "sc", "sweep", "model")
+METHODS = ("de", "sc", "sweep", "model", "split")
 
 # The sweep's points carry a fall time as a fifth field of the key; the model's points carry
 # temperature, load and fall time, with the supply to the millivolt, since held-out points lie off the grid.
@@ -80,8 +80,8 @@ MODEL_COLUMNS = ["family", "cell", "drive", "role", "net", "state", "strike", "s
                  "temp_c", "tau_f_ps", "reason"]
 
 TABLES     = {"de": ("qcrit_de.csv",), "sc": ("qcrit_sc.csv",), "sweep": ("qcrit_sweep.csv",),
-              "model": ("model_training.csv", "model_heldout.csv")}
-KEY_FIELDS = {"de": 4, "sc": 4, "sweep": 5, "model": 7}
+              "model": ("model_training.csv", "model_heldout.csv"), "split": ("split_sc.csv",)}
+KEY_FIELDS = {"de": 4, "sc": 4, "sweep": 5, "model": 7, "split": 4}
 
 
 def no_value_columns(method: str = "de") -> list[str]:

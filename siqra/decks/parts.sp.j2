@@ -69,9 +69,21 @@ let start1  = {{ state }}
 let start2  = 1 - start1
 let q_low   = {{ q_low }}
 let q_high  = {{ q_high }}
+{{ bisection_steps(caller=caller if caller is defined else none) }}
+.endc
+{%- endmacro %}
+
+
+{#- The steps of the bisection, from its bracket to its printed ends. The
+    source lines set the strike for the vector charge, and the first stop
+    is an expression of the const plot; the defaults are those of the
+    double-exponential source, as are the counts. Needs the limits of
+    bisection(). -#}
+{% macro bisection_steps(source=none, first_stop="window", halving_count=halvings, doubling_count=doublings,
+                         caller=none) -%}
 let lo      = q_low
 let hi      = q_high
-let halving = {{ halvings }}
+let halving = {{ halving_count }}
 let upsets  = 0
 let k       = 0
 
@@ -89,14 +101,16 @@ while k le halving + 1
       let charge = q_high
     end
   end
-  let amp     = charge / spread
-  let stop    = window
+{% if source is none %}  let amp     = charge / spread
+{% else %}{{ source[0] }}
+{% endif %}  let stop    = {{ first_stop }}
   let tries   = 0
   let verdict = -1
 
-  while tries le {{ doublings }}
-    alter @istrike[exp] = [ 0 $&amp {{ t_strike }} {{ tau_r }} {{ t_strike }} {{ tau_f }} ]
-    tran {{ t_step }} $&stop
+  while tries le {{ doubling_count }}
+{% if source is none %}    alter @istrike[exp] = [ 0 $&amp {{ t_strike }} {{ tau_r }} {{ t_strike }} {{ tau_f }} ]
+{% else %}{{ source[1] }}
+{% endif %}    tran {{ t_step }} $&stop
     rusage trantime
 
     * transient reached its stop
@@ -105,7 +119,7 @@ while k le halving + 1
       echo siqra: error transient stopped at $&tend s of $&stop s at step $&k charge $&charge C
       quit
     end
-{%- if caller is defined %}
+{%- if caller is not none %}
 {{ caller() }}
 {%- endif %}
 
@@ -167,7 +181,6 @@ let bracket_high = hi
 echo siqra: bracket
 print bracket_low bracket_high
 echo siqra: done
-.endc
 {%- endmacro %}
 
 
@@ -175,8 +188,9 @@ echo siqra: done
     II): preset switch, C_SN behind a 0 V sense source, a chain of four
     inverters that shapes the edge pair on "in", the injection switch from
     C_SN to the node and its half-dummy on the inverted pulse. Reads the
-    deck's values (imported with context); "node" is the struck net. -#}
-{% macro injector(node) -%}
+    deck's values (imported with context); "node" is the struck net. At
+    rest the chain's input stays idle, so the switch stays off. -#}
+{% macro injector(node, rest=false) -%}
 {% if vcch %}* high supply of PMOS injection
 VCCH vcch 0 {{ vcch }}
 
@@ -191,8 +205,9 @@ Csn csn 0 {{ csn }}
 
 * pulse chain on its own supply
 Vchain chain 0 {{ chain_supply }}
-Vin in 0 PULSE({{ idle }} {{ active }} {{ t_pulse }} {{ t_edge }} {{ t_edge }} {{ pw_first }} 1)
-{% for stage_in, stage_out in [("in", "s1"), ("s1", "s2"), ("s2", "gb"), ("gb", "g")] -%}
+{% if rest %}Vin in 0 {{ idle }}
+{% else %}Vin in 0 PULSE({{ idle }} {{ active }} {{ t_pulse }} {{ t_edge }} {{ t_edge }} {{ pw_first }} 1)
+{% endif %}{% for stage_in, stage_out in [("in", "s1"), ("s1", "s2"), ("s2", "gb"), ("gb", "g")] -%}
 X{{ stage_out }}_p {{ stage_out }} {{ stage_in }} chain chain {{ chain_pfet }} w={{ chain_pw }} l={{ chain_l }}
 X{{ stage_out }}_n {{ stage_out }} {{ stage_in }} 0 0 {{ chain_nfet }} w={{ chain_nw }} l={{ chain_l }}
 {% endfor %}
@@ -206,7 +221,8 @@ Xdummy {{ node }} gb {{ node }} {{ switch_body }} {{ switch_device }} w={{ dummy
     verdict rule settles. Widths are whole femtoseconds (w_fs), the time
     resolution of ngspice's source breakpoints, and stay under a nanosecond
     where $& writes them exactly. Leaves verdict, charge and on_time in the
-    const plot and prints one run line; needs inject_limits(). -#}
+    const plot and prints one run line; needs inject_limits(). A call block
+    runs in the transient's own plot after each run line. -#}
 {% macro inject_once(tag) -%}
   let w       = w_fs * 1e-15
   let pw      = w - t_edge
@@ -257,6 +273,9 @@ Xdummy {{ node }} gb {{ node }} {{ switch_body }} {{ switch_device }} w={{ dummy
 {{ judge(probe, partner_probe) }}
 {{ extreme(strike, probe) }}
     echo siqra: run {{ tag }} $&k width $&w on $&on_time first $&t_first last $&t_last initial $&t_initial $&v_initial final $&t_final $&v_final step $&v_step charge $&charge stop $&stop extreme $&vext verdict $&result
+{%- if caller is defined %}
+{{ caller() }}
+{%- endif %}
 
     set result_text = "$&result"
     set on_text     = "$&on_time"

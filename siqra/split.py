@@ -1,0 +1,352 @@
+# ----------------------------------------------------------------------------
+# split.py: switched-capacitor ratio split into shape, load, switching
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import inject, ngspice, sizing, strike
+from .cells import STUDY_CELLS
+from .decks import environment
+from .kit import Kit
+from .pending import NO_VALUE_COLUMNS
+from .pool import Cache, Job, MeasureError, Outcome, Verdict, run_jobs
+from .report import read_records, significant, write_csv
+from .study import RUN_COLUMNS, run_row
+
+# ----------------------------------------------------------------------------
+# Method constants (architecture, section 4.5)
+# ----------------------------------------------------------------------------
+
+SUPPLIES         = (1.80, 1.56, 1.28)
+KEEP_BEFORE_NS   = 0.1
+KEEP_AFTER_NS    = 1.2
+GUARD_PS         = 1.0
+WAVE_POINTS_MAX  = 4000
+CAPTURE_LIMIT    = 0.01
+THINNING_LIMIT   = 0.001
+PRODUCT_LIMIT    = 0.005
+SECTIONS         = ("capture", "load", "wave")
+
+SCOPES = {
+    "full":   (tuple(STUDY_CELLS), SUPPLIES),
+    "sample": (("sky130_fd_sc_hd__dfxtp_1",), (1.80, 1.28)),
+}
+
+SPLIT_FILE    = "split_sc.csv"
+NO_VALUE_FILE = "split_no_value.csv"
+POINTS_FILE   = "points.csv"
+
+KEY_COLUMNS   = ["cell", "loop", "role", "net", "partner_net", "state", "strike", "vector", "netlist", "process",
+                 "temp_c", "vdd_v", "load_pin", "load_ff"]
+SPLIT_COLUMNS = KEY_COLUMNS + [
+    "vcch_v", "csn_ff", "switch_w_um", "switch_l_um", "w_upset_ps", "on_ps", "q_upset_fc", "captured_fc",
+    "wave_points", "returned_share", "q_wave_fc", "q_wave_low_fc", "q_wave_high_fc", "wave_extreme_v",
+    "q_load_fc", "q_load_low_fc", "q_load_high_fc", "load_extreme_v", "qcrit_de_fc", "qcrit_sc_fc", "marked",
+    "shape_factor", "load_factor", "switching_factor", "ratio", "deck_sha",
+]
+POINT_COLUMNS = ["cell", "role", "state", "strike", "vdd_v"]
+
+SECTION_LINE = re.compile(r"^siqra: section (\S+)\s*$")
+CAPTURE_LINE = re.compile(
+    r"^siqra: capture captured (\S+) kept (\S+) integral (\S+) points (\S+) thinned (\S+) returned (\S+)"
+    r" end (\S+)\s*$")
+HELD_LINE    = "siqra: capture held at the upsetting width"
+
+
+class CaptureMiss(Verdict):
+    """A capture that ran cleanly but cannot carry the row's waveform."""
+
+
+class SplitError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def render(item, size, w_upset_ps: float, identity: str, models: str) -> str:
+    """The split deck of one switched-capacitor row: capture, Q_load and Q_wave in one process."""
+    entry, one = item.entry, item.one
+    values = inject.cell_values(entry.netlist, entry.spec, one, strike.Conditions(vdd=item.vdd), identity,
+                                models, size.switch, size.csn_ff, size.w_pass_ps)
+    values.update(
+        w_upset_fs=inject.femtoseconds(w_upset_ps),
+        keep_before=f"{KEEP_BEFORE_NS * 1e-9:g}", keep_after=f"{KEEP_AFTER_NS * 1e-9:g}",
+        guard=f"{GUARD_PS * 1e-12:g}", points_max=WAVE_POINTS_MAX,
+        bisect_halvings=strike.HALVINGS, bisect_doublings=strike.DOUBLINGS,
+    )
+    return environment().get_template("split_sc.sp.j2").render(**values)
+
+
+def split_job(kit: Kit, item, size, sc_row: dict) -> Job:
+    deck = render(item, size, float(sc_row["w_upset_ps"]), ngspice.header_lines(kit, "tt"),
+                  ngspice.model_lines(kit, "tt"))
+    return Job(f"{item.label} split", deck, "tt", parse_split(float(sc_row["q_upset_fc"])))
+
+
+# ----------------------------------------------------------------------------
+# Reading the printed sections
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Capture:
+    run: inject.Injection
+    captured_fc: float
+    kept_points: int
+    kept_fc: float
+    points: int
+    thinned_fc: float
+    returned_fc: float
+    end_ns: float
+
+    @property
+    def thinning(self) -> float:
+        return abs(self.thinned_fc - self.kept_fc) / abs(self.kept_fc)
+
+    @property
+    def returned_share(self) -> float:
+        """Share of the kept charge that flows back into C_SN, mostly as the switch turns off."""
+        return self.returned_fc / self.kept_fc
+
+
+@dataclass(frozen=True)
+class Split:
+    capture: Capture
+    load: strike.Bisection
+    wave: strike.Bisection
+
+
+def sections(output: str) -> dict[str, str]:
+    """The deck's output cut at its section lines; each named section once, in order."""
+    found, name, lines = {}, None, []
+    for raw in output.splitlines():
+        match = SECTION_LINE.match(raw.strip())
+        if match:
+            if name is not None:
+                found[name] = "\n".join(lines)
+            name, lines = match.group(1), []
+            if name not in SECTIONS or name in found:
+                raise MeasureError(f"unexpected section line: {raw.strip()!r}")
+            continue
+        if name is not None:
+            lines.append(raw)
+    if name is not None:
+        found[name] = "\n".join(lines)
+    order = [part for part in SECTIONS if part in found]
+    if list(found) != order or not found:
+        raise MeasureError(f"sections {list(found)} are not in the order {list(SECTIONS)}")
+    return found
+
+
+def capture_error(captured_fc: float, q_upset_fc: float) -> float:
+    return abs(captured_fc - q_upset_fc) / q_upset_fc
+
+
+def read_capture(text: str, q_upset_fc: float) -> Capture:
+    if HELD_LINE in (line.strip() for line in text.splitlines()):
+        raise CaptureMiss("the capture held at the upsetting width")
+    records, widths, _, _ = inject._scan(text)
+    runs = inject._injections(records, widths, "capture")
+    if len(runs) != 1:
+        raise MeasureError(f"capture printed {len(runs)} settled runs, expected one")
+    summary = [CAPTURE_LINE.match(line.strip()) for line in text.splitlines()
+               if line.strip().startswith("siqra: capture ")]
+    if len(summary) != 1 or summary[0] is None:
+        raise MeasureError("capture printed no single summary line")
+    numbers = [strike.printed_number(value, summary[0].group(0)) for value in summary[0].groups()]
+    captured, kept, kept_integral, points, thinned, returned, end = numbers
+    found = Capture(runs[0], captured * 1e15, int(kept), kept_integral * 1e15, int(points), thinned * 1e15,
+                    returned * 1e15, end * 1e9)
+
+    if found.run.verdict != 1:
+        raise CaptureMiss("the capture held at the upsetting width")
+    if found.points > WAVE_POINTS_MAX:
+        raise MeasureError(f"the waveform has {found.points} points, more than {WAVE_POINTS_MAX}")
+    if not found.kept_fc > 0 or not found.thinned_fc > 0:
+        raise CaptureMiss(f"the kept current integrates to {found.kept_fc:.6g}, not a positive charge")
+    if found.thinning > THINNING_LIMIT:
+        raise CaptureMiss(f"thinning to {found.points} points moved the waveform's integral by "
+                          f"{100 * found.thinning:.3f}% (limit {100 * THINNING_LIMIT:g}%)")
+    error = capture_error(found.captured_fc, q_upset_fc)
+    if error > CAPTURE_LIMIT:
+        raise CaptureMiss(f"captured {found.captured_fc:.5g} fC against the row's {q_upset_fc:.5g} fC at the "
+                          f"upsetting width ({100 * error:.2f}% off, limit {100 * CAPTURE_LIMIT:g}%)")
+    return found
+
+
+def after(capture: Capture, done: dict) -> str:
+    """What a failed bisection leaves known: the waveform's returned share and any Q_load."""
+    text = f"; the waveform returns {100 * capture.returned_share:.1f}% of its charge into C_SN"
+    if "load" in done:
+        text += f", Q_load {significant(done['load'].qcrit_fc, 4)} fC"
+    return text
+
+
+def parse_split(q_upset_fc: float):
+    """Parser of a split deck's output for a row whose charge at the upsetting width is q_upset_fc."""
+    def parse(output: str) -> Split:
+        parts = sections(output)
+        capture = read_capture(parts["capture"], q_upset_fc)
+        bisections = {}
+        for name in ("load", "wave"):
+            if name not in parts:
+                raise MeasureError(f"ngspice output ends before the {name} bisection")
+            try:
+                bisections[name] = strike.parse(parts[name])
+            except MeasureError as problem:
+                raise MeasureError(f"{name} bisection: {problem}{after(capture, bisections)}") from None
+        return Split(capture, bisections["load"], bisections["wave"])
+    return parse
+
+
+# ----------------------------------------------------------------------------
+# Rows to split, from the committed tables
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Planned:
+    item: sizing.Measurement
+    size: sizing.Adopted
+    sc: dict
+    de: dict
+
+    @property
+    def point(self) -> dict:
+        key = self.item.key
+        return {"cell": key[0], "role": key[1], "state": key[2], "strike": self.item.one.strike, "vdd_v": key[3]}
+
+
+def row_key(where: str, row: dict) -> tuple:
+    try:
+        return (row["cell"].strip(), row["role"].strip(), int(row["state"]), f"{float(row['vdd_v']):.2f}")
+    except (AttributeError, TypeError, ValueError):
+        raise SplitError(f"{where}: state {row['state']!r} or supply {row['vdd_v']!r} cannot be read") from None
+
+
+def committed_rows(path: Path, columns: list[str], supplies) -> dict:
+    """Committed rows at the supplies by (cell, role, state, supply); a key written twice fails."""
+    wanted, found = {f"{vdd:.2f}" for vdd in supplies}, {}
+    for where, row in read_records(path, columns, SplitError):
+        key = row_key(where, row)
+        if key[3] not in wanted:
+            continue
+        if key in found:
+            raise SplitError(f"{where}: {'/'.join(map(str, key))} is written twice (first at {found[key][0]})")
+        found[key] = (where, row)
+    return found
+
+
+def plan(loops: dict, results: Path, supplies=SUPPLIES) -> list[Planned]:
+    """Every switched-capacitor row with a value at the supplies, with its size and double-exponential row."""
+    adopted, _ = sizing.read_adopted(results)
+    sc = committed_rows(results / "qcrit_sc.csv", ["cell", "role", "net", "state", "vdd_v", "w_upset_ps",
+                                                   "q_upset_fc", "qcrit_fc"], supplies)
+    de = committed_rows(results / "qcrit_de.csv", ["cell", "role", "net", "state", "vdd_v", "qcrit_fc",
+                                                   "marked"], supplies)
+    found = []
+    for item in sizing.measurements(loops, supplies):
+        if item.key not in sc:
+            continue
+        where, row = sc[item.key]
+        if row["net"].strip() != item.one.node.net:
+            raise SplitError(f"{where}: net {row['net']!r} of {item.label} is {item.one.node.net} in the node search")
+        if item.key not in adopted:
+            raise SplitError(f"{where}: {item.label} has no committed size in {results / 'sc_sizing.csv'}")
+        if item.key not in de:
+            raise SplitError(f"{where}: {item.label} has no double-exponential row in {results / 'qcrit_de.csv'}")
+        found.append(Planned(item, adopted[item.key], row, de[item.key][1]))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def charge_text(value_fc: float) -> str:
+    return significant(value_fc, 4)
+
+
+def factors(q_de: float, q_wave: float, q_load: float, q_sc: float) -> dict[str, float]:
+    """Shape, load and switching factors and the ratio, from the charges as written."""
+    return {"shape_factor": q_wave / q_de, "load_factor": q_load / q_wave, "switching_factor": q_sc / q_load,
+            "ratio": q_sc / q_de}
+
+
+def split_row(planned: Planned, outcome: Outcome) -> dict:
+    found: Split = outcome.value
+    sc, de, size = planned.sc, planned.de, planned.size
+    q_wave, q_load = charge_text(found.wave.qcrit_fc), charge_text(found.load.qcrit_fc)
+    measured = factors(float(de["qcrit_fc"]), float(q_wave), float(q_load), float(sc["qcrit_fc"]))
+    row = {column: sc[column] for column in KEY_COLUMNS}
+    row.update({
+        "vcch_v":           f"{size.vcch_v:g}",
+        "csn_ff":           f"{size.csn_ff:g}",
+        "switch_w_um":      f"{size.switch.width_um:g}",
+        "switch_l_um":      f"{size.switch.length_um:g}",
+        "w_upset_ps":       sc["w_upset_ps"],
+        "on_ps":            f"{found.capture.run.on_ps:.3f}",
+        "q_upset_fc":       sc["q_upset_fc"],
+        "captured_fc":      significant(found.capture.captured_fc, 6),
+        "wave_points":      found.capture.points,
+        "returned_share":   f"{found.capture.returned_share:.4f}",
+        "q_wave_fc":        q_wave,
+        "q_wave_low_fc":    significant(found.wave.q_low_fc, 6),
+        "q_wave_high_fc":   significant(found.wave.q_high_fc, 6),
+        "wave_extreme_v":   f"{found.wave.extreme_v:.3f}",
+        "q_load_fc":        q_load,
+        "q_load_low_fc":    significant(found.load.q_low_fc, 6),
+        "q_load_high_fc":   significant(found.load.q_high_fc, 6),
+        "load_extreme_v":   f"{found.load.extreme_v:.3f}",
+        "qcrit_de_fc":      de["qcrit_fc"],
+        "qcrit_sc_fc":      sc["qcrit_fc"],
+        "marked":           de["marked"],
+        "deck_sha":         outcome.job.sha,
+    })
+    row.update({name: significant(value, 4) for name, value in measured.items()})
+    return row
+
+
+def no_value_row(planned: Planned, reason: str) -> dict:
+    key = planned.item.key
+    return {"cell": key[0], "role": key[1], "net": planned.item.one.node.net, "state": key[2],
+            "strike": planned.item.one.strike, "vdd_v": key[3], "reason": reason}
+
+
+@dataclass
+class SplitResult:
+    rows: list[dict]
+    no_value: list[dict]
+    planned: list[Planned]
+
+
+def run_split(kit: Kit, loops: dict, results: Path, out: Path, scope: str = "full", workers: int = 2,
+              cache: Cache | None = None) -> SplitResult:
+    """Split of every committed switched-capacitor row of a scope, into out/scope."""
+    if scope not in SCOPES:
+        raise SplitError(f"scope {scope!r} is not one of {', '.join(SCOPES)}")
+    names, supplies = SCOPES[scope]
+    chosen  = {name: entry for name, entry in loops.items() if name in names}
+    missing = sorted(set(names) - set(chosen))
+    if missing:
+        raise SplitError(f"no node search of {', '.join(missing)}")
+    planned  = plan(chosen, results, supplies)
+    jobs     = [split_job(kit, one.item, one.size, one.sc) for one in planned]
+    outcomes = run_jobs(jobs, kit, workers, cache or Cache(), title="split")
+
+    rows, no_value = [], []
+    for one, outcome in zip(planned, outcomes):
+        if outcome.ok:
+            rows.append(split_row(one, outcome))
+        else:
+            no_value.append(no_value_row(one, outcome.error))
+
+    folder = out / scope
+    write_csv(folder / SPLIT_FILE, SPLIT_COLUMNS, rows)
+    write_csv(folder / NO_VALUE_FILE, NO_VALUE_COLUMNS, no_value)
+    write_csv(folder / POINTS_FILE, POINT_COLUMNS, [one.point for one in planned])
+    write_csv(folder / "runs_split.csv", RUN_COLUMNS, [run_row(outcome) for outcome in outcomes])
+    return SplitResult(rows, no_value, planned)
