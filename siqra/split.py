@@ -178,6 +178,28 @@ def read_capture(text: str, q_upset_fc: float) -> Capture:
     return found
 
 
+def held_everywhere(text: str) -> str | None:
+    """The steps of a bisection that no step upset, when it ended so; None otherwise.
+
+    The verdict need not be monotonic in the waveform's charge, so a hold up to the upper end
+    does not show that no charge upsets the node.
+    """
+    if "siqra: error no upset at the upper bracket end" not in text:
+        return None
+    held = []
+    for raw in text.splitlines():
+        match = strike.STEP_LINE.match(raw.strip())
+        if match and match.group(10) == "0":
+            held.append(strike.printed_number(match.group(2), raw) * 1e15)
+    if not held:
+        return None
+    held.sort()
+    shown = [f"{charge:.4g}" for charge in (held if len(held) <= 4 else held[:3])]
+    steps = ", ".join(shown) + ("" if len(held) <= 4 else f", ... {held[-1]:.4g}")
+    return (f"the waveform held the node at every one of the {len(held)} steps that the bisection ran "
+            f"({steps} fC), so it closed on no bracket")
+
+
 def after(capture: Capture, done: dict) -> str:
     """What a failed bisection leaves known: the waveform's returned share and any Q_load."""
     text = f"; the waveform returns {100 * capture.returned_share:.1f}% of its charge into C_SN"
@@ -198,7 +220,8 @@ def parse_split(q_upset_fc: float):
             try:
                 bisections[name] = strike.parse(parts[name])
             except MeasureError as problem:
-                raise MeasureError(f"{name} bisection: {problem}{after(capture, bisections)}") from None
+                reason = held_everywhere(parts[name]) or str(problem)
+                raise MeasureError(f"{name} bisection: {reason}{after(capture, bisections)}") from None
         return Split(capture, bisections["load"], bisections["wave"])
     return parse
 

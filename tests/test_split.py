@@ -135,8 +135,17 @@ def test_failed_wave_bisection_keeps_what_is_known():
     wave = "siqra: run step 0 charge 5E-17 delivered 5E-17 stop 6E-09 last -1 -1 end 1.8 0 extreme 1.7 verdict 0\n" \
            "siqra: error no upset at the upper bracket end"
     output = deck_output(capture_text(returned_fc=1.2), bisection_text(12.05), wave)
-    with pytest.raises(MeasureError, match=r"wave bisection: no upset up to 1000 fC; the waveform returns 11\.4% "
-                                           r"of its charge into C_SN, Q_load 12\.0. fC"):
+    with pytest.raises(MeasureError, match=r"wave bisection: the waveform held the node at every one of the 1 "
+                                           r"steps that the bisection ran \(0\.05 fC\), so it closed on no "
+                                           r"bracket; the waveform returns 11\.4% of its charge into C_SN, "
+                                           r"Q_load 12\.0. fC"):
+        split.parse_split(10.4958)(output)
+
+
+def test_bisection_that_stops_for_another_reason_keeps_its_own():
+    wave = "siqra: error transient stopped at 1E-09 s of 6E-09 s at step 4 charge 5E-13 C"
+    output = deck_output(capture_text(), bisection_text(12.05), wave)
+    with pytest.raises(MeasureError, match="wave bisection: transient stopped at 1E-09 s"):
         split.parse_split(10.4958)(output)
 
 
@@ -340,3 +349,29 @@ def test_split_no_value_rows_stand_on_the_pending_list():
     assert pending.check_no_value(records, rows, covered, "split") == []
     assert pending.check_no_value(records, [row for row in rows if not row.key.startswith("siqra:split:")],
                                   covered, "split")
+
+
+@pytest.mark.xdist_group("ngspice")
+def test_bare_node_that_no_step_upset_upsets_between_the_steps(tmp_path, kit, extracted, committed_loops):
+    """dfxtp_1 slave.q (stored 0) at 1.28 V: the bisection of 0.05 fC to 1000 fC held at every step, 84.09 fC
+    and above among them, yet the same waveform upsets the bare node within 10 fC to 40 fC.
+
+    The deck's load section is cut and its wave bisection runs on that bracket; the committed split lists
+    the row without factors, since the bisection's premise, one verdict change over the bracket, fails here.
+    """
+    planned = next(one for one in split.plan(committed_loops([DFXTP_1]), RESULTS, (1.28,))
+                   if one.item.one.node.role == "slave.q" and one.item.one.state == 0)
+    deck  = split.split_job(kit, planned.item, planned.size, planned.sc).deck
+    start = deck.index("echo siqra: section load")
+    wave  = deck.index("echo siqra: section wave")
+    steps = deck.index("let lo      = q_low", wave)
+    deck  = deck[:start] + deck[wave:steps] + "let q_low  = 10e-15\nlet q_high = 40e-15\n" + deck[steps:]
+    run   = ngspice.run_deck(deck, tmp_path / "run", kit)
+    assert run.returncode == 0, run.output[-2000:]
+    found = strike.parse(split.sections(run.output)["wave"])
+    assert 10.0 < found.q_low_fc < found.q_high_fc < 40.0
+
+    with open(RESULTS / split.NO_VALUE_FILE, newline="") as handle:
+        listed = [row for row in csv.DictReader(handle) if row["cell"] == DFXTP_1 and row["role"] == "slave.q"
+                  and row["state"] == "0" and row["vdd_v"] == "1.28"]
+    assert len(listed) == 1 and "held the node at every one of the" in listed[0]["reason"]
