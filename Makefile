@@ -40,7 +40,7 @@ $(STAMP):
 	$(MAKE) netlists
 
 # full study of the built methods with the committed sizing, with the node report
-study: de-table sc-table sc-reports sc-sample sweep model-runs
+study: de-table sc-table sc-reports sc-sample sweep model-runs split
 	$(PYTHON) -m siqra --workers $(WORKERS) nodes
 
 # double-exponential table over the supply grid, held against the pending list

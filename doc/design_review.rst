@@ -945,3 +945,97 @@ of main at 5bfc50b with an empty HOME, limited to two cores with ``taskset -c 0,
        ``test_hashes.py::test_model_point_shares_a_deck_only_on_the_grid_of_the_other_table``,
        ``test_study.py::test_no_supply_lies_exactly_1e_9_from_a_grid_value`` for the ninth. Each
        of the eight swaps was applied to a copy of the package, and its test failed there.
+
+11. Split of the switched-capacitor ratio
+=========================================
+
+The findings of the design reviews that bear on the split are given in the following table,
+numbered as in the design review document, followed by the findings of this project's split runs
+(S.1 to S.3). The split run named below is ``python -m siqra --workers 7 split --scope full`` of
+2026-12-22 with the deck of 0ca0c81, whose rows without factors were read again at 028853d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 4.10
+     - The switched-capacitor Qcrit of the weak nodes is about 1.5 times the double-exponential
+       one on the NMOS side; an ideal source carrying the injector's current, in a deck written
+       outside the project, needed 7.84 fC on the bare dfxtp_1 slave.q (stored 1, 1.80 V) and
+       10.35 fC with the injector attached at rest, against 10.51 fC through the injector.
+     - medium
+     - None to the method. Every switched-capacitor row at 1.80, 1.56 and 1.28 V is split by
+       the injector's own waveform into the shape, load and switching factors
+       (``siqra/decks/split_sc.sp.j2``, ``siqra/split.py``); the README's section 4.11 answers
+       which estimate to trust for each strike type.
+     - The split run: dfxtp_1 slave.q (stored 1, 1.80 V) gives Q_wave 7.879 fC and Q_load
+       10.35 fC, a shape factor of 1.110, a load factor of 1.314 and a switching factor of
+       1.014; ``make split-sample`` in CI and ``signoff/split.toml``.
+   * - 6.2
+     - Splitting all 360 rows would leave the 240 rows at six supplies without a replay, since
+       ``split.toml`` runs at three corners.
+     - medium
+     - The split covers the 120 rows at 1.80, 1.56 and 1.28 V, and ``signoff/split.toml``
+       replays every split row at those corners, with a row floor a cell and corner.
+     - ``test_split.py::test_committed_split_hashes_equal_the_decks_rendered_now`` (120 rows,
+       split or listed); ``test_split_report.py::test_split_row_at_a_supply_outside_the_three_fails``;
+       the split_rows rows of ``signoff/split.toml``.
+   * - 6.3
+     - The product of the three factors equals the ratio whichever two are swapped.
+     - medium
+     - The report holds each factor to the quotient of its row's written charges within 0.1%, as
+       well as the product to the ratio within 0.5%, and a test recomputes the factors of one
+       committed row whose factors differ.
+     - ``test_split_report.py::test_a_committed_row_whose_factors_differ_is_recomputed_from_its_charges``
+       and ``::test_two_swapped_factors_fail_the_report``; ``::test_product_check_just_past_its_limit``.
+   * - 6.10
+     - A capture of dfxtp_1 slave.q (stored 1) at 1.28 V left both loop nodes near VDD/2
+       1.2 ns after the pulse.
+     - low
+     - The capture takes its verdict by the rule of the switched-capacitor decks, with their four
+       stop-time doublings, and a capture that holds or stays undecided gives no factors.
+     - ``test_split.py::test_capture_that_holds_is_a_verdict_with_its_reason`` and
+       ``::test_capture_undecided_after_its_doublings_fails_with_its_reason``; in the split run,
+       the capture of dfxtp_1 slave.q (stored 0, 1.28 V) settled after one doubling.
+   * - S.1
+     - On the eight PMOS rows at 1.56 V whose switch is P2 of 6.72 by 1.0 um, the capture lies
+       1.20% to 1.32% under the row's charge, 0.98 fC in each. On dfxtp_1 master.q the switch's
+       gate has fallen 0.61 V by 0.1 ns before its half-supply crossing, and the 0.98 fC that
+       moves through C_SN between 1 ns and 0.1 ns before that crossing lies outside the kept
+       window but inside the row's charge, which is sampled 1 ns before.
+     - medium
+     - None yet: the window of 0.1 ns is the design's, so the eight rows give no factors and
+       stand on ``signoff/pending`` with their reasons. A window that starts where the row's own
+       charge starts would take them; it is weighed with the sizing of one injector a node
+       (finding 6.11).
+     - ``results/split_no_value.csv``; ``test_split.py::test_capture_charge_limit_on_both_sides``.
+   * - S.2
+     - The bare-node bisection of nine rows (seven PMOS rows at 1.28 V and dfrtp_4 slave.q stored
+       1 at 1.80 V and 1.56 V) held at every step it ran, 0.05 fC, 7.071 fC and 84.09 fC to
+       1000 fC, and so did the loaded-node bisection of dfrtp_4 master.qb (stored 0, 1.28 V).
+       The verdict is not monotonic in the waveform's charge: on dfxtp_1 slave.q (stored 0,
+       1.28 V), whose waveform returns 11.5% of its charge into C_SN in one lobe as the switch
+       turns off, the same waveform upsets the bare node within 10 fC to 40 fC. The reason first
+       written, "no upset up to 1000 fC", said more than the runs showed.
+     - medium
+     - The reason now names the steps that held and the waveform's returned share, with Q_load
+       where the loaded bisection closed; the rows give no factors and stand on
+       ``signoff/pending``. A bisection that first steps up from its lower end until an upset
+       would find the least upsetting charge; it departs from the bisection of the
+       double-exponential decks and is left to a later step.
+     - ``test_split.py::test_bare_node_that_no_step_upset_upsets_between_the_steps`` and
+       ``::test_failed_wave_bisection_keeps_what_is_known``.
+   * - S.3
+     - The first split run stopped edfxtp_1 slave.q (stored 1, 1.28 V) with "transient stopped
+       at 2.29291E-08 s of 2.29291E-08 s": the stop, the waveform's end plus 2 ns and doubled,
+       had more than the six digits that ngspice writes for it, and the bisection holds each
+       transient's end to the stop it asked for within 1e-6.
+     - low
+     - The first stop of both bisections is the waveform's end plus 2 ns rounded up to a whole
+       nanosecond, so every doubled stop has at most four digits.
+     - The split run: the same row closes at 21.45 fC to 21.48 fC after one doubling.

@@ -1,6 +1,6 @@
 # Siqra
 
-Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. A sweep of the double-exponential strike's fall time from 5 ps to 50 ps at 1.80, 1.56 and 1.28 V gives the ratio against tau_f and the fall time at which the two methods agree. The third method, the superposition model after eq. (1) of the SET-generation paper, is fitted in two forms on the double-exponential Qcrit of every storage node of the six families over drive, load, VDD, temperature and tau_f (2054 training rows) and judged on 768 held-out rows: a node state is written to a form's model file only where every held-out point lies within 5% or 0.2 fC, and the others stand on the miss lists with their measured error. The sign-off plays every written row of the supply table, the switched-capacitor table and the sweep back in ngspice, and the model files against direct bisections at two held-out corners.
+Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. A sweep of the double-exponential strike's fall time from 5 ps to 50 ps at 1.80, 1.56 and 1.28 V gives the ratio against tau_f and the fall time at which the two methods agree. The third method, the superposition model after eq. (1) of the SET-generation paper, is fitted in two forms on the double-exponential Qcrit of every storage node of the six families over drive, load, VDD, temperature and tau_f (2054 training rows) and judged on 768 held-out rows: a node state is written to a form's model file only where every held-out point lies within 5% or 0.2 fC, and the others stand on the miss lists with their measured error. The 120 switched-capacitor rows at 1.80, 1.56 and 1.28 V are split by an ideal source that carries the injector's own current into the pulse's shape, the injector's load on the node and its switching (section 4.11 answers which estimate to trust). The sign-off plays every written row of the supply table, the switched-capacitor table, the sweep and the split back in ngspice, and the model files against direct bisections at two held-out corners.
 
 ## 1. Set-up
 
@@ -13,7 +13,7 @@ Each command installs ngspice and Magic with apt-get when they are missing, crea
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run` on `signoff/qcrit.toml`, `signoff/sample.toml`, `signoff/sc.toml`, `signoff/sweep.toml` and `signoff/model.toml` plays every written row and model file back |
+| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run` on `signoff/qcrit.toml`, `signoff/sample.toml`, `signoff/sc.toml`, `signoff/sweep.toml`, `signoff/model.toml` and `signoff/split.toml` plays every written row and model file back |
 | ngspice | every measurement and every replay |
 | Magic | extraction, run by `signoff extract` |
 | the sky130A kit under `$PDK_ROOT` | device models, layouts and the Liberty headers of the supply grid |
@@ -38,13 +38,16 @@ The commands below run from the repository's root.
 | `make sweep` | the fall-time sweep of the six cells into `build/sweep/full/`, copied into `results/` with the pending check of its points without a value, then `make sweep-reports`, whose three tables are copied into `results/` |
 | `make sweep-reports` | from the committed sweep and switched-capacitor tables, without ngspice, into `build/reports/sweep/`: `ratio_sweep.csv`, `matching_fall_time.csv`, `sweep_summary.csv`, and for each cell and supply `ratio_tau_f_CELL_SUPPLY.png` and `qcrit_tau_f_CELL_SUPPLY.png` |
 | `make sweep-sample` | the sweep points of dfxtp_1 at 20 ps and 1.28 V (8 bisections) into `build/sweep/sample/`, each held equal to the committed sweep row with the same keys (`python -m siqra compare --table sweep`) |
+| `make split` | the split of every switched-capacitor row with a value at 1.80, 1.56 and 1.28 V (120 rows) into `build/split/full/` on as many workers as the machine has cores less one (`SPLIT_WORKERS`), copied into `results/` with the pending check of the rows without factors, then `make split-reports`, whose two tables are copied into `results/` |
+| `make split-reports` | from the committed split, switched-capacitor, W_pass and matching-fall-time tables, without ngspice, into `build/reports/split/`: `split_summary.csv`, `split_on_time.csv`, `split_factors_nmos.png`, `split_factors_pmos.png` and `split_matching.png` |
+| `make split-sample` | the split of dfxtp_1 at 1.80 V and 1.28 V (16 rows) into `build/split/sample/`, each held equal to the committed split row or row without factors with the same keys (`python -m siqra compare --table split`) |
 | `make nodes` | the node search of all 16 cells, with each drive variant's roles matched to its family's study cell, into `build/reports/nodes.md` |
 | `make model-runs` | the training and held-out runs of the model (2824 bisections) into `build/model/full/`, copied into `results/` with the pending check of the points without a value, then `make model-reports`, whose `model_one_at_a_time.csv` is copied into `results/`, and `make model` |
 | `make model-reports` | from the committed model tables, without ngspice, into `build/reports/model/`: `model_one_at_a_time.csv`, the tables of section 4.9 (`one_at_a_time.md`) and one `qcrit_temp_load_FAMILY.png` a family |
 | `make model-sample` | the training and held-out points of the dfxtp family's slave.q stored 1 (100 bisections over the three drives) into `build/model/sample/`, each held equal to the committed row with the same keys (`python -m siqra compare --table model`), then both forms fitted afresh on them and held equal to the committed entry or miss row (`python -m siqra model --hold results`) |
 | `make model` | both forms of the superposition model fitted on the committed training table and judged on the held-out table, without ngspice, into `build/reports/model/`: the two model files and two miss lists, copied into `results/`, `model_fit.md` (the tables of section 4.10) and one `model_heldout_FAMILY.png` a family; then the pending check of the misses |
 | `make model-check` | the model files and miss lists made again into `build/reports/model/`, the held-out gate on the committed files (`python -m siqra model-gate`) and the pending check of the misses; CI runs it, and `signoff/model.toml` holds the made files equal to the committed ones |
-| `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, `make sweep`, `make model-runs` (with `make model`), then the node report `results/nodes.md` |
+| `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, `make sweep`, `make model-runs` (with `make model`), `make split`, then the node report `results/nodes.md` |
 | `.venv/bin/python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.28` | one bisection, with its bracket and the struck node's extreme voltage |
 | `.venv/bin/python -m siqra study --cells dfxtp_1` | the table of some cells only (the fault builds use it) |
 | `.venv/bin/python -m siqra inject --cells dfxtp_1` | the switched-capacitor table of some sample cells only (the sampling fault's build uses it) |
@@ -53,7 +56,7 @@ The commands below run from the repository's root.
 | `.venv/bin/python -m siqra model-gate` | every entry of the committed model files at every held-out row of its node, without ngspice; fails naming the node when a point lies past the limit |
 | `make test` | the tests, on two pytest-xdist processes (section 7.2) |
 | `.venv/bin/python scripts/replay_cost.py` | times one replay deck of each configuration's last signoff run whole and without its analyses (section 7.3) |
-| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the node report of all 16 cells, the model sample with its fit, the model reports, the model files made again with the held-out gate, `signoff run` on the five configurations, the pending list |
+| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the split sample, the split reports, the node report of all 16 cells, the model sample with its fit, the model reports, the model files made again with the held-out gate, `signoff run` on the six configurations, the pending list |
 
 `--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about 140 minutes and `make sizing` about 83 minutes from an empty cache (section 7.5). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
@@ -114,6 +117,15 @@ The superposition model follows architecture sections 5.1 to 5.3, after eq. (1) 
 26. **Rejection and judgement.** A fitted model is evaluated at every point of its knot grid (every knot of every parameter, 2160 points with a drive term), and one that gives zero or less at any of them is rejected. It is then evaluated at every held-out row of its node in `results/model_heldout.csv`, the bench's seed-3 points of the dfxtp family included, and the error ratio is |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). A node state is written to its form's model file when it is not rejected and its worst ratio is at most 1; otherwise it goes to its form's miss list with its worst error in fC, the ratio, the point and the reason, and stands on `signoff/pending` as `siqra:model-single:FAMILY/ROLE/STRIKE` or `siqra:model-pairs:FAMILY/ROLE/STRIKE` with that reason. The worst point is the one of greatest ratio; of equal ratios, the first in the table.
 27. **Files.** `python -m siqra model` (`make model`) writes, without ngspice, `results/model_single.json` and `results/model_pairs.json` (one entry a node state: family, role, state, strike type, form, nominal point, whether the nominal row is marked beyond a rail, the range of every parameter, Q_nominal, the knots and values of every term, the training rows used, the held-out points and the worst ratio) and `results/model_miss_single.csv` and `results/model_miss_pairs.csv`. Each file names the command that generated it. Evaluation outside a parameter's range is an error, not an extrapolation.
 28. **Checks.** `python -m siqra model-gate` evaluates every entry of both committed model files at every held-out row of its node and fails, naming the node, when one point lies past the limit; it is an accuracy gate and never stands on `signoff/pending`. `python -m siqra pending --method fit --study results` holds the list to both miss lists, and holds `siqra:model-bench` on it exactly while both forms miss the sample node. `make model-sample` fits the rebuilt rows of dfxtp slave.q stored 1 afresh (`--hold results`) and holds each form's entry or miss row equal to the committed one.
+
+The split of the switched-capacitor ratio takes each switched-capacitor row with a value at 1.80, 1.56 and 1.28 V apart (120 rows), in one ngspice process a row (`siqra/decks/split_sc.sp.j2`).
+
+29. **Capture.** The row's injector as committed (C_SN, switch, VCC_H, W_pass) runs once at the row's upsetting width with the search's own 10 ps step and verdict rule (four doublings), so it repeats the search's last run. It must upset. The current through C_SN's sense source is kept from 0.1 ns before the first gate crossing to 1.2 ns after the last, and its integral (ngspice's running trapezoidal `integ()`) must equal the row's charge at the upsetting width within 1%. A capture that holds, or whose charge is further off, is a verdict without factors and is cached as such.
+30. **Waveform.** The kept points are thinned to at most 4000 (every k-th point and the last; no captured waveform here needed it, the most had 242 points), a zero corner is set 1 ps before the first and after the last, since a PWL source holds its end values, and the trapezoidal integral must move by at most 0.1%. The waveform is normalised to a total of 1 and keeps the times at which it was captured. The share of the kept charge that flows back into C_SN is written as `returned_share`; on dfxtp_1 slave.q stored 0 at 1.28 V, the row examined, it flows back in one lobe as the switch turns off.
+31. **Q_load and Q_wave.** The waveform scaled by Q drives the node through a 0 V sense source as the double-exponential strike does (item 4), each in a circuit of its own that the same process builds with `circbyline`: first the cell with the injector at rest (the chain's input held idle, so the switch is off and the half-dummy on, C_SN preset), which gives Q_load, then the bare cell, which gives Q_wave. Each is the bisection of items 5 and 7 (0.05 fC to 1000 fC, 13 halvings, eight doublings), with the delivered charge within 0.5%. The first stop is the waveform's end plus 2 ns rounded up to a whole nanosecond, because ngspice writes a stop to six digits and the bisection holds each transient's end to the stop it asked for.
+32. **Factors.** The shape factor is Q_wave over the double-exponential Qcrit of the row, the load factor Q_load over Q_wave, and the switching factor the switched-capacitor Qcrit over Q_load, each from the charges as written to four digits; their product is the ratio of item 14. `results/split_sc.csv` holds each row's keys, injector, upsetting width and capture's on-time, the row's and the captured charge, the waveform's points and returned share, Q_wave and Q_load with their bracket ends and the struck node's extreme voltage, the two Qcrit with the double-exponential row's mark, the three factors, the ratio and the deck hash. A row whose capture or bisection fails is written to `results/split_no_value.csv` with its reason and stands on `signoff/pending` as `siqra:split:CELL/ROLE/STRIKE/SUPPLY`.
+33. **Reports.** `python -m siqra split-reports` fails on a missing, duplicated or garbled row, on a split row without its switched-capacitor row or at another supply, on a switched-capacitor row at the three supplies that is neither split nor listed, on a factor that is not the quotient of its row's written charges within 0.1% (which catches two factors swapped, finding 6.3 of the review table), and on a product of the factors more than 0.5% from the ratio. `split_summary.csv` gives, for each supply and strike type, over the unmarked and the marked rows apart, the least, median and greatest of each factor and of the ratio, and how many rows each factor moves most (the factor whose logarithm is largest in size). `split_on_time.csv` gives the on-time at W_pass of the fastest listed switch of each injection and supply, beside the 10 ps to 40 ps of the switched-capacitor paper (section III) and the least on-time of the split's rows there.
+34. **Checks.** `python -m siqra hashes` renders the deck of every split row again from its committed switched-capacitor row and sizing and holds it to its hash; every switched-capacitor row at the three supplies must stand in one of the two split files, with the net, upsetting width and charge of its switched-capacitor row. `make split-sample` rebuilds the 16 rows of dfxtp_1 at 1.80 V and 1.28 V and holds each equal to the committed one.
 
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
 
@@ -491,6 +503,54 @@ Two figures that signoff does not play back are checked by a second calculation.
 
 The value of one written entry at a point off every knot is computed term by term from its JSON file in `tests/test_fit.py::test_committed_entry_at_an_off_knot_point_against_a_hand_calculation`: dfxtp master.qb stored 1 in the pair form gives 6.372 fC at drive 2, 12 fF, 1.50 V, 60 C and 15 ps, and the package's evaluation and the held-out bench's own reading of the file give the same value to 1e-9 fC.
 
+### 4.11 Which estimate to trust
+
+The split table, `results/split_sc.csv`, was made on 2026-12-22 by `python -m siqra --workers 7 split --scope full` (the command of `make split`) with the deck of commit 0ca0c81, in 157 s on 7 workers (1072 s of ngspice, 8.9 s a row on average); the reasons of the rows without factors were written again from the same runs at 028853d, which changed only how a failed bisection is read. Of the 120 rows, 102 have factors and 18 are listed in `results/split_no_value.csv`. The summary below is `results/split_summary.csv`, made by `make split-reports` from the committed tables. The least, median and greatest of each factor over the unmarked rows, those whose double-exponential strike kept the node within 0.6 V of the rails, are given in the following table.
+
+| VDD (V) | strike | rows | shape factor | load factor | switching factor | ratio | rows that each factor moves most (shape, load, switching) |
+|---|---|---|---|---|---|---|---|
+| 1.80 | nmos | 10 | 1.108, 1.113, 1.289 | 1.091, 1.316, 1.329 | 1.002, 1.018, 1.030 | 1.406, 1.491, 1.526 | 1, 9, 0 |
+| 1.56 | nmos | 10 | 1.111, 1.113, 1.373 | 1.091, 1.335, 1.348 | 1.006, 1.020, 1.029 | 1.416, 1.518, 1.547 | 1, 9, 0 |
+| 1.28 | nmos | 11 | 1.100, 1.103, 1.150 | 1.083, 1.379, 1.415 | 1.004, 1.026, 1.039 | 1.244, 1.557, 1.692 | 1, 10, 0 |
+| 1.80 | pmos | 11 | 1.610, 2.650, 3.726 | 1.011, 1.039, 1.080 | 1.001, 1.021, 1.048 | 1.822, 2.811, 3.769 | 11, 0, 0 |
+| 1.56 | pmos | 11 | 1.682, 1.709, 2.998 | 1.028, 1.083, 1.108 | 1.011, 1.048, 1.096 | 1.876, 1.950, 3.200 | 11, 0, 0 |
+| 1.28 | pmos | 4 | 1.933, 2.163, 2.516 | 1.021, 1.053, 1.061 | 1.013, 1.031, 1.059 | 2.070, 2.409, 2.603 | 4, 0, 0 |
+
+The same figures over the marked rows, those whose double-exponential strike drove the node more than 0.6 V beyond a rail, are given in the following table.
+
+| VDD (V) | strike | rows | shape factor | load factor | switching factor | ratio |
+|---|---|---|---|---|---|---|
+| 1.80 | nmos | 9 | 0.05134, 0.1468, 0.1810 | 1.052, 1.071, 1.108 | 0.9974, 1.002, 1.004 | 0.05445, 0.1547, 0.1970 |
+| 1.56 | nmos | 9 | 0.06134, 0.1463, 0.2000 | 1.046, 1.070, 1.120 | 1.003, 1.004, 1.012 | 0.06442, 0.1618, 0.2132 |
+| 1.28 | nmos | 9 | 0.03463, 0.1110, 0.1369 | 1.075, 1.131, 1.197 | 1.009, 1.018, 1.034 | 0.04098, 0.1365, 0.1695 |
+| 1.80 | pmos | 9 | 0.4203, 2.980, 3.112 | 1.039, 1.055, 1.095 | 1.005, 1.028, 1.037 | 0.4757, 3.258, 3.361 |
+| 1.56 | pmos | 1 | 1.650 | 1.087 | 1.019 | 1.827 |
+| 1.28 | pmos | 8 | 0.1844, 2.862, 2.905 | 1.079, 1.092, 1.107 | 1.020, 1.103, 1.112 | 0.2029, 3.444, 3.518 |
+
+The answer for each strike type follows from these factors.
+
+1. **What each figure stands for.** The double-exponential Qcrit is the cell's own figure for a 5 ps strike with nothing attached to the node. The switched-capacitor Qcrit is the cell's figure for the injector's pulse, which lasts 113 ps to 974 ps here, with the switch and its half-dummy on the node. The shape factor is what the pulse's length and form alone make of the difference, the load factor what the injector's devices at rest add, and the switching factor what the switch's own turning on and off moves.
+2. **NMOS-drain strikes (a node stored at 1).** On the unmarked rows the switched-capacitor figure is 1.24 to 1.69 times the double-exponential one at all three supplies, and most of that is the injector's load: the load factor is 1.08 to 1.42 (median 1.32 to 1.38) and moves the ratio most on 28 of the 31 rows, the shape factor 1.10 to 1.37, the switching factor 1.00 to 1.04. The load grows as the supply falls. For a register struck by a particle, where nothing is attached to the node, the double-exponential figure is the one to trust; the switched-capacitor figure overstates it by the capacitance that the test structure adds, 30% to 40%, and by a further 10% for the long pulse.
+3. **PMOS-drain strikes (a node stored at 0).** On the unmarked rows the ratio is 1.82 to 3.77, and on every one of the 26 rows the pulse's shape moves it most: the shape factor is 1.61 to 3.73, the load factor 1.01 to 1.11, the switching factor 1.00 to 1.10. The g5v0d10v5 chain passes nothing shorter than an on-time of 79.8 ps at W_pass at any supply (`results/split_on_time.csv`), against 10 ps to 40 ps in the switched-capacitor paper, and the rule of item 11 gives on-times of 125 ps to 762 ps; during so long a pulse the restoring stage returns much of the charge. The double-exponential figure is again the one for a particle strike, and the switched-capacitor figure is that of a pulse two to four times as costly, not of a heavier load.
+4. **Marked rows.** Where the double-exponential source drove the node more than 0.6 V beyond a rail, the shape factor is 0.035 to 0.20 on the NMOS side: the injector's waveform upsets the bare node with a thirtieth to a fifth of the double-exponential charge. On the PMOS side the marked rows follow the unmarked ones, except dfrtp_4 master.q (stored 0), whose shape factor is 0.42 at 1.80 V and 0.18 at 1.28 V. These are the strong-driver nodes, on which the ideal 5 ps source pushes the node far below ground while its stage restores it (item 6); the double-exponential figure there is least trustworthy, and the switched-capacitor one, whose switch cannot drive the node below C_SN's voltage, is nearer a collected charge. The matching fall times of section 4.8, which exist only on such nodes, lie at 6.3 ps to 35 ps against on-times of 168 ps to 974 ps on the 29 split rows that have one, as `split_matching.png` shows.
+5. **Switching.** The switching factor stays within 0.997 to 1.112, so the charge that the switch's gate edges move is a small part of every ratio.
+
+The 18 rows without factors are given in the following table, with the reason that `results/split_no_value.csv` and `signoff/pending` give for each.
+
+| rows | reason |
+|---|---|
+| 8 PMOS rows at 1.56 V, all with P2 of 6.72 by 1.0 um: dfxtp_1 master.q and slave.qb, dfrtp_4 master.q, dlxtn_1 latch.qb, sdfxtp_1 master.q and slave.qb, edfxtp_1 master.q, dlclkp_1 latch.q | the capture is 1.20% to 1.32% under the row's charge, 0.98 fC in each: on dfxtp_1 master.q the wide switch's gate has fallen 0.61 V by 0.1 ns before its half-supply crossing, and the 0.98 fC that moves through C_SN before then lies outside the kept window (review table, finding S.1) |
+| 9 rows whose bare-node bisection held at every step: dfxtp_1 master.qb and slave.q, dfrtp_4 slave.q, dlxtn_1 latch.q, sdfxtp_1 master.qb and slave.q, edfxtp_1 master.qb (PMOS at 1.28 V), dfrtp_4 slave.q (NMOS at 1.80 V and 1.56 V) | the waveform returns 10% to 23% of its charge into C_SN (on dfxtp_1 slave.q stored 0 at 1.28 V in one lobe as the switch turns off), and the bare node's verdict is not monotonic in the waveform's charge: dfxtp_1 slave.q stored 0 at 1.28 V holds at 7.07 fC and at 84.1 fC to 1000 fC but upsets within 10 fC to 40 fC (review table, finding S.2) |
+| dfrtp_4 master.qb, PMOS at 1.28 V | the loaded-node bisection held at every step |
+
+The factors do not cover process corners (the split runs at tt only), temperatures other than 25 C, loads other than 5 fF, or the strike's timing against the clock: every row holds its state with the inputs at the hold vector, as item 3 sets it. Each node and supply has its own injector (section 4.6), so a row's load factor belongs to its own switch.
+
+![Factors against the on-time, PMOS-drain strikes](doc/figures/split_factors_pmos.png)
+
+![Factors against the on-time, NMOS-drain strikes](doc/figures/split_factors_nmos.png)
+
+The figures above are `split_factors_pmos.png` and `split_factors_nmos.png` of `make split-reports` from the committed tables at 028853d, copied into `doc/figures/`.
+
 ## 5. Sign-off
 
 `signoff/qcrit.toml` (kind `models`, kit `sky130`, no Liberty) replays the whole table at the nine corners `tt_025C_1v80` to `tt_025C_1v28` on signoff's own extraction, with one bench a cell, because signoff's netlist holds only the bench's cell. The bench `replay/replay.py` imports nothing from `siqra`; for every row at the corner it runs one strike at 0.98 Qcrit, which must hold, and one at 1.02 Qcrit, which must upset, each a deck and an ngspice run of its own, with its delivered charge within 0.5%. The spec rows are given in the following table.
@@ -556,20 +616,29 @@ The fault of the switched-capacitor method is given in the following table.
 
 The pair form writes one node state of the dfxtp family, master.qb stored 1, so the bench checks it at 36 points. The one-parameter form writes none, so it has no rows; its eight misses stand on `signoff/pending`. The sample node, dfxtp slave.q stored 1, is on both miss lists, so no bench row checks it, and `siqra:model-bench` stands on the list with that reason. `[[rebuilt]]` holds the two model files and the two miss lists equal to the files that `make model-check` makes again from the committed tables in the same CI run. Before signoff, CI runs the held-out gate on the committed files, and `make model-sample` rebuilds the 100 points of dfxtp slave.q stored 1, holds each equal to the committed row and fits both forms on them afresh.
 
+`signoff/split.toml` (kind `models`, kit `sky130`, no Liberty) replays the committed split at `tt_025C_1v80`, `tt_025C_1v56` and `tt_025C_1v28`, with one bench a cell. The bench `replay/replay_split.py` imports nothing from `siqra` and builds its decks from the split row alone. For every row at the corner it runs the row's injector at the upsetting width, keeps the current through C_SN from 0.1 ns before the first gate crossing to 1.2 ns after the last, and holds its charge within 1% of the row's captured charge; it then thins and normalises the waveform in Python and runs it as a PWL source at 0.98 and 1.02 of Q_wave on the bare cell and of Q_load on the cell with the injector at rest, each a deck and an ngspice run of its own, with the delivered charge within 0.5%. 0.98 must hold and 1.02 must upset in both pairs. The spec rows are given in the following table; the row floors differ by corner, because the rows listed without factors (section 4.11) differ by supply, and each floor names the rows it leaves out.
+
+| row | figure | limit |
+|---|---|---|
+| split_misses_CELL, for each of the six cells | replay_split_CELL.split_misses | at most 0 |
+| split_rows_CELL_SUPPLY, for each cell and corner | replay_split_CELL.split_rows | the rows with factors at that corner: 4 to 8 |
+
+`[[rebuilt]]` holds `results/split_summary.csv` and `results/split_on_time.csv` equal to the files that `make split-reports` makes again from the committed tables in the same CI run, and `make split-sample` rebuilds the 16 rows of dfxtp_1 at 1.80 V and 1.28 V and holds each equal to the committed one.
+
 ## 6. Layout
 
 The repository's folders are given in the following table.
 
 | path | contents |
 |---|---|
-| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), fit (both forms of the model, their judgement and files), hashes, pool, ngspice, pending, report, cli |
-| `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, and their shared parts |
-| `replay/` | the replay benches of the two methods, the held-out bench of the model files, and their shared parts |
-| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml` and `pending` |
+| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), fit (both forms of the model, their judgement and files), split (the split deck, its reading and table), split_report (its summary, on-time table and plots), hashes, pool, ngspice, pending, report, cli |
+| `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, split, and their shared parts |
+| `replay/` | the replay benches of the two methods and of the split, the held-out bench of the model files, and their shared parts |
+| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml`, `split.toml` and `pending` |
 | `scripts/` | `setup.sh`, and `replay_cost.py`, which splits a replay deck's time (section 7.3) |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the two model files and their miss lists; `results/ci/` the ratios of the CI sample |
-| `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.10 in `figures/` |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the two model files and their miss lists, the split with its rows without factors, summary and on-time table; `results/ci/` the ratios of the CI sample |
+| `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.11 in `figures/` |
 
 ## 7. Costs
 
@@ -654,7 +723,7 @@ Each replay run is one verdict in one deck, and reading the kit's models takes 3
 
 ### 7.4 Sizing, the whole table, the sweep and the model runs
 
-The sizing, the whole switched-capacitor table, the fall-time sweep and the model runs are not run in CI. Their costs on this machine of 8 cores, with one thread a ngspice run, are given in the following table.
+The sizing, the whole switched-capacitor table, the fall-time sweep, the model runs and the whole split are not run in CI. Their costs on this machine of 8 cores, with one thread a ngspice run, are given in the following table.
 
 | run | workers | time | decks |
 |---|---|---|---|
@@ -664,6 +733,7 @@ The sizing, the whole switched-capacitor table, the fall-time sweep and the mode
 | fall-time sweep again with the 512 ns window (the same command, 2026-12-21, code of 6e3c715) | 7 | 287 s (1838 s of CPU) | 840 bisections, 120 of them from the cache |
 | model runs (`python -m siqra model-runs --scope full`, 2026-12-21, code of 64c4d04) | 7 | 826 s (5439 s of CPU) | 2824 bisections, 584 of them from the cache; 5603 s of ngspice, 2.5 s mean, 29.3 s at most |
 | model runs again after the draws moved to `random()` (the same command, 2026-12-21, code of 5e60014) | 6 | 466 s (2583 s of CPU) | 2824 bisections, 1758 of them from the cache; 2627 s of ngspice, 2.5 s mean, 54.3 s at most |
+| split (`python -m siqra --workers 7 split --scope full`, 2026-12-22, deck of 0ca0c81) | 7 | 157 s | 120 rows, none from the cache; 1072 s of ngspice, 8.9 s a row on average |
 
 ### 7.5 Targets on two workers
 
