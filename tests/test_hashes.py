@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from siqra import hashes, inject, study, sweep
+from siqra import hashes, inject, split, study, sweep
 from siqra.kit import open_kit
 from siqra.pool import Cache
 
@@ -74,13 +74,14 @@ def test_committed_tables_match_the_decks_rendered_now(grid, results):
     kit, loops, supplies, families = grid
     checked = hashes.check(kit, loops, supplies, results, families)
     assert [one.table for one in checked] == ["injector_pass.csv", "sc_sizing.csv", "qcrit_sc.csv", "qcrit_sweep.csv",
-                                              "model_training.csv", "model_heldout.csv"]
+                                              "split_sc.csv", "model_training.csv", "model_heldout.csv"]
     listed = 9 * (len(inject.candidates("nmos")) + len(inject.candidates("pmos")))
     assert checked[0].rows == listed + len(refined_passes(results))
     assert checked[1].rows + checked[1].without == 36
     assert checked[2].rows + checked[2].without == 36
     assert checked[3].rows + checked[3].without == 4 * len(sweep.SUPPLIES) * len(sweep.FALL_TIMES_PS)
-    assert (checked[4].rows, checked[4].without, checked[5].rows) == (4 * 52, 0, 4 * 12)
+    assert checked[4].rows + checked[4].without == 4 * len(split.SUPPLIES)
+    assert (checked[5].rows, checked[5].without, checked[6].rows) == (4 * 52, 0, 4 * 12)
 
 
 def test_one_character_change_to_a_template_fails_and_names_a_row(grid, results, tmp_path, monkeypatch):
