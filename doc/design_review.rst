@@ -1019,7 +1019,7 @@ numbered as in the design review document, followed by the findings of this proj
        1 at 1.80 V and 1.56 V) held at every step it ran, 0.05 fC, 7.071 fC and 84.09 fC to
        1000 fC, and so did the loaded-node bisection of dfrtp_4 master.qb (stored 0, 1.28 V).
        The verdict is not monotonic in the waveform's charge: on dfxtp_1 slave.q (stored 0,
-       1.28 V), whose waveform returns 11.5% of its charge into C_SN in one lobe as the switch
+       1.28 V), whose waveform returns 10.7% of its charge into C_SN in one lobe as the switch
        turns off, the same waveform upsets the bare node within 10 fC to 40 fC. The reason first
        written, "no upset up to 1000 fC", said more than the runs showed.
      - medium
@@ -1039,3 +1039,18 @@ numbered as in the design review document, followed by the findings of this proj
      - The first stop of both bisections is the waveform's end plus 2 ns rounded up to a whole
        nanosecond, so every doubled stop has at most four digits.
      - The split run: the same row closes at 21.45 fC to 21.48 fC after one doubling.
+   * - S.4
+     - The first ``returned_share`` summed the negative points of C_SN's current, and the
+       trapezoidal rule makes that current change sign at almost every 10 ps step of the tail: on
+       the NMOS rows the column read up to 0.32, of which the replay bench's author found most to
+       be ringing (a 1-2-1 average of neighbouring points cut 0.227 to 0.090 on one row). The
+       ringing is also in the waveform that the ideal source plays, at about 0.04% of the peak
+       current on dfxtp_1 slave.q (stored 1, 1.80 V), with a net charge of about zero.
+     - medium
+     - The returned charge is summed over the steps whose trapezoid, the step's exact change of
+       charge, is negative; it now reads 0.009 to 0.121. The waveform keeps the captured points,
+       ringing included, since the design plays C_SN's current as captured; the replay, which
+       thins and plays the same points, holds every row.
+     - ``test_split.py::test_capture_figures_against_a_second_reading_of_its_waveform``, which
+       sums the negative steps of the printed kept points again; the split run of 2026-12-22 with
+       the deck of the commit that made this change, whose other columns equal the run before.

@@ -2,7 +2,7 @@
 # common.py: parts shared by the replay benches
 # ----------------------------------------------------------------------------
 #
-# Shared by replay.py and replay_sc.py. Standard library only, and nothing
+# Shared by replay.py, replay_sc.py and replay_split.py. Standard library only, and nothing
 # shared with the measurement.
 
 import argparse
@@ -331,6 +331,134 @@ def load_farads(row: dict) -> float:
     if load_f < 0:
         raise RowError(f"load_ff {load_f * 1e15:g} is negative")
     return load_f
+
+
+# ----------------------------------------------------------------------------
+# Injector of the switched-capacitor benches
+# ----------------------------------------------------------------------------
+
+T_PRESET_S        = 0.20e-9
+T_PRESET_OFF_S    = 0.25e-9
+T_PULSE_S         = 1.5e-9
+T_EDGE_S          = 1e-12
+DIFFUSION_UM      = 0.29
+PRESET_W_UM       = 0.84
+CHAIN_PFET_W_UM   = 0.84
+CHAIN_NFET_W_UM   = 0.42
+
+CHAIN_STAGES = (("in", "s1"), ("s1", "s2"), ("s2", "gb"), ("gb", "g"))
+
+
+@dataclass(frozen=True)
+class Devices:
+    preset: str
+    preset_l_um: float
+    chain_pfet: str
+    chain_nfet: str
+    chain_l_um: float
+    switch: str
+
+
+DEVICES = {
+    "nmos": Devices(
+        preset      = "sky130_fd_pr__nfet_01v8",
+        preset_l_um = 0.15,
+        chain_pfet  = "sky130_fd_pr__pfet_01v8",
+        chain_nfet  = "sky130_fd_pr__nfet_01v8",
+        chain_l_um  = 0.15,
+        switch      = "sky130_fd_pr__nfet_01v8",
+    ),
+    "pmos": Devices(
+        preset      = "sky130_fd_pr__pfet_g5v0d10v5",
+        preset_l_um = 0.5,
+        chain_pfet  = "sky130_fd_pr__pfet_g5v0d10v5",
+        chain_nfet  = "sky130_fd_pr__nfet_g5v0d10v5",
+        chain_l_um  = 0.5,
+        switch      = "sky130_fd_pr__pfet_g5v0d10v5",
+    ),
+}
+
+
+@dataclass(frozen=True)
+class Injector:
+    """The injector as a row writes it."""
+    strike: str
+    vcch: float
+    csn_ff: float
+    switch_w_um: float
+    switch_l_um: float
+
+    @property
+    def preset_level(self) -> float:
+        return 0 if self.strike == "nmos" else self.vcch
+
+
+def femtoseconds(row: dict, column: str) -> int:
+    """A width written in ps, which must be a whole number of femtoseconds."""
+    value = number(row, column)
+    whole = round(value * 1000)
+    if abs(whole - value * 1000) > 1e-6:
+        raise RowError(f"{column} {value:g} ps is not a whole number of femtoseconds")
+    return whole
+
+
+def positive_number(row: dict, column: str) -> float:
+    value = number(row, column)
+    if value <= 0:
+        raise RowError(f"{column} {value:g} is not positive")
+    return value
+
+
+def diffusion(width_um: float) -> str:
+    area, perimeter = width_um * DIFFUSION_UM, 2 * (width_um + DIFFUSION_UM)
+    return f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+
+
+def injector_lines(injector: Injector, node: str, vdd: float, width_fs: int | None) -> list[str]:
+    """The injector's deck lines at an input width, or at rest with the chain's input idle for None."""
+    nmos    = injector.strike == "nmos"
+    devices = DEVICES[injector.strike]
+    supply  = vdd if nmos else injector.vcch
+    idle    = 0 if nmos else supply
+    active  = supply if nmos else 0
+    rail    = "0" if nmos else "vcch"
+    dummy_w = injector.switch_w_um / 2
+
+    preset_on, preset_off = (vdd, 0) if nmos else (0, injector.vcch)
+    lines = [] if nmos else [f"VCCH vcch 0 {injector.vcch:.9g}"]
+    lines += [
+        "",
+        f"* preset switch: C_SN starts at {injector.preset_level:g} V and is left floating",
+        f"Vpreset preset 0 PWL(0 {preset_on:.9g} {T_PRESET_S:.9g} {preset_on:.9g} "
+        f"{T_PRESET_OFF_S:.9g} {preset_off:.9g})",
+        f"XP_N1 sn preset {rail} {rail} {devices.preset} w={PRESET_W_UM:g} l={devices.preset_l_um:g}",
+        "",
+        "* C_SN, ideal and linear, behind a 0 V sense source",
+        "Vsn sn csn 0",
+        f"Csn csn 0 {injector.csn_ff:.9g}f",
+        "",
+        "* pulse chain on its own supply",
+        f"Vchain chain 0 {supply:.9g}",
+    ]
+    if width_fs is None:
+        lines.append(f"Vin in 0 {idle:.9g}")
+    else:
+        lines.append(f"Vin in 0 PULSE({idle:.9g} {active:.9g} {T_PULSE_S:.9g} {T_EDGE_S:.9g} {T_EDGE_S:.9g} "
+                     f"{(width_fs - round(T_EDGE_S * 1e15)) * 1e-15:.9g} 1)")
+    for stage_in, stage_out in CHAIN_STAGES:
+        lines.append(f"X{stage_out}_p {stage_out} {stage_in} chain chain {devices.chain_pfet} "
+                     f"w={CHAIN_PFET_W_UM:g} l={devices.chain_l_um:g}")
+        lines.append(f"X{stage_out}_n {stage_out} {stage_in} 0 0 {devices.chain_nfet} "
+                     f"w={CHAIN_NFET_W_UM:g} l={devices.chain_l_um:g}")
+    lines += [
+        "",
+        "* injection switch and its half-dummy",
+        f"Xswitch {node} g sn {rail} {devices.switch} w={injector.switch_w_um:.9g} "
+        f"l={injector.switch_l_um:.9g} {diffusion(injector.switch_w_um)}",
+        f"Xdummy {node} gb {node} {rail} {devices.switch} w={dummy_w:.9g} "
+        f"l={injector.switch_l_um:.9g} {diffusion(dummy_w)}",
+    ]
+    return lines
 
 
 # ----------------------------------------------------------------------------

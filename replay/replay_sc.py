@@ -29,35 +29,26 @@ if BENCH_FOLDER not in sys.path:
     sys.path.insert(0, BENCH_FOLDER)
 
 from common import (  # noqa: E402
-    DONE_LINE, KINDS, SUPPLY_NETS,
-    Bench, BenchError, Cell, Corner, Report, RowError, Runner, TableError,
-    bench_parser, finite_values, hold_inputs, load_farads, loop_nets, miss_messages, missing_columns,
-    number, open_bench, printed_values, probe, read_table, selected, settle_runs, strike_state, verdict,
-    write_lines,
+    DONE_LINE, KINDS, SUPPLY_NETS, T_EDGE_S, T_PULSE_S,
+    Bench, BenchError, Cell, Corner, Injector, Report, RowError, Runner, TableError,
+    bench_parser, femtoseconds, finite_values, hold_inputs, injector_lines, load_farads, loop_nets,
+    miss_messages, missing_columns, number, open_bench, positive_number, printed_values, probe, read_table,
+    selected, settle_runs, strike_state, verdict, write_lines,
 )
 
 # ----------------------------------------------------------------------------
 # Method constants (architecture, section 4.3)
 # ----------------------------------------------------------------------------
 
-T_PRESET_S        = 0.20e-9
-T_PRESET_OFF_S    = 0.25e-9
-T_PULSE_S         = 1.5e-9
-T_EDGE_S          = 1e-12
 LEAD_S            = 1e-9
 FIRST_WINDOW_S    = 2e-9
 T_STEP_S          = 10e-12
 CHARGE_LIMIT      = 0.01
-DIFFUSION_UM      = 0.29
-PRESET_W_UM       = 0.84
-CHAIN_PFET_W_UM   = 0.84
-CHAIN_NFET_W_UM   = 0.42
 QCRIT_DIGITS      = 4
 RUN_FOLDER        = "replay_sc"
 OUTCOME_FILE      = "replay_sc.csv"
 
-CHAIN_STAGES = (("in", "s1"), ("s1", "s2"), ("s2", "gb"), ("gb", "g"))
-CHECKS       = ("held", "upset")
+CHECKS = ("held", "upset")
 
 NEEDED = ("net", "partner_net", "state", "strike", "vector", "netlist", "load_pin", "load_ff",
           "vcch_v", "csn_ff", "switch_w_um", "switch_l_um", "w_pass_ps", "w_held_ps", "q_held_fc",
@@ -70,36 +61,6 @@ OUTCOME_COLUMNS = (
     "w_upset_ps", "q_upset_fc", "upset_injected_fc", "upset_on_ps", "upset_stop_ns", "upset_verdict",
     "outcome", "reason",
 )
-
-
-@dataclass(frozen=True)
-class Devices:
-    preset: str
-    preset_l_um: float
-    chain_pfet: str
-    chain_nfet: str
-    chain_l_um: float
-    switch: str
-
-
-DEVICES = {
-    "nmos": Devices(
-        preset      = "sky130_fd_pr__nfet_01v8",
-        preset_l_um = 0.15,
-        chain_pfet  = "sky130_fd_pr__pfet_01v8",
-        chain_nfet  = "sky130_fd_pr__nfet_01v8",
-        chain_l_um  = 0.15,
-        switch      = "sky130_fd_pr__nfet_01v8",
-    ),
-    "pmos": Devices(
-        preset      = "sky130_fd_pr__pfet_g5v0d10v5",
-        preset_l_um = 0.5,
-        chain_pfet  = "sky130_fd_pr__pfet_g5v0d10v5",
-        chain_nfet  = "sky130_fd_pr__nfet_g5v0d10v5",
-        chain_l_um  = 0.5,
-        switch      = "sky130_fd_pr__pfet_g5v0d10v5",
-    ),
-}
 
 
 # ----------------------------------------------------------------------------
@@ -125,22 +86,6 @@ class Injection:
     q_held: float
     w_upset_fs: int
     q_upset: float
-
-
-def femtoseconds(row: dict, column: str) -> int:
-    """A width written in ps, which must be a whole number of femtoseconds."""
-    value = number(row, column)
-    whole = round(value * 1000)
-    if abs(whole - value * 1000) > 1e-6:
-        raise RowError(f"{column} {value:g} ps is not a whole number of femtoseconds")
-    return whole
-
-
-def positive_number(row: dict, column: str) -> float:
-    value = number(row, column)
-    if value <= 0:
-        raise RowError(f"{column} {value:g} is not positive")
-    return value
 
 
 def qcrit_agrees(qcrit_fc: float, q_upset_fc: float) -> bool:
@@ -273,28 +218,18 @@ def judge(held: Outcome, upset: Outcome) -> str:
 # Deck
 # ----------------------------------------------------------------------------
 
-def diffusion(width_um: float) -> str:
-    area, perimeter = width_um * DIFFUSION_UM, 2 * (width_um + DIFFUSION_UM)
-    return f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
-
-
 def render(run: Run, window: float, cell: Cell, bench: Bench) -> str:
     """One deck for one check: a single copy of the cell and one injection through C_SN."""
     injection = run.injection
     nmos      = injection.strike == "nmos"
-    devices   = DEVICES[injection.strike]
     vdd       = bench.corner.vdd
     vhalf     = vdd / 2
     supply    = vdd if nmos else injection.vcch
-    idle      = 0 if nmos else supply
-    active    = supply if nmos else 0
     preset_c  = 0 if nmos else injection.vcch
-    rail      = "0" if nmos else "vcch"
     stop      = run.stop(window)
     node      = probe(injection.net, cell)
     partner   = probe(injection.partner, cell)
     ports     = [SUPPLY_NETS.get(port.upper()) or port.lower() for port in cell.ports]
-    dummy_w   = injection.switch_w_um / 2
 
     lines = [
         f"* replay_sc: {cell.name} at {bench.corner.name or bench.corner.process}, {run.name}: "
@@ -312,38 +247,10 @@ def render(run: Run, window: float, cell: Cell, bench: Bench) -> str:
     lines.append(f"Xdut {' '.join(ports)} {cell.name}")
     if injection.load_f > 0:
         lines.append(f"Cload {injection.load_pin.lower()} 0 {injection.load_f:.9g}")
-    if not nmos:
-        lines.append(f"VCCH vcch 0 {injection.vcch:.9g}")
-
-    preset_on, preset_off = (vdd, 0) if nmos else (0, injection.vcch)
+    injector = Injector(injection.strike, injection.vcch, injection.csn_ff, injection.switch_w_um,
+                        injection.switch_l_um)
+    lines += injector_lines(injector, node, vdd, run.width_fs)
     lines += [
-        "",
-        f"* preset switch: C_SN starts at {preset_c:g} V and is left floating",
-        f"Vpreset preset 0 PWL(0 {preset_on:.9g} {T_PRESET_S:.9g} {preset_on:.9g} "
-        f"{T_PRESET_OFF_S:.9g} {preset_off:.9g})",
-        f"XP_N1 sn preset {rail} {rail} {devices.preset} w={PRESET_W_UM:g} l={devices.preset_l_um:g}",
-        "",
-        "* C_SN, ideal and linear, behind a 0 V sense source",
-        "Vsn sn csn 0",
-        f"Csn csn 0 {injection.csn_ff:.9g}f",
-        "",
-        "* pulse chain on its own supply",
-        f"Vchain chain 0 {supply:.9g}",
-        f"Vin in 0 PULSE({idle:.9g} {active:.9g} {T_PULSE_S:.9g} {T_EDGE_S:.9g} {T_EDGE_S:.9g} "
-        f"{(run.width_fs - round(T_EDGE_S * 1e15)) * 1e-15:.9g} 1)",
-    ]
-    for stage_in, stage_out in CHAIN_STAGES:
-        lines.append(f"X{stage_out}_p {stage_out} {stage_in} chain chain {devices.chain_pfet} "
-                     f"w={CHAIN_PFET_W_UM:g} l={devices.chain_l_um:g}")
-        lines.append(f"X{stage_out}_n {stage_out} {stage_in} 0 0 {devices.chain_nfet} "
-                     f"w={CHAIN_NFET_W_UM:g} l={devices.chain_l_um:g}")
-    lines += [
-        "",
-        "* injection switch and its half-dummy",
-        f"Xswitch {node} g sn {rail} {devices.switch} w={injection.switch_w_um:.9g} "
-        f"l={injection.switch_l_um:.9g} {diffusion(injection.switch_w_um)}",
-        f"Xdummy {node} gb {node} {rail} {devices.switch} w={dummy_w:.9g} "
-        f"l={injection.switch_l_um:.9g} {diffusion(dummy_w)}",
         "",
         f".ic v({node})={injection.state * vdd:.9g} v({partner})={(1 - injection.state) * vdd:.9g} "
         f"v(csn)={preset_c:.9g}",

@@ -249,10 +249,9 @@ def test_capture_figures_against_a_second_reading_of_its_waveform(tmp_path, kit,
             points.append((float(words[1]), float(words[2])))
     assert len(points) == found.kept_points > 10
     pieces   = [(t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:])]
-    back     = [(t1 - t0) * (min(i0, 0) + min(i1, 0)) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:])]
     integral = sum(pieces) * 1e15
     assert found.kept_fc == pytest.approx(integral, rel=1e-4)
-    assert found.returned_fc == pytest.approx(-sum(back) * 1e15, rel=1e-3)
+    assert found.returned_fc == pytest.approx(-sum(min(piece, 0) for piece in pieces) * 1e15, rel=1e-3)
     assert 0.05 < found.returned_share < 0.2
     assert found.points == found.kept_points + 2
     assert found.thinned_fc == pytest.approx(integral, rel=1e-3)

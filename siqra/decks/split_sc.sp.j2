@@ -126,10 +126,12 @@ let kept_dt  = kept_t[1, n_kept - 1] - kept_t[0, n_kept - 2]
 let kept_mid = (kept_i[1, n_kept - 1] + kept_i[0, n_kept - 2]) / 2
 let kept_integral = mean(kept_dt * kept_mid) * (n_kept - 1)
 
-* share of the kept charge that flows back into C_SN
-let kept_back = (kept_i lt 0) * kept_i
-let back_mid  = (kept_back[1, n_kept - 1] + kept_back[0, n_kept - 2]) / 2
-let returned  = -mean(kept_dt * back_mid) * (n_kept - 1)
+* Charge that flows back into C_SN, summed over the steps whose charge
+* falls. The trapezoidal rule makes C_SN's current ring from point to point,
+* but each step's trapezoid is its exact change of charge, so steps are
+* summed rather than points.
+let kept_dq  = kept_dt * kept_mid
+let returned = -mean((kept_dq lt 0) * kept_dq) * (n_kept - 1)
 
 * Thinning keeps every stride-th point and the last; a zero corner a guard
 * before and after ends the source, since PWL holds its end values.

@@ -121,7 +121,7 @@ The superposition model follows architecture sections 5.1 to 5.3, after eq. (1) 
 The split of the switched-capacitor ratio takes each switched-capacitor row with a value at 1.80, 1.56 and 1.28 V apart (120 rows), in one ngspice process a row (`siqra/decks/split_sc.sp.j2`).
 
 29. **Capture.** The row's injector as committed (C_SN, switch, VCC_H, W_pass) runs once at the row's upsetting width with the search's own 10 ps step and verdict rule (four doublings), so it repeats the search's last run. It must upset. The current through C_SN's sense source is kept from 0.1 ns before the first gate crossing to 1.2 ns after the last, and its integral (ngspice's running trapezoidal `integ()`) must equal the row's charge at the upsetting width within 1%. A capture that holds, or whose charge is further off, is a verdict without factors and is cached as such.
-30. **Waveform.** The kept points are thinned to at most 4000 (every k-th point and the last; no captured waveform here needed it, the most had 242 points), a zero corner is set 1 ps before the first and after the last, since a PWL source holds its end values, and the trapezoidal integral must move by at most 0.1%. The waveform is normalised to a total of 1 and keeps the times at which it was captured. The share of the kept charge that flows back into C_SN is written as `returned_share`; on dfxtp_1 slave.q stored 0 at 1.28 V, the row examined, it flows back in one lobe as the switch turns off.
+30. **Waveform.** The kept points are thinned to at most 4000 (every k-th point and the last; no captured waveform here needed it, the most had 242 points), a zero corner is set 1 ps before the first and after the last, since a PWL source holds its end values, and the trapezoidal integral must move by at most 0.1%. The waveform is normalised to a total of 1 and keeps the times at which it was captured. The share of the kept charge that flows back into C_SN is written as `returned_share`, summed over the steps whose charge falls: the trapezoidal rule makes C_SN's current ring from point to point, but each step's trapezoid is its exact change of charge (review table, finding S.4). On dfxtp_1 slave.q stored 0 at 1.28 V, the row examined, the charge flows back in one lobe as the switch turns off. The ringing stays in the waveform, as in the current it was captured from.
 31. **Q_load and Q_wave.** The waveform scaled by Q drives the node through a 0 V sense source as the double-exponential strike does (item 4), each in a circuit of its own that the same process builds with `circbyline`: first the cell with the injector at rest (the chain's input held idle, so the switch is off and the half-dummy on, C_SN preset), which gives Q_load, then the bare cell, which gives Q_wave. Each is the bisection of items 5 and 7 (0.05 fC to 1000 fC, 13 halvings, eight doublings), with the delivered charge within 0.5%. The first stop is the waveform's end plus 2 ns rounded up to a whole nanosecond, because ngspice writes a stop to six digits and the bisection holds each transient's end to the stop it asked for.
 32. **Factors.** The shape factor is Q_wave over the double-exponential Qcrit of the row, the load factor Q_load over Q_wave, and the switching factor the switched-capacitor Qcrit over Q_load, each from the charges as written to four digits; their product is the ratio of item 14. `results/split_sc.csv` holds each row's keys, injector, upsetting width and capture's on-time, the row's and the captured charge, the waveform's points and returned share, Q_wave and Q_load with their bracket ends and the struck node's extreme voltage, the two Qcrit with the double-exponential row's mark, the three factors, the ratio and the deck hash. A row whose capture or bisection fails is written to `results/split_no_value.csv` with its reason and stands on `signoff/pending` as `siqra:split:CELL/ROLE/STRIKE/SUPPLY`.
 33. **Reports.** `python -m siqra split-reports` fails on a missing, duplicated or garbled row, on a split row without its switched-capacitor row or at another supply, on a switched-capacitor row at the three supplies that is neither split nor listed, on a factor that is not the quotient of its row's written charges within 0.1% (which catches two factors swapped, finding 6.3 of the review table), and on a product of the factors more than 0.5% from the ratio. `split_summary.csv` gives, for each supply and strike type, over the unmarked and the marked rows apart, the least, median and greatest of each factor and of the ratio, and how many rows each factor moves most (the factor whose logarithm is largest in size). `split_on_time.csv` gives the on-time at W_pass of the fastest listed switch of each injection and supply, beside the 10 ps to 40 ps of the switched-capacitor paper (section III) and the least on-time of the split's rows there.
@@ -540,7 +540,7 @@ The 18 rows without factors are given in the following table, with the reason th
 | rows | reason |
 |---|---|
 | 8 PMOS rows at 1.56 V, all with P2 of 6.72 by 1.0 um: dfxtp_1 master.q and slave.qb, dfrtp_4 master.q, dlxtn_1 latch.qb, sdfxtp_1 master.q and slave.qb, edfxtp_1 master.q, dlclkp_1 latch.q | the capture is 1.20% to 1.32% under the row's charge, 0.98 fC in each: on dfxtp_1 master.q the wide switch's gate has fallen 0.61 V by 0.1 ns before its half-supply crossing, and the 0.98 fC that moves through C_SN before then lies outside the kept window (review table, finding S.1) |
-| 9 rows whose bare-node bisection held at every step: dfxtp_1 master.qb and slave.q, dfrtp_4 slave.q, dlxtn_1 latch.q, sdfxtp_1 master.qb and slave.q, edfxtp_1 master.qb (PMOS at 1.28 V), dfrtp_4 slave.q (NMOS at 1.80 V and 1.56 V) | the waveform returns 10% to 23% of its charge into C_SN (on dfxtp_1 slave.q stored 0 at 1.28 V in one lobe as the switch turns off), and the bare node's verdict is not monotonic in the waveform's charge: dfxtp_1 slave.q stored 0 at 1.28 V holds at 7.07 fC and at 84.1 fC to 1000 fC but upsets within 10 fC to 40 fC (review table, finding S.2) |
+| 9 rows whose bare-node bisection held at every step: dfxtp_1 master.qb and slave.q, dfrtp_4 slave.q, dlxtn_1 latch.q, sdfxtp_1 master.qb and slave.q, edfxtp_1 master.qb (PMOS at 1.28 V), dfrtp_4 slave.q (NMOS at 1.80 V and 1.56 V) | the waveform returns 9% to 18% of its charge into C_SN (on dfxtp_1 slave.q stored 0 at 1.28 V in one lobe as the switch turns off), and the bare node's verdict is not monotonic in the waveform's charge: dfxtp_1 slave.q stored 0 at 1.28 V holds at 7.07 fC and at 84.1 fC to 1000 fC but upsets within 10 fC to 40 fC (review table, finding S.2) |
 | dfrtp_4 master.qb, PMOS at 1.28 V | the loaded-node bisection held at every step |
 
 The factors do not cover process corners (the split runs at tt only), temperatures other than 25 C, loads other than 5 fF, or the strike's timing against the clock: every row holds its state with the inputs at the hold vector, as item 3 sets it. Each node and supply has its own injector (section 4.6), so a row's load factor belongs to its own switch.
