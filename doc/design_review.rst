@@ -951,8 +951,9 @@ of main at 5bfc50b with an empty HOME, limited to two cores with ``taskset -c 0,
 
 The findings of the design reviews that bear on the split are given in the following table,
 numbered as in the design review document, followed by the findings of this project's split runs
-(S.1 to S.3). The split run named below is ``python -m siqra --workers 7 split --scope full`` of
-2026-12-22 with the deck of 0ca0c81, whose rows without factors were read again at 028853d.
+(S.1 to S.4). The split run named below is ``python -m siqra --workers 7 split --scope full`` of
+2026-12-22 with the deck of a73d353; the first run, with the deck of 0ca0c81, gave the same
+charges and factors.
 
 .. list-table::
    :header-rows: 1
@@ -1052,5 +1053,5 @@ numbered as in the design review document, followed by the findings of this proj
        ringing included, since the design plays C_SN's current as captured; the replay, which
        thins and plays the same points, holds every row.
      - ``test_split.py::test_capture_figures_against_a_second_reading_of_its_waveform``, which
-       sums the negative steps of the printed kept points again; the split run of 2026-12-22 with
-       the deck of the commit that made this change, whose other columns equal the run before.
+       sums the negative steps of the printed kept points again; the split run, whose other
+       columns equal those of the run with the deck of 0ca0c81.

@@ -505,7 +505,7 @@ The value of one written entry at a point off every knot is computed term by ter
 
 ### 4.11 Which estimate to trust
 
-The split table, `results/split_sc.csv`, was made on 2026-12-22 by `python -m siqra --workers 7 split --scope full` (the command of `make split`) with the deck of commit 0ca0c81, in 157 s on 7 workers (1072 s of ngspice, 8.9 s a row on average); the reasons of the rows without factors were written again from the same runs at 028853d, which changed only how a failed bisection is read. Of the 120 rows, 102 have factors and 18 are listed in `results/split_no_value.csv`. The summary below is `results/split_summary.csv`, made by `make split-reports` from the committed tables. The least, median and greatest of each factor over the unmarked rows, those whose double-exponential strike kept the node within 0.6 V of the rails, are given in the following table.
+The split table, `results/split_sc.csv`, was first made on 2026-12-22 by `python -m siqra --workers 7 split --scope full` (the command of `make split`) with the deck of commit 0ca0c81, in 157 s on 7 workers (1072 s of ngspice, 8.9 s a row on average). The committed table was made by the same command with the deck of a73d353, which sums the returned share over steps (item 30), in 152 s; every column but `returned_share` and the deck hash came out equal, and the reasons of the rows without factors are read as 028853d reads them. Of the 120 rows, 102 have factors and 18 are listed in `results/split_no_value.csv`. The summary below is `results/split_summary.csv`, made by `make split-reports` from the committed tables. The least, median and greatest of each factor over the unmarked rows, those whose double-exponential strike kept the node within 0.6 V of the rails, are given in the following table.
 
 | VDD (V) | strike | rows | shape factor | load factor | switching factor | ratio | rows that each factor moves most (shape, load, switching) |
 |---|---|---|---|---|---|---|---|
@@ -734,6 +734,7 @@ The sizing, the whole switched-capacitor table, the fall-time sweep, the model r
 | model runs (`python -m siqra model-runs --scope full`, 2026-12-21, code of 64c4d04) | 7 | 826 s (5439 s of CPU) | 2824 bisections, 584 of them from the cache; 5603 s of ngspice, 2.5 s mean, 29.3 s at most |
 | model runs again after the draws moved to `random()` (the same command, 2026-12-21, code of 5e60014) | 6 | 466 s (2583 s of CPU) | 2824 bisections, 1758 of them from the cache; 2627 s of ngspice, 2.5 s mean, 54.3 s at most |
 | split (`python -m siqra --workers 7 split --scope full`, 2026-12-22, deck of 0ca0c81) | 7 | 157 s | 120 rows, none from the cache; 1072 s of ngspice, 8.9 s a row on average |
+| split again with the returned share summed over steps (the same command, 2026-12-22, deck of a73d353) | 7 | 152 s | 120 rows, none from the cache |
 
 ### 7.5 Targets on two workers
 
