@@ -12,6 +12,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -646,6 +647,15 @@ def miss_messages(tag: str, lines: list[dict]) -> list[str]:
         messages.append(f"{tag}: miss at line {entry['line']} ({entry['role'] or '-'} {entry['net'] or '-'} "
                         f"state {entry['state'] or '-'}): {entry['reason']}")
     return messages
+
+
+def print_report(tag: str, figure: str, decks: int, report: Report) -> None:
+    """Misses and the deck count on stderr, the row and miss figures on stdout."""
+    for message in miss_messages(tag, report.lines):
+        print(message, file=sys.stderr)
+    print(f"{tag}: {decks} decks, each its own ngspice run", file=sys.stderr)
+    print(f"{figure}_rows = {report.rows}")
+    print(f"{figure}_misses = {report.misses}")
 
 
 def positive(text: str) -> int:

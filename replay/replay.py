@@ -30,9 +30,8 @@ if BENCH_FOLDER not in sys.path:
 from common import (  # noqa: E402
     DONE_LINE, KINDS, SUPPLY_NETS,
     Bench, BenchError, Cell, Corner, Report, RowError, Runner, TableError,
-    bench_parser, finite_values, hold_inputs, load_farads, loop_nets, miss_messages, missing_columns,
-    number, open_bench, printed_values, probe, read_table, selected, settle_runs, strike_state, verdict,
-    write_lines,
+    bench_parser, finite_values, hold_inputs, load_farads, loop_nets, missing_columns, number, open_bench,
+    print_report, printed_values, probe, read_table, selected, settle_runs, strike_state, verdict, write_lines,
 )
 
 # ----------------------------------------------------------------------------
@@ -383,11 +382,7 @@ def main(argv=None) -> int:
         return 2
 
     write_outcomes(bench.folder / OUTCOME_FILE, report)
-    for message in miss_messages("replay", report.lines):
-        print(message, file=sys.stderr)
-    print(f"replay: {simulate.decks} decks, each its own ngspice run", file=sys.stderr)
-    print(f"de_rows = {report.rows}")
-    print(f"de_misses = {report.misses}")
+    print_report("replay", "de", simulate.decks, report)
     return 0
 
 

@@ -31,9 +31,9 @@ if BENCH_FOLDER not in sys.path:
 from common import (  # noqa: E402
     DONE_LINE, KINDS, SUPPLY_NETS, T_EDGE_S, T_PULSE_S,
     Bench, BenchError, Cell, Corner, Injector, Report, RowError, Runner, TableError,
-    bench_parser, femtoseconds, finite_values, hold_inputs, injector_lines, load_farads, loop_nets,
-    miss_messages, missing_columns, number, open_bench, positive_number, printed_values, probe, read_table,
-    selected, settle_runs, strike_state, verdict, write_lines,
+    bench_parser, femtoseconds, finite_values, hold_inputs, injector_lines, load_farads, loop_nets, missing_columns,
+    number, open_bench, positive_number, print_report, printed_values, probe, read_table, selected, settle_runs,
+    strike_state, verdict, write_lines,
 )
 
 # ----------------------------------------------------------------------------
@@ -415,11 +415,7 @@ def main(argv=None) -> int:
         return 2
 
     write_lines(bench.folder / OUTCOME_FILE, OUTCOME_COLUMNS, report.lines)
-    for message in miss_messages("replay_sc", report.lines):
-        print(message, file=sys.stderr)
-    print(f"replay_sc: {simulate.decks} decks, each its own ngspice run", file=sys.stderr)
-    print(f"sc_rows = {report.rows}")
-    print(f"sc_misses = {report.misses}")
+    print_report("replay_sc", "sc", simulate.decks, report)
     return 0
 
 
