@@ -374,3 +374,39 @@ def test_bare_node_that_no_step_upset_upsets_between_the_steps(tmp_path, kit, ex
         listed = [row for row in csv.DictReader(handle) if row["cell"] == DFXTP_1 and row["role"] == "slave.q"
                   and row["state"] == "0" and row["vdd_v"] == "1.28"]
     assert len(listed) == 1 and "held the node at every one of the" in listed[0]["reason"]
+
+
+@pytest.mark.xdist_group("ngspice")
+def test_extreme_voltage_of_a_row_against_a_second_simulation(tmp_path, kit, extracted, committed_loops):
+    """dfxtp_1 slave.qb (stored 1) at 1.28 V, whose bare node the waveform drives below ground.
+
+    The deck is cut after the bare circuit is built; one transient at the upper end of Q_wave's
+    bracket reads the node's least voltage with lines of this test's own.
+    """
+    planned = next(one for one in split.plan(committed_loops([DFXTP_1]), RESULTS, (1.28,))
+                   if one.item.one.node.role == "slave.qb" and one.item.one.state == 1)
+    with open(RESULTS / split.SPLIT_FILE, newline="") as handle:
+        row = next(row for row in csv.DictReader(handle) if row["cell"] == DFXTP_1 and row["role"] == "slave.qb"
+                   and row["state"] == "1" and row["vdd_v"] == "1.28")
+    assert float(row["wave_extreme_v"]) < -0.01
+
+    deck  = split.split_job(kit, planned.item, planned.size, planned.sc).deck
+    start = deck.index("echo siqra: section load")
+    wave  = deck.index("echo siqra: section wave")
+    steps = deck.index("let lo      = q_low", wave)
+    probe = planned.item.one.node.net.lower()
+    own   = "\n".join([
+        f"let charge = {float(row['q_wave_high_fc']) * 1e-15:.9e}",
+        "let wave_now = wave * (wave_time + wave_value * charge)",
+        "alter @iwave[pwl] = wave_now",
+        "tran 1e-11 $&first_stop",
+        f"let lowest = vecmin(v(xdut.{probe}))",
+        "print lowest",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+    run = ngspice.run_deck(deck[:start] + deck[wave:steps] + own + "\n", tmp_path / "run", kit)
+    assert run.returncode == 0, run.output[-2000:]
+    [lowest] = [float(line.split("=")[1]) for line in run.output.splitlines() if line.startswith("lowest =")]
+    assert lowest == pytest.approx(float(row["wave_extreme_v"]), abs=0.002)
