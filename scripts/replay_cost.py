@@ -21,7 +21,7 @@ import tempfile
 import time
 from pathlib import Path
 
-CONFIGS = ("qcrit", "sample", "sc", "sweep", "model")
+CONFIGS = ("qcrit", "sample", "sc", "sweep", "model", "split")
 RUNS    = 5
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.I | re.M | re.S)
 

@@ -623,7 +623,7 @@ The pair form writes one node state of the dfxtp family, master.qb stored 1, so 
 | split_misses_CELL, for each of the six cells | replay_split_CELL.split_misses | at most 0 |
 | split_rows_CELL_SUPPLY, for each cell and corner | replay_split_CELL.split_rows | the rows with factors at that corner: 4 to 8 |
 
-`[[rebuilt]]` holds `results/split_summary.csv` and `results/split_on_time.csv` equal to the files that `make split-reports` makes again from the committed tables in the same CI run, and `make split-sample` rebuilds the 16 rows of dfxtp_1 at 1.80 V and 1.28 V and holds each equal to the committed one.
+`[[rebuilt]]` holds `results/split_summary.csv` and `results/split_on_time.csv` equal to the files that `make split-reports` makes again from the committed tables in the same CI run, and `make split-sample` rebuilds the 16 rows of dfxtp_1 at 1.80 V and 1.28 V and holds each equal to the committed one. In the CI run at 987abb8 (section 7.1), `signoff run signoff/split.toml` passed every spec row in 145 s, with 0 misses in the 102 rows.
 
 ## 6. Layout
 
@@ -644,38 +644,38 @@ The repository's folders are given in the following table.
 
 ### 7.1 CI budget
 
-CI must end within the specification's 60 minutes on two cores, the smallest machine that CI may get (architecture section 7.3). The costs measured in the CI run of 2026-12-22 at commit 5bfc50b (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run, nothing else heavy on the machine) are given in the following table, followed by an estimate for each configuration still to come from the costs of architecture section 6.3. The run passed: 985 tests, and SIGNOFF PASS on all five configurations.
+CI must end within the specification's 60 minutes on two cores, the smallest machine that CI may get (architecture section 7.3). The costs measured in the CI runs of 2026-12-22 at commits 5bfc50b and 987abb8 (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run, nothing else heavy on the machine) are given in the following table, followed by an estimate for each configuration still to come from the costs of architecture section 6.3. Both runs passed, with SIGNOFF PASS on every configuration: 985 tests and five configurations at 5bfc50b, 1113 tests and six at 987abb8, which added the split.
 
-| part | time |
-|---|---|
-| set-up and tests (985 tests on two pytest-xdist processes) | 230 s |
-| netlists | 10 s |
-| double-exponential table (node search of the six cells, 360 bisections) | 531 s |
-| deck hashes (node search of the ten drive variants; 197 W_pass, 360 sizing, 360 search, 840 sweep and 2822 model decks rendered) | 176 s |
-| sizing derived again (node search read from the cache, 2514 trial outcomes read and their decks rendered) | 8 s |
-| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 200 s |
-| ratio reports of the whole grid | 16 s |
-| fall-time sweep sample (8 bisections, comparison with the committed sweep, pending check) | 20 s |
-| sweep reports (three tables and 36 plots) | 38 s |
-| node report of the 16 cells (node search read whole from the cache) | 6 s |
-| model sample (100 bisections, comparison with the committed tables, pending check, both forms fitted afresh and held to the committed files) | 145 s |
-| model reports (one-at-a-time file, six plots) | 9 s |
-| model files and miss lists made again, held-out gate, pending check of the misses | 13 s |
-| `signoff run signoff/qcrit.toml` (720 replay runs) | 326 s |
-| `signoff run signoff/sample.toml` (48 replay runs) | 158 s |
-| `signoff run signoff/sc.toml` (720 replay runs) | 297 s |
-| `signoff run signoff/sweep.toml` (1440 replay runs) | 342 s |
-| `signoff run signoff/model.toml` (36 bisections) | 200 s |
-| CI in all, measured | 2725 s (45.4 minutes) |
-| `split.toml` with the split sample (estimate) | 6 to 9 minutes |
-| `qcrit-plain.toml` with the plain node search (estimate) | 3 minutes |
-| `set.toml` on the rebuilt sample (estimate) | 3 minutes with `set_model.toml`; architecture section 7.3 gives one estimate for the two |
-| `set_model.toml` (estimate) | in the row above |
-| CI projected with the four configurations still to come | 57.4 to 60.4 minutes |
+| part | run at 5bfc50b | run at 987abb8 |
+|---|---|---|
+| set-up and tests (on two pytest-xdist processes) | 230 s | 197 s |
+| netlists | 10 s | 11 s |
+| double-exponential table (node search of the six cells, 360 bisections) | 531 s | 434 s |
+| deck hashes (node search of the ten drive variants; 197 W_pass, 360 sizing, 360 search, 840 sweep, 2822 model and, at 987abb8, 102 split decks rendered) | 176 s | 129 s |
+| sizing derived again (node search read from the cache, 2514 trial outcomes read and their decks rendered) | 8 s | 5 s |
+| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 200 s | 158 s |
+| ratio reports of the whole grid | 16 s | 10 s |
+| fall-time sweep sample (8 bisections, comparison with the committed sweep, pending check) | 20 s | 15 s |
+| sweep reports (three tables and 36 plots) | 38 s | 27 s |
+| split sample (16 split decks, comparison with the committed split, pending check) | - | 57 s |
+| split reports (two tables and three plots) | - | 8 s |
+| node report of the 16 cells (node search read whole from the cache) | 6 s | 6 s |
+| model sample (100 bisections, comparison with the committed tables, pending check, both forms fitted afresh and held to the committed files) | 145 s | 99 s |
+| model reports (one-at-a-time file, six plots) | 9 s | 6 s |
+| model files and miss lists made again, held-out gate, pending check of the misses | 13 s | 9 s |
+| `signoff run signoff/qcrit.toml` (720 replay runs) | 326 s | 246 s |
+| `signoff run signoff/sample.toml` (48 replay runs) | 158 s | 114 s |
+| `signoff run signoff/sc.toml` (720 replay runs) | 297 s | 265 s |
+| `signoff run signoff/sweep.toml` (1440 replay runs) | 342 s | 270 s |
+| `signoff run signoff/model.toml` (36 bisections) | 200 s | 140 s |
+| `signoff run signoff/split.toml` (510 replay runs: 102 captures and 408 ideal-source decks) | - | 145 s |
+| CI in all, measured | 2725 s (45.4 minutes) | 2351 s (39.2 minutes) |
+| `qcrit-plain.toml` with the plain node search (estimate) | 3 minutes | 3 minutes |
+| `set.toml` and `set_model.toml` on the rebuilt sample (estimate; architecture section 7.3 gives one estimate for the two) | 3 minutes | 3 minutes |
 
-The measured total lies within the bound, 14.6 minutes under it. The projected total, 57.4 to 60.4 minutes, lies under the bound at the lower estimates and 0.4 minutes over it at the upper ones, so the configurations still to come have no room beyond their estimates: each must come in at or under its estimate, or bring a saving with it.
+The split's three parts took 210 s (3.5 minutes) at 987abb8, under the estimate of 6 to 9 minutes. Every part of that run was quicker than at 5bfc50b, so the machine was quieter than in either earlier run; the parts that the split did not change took 2141 s against 2725 s.
 
-The same CI on the same terms varies from run to run on this machine. Its times in the run above and in a second run on 2026-12-22 at c166757, whose commits after 5bfc50b change only the README and the review table, are given in the following table for the parts that moved most.
+The same CI on the same terms varies from run to run on this machine. Its times in the run at 5bfc50b and in a second run on 2026-12-22 at c166757, whose commits after 5bfc50b change only the README and the review table, are given in the following table for the parts that moved most.
 
 | part | run at 5bfc50b | run at c166757 |
 |---|---|---|
@@ -686,7 +686,7 @@ The same CI on the same terms varies from run to run on this machine. Its times 
 | `signoff run signoff/model.toml` | 200 s | 264 s |
 | CI in all | 2725 s (45.4 minutes) | 3010 s (50.2 minutes) |
 
-Both runs lie within the bound. From the slower run the projection comes to 62.2 to 65.2 minutes, over the bound by 2.2 to 5.2 minutes, so on a slow day the configurations still to come would not fit without a further saving.
+Both runs lie within the bound. A third run at 8f625c3, README and review table only after c166757, took 3044 s (50.7 minutes), the slowest seen. With the two estimates still to come, the run at 987abb8, which holds the split, projects to 45.2 minutes. The run at 8f625c3 with the split's 210 s added projects to 60.2 minutes, 0.2 minutes over the bound, and the split's parts would themselves run slower on such a day. So on a slow day the two configurations still to come have no room beyond their estimates, and one of them must bring a saving.
 
 The repair of this step came from four changes, none of which drops a replayed row, a test case or a fault:
 
@@ -706,6 +706,7 @@ The suite is run by `make test` as `pytest -q -n 2 --dist loadgroup`. Each test 
 | `taskset -c 2,3 pytest -q` on a clean clone at a965fa5 (2026-12-22) | 925 | 1 | 592 s (995 s of CPU) |
 | `taskset -c 4,5 pytest -q -n 2 --dist loadgroup` at 5bfc50b (2026-12-22) | 985 | 2 | 221 s (419 s of CPU) |
 | the same inside the CI run at 5bfc50b | 985 | 2 | 171 s |
+| the same inside the CI run at 987abb8, with the split's tests | 1113 | 2 | 162 s |
 
 At a965fa5 three items took 730 s of 996 s on one core: the setup of the derivation tests (a node search of the six cells), the sweep probe (30 bisections and its own node search of the six cells) and the derive command's test (a node search before it read its inputs). Now the sweep probe takes about 80 s for its 30 bisections, which are its own runs, and the two others take seconds. One test shrank: the ratio reports of the whole table became those of dlclkp_1's 36 rows (`test_injection_plan.py::test_ratios_of_one_cell_of_the_committed_table_are_its_committed_rows`), since `make sc-reports` and the `[[rebuilt]]` rows of `signoff/sc.toml` hold the whole; with the ratio inverted in a copy of the package (DE over SC), the shrunk test fails.
 
@@ -720,6 +721,12 @@ Each replay run is one verdict in one deck, and reading the kit's models takes 3
 | `sc.toml` | `replay_sc_dfrtp_4/tt_025C_1v28/replay_sc/r0held_16000ps/replay.sp` | 0.89 s | 0.33 s | 0.56 s |
 | `sweep.toml` | `replay_sweep_dfrtp_4/tt_025C_1v28/replay_de/r0hi_16000ps/replay.sp` | 0.67 s | 0.29 s | 0.38 s |
 | `model.toml` | `heldout_dfxtp_1/tt_120C_1v78/heldout/p0k0_2000ps/replay.sp` | 0.32 s | 0.27 s | 0.05 s |
+
+The first deck of `split.toml` from the signoff run of the CI run at 987abb8, timed the same way on 2026-12-22, is given in the following table; in that timing the five decks above, taken from the same CI run, took 0.27 s to 0.65 s whole, so the machine was quicker than in the timing above.
+
+| configuration | deck | whole run | model read | transient |
+|---|---|---|---|---|
+| `split.toml` | `replay_split_dfrtp_4/tt_025C_1v28/replay_split/r0bareheld_6000ps/replay.sp` | 0.49 s | 0.29 s | 0.20 s |
 
 ### 7.4 Sizing, the whole table, the sweep and the model runs
 
