@@ -2,7 +2,6 @@
 # split.py: switched-capacitor ratio split into shape, load, switching
 # ----------------------------------------------------------------------------
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
