@@ -668,12 +668,12 @@ CI must end within the specification's 60 minutes on two cores, the smallest mac
 | `signoff run signoff/sc.toml` (720 replay runs) | 297 s | 265 s |
 | `signoff run signoff/sweep.toml` (1440 replay runs) | 342 s | 270 s |
 | `signoff run signoff/model.toml` (36 bisections) | 200 s | 140 s |
-| `signoff run signoff/split.toml` (510 replay runs: 102 captures and 408 ideal-source decks) | - | 145 s |
+| `signoff run signoff/split.toml` (583 replay runs: 102 captures and 408 ideal-source decks, and the runs again at doubled stops) | - | 145 s |
 | CI in all, measured | 2725 s (45.4 minutes) | 2351 s (39.2 minutes) |
 | `qcrit-plain.toml` with the plain node search (estimate) | 3 minutes | 3 minutes |
 | `set.toml` and `set_model.toml` on the rebuilt sample (estimate; architecture section 7.3 gives one estimate for the two) | 3 minutes | 3 minutes |
 
-The split's three parts took 210 s (3.5 minutes) at 987abb8, under the estimate of 6 to 9 minutes. Every part of that run was quicker than at 5bfc50b, so the machine was quieter than in either earlier run; the parts that the split did not change took 2141 s against 2725 s.
+The split's three parts took 210 s (3.5 minutes) at 987abb8, under the estimate of 6 to 9 minutes. Every part of that run but the netlists (10 s and 11 s) was quicker than at 5bfc50b, so the machine was quieter than in either earlier run; the parts that the split did not change took 2141 s against 2725 s.
 
 The same CI on the same terms varies from run to run on this machine. Its times in the run at 5bfc50b and in a second run on 2026-12-22 at c166757, whose commits after 5bfc50b change only the README and the review table, are given in the following table for the parts that moved most.
 
