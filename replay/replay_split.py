@@ -9,8 +9,8 @@
 #
 # Every row of the table for this cell and corner is injected again through
 # its injector at its upsetting width, and the current through C_SN is
-# captured around the pulse. Its charge must lie within 1% of the row's
-# captured_fc. The captured waveform, normalised and thinned, then drives
+# captured from its first departure from rest to 1.2 ns after the pulse.
+# Its charge must lie within 1% of the row's captured_fc. The captured waveform, normalised and thinned, then drives
 # the node as an ideal current source at 0.98 and 1.02 of Q_wave in the bare
 # cell and of Q_load in the cell with the injector at rest, each in a deck and
 # an ngspice run of its own: 0.98 must hold the node and 1.02 must upset it,
@@ -46,7 +46,8 @@ from common import (  # noqa: E402
 
 FIRST_WINDOW_S    = 2e-9
 T_STEP_S          = 10e-12
-KEEP_BEFORE_S     = 0.1e-9
+LEAD_S            = 1e-9
+DEPART_SHARE      = 1e-4
 KEEP_AFTER_S      = 1.2e-9
 GUARD_S           = 1e-12
 WAVE_POINTS_MAX   = 4000
@@ -170,6 +171,26 @@ def interpolated(times, values, at: float) -> float:
     index = min(max(bisect.bisect_right(times, at) - 1, 0), len(times) - 2)
     before, after = times[index], times[index + 1]
     return values[index] + (values[index + 1] - values[index]) * (at - before) / (after - before)
+
+
+def departure(times, currents, rest: float, end: float) -> float:
+    """The point before the first at which C_SN's charge since rest passes DEPART_SHARE of its charge to end.
+
+    The point currents ring at rest under the trapezoidal rule; the charge,
+    summed step by step, rings far less.
+    """
+    if rest < times[0] or end > times[-1]:
+        raise RowError(f"the rest point {rest * 1e9:.4f} ns or the window's end {end * 1e9:.4f} ns lies outside "
+                       f"the run from {times[0] * 1e9:g} to {times[-1] * 1e9:.4f} ns")
+    charges = [0.0]
+    for index in range(len(times) - 1):
+        charges.append(charges[-1] + (times[index + 1] - times[index]) * (currents[index + 1] + currents[index]) / 2)
+    at_rest = interpolated(times, charges, rest)
+    limit   = DEPART_SHARE * abs(interpolated(times, charges, end) - at_rest)
+    for index, (time, charge) in enumerate(zip(times, charges)):
+        if time > rest and abs(charge - at_rest) > limit:
+            return times[index - 1]
+    raise RowError("the charge of C_SN never departed from rest")
 
 
 def kept_window(times, values, start: float, end: float) -> tuple[list[float], list[float]]:
@@ -341,8 +362,9 @@ def capture_outcome(capture: Capture, found: Settled) -> CaptureOutcome:
 
     # charge over the kept window
     try:
-        times, currents = kept_window(measured.times, measured.currents, measured.gate[0] - KEEP_BEFORE_S,
-                                      measured.gate[1] + KEEP_AFTER_S)
+        end   = measured.gate[1] + KEEP_AFTER_S
+        start = departure(measured.times, measured.currents, measured.gate[0] - LEAD_S, end)
+        times, currents = kept_window(measured.times, measured.currents, start, end)
     except RowError as error:
         return CaptureOutcome(found.verdict, stop, measured.on_time, None, None, str(error))
     charge = trapezoid(times, currents)

@@ -20,13 +20,15 @@ from .study import RUN_COLUMNS, run_row
 # ----------------------------------------------------------------------------
 
 SUPPLIES         = (1.80, 1.56, 1.28)
-KEEP_BEFORE_NS   = 0.1
+DEPART_SHARE     = 1e-4
 KEEP_AFTER_NS    = 1.2
 GUARD_PS         = 1.0
 WAVE_POINTS_MAX  = 4000
 CAPTURE_LIMIT    = 0.01
 THINNING_LIMIT   = 0.001
 PRODUCT_LIMIT    = 0.005
+RUNGS            = 45
+LADDER_HALVINGS  = 8
 SECTIONS         = ("capture", "load", "wave")
 
 SCOPES = {
@@ -41,17 +43,21 @@ POINTS_FILE   = "points.csv"
 KEY_COLUMNS   = ["cell", "loop", "role", "net", "partner_net", "state", "strike", "vector", "netlist", "process",
                  "temp_c", "vdd_v", "load_pin", "load_ff"]
 SPLIT_COLUMNS = KEY_COLUMNS + [
-    "vcch_v", "csn_ff", "switch_w_um", "switch_l_um", "w_upset_ps", "on_ps", "q_upset_fc", "captured_fc",
-    "wave_points", "returned_share", "q_wave_fc", "q_wave_low_fc", "q_wave_high_fc", "wave_extreme_v",
-    "q_load_fc", "q_load_low_fc", "q_load_high_fc", "load_extreme_v", "qcrit_de_fc", "qcrit_sc_fc", "marked",
+    "vcch_v", "csn_ff", "switch_w_um", "switch_l_um", "w_upset_ps", "on_ps", "q_upset_fc", "kept_from_ns",
+    "captured_fc", "wave_points", "returned_share",
+    "q_wave_fc", "q_wave_low_fc", "q_wave_high_fc", "wave_ladder_steps", "wave_held_above_fc", "wave_extreme_v",
+    "q_load_fc", "q_load_low_fc", "q_load_high_fc", "load_ladder_steps", "load_held_above_fc", "load_extreme_v",
+    "qcrit_de_fc", "qcrit_sc_fc", "marked",
     "shape_factor", "load_factor", "switching_factor", "ratio", "deck_sha",
 ]
 POINT_COLUMNS = ["cell", "role", "state", "strike", "vdd_v"]
 
 SECTION_LINE = re.compile(r"^siqra: section (\S+)\s*$")
 CAPTURE_LINE = re.compile(
-    r"^siqra: capture captured (\S+) kept (\S+) integral (\S+) points (\S+) thinned (\S+) returned (\S+)"
-    r" end (\S+)\s*$")
+    r"^siqra: capture captured (\S+) from (\S+) kept (\S+) integral (\S+) points (\S+) thinned (\S+)"
+    r" returned (\S+) end (\S+)\s*$")
+RUNG_LINE    = re.compile(r"^siqra: run rung " + strike.RUN_FIELDS)
+LADDER_LINE  = re.compile(r"^siqra: ladder first (\S+) held above (\S+)\s*$")
 HELD_LINE    = "siqra: capture held at the upsetting width"
 
 
@@ -67,17 +73,23 @@ class SplitError(RuntimeError):
 # Deck
 # ----------------------------------------------------------------------------
 
-def render(item, size, w_upset_ps: float, identity: str, models: str) -> str:
-    """The split deck of one switched-capacitor row: capture, Q_load and Q_wave in one process."""
+def deck_values(item, size, w_upset_ps: float, identity: str, models: str) -> dict:
+    """The values that the split deck of one switched-capacitor row is rendered from."""
     entry, one = item.entry, item.one
     values = inject.cell_values(entry.netlist, entry.spec, one, strike.Conditions(vdd=item.vdd), identity,
                                 models, size.switch, size.csn_ff, size.w_pass_ps)
     values.update(
         w_upset_fs=inject.femtoseconds(w_upset_ps),
-        keep_before=f"{KEEP_BEFORE_NS * 1e-9:g}", keep_after=f"{KEEP_AFTER_NS * 1e-9:g}",
+        depart=f"{DEPART_SHARE:g}", keep_after=f"{KEEP_AFTER_NS * 1e-9:g}",
         guard=f"{GUARD_PS * 1e-12:g}", points_max=WAVE_POINTS_MAX,
-        bisect_halvings=strike.HALVINGS, bisect_doublings=strike.DOUBLINGS,
+        rungs=RUNGS, ladder_halvings=LADDER_HALVINGS, bisect_doublings=strike.DOUBLINGS,
     )
+    return values
+
+
+def render(item, size, w_upset_ps: float, identity: str, models: str) -> str:
+    """The split deck of one switched-capacitor row: capture, Q_load and Q_wave in one process."""
+    values = deck_values(item, size, w_upset_ps, identity, models)
     return environment().get_template("split_sc.sp.j2").render(**values)
 
 
@@ -88,6 +100,144 @@ def split_job(kit: Kit, item, size, sc_row: dict) -> Job:
 
 
 # ----------------------------------------------------------------------------
+# Ladder and bisection of Q_load and Q_wave
+# ----------------------------------------------------------------------------
+
+RUNG_FACTOR = (strike.Q_HIGH_FC / strike.Q_LOW_FC) ** (1 / RUNGS)
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """The rungs from 0.05 fC to 1000 fC, then the halvings between the first upset and the rung below it."""
+    rungs: tuple[strike.Step, ...]
+    steps: tuple[strike.Step, ...]
+    q_low_fc: float
+    q_high_fc: float
+
+    @property
+    def qcrit_fc(self) -> float:
+        return (self.q_low_fc * self.q_high_fc) ** 0.5
+
+    @property
+    def first_upset(self) -> strike.Step:
+        return next(rung for rung in self.rungs if rung.verdict == 1)
+
+    @property
+    def climbed(self) -> int:
+        """Rungs run up to and with the first upset."""
+        return self.first_upset.index + 1
+
+    @property
+    def held_above_fc(self) -> float | None:
+        """The least charge above the first upset that held: the verdict is not monotonic there."""
+        held = [rung.q_fc for rung in self.rungs if rung.index > self.first_upset.index and rung.verdict == 0]
+        return min(held) if held else None
+
+    @property
+    def upsetting(self) -> strike.Step:
+        return min((step for step in self.rungs + self.steps if step.verdict == 1), key=lambda step: step.q_fc)
+
+    @property
+    def extreme_v(self) -> float:
+        return self.upsetting.extreme_v
+
+
+def rung_charge(index: int) -> float:
+    return strike.Q_HIGH_FC if index == RUNGS else strike.Q_LOW_FC * RUNG_FACTOR ** index
+
+
+def shown(charges: list[float]) -> str:
+    """Charges for a reason, the first three and the last when there are more than four."""
+    picked = [f"{charge:.4g}" for charge in (charges if len(charges) <= 4 else charges[:3])]
+    return ", ".join(picked) + ("" if len(charges) <= 4 else f", ... {charges[-1]:.4g}")
+
+
+def settled(lines: list[list[float]]) -> list[strike.Step]:
+    return [strike.Step(int(run[0]), run[1] * 1e15, run[2] * 1e15, run[3] * 1e9, run[8], int(run[9]))
+            for run in lines if int(run[9]) >= 0]
+
+
+def parse_ladder(output: str) -> Ladder:
+    """Rungs, halvings and final bracket of one ladder section, each held to the deck's own rule."""
+    rung_lines, step_lines, values, errors, summary, done = [], [], {}, [], None, False
+    for raw in output.splitlines():
+        line = raw.strip()
+        for prefix, pattern, found in (("siqra: run rung", RUNG_LINE, rung_lines),
+                                       ("siqra: run step", strike.STEP_LINE, step_lines)):
+            if line.startswith(prefix):
+                match = pattern.match(line)
+                if not match:
+                    raise MeasureError(f"unparsed {prefix.split()[-1]} line: {line!r}")
+                found.append([strike.printed_number(text, line) for text in match.groups()])
+        if line.startswith("siqra: ladder"):
+            match = LADDER_LINE.match(line)
+            if not match:
+                raise MeasureError(f"unparsed ladder line: {line!r}")
+            summary = [strike.printed_number(text, line) for text in match.groups()]
+        error = strike.ERROR_LINE.match(line)
+        if error:
+            errors.append(error.group(1))
+        value = strike.VALUE_LINE.match(line)
+        if value:
+            values[value.group(1)] = strike.printed_number(value.group(2), line)
+        if line == "siqra: done":
+            done = True
+
+    # delivered charge of every run
+    for run in rung_lines + step_lines:
+        q, delivered = run[1] * 1e15, run[2] * 1e15
+        if strike.delivery_error(q, delivered) > strike.DELIVERY_LIMIT:
+            raise MeasureError(f"delivered {delivered:.4g} fC of a commanded {q:.4g} fC at charge {q:.4g} fC "
+                               f"({100 * strike.delivery_error(q, delivered):.2f}% off, "
+                               f"limit {100 * strike.DELIVERY_LIMIT:g}%)")
+    rungs, steps = settled(rung_lines), settled(step_lines)
+
+    # the deck's own stops
+    if errors:
+        message = errors[0]
+        if message == "upset at the lower bracket end":
+            raise MeasureError(f"upset at {strike.Q_LOW_FC:g} fC, the ladder's first rung, so no held charge "
+                               f"lies below the upset")
+        if message == "no upset on the ladder":
+            held = [rung.q_fc for rung in rungs if rung.verdict == 0]
+            raise MeasureError(f"no upset on the ladder: the waveform held the node at all {len(held)} rungs "
+                               f"from {strike.Q_LOW_FC:g} fC to {strike.Q_HIGH_FC:g} fC ({shown(held)} fC)")
+        raise MeasureError(message)
+    if not done or summary is None or set(values) != {"bracket_low", "bracket_high"}:
+        raise MeasureError("ngspice output ends before the ladder and its halvings finished")
+
+    # rungs: each once, at its charge
+    if [rung.index for rung in rungs] != list(range(RUNGS + 1)):
+        raise MeasureError(f"ngspice printed settled rungs {[rung.index for rung in rungs]}, expected 0 to {RUNGS}")
+    for rung in rungs:
+        if abs(rung.q_fc - rung_charge(rung.index)) > 1e-5 * rung_charge(rung.index):
+            raise MeasureError(f"rung {rung.index} ran at {rung.q_fc:.6g} fC, not {rung_charge(rung.index):.6g} fC")
+    upsets = [rung for rung in rungs if rung.verdict == 1]
+    if not upsets or upsets[0].index == 0:
+        raise MeasureError("the ladder printed no upset above its first rung, yet went on to its halvings")
+    first = upsets[0]
+    held_above = [rung.q_fc for rung in rungs if rung.index > first.index and rung.verdict == 0]
+    if int(summary[0]) != first.index or abs(summary[1] * 1e15 - (min(held_above) if held_above else 0)) > 1e-5 * first.q_fc:
+        raise MeasureError(f"ladder line {summary} disagrees with the rungs (first upset at rung {first.index})")
+
+    # halvings inside the rung bracket, and the final bracket
+    if [step.index for step in steps] != list(range(1, LADDER_HALVINGS + 1)):
+        raise MeasureError(f"ngspice printed settled halvings {[step.index for step in steps]}, "
+                           f"expected 1 to {LADDER_HALVINGS}")
+    below = rungs[first.index - 1]
+    low_seen  = max([below.q_fc] + [step.q_fc for step in steps if step.verdict == 0])
+    high_seen = min([first.q_fc] + [step.q_fc for step in steps if step.verdict == 1])
+    low, high = values["bracket_low"] * 1e15, values["bracket_high"] * 1e15
+    if not below.q_fc <= low < high <= first.q_fc:
+        raise MeasureError(f"final bracket {low:g} fC to {high:g} fC lies outside the rungs {below.q_fc:.6g} fC "
+                           f"and {first.q_fc:.6g} fC")
+    for printed, seen in ((low, low_seen), (high, high_seen)):
+        if abs(printed - seen) > 1e-5 * seen:
+            raise MeasureError(f"printed bracket end {printed:g} fC is not the simulated {seen:g} fC")
+    return Ladder(tuple(rungs), tuple(steps), low, high)
+
+
+# ----------------------------------------------------------------------------
 # Reading the printed sections
 # ----------------------------------------------------------------------------
 
@@ -95,6 +245,7 @@ def split_job(kit: Kit, item, size, sc_row: dict) -> Job:
 class Capture:
     run: inject.Injection
     captured_fc: float
+    kept_from_ns: float
     kept_points: int
     kept_fc: float
     points: int
@@ -115,8 +266,8 @@ class Capture:
 @dataclass(frozen=True)
 class Split:
     capture: Capture
-    load: strike.Bisection
-    wave: strike.Bisection
+    load: Ladder
+    wave: Ladder
 
 
 def sections(output: str) -> dict[str, str]:
@@ -157,9 +308,9 @@ def read_capture(text: str, q_upset_fc: float) -> Capture:
     if len(summary) != 1 or summary[0] is None:
         raise MeasureError("capture printed no single summary line")
     numbers = [strike.printed_number(value, summary[0].group(0)) for value in summary[0].groups()]
-    captured, kept, kept_integral, points, thinned, returned, end = numbers
-    found = Capture(runs[0], captured * 1e15, int(kept), kept_integral * 1e15, int(points), thinned * 1e15,
-                    returned * 1e15, end * 1e9)
+    captured, kept_from, kept, kept_integral, points, thinned, returned, end = numbers
+    found = Capture(runs[0], captured * 1e15, kept_from * 1e9, int(kept), kept_integral * 1e15, int(points),
+                    thinned * 1e15, returned * 1e15, end * 1e9)
 
     if found.run.verdict != 1:
         raise CaptureMiss("the capture held at the upsetting width")
@@ -175,28 +326,6 @@ def read_capture(text: str, q_upset_fc: float) -> Capture:
         raise CaptureMiss(f"captured {found.captured_fc:.5g} fC against the row's {q_upset_fc:.5g} fC at the "
                           f"upsetting width ({100 * error:.2f}% off, limit {100 * CAPTURE_LIMIT:g}%)")
     return found
-
-
-def held_everywhere(text: str) -> str | None:
-    """The steps of a bisection that no step upset, when it ended so; None otherwise.
-
-    The verdict need not be monotonic in the waveform's charge, so a hold up to the upper end
-    does not show that no charge upsets the node.
-    """
-    if "siqra: error no upset at the upper bracket end" not in text:
-        return None
-    held = []
-    for raw in text.splitlines():
-        match = strike.STEP_LINE.match(raw.strip())
-        if match and match.group(10) == "0":
-            held.append(strike.printed_number(match.group(2), raw) * 1e15)
-    if not held:
-        return None
-    held.sort()
-    shown = [f"{charge:.4g}" for charge in (held if len(held) <= 4 else held[:3])]
-    steps = ", ".join(shown) + ("" if len(held) <= 4 else f", ... {held[-1]:.4g}")
-    return (f"the waveform held the node at every one of the {len(held)} steps that the bisection ran "
-            f"({steps} fC), so it closed on no bracket")
 
 
 def after(capture: Capture, done: dict) -> str:
@@ -215,12 +344,11 @@ def parse_split(q_upset_fc: float):
         bisections = {}
         for name in ("load", "wave"):
             if name not in parts:
-                raise MeasureError(f"ngspice output ends before the {name} bisection")
+                raise MeasureError(f"ngspice output ends before the {name} ladder")
             try:
-                bisections[name] = strike.parse(parts[name])
+                bisections[name] = parse_ladder(parts[name])
             except MeasureError as problem:
-                reason = held_everywhere(parts[name]) or str(problem)
-                raise MeasureError(f"{name} bisection: {reason}{after(capture, bisections)}") from None
+                raise MeasureError(f"{name} ladder: {problem}{after(capture, bisections)}") from None
         return Split(capture, bisections["load"], bisections["wave"])
     return parse
 
@@ -298,6 +426,10 @@ def factors(q_de: float, q_wave: float, q_load: float, q_sc: float) -> dict[str,
             "ratio": q_sc / q_de}
 
 
+def held_text(ladder: Ladder) -> str:
+    return "none" if ladder.held_above_fc is None else significant(ladder.held_above_fc, 4)
+
+
 def split_row(planned: Planned, outcome: Outcome) -> dict:
     found: Split = outcome.value
     sc, de, size = planned.sc, planned.de, planned.size
@@ -305,28 +437,33 @@ def split_row(planned: Planned, outcome: Outcome) -> dict:
     measured = factors(float(de["qcrit_fc"]), float(q_wave), float(q_load), float(sc["qcrit_fc"]))
     row = {column: sc[column] for column in KEY_COLUMNS}
     row.update({
-        "vcch_v":           f"{size.vcch_v:g}",
-        "csn_ff":           f"{size.csn_ff:g}",
-        "switch_w_um":      f"{size.switch.width_um:g}",
-        "switch_l_um":      f"{size.switch.length_um:g}",
-        "w_upset_ps":       sc["w_upset_ps"],
-        "on_ps":            f"{found.capture.run.on_ps:.3f}",
-        "q_upset_fc":       sc["q_upset_fc"],
-        "captured_fc":      significant(found.capture.captured_fc, 6),
-        "wave_points":      found.capture.points,
-        "returned_share":   f"{found.capture.returned_share:.4f}",
-        "q_wave_fc":        q_wave,
-        "q_wave_low_fc":    significant(found.wave.q_low_fc, 6),
-        "q_wave_high_fc":   significant(found.wave.q_high_fc, 6),
-        "wave_extreme_v":   f"{found.wave.extreme_v:.3f}",
-        "q_load_fc":        q_load,
-        "q_load_low_fc":    significant(found.load.q_low_fc, 6),
-        "q_load_high_fc":   significant(found.load.q_high_fc, 6),
-        "load_extreme_v":   f"{found.load.extreme_v:.3f}",
-        "qcrit_de_fc":      de["qcrit_fc"],
-        "qcrit_sc_fc":      sc["qcrit_fc"],
-        "marked":           de["marked"],
-        "deck_sha":         outcome.job.sha,
+        "vcch_v":             f"{size.vcch_v:g}",
+        "csn_ff":             f"{size.csn_ff:g}",
+        "switch_w_um":        f"{size.switch.width_um:g}",
+        "switch_l_um":        f"{size.switch.length_um:g}",
+        "w_upset_ps":         sc["w_upset_ps"],
+        "on_ps":              f"{found.capture.run.on_ps:.3f}",
+        "q_upset_fc":         sc["q_upset_fc"],
+        "kept_from_ns":       f"{found.capture.kept_from_ns:.4f}",
+        "captured_fc":        significant(found.capture.captured_fc, 6),
+        "wave_points":        found.capture.points,
+        "returned_share":     f"{found.capture.returned_share:.4f}",
+        "q_wave_fc":          q_wave,
+        "q_wave_low_fc":      significant(found.wave.q_low_fc, 6),
+        "q_wave_high_fc":     significant(found.wave.q_high_fc, 6),
+        "wave_ladder_steps":  found.wave.climbed,
+        "wave_held_above_fc": held_text(found.wave),
+        "wave_extreme_v":     f"{found.wave.extreme_v:.3f}",
+        "q_load_fc":          q_load,
+        "q_load_low_fc":      significant(found.load.q_low_fc, 6),
+        "q_load_high_fc":     significant(found.load.q_high_fc, 6),
+        "load_ladder_steps":  found.load.climbed,
+        "load_held_above_fc": held_text(found.load),
+        "load_extreme_v":     f"{found.load.extreme_v:.3f}",
+        "qcrit_de_fc":        de["qcrit_fc"],
+        "qcrit_sc_fc":        sc["qcrit_fc"],
+        "marked":             de["marked"],
+        "deck_sha":           outcome.job.sha,
     })
     row.update({name: significant(value, 4) for name, value in measured.items()})
     return row

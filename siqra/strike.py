@@ -40,9 +40,9 @@ COARSE_SPAN_TAUS  = 5
 # no collected charge holds a drain junction that far in forward bias.
 BEYOND_RAIL_LIMIT_V = 0.6
 
-STEP_LINE = re.compile(
-    r"^siqra: run step (\S+) charge (\S+) delivered (\S+) stop (\S+) last (\S+) (\S+) end (\S+) (\S+)"
-    r" extreme (\S+) verdict (\S+)\s*$")
+RUN_FIELDS = (r"(\S+) charge (\S+) delivered (\S+) stop (\S+) last (\S+) (\S+) end (\S+) (\S+)"
+              r" extreme (\S+) verdict (\S+)\s*$")
+STEP_LINE  = re.compile(r"^siqra: run step " + RUN_FIELDS)
 VALUE_LINE = re.compile(r"^\s*(bracket_low|bracket_high)\s*=\s*(\S+)\s*$")
 TRAN_TIME  = re.compile(r"^Transient analysis time\s*=\s*(\S+)")
 ERROR_LINE = re.compile(r"^siqra: error (.*)$")

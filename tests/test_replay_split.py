@@ -178,6 +178,36 @@ def test_kept_window_interpolates_its_ends():
         replay_split.kept_window((0.0, 1e-9), (0.0, 1.0), 0.5e-9, 1.5e-9)
 
 
+def two_pulses(small_share: float, step=1e-12):
+    """Zero but for a small pulse at 0.5 ns and a main one at 1.0 ns, the small carrying small_share."""
+    main  = 100e-6
+    small = small_share / (1 - small_share) * main
+    times = [index * step for index in range(round(2e-9 / step) + 1)]
+    currents = [small if 0.5e-9 < time <= 0.6e-9 else main if 1.0e-9 < time <= 1.1e-9 else 0.0 for time in times]
+    return times, currents
+
+
+def test_departure_on_either_side_of_its_threshold():
+    below = replay_split.departure(*two_pulses(0.99 * replay_split.DEPART_SHARE), 0.2e-9, 1.8e-9)
+    above = replay_split.departure(*two_pulses(1.01 * replay_split.DEPART_SHARE), 0.2e-9, 1.8e-9)
+    assert 0.99e-9 <= below <= 1.0e-9
+    assert 0.5e-9 <= above <= 0.6e-9
+
+
+def test_departure_of_a_current_that_rings_at_rest_waits_for_the_pulse():
+    """The trapezoidal rule rings C_SN's point currents at rest; their steps' charges cancel."""
+    times, currents = two_pulses(0.0)
+    rung = [current + (2e-7 if index % 2 else -2e-7) for index, current in enumerate(currents)]
+    assert 0.99e-9 <= replay_split.departure(times, rung, 0.2e-9, 1.8e-9) <= 1.0e-9
+
+
+def test_current_that_never_departs_is_a_row_error():
+    with pytest.raises(replay_split.RowError, match="never departed"):
+        replay_split.departure([0.0, 1e-9, 2e-9], [0.0, 0.0, 0.0], 0.2e-9, 1.8e-9)
+    with pytest.raises(replay_split.RowError, match="outside the run"):
+        replay_split.departure([0.0, 1e-9, 2e-9], [0.0, 1.0, 0.0], 0.2e-9, 2.5e-9)
+
+
 # ----------------------------------------------------------------------------
 # Thinning
 # ----------------------------------------------------------------------------
@@ -572,7 +602,7 @@ def test_bench_imports_the_standard_library_and_common_alone():
 # Replays in ngspice
 # ----------------------------------------------------------------------------
 
-def kit_environment(tmp_path):
+def kit_environment(tmp_path, vdd="1.8"):
     pdk = os.environ.get("PDK_ROOT", "")
     library = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     extracted = ROOT / "build" / "extracted" / f"{CELL}.spice"
@@ -582,8 +612,8 @@ def kit_environment(tmp_path):
         pytest.fail("the sky130A models are not under $PDK_ROOT")
     if not extracted.is_file():
         pytest.fail(f"no extracted netlist at build/extracted/{CELL}.spice; run make netlists")
-    header = f'.lib "{library}" tt\n.temp 25\n.param vdd=1.8\n'
-    return signoff_environment(tmp_path, header, extracted.read_text())
+    header = f'.lib "{library}" tt\n.temp 25\n.param vdd={vdd}\n'
+    return signoff_environment(tmp_path, header, extracted.read_text(), vdd)
 
 
 @pytest.mark.ngspice
@@ -602,6 +632,24 @@ def test_real_slave_row_replays_clean(tmp_path):
     assert float(lines[0]["capture_fc"]) == pytest.approx(10.4957, rel=1e-3)
     assert float(lines[0]["capture_on_ps"]) == pytest.approx(112.941, abs=0.01)
     assert float(lines[0]["bare_held_delivered_fc"]) == pytest.approx(0.98 * 7.879, rel=1e-4)
+
+
+@pytest.mark.ngspice
+def test_row_that_holds_above_its_first_upset_replays_clean(tmp_path):
+    """dfxtp_1 slave.q (stored 0) at 1.28 V, whose ladder held again at 88.85 fC above its upsets.
+
+    tests/cases/replay_split_dfxtp_1_slave_q0_1v28.csv holds the header and that row of
+    results/split_sc.csv as `make split` wrote it for the ladder, copied unchanged. The bench's own decks
+    hold the bare and the loaded node at 0.98 of Q_wave and Q_load and upset them at 1.02.
+    """
+    table  = CASES / "replay_split_dfxtp_1_slave_q0_1v28.csv"
+    result = run_script(kit_environment(tmp_path, "1.28"), table)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"split_rows": 1, "split_misses": 0}, result.stderr
+    lines = outcome_lines(tmp_path)
+    verdicts = [lines[0][f"{form}_{check}_verdict"] for form, check in replay_split.PLAYS]
+    assert (lines[0]["capture_verdict"], verdicts) == ("upset", ["held", "upset", "held", "upset"])
+    assert 10.0 < float(lines[0]["q_wave_fc"]) < 40.0
 
 
 @pytest.mark.ngspice

@@ -101,51 +101,7 @@ while k le halving + 1
       let charge = q_high
     end
   end
-{% if source is none %}  let amp     = charge / spread
-{% else %}{{ source[0] }}
-{% endif %}  let stop    = {{ first_stop }}
-  let tries   = 0
-  let verdict = -1
-
-  while tries le {{ doubling_count }}
-{% if source is none %}    alter @istrike[exp] = [ 0 $&amp {{ t_strike }} {{ tau_r }} {{ t_strike }} {{ tau_f }} ]
-{% else %}{{ source[1] }}
-{% endif %}    tran {{ t_step }} $&stop
-    rusage trantime
-
-    * transient reached its stop
-    let tend = time[length(time) - 1]
-    if tend lt stop * 0.999999
-      echo siqra: error transient stopped at $&tend s of $&stop s at step $&k charge $&charge C
-      quit
-    end
-{%- if caller is not none %}
-{{ caller() }}
-{%- endif %}
-
-    * delivered charge
-    let qdel = 0
-    meas tran qdel integ i(vsense) from=0 to=$&stop
-{{ judge(probe, partner_probe) }}
-{{ extreme(strike, probe) }}
-    echo siqra: run step $&k charge $&charge delivered $&qdel stop $&stop last $&c1 $&c2 end $&e1 $&e2 extreme $&vext verdict $&result
-
-    set result_text = "$&result"
-    set plot_name   = $curplot
-    setplot const
-    destroy $plot_name
-    let verdict = $result_text
-    if verdict ge 0
-      break
-    end
-    let stop  = stop * 2
-    let tries = tries + 1
-  end
-
-  if verdict lt 0
-    echo siqra: error unsettled at step $&k
-    quit
-  end
+{{ settled_run(source, first_stop, doubling_count, "step", caller) }}
   if k eq 0
     if verdict eq 1
       echo siqra: error upset at the lower bracket end
@@ -182,6 +138,127 @@ echo siqra: bracket
 print bracket_low bracket_high
 echo siqra: done
 {%- endmacro %}
+
+
+{#- One charge run until the verdict rule settles, the stop doubled each
+    time it does not: sets the strike for the vector charge from the source
+    lines (the double-exponential source when none), prints one run line a
+    transient, tagged with tag, and leaves verdict in the const plot. -#}
+{% macro settled_run(source, first_stop, doubling_count, tag, caller=none) -%}
+{% if source is none %}  let amp     = charge / spread
+{% else %}{{ source[0] }}
+{% endif %}  let stop    = {{ first_stop }}
+  let tries   = 0
+  let verdict = -1
+
+  while tries le {{ doubling_count }}
+{% if source is none %}    alter @istrike[exp] = [ 0 $&amp {{ t_strike }} {{ tau_r }} {{ t_strike }} {{ tau_f }} ]
+{% else %}{{ source[1] }}
+{% endif %}    tran {{ t_step }} $&stop
+    rusage trantime
+
+    * transient reached its stop
+    let tend = time[length(time) - 1]
+    if tend lt stop * 0.999999
+      echo siqra: error transient stopped at $&tend s of $&stop s at {{ tag }} $&k charge $&charge C
+      quit
+    end
+{%- if caller is not none %}
+{{ caller() }}
+{%- endif %}
+
+    * delivered charge
+    let qdel = 0
+    meas tran qdel integ i(vsense) from=0 to=$&stop
+{{ judge(probe, partner_probe) }}
+{{ extreme(strike, probe) }}
+    echo siqra: run {{ tag }} $&k charge $&charge delivered $&qdel stop $&stop last $&c1 $&c2 end $&e1 $&e2 extreme $&vext verdict $&result
+
+    set result_text = "$&result"
+    set plot_name   = $curplot
+    setplot const
+    destroy $plot_name
+    let verdict = $result_text
+    if verdict ge 0
+      break
+    end
+    let stop  = stop * 2
+    let tries = tries + 1
+  end
+
+  if verdict lt 0
+    echo siqra: error unsettled at {{ tag }} $&k
+    quit
+  end
+{%- endmacro %}
+
+{#- The ladder, then the bisection, of a charge whose verdict need not be
+    monotonic. From q_low the charge climbs rung by rung, a factor of
+    exp(rung) each, to q_high; the rungs above the first upset run too, so
+    that a hold there is seen. The halvings then run between the last held
+    rung below the first upset and that upset, whose two verdicts are
+    already simulated. Needs the limits of bisection(). -#}
+{% macro ladder_steps(source, first_stop, rung_count, halving_count, doubling_count) -%}
+let rung       = ln(q_high / q_low) / {{ rung_count }}
+let lo         = q_low
+let hi         = q_high
+let first_up   = -1
+let held_above = 0
+let k          = 0
+
+* rungs from the lower to the upper end
+while k le {{ rung_count }}
+  let charge = q_low * exp(k * rung)
+  if k eq {{ rung_count }}
+    let charge = q_high
+  end
+{{ settled_run(source, first_stop, doubling_count, "rung") }}
+  if first_up lt 0
+    if verdict eq 1
+      if k eq 0
+        echo siqra: error upset at the lower bracket end
+        quit
+      end
+      let first_up = k
+      let hi       = charge
+    else
+      let lo = charge
+    end
+  else
+    if verdict eq 0
+      if held_above eq 0
+        let held_above = charge
+      end
+    end
+  end
+  let k = k + 1
+end
+if first_up lt 0
+  echo siqra: error no upset on the ladder
+  quit
+end
+echo siqra: ladder first $&first_up held above $&held_above
+
+* halvings between the last held rung and the first upset
+let k = 1
+while k le {{ halving_count }}
+  let charge = sqrt(lo * hi)
+{{ settled_run(source, first_stop, doubling_count, "step") }}
+  if verdict eq 1
+    let hi = charge
+  else
+    let lo = charge
+  end
+  let k = k + 1
+end
+
+let bracket_low  = lo
+let bracket_high = hi
+echo siqra: bracket
+print bracket_low bracket_high
+echo siqra: done
+{%- endmacro %}
+
 
 
 {#- Switched-capacitor injector of the switched-capacitor paper (section
@@ -298,6 +375,29 @@ Xdummy {{ node }} gb {{ node }} {{ switch_body }} {{ switch_device }} w={{ dummy
     echo siqra: error unsettled at width $&w s
     quit
   end
+{%- endmacro %}
+
+
+{#- First departure of C_SN's charge from rest, in the transient's plot:
+    i_first is the point before the first after t_rest at which the charge
+    through Vsn since t_rest passes depart times its charge from t_rest to
+    t_keep_to; q_running is that charge from the run's start. -#}
+{% macro departure() -%}
+      let q_running = integ(i(vsn))
+      let q_rest    = 0
+      meas tran q_rest find q_running at=$&t_rest
+      let q_keep_to = 0
+      meas tran q_keep_to find q_running at=$&t_keep_to
+
+      * The point currents of C_SN ring at rest, so the departure is taken
+      * on the charge moved since rest, whose ring is far smaller.
+      let moved = abs(q_running - q_rest)
+      let over  = (time gt t_rest) * (moved gt depart * abs(q_keep_to - q_rest))
+      if vecmax(over) eq 0
+        echo siqra: error the charge of C_SN never departed from rest
+        quit
+      end
+      let i_first = length(time) - vecmax(over * (length(time) - vector(length(time)))) - 1
 {%- endmacro %}
 
 

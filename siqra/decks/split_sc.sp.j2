@@ -6,9 +6,10 @@
 {% import "parts.sp.j2" as parts with context -%}
 * ---------------------------------------------------------------------------
 * Split of the switched-capacitor ratio: the injector's current at the
-* row's upsetting width is captured and normalised, then bisected as an
-* ideal source into the node with the injector at rest (Q_load) and into
-* the bare cell (Q_wave). Each is a circuit of its own in this process.
+* row's upsetting width is captured and normalised, then laddered and
+* bisected as an ideal source into the node with the injector at rest
+* (Q_load) and into the bare cell (Q_wave). Each is a circuit of its own in
+* this process.
 * ---------------------------------------------------------------------------
 {%- set cell_part -%}
 {{ models -}}
@@ -70,7 +71,7 @@ set numdgt = 12
 let q_low     = {{ q_low }}
 let q_high    = {{ q_high }}
 let sense     = {{ 1 if strike == "nmos" else -1 }}
-let keep_from = {{ keep_before }}
+let depart    = {{ depart }}
 let keep_to   = {{ keep_after }}
 let guard     = {{ guard }}
 let most      = {{ points_max }}
@@ -83,22 +84,14 @@ let k         = 0
 
 echo siqra: section capture
 {% call parts.inject_once("capture") %}
-    * current kept around the pulse, into the const plot
+    * current kept from its first departure, into the const plot
     if result ge 0
-      let t_keep_from = t_first - keep_from
-      let t_keep_to   = t_last + keep_to
-      let q_running   = integ(i(vsn))
-      let q_keep_from = 0
-      meas tran q_keep_from find q_running at=$&t_keep_from
-      let q_keep_to = 0
-      meas tran q_keep_to find q_running at=$&t_keep_to
-      let captured = sense * (q_keep_to - q_keep_from)
-      let i_first  = floor(mean(time lt t_keep_from) * length(time) + 0.5) - 1
-      let i_last   = floor(mean(time le t_keep_to) * length(time) + 0.5)
-      if i_first lt 0
-        echo siqra: error the kept current starts before the run
-        quit
-      end
+      let t_rest    = t_first - lead
+      let t_keep_to = t_last + keep_to
+{{ parts.departure() }}
+      let i_last      = floor(mean(time le t_keep_to) * length(time) + 0.5)
+      let t_keep_from = time[i_first]
+      let captured    = sense * (q_keep_to - q_running[i_first])
       if i_last ge length(time)
         echo siqra: error the kept current ends after the run
         quit
@@ -107,9 +100,10 @@ echo siqra: section capture
       let kept_i = sense * i(vsn)[i_first, i_last]
       set capture_plot = $curplot
       setplot const
-      let kept_t   = {$capture_plot}.kept_t
-      let kept_i   = {$capture_plot}.kept_i
-      let captured = {$capture_plot}.captured
+      let kept_t      = {$capture_plot}.kept_t
+      let kept_i      = {$capture_plot}.kept_i
+      let captured    = {$capture_plot}.captured
+      let t_keep_from = {$capture_plot}.t_keep_from
       setplot $capture_plot
     end
 {%- endcall %}
@@ -176,7 +170,7 @@ let wave       = wave * (wave_time + wave_value / thinned)
 * The first stop is a whole nanosecond: $& writes six digits, and the
 * bisection checks each transient's end against the stop that it asked for.
 let first_stop = ceil((wave_end + window) * 1e9) * 1e-9
-echo siqra: capture captured $&captured kept $&n_kept integral $&kept_integral points $&n_wave thinned $&thinned returned $&returned end $&wave_end
+echo siqra: capture captured $&captured from $&t_keep_from kept $&n_kept integral $&kept_integral points $&n_wave thinned $&thinned returned $&returned end $&wave_end
 echo siqra: done
 
 * ---------------------------------------------------------------------------
@@ -188,8 +182,8 @@ circbyline * siqra split: {{ cell }} {{ role }} with the injector at rest
 {% for line in loaded.splitlines() if line.strip() and not line.startswith("*") -%}
 circbyline {{ line }}
 {% endfor -%}
-{{ parts.bisection_steps(source=wave_lines, first_stop="first_stop", halving_count=bisect_halvings,
-                         doubling_count=bisect_doublings) }}
+{{ parts.ladder_steps(source=wave_lines, first_stop="first_stop", rung_count=rungs, halving_count=ladder_halvings,
+                      doubling_count=bisect_doublings) }}
 
 * ---------------------------------------------------------------------------
 * Q_wave: the waveform into the bare cell
@@ -200,7 +194,7 @@ circbyline * siqra split: {{ cell }} {{ role }}, bare
 {% for line in bare.splitlines() if line.strip() and not line.startswith("*") -%}
 circbyline {{ line }}
 {% endfor -%}
-{{ parts.bisection_steps(source=wave_lines, first_stop="first_stop", halving_count=bisect_halvings,
-                         doubling_count=bisect_doublings) }}
+{{ parts.ladder_steps(source=wave_lines, first_stop="first_stop", rung_count=rungs, halving_count=ladder_halvings,
+                      doubling_count=bisect_doublings) }}
 .endc
 .end
