@@ -20,7 +20,7 @@ MODEL_REPORTS := build/reports/model
 MODEL_RUN     ?= the committed results/model_training.csv
 SPLIT_WORKERS ?= $(shell echo $$(( $$(nproc) - 1 )))
 SPLIT_FILES   := split_sc.csv split_no_value.csv
-SPLIT_DERIVED := split_summary.csv split_on_time.csv
+SPLIT_DERIVED := split_summary.csv split_on_time.csv split_ladder.csv
 SPLIT_REPORTS := build/reports/split
 
 .PHONY: setup netlists study de-table sizing derive sc-table sc-reports hashes sc-sample sweep sweep-reports \

@@ -34,9 +34,12 @@ PAPER_ON_PS    = (10.0, 40.0)
 
 SUMMARY_FILE   = "split_summary.csv"
 ON_TIME_FILE   = "split_on_time.csv"
+LADDER_FILE    = "split_ladder.csv"
+LADDERS        = {"wave": "q_wave_fc", "load": "q_load_fc"}
 
 READ_COLUMNS    = KEY_COLUMNS + ["on_ps", "q_wave_fc", "q_load_fc", "qcrit_de_fc", "qcrit_sc_fc", "marked",
-                                 *FACTORS, "ratio"]
+                                 *FACTORS, "ratio", "wave_ladder_steps", "wave_held_above_fc",
+                                 "load_ladder_steps", "load_held_above_fc"]
 SC_COLUMNS      = ["cell", "role", "state", "vdd_v", "qcrit_fc"]
 PASS_COLUMNS    = ["injection", "vdd_v", "switch_w_um", "switch_l_um", "w_pass_ps", "on_pass_ps"]
 MATCH_COLUMNS   = ["cell", "role", "state", "vdd_v", "tau_match_ps"]
@@ -45,6 +48,8 @@ SUMMARY_COLUMNS = ["vdd_v", "strike", "rows", "count"] + [
     for edge in ("least", "median", "greatest")] + [f"most_{FACTOR_NAMES[name]}" for name in FACTORS]
 ON_TIME_COLUMNS = ["injection", "vdd_v", "switch_w_um", "switch_l_um", "w_pass_ps", "on_pass_ps",
                    "paper_least_ps", "paper_greatest_ps", "rows", "least_row_on_ps"]
+LADDER_COLUMNS  = ["vdd_v", "strike", "charge", "rows", "held_above_rows", "held_ratio_least",
+                   "held_ratio_median", "steps_least", "steps_greatest"]
 
 # Figure sizes
 PANEL_WIDTH_IN  = 4.0
@@ -70,6 +75,7 @@ class Row:
     on_ps: float
     marked: int
     values: dict
+    ladders: dict
 
     @property
     def key(self) -> tuple:
@@ -110,6 +116,20 @@ def _key(where: str, record: dict) -> tuple:
     return ((record["cell"] or "").strip(), (record["role"] or "").strip(), state, f"{vdd:.2f}")
 
 
+def _ladder(where: str, record: dict, name: str, charge_fc: float) -> tuple[int, float | None]:
+    """Rungs to the first upset and the least held charge above it, which must lie above the charge."""
+    steps_text, held_text = record[f"{name}_ladder_steps"], (record[f"{name}_held_above_fc"] or "").strip()
+    if not (steps_text or "").strip().isdigit() or int(steps_text) < 2:
+        raise SplitReportError(f"{where}: {name}_ladder_steps {steps_text!r} is not a count of two rungs or more")
+    if held_text == "none":
+        return int(steps_text), None
+    held = _positive(where, record, f"{name}_held_above_fc")
+    if held <= charge_fc:
+        raise SplitReportError(f"{where}: {name}_held_above_fc {held_text} fC is not above the {charge_fc:g} fC "
+                               f"that it holds above")
+    return int(steps_text), held
+
+
 def check_row(row: Row) -> None:
     """Each factor is the quotient of its written charges, and their product is the ratio."""
     for name, (top, bottom) in QUOTIENTS.items():
@@ -137,8 +157,9 @@ def read_split(path: Path) -> list[Row]:
             raise SplitReportError(f"{where}: marked {record['marked']!r} is neither 0 nor 1")
         values = {column: _positive(where, record, column)
                   for column in ("q_wave_fc", "q_load_fc", "qcrit_de_fc", "qcrit_sc_fc", *FACTORS, "ratio")}
+        ladders = {name: _ladder(where, record, name, values[column]) for name, column in LADDERS.items()}
         row = Row(where, key[0], key[1], key[2], strike, key[3], _positive(where, record, "on_ps"),
-                  int(record["marked"]), values)
+                  int(record["marked"]), values, ladders)
         check_row(row)
         rows.append(row)
     if not rows:
@@ -210,6 +231,26 @@ def summary_rows(rows: list[Row]) -> list[dict]:
                 for name in FACTORS:
                     line[f"most_{FACTOR_NAMES[name]}"] = sum(row.most == name for row in chosen)
                 lines.append(line)
+    return lines
+
+
+def ladder_rows(rows: list[Row]) -> list[dict]:
+    """For each supply, strike and charge: the rows that held again above their first upset, and how far."""
+    lines = []
+    for vdd in (f"{supply:.2f}" for supply in SUPPLIES):
+        for strike in STRIKES:
+            for name, column in LADDERS.items():
+                chosen = [row for row in rows if row.vdd_v == vdd and row.strike == strike]
+                ratios = [row.ladders[name][1] / row.values[column] for row in chosen
+                          if row.ladders[name][1] is not None]
+                steps  = [row.ladders[name][0] for row in chosen]
+                lines.append({
+                    "vdd_v": vdd, "strike": strike, "charge": column.removesuffix("_fc"), "rows": len(chosen),
+                    "held_above_rows": len(ratios),
+                    "held_ratio_least": significant(min(ratios), 4) if ratios else "",
+                    "held_ratio_median": significant(statistics.median(ratios), 4) if ratios else "",
+                    "steps_least": min(steps) if steps else "", "steps_greatest": max(steps) if steps else "",
+                })
     return lines
 
 
@@ -350,9 +391,10 @@ def write_reports(results: Path, out: Path, run: str) -> list[Path]:
     hold_to_sc(rows, no_value, results / "qcrit_sc.csv")
 
     out.mkdir(parents=True, exist_ok=True)
-    written = [out / SUMMARY_FILE, out / ON_TIME_FILE]
+    written = [out / SUMMARY_FILE, out / ON_TIME_FILE, out / LADDER_FILE]
     write_csv(written[0], SUMMARY_COLUMNS, summary_rows(rows))
     write_csv(written[1], ON_TIME_COLUMNS, on_time_rows(results / "injector_pass.csv", rows))
+    write_csv(written[2], LADDER_COLUMNS, ladder_rows(rows))
     written += plot_factors(rows, out, run)
     matching = plot_matching(matched(rows, results / "matching_fall_time.csv"), out / "split_matching.png", run)
     return written + ([matching] if matching else [])

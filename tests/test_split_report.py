@@ -84,7 +84,7 @@ def test_product_check_just_past_its_limit(monkeypatch, share, fails):
     values = {"q_wave_fc": 10.0, "q_load_fc": 12.0, "qcrit_de_fc": 8.0, "qcrit_sc_fc": 13.0,
               "shape_factor": 1.25, "load_factor": 1.2, "switching_factor": 13.0 / 12.0 * share,
               "ratio": 13.0 / 8.0}
-    row = split_report.Row("case:2", "c", "slave.q", 1, "nmos", "1.80", 100.0, 0, values)
+    row = split_report.Row("case:2", "c", "slave.q", 1, "nmos", "1.80", 100.0, 0, values, {})
 
     # the quotient check would catch the factor first, so it is widened in this test alone
     monkeypatch.setattr(split_report, "QUOTIENT_LIMIT", 1.0)
@@ -179,7 +179,7 @@ def summary_case(order) -> list[split_report.Row]:
         values = {"shape_factor": shape, "load_factor": load, "switching_factor": switching,
                   "ratio": shape * load * switching, "q_wave_fc": 1, "q_load_fc": 1, "qcrit_de_fc": 1,
                   "qcrit_sc_fc": 1}
-        made.append(split_report.Row(f"case:{index}", "c", f"n{index}", 1, "nmos", "1.80", 100.0, 0, values))
+        made.append(split_report.Row(f"case:{index}", "c", f"n{index}", 1, "nmos", "1.80", 100.0, 0, values, {}))
     return made
 
 
@@ -249,3 +249,44 @@ def test_garbled_injector_pass_row_fails(tmp_path):
     path.write_text(PASS_HEADER + "nmos,1.80,1.80,0.84,0.6,60.592,nan,1.76,x\n")
     with pytest.raises(SplitReportError, match="on_pass_ps"):
         split_report.on_time_rows(path, [])
+
+
+# ----------------------------------------------------------------------------
+# Holds above the first upset
+# ----------------------------------------------------------------------------
+
+def ladder_row(role: str, q_wave: float, held: str, steps: str = "26") -> dict:
+    return row_of({"q_wave_fc": q_wave, "q_load_fc": 12.0, "qcrit_de_fc": 8.0, "qcrit_sc_fc": 13.0}, role=role,
+                  wave_held_above_fc=held, wave_ladder_steps=steps, load_held_above_fc="none",
+                  load_ladder_steps="27", vdd_v="1.80", state="1", strike="nmos")
+
+
+def test_least_held_ratio_of_two_unequal_rows_in_both_orders(tmp_path):
+    pair = [ladder_row("slave.q", 10.0, "80"), ladder_row("slave.qb", 10.0, "40", steps="30")]
+    for rows in (pair, pair[::-1]):
+        found = split_report.read_split(write_rows(tmp_path / split.SPLIT_FILE, rows))
+        [line] = [one for one in split_report.ladder_rows(found)
+                  if (one["vdd_v"], one["strike"], one["charge"]) == ("1.80", "nmos", "q_wave")]
+        assert (line["rows"], line["held_above_rows"], line["held_ratio_least"]) == (2, 2, "4.000")
+        assert (line["steps_least"], line["steps_greatest"]) == (26, 30)
+
+
+def test_row_without_a_hold_is_counted_but_gives_no_ratio(tmp_path):
+    rows = [ladder_row("slave.q", 10.0, "none"), ladder_row("slave.qb", 10.0, "25")]
+    found = split_report.read_split(write_rows(tmp_path / split.SPLIT_FILE, rows))
+    [line] = [one for one in split_report.ladder_rows(found)
+              if (one["vdd_v"], one["strike"], one["charge"]) == ("1.80", "nmos", "q_wave")]
+    assert (line["rows"], line["held_above_rows"], line["held_ratio_median"]) == (2, 1, "2.500")
+
+
+@pytest.mark.parametrize("column, text, message", [
+    ("wave_held_above_fc", "9.9",  "is not above"),
+    ("wave_held_above_fc", "",     "not a number"),
+    ("wave_held_above_fc", "n0ne", "not a number"),
+    ("wave_ladder_steps",  "1",    "two rungs or more"),
+    ("wave_ladder_steps",  "2.5",  "two rungs or more"),
+])
+def test_garbled_ladder_column_fails(tmp_path, column, text, message):
+    row = dict(ladder_row("slave.q", 10.0, "none"), **{column: text})
+    with pytest.raises(SplitReportError, match=message):
+        split_report.read_split(write_rows(tmp_path / split.SPLIT_FILE, [row]))
