@@ -90,7 +90,7 @@ def listed(on_times: list):
 
 class Fake:
     """Simulation stand-in: table[(name, C_SN, step)] or table[(name, C_SN)] gives each switch's least
-    upsetting on-time, None for a hold; a list is read by candidate index."""
+    upsetting on-time, None for a hold and "error" for a failed run; a list is read by candidate index."""
 
     def __init__(self, table: dict):
         self.table, self.calls, self.pass_calls = table, [], []
@@ -107,6 +107,9 @@ class Fake:
             rule = self.table.get((name, trial.csn_ff, trial.t_step_ps), self.table.get((name, trial.csn_ff)))
             rule = listed(rule) if isinstance(rule, list) else rule or (lambda switch: None)
             on_ps = rule(trial.switch)
+            if on_ps == "error":
+                trial.result = sizing.Result(sizing.FAILED, None, error=f"stopped at step {trial.t_step_ps:g} ps")
+                continue
             trial.result = (sizing.Result(sizing.HELD, 1050.0) if on_ps is None
                             else sizing.Result(sizing.UPSET, on_ps))
 
@@ -303,6 +306,21 @@ def test_recompute_keeps_the_stepping_deck_trial_of_its_own_c_sn():
     chosen, _ = one.recompute({"a": Item("a")}, 10, one.size_at([Item("a")], 10))
     assert chosen["a"].coarse.csn_ff == 10
     assert chosen["a"].coarse.least_on_ps == SERVED_PS
+
+
+def test_failed_recompute_names_the_deck_that_failed_in_either_deck():
+    # the fine deck fails on the stepping deck's choice
+    table = {("a", 10, COARSE): [SERVED_PS] * 9, ("a", 10, FINE): ["error"] + [SERVED_PS] * 8}
+    one, _, _ = sizer(table)
+    _, unserved = one.recompute({"a": Item("a")}, 10, one.size_at([Item("a")], 10))
+    assert unserved["a"].endswith("failed: stopped at step 1 ps")
+
+    # the stepping deck fails on the size that the recompute moved to
+    table = {("a", 10, COARSE): [LATE_PS, SERVED_PS, "error"] + [None] * 6,
+             ("a", 10, FINE):   [None, LATE_PS, SERVED_PS] + [None] * 6}
+    one, _, _ = sizer(table)
+    _, unserved = one.recompute({"a": Item("a")}, 10, one.size_at([Item("a")], 10))
+    assert unserved["a"].endswith("failed: stopped at step 10 ps")
 
 
 # ----------------------------------------------------------------------------

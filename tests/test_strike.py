@@ -2,7 +2,9 @@
 # test_strike.py: bisection output parser and deck text
 # ----------------------------------------------------------------------------
 
+import csv
 import math
+from pathlib import Path
 
 import pytest
 
@@ -247,3 +249,21 @@ def test_forced_points_follow_tau_f():
 def test_forced_point_that_lands_on_five_fall_times_is_kept():
     points = strike.forced_points(1e-10, 3e-12)
     assert points[-1] == pytest.approx(1e-10 + 15e-12, abs=1e-18)
+
+
+def test_no_committed_fall_time_puts_a_forced_point_on_its_bound():
+    """The reason of the pending row siqra:mutant:siqra/strike.py:127: < and <= of the loop's bound differ only
+    where a summed time equals limit * (1 + 1e-12) exactly, and no fall time of the committed tables comes
+    within 1e-6 of the limit there, neither with the last point kept nor with the first one left out."""
+    results = Path(__file__).resolve().parents[1] / "results"
+    taus = {5.0}
+    for name in ("qcrit_sweep.csv", "model_training.csv", "model_heldout.csv"):
+        with open(results / name, newline="") as handle:
+            taus |= {float(row["tau_f_ps"]) for row in csv.DictReader(handle)}
+    assert len(taus) > 50
+    t_strike = strike.T_STRIKE_NS * 1e-9
+    for tau_f in sorted(taus):
+        points = strike.forced_points(t_strike, tau_f * 1e-12)
+        bound  = (t_strike + strike.COARSE_SPAN_TAUS * tau_f * 1e-12) * (1 + 1e-12)
+        for time in (points[-1], points[-1] + strike.COARSE_SHARE * tau_f * 1e-12):
+            assert abs(time - bound) > 1e-6 * bound, tau_f
