@@ -1010,11 +1010,10 @@ charges and factors.
        moves through C_SN between 1 ns and 0.1 ns before that crossing lies outside the kept
        window but inside the row's charge, which is sampled 1 ns before.
      - medium
-     - None yet: the window of 0.1 ns is the design's, so the eight rows give no factors and
-       stand on ``signoff/pending`` with their reasons. A window that starts where the row's own
-       charge starts would take them; it is weighed with the sizing of one injector a node
-       (finding 6.11).
-     - ``results/split_no_value.csv``; ``test_split.py::test_capture_charge_limit_on_both_sides``.
+     - First left open, since the window of 0.1 ns was the design's; fixed with finding 7.2 of
+       section 12: the capture now keeps the current from its first departure from rest.
+     - ``test_split.py::test_split_row_of_a_wide_switch_captures_within_one_percent``; the split
+       run of section 12, in which all eight rows have factors.
    * - S.2
      - The bare-node bisection of nine rows (seven PMOS rows at 1.28 V and dfrtp_4 slave.q stored
        1 at 1.80 V and 1.56 V) held at every step it ran, 0.05 fC, 7.071 fC and 84.09 fC to
@@ -1024,13 +1023,11 @@ charges and factors.
        turns off, the same waveform upsets the bare node within 10 fC to 40 fC. The reason first
        written, "no upset up to 1000 fC", said more than the runs showed.
      - medium
-     - The reason now names the steps that held and the waveform's returned share, with Q_load
-       where the loaded bisection closed; the rows give no factors and stand on
-       ``signoff/pending``. A bisection that first steps up from its lower end until an upset
-       would find the least upsetting charge; it departs from the bisection of the
-       double-exponential decks and is left to a later step.
-     - ``test_split.py::test_bare_node_that_no_step_upset_upsets_between_the_steps`` and
-       ``::test_failed_wave_bisection_keeps_what_is_known``.
+     - First the reason named the steps that held, and the rows stood on ``signoff/pending``;
+       fixed with finding 7.1 of section 12: a ladder from 0.05 fC to the first upset, then the
+       halvings.
+     - ``test_split.py::test_bare_node_that_holds_above_its_upsets_is_split_from_the_ladder``;
+       the split run of section 12, in which all ten rows have factors.
    * - S.3
      - The first split run stopped edfxtp_1 slave.q (stored 1, 1.28 V) with "transient stopped
        at 2.29291E-08 s of 2.29291E-08 s": the stop, the waveform's end plus 2 ns and doubled,
@@ -1055,3 +1052,90 @@ charges and factors.
      - ``test_split.py::test_capture_figures_against_a_second_reading_of_its_waveform``, which
        sums the negative steps of the printed kept points again; the split run, whose other
        columns equal those of the run with the deck of 0ca0c81.
+
+12. Sixth review: the split made whole
+======================================
+
+The findings of the sixth review that bear on the split and on the mutation score are given in
+the following table, numbered as in the design review document, followed by the finding of the
+split run with the ladder (S.5). That run is ``python -m siqra --workers 7 split --scope full``
+(the command of ``make split``) of 2026-12-22 with the deck of b0a97ed; it split all 120 rows in
+401 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 7.1
+     - A long waveform's verdict is not monotonic in its charge: the bare dfxtp_1 slave.q (stored
+       0, 1.28 V) holds at 84 fC to 1000 fC and upsets within 10 fC to 40 fC, so the bisection
+       of 0.05 fC to 1000 fC held at every step on ten rows (finding S.2).
+     - high
+     - Q_wave and Q_load are found by a ladder of 45 rungs from 0.05 fC to 1000 fC, each 1.246
+       times the last, run in full, then 8 halvings between the last held rung below the first
+       upset and that upset. The table writes the rungs run to the first upset and the least
+       held charge above it. The double-exponential decks keep their bisection.
+     - ``test_split.py::test_hold_above_the_first_upset_is_the_least_held_charge_above_it``,
+       ``::test_ladder_without_an_upset_is_listed_with_what_is_known``,
+       ``::test_ladder_whose_first_rung_upsets_fails_with_no_value`` and
+       ``::test_ladder_closes_where_the_bisection_closes_on_a_monotonic_row`` (one deck's
+       waveform, both searches in ngspice); ``test_replay_split.py::test_row_that_holds_above_its_first_upset_replays_clean``
+       (Q_wave 11.26 fC of the row above, held at 0.98 and upset at 1.02 by the bench's own
+       decks); ``signoff/split.toml`` on every row.
+   * - 7.2
+     - The capture window, from 0.1 ns before the first gate crossing, left 0.98 fC of eight
+       PMOS rows at 1.56 V outside (finding S.1).
+     - medium
+     - The kept window starts at the point before the first at which the charge through C_SN,
+       counted from 1 ns before the first gate crossing (where the row's V_initial is sampled),
+       has moved by more than 1e-4 of its charge to the window's end. The rule reads the charge,
+       not the current: C_SN's point currents ring at rest by about 2e-7 A from point to point
+       under the trapezoidal rule, 7e-4 of the pulse's peak on dfxtp_1 master.q (stored 0,
+       1.56 V), while the charge rings by about 3e-20 C. The replay bench keeps its window by the
+       same rule with its own code.
+     - ``test_split.py::test_departure_on_either_side_of_its_threshold`` (the deck's own lines
+       in ngspice on a pulse of 0.99 and 1.01 of the threshold),
+       ``test_replay_split.py::test_departure_on_either_side_of_its_threshold`` and
+       ``::test_departure_of_a_current_that_rings_at_rest_waits_for_the_pulse``; in the split
+       run every capture lies within 0.021% of its row's charge, and every window starts
+       between 1.5003 ns and 1.597 ns, after the chain's input edge at 1.5 ns.
+   * - 7.3
+     - At 1.28 V, the supply nearest the user's operating region, the README's PMOS answer
+       rested on 4 unmarked rows of 20.
+     - medium
+     - Fixed by 7.1 and 7.2; the README's section 4.11 now answers at each supply over 20 rows.
+     - ``results/split_summary.csv`` of the split run: 12 unmarked and 8 marked PMOS rows at
+       1.28 V.
+   * - 7.4
+     - Three swaps of a mutation score of the package (seed 61222, 16 swaps) survived the whole
+       suite: ``strike.py:127`` (``<=`` to ``<`` at the last forced time point),
+       ``sizing.py:452`` (``==`` to ``!=`` in the outcome that a failed recompute reports) and
+       ``split.py:197`` (``<=`` to ``<`` in the steps that a reason shows).
+     - low
+     - ``sizing.py:452`` is killed by a test; the line of ``split.py:197`` went with the
+       bisection's reason, and the ladder's reason shows its rungs through ``shown()``, whose
+       test kills the same swap in either of its two comparisons; ``strike.py:127`` cannot
+       change a committed deck, since the loop's bound is the limit times (1 + 1e-12) and no
+       committed fall time puts a summed time within 1e-6 of it, and it stands on
+       ``signoff/pending`` as ``siqra:mutant:siqra/strike.py:127``.
+     - ``test_sizing.py::test_failed_recompute_names_the_deck_that_failed_in_either_deck``,
+       ``test_split.py::test_reason_shows_four_charges_whole_and_more_cut``,
+       ``test_strike.py::test_no_committed_fall_time_puts_a_forced_point_on_its_bound``. Each
+       swap was applied to a copy of the package, and its test failed there.
+   * - S.5
+     - The ladder runs every rung to 1000 fC, and 170 of the 240 ladders held again at some rung
+       above their first upset: the least held charge lies 3.3 to 41 times above the least
+       upsetting charge (``results/split_ladder.csv``), the least at PMOS rows at 1.28 V. Between
+       the first upset and 3.3 times its charge every rung of every row upset.
+     - low
+     - None to the method: the split's figure is the least upsetting charge, which the holds
+       above it leave unchanged. The rows are written with the least held charge above the
+       first upset, and the cause of the holds at many times the least upsetting charge was
+       not examined.
+     - ``test_split_report.py::test_least_held_ratio_of_two_unequal_rows_in_both_orders``;
+       ``results/split_ladder.csv`` of the split run.

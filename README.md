@@ -39,7 +39,7 @@ The commands below run from the repository's root.
 | `make sweep-reports` | from the committed sweep and switched-capacitor tables, without ngspice, into `build/reports/sweep/`: `ratio_sweep.csv`, `matching_fall_time.csv`, `sweep_summary.csv`, and for each cell and supply `ratio_tau_f_CELL_SUPPLY.png` and `qcrit_tau_f_CELL_SUPPLY.png` |
 | `make sweep-sample` | the sweep points of dfxtp_1 at 20 ps and 1.28 V (8 bisections) into `build/sweep/sample/`, each held equal to the committed sweep row with the same keys (`python -m siqra compare --table sweep`) |
 | `make split` | the split of every switched-capacitor row with a value at 1.80, 1.56 and 1.28 V (120 rows) into `build/split/full/` on as many workers as the machine has cores less one (`SPLIT_WORKERS`), copied into `results/` with the pending check of the rows without factors, then `make split-reports`, whose two tables are copied into `results/` |
-| `make split-reports` | from the committed split, switched-capacitor, W_pass and matching-fall-time tables, without ngspice, into `build/reports/split/`: `split_summary.csv`, `split_on_time.csv`, `split_factors_nmos.png`, `split_factors_pmos.png` and `split_matching.png` |
+| `make split-reports` | from the committed split, switched-capacitor, W_pass and matching-fall-time tables, without ngspice, into `build/reports/split/`: `split_summary.csv`, `split_on_time.csv`, `split_ladder.csv`, `split_factors_nmos.png`, `split_factors_pmos.png` and `split_matching.png` |
 | `make split-sample` | the split of dfxtp_1 at 1.80 V and 1.28 V (16 rows) into `build/split/sample/`, each held equal to the committed split row or row without factors with the same keys (`python -m siqra compare --table split`) |
 | `make nodes` | the node search of all 16 cells, with each drive variant's roles matched to its family's study cell, into `build/reports/nodes.md` |
 | `make model-runs` | the training and held-out runs of the model (2824 bisections) into `build/model/full/`, copied into `results/` with the pending check of the points without a value, then `make model-reports`, whose `model_one_at_a_time.csv` is copied into `results/`, and `make model` |
@@ -120,11 +120,11 @@ The superposition model follows architecture sections 5.1 to 5.3, after eq. (1) 
 
 The split of the switched-capacitor ratio takes each switched-capacitor row with a value at 1.80, 1.56 and 1.28 V apart (120 rows), in one ngspice process a row (`siqra/decks/split_sc.sp.j2`).
 
-29. **Capture.** The row's injector as committed (C_SN, switch, VCC_H, W_pass) runs once at the row's upsetting width with the search's own 10 ps step and verdict rule (four doublings), so it repeats the search's last run. It must upset. The current through C_SN's sense source is kept from 0.1 ns before the first gate crossing to 1.2 ns after the last, and its integral (ngspice's running trapezoidal `integ()`) must equal the row's charge at the upsetting width within 1%. A capture that holds, or whose charge is further off, is a verdict without factors and is cached as such.
-30. **Waveform.** The kept points are thinned to at most 4000 (every k-th point and the last; no captured waveform here needed it, the most had 242 points), a zero corner is set 1 ps before the first and after the last, since a PWL source holds its end values, and the trapezoidal integral must move by at most 0.1%. The waveform is normalised to a total of 1 and keeps the times at which it was captured. The share of the kept charge that flows back into C_SN is written as `returned_share`, summed over the steps whose charge falls: the trapezoidal rule makes C_SN's current ring from point to point, but each step's trapezoid is its exact change of charge (review table, finding S.4). On dfxtp_1 slave.q stored 0 at 1.28 V, the row examined, the charge flows back in one lobe as the switch turns off. The ringing stays in the waveform, as in the current it was captured from.
-31. **Q_load and Q_wave.** The waveform scaled by Q drives the node through a 0 V sense source as the double-exponential strike does (item 4), each in a circuit of its own that the same process builds with `circbyline`: first the cell with the injector at rest (the chain's input held idle, so the switch is off and the half-dummy on, C_SN preset), which gives Q_load, then the bare cell, which gives Q_wave. Each is the bisection of items 5 and 7 (0.05 fC to 1000 fC, 13 halvings, eight doublings), with the delivered charge within 0.5%. The first stop is the waveform's end plus 2 ns rounded up to a whole nanosecond, because ngspice writes a stop to six digits and the bisection holds each transient's end to the stop it asked for.
-32. **Factors.** The shape factor is Q_wave over the double-exponential Qcrit of the row, the load factor Q_load over Q_wave, and the switching factor the switched-capacitor Qcrit over Q_load, each from the charges as written to four digits; their product is the ratio of item 14. `results/split_sc.csv` holds each row's keys, injector, upsetting width and capture's on-time, the row's and the captured charge, the waveform's points and returned share, Q_wave and Q_load with their bracket ends and the struck node's extreme voltage, the two Qcrit with the double-exponential row's mark, the three factors, the ratio and the deck hash. A row whose capture or bisection fails is written to `results/split_no_value.csv` with its reason and stands on `signoff/pending` as `siqra:split:CELL/ROLE/STRIKE/SUPPLY`.
-33. **Reports.** `python -m siqra split-reports` fails on a missing, duplicated or garbled row, on a split row without its switched-capacitor row or at another supply, on a switched-capacitor row at the three supplies that is neither split nor listed, on a factor that is not the quotient of its row's written charges within 0.1% (which catches two factors swapped, finding 6.3 of the review table), and on a product of the factors more than 0.5% from the ratio. `split_summary.csv` gives, for each supply and strike type, over the unmarked and the marked rows apart, the least, median and greatest of each factor and of the ratio, and how many rows each factor moves most (the factor whose logarithm is largest in size). `split_on_time.csv` gives the on-time at W_pass of the fastest listed switch of each injection and supply, beside the 10 ps to 40 ps of the switched-capacitor paper (section III) and the least on-time of the split's rows there.
+29. **Capture.** The row's injector as committed (C_SN, switch, VCC_H, W_pass) runs once at the row's upsetting width with the search's own 10 ps step and verdict rule (four doublings), so it repeats the search's last run. It must upset. The current through C_SN's sense source is kept from its first departure from rest to 1.2 ns after the last gate crossing, and its integral (ngspice's running trapezoidal `integ()`) must equal the row's charge at the upsetting width within 1%. The departure is the point before the first one, after the rest point 1 ns before the first gate crossing (where item 13 samples V_initial), at which C_SN's charge since the rest point has moved by more than 1e-4 of its charge from the rest point to the window's end. The rule reads the charge and not the current, because the trapezoidal rule makes C_SN's point currents ring at rest, by about 2e-7 A from point to point on dfxtp_1 master.q stored 0 at 1.56 V (7e-4 of the pulse's peak), while the charge rings by about 3e-20 C. A capture that holds, or whose charge is further off, is a verdict without factors and is cached as such.
+30. **Waveform.** The kept points are thinned to at most 4000 (every k-th point and the last; no captured waveform here needed it, the most had 241 points in the split run of section 4.11), a zero corner is set 1 ps before the first and after the last, since a PWL source holds its end values, and the trapezoidal integral must move by at most 0.1%. The waveform is normalised to a total of 1 and keeps the times at which it was captured. The share of the kept charge that flows back into C_SN is written as `returned_share`, summed over the steps whose charge falls: the trapezoidal rule makes C_SN's current ring from point to point, but each step's trapezoid is its exact change of charge (review table, finding S.4). On dfxtp_1 slave.q stored 0 at 1.28 V, the row examined, the charge flows back in one lobe as the switch turns off. The ringing stays in the waveform, as in the current it was captured from.
+31. **Q_load and Q_wave.** The waveform scaled by Q drives the node through a 0 V sense source as the double-exponential strike does (item 4), each in a circuit of its own that the same process builds with `circbyline`: first the cell with the injector at rest (the chain's input held idle, so the switch is off and the half-dummy on, C_SN preset), which gives Q_load, then the bare cell, which gives Q_wave. Each is a ladder and then a bisection, with the verdict of item 7 (eight doublings) and the delivered charge within 0.5%. From 0.05 fC the charge climbs 45 rungs, each 1.246 times the last (20000^(1/45)), to 1000 fC, and every rung runs, so that a hold above the first upset is seen. A first rung that upsets, or a ladder with no upset, gives no value, and the reason names the rungs that held. Then 8 halvings in log space run between the last held rung below the first upset and that upset, both already simulated, which leaves a bracket ratio below 1.00087 (1.246^(1/256)); the figure is the geometric mean of the final bracket. The search asks more than the bisection of item 5 because a long waveform's verdict need not be monotonic in its charge (review table, finding 7.1), and it still assumes one thing: an upset window lying wholly between two rungs, narrower than a factor of 1.246 (24.6% of its charge), below the first upset that the ladder finds, is missed. The first stop is the waveform's end plus 2 ns rounded up to a whole nanosecond, because ngspice writes a stop to six digits and the bisection holds each transient's end to the stop it asked for.
+32. **Factors.** The shape factor is Q_wave over the double-exponential Qcrit of the row, the load factor Q_load over Q_wave, and the switching factor the switched-capacitor Qcrit over Q_load, each from the charges as written to four digits; their product is the ratio of item 14. `results/split_sc.csv` holds each row's keys, injector, upsetting width and capture's on-time, the row's charge, the start of the kept window and the captured charge, the waveform's points and returned share, Q_wave and Q_load with their bracket ends, the rungs run to the first upset, the least held charge above the first upset (`none` where every rung above it upset) and the struck node's extreme voltage, the two Qcrit with the double-exponential row's mark, the three factors, the ratio and the deck hash. A row whose capture or ladder fails is written to `results/split_no_value.csv` with its reason and stands on `signoff/pending` as `siqra:split:CELL/ROLE/STRIKE/SUPPLY`.
+33. **Reports.** `python -m siqra split-reports` fails on a missing, duplicated or garbled row, on a split row without its switched-capacitor row or at another supply, on a switched-capacitor row at the three supplies that is neither split nor listed, on a factor that is not the quotient of its row's written charges within 0.1% (which catches two factors swapped, finding 6.3 of the review table), and on a product of the factors more than 0.5% from the ratio. `split_summary.csv` gives, for each supply and strike type, over the unmarked and the marked rows apart, the least, median and greatest of each factor and of the ratio, and how many rows each factor moves most (the factor whose logarithm is largest in size). `split_on_time.csv` gives the on-time at W_pass of the fastest listed switch of each injection and supply, beside the 10 ps to 40 ps of the switched-capacitor paper (section III) and the least on-time of the split's rows there. `split_ladder.csv` gives, for each supply, strike type and charge (Q_wave, Q_load), the rows whose ladder held again above the first upset, the least and median of that held charge over the row's figure, and the least and greatest count of rungs to the first upset; it fails on a held charge that is not above the figure and on a count that is not a whole number of two or more.
 34. **Checks.** `python -m siqra hashes` renders the deck of every split row again from its committed switched-capacitor row and sizing and holds it to its hash; every switched-capacitor row at the three supplies must stand in one of the two split files, with the net, upsetting width and charge of its switched-capacitor row. `make split-sample` rebuilds the 16 rows of dfxtp_1 at 1.80 V and 1.28 V and holds each equal to the committed one.
 
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
@@ -505,43 +505,47 @@ The value of one written entry at a point off every knot is computed term by ter
 
 ### 4.11 Which estimate to trust
 
-The split table, `results/split_sc.csv`, was first made on 2026-12-22 by `python -m siqra --workers 7 split --scope full` (the command of `make split`) with the deck of commit 0ca0c81, in 157 s on 7 workers (1072 s of ngspice, 8.9 s a row on average). The committed table was made by the same command with the deck of a73d353, which sums the returned share over steps (item 30), in 152 s; every column but `returned_share` and the deck hash came out equal, and the reasons of the rows without factors are read as 028853d reads them. Of the 120 rows, 102 have factors and 18 are listed in `results/split_no_value.csv`. The summary below is `results/split_summary.csv`, made by `make split-reports` from the committed tables. The least, median and greatest of each factor over the unmarked rows, those whose double-exponential strike kept the node within 0.6 V of the rails, are given in the following table.
+The split table, `results/split_sc.csv`, was made on 2026-12-22 by `python -m siqra --workers 7 split --scope full` (the command of `make split`) with the deck of b0a97ed, which keeps the capture from its first departure (item 29) and finds Q_wave and Q_load by the ladder of item 31, in 401 s on 7 workers. All 120 rows have factors. The first table, with the deck of 0ca0c81, kept the capture from 0.1 ns before the gate crossing and bisected from 0.05 fC to 1000 fC; it left 18 rows without factors (review table, findings S.1, S.2, 7.1 and 7.2), and on the 102 rows that both tables split the two agree within 0.2% in Q_wave and Q_load, the new window and the ladder together. The summary below is `results/split_summary.csv`, made by `make split-reports` from the committed tables at 41da979. The least, median and greatest of each factor over the unmarked rows, those whose double-exponential strike kept the node within 0.6 V of the rails, are given in the following table.
 
 | VDD (V) | strike | rows | shape factor | load factor | switching factor | ratio | rows that each factor moves most (shape, load, switching) |
 |---|---|---|---|---|---|---|---|
-| 1.80 | nmos | 10 | 1.108, 1.113, 1.289 | 1.091, 1.316, 1.329 | 1.002, 1.018, 1.030 | 1.406, 1.491, 1.526 | 1, 9, 0 |
-| 1.56 | nmos | 10 | 1.111, 1.113, 1.373 | 1.091, 1.335, 1.348 | 1.006, 1.020, 1.029 | 1.416, 1.518, 1.547 | 1, 9, 0 |
-| 1.28 | nmos | 11 | 1.100, 1.103, 1.150 | 1.083, 1.379, 1.415 | 1.004, 1.026, 1.039 | 1.244, 1.557, 1.692 | 1, 10, 0 |
-| 1.80 | pmos | 11 | 1.610, 2.650, 3.726 | 1.011, 1.039, 1.080 | 1.001, 1.021, 1.048 | 1.822, 2.811, 3.769 | 11, 0, 0 |
-| 1.56 | pmos | 11 | 1.682, 1.709, 2.998 | 1.028, 1.083, 1.108 | 1.011, 1.048, 1.096 | 1.876, 1.950, 3.200 | 11, 0, 0 |
-| 1.28 | pmos | 4 | 1.933, 2.163, 2.516 | 1.021, 1.053, 1.061 | 1.013, 1.031, 1.059 | 2.070, 2.409, 2.603 | 4, 0, 0 |
+| 1.80 | nmos | 11 | 1.108, 1.114, 1.289 | 1.091, 1.317, 1.348 | 1.001, 1.019, 1.030 | 1.406, 1.496, 1.618 | 1, 10, 0 |
+| 1.56 | nmos | 11 | 1.110, 1.114, 1.373 | 1.091, 1.336, 1.371 | 1.006, 1.021, 1.034 | 1.416, 1.520, 1.658 | 1, 10, 0 |
+| 1.28 | nmos | 11 | 1.100, 1.103, 1.150 | 1.083, 1.379, 1.415 | 1.005, 1.025, 1.039 | 1.244, 1.557, 1.692 | 1, 10, 0 |
+| 1.80 | pmos | 11 | 1.610, 2.652, 3.728 | 1.010, 1.039, 1.080 | 1.001, 1.021, 1.048 | 1.822, 2.811, 3.769 | 11, 0, 0 |
+| 1.56 | pmos | 11 | 1.684, 1.710, 2.999 | 1.028, 1.083, 1.109 | 1.011, 1.048, 1.097 | 1.876, 1.950, 3.200 | 11, 0, 0 |
+| 1.28 | pmos | 12 | 1.875, 2.105, 3.396 | 1.022, 1.070, 1.081 | 1.013, 1.067, 1.083 | 2.070, 2.407, 3.876 | 12, 0, 0 |
 
 The same figures over the marked rows, those whose double-exponential strike drove the node more than 0.6 V beyond a rail, are given in the following table.
 
 | VDD (V) | strike | rows | shape factor | load factor | switching factor | ratio |
 |---|---|---|---|---|---|---|
-| 1.80 | nmos | 9 | 0.05134, 0.1468, 0.1810 | 1.052, 1.071, 1.108 | 0.9974, 1.002, 1.004 | 0.05445, 0.1547, 0.1970 |
-| 1.56 | nmos | 9 | 0.06134, 0.1463, 0.2000 | 1.046, 1.070, 1.120 | 1.003, 1.004, 1.012 | 0.06442, 0.1618, 0.2132 |
-| 1.28 | nmos | 9 | 0.03463, 0.1110, 0.1369 | 1.075, 1.131, 1.197 | 1.009, 1.018, 1.034 | 0.04098, 0.1365, 0.1695 |
-| 1.80 | pmos | 9 | 0.4203, 2.980, 3.112 | 1.039, 1.055, 1.095 | 1.005, 1.028, 1.037 | 0.4757, 3.258, 3.361 |
-| 1.56 | pmos | 1 | 1.650 | 1.087 | 1.019 | 1.827 |
-| 1.28 | pmos | 8 | 0.1844, 2.862, 2.905 | 1.079, 1.092, 1.107 | 1.020, 1.103, 1.112 | 0.2029, 3.444, 3.518 |
+| 1.80 | nmos | 9 | 0.05136, 0.1469, 0.1811 | 1.052, 1.072, 1.109 | 0.9969, 1.002, 1.004 | 0.05445, 0.1547, 0.1970 |
+| 1.56 | nmos | 9 | 0.06134, 0.1462, 0.2001 | 1.046, 1.069, 1.120 | 1.003, 1.004, 1.013 | 0.06442, 0.1618, 0.2132 |
+| 1.28 | nmos | 9 | 0.03463, 0.1109, 0.1369 | 1.075, 1.130, 1.197 | 1.010, 1.018, 1.034 | 0.04098, 0.1365, 0.1695 |
+| 1.80 | pmos | 9 | 0.4196, 2.974, 3.110 | 1.039, 1.056, 1.095 | 1.006, 1.030, 1.038 | 0.4757, 3.258, 3.361 |
+| 1.56 | pmos | 9 | 0.5071, 4.046, 4.188 | 1.086, 1.110, 1.121 | 1.019, 1.113, 1.117 | 0.6281, 4.976, 5.223 |
+| 1.28 | pmos | 8 | 0.1845, 2.859, 2.903 | 1.078, 1.093, 1.108 | 1.021, 1.104, 1.112 | 0.2029, 3.444, 3.518 |
 
 The answer for each strike type follows from these factors.
 
 1. **What each figure stands for.** The double-exponential Qcrit is the cell's own figure for a 5 ps strike with nothing attached to the node. The switched-capacitor Qcrit is the cell's figure for the injector's pulse, which lasts 113 ps to 974 ps here, with the switch and its half-dummy on the node. The shape factor is what the pulse's length and form alone make of the difference, the load factor what the injector's devices at rest add, and the switching factor what the switch's own turning on and off moves.
-2. **NMOS-drain strikes (a node stored at 1).** On the unmarked rows the switched-capacitor figure is 1.24 to 1.69 times the double-exponential one at all three supplies, and most of that is the injector's load: the load factor is 1.08 to 1.42 (median 1.32 to 1.38) and moves the ratio most on 28 of the 31 rows, the shape factor 1.10 to 1.37, the switching factor 1.00 to 1.04. The load grows as the supply falls. For a register struck by a particle, where nothing is attached to the node, the double-exponential figure is the one to trust; the switched-capacitor figure overstates it by the capacitance that the test structure adds, 30% to 40%, and by a further 10% for the long pulse.
-3. **PMOS-drain strikes (a node stored at 0).** On the unmarked rows the ratio is 1.82 to 3.77, and on every one of the 26 rows the pulse's shape moves it most: the shape factor is 1.61 to 3.73, the load factor 1.01 to 1.11, the switching factor 1.00 to 1.10. The g5v0d10v5 chain passes nothing shorter than an on-time of 79.8 ps at W_pass at any supply (`results/split_on_time.csv`), against 10 ps to 40 ps in the switched-capacitor paper, and the rule of item 11 gives on-times of 125 ps to 762 ps; during so long a pulse the restoring stage returns much of the charge. The double-exponential figure is again the one for a particle strike, and the switched-capacitor figure is that of a pulse two to four times as costly, not of a heavier load.
-4. **Marked rows.** Where the double-exponential source drove the node more than 0.6 V beyond a rail, the shape factor is 0.035 to 0.20 on the NMOS side: the injector's waveform upsets the bare node with a thirtieth to a fifth of the double-exponential charge. On the PMOS side the marked rows follow the unmarked ones, except dfrtp_4 master.q (stored 0), whose shape factor is 0.42 at 1.80 V and 0.18 at 1.28 V. These are the strong-driver nodes, on which the ideal 5 ps source pushes the node far below ground while its stage restores it (item 6); the double-exponential figure there is least trustworthy, and the switched-capacitor one, whose switch cannot drive the node below C_SN's voltage, is nearer a collected charge. The matching fall times of section 4.8, which exist only on such nodes, lie at 6.3 ps to 35 ps against on-times of 168 ps to 974 ps on the 29 split rows that have one, as `split_matching.png` shows.
-5. **Switching.** The switching factor stays within 0.997 to 1.112, so the charge that the switch's gate edges move is a small part of every ratio.
+2. **NMOS-drain strikes (a node stored at 1).** On the unmarked rows the switched-capacitor figure is 1.24 to 1.69 times the double-exponential one at all three supplies, and most of that is the injector's load: the load factor is 1.08 to 1.42 (median 1.32 to 1.38) and moves the ratio most on 30 of the 33 rows, the shape factor 1.10 to 1.37, the switching factor 1.00 to 1.04. The load grows as the supply falls. For a register struck by a particle, where nothing is attached to the node, the double-exponential figure is the one to trust; the switched-capacitor figure overstates it by the capacitance that the test structure adds, 30% to 40%, and by a further 10% for the long pulse.
+3. **PMOS-drain strikes (a node stored at 0).** On the unmarked rows the ratio is 1.82 to 3.88, and on every one of the 34 rows the pulse's shape moves it most: the shape factor is 1.61 to 3.73, the load factor 1.01 to 1.11, the switching factor 1.00 to 1.10. The g5v0d10v5 chain passes nothing shorter than an on-time of 79.8 ps at W_pass at any supply (`results/split_on_time.csv`), against 10 ps to 40 ps in the switched-capacitor paper, and the rule of item 11 gives on-times of 125 ps to 762 ps; during so long a pulse the restoring stage returns much of the charge. The double-exponential figure is again the one for a particle strike, and the switched-capacitor figure is that of a pulse two to four times as costly, not of a heavier load.
+4. **Marked rows.** Where the double-exponential source drove the node more than 0.6 V beyond a rail, the shape factor is 0.035 to 0.20 on the NMOS side: the injector's waveform upsets the bare node with a thirtieth to a fifth of the double-exponential charge. On the PMOS side the marked rows follow the unmarked ones, except dfrtp_4 master.q (stored 0), whose shape factor is 0.42 at 1.80 V, 0.51 at 1.56 V and 0.18 at 1.28 V. These are the strong-driver nodes, on which the ideal 5 ps source pushes the node far below ground while its stage restores it (item 6); the double-exponential figure there is least trustworthy, and the switched-capacitor one, whose switch cannot drive the node below C_SN's voltage, is nearer a collected charge. The matching fall times of section 4.8, which exist only on such nodes, lie at 6.3 ps to 35 ps against on-times of 168 ps to 974 ps on the 30 split rows that have one, as `split_matching.png` shows.
+5. **Switching.** The switching factor stays within 0.997 to 1.117, so the charge that the switch's gate edges move is a small part of every ratio.
+6. **Holds above the least upsetting charge.** The ladder runs every rung to 1000 fC, and 170 of the 240 ladders (Q_wave and Q_load of each row) held again at some rung above the first upset, at 3.3 to 41 times the row's figure (`results/split_ladder.csv`). Every rung between the first upset and 3.3 times its charge upset, so each figure is the least upsetting charge of its waveform at the ladder's resolution, and the holds far above it do not move the answer. Their cause was not examined (review table, finding S.5).
 
-The 18 rows without factors are given in the following table, with the reason that `results/split_no_value.csv` and `signoff/pending` give for each.
+The answer at each supply is given in the following table, from the same split run and summary: the estimate to trust for a particle strike, and how far the other lies from it (the median ratio of the switched-capacitor to the double-exponential Qcrit, with the factor that moves it most on the most rows).
 
-| rows | reason |
-|---|---|
-| 8 PMOS rows at 1.56 V, all with P2 of 6.72 by 1.0 um: dfxtp_1 master.q and slave.qb, dfrtp_4 master.q, dlxtn_1 latch.qb, sdfxtp_1 master.q and slave.qb, edfxtp_1 master.q, dlclkp_1 latch.q | the capture is 1.20% to 1.32% under the row's charge, 0.98 fC in each: on dfxtp_1 master.q the wide switch's gate has fallen 0.61 V by 0.1 ns before its half-supply crossing, and the 0.98 fC that moves through C_SN before then lies outside the kept window (review table, finding S.1) |
-| 9 rows whose bare-node bisection held at every step: dfxtp_1 master.qb and slave.q, dfrtp_4 slave.q, dlxtn_1 latch.q, sdfxtp_1 master.qb and slave.q, edfxtp_1 master.qb (PMOS at 1.28 V), dfrtp_4 slave.q (NMOS at 1.80 V and 1.56 V) | the waveform returns 9% to 18% of its charge into C_SN (on dfxtp_1 slave.q stored 0 at 1.28 V in one lobe as the switch turns off), and the bare node's verdict is not monotonic in the waveform's charge: dfxtp_1 slave.q stored 0 at 1.28 V holds at 7.07 fC and at 84.1 fC to 1000 fC but upsets within 10 fC to 40 fC (review table, finding S.2) |
-| dfrtp_4 master.qb, PMOS at 1.28 V | the loaded-node bisection held at every step |
+| VDD (V) | strike | unmarked rows | estimate to trust | median ratio, factor | marked rows | estimate to trust | median ratio, factor |
+|---|---|---|---|---|---|---|---|
+| 1.80 | nmos | 11 | double-exponential | 1.50, load (10 of 11) | 9 | switched-capacitor, nearer a collected charge | 0.155, shape (9 of 9) |
+| 1.56 | nmos | 11 | double-exponential | 1.52, load (10 of 11) | 9 | switched-capacitor, nearer a collected charge | 0.162, shape (9 of 9) |
+| 1.28 | nmos | 11 | double-exponential | 1.56, load (10 of 11) | 9 | switched-capacitor, nearer a collected charge | 0.137, shape (9 of 9) |
+| 1.80 | pmos | 11 | double-exponential | 2.81, shape (11 of 11) | 9 | double-exponential, but for dfrtp_4 master.q | 3.26, shape (9 of 9) |
+| 1.56 | pmos | 11 | double-exponential | 1.95, shape (11 of 11) | 9 | double-exponential, but for dfrtp_4 master.q | 4.98, shape (9 of 9) |
+| 1.28 | pmos | 12 | double-exponential | 2.41, shape (12 of 12) | 8 | double-exponential, but for dfrtp_4 master.q | 3.44, shape (8 of 8) |
 
 The factors do not cover process corners (the split runs at tt only), temperatures other than 25 C, loads other than 5 fF, or the strike's timing against the clock: every row holds its state with the inputs at the hold vector, as item 3 sets it. Each node and supply has its own injector (section 4.6), so a row's load factor belongs to its own switch.
 
@@ -549,7 +553,7 @@ The factors do not cover process corners (the split runs at tt only), temperatur
 
 ![Factors against the on-time, NMOS-drain strikes](doc/figures/split_factors_nmos.png)
 
-The figures above are `split_factors_pmos.png` and `split_factors_nmos.png` of `make split-reports` from the committed tables at 028853d, copied into `doc/figures/`.
+The figures above are `split_factors_pmos.png` and `split_factors_nmos.png` of `make split-reports` from the committed tables at 41da979, copied into `doc/figures/`.
 
 ## 5. Sign-off
 
@@ -616,14 +620,14 @@ The fault of the switched-capacitor method is given in the following table.
 
 The pair form writes one node state of the dfxtp family, master.qb stored 1, so the bench checks it at 36 points. The one-parameter form writes none, so it has no rows; its eight misses stand on `signoff/pending`. The sample node, dfxtp slave.q stored 1, is on both miss lists, so no bench row checks it, and `siqra:model-bench` stands on the list with that reason. `[[rebuilt]]` holds the two model files and the two miss lists equal to the files that `make model-check` makes again from the committed tables in the same CI run. Before signoff, CI runs the held-out gate on the committed files, and `make model-sample` rebuilds the 100 points of dfxtp slave.q stored 1, holds each equal to the committed row and fits both forms on them afresh.
 
-`signoff/split.toml` (kind `models`, kit `sky130`, no Liberty) replays the committed split at `tt_025C_1v80`, `tt_025C_1v56` and `tt_025C_1v28`, with one bench a cell. The bench `replay/replay_split.py` imports nothing from `siqra` and builds its decks from the split row alone. For every row at the corner it runs the row's injector at the upsetting width, keeps the current through C_SN from 0.1 ns before the first gate crossing to 1.2 ns after the last, and holds its charge within 1% of the row's captured charge; it then thins and normalises the waveform in Python and runs it as a PWL source at 0.98 and 1.02 of Q_wave on the bare cell and of Q_load on the cell with the injector at rest, each a deck and an ngspice run of its own, with the delivered charge within 0.5%. 0.98 must hold and 1.02 must upset in both pairs. The spec rows are given in the following table; the row floors differ by corner, because the rows listed without factors (section 4.11) differ by supply, and each floor names the rows it leaves out.
+`signoff/split.toml` (kind `models`, kit `sky130`, no Liberty) replays the committed split at `tt_025C_1v80`, `tt_025C_1v56` and `tt_025C_1v28`, with one bench a cell. The bench `replay/replay_split.py` imports nothing from `siqra` and builds its decks from the split row alone. For every row at the corner it runs the row's injector at the upsetting width, keeps the current through C_SN from its first departure from rest, by the rule of item 29 with code of its own, to 1.2 ns after the last gate crossing, and holds its charge within 1% of the row's captured charge; it then thins and normalises the waveform in Python and runs it as a PWL source at 0.98 and 1.02 of Q_wave on the bare cell and of Q_load on the cell with the injector at rest, each a deck and an ngspice run of its own, with the delivered charge within 0.5%. 0.98 must hold and 1.02 must upset in both pairs. The spec rows are given in the following table; since every split row has factors, each cell's floor is every node and state of the cell at each corner, and a test holds the floors to the committed table.
 
 | row | figure | limit |
 |---|---|---|
 | split_misses_CELL, for each of the six cells | replay_split_CELL.split_misses | at most 0 |
-| split_rows_CELL_SUPPLY, for each cell and corner | replay_split_CELL.split_rows | the rows with factors at that corner: 4 to 8 |
+| split_rows_CELL, for each of the six cells | replay_split_CELL.split_rows | at least the cell's rows at each corner: 8, or 4 for dlxtn_1 and dlclkp_1 |
 
-`[[rebuilt]]` holds `results/split_summary.csv` and `results/split_on_time.csv` equal to the files that `make split-reports` makes again from the committed tables in the same CI run, and `make split-sample` rebuilds the 16 rows of dfxtp_1 at 1.80 V and 1.28 V and holds each equal to the committed one. In the CI run at 987abb8 (section 7.1), `signoff run signoff/split.toml` passed every spec row in 145 s, with 0 misses in the 102 rows.
+`[[rebuilt]]` holds `results/split_summary.csv`, `results/split_on_time.csv` and `results/split_ladder.csv` equal to the files that `make split-reports` makes again from the committed tables in the same CI run, and `make split-sample` rebuilds the 16 rows of dfxtp_1 at 1.80 V and 1.28 V and holds each equal to the committed one. In the CI run at 987abb8 (section 7.1), `signoff run signoff/split.toml` passed every spec row in 145 s, with 0 misses in the 102 rows.
 
 ## 6. Layout
 
@@ -742,6 +746,7 @@ The sizing, the whole switched-capacitor table, the fall-time sweep, the model r
 | model runs again after the draws moved to `random()` (the same command, 2026-12-21, code of 5e60014) | 6 | 466 s (2583 s of CPU) | 2824 bisections, 1758 of them from the cache; 2627 s of ngspice, 2.5 s mean, 54.3 s at most |
 | split (`python -m siqra --workers 7 split --scope full`, 2026-12-22, deck of 0ca0c81) | 7 | 157 s | 120 rows, none from the cache; 1072 s of ngspice, 8.9 s a row on average |
 | split again with the returned share summed over steps (the same command, 2026-12-22, deck of a73d353) | 7 | 152 s | 120 rows, none from the cache |
+| split again with the capture from its first departure and the ladder (`make split`, 2026-12-22, deck of b0a97ed) | 7 | 401 s | 120 rows, none from the cache; 46 rungs and 8 halvings a charge, against 14 or 15 steps of the bisection |
 
 ### 7.5 Targets on two workers
 
