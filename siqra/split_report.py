@@ -323,9 +323,14 @@ def plot_factors(rows: list[Row], folder: Path, run: str) -> list[Path]:
                         axes.scatter([row.on_ps for row in some], [row.factor(name) for row in some], s=16,
                                      edgecolors=tint, facecolors="none" if mark else tint, linewidths=0.8)
             axes.axhline(1.0, color="black", linestyle="--", linewidth=1)
-            axes.set_yscale("log", base=2)
-            axes.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
-            axes.yaxis.set_minor_formatter(FuncFormatter(lambda value, _: f"{value:.2g}"))
+
+            # A log scale of base 2 shows no tick within a factor of 2, so a
+            # narrow factor keeps a linear one.
+            values = [row.factor(name) for row in chosen] + [1.0]
+            if max(values) / min(values) > 2:
+                axes.set_yscale("log", base=2)
+                axes.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+                axes.yaxis.set_minor_formatter(FuncFormatter(lambda value, _: f"{value:.2g}"))
             axes.set_title(f"{FACTOR_NAMES[name]} factor", fontsize=9)
             axes.set_xlabel("on-time at the upsetting width (ps)", fontsize=8)
             axes.tick_params(labelsize=7)
