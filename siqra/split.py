@@ -187,7 +187,7 @@ def parse_ladder(output: str) -> Ladder:
     for run in rung_lines + step_lines:
         q, delivered = run[1] * 1e15, run[2] * 1e15
         if strike.delivery_error(q, delivered) > strike.DELIVERY_LIMIT:
-            raise MeasureError(f"delivered {delivered:.4g} fC of a commanded {q:.4g} fC at charge {q:.4g} fC "
+            raise MeasureError(f"delivered {delivered:.4g} fC of a commanded {q:.4g} fC "
                                f"({100 * strike.delivery_error(q, delivered):.2f}% off, "
                                f"limit {100 * strike.DELIVERY_LIMIT:g}%)")
     rungs, steps = settled(rung_lines), settled(step_lines)
@@ -216,8 +216,8 @@ def parse_ladder(output: str) -> Ladder:
     if not upsets or upsets[0].index == 0:
         raise MeasureError("the ladder printed no upset above its first rung, yet went on to its halvings")
     first = upsets[0]
-    held_above = [rung.q_fc for rung in rungs if rung.index > first.index and rung.verdict == 0]
-    if int(summary[0]) != first.index or abs(summary[1] * 1e15 - (min(held_above) if held_above else 0)) > 1e-5 * first.q_fc:
+    held_above = min((rung.q_fc for rung in rungs if rung.index > first.index and rung.verdict == 0), default=0.0)
+    if int(summary[0]) != first.index or abs(summary[1] * 1e15 - held_above) > 1e-5 * first.q_fc:
         raise MeasureError(f"ladder line {summary} disagrees with the rungs (first upset at rung {first.index})")
 
     # halvings inside the rung bracket, and the final bracket
@@ -329,7 +329,7 @@ def read_capture(text: str, q_upset_fc: float) -> Capture:
 
 
 def after(capture: Capture, done: dict) -> str:
-    """What a failed bisection leaves known: the waveform's returned share and any Q_load."""
+    """What a failed ladder leaves known: the waveform's returned share and any Q_load."""
     text = f"; the waveform returns {100 * capture.returned_share:.1f}% of its charge into C_SN"
     if "load" in done:
         text += f", Q_load {significant(done['load'].qcrit_fc, 4)} fC"
@@ -341,15 +341,15 @@ def parse_split(q_upset_fc: float):
     def parse(output: str) -> Split:
         parts = sections(output)
         capture = read_capture(parts["capture"], q_upset_fc)
-        bisections = {}
+        ladders = {}
         for name in ("load", "wave"):
             if name not in parts:
                 raise MeasureError(f"ngspice output ends before the {name} ladder")
             try:
-                bisections[name] = parse_ladder(parts[name])
+                ladders[name] = parse_ladder(parts[name])
             except MeasureError as problem:
-                raise MeasureError(f"{name} ladder: {problem}{after(capture, bisections)}") from None
-        return Split(capture, bisections["load"], bisections["wave"])
+                raise MeasureError(f"{name} ladder: {problem}{after(capture, ladders)}") from None
+        return Split(capture, ladders["load"], ladders["wave"])
     return parse
 
 

@@ -209,6 +209,28 @@ def test_ladder_with_a_missing_or_misplaced_rung_fails():
         split.parse_ladder("\n".join(line.replace("first 25", "first 24") for line in lines))
 
 
+@pytest.mark.parametrize("share, fails", [(1.0049, False), (1.0051, True), (0.9951, False), (0.9949, True)])
+def test_delivered_charge_of_a_rung_just_inside_and_past_its_limit(share, fails):
+    lines = ladder_text(12.05).splitlines()
+    index = next(index for index, line in enumerate(lines) if line.startswith("siqra: run rung 30 "))
+    charge = float(lines[index].split()[5])
+    lines[index] = lines[index].replace(f"delivered {lines[index].split()[7]}", f"delivered {charge * share:.6E}")
+    if fails:
+        with pytest.raises(MeasureError, match="limit 0.5%"):
+            split.parse_ladder("\n".join(lines))
+    else:
+        split.parse_ladder("\n".join(lines))
+
+
+def test_printed_bracket_that_no_run_simulated_fails():
+    lines = ladder_text(12.05).splitlines()
+    index = next(index for index, line in enumerate(lines) if line.startswith("bracket_high"))
+    high  = float(lines[index].split("=")[1])
+    lines[index] = f"bracket_high = {high * 1.0001:.12e}"
+    with pytest.raises(MeasureError, match="not the simulated"):
+        split.parse_ladder("\n".join(lines))
+
+
 def test_reason_shows_four_charges_whole_and_more_cut():
     assert split.shown([1.0, 2.0, 3.0, 4.0]) == "1, 2, 3, 4"
     assert split.shown([1.0, 2.0, 3.0, 4.0, 5.0]) == "1, 2, 3, ... 5"
