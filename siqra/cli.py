@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (design, fit, hashes, inject, model, ngspice, pending, ratios, report, sizing, split, strike, study,
-               split_report, summary, sweep)
+from . import (design, fit, hashes, inject, model, ngspice, operating, pending, query, ratios, report, sizing, split,
+               split_report, strike, study, summary, sweep)
 from .cells import LIBRARY_CELLS, UnknownCellError, family_cells, library_cell, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -125,11 +125,30 @@ def parser() -> argparse.ArgumentParser:
     gated.add_argument("--results", type=Path, default=Path("results"),
                        help="folder of the model files and the held-out table")
 
-    one = commands.add_parser("strike", help="one double-exponential bisection")
-    one.add_argument("--cell", required=True)
-    one.add_argument("--role", required=True, help="node role, such as slave.q")
-    one.add_argument("--state", type=int, choices=(0, 1), required=True)
-    one.add_argument("--vdd", type=float, default=1.80)
+    one = commands.add_parser("strike", help="double-exponential Qcrit at an operating point")
+    one.add_argument("--cell", required=True, help="a study family, such as dfxtp, or one of its cells")
+    one.add_argument("--drive", type=int, help="the family's drive; the study cell's by default")
+    one.add_argument("--role", help="node role, such as slave.q")
+    one.add_argument("--state", type=int, choices=(0, 1), help="the node's stored level")
+    one.add_argument("--all", action="store_true", help="every node and state of the cell, into --out")
+    one.add_argument("--vdd", type=float, default=1.80, help="volts, within the kit's supply grid's range")
+    one.add_argument("--temp", type=float, default=25.0, help="degrees C, -40 to 125")
+    one.add_argument("--load", type=float, default=strike.LOAD_FF, help="fF on the data output, 1 to 50")
+    one.add_argument("--tau-f", type=float, default=strike.TAU_F_PS, help="fall time in ps, 5 to 50")
+    one.add_argument("--process", default="tt", help=f"one of {', '.join(operating.PROCESSES)}")
+    one.add_argument("--out", type=Path, help="CSV file of --all; build/strike/ by default")
+
+    asked = commands.add_parser("qcrit", help="both model forms at an operating point, without ngspice")
+    asked.add_argument("--cell", required=True, help="a study family, such as dfxtp, or one of its cells")
+    asked.add_argument("--drive", type=int, help="the family's drive; the study cell's by default")
+    asked.add_argument("--role", help="node role, such as slave.q; every node when left out")
+    asked.add_argument("--state", type=int, choices=(0, 1), help="the node's stored level; both when left out")
+    asked.add_argument("--vdd", type=float, default=1.80, help="volts, 1.28 to 1.80")
+    asked.add_argument("--temp", type=float, default=25.0, help="degrees C, -40 to 125")
+    asked.add_argument("--load", type=float, default=strike.LOAD_FF, help="fF on the data output, 1 to 50")
+    asked.add_argument("--tau-f", type=float, default=strike.TAU_F_PS, help="fall time in ps, 5 to 50")
+    asked.add_argument("--results", type=Path, default=Path("results"), help="folder of the model files")
+    asked.add_argument("--check", action="store_true", help="a direct bisection at the point beside each value")
     return top
 
 
@@ -450,31 +469,95 @@ def command_nodes(args, kit) -> int:
     return 1 if failed else 0
 
 
+def strike_file(point: operating.OperatingPoint) -> Path:
+    at = point.conditions
+    return Path("build/strike") / (f"{point.spec.short}_{at.vdd:.3f}V_{at.temp_c:g}C_{at.process}_"
+                                   f"{at.load_ff:g}fF_{at.tau_f_ps:g}ps.csv")
+
+
 def command_strike(args, kit) -> int:
-    spec  = study_cell(args.cell)
-    found = study.find_loops(kit, [spec.name], args.workers, Cache())[spec.name]
+    if args.all == (args.role is not None or args.state is not None) or (not args.all and args.state is None):
+        print("error: give --role and --state, or --all", file=sys.stderr)
+        return 2
+    point = operating.operating_point(kit, args.cell, args.drive, args.vdd, args.temp, args.load, args.tau_f,
+                                      args.process)
+    found = study.find_loops(kit, [point.spec.name], args.workers, Cache())[point.spec.name]
     if found.error:
         print(f"error: {found.error}", file=sys.stderr)
         return 1
-    chosen = [
-        one for loop in found.loops for one in strike.strikes(loop)
-        if one.node.role == args.role and one.state == args.state
-    ]
+    chosen = [one for one in study.family_strikes(found)
+              if args.all or (one.node.role == args.role and one.state == args.state)]
     if not chosen:
-        print(f"error: {spec.short} has no node {args.role}", file=sys.stderr)
+        print(f"error: {point.spec.short} has no node {args.role}", file=sys.stderr)
         return 1
-    one = chosen[0]
-    [vdd] = study.check_supplies(kit, [args.vdd])
-    job = study.strike_job(kit, found, one, strike.Conditions(vdd=vdd))
-    [outcome] = run_jobs([job], kit, 1, Cache(), title="bisection")
-    if not outcome.ok:
-        print(f"{job.label} ({one.node.net}): {outcome.error}", file=sys.stderr)
-        return 1
-    result = outcome.value
-    print(f"{job.label} ({one.node.net}): Qcrit {study.significant(result.qcrit_fc, 4)} fC, bracket "
-          f"{study.significant(result.q_low_fc, 6)} to {study.significant(result.q_high_fc, 6)} fC, "
-          f"struck node reached {result.extreme_v:.3f} V")
-    return 0
+
+    # bisections at the point
+    jobs     = [study.strike_job(kit, found, one, point.conditions) for one in chosen]
+    outcomes = run_jobs(jobs, kit, args.workers, Cache(), title="bisection")
+    print(f"{point.text}:")
+    rows, no_value = [], []
+    for one, outcome in zip(chosen, outcomes):
+        name = f"  {one.node.role} ({one.node.net}) stored {one.state}, {one.strike} strike"
+        if not outcome.ok:
+            print(f"{name}: {outcome.error}")
+            no_value.append({"cell": point.spec.name, "role": one.node.role, "net": one.node.net, "state": one.state,
+                             "strike": one.strike, "vdd_v": f"{point.conditions.vdd:.3f}", "reason": outcome.error})
+            continue
+        result = outcome.value
+        beyond = study.beyond_rail(one.strike, result.extreme_v, point.conditions.vdd) > strike.BEYOND_RAIL_LIMIT_V
+        print(f"{name}: Qcrit {study.significant(result.qcrit_fc, 4)} fC, bracket "
+              f"{study.significant(result.q_low_fc, 6)} to {study.significant(result.q_high_fc, 6)} fC, "
+              f"struck node reached {result.extreme_v:.3f} V"
+              + (f", more than {strike.BEYOND_RAIL_LIMIT_V:g} V beyond a rail (marked)" if beyond else ""))
+        rows.append({**study.de_row(point.spec, one, point.conditions, outcome, "extracted"),
+                     "vdd_v": f"{point.conditions.vdd:.3f}"})
+
+    # table of every node
+    if args.all:
+        path = args.out or strike_file(point)
+        report.write_csv(path, study.DE_COLUMNS, rows)
+        report.write_csv(path.with_name(path.stem + "_no_value.csv"), pending.NO_VALUE_COLUMNS, no_value)
+        print(f"wrote {path}: {len(rows)} of {len(chosen)} node states")
+    return 1 if no_value else 0
+
+
+def command_qcrit(args, kit) -> int:
+    point = operating.operating_point(kit, args.cell, args.drive, args.vdd, args.temp, args.load, args.tau_f)
+    found = query.answers(query.read_forms(args.results), point, args.role, args.state)
+
+    # direct bisections at the point
+    direct = {}
+    if args.check:
+        entry = study.find_loops(kit, [point.spec.name], args.workers, Cache())[point.spec.name]
+        if entry.error:
+            print(f"error: {entry.error}", file=sys.stderr)
+            return 1
+        nodes  = sorted({answer.node for answer in found})
+        chosen = [study.variant_strike(entry, role, state) for role, state in nodes]
+        jobs   = [study.strike_job(kit, entry, one, point.conditions) for one in chosen]
+        for node, outcome in zip(nodes, run_jobs(jobs, kit, args.workers, Cache(), title="bisection")):
+            direct[node] = outcome
+
+    print(f"{point.spec.family} model at drive {point.drive}, {point.conditions.load_ff:g} fF, "
+          f"{point.conditions.vdd:.3f} V, {point.conditions.temp_c:g} C, {point.conditions.tau_f_ps:g} ps:")
+    failed = 0
+    for node in dict.fromkeys(answer.node for answer in found):
+        mine = [answer for answer in found if answer.node == node]
+        print(f"  {node[0]} (stored {node[1]}, {mine[0].strike} strike)")
+        for answer in mine:
+            print(f"    {query.answer_text(answer)}")
+        if node in direct:
+            outcome = direct[node]
+            if not outcome.ok:
+                print(f"    direct bisection: {outcome.error}")
+                failed += 1
+                continue
+            q_direct = outcome.value.qcrit_fc
+            differences = [f"{answer.form} {100 * (answer.value_fc / q_direct - 1):+.2f}%" for answer in mine
+                           if answer.value_fc is not None]
+            print(f"    direct bisection: {study.significant(q_direct, 4)} fC"
+                  + (f"; model against it: {', '.join(differences)}" if differences else ""))
+    return 1 if failed else 0
 
 
 def main(argv=None) -> int:
@@ -488,11 +571,12 @@ def main(argv=None) -> int:
                    "split-reports": command_split_reports,
                    "sweep-reports": command_sweep_reports, "model-runs": command_model_runs,
                    "model-reports": command_model_reports, "model": command_model,
-                   "model-gate": command_model_gate}[args.command]
+                   "model-gate": command_model_gate, "qcrit": command_qcrit}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
             UnknownCellError, sweep.SweepError, model.ModelError, hashes.HashError,
-            design.DesignError, split.SplitError, split_report.SplitReportError) as problem:
+            design.DesignError, split.SplitError, split_report.SplitReportError, operating.PointError,
+            query.QueryError, fit.FitError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2
