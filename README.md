@@ -48,7 +48,8 @@ The commands below run from the repository's root.
 | `make model` | both forms of the superposition model fitted on the committed training table and judged on the held-out table, without ngspice, into `build/reports/model/`: the two model files and two miss lists, copied into `results/`, `model_fit.md` (the tables of section 4.10) and one `model_heldout_FAMILY.png` a family; then the pending check of the misses |
 | `make model-check` | the model files and miss lists made again into `build/reports/model/`, the held-out gate on the committed files (`python -m siqra model-gate`) and the pending check of the misses; CI runs it, and `signoff/model.toml` holds the made files equal to the committed ones |
 | `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, `make sweep`, `make model-runs` (with `make model`), `make split`, then the node report `results/nodes.md` |
-| `.venv/bin/python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.28` | one bisection, with its bracket and the struck node's extreme voltage |
+| `.venv/bin/python -m siqra strike --cell dfxtp --drive 2 --role slave.q --state 1 --vdd 1.50 --temp 70 --load 10 --tau-f 5 --process tt` | one double-exponential bisection at an operating point (section 4.12), with its bracket and the struck node's extreme voltage; `--all` measures every node and state of the cell into a CSV file (`--out`, `build/strike/` by default) |
+| `.venv/bin/python -m siqra qcrit --cell dfxtp --drive 2 --role master.qb --state 1 --vdd 1.50 --temp 70 --load 10 --tau-f 20` | both forms of the committed superposition model at the same point, without ngspice, each with the node state's worst held-out ratio or, where the form misses the node state, its measured error and no value; `--check` adds a direct bisection and the difference |
 | `.venv/bin/python -m siqra study --cells dfxtp_1` | the table of some cells only (the fault builds use it) |
 | `.venv/bin/python -m siqra inject --cells dfxtp_1` | the switched-capacitor table of some sample cells only (the sampling fault's build uses it) |
 | `.venv/bin/python -m siqra ratios` | pairs `build/study/sample/qcrit_sc.csv` (or `--sc-table`) with the double-exponential table over the study folder's node list, prints the histograms and the summary, and writes the reports (`--out`) |
@@ -554,6 +555,22 @@ The factors do not cover process corners (the split runs at tt only), temperatur
 ![Factors against the on-time, NMOS-drain strikes](doc/figures/split_factors_nmos.png)
 
 The figures above are `split_factors_pmos.png` and `split_factors_nmos.png` of `make split-reports` from the committed tables at 41da979, copied into `doc/figures/`.
+
+### 4.12 Qcrit at an operating point
+
+Our user's registers run at their own supply, temperature and load, so the study's grid points are not enough. Two commands answer at any point of the study's box.
+
+1. **Direct bisection.** `python -m siqra strike` takes the cell as a family with `--drive` (for example `--cell dfxtp --drive 2`) or as one of its cells, and the point as `--vdd` from the grid's lowest to its highest supply (1.28 V to 1.80 V, item 1), `--temp` from -40 C to 125 C, `--load` from 1 fF to 50 fF on the data output, `--tau-f` from 5 ps to 50 ps and `--process` of tt, ss, ff, sf and fs. A value outside its range, a drive that the family lacks (edfxtp has drive 1 only) or another corner is refused with the range or the names before any node search or simulation. The node search runs at the nominal point, as everywhere in the study, and the bisection of items 4 to 8 runs at the asked point; its deck is the supply table's deck with the point's values, so at 1.80 V, 25 C, 5 fF, 5 ps and tt it is the committed row's own deck, with the same hash. The output names the point and marks a node driven more than 0.6 V beyond a rail (item 6). `--all` measures every node and state of the cell into a CSV file with the supply table's columns, the supply to the millivolt, and lists a node without a value, with its reason, in a file beside it.
+2. **Model query.** `python -m siqra qcrit` evaluates both committed model files (section 4.10) at the same options without `--process`, since the model is fitted at tt. For each node state it prints each form's value with the node state's worst held-out ratio, or, where the form's miss list holds the node state, the worst held-out error and its ratio to the limit and no value. A point outside the box is refused. The evaluation takes milliseconds; `--check` adds the direct bisection at the point and prints each value's difference from it.
+
+One worked case of each command is given in the following table; both ran on 2026-12-22 with the code of 6e1d213.
+
+| command | node | point | output |
+|---|---|---|---|
+| `python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.30 --temp 70 --load 10` | dfxtp_1 slave.q (stored 1, NMOS-drain strike) | 1.30 V, 70 C, tt, 10 fF, 5 ps | Qcrit 5.013 fC, bracket 5.01016 fC to 5.01623 fC, struck node reached 0.000 V |
+| `python -m siqra qcrit --cell dfxtp --drive 2 --role master.qb --state 1 --vdd 1.30 --temp 70 --load 10 --tau-f 20 --check` | dfxtp_2 master.qb (stored 1, NMOS-drain strike) | 1.30 V, 70 C, 10 fF, 20 ps | one-parameter form missed (worst held-out error 0.6683 fC, 2.421 times the limit); pair form 5.412 fC, worst held-out ratio 0.336; direct bisection 5.436 fC, the pair form 0.44% under it |
+
+The model answers only for the node states of its files; for dfxtp slave.q, the sample node, both forms miss, so `strike` is the answer there.
 
 ## 5. Sign-off
 
