@@ -63,7 +63,7 @@ The commands below run from the repository's root.
 
 ## 3. Method
 
-The method is given in full in the architecture document; this section states what the code does.
+This section states the method as the code runs it; every rule and figure that is needed to read a table is given here once.
 
 1. **Supply grid.** Every distinct `nom_voltage` of the kit's hd Liberty headers from 1.80 V down: 1.80, 1.76, 1.65, 1.60, 1.56, 1.44, 1.40, 1.35 and 1.28 V. Only headers are read.
 2. **Node search.** For each input vector, one operating point solves two copies of the cell for each net, one held low and one held high by `.nodeset`. Loops are the bistable nets on a cycle of conducting stages; followers and nets behind on pass gates are left out. The search runs on all 16 cells of the six families, and the result is `results/nodes.md`.
@@ -71,10 +71,10 @@ The method is given in full in the architecture document; this section states wh
 4. **Strike.** The current of eq. (1) of the switched-capacitor paper (tau_r 50 fs, tau_f 5 ps) is drawn out of a node at VDD (NMOS drains) or driven into a node at 0 V (PMOS drains), through a 0 V sense source. An idle PWL source forces time points every 25 fs for 0.3 ps and every tau_f/10 out to 5 tau_f. A run whose delivered charge is more than 0.5% off voids the measurement.
 5. **Bisection.** In one ngspice process: 0.05 fC must hold, then 13 halvings in log space between 0.05 fC and 1000 fC. The upper end, 1000 fC, is simulated only when no halving upset, and must then upset; so the final bracket's upper end is always a simulated upset. The final bracket ratio is below 1.0012. Qcrit is the geometric mean of the final bracket, written to four significant digits with both bracket ends. A transient that stops short of its end is an error with its own message, never a verdict.
 6. **Extreme voltage.** Each row carries the struck node's least voltage (NMOS-drain strike) or greatest voltage (PMOS-drain strike) over the run at the upsetting end of the final bracket, and how far that lies beyond the rail on the strike's side. A node that flips without leaving the rails has its flipped level as its extreme, so the distance reads 0. A row whose node went more than 0.6 V beyond a rail is marked, since no collected charge holds a drain junction that far in forward bias; the ideal source is least trustworthy there.
-7. **Verdict.** From the last VDD/2 crossing of both loop nodes, which must lie 1 ns before the end with both nodes within 10% of VDD of a rail; otherwise the stop time doubles from 2 ns, eight times at most (512 ns), and then the run is unsettled, which gives no value. Near Qcrit a loop at -40 C and 1.28 V can take 64 ns (tt) to 256 ns (ss) to decide, which the limit covers (design review, finding P.4). The architecture (section 4.1) gives four doublings; this study departs from it for the double-exponential decks and their replay only, and the switched-capacitor decks keep four.
+7. **Verdict.** From the last VDD/2 crossing of both loop nodes, which must lie 1 ns before the end with both nodes within 10% of VDD of a rail; otherwise the stop time doubles from 2 ns, eight times at most (512 ns), and then the run is unsettled, which gives no value. Near Qcrit a loop at -40 C and 1.28 V can take 64 ns (tt) to 256 ns (ss) to decide, which the limit covers (review table, finding P.4). The switched-capacitor decks allow four doublings (32 ns), the double-exponential decks and their replay eight.
 8. **Load.** 5 fF on the data output.
 
-The switched-capacitor method follows the switched-capacitor paper (sections II and III) and architecture section 4.3.
+The switched-capacitor method follows the switched-capacitor paper (sections II and III), as items 9 to 15 state it.
 
 9. **Injector.** An ideal linear C_SN sits behind a 0 V sense source. For NMOS injection (a node stored at 1) the preset switch N1 (nfet_01v8, 0.84 by 0.15 um) discharges C_SN to 0 V until 0.25 ns, and the injection switch N2 (nfet_01v8) joins C_SN to the node. For PMOS injection (a node stored at 0) P1 (pfet_g5v0d10v5, 0.84 by 0.5 um) charges C_SN to VCC_H = 3.3 V, and P2 (pfet_g5v0d10v5, body at VCC_H) joins it to the node. Each switch has a half-dummy of half its width, drain and source on the node, on the inverted pulse. An ideal edge pair of width W (50% to 50%, 1 ps edges, from 1.5 ns) drives the switch's gate through four inverters: nfet_01v8 0.42 um and pfet_01v8 0.84 um at 0.15 um and VDD for N2, and the g5v0d10v5 pair at 0.5 um and VCC_H, active low, for P2. Switch and dummy carry drain and source areas of a 0.29 um diffusion. The cell holds its hold vector throughout, and its state is set as in item 3.
 10. **W_pass.** For each switch candidate and supply, a bisection of W (1 ps to 800 ps, 15 halvings) with the node held at its stored level finds the least width whose output at the switch's gate reaches the other rail within 2% of the chain's supply and returns. The on-time is the time between the 50% crossings at the gate.
@@ -83,33 +83,33 @@ The switched-capacitor method follows the switched-capacitor paper (sections II 
     - *C_SN.* The values 10 fF to 300 fF, then 500 fF and 1000 fF, are taken in ascending order. At each, the 360 measurements are sized in descending order of their double-exponential Qcrit, 14 at a time, and the C_SN is abandoned after the first group that holds a measurement that neither a listed nor a refined width serves. The first C_SN that serves every measurement, after its recompute, is adopted. When none does, every C_SN is sized in full; the least C_SN that serves every measurement that any C_SN serves is adopted, or else the one that serves the most, the smaller on a tie. Counts are compared after the recompute: the choice falls on the best count, a C_SN not yet recomputed is recomputed, which replaces its count, and the choice is made again until it falls on a recomputed C_SN. The measurements that the adopted C_SN leaves are listed by name with what every width reached in `results/sc_unserved.csv`.
     - *Recompute.* Every chosen size runs again at a 1 ps step ceiling instead of 10 ps. A size taken there, by a move, a refinement or a re-size, is kept only when it serves in both decks. A listed size that misses moves to its weaker neighbour when early and its stronger one when late, each candidate at most once; a refined width that misses is refined again between the same pair; a measurement with no untried neighbour is sized again over the whole list, refinement included. One that none of these serves is unserved at that C_SN.
     - *Files.* `results/injector_pass.csv` holds W_pass of every listed and refined width that the sizing ran, `results/sc_sizing.csv` the adopted size of each measurement, `results/sc_sizing_csn.csv` the count of each C_SN and `results/sc_unserved.csv` the rest. `results/sc_trials.csv` holds how every distinct sizing deck ended (the least upsetting on-time, an upset at W_pass, a hold at the widest width, or an error), which is all that the sizing's decisions read. The CI sample and the whole table use the same files.
-    - *Derivation.* `make derive` runs the same sizing loop with a simulation that reads `results/injector_pass.csv` and `results/sc_trials.csv` instead of ngspice, and holds every one of these five files equal to the committed one; a trial or W_pass run that the tables lack stops it with the trial's name. As it reads each trial, it renders the trial's deck again and holds it to the hash committed with the outcome, so a changed template, netlist, node search or kit fails it until the sizing is run again. A deck renders in about 0.6 ms, so the whole grid's trials cost CI seconds, not the half hour that the architecture estimated. CI does not simulate a sizing deck again: each outcome is taken as the sizing run wrote it, and only the adopted sizes are simulated again in CI, through the sample's searches and the replay of every table row.
+    - *Derivation.* `make derive` runs the same sizing loop with a simulation that reads `results/injector_pass.csv` and `results/sc_trials.csv` instead of ngspice, and holds every one of these five files equal to the committed one; a trial or W_pass run that the tables lack stops it with the trial's name. As it reads each trial, it renders the trial's deck again and holds it to the hash committed with the outcome, so a changed template, netlist, node search or kit fails it until the sizing is run again. A deck renders in about 0.6 ms, so the whole grid's trials cost CI seconds. CI does not simulate a sizing deck again: each outcome is taken as the sizing run wrote it, and only the adopted sizes are simulated again in CI, through the sample's searches and the replay of every table row.
 12. **Search.** In one ngspice process, W steps from W_pass in 2 ps steps until the node upsets, then halves between the last held and the first upsetting width until the charge at the held width is at least 0.98 of the charge at the upsetting one, at most 12 halvings. An upset at W_pass is an error. Widths are whole femtoseconds, because ngspice places source edges no finer.
 13. **Charge.** C_SN's voltage is sampled 1 ns before the first gate crossing (V_initial) and 1 ns after the last (V_final). The charge is C_SN (V_final - V_initial) for NMOS injection and C_SN (V_initial - V_final) for PMOS injection, eq. (2) of the paper; Qcrit is the charge at the least upsetting width. Each row carries both widths with their on-times and charges, C_SN, the switch's width and length, VCC_H and W_pass. A row whose least upsetting on-time breaks the rule under the committed size gets no value.
 14. **Ratio.** The switched-capacitor Qcrit over the double-exponential Qcrit of the same node, state and supply, paired over the node list of the node search (`nodes.csv` of the study folder). A measurement missing from either table, or a ratio that cannot be read, fails the report. The summary gives the least, median and greatest ratio of each supply and strike type, over all rows and apart over the unmarked and the marked double-exponential rows. No ratio bound is a pass mark.
 15. **Deck hashes.** Every row of the committed whole-grid tables (`injector_pass.csv` with its refined widths, `sc_sizing.csv`, `qcrit_sc.csv`, `qcrit_sweep.csv`) carries the SHA-256 of the deck that made it. `python -m siqra hashes` renders each deck again from the current code, netlists, node search and committed sizing, without simulating, and fails on the first row whose hash differs, naming it; a missing table or column, a duplicated row, a row whose measurement the node search no longer finds and a measurement of the grid with no row fail too. Python that runs after the cache changes no hash, so CI also rebuilds the sample's rows and holds each equal to the committed whole-table row (`python -m siqra compare`), and makes the ratio reports again from the committed tables and holds them equal to the committed files.
 
-The fall-time sweep follows architecture section 4.4.
+The fall-time sweep and its reports are items 16 to 19.
 
 16. **Sweep.** The bisection of items 4 to 8 at tau_f of 5, 10, 15, 20, 30, 40 and 50 ps (tau_r 50 fs) and at 1.80, 1.56 and 1.28 V, on every node and state of the six cells: 840 points, 720 of them beyond the supply table. The 5 ps points are made by the supply table's own decks, and the hash check holds every column of each 5 ps row equal to the supply table's row. The rows are ordered by cell, supply, node, state and tau_f, so that each curve is whole; each carries its deck hash, the struck node's extreme voltage and its mark. A point without a value is listed in `sweep_no_value.csv` and stands on `signoff/pending` as `siqra:sweep:CELL/ROLE/STRIKE/SUPPLY/TAUps`.
 17. **Ratio against tau_f.** The switched-capacitor Qcrit of the node, state and supply over the double-exponential Qcrit at each tau_f (`ratio_sweep.csv`). A measurement that one table has and the other lacks, a curve with a point neither written nor listed, a duplicated point and a value that is not a positive number stop the report.
 18. **Matching fall time.** The tau_f at which the double-exponential Qcrit equals the switched-capacitor Qcrit, by linear interpolation of log Qcrit in log tau_f between neighbouring sweep points, written with the two sweep points that bracket it (`matching_fall_time.csv`). A point equal to the value is the match itself, also where the curve only touches the value there, so a value a hair above such a minimum is crossed twice and one a hair below lies outside. A curve that meets the value more than once, a value outside the curve over 5 ps to 50 ps (with the curve's least or greatest point, the shorter tau_f on a tie), a curve with a point without a value, and a measurement without a switched-capacitor value give none, with the reason.
 19. **Summary.** For each cell and supply, the least and greatest ratio at 5 ps and at 50 ps, the count of node states with a matching fall time, and the least and greatest of those (`sweep_summary.csv`).
 
-The data of the superposition model follow architecture sections 2.3, 5.1 and 5.2.
+The data of the superposition model are items 20 to 23.
 
 20. **Drive variants.** Every drive of the six families that the kit has: dfxtp, dfrtp, dlxtn, sdfxtp and dlclkp in _1, _2 and _4, and edfxtp in _1 only. Each variant's loops and roles must equal those of its family's study cell (dfrtp_4 for dfrtp, drive 1 for the rest), matched by loop name and by the node's level against the stored bit, never by net name; a role that matches no net or two nets, a loop that the study cell lacks, or a missing netlist stops the run with the cell's name. The nets of each role in each drive are given in section 2 of `results/nodes.md`.
-21. **Design table.** For each family, node role and stored state (40 node states), with the nominal point at drive 1, 5 fF, 1.80 V, 25 C and 5 ps, and the training values of architecture section 5.1 (drive 1, 2, 4; load 1, 5, 20, 50 fF; the nine supplies; -40, 25, 85, 125 C; tau_f 5, 10, 20, 35, 50 ps):
+21. **Design table.** For each family, node role and stored state (40 node states), with the nominal point at drive 1, 5 fF, 1.80 V, 25 C and 5 ps, and these training values (drive 1, 2, 4; load 1, 5, 20, 50 fF; the nine supplies; -40, 25, 85, 125 C; tau_f 5, 10, 20, 35, 50 ps):
     - *One at a time.* Each parameter through the nominal point over its training values: 21 points with the nominal one (19 for edfxtp, which has no drive axis).
     - *Latin hypercube.* 16 points drawn with seed 1 over the training values. Each axis takes its values in a shuffled order, repeated to 16 entries and shuffled again, so each value of an axis is used equally often, to within one where the count of values does not divide 16.
     - *Pair grids.* The pair terms' own knots: VDD 1.28, 1.56 and 1.80 V (the grid's ends and the grid value nearest its middle), temperature -40, 25 and 125 C, tau_f 5, 10, 20 and 50 ps; 3 by 4 for VDD with tau_f and for temperature with tau_f, 3 by 3 for VDD with temperature.
     - *Held out.* 12 points drawn with seed 2 uniformly in the box, drive from the family's set, load, VDD, temperature and tau_f rounded to 0.01 fF, 1 mV, 0.1 C and 0.01 ps, each at least 2% of its range away from every training value of its axis (0.98 fF, 10.4 mV, 3.3 C, 0.9 ps). A coordinate is drawn again until it clears, at most 10000 times.
-    - *Bench points.* For the dfxtp family, six points a drive at each of `tt_n35C_1v30` and `tt_120C_1v78`, load and tau_f drawn with seed 3 under the same exclusion; they belong to the held-out set (design review, finding 4.7).
+    - *Bench points.* For the dfxtp family, six points a drive at each of `tt_n35C_1v30` and `tt_120C_1v78`, load and tau_f drawn with seed 3 under the same exclusion; they belong to the held-out set (review table, finding 4.7).
     - *Points.* A point asked for by several designs is run once and carries every design's name. Each family draws its points afresh with these seeds, so every node state of a family shares them, and the five families with three drives draw the same Latin-hypercube and held-out points: 52 training and 12 held-out points a node state (49 and 12 for edfxtp), and 36 more held-out points for dfxtp, 2824 in all.
 22. **Model runs.** Every point is one bisection of items 4 to 8 with the supply table's deck, the load on the data output, `.temp` and tau_f set by the point. A point of the supply table or of the fall-time sweep is the same deck and comes from the cache. `results/model_training.csv` and `results/model_heldout.csv` hold the rows with the family, drive and design in front of the supply table's columns, VDD in volts to the millivolt. A point without a value is listed in `results/model_no_value.csv` with its set and reason and stands on `signoff/pending` as `siqra:model:CELL/ROLE/STRIKE/SUPPLY/TEMPC/LOADff/TAUps`.
 23. **Checks of the model tables.** `python -m siqra hashes` renders the deck of every row again and holds it to its hash; every point of the design must stand in the table of its set or in the list without a value, and in no other; net, loop, strike and design must equal the node search's and the design's; and a row whose deck is also a row of the supply table or the sweep must give the same Qcrit, bracket, delivered charge, extreme voltage and mark. `make model-sample` rebuilds the 100 points of dfxtp slave.q stored 1 and holds each row equal to the committed row with the same keys.
 
-The superposition model follows architecture sections 5.1 to 5.3, after eq. (1) of the SET-generation paper.
+The superposition model, items 24 to 28, follows eq. (1) of the SET-generation paper.
 
 24. **Forms.** For each family, node role and stored state (40 node states), Qcrit = Q_nominal plus a sum of terms, in two forms:
     - *One-parameter form* (`single`): one term a parameter, piecewise linear on that parameter's training values (drive 1, 2, 4; load 1, 5, 20, 50 fF; the nine supplies; -40, 25, 85, 125 C; tau_f 5, 10, 20, 35, 50 ps) and zero at its nominal value. edfxtp, whose family has one drive, has no drive term.
@@ -128,7 +128,7 @@ The split of the switched-capacitor ratio takes each switched-capacitor row with
 33. **Reports.** `python -m siqra split-reports` fails on a missing, duplicated or garbled row, on a split row without its switched-capacitor row or at another supply, on a switched-capacitor row at the three supplies that is neither split nor listed, on a factor that is not the quotient of its row's written charges within 0.1% (which catches two factors swapped, finding 6.3 of the review table), and on a product of the factors more than 0.5% from the ratio. `split_summary.csv` gives, for each supply and strike type, over the unmarked and the marked rows apart, the least, median and greatest of each factor and of the ratio, and how many rows each factor moves most (the factor whose logarithm is largest in size). `split_on_time.csv` gives the on-time at W_pass of the fastest listed switch of each injection and supply, beside the 10 ps to 40 ps of the switched-capacitor paper (section III) and the least on-time of the split's rows there. `split_ladder.csv` gives, for each supply, strike type and charge (Q_wave, Q_load), the rows whose ladder held again above the first upset, the least and median of that held charge over the row's figure, and the least and greatest count of rungs to the first upset; it fails on a held charge that is not above the figure and on a count that is not a whole number of two or more.
 34. **Checks.** `python -m siqra hashes` renders the deck of every split row again from its committed switched-capacitor row and sizing and holds it to its hash; every switched-capacitor row at the three supplies must stand in one of the two split files, with the net, upsetting width and charge of its switched-capacitor row. `make split-sample` rebuilds the 16 rows of dfxtp_1 at 1.80 V and 1.28 V and holds each equal to the committed one.
 
-Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (design review, finding P.2).
+Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (review table, finding P.2).
 
 ## 4. Results
 
@@ -269,7 +269,7 @@ The ratios fall into the groups of the following table, over all supplies (`resu
 
 | group | pairs | ratio | on-time (ps) | cause |
 |---|---|---|---|---|
-| NMOS injection, unmarked | 99 | 1.24 to 1.69 | 113 to 885 | the injection lasts far longer than the 5 ps source, and the restoring stage returns part of the charge meanwhile; the switch's drain and the on half-dummy add capacitance to the node (design review, finding 4.10) |
+| NMOS injection, unmarked | 99 | 1.24 to 1.69 | 113 to 885 | the injection lasts far longer than the 5 ps source, and the restoring stage returns part of the charge meanwhile; the switch's drain and the on half-dummy add capacitance to the node (review table, finding 4.10) |
 | NMOS injection, marked | 81 | 0.041 to 0.232 | 315 to 974 | the double-exponential source drives the node far below ground, while N2 cannot pull the node below C_SN's voltage, which starts at 0 V |
 | PMOS injection, unmarked | 100 | 1.49 to 5.93 | 125 to 904 | the least W_pass of the g5v0d10v5 chain is 107 ps, and the rule gives long on-times |
 | PMOS injection, marked | 80 | 0.20 to 7.36 | 139 to 747 | as above; below 1 only on dfrtp_4 master.q (stored 0), at every supply, where the double-exponential source needs 122 fC to 143 fC |
@@ -313,7 +313,7 @@ The ratio of the switched-capacitor Qcrit to the double-exponential Qcrit at 5 p
 
 At 50 ps every ratio lies between 1.12 and 2.98, so the switched-capacitor Qcrit stays above the double-exponential one on every node even at the longest strike. The longer strike closes most of the gap on the weak nodes: dfxtp_1 slave.q stored 1 at 1.80 V goes from 1.48 at 5 ps to 1.19 at 50 ps. The 30 node states with a matching fall time are exactly those whose ratio at 5 ps lies below 1, and every one of them is a strong-driver node whose 5 ps row is marked as driven beyond a rail; their double-exponential Qcrit falls steeply with tau_f and crosses the switched-capacitor Qcrit once, between 6.28 ps and 35.2 ps. The other 90 node states have none, each because the switched-capacitor Qcrit lies above the whole curve from 5 ps to 50 ps; none is crossed twice. A double-exponential strike therefore stands in for the switched-capacitor injection only on the strong-driver nodes, at the fall time that the file gives for each; on every other node the two methods differ by more than the fall time can explain over this range.
 
-Every matching fall time is checked by a second simulation, `tests/test_sweep_probe.py`: a bisection at the interpolated fall time must give the switched-capacitor Qcrit within the 10% of architecture section 4.4. In the run of that test on 2026-12-21 at e300413, the 30 bisections gave errors from -8.6% (dfrtp_4 master.q stored 0 at 1.80 V, 7.346 ps) to +5.9% (the same node at 1.56 V, 6.280 ps); 29 of the 30 are low, because the curves are convex between their bracketing points and the interpolation overestimates the fall time a little. For dfxtp_1 master.q stored 1 at 1.28 V, the bisection at 12.36 ps gives 25.67 fC against 27.30 fC (6.0% low), between 36.89 fC at 10 ps and 20.75 fC at 15 ps.
+Every matching fall time is checked by a second simulation, `tests/test_sweep_probe.py`: a bisection at the interpolated fall time must give the switched-capacitor Qcrit within 10%. In the run of that test on 2026-12-21 at e300413, the 30 bisections gave errors from -8.6% (dfrtp_4 master.q stored 0 at 1.80 V, 7.346 ps) to +5.9% (the same node at 1.56 V, 6.280 ps); 29 of the 30 are low, because the curves are convex between their bracketing points and the interpolation overestimates the fall time a little. For dfxtp_1 master.q stored 1 at 1.28 V, the bisection at 12.36 ps gives 25.67 fC against 27.30 fC (6.0% low), between 36.89 fC at 10 ps and 20.75 fC at 15 ps.
 
 The figures below are `qcrit_tau_f_dfxtp_1_1v28.png` and `ratio_tau_f_dlxtn_1_1v28.png` of `make sweep-reports` at a37e0e0, copied into `doc/figures/`. The dotted lines in the first are the switched-capacitor Qcrit of each node, and the crosses the matching fall times.
 
@@ -332,7 +332,7 @@ The two points without a value are given in the following table; each stands on 
 | dfrtp_1 master.q stored 1, 1.80 V, 85 C, 5 fF, 5 ps (one at a time) | the transient stopped at 0.100 ns of 2 ns at bisection step 4, 538.5 fC, which drives the node near -5 V |
 | dfrtp_1 master.q stored 1, 1.80 V, 125 C, 5 fF, 5 ps (one at a time and both pair grids on temperature) | the same, at 125 C |
 
-The same node gives 830.6 fC at the nominal point and 729.0 fC at 125 C and 1.28 V or 1.56 V, with the node near -4.5 V; it is a strong-driver node of the kind that architecture section 4.2 marks, whose rows are least trustworthy.
+The same node gives 830.6 fC at the nominal point and 729.0 fC at 125 C and 1.28 V or 1.56 V, with the node near -4.5 V; it is a strong-driver node of the kind that item 6 marks, whose rows are least trustworthy.
 
 The tables below give the Qcrit of the least-Qcrit node of each family (the node state of least Qcrit at the nominal point; stored state in brackets) against each parameter, through the nominal point. They were made by `make model-reports` from the committed tables (`results/model_one_at_a_time.csv` holds every node state); a value marked * was driven beyond a rail, and '-' is a drive that the kit lacks.
 
@@ -476,7 +476,7 @@ A ratio marked * belongs to a node state that the form misses. A model that give
 
 The misses fall into two groups.
 
-- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the pair form writes 10, with worst ratios from 0.133 to 0.955; the one-parameter form writes one. The misses of the pair form on the other 12 lie where drive, supply and fall time are all away from nominal: 24 of their 29 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps. Neither form has a term that couples drive with VDD or tau_f (design review, finding P.23). The one-parameter form misses 21 of the 22, and the worst point of all 22 lies below 1.45 V and above 25 ps, where VDD and tau_f interact (finding 4.8).
+- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the pair form writes 10, with worst ratios from 0.133 to 0.955; the one-parameter form writes one. The misses of the pair form on the other 12 lie where drive, supply and fall time are all away from nominal: 24 of their 29 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps. Neither form has a term that couples drive with VDD or tau_f (review table, finding P.23). The one-parameter form misses 21 of the 22, and the worst point of all 22 lies below 1.45 V and above 25 ps, where VDD and tau_f interact (finding 4.8).
 - *Node states marked beyond a rail.* Of the 18 node states whose nominal row is marked, the pair form writes one (edfxtp master.q stored 0) and the one-parameter form none. The ten marked NMOS-drain states miss both forms by up to 174.6 fC (dfxtp slave.qb stored 1, pair form), and 14 of the 80 fits give zero or less on their knot grid, all on those states (finding 4.11). Their double-exponential Qcrit falls by an order of magnitude from 5 ps to 20 ps, which no sum of these terms follows.
 
 So the model stands in for a direct run only on the node states of its files, within 5% over the whole box; for every other node state, `python -m siqra strike` measures the point directly.
@@ -592,7 +592,7 @@ The three faults of the double-exponential method are planted in copies of the p
 
 `[[rebuilt]]` holds `results/qcrit_de.csv`, `results/de_no_value.csv`, `results/worst_node_de.csv` and `results/least_qcrit_de.csv` equal to the rebuilt tables, `results/nodes.md` equal to the node report of all 16 cells that `make nodes` writes, and `results/model_one_at_a_time.csv` equal to the file that `make model-reports` makes again from the committed model tables. The miss counts of the faults come from `signoff run` in the same CI run.
 
-`signoff/sample.toml` (kind `models`, kit `sky130`, no Liberty) replays the switched-capacitor table at the sample's two corners, `tt_025C_1v80` and `tt_025C_1v28`, with one bench for each of dfxtp_1 and dlxtn_1. The bench `replay/replay_sc.py` imports nothing from `siqra` and builds its own injector decks from the row alone. For every row at the corner it runs the held width, which must hold, and the upsetting width, which must upset, each a deck and an ngspice run of its own, and in each the integral of C_SN's current from 1 ns before the first gate crossing to 1 ns after the last must lie within 1% of the charge written for it. It integrates with ngspice's trapezoidal `integ()`, because `meas ... integ` takes Simpson's rule on equal steps and read 1.16% low on the ringing current of C_SN (design review, finding P.11). The spec rows are given in the following table.
+`signoff/sample.toml` (kind `models`, kit `sky130`, no Liberty) replays the switched-capacitor table at the sample's two corners, `tt_025C_1v80` and `tt_025C_1v28`, with one bench for each of dfxtp_1 and dlxtn_1. The bench `replay/replay_sc.py` imports nothing from `siqra` and builds its own injector decks from the row alone. For every row at the corner it runs the held width, which must hold, and the upsetting width, which must upset, each a deck and an ngspice run of its own, and in each the integral of C_SN's current from 1 ns before the first gate crossing to 1 ns after the last must lie within 1% of the charge written for it. It integrates with ngspice's trapezoidal `integ()`, because `meas ... integ` takes Simpson's rule on equal steps and read 1.16% low on the ringing current of C_SN (review table, finding P.11). The spec rows are given in the following table.
 
 | row | figure | limit |
 |---|---|---|
@@ -628,7 +628,7 @@ The fault of the switched-capacitor method is given in the following table.
 
 `[[rebuilt]]` of `signoff/sweep.toml` holds `results/ratio_sweep.csv`, `results/matching_fall_time.csv` and `results/sweep_summary.csv` equal to the files that `make sweep-reports` makes again from the committed tables in the same CI run, and `make sweep-sample` rebuilds the 8 sweep points of dfxtp_1 at 20 ps and 1.28 V and holds each equal to the committed row. In the CI run at 5bfc50b (section 7.1), `signoff run signoff/sweep.toml` passed every spec row in 342 s, with 0 misses in the 720 rows.
 
-`signoff/model.toml` (kind `models`, kit `sky130`, no Liberty) plays the committed model files back at `tt_n35C_1v30` and `tt_120C_1v78`, the held-out corners of architecture section 7.1, with one bench for each of dfxtp_1, dfxtp_2 and dfxtp_4. The bench `replay/heldout.py` imports nothing from `siqra`. It takes the bench rows of the committed held-out table for its cell at the corner (six a corner, load and tau_f drawn with seed 3 off the training values), keeps those whose node state a model file writes, measures each afresh by the bisection of section 3, item 5 (0.05 fC to 1000 fC, 13 halvings, the upper end last), with every step a deck and an ngspice run of its own on signoff's header and netlist, and evaluates each form that writes the node by its own reading of the JSON file. A row or a run without a value stops the bench with exit 2. It prints `model_rows_FORM` and `model_worst_ratio_FORM`, the worst |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). The spec rows are given in the following table; a form has rows only where its committed file writes a node state of the dfxtp family, six points a corner for each.
+`signoff/model.toml` (kind `models`, kit `sky130`, no Liberty) plays the committed model files back at `tt_n35C_1v30` and `tt_120C_1v78`, the corners of the bench points (item 21), with one bench for each of dfxtp_1, dfxtp_2 and dfxtp_4. The bench `replay/heldout.py` imports nothing from `siqra`. It takes the bench rows of the committed held-out table for its cell at the corner (six a corner, load and tau_f drawn with seed 3 off the training values), keeps those whose node state a model file writes, measures each afresh by the bisection of section 3, item 5 (0.05 fC to 1000 fC, 13 halvings, the upper end last), with every step a deck and an ngspice run of its own on signoff's header and netlist, and evaluates each form that writes the node by its own reading of the JSON file. A row or a run without a value stops the bench with exit 2. It prints `model_rows_FORM` and `model_worst_ratio_FORM`, the worst |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). The spec rows are given in the following table; a form has rows only where its committed file writes a node state of the dfxtp family, six points a corner for each.
 
 | row | figure | limit |
 |---|---|---|
@@ -665,7 +665,7 @@ The repository's folders are given in the following table.
 
 ### 7.1 CI budget
 
-CI must end within the specification's 60 minutes on two cores, the smallest machine that CI may get (architecture section 7.3). The costs measured in the CI runs of 2026-12-22 at commits 5bfc50b, 987abb8 and a5462b4 (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run, nothing else heavy on the machine) are given in the following table, followed by an estimate for each configuration still to come from the costs of architecture section 6.3. All three runs passed, with SIGNOFF PASS on every configuration: 985 tests and five configurations at 5bfc50b, 1113 tests and six at 987abb8, which added the split, and 1136 tests and six at a5462b4, whose split runs the ladder of section 3, item 31.
+CI must end within the specification's 60 minutes on two cores, the smallest machine that CI may get. The costs measured in the CI runs of 2026-12-22 at commits 5bfc50b, 987abb8 and a5462b4 (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run, nothing else heavy on the machine) are given in the following table, followed by an estimate for each configuration still to come, from the replay and bisection costs of sections 7.3 and 7.4. All three runs passed, with SIGNOFF PASS on every configuration: 985 tests and five configurations at 5bfc50b, 1113 tests and six at 987abb8, which added the split, and 1136 tests and six at a5462b4, whose split runs the ladder of section 3, item 31.
 
 | part | run at 5bfc50b | run at 987abb8 | run at a5462b4 |
 |---|---|---|---|
@@ -692,7 +692,7 @@ CI must end within the specification's 60 minutes on two cores, the smallest mac
 | `signoff run signoff/split.toml` (at 987abb8, 583 replay runs: 102 captures and 408 ideal-source decks, and the runs again at doubled stops; at a5462b4, 120 rows) | - | 145 s | 154 s |
 | CI in all, measured | 2725 s (45.4 minutes) | 2351 s (39.2 minutes) | 2383 s (39.7 minutes) |
 | `qcrit-plain.toml` with the plain node search (estimate) | 3 minutes | 3 minutes | 3 minutes |
-| `set.toml` and `set_model.toml` on the rebuilt sample (estimate; architecture section 7.3 gives one estimate for the two) | 3 minutes | 3 minutes | 3 minutes |
+| `set.toml` and `set_model.toml` on the rebuilt sample (estimate, one for the two) | 3 minutes | 3 minutes | 3 minutes |
 
 The split's three parts took 210 s (3.5 minutes) at 987abb8, under the estimate of 6 to 9 minutes, and 339 s (5.7 minutes) at a5462b4, where the ladder runs 46 rungs and 8 halvings for each of Q_wave and Q_load: the split sample rose from 57 s to 180 s, and `split.toml` from 145 s to 154 s with 18 more rows. Every part of that run but the netlists (10 s and 11 s) was quicker than at 5bfc50b, so the machine was quieter than in either earlier run; the parts that the split did not change took 2141 s against 2725 s.
 
@@ -780,4 +780,4 @@ The make targets were run on 2026-12-21 at commit 8ece6ad, each on a clean clone
 | `make sweep` | 1093 s | run on 2026-12-21 at 1c52009 on a clean clone with an empty HOME and an empty cache, two cores and two workers; the 840 bisections, the pending check and the sweep reports; all five sweep files written equal the committed ones byte for byte |
 | `make model-runs` | 3772 s | run on 2026-12-21 at 296c021 on a clean clone with an empty HOME and an empty cache, two cores and two workers, after `make netlists` (48 s) and beside a CI run; all 2824 bisections, the pending check and the model reports; the four model files written equal the committed ones byte for byte |
 | `make study` | about 140 minutes | the sum of the seven rows above, each run as its own target and `make model-runs` from an empty cache; after the supply table and the sweep, `make model-runs` finds 584 of its decks in the cache |
-| `make sizing` | 4990 s (83 minutes, 9343 s of ngspice) | a clone of its own with an empty cache; all five sizing files written equal the committed ones byte for byte, so the trials do not depend on the worker count (design review, finding P.18) |
+| `make sizing` | 4990 s (83 minutes, 9343 s of ngspice) | a clone of its own with an empty cache; all five sizing files written equal the committed ones byte for byte, so the trials do not depend on the worker count (review table, finding P.18) |
