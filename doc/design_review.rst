@@ -1139,3 +1139,35 @@ split run with the ladder (S.5). That run is ``python -m siqra --workers 7 split
        not examined.
      - ``test_split_report.py::test_least_held_ratio_of_two_unequal_rows_in_both_orders``;
        ``results/split_ladder.csv`` of the split run.
+
+13. Job control
+===============
+
+The finding of the design reviews that bears on the dask route of the job pool is given in the
+following table, numbered as in the design review document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 6.4
+     - A dask scheduler runs a lost worker's job again on another worker and fails it only after
+       its limit of lost workers, and with no worker left it holds every job without end, so a
+       study sent to a cluster that goes down would never end and would report nothing.
+     - medium
+     - A job that exhausts the scheduler's limit comes back failed as "lost worker"; the
+       submitting process polls the scheduler's workers and fails every outstanding job with
+       "no dask worker" after ten successive polls six seconds apart that find none. Neither is
+       cached. A worker checks the deck's ngspice and model-hash lines against its own and
+       refuses a deck written for others; the refusal comes back failed and uncached.
+     - ``test_dask.py::test_cluster_whose_workers_are_all_closed_fails_the_jobs_after_its_polls``
+       (a real cluster scaled to no worker, the polls shortened),
+       ``::test_worker_with_another_kit_hash_refuses_and_nothing_is_cached`` (a worker whose
+       ``PDK_ROOT`` holds an edited library), ``::test_lost_worker_and_other_failures_are_named``
+       (the scheduler's ``KilledWorker`` mapped to "lost worker"; no worker is killed in a test)
+       and ``::test_cluster_of_two_workers_gives_the_local_pool_s_results_byte_for_byte``.

@@ -42,7 +42,7 @@ system() {
 
 python_environment() {
     [ -x .venv/bin/python ] || python3 -m venv .venv
-    .venv/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test]"
+    .venv/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test,cluster]"
 }
 
 case "$stage" in

@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (design, fit, hashes, inject, model, ngspice, operating, pending, query, ratios, report, sizing, split,
-               split_report, strike, study, summary, sweep)
+from . import (design, fit, hashes, inject, model, ngspice, operating, pending, pool, query, ratios, report, sizing,
+               split, split_report, strike, study, summary, sweep)
 from .cells import LIBRARY_CELLS, UnknownCellError, family_cells, library_cell, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -27,6 +27,8 @@ def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="python -m siqra", description="Qcrit of sky130_fd_sc_hd storage nodes")
     top.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT")
     top.add_argument("--workers", type=positive, default=2, help="ngspice runs at once (default 2)")
+    top.add_argument("--executor", default="local",
+                     help="'local' (the default pool) or dask://HOST:PORT, a running dask.distributed scheduler")
     commands = top.add_subparsers(dest="command", required=True)
 
     run = commands.add_parser("study", help="run a study scope and write its tables")
@@ -563,6 +565,7 @@ def command_qcrit(args, kit) -> int:
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
+        pool.use_executor(args.executor)
         kit = open_kit(args.kit)
         handler = {"study": command_study, "nodes": command_nodes, "strike": command_strike,
                    "pending": command_pending, "size": command_size, "inject": command_inject,
@@ -577,6 +580,6 @@ def main(argv=None) -> int:
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
             UnknownCellError, sweep.SweepError, model.ModelError, hashes.HashError,
             design.DesignError, split.SplitError, split_report.SplitReportError, operating.PointError,
-            query.QueryError, fit.FitError) as problem:
+            query.QueryError, fit.FitError, pool.ExecutorError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

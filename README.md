@@ -18,6 +18,7 @@ Each command installs ngspice and Magic with apt-get when they are missing, crea
 | Magic | extraction, run by `signoff extract` |
 | the sky130A kit under `$PDK_ROOT` | device models, layouts and the Liberty headers of the supply grid |
 | Python 3.11 or newer | the `siqra` package and the replay script |
+| dask.distributed (the package's `cluster` extra, which set-up installs) | the `--executor dask://HOST:PORT` route of the job pool and its tests |
 
 Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every part of the specification not built or not met yet.
 
@@ -60,6 +61,13 @@ The commands below run from the repository's root.
 | `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the split sample, the split reports, the node report of all 16 cells, the model sample with its fit, the model reports, the model files made again with the held-out gate, `signoff run` on the six configurations, the pending list |
 
 `--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about 140 minutes and `make sizing` about 83 minutes from an empty cache (section 7.5). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
+
+A study that outgrows one machine can send its jobs to a dask.distributed cluster with `--executor dask://HOST:PORT` before the command (for example `python -m siqra --executor dask://10.0.0.5:8786 sweep --scope full`); the default, `local`, is the pool above. The cluster is started apart from Siqra:
+
+    dask scheduler                                              # on one machine; it prints tcp://HOST:PORT
+    dask worker tcp://HOST:PORT --nthreads 1 --nworkers N       # on each machine, N runs at once
+
+Each worker machine needs ngspice of the same version, the sky130A kit at its own `$PDK_ROOT` with model files equal to the submitting machine's, and this package installed with its `cluster` extra (`pip install -e ".[cluster]"`). A job carries the deck text alone; the worker checks the deck's ngspice and model-hash lines against its own and refuses a deck written for others, runs it in a temporary folder of its own, and returns ngspice's output, which the submitting process parses and caches, so the cache needs no shared storage. A refused job, a job whose workers were all lost (after the scheduler's own retries, "lost worker"), and the outstanding jobs of a cluster that showed no worker at ten polls six seconds apart ("no dask worker") come back failed with their reason, are never cached, and run again on the next study run. The progress bar and the failure report are those of the local pool; the measured limits stay counts inside the decks, and the polls are the only limit in seconds.
 
 ## 3. Method
 
