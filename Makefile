@@ -22,10 +22,12 @@ SPLIT_WORKERS ?= $(shell echo $$(( $$(nproc) - 1 )))
 SPLIT_FILES   := split_sc.csv split_no_value.csv
 SPLIT_DERIVED := split_summary.csv split_on_time.csv split_ladder.csv
 SPLIT_REPORTS := build/reports/split
+PLAIN_FILES   := qcrit_de_plain.csv plain_no_value.csv
+PLAIN_REPORTS := build/reports/plain
 
 .PHONY: setup netlists study de-table sizing derive sc-table sc-reports hashes sc-sample sweep sweep-reports \
         sweep-sample nodes model-runs model-reports model-sample model model-check split split-reports \
-        split-sample test
+        split-sample plain plain-reports test
 
 # set-up
 setup:
@@ -117,6 +119,19 @@ split-sample: setup $(STAMP)
 	$(PYTHON) -m siqra --workers $(WORKERS) split --scope sample --results results --out build/split
 	$(PYTHON) -m siqra compare --table split --sample build/split/sample --results results
 	$(PYTHON) -m siqra pending --study results --method split
+
+# double-exponential Qcrit of the six cells on the kit's plain SPICE, committed in results/ with its ratio
+plain: setup $(STAMP)
+	$(PYTHON) -m siqra --workers $(SPLIT_WORKERS) plain --out build/plain
+	cp $(addprefix build/plain/,$(PLAIN_FILES)) results/
+	$(PYTHON) -m siqra pending --study results --method plain
+	$(MAKE) plain-reports
+	cp $(PLAIN_REPORTS)/ratio_plain_extracted.csv results/
+
+# plain over extracted Qcrit of every node, from the committed tables, without ngspice
+plain-reports: setup
+	$(PYTHON) -m siqra plain-reports --results results --out $(PLAIN_REPORTS)
+	$(PYTHON) -m siqra pending --study results --method plain
 
 # node search of every drive of the study families, into build/reports/nodes.md
 nodes: setup $(STAMP)

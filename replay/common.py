@@ -301,14 +301,25 @@ def strike_state(row: dict, netlist_kind: str) -> tuple[int, str]:
     return state, strike
 
 
+def netlist_net(name: str, cell: Cell) -> str | None:
+    """The net as the netlist writes it; the kit's plain SPICE ends internal nets with '#', the tables do not."""
+    for written in (name, name + "#"):
+        if name and written.lower() in cell.nets:
+            return written
+    return None
+
+
 def loop_nets(row: dict, cell: Cell) -> tuple[str, str]:
     net, partner = (row.get("net") or "").strip(), (row.get("partner_net") or "").strip()
+    found = []
     for column, name in (("net", net), ("partner_net", partner)):
-        if name.lower() not in cell.nets or name.upper() in SUPPLY_NETS:
+        written = netlist_net(name, cell)
+        if written is None or name.upper() in SUPPLY_NETS:
             raise RowError(f"{column} {name!r} is no signal net of {cell.name}")
+        found.append(written)
     if net.lower() == partner.lower():
         raise RowError(f"net and partner_net are both {net}")
-    return net, partner
+    return found[0], found[1]
 
 
 def hold_inputs(row: dict, cell: Cell, net: str, partner: str) -> tuple[tuple[tuple[str, int], ...], str]:

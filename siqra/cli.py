@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (design, fit, hashes, inject, model, ngspice, operating, pending, pool, query, ratios, report, sizing,
-               split, split_report, strike, study, summary, sweep)
+from . import (design, fit, hashes, inject, model, ngspice, operating, pending, plain, pool, query, ratios, report,
+               sizing, split, split_report, strike, study, summary, sweep)
 from .cells import LIBRARY_CELLS, UnknownCellError, family_cells, library_cell, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -139,6 +139,16 @@ def parser() -> argparse.ArgumentParser:
     one.add_argument("--tau-f", type=float, default=strike.TAU_F_PS, help="fall time in ps, 5 to 50")
     one.add_argument("--process", default="tt", help=f"one of {', '.join(operating.PROCESSES)}")
     one.add_argument("--out", type=Path, help="CSV file of --all; build/strike/ by default")
+
+    planar = commands.add_parser("plain", help="double-exponential Qcrit of the six cells on the kit's plain SPICE")
+    planar.add_argument("--out", type=Path, default=Path("build/plain"))
+
+    compared_plain = commands.add_parser("plain-reports", help="plain over extracted Qcrit of every node, without "
+                                                               "ngspice")
+    compared_plain.add_argument("--results", type=Path, default=Path("results"))
+    compared_plain.add_argument("--out", type=Path, default=Path("build/reports/plain"))
+    compared_plain.add_argument("--run", default="the committed results/qcrit_de_plain.csv",
+                                help="the run that made the plain table, for the plot title")
 
     asked = commands.add_parser("qcrit", help="both model forms at an operating point, without ngspice")
     asked.add_argument("--cell", required=True, help="a study family, such as dfxtp, or one of its cells")
@@ -299,6 +309,9 @@ def command_hashes(args, kit) -> int:
     loops = study.family_loops(kit, families, args.workers, Cache())
     try:
         checked = hashes.check(kit, loops, supplies, args.results, families)
+        if not args.cells:
+            plain_loops = plain.plain_loops(kit, args.workers, Cache())
+            checked.append(hashes.check_plain(kit, plain_loops, args.results))
     except hashes.HashError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
@@ -523,6 +536,22 @@ def command_strike(args, kit) -> int:
     return 1 if no_value else 0
 
 
+def command_plain(args, kit) -> int:
+    started = time.monotonic()
+    rows, no_value = plain.run_plain(kit, args.out, args.workers)
+    print(f"wrote {args.out / plain.TABLE_FILE}: {len(rows)} rows, {time.monotonic() - started:.0f} s on "
+          f"{args.workers} workers")
+    print(f"wrote {args.out / plain.NO_VALUE_FILE}: {len(no_value)} measurements without a value")
+    print_no_value(no_value)
+    return 0
+
+
+def command_plain_reports(args, kit) -> int:
+    for path in plain.write_reports(args.results, args.out, args.run):
+        print(f"wrote {path}")
+    return 0
+
+
 def command_qcrit(args, kit) -> int:
     point = operating.operating_point(kit, args.cell, args.drive, args.vdd, args.temp, args.load, args.tau_f)
     found = query.answers(query.read_forms(args.results), point, args.role, args.state)
@@ -574,12 +603,13 @@ def main(argv=None) -> int:
                    "split-reports": command_split_reports,
                    "sweep-reports": command_sweep_reports, "model-runs": command_model_runs,
                    "model-reports": command_model_reports, "model": command_model,
-                   "model-gate": command_model_gate, "qcrit": command_qcrit}[args.command]
+                   "model-gate": command_model_gate, "qcrit": command_qcrit, "plain": command_plain,
+                   "plain-reports": command_plain_reports}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
             UnknownCellError, sweep.SweepError, model.ModelError, hashes.HashError,
             design.DesignError, split.SplitError, split_report.SplitReportError, operating.PointError,
-            query.QueryError, fit.FitError, pool.ExecutorError) as problem:
+            query.QueryError, fit.FitError, pool.ExecutorError, plain.PlainError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

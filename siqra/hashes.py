@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import inject, model, ngspice, sizing, split, strike, study, sweep
+from . import inject, model, ngspice, plain, sizing, split, strike, study, sweep
 from .cells import PREFIX, STUDY_CELLS
 from .inject import Switch
 from .kit import Kit
@@ -19,9 +19,11 @@ NO_VALUE_KEYS = ["cell", "role", "state", "vdd_v", "reason"]
 SWEEP_KEYS    = ["cell", "role", "net", "state", "strike", "vdd_v", "tau_f_ps", "deck_sha"]
 POINT_KEYS    = ["cell", "role", "state", "strike", "vdd_v", "tau_f_ps"]
 SPLIT_KEYS    = ["cell", "role", "net", "state", "strike", "vdd_v", "w_upset_ps", "q_upset_fc", "deck_sha"]
+PLAIN_KEYS    = ["cell", "role", "net", "state", "strike", "netlist", "vdd_v", "deck_sha"]
 HASHED_TABLES = ("injector_pass.csv", "sc_sizing.csv", "sc_unserved.csv", "qcrit_sc.csv", "sc_no_value.csv",
                  "qcrit_de.csv", "de_no_value.csv", "qcrit_sweep.csv", "sweep_no_value.csv", "model_training.csv",
-                 "model_heldout.csv", "model_no_value.csv", "split_sc.csv", "split_no_value.csv")
+                 "model_heldout.csv", "model_no_value.csv", "split_sc.csv", "split_no_value.csv",
+                 plain.TABLE_FILE, plain.NO_VALUE_FILE)
 
 
 class HashError(RuntimeError):
@@ -380,6 +382,31 @@ def check_split(kit: Kit, loops: dict, folder: Path) -> Checked:
                 raise HashError(f"{where}: {column} {row[column]!r} of {one.item.label} differs from qcrit_sc.csv")
         deck = split.split_job(kit, one.item, one.size, one.sc).deck
         _compare(where, f"split of {one.item.label}", row["deck_sha"], deck)
+    return Checked(path.name, len(rows), len(no_value))
+
+
+def check_plain(kit: Kit, loops: dict, folder: Path) -> Checked:
+    """Every row of the plain table rendered again from the plain netlists' node search; every node, state and
+    supply of the plain scope stands in the table or among the rows without a value."""
+    planned = {(spec.name, one.node.role, one.state, f"{at.vdd:.2f}"): (one, job)
+               for spec, one, at, job in study.strike_jobs(kit, loops, plain.SUPPLIES)}
+    path     = folder / plain.TABLE_FILE
+    rows     = _rows_by_key(_read(path, PLAIN_KEYS), planned, path.name)
+    no_value = _rows_by_key(_read(folder / plain.NO_VALUE_FILE, NO_VALUE_KEYS), planned, plain.NO_VALUE_FILE)
+    both = sorted(set(rows) & set(no_value))
+    if both:
+        raise HashError(f"{no_value[both[0]][0]}: {'/'.join(map(str, both[0]))} has a row in {path.name} too")
+    missing = sorted(set(planned) - set(rows) - set(no_value))
+    if missing:
+        raise HashError(f"{'/'.join(map(str, missing[0]))}: a node of the plain scope has no row in {path.name} "
+                        f"or {plain.NO_VALUE_FILE}")
+    for key, (where, row) in rows.items():
+        one, job = planned[key]
+        if (row["netlist"] or "").strip() != "plain":
+            raise HashError(f"{where}: netlist {row['netlist']!r} in the plain table")
+        if (row["net"] or "").strip() != one.node.net:
+            raise HashError(f"{where}: net {row['net']!r} of {job.label} is {one.node.net} in the node search")
+        _compare(where, f"plain bisection of {job.label}", row["deck_sha"], job.deck)
     return Checked(path.name, len(rows), len(no_value))
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 from .cells import SUPPLIES
 
 EXTRACTED = Path("build/extracted")
+PLAIN     = Path("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
 class NetlistError(RuntimeError):
@@ -96,6 +97,28 @@ def read_extracted(cell: str, folder: Path = EXTRACTED) -> Netlist:
     if not path.is_file():
         raise NetlistError(f"{cell}: no extracted netlist at {path}; run 'make netlists'")
     return parse_subckt(path.read_text(), cell, "extracted")
+
+
+def read_plain(kit_root: Path, cell: str) -> Netlist:
+    """The cell's subcircuit in the kit's plain SPICE, its internal nets written without their '#'."""
+    path = kit_root / PLAIN
+    if not path.is_file():
+        raise NetlistError(f"{cell}: no plain SPICE of the kit at {path}")
+    block, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        if inside:
+            block.append(line)
+            if words[:1] == [".ends"]:
+                break
+    if not block:
+        raise NetlistError(f"{cell}: no .subckt {cell} in {path}")
+
+    # The kit ends internal net names with '#'; the tables and decks write
+    # them without it, as the extracted netlists do.
+    return parse_subckt("\n".join(block).replace("#", "") + "\n", cell, "plain")
 
 
 def subckt_text(netlist: Netlist) -> str:

@@ -71,7 +71,7 @@ def supply_text(vdd_v: str, digits: int = 2) -> str:
     return f"{float(vdd_v):.{digits}f}".replace(".", "v")
 
 
-METHODS = ("de", "sc", "sweep", "model", "split")
+METHODS = ("de", "sc", "sweep", "model", "split", "plain")
 
 # The sweep's points carry a fall time as a fifth field of the key; the model's points carry
 # temperature, load and fall time, with the supply to the millivolt, since held-out points lie off the grid.
@@ -80,8 +80,9 @@ MODEL_COLUMNS = ["family", "cell", "drive", "role", "net", "state", "strike", "s
                  "temp_c", "tau_f_ps", "reason"]
 
 TABLES     = {"de": ("qcrit_de.csv",), "sc": ("qcrit_sc.csv",), "sweep": ("qcrit_sweep.csv",),
-              "model": ("model_training.csv", "model_heldout.csv"), "split": ("split_sc.csv",)}
-KEY_FIELDS = {"de": 4, "sc": 4, "sweep": 5, "model": 7, "split": 4}
+              "model": ("model_training.csv", "model_heldout.csv"), "split": ("split_sc.csv",),
+              "plain": ("qcrit_de_plain.csv",)}
+KEY_FIELDS = {"de": 4, "sc": 4, "sweep": 5, "model": 7, "split": 4, "plain": 4}
 
 
 def no_value_columns(method: str = "de") -> list[str]:

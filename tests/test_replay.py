@@ -648,3 +648,39 @@ def test_qcrit_twenty_percent_high_is_a_miss(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"de_rows": 1, "de_misses": 1}
     assert "upset at 0.98 x Qcrit" in result.stderr
+
+
+def plain_environment(tmp_path):
+    """The kit's plain subcircuit of dfxtp_1 as signoff gives it without parasitics, nets ending in '#'."""
+    pdk = Path(os.environ.get("PDK_ROOT", ""))
+    library = pdk / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    spice = pdk / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if shutil.which("ngspice") is None or not library.is_file() or not spice.is_file():
+        pytest.fail("ngspice or the sky130A models and plain SPICE under $PDK_ROOT are missing")
+    lines, inside = [], False
+    for line in spice.read_text().splitlines():
+        inside = inside or line.startswith(f".subckt {CELL} ")
+        if inside:
+            lines.append(line)
+            if line.startswith(".ends"):
+                break
+    assert any("a_891_413#" in line for line in lines)
+    header = f'.lib "{library}" tt\n.temp 25\n.param vdd=1.8\n'
+    return signoff_environment(tmp_path, header, "\n".join(lines) + "\n")
+
+
+def test_table_net_resolves_to_the_kit_s_net_with_its_hash():
+    cell = common.read_cell(".subckt c A Q VGND VNB VPB VPWR\nX0 Q a_1# VGND VNB n w=1 l=1\n"
+                            "X1 a_1# A a_2# VNB n w=1 l=1\n.ends\n", "c")
+    assert common.netlist_net("a_1", cell) == "a_1#"
+    assert common.netlist_net("Q", cell) == "Q"
+    assert common.netlist_net("a_3", cell) is None and common.netlist_net("", cell) is None
+
+
+@pytest.mark.ngspice
+def test_real_plain_row_replays_clean_on_the_kit_s_plain_spice(tmp_path):
+    """dfxtp_1 slave.q (stored 1) at 1.80 V of results/qcrit_de_plain.csv, as `make plain` wrote it,
+    copied unchanged into tests/cases/replay_plain_dfxtp_1.csv."""
+    result = run_script(plain_environment(tmp_path), CASES / "replay_plain_dfxtp_1.csv", kind="plain")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"de_rows": 1, "de_misses": 0}, result.stderr

@@ -79,13 +79,13 @@ def sweep_partition(configs: list[Path], root: Path = ROOT) -> list[str]:
 
 
 def project_copy(tmp_path: Path) -> Path:
-    """The configurations and the two tables in a folder of their own, to be changed by a test."""
+    """The configurations and the committed tables in a folder of their own, to be changed by a test."""
     for folder in ("signoff", "results"):
         (tmp_path / folder).mkdir()
     for config in SIGNOFF.glob("*.toml"):
         shutil.copy(config, tmp_path / "signoff" / config.name)
-    for table in (SWEEP, SUPPLY):
-        shutil.copy(ROOT / table, tmp_path / table)
+    for table in (ROOT / "results").glob("*.csv"):
+        shutil.copy(table, tmp_path / "results" / table.name)
     return tmp_path
 
 
