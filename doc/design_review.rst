@@ -1171,3 +1171,40 @@ following table, numbered as in the design review document.
        ``PDK_ROOT`` holds an edited library), ``::test_lost_worker_and_other_failures_are_named``
        (the scheduler's ``KilledWorker`` mapped to "lost worker"; no worker is killed in a test)
        and ``::test_cluster_of_two_workers_gives_the_local_pool_s_results_byte_for_byte``.
+
+14. Plain netlist
+=================
+
+The part of finding 6.3 that bears on the plain-netlist table is given in the following table,
+numbered as in the design review document, followed by the finding of the plain run (N.1). That
+run is ``make plain`` of 2026-12-22 (``python -m siqra --workers 6 plain``), 119 of 120
+measurements in 76 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 6.3
+     - The plain-to-extracted ratio had no check, so a quotient taken the wrong way round (about
+       1.5 instead of about 0.67) would pass every check.
+     - medium
+     - A test recomputes the ratio of one node from the two committed tables; the report fails on
+       a plain row without its extracted row, an extracted row neither in the plain table nor
+       listed, a row of the other netlist kind and a Qcrit that is not positive.
+     - ``test_plain.py::test_ratio_at_one_node_is_plain_over_extracted_from_the_two_tables``
+       (dfxtp_1 slave.q stored 1 at 1.80 V, 4.777 fC over 7.101 fC), and the failing cases of
+       ``test_plain.py``.
+   * - N.1
+     - The plain bisection of edfxtp_1 slave.q (stored 1, 1.80 V) stopped with "transient
+       stopped at 1.00224E-10 s of 2E-09 s" at its 290 fC halving; the extracted row needs
+       261.2 fC with the node driven to -8.7 V.
+     - low
+     - None to the method: a transient that stops is an error, never a verdict. The measurement
+       stands on ``signoff/pending`` as ``siqra:plain:edfxtp_1/slave.q/nmos/1v80``, and the row
+       floor of edfxtp_1 at 1.80 V in ``signoff/qcrit-plain.toml`` leaves it out by name.
+     - ``test_plain.py::test_plain_rows_without_a_value_stand_on_the_pending_list``.

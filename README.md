@@ -13,7 +13,7 @@ Each command installs ngspice and Magic with apt-get when they are missing, crea
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run` on `signoff/qcrit.toml`, `signoff/sample.toml`, `signoff/sc.toml`, `signoff/sweep.toml`, `signoff/model.toml` and `signoff/split.toml` plays every written row and model file back |
+| `signoff` | the project's sign-off command; `signoff extract` writes the netlists, and `signoff run` on `signoff/qcrit.toml`, `signoff/sample.toml`, `signoff/sc.toml`, `signoff/sweep.toml`, `signoff/model.toml`, `signoff/split.toml` and `signoff/qcrit-plain.toml` plays every written row and model file back |
 | ngspice | every measurement and every replay |
 | Magic | extraction, run by `signoff extract` |
 | the sky130A kit under `$PDK_ROOT` | device models, layouts and the Liberty headers of the supply grid |
@@ -42,6 +42,8 @@ The commands below run from the repository's root.
 | `make split` | the split of every switched-capacitor row with a value at 1.80, 1.56 and 1.28 V (120 rows) into `build/split/full/` on as many workers as the machine has cores less one (`SPLIT_WORKERS`), copied into `results/` with the pending check of the rows without factors, then `make split-reports`, whose two tables are copied into `results/` |
 | `make split-reports` | from the committed split, switched-capacitor, W_pass and matching-fall-time tables, without ngspice, into `build/reports/split/`: `split_summary.csv`, `split_on_time.csv`, `split_ladder.csv`, `split_factors_nmos.png`, `split_factors_pmos.png` and `split_matching.png` |
 | `make split-sample` | the split of dfxtp_1 at 1.80 V and 1.28 V (16 rows) into `build/split/sample/`, each held equal to the committed split row or row without factors with the same keys (`python -m siqra compare --table split`) |
+| `make plain` | the double-exponential Qcrit of the six cells on the kit's plain SPICE at 1.80, 1.56 and 1.28 V (120 measurements, section 4.13) into `build/plain/` on as many workers as the machine has cores less one, copied into `results/` with its pending check and ratio report |
+| `make plain-reports` | from the committed plain and extracted tables, without ngspice, into `build/reports/plain/`: `ratio_plain_extracted.csv` and `ratio_plain_extracted.png`, then the pending check of the plain rows without a value |
 | `make nodes` | the node search of all 16 cells, with each drive variant's roles matched to its family's study cell, into `build/reports/nodes.md` |
 | `make model-runs` | the training and held-out runs of the model (2824 bisections) into `build/model/full/`, copied into `results/` with the pending check of the points without a value, then `make model-reports`, whose `model_one_at_a_time.csv` is copied into `results/`, and `make model` |
 | `make model-reports` | from the committed model tables, without ngspice, into `build/reports/model/`: `model_one_at_a_time.csv`, the tables of section 4.9 (`one_at_a_time.md`) and one `qcrit_temp_load_FAMILY.png` a family |
@@ -58,7 +60,7 @@ The commands below run from the repository's root.
 | `.venv/bin/python -m siqra model-gate` | every entry of the committed model files at every held-out row of its node, without ngspice; fails naming the node when a point lies past the limit |
 | `make test` | the tests, on two pytest-xdist processes (section 7.2) |
 | `.venv/bin/python scripts/replay_cost.py` | times one replay deck of each configuration's last signoff run whole and without its analyses (section 7.3) |
-| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the split sample, the split reports, the node report of all 16 cells, the model sample with its fit, the model reports, the model files made again with the held-out gate, `signoff run` on the six configurations, the pending list |
+| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the split sample, the split reports, the plain-netlist reports, the node report of all 16 cells, the model sample with its fit, the model reports, the model files made again with the held-out gate, `signoff run` on the seven configurations, the pending list |
 
 `--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about 140 minutes and `make sizing` about 83 minutes from an empty cache (section 7.5). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
@@ -135,6 +137,12 @@ The split of the switched-capacitor ratio takes each switched-capacitor row with
 32. **Factors.** The shape factor is Q_wave over the double-exponential Qcrit of the row, the load factor Q_load over Q_wave, and the switching factor the switched-capacitor Qcrit over Q_load, each from the charges as written to four digits; their product is the ratio of item 14. `results/split_sc.csv` holds each row's keys, injector, upsetting width and capture's on-time, the row's charge, the start of the kept window and the captured charge, the waveform's points and returned share, Q_wave and Q_load with their bracket ends, the rungs run to the first upset, the least held charge above the first upset (`none` where every rung above it upset) and the struck node's extreme voltage, the two Qcrit with the double-exponential row's mark, the three factors, the ratio and the deck hash. A row whose capture or ladder fails is written to `results/split_no_value.csv` with its reason and stands on `signoff/pending` as `siqra:split:CELL/ROLE/STRIKE/SUPPLY`.
 33. **Reports.** `python -m siqra split-reports` fails on a missing, duplicated or garbled row, on a split row without its switched-capacitor row or at another supply, on a switched-capacitor row at the three supplies that is neither split nor listed, on a factor that is not the quotient of its row's written charges within 0.1% (which catches two factors swapped, finding 6.3 of the review table), and on a product of the factors more than 0.5% from the ratio. `split_summary.csv` gives, for each supply and strike type, over the unmarked and the marked rows apart, the least, median and greatest of each factor and of the ratio, and how many rows each factor moves most (the factor whose logarithm is largest in size). `split_on_time.csv` gives the on-time at W_pass of the fastest listed switch of each injection and supply, beside the 10 ps to 40 ps of the switched-capacitor paper (section III) and the least on-time of the split's rows there. `split_ladder.csv` gives, for each supply, strike type and charge (Q_wave, Q_load), the rows whose ladder held again above the first upset, the least and median of that held charge over the row's figure, and the least and greatest count of rungs to the first upset; it fails on a held charge that is not above the figure and on a count that is not a whole number of two or more.
 34. **Checks.** `python -m siqra hashes` renders the deck of every split row again from its committed switched-capacitor row and sizing and holds it to its hash; every switched-capacitor row at the three supplies must stand in one of the two split files, with the net, upsetting width and charge of its switched-capacitor row. `make split-sample` rebuilds the 16 rows of dfxtp_1 at 1.80 V and 1.28 V and holds each equal to the committed one.
+
+The plain-netlist table measures how far the kit's plain SPICE, which has no diffusion areas and no wire capacitance, moves each node's double-exponential Qcrit.
+
+35. **Plain netlist.** Each of the six study cells is read from the kit's `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, whose internal nets end in `#`; the decks and the table write them without it, as the extracted netlists do. The plain cells get a node search of their own, and every role must match the extracted cell's role by loop name and level, never by net name; a role that matches no net, or two, stops the run with the cell's name.
+36. **Plain table.** The bisection of items 4 to 8 on every node and state at 1.80, 1.56 and 1.28 V (120 measurements) into `results/qcrit_de_plain.csv`, with the supply table's columns, `netlist` = `plain` and the deck hash. A measurement without a value is listed in `results/plain_no_value.csv` and stands on `signoff/pending` as `siqra:plain:CELL/ROLE/STRIKE/SUPPLY`. `python -m siqra hashes` renders every plain deck again from the plain node search.
+37. **Ratio.** `python -m siqra plain-reports` writes `ratio_plain_extracted.csv`: the plain over the extracted Qcrit of every node, state and supply that both tables hold, with both nets and both marks, and `ratio_plain_extracted.png`. A plain row without its extracted row, an extracted row at the three supplies that is neither in the plain table nor listed, a row of another netlist kind and a Qcrit that is not a positive number fail the report.
 
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (review table, finding P.2).
 
@@ -580,6 +588,27 @@ One worked case of each command is given in the following table; both ran on 202
 
 The model answers only for the node states of its files; for dfxtp slave.q, the sample node, both forms miss, so `strike` is the answer there.
 
+### 4.13 Plain netlist against extracted
+
+The plain table, `results/qcrit_de_plain.csv`, was made on 2026-12-22 by `make plain` (`python -m siqra --workers 6 plain`) with the code of 2011ebe, in 76 s on 6 workers: 119 of the 120 measurements have a value. The ratio of the plain to the extracted Qcrit, from `results/ratio_plain_extracted.csv` made by `make plain-reports` from the committed tables, is given in the following table as its least, median and greatest over the rows whose double-exponential strike kept the node within 0.6 V of the rails on both netlists, and over the rest.
+
+| VDD (V) | strike | unmarked rows | ratio, unmarked | rows beyond a rail | ratio, beyond a rail |
+|---|---|---|---|---|---|
+| 1.80 | nmos | 11 | 0.6026, 0.6549, 0.7213 | 8 | 0.1769, 0.7954, 0.8485 |
+| 1.56 | nmos | 11 | 0.5939, 0.6447, 0.7205 | 9 | 0.1861, 0.8161, 0.8471 |
+| 1.28 | nmos | 11 | 0.5672, 0.6257, 0.7161 | 9 | 0.2521, 0.7037, 0.8234 |
+| 1.80 | pmos | 10 | 0.6439, 0.6788, 0.7482 | 10 | 0.2730, 0.6871, 1.368 |
+| 1.56 | pmos | 10 | 0.6348, 0.6679, 0.7417 | 10 | 0.2855, 0.684, 0.9551 |
+| 1.28 | pmos | 11 | 0.5592, 0.6486, 0.7287 | 9 | 0.3810, 0.6631, 0.7171 |
+
+For a user who simulates the cells from the kit's plain SPICE without extraction, the plain figure is about two thirds of the extracted one on every node that stays within the rails: 0.56 to 0.75, falling slightly with the supply. The missing drain and wire capacitance is what the strike has to charge, so a plain simulation understates the charge that flips a node by a quarter to nearly a half, and the extracted table is the one to trust. On dfxtp_1 slave.q (stored 1) at 1.80 V the plain netlist gives 4.777 fC against 7.101 fC. The strong-driver nodes that a 5 ps strike drives far beyond a rail (item 6) spread from 0.18 to 1.37 and carry the caveat of item 6 on both netlists.
+
+The one measurement without a value is edfxtp_1 slave.q (stored 1) at 1.80 V: the bisection's halving at 290 fC stops ngspice ("transient stopped") on the plain netlist, where the extracted row needs 261.2 fC with the node driven to -8.7 V; its plain rows at 1.56 V and 1.28 V have values. It stands on `signoff/pending`.
+
+![Plain over extracted Qcrit of every node](doc/figures/ratio_plain_extracted.png)
+
+The figure above is `ratio_plain_extracted.png` of `make plain-reports` from the committed tables at 2011ebe, copied into `doc/figures/`.
+
 ## 5. Sign-off
 
 `signoff/qcrit.toml` (kind `models`, kit `sky130`, no Liberty) replays the whole table at the nine corners `tt_025C_1v80` to `tt_025C_1v28` on signoff's own extraction, with one bench a cell, because signoff's netlist holds only the bench's cell. The bench `replay/replay.py` imports nothing from `siqra`; for every row at the corner it runs one strike at 0.98 Qcrit, which must hold, and one at 1.02 Qcrit, which must upset, each a deck and an ngspice run of its own, with its delivered charge within 0.5%. The spec rows are given in the following table.
@@ -654,6 +683,16 @@ The pair form writes one node state of the dfxtp family, master.qb stored 1, so 
 
 `[[rebuilt]]` holds `results/split_summary.csv`, `results/split_on_time.csv` and `results/split_ladder.csv` equal to the files that `make split-reports` makes again from the committed tables in the same CI run, and `make split-sample` rebuilds the 16 rows of dfxtp_1 at 1.80 V and 1.28 V and holds each equal to the committed one. In the CI run at 987abb8 (section 7.1), `signoff run signoff/split.toml` passed every spec row in 145 s, with 0 misses in the 102 rows.
 
+`signoff/qcrit-plain.toml` (kind `models`, kit `sky130`, no Liberty and no `parasitics` key, so signoff gives each bench the kit's plain SPICE of its cell) replays the plain table at `tt_025C_1v80`, `tt_025C_1v56` and `tt_025C_1v28` with `replay/replay.py --netlist-kind plain`, one bench a cell; the bench finds a table's net in the kit's netlist with or without its trailing `#`, and counts a row of another netlist kind as a miss. The spec rows are given in the following table.
+
+| row | figure | limit |
+|---|---|---|
+| plain_misses_CELL, for each of the six cells | replay_plain_CELL.de_misses | at most 0 |
+| plain_rows_CELL, for each cell but edfxtp_1 | replay_plain_CELL.de_rows | at least the cell's rows at each corner: 8, or 4 for dlxtn_1 and dlclkp_1 |
+| plain_rows_edfxtp_1_1v80 and plain_rows_edfxtp_1 | replay_plain_edfxtp_1.de_rows | at least 7 at 1.80 V, less the listed slave.q (stored 1), and 8 at 1.56 V and 1.28 V |
+
+`[[rebuilt]]` holds `results/ratio_plain_extracted.csv` equal to the file that `make plain-reports` makes again from the committed tables in the same CI run.
+
 ## 6. Layout
 
 The repository's folders are given in the following table.
@@ -663,10 +702,10 @@ The repository's folders are given in the following table.
 | `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), fit (both forms of the model, their judgement and files), split (the split deck, its reading and table), split_report (its summary, on-time table and plots), hashes, pool, ngspice, pending, report, cli |
 | `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, split, and their shared parts |
 | `replay/` | the replay benches of the two methods and of the split, the held-out bench of the model files, and their shared parts |
-| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml`, `split.toml` and `pending` |
+| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml`, `split.toml`, `qcrit-plain.toml` and `pending` |
 | `scripts/` | `setup.sh`, and `replay_cost.py`, which splits a replay deck's time (section 7.3) |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the two model files and their miss lists, the split with its rows without factors, summary and on-time table; `results/ci/` the ratios of the CI sample |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the two model files and their miss lists, the split with its rows without factors, summary, on-time and ladder tables, the plain-netlist table with its rows without a value and its ratio to the extracted table; `results/ci/` the ratios of the CI sample |
 | `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.11 in `figures/` |
 
 ## 7. Costs
