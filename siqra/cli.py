@@ -23,6 +23,18 @@ def positive(text: str) -> int:
     return value
 
 
+def point_options(command) -> None:
+    """The cell, node and operating point of the strike and qcrit commands."""
+    command.add_argument("--cell", required=True, help="a study family, such as dfxtp, or one of its cells")
+    command.add_argument("--drive", type=int, help="the family's drive; the study cell's by default")
+    command.add_argument("--role", help="node role, such as slave.q")
+    command.add_argument("--state", type=int, choices=(0, 1), help="the node's stored level")
+    command.add_argument("--vdd", type=float, default=1.80, help="volts, within the kit's supply grid's range")
+    command.add_argument("--temp", type=float, default=25.0, help="degrees C, -40 to 125")
+    command.add_argument("--load", type=float, default=strike.LOAD_FF, help="fF on the data output, 1 to 50")
+    command.add_argument("--tau-f", type=float, default=strike.TAU_F_PS, help="fall time in ps, 5 to 50")
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="python -m siqra", description="Qcrit of sky130_fd_sc_hd storage nodes")
     top.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT")
@@ -128,15 +140,8 @@ def parser() -> argparse.ArgumentParser:
                        help="folder of the model files and the held-out table")
 
     one = commands.add_parser("strike", help="double-exponential Qcrit at an operating point")
-    one.add_argument("--cell", required=True, help="a study family, such as dfxtp, or one of its cells")
-    one.add_argument("--drive", type=int, help="the family's drive; the study cell's by default")
-    one.add_argument("--role", help="node role, such as slave.q")
-    one.add_argument("--state", type=int, choices=(0, 1), help="the node's stored level")
+    point_options(one)
     one.add_argument("--all", action="store_true", help="every node and state of the cell, into --out")
-    one.add_argument("--vdd", type=float, default=1.80, help="volts, within the kit's supply grid's range")
-    one.add_argument("--temp", type=float, default=25.0, help="degrees C, -40 to 125")
-    one.add_argument("--load", type=float, default=strike.LOAD_FF, help="fF on the data output, 1 to 50")
-    one.add_argument("--tau-f", type=float, default=strike.TAU_F_PS, help="fall time in ps, 5 to 50")
     one.add_argument("--process", default="tt", help=f"one of {', '.join(operating.PROCESSES)}")
     one.add_argument("--out", type=Path, help="CSV file of --all; build/strike/ by default")
 
@@ -151,14 +156,7 @@ def parser() -> argparse.ArgumentParser:
                                 help="the run that made the plain table, for the plot title")
 
     asked = commands.add_parser("qcrit", help="both model forms at an operating point, without ngspice")
-    asked.add_argument("--cell", required=True, help="a study family, such as dfxtp, or one of its cells")
-    asked.add_argument("--drive", type=int, help="the family's drive; the study cell's by default")
-    asked.add_argument("--role", help="node role, such as slave.q; every node when left out")
-    asked.add_argument("--state", type=int, choices=(0, 1), help="the node's stored level; both when left out")
-    asked.add_argument("--vdd", type=float, default=1.80, help="volts, 1.28 to 1.80")
-    asked.add_argument("--temp", type=float, default=25.0, help="degrees C, -40 to 125")
-    asked.add_argument("--load", type=float, default=strike.LOAD_FF, help="fF on the data output, 1 to 50")
-    asked.add_argument("--tau-f", type=float, default=strike.TAU_F_PS, help="fall time in ps, 5 to 50")
+    point_options(asked)
     asked.add_argument("--results", type=Path, default=Path("results"), help="folder of the model files")
     asked.add_argument("--check", action="store_true", help="a direct bisection at the point beside each value")
     return top

@@ -356,6 +356,16 @@ def check_model(kit: Kit, loops: dict, supplies, folder: Path, families) -> list
             for kind, rows in tables.items()]
 
 
+def _partition(planned: dict, rows: dict, no_value: dict, table: str, listed: str, name) -> None:
+    """Each planned key stands in exactly one of the table and its list without a value."""
+    both = sorted(set(rows) & set(no_value))
+    if both:
+        raise HashError(f"{no_value[both[0]][0]}: {'/'.join(map(str, both[0]))} has a row in {table} too")
+    missing = sorted(set(planned) - set(rows) - set(no_value))
+    if missing:
+        raise HashError(f"{name(missing[0])} has no row in {table} or {listed}")
+
+
 def check_split(kit: Kit, loops: dict, folder: Path) -> Checked:
     """Every split row's deck rendered again from its committed switched-capacitor row; each such row at the
     split's supplies is split or listed without factors."""
@@ -368,13 +378,8 @@ def check_split(kit: Kit, loops: dict, folder: Path) -> Checked:
                             unknown="no switched-capacitor row with a value at the split's supplies")
     no_value = _rows_by_key(_read(folder / split.NO_VALUE_FILE, NO_VALUE_KEYS), planned, split.NO_VALUE_FILE,
                             unknown="no switched-capacitor row with a value at the split's supplies")
-    both = sorted(set(rows) & set(no_value))
-    if both:
-        raise HashError(f"{no_value[both[0]][0]}: {'/'.join(map(str, both[0]))} has a row in {path.name} too")
-    missing = sorted(set(planned) - set(rows) - set(no_value))
-    if missing:
-        raise HashError(f"{planned[missing[0]].item.label}: a switched-capacitor row at the split's supplies has "
-                        f"no row in {path.name} or {split.NO_VALUE_FILE}")
+    _partition(planned, rows, no_value, path.name, split.NO_VALUE_FILE,
+               lambda key: f"{planned[key].item.label}: a switched-capacitor row at the split's supplies")
     for key, (where, row) in rows.items():
         one = planned[key]
         for column in ("net", "w_upset_ps", "q_upset_fc"):
@@ -393,13 +398,8 @@ def check_plain(kit: Kit, loops: dict, folder: Path) -> Checked:
     path     = folder / plain.TABLE_FILE
     rows     = _rows_by_key(_read(path, PLAIN_KEYS), planned, path.name)
     no_value = _rows_by_key(_read(folder / plain.NO_VALUE_FILE, NO_VALUE_KEYS), planned, plain.NO_VALUE_FILE)
-    both = sorted(set(rows) & set(no_value))
-    if both:
-        raise HashError(f"{no_value[both[0]][0]}: {'/'.join(map(str, both[0]))} has a row in {path.name} too")
-    missing = sorted(set(planned) - set(rows) - set(no_value))
-    if missing:
-        raise HashError(f"{'/'.join(map(str, missing[0]))}: a node of the plain scope has no row in {path.name} "
-                        f"or {plain.NO_VALUE_FILE}")
+    _partition(planned, rows, no_value, path.name, plain.NO_VALUE_FILE,
+               lambda key: f"{'/'.join(map(str, key))}: a node of the plain scope")
     for key, (where, row) in rows.items():
         one, job = planned[key]
         if (row["netlist"] or "").strip() != "plain":
