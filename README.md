@@ -712,37 +712,37 @@ The repository's folders are given in the following table.
 
 ### 7.1 CI budget
 
-CI must end within the specification's 60 minutes on two cores, the smallest machine that CI may get. The costs measured in the CI runs of 2026-12-22 at commits 5bfc50b, 987abb8 and a5462b4 (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run, nothing else heavy on the machine) are given in the following table, followed by an estimate for each configuration still to come, from the replay and bisection costs of sections 7.3 and 7.4. All three runs passed, with SIGNOFF PASS on every configuration: 985 tests and five configurations at 5bfc50b, 1113 tests and six at 987abb8, which added the split, and 1136 tests and six at a5462b4, whose split runs the ladder of section 3, item 31.
+CI must end within the specification's 60 minutes on two cores, the smallest machine that CI may get. The costs measured in the CI runs of 2026-12-22 at commits 5bfc50b, 987abb8, a5462b4 and 5c49ff5 (`bash .ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, two workers, one thread a ngspice run, nothing else heavy on the machine) are given in the following table, followed by an estimate for the configuration still to come, from the replay and bisection costs of sections 7.3 and 7.4. All four runs passed, with SIGNOFF PASS on every configuration: 985 tests and five configurations at 5bfc50b, 1113 tests and six at 987abb8, which added the split, 1136 tests and six at a5462b4, whose split runs the ladder of section 3, item 31, and 1207 tests and seven at 5c49ff5, which adds the plain-netlist table, the operating point and the dask route.
 
-| part | run at 5bfc50b | run at 987abb8 | run at a5462b4 |
-|---|---|---|---|
-| set-up and tests (on two pytest-xdist processes) | 230 s | 197 s | 200 s |
-| netlists | 10 s | 11 s | 8 s |
-| double-exponential table (node search of the six cells, 360 bisections) | 531 s | 434 s | 436 s |
-| deck hashes (node search of the ten drive variants; 197 W_pass, 360 sizing, 360 search, 840 sweep, 2822 model and, from 987abb8, the split decks rendered (102, then 120)) | 176 s | 129 s | 118 s |
-| sizing derived again (node search read from the cache, 2514 trial outcomes read and their decks rendered) | 8 s | 5 s | 5 s |
-| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 200 s | 158 s | 131 s |
-| ratio reports of the whole grid | 16 s | 10 s | 11 s |
-| fall-time sweep sample (8 bisections, comparison with the committed sweep, pending check) | 20 s | 15 s | 15 s |
-| sweep reports (three tables and 36 plots) | 38 s | 27 s | 28 s |
-| split sample (16 split decks, comparison with the committed split, pending check) | - | 57 s | 180 s |
-| split reports (two tables and three plots; three tables from a5462b4) | - | 8 s | 5 s |
-| node report of the 16 cells (node search read whole from the cache) | 6 s | 6 s | 4 s |
-| model sample (100 bisections, comparison with the committed tables, pending check, both forms fitted afresh and held to the committed files) | 145 s | 99 s | 104 s |
-| model reports (one-at-a-time file, six plots) | 9 s | 6 s | 6 s |
-| model files and miss lists made again, held-out gate, pending check of the misses | 13 s | 9 s | 10 s |
-| `signoff run signoff/qcrit.toml` (720 replay runs) | 326 s | 246 s | 241 s |
-| `signoff run signoff/sample.toml` (48 replay runs) | 158 s | 114 s | 107 s |
-| `signoff run signoff/sc.toml` (720 replay runs) | 297 s | 265 s | 220 s |
-| `signoff run signoff/sweep.toml` (1440 replay runs) | 342 s | 270 s | 257 s |
-| `signoff run signoff/model.toml` (36 bisections) | 200 s | 140 s | 143 s |
-| `signoff run signoff/split.toml` (at 987abb8, 583 replay runs: 102 captures and 408 ideal-source decks, and the runs again at doubled stops; at a5462b4, 120 rows) | - | 145 s | 154 s |
-| CI in all, measured | 2725 s (45.4 minutes) | 2351 s (39.2 minutes) | 2383 s (39.7 minutes) |
-| `qcrit-plain.toml` with the plain node search (estimate) | 3 minutes | 3 minutes | 3 minutes |
-| `set.toml` and `set_model.toml` on the rebuilt sample (estimate, one for the two) | 3 minutes | 3 minutes | 3 minutes |
+| part | run at 5bfc50b | run at 987abb8 | run at a5462b4 | run at 5c49ff5 |
+|---|---|---|---|---|
+| set-up and tests (on two pytest-xdist processes) | 230 s | 197 s | 200 s | 210 s |
+| netlists | 10 s | 11 s | 8 s | 8 s |
+| double-exponential table (node search of the six cells, 360 bisections) | 531 s | 434 s | 436 s | 364 s |
+| deck hashes (node search of the ten drive variants; 197 W_pass, 360 sizing, 360 search, 840 sweep, 2822 model and, from 987abb8, the split decks rendered (102, then 120); at 5c49ff5 also the plain node search and 119 plain decks) | 176 s | 129 s | 118 s | 194 s |
+| sizing derived again (node search read from the cache, 2514 trial outcomes read and their decks rendered) | 8 s | 5 s | 5 s | 7 s |
+| switched-capacitor sample (24 searches, comparison with the whole table, ratios, pending check) | 200 s | 158 s | 131 s | 130 s |
+| ratio reports of the whole grid | 16 s | 10 s | 11 s | 14 s |
+| fall-time sweep sample (8 bisections, comparison with the committed sweep, pending check) | 20 s | 15 s | 15 s | 16 s |
+| sweep reports (three tables and 36 plots) | 38 s | 27 s | 28 s | 27 s |
+| split sample (16 split decks, comparison with the committed split, pending check) | - | 57 s | 180 s | 176 s |
+| split reports (two tables and three plots; three tables from a5462b4) | - | 8 s | 5 s | 6 s |
+| node report of the 16 cells (node search read whole from the cache) | 6 s | 6 s | 4 s | 4 s |
+| model sample (100 bisections, comparison with the committed tables, pending check, both forms fitted afresh and held to the committed files) | 145 s | 99 s | 104 s | 102 s |
+| model reports (one-at-a-time file, six plots) | 9 s | 6 s | 6 s | 8 s |
+| model files and miss lists made again, held-out gate, pending check of the misses | 13 s | 9 s | 10 s | 10 s |
+| `signoff run signoff/qcrit.toml` (720 replay runs) | 326 s | 246 s | 241 s | 227 s |
+| `signoff run signoff/sample.toml` (48 replay runs) | 158 s | 114 s | 107 s | 108 s |
+| `signoff run signoff/sc.toml` (720 replay runs) | 297 s | 265 s | 220 s | 223 s |
+| `signoff run signoff/sweep.toml` (1440 replay runs) | 342 s | 270 s | 257 s | 270 s |
+| `signoff run signoff/model.toml` (36 bisections) | 200 s | 140 s | 143 s | 148 s |
+| `signoff run signoff/split.toml` (at 987abb8, 583 replay runs: 102 captures and 408 ideal-source decks, and the runs again at doubled stops; at a5462b4, 120 rows) | - | 145 s | 154 s | 158 s |
+| plain reports (ratio table and plot, pending check) | - | - | - | 5 s |
+| `signoff run signoff/qcrit-plain.toml` (119 rows, two replay runs each) | - | - | - | 41 s |
+| CI in all, measured | 2725 s (45.4 minutes) | 2351 s (39.2 minutes) | 2383 s (39.7 minutes) | 2456 s (40.9 minutes) |
+| `set.toml` and `set_model.toml` on the rebuilt sample (estimate, one for the two) | 3 minutes | 3 minutes | 3 minutes | 3 minutes |
 
 The split's three parts took 210 s (3.5 minutes) at 987abb8, under the estimate of 6 to 9 minutes, and 339 s (5.7 minutes) at a5462b4, where the ladder runs 46 rungs and 8 halvings for each of Q_wave and Q_load: the split sample rose from 57 s to 180 s, and `split.toml` from 145 s to 154 s with 18 more rows. Every part of that run but the netlists (10 s and 11 s) was quicker than at 5bfc50b, so the machine was quieter than in either earlier run; the parts that the split did not change took 2141 s against 2725 s.
-
 
 The same CI on the same terms varies from run to run on this machine. Its times in the run at 5bfc50b and in a second run on 2026-12-22 at c166757, whose commits after 5bfc50b change only the README and the review table, are given in the following table for the parts that moved most.
 
