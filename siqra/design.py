@@ -33,6 +33,11 @@ PAIR_TEMPS_C       = (-40.0, 25.0, 125.0)
 PAIR_FALL_TIMES_PS = (5.0, 10.0, 20.0, 50.0)
 PAIRS              = (("vdd", "tau_f"), ("temp", "tau_f"), ("vdd", "temp"))
 
+# Drive pair grids and the corner grid of the third form (architecture, section 5.3, sixth review).
+DRIVE_PAIRS      = (("drive", "vdd"), ("drive", "tau_f"))
+CORNER_VDD       = (1.28, 1.40)
+CORNER_FALL_PS   = (35.0, 50.0)
+
 # Held-out bench of architecture section 7.1: six points a cell at each corner.
 BENCH_FAMILY  = "dfxtp"
 BENCH_SEED    = 3
@@ -162,6 +167,31 @@ def pair_grids(axes: dict[str, Axis], nominal: Point) -> list[tuple[Point, str]]
     return found
 
 
+def drive_grids(axes: dict[str, Axis], nominal: Point) -> list[tuple[Point, str]]:
+    """Drive with VDD and with tau_f on the pair knots, then the corner grid of the other drives at low VDD
+    and long tau_f; a family of one drive has neither."""
+    drives = [int(value) for value in axes["drive"].values]
+    if len(drives) < 2:
+        return []
+    knots, found = pair_knots(axes), []
+    for first, second in DRIVE_PAIRS:
+        for drive in drives:
+            for other in knots[second]:
+                found.append((nominal.moved(drive=drive, **{second: other}), f"pair {first}-{second}"))
+    supplies = []
+    for vdd in CORNER_VDD:
+        own = [value for value in axes["vdd"].values if abs(vdd - value) < 1e-9]
+        if not own:
+            raise DesignError(f"the corner grid's {vdd:.2f} V is no value of the supply grid")
+        supplies.append(own[0])
+    others = [drive for drive in drives if drive != nominal.drive]
+    for drive in others:
+        for vdd in supplies:
+            for tau in CORNER_FALL_PS:
+                found.append((nominal.moved(drive=drive, vdd=vdd, tau_f=tau), "corner drive-vdd-tau_f"))
+    return found
+
+
 def shuffled(generator: random.Random, items: list) -> list:
     """items in an order drawn from random() alone, the one draw that Python keeps across versions."""
     keys = [generator.random() for _ in items]
@@ -191,7 +221,7 @@ def training_points(axes: dict[str, Axis], nominal: Point) -> list[tuple[Point, 
     """Every training point once, with every design that asks for it, in the order first asked."""
     merged: dict[Point, list[str]] = {nominal: [NOMINAL_LABEL]}
     asked = one_at_a_time(axes, nominal) + pair_grids(axes, nominal) + \
-        [(point, LHS_LABEL) for point in latin_hypercube(axes)]
+        [(point, LHS_LABEL) for point in latin_hypercube(axes)] + drive_grids(axes, nominal)
     for point, label in asked:
         labels = merged.setdefault(point, [])
         if label not in labels:

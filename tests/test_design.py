@@ -86,7 +86,33 @@ def test_training_points_are_listed_once_with_every_design_that_asks_for_them(ax
     assert len(points) == len(set(points))
     labels = dict(training)
     assert labels[nominal][0] == "nominal"
-    assert labels[nominal.moved(vdd=1.28)] == ("one-at-a-time vdd", "pair vdd-tau_f", "pair vdd-temp")
+    assert labels[nominal.moved(vdd=1.28)] == ("one-at-a-time vdd", "pair vdd-tau_f", "pair vdd-temp",
+                                               "pair drive-vdd")
+
+
+def test_drive_grids_add_ten_pair_points_and_eight_corner_points_a_node_state(axes):
+    nominal  = design.nominal_point(axes)
+    before   = {point for point, _ in design.one_at_a_time(axes, nominal) + design.pair_grids(axes, nominal)}
+    before  |= {nominal, *design.latin_hypercube(axes)}
+    grids    = design.drive_grids(axes, nominal)
+    fresh    = {point for point, _ in grids} - before
+    assert Counter(label for _, label in grids) == {"pair drive-vdd": 9, "pair drive-tau_f": 12,
+                                                    "corner drive-vdd-tau_f": 8}
+    assert len(fresh) == 18
+    corner = {(p.drive, p.vdd, p.tau_f_ps) for p, label in grids if label == "corner drive-vdd-tau_f"}
+    assert corner == {(drive, vdd, tau) for drive in (2, 4) for vdd in (1.28, 1.40) for tau in (35.0, 50.0)}
+    assert all((p.load_ff, p.temp_c) == (5.0, 25.0) for p, _ in grids)
+
+
+def test_drive_grids_of_a_family_of_one_drive_are_empty():
+    axes = design.axes_of("edfxtp", GRID)
+    assert design.drive_grids(axes, design.nominal_point(axes)) == []
+
+
+def test_corner_supply_off_the_grid_fails():
+    axes = design.axes_of("dfxtp", (1.80, 1.56, 1.28))
+    with pytest.raises(DesignError, match="1.40 V is no value of the supply grid"):
+        design.drive_grids(axes, design.nominal_point(axes))
 
 
 # ----------------------------------------------------------------------------
@@ -104,7 +130,7 @@ def test_edfxtp_has_no_drive_axis():
 def test_family_with_every_drive_draws_every_drive():
     found = design.design("dlxtn", GRID)
     assert {point.drive for point, _ in found.training} == {1, 2, 4}
-    assert len(found.training) == 52 and len(found.heldout) == 12
+    assert len(found.training) == 70 and len(found.heldout) == 12
 
 
 def test_unknown_family_fails():
