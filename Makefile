@@ -13,7 +13,8 @@ SWEEP_FILES   := qcrit_sweep.csv sweep_no_value.csv
 SWEEP_DERIVED := ratio_sweep.csv matching_fall_time.csv sweep_summary.csv
 MODEL_FILES   := model_training.csv model_heldout.csv model_no_value.csv
 MODEL_DERIVED := model_one_at_a_time.csv
-FIT_FILES     := model_single.json model_pairs.json model_miss_single.csv model_miss_pairs.csv
+FIT_FILES     := model_single.json model_pairs.json model_third.json model_miss_single.csv model_miss_pairs.csv \
+                 model_miss_third.csv
 REPORTS       := build/reports/sc
 SWEEP_REPORTS := build/reports/sweep
 MODEL_REPORTS := build/reports/model

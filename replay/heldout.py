@@ -6,7 +6,8 @@
 #
 #   python3 replay/heldout.py --cell sky130_fd_sc_hd__dfxtp_1 \
 #       --table results/model_heldout.csv \
-#       --model results/model_single.json --model results/model_pairs.json
+#       --model results/model_single.json --model results/model_pairs.json \
+#       --model results/model_third.json
 #
 # Each bench row of the held-out table for this cell at this corner whose
 # node a model file writes is measured afresh: a double-exponential
@@ -47,6 +48,7 @@ FLOOR_FC      = 0.2
 BENCH_DESIGN  = "bench"
 
 PARAMETERS = ("drive", "load", "vdd", "temp", "tau_f")
+SPACES     = ("q", "ln_q", "q_per_vdd")
 OUTCOME_FILE = "heldout.csv"
 OUTCOME_COLUMNS = ("line", "cell", "role", "state", "drive", "load_ff", "tau_f_ps", "q_table_fc", "q_direct_fc",
                    "q_low_fc", "q_high_fc", "form", "q_model_fc", "ratio")
@@ -62,7 +64,8 @@ class Entry:
     family: str
     role: str
     state: int
-    q_nominal: float
+    space: str
+    nominal_value: float
     ranges: dict
     terms: list
 
@@ -86,12 +89,14 @@ def read_models(path: Path) -> tuple[str, list[Entry]]:
             for term in item["terms"]:
                 names = tuple(term["parameters"])
                 knots = tuple(tuple(_finite(value, where) for value in own) for own in term["knots"])
-                values = term["values_fc"]
+                values = term["values"]
                 if len(names) not in (1, 2) or len(knots) != len(names) or any(name not in PARAMETERS for name in names):
                     raise BenchError(f"{where}: a term of parameters {names!r} cannot be read")
                 terms.append((names, knots, values))
-            entries.append(Entry(form, item["family"], item["role"], int(item["state"]),
-                                 _finite(item["q_nominal_fc"], where), ranges, terms))
+            if item["space"] not in SPACES:
+                raise BenchError(f"{where}: space {item['space']!r} is not one of {', '.join(SPACES)}")
+            entries.append(Entry(form, item["family"], item["role"], int(item["state"]), item["space"],
+                                 _finite(item["nominal_value"], where), ranges, terms))
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{path} cannot be read: {error}") from None
     return form, entries
@@ -108,12 +113,13 @@ def interpolate(knots: tuple[float, ...], value: float) -> list[tuple[int, float
 
 
 def model_value(entry: Entry, point: dict) -> float:
-    """Q_nominal plus every term, piecewise linear on one axis or bilinear on two; no extrapolation."""
+    """The nominal value plus every term, piecewise linear on one axis or bilinear on two, in the entry's space
+    (Q, ln Q or Q / VDD), then taken back to Q in fC; no extrapolation."""
     for name in PARAMETERS:
         low, high = entry.ranges[name]
         if not low <= point[name] <= high:
             raise BenchError(f"{entry.family} {entry.role}: {name} {point[name]:g} lies outside {low:g} to {high:g}")
-    total = entry.q_nominal
+    total = entry.nominal_value
     for names, knots, values in entry.terms:
         if len(names) == 1:
             total += sum(share * float(values[index]) for index, share in interpolate(knots[0], point[names[0]]))
@@ -121,6 +127,10 @@ def model_value(entry: Entry, point: dict) -> float:
         for row, first in interpolate(knots[0], point[names[0]]):
             for column, second in interpolate(knots[1], point[names[1]]):
                 total += first * second * float(values[row][column])
+    if entry.space == "ln_q":
+        return math.exp(total)
+    if entry.space == "q_per_vdd":
+        return total * point["vdd"]
     return total
 
 

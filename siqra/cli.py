@@ -126,7 +126,7 @@ def parser() -> argparse.ArgumentParser:
     modelled.add_argument("--run", default="training table in results/",
                           help="the run that made the table, for the plot titles")
 
-    fitted = commands.add_parser("model", help="both forms of the superposition model, fitted and judged")
+    fitted = commands.add_parser("model", help="the three forms of the superposition model, fitted and judged")
     fitted.add_argument("--results", type=Path, default=Path("results"),
                         help="folder of the training and held-out tables")
     fitted.add_argument("--out", type=Path, default=Path("build/reports/model"))
@@ -573,6 +573,7 @@ def command_qcrit(args, kit) -> int:
     for node in dict.fromkeys(answer.node for answer in found):
         mine = [answer for answer in found if answer.node == node]
         print(f"  {node[0]} (stored {node[1]}, {mine[0].strike} strike)")
+        print(f"    {query.answered_text(mine)}")
         for answer in mine:
             print(f"    {query.answer_text(answer)}")
         if node in direct:

@@ -167,13 +167,13 @@ def check_no_value(records: list[dict], rows: list[Row], covered: set[tuple[str,
 # ----------------------------------------------------------------------------
 
 FIT_METHOD = "fit"
-FIT_CHECKS = ("model-single", "model-pairs")
+FIT_CHECKS = ("model-single", "model-pairs", "model-third")
 BENCH_KEY  = "siqra:model-bench"
 
 
 def check_misses(wanted: dict[str, str], rows: list[Row], sample_missed: bool) -> list[str]:
     """Each node state that a form misses stands on the list with its reason, and no other row of the forms
-    does; wanted maps each key to its reason. The bench's row stands while both forms miss the sample node."""
+    does; wanted maps each key to its reason. The bench's row stands while every form misses the sample node."""
     problems = []
     listed   = {row.key: row for row in rows if row.parts[:2] in (("siqra", check) for check in FIT_CHECKS)}
     for key, reason in wanted.items():
@@ -186,7 +186,7 @@ def check_misses(wanted: dict[str, str], rows: list[Row], sample_missed: bool) -
             problems.append(f"{key} stands on the pending list but its form writes the node; remove the row")
     bench = any(row.key == BENCH_KEY for row in rows)
     if sample_missed and not bench:
-        problems.append(f"{BENCH_KEY} must stand while both forms miss the sample node, which the bench cannot check")
+        problems.append(f"{BENCH_KEY} must stand while every form misses the sample node, which the bench cannot check")
     if bench and not sample_missed:
         problems.append(f"{BENCH_KEY} stands on the pending list but a form writes the sample node; remove the row")
     return problems

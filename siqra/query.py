@@ -39,7 +39,8 @@ class Forms:
 
 
 def read_forms(results: Path) -> Forms:
-    """Both forms' entries with their worst held-out ratios, and both miss lists, keyed by (form, family, role, state)."""
+    """Every form's entries with their worst held-out ratios, and every miss list, keyed by (form, family, role,
+    state)."""
     models, ratios, misses = {}, {}, {}
     for form in fit.FORMS:
         path = results / fit.MODEL_FILES[form]
@@ -66,7 +67,8 @@ def point_values(point: OperatingPoint) -> dict:
 
 
 def answers(forms: Forms, point: OperatingPoint, role: str | None = None, state: int | None = None) -> list[Answer]:
-    """Each form's answer for every node state of the point's family, or the one named."""
+    """Each form's answer for every node state of the point's family, or the one named, in the order in which
+    the query tries the forms: third, pair, one-parameter."""
     family = point.spec.family
     nodes  = sorted({(key[2], key[3]) for key in (*forms.models, *forms.misses) if key[1] == family})
     nodes  = [node for node in nodes if (role is None or node[0] == role) and (state is None or node[1] == state)]
@@ -75,7 +77,7 @@ def answers(forms: Forms, point: OperatingPoint, role: str | None = None, state:
     values = point_values(point)
     found  = []
     for node_role, node_state in nodes:
-        for form in fit.FORMS:
+        for form in fit.QUERY_ORDER:
             key = (form, family, node_role, node_state)
             if key in forms.models:
                 model = forms.models[key]
@@ -94,8 +96,23 @@ def answers(forms: Forms, point: OperatingPoint, role: str | None = None, state:
     return found
 
 
+def first_written(found: list[Answer]) -> Answer | None:
+    """The answer of the first form, in the query's order, that writes the node state; None when all miss."""
+    return next((answer for answer in found if answer.miss is None), None)
+
+
 def answer_text(answer: Answer) -> str:
+    name = fit.FORM_NAMES[answer.form]
     if answer.miss is not None:
-        return (f"{answer.form} form: missed, worst held-out error {answer.miss['worst_error_fc']} fC, "
+        return (f"{name} form: missed, worst held-out error {answer.miss['worst_error_fc']} fC, "
                 f"{answer.miss['worst_ratio']} times the limit")
-    return f"{answer.form} form: {answer.value_fc:.4g} fC, worst held-out ratio {answer.worst_ratio:.3g}"
+    return f"{name} form: {answer.value_fc:.4g} fC, worst held-out ratio {answer.worst_ratio:.3g}"
+
+
+def answered_text(found: list[Answer]) -> str:
+    """Which form answers for a node state, and its held-out error, or that every form misses it."""
+    first = first_written(found)
+    if first is None:
+        return "answer: none, every form misses this node state"
+    return (f"answer: {first.value_fc:.4g} fC from the {fit.FORM_NAMES[first.form]} form, worst held-out ratio "
+            f"{first.worst_ratio:.3g} of the limit for this node state")

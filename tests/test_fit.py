@@ -10,6 +10,7 @@ import math
 import shutil
 import sys
 import tomllib
+from dataclasses import replace
 
 import pytest
 
@@ -50,7 +51,7 @@ def plan():
 def truth(plan, form: str, pair_scale: float = 1.0) -> Model:
     """A model of the form whose free values all differ, on the design's own knots."""
     terms, count = [], 0
-    for parameters, knots in fit.term_layout(plan, form):
+    for parameters, knots in fit.term_layout(plan, fit.FORM_PAIRS[form]):
         free = set(fit.free_cells(parameters, knots, NOMINAL))
         def value(cell):
             nonlocal count
@@ -147,17 +148,17 @@ def test_least_squares_against_a_hand_solution():
     assert found == pytest.approx([5 / 6, 1.5], abs=1e-12)
 
 
-@pytest.mark.parametrize("form", fit.FORMS)
+@pytest.mark.parametrize("form", ["single", "pairs"])
 def test_fit_gives_back_the_values_of_a_model_of_its_form(plan, form):
     source = truth(plan, form)
     fitted = fit.fit_node(plan, ("slave.q", 1, "nmos"), training_of(plan, source), form)
-    assert fitted.q_nominal_fc == source.q_nominal_fc
+    assert fitted.nominal_value == source.nominal_value
     assert fitted.terms == source.terms
     assert fitted.training_rows == len(plan.training)
 
 
 def test_pair_form_has_the_three_pair_terms_on_their_own_knots(plan):
-    layout = dict(fit.term_layout(plan, "pairs"))
+    layout = dict(fit.term_layout(plan, fit.PAIR_ORDER))
     assert layout[("vdd", "tau_f")] == ((1.28, 1.56, 1.8), (5.0, 10.0, 20.0, 50.0))
     assert layout[("vdd", "temp")] == ((1.28, 1.56, 1.8), (-40.0, 25.0, 125.0))
     assert layout[("temp", "tau_f")] == ((-40.0, 25.0, 125.0), (5.0, 10.0, 20.0, 50.0))
@@ -166,7 +167,7 @@ def test_pair_form_has_the_three_pair_terms_on_their_own_knots(plan):
 
 def test_family_without_drives_has_no_drive_term():
     plan = design.design("edfxtp", SUPPLIES)
-    assert all(parameters != ("drive",) for parameters, _ in fit.term_layout(plan, "single"))
+    assert all(parameters != ("drive",) for parameters, _ in fit.term_layout(plan, ()))
 
 
 def test_rank_deficient_training_set_stops_with_the_node_and_form(plan):
@@ -197,6 +198,121 @@ def test_nominal_mark_is_kept_in_the_entry(plan):
     fitted = fit.fit_node(plan, ("slave.q", 1, "nmos"), rows, "single")
     assert fitted.nominal_marked is True
     assert fit.entry(fit.Outcome(fitted, [fit.Check(held(7.0), 7.0)], (7.0, NOMINAL)))["nominal_marked"] is True
+
+
+# ----------------------------------------------------------------------------
+# Third form: leave-one-out choice
+# ----------------------------------------------------------------------------
+
+def candidate(score, space="ln_q", pairs=fit.PAIR_ORDER) -> fit.Candidate:
+    return fit.Candidate(space, pairs, 37, score, "case")
+
+
+def test_choice_takes_the_least_score_given_in_either_order():
+    low, high = candidate(0.61, "q_per_vdd"), candidate(0.83, "ln_q")
+    assert fit.choose([low, high], "case") == 0
+    assert fit.choose([high, low], "case") == 1
+
+
+def test_choice_on_equal_scores_takes_the_first_and_simpler_candidate():
+    simple, larger = candidate(0.7123), candidate(0.71234, "ln_q", fit.PAIR_ORDER + fit.DRIVE_PAIR_ORDER)
+    assert fit.choose([simple, larger], "case") == 0
+    assert fit.choose([candidate(0.7124), larger], "case") == 1
+
+
+def test_choice_passes_over_a_refused_candidate_and_fails_when_all_are():
+    assert fit.choose([candidate(None), candidate(3.2)], "case") == 1
+    with pytest.raises(FitError, match="dfxtp slave.q .*: every candidate of the third form is refused"):
+        fit.choose([candidate(None), candidate(None)], "dfxtp slave.q (stored 1, nmos), third form")
+
+
+def test_candidates_list_the_simpler_first_and_a_one_drive_family_gets_two():
+    assert [len(pairs) for _, pairs in fit.CANDIDATES] == [3, 3, 5, 5]
+    assert [space for space, _ in fit.CANDIDATES] == ["ln_q", "q_per_vdd", "ln_q", "q_per_vdd"]
+    assert fit.offered(design.design("edfxtp", SUPPLIES)) == fit.CANDIDATES[:2]
+
+
+def test_leave_one_out_prediction_against_refits_without_each_row():
+    """The leverage shortcut against a least-squares fit run again without the row, for a line through
+    four points: the predictions must agree to rounding."""
+    rows   = [[1.0, 0.0], [1.0, 1.0], [1.0, 2.0], [1.0, 4.0]]
+    target = [1.0, 2.2, 2.9, 5.3]
+    work, right = fit.triangular(rows, target, ["a", "b"], "case")
+    solution = fit.back_substitute(work, right, 2)
+    for index, row in enumerate(rows):
+        free     = 1 - fit.leverage(work, row, 2)
+        shortcut = target[index] - (target[index] - sum(w * v for w, v in zip(row, solution))) / free
+        others   = [one for other, one in enumerate(rows) if other != index]
+        again    = fit.least_squares(others, [v for other, v in enumerate(target) if other != index], ["a", "b"],
+                                     "case")
+        assert shortcut == pytest.approx(sum(w * v for w, v in zip(row, again)), abs=1e-12)
+
+
+def test_third_form_fit_in_q_per_vdd_gives_back_a_model_of_its_space(plan):
+    source = replace(truth(plan, "pairs"), space="q_per_vdd", nominal_value=4.1)
+    fitted = fit.fit_node(plan, ("slave.q", 1, "nmos"), training_of(plan, source), "third", "q_per_vdd",
+                          fit.PAIR_ORDER)
+    assert fitted.nominal_value == 4.1 and fitted.terms == source.terms
+
+
+def test_third_form_chooses_the_space_that_holds_the_training_rows(plan):
+    """Rows made by a sum in Q / VDD are held exactly by that candidate, so it scores zero and is chosen."""
+    source = replace(truth(plan, "pairs", pair_scale=0.2), space="q_per_vdd", nominal_value=4.1)
+    third  = fit.fit_third(plan, ("slave.q", 1, "nmos"), training_of(plan, source))
+    chosen = third.choice[third.chosen]
+    assert (third.space, chosen.space, chosen.pairs) == ("q_per_vdd", "q_per_vdd", fit.PAIR_ORDER)
+    assert chosen.score < 1e-6 and third.choice[0].score > chosen.score
+    assert [one.values for one in third.choice] == [37, 37, 47, 47]
+
+
+def test_drive_pair_knot_that_no_training_row_reaches_stops_the_third_fit(plan):
+    """Without the training points of drive 4 beyond 20 ps (its pair-grid point at 50 ps, the four corner points
+    and one Latin-hypercube point), nothing sets the drive with tau_f term at (4, 50 ps)."""
+    skip = [where for where, _ in plan.training if where.drive == 4 and where.tau_f_ps > 20.0]
+    assert len(skip) == 6
+    rows = training_of(plan, truth(plan, "pairs"), skip=skip)
+    fit.fit_node(plan, ("slave.q", 1, "nmos"), rows, "pairs")
+    with pytest.raises(FitError, match=r"dfxtp slave.q \(stored 1, nmos\), third form: rank-deficient.*drive with "
+                                       r"tau_f at drive 4, tau_f 50"):
+        fit.fit_third(plan, ("slave.q", 1, "nmos"), rows)
+
+
+@pytest.mark.parametrize("qcrit", [0.0, -1.2])
+def test_non_positive_training_qcrit_stops_the_ln_q_fit(plan, qcrit):
+    rows = training_of(plan, truth(plan, "pairs"))
+    rows[5] = replace(rows[5], qcrit_fc=qcrit)
+    with pytest.raises(FitError, match=r"third form: training Qcrit .* fC at .* \(case:5\) is not positive, so "
+                                       r"ln Q cannot be fitted"):
+        fit.fit_third(plan, ("slave.q", 1, "nmos"), rows)
+
+
+def test_q_per_vdd_model_that_reaches_zero_on_its_knot_grid_is_rejected():
+    """Q / VDD of 1 at nominal, less 1 at 50 ps: zero there, whatever VDD multiplies it by."""
+    reaching = replace(constant(1.0, [Term(("tau_f",), TAU_TERM.knots, (0.0, 0.0, 0.0, 0.0, -1.0))]),
+                       form="third", space="q_per_vdd")
+    outcome = fit.decide(reaching, [held(1.8, tau=15.0)])
+    assert not outcome.written and outcome.reasons[0].startswith("gives 0 fC at")
+
+
+def test_q_per_vdd_candidate_negative_off_its_training_rows_is_refused(plan):
+    """Q / VDD falls by 2.6 at 1 fF and by 2.6 at -40 C from 5 at nominal: positive at every training row,
+    which never puts 1 fF with -40 C, and negative at that corner of the knot grid."""
+    terms = [Term(("load",), ((1.0, 5.0, 20.0, 50.0),), (-2.6, 0.0, 0.0, 0.0)),
+             Term(("temp",), ((-40.0, 25.0, 85.0, 125.0),), (-2.6, 0.0, 0.0, 0.0))]
+    source = replace(constant(5.0, terms), space="q_per_vdd")
+    rows   = training_of(plan, source)
+    assert not any((row.load_ff, row.temp_c) == (1.0, -40.0) for row in rows)
+    found  = fit.cross_validate(plan, ("slave.q", 1, "nmos"), rows,
+                                fit.reduce(plan, ("slave.q", 1, "nmos"), rows, "q_per_vdd", fit.PAIR_ORDER), set())
+    assert found.score is None and found.at.startswith("refused: gives -")
+
+
+def test_third_form_worst_point_from_unequal_errors_in_both_orders():
+    third = replace(constant(2.0), form="third", space="ln_q")
+    near, far = held(7.5, tau=20.0), held(7.0, tau=30.0)
+    for order in ([near, far], [far, near]):
+        outcome = fit.decide(third, order)
+        assert outcome.worst.record is far and not outcome.written
 
 
 # ----------------------------------------------------------------------------
@@ -265,13 +381,13 @@ def test_node_without_held_out_rows_fails():
 
 @pytest.fixture
 def written(tmp_path, plan):
-    """Files of one node whose pair form is written and whose one-parameter form misses: with pair terms three
-    times those of truth(), the sum misses the held-out point (1.35 V, -30 C, 44 ps) by 1.7 fC."""
+    """Files of one node whose pair and third forms are written and whose one-parameter form misses: with pair
+    terms three times those of truth(), the sum misses the held-out point (1.35 V, -30 C, 44 ps) by 1.7 fC."""
     source  = truth(plan, "pairs", pair_scale=3.0)
     at      = point(vdd=1.35, temp=-30.0, tau_f=44.0)
     heldout = [held(fit.evaluate(source, at), load=5.0, vdd=1.35, temp=-30.0, tau=44.0)]
     found   = fit.fit_all(training_of(plan, source), heldout, {"dfxtp": plan})
-    assert [outcome.written for form in fit.FORMS for outcome in found[form]] == [False, True]
+    assert [outcome.written for form in fit.FORMS for outcome in found[form]] == [False, True, True]
     fit.write_files(found, tmp_path)
     return tmp_path, found
 
@@ -294,16 +410,16 @@ def garble(document: dict, change) -> dict:
 
 
 GARBLED = {
-    "no q_nominal":          (lambda item: item.pop("q_nominal_fc"), "q_nominal_fc is missing"),
-    "text for a number":     (lambda item: item.update(q_nominal_fc="7.1"), "not a finite number"),
-    "not finite":            (lambda item: item.update(q_nominal_fc=float("nan")), "not a finite number"),
+    "no q_nominal":          (lambda item: item.pop("nominal_value"), "nominal_value is missing"),
+    "text for a number":     (lambda item: item.update(nominal_value="7.1"), "not a finite number"),
+    "not finite":            (lambda item: item.update(nominal_value=float("nan")), "not a finite number"),
     "state as text":         (lambda item: item.update(state="1"), "state '1' is not a int"),
     "strike of other state": (lambda item: item.update(strike="pmos"), "do not go together"),
     "unknown family":        (lambda item: item.update(family="nokit_dff"), "not one of the study's"),
     "other form":            (lambda item: item.update(form="single"), "form 'single' in the file"),
     "knots descend":         (lambda item: item["terms"][0]["knots"][0].reverse(), "do not ascend"),
-    "short values":          (lambda item: item["terms"][0]["values_fc"].pop(), "do not match its knots"),
-    "value at nominal":      (lambda item: item["terms"][0]["values_fc"].__setitem__(0, 0.5), "where a coordinate is nominal"),
+    "short values":          (lambda item: item["terms"][0]["values"].pop(), "do not match its knots"),
+    "value at nominal":      (lambda item: item["terms"][0]["values"].__setitem__(0, 0.5), "where a coordinate is nominal"),
     "unknown parameter":     (lambda item: item["terms"][0].update(parameters=["width"]), "are not one or two of"),
     "knots short of range":  (lambda item: item["ranges"].update(drive=[1.0, 8.0]), "do not span its range"),
     "nominal out of range":  (lambda item: item["nominal"].update(vdd=1.9), "lies outside its range"),
@@ -318,6 +434,35 @@ def test_garbled_model_entry_fails(tmp_path, written, case):
     document = json.loads((folder / fit.MODEL_FILES["pairs"]).read_text())
     path = tmp_path / "garbled.json"
     path.write_text(json.dumps(garble(document, change)))
+    with pytest.raises(FitError, match=message):
+        fit.read_model_file(path)
+
+
+GARBLED_THIRD = {
+    "knots out of order":    (lambda item: item["terms"][-1]["knots"][1].__setitem__(1, 60.0), "do not ascend"),
+    "space of another form": (lambda item: item.update(space="q"), "space 'q' is not a space of the third form"),
+    "unknown space":         (lambda item: item.update(space="log_q"), "is not a space of the third form"),
+    "no choice":             (lambda item: item.pop("cross_validation"), "cross_validation is missing"),
+    "chosen out of range":   (lambda item: item["cross_validation"].update(chosen=9), "not one of the 4 listed"),
+    "chosen of other space": (lambda item: item["cross_validation"]["candidates"][item["cross_validation"]["chosen"]
+                                                                                 - 1].update(space="q_per_vdd"),
+                              "is not the entry's space and pairs"),
+    "chosen refused":        (lambda item: item["cross_validation"]["candidates"][item["cross_validation"]["chosen"]
+                                                                                 - 1].update(worst_ratio=None),
+                              "is not the entry's space and pairs, or is refused"),
+}
+
+
+@pytest.mark.parametrize("case", list(GARBLED_THIRD))
+def test_garbled_committed_third_form_entry_fails(tmp_path, case):
+    """The sample node's entry, ln Q with the five pairs, garbled one way at a time."""
+    change, message = GARBLED_THIRD[case]
+    document = json.loads((RESULTS / fit.MODEL_FILES["third"]).read_text())
+    index = next(at for at, one in enumerate(document["entries"]) if (one["family"], one["role"], one["state"]) ==
+                 ("dfxtp", "slave.q", 1))
+    change(document["entries"][index])
+    path = tmp_path / fit.MODEL_FILES["third"]
+    path.write_text(json.dumps(document))
     with pytest.raises(FitError, match=message):
         fit.read_model_file(path)
 
@@ -340,7 +485,7 @@ def test_model_file_missing_unreadable_or_written_twice_fails(tmp_path, written)
     (lambda lines: lines[1:], "generated-by line"),
     (lambda lines: [lines[0], lines[1].replace("worst_ratio", "ratio")] + lines[2:], "header lacks"),
     (lambda lines: lines[:2] + [lines[2].replace(",nmos,", ",,")], "a field is empty"),
-    (lambda lines: lines[:2] + [lines[2].replace(",single,", ",single,x")], "not a finite number"),
+    (lambda lines: lines[:2] + [lines[2].replace(",single,q,none,", ",single,q,none,x")], "not a finite number"),
 ])
 def test_garbled_miss_list_fails(tmp_path, written, change, message):
     folder, _ = written
@@ -374,7 +519,7 @@ def test_held_out_gate_fails_on_a_committed_file_with_one_value_changed(tmp_path
     document = json.loads((RESULTS / fit.MODEL_FILES["pairs"]).read_text())
     target = next(item for item in document["entries"] if (item["family"], item["role"]) == ("dfxtp", "master.qb"))
     vdd = next(term for term in target["terms"] if term["parameters"] == ["vdd"])
-    vdd["values_fc"][0] += 0.5
+    vdd["values"][0] += 0.5
     for form in fit.FORMS:
         shutil.copy(RESULTS / fit.MODEL_FILES[form], tmp_path)
     shutil.copy(RESULTS / model.HELD_OUT_FILE, tmp_path)
@@ -391,11 +536,11 @@ def test_committed_entry_at_an_off_knot_point_against_a_hand_calculation():
     document = json.loads((RESULTS / fit.MODEL_FILES["pairs"]).read_text())
     item  = next(one for one in document["entries"] if (one["family"], one["role"], one["state"]) ==
                  ("dfxtp", "master.qb", 1))
-    terms = {tuple(term["parameters"]): term["values_fc"] for term in item["terms"]}
+    terms = {tuple(term["parameters"]): term["values"] for term in item["terms"]}
     drive, load, vdd, temp, tau = (terms[(name,)] for name in ("drive", "load", "vdd", "temp", "tau_f"))
     vdd_tau, vdd_temp, temp_tau = terms[("vdd", "tau_f")], terms[("vdd", "temp")], terms[("temp", "tau_f")]
 
-    hand = item["q_nominal_fc"]
+    hand = item["nominal_value"]
     hand += drive[1]                                          # drive 2 is its knot
     hand += load[1] + (12 - 5) / (20 - 5) * (load[2] - load[1])
     hand += vdd[3] + (1.50 - 1.44) / (1.56 - 1.44) * (vdd[4] - vdd[3])
@@ -418,6 +563,46 @@ def test_committed_entry_at_an_off_knot_point_against_a_hand_calculation():
     assert bench.model_value(other, at) == pytest.approx(hand, abs=1e-9)
     # a fraction of a femtocoulomb of terms, on a node of about 6.6 fC
     assert 5.5 < hand < 7.5
+
+
+def linear(knots: list, values: list, at: float) -> float:
+    """Straight line between the two knots around at, written out apart from the package's weights()."""
+    for left, right in zip(range(len(knots) - 1), range(1, len(knots))):
+        if knots[left] <= at <= knots[right]:
+            return values[left] + (at - knots[left]) / (knots[right] - knots[left]) * (values[right] - values[left])
+    raise AssertionError(f"{at} lies outside {knots}")
+
+
+@pytest.mark.parametrize("family, role, state, space", [("dfxtp", "slave.q", 1, "ln_q"),
+                                                        ("dlxtn", "latch.qb", 0, "q_per_vdd")])
+def test_committed_third_form_entry_off_every_knot_against_a_hand_calculation(family, role, state, space):
+    """Drive 3, 30 fF, 1.50 V, 100 C and 42 ps: off the knots of every parameter, and in the last interval of
+    tau_f on both its own knots (35 to 50 ps) and the pair knots (20 to 50 ps). Each term is a line or a line
+    of lines on its knots; the sum is ln Q, or Q / VDD, and is taken back to fC by hand."""
+    document = json.loads((RESULTS / fit.MODEL_FILES["third"]).read_text())
+    item = next(one for one in document["entries"] if (one["family"], one["role"], one["state"]) ==
+                (family, role, state))
+    assert item["space"] == space
+    assert {tuple(term["parameters"]) for term in item["terms"]} >= {("drive", "vdd"), ("drive", "tau_f")}
+    at = {"drive": 3.0, "load": 30.0, "vdd": 1.50, "temp": 100.0, "tau_f": 42.0}
+
+    total = item["nominal_value"]
+    for term in item["terms"]:
+        names, knots, values = term["parameters"], term["knots"], term["values"]
+        if len(names) == 1:
+            total += linear(knots[0], values, at[names[0]])
+        else:
+            total += linear(knots[0], [linear(knots[1], row, at[names[1]]) for row in values], at[names[0]])
+    hand = math.exp(total) if space == "ln_q" else total * 1.50
+
+    _, models = fit.read_model_file(RESULTS / fit.MODEL_FILES["third"])
+    found = next(one for one in models if (one.family, one.role, one.state) == (family, role, state))
+    assert fit.evaluate(found, at) == pytest.approx(hand, rel=1e-12)
+    _, entries = bench.read_models(RESULTS / fit.MODEL_FILES["third"])
+    other = next(one for one in entries if (one.family, one.role, one.state) == (family, role, state))
+    assert bench.model_value(other, at) == pytest.approx(hand, rel=1e-12)
+    # both nodes lie between 4.7 fC and 30 fC over the box, so a sum left in its space would fail here
+    assert 4.0 < hand < 30.0
 
 
 def test_model_toml_asks_six_bench_points_a_corner_for_each_written_node_of_the_bench_family():
@@ -466,11 +651,31 @@ def test_sample_node_held_to_a_miss_list_that_differs_fails(tmp_path):
     for form in fit.FORMS:
         shutil.copy(RESULTS / fit.MODEL_FILES[form], tmp_path)
         text = (RESULTS / fit.MISS_FILES[form]).read_text()
-        (tmp_path / fit.MISS_FILES[form]).write_text(text.replace("0.4102", "0.4103") if form == "pairs" else text)
+        (tmp_path / fit.MISS_FILES[form]).write_text(text.replace(",0.8082,", ",0.8083,") if form == "single"
+                                                     else text)
     training = model.read_table(folder / model.TRAINING_FILE)
     heldout  = model.read_table(folder / model.HELD_OUT_FILE)
     found    = fit.fit_all(training, heldout, {"dfxtp": design.design("dfxtp", SUPPLIES)})
-    with pytest.raises(FitError, match=r"dfxtp slave.q \(stored 1, nmos\), pairs form: the miss fitted here differs"):
+    with pytest.raises(FitError, match=r"dfxtp slave.q \(stored 1, nmos\), single form: the miss fitted here differs"):
+        fit.hold_to_committed(found, tmp_path)
+
+
+def test_sample_node_held_to_a_third_form_entry_that_differs_fails(tmp_path):
+    """The third form's entry of the sample node with its chosen candidate's score moved in the last digit."""
+    folder = sample_tables(tmp_path / "sample")
+    for form in fit.FORMS:
+        shutil.copy(RESULTS / fit.MODEL_FILES[form], tmp_path)
+        shutil.copy(RESULTS / fit.MISS_FILES[form], tmp_path)
+    document = json.loads((RESULTS / fit.MODEL_FILES["third"]).read_text())
+    item = next(one for one in document["entries"] if (one["family"], one["role"], one["state"]) ==
+                ("dfxtp", "slave.q", 1))
+    block = item["cross_validation"]
+    block["candidates"][block["chosen"] - 1]["worst_ratio"] += 1e-4
+    (tmp_path / fit.MODEL_FILES["third"]).write_text(json.dumps(document))
+    training = model.read_table(folder / model.TRAINING_FILE)
+    heldout  = model.read_table(folder / model.HELD_OUT_FILE)
+    found    = fit.fit_all(training, heldout, {"dfxtp": design.design("dfxtp", SUPPLIES)})
+    with pytest.raises(FitError, match=r"dfxtp slave.q \(stored 1, nmos\), third form: the entry fitted here differs"):
         fit.hold_to_committed(found, tmp_path)
 
 
@@ -523,6 +728,14 @@ def test_listed_row_of_a_written_node_fails():
 def test_listed_reason_that_differs_fails():
     problems = pending.check_misses({KEY: REASON}, rows_of(f"{KEY} {REASON.replace('0.4102', '0.4103')}"), False)
     assert problems and "the list gives" in problems[0]
+
+
+def test_third_form_rows_are_held_like_the_others():
+    third = "siqra:model-third:dfrtp/slave.qb/pmos"
+    assert pending.check_misses({third: "worst"}, rows_of(f"{third} worst held-out error"), False) == []
+    assert "remove the row" in pending.check_misses({}, rows_of(f"{third} worst held-out error"), False)[0]
+    assert "is not on the pending list" in pending.check_misses({third: "worst"}, rows_of("siqra:x one two three"),
+                                                                False)[0]
 
 
 @pytest.mark.parametrize("listed, missed, message", [

@@ -42,11 +42,11 @@ ROW = {
 }
 
 ENTRY = {
-    "family": "dfxtp", "role": "slave.q", "state": 1, "strike": "nmos",
+    "family": "dfxtp", "role": "slave.q", "state": 1, "strike": "nmos", "space": "q",
     "ranges": {"drive": [1, 4], "load": [1, 50], "vdd": [1.28, 1.8], "temp": [-40, 125], "tau_f": [5, 50]},
-    "q_nominal_fc": 7.0,
-    "terms": [{"parameters": ["vdd"], "knots": [[1.28, 1.8]], "values_fc": [-2.0, 0.0]},
-              {"parameters": ["vdd", "tau_f"], "knots": [[1.28, 1.8], [5, 50]], "values_fc": [[0, 0.4], [0, 0]]}],
+    "nominal_value": 7.0,
+    "terms": [{"parameters": ["vdd"], "knots": [[1.28, 1.8]], "values": [-2.0, 0.0]},
+              {"parameters": ["vdd", "tau_f"], "knots": [[1.28, 1.8], [5, 50]], "values": [[0, 0.4], [0, 0]]}],
 }
 
 
@@ -158,6 +158,18 @@ def test_model_value_against_a_hand_calculation(tmp_path):
     assert bench.model_value(entry, point) == pytest.approx(hand, abs=1e-12)
 
 
+@pytest.mark.parametrize("space, back", [("ln_q", math.exp), ("q_per_vdd", lambda total: total * 1.30)])
+def test_model_value_in_the_third_form_spaces_is_taken_back_to_q(tmp_path, space, back):
+    """The same sum read as ln Q and as Q / VDD: exp of it, and it times the point's VDD."""
+    entry = dict(json.loads(json.dumps(ENTRY)), space=space, nominal_value=2.0)
+    _, models = write_files(tmp_path, entries=[entry])
+    _, [read] = bench.read_models(models)
+    share = 0.02 / 0.52
+    total = 2 - 2 * (1 - share) + 0.4 * (1 - share) * 24.49 / 45
+    point = {"drive": 1, "load": 12.66, "vdd": 1.30, "temp": -35.0, "tau_f": 29.49}
+    assert bench.model_value(read, point) == pytest.approx(back(total), rel=1e-12)
+
+
 @pytest.mark.parametrize("name, value", [("vdd", 1.279999), ("tau_f", 50.0001), ("drive", 8)])
 def test_point_outside_a_range_stops_the_bench(tmp_path, name, value):
     _, models = write_files(tmp_path)
@@ -168,16 +180,18 @@ def test_point_outside_a_range_stops_the_bench(tmp_path, name, value):
 
 
 @pytest.mark.parametrize("change", [
-    lambda entry: entry.pop("q_nominal_fc"),
-    lambda entry: entry.update(q_nominal_fc="7"),
+    lambda entry: entry.pop("nominal_value"),
+    lambda entry: entry.update(nominal_value="7"),
     lambda entry: entry["terms"][0].update(parameters=["width"]),
     lambda entry: entry["ranges"].pop("temp"),
+    lambda entry: entry.pop("space"),
+    lambda entry: entry.update(space="log_q"),
 ])
 def test_garbled_model_file_stops_the_bench(tmp_path, change):
     entry = json.loads(json.dumps(ENTRY))
     change(entry)
     _, models = write_files(tmp_path, entries=[entry])
-    with pytest.raises(bench.BenchError, match="cannot be read|not a finite number"):
+    with pytest.raises(bench.BenchError, match="cannot be read|not a finite number|is not one of"):
         bench.read_models(models)
 
 

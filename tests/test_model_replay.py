@@ -118,3 +118,46 @@ def test_the_rows_played_back_are_the_ones_named():
     cold, strong = coldest_row(), drive_4_row()
     assert (cold["temp_c"], cold["vdd_v"], cold["design"]) == ("-35", "1.300", "bench tt_n35C_1v30")
     assert (strong["drive"], strong["net"]) == ("4", "a_561_413")
+
+
+def worst_written_third() -> tuple:
+    """The third form's written entry of greatest worst ratio, its check there and the held-out row of it."""
+    from siqra import fit, model
+    _, models = fit.read_model_file(ROOT / "results" / fit.MODEL_FILES["third"])
+    heldout = model.read_table(HELDOUT)
+    judged  = [(fit.worst(fit.judge(one, heldout)), one) for one in models]
+    check, entry = judged[0]
+    for other, one in judged[1:]:
+        if other.ratio > check.ratio:
+            check, entry = other, one
+    line = int(check.record.where.rsplit(":", 1)[1])
+    return check, entry, held_out_rows()[line - 2]
+
+
+def test_worst_written_point_of_the_third_form_against_a_second_simulation(tmp_path):
+    """The model's value at its worst written point, played back as if it were the row's Qcrit: 0.98 of it must
+    hold and 1.02 upset when the model lies within 2% of the direct Qcrit; where it lies more than 2% under,
+    both hold, and more than 2% over, both upset. The measured error is the model over the committed direct
+    Qcrit."""
+    check, entry, row = worst_written_third()
+    assert float(row["qcrit_fc"]) == check.record.qcrit_fc
+    error = check.q_model / check.record.qcrit_fc - 1
+    # the direct figure is known to its bracket, a ratio of 1.0012, so errors near 2% decide nothing
+    assert abs(abs(error) - 0.02) > 1.5e-3, f"measured error {error:+.3%} lies too near 2% to decide"
+    result, lines = replay(tmp_path, dict(row, qcrit_fc=f"{check.q_model:.6g}"))
+    assert result.returncode == 0, result.stderr
+    [line] = lines
+    verdicts = (line["held_verdict"], line["upset_verdict"])
+    wanted = ("held", "upset") if abs(error) < 0.02 else ("held", "held") if error < 0 else ("upset", "upset")
+    assert verdicts == wanted, f"{entry.label}: measured error {error:+.3%}"
+
+
+def test_worst_written_point_of_the_third_form_is_the_one_named():
+    """dlclkp latch.q (stored 0) at dlclkp_1, 45.49 fF, 1.419 V, 110.4 C, 18.93 ps: the model gives 14.93 fC
+    against 15.66 fC direct, 4.68% under it, 0.936 of the limit; the second simulation above holds at both
+    0.98 and 1.02 of the model's value, so the model lies below the direct figure by more than 2%."""
+    check, entry, row = worst_written_third()
+    assert (entry.family, entry.role, entry.state) == ("dlclkp", "latch.q", 0)
+    assert (row["cell"], row["load_ff"], row["vdd_v"], row["temp_c"], row["tau_f_ps"]) == \
+        ("sky130_fd_sc_hd__dlclkp_1", "45.49", "1.419", "110.4", "18.93")
+    assert check.q_model == pytest.approx(14.93, abs=5e-3) and check.record.qcrit_fc == 15.66

@@ -4,6 +4,7 @@
 
 import csv
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -131,8 +132,8 @@ def test_point_other_than_nominal_reaches_the_deck(kit, committed_loops):
 # Model query
 # ----------------------------------------------------------------------------
 
-def pairs_entry(family: str, role: str, state: int) -> dict:
-    document = json.loads((RESULTS / fit.MODEL_FILES["pairs"]).read_text())
+def pairs_entry(family: str, role: str, state: int, form: str = "pairs") -> dict:
+    document = json.loads((RESULTS / fit.MODEL_FILES[form]).read_text())
     [item] = [item for item in document["entries"] if (item["family"], item["role"], item["state"]) ==
               (family, role, state)]
     return item
@@ -148,15 +149,16 @@ def by_hand(knots: list[float], values: list[float], at: float) -> float:
 
 
 def hand_value(item: dict, point: dict) -> float:
-    total = item["q_nominal_fc"]
+    """The entry's sum at the point, taken back to Q from ln Q or Q / VDD where the entry's space is one of those."""
+    total = item["nominal_value"]
     for term in item["terms"]:
         names = term["parameters"]
         if len(names) == 1:
-            total += by_hand(term["knots"][0], term["values_fc"], point[names[0]])
+            total += by_hand(term["knots"][0], term["values"], point[names[0]])
             continue
-        rows = [by_hand(term["knots"][1], row, point[names[1]]) for row in term["values_fc"]]
+        rows = [by_hand(term["knots"][1], row, point[names[1]]) for row in term["values"]]
         total += by_hand(term["knots"][0], rows, point[names[0]])
-    return total
+    return {"q": total, "ln_q": math.exp(total), "q_per_vdd": total * point["vdd"]}[item["space"]]
 
 
 def asked(kit, family="dfxtp", role="master.qb", state=1, **values) -> list[query.Answer]:
@@ -165,26 +167,57 @@ def asked(kit, family="dfxtp", role="master.qb", state=1, **values) -> list[quer
 
 
 def test_query_at_the_nominal_knots_is_the_stored_nominal_value(kit):
-    [single, pairs] = asked(kit)
+    """The third form of dfxtp master.qb (stored 1) adds in ln Q, so its nominal value is the log of Qcrit."""
+    [third, pairs, single] = asked(kit)
+    assert (third.form, pairs.form, single.form) == ("third", "pairs", "single")
     assert single.value_fc is None and single.miss is not None
-    assert pairs.value_fc == pytest.approx(pairs_entry("dfxtp", "master.qb", 1)["q_nominal_fc"], abs=1e-9)
-    assert pairs.worst_ratio == pytest.approx(0.3362)
+    assert pairs.value_fc == pytest.approx(pairs_entry("dfxtp", "master.qb", 1)["nominal_value"], abs=1e-9)
+    assert pairs.worst_ratio == pytest.approx(0.3248)
+    item = pairs_entry("dfxtp", "master.qb", 1, "third")
+    assert item["space"] == "ln_q"
+    assert third.value_fc == pytest.approx(math.exp(item["nominal_value"]), abs=1e-9)
+    assert third.worst_ratio == pytest.approx(0.2692)
+    assert query.first_written([third, pairs, single]) is third
 
 
 def test_query_off_the_knots_and_in_the_last_intervals_against_a_hand_calculation(kit):
     """Drive 2 (a knot), load 30 fF, 1.50 V, 100 C and 42 ps: the last three in their last intervals or
     between knots whose term values all differ, on the pair form's dfxtp master.qb (stored 1)."""
     point = {"drive": 2.0, "load": 30.0, "vdd": 1.50, "temp": 100.0, "tau_f": 42.0}
-    [_, pairs] = asked(kit, drive=2, load_ff=30.0, vdd=1.50, temp_c=100.0, tau_f_ps=42.0)
+    [third, pairs, _] = asked(kit, drive=2, load_ff=30.0, vdd=1.50, temp_c=100.0, tau_f_ps=42.0)
     assert pairs.value_fc == pytest.approx(hand_value(pairs_entry("dfxtp", "master.qb", 1), point), abs=1e-9)
+    assert third.value_fc == pytest.approx(hand_value(pairs_entry("dfxtp", "master.qb", 1, "third"), point),
+                                           abs=1e-9)
 
 
 def test_missed_node_prints_its_error_and_no_value(kit, monkeypatch, capsys):
-    assert cli.main(["qcrit", "--cell", "dfxtp", "--role", "slave.q", "--state", "1", "--vdd", "1.5"]) == 0
+    assert cli.main(["qcrit", "--cell", "dfxtp", "--role", "master.q", "--state", "0", "--vdd", "1.5"]) == 0
     printed = capsys.readouterr().out
-    assert "single form: missed, worst held-out error 0.9990 fC, 3.519 times the limit" in printed
-    assert "pairs form: missed, worst held-out error" in printed
+    assert "answer: none, every form misses this node state" in printed
+    assert "third form: missed, worst held-out error 3.356 fC, 3.395 times the limit" in printed
+    assert "one-parameter form: missed, worst held-out error" in printed
+    assert "pair form: missed, worst held-out error" in printed
     assert " fC, worst held-out ratio" not in printed
+
+
+def test_query_answers_from_the_third_form_first_and_says_so(kit, capsys):
+    """dfxtp slave.q (stored 1): the third and pair forms write it, the one-parameter form misses it."""
+    assert cli.main(["qcrit", "--cell", "dfxtp", "--role", "slave.q", "--state", "1", "--vdd", "1.5"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    [third, pairs, _] = asked(kit, role="slave.q", vdd=1.5)
+    at = printed.index("  slave.q (stored 1, nmos strike)")
+    assert printed[at + 1] == (f"    answer: {third.value_fc:.4g} fC from the third form, worst held-out ratio "
+                               f"{third.worst_ratio:.3g} of the limit for this node state")
+    assert [line.split(":")[0].strip() for line in printed[at + 2:at + 5]] == \
+        ["third form", "pair form", "one-parameter form"]
+
+
+def test_first_written_answer_passes_over_missed_forms_in_the_query_order():
+    def one(form, value):
+        return query.Answer(form, "dfxtp", "slave.q", 1, "nmos", value, 0.5, None if value else {"x": 1})
+    assert query.first_written([one("third", None), one("pairs", 6.0), one("single", 5.0)]).form == "pairs"
+    assert query.first_written([one("third", 7.0), one("pairs", 6.0)]).form == "third"
+    assert query.first_written([one("third", None), one("pairs", None)]) is None
 
 
 @pytest.mark.parametrize("values", [{"vdd": 1.801}, {"vdd": 1.279}, {"temp_c": 125.1}, {"load_ff": 50.1},
@@ -205,10 +238,11 @@ def test_check_prints_the_difference_to_a_direct_bisection(kit, monkeypatch, cap
     arguments = ["qcrit", "--cell", "dfxtp", "--drive", "2", "--role", "master.qb", "--state", "1", "--vdd", "1.5",
                  "--tau-f", "20", "--check"]
     assert cli.main(arguments) == 0
-    [value] = [answer.value_fc for answer in asked(kit, drive=2, vdd=1.5, tau_f_ps=20.0) if answer.value_fc]
+    [third, pairs] = [answer.value_fc for answer in asked(kit, drive=2, vdd=1.5, tau_f_ps=20.0) if answer.value_fc]
     printed = capsys.readouterr().out
     assert f"direct bisection: {study.significant(bisection.qcrit_fc, 4)} fC" in printed
-    assert f"pairs {100 * (value / bisection.qcrit_fc - 1):+.2f}%" in printed
+    assert (f"third {100 * (third / bisection.qcrit_fc - 1):+.2f}%, pairs {100 * (pairs / bisection.qcrit_fc - 1):+.2f}%"
+            in printed)
 
 
 def test_node_both_written_and_missed_fails(tmp_path):
