@@ -1208,3 +1208,57 @@ measurements in 76 s.
        stands on ``signoff/pending`` as ``siqra:plain:edfxtp_1/slave.q/nmos/1v80``, and the row
        floor of edfxtp_1 at 1.80 V in ``signoff/qcrit-plain.toml`` leaves it out by name.
      - ``test_plain.py::test_plain_rows_without_a_value_stand_on_the_pending_list``.
+
+15. Sixth review: the third form of the superposition model
+===========================================================
+
+Finding 7.5 of the sixth review is given in the following table, numbered as in the design review
+document, followed by the finding of the fit on the enlarged table (M.1). The data run is
+``python -m siqra --workers 7 model-runs --scope full`` of 2026-12-23 at 8572c3b, 3400 points in
+953 s with an empty cache; the fit is ``make model`` at aee504b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 7.5
+     - The model's terms add where the effects of drive, supply and fall time multiply: 24 of
+       the 29 failing held-out points of the pair form's missed within-rail node states had
+       drive 2 or 4, VDD under 1.45 V and tau_f over 25 ps, and the pair form wrote 11 of 40
+       node states. Drive pair terms could not be fitted, since the design had no drive pair
+       grid.
+     - high
+     - Drive pair grids (drive with VDD and with tau_f) and a corner grid of drive 2 and 4 at
+       1.28 and 1.40 V and 35 and 50 ps, 18 points a node state with a drive axis, with the
+       held-out table unchanged; a third form whose terms add in ln Q or in Q / VDD, with or
+       without the drive pairs, chosen for each node state by leave-one-out cross-validation
+       inside the training table under a rule fixed before the fit. The third form writes 26
+       node states (21 of the 22 within the rails), the pair form 16, the one-parameter form 1;
+       every miss stands on ``signoff/pending`` with its worst error, and the query answers from
+       the third form first.
+     - The data run and the fit above; ``test_design.py::test_drive_grids_add_ten_pair_points_and_eight_corner_points_a_node_state``;
+       ``test_fit.py::test_choice_takes_the_least_score_given_in_either_order``,
+       ``::test_choice_on_equal_scores_takes_the_first_and_simpler_candidate``,
+       ``::test_drive_pair_knot_that_no_training_row_reaches_stops_the_third_fit``,
+       ``::test_committed_third_form_entry_off_every_knot_against_a_hand_calculation`` (ln Q and
+       Q / VDD); ``test_model_replay.py::test_worst_written_point_of_the_third_form_against_a_second_simulation``;
+       ``signoff run signoff/model.toml`` in ``.ci/run``, which plays the third form's four dfxtp
+       entries back at 144 bench points.
+   * - M.1
+     - The first statement of the choice rule refused a candidate with a rank-deficient fold.
+       On edfxtp, which has no drive axis and so no drive grids, the pair grid's point at
+       -40 C and 10 ps alone sets the pair term of temperature with tau_f there, so every
+       candidate of all eight edfxtp node states was refused and the fit stopped at the first of
+       them, before any score was written or read.
+     - medium
+     - A row whose fold is rank-deficient under any candidate (leverage 1) is left out of every
+       candidate's score, so all candidates are compared on the same rows, and the entry lists
+       it. On this table that is that one row for each edfxtp node state and none elsewhere. Such
+       a row is never cross-validated; the held-out points still judge the chosen form there.
+     - ``test_fit.py::test_leave_one_out_prediction_against_refits_without_each_row``; the
+       ``rows_left_out`` lists of ``results/model_third.json``.

@@ -1,6 +1,6 @@
 # Siqra
 
-Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. A sweep of the double-exponential strike's fall time from 5 ps to 50 ps at 1.80, 1.56 and 1.28 V gives the ratio against tau_f and the fall time at which the two methods agree. The third method, the superposition model after eq. (1) of the SET-generation paper, is fitted in two forms on the double-exponential Qcrit of every storage node of the six families over drive, load, VDD, temperature and tau_f (2054 training rows) and judged on 768 held-out rows: a node state is written to a form's model file only where every held-out point lies within 5% or 0.2 fC, and the others stand on the miss lists with their measured error. The 120 switched-capacitor rows at 1.80, 1.56 and 1.28 V are split by an ideal source that carries the injector's own current into the pulse's shape, the injector's load on the node and its switching (section 4.11 answers which estimate to trust). The sign-off plays every written row of the supply table, the switched-capacitor table, the sweep and the split back in ngspice, and the model files against direct bisections at two held-out corners.
+Siqra measures the critical charge (Qcrit) of the storage nodes of sky130_fd_sc_hd registers with ngspice, from the nominal 1.80 V down to the lowest supply that the kit characterises. This release measures Qcrit by two methods on every storage node of the six study cells, in both stored states, at the nine supplies of the kit's grid: 360 measurements. The double-exponential current source and switched-capacitor injection after the switched-capacitor paper each give a value for all 360, with the ratio of the two methods for each. A sweep of the double-exponential strike's fall time from 5 ps to 50 ps at 1.80, 1.56 and 1.28 V gives the ratio against tau_f and the fall time at which the two methods agree. The third method, the superposition model after eq. (1) of the SET-generation paper, is fitted in three forms on the double-exponential Qcrit of every storage node of the six families over drive, load, VDD, temperature and tau_f (2630 training rows), the third chosen for each node state by cross-validation inside the training table, and judged on 768 held-out rows: a node state is written to a form's model file only where every held-out point lies within 5% or 0.2 fC, and the others stand on the miss lists with their measured error. The 120 switched-capacitor rows at 1.80, 1.56 and 1.28 V are split by an ideal source that carries the injector's own current into the pulse's shape, the injector's load on the node and its switching (section 4.11 answers which estimate to trust). The sign-off plays every written row of the supply table, the switched-capacitor table, the sweep and the split back in ngspice, and the model files against direct bisections at two held-out corners.
 
 ## 1. Set-up
 
@@ -47,12 +47,12 @@ The commands below run from the repository's root.
 | `make nodes` | the node search of all 16 cells, with each drive variant's roles matched to its family's study cell, into `build/reports/nodes.md` |
 | `make model-runs` | the training and held-out runs of the model (2824 bisections) into `build/model/full/`, copied into `results/` with the pending check of the points without a value, then `make model-reports`, whose `model_one_at_a_time.csv` is copied into `results/`, and `make model` |
 | `make model-reports` | from the committed model tables, without ngspice, into `build/reports/model/`: `model_one_at_a_time.csv`, the tables of section 4.9 (`one_at_a_time.md`) and one `qcrit_temp_load_FAMILY.png` a family |
-| `make model-sample` | the training and held-out points of the dfxtp family's slave.q stored 1 (100 bisections over the three drives) into `build/model/sample/`, each held equal to the committed row with the same keys (`python -m siqra compare --table model`), then both forms fitted afresh on them and held equal to the committed entry or miss row (`python -m siqra model --hold results`) |
-| `make model` | both forms of the superposition model fitted on the committed training table and judged on the held-out table, without ngspice, into `build/reports/model/`: the two model files and two miss lists, copied into `results/`, `model_fit.md` (the tables of section 4.10) and one `model_heldout_FAMILY.png` a family; then the pending check of the misses |
+| `make model-sample` | the training and held-out points of the dfxtp family's slave.q stored 1 (118 bisections over the three drives) into `build/model/sample/`, each held equal to the committed row with the same keys (`python -m siqra compare --table model`), then the three forms fitted afresh on them and held equal to the committed entry or miss row (`python -m siqra model --hold results`) |
+| `make model` | the three forms of the superposition model fitted on the committed training table and judged on the held-out table, without ngspice, into `build/reports/model/`: the three model files and three miss lists, copied into `results/`, `model_fit.md` (the tables of section 4.10) and one `model_heldout_FAMILY.png` a family; then the pending check of the misses |
 | `make model-check` | the model files and miss lists made again into `build/reports/model/`, the held-out gate on the committed files (`python -m siqra model-gate`) and the pending check of the misses; CI runs it, and `signoff/model.toml` holds the made files equal to the committed ones |
 | `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, `make sweep`, `make model-runs` (with `make model`), `make split`, then the node report `results/nodes.md` |
 | `.venv/bin/python -m siqra strike --cell dfxtp --drive 2 --role slave.q --state 1 --vdd 1.50 --temp 70 --load 10 --tau-f 5 --process tt` | one double-exponential bisection at an operating point (section 4.12), with its bracket and the struck node's extreme voltage; `--all` measures every node and state of the cell into a CSV file (`--out`, `build/strike/` by default) |
-| `.venv/bin/python -m siqra qcrit --cell dfxtp --drive 2 --role master.qb --state 1 --vdd 1.50 --temp 70 --load 10 --tau-f 20` | both forms of the committed superposition model at the same point, without ngspice, each with the node state's worst held-out ratio or, where the form misses the node state, its measured error and no value; `--check` adds a direct bisection and the difference |
+| `.venv/bin/python -m siqra qcrit --cell dfxtp --drive 2 --role master.qb --state 1 --vdd 1.50 --temp 70 --load 10 --tau-f 20` | the three forms of the committed superposition model at the same point, without ngspice, the answer from the first form that writes the node state (third, pair, one-parameter) and then each form with the node state's worst held-out ratio or, where the form misses the node state, its measured error and no value; `--check` adds a direct bisection and the difference |
 | `.venv/bin/python -m siqra study --cells dfxtp_1` | the table of some cells only (the fault builds use it) |
 | `.venv/bin/python -m siqra inject --cells dfxtp_1` | the switched-capacitor table of some sample cells only (the sampling fault's build uses it) |
 | `.venv/bin/python -m siqra ratios` | pairs `build/study/sample/qcrit_sc.csv` (or `--sc-table`) with the double-exponential table over the study folder's node list, prints the histograms and the summary, and writes the reports (`--out`) |
@@ -114,20 +114,23 @@ The data of the superposition model are items 20 to 23.
     - *Latin hypercube.* 16 points drawn with seed 1 over the training values. Each axis takes its values in a shuffled order, repeated to 16 entries and shuffled again, so each value of an axis is used equally often, to within one where the count of values does not divide 16.
     - *Pair grids.* The pair terms' own knots: VDD 1.28, 1.56 and 1.80 V (the grid's ends and the grid value nearest its middle), temperature -40, 25 and 125 C, tau_f 5, 10, 20 and 50 ps; 3 by 4 for VDD with tau_f and for temperature with tau_f, 3 by 3 for VDD with temperature.
     - *Held out.* 12 points drawn with seed 2 uniformly in the box, drive from the family's set, load, VDD, temperature and tau_f rounded to 0.01 fF, 1 mV, 0.1 C and 0.01 ps, each at least 2% of its range away from every training value of its axis (0.98 fF, 10.4 mV, 3.3 C, 0.9 ps). A coordinate is drawn again until it clears, at most 10000 times.
+    - *Drive grids.* For the five families with three drives, drive 1, 2 and 4 with VDD 1.28, 1.56 and 1.80 V and with tau_f 5, 10, 20 and 50 ps on the pair knots, the other parameters nominal (10 new points), and a corner grid of drive 2 and 4 with VDD 1.28 and 1.40 V and tau_f 35 and 50 ps at nominal load and temperature (8 points), where the worst held-out points of the earlier forms lay and the table had none. They set the drive pair terms of the third form (item 24).
     - *Bench points.* For the dfxtp family, six points a drive at each of `tt_n35C_1v30` and `tt_120C_1v78`, load and tau_f drawn with seed 3 under the same exclusion; they belong to the held-out set (review table, finding 4.7).
-    - *Points.* A point asked for by several designs is run once and carries every design's name. Each family draws its points afresh with these seeds, so every node state of a family shares them, and the five families with three drives draw the same Latin-hypercube and held-out points: 52 training and 12 held-out points a node state (49 and 12 for edfxtp), and 36 more held-out points for dfxtp, 2824 in all.
+    - *Points.* A point asked for by several designs is run once and carries every design's name. Each family draws its points afresh with these seeds, so every node state of a family shares them, and the five families with three drives draw the same Latin-hypercube and held-out points: 70 training and 12 held-out points a node state (49 and 12 for edfxtp), and 36 more held-out points for dfxtp, 3400 in all.
 22. **Model runs.** Every point is one bisection of items 4 to 8 with the supply table's deck, the load on the data output, `.temp` and tau_f set by the point. A point of the supply table or of the fall-time sweep is the same deck and comes from the cache. `results/model_training.csv` and `results/model_heldout.csv` hold the rows with the family, drive and design in front of the supply table's columns, VDD in volts to the millivolt. A point without a value is listed in `results/model_no_value.csv` with its set and reason and stands on `signoff/pending` as `siqra:model:CELL/ROLE/STRIKE/SUPPLY/TEMPC/LOADff/TAUps`.
-23. **Checks of the model tables.** `python -m siqra hashes` renders the deck of every row again and holds it to its hash; every point of the design must stand in the table of its set or in the list without a value, and in no other; net, loop, strike and design must equal the node search's and the design's; and a row whose deck is also a row of the supply table or the sweep must give the same Qcrit, bracket, delivered charge, extreme voltage and mark. `make model-sample` rebuilds the 100 points of dfxtp slave.q stored 1 and holds each row equal to the committed row with the same keys.
+23. **Checks of the model tables.** `python -m siqra hashes` renders the deck of every row again and holds it to its hash; every point of the design must stand in the table of its set or in the list without a value, and in no other; net, loop, strike and design must equal the node search's and the design's; and a row whose deck is also a row of the supply table or the sweep must give the same Qcrit, bracket, delivered charge, extreme voltage and mark. `make model-sample` rebuilds the 118 points of dfxtp slave.q stored 1 and holds each row equal to the committed row with the same keys.
 
 The superposition model, items 24 to 28, follows eq. (1) of the SET-generation paper.
 
-24. **Forms.** For each family, node role and stored state (40 node states), Qcrit = Q_nominal plus a sum of terms, in two forms:
+24. **Forms.** For each family, node role and stored state (40 node states), Qcrit = Q_nominal plus a sum of terms, in three forms:
     - *One-parameter form* (`single`): one term a parameter, piecewise linear on that parameter's training values (drive 1, 2, 4; load 1, 5, 20, 50 fF; the nine supplies; -40, 25, 85, 125 C; tau_f 5, 10, 20, 35, 50 ps) and zero at its nominal value. edfxtp, whose family has one drive, has no drive term.
-    - *Pair form* (`pairs`): the same sum with three bilinear terms, VDD with tau_f, VDD with temperature and temperature with tau_f, on the knots of the pair grids (VDD 1.28, 1.56, 1.80 V; temperature -40, 25, 125 C; tau_f 5, 10, 20, 50 ps), each zero where either coordinate is nominal.
-25. **Fit.** Q_nominal and every free value of every term are fitted together by least squares on the node's rows of `results/model_training.csv` alone (52 rows, 49 for edfxtp, 50 for dfrtp master.q stored 1, whose two listed points are missing). The solver is a Householder QR in plain Python floats, so the same table gives the same bits on any machine; values are written to 0.1 aC (four decimals of a fC) and every later step uses the written values. A column that the training rows do not set apart from the columns before it makes the matrix rank-deficient, and the fit stops with the node, the form and the knot of that column.
-26. **Rejection and judgement.** A fitted model is evaluated at every point of its knot grid (every knot of every parameter, 2160 points with a drive term), and one that gives zero or less at any of them is rejected. It is then evaluated at every held-out row of its node in `results/model_heldout.csv`, the bench's seed-3 points of the dfxtp family included, and the error ratio is |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). A node state is written to its form's model file when it is not rejected and its worst ratio is at most 1; otherwise it goes to its form's miss list with its worst error in fC, the ratio, the point and the reason, and stands on `signoff/pending` as `siqra:model-single:FAMILY/ROLE/STRIKE` or `siqra:model-pairs:FAMILY/ROLE/STRIKE` with that reason. The worst point is the one of greatest ratio; of equal ratios, the first in the table.
-27. **Files.** `python -m siqra model` (`make model`) writes, without ngspice, `results/model_single.json` and `results/model_pairs.json` (one entry a node state: family, role, state, strike type, form, nominal point, whether the nominal row is marked beyond a rail, the range of every parameter, Q_nominal, the knots and values of every term, the training rows used, the held-out points and the worst ratio) and `results/model_miss_single.csv` and `results/model_miss_pairs.csv`. Each file names the command that generated it. Evaluation outside a parameter's range is an error, not an extrapolation.
-28. **Checks.** `python -m siqra model-gate` evaluates every entry of both committed model files at every held-out row of its node and fails, naming the node, when one point lies past the limit; it is an accuracy gate and never stands on `signoff/pending`. `python -m siqra pending --method fit --study results` holds the list to both miss lists, and holds `siqra:model-bench` on it exactly while both forms miss the sample node. `make model-sample` fits the rebuilt rows of dfxtp slave.q stored 1 afresh (`--hold results`) and holds each form's entry or miss row equal to the committed one.
+    - *Pair form* (`pairs`): the same sum with three bilinear terms, VDD with tau_f, VDD with temperature and temperature with tau_f, on the knots of the pair grids (VDD 1.28, 1.56, 1.80 V; temperature -40, 25, 125 C; tau_f 5, 10, 20, 50 ps), each zero where either coordinate is nominal. It keeps these three pairs on the enlarged table; the drive pairs belong to the third form only, so the pair form stays the form of the design's section 5.1.
+    - *Third form* (`third`): the terms of the pair form, alone or with two more bilinear terms, drive with VDD and drive with tau_f (drive knots 1, 2, 4), added in ln Q (ln Q = ln Q_nominal + the sum) or in Q / VDD (Q / VDD = q_nominal + the sum). That gives four candidates, listed simplest first: ln Q with three pairs, Q / VDD with three pairs, ln Q with five pairs, Q / VDD with five pairs. edfxtp, which has no drive axis, is offered the first two. One candidate is chosen for each node state by the rule of item 25.
+25. **Fit.** Q_nominal and every free value of every term are fitted together by least squares on the node's rows of `results/model_training.csv` alone (70 rows, 49 for edfxtp, 68 for dfrtp master.q stored 1, whose two listed points are missing); the third form fits ln Qcrit or Qcrit / VDD of each row, and a training Qcrit that is not positive stops the ln Q fit with the row. The solver is a Householder QR in plain Python floats, so the same table gives the same bits on any machine; values are written to 0.1 aC (four decimals of a fC) and every later step uses the written values. A column that the training rows do not set apart from the columns before it makes the matrix rank-deficient, and the fit stops with the node, the form and the knot of that column.
+    - *Choice of the third form*, fixed before the fit: each candidate is fitted to all the node state's training rows, and each row is predicted by the fit to the other rows (leave-one-out, from the one reduction as y_i - e_i / (1 - h_i), with h_i the row's leverage). A candidate's score is its worst ratio |Q_predicted - Q| / max(0.05 Q, 0.2 fC) over the rows. A row that alone sets a free value of some candidate (leverage 1, so its fold is rank-deficient) is left out of every candidate's score and listed in the entry; on this table that is one row of each edfxtp node state, the pair grid's point at -40 C and 10 ps, and none elsewhere. A candidate whose fit to all rows gives zero or less on its knot grid is refused. The candidate of least score, compared at four significant digits, is chosen; of equal scores, the first in the list of item 24. The held-out rows are read only to judge the chosen candidate (item 26).
+26. **Rejection and judgement.** A fitted model is evaluated at every point of its knot grid (every knot of every parameter, 2160 points with a drive term), and one that gives zero or less at any of them is rejected. It is then evaluated at every held-out row of its node in `results/model_heldout.csv`, the bench's seed-3 points of the dfxtp family included, and the error ratio is |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). A node state is written to its form's model file when it is not rejected and its worst ratio is at most 1; otherwise it goes to its form's miss list with its worst error in fC, the ratio, the point and the reason, and stands on `signoff/pending` as `siqra:model-single:FAMILY/ROLE/STRIKE`, `siqra:model-pairs:FAMILY/ROLE/STRIKE` or `siqra:model-third:FAMILY/ROLE/STRIKE` with that reason. In the Q / VDD space the knot grid is judged on Qcrit, which has the sign of the sum. The worst point is the one of greatest ratio; of equal ratios, the first in the table.
+27. **Files.** `python -m siqra model` (`make model`) writes, without ngspice, `results/model_single.json`, `results/model_pairs.json` and `results/model_third.json` (one entry a node state: family, role, state, strike type, form, the space in which the terms add (`q`, `ln_q` or `q_per_vdd`), nominal point, whether the nominal row is marked beyond a rail, the range of every parameter, the nominal value in that space, the knots and values of every term, the training rows used, the held-out points and the worst ratio; the third form's entries also carry every candidate with its score or the reason it was refused, the chosen one and the rows left out, and its file the rule of item 25) and `results/model_miss_single.csv`, `results/model_miss_pairs.csv` and `results/model_miss_third.csv`, whose rows name the space and the pairs. Each file names the command that generated it. Evaluation outside a parameter's range is an error, not an extrapolation.
+28. **Checks.** `python -m siqra model-gate` evaluates every entry of the three committed model files at every held-out row of its node and fails, naming the node, when one point lies past the limit; it is an accuracy gate and never stands on `signoff/pending`. `python -m siqra pending --method fit --study results` holds the list to the three miss lists, and holds `siqra:model-bench` on it exactly while every form misses the sample node. `make model-sample` fits the rebuilt rows of dfxtp slave.q stored 1 afresh (`--hold results`) and holds each form's entry or miss row equal to the committed one.
 
 The split of the switched-capacitor ratio takes each switched-capacitor row with a value at 1.80, 1.56 and 1.28 V apart (120 rows), in one ngspice process a row (`siqra/decks/split_sc.sp.j2`).
 
@@ -339,7 +342,9 @@ The figures below are `qcrit_tau_f_dfxtp_1_1v28.png` and `ratio_tau_f_dlxtn_1_1v
 
 ### 4.9 Data of the superposition model
 
-The training and held-out tables, `results/model_training.csv` and `results/model_heldout.csv`, were first made on 2026-12-21 by `python -m siqra --workers 7 model-runs --scope full` (the command of `make model-runs`) in 826 s on 7 workers, with the code committed minutes later as 64c4d04. The design's draws were then moved to Python's `random()` alone, whose sequence Python keeps across versions, which moved the Latin-hypercube and seed-2 held-out points, and the same command on 6 workers made the committed tables in 466 s: 1066 bisections ran and 1758 came from the cache of the first run, the supply table and the sweep. Every deck hash of both tables equals the deck that 5e60014 renders (`python -m siqra hashes`). A bisection took 2.5 s on average in both runs and 54.3 s at most. Of the 2824 points, 2822 have a value: 2054 training rows and 768 held-out rows, of which 288 are the bench's points of the dfxtp family. 576 training rows and 117 held-out rows are marked as driven more than 0.6 V beyond a rail; Qcrit spans 4.731 fC to 870.7 fC.
+The training and held-out tables, `results/model_training.csv` and `results/model_heldout.csv`, were first made on 2026-12-21 by `python -m siqra --workers 7 model-runs --scope full` (the command of `make model-runs`) in 826 s on 7 workers, with the code committed minutes later as 64c4d04. The design's draws were then moved to Python's `random()` alone, whose sequence Python keeps across versions, which moved the Latin-hypercube and seed-2 held-out points, and the same command on 6 workers made the committed tables in 466 s: 1066 bisections ran and 1758 came from the cache of the first run, the supply table and the sweep. Every deck hash of both tables equals the deck that 5e60014 renders (`python -m siqra hashes`). A bisection took 2.5 s on average in both runs and 54.3 s at most.
+
+The drive grids of item 21 were added on 2026-12-23: the same command on 7 workers, at 8572c3b and with an empty cache, ran all 3400 points in 953 s. Every one of the 2054 earlier training rows, all 768 held-out rows and both points without a value came back equal to the committed ones in every column but `design`, which now also names the drive grids where a point belongs to them; the 576 new points all have a value, and 86 of them are marked. Of the 3400 points, 3398 have a value: 2630 training rows and 768 held-out rows, of which 288 are the bench's points of the dfxtp family. 662 training rows and 117 held-out rows are marked as driven more than 0.6 V beyond a rail; Qcrit spans 4.731 fC to 870.7 fC, as before.
 
 The two points without a value are given in the following table; each stands on `signoff/pending` by name.
 
@@ -432,72 +437,88 @@ Two held-out rows were played back by the replay script run directly, outside si
 
 ### 4.10 Superposition model
 
-The model files and miss lists in `results/` were made by `make model` on 2026-12-21 at commit 8c32e8b from the committed training and held-out tables of section 4.9, without ngspice (8 s on one core of this machine, about 3.4 s of it the fit and the rest the six plots); the tables below are its `model_fit.md`. CI makes the four files again and holds them equal to the committed ones. The node states that each form writes and misses are given for each family in the following table.
+The model files and miss lists in `results/` were made by `make model` on 2026-12-23 at aee504b from the committed training and held-out tables of section 4.9, without ngspice (15 s on one core of this machine, the six plots included); the tables below are its `model_fit.md`. CI makes the six files again and holds them equal to the committed ones. The three forms side by side over the 40 node states are given in the following table; the worst ratio of a form is over the node states that it writes, and the median is over all 40 node states, written or missed.
 
-| family | node states | one-parameter: written | missed | pair: written | missed |
+| form | written within the rails (of 22) | written marked (of 18) | written in all | worst held-out ratio written | median worst ratio |
 |---|---|---|---|---|---|
-| dfxtp | 8 | 0 | 8 | 1 | 7 |
-| dfrtp | 8 | 0 | 8 | 1 | 7 |
-| dlxtn | 4 | 0 | 4 | 0 | 4 |
-| sdfxtp | 8 | 0 | 8 | 2 | 6 |
-| edfxtp | 8 | 1 | 7 | 6 | 2 |
-| dlclkp | 4 | 0 | 4 | 1 | 3 |
+| one-parameter | 1 | 0 | 1 | 0.849 | 2.81 |
+| pair | 15 | 1 | 16 | 0.963 | 1.48 |
+| third | 21 | 5 | 26 | 0.936 | 0.629 |
 
-The pair form writes 11 of the 40 node states and the one-parameter form one (edfxtp slave.qb stored 1). The other 29 and 39 node states stand on the miss lists and on `signoff/pending` with their worst error. The worst held-out error ratio of every node state in both forms, with its error and the point where the pair form does worst, is given in the following table.
+On the table before the drive grids, the pair form wrote 11 node states (10 within the rails and one marked). The new training points alone lift it to 16; the third form writes 26, among them the sample node dfxtp slave.q stored 1. The node states that each form writes and misses are given for each family in the following table.
 
-| family | node (stored) | one-parameter: ratio | error (fC) | pair: ratio | error (fC) | worst pair point |
-|---|---|---|---|---|---|---|
-| dfxtp | master.q (0) | 3.81* | 3.71 | 3.77* | 3.73 | dfxtp_1 33.9 fF 1.780 V 120 C 7.88 ps |
-| dfxtp | master.q (1) | 73.1* | 63.1 | 41.8* | 43.8 | dfxtp_4 33.82 fF 1.582 V -13.9 C 24.38 ps |
-| dfxtp | master.qb (0) | 3.46* | 1.47 | 1.18* | 0.499 | dfxtp_4 43.17 fF 1.300 V -35 C 48.41 ps |
-| dfxtp | master.qb (1) | 2.42* | 0.668 | 0.336 | 0.0928 | dfxtp_4 43.17 fF 1.300 V -35 C 48.41 ps |
-| dfxtp | slave.q (0) | 4.78* | 2.10 | 2.44* | 1.07 | dfxtp_4 43.17 fF 1.300 V -35 C 48.41 ps |
-| dfxtp | slave.q (1) | 3.52* | 0.999 | 1.44* | 0.410 | dfxtp_4 43.17 fF 1.300 V -35 C 48.41 ps |
-| dfxtp | slave.qb (0) | 2.25* | 2.72 | 2.95* | 1.96 | dfxtp_1 32.31 fF 1.300 V -35 C 11.78 ps |
-| dfxtp | slave.qb (1) | 93.3* | 119 | 137* | 175 | dfxtp_4 43.17 fF 1.300 V -35 C 48.41 ps |
-| dfrtp | master.q (0) | 13.1* | 14.9 | 6.18* | 8.60 | dfrtp_1 7.7 fF 1.545 V 71.3 C 13.18 ps |
-| dfrtp | master.q (1) | 68.5* | 65.3 | 18.0* | 77.6 | dfrtp_1 7.7 fF 1.545 V 71.3 C 13.18 ps |
-| dfrtp | master.qb (0) | 2.87* | 1.04 | 1.01* | 0.367 | dfrtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| dfrtp | master.qb (1) | 1.95* | 0.578 | 0.274 | 0.0814 | dfrtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| dfrtp | slave.q (0) | 5.37* | 2.50 | 3.09* | 1.43 | dfrtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| dfrtp | slave.q (1) | 3.79* | 1.10 | 1.75* | 0.506 | dfrtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| dfrtp | slave.qb (0) | 3.70* | 3.09 | 1.93* | 1.61 | dfrtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| dfrtp | slave.qb (1) | 1.46* | 1.22 | 2.17* | 1.20 | dfrtp_1 45.49 fF 1.419 V 110.4 C 18.93 ps |
-| dlxtn | latch.q (0) | 4.55* | 1.97 | 2.01* | 0.869 | dlxtn_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| dlxtn | latch.q (1) | 3.12* | 0.901 | 1.29* | 0.373 | dlxtn_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| dlxtn | latch.qb (0) | 2.17* | 4.41 | 2.18* | 1.76 | dlxtn_1 45.49 fF 1.419 V 110.4 C 18.93 ps |
-| dlxtn | latch.qb (1) | 87.9* | 112 | 120* | 153 | dlxtn_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| sdfxtp | master.q (0) | 3.84* | 3.74 | 1.66* | 1.58 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| sdfxtp | master.q (1) | 73.0* | 89.3 | 30.3* | 31.7 | sdfxtp_4 33.82 fF 1.582 V -13.9 C 24.38 ps |
-| sdfxtp | master.qb (0) | 3.51* | 1.42 | 0.955 | 0.386 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| sdfxtp | master.qb (1) | 2.11* | 0.583 | 0.281 | 0.0778 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| sdfxtp | slave.q (0) | 4.75* | 2.02 | 2.17* | 0.922 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| sdfxtp | slave.q (1) | 3.17* | 0.907 | 1.31* | 0.376 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| sdfxtp | slave.qb (0) | 2.40* | 3.26 | 2.08* | 1.67 | sdfxtp_1 45.49 fF 1.419 V 110.4 C 18.93 ps |
-| sdfxtp | slave.qb (1) | 94.1* | 121 | 127* | 163 | sdfxtp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| edfxtp | master.q (0) | 1.62* | 2.25 | 0.783 | 0.720 | edfxtp_1 47.44 fF 1.309 V -26 C 42.6 ps |
-| edfxtp | master.q (1) | 18.6* | 13.9 | 6.03* | 8.25 | edfxtp_1 18.34 fF 1.739 V 108.5 C 25.75 ps |
-| edfxtp | master.qb (0) | 2.10* | 0.848 | 0.464 | 0.187 | edfxtp_1 47.44 fF 1.309 V -26 C 42.6 ps |
-| edfxtp | master.qb (1) | 1.19* | 0.322 | 0.143 | 0.0387 | edfxtp_1 47.44 fF 1.309 V -26 C 42.6 ps |
-| edfxtp | slave.q (0) | 1.47* | 1.10 | 0.435 | 0.325 | edfxtp_1 47.44 fF 1.309 V -26 C 42.6 ps |
-| edfxtp | slave.q (1) | 15.2* | 18.1 | 9.13* | 15.8 | edfxtp_1 18.34 fF 1.739 V 108.5 C 25.75 ps |
-| edfxtp | slave.qb (0) | 1.77* | 0.907 | 0.336 | 0.172 | edfxtp_1 47.44 fF 1.309 V -26 C 42.6 ps |
-| edfxtp | slave.qb (1) | 0.849 | 0.301 | 0.133 | 0.0459 | edfxtp_1 2.76 fF 1.294 V 36.7 C 22.1 ps |
-| dlclkp | latch.q (0) | 2.43* | 2.51 | 2.02* | 1.58 | dlclkp_1 45.49 fF 1.419 V 110.4 C 18.93 ps |
-| dlclkp | latch.q (1) | 22.2* | 30.8 | 21.5* | 29.8 | dlclkp_4 18.34 fF 1.780 V -13.4 C 38.93 ps |
-| dlclkp | latch.qb (0) | 3.84* | 1.61 | 1.43* | 0.598 | dlclkp_4 47.44 fF 1.309 V -26 C 42.6 ps |
-| dlclkp | latch.qb (1) | 2.12* | 0.585 | 0.461 | 0.127 | dlclkp_4 47.44 fF 1.309 V -26 C 42.6 ps |
+| family | node states | one-parameter: written | missed | pair: written | missed | third: written | missed |
+|---|---|---|---|---|---|---|---|
+| dfxtp | 8 | 0 | 8 | 2 | 6 | 4 | 4 |
+| dfrtp | 8 | 0 | 8 | 3 | 5 | 4 | 4 |
+| dlxtn | 4 | 0 | 4 | 1 | 3 | 3 | 1 |
+| sdfxtp | 8 | 0 | 8 | 3 | 5 | 6 | 2 |
+| edfxtp | 8 | 1 | 7 | 6 | 2 | 6 | 2 |
+| dlclkp | 4 | 0 | 4 | 1 | 3 | 3 | 1 |
+
+The third form's choice by the rule of item 25 is given in the following table. Ln Q is chosen for 37 of the 40 node states; Q / VDD wins only on three PMOS-drain states of the marked kind (dfxtp slave.qb, dlxtn latch.qb and sdfxtp slave.qb, each stored 0). Twelve Q / VDD candidates were refused for going to zero or less on their knot grid, and no chosen candidate was. The leave-one-out score of the chosen candidate lies within the limit on 21 node states, and 26 are written on the held-out points; the probe of finding 7.5, on the table without drive grids, had found 16 and 15 within the limit for ln Q and Q / VDD with three pairs.
+
+| chosen candidate | node states | written |
+|---|---|---|
+| ln Q, three pairs | 16 | 10 |
+| ln Q, five pairs | 21 | 14 |
+| Q / VDD, five pairs | 3 | 2 |
+
+The worst held-out error ratio of every node state in every form, with its error and the third form's choice and leave-one-out score, is given in the following table.
+
+| family | node (stored) | one-parameter: ratio | error (fC) | pair: ratio | error (fC) | third: ratio | error (fC) | third form's choice | its leave-one-out ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| dfxtp | master.q (0) | 3.47* | 3.37 | 3.71* | 3.66 | 3.39* | 3.36 | ln Q, 3 pairs | 1.66 |
+| dfxtp | master.q (1) | 74.0* | 94.7 | 28.5* | 29.8 | 7.86* | 16.4 | ln Q, 3 pairs | 10.6 |
+| dfxtp | master.qb (0) | 2.94* | 1.24 | 1.14* | 0.484 | 0.214 | 0.0907 | ln Q, 3 pairs | 0.294 |
+| dfxtp | master.qb (1) | 2.08* | 0.575 | 0.325 | 0.0897 | 0.269 | 0.0743 | ln Q, 3 pairs | 0.237 |
+| dfxtp | slave.q (0) | 3.88* | 1.70 | 1.82* | 0.797 | 0.642 | 0.282 | ln Q, 5 pairs | 0.393 |
+| dfxtp | slave.q (1) | 2.85* | 0.808 | 0.963 | 0.244 | 0.845 | 0.240 | ln Q, 5 pairs | 0.749 |
+| dfxtp | slave.qb (0) | 2.33* | 1.54 | 2.64* | 1.75 | 1.74* | 1.64 | Q / VDD, 5 pairs | 1.91 |
+| dfxtp | slave.qb (1) | 71.5* | 91.3 | 133* | 170 | 12.0* | 28.3 | ln Q, 5 pairs | 30.4 |
+| dfrtp | master.q (0) | 10.8* | 12.3 | 5.52* | 7.68 | 3.82* | 5.31 | ln Q, 5 pairs | 6.55 |
+| dfrtp | master.q (1) | 44.3* | 56.9 | 18.6* | 80.2 | 7.26* | 300 | ln Q, 5 pairs | 6.50 |
+| dfrtp | master.qb (0) | 2.24* | 0.815 | 0.955 | 0.347 | 0.254 | 0.0923 | ln Q, 3 pairs | 0.418 |
+| dfrtp | master.qb (1) | 1.58* | 0.469 | 0.264 | 0.0782 | 0.213 | 0.0632 | ln Q, 5 pairs | 0.206 |
+| dfrtp | slave.q (0) | 3.72* | 1.73 | 1.82* | 0.845 | 0.726 | 0.337 | ln Q, 5 pairs | 1.12 |
+| dfrtp | slave.q (1) | 2.77* | 0.802 | 0.941 | 0.272 | 0.616 | 0.178 | ln Q, 5 pairs | 0.851 |
+| dfrtp | slave.qb (0) | 2.85* | 2.37 | 1.48* | 0.694 | 1.17* | 0.976 | ln Q, 5 pairs | 0.737 |
+| dfrtp | slave.qb (1) | 1.05* | 0.875 | 2.03* | 1.12 | 1.09* | 1.19 | ln Q, 3 pairs | 2.60 |
+| dlxtn | latch.q (0) | 3.41* | 1.48 | 1.36* | 0.590 | 0.411 | 0.178 | ln Q, 5 pairs | 0.348 |
+| dlxtn | latch.q (1) | 2.34* | 0.677 | 0.739 | 0.214 | 0.599 | 0.173 | ln Q, 5 pairs | 0.698 |
+| dlxtn | latch.qb (0) | 2.09* | 4.24 | 2.06* | 1.66 | 0.847 | 0.684 | Q / VDD, 5 pairs | 1.93 |
+| dlxtn | latch.qb (1) | 67.2* | 85.5 | 113* | 144 | 8.70* | 16.3 | ln Q, 5 pairs | 31.0 |
+| sdfxtp | master.q (0) | 3.48* | 3.38 | 1.59* | 1.52 | 0.550 | 0.421 | ln Q, 3 pairs | 1.72 |
+| sdfxtp | master.q (1) | 73.5* | 89.9 | 24.8* | 26.0 | 7.40* | 45.3 | ln Q, 3 pairs | 9.64 |
+| sdfxtp | master.qb (0) | 2.74* | 1.11 | 0.885 | 0.358 | 0.148 | 0.0656 | ln Q, 5 pairs | 0.312 |
+| sdfxtp | master.qb (1) | 1.72* | 0.475 | 0.274 | 0.0758 | 0.220 | 0.0610 | ln Q, 5 pairs | 0.263 |
+| sdfxtp | slave.q (0) | 3.57* | 1.52 | 1.48* | 0.631 | 0.472 | 0.201 | ln Q, 5 pairs | 0.391 |
+| sdfxtp | slave.q (1) | 2.38* | 0.682 | 0.752 | 0.215 | 0.614 | 0.176 | ln Q, 5 pairs | 0.690 |
+| sdfxtp | slave.qb (0) | 2.03* | 4.15 | 1.92* | 1.54 | 0.822 | 1.21 | Q / VDD, 5 pairs | 1.63 |
+| sdfxtp | slave.qb (1) | 71.3* | 91.6 | 118* | 151 | 9.12* | 17.3 | ln Q, 5 pairs | 31.7 |
+| edfxtp | master.q (0) | 1.62* | 2.25 | 0.783 | 0.720 | 0.490 | 0.365 | ln Q, 3 pairs | 1.90 |
+| edfxtp | master.q (1) | 18.6* | 13.9 | 6.03* | 8.25 | 4.83* | 6.61 | ln Q, 3 pairs | 9.62 |
+| edfxtp | master.qb (0) | 2.10* | 0.848 | 0.464 | 0.187 | 0.129 | 0.0522 | ln Q, 3 pairs | 0.583 |
+| edfxtp | master.qb (1) | 1.19* | 0.322 | 0.143 | 0.0387 | 0.151 | 0.0409 | ln Q, 3 pairs | 0.613 |
+| edfxtp | slave.q (0) | 1.47* | 1.10 | 0.435 | 0.325 | 0.182 | 0.136 | ln Q, 3 pairs | 0.765 |
+| edfxtp | slave.q (1) | 15.2* | 18.1 | 9.13* | 15.8 | 6.13* | 10.6 | ln Q, 3 pairs | 6.66 |
+| edfxtp | slave.qb (0) | 1.77* | 0.907 | 0.336 | 0.172 | 0.114 | 0.0559 | ln Q, 3 pairs | 0.456 |
+| edfxtp | slave.qb (1) | 0.849 | 0.301 | 0.133 | 0.0459 | 0.0798 | 0.0276 | ln Q, 3 pairs | 0.472 |
+| dlclkp | latch.q (0) | 2.11* | 2.18 | 2.22* | 1.74 | 0.936 | 0.733 | ln Q, 5 pairs | 3.46 |
+| dlclkp | latch.q (1) | 19.1* | 28.6 | 22.4* | 31.1 | 5.39* | 85.5 | ln Q, 5 pairs | 2.48 |
+| dlclkp | latch.qb (0) | 2.99* | 1.25 | 1.28* | 0.537 | 0.242 | 0.102 | ln Q, 5 pairs | 0.361 |
+| dlclkp | latch.qb (1) | 1.71* | 0.471 | 0.385 | 0.106 | 0.324 | 0.0891 | ln Q, 5 pairs | 0.246 |
 
 A ratio marked * belongs to a node state that the form misses. A model that gives zero or less on its knot grid is missed whatever its ratio. A ratio of 1 is an error of 5% of the direct Qcrit, or 0.2 fC below 4 fC; no held-out Qcrit lies below 4.7 fC, so every point here was judged on its 5%.
 
 The misses fall into two groups.
 
-- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the pair form writes 10, with worst ratios from 0.133 to 0.955; the one-parameter form writes one. The misses of the pair form on the other 12 lie where drive, supply and fall time are all away from nominal: 24 of their 29 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps. Neither form has a term that couples drive with VDD or tau_f (review table, finding P.23). The one-parameter form misses 21 of the 22, and the worst point of all 22 lies below 1.45 V and above 25 ps, where VDD and tau_f interact (finding 4.8).
-- *Node states marked beyond a rail.* Of the 18 node states whose nominal row is marked, the pair form writes one (edfxtp master.q stored 0) and the one-parameter form none. The ten marked NMOS-drain states miss both forms by up to 174.6 fC (dfxtp slave.qb stored 1, pair form), and 14 of the 80 fits give zero or less on their knot grid, all on those states (finding 4.11). Their double-exponential Qcrit falls by an order of magnitude from 5 ps to 20 ps, which no sum of these terms follows.
+- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the third form writes 21. The one it misses, dfrtp slave.qb stored 0, fails at one of its 12 held-out points, dfrtp_4 at 47.44 fF, 1.309 V, -26 C and 42.6 ps, by 1.169 times the limit. The pair form misses 7 of the 22; 13 of their 14 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps, where the effects of drive, supply and fall time multiply, which only the third form's space and drive pairs follow (review table, finding 7.5). The one-parameter form misses 21 of the 22.
+- *Node states marked beyond a rail.* Of the 18 node states whose nominal row is marked, the third form writes five, all PMOS-drain states (stored 0); the pair form writes one and the one-parameter form none. The ten marked NMOS-drain states miss every form, by up to 299.5 fC (dfrtp master.q stored 1, third form), and 14 of the 80 fits of the other two forms give zero or less on their knot grid, all on those states (finding 4.11). Their double-exponential Qcrit falls by an order of magnitude from 5 ps to 20 ps, which no sum of these terms follows in any of the three spaces.
 
-So the model stands in for a direct run only on the node states of its files, within 5% over the whole box; for every other node state, `python -m siqra strike` measures the point directly.
+So the model stands in for a direct run on the node states of its files, within 5% over the whole box, and `python -m siqra qcrit` answers from the third form first (section 4.12); for every other node state, `python -m siqra strike` measures the point directly.
 
-The figures below give, for each family, the model over the direct Qcrit at every held-out point in both forms, with the band of the limit (`model_heldout_FAMILY.png` of `make model` at 8c32e8b, copied into `doc/figures/`). Filled markers belong to node states that the form writes, hollow ones to node states that it misses, and points beyond the axis are drawn as triangles at its edge.
+The figures below give, for each family, the model over the direct Qcrit at every held-out point in the three forms, with the band of the limit (`model_heldout_FAMILY.png` of `make model` at aee504b, copied into `doc/figures/`). Filled markers belong to node states that the form writes, hollow ones to node states that it misses, and points beyond the axis are drawn as triangles at its edge.
 
 ![Model against direct Qcrit, dfxtp](doc/figures/model_heldout_dfxtp.png)
 
@@ -511,14 +532,15 @@ The figures below give, for each family, the model over the direct Qcrit at ever
 
 ![Model against direct Qcrit, dlclkp](doc/figures/model_heldout_dlclkp.png)
 
-Two figures that signoff does not play back are checked by a second calculation. The error of the worst point of one node state on each miss list is checked by playing its held-out row back with the replay script run directly (`tests/test_model_replay.py`, run on 2026-12-21 at 400894b), at 0.98 and 1.02 of its committed Qcrit, each an ngspice run of its own; the results are given in the following table.
+Figures that signoff does not play back are checked by a second calculation. The error of the worst point of one node state on each of two miss lists, and the worst written point of the third form, are checked by the replay script run directly (`tests/test_model_replay.py`, run on 2026-12-23 at aee504b), each as two ngspice runs of their own. A miss-list row is struck at 0.98 and 1.02 of its committed direct Qcrit; the third form's worst written point is struck at 0.98 and 1.02 of the model's value, where both hold when the model lies more than 2% under the direct figure. The results are given in the following table.
 
-| miss list | node state | point | direct Qcrit | model | at 0.98 | at 1.02 |
+| check | node state | point | direct Qcrit | model | at 0.98 | at 1.02 |
 |---|---|---|---|---|---|---|
-| one-parameter | dfxtp slave.q stored 1 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 5.678 fC | 6.677 fC | held | upset |
-| pair | dfxtp slave.q stored 0 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 8.774 fC | 9.843 fC | held | upset |
+| one-parameter miss list | dfxtp slave.q stored 1 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 5.678 fC | 6.486 fC | held | upset |
+| pair miss list | dfxtp slave.q stored 0 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 8.774 fC | 9.571 fC | held | upset |
+| third form, worst written | dlclkp latch.q stored 0 | dlclkp_1, 45.49 fF, 1.419 V, 110.4 C, 18.93 ps | 15.66 fC | 14.93 fC (4.68% under) | held (of the model's value) | held (of the model's value) |
 
-The value of one written entry at a point off every knot is computed term by term from its JSON file in `tests/test_fit.py::test_committed_entry_at_an_off_knot_point_against_a_hand_calculation`: dfxtp master.qb stored 1 in the pair form gives 6.372 fC at drive 2, 12 fF, 1.50 V, 60 C and 15 ps, and the package's evaluation and the held-out bench's own reading of the file give the same value to 1e-9 fC.
+The value of a written entry at a point off every knot is computed term by term from its JSON file in `tests/test_fit.py`: dfxtp master.qb stored 1 in the pair form gives 6.378 fC at drive 2, 12 fF, 1.50 V, 60 C and 15 ps; in the third form, dfxtp slave.q stored 1 (ln Q, five pairs) gives 7.137 fC and dlxtn latch.qb stored 0 (Q / VDD, five pairs) 28.02 fC at drive 3, 30 fF, 1.50 V, 100 C and 42 ps, off the knots of every parameter and in the last interval of tau_f. The package's evaluation and the held-out bench's own reading of each file give the same values to 1e-12 of them.
 
 ### 4.11 Which estimate to trust
 
@@ -577,16 +599,16 @@ The figures above are `split_factors_pmos.png` and `split_factors_nmos.png` of `
 Our user's registers run at their own supply, temperature and load, so the study's grid points are not enough. Two commands answer at any point of the study's box.
 
 1. **Direct bisection.** `python -m siqra strike` takes the cell as a family with `--drive` (for example `--cell dfxtp --drive 2`) or as one of its cells, and the point as `--vdd` from the grid's lowest to its highest supply (1.28 V to 1.80 V, item 1), `--temp` from -40 C to 125 C, `--load` from 1 fF to 50 fF on the data output, `--tau-f` from 5 ps to 50 ps and `--process` of tt, ss, ff, sf and fs. A value outside its range, a drive that the family lacks (edfxtp has drive 1 only) or another corner is refused with the range or the names before any node search or simulation. The node search runs at the nominal point, as everywhere in the study, and the bisection of items 4 to 8 runs at the asked point; its deck is the supply table's deck with the point's values, so at 1.80 V, 25 C, 5 fF, 5 ps and tt it is the committed row's own deck, with the same hash. The output names the point and marks a node driven more than 0.6 V beyond a rail (item 6). `--all` measures every node and state of the cell into a CSV file with the supply table's columns, the supply to the millivolt, and lists a node without a value, with its reason, in a file beside it.
-2. **Model query.** `python -m siqra qcrit` evaluates both committed model files (section 4.10) at the same options without `--process`, since the model is fitted at tt. For each node state it prints each form's value with the node state's worst held-out ratio, or, where the form's miss list holds the node state, the worst held-out error and its ratio to the limit and no value. A point outside the box is refused. The evaluation takes milliseconds; `--check` adds the direct bisection at the point and prints each value's difference from it.
+2. **Model query.** `python -m siqra qcrit` evaluates the three committed model files (section 4.10) at the same options without `--process`, since the model is fitted at tt. For each node state it tries the third form first, then the pair form, then the one-parameter form, and prints the answer of the first that writes the node state, naming that form and the node state's worst held-out ratio in it, or says that every form misses it. Below that it prints each form's value with its worst held-out ratio, or, where the form's miss list holds the node state, the worst held-out error and its ratio to the limit and no value. A point outside the box is refused. The evaluation takes milliseconds; `--check` adds the direct bisection at the point and prints each value's difference from it.
 
-One worked case of each command is given in the following table; both ran on 2026-12-22 with the code of 6e1d213.
+One worked case of each command is given in the following table; the first ran on 2026-12-22 with the code of 6e1d213, the second on 2026-12-23 with the model files of aee504b.
 
 | command | node | point | output |
 |---|---|---|---|
 | `python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.30 --temp 70 --load 10` | dfxtp_1 slave.q (stored 1, NMOS-drain strike) | 1.30 V, 70 C, tt, 10 fF, 5 ps | Qcrit 5.013 fC, bracket 5.01016 fC to 5.01623 fC, struck node reached 0.000 V |
-| `python -m siqra qcrit --cell dfxtp --drive 2 --role master.qb --state 1 --vdd 1.30 --temp 70 --load 10 --tau-f 20 --check` | dfxtp_2 master.qb (stored 1, NMOS-drain strike) | 1.30 V, 70 C, 10 fF, 20 ps | one-parameter form missed (worst held-out error 0.6683 fC, 2.421 times the limit); pair form 5.412 fC, worst held-out ratio 0.336; direct bisection 5.436 fC, the pair form 0.44% under it |
+| `python -m siqra qcrit --cell dfxtp --drive 2 --role master.qb --state 1 --vdd 1.30 --temp 70 --load 10 --tau-f 20 --check` | dfxtp_2 master.qb (stored 1, NMOS-drain strike) | 1.30 V, 70 C, 10 fF, 20 ps | answer 5.408 fC from the third form, worst held-out ratio 0.269; pair form 5.421 fC, worst held-out ratio 0.325; one-parameter form missed (worst held-out error 0.5748 fC, 2.082 times the limit); direct bisection 5.436 fC, the third form 0.51% and the pair form 0.28% under it |
 
-The model answers only for the node states of its files; for dfxtp slave.q, the sample node, both forms miss, so `strike` is the answer there.
+The model answers only for the node states of its files. The third form now writes the sample node, dfxtp slave.q stored 1, and 25 others; for the 14 node states that every form misses (section 4.10), `strike` is the answer.
 
 ### 4.13 Plain netlist against extracted
 
@@ -665,14 +687,16 @@ The fault of the switched-capacitor method is given in the following table.
 
 `[[rebuilt]]` of `signoff/sweep.toml` holds `results/ratio_sweep.csv`, `results/matching_fall_time.csv` and `results/sweep_summary.csv` equal to the files that `make sweep-reports` makes again from the committed tables in the same CI run, and `make sweep-sample` rebuilds the 8 sweep points of dfxtp_1 at 20 ps and 1.28 V and holds each equal to the committed row. In the CI run at 5bfc50b (section 7.1), `signoff run signoff/sweep.toml` passed every spec row in 342 s, with 0 misses in the 720 rows.
 
-`signoff/model.toml` (kind `models`, kit `sky130`, no Liberty) plays the committed model files back at `tt_n35C_1v30` and `tt_120C_1v78`, the corners of the bench points (item 21), with one bench for each of dfxtp_1, dfxtp_2 and dfxtp_4. The bench `replay/heldout.py` imports nothing from `siqra`. It takes the bench rows of the committed held-out table for its cell at the corner (six a corner, load and tau_f drawn with seed 3 off the training values), keeps those whose node state a model file writes, measures each afresh by the bisection of section 3, item 5 (0.05 fC to 1000 fC, 13 halvings, the upper end last), with every step a deck and an ngspice run of its own on signoff's header and netlist, and evaluates each form that writes the node by its own reading of the JSON file. A row or a run without a value stops the bench with exit 2. It prints `model_rows_FORM` and `model_worst_ratio_FORM`, the worst |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). The spec rows are given in the following table; a form has rows only where its committed file writes a node state of the dfxtp family, six points a corner for each.
+`signoff/model.toml` (kind `models`, kit `sky130`, no Liberty) plays the committed model files back at `tt_n35C_1v30` and `tt_120C_1v78`, the corners of the bench points (item 21), with one bench for each of dfxtp_1, dfxtp_2 and dfxtp_4. The bench `replay/heldout.py` imports nothing from `siqra`. It takes the bench rows of the committed held-out table for its cell at the corner (six a corner, load and tau_f drawn with seed 3 off the training values), keeps those whose node state a model file writes, measures each afresh by the bisection of section 3, item 5 (0.05 fC to 1000 fC, 13 halvings, the upper end last), with every step a deck and an ngspice run of its own on signoff's header and netlist, and evaluates each form that writes the node by its own reading of the JSON file, in the entry's own space (Q, ln Q or Q / VDD). A row or a run without a value stops the bench with exit 2. It prints `model_rows_FORM` and `model_worst_ratio_FORM`, the worst |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). The spec rows are given in the following table; a form has rows only where its committed file writes a node state of the dfxtp family, six points a corner for each.
 
 | row | figure | limit |
 |---|---|---|
 | model_worst_ratio_pairs_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_worst_ratio_pairs | at most 1 |
-| model_rows_pairs_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_rows_pairs | at least 6 |
+| model_rows_pairs_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_rows_pairs | at least 12 |
+| model_worst_ratio_third_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_worst_ratio_third | at most 1 |
+| model_rows_third_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_rows_third | at least 24 |
 
-The pair form writes one node state of the dfxtp family, master.qb stored 1, so the bench checks it at 36 points. The one-parameter form writes none, so it has no rows; its eight misses stand on `signoff/pending`. The sample node, dfxtp slave.q stored 1, is on both miss lists, so no bench row checks it, and `siqra:model-bench` stands on the list with that reason. `[[rebuilt]]` holds the two model files and the two miss lists equal to the files that `make model-check` makes again from the committed tables in the same CI run. Before signoff, CI runs the held-out gate on the committed files, and `make model-sample` rebuilds the 100 points of dfxtp slave.q stored 1, holds each equal to the committed row and fits both forms on them afresh.
+The third form writes four node states of the dfxtp family (master.qb and slave.q, each stored 0 and 1) and the pair form two (master.qb and slave.q stored 1), so the bench measures 24 rows a drive and corner, 144 in all, and checks the third form at all of them and the pair form at 72. The one-parameter form writes none, so it has no rows; its eight misses stand on `signoff/pending`. The sample node, dfxtp slave.q stored 1, is written by the third and pair forms, so the bench checks it, and `siqra:model-bench` has left the list. `[[rebuilt]]` holds the three model files and the three miss lists equal to the files that `make model-check` makes again from the committed tables in the same CI run. Before signoff, CI runs the held-out gate on the committed files, and `make model-sample` rebuilds the 118 points of dfxtp slave.q stored 1, holds each equal to the committed row and fits the three forms on them afresh.
 
 `signoff/split.toml` (kind `models`, kit `sky130`, no Liberty) replays the committed split at `tt_025C_1v80`, `tt_025C_1v56` and `tt_025C_1v28`, with one bench a cell. The bench `replay/replay_split.py` imports nothing from `siqra` and builds its decks from the split row alone. For every row at the corner it runs the row's injector at the upsetting width, keeps the current through C_SN from its first departure from rest, by the rule of item 29 with code of its own, to 1.2 ns after the last gate crossing, and holds its charge within 1% of the row's captured charge; it then thins and normalises the waveform in Python and runs it as a PWL source at 0.98 and 1.02 of Q_wave on the bare cell and of Q_load on the cell with the injector at rest, each a deck and an ngspice run of its own, with the delivered charge within 0.5%. 0.98 must hold and 1.02 must upset in both pairs. The spec rows are given in the following table; since every split row has factors, each cell's floor is every node and state of the cell at each corner, and a test holds the floors to the committed table.
 
@@ -699,13 +723,13 @@ The repository's folders are given in the following table.
 
 | path | contents |
 |---|---|
-| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), fit (both forms of the model, their judgement and files), split (the split deck, its reading and table), split_report (its summary, on-time table and plots), hashes, pool, ngspice, pending, report, cli |
+| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), fit (the three forms of the model, the third form's choice, their judgement and files), split (the split deck, its reading and table), split_report (its summary, on-time table and plots), hashes, pool, ngspice, pending, report, cli |
 | `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, split, and their shared parts |
 | `replay/` | the replay benches of the two methods and of the split, the held-out bench of the model files, and their shared parts |
 | `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml`, `split.toml`, `qcrit-plain.toml` and `pending` |
 | `scripts/` | `setup.sh`, and `replay_cost.py`, which splits a replay deck's time (section 7.3) |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the two model files and their miss lists, the split with its rows without factors, summary, on-time and ladder tables, the plain-netlist table with its rows without a value and its ratio to the extracted table; `results/ci/` the ratios of the CI sample |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the three model files and their miss lists, the split with its rows without factors, summary, on-time and ladder tables, the plain-netlist table with its rows without a value and its ratio to the extracted table; `results/ci/` the ratios of the CI sample |
 | `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.11 in `figures/` |
 
 ## 7. Costs
