@@ -339,7 +339,13 @@ def fit_node(plan: Design, node: tuple[str, int, str], records: list[Record], fo
     pairs = FORM_PAIRS[form] if pairs is None else pairs
     who, nominal, layout, nominal_row, matrix, target = prepared(plan, node, records, form, space, pairs)
     values = least_squares(matrix, target, column_names(layout, nominal), who)
+    return assembled(plan, node, form, space, layout, values, nominal_row, len(records))
 
+
+def assembled(plan: Design, node: tuple[str, int, str], form: str, space: str, layout, values: list[float],
+              nominal_row: Record, rows: int) -> Model:
+    """The model of a solution: every free value rounded into its term, zero where a coordinate is nominal."""
+    nominal = nominal_of(plan)
     terms, position = [], 1
     for parameters, knots in layout:
         table = {}
@@ -357,7 +363,7 @@ def fit_node(plan: Design, node: tuple[str, int, str], records: list[Record], fo
               for parameter in PARAMETERS}
     role, state, strike = node
     return Model(plan.family, role, state, strike, form, nominal, ranges, rounded(values[0]), tuple(terms),
-                 nominal_row.marked, len(records), space)
+                 nominal_row.marked, rows, space)
 
 
 # ----------------------------------------------------------------------------
@@ -366,7 +372,7 @@ def fit_node(plan: Design, node: tuple[str, int, str], records: list[Record], fo
 
 @dataclass(frozen=True)
 class Reduction:
-    """A candidate's fit to every training row, with each row's leverage."""
+    """A candidate's fit to every training row, its model, and each row's leverage."""
     space: str
     pairs: tuple
     count: int
@@ -374,14 +380,17 @@ class Reduction:
     target: list
     solution: list
     leverages: list
+    model: Model
 
 
 def reduce(plan: Design, node: tuple[str, int, str], records: list[Record], space: str, pairs: tuple) -> Reduction:
-    who, nominal, layout, _, matrix, target = prepared(plan, node, records, "third", space, pairs)
+    who, nominal, layout, nominal_row, matrix, target = prepared(plan, node, records, "third", space, pairs)
     columns = column_names(layout, nominal)
     work, right = triangular(matrix, target, columns, who)
-    return Reduction(space, pairs, len(columns), matrix, target, back_substitute(work, right, len(columns)),
-                     [leverage(work, row, len(columns)) for row in matrix])
+    solution = back_substitute(work, right, len(columns))
+    return Reduction(space, pairs, len(columns), matrix, target, solution,
+                     [leverage(work, row, len(columns)) for row in matrix],
+                     assembled(plan, node, "third", space, layout, solution, nominal_row, len(records)))
 
 
 def sole_rows(reduction: Reduction) -> set[int]:
@@ -389,8 +398,7 @@ def sole_rows(reduction: Reduction) -> set[int]:
     return {index for index, value in enumerate(reduction.leverages) if 1.0 - value <= FOLD_TOLERANCE}
 
 
-def cross_validate(plan: Design, node: tuple[str, int, str], records: list[Record], reduction: Reduction,
-                   left_out: set[int]) -> Candidate:
+def cross_validate(records: list[Record], reduction: Reduction, left_out: set[int]) -> Candidate:
     """Leave-one-out score of one candidate from its single reduction, over the rows not left out: the
     prediction of row i by the fit without it is y_i - e_i / (1 - h_i)."""
     space = reduction.space
@@ -406,7 +414,7 @@ def cross_validate(plan: Design, node: tuple[str, int, str], records: list[Recor
         ratio     = error_ratio(predicted, record.qcrit_fc)
         if worst is None or ratio > worst:
             worst, where = ratio, check_text(Check(record, predicted))
-    least, point = least_on_grid(fit_node(plan, node, records, "third", space, reduction.pairs))
+    least, point = least_on_grid(reduction.model)
     if least <= 0:
         return Candidate(space, reduction.pairs, reduction.count, None,
                          f"refused: gives {least:.4g} fC at {point_text(point)} of its knot grid")
@@ -441,11 +449,10 @@ def fit_third(plan: Design, node: tuple[str, int, str], records: list[Record]) -
     role, state, strike = node
     reductions = [reduce(plan, node, records, space, pairs) for space, pairs in offered(plan)]
     left_out   = set().union(*(sole_rows(reduction) for reduction in reductions))
-    candidates = [cross_validate(plan, node, records, reduction, left_out) for reduction in reductions]
+    candidates = [cross_validate(records, reduction, left_out) for reduction in reductions]
     index = choose(candidates, f"{plan.family} {role} (stored {state}, {strike}), third form")
-    fitted = fit_node(plan, node, records, "third", reductions[index].space, reductions[index].pairs)
-    shown  = tuple(check_text(Check(records[row], 0.0)) for row in sorted(left_out))
-    return replace(fitted, choice=tuple(candidates), chosen=index, left_out=shown)
+    shown = tuple(check_text(Check(records[row], 0.0)) for row in sorted(left_out))
+    return replace(reductions[index].model, choice=tuple(candidates), chosen=index, left_out=shown)
 
 
 # ----------------------------------------------------------------------------

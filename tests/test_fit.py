@@ -302,8 +302,8 @@ def test_q_per_vdd_candidate_negative_off_its_training_rows_is_refused(plan):
     source = replace(constant(5.0, terms), space="q_per_vdd")
     rows   = training_of(plan, source)
     assert not any((row.load_ff, row.temp_c) == (1.0, -40.0) for row in rows)
-    found  = fit.cross_validate(plan, ("slave.q", 1, "nmos"), rows,
-                                fit.reduce(plan, ("slave.q", 1, "nmos"), rows, "q_per_vdd", fit.PAIR_ORDER), set())
+    found  = fit.cross_validate(rows, fit.reduce(plan, ("slave.q", 1, "nmos"), rows, "q_per_vdd", fit.PAIR_ORDER),
+                                set())
     assert found.score is None and found.at.startswith("refused: gives -")
 
 
@@ -578,7 +578,8 @@ def linear(knots: list, values: list, at: float) -> float:
 def test_committed_third_form_entry_off_every_knot_against_a_hand_calculation(family, role, state, space):
     """Drive 3, 30 fF, 1.50 V, 100 C and 42 ps: off the knots of every parameter, and in the last interval of
     tau_f on both its own knots (35 to 50 ps) and the pair knots (20 to 50 ps). Each term is a line or a line
-    of lines on its knots; the sum is ln Q, or Q / VDD, which the test takes back to fC with its own exp() or product."""
+    of lines on its knots; the sum is ln Q, or Q / VDD, which the test takes back to fC with its own exp() or
+    product."""
     document = json.loads((RESULTS / fit.MODEL_FILES["third"]).read_text())
     item = next(one for one in document["entries"] if (one["family"], one["role"], one["state"]) ==
                 (family, role, state))

@@ -241,8 +241,9 @@ def test_check_prints_the_difference_to_a_direct_bisection(kit, monkeypatch, cap
     [third, pairs] = [answer.value_fc for answer in asked(kit, drive=2, vdd=1.5, tau_f_ps=20.0) if answer.value_fc]
     printed = capsys.readouterr().out
     assert f"direct bisection: {study.significant(bisection.qcrit_fc, 4)} fC" in printed
-    assert (f"third {100 * (third / bisection.qcrit_fc - 1):+.2f}%, pairs {100 * (pairs / bisection.qcrit_fc - 1):+.2f}%"
-            in printed)
+    shares = [f"{form} {100 * (value / bisection.qcrit_fc - 1):+.2f}%" for form, value in (("third", third),
+                                                                                       ("pairs", pairs))]
+    assert ", ".join(shares) in printed
 
 
 def test_node_both_written_and_missed_fails(tmp_path):
