@@ -7,8 +7,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import (design, fit, hashes, inject, model, ngspice, operating, pending, plain, pool, query, ratios, report,
-               sizing, split, split_report, strike, study, summary, sweep)
+from . import (design, fit, gates, hashes, inject, model, ngspice, operating, pending, plain, pool, query, ratios,
+               report, set_design, set_report, set_study, sizing, split, split_report, strike, study, summary,
+               sweep)
 from .cells import LIBRARY_CELLS, UnknownCellError, family_cells, library_cell, study_cell
 from .kit import KitError, open_kit
 from .netlist import NetlistError
@@ -155,7 +156,24 @@ def parser() -> argparse.ArgumentParser:
     compared_plain.add_argument("--run", default="the committed results/qcrit_de_plain.csv",
                                 help="the run that made the plain table, for the plot title")
 
-    asked = commands.add_parser("qcrit", help="both model forms at an operating point, without ngspice")
+    pulsed = commands.add_parser("set-runs", help="SET pulse widths and thresholds on the sg13g2 gates")
+    pulsed.add_argument("--scope", choices=sorted(set_study.SCOPES), default="full")
+    pulsed.add_argument("--out", type=Path, default=Path("build/set"))
+
+    pulse_hashes = commands.add_parser("set-hashes", help="every SET deck of the committed tables rendered again")
+    pulse_hashes.add_argument("--results", type=Path, default=Path("results"))
+
+    pulse_compare = commands.add_parser("set-compare", help="the rebuilt SET sample held to the committed rows")
+    pulse_compare.add_argument("--sample", type=Path, default=Path("build/set/sample"))
+    pulse_compare.add_argument("--results", type=Path, default=Path("results"))
+
+    pulse_reports = commands.add_parser("set-reports", help="SET width plots, threshold LET and the sources' ratio")
+    pulse_reports.add_argument("--results", type=Path, default=Path("results"))
+    pulse_reports.add_argument("--out", type=Path, default=Path("build/reports/set"))
+    pulse_reports.add_argument("--run", default="the committed results/set_training.csv",
+                               help="the run that made the tables, for the plot titles")
+
+    asked = commands.add_parser("qcrit", help="the model forms at an operating point, without ngspice")
     point_options(asked)
     asked.add_argument("--results", type=Path, default=Path("results"), help="folder of the model files")
     asked.add_argument("--check", action="store_true", help="a direct bisection at the point beside each value")
@@ -590,6 +608,37 @@ def command_qcrit(args, kit) -> int:
     return 1 if failed else 0
 
 
+def command_set_runs(args, kit) -> int:
+    started = time.monotonic()
+    result  = set_study.run_set(set_study.open_set_kit(), args.scope, args.out, args.workers)
+    for name, rows in result.tables.items():
+        print(f"wrote {args.out / args.scope / name}: {len(rows)} rows")
+    print(f"wrote {args.out / args.scope / set_study.NO_VALUE_FILE}: {len(result.no_value)} points without a value, "
+          f"{time.monotonic() - started:.0f} s on {args.workers} workers")
+    for row in result.no_value:
+        print(f"  no value: {row['cell']} {row['strike']} {row['vector']} {row['vdd_v']} V LET {row['let']} "
+              f"{row['source']}: {row['reason']}")
+    return 0
+
+
+def command_set_hashes(args, kit) -> int:
+    count = set_study.check_hashes(set_study.open_set_kit(), args.results)
+    print(f"{count} SET points of the design stand in the committed tables, each row's deck equal to its hash")
+    return 0
+
+
+def command_set_compare(args, kit) -> int:
+    count = set_study.compare_sample(args.sample, args.results)
+    print(f"{count} rebuilt SET sample rows equal to the committed rows")
+    return 0
+
+
+def command_set_reports(args, kit) -> int:
+    for path in set_report.write_reports(args.results, args.out, args.run):
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
@@ -603,12 +652,15 @@ def main(argv=None) -> int:
                    "sweep-reports": command_sweep_reports, "model-runs": command_model_runs,
                    "model-reports": command_model_reports, "model": command_model,
                    "model-gate": command_model_gate, "qcrit": command_qcrit, "plain": command_plain,
-                   "plain-reports": command_plain_reports}[args.command]
+                   "plain-reports": command_plain_reports, "set-runs": command_set_runs,
+                   "set-hashes": command_set_hashes, "set-compare": command_set_compare,
+                   "set-reports": command_set_reports}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
             UnknownCellError, sweep.SweepError, model.ModelError, hashes.HashError,
             design.DesignError, split.SplitError, split_report.SplitReportError, operating.PointError,
-            query.QueryError, fit.FitError, pool.ExecutorError, plain.PlainError) as problem:
+            query.QueryError, fit.FitError, pool.ExecutorError, plain.PlainError, gates.GateError,
+            set_design.SetDesignError, set_study.SetStudyError, set_report.SetReportError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

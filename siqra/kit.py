@@ -12,6 +12,16 @@ KIT_NAME        = "sky130A"
 LIBRARY         = "sky130_fd_sc_hd"
 NOMINAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
+# Kit of the SET release (architecture, section 10.1)
+SET_KIT_NAME        = "ihp-sg13g2"
+SET_LIBRARY         = "sg13g2_stdcell"
+SET_NOMINAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+SET_MODEL_LIBRARY   = "cornerMOSlv.lib"
+SET_OSDI            = ("psp103.osdi", "psp103_nqs.osdi")
+SET_ADDED_SUPPLIES  = (1.14,)
+
+KITS = {KIT_NAME: LIBRARY, SET_KIT_NAME: SET_LIBRARY}
+
 
 class KitError(RuntimeError):
     pass
@@ -23,26 +33,47 @@ class Kit:
     root: Path
 
     @property
+    def library(self) -> str:
+        return KITS[self.name]
+
+    @property
     def model_library(self) -> Path:
+        if self.name == SET_KIT_NAME:
+            return self.root / "libs.tech" / "ngspice" / "models" / SET_MODEL_LIBRARY
         return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
 
     @property
     def liberty_dir(self) -> Path:
-        return self.root / "libs.ref" / LIBRARY / "lib"
+        return self.root / "libs.ref" / self.library / "lib"
+
+    @property
+    def osdi_files(self) -> tuple[Path, ...]:
+        """Compact models that the start-up file loads; the sky130 models need none."""
+        if self.name == SET_KIT_NAME:
+            return tuple(self.root / "libs.tech" / "ngspice" / "osdi" / name for name in SET_OSDI)
+        return ()
+
+    def section(self, process: str) -> str:
+        """The model library's .lib section of a process corner."""
+        return f"mos_{process}" if self.name == SET_KIT_NAME else process
 
 
 def open_kit(name: str = KIT_NAME, pdk_root: str | None = None) -> Kit:
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise KitError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds the process kits")
+    if name not in KITS:
+        known = ", ".join(f"{library} of {kit}" for kit, library in KITS.items())
+        raise KitError(f"kit {name!r} is not supported; Siqra measures {known}")
     root = Path(pdk_root) / name
-    if name != KIT_NAME:
-        raise KitError(f"kit {name!r} is not supported; Siqra measures {LIBRARY} of {KIT_NAME}")
     if not root.is_dir():
         raise KitError(f"kit {name!r} not found at {root}")
     kit = Kit(name, root)
     if not kit.model_library.is_file():
         raise KitError(f"model library missing: {kit.model_library}")
+    for path in kit.osdi_files:
+        if not path.is_file():
+            raise KitError(f"compact model missing: {path}")
     return kit
 
 
@@ -76,14 +107,15 @@ def nom_voltage(path: Path) -> float:
     return value
 
 
-def supply_grid(liberty_dir: Path) -> list[float]:
+def supply_grid(liberty_dir: Path, library: str = LIBRARY, nominal_name: str = NOMINAL_LIBERTY,
+                pattern: str = "{library}__*.lib") -> list[float]:
     """Distinct nom_voltage values from the nominal corner down to the lowest, highest first."""
     if not liberty_dir.is_dir():
         raise KitError(f"Liberty folder not found: {liberty_dir}")
-    files = sorted(liberty_dir.glob(f"{LIBRARY}__*.lib"))
+    files = sorted(liberty_dir.glob(pattern.format(library=library)))
     if not files:
-        raise KitError(f"no {LIBRARY} Liberty files in {liberty_dir}")
-    nominal_file = liberty_dir / NOMINAL_LIBERTY
+        raise KitError(f"no {library} Liberty files in {liberty_dir}")
+    nominal_file = liberty_dir / nominal_name
     if not nominal_file.is_file():
         raise KitError(f"nominal Liberty file missing: {nominal_file}")
 
@@ -164,7 +196,9 @@ def model_files(library: Path, section: str) -> list[Path]:
     return seen
 
 
-def models_hash(library: Path, section: str, startup: str) -> str:
+def models_hash(library: Path, section: str, startup: str, compiled: tuple[Path, ...] = ()) -> str:
+    """SHA-256 over the start-up file, every model file that the section reaches and the compact models
+    that the start-up file loads."""
     digest = hashlib.sha256()
     digest.update(startup.encode())
     base = library.resolve().parent
@@ -172,4 +206,13 @@ def models_hash(library: Path, section: str, startup: str) -> str:
         name = path.relative_to(base) if path.is_relative_to(base) else path.name
         digest.update(str(name).encode())
         digest.update(path.read_bytes())
+    for path in compiled:
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
     return digest.hexdigest()
+
+
+def set_supply_grid(kit: Kit) -> list[float]:
+    """The SET release's supplies: the sg13g2_stdcell headers from the nominal 1.20 V down, and 1.14 V."""
+    found = supply_grid(kit.liberty_dir, SET_LIBRARY, SET_NOMINAL_LIBERTY, "{library}_*.lib")
+    return sorted({*found, *SET_ADDED_SUPPLIES}, reverse=True)

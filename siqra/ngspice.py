@@ -44,9 +44,17 @@ def version(binary: str = "ngspice") -> str:
     return "; ".join(part.strip() for part in found)
 
 
+def startup_text(kit: Kit) -> str:
+    """The start-up file of a run folder: the common settings, then the kit's compact models, named
+    through the kit link so that the text is the same on every machine. The kit's model cards need
+    them loaded before the deck is read, or ngspice reports "Unknown model type" and simulates nothing."""
+    lines = [f"osdi {KIT_LINK}/{path.relative_to(kit.root)}\n" for path in kit.osdi_files]
+    return STARTUP + "".join(lines)
+
+
 @functools.cache
 def deck_models_hash(kit: Kit, process: str) -> str:
-    return models_hash(kit.model_library, process, STARTUP)
+    return models_hash(kit.model_library, kit.section(process), startup_text(kit), kit.osdi_files)
 
 
 def header_lines(kit: Kit, process: str) -> str:
@@ -96,13 +104,13 @@ def model_lines(kit: Kit, process: str) -> str:
     deck text equal on every machine.
     """
     folder = kit.model_library.parent.relative_to(kit.root)
-    text   = section_text(kit.model_library, process, f"{KIT_LINK}/{folder}")
-    return f"* .lib {kit.model_library.name} {process}, written out\n{text}\n"
+    text   = section_text(kit.model_library, kit.section(process), f"{KIT_LINK}/{folder}")
+    return f"* .lib {kit.model_library.name} {kit.section(process)}, written out\n{text}\n"
 
 
 def run_deck(deck: str, folder: Path, kit: Kit, binary: str = "ngspice") -> Run:
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(STARTUP)
+    (folder / ".spiceinit").write_text(startup_text(kit))
     (folder / "deck.sp").write_text(deck)
     link = folder / KIT_LINK
     if link.is_symlink() or link.exists():

@@ -16,7 +16,7 @@ from typing import Any, Callable
 from tqdm import tqdm
 
 from . import ngspice
-from .kit import Kit, open_kit
+from .kit import KIT_NAME, Kit, open_kit
 
 CACHE = Path("build/cache")
 RUNS  = Path("build/runs")
@@ -193,7 +193,7 @@ def run_jobs(jobs: list[Job], kit: Kit, workers: int = 2, cache: Cache | None = 
         if executor == LOCAL:
             outcomes = local_jobs(jobs, kit, workers, cache, runs, bar)
         else:
-            outcomes = dask_jobs(jobs, cache, executor.removeprefix(DASK_SCHEME), bar)
+            outcomes = dask_jobs(jobs, cache, executor.removeprefix(DASK_SCHEME), bar, kit.name)
     finally:
         bar.close()
     return [outcomes[index] for index in range(len(jobs))]
@@ -232,9 +232,9 @@ def local_jobs(jobs: list[Job], kit: Kit, workers: int, cache: Cache, runs, bar:
 # dask.distributed
 # ----------------------------------------------------------------------------
 
-def remote_run(deck: str, process: str) -> tuple[int, str]:
+def remote_run(deck: str, process: str, kit_name: str = KIT_NAME) -> tuple[int, str]:
     """On a dask worker: its own kit and ngspice must be the deck's, and the run gets a folder of its own."""
-    kit = open_kit()
+    kit = open_kit(kit_name)
     ngspice.check_identity(deck, kit, process)
     with tempfile.TemporaryDirectory(prefix="siqra-") as folder:
         run = ngspice.run_deck(deck, Path(folder), kit)
@@ -250,7 +250,8 @@ def remote_failure(problem: BaseException) -> str:
     return f"dask worker failed: {type(problem).__name__}: {problem}"
 
 
-def dask_jobs(jobs: list[Job], cache: Cache, address: str, bar: Progress) -> dict[int, Outcome]:
+def dask_jobs(jobs: list[Job], cache: Cache, address: str, bar: Progress,
+              kit_name: str = KIT_NAME) -> dict[int, Outcome]:
     """Jobs not in the cache go to the scheduler as deck text; their output is parsed and cached here."""
     from distributed import Client, wait
 
@@ -268,7 +269,7 @@ def dask_jobs(jobs: list[Job], cache: Cache, address: str, bar: Progress) -> dic
     except (OSError, TimeoutError) as problem:
         raise ExecutorError(f"no dask scheduler at {address}: {problem}") from None
     try:
-        pending = {client.submit(remote_run, job.deck, job.process, key=f"siqra-{job.sha}", pure=False): index
+        pending = {client.submit(remote_run, job.deck, job.process, kit_name, key=f"siqra-{job.sha}", pure=False): index
                    for index, job in enumerate(jobs) if index not in outcomes}
         empty = 0
         while pending:
