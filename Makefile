@@ -25,10 +25,13 @@ SPLIT_DERIVED := split_summary.csv split_on_time.csv split_ladder.csv
 SPLIT_REPORTS := build/reports/split
 PLAIN_FILES   := qcrit_de_plain.csv plain_no_value.csv
 PLAIN_REPORTS := build/reports/plain
+SET_FILES     := set_training.csv set_heldout.csv set_threshold.csv set_no_value.csv
+SET_REPORTS   := build/reports/set
+SET_RUN       ?= the committed results/set_training.csv
 
 .PHONY: setup netlists study de-table sizing derive sc-table sc-reports hashes sc-sample sweep sweep-reports \
         sweep-sample nodes model-runs model-reports model-sample model model-check split split-reports \
-        split-sample plain plain-reports test
+        split-sample plain plain-reports set-netlists set-table set-reports set-sample test
 
 # set-up
 setup:
@@ -37,6 +40,7 @@ setup:
 # netlists, extracted with capacitance by signoff
 netlists: setup
 	signoff extract signoff/qcrit.toml
+	signoff extract signoff/set.toml
 	touch $(STAMP)
 
 $(STAMP):
@@ -174,3 +178,31 @@ model-check: setup
 # tests
 test: setup $(STAMP)
 	$(PYTHON) -m pytest -q -n 2 --dist loadgroup
+
+# ----------------------------------------------------------------------------
+# SET release on the sg13g2 gates
+# ----------------------------------------------------------------------------
+
+# the eight target gates, extracted with capacitance by signoff
+set-netlists: setup
+	signoff extract signoff/set.toml
+
+# widths and thresholds of the whole design with both sources, committed in results/, then signoff on them
+set-table: setup set-netlists
+	$(PYTHON) -m siqra --workers $(SPLIT_WORKERS) set-runs --scope full
+	cp $(addprefix build/set/full/,$(SET_FILES)) results/
+	$(PYTHON) -m siqra pending --study results --method set
+	$(MAKE) set-reports
+	cp $(SET_REPORTS)/set_width_ratio.csv $(SET_REPORTS)/set_threshold_let.csv results/
+	signoff run signoff/set.toml
+
+# width ratio, threshold LET and plots of the committed SET tables, without ngspice
+set-reports: setup
+	$(PYTHON) -m siqra set-reports --results results --out $(SET_REPORTS) --run "$(SET_RUN)"
+
+# sg13g2_inv_1 at 1.08 V rebuilt and held to the committed rows, and every committed deck rendered again
+set-sample: setup set-netlists
+	$(PYTHON) -m siqra --workers $(WORKERS) set-runs --scope sample
+	$(PYTHON) -m siqra set-compare --sample build/set/sample --results results
+	$(PYTHON) -m siqra set-hashes --results results
+	$(PYTHON) -m siqra pending --study results --method set

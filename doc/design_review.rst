@@ -1262,3 +1262,70 @@ document, followed by the finding of the fit on the enlarged table (M.1). The da
        a row is never cross-validated; the held-out points still judge the chosen form there.
      - ``test_fit.py::test_leave_one_out_prediction_against_refits_without_each_row``; the
        ``rows_left_out`` lists of ``results/model_third.json``.
+
+16. SET release, first part
+===========================
+
+The findings of the review of the SET plan that bear on its data and sign-off are given in the
+following table, numbered as in the design review document, followed by the finding of the
+first sign-off run on the whole table (T.1). Finding 6.5 bears on the fit of eq. (2) and stands
+on ``signoff/pending`` with it (``siqra:set-model``). The data run is
+``python -m siqra --workers 6 set-runs --scope full`` of 2026-12-23 at 7a6aa3c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 6.6
+     - signoff gives a command bench only the cells that it names, so a bench of sg13g2_nand2_1
+       had no sg13g2_inv_1 for its load and every deck failed.
+     - high
+     - One bench a target gate in ``signoff/set.toml``, naming the gate and its load; the bench
+       finds both subcircuits in signoff's netlist and stops when one is missing.
+     - ``test_replay_set.py::test_each_bench_names_its_gate_and_the_load_gate``;
+       ``signoff run signoff/set.toml`` (``make set-table``) and ``signoff/set-sample.toml`` in
+       ``.ci/run``.
+   * - 6.7
+     - A deposition current that steps from zero at the strike time gets no time point at the
+       step, and a deck built so collected 172 fC of a commanded 100 fC.
+     - medium
+     - The reservoir is the continuous Q_dep (1 - exp(-t / tau_r)) less the collected charge,
+       and every run whose collected or delivered charge is more than 0.5% off is void. Here a
+       stepped deposition current collected 85 fC of 100 fC once the forced time points at the
+       strike were taken out; with them, it collected within 0.1%.
+     - ``test_gates.py::test_stepped_deposition_fails_the_charge_check`` and
+       ``::test_reservoir_charge_just_inside_and_just_past_half_a_percent``.
+   * - 6.8
+     - The replay played back only the widths of the bias-dependent source, so a
+       double-exponential template with its current reversed, or a threshold off by a factor of
+       two, would pass.
+     - medium
+     - The bench also plays the double-exponential width at LET 10 of each strike and vector,
+       every row without a pulse, and each threshold at 0.98 (no crossing) and 1.02 (a
+       crossing) of its charge, with both sources.
+     - ``test_replay_set.py::test_committed_row_replays_and_its_doubled_width_is_a_miss`` and
+       ``::test_committed_threshold_replays_and_a_factor_of_two_off_is_a_miss``.
+   * - 6.9
+     - The cache key covered the model files but not the kit's OSDI files, and the bench points
+       of ``set_model.toml`` were not among the points that decide a model file's membership.
+     - low
+     - The deck's model hash covers the start-up file and both OSDI files with the model files;
+       the held-out table holds the bench's seed-6 points at 1.11 V and 1.17 V beside the seed-5
+       points.
+     - ``test_gates.py::test_models_hash_covers_the_compact_models``;
+       ``test_set_design.py::test_held_out_points_are_eight_a_gate_strike_and_vector_and_four_a_bench_corner``.
+   * - T.1
+     - The first ``signoff run signoff/set.toml`` on the whole table counted 5 misses: the replay
+       bench held the collected charge of every run to 0.5%, also of a run cut off at 4 ns while
+       a pulse of 3149 ps to 5134 ps (sg13g2_nand2_1 and sg13g2_nor2_1 at LET 28 and 40) was
+       still collecting, which then had 247 fC to 398 fC of 290 fC to 414 fC.
+     - medium
+     - The bench judges the charge of the settled run only, as the study's deck does; a settled
+       run whose charge is off is still a miss.
+     - ``test_replay_set.py::test_long_pulse_is_judged_on_its_charge_only_once_settled``; the
+       second ``signoff run signoff/set.toml``, 1180 checks and SIGNOFF PASS.

@@ -71,7 +71,7 @@ def supply_text(vdd_v: str, digits: int = 2) -> str:
     return f"{float(vdd_v):.{digits}f}".replace(".", "v")
 
 
-METHODS = ("de", "sc", "sweep", "model", "split", "plain")
+METHODS = ("de", "sc", "sweep", "model", "split", "plain", "set")
 
 # The sweep's points carry a fall time as a fifth field of the key; the model's points carry
 # temperature, load and fall time, with the supply to the millivolt, since held-out points lie off the grid.
@@ -79,21 +79,27 @@ SWEEP_COLUMNS = NO_VALUE_COLUMNS[:-1] + ["tau_f_ps", "reason"]
 MODEL_COLUMNS = ["family", "cell", "drive", "role", "net", "state", "strike", "set", "design", "load_ff", "vdd_v",
                  "temp_c", "tau_f_ps", "reason"]
 
+# The SET release's points carry their vector, LET (or "threshold") and source, with the supply to 0.1 mV.
+SET_COLUMNS = ["set", "gate", "cell", "drive", "strike", "vector", "vdd_v", "let", "source", "reason"]
 TABLES     = {"de": ("qcrit_de.csv",), "sc": ("qcrit_sc.csv",), "sweep": ("qcrit_sweep.csv",),
               "model": ("model_training.csv", "model_heldout.csv"), "split": ("split_sc.csv",),
-              "plain": ("qcrit_de_plain.csv",)}
-KEY_FIELDS = {"de": 4, "sc": 4, "sweep": 5, "model": 7, "split": 4, "plain": 4}
+              "plain": ("qcrit_de_plain.csv",), "set": ("set_training.csv", "set_heldout.csv", "set_threshold.csv")}
+KEY_FIELDS = {"de": 4, "sc": 4, "sweep": 5, "model": 7, "split": 4, "plain": 4, "set": 6}
 
 
 def no_value_columns(method: str = "de") -> list[str]:
-    return {"sweep": SWEEP_COLUMNS, "model": MODEL_COLUMNS}.get(method, NO_VALUE_COLUMNS)
+    return {"sweep": SWEEP_COLUMNS, "model": MODEL_COLUMNS, "set": SET_COLUMNS}.get(method, NO_VALUE_COLUMNS)
 
 
 def supply_digits(method: str) -> int:
-    return 3 if method == "model" else 2
+    return {"model": 3, "set": 4}.get(method, 2)
 
 
 def no_value_key(record: dict, method: str = "de") -> str:
+    if method == "set":
+        vector = record["vector"].replace("=", "").replace(" ", "")
+        return (f"siqra:set:{record['cell']}/{record['strike']}/{vector}/{supply_text(record['vdd_v'], 4)}/"
+                f"{record['let']}/{record['source']}")
     short = record["cell"].removeprefix("sky130_fd_sc_hd__")
     key   = f"siqra:{method}:{short}/{record['role']}/{record['strike']}/" \
             f"{supply_text(record['vdd_v'], supply_digits(method))}"

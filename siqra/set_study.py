@@ -20,10 +20,12 @@ HELD_OUT_FILE  = "set_heldout.csv"
 THRESHOLD_FILE = "set_threshold.csv"
 NO_VALUE_FILE  = "set_no_value.csv"
 
-WIDTH_COLUMNS = ["gate", "cell", "drive", "design", "strike", "vector", "level", "vdd_v", "let", "depth_um",
+WIDTH_COLUMNS = ["gate", "cell", "drive", "design", "strike", "vector", "level", "process", "temp_c", "vdd_v", "let",
+                 "depth_um",
                  "q_dep_fc", "source", "pulse", "width_ps", "first_ns", "last_ns", "extreme_v", "collected_fc",
                  "delivered_fc", "stop_ns", "load_cell", "wire_ff", "deck_sha"]
-THRESHOLD_COLUMNS = ["gate", "cell", "drive", "strike", "vector", "level", "vdd_v", "source", "q_threshold_fc",
+THRESHOLD_COLUMNS = ["gate", "cell", "drive", "strike", "vector", "level", "process", "temp_c", "vdd_v", "source",
+                     "q_threshold_fc",
                      "q_low_fc", "q_high_fc", "let_threshold", "depth_um", "load_cell", "wire_ff", "deck_sha"]
 NO_VALUE_COLUMNS = ["set", "gate", "cell", "drive", "strike", "vector", "vdd_v", "let", "source", "reason"]
 
@@ -92,7 +94,8 @@ def job(kit: Kit, cells: dict, item: Planned) -> Job:
 
 def common(point: SetPoint) -> dict:
     return {"gate": point.gate, "cell": point.cell, "drive": point.drive, "strike": point.strike.strike,
-            "vector": point.strike.vector_text, "level": point.strike.level, "vdd_v": f"{point.vdd:.4f}"}
+            "vector": point.strike.vector_text, "level": point.strike.level, "process": PROCESS,
+            "temp_c": f"{gates.TEMP_C:g}", "vdd_v": f"{point.vdd:.4f}"}
 
 
 def width_row(item: Planned, outcome: Outcome) -> dict:
@@ -122,7 +125,8 @@ def threshold_row(item: Planned, outcome: Outcome) -> dict:
 
 def no_value_row(item: Planned, reason: str) -> dict:
     point = item.point
-    return {"set": point.design, **{key: value for key, value in common(point).items() if key != "level"},
+    return {"set": point.design, **{key: value for key, value in common(point).items()
+                                    if key not in ("level", "process", "temp_c")},
             "let": f"{point.let:g}" if item.mode == "width" else "threshold", "source": item.source,
             "reason": reason}
 

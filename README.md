@@ -44,6 +44,10 @@ The commands below run from the repository's root.
 | `make split-sample` | the split of dfxtp_1 at 1.80 V and 1.28 V (16 rows) into `build/split/sample/`, each held equal to the committed split row or row without factors with the same keys (`python -m siqra compare --table split`) |
 | `make plain` | the double-exponential Qcrit of the six cells on the kit's plain SPICE at 1.80, 1.56 and 1.28 V (120 measurements, section 4.13) into `build/plain/` on as many workers as the machine has cores less one, copied into `results/` with its pending check and ratio report |
 | `make plain-reports` | from the committed plain and extracted tables, without ngspice, into `build/reports/plain/`: `ratio_plain_extracted.csv` and `ratio_plain_extracted.png`, then the pending check of the plain rows without a value |
+| `make set-netlists` | extracts the eight sg13g2 target gates of `signoff/set.toml` with capacitance into `build/extracted/` (`make netlists` does too) |
+| `make set-table` | the SET widths and thresholds of the whole design with both sources (2048 runs, item 43) into `build/set/full/` on as many workers as the machine has cores less one, copied into `results/` with the pending check of the points without a value, then `make set-reports`, whose two tables are copied into `results/`, and `signoff run signoff/set.toml` on the whole committed table |
+| `make set-reports` | from the committed SET tables, without ngspice, into `build/reports/set/`: `set_width_ratio.csv`, `set_threshold_let.csv`, `set_summary.md` and one `set_width_GATE.png` a gate |
+| `make set-sample` | the rows of sg13g2_inv_1 at 1.08 V (48 runs) into `build/set/sample/`, each held equal to its committed row, every deck of the committed SET tables rendered again and held to its hash, and the pending check of the points without a value |
 | `make nodes` | the node search of all 16 cells, with each drive variant's roles matched to its family's study cell, into `build/reports/nodes.md` |
 | `make model-runs` | the training and held-out runs of the model (2824 bisections) into `build/model/full/`, copied into `results/` with the pending check of the points without a value, then `make model-reports`, whose `model_one_at_a_time.csv` is copied into `results/`, and `make model` |
 | `make model-reports` | from the committed model tables, without ngspice, into `build/reports/model/`: `model_one_at_a_time.csv`, the tables of section 4.9 (`one_at_a_time.md`) and one `qcrit_temp_load_FAMILY.png` a family |
@@ -148,6 +152,17 @@ The plain-netlist table measures how far the kit's plain SPICE, which has no dif
 37. **Ratio.** `python -m siqra plain-reports` writes `ratio_plain_extracted.csv`: the plain over the extracted Qcrit of every node, state and supply that both tables hold, with both nets and both marks, and `ratio_plain_extracted.png`. A plain row without its extracted row, an extracted row at the three supplies that is neither in the plain table nor listed, a row of another netlist kind and a Qcrit that is not a positive number fail the report.
 
 Decks carry the lines of the kit's `.lib tt` section rather than the `.lib` line itself; in runs here on 2026-12-20, ngspice 45 took about 10 s to read the `.lib` form and about 0.5 s to read the same files included directly (review table, finding P.2).
+
+The SET release measures the width of the single-event transient at the output of sg13g2_stdcell gates after eq. (2) of the SET-generation paper, items 38 to 45. This issue builds its data and sign-off; the fit of eq. (2) and its held-out bench follow.
+
+38. **Kit.** The ihp-sg13g2 kit under `$PDK_ROOT`. Decks carry the lines of the `mos_tt` section of `libs.tech/ngspice/models/cornerMOSlv.lib`, and the run folder's start-up file loads `psp103.osdi` and `psp103_nqs.osdi` from `libs.tech/ngspice/osdi/` through the kit link, since the model cards use both PSP types and a card read before its compact model gives "Unknown model type" and simulates nothing. A log that holds that message voids the run. The deck's model hash covers the start-up file, every model file that the section reaches and both OSDI files, so the cache misses when any of them changes. The supplies are the `nom_voltage` values of the sg13g2_stdcell Liberty headers from the nominal 1.20 V of `typ_1p20V_25C` down, that is 1.20 V and 1.08 V, with 1.14 V added; a missing folder or header, or a header without `nom_voltage`, stops with an error, and a kit name other than sky130A or ihp-sg13g2 is refused with the known names.
+39. **Gates and strikes.** sg13g2_inv_1, _2, _4, _8, sg13g2_nand2_1, _2 and sg13g2_nor2_1, _2, extracted with capacitance by `make set-netlists` (`signoff extract signoff/set.toml`). Each drives one sg13g2_inv_1 with 1 fF on its output. An output at VDD is struck at its NMOS drains (current drawn from the node) and one at 0 V at its PMOS drains (current driven into it from VDD), under every input vector that sets that level, with the inputs held: two strikes for the inverter and four for each two-input gate, ten in all, at 25 C and tt.
+40. **Sources.** The bias-dependent source: the reservoir Q_r = Q_dep (1 - exp(-t / tau_r)) - Q_c from the strike time at 1 ns, held at 0 or above, is collected at (Q_r / tau_c) tanh(V_j / V_k) with tau_r 50 fs, tau_c 5 ps and V_k 0.1 V, where V_j is the struck drain's reverse bias (the output's voltage for an NMOS drain, VDD less it for a PMOS drain, 0 when negative). A 1 F capacitor integrates the collected current, so its voltage is Q_c in fC, and the same current flows through a 0 V sense source at the output. The double-exponential source is eq. (1) of the switched-capacitor paper with tau_r 50 fs and tau_f 5 ps at the same charge. An idle PWL source forces time points every 25 fs for 0.3 ps and every 0.5 ps out to 25 ps from the strike, and the step ceiling is 0.1 ps. A run whose collected charge (reservoir) or delivered charge (either source) is more than 0.5% off Q_dep is void. LET is converted at 10.35 fC a micrometre for 1 MeV cm2/mg over a collection depth of 1 um, and every table carries LET, the depth and Q_dep.
+41. **Width.** T_SET is the time between the output's first VDD/2 crossing and its last crossing, with the output within 10% of VDD of its rail 1 ns before the end and at the end, and an even count of crossings; otherwise the stop doubles from 4 ns, at most four times, and the run is unsettled, which gives no value. No crossing is a result: width 0, `pulse` 0.
+42. **Threshold.** The least Q_dep whose output crosses VDD/2, by the bisection of item 5 (0.05 fC must not cross, 13 halvings in log space up to 1000 fC, the upper end run only when no halving crossed), for each gate, strike, vector, drive and supply with both sources. A crossing is decided at once; a run without one must settle at its rail by the rule of item 41. The threshold is the geometric mean of the final bracket, written with both ends and as a LET.
+43. **Design.** Training: LET 1, 1.5, 2, 3, 5, 7, 10, 14, 20, 28 and 40 MeV cm2/mg, every drive and the three supplies, for each gate, strike and vector (792 points). Held-out: 8 points for each gate, strike and vector drawn with seed 5 (LET uniform in log from 1 to 40, VDD uniform from 1.08 V to 1.20 V to 0.1 mV, drive from the gate's set), and the bench points of `set_model.toml`, 4 for each gate, strike and vector at each of 1.11 V and 1.17 V, drawn with seed 6; every held-out LET and VDD lies at least 2% of its range from every training value (0.78 MeV cm2/mg and 2.4 mV). Every point runs with both sources, and the 72 thresholds with both: 2048 runs.
+44. **Tables.** `python -m siqra set-runs` (`make set-table`) writes `results/set_training.csv`, `results/set_heldout.csv` and `results/set_threshold.csv`, each row with its deck hash. A point without a value is listed in `results/set_no_value.csv` with its reason and stands on `signoff/pending` as `siqra:set:CELL/STRIKE/VECTOR/SUPPLY/LET/SOURCE` (LET is `threshold` for a threshold; the source is named because each point runs with both). `python -m siqra set-hashes` renders every deck of the three tables again and holds it to its hash, and every planned point must stand in one table or in the list without a value, once. `make set-sample` rebuilds the rows of sg13g2_inv_1 at 1.08 V (every LET, both strikes and sources, and their four thresholds) and holds each equal to its committed row in every column.
+45. **Reports.** `python -m siqra set-reports` writes, without ngspice, `set_width_ratio.csv` (the double-exponential over the bias-dependent width at every training point where both give a pulse), `set_threshold_let.csv` (the threshold LET and charge of each gate, strike, vector, drive and supply with both sources), `set_summary.md` and one plot a gate of T_SET against LET.
 
 ## 4. Results
 
@@ -631,6 +646,80 @@ The one measurement without a value is edfxtp_1 slave.q (stored 1) at 1.80 V: th
 
 The figure above is `ratio_plain_extracted.png` of `make plain-reports` from the committed tables at 2011ebe, copied into `doc/figures/`.
 
+### 4.14 SET widths and thresholds on sg13g2 gates
+
+The SET tables, `results/set_training.csv`, `results/set_heldout.csv` and `results/set_threshold.csv`, were made on 2026-12-23 by `python -m siqra --workers 6 set-runs --scope full` (the command of `make set-table`) at 7a6aa3c: 2048 runs in 2256 s on 6 workers, while CI took the machine's other two cores. Every point has a value, so `results/set_no_value.csv` is empty. The tables were then written again from the cache by the same command at SETCOMMIT, which added the `process` and `temp_c` columns that the replay bench selects its rows by; the decks and their hashes are those of the first run. The width ratio, threshold LET and plots below were made by `make set-reports` from the committed tables.
+
+The widths of sg13g2_inv_1 with its output high (NMOS-drain strike) are given in the following table for both sources, with the least voltage that the struck output reached.
+
+| supply | LET | Q_dep | bias-dependent source | double-exponential source |
+|---|---|---|---|---|
+| 1.20 V | 1 | 10.35 fC | 26.54 ps (output down to 0.057 V) | 26.22 ps (-0.087 V) |
+| 1.20 V | 10 | 103.5 fC | 420.98 ps (0.001 V) | 55.36 ps (-1.185 V) |
+| 1.20 V | 40 | 414 fC | 1732.86 ps (0.000 V) | 62.40 ps (-1.965 V) |
+| 1.08 V | 1 | 10.35 fC | 38.76 ps (0.030 V) | 37.76 ps (-0.298 V) |
+| 1.08 V | 10 | 103.5 fC | 576.05 ps (0.001 V) | 64.61 ps (-1.188 V) |
+| 1.08 V | 40 | 414 fC | 2364.15 ps (0.000 V) | 71.64 ps (-1.969 V) |
+
+With the bias-dependent source the width grows linearly in the charge once the output is held at the far rail, as eq. (2) of the SET-generation paper assumes, and from 1.20 V to 1.08 V it grows by 12 ps at LET 1 and by 631 ps at LET 40. The widest pulse is 5134 ps (sg13g2_nor2_1, A=0 B=0, 1.08 V, LET 40), which needed one doubling of the stop to 8 ns. The figures below give T_SET against LET for each gate, one line a drive and supply, solid for the bias-dependent source and dashed for the double-exponential one; each panel shows the first input vector of its strike type, and the tables hold every vector (`set_width_GATE.png` of `make set-reports` at SETCOMMIT, copied into `doc/figures/`).
+
+![SET width against LET, inverters](doc/figures/set_width_inv.png)
+
+![SET width against LET, NAND2](doc/figures/set_width_nand2.png)
+
+![SET width against LET, NOR2](doc/figures/set_width_nor2.png)
+
+The threshold LET of each gate, strike, vector and drive at each supply, with its charge in brackets, is given in the following table (`results/set_threshold_let.csv`). The two sources give the same bisection bracket at every one of the 72 thresholds, to the last written digit: at the threshold the output just reaches VDD/2, so the struck junction stays reverse-biased by 0.54 V or more, tanh(V_j / V_k) is 1 to within 5e-5, and the bias-dependent source is the double-exponential one there.
+
+| cell | strike | vector | 1.20 V | 1.14 V | 1.08 V |
+|---|---|---|---|---|---|
+| sg13g2_inv_1 | NMOS | A=0 | 0.5183 (5.364 fC) | 0.4762 (4.929 fC) | 0.4350 (4.502 fC) |
+| sg13g2_inv_2 | NMOS | A=0 | 0.7613 (7.879 fC) | 0.6961 (7.205 fC) | 0.6319 (6.541 fC) |
+| sg13g2_inv_4 | NMOS | A=0 | 1.291 (13.36 fC) | 1.176 (12.18 fC) | 1.065 (11.03 fC) |
+| sg13g2_inv_8 | NMOS | A=0 | 2.312 (23.93 fC) | 2.104 (21.78 fC) | 1.901 (19.68 fC) |
+| sg13g2_inv_1 | PMOS | A=1 | 0.5709 (5.909 fC) | 0.5208 (5.390 fC) | 0.4722 (4.888 fC) |
+| sg13g2_inv_2 | PMOS | A=1 | 0.8601 (8.902 fC) | 0.7799 (8.072 fC) | 0.7020 (7.266 fC) |
+| sg13g2_inv_4 | PMOS | A=1 | 1.484 (15.36 fC) | 1.340 (13.87 fC) | 1.201 (12.43 fC) |
+| sg13g2_inv_8 | PMOS | A=1 | 2.689 (27.84 fC) | 2.424 (25.09 fC) | 2.166 (22.42 fC) |
+| sg13g2_nand2_1 | NMOS | A=0 B=0 | 0.7368 (7.626 fC) | 0.6729 (6.965 fC) | 0.6102 (6.315 fC) |
+| sg13g2_nand2_2 | NMOS | A=0 B=0 | 1.179 (12.20 fC) | 1.073 (11.11 fC) | 0.9683 (10.02 fC) |
+| sg13g2_nand2_1 | NMOS | A=0 B=1 | 0.5682 (5.881 fC) | 0.5233 (5.416 fC) | 0.4791 (4.959 fC) |
+| sg13g2_nand2_2 | NMOS | A=0 B=1 | 0.8674 (8.978 fC) | 0.7961 (8.240 fC) | 0.7253 (7.507 fC) |
+| sg13g2_nand2_1 | NMOS | A=1 B=0 | 0.5737 (5.938 fC) | 0.5278 (5.463 fC) | 0.4826 (4.995 fC) |
+| sg13g2_nand2_2 | NMOS | A=1 B=0 | 0.8759 (9.065 fC) | 0.8029 (8.310 fC) | 0.7306 (7.562 fC) |
+| sg13g2_nand2_1 | PMOS | A=1 B=1 | 0.5291 (5.476 fC) | 0.4867 (5.037 fC) | 0.4445 (4.601 fC) |
+| sg13g2_nand2_2 | PMOS | A=1 B=1 | 0.7903 (8.180 fC) | 0.7227 (7.480 fC) | 0.6577 (6.807 fC) |
+| sg13g2_nor2_1 | NMOS | A=0 B=0 | 0.4814 (4.983 fC) | 0.4461 (4.618 fC) | 0.4109 (4.253 fC) |
+| sg13g2_nor2_2 | NMOS | A=0 B=0 | 0.7149 (7.399 fC) | 0.6601 (6.832 fC) | 0.6058 (6.270 fC) |
+| sg13g2_nor2_1 | PMOS | A=0 B=1 | 0.6124 (6.338 fC) | 0.5600 (5.796 fC) | 0.5084 (5.262 fC) |
+| sg13g2_nor2_2 | PMOS | A=0 B=1 | 0.9567 (9.902 fC) | 0.8706 (9.011 fC) | 0.7865 (8.140 fC) |
+| sg13g2_nor2_1 | PMOS | A=1 B=0 | 0.6198 (6.415 fC) | 0.5661 (5.859 fC) | 0.5139 (5.319 fC) |
+| sg13g2_nor2_2 | PMOS | A=1 B=0 | 0.9707 (10.05 fC) | 0.8822 (9.131 fC) | 0.7951 (8.230 fC) |
+| sg13g2_nor2_1 | PMOS | A=1 B=1 | 0.8245 (8.533 fC) | 0.7467 (7.728 fC) | 0.6697 (6.931 fC) |
+| sg13g2_nor2_2 | PMOS | A=1 B=1 | 1.352 (13.99 fC) | 1.218 (12.61 fC) | 1.086 (11.24 fC) |
+
+The threshold rises with the drive, roughly in proportion to it on the inverters (5.36 fC to 23.93 fC from _1 to _8 at 1.20 V, NMOS), and falls by 15% to 20% from 1.20 V to 1.08 V. At 1.08 V every gate of drive 1 gives a pulse from LET 0.67 MeV cm2/mg up in every vector, and the least threshold is that of sg13g2_nor2_1 with both inputs low (0.411, 4.253 fC).
+
+The double-exponential width over the bias-dependent width at the training points where both give a pulse is given for each LET in the following table (`results/set_width_ratio.csv`; 72 points a LET, over every gate, strike, vector, drive and supply).
+
+| LET | points with both pulses | least | median | greatest |
+|---|---|---|---|---|
+| 1 | 55 of 72 | 0.974 | 0.999 | 1 |
+| 1.5 | 66 of 72 | 0.707 | 0.983 | 1 |
+| 2 | 67 of 72 | 0.499 | 0.873 | 1 |
+| 3 | 72 of 72 | 0.315 | 0.599 | 1 |
+| 5 | 72 of 72 | 0.183 | 0.352 | 1 |
+| 7 | 72 of 72 | 0.13 | 0.255 | 0.836 |
+| 10 | 72 of 72 | 0.0906 | 0.183 | 0.601 |
+| 14 | 72 of 72 | 0.065 | 0.134 | 0.445 |
+| 20 | 72 of 72 | 0.0458 | 0.0967 | 0.325 |
+| 28 | 72 of 72 | 0.033 | 0.0711 | 0.243 |
+| 40 | 72 of 72 | 0.0234 | 0.0514 | 0.178 |
+
+The two sources agree near the threshold: at LET 1 the double-exponential width lies within 2.6% of the bias-dependent one at every point with both pulses. They part as the charge grows. The double-exponential source drives the output beyond the far rail (to -1.97 V at LET 40 on sg13g2_inv_1) and returns it within 55 ps to 72 ps on sg13g2_inv_1 from LET 10 to LET 40, so its width hardly grows with the charge, while the bias-dependent source stops collecting at the rail and holds the output there until the reservoir empties. From LET 3 up the double-exponential width is at most 0.6 times the other at the median point, and at LET 40 it is 0.023 to 0.178 times it. A width model built on the double-exponential source would understate the widths at LET 40 by a factor of 5.6 to 43.
+
+`signoff run signoff/set.toml`, the last step of `make set-table`, played the whole committed table back on 2026-12-23 with the bench of SETCOMMIT: SIGNOFF PASS, 1180 checks at the three corners and none missed, in 675 s on the machine's eight cores. A first run with the bench as first written counted 5 misses on the longest pulses (sg13g2_nand2_1 and sg13g2_nor2_1 at LET 28 and 40, 3149 ps to 5134 ps), because it judged the collected charge of a run cut off at 4 ns, before the pulse and its collection had ended; the bench now judges the charge of the settled run only, as the deck does (review table, finding T.1).
+
 ## 5. Sign-off
 
 `signoff/qcrit.toml` (kind `models`, kit `sky130`, no Liberty) replays the whole table at the nine corners `tt_025C_1v80` to `tt_025C_1v28` on signoff's own extraction, with one bench a cell, because signoff's netlist holds only the bench's cell. The bench `replay/replay.py` imports nothing from `siqra`; for every row at the corner it runs one strike at 0.98 Qcrit, which must hold, and one at 1.02 Qcrit, which must upset, each a deck and an ngspice run of its own, with its delivered charge within 0.5%. The spec rows are given in the following table.
@@ -717,19 +806,28 @@ The third form writes four node states of the dfxtp family (master.qb and slave.
 
 `[[rebuilt]]` holds `results/ratio_plain_extracted.csv` equal to the file that `make plain-reports` makes again from the committed tables in the same CI run.
 
+`signoff/set.toml` (kind `models`, kit `ihp-sg13g2`, no Liberty, `parasitics = "c"`) replays the committed SET tables at `tt_025C_1v20`, `tt_025C_1v14` and `tt_025C_1v08`, with one bench for each of the eight target gates that names the gate and its sg13g2_inv_1 load, because signoff's netlist holds only the cells that a bench names (review table, finding 6.6). The tables are the `[vars]` entries `table` and `thresholds`. The bench `replay/replay_set.py` imports nothing from `siqra` and writes its decks from the row alone, with its own form of both sources, its own start-up file loading both OSDI models, and signoff's header and netlist. For the gate's rows at the corner it plays back every width of the bias-dependent source, which must agree within 1 ps or 1% (the greater), the double-exponential width at LET 10 of each strike and vector, every row without a pulse, which must not cross VDD/2, and each threshold at 0.98 (no crossing) and 1.02 (a crossing) of its charge, with both sources. Each run is a deck and an ngspice run of its own, with the stop doubled from 4 ns at most four times and the charge within 0.5%. The spec rows are given in the following table. `make set-table` ends with `signoff run signoff/set.toml` on the whole committed table (section 4.14).
+
+| row | figure | limit |
+|---|---|---|
+| set_misses_GATE, for each of the eight gates | replay_GATE.set_misses | at most 0 |
+| set_rows_GATE | replay_GATE.set_rows | at least 16 for each strike and vector of the gate at each corner: 32 for the inverters, 64 for the NAND2 and NOR2 gates |
+
+`signoff/set-sample.toml` plays back the rows of sg13g2_inv_1 at 1.08 V that `make set-sample` rebuilds in CI, at `tt_025C_1v08`, with the same bench (set_misses_inv_1 at most 0, set_rows_inv_1 at least 32), and `[[rebuilt]]` holds `results/set_width_ratio.csv` and `results/set_threshold_let.csv` equal to the files that `make set-reports` makes again from the committed tables. It is a configuration of its own because signoff runs a bench at every corner of its configuration, and the sample holds one corner of one gate.
+
 ## 6. Layout
 
 The repository's folders are given in the following table.
 
 | path | contents |
 |---|---|
-| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), fit (the three forms of the model, the third form's choice, their judgement and files), split (the split deck, its reading and table), split_report (its summary, on-time table and plots), hashes, pool, ngspice, pending, report, cli |
-| `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, split, and their shared parts |
-| `replay/` | the replay benches of the two methods and of the split, the held-out bench of the model files, and their shared parts |
-| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml`, `split.toml`, `qcrit-plain.toml` and `pending` |
+| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), fit (the three forms of the model, the third form's choice, their judgement and files), split (the split deck, its reading and table), split_report (its summary, on-time table and plots), and for the SET release gates (the sg13g2 gates, their strikes and the pulse deck's reading), set_design (its points), set_study (its runs, tables, hashes and sample) and set_report (its ratio, threshold LET and plots); hashes, pool, ngspice, pending, report, cli |
+| `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, split, the SET pulse and threshold deck, and their shared parts |
+| `replay/` | the replay benches of the two methods and of the split, the held-out bench of the model files, the SET replay bench, and their shared parts |
+| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml`, `split.toml`, `qcrit-plain.toml`, `set.toml`, `set-sample.toml` and `pending` |
 | `scripts/` | `setup.sh`, and `replay_cost.py`, which splits a replay deck's time (section 7.3) |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the three model files and their miss lists, the split with its rows without factors, summary, on-time and ladder tables, the plain-netlist table with its rows without a value and its ratio to the extracted table; `results/ci/` the ratios of the CI sample |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the three model files and their miss lists, the split with its rows without factors, summary, on-time and ladder tables, the plain-netlist table with its rows without a value and its ratio to the extracted table, the SET training, held-out and threshold tables with their points without a value, width ratio and threshold LET; `results/ci/` the ratios of the CI sample |
 | `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.11 in `figures/` |
 
 ## 7. Costs
