@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .decks import environment
-from .strike import forced_text
+from .pool import MeasureError
+from .strike import forced_text, printed_number
 
 # ----------------------------------------------------------------------------
 # Gates and the source (architecture, sections 10.1 to 10.3)
@@ -47,8 +48,8 @@ SOURCES = ("reservoir", "double-exponential")
 VOID_TEXT = "Unknown model type"
 
 
-class GateError(RuntimeError):
-    pass
+class GateError(MeasureError):
+    """A gate, deck or run that gives no value; the pool lists the point without one."""
 
 
 def cell_name(gate: str, drive: int) -> str:
@@ -229,16 +230,6 @@ class Threshold:
         return math.sqrt(self.low_fc * self.high_fc)
 
 
-def number(text: str, line: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise GateError(f"unparsed number {text!r} in: {line}") from None
-    if not math.isfinite(value):
-        raise GateError(f"value {text!r} is not finite in: {line}")
-    return value
-
-
 def charge_error(run: Run, source: str) -> float:
     """The share by which the collected (reservoir) or delivered charge misses Q_dep, the greater of the two."""
     errors = [abs(run.delivered_fc - run.q_fc) / run.q_fc]
@@ -260,7 +251,7 @@ def read_runs(output: str, source: str) -> tuple[list[Run], dict]:
             raise GateError(error.group(1))
         match = RUN_LINE.match(line)
         if match:
-            fields = [number(text, line) for text in match.groups()]
+            fields = [printed_number(text, line) for text in match.groups()]
             run = Run(int(fields[0]), fields[1], fields[2], fields[3], fields[4], int(fields[5]), fields[6],
                       fields[7], fields[10], int(fields[11]))
             if run.verdict >= 0 and charge_error(run, source) > CHARGE_LIMIT:
@@ -271,7 +262,7 @@ def read_runs(output: str, source: str) -> tuple[list[Run], dict]:
             continue
         value = VALUE_LINE.match(line)
         if value:
-            values[value.group(1)] = number(value.group(2), line)
+            values[value.group(1)] = printed_number(value.group(2), line)
         elif line == "siqra: done":
             done = True
     if not done:

@@ -9,6 +9,7 @@ import pytest
 
 from siqra import gates, ngspice
 from siqra.gates import GateError
+from siqra.pool import MeasureError
 from siqra.kit import KitError, nom_voltage, open_kit, set_supply_grid, supply_grid
 
 from conftest import ROOT
@@ -182,8 +183,19 @@ def test_log_with_unknown_model_type_voids_the_run():
     (log(run_line().replace("last 1.4e-09", "last nan")), "not finite"),
 ])
 def test_garbled_or_cut_log_fails(text, message):
-    with pytest.raises(GateError, match=message):
+    with pytest.raises(MeasureError, match=message):
         gates.parse_width("reservoir")(text)
+
+
+def test_run_that_gives_no_value_comes_back_from_the_pool_as_failed_and_uncached(tmp_path):
+    """A void run is a failed outcome with its reason, as every measurement of the pool is."""
+    from siqra import pool
+    job = pool.Job("case", "* deck\n", "tt", gates.parse_width("reservoir"))
+    cache = pool.Cache(tmp_path / "cache")
+    text = log(run_line(collected=90.0))
+    outcome = pool.finish(job, cache, 0, text, "see the log", 0.0)
+    assert not outcome.ok and "so the run is void" in outcome.error
+    assert cache.get(job.sha) is None
 
 
 def test_threshold_needs_its_final_bracket():
@@ -242,8 +254,10 @@ def test_stepped_deposition_fails_the_charge_check(set_kit, tmp_path):
 
 @pytest.mark.ngspice
 def test_start_up_file_without_the_compact_models_gives_unknown_model_type(set_kit, tmp_path, monkeypatch):
+    # the deck first: its model hash is cached for the process and must be of the true start-up file
+    text = deck(set_kit)
     monkeypatch.setattr(ngspice, "startup_text", lambda kit: ngspice.STARTUP)
-    run = ngspice.run_deck(deck(set_kit), tmp_path / "run", set_kit)
+    run = ngspice.run_deck(text, tmp_path / "run", set_kit)
     assert gates.VOID_TEXT in run.output
     with pytest.raises(GateError, match="void"):
         gates.parse_width("reservoir")(run.output)

@@ -648,7 +648,7 @@ The figure above is `ratio_plain_extracted.png` of `make plain-reports` from the
 
 ### 4.14 SET widths and thresholds on sg13g2 gates
 
-The SET tables, `results/set_training.csv`, `results/set_heldout.csv` and `results/set_threshold.csv`, were made on 2026-12-23 by `python -m siqra --workers 6 set-runs --scope full` (the command of `make set-table`) at 7a6aa3c: 2048 runs in 2256 s on 6 workers, while CI took the machine's other two cores. Every point has a value, so `results/set_no_value.csv` is empty. The tables were then written again from the cache by the same command at SETCOMMIT, which added the `process` and `temp_c` columns that the replay bench selects its rows by; the decks and their hashes are those of the first run. The width ratio, threshold LET and plots below were made by `make set-reports` from the committed tables.
+The SET tables, `results/set_training.csv`, `results/set_heldout.csv` and `results/set_threshold.csv`, were made on 2026-12-23 by `python -m siqra --workers 6 set-runs --scope full` (the command of `make set-table`) at 7a6aa3c: 2048 runs in 2256 s on 6 workers, while CI took the machine's other two cores. Every point has a value, so `results/set_no_value.csv` is empty. The tables were then written again from the cache by the same command at 9bb31b7, which added the `process` and `temp_c` columns that the replay bench selects its rows by; the decks and their hashes are those of the first run. The width ratio, threshold LET and plots below were made by `make set-reports` from the committed tables.
 
 The widths of sg13g2_inv_1 with its output high (NMOS-drain strike) are given in the following table for both sources, with the least voltage that the struck output reached.
 
@@ -661,7 +661,7 @@ The widths of sg13g2_inv_1 with its output high (NMOS-drain strike) are given in
 | 1.08 V | 10 | 103.5 fC | 576.05 ps (0.001 V) | 64.61 ps (-1.188 V) |
 | 1.08 V | 40 | 414 fC | 2364.15 ps (0.000 V) | 71.64 ps (-1.969 V) |
 
-With the bias-dependent source the width grows linearly in the charge once the output is held at the far rail, as eq. (2) of the SET-generation paper assumes, and from 1.20 V to 1.08 V it grows by 12 ps at LET 1 and by 631 ps at LET 40. The widest pulse is 5134 ps (sg13g2_nor2_1, A=0 B=0, 1.08 V, LET 40), which needed one doubling of the stop to 8 ns. The figures below give T_SET against LET for each gate, one line a drive and supply, solid for the bias-dependent source and dashed for the double-exponential one; each panel shows the first input vector of its strike type, and the tables hold every vector (`set_width_GATE.png` of `make set-reports` at SETCOMMIT, copied into `doc/figures/`).
+With the bias-dependent source the width grows linearly in the charge once the output is held at the far rail, as eq. (2) of the SET-generation paper assumes, and from 1.20 V to 1.08 V it grows by 12 ps at LET 1 and by 631 ps at LET 40. The widest pulse is 5134 ps (sg13g2_nor2_1, A=0 B=0, 1.08 V, LET 40), which needed one doubling of the stop to 8 ns. The figures below give T_SET against LET for each gate, one line a drive and supply, solid for the bias-dependent source and dashed for the double-exponential one; each panel shows the first input vector of its strike type, and the tables hold every vector (`set_width_GATE.png` of `make set-reports` at 9bb31b7, copied into `doc/figures/`).
 
 ![SET width against LET, inverters](doc/figures/set_width_inv.png)
 
@@ -718,7 +718,7 @@ The double-exponential width over the bias-dependent width at the training point
 
 The two sources agree near the threshold: at LET 1 the double-exponential width lies within 2.6% of the bias-dependent one at every point with both pulses. They part as the charge grows. The double-exponential source drives the output beyond the far rail (to -1.97 V at LET 40 on sg13g2_inv_1) and returns it within 55 ps to 72 ps on sg13g2_inv_1 from LET 10 to LET 40, so its width hardly grows with the charge, while the bias-dependent source stops collecting at the rail and holds the output there until the reservoir empties. From LET 3 up the double-exponential width is at most 0.6 times the other at the median point, and at LET 40 it is 0.023 to 0.178 times it. A width model built on the double-exponential source would understate the widths at LET 40 by a factor of 5.6 to 43.
 
-`signoff run signoff/set.toml`, the last step of `make set-table`, played the whole committed table back on 2026-12-23 with the bench of SETCOMMIT: SIGNOFF PASS, 1180 checks at the three corners and none missed, in 675 s on the machine's eight cores. A first run with the bench as first written counted 5 misses on the longest pulses (sg13g2_nand2_1 and sg13g2_nor2_1 at LET 28 and 40, 3149 ps to 5134 ps), because it judged the collected charge of a run cut off at 4 ns, before the pulse and its collection had ended; the bench now judges the charge of the settled run only, as the deck does (review table, finding T.1).
+`signoff run signoff/set.toml`, the last step of `make set-table`, played the whole committed table back on 2026-12-23 with the bench of 9bb31b7: SIGNOFF PASS, 1180 checks at the three corners and none missed, in 675 s on the machine's eight cores. A first run with the bench as first written counted 5 misses on the longest pulses (sg13g2_nand2_1 and sg13g2_nor2_1 at LET 28 and 40, 3149 ps to 5134 ps), because it judged the collected charge of a run cut off at 4 ns, before the pulse and its collection had ended; the bench now judges the charge of the settled run only, as the deck does (review table, finding T.1).
 
 ## 5. Sign-off
 
