@@ -864,7 +864,7 @@ CI must end within the specification's 60 minutes on two cores, the smallest mac
 | CI in all, measured | 2725 s (45.4 minutes) | 2351 s (39.2 minutes) | 2383 s (39.7 minutes) | 2456 s (40.9 minutes) |
 | `set.toml` and `set_model.toml` on the rebuilt sample (estimate, one for the two) | 3 minutes | 3 minutes | 3 minutes | 3 minutes |
 
-The CI run of 2026-12-23 at 6ef1b27, which holds the third form of the model (sections 4.9 and 4.10) and not yet the SET release, passed in 2864 s (47.7 minutes) with 1242 tests and SIGNOFF PASS on all seven configurations, on the same terms except that the SET runs of section 4.14 used the machine's other six cores meanwhile. Its parts took: set-up and tests 238 s, netlists 8 s, double-exponential table 383 s, deck hashes 183 s, sizing derived again 6 s, switched-capacitor sample 122 s, ratio reports 10 s, sweep sample 14 s, sweep reports 23 s, split sample 170 s, split reports 6 s, plain reports 5 s, node report 5 s, model sample 119 s, model reports 7 s, model files and held-out gate 19 s, and `signoff run` of qcrit.toml 247 s, sample.toml 127 s, sc.toml 225 s, sweep.toml 261 s, model.toml 493 s, split.toml 153 s and qcrit-plain.toml 40 s. `model.toml` grew from 148 s to 493 s because the bench now measures the 24 rows of four dfxtp node states a drive and corner, against six of one before. The SET release adds `make set-sample` (48 runs, about 2 minutes on two cores from the full run's cost of 2256 s for 2048 runs on six workers), `make set-reports` (seconds) and `signoff/set-sample.toml` (32 checks, about 1 minute), which the estimate row of the table above had put at 3 minutes; the CI run that measures them is named in the issue's closing note. At the CI times of 6ef1b27 the SET parts leave about 9 minutes to the bound; the slow-day projection of the paragraph below was made before the third form and the SET parts, and is not made again here.
+The CI run of 2026-12-23 at 6ef1b27, which holds the third form of the model (sections 4.9 and 4.10) and not yet the SET release, passed in 2864 s (47.7 minutes) with 1242 tests and SIGNOFF PASS on all seven configurations, on the same terms except that the SET runs of section 4.14 used the machine's other six cores meanwhile. Its parts took: set-up and tests 238 s, netlists 8 s, double-exponential table 383 s, deck hashes 183 s, sizing derived again 6 s, switched-capacitor sample 122 s, ratio reports 10 s, sweep sample 14 s, sweep reports 23 s, split sample 170 s, split reports 6 s, plain reports 5 s, node report 5 s, model sample 119 s, model reports 7 s, model files and held-out gate 19 s, and `signoff run` of qcrit.toml 247 s, sample.toml 127 s, sc.toml 225 s, sweep.toml 261 s, model.toml 493 s, split.toml 153 s and qcrit-plain.toml 40 s. `model.toml` grew from 148 s to 493 s because the bench now measures the 24 rows of four dfxtp node states a drive and corner, against six of one before. The CI run of 2026-12-23 at 1d428dc, which adds the SET release, passed in 3294 s (54.9 minutes) with 1331 tests and SIGNOFF PASS on all eight configurations, with nothing else running on the machine. Its SET parts took: `make set-sample` 121 s (48 runs rebuilt and held equal, 2048 decks rendered and held to their hashes), `make set-reports` 8 s and `signoff run signoff/set-sample.toml` 36 s, 165 s in all against the 3 minutes estimated. The other parts ran slower than at 6ef1b27, most of all `sweep.toml` (339 s against 261 s), `model.toml` (592 s against 493 s) and `split.toml` (206 s against 153 s): 3129 s against 2864 s for the same work, the spread between runs that the table below shows. So CI keeps 5.1 minutes to the bound on such a day, and the second part of the SET release (`set_model.toml` and the model files made again) must bring its own saving or fit into that.
 
 The split's three parts took 210 s (3.5 minutes) at 987abb8, under the estimate of 6 to 9 minutes, and 339 s (5.7 minutes) at a5462b4, where the ladder runs 46 rungs and 8 halvings for each of Q_wave and Q_load: the split sample rose from 57 s to 180 s, and `split.toml` from 145 s to 154 s with 18 more rows. Every part of that run but the netlists (10 s and 11 s) was quicker than at 5bfc50b, so the machine was quieter than in either earlier run; the parts that the split did not change took 2141 s against 2725 s.
 
