@@ -61,11 +61,19 @@ def clear(value: float, grid, low: float, high: float, digits: int) -> bool:
     return low <= value <= high and all(round(abs(value - own) / unit, 6) >= limit for own in grid)
 
 
+def clear_let(value: float) -> bool:
+    """LET is drawn uniformly in log, so its clearance is 2% of its range in log: 7.7% of the value from
+    every training LET. Taken on the linear range, 0.78 MeV cm2/mg, it would leave no LET below 3.78 clear
+    (review table, finding 6.12)."""
+    limit = EXCLUSION * math.log(LETS[-1] / LETS[0])
+    return LETS[0] <= value <= LETS[-1] and all(abs(math.log(value / own)) >= limit for own in LETS)
+
+
 def draw_let(generator: random.Random) -> float:
     """LET drawn uniformly in log between 1 and 40 MeV cm2/mg, clear of the training values."""
     for _ in range(DRAW_LIMIT):
         value = round(math.exp(generator.uniform(math.log(LETS[0]), math.log(LETS[-1]))), LET_DIGITS)
-        if clear(value, LETS, LETS[0], LETS[-1], LET_DIGITS):
+        if clear_let(value):
             return value
     raise SetDesignError(f"no LET clear of the training values in {DRAW_LIMIT} draws")
 
