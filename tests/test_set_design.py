@@ -7,7 +7,7 @@ from collections import Counter
 import pytest
 
 from siqra import set_design
-from siqra.set_design import LETS, SetDesignError, clear
+from siqra.set_design import LETS, SetDesignError, clear, clear_let
 
 SUPPLIES = (1.20, 1.14, 1.08)
 
@@ -27,14 +27,19 @@ def test_thresholds_are_one_for_each_gate_strike_vector_drive_and_supply():
 # Exclusion: 2% of the range, on both sides of a training value
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("offset, taken", [
-    (0.779, False),   # just inside 2% of 39 (0.78)
-    (0.780, True),    # exactly at it
-    (0.781, True),    # just outside
+@pytest.mark.parametrize("let, taken", [
+    (10.765, False),  # ln(10.765 / 10) = 0.07372, inside 2% of ln 40 (0.07378)
+    (10.766, True),   # 0.07381, just outside
+    (9.289, False),   # ln(10 / 9.289) = 0.07375, inside
+    (9.288, True),    # 0.07386, just outside
 ])
-@pytest.mark.parametrize("side", [-1, 1])
-def test_let_exclusion_just_inside_at_and_just_outside_on_both_sides(offset, taken, side):
-    assert clear(10.0 + side * offset, LETS, 1.0, 40.0, 3) is taken
+def test_let_exclusion_is_two_percent_of_the_log_range_on_both_sides(let, taken):
+    assert clear_let(let) is taken
+
+
+def test_let_between_low_training_values_is_taken_where_the_linear_rule_took_none():
+    assert clear_let(1.25) and clear_let(2.45) and clear_let(4.0)
+    assert not any(clear(value / 100, LETS, 1.0, 40.0, 3) for value in range(100, 378))
 
 
 @pytest.mark.parametrize("offset, taken", [(0.0023, False), (0.0024, True), (0.0025, True)])
@@ -44,7 +49,7 @@ def test_supply_exclusion_just_inside_at_and_just_outside_on_both_sides(offset, 
 
 
 def test_value_outside_the_range_is_never_taken():
-    assert not clear(40.5, LETS, 1.0, 40.0, 3)
+    assert not clear_let(40.5) and not clear_let(0.95)
     assert not clear(1.0795, SUPPLIES, 1.08, 1.20, 4)
 
 
@@ -66,9 +71,14 @@ def test_held_out_points_are_eight_a_gate_strike_and_vector_and_four_a_bench_cor
 
 def test_every_held_out_coordinate_clears_the_training_values(held):
     for point in held:
-        assert clear(point.let, LETS, 1.0, 40.0, 3)
+        assert clear_let(point.let)
         assert clear(point.vdd, SUPPLIES, 1.08, 1.20, 4)
         assert 1.0 <= point.let <= 40.0
+
+
+def test_held_out_lets_reach_below_the_third_training_value(held):
+    assert min(point.let for point in held) < LETS[1]
+    assert sum(point.let < 3.78 for point in held) > 20
 
 
 def test_bench_points_lie_at_their_corners_with_drawn_drives(held):
