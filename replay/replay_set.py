@@ -68,6 +68,9 @@ OUTCOME_FILE = "replay_set.csv"
 OUTCOME_COLUMNS = ("table", "line", "cell", "strike", "vector", "let", "source", "check", "charge_fc",
                    "table_width_ps", "replay_width_ps", "crossings", "stop_ns", "collected_fc", "outcome", "reason")
 VALUE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)")
+NO_CROSSING = re.compile(r"^(error: measure\s+(first|last)\s+when\(when\)\s*:\s*out of interval"
+                         r"|meas tran (first|last) when v\(out\)=\S+ cross=(1|last) failed!)$")
+FATAL_WORDS = ("error", "timestep too small", "aborted", "singular matrix", "iteration limit")
 
 
 # ----------------------------------------------------------------------------
@@ -101,18 +104,20 @@ def source_lines(strike: Strike, vdd: float) -> list[str]:
     q = strike.charge_fc
     ends = ("strike 0" if strike.nmos else "vdd strike")
     if strike.source == "reservoir":
+        # Rcol gives the integrator's node a DC path, without which the operating point warns of a
+        # singular matrix; over 1 F it leaks 1e-19 of the charge in 100 ns.
         bias = "v(out)" if strike.nmos else f"({vdd!r} - v(out))"
         rate = f"max(v(res), 0) * tanh(max({bias}, 0) / {V_K!r}) / {TAU_C_S!r}"
         return [f"Bres res 0 V = (time > {T_STRIKE_S!r}) ? ({q!r} * (1 - exp(-(time - {T_STRIKE_S!r}) / {TAU_R_S!r}))"
                 f" - v(col)) : 0",
-                f"Bcol 0 col I = {rate}", "Ccol col 0 1",
+                f"Bcol 0 col I = {rate}", "Ccol col 0 1", "Rcol col 0 1e12",
                 f"Bsrc {ends} I = 1e-15 * {rate}"]
     shape = (f"(exp(-(time - {T_STRIKE_S!r}) / {TAU_F_S!r}) - exp(-(time - {T_STRIKE_S!r}) / {TAU_R_S!r}))")
     return [f"Bsrc {ends} I = (time > {T_STRIKE_S!r}) ? ({q!r} * 1e-15 / ({TAU_F_S - TAU_R_S!r}) * {shape}) : 0",
             "Vcol col 0 0"]
 
 
-def deck(strike: Strike, stop: float, header: str, netlist: str, vdd: float) -> str:
+def deck(strike: Strike, stop: float, header: str, netlist: str, vdd: float, max_step: float | None = None) -> str:
     ports = subckt_ports(netlist, strike.cell)
     load  = subckt_ports(netlist, LOAD_CELL)
     nets  = {"Y": "out", "VDD": "vdd", "VSS": "0"}
@@ -131,7 +136,8 @@ def deck(strike: Strike, stop: float, header: str, netlist: str, vdd: float) -> 
              f"Xdut {dut} {strike.cell}", f"Xfan {fan} {LOAD_CELL}", f"Cwire out 0 {WIRE_F!r}",
              sense, *source_lines(strike, vdd),
              f"Vmark mark 0 PWL({corners})", "Rmark mark 0 1k",
-             ".control", "set noaskquit", f"tran {STEP_S!r} {stop!r}",
+             ".control", "set noaskquit",
+             f"tran {STEP_S!r} {stop!r}" + (f" 0 {max_step!r}" if max_step else ""),
              "let half = " + repr(vdd / 2),
              "let first = -1", "let last = -1",
              "meas tran first when v(out)=$&half cross=1",
@@ -142,7 +148,8 @@ def deck(strike: Strike, stop: float, header: str, netlist: str, vdd: float) -> 
              "let tail = v(out)[length(time) - 1]",
              "meas tran delivered integ i(vsense) from=0 to=" + repr(stop),
              "let collected = v(col)[length(time) - 1]",
-             "print first last crossings back tail delivered collected",
+             "let replay_tend = time[length(time) - 1]",
+             "print first last crossings back tail delivered collected replay_tend",
              "echo replay_set: done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -188,6 +195,12 @@ def run_folder(folder: Path, text: str) -> str:
 
 
 def measured(output: str, stop: float, where: Path) -> Measured:
+    """The printed values of a run that reached its stop with no fatal word; a pulse that never crosses
+    VDD/2 leaves the two crossing measurements failed, which is no fault."""
+    for raw in output.splitlines():
+        line = raw.strip().lower()
+        if not NO_CROSSING.match(line) and any(fatal in line for fatal in FATAL_WORDS):
+            raise BenchError(f"ngspice: {raw.strip()}; see {where}")
     values = {}
     for line in output.splitlines():
         match = VALUE.match(line)
@@ -196,10 +209,12 @@ def measured(output: str, stop: float, where: Path) -> Measured:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 continue
-    needed = ("first", "last", "crossings", "back", "tail", "delivered", "collected")
+    needed = ("first", "last", "crossings", "back", "tail", "delivered", "collected", "replay_tend")
     missing = [name for name in needed if name not in values or not math.isfinite(values[name])]
     if missing:
         raise BenchError(f"{', '.join(missing)} not printed; see {where}")
+    if values["replay_tend"] < stop * (1 - 1e-6):
+        raise BenchError(f"transient stopped at {values['replay_tend']:g} s of {stop:g} s; see {where}")
     return Measured(round(values["crossings"]), values["first"], values["last"], values["back"], values["tail"],
                     values["delivered"] * 1e15, values["collected"], stop)
 
@@ -210,14 +225,15 @@ def settled(found: Measured, level: int, vdd: float) -> bool:
             and (found.crossings == 0 or found.last <= found.stop - SETTLE_S))
 
 
-def simulate(strike: Strike, name: str, root: Path, header: str, netlist: str, vdd: float) -> Measured:
+def simulate(strike: Strike, name: str, root: Path, header: str, netlist: str, vdd: float,
+             max_step: float | None = None) -> Measured:
     """One charge, the stop doubled until the output is back at its rail; the charge of the settled run
     must have arrived. A run cut short of a long pulse has not collected its reservoir yet, so the charge
     is judged only once the output is back."""
     stop = FIRST_STOP_S
     for tries in range(DOUBLINGS + 1):
         folder = root / f"{name}_{round(stop * 1e9)}ns"
-        found = measured(run_folder(folder, deck(strike, stop, header, netlist, vdd)), stop, folder)
+        found = measured(run_folder(folder, deck(strike, stop, header, netlist, vdd, max_step)), stop, folder)
         if settled(found, strike.level, vdd):
             arrived = found.collected_fc if strike.source == "reservoir" else found.delivered_fc
             if abs(arrived - strike.charge_fc) > CHARGE_LIMIT * strike.charge_fc:

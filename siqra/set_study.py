@@ -227,16 +227,10 @@ def compare_sample(sample: Path, results: Path) -> int:
     """Each rebuilt sample row equals the committed row of the same point in every column."""
     held = 0
     for name, columns, threshold in ((TRAINING_FILE, WIDTH_COLUMNS, False), (HELD_OUT_FILE, WIDTH_COLUMNS, False),
-                                     (THRESHOLD_FILE, THRESHOLD_COLUMNS, True), (NO_VALUE_FILE, NO_VALUE_COLUMNS, None)):
-        committed = {}
-        for row in read_rows(results / name, columns):
-            key = (row["cell"], row["vector"], row["vdd_v"], row["let"] if threshold is False or threshold is None
-                   else "threshold", row["source"])
-            committed[key] = row
+                                     (THRESHOLD_FILE, THRESHOLD_COLUMNS, True), (NO_VALUE_FILE, NO_VALUE_COLUMNS, False)):
+        committed = {row_key(row, threshold): row for row in read_rows(results / name, columns)}
         for row in read_rows(sample / name, columns):
-            key = (row["cell"], row["vector"], row["vdd_v"], row["let"] if threshold is False or threshold is None
-                   else "threshold", row["source"])
-            other = committed.get(key)
+            other = committed.get(row_key(row, threshold))
             if other is None:
                 raise SetStudyError(f"{row['where']}: no committed row of the same point in {results / name}")
             differs = [column for column in columns if row[column] != other[column]]

@@ -106,6 +106,39 @@ def test_long_pulse_is_judged_on_its_charge_only_once_settled(monkeypatch, tmp_p
 
 
 # ----------------------------------------------------------------------------
+# Reading a run's output
+# ----------------------------------------------------------------------------
+
+PRINTED = ("first = 1.0e-09\nlast = 1.4e-09\ncrossings = 2\nback = 0\ntail = 0\ndelivered = 1e-13\n"
+           "collected = 100\nreplay_tend = {end}\nreplay_set: done\n")
+
+
+def test_run_that_reached_its_stop_is_read(tmp_path):
+    found = bench.measured(PRINTED.format(end="4e-09"), 4e-9, tmp_path)
+    assert found.width_ps == pytest.approx(400.0) and found.collected_fc == 100.0
+
+
+def test_run_that_stopped_within_its_last_nanosecond_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="transient stopped at 3.5e-09 s of 4e-09 s"):
+        bench.measured(PRINTED.format(end="3.5e-09"), 4e-9, tmp_path)
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small", "Warning: singular matrix:  check node out",
+                                  "Error: no such vector v(out)"])
+def test_fatal_word_fails_the_run(tmp_path, line):
+    with pytest.raises(bench.BenchError, match="ngspice: "):
+        bench.measured(line + "\n" + PRINTED.format(end="4e-09"), 4e-9, tmp_path)
+
+
+def test_failed_crossing_measurements_of_a_run_without_a_pulse_are_no_fault(tmp_path):
+    quiet = ("Error: measure  first  when(WHEN) : out of interval\n"
+             " meas tran last when v(out)=5.400000e-01 cross=last failed!\n")
+    found = bench.measured(quiet + PRINTED.format(end="4e-09").replace("crossings = 2", "crossings = 0"), 4e-9,
+                           tmp_path)
+    assert found.crossings == 0 and found.width_ps == 0.0
+
+
+# ----------------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------------
 
