@@ -28,10 +28,13 @@ PLAIN_REPORTS := build/reports/plain
 SET_FILES     := set_training.csv set_heldout.csv set_threshold.csv set_no_value.csv
 SET_REPORTS   := build/reports/set
 SET_RUN       ?= the committed results/set_training.csv
+SET_MODEL     := build/set-model
+SET_FITS      := set_model_paper.json set_model_table.json set_miss_paper.csv set_miss_table.csv
 
 .PHONY: setup netlists study de-table sizing derive sc-table sc-reports hashes sc-sample sweep sweep-reports \
         sweep-sample nodes model-runs model-reports model-sample model model-check split split-reports \
-        split-sample plain plain-reports set-netlists set-table set-reports set-sample test
+        split-sample plain plain-reports set-netlists set-table set-reports set-sample set-model \
+        set-model-check test
 
 # set-up
 setup:
@@ -206,3 +209,17 @@ set-sample: setup set-netlists
 	$(PYTHON) -m siqra set-compare --sample build/set/sample --results results
 	$(PYTHON) -m siqra set-hashes --results results
 	$(PYTHON) -m siqra pending --study results --method set
+
+# both forms of eq. (2) fitted on the committed tables, committed in results/, then the held-out bench
+set-model: setup set-netlists
+	$(PYTHON) -m siqra set-model --results results --out $(SET_MODEL) --run "$(SET_RUN)"
+	cp $(addprefix $(SET_MODEL)/,$(SET_FITS)) results/
+	$(PYTHON) -m siqra set-model-gate --results results
+	$(PYTHON) -m siqra pending --study results --method set-model
+	signoff run signoff/set_model.toml
+
+# both forms made again for set_model.toml to hold equal, and every committed entry at its held-out points
+set-model-check: setup
+	$(PYTHON) -m siqra set-model --results results --out $(SET_MODEL) --run "$(SET_RUN)"
+	$(PYTHON) -m siqra set-model-gate --results results
+	$(PYTHON) -m siqra pending --study results --method set-model

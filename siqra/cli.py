@@ -8,10 +8,10 @@ import time
 from pathlib import Path
 
 from . import (design, fit, gates, hashes, inject, model, ngspice, operating, pending, plain, pool, query, ratios,
-               report, set_design, set_report, set_study, sizing, split, split_report, strike, study, summary,
+               report, set_design, set_model, set_report, set_study, sizing, split, split_report, strike, study, summary,
                sweep)
 from .cells import LIBRARY_CELLS, UnknownCellError, family_cells, library_cell, study_cell
-from .kit import KitError, open_kit
+from .kit import KitError, open_kit, set_supply_grid
 from .netlist import NetlistError
 from .nodes import NodeSearchError
 from .pool import Cache, run_jobs
@@ -56,7 +56,8 @@ def parser() -> argparse.ArgumentParser:
 
     listed = commands.add_parser("pending", help="print signoff/pending and hold it against a study's results")
     listed.add_argument("--study", type=Path, default=Path("build/study/full"))
-    listed.add_argument("--method", choices=pending.METHODS + (pending.FIT_METHOD,), default="de",
+    listed.add_argument("--method", choices=pending.METHODS + (pending.FIT_METHOD, pending.SET_MODEL_METHOD),
+                        default="de",
                         help="whose table of nodes without a value, or the model's miss lists, to hold against "
                              "the list")
 
@@ -172,6 +173,17 @@ def parser() -> argparse.ArgumentParser:
     pulse_reports.add_argument("--out", type=Path, default=Path("build/reports/set"))
     pulse_reports.add_argument("--run", default="the committed results/set_training.csv",
                                help="the run that made the tables, for the plot titles")
+
+    pulse_model = commands.add_parser("set-model", help="eq. (2) in the paper's form and the table form, judged "
+                                                        "held out")
+    pulse_model.add_argument("--results", type=Path, default=Path("results"))
+    pulse_model.add_argument("--out", type=Path, default=Path("build/set-model"))
+    pulse_model.add_argument("--run", default="the committed SET tables",
+                             help="the run that made the tables, for the plot title")
+
+    pulse_gate = commands.add_parser("set-model-gate", help="every committed SET model entry at its held-out "
+                                                            "points, without ngspice")
+    pulse_gate.add_argument("--results", type=Path, default=Path("results"))
 
     asked = commands.add_parser("qcrit", help="the model forms at an operating point, without ngspice")
     point_options(asked)
@@ -299,6 +311,9 @@ def command_pending(args, kit) -> int:
 
     if args.method == pending.FIT_METHOD:
         problems += fit_problems(args.study, rows)
+    elif args.method == pending.SET_MODEL_METHOD:
+        misses = [row for form in set_model.FORMS for row in set_model.read_misses(args.study / set_model.MISS_FILES[form])]
+        problems += pending.check_set_misses({set_model.miss_key(row): row["reason"] for row in misses}, rows)
     else:
         records = pending.read_no_value(args.study / f"{args.method}_no_value.csv", args.method)
         problems += pending.check_no_value(records, rows, pending.covered_pairs(args.study, args.method),
@@ -633,6 +648,38 @@ def command_set_compare(args, kit) -> int:
     return 0
 
 
+def set_model_tables(results: Path) -> set_model.Tables:
+    return set_model.read_tables(results, set_supply_grid(set_study.open_set_kit()))
+
+
+def command_set_model(args, kit) -> int:
+    found   = set_model.fit_all(set_model_tables(args.results))
+    written = set_model.write_files(found, args.out)
+    written.append(set_model.plot_heldout(found, args.out / set_model.PLOT_FILE, args.run))
+    for form in set_model.FORMS:
+        outcomes = found[form]
+        print(f"{form} form: {sum(one.written for one in outcomes)} of {len(outcomes)} entries written")
+        for outcome in outcomes:
+            if not outcome.written:
+                row = set_model.miss_row(outcome)
+                print(f"  {set_model.miss_key(row):<44} {row['reason']}")
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def command_set_model_gate(args, kit) -> int:
+    problems, judged = set_model.gate(args.results, set_model_tables(args.results))
+    for form, outcomes in judged.items():
+        points = sum(len(outcome.checks) for outcome in outcomes)
+        ratios = [outcome.worst.ratio for outcome in outcomes]
+        print(f"{args.results / set_model.MODEL_FILES[form]}: {len(outcomes)} entries at {points} held-out points"
+              + (f", worst ratio to the bound {max(ratios):.4g}" if ratios else ""))
+    for line in problems:
+        print(f"error: {line}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def command_set_reports(args, kit) -> int:
     for path in set_report.write_reports(args.results, args.out, args.run):
         print(f"wrote {path}")
@@ -654,13 +701,15 @@ def main(argv=None) -> int:
                    "model-gate": command_model_gate, "qcrit": command_qcrit, "plain": command_plain,
                    "plain-reports": command_plain_reports, "set-runs": command_set_runs,
                    "set-hashes": command_set_hashes, "set-compare": command_set_compare,
-                   "set-reports": command_set_reports}[args.command]
+                   "set-reports": command_set_reports, "set-model": command_set_model,
+                   "set-model-gate": command_set_model_gate}[args.command]
         return handler(args, kit)
     except (KitError, NetlistError, NodeSearchError, study.StudyError, ngspice.SimulationError,
             pending.PendingError, summary.SummaryError, sizing.SizingError, ratios.RatioError,
             UnknownCellError, sweep.SweepError, model.ModelError, hashes.HashError,
             design.DesignError, split.SplitError, split_report.SplitReportError, operating.PointError,
             query.QueryError, fit.FitError, pool.ExecutorError, plain.PlainError, gates.GateError,
-            set_design.SetDesignError, set_study.SetStudyError, set_report.SetReportError) as problem:
+            set_design.SetDesignError, set_study.SetStudyError, set_report.SetReportError,
+            set_model.SetModelError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2

@@ -177,11 +177,9 @@ FIT_CHECKS = ("model-single", "model-pairs", "model-third")
 BENCH_KEY  = "siqra:model-bench"
 
 
-def check_misses(wanted: dict[str, str], rows: list[Row], sample_missed: bool) -> list[str]:
-    """Each node state that a form misses stands on the list with its reason, and no other row of the forms
-    does; wanted maps each key to its reason. The bench's row stands while every form misses the sample node."""
+def _held_to(wanted: dict[str, str], rows: list[Row], checks, what: str) -> list[str]:
     problems = []
-    listed   = {row.key: row for row in rows if row.parts[:2] in (("siqra", check) for check in FIT_CHECKS)}
+    listed   = {row.key: row for row in rows if row.parts[:2] in (("siqra", check) for check in checks)}
     for key, reason in wanted.items():
         if key not in listed:
             problems.append(f"{key} misses ({reason}) and is not on the pending list")
@@ -189,10 +187,35 @@ def check_misses(wanted: dict[str, str], rows: list[Row], sample_missed: bool) -
             problems.append(f"{key}: the list gives {listed[key].reason!r}, the miss list {reason!r}")
     for key in listed:
         if key not in wanted:
-            problems.append(f"{key} stands on the pending list but its form writes the node; remove the row")
+            problems.append(f"{key} stands on the pending list but its form writes {what}; remove the row")
+    return problems
+
+
+def check_misses(wanted: dict[str, str], rows: list[Row], sample_missed: bool) -> list[str]:
+    """Each node state that a form misses stands on the list with its reason, and no other row of the forms
+    does; wanted maps each key to its reason. The bench's row stands while every form misses the sample node."""
+    problems = _held_to(wanted, rows, FIT_CHECKS, "the node")
     bench = any(row.key == BENCH_KEY for row in rows)
     if sample_missed and not bench:
         problems.append(f"{BENCH_KEY} must stand while every form misses the sample node, which the bench cannot check")
     if bench and not sample_missed:
         problems.append(f"{BENCH_KEY} stands on the pending list but a form writes the sample node; remove the row")
+    return problems
+
+
+# ----------------------------------------------------------------------------
+# SET entries that a form of eq. (2) misses
+# ----------------------------------------------------------------------------
+
+SET_MODEL_METHOD = "set-model"
+SET_MODEL_CHECKS = ("set-model-paper", "set-model-table")
+SET_MODEL_UNBUILT = "siqra:set-model"
+
+
+def check_set_misses(wanted: dict[str, str], rows: list[Row]) -> list[str]:
+    """Each gate, strike and vector that a form misses stands on the list with its reason, and no other row
+    of the two forms does; the row of the unbuilt fit is gone."""
+    problems = _held_to(wanted, rows, SET_MODEL_CHECKS, "the entry")
+    if any(row.key == SET_MODEL_UNBUILT for row in rows):
+        problems.append(f"{SET_MODEL_UNBUILT} stands on the pending list but both forms are fitted; remove the row")
     return problems
