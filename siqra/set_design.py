@@ -64,7 +64,7 @@ def clear(value: float, grid, low: float, high: float, digits: int) -> bool:
 def clear_let(value: float) -> bool:
     """LET is drawn uniformly in log, so its clearance is 2% of its range in log: 7.7% of the value from
     every training LET. Taken on the linear range, 0.78 MeV cm2/mg, it would leave no LET below 3.78 clear
-    (review table, finding 6.12)."""
+    (review table, finding S.1)."""
     limit = EXCLUSION * math.log(LETS[-1] / LETS[0])
     return LETS[0] <= value <= LETS[-1] and all(abs(math.log(value / own)) >= limit for own in LETS)
 

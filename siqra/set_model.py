@@ -26,6 +26,7 @@ FORMS       = ("paper", "table")
 MODEL_FILES = {"paper": "set_model_paper.json", "table": "set_model_table.json"}
 MISS_FILES  = {"paper": "set_miss_paper.csv", "table": "set_miss_table.csv"}
 POINTS_FILE = "set_model_points.csv"
+SUMMARY_FILE = "set_model_summary.md"
 PLOT_FILE   = "set_model_heldout.png"
 
 SOURCE      = "reservoir"
@@ -530,6 +531,25 @@ def points_text(found: dict[str, list[Outcome]]) -> str:
     return handle.getvalue()
 
 
+def summary_markdown(found: dict[str, list[Outcome]]) -> str:
+    """Each entry's worst finite held-out ratio and its missed points in both forms, as a Markdown table."""
+    lines = [f"<!-- {GENERATED} -->", "",
+             "| gate | strike | vector | table form | worst ratio | points missed | paper's form | worst ratio | "
+             "points missed |", "|---|---|---|---|---|---|---|---|---|"]
+    for table, paper in zip(found["table"], found["paper"]):
+        cells = []
+        for outcome in (table, paper):
+            finite = [check.ratio for check in outcome.checks if math.isfinite(check.ratio)]
+            sided  = sum(math.isinf(check.ratio) for check in outcome.checks)
+            missed = sum(check.missed for check in outcome.checks)
+            cells += ["written" if outcome.written else "missed", significant(max(finite), 3) if finite else "-",
+                      f"{missed} of {len(outcome.checks)}" + (f" ({sided} with a pulse on one side only)"
+                                                              if sided else "")]
+        gate, strike, vector = table.model.entry
+        lines.append(f"| {gate} | {strike.upper()} | {vector} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def write_files(found: dict[str, list[Outcome]], out: Path) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     written = []
@@ -538,7 +558,8 @@ def write_files(found: dict[str, list[Outcome]], out: Path) -> list[Path]:
             (out / name).write_text(text)
             written.append(out / name)
     (out / POINTS_FILE).write_text(points_text(found))
-    return written + [out / POINTS_FILE]
+    (out / SUMMARY_FILE).write_text(summary_markdown(found))
+    return written + [out / POINTS_FILE, out / SUMMARY_FILE]
 
 
 # ----------------------------------------------------------------------------
@@ -686,12 +707,12 @@ def plot_heldout(found: dict[str, list[Outcome]], path: Path, run: str) -> Path:
         for gate, colour in zip(gates.GATES, ("tab:blue", "tab:orange", "tab:green")):
             axis.scatter([check.point.let for check in shown if check.point.entry[0] == gate],
                          [value for check, value in zip(shown, signed) if check.point.entry[0] == gate],
-                         s=12, color=colour, label=gate)
-        axis.axhspan(-1, 1, color="0.88", label="bound")
+                         s=12, color=colour, label=gate, zorder=2)
+        axis.axhspan(-1, 1, color="0.88", label="bound", zorder=0)
         unshown = len(checks) - len(shown)
         written = sum(outcome.written for outcome in found[form])
         axis.set_title(f"{form} form: {written} of {len(found[form])} entries written"
-                       + (f", {unshown} points with a pulse on one side only" if unshown else ""), fontsize=9)
+                       + (f", {unshown} without a pulse on a side, not drawn" if unshown else ""), fontsize=9)
         axis.set_xscale("log")
         axis.set_xlabel("LET (MeV cm2/mg)")
         axis.grid(True, which="both", alpha=0.3)

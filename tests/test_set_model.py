@@ -378,7 +378,7 @@ def test_garbled_or_missing_model_file_fails(tmp_path):
 def test_files_made_again_equal_the_committed_ones(tmp_path):
     found = set_model.fit_all(set_model.read_tables(RESULTS, SUPPLIES))
     for path in set_model.write_files(found, tmp_path):
-        if path.name != set_model.POINTS_FILE:
+        if path.name not in (set_model.POINTS_FILE, set_model.SUMMARY_FILE):
             assert path.read_text() == (RESULTS / path.name).read_text(), path.name
 
 
