@@ -1329,3 +1329,100 @@ on ``signoff/pending`` with it (``siqra:set-model``). The data run is
        run whose charge is off is still a miss.
      - ``test_replay_set.py::test_long_pulse_is_judged_on_its_charge_only_once_settled``; the
        second ``signoff run signoff/set.toml``, 1180 checks and SIGNOFF PASS.
+
+17. SET release, second part
+============================
+
+Findings 6.5, 6.8 and 6.9 of the review of the SET plan, as they bear on the fit of eq. (2) and
+its held-out bench, are given in the following table, numbered as in the design review document,
+followed by the findings of this part's own runs and probes (S.1 to S.4). The held-out table is
+``python -m siqra --workers 4 set-runs --scope full`` of 2026-12-23 at 6724c01; the fit is
+``make set-model`` at f8f5d85 and the bench ``signoff run signoff/set_model.toml`` at the same
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 6.5
+     - On sg13g2_inv_1 (NMOS-drain strike) the width grows from 1.20 V to 1.08 V by 12 ps at LET
+       1 and by 631 ps at LET 40, so no additive supply term holds both within max(5%, 2 ps);
+       a knot at a LET / S_T without a pulse made the review's fit rank-deficient.
+     - high
+     - The paper's form is fitted with knots only where training points give a pulse, and its
+       misses are results: it writes none of the 10 entries, and each stands on
+       ``signoff/pending`` as ``siqra:set-model-paper:GATE/STRIKE/VECTOR`` with its worst error
+       (8.3 to 51 times the bound). The table form per drive is the one built to pass; it writes
+       9 of 10.
+     - ``test_set_model.py::test_paper_form_recovers_a_piecewise_linear_f_a_and_its_supply_slope``,
+       ``::test_committed_paper_miss_is_its_fit_evaluated_by_hand`` and
+       ``::test_rank_deficient_paper_fit_stops_with_the_gate_s_name``; ``make set-model-check``
+       and the pending check in ``.ci/run``.
+   * - 6.8
+     - A double-exponential template with its current reversed, or a threshold off by a factor of
+       two, would pass a replay of the bias-dependent widths alone.
+     - medium
+     - Besides the replay of section 16, a held-out width of each source is simulated a second
+       time by the bench's own deck, and a strike at the other drains is shown to fall outside
+       the same tolerance.
+     - ``test_heldout_set.py::test_held_out_width_of_each_source_against_a_second_simulation``.
+   * - 6.9
+     - The bench points of ``set_model.toml`` were not among the points that decide a model
+       file's membership.
+     - low
+     - The fit reads the held-out table against the design's seed-5 and seed-6 points and fails
+       on a missing, extra or duplicated one; an entry is written only if it meets the bound at
+       all 16 points of its gate, strike and vector, the bench's 8 among them.
+     - ``test_set_model.py::test_missing_duplicated_garbled_or_misplaced_row_fails``;
+       ``signoff run signoff/set_model.toml``, 72 bench points and none missed.
+   * - S.1
+     - The held-out LET, drawn uniformly in log, was cleared by 2% of its linear range
+       (0.78 MeV cm2/mg) from every training LET. The training LETs from 1 to 5 lie closer than
+       1.56 apart, so no held-out LET fell below 3.78, nor within 0.78 of a higher training
+       LET: the region between the threshold and the first training LETs, where the table form
+       is weakest, was never judged. A first version of the table form met the bound at all
+       160 points of that table.
+     - high
+     - The clearance is 2% of the log range (7.7% of the value). The 320 held-out runs were
+       made again: 49 of the 160 points lie below LET 3.78, and the table form now misses
+       sg13g2_nand2_2 (A=0 B=0) at 1.1017 V and LET 1.188, 5.03 ps against 8.21 ps.
+     - ``test_set_design.py::test_let_exclusion_is_two_percent_of_the_log_range_on_both_sides``
+       and ``::test_held_out_lets_reach_below_the_third_training_value``.
+   * - S.2
+     - That first table form took each supply's width, 0 below its own threshold, and
+       interpolated those in VDD. Between two supplies whose thresholds differ, the width just
+       above the interpolated threshold was not 0 but the share of the lower-threshold supply's
+       width: 1.25 ps on a case table, and on the committed entries up to 2.26 ps
+       (sg13g2_inv_8, NMOS-drain strike, between 1.08 V and 1.14 V), more than the 2 ps floor.
+     - medium
+     - The threshold and the widths at the training LETs above it are interpolated in VDD first
+       (a supply without a pulse at that LET counts 0), then the width in LET from 0 at the
+       threshold, so the width rises from 0 there and each training supply's own rows are
+       given back.
+     - ``test_set_model.py::test_threshold_is_interpolated_in_vdd_and_below_it_there_is_no_pulse``
+       and ``::test_training_let_with_a_pulse_at_one_supply_only_counts_as_zero_at_the_other``.
+   * - S.3
+     - The SET replay bench did not hold a run to its stop or to ngspice's fatal words, so a run
+       that aborted within its last nanosecond could pass as settled; its integrator node had no
+       DC path, and the operating point warned of a singular matrix at every reservoir run.
+     - medium
+     - Each run prints its end time, which must reach the stop, and a fatal word fails it, with
+       the failed crossing measurements of a run without a pulse let through; the node has a
+       1 TOhm path to ground, which leaks 1e-19 of the charge in 100 ns.
+     - ``test_replay_set.py::test_run_that_stopped_within_its_last_nanosecond_fails``,
+       ``::test_fatal_word_fails_the_run`` and
+       ``::test_failed_crossing_measurements_of_a_run_without_a_pulse_are_no_fault``.
+   * - S.4
+     - The held-out bench at the study's 0.1 ps step ceiling took 190 s on two cores for its 80
+       runs, which CI could not spare.
+     - low
+     - The bench's decks cap the step at 0.5 ps, and each direct width is also held to its
+       held-out row within 1 ps or 1% (``set_model_table_misses``); on the 72 points played the
+       largest difference is 0.02 ps, and the bench takes 44 s.
+     - ``test_heldout_set.py::test_committed_entry_passes_and_its_copy_with_doubled_widths_is_a_miss``;
+       ``signoff run signoff/set_model.toml``.

@@ -48,6 +48,8 @@ The commands below run from the repository's root.
 | `make set-table` | the SET widths and thresholds of the whole design with both sources (2048 runs, item 43) into `build/set/full/` on as many workers as the machine has cores less one, copied into `results/` with the pending check of the points without a value, then `make set-reports`, whose two tables are copied into `results/`, and `signoff run signoff/set.toml` on the whole committed table |
 | `make set-reports` | from the committed SET tables, without ngspice, into `build/reports/set/`: `set_width_ratio.csv`, `set_threshold_let.csv`, `set_summary.md` and one `set_width_GATE.png` a gate |
 | `make set-sample` | the rows of sg13g2_inv_1 at 1.08 V (48 runs) into `build/set/sample/`, each held equal to its committed row, every deck of the committed SET tables rendered again and held to its hash, and the pending check of the points without a value |
+| `make set-model` | both forms of eq. (2) fitted on the committed SET training and threshold tables and judged at the held-out table, without ngspice, into `build/set-model/`: the two model files and two miss lists, copied into `results/`, `set_model_points.csv` (every held-out point in both forms), `set_model_summary.md` and `set_model_heldout.png`; then the held-out gate on the committed files, the pending check of the misses and `signoff run signoff/set_model.toml` |
+| `make set-model-check` | the SET model files and miss lists made again into `build/set-model/`, the held-out gate on the committed files (`python -m siqra set-model-gate`) and the pending check of the misses; CI runs it, and `signoff/set_model.toml` holds the made files equal to the committed ones |
 | `make nodes` | the node search of all 16 cells, with each drive variant's roles matched to its family's study cell, into `build/reports/nodes.md` |
 | `make model-runs` | the training and held-out runs of the model (2824 bisections) into `build/model/full/`, copied into `results/` with the pending check of the points without a value, then `make model-reports`, whose `model_one_at_a_time.csv` is copied into `results/`, and `make model` |
 | `make model-reports` | from the committed model tables, without ngspice, into `build/reports/model/`: `model_one_at_a_time.csv`, the tables of section 4.9 (`one_at_a_time.md`) and one `qcrit_temp_load_FAMILY.png` a family |
@@ -64,7 +66,7 @@ The commands below run from the repository's root.
 | `.venv/bin/python -m siqra model-gate` | every entry of the committed model files at every held-out row of its node, without ngspice; fails naming the node when a point lies past the limit |
 | `make test` | the tests, on two pytest-xdist processes (section 7.2) |
 | `.venv/bin/python scripts/replay_cost.py` | times one replay deck of each configuration's last signoff run whole and without its analyses (section 7.3) |
-| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the split sample, the split reports, the plain-netlist reports, the node report of all 16 cells, the model sample with its fit, the model reports, the model files made again with the held-out gate, `signoff run` on the seven configurations, the pending list |
+| `bash .ci/run` | CI: set-up, tests, netlists, the whole double-exponential table, the deck hashes, the sizing derived again, the switched-capacitor sample, the ratio reports, the sweep sample, the sweep reports, the split sample, the split reports, the plain-netlist reports, the node report of all 16 cells, the model sample with its fit, the model reports, the model files made again with the held-out gate, the SET sample, the SET reports, the SET model files made again with their held-out gate, `signoff run` on the nine configurations, the pending list |
 
 `--workers N` (default 2) sets how many ngspice runs go at once; each run uses one thread. On two workers `make study` takes about 140 minutes and `make sizing` about 83 minutes from an empty cache (section 7.5). A progress bar shows jobs done, cached and failed. Results are cached in `build/cache/` under the SHA-256 of the deck text, so a study resumes where it stopped.
 
@@ -160,9 +162,13 @@ The SET release measures the width of the single-event transient at the output o
 40. **Sources.** The bias-dependent source: the reservoir Q_r = Q_dep (1 - exp(-t / tau_r)) - Q_c from the strike time at 1 ns, held at 0 or above, is collected at (Q_r / tau_c) tanh(V_j / V_k) with tau_r 50 fs, tau_c 5 ps and V_k 0.1 V, where V_j is the struck drain's reverse bias (the output's voltage for an NMOS drain, VDD less it for a PMOS drain, 0 when negative). A 1 F capacitor integrates the collected current, so its voltage is Q_c in fC, and the same current flows through a 0 V sense source at the output. The double-exponential source is eq. (1) of the switched-capacitor paper with tau_r 50 fs and tau_f 5 ps at the same charge. An idle PWL source forces time points every 25 fs for 0.3 ps and every 0.5 ps out to 25 ps from the strike, and the step ceiling is 0.1 ps. A run whose collected charge (reservoir) or delivered charge (either source) is more than 0.5% off Q_dep is void. LET is converted at 10.35 fC a micrometre for 1 MeV cm2/mg over a collection depth of 1 um, and every table carries LET, the depth and Q_dep.
 41. **Width.** T_SET is the time between the output's first VDD/2 crossing and its last crossing, with the output within 10% of VDD of its rail 1 ns before the end and at the end, and an even count of crossings; otherwise the stop doubles from 4 ns, at most four times, and the run is unsettled, which gives no value. No crossing is a result: width 0, `pulse` 0.
 42. **Threshold.** The least Q_dep whose output crosses VDD/2, by the bisection of item 5 (0.05 fC must not cross, 13 halvings in log space up to 1000 fC, the upper end run only when no halving crossed), for each gate, strike, vector, drive and supply with both sources. A crossing is decided at once; a run without one must settle at its rail by the rule of item 41. The threshold is the geometric mean of the final bracket, written with both ends and as a LET.
-43. **Design.** Training: LET 1, 1.5, 2, 3, 5, 7, 10, 14, 20, 28 and 40 MeV cm2/mg, every drive and the three supplies, for each gate, strike and vector (792 points). Held-out: 8 points for each gate, strike and vector drawn with seed 5 (LET uniform in log from 1 to 40, VDD uniform from 1.08 V to 1.20 V to 0.1 mV, drive from the gate's set), and the bench points of `set_model.toml`, 4 for each gate, strike and vector at each of 1.11 V and 1.17 V, drawn with seed 6; every held-out LET and VDD lies at least 2% of its range from every training value (0.78 MeV cm2/mg and 2.4 mV). Every point runs with both sources, and the 72 thresholds with both: 2048 runs.
+43. **Design.** Training: LET 1, 1.5, 2, 3, 5, 7, 10, 14, 20, 28 and 40 MeV cm2/mg, every drive and the three supplies, for each gate, strike and vector (792 points). Held-out: 8 points for each gate, strike and vector drawn with seed 5 (LET uniform in log from 1 to 40, VDD uniform from 1.08 V to 1.20 V to 0.1 mV, drive from the gate's set), and the bench points of `set_model.toml`, 4 for each gate, strike and vector at each of 1.11 V and 1.17 V, drawn with seed 6; every held-out LET lies at least 2% of its range in log from every training LET, the coordinate it is drawn in (7.7% of the value), and every held-out VDD at least 2% of its range from every training supply (2.4 mV). Every point runs with both sources, and the 72 thresholds with both: 2048 runs.
 44. **Tables.** `python -m siqra set-runs` (`make set-table`) writes `results/set_training.csv`, `results/set_heldout.csv` and `results/set_threshold.csv`, each row with its deck hash. A point without a value is listed in `results/set_no_value.csv` with its reason and stands on `signoff/pending` as `siqra:set:CELL/STRIKE/VECTOR/SUPPLY/LET/SOURCE` (LET is `threshold` for a threshold; the source is named because each point runs with both). `python -m siqra set-hashes` renders every deck of the three tables again and holds it to its hash, and every planned point must stand in one table or in the list without a value, once. `make set-sample` rebuilds the rows of sg13g2_inv_1 at 1.08 V (every LET, both strikes and sources, and their four thresholds) and holds each equal to its committed row in every column.
 45. **Reports.** `python -m siqra set-reports` writes, without ngspice, `set_width_ratio.csv` (the double-exponential over the bias-dependent width at every training point where both give a pulse), `set_threshold_let.csv` (the threshold LET and charge of each gate, strike, vector, drive and supply with both sources), `set_summary.md` and one plot a gate of T_SET against LET.
+46. **Paper's form.** For each gate, strike and vector, T_SET = f_a(LET / S_T) + f_b(VDD) is fitted by least squares to the training points of the bias-dependent source that give a pulse, with S_T the drive: f_a piecewise linear with one knot at every LET / S_T where a training point gives a pulse, and f_b = b (VDD - 1.20 V). A fit whose matrix is rank-deficient stops with the gate's name. Below the lowest knot, or where f_a + f_b is 0 or less, the form says "no pulse".
+47. **Table form.** For each gate, strike, vector and drive, the threshold LET of item 42 and the width at each training LET above it are interpolated linearly in VDD between the two supplies around the point (a supply without a pulse at that LET counts 0); the width is then interpolated linearly in LET from 0 at the interpolated threshold through those LETs. Below the threshold the form says "no pulse", and at a training supply it gives that supply's rows back.
+48. **Judgement and files.** An entry of either form passes when at every held-out point of its gate, strike and vector (16: the 8 of seed 5 and the bench's 8) with a pulse |T_model - T_direct| is at most max(0.05 T_direct, 2 ps), and it says "no pulse" exactly where the direct run has none. `python -m siqra set-model` writes the entries that pass into `results/set_model_paper.json` and `results/set_model_table.json` (with their ranges: LET 1 to 40, VDD 1.08 V to 1.20 V, the gate's drives; an evaluation outside them is an error) and the others into `results/set_miss_paper.csv` and `results/set_miss_table.csv` with the worst error, its point and the ratio to the bound; each miss stands on `signoff/pending` as `siqra:set-model-FORM:GATE/STRIKE/VECTOR` (the vector's inputs joined by commas). A missing, duplicated or garbled row of the three tables, a held-out point within its clearance of a training value, and a point that the design does not hold stop the fit. `python -m siqra set-model-gate` evaluates every committed entry at its held-out points without ngspice and fails when one misses or when an entry stands in both or neither of its form's files.
+49. **Held-out bench.** `replay/heldout_set.py` runs a fresh direct deck of the bias-dependent source at each bench point of its gate and corner, with the deck of the SET replay bench and its step ceiling raised to 0.5 ps, and evaluates the committed table-form entry by its own reading of the JSON file. A point whose error passes 1.2 times the bound, or that has a pulse on one side only, is a miss; a direct width more than 1 ps or 1% from its held-out row is a miss of its own.
 
 ## 4. Results
 
@@ -646,9 +652,15 @@ The one measurement without a value is edfxtp_1 slave.q (stored 1) at 1.80 V: th
 
 The figure above is `ratio_plain_extracted.png` of `make plain-reports` from the committed tables at 2011ebe, copied into `doc/figures/`.
 
-### 4.14 SET widths and thresholds on sg13g2 gates
+### 4.14 SET release on sg13g2 gates
 
-The SET tables, `results/set_training.csv`, `results/set_heldout.csv` and `results/set_threshold.csv`, were made on 2026-12-23 by `python -m siqra --workers 6 set-runs --scope full` (the command of `make set-table`) at 7a6aa3c: 2048 runs in 2256 s on 6 workers, while CI took the machine's other two cores. Every point has a value, so `results/set_no_value.csv` is empty. The tables were then written again from the cache by the same command at 9bb31b7, which added the `process` and `temp_c` columns that the replay bench selects its rows by; the decks and their hashes are those of the first run. The width ratio, threshold LET and plots below were made by `make set-reports` from the committed tables.
+This section is the datasheet of the SET release: the pulse width T_SET at the output of the eight sg13g2 target gates against LET at the three supplies, the threshold of each gate, strike and vector, the two sources side by side, the two forms of eq. (2) of the SET-generation paper with their held-out errors, and what the release does not cover. Every figure comes from the project's own ngspice runs of items 38 to 49 of section 3.
+
+#### 4.14.1 Tables and their runs
+
+The SET tables, `results/set_training.csv`, `results/set_heldout.csv` and `results/set_threshold.csv`, were made on 2026-12-23 by `python -m siqra --workers 6 set-runs --scope full` (the command of `make set-table`) at 7a6aa3c: 2048 runs in 2256 s on 6 workers, while CI took the machine's other two cores. Every point has a value, so `results/set_no_value.csv` is empty. The tables were then written again from the cache by the same command at 9bb31b7, which added the `process` and `temp_c` columns that the replay bench selects its rows by; the decks and their hashes are those of the first run. The held-out table was drawn again under the clearance of item 43 (review table, finding S.1) and made by `python -m siqra --workers 4 set-runs --scope full` at 6724c01: its 320 runs direct in 327 s on 4 workers, none without a value, with the training and threshold rows read from the cache and equal byte for byte. The width ratio, threshold LET and plots below were made by `make set-reports` from the committed tables.
+
+#### 4.14.2 Widths against LET
 
 The widths of sg13g2_inv_1 with its output high (NMOS-drain strike) are given in the following table for both sources, with the least voltage that the struck output reached.
 
@@ -668,6 +680,8 @@ With the bias-dependent source the width grows linearly in the charge once the o
 ![SET width against LET, NAND2](doc/figures/set_width_nand2.png)
 
 ![SET width against LET, NOR2](doc/figures/set_width_nor2.png)
+
+#### 4.14.3 Thresholds
 
 The threshold LET of each gate, strike, vector and drive at each supply, with its charge in brackets, is given in the following table (`results/set_threshold_let.csv`). The two sources give the same bisection bracket at every one of the 72 thresholds, to the last written digit: at the threshold the output just reaches VDD/2, so the struck junction stays reverse-biased by 0.54 V or more, tanh(V_j / V_k) is 1 to within 5e-5, and the bias-dependent source is the double-exponential one there.
 
@@ -700,6 +714,8 @@ The threshold LET of each gate, strike, vector and drive at each supply, with it
 
 The threshold rises with the drive, roughly in proportion to it on the inverters (5.36 fC to 23.93 fC from _1 to _8 at 1.20 V, NMOS), and falls by 15% to 20% from 1.20 V to 1.08 V. At 1.08 V every gate of drive 1 gives a pulse from LET 0.67 MeV cm2/mg up in every vector, and the least threshold is that of sg13g2_nor2_1 with both inputs low (0.411, 4.253 fC).
 
+#### 4.14.4 The two sources side by side
+
 The double-exponential width over the bias-dependent width at the training points where both give a pulse is given for each LET in the following table (`results/set_width_ratio.csv`; 72 points a LET, over every gate, strike, vector, drive and supply).
 
 | LET | points with both pulses | least | median | greatest |
@@ -718,7 +734,40 @@ The double-exponential width over the bias-dependent width at the training point
 
 The two sources agree near the threshold: at LET 1 the double-exponential width lies within 2.6% of the bias-dependent one at every point with both pulses. They part as the charge grows. The double-exponential source drives the output beyond the far rail (to -1.97 V at LET 40 on sg13g2_inv_1) and returns it within 55 ps to 72 ps on sg13g2_inv_1 from LET 10 to LET 40, so its width hardly grows with the charge, while the bias-dependent source stops collecting at the rail and holds the output there until the reservoir empties. From LET 3 up the double-exponential width is at most 0.6 times the other at the median point, and at LET 40 it is 0.023 to 0.178 times it. A width model built on the double-exponential source would understate the widths at LET 40 by a factor of 5.6 to 43.
 
+#### 4.14.5 Replay of the tables
+
 `signoff run signoff/set.toml`, the last step of `make set-table`, played the whole committed table back on 2026-12-23 with the bench of 9bb31b7: SIGNOFF PASS, 1180 checks at the three corners and none missed, in 675 s on the machine's eight cores. A first run with the bench as first written counted 5 misses on the longest pulses (sg13g2_nand2_1 and sg13g2_nor2_1 at LET 28 and 40, 3149 ps to 5134 ps), because it judged the collected charge of a run cut off at 4 ns, before the pulse and its collection had ended; the bench now judges the charge of the settled run only, as the deck does (review table, finding T.1).
+
+#### 4.14.6 Width models
+
+Both forms of eq. (2) (items 46 and 47) were fitted on the training table and thresholds only, and judged at the 160 held-out points of the table of 4b87f2d, by `make set-model` at 9154dd1; the model files and miss lists are those of f8f5d85, which the later commit gives back byte for byte. The table form writes 9 of the 10 gates, strikes and vectors and the paper's form none. The worst held-out ratio to the bound max(5% of T_direct, 2 ps) of each entry in each form, with the points past it, is given in the following table (`set_model_summary.md` of `make set-model`).
+
+| gate | strike | vector | table form | worst ratio | points missed | paper's form | worst ratio | points missed |
+|---|---|---|---|---|---|---|---|---|
+| inv | NMOS | A=0 | written | 0.962 | 0 of 16 | missed | 9.14 | 9 of 16 (1 with a pulse on one side only) |
+| inv | PMOS | A=1 | written | 0.334 | 0 of 16 | missed | 12.5 | 11 of 16 (1 with a pulse on one side only) |
+| nand2 | NMOS | A=0 B=0 | missed | 1.59 | 1 of 16 | missed | 8.78 | 8 of 16 |
+| nand2 | NMOS | A=0 B=1 | written | 0.383 | 0 of 16 | missed | 27.5 | 11 of 16 (2 with a pulse on one side only) |
+| nand2 | NMOS | A=1 B=0 | written | 0.114 | 0 of 16 | missed | 16.5 | 11 of 16 |
+| nand2 | PMOS | A=1 B=1 | written | 0.148 | 0 of 16 | missed | 16.4 | 11 of 16 (1 with a pulse on one side only) |
+| nor2 | NMOS | A=0 B=0 | written | 0.532 | 0 of 16 | missed | 51.2 | 10 of 16 |
+| nor2 | PMOS | A=0 B=1 | written | 0.563 | 0 of 16 | missed | 14.7 | 10 of 16 (1 with a pulse on one side only) |
+| nor2 | PMOS | A=1 B=0 | written | 0.339 | 0 of 16 | missed | 14.6 | 11 of 16 |
+| nor2 | PMOS | A=1 B=1 | written | 0.152 | 0 of 16 | missed | 8.33 | 13 of 16 (1 with a pulse on one side only) |
+
+The table form meets the bound at every point of nine entries, with a worst ratio of 0.962: sg13g2_inv_8 with its output high at 1.17 V and LET 2.663, 6.34 ps against 8.26 ps direct, a point 0.5 MeV cm2/mg above the threshold. It misses sg13g2_nand2 with the NMOS-drain strike under A=0 B=0 at one point, sg13g2_nand2_2 at 1.1017 V and LET 1.188, 0.2 MeV cm2/mg above its threshold: 5.03 ps against 8.21 ps, 1.59 times the bound. Near the threshold the width rises faster than the straight line from 0 at the threshold to the next training LET, which is where the form is weakest; that entry is left out of `results/set_model_table.json` and stands on `signoff/pending`. From LET 3 up the form lies within -1.7% and +0.8% of the direct width at all 123 such points (median +0.5%); below LET 3 the errors are larger and mostly low, down to -39% at the missed point and -23% at the worst written one, where the floor of 2 ps holds them. The one held-out point without a pulse (sg13g2_inv_8 at 1.1541 V and LET 1.668) is "no pulse" in the table form too.
+
+The paper's form misses every entry, as finding 6.5 of the review table expects: with one supply term for all LETs it is 8.3 to 51 times the bound at its worst point, and below the lowest LET / S_T that gave a training pulse it says "no pulse" where eight held-out points have one. Its fitted supply slope is negative in every entry (-509 ps/V to -2590 ps/V): the width grows as the supply falls. The errors of both forms at each held-out point are drawn in the following figure against LET (`set_model_heldout.png` of `make set-model` at 9154dd1, copied into `doc/figures/`).
+
+![SET width models at the held-out points](doc/figures/set_model_heldout.png)
+
+#### 4.14.7 Held-out bench
+
+`signoff run signoff/set_model.toml` at f8f5d85 ran the 72 bench points of the nine written entries direct on signoff's netlists at 1.11 V and 1.17 V, a quarter of the range from every training supply: SIGNOFF PASS in 44 s on two cores (`taskset -c 2,3`), with no point past 1.2 times the bound, a worst ratio of 0.964 and every direct width within 0.02 ps of its held-out row. A query of a written entry at a point inside its ranges is therefore known to within max(5%, 2 ps) at every held-out point; outside LET 1 to 40 MeV cm2/mg, 1.08 V to 1.20 V or the gate's drives, the form refuses to answer.
+
+#### 4.14.8 What the release does not cover
+
+The release covers the typical process at 25 C, the three supplies from 1.08 V to 1.20 V, the eight target cells each driving one sg13g2_inv_1 with a 1 fF wire, strikes on the output's drains only, and LET from 1 to 40 MeV cm2/mg over a collection depth of 1 um. It does not cover the process corners, other temperatures, wires longer than 1 fF or other loads, strikes on internal nodes of the two-input gates, or the propagation of a pulse through the gates that follow; none of these is measured, so no model file answers for them.
 
 ## 5. Sign-off
 
@@ -813,7 +862,17 @@ The third form writes four node states of the dfxtp family (master.qb and slave.
 | set_misses_GATE, for each of the eight gates | replay_GATE.set_misses | at most 0 |
 | set_rows_GATE | replay_GATE.set_rows | at least 16 for each strike and vector of the gate at each corner: 32 for the inverters, 64 for the NAND2 and NOR2 gates |
 
-`signoff/set-sample.toml` plays back the rows of sg13g2_inv_1 at 1.08 V that `make set-sample` rebuilds in CI, at `tt_025C_1v08`, with the same bench (set_misses_inv_1 at most 0, set_rows_inv_1 at least 32), and `[[rebuilt]]` holds `results/set_width_ratio.csv` and `results/set_threshold_let.csv` equal to the files that `make set-reports` makes again from the committed tables. It is a configuration of its own because signoff runs a bench at every corner of its configuration, and the sample holds one corner of one gate.
+`signoff/set-sample.toml` plays back the rows of sg13g2_inv_1 at 1.08 V that `make set-sample` rebuilds in CI, at `tt_025C_1v08`, with the same bench (set_misses_inv_1 at most 0, set_rows_inv_1 at least 32), and `[[rebuilt]]` holds `results/set_width_ratio.csv` and `results/set_threshold_let.csv` equal to the files that `make set-reports` makes again from the committed tables. It is a configuration of its own because signoff runs a bench at every corner of its configuration, and the sample holds one corner of one gate. Its bench is the SET replay bench as mended after that run (review table, finding S.3): each run must reach its stop with no fatal word from ngspice.
+
+`signoff/set_model.toml` (kind `models`, kit `ihp-sg13g2`, no Liberty, `parasitics = "c"`) holds the held-out bench of item 49 at `tt_025C_1v11` and `tt_025C_1v17`, with one bench for each target gate (inverter, NAND2, NOR2) that names every cell of the gate and the sg13g2_inv_1 load, since the bench points draw their drive from the gate's set. The held-out table and the table-form file are its `[vars]` entries `table` and `model`. The spec rows are given in the following table; the NAND2 floor leaves out the four points a corner of the missed entry (A=0 B=0, NMOS-drain strike), which stands on `signoff/pending`.
+
+| row | figure | limit |
+|---|---|---|
+| set_model_misses_GATE, for inv, nand2 and nor2 | heldout_GATE.set_model_misses | at most 0 |
+| set_model_table_misses_GATE | heldout_GATE.set_model_table_misses | at most 0 |
+| set_model_points_inv, _nand2, _nor2 | heldout_GATE.set_model_points | at least 8, 12 and 16 at each corner |
+
+`[[rebuilt]]` holds the two SET model files and the two miss lists equal to the files that `make set-model-check` makes again from the committed tables in the same CI run, and before signoff CI runs the held-out gate on the committed files. The paper's form writes no entry, so the bench has nothing of it to play; its ten misses stand on `signoff/pending`.
 
 ## 6. Layout
 
@@ -821,14 +880,14 @@ The repository's folders are given in the following table.
 
 | path | contents |
 |---|---|
-| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), fit (the three forms of the model, the third form's choice, their judgement and files), split (the split deck, its reading and table), split_report (its summary, on-time table and plots), and for the SET release gates (the sg13g2 gates, their strikes and the pulse deck's reading), set_design (its points), set_study (its runs, tables, hashes and sample) and set_report (its ratio, threshold LET and plots); hashes, pool, ngspice, pending, report, cli |
+| `siqra/` | the package: kit, cells, netlist, nodes, strike, inject, sizing, study, summary, ratios, sweep, design (the model's training and held-out points), model (the model tables' readers and reports), fit (the three forms of the model, the third form's choice, their judgement and files), split (the split deck, its reading and table), split_report (its summary, on-time table and plots), and for the SET release gates (the sg13g2 gates, their strikes and the pulse deck's reading), set_design (its points), set_study (its runs, tables, hashes and sample), set_report (its ratio, threshold LET and plots) and set_model (the two forms of eq. (2), their judgement, files and gate); hashes, pool, ngspice, pending, report, cli |
 | `siqra/decks/` | Jinja2 deck templates: node search, bisection, injector characterisation, sizing, switched-capacitor search, split, the SET pulse and threshold deck, and their shared parts |
-| `replay/` | the replay benches of the two methods and of the split, the held-out bench of the model files, the SET replay bench, and their shared parts |
-| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml`, `split.toml`, `qcrit-plain.toml`, `set.toml`, `set-sample.toml` and `pending` |
+| `replay/` | the replay benches of the two methods and of the split, the held-out bench of the model files, the SET replay bench, the held-out bench of the SET table form, and their shared parts |
+| `signoff/` | `qcrit.toml`, `sample.toml`, `sc.toml`, `sweep.toml`, `model.toml`, `split.toml`, `qcrit-plain.toml`, `set.toml`, `set-sample.toml`, `set_model.toml` and `pending` |
 | `scripts/` | `setup.sh`, and `replay_cost.py`, which splits a replay deck's time (section 7.3) |
 | `tests/` | unit and ngspice tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the three model files and their miss lists, the split with its rows without factors, summary, on-time and ladder tables, the plain-netlist table with its rows without a value and its ratio to the extracted table, the SET training, held-out and threshold tables with their points without a value, width ratio and threshold LET; `results/ci/` the ratios of the CI sample |
-| `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.11 in `figures/` |
+| `results/` | `nodes.md`, the double-exponential table and its two summaries, the injector's W_pass, the adopted sizing of the whole grid with the outcome of each of its trials, the whole switched-capacitor table and its ratio reports, the fall-time sweep with its ratio against tau_f, matching fall times and summary, the model's training and held-out tables with their points without a value and the one-at-a-time file, the three model files and their miss lists, the split with its rows without factors, summary, on-time and ladder tables, the plain-netlist table with its rows without a value and its ratio to the extracted table, the SET training, held-out and threshold tables with their points without a value, width ratio and threshold LET, and the two SET model files and their miss lists; `results/ci/` the ratios of the CI sample |
+| `doc/` | `design_review.rst`, and the figures of sections 4.7 to 4.11 and 4.14 in `figures/` |
 
 ## 7. Costs
 
