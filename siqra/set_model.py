@@ -199,9 +199,9 @@ def read_tables(results: Path, supplies) -> Tables:
             raise SetModelError(f"{point.where}: held-out point {point.vdd:g} V, LET {point.let:g} lies within 2% of "
                                 f"its range of a training value")
     designed = {(point.gate, point.strike.strike, point.strike.vector_text, point.drive,
-                 round(point.vdd, VDD_DIGITS), round(point.let, LET_DIGITS))
+                 round(point.vdd, VDD_DIGITS), round(point.let, LET_DIGITS), point.design)
                 for point in held_out_points(list(supplies))}
-    found = {(*point.entry, point.drive, point.vdd, point.let) for point in heldout}
+    found = {(*point.entry, point.drive, point.vdd, point.let, point.design) for point in heldout}
     if found != designed:
         extra   = sorted(found - designed, key=str)
         missing = sorted(designed - found, key=str)

@@ -285,6 +285,8 @@ def test_committed_tables_are_read_whole():
                                       for place, row in enumerate(rows)], "within 2% of its range"),
     ("set_heldout.csv", lambda rows: [dict(row, vdd_v="1.1400") if place == 0 else row
                                       for place, row in enumerate(rows)], "within 2% of its range"),
+    ("set_heldout.csv", lambda rows: [dict(row, design="bench tt_025C_1v17") if place == 0 else row
+                                      for place, row in enumerate(rows)], "is no point of the design"),
     ("set_threshold.csv", lambda rows: rows[2:], "no threshold of inv"),
 ])
 def test_missing_duplicated_garbled_or_misplaced_row_fails(copied, name, change, message):
