@@ -7,6 +7,7 @@ import importlib.util
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -61,11 +62,14 @@ class Latch:
         self.true_fc, self.delivered_share, self.settles = true_fc, delivered_share, settles
         self.charges = []
 
+    def upsets(self, charge):
+        return charge > self.true_fc * 1e-15
+
     def __call__(self, runs, stop):
         found = {}
         for run in runs:
             self.charges.append(run.charge * 1e15)
-            upset  = run.charge > self.true_fc * 1e-15
+            upset  = self.upsets(run.charge)
             starts = (1.30, 0.0)
             ends   = (0.0, 1.30) if upset else starts
             if not self.settles:
@@ -75,14 +79,65 @@ class Latch:
         return found
 
 
+class Rows(Latch):
+    """A latch with a threshold of its own for each search, told by the index in the run's name; counts the runs
+    of every call and keeps their names."""
+
+    def __init__(self, *true_fc):
+        super().__init__()
+        self.thresholds, self.calls, self.names = true_fc, [], []
+
+    def __call__(self, runs, stop):
+        self.calls.append(len(runs))
+        found = {}
+        for run in runs:
+            self.names.append(run.name)
+            self.true_fc = self.thresholds[int(re.match(r"p(\d+)", run.name).group(1))]
+            found.update(Latch.__call__(self, [run], stop))
+        return found
+
+
+class Slow(Latch):
+    """A latch that settles only from a stop of its own for each run, in ns by the run's name (2 ns for a name not
+    listed); keeps the stops in ns that each run was simulated at."""
+
+    def __init__(self, needs, true_fc=5.3):
+        super().__init__(true_fc=true_fc)
+        self.needs, self.stops = needs, {}
+
+    def __call__(self, runs, stop):
+        found = Latch.__call__(self, runs, stop)
+        for run in runs:
+            self.stops.setdefault(run.name, []).append(round(stop * 1e9, 6))
+            if stop * 1e9 < self.needs.get(run.name, 2) * (1 - 1e-9):
+                found[run.name] = replay.Measured(found[run.name].delivered, (None, None), (0.65, 0.65))
+        return found
+
+
+class Edge(Latch):
+    """A latch whose threshold is a charge in C, so that a run can lie exactly on it; that run holds."""
+
+    def __init__(self, true_c):
+        super().__init__(true_fc=true_c * 1e15)
+        self.true_c = true_c
+
+    def upsets(self, charge):
+        return charge > self.true_c
+
+
 def searches(count=1):
     return [bench.Search(index + 2, ROW, bench.parse_row(index + 2, ROW, cell(), "extracted")) for index in range(count)]
 
 
-def write_files(tmp_path, rows=(ROW,), entries=(ENTRY,), form="pairs"):
+def table_searches(*tables_c):
+    return [bench.Search(index + 2, ROW, bench.parse_row(index + 2, ROW, cell(), "extracted"), table)
+            for index, table in enumerate(tables_c)]
+
+
+def write_files(tmp_path, rows=(ROW,), entries=(ENTRY,), form="pairs", columns=tuple(ROW)):
     table = tmp_path / "heldout.csv"
     with open(table, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(ROW), extrasaction="ignore")
+        writer = csv.DictWriter(handle, fieldnames=list(columns), extrasaction="ignore")
         writer.writeheader()
         writer.writerows(rows)
     models = tmp_path / f"model_{form}.json"
@@ -141,6 +196,180 @@ def test_points_with_unequal_thresholds_keep_their_own_brackets_in_either_order(
     bench.bisect(found, 1.30, Two())
     assert found[0].low * 1e15 < 5.0 <= found[0].high * 1e15
     assert found[1].low * 1e15 < 9.0 <= found[1].high * 1e15
+
+
+# ----------------------------------------------------------------------------
+# Narrow start from the table
+# ----------------------------------------------------------------------------
+
+def test_table_bracket_narrows_to_the_full_width_in_seven_runs():
+    found, latch = table_searches(5.338e-15), Latch(true_fc=5.3)
+    bench.bisect(found, 1.30, latch)
+    [search] = found
+    assert search.start == "table" and bench.TABLE_HALVINGS == 5 and len(latch.charges) == 7
+    assert latch.charges[:2] == pytest.approx([5.338 / 1.01, 5.338 * 1.01], rel=1e-12)
+    assert math.log(search.high / search.low) <= math.log(1000 / 0.05) / 2 ** 13
+    assert search.low * 1e15 < 5.3 <= search.high * 1e15
+    assert search.low < search.qcrit < search.high
+
+    full = searches()
+    bench.bisect(full, 1.30, Latch(true_fc=5.3))
+    assert abs(math.log(search.qcrit / full[0].qcrit)) <= math.log(1000 / 0.05) / 2 ** 13
+
+
+def test_table_starts_and_fallbacks_share_each_round_of_runs():
+    """The four ends in one call, then a halving of each search a call while both run; no run name twice."""
+    found, latch = table_searches(5.338e-15, 18e-15), Rows(5.3, 9.0)
+    bench.bisect(found, 1.30, latch)
+    assert [search.start for search in found] == ["table", "full"]
+    assert latch.calls == [4] + [2] * 5 + [1] * 9
+    assert len(set(latch.names)) == len(latch.names) == 7 + 16
+
+
+@pytest.mark.parametrize("shares", [(2.0, 0.5), (0.5, 2.0)])
+def test_table_value_twice_off_falls_back_to_the_full_bisection(shares):
+    thresholds = (5.0, 9.0)
+    found, latch = table_searches(*(share * true * 1e-15 for share, true in zip(shares, thresholds))), Rows(*thresholds)
+    bench.bisect(found, 1.30, latch)
+    full = searches(2)
+    bench.bisect(full, 1.30, Rows(*thresholds))
+    assert [search.start for search in found] == ["full", "full"] and len(latch.charges) == 2 * (2 + 14)
+    for search, own in zip(found, full):
+        assert (search.low, search.high, search.qcrit) == (own.low, own.high, own.qcrit)
+    assert found[0].low * 1e15 < 5.0 <= found[0].high * 1e15
+    assert found[1].low * 1e15 < 9.0 <= found[1].high * 1e15
+
+
+@pytest.mark.parametrize("threshold, start", [
+    (math.nextafter(5.338e-15 / 1.01, 0), "full"),
+    (5.338e-15 / 1.01, "table"),
+    (math.nextafter(5.338e-15 * 1.01, 0), "table"),
+    (5.338e-15 * 1.01, "full"),
+])
+def test_bracket_end_on_the_threshold_holds_and_one_just_past_it_falls_back(threshold, start):
+    """A run exactly at the threshold holds, so the low end may sit on it and the high end may not."""
+    found, latch = table_searches(5.338e-15), Edge(threshold)
+    bench.bisect(found, 1.30, latch)
+    [search] = found
+    assert search.start == start and len(latch.charges) == (7 if start == "table" else 16)
+    assert search.low <= threshold < search.high
+    if start == "full":
+        full = searches()
+        bench.bisect(full, 1.30, Edge(threshold))
+        assert (search.low, search.high) == (full[0].low, full[0].high)
+
+
+@pytest.mark.parametrize("text", [None, "", "n/a", "0", "-5.338", "nan", "inf", "0.04", "2000"])
+def test_table_value_that_cannot_start_gives_none(text):
+    assert bench.table_charge(dict(ROW, qcrit_fc=text)) is None
+
+
+def test_table_value_is_read_in_coulombs():
+    assert bench.table_charge(ROW) == pytest.approx(5.338e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    lambda row: row.pop("qcrit_fc"),
+    lambda row: row.update(qcrit_fc=""),
+    lambda row: row.update(qcrit_fc="n/a"),
+    lambda row: row.update(qcrit_fc="0"),
+    lambda row: row.update(qcrit_fc="-5.338"),
+])
+def test_unread_table_value_is_bisected_in_full_and_judged_on_the_direct_value(tmp_path, change):
+    """The row is measured from 0.05 fC as before; a model 10 times below the direct Qcrit fails its ratio."""
+    row = dict(ROW)
+    change(row)
+    table, models = write_files(tmp_path, rows=[row], columns=list(row))
+    latch = Latch(true_fc=50.0)
+    figures, [line] = bench.run_bench(table, [models], cell(), CORNER, latch)
+    assert line["start"] == "full" and latch.charges[0] == pytest.approx(0.05) and len(latch.charges) == 14
+    assert float(line["q_low_fc"]) < 50.0 <= float(line["q_high_fc"])
+    assert figures["pairs"][0] > 1
+
+
+def test_bench_line_names_the_start_of_its_row(tmp_path):
+    wrong = dict(ROW, tau_f_ps="29.5", qcrit_fc="10.7")
+    table, models = write_files(tmp_path, rows=[ROW, wrong])
+    _, lines = bench.run_bench(table, [models], cell(), CORNER, Latch(true_fc=5.3))
+    assert [line["start"] for line in lines] == ["table", "full"]
+    assert float(lines[1]["q_low_fc"]) < 5.3 <= float(lines[1]["q_high_fc"])
+
+
+# ----------------------------------------------------------------------------
+# Starting stop
+# ----------------------------------------------------------------------------
+
+def test_later_runs_start_at_the_stop_the_last_run_settled_at():
+    """Runs that need 2, 8, 8 and 32 ns: each doubles from the stop its last run needed, and the rest take 32 ns."""
+    found, latch = searches(), Slow({"p0k0": 2, "p0k1": 8, "p0k2": 8, "p0k3": 32})
+    bench.bisect(found, 1.30, latch)
+    assert [latch.stops[f"p0k{step}"] for step in range(4)] == [[2], [2, 4, 8], [8], [8, 16, 32]]
+    assert all(latch.stops[f"p0k{step}"] == [32] for step in range(4, 14))
+    assert found[0].stops == pytest.approx([2e-9, 8e-9, 8e-9] + [32e-9] * 11)
+    assert found[0].low * 1e15 < 5.3 <= found[0].high * 1e15
+
+
+def test_table_start_takes_the_longer_stop_of_its_two_ends(tmp_path):
+    table, models = write_files(tmp_path)
+    latch = Slow({"p0t0lo": 2, "p0t0hi": 8, "p0t1": 8, "p0t2": 32})
+    _, [line] = bench.run_bench(table, [models], cell(), CORNER, latch)
+    assert latch.stops["p0t0lo"] == [2] and latch.stops["p0t0hi"] == [2, 4, 8]
+    assert latch.stops["p0t1"] == [8] and latch.stops["p0t2"] == [8, 16, 32] and latch.stops["p0t3"] == [32]
+    assert line["start"] == "table" and line["stops_ns"] == "2 8 8 32 32 32 32"
+
+
+def test_same_verdicts_and_stops_as_the_replay_settle_from_the_first_stop():
+    runs  = [bench.Run(f"p0k{step}", bench.replace(searches()[0].base, qcrit=charge * 1e-15), 1.0)
+             for step, charge in enumerate((1.0, 5.0, 5.6, 9.0))]
+    needs = {"p0k1": 16, "p0k2": 64, "p0k3": 4}
+    own   = bench.settle_from([(run, bench.FIRST_STOP_S) for run in runs], 1.30, Slow(needs))
+    assert own == replay.settle(runs, 1.30, Slow(needs))
+    assert [own[run.name].verdict for run in runs] == ["held", "held", "upset", "upset"]
+
+
+def test_stop_doubling_limit_is_counted_from_the_first_stop():
+    """A run that needs the last stop reaches it in eight doublings; the runs after it start there, and no run
+    goes past it."""
+    found, latch = searches(), Slow({"p0k1": 512})
+    bench.bisect(found, 1.30, latch)
+    assert bench.LAST_STOP_S == pytest.approx(512e-9) and latch.stops["p0k1"] == [2 * 2 ** k for k in range(9)]
+    assert all(latch.stops[f"p0k{step}"] == [512] for step in range(2, 14))
+    assert max(max(stops) for stops in latch.stops.values()) == 512
+
+
+@pytest.mark.parametrize("needs, name, stops", [
+    ({"p0k1": 1024}, "p0k1", [2 * 2 ** k for k in range(9)]),
+    ({"p0k1": 512, "p0k2": 1024}, "p0k2", [512]),
+])
+def test_run_unsettled_at_the_last_stop_stops_the_bench(needs, name, stops):
+    """Unsettled after doubling from 2 ns, and unsettled when it starts at the last stop itself."""
+    latch = Slow(needs)
+    with pytest.raises(bench.BenchError, match="unsettled at the last stop, 512 ns"):
+        bench.bisect(searches(), 1.30, latch)
+    assert latch.stops[name] == stops
+
+
+@pytest.mark.parametrize("stop, doubling", [(0.5e-9, 0), (2e-9, 0), (3e-9, 0), (4e-9, 1), (512e-9, 8), (4e-6, 8)])
+def test_starting_stop_stays_within_the_first_and_last_stops(stop, doubling):
+    assert bench.stop_doubling(stop) == doubling
+
+
+def test_run_never_starts_below_the_first_stop_or_past_the_last():
+    base  = searches()[0].base
+    runs  = [bench.Run(name, bench.replace(base, qcrit=5.0e-15), 1.0) for name in ("p0k1", "p1k1")]
+    latch = Slow({})
+    found = bench.settle_from([(runs[0], 0.5e-9), (runs[1], 4e-6)], 1.30, latch)
+    assert latch.stops == {"p0k1": [2], "p1k1": [512]}
+    assert [found[run.name].stop for run in runs] == pytest.approx([2e-9, 512e-9])
+
+
+def test_rows_keep_starting_stops_of_their_own():
+    """The first row's slow run leaves the second row at 2 ns."""
+    found, latch = searches(2), Slow({"p0k1": 32})
+    bench.bisect(found, 1.30, latch)
+    assert all(latch.stops[f"p0k{step}"] == [32] for step in range(2, 14))
+    assert all(latch.stops[f"p1k{step}"] == [2] for step in range(14))
+    assert found[1].stops == pytest.approx([2e-9] * 14)
 
 
 # ----------------------------------------------------------------------------
@@ -264,5 +493,6 @@ def test_bench_row_measured_afresh_gives_the_committed_qcrit(tmp_path, kit):
     with open(tmp_path / "run" / "heldout.csv", newline="") as handle:
         [line] = list(csv.DictReader(handle))
     low, high = float(line["q_low_fc"]), float(line["q_high_fc"])
+    assert line["start"] == "table"
     assert low <= float(row["qcrit_fc"]) * 1.0006 and float(row["qcrit_fc"]) / 1.0006 <= high
     assert math.isclose(float(line["q_direct_fc"]), float(row["qcrit_fc"]), rel_tol=2e-3)

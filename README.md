@@ -825,7 +825,7 @@ The fault of the switched-capacitor method is given in the following table.
 
 `[[rebuilt]]` of `signoff/sweep.toml` holds `results/ratio_sweep.csv`, `results/matching_fall_time.csv` and `results/sweep_summary.csv` equal to the files that `make sweep-reports` makes again from the committed tables in the same CI run, and `make sweep-sample` rebuilds the 8 sweep points of dfxtp_1 at 20 ps and 1.28 V and holds each equal to the committed row. In the CI run at 5bfc50b (section 7.1), `signoff run signoff/sweep.toml` passed every spec row in 342 s, with 0 misses in the 720 rows.
 
-`signoff/model.toml` (kind `models`, kit `sky130`, no Liberty) plays the committed model files back at `tt_n35C_1v30` and `tt_120C_1v78`, the corners of the bench points (item 21), with one bench for each of dfxtp_1, dfxtp_2 and dfxtp_4. The bench `replay/heldout.py` imports nothing from `siqra`. It takes the bench rows of the committed held-out table for its cell at the corner (six a corner, load and tau_f drawn with seed 3 off the training values), keeps those whose node state a model file writes, measures each afresh by the bisection of section 3, item 5 (0.05 fC to 1000 fC, 13 halvings, the upper end last), with every step a deck and an ngspice run of its own on signoff's header and netlist, and evaluates each form that writes the node by its own reading of the JSON file, in the entry's own space (Q, ln Q or Q / VDD). A row or a run without a value stops the bench with exit 2. It prints `model_rows_FORM` and `model_worst_ratio_FORM`, the worst |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). The spec rows are given in the following table; a form has rows only where its committed file writes a node state of the dfxtp family, six points a corner for each.
+`signoff/model.toml` (kind `models`, kit `sky130`, no Liberty) plays the committed model files back at `tt_n35C_1v30` and `tt_120C_1v78`, the corners of the bench points (item 21), with one bench for each of dfxtp_1, dfxtp_2 and dfxtp_4. The bench `replay/heldout.py` imports nothing from `siqra`. It takes the bench rows of the committed held-out table for its cell at the corner (six a corner, load and tau_f drawn with seed 3 off the training values), keeps those whose node state a model file writes, measures each afresh by a bisection whose final bracket is no wider than that of section 3, item 5, with every step a deck and an ngspice run of its own on signoff's header and netlist: it starts from 1/1.01 and 1.01 times the row's committed Qcrit, two fresh runs that must hold and upset, and halves five times; a row whose value does not bracket the direct Qcrit, or cannot be read, falls back to the full bisection (0.05 fC to 1000 fC, 13 halvings, the upper end last), so a wrong table cannot pass. Each run of a row starts at the stop that the row's last run settled at, since a settled latch stays settled after the strike; the stop still doubles to 512 ns at most, and the verdict is that of the first run that settles. Local runs of `signoff run signoff/model.toml` on two cores (`taskset -c 6,7`, other work on the remaining cores) gave 524 s for the bench of a5af00a and 322 s for this one, with 2889 decks cut to 1370, every worst ratio within 0.007 of the full bisection's and every direct Qcrit within 0.081% of it (the full bisection's bracket is 0.12%). It evaluates each form that writes the node by its own reading of the JSON file, in the entry's own space (Q, ln Q or Q / VDD). A row or a run without a value stops the bench with exit 2. It prints `model_rows_FORM` and `model_worst_ratio_FORM`, the worst |Q_model - Q_direct| / max(0.05 Q_direct, 0.2 fC). The spec rows are given in the following table; a form has rows only where its committed file writes a node state of the dfxtp family, six points a corner for each.
 
 | row | figure | limit |
 |---|---|---|
