@@ -111,7 +111,7 @@ def test_bench_reads_the_same_entry_and_gives_the_same_widths(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# The committed table form, by hand from the training table
+# The committed table form against the training rows, worked out in the test
 # ----------------------------------------------------------------------------
 
 def test_committed_entry_at_a_point_off_the_grid_against_the_training_rows():
@@ -172,7 +172,7 @@ def test_paper_form_evaluation_against_a_hand_calculation():
 
 
 def test_committed_paper_miss_is_its_fit_evaluated_by_hand():
-    """The worst point of a committed paper-form miss, from the fitted knots by hand."""
+    """The worst point of a committed paper-form miss, worked out in the test from the fitted knots."""
     tables = set_model.read_tables(RESULTS, SUPPLIES)
     row    = next(row for row in set_model.read_misses(RESULTS / "set_miss_paper.csv") if row["t_model_ps"] != "no pulse")
     entry  = (row["gate"], row["strike"], row["vector"])
