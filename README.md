@@ -736,7 +736,7 @@ The two sources agree near the threshold: at LET 1 the double-exponential width 
 
 #### 4.14.5 Replay of the tables
 
-`signoff run signoff/set.toml`, the last step of `make set-table`, played the whole committed table back on 2026-12-23 with the bench of 9bb31b7: SIGNOFF PASS, 1180 checks at the three corners and none missed, in 675 s on the machine's eight cores. A first run with the bench as first written counted 5 misses on the longest pulses (sg13g2_nand2_1 and sg13g2_nor2_1 at LET 28 and 40, 3149 ps to 5134 ps), because it judged the collected charge of a run cut off at 4 ns, before the pulse and its collection had ended; the bench now judges the charge of the settled run only, as the deck does (review table, finding T.1).
+`signoff run signoff/set.toml`, the last step of `make set-table`, played the whole committed table back on 2026-12-23 with the bench of 9bb31b7: SIGNOFF PASS, 1180 checks at the three corners and none missed, in 675 s on the machine's eight cores. A first run with the bench as first written counted 5 misses on the longest pulses (sg13g2_nand2_1 and sg13g2_nor2_1 at LET 28 and 40, 3149 ps to 5134 ps), because it judged the collected charge of a run cut off at 4 ns, before the pulse and its collection had ended; the bench now judges the charge of the settled run only, as the deck does (review table, finding T.1). With the bench as mended since (review table, finding S.3: each run held to its stop and to ngspice's fatal words, the integrator node given a DC path), `signoff run signoff/set.toml` played the whole table again at 4c6f774: SIGNOFF PASS, the same 1180 checks and none missed, in 924 s on six cores (`taskset -c 0-5`).
 
 #### 4.14.6 Width models
 
