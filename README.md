@@ -925,6 +925,42 @@ CI must end within the specification's 60 minutes on two cores, the smallest mac
 
 The CI run of 2026-12-23 at 6ef1b27, which holds the third form of the model (sections 4.9 and 4.10) and not yet the SET release, passed in 2864 s (47.7 minutes) with 1242 tests and SIGNOFF PASS on all seven configurations, on the same terms except that the SET runs of section 4.14 used the machine's other six cores meanwhile. Its parts took: set-up and tests 238 s, netlists 8 s, double-exponential table 383 s, deck hashes 183 s, sizing derived again 6 s, switched-capacitor sample 122 s, ratio reports 10 s, sweep sample 14 s, sweep reports 23 s, split sample 170 s, split reports 6 s, plain reports 5 s, node report 5 s, model sample 119 s, model reports 7 s, model files and held-out gate 19 s, and `signoff run` of qcrit.toml 247 s, sample.toml 127 s, sc.toml 225 s, sweep.toml 261 s, model.toml 493 s, split.toml 153 s and qcrit-plain.toml 40 s. `model.toml` grew from 148 s to 493 s because the bench now measures the 24 rows of four dfxtp node states a drive and corner, against six of one before. The CI run of 2026-12-23 at 1d428dc, which adds the SET release, passed in 3294 s (54.9 minutes) with 1331 tests and SIGNOFF PASS on all eight configurations, with nothing else running on the machine. Its SET parts took: `make set-sample` 121 s (48 runs rebuilt and held equal, 2048 decks rendered and held to their hashes), `make set-reports` 8 s and `signoff run signoff/set-sample.toml` 36 s, 165 s in all against the 3 minutes estimated. The other parts ran slower than at 6ef1b27, most of all `sweep.toml` (339 s against 261 s), `model.toml` (592 s against 493 s) and `split.toml` (206 s against 153 s): 3129 s against 2864 s for the same work, the spread between runs that the table below shows. So CI keeps 5.1 minutes to the bound on such a day, and the second part of the SET release (`set_model.toml` and the model files made again) must bring its own saving or fit into that.
 
+The CI run of 2026-12-23 at 14799a0, which adds the second part of the SET release and the cheaper start of the model bench (section 5), passed in 3192 s (53.2 minutes) with 1445 tests and SIGNOFF PASS on all nine configurations, on the same terms, with nothing else running on the machine. Its parts are given in the following table beside the run at a5af00a, the last before this part.
+
+| part | run at a5af00a | run at 14799a0 |
+|---|---|---|
+| set-up and tests | 279 s | 297 s |
+| netlists | 16 s | 12 s |
+| double-exponential table | 443 s | 454 s |
+| deck hashes | 221 s | 218 s |
+| sizing derived again | 9 s | 8 s |
+| switched-capacitor sample | 176 s | 129 s |
+| ratio reports | 17 s | 14 s |
+| fall-time sweep sample | 22 s | 15 s |
+| sweep reports | 35 s | 24 s |
+| split sample | 214 s | 194 s |
+| split reports | 7 s | 10 s |
+| plain reports | 7 s | 9 s |
+| node report | 6 s | 8 s |
+| model sample | 132 s | 140 s |
+| model reports | 10 s | 8 s |
+| model files and held-out gate | 24 s | 20 s |
+| SET sample | 117 s | 110 s |
+| SET reports | 7 s | 7 s |
+| SET model files and held-out gate (`make set-model-check`) | - | 9 s |
+| `signoff run signoff/qcrit.toml` | 296 s | 252 s |
+| `signoff run signoff/sample.toml` | 127 s | 119 s |
+| `signoff run signoff/sc.toml` | 249 s | 254 s |
+| `signoff run signoff/sweep.toml` | 279 s | 284 s |
+| `signoff run signoff/model.toml` | 486 s | 336 s |
+| `signoff run signoff/split.toml` | 160 s | 146 s |
+| `signoff run signoff/qcrit-plain.toml` | 40 s | 41 s |
+| `signoff run signoff/set-sample.toml` | 33 s | 37 s |
+| `signoff run signoff/set_model.toml` (72 bench points direct) | - | 37 s |
+| CI in all | 3412 s (56.9 minutes) | 3192 s (53.2 minutes) |
+
+The second part of the SET release costs 46 s of CI and its tests about 18 s more; the model bench gave back 150 s. CI keeps 6.8 minutes to the bound in this run, and about 4 minutes on a day as slow as that of a5af00a.
+
 The split's three parts took 210 s (3.5 minutes) at 987abb8, under the estimate of 6 to 9 minutes, and 339 s (5.7 minutes) at a5462b4, where the ladder runs 46 rungs and 8 halvings for each of Q_wave and Q_load: the split sample rose from 57 s to 180 s, and `split.toml` from 145 s to 154 s with 18 more rows. Every part of that run but the netlists (10 s and 11 s) was quicker than at 5bfc50b, so the machine was quieter than in either earlier run; the parts that the split did not change took 2141 s against 2725 s.
 
 The same CI on the same terms varies from run to run on this machine. Its times in the run at 5bfc50b and in a second run on 2026-12-22 at c166757, whose commits after 5bfc50b change only the README and the review table, are given in the following table for the parts that moved most.
