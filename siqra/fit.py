@@ -13,7 +13,7 @@ from pathlib import Path
 from .cells import PREFIX
 from .design import FIELDS, NOMINAL_LABEL, PARAMETERS, Design, Point, pair_knots
 from .model import FAMILIES, ModelError, Record
-from .report import significant
+from .report import read_generated, significant
 
 FORMS        = ("single", "pairs", "third")
 QUERY_ORDER  = ("third", "pairs", "single")
@@ -790,20 +790,10 @@ def read_model_file(path: Path) -> tuple[str, list[Model]]:
 
 
 def read_misses(path: Path) -> list[dict]:
-    """Rows of a miss list, after its generated-by line; a missing file or column, or an empty field, fails."""
-    if not path.is_file():
-        raise FitError(f"{path} is missing")
-    lines = path.read_text().splitlines(keepends=True)
-    if not lines or not lines[0].startswith("#"):
-        raise FitError(f"{path} lacks its generated-by line")
-    reader = csv.DictReader(io.StringIO("".join(lines[1:])))
-    if reader.fieldnames is None or any(column not in reader.fieldnames for column in MISS_COLUMNS):
-        raise FitError(f"{path}: header lacks a column of {', '.join(MISS_COLUMNS)}")
+    """Rows of a miss list, after its generated-by line; a missing file or column, an empty field or a worst
+    error that is not a finite number fails."""
     rows = []
-    for row in reader:
-        where = f"{path}:{reader.line_num + 1}"
-        if any(not (row[column] or "").strip() for column in MISS_COLUMNS):
-            raise FitError(f"{where}: a field is empty")
+    for where, row in read_generated(path, MISS_COLUMNS, FitError):
         for column in ("worst_error_fc", "worst_ratio"):
             try:
                 if not math.isfinite(float(row[column])):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import io
 import math
 from pathlib import Path
 
@@ -28,6 +29,27 @@ def read_records(path, columns: list[str], error: type[Exception], what: str = "
             return [(f"{path}:{reader.line_num}", record) for record in reader]
     except (UnicodeDecodeError, csv.Error) as problem:
         raise error(f"{what}{path} cannot be read: {problem}") from None
+
+
+def read_generated(path, columns: list[str], error: type[Exception]) -> list[tuple[str, dict]]:
+    """Records of a generated CSV file after its generated-by line, each with its file:line; a missing file,
+    line or column, or an empty field, fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing")
+    lines = path.read_text().splitlines(keepends=True)
+    if not lines or not lines[0].startswith("#"):
+        raise error(f"{path} lacks its generated-by line")
+    reader = csv.DictReader(io.StringIO("".join(lines[1:])))
+    if reader.fieldnames is None or any(column not in reader.fieldnames for column in columns):
+        raise error(f"{path}: header lacks a column of {', '.join(columns)}")
+    found = []
+    for row in reader:
+        where = f"{path}:{reader.line_num + 1}"
+        if any(not (row[column] or "").strip() for column in columns):
+            raise error(f"{where}: a field is empty")
+        found.append((where, row))
+    return found
 
 
 def write_csv(path: Path, columns: list[str], rows: list[dict]) -> None:

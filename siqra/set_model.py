@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy
 
 from . import gates
-from .report import significant
+from .report import read_generated, read_records, significant
 from .set_design import (BENCH_CORNERS, HELD_OUT, LET_DIGITS, LETS, TRAINING, VDD_DIGITS, clear, clear_let,
                          held_out_points)
 
@@ -73,19 +73,6 @@ class Width:
         return gates.cell_name(self.entry[0], self.drive)
 
 
-def _records(path: Path, columns: list[str]) -> list[tuple[str, dict]]:
-    if not path.is_file():
-        raise SetModelError(f"{path} is missing")
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or any(column not in reader.fieldnames for column in columns):
-                raise SetModelError(f"{path}: header lacks a column of {', '.join(columns)}")
-            return [(f"{path}:{reader.line_num}", row) for row in reader]
-    except (UnicodeDecodeError, csv.Error) as problem:
-        raise SetModelError(f"{path} cannot be read: {problem}") from None
-
-
 def _number(where: str, row: dict, column: str) -> float:
     try:
         value = float((row.get(column) or "").strip())
@@ -119,7 +106,7 @@ def _entry(where: str, row: dict) -> tuple[tuple[str, str, str], int, int]:
 def read_widths(path: Path, designs) -> list[Width]:
     """The reservoir rows of a width table; a garbled, duplicated or foreign row fails."""
     found, seen = [], {}
-    for where, row in _records(path, WIDTH_COLUMNS):
+    for where, row in read_records(path, WIDTH_COLUMNS, SetModelError):
         if (row.get("source") or "").strip() != SOURCE:
             continue
         entry, level, drive = _entry(where, row)
@@ -142,7 +129,7 @@ def read_widths(path: Path, designs) -> list[Width]:
 def read_thresholds(path: Path) -> dict[tuple, float]:
     """The threshold LET of each gate, strike, vector, drive and supply with the reservoir source."""
     found, seen = {}, {}
-    for where, row in _records(path, THRESHOLD_COLUMNS):
+    for where, row in read_records(path, THRESHOLD_COLUMNS, SetModelError):
         if (row.get("source") or "").strip() != SOURCE:
             continue
         entry, _, drive = _entry(where, row)
@@ -649,20 +636,8 @@ def read_model_file(path: Path, form: str) -> list:
 
 
 def read_misses(path: Path) -> list[dict]:
-    if not path.is_file():
-        raise SetModelError(f"{path} is missing")
-    lines = path.read_text().splitlines(keepends=True)
-    if not lines or not lines[0].startswith("#"):
-        raise SetModelError(f"{path} lacks its generated-by line")
-    reader = csv.DictReader(io.StringIO("".join(lines[1:])))
-    if reader.fieldnames is None or any(column not in reader.fieldnames for column in MISS_COLUMNS):
-        raise SetModelError(f"{path}: header lacks a column of {', '.join(MISS_COLUMNS)}")
-    rows = []
-    for row in reader:
-        if any(not (row[column] or "").strip() for column in MISS_COLUMNS):
-            raise SetModelError(f"{path}:{reader.line_num + 1}: a field is empty")
-        rows.append(row)
-    return rows
+    """Rows of a miss list, after its generated-by line; a missing file or column, or an empty field, fails."""
+    return [row for _, row in read_generated(path, MISS_COLUMNS, SetModelError)]
 
 
 # ----------------------------------------------------------------------------
