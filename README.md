@@ -230,7 +230,7 @@ The tables keep the held state of section 3. `tests/test_stored_state.py` measur
 | `.ic` at the hold vector | 4.905 | 0.921 |
 | a write through D and CLK, 1.7 ns before the strike | 4.771 | 0.663 |
 
-The written state needs 2.74% less charge.
+A strike 1.7 ns after the write needs 2.74% less charge. Only that delay was measured; a strike later, before the stack node reaches its held level, can need more than 2.74% less.
 
 ### 4.5 Plots
 
@@ -537,7 +537,7 @@ The misses fall into two groups.
 - *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the third form writes 21. The one it misses, dfrtp slave.qb stored 0, fails at one of its 12 held-out points, dfrtp_4 at 47.44 fF, 1.309 V, -26 C and 42.6 ps, by 1.169 times the limit. The pair form misses 7 of the 22; 13 of their 14 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps, where the effects of drive, supply and fall time multiply, which only the third form's space and drive pairs follow (review table, finding 7.5). The one-parameter form misses 21 of the 22.
 - *Node states marked beyond a rail.* Of the 18 node states whose nominal row is marked, the third form writes five, all PMOS-drain states (stored 0); the pair form writes one and the one-parameter form none. The ten marked NMOS-drain states miss every form, by up to 299.5 fC (dfrtp master.q stored 1, third form), and 14 of the 80 fits of the other two forms give zero or less on their knot grid, all on those states (finding 4.11). Their double-exponential Qcrit falls by an order of magnitude from 5 ps to 20 ps, which no sum of these terms follows in any of the three spaces.
 
-So the model stands in for a direct run on the node states of its files, within 5% over the whole box, and `python -m siqra qcrit` answers from the third form first (section 4.12); for every other node state, `python -m siqra strike` measures the point directly.
+So the model stands in for a direct run on the node states of its files within 5% at their held-out points; between them it is not bounded, and `python -m siqra qcrit --check` or `python -m siqra strike` measures a point directly. `python -m siqra qcrit` answers from the third form first (section 4.12); for every other node state, `python -m siqra strike` is the answer.
 
 The figures below give, for each family, the model over the direct Qcrit at every held-out point in the three forms, with the band of the limit (`model_heldout_FAMILY.png` of `make model` at aee504b, copied into `doc/figures/`). Filled markers belong to node states that the form writes, hollow ones to node states that it misses, and points beyond the axis are drawn as triangles at its edge.
 
