@@ -183,8 +183,8 @@ def _pwl(points: list[float]) -> str:
     return "PWL(\n+ " + "\n+ ".join(chunks) + " )"
 
 
-def render(run: Run, stop: float, cell: Cell, bench: Bench) -> str:
-    """One deck for one check: a single copy of the cell struck once."""
+def render(run: Run, stop: float, cell: Cell, bench: Bench, max_step: float | None = None) -> str:
+    """One deck for one check: a single copy of the cell struck once, with a step ceiling when one is given."""
     replay  = run.replay
     vdd     = bench.corner.vdd
     vhalf   = vdd / 2
@@ -228,7 +228,7 @@ def render(run: Run, stop: float, cell: Cell, bench: Bench) -> str:
         ".control",
         "set noaskquit",
         "set numdgt=12",
-        f"tran {T_STEP_S:.9g} {stop:.9g}",
+        f"tran {T_STEP_S:.9g} {stop:.9g}" + (f" 0 {max_step:.9g}" if max_step else ""),
         "let replay_tend = time[length(time) - 1]",
         "print replay_tend",
         "",
@@ -266,9 +266,10 @@ class Ngspice(Runner):
     """Simulates each run in a deck and an ngspice process of its own, a few at once."""
 
     folder_name = RUN_FOLDER
+    max_step    = None
 
     def deck(self, run: Run, stop: float) -> str:
-        return render(run, stop, self.cell, self.bench)
+        return render(run, stop, self.cell, self.bench, self.max_step)
 
     def read(self, output: str, run: Run, stop: float) -> Measured:
         return parse_output(output, stop)
@@ -368,7 +369,12 @@ def arguments(argv=None) -> argparse.Namespace:
                         help="kind of netlist that $SIGNOFF_NETLIST holds")
     parser.add_argument("--least-tau-f", type=float, default=None, metavar="PS",
                         help="leave rows of a shorter fall time to another configuration")
-    return parser.parse_args(argv)
+    parser.add_argument("--max-step", type=float, default=None, metavar="PS",
+                        help="step ceiling of every transient; the print step, 10 ps, by default")
+    args = parser.parse_args(argv)
+    if args.max_step is not None and not args.max_step > 0:
+        parser.error(f"--max-step {args.max_step:g} is not a positive number of picoseconds")
+    return args
 
 
 def main(argv=None) -> int:
@@ -376,6 +382,8 @@ def main(argv=None) -> int:
     try:
         bench, cell = open_bench(args.cell)
         simulate = Ngspice(cell, bench, jobs=args.jobs)
+        if args.max_step is not None:
+            simulate.max_step = args.max_step * 1e-12
         report = replay_table(args.table, cell, bench.corner, args.netlist_kind, simulate, args.least_tau_f)
     except BenchError as error:
         print(f"replay: {error}", file=sys.stderr)

@@ -6,6 +6,8 @@ import csv
 import fcntl
 import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import jinja2
@@ -151,3 +153,28 @@ def write_table(path: Path, columns: list[str], records) -> Path:
         writer.writeheader()
         writer.writerows(records)
     return path
+
+
+def replay_row(tmp_path: Path, row: dict, options=()) -> tuple[subprocess.CompletedProcess, list[dict]]:
+    """The replay script on one table row, with the tt section's own lines and the row's .temp as the header,
+    as signoff writes it; the .lib line of the combined library takes about 10 s a run."""
+    from siqra.kit import open_kit, section_text
+    library = open_kit().model_library
+    netlist = ROOT / "build" / "extracted" / f"{row['cell']}.spice"
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist at {netlist}; run make netlists")
+
+    table  = tmp_path / "row.csv"
+    header = tmp_path / "header.spice"
+    write_table(table, list(row), [row])
+    header.write_text(section_text(library, "tt", str(library.parent)) + f'\n.temp {row["temp_c"]}\n')
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD=row["vdd_v"], SIGNOFF_TEMP=row["temp_c"],
+                       SIGNOFF_PROCESS="tt", SIGNOFF_CORNER="one row")
+    result = subprocess.run([sys.executable, str(ROOT / "replay" / "replay.py"), "--cell", row["cell"],
+                             "--table", str(table), "--netlist-kind", "extracted", *options],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    with open(tmp_path / "run" / "replay_de.csv", newline="") as handle:
+        return result, list(csv.DictReader(handle))

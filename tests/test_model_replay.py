@@ -3,19 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import csv
-import os
 import re
-import shutil
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, replay_row
 
 pytestmark = pytest.mark.ngspice
 
-SCRIPT  = ROOT / "replay" / "replay.py"
 HELDOUT = ROOT / "results" / "model_heldout.csv"
 
 
@@ -41,38 +36,10 @@ def drive_4_row() -> dict:
                 ("sky130_fd_sc_hd__dlxtn_4", "latch.q", "1", "held-out"))
 
 
-def replay(tmp_path, row: dict) -> tuple[subprocess.CompletedProcess, list[dict]]:
-    """The replay script on one row, with the tt section's own lines and the row's .temp as the header,
-    as signoff writes it; the .lib line of the combined library takes about 10 s a run."""
-    from siqra.kit import open_kit, section_text
-    library = open_kit().model_library
-    netlist = ROOT / "build" / "extracted" / f"{row['cell']}.spice"
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not netlist.is_file():
-        pytest.fail(f"no extracted netlist at {netlist}; run make netlists")
-
-    table  = tmp_path / "row.csv"
-    header = tmp_path / "header.spice"
-    with open(table, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(row), lineterminator="\n")
-        writer.writeheader()
-        writer.writerow(row)
-    header.write_text(section_text(library, "tt", str(library.parent)) + f'\n.temp {row["temp_c"]}\n')
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD=row["vdd_v"], SIGNOFF_TEMP=row["temp_c"],
-                       SIGNOFF_PROCESS="tt", SIGNOFF_CORNER="held-out row")
-    result = subprocess.run([sys.executable, str(SCRIPT), "--cell", row["cell"], "--table", str(table),
-                             "--netlist-kind", "extracted"], cwd=ROOT, env=environment, capture_output=True,
-                            text=True)
-    with open(tmp_path / "run" / "replay_de.csv", newline="") as handle:
-        return result, list(csv.DictReader(handle))
-
-
 @pytest.mark.parametrize("pick", [coldest_row, drive_4_row], ids=["coldest", "drive_4"])
 def test_held_out_row_replays_at_0_98_and_1_02_of_its_qcrit(tmp_path, pick):
     row = pick()
-    result, lines = replay(tmp_path, row)
+    result, lines = replay_row(tmp_path, row)
     assert result.returncode == 0, result.stderr
     assert result.stdout.split() == ["de_rows", "=", "1", "de_misses", "=", "0"], result.stderr
     decks = re.search(r"replay: (\d+) decks, each its own ngspice run", result.stderr)
@@ -107,7 +74,7 @@ def test_worst_error_of_a_miss_stands_on_a_replay_of_its_point(tmp_path, form, f
     assert float(miss["q_direct_fc"]) == float(row["qcrit_fc"])
     assert abs(float(miss["q_model_fc"]) - float(miss["q_direct_fc"])) == \
         pytest.approx(float(miss["worst_error_fc"]), abs=2e-3)
-    result, lines = replay(tmp_path, row)
+    result, lines = replay_row(tmp_path, row)
     assert result.returncode == 0, result.stderr
     assert result.stdout.split() == ["de_rows", "=", "1", "de_misses", "=", "0"], result.stderr
     [line] = lines
@@ -144,7 +111,7 @@ def test_worst_written_point_of_the_third_form_against_a_second_simulation(tmp_p
     error = check.q_model / check.record.qcrit_fc - 1
     # the direct figure is known to its bracket, a ratio of 1.0012, so errors near 2% decide nothing
     assert abs(abs(error) - 0.02) > 1.5e-3, f"measured error {error:+.3%} lies too near 2% to decide"
-    result, lines = replay(tmp_path, dict(row, qcrit_fc=f"{check.q_model:.6g}"))
+    result, lines = replay_row(tmp_path, dict(row, qcrit_fc=f"{check.q_model:.6g}"))
     assert result.returncode == 0, result.stderr
     [line] = lines
     verdicts = (line["held_verdict"], line["upset_verdict"])

@@ -440,6 +440,21 @@ def test_held_and_upset_checks_are_separate_decks_with_their_own_charge():
     assert amplitudes[1] / amplitudes[0] == pytest.approx(1.02 / 0.98, rel=1e-9)
 
 
+def test_step_ceiling_reaches_the_transient():
+    bench  = replay.Bench(CORNER, Path("header.spice"), Path("cells.spice"), Path("."))
+    parsed = replay.parse_row(2, row(), cell(), "extracted")
+    deck   = replay.render(replay.Run("r0lo", parsed, 0.98), 2e-9, cell(), bench, max_step=1e-12)
+    assert "tran 1e-11 2e-09 0 1e-12\n" in deck
+    assert "tran 1e-11 2e-09\n" in deck_for()
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "nan", "fast"])
+def test_step_ceiling_that_is_not_a_positive_number_is_refused(text, capsys):
+    with pytest.raises(SystemExit):
+        replay.arguments(["--cell", CELL, "--table", "t.csv", "--netlist-kind", "extracted", "--max-step", text])
+    assert "--max-step" in capsys.readouterr().err
+
+
 def test_deck_for_a_pmos_strike_on_the_output_port():
     deck = deck_for(net="Q", partner_net="a_1059_315", state="0", strike="pmos")
     assert "Vsense strike q 0" in deck
