@@ -318,6 +318,12 @@ The findings that the project's own ngspice runs added are given in the followin
        85d267b its recompute with N2 0.84 by 0.6 um settles and serves (366.5 ps).
      - ``results/sc_sizing.csv``; the row of dfrtp_4 slave.q (stored 1, 1.28 V) in
        ``results/qcrit_sc.csv``, replayed by ``signoff/sc.toml``.
+   * - P.29
+     - Master.q of dfxtp_1 and sdfxtp_1, stored 1, driven 2.3 V to 2.8 V below ground: 10 ps steps
+       after the forced points put Qcrit 2% to 3% low.
+     - high
+     - Forced points every 5 ps for 200 ps more.
+     - ``test_recovery_step.py``
 
 4. Second review
 ================
@@ -1113,16 +1119,16 @@ split run with the ladder (S.5). That run is ``python -m siqra --workers 7 split
        1.28 V.
    * - 7.4
      - Three swaps of a mutation score of the package (seed 61222, 16 swaps) survived the whole
-       suite: ``strike.py:127`` (``<=`` to ``<`` at the last forced time point),
+       suite: ``strike.py:134`` (``<=`` to ``<`` at the last forced time point),
        ``sizing.py:452`` (``==`` to ``!=`` in the outcome that a failed recompute reports) and
        ``split.py:197`` (``<=`` to ``<`` in the steps that a reason shows).
      - low
      - ``sizing.py:452`` is killed by a test; the line of ``split.py:197`` went with the
        bisection's reason, and the ladder's reason shows its rungs through ``shown()``, whose
-       test kills the same swap in either of its two comparisons; ``strike.py:127`` cannot
+       test kills the same swap in either of its two comparisons; ``strike.py:134`` cannot
        change a committed deck, since the loop's bound is the limit times (1 + 1e-12) and no
        committed fall time puts a summed time within 1e-6 of it, and it stands on
-       ``signoff/pending`` as ``siqra:mutant:siqra/strike.py:127``.
+       ``signoff/pending`` as ``siqra:mutant:siqra/strike.py:134``.
      - ``test_sizing.py::test_failed_recompute_names_the_deck_that_failed_in_either_deck``,
        ``test_split.py::test_reason_shows_four_charges_whole_and_more_cut``,
        ``test_strike.py::test_no_committed_fall_time_puts_a_forced_point_on_its_bound``. Each

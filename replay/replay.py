@@ -45,6 +45,8 @@ FINE_STEP_S        = 25e-15
 FINE_SPAN_S        = 0.3e-12
 COARSE_SHARE       = 0.1
 COARSE_SPAN_TAUS   = 5
+RECOVERY_STEP_S    = 5e-12
+RECOVERY_POINTS    = 40
 T_STEP_S           = 10e-12
 FIRST_STOP_S       = 2e-9
 STOP_DOUBLINGS     = 8
@@ -174,7 +176,11 @@ def forced_points(tau_f: float) -> list[float]:
     while start + step * coarse <= limit:
         times.append(start + step * coarse)
         step += 1
-    return times
+
+    # A node driven far past a rail recovers after the strike, and its loop
+    # decides meanwhile; 10 ps steps there move the flip point.
+    last = times[-1]
+    return times + [last + step * RECOVERY_STEP_S for step in range(1, RECOVERY_POINTS + 1)]
 
 
 def _pwl(points: list[float]) -> str:

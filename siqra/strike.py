@@ -35,6 +35,11 @@ FINE_STEP_PS      = 0.025
 FINE_SPAN_PS      = 0.3
 COARSE_SHARE      = 0.1
 COARSE_SPAN_TAUS  = 5
+# A node driven far past a rail recovers through forward-biased junctions
+# while its loop decides; 10 ps steps there move the flip point by up to 3%
+# (review table, finding P.29).
+RECOVERY_STEP_PS  = 5.0
+RECOVERY_POINTS   = 40
 
 # A strike that drives its node further than this past a rail is marked:
 # no collected charge holds a drain junction that far in forward bias.
@@ -118,7 +123,9 @@ def probe(net: str, ports) -> str:
     return net.lower() if net in ports else f"xdut.{net}".lower()
 
 
-def forced_points(t_strike_s: float, tau_f_s: float) -> list[float]:
+def forced_points(t_strike_s: float, tau_f_s: float, recovery: bool = False) -> list[float]:
+    """Every 25 fs for 0.3 ps from the strike, then every tau_f/10 out to 5 tau_f; with recovery, a further
+    point every 5 ps, 40 of them."""
     fine   = FINE_STEP_PS * 1e-12
     coarse = COARSE_SHARE * tau_f_s
     times  = [t_strike_s + i * fine for i in range(round(FINE_SPAN_PS / FINE_STEP_PS) + 1)]
@@ -127,12 +134,16 @@ def forced_points(t_strike_s: float, tau_f_s: float) -> list[float]:
     while t <= limit * (1 + 1e-12):
         times.append(t)
         t += coarse
+    if recovery:
+        last = times[-1]
+        times += [last + step * RECOVERY_STEP_PS * 1e-12 for step in range(1, RECOVERY_POINTS + 1)]
     return times
 
 
-def forced_text(t_strike_s: float, tau_f_s: float) -> str:
+def forced_text(t_strike_s: float, tau_f_s: float, recovery: bool = False) -> str:
     """PWL corners of the idle source that forces time points around the strike."""
-    return " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate([0.0] + forced_points(t_strike_s, tau_f_s)))
+    points = forced_points(t_strike_s, tau_f_s, recovery)
+    return " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate([0.0] + points))
 
 
 def deck_values(netlist: Netlist, spec: CellSpec, strike: Strike, conditions: Conditions,
@@ -157,7 +168,7 @@ def deck_values(netlist: Netlist, spec: CellSpec, strike: Strike, conditions: Co
         partner_probe=probe(strike.partner.net, netlist.ports),
         node_level=f"{strike.state * vdd:g}", partner_level=f"{(1 - strike.state) * vdd:g}",
         t_strike=f"{t_strike:g}", tau_r=f"{conditions.tau_r_ps * 1e-12:g}", tau_f=f"{tau_f:g}",
-        forced=forced_text(t_strike, tau_f), rail_share=RAIL_SHARE, settle=f"{SETTLE_NS * 1e-9:g}",
+        forced=forced_text(t_strike, tau_f, recovery=True), rail_share=RAIL_SHARE, settle=f"{SETTLE_NS * 1e-9:g}",
         window=f"{WINDOW_NS * 1e-9:g}", doublings=DOUBLINGS, halvings=HALVINGS,
         q_low=f"{Q_LOW_FC * 1e-15:g}", q_high=f"{Q_HIGH_FC * 1e-15:g}", t_step=f"{T_STEP_PS * 1e-12:g}",
     )

@@ -56,7 +56,7 @@ def probe_deck(kit, row: dict) -> str:
     tau_f    = float(row["tau_f_ps"]) * 1e-12
     charge   = float(row["q_high_fc"]) * 1e-15
     stop     = STOP_S
-    points   = [0.0] + strike.forced_points(t_strike, tau_f)
+    points   = [0.0] + strike.forced_points(t_strike, tau_f, recovery=True)
 
     values = dict(
         cell=row["cell"], role=row["role"], net=row["net"], state=state, strike=row["strike"],

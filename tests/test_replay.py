@@ -405,13 +405,23 @@ def test_netlist_without_the_cell_is_a_bench_error():
 
 
 def test_forced_points():
-    points = replay.forced_points(5e-12)
-    fine   = [points[index + 1] - points[index] for index in range(12)]
-    coarse = [points[index + 1] - points[index] for index in range(12, len(points) - 1)]
+    points   = replay.forced_points(5e-12)
+    strike   = points[:-40]
+    fine     = [strike[index + 1] - strike[index] for index in range(12)]
+    coarse   = [strike[index + 1] - strike[index] for index in range(12, len(strike) - 1)]
+    recovery = [b - a for a, b in zip(points[-41:], points[-40:])]
     assert points[0] == pytest.approx(0.1e-9)
     assert fine == pytest.approx([25e-15] * 12)
     assert coarse == pytest.approx([0.5e-12] * len(coarse))
-    assert points[-1] <= 0.1e-9 + 25e-12 < points[-1] + 0.5e-12
+    assert strike[-1] <= 0.1e-9 + 25e-12 < strike[-1] + 0.5e-12
+    assert recovery == pytest.approx([5e-12] * 40)
+    assert points[-1] == pytest.approx(strike[-1] + 200e-12)
+
+
+def test_recovery_points_follow_a_long_fall_time():
+    points = replay.forced_points(50e-12)
+    assert points[-41] <= 0.1e-9 + 250e-12 < points[-41] + 5e-12
+    assert points[-1] == pytest.approx(points[-41] + 200e-12)
 
 
 def deck_for(share=0.98, **changes):

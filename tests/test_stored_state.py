@@ -68,7 +68,7 @@ def written_deck(kit, entry, one: strike.Strike, at: strike.Conditions) -> str:
     assert all(level == 0 for _, level in one.loop.vector)
     values.update(
         waves=list(waves.items()), t_strike=f"{t_strike:g}", window=f"{window:g}",
-        forced=strike.forced_text(t_strike, at.tau_f_ps * 1e-12),
+        forced=strike.forced_text(t_strike, at.tau_f_ps * 1e-12, recovery=True),
         t_close_ns=f"{WRITE_FALL_NS:g}", delay_ns=f"{AFTER_CLOSE_NS:g}",
         t_look=f"{t_strike - LOOK_AHEAD_PS * 1e-12:g}",
         t_cleared=f"{(DATA_RISE_NS - EDGE_NS) * 1e-9:g}",

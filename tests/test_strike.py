@@ -251,8 +251,18 @@ def test_forced_point_that_lands_on_five_fall_times_is_kept():
     assert points[-1] == pytest.approx(1e-10 + 15e-12, abs=1e-18)
 
 
+@pytest.mark.parametrize("tau_f", [5e-12, 50e-12])
+def test_recovery_points_follow_the_strike_span_every_5_ps(tau_f):
+    plain, extended = strike.forced_points(1e-10, tau_f), strike.forced_points(1e-10, tau_f, recovery=True)
+    tail = extended[len(plain):]
+    assert extended[:len(plain)] == plain
+    assert len(tail) == 40
+    assert [b - a for a, b in zip([plain[-1]] + tail, tail)] == pytest.approx([5e-12] * 40)
+    assert tail[-1] == pytest.approx(plain[-1] + 200e-12)
+
+
 def test_no_committed_fall_time_puts_a_forced_point_on_its_bound():
-    """The reason of the pending row siqra:mutant:siqra/strike.py:127: < and <= of the loop's bound differ only
+    """The reason of the pending row siqra:mutant:siqra/strike.py:134: < and <= of the loop's bound differ only
     where a summed time equals limit * (1 + 1e-12) exactly, and no fall time of the committed tables comes
     within 1e-6 of the limit there, neither with the last point kept nor with the first one left out."""
     results = Path(__file__).resolve().parents[1] / "results"

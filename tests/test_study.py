@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 
 import pytest
 
@@ -130,6 +131,21 @@ def test_slave_node_at_ss_minus_40_1v28_settles(kit, extracted, tmp_path):
     assert outcome.ok, outcome.error
     assert outcome.value.qcrit_fc == pytest.approx(4.753, rel=2e-3)
     assert max(step.stop_ns for step in outcome.value.steps) > 32
+
+
+def test_bisection_deck_forces_points_through_the_recovery(kit, extracted):
+    """Points every 5 ps for 200 ps after the last tenth of tau_f, 124.8 ps from the start at 5 ps."""
+    spec = study_cell("dfxtp_1")
+    loop = Loop(spec.name, "master", (("CLK", 1), ("D", 0)),
+                (StorageNode("master.q", "a_634_159"), StorageNode("master.qb", "a_466_413")))
+    deck = strike.render(read_extracted(spec.name, extracted), spec, strike.Strike(loop, loop.nodes[0], 1),
+                         strike.Conditions(vdd=1.80), ngspice.header_lines(kit, "tt"), ngspice.model_lines(kit, "tt"))
+    corners = re.search(r"^Vforce force 0 PWL\((.*)\)$", deck, re.M).group(1).split()
+    times   = [float(text) for text in corners[0::2]]
+    assert len(times) == 1 + 62 + 40
+    assert times[62] == pytest.approx(124.8e-12, rel=1e-6)
+    assert times[63] == pytest.approx(129.8e-12, rel=1e-6)
+    assert times[-1] == pytest.approx(324.8e-12, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------

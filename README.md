@@ -84,7 +84,7 @@ This section states the method as the code runs it; every rule and figure that i
 1. **Supply grid.** Every distinct `nom_voltage` of the kit's hd Liberty headers from 1.80 V down: 1.80, 1.76, 1.65, 1.60, 1.56, 1.44, 1.40, 1.35 and 1.28 V. Only headers are read.
 2. **Node search.** For each input vector, one operating point solves two copies of the cell for each net, one held low and one held high by `.nodeset`. Loops are the bistable nets on a cycle of conducting stages; followers and nets behind on pass gates are left out. The search runs on all 16 cells of the six families, and the result is `results/nodes.md`.
 3. **Stored state.** `.ic` sets the loop's two nodes at the hold vector, and every other node starts at its DC operating point. This stands for a state held long enough for the nodes between stacked off and on devices to reach leakage equilibrium (section 4.4 gives the difference to a state written just before the strike).
-4. **Strike.** The current of eq. (1) of the switched-capacitor paper (tau_r 50 fs, tau_f 5 ps) is drawn out of a node at VDD (NMOS drains) or driven into a node at 0 V (PMOS drains), through a 0 V sense source. An idle PWL source forces time points every 25 fs for 0.3 ps and every tau_f/10 out to 5 tau_f. A run whose delivered charge is more than 0.5% off voids the measurement.
+4. **Strike.** The current of eq. (1) of the switched-capacitor paper (tau_r 50 fs, tau_f 5 ps) is drawn out of a node at VDD (NMOS drains) or driven into a node at 0 V (PMOS drains), through a 0 V sense source. An idle PWL source forces time points every 25 fs for 0.3 ps, every tau_f/10 out to 5 tau_f, and then every 5 ps for 200 ps, through the recovery of a node driven beyond a rail, during which its loop decides (review table, finding P.29); between and after them the step ceiling is the 10 ps print step. A run whose delivered charge is more than 0.5% off voids the measurement.
 5. **Bisection.** In one ngspice process: 0.05 fC must hold, then 13 halvings in log space between 0.05 fC and 1000 fC. The upper end, 1000 fC, is simulated only when no halving upset, and must then upset; so the final bracket's upper end is always a simulated upset. The final bracket ratio is below 1.0012. Qcrit is the geometric mean of the final bracket, written to four significant digits with both bracket ends. A transient that stops short of its end is an error with its own message, never a verdict.
 6. **Extreme voltage.** Each row carries the struck node's least voltage (NMOS-drain strike) or greatest voltage (PMOS-drain strike) over the run at the upsetting end of the final bracket, and how far that lies beyond the rail on the strike's side. A node that flips without leaving the rails has its flipped level as its extreme, so the distance reads 0. A row whose node went more than 0.6 V beyond a rail is marked, since no collected charge holds a drain junction that far in forward bias; the ideal source is least trustworthy there.
 7. **Verdict.** From the last VDD/2 crossing of both loop nodes, which must lie 1 ns before the end with both nodes within 10% of VDD of a rail; otherwise the stop time doubles from 2 ns, eight times at most (512 ns), and then the run is unsettled, which gives no value. Near Qcrit a loop at -40 C and 1.28 V can take 64 ns (tt) to 256 ns (ss) to decide, which the limit covers (review table, finding P.4). The switched-capacitor decks allow four doublings (32 ns), the double-exponential decks and their replay eight.
