@@ -469,8 +469,8 @@ sample and on the whole grid.
      - low
      - None to the method, whose state is the held one; the difference is measured at one node
        and reported, not gated.
-     - ``test_stored_state.py`` measures both: 4.905 fC with a_1017_47 at 0.921 V held, 4.771 fC
-       with it at 0.663 V written, 2.74% lower, in the CI run of 2026-12-20 at commit d8e2a6e;
+     - ``test_stored_state.py`` measures both: 4.911 fC with a_1017_47 at 0.921 V held, 4.771 fC
+       with it at 0.663 V written, 2.86% lower, in its run of 2026-12-23 with the decks of 334eab6;
        README, section 4.4.
    * - 3.9
      - The sizing range could not serve the strong-driver nodes, and a large C_SN makes the weak

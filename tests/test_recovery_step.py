@@ -25,7 +25,6 @@ def supply_row(cell: str, role: str, state: str, vdd: str) -> dict:
 # A master.q strike drives its node nearly 3 V below ground, and the loop
 # decides while the node recovers; the verdict then rides on the steps
 # taken after the strike's own forced points.
-@pytest.mark.xfail(strict=True, reason="the committed Qcrit was bisected with 10 ps steps after the forced points")
 @pytest.mark.parametrize("vdd", SUPPLIES)
 def test_dfxtp_1_master_q_stored_1_upsets_at_1_02_of_its_qcrit_with_a_1_ps_ceiling(tmp_path, vdd):
     row = supply_row("sky130_fd_sc_hd__dfxtp_1", "master.q", "1", vdd)

@@ -172,7 +172,7 @@ The SET release measures the width of the single-event transient at the output o
 
 ## 4. Results
 
-The figures of sections 4.1 to 4.5 come from `make de-table` as run by `.ci/run` on a clean clone on 2026-12-20 at commit d8e2a6e, with an empty HOME and two workers. With the 512 ns verdict window of item 7 of section 3, `python -m siqra --workers 7 study --scope full` made the table again on 2026-12-21 with the decks of 6e3c715 in 151 s, equal in every column but the deck hash. The committed tables are in `results/`, and `signoff run` holds each of them equal to the one that run rebuilt.
+The figures of sections 4.1 to 4.3 come from `python -m siqra --workers 6 study --scope full` (the command of `make de-table`), run on 2026-12-23 with the decks of 334eab6 in 302 s on 6 workers, with no bisection from the cache. The committed tables are in `results/`, and `signoff run` holds each of them equal to the one that CI rebuilt.
 
 ### 4.1 Least Qcrit of each cell
 
@@ -180,15 +180,15 @@ The least Qcrit over every node, state and strike type of each cell (`results/wo
 
 | VDD (V) | dfxtp_1 | dfrtp_4 | dlxtn_1 | sdfxtp_1 | edfxtp_1 | dlclkp_1 |
 |---|---|---|---|---|---|---|
-| 1.80 | 7.101 | 7.889 | 7.007 | 6.990 | 7.041 | 7.170 |
-| 1.76 | 6.940 | 7.663 | 6.840 | 6.823 | 6.873 | 7.007 |
-| 1.65 | 6.478 | 7.058 | 6.384 | 6.369 | 6.408 | 6.556 |
-| 1.60 | 6.262 | 6.790 | 6.172 | 6.164 | 6.194 | 6.354 |
+| 1.80 | 7.110 | 7.889 | 7.007 | 6.999 | 7.050 | 7.179 |
+| 1.76 | 6.940 | 7.663 | 6.848 | 6.832 | 6.881 | 7.016 |
+| 1.65 | 6.478 | 7.058 | 6.384 | 6.377 | 6.408 | 6.564 |
+| 1.60 | 6.270 | 6.790 | 6.179 | 6.164 | 6.194 | 6.354 |
 | 1.56 | 6.098 | 6.572 | 6.010 | 5.995 | 6.024 | 6.187 |
-| 1.44 | 5.589 | 5.923 | 5.502 | 5.489 | 5.509 | 5.692 |
-| 1.40 | 5.416 | 5.712 | 5.332 | 5.326 | 5.338 | 5.522 |
-| 1.35 | 5.205 | 5.449 | 5.123 | 5.117 | 5.123 | 5.313 |
-| 1.28 | 4.905 | 5.080 | 4.829 | 4.823 | 4.823 | 5.025 |
+| 1.44 | 5.589 | 5.923 | 5.502 | 5.496 | 5.516 | 5.692 |
+| 1.40 | 5.416 | 5.712 | 5.338 | 5.326 | 5.338 | 5.522 |
+| 1.35 | 5.205 | 5.449 | 5.123 | 5.117 | 5.130 | 5.319 |
+| 1.28 | 4.911 | 5.080 | 4.835 | 4.823 | 4.829 | 5.025 |
 
 The node that gives the least is the same at every supply for each cell, as the following table shows.
 
@@ -207,30 +207,30 @@ The least Qcrit over the six cells for each supply and strike type (`results/lea
 
 | VDD (V) | NMOS-drain strike | Qcrit (fC) | PMOS-drain strike | Qcrit (fC) |
 |---|---|---|---|---|
-| 1.80 | sdfxtp_1 slave.q | 6.990 | edfxtp_1 master.qb | 7.784 |
-| 1.76 | sdfxtp_1 slave.q | 6.823 | edfxtp_1 master.qb | 7.580 |
-| 1.65 | sdfxtp_1 slave.q | 6.369 | edfxtp_1 master.qb | 7.007 |
-| 1.60 | sdfxtp_1 slave.q | 6.164 | edfxtp_1 master.qb | 6.741 |
+| 1.80 | sdfxtp_1 slave.q | 6.999 | edfxtp_1 master.qb | 7.784 |
+| 1.76 | sdfxtp_1 slave.q | 6.832 | edfxtp_1 master.qb | 7.580 |
+| 1.65 | sdfxtp_1 slave.q | 6.377 | edfxtp_1 master.qb | 7.007 |
+| 1.60 | sdfxtp_1 slave.q | 6.164 | edfxtp_1 master.qb | 6.749 |
 | 1.56 | sdfxtp_1 slave.q | 5.995 | edfxtp_1 master.qb | 6.533 |
-| 1.44 | sdfxtp_1 slave.q | 5.489 | dfxtp_1 and sdfxtp_1 master.qb | 5.895 |
+| 1.44 | sdfxtp_1 slave.q | 5.496 | dfxtp_1 master.qb | 5.895 |
 | 1.40 | sdfxtp_1 slave.q | 5.326 | dfxtp_1 master.qb | 5.678 |
 | 1.35 | sdfxtp_1 slave.q | 5.117 | dfxtp_1 and sdfxtp_1 master.qb | 5.410 |
-| 1.28 | sdfxtp_1 slave.q and edfxtp_1 master.qb | 4.823 | dfxtp_1 and sdfxtp_1 master.qb | 5.037 |
+| 1.28 | sdfxtp_1 slave.q | 4.823 | dfxtp_1 and sdfxtp_1 master.qb | 5.037 |
 
 ### 4.3 Strikes beyond the rails
 
-Of the 360 rows, 161 are marked: the struck node went more than 0.6 V beyond a rail at the upsetting charge (81 NMOS-drain and 80 PMOS-drain strikes), by 0.61 V to 8.69 V. The marked rows are, at every supply, both strikes on the nodes that a loop's strong forward stage drives (master.q and slave.qb of dfxtp_1 and sdfxtp_1, master.q of dfrtp_4 and edfxtp_1, latch.qb of dlxtn_1, latch.q of dlclkp_1), the NMOS-drain strike on edfxtp_1 slave.q, and the PMOS-drain strike on dfrtp_4 slave.q at eight supplies. Their Qcrit lies between 7.7 fC and 811 fC, the largest being dfrtp_4 master.q (stored 1, NMOS-drain strike), whose node reaches about -4.9 V. On these nodes the 5 ps source mostly drives the node beyond the rail while the weak feedback stage moves the partner, so their Qcrit says more about the ideal source than about a collected charge. The study's plot `build/study/full/qcrit_de.png` draws them with hollow markers.
+Of the 360 rows, 161 are marked: the struck node went more than 0.6 V beyond a rail at the upsetting charge (81 NMOS-drain and 80 PMOS-drain strikes), by 0.61 V to 8.69 V. The marked rows are, at every supply, both strikes on the nodes that a loop's strong forward stage drives (master.q and slave.qb of dfxtp_1 and sdfxtp_1, master.q of dfrtp_4 and edfxtp_1, latch.qb of dlxtn_1, latch.q of dlclkp_1), the NMOS-drain strike on edfxtp_1 slave.q, and the PMOS-drain strike on dfrtp_4 slave.q at eight supplies. Their Qcrit lies between 7.7 fC and 815 fC, the largest being dfrtp_4 master.q (stored 1, NMOS-drain strike), whose node reaches about -4.9 V. On these nodes the 5 ps source mostly drives the node beyond the rail while the weak feedback stage moves the partner, so their Qcrit says more about the ideal source than about a collected charge. The study's plot `build/study/full/qcrit_de.png` draws them with hollow markers. With the forced points of section 3, item 4, no figure of the table moves with a finer step: `replay/replay.py --max-step 1`, with a 1 ps step ceiling on every transient, held all 360 rows at 0.98 of their Qcrit and upset them at 1.02 in a run of 2026-12-23 with the decks of 334eab6 (720 runs, 530 s on two cores).
 
 ### 4.4 Held state against a written state
 
-The tables keep the held state of section 3. `tests/test_stored_state.py` measures dfxtp_1 slave.q (stored 1, NMOS-drain strike, 1.28 V) both ways; the figures below come from the tests of the same CI run (`build/stored_state.csv`); the difference is reported, not gated.
+The tables keep the held state of section 3. `tests/test_stored_state.py` measures dfxtp_1 slave.q (stored 1, NMOS-drain strike, 1.28 V) both ways; the figures below come from a run of that test on 2026-12-23 with the decks of 334eab6 (`build/stored_state.csv`); the difference is reported, not gated.
 
 | state set by | Qcrit (fC) | stack node a_1017_47 before the strike (V) |
 |---|---|---|
-| `.ic` at the hold vector | 4.905 | 0.921 |
+| `.ic` at the hold vector | 4.911 | 0.921 |
 | a write through D and CLK, 1.7 ns before the strike | 4.771 | 0.663 |
 
-A strike 1.7 ns after the write needs 2.74% less charge. Only that delay was measured; a strike later, before the stack node reaches its held level, can need more than 2.74% less.
+A strike 1.7 ns after the write needs 2.86% less charge. Only that delay was measured; a strike later, before the stack node reaches its held level, can need more than 2.86% less.
 
 ### 4.5 Plots
 
@@ -244,9 +244,9 @@ The sizing of the whole grid was run on 2026-12-21 with the code of commit 85d26
 |---|---|---|---|---|---|---|---|
 | measurements tried | 14 | 14 | 14 | 14 | 14 | 14 | 360 |
 | measurements served | 0 | 0 | 0 | 0 | 7 | 11 | 360 |
-| first unserved | dfrtp_4 master.q, 1, 1.44 V | the same | the same | the same | the same | dfrtp_4 master.q, 1, 1.35 V | none |
+| first unserved | dfrtp_4 master.q, 1, 1.76 V | the same | the same | the same | dfrtp_4 master.q, 1, 1.44 V | dfrtp_4 master.q, 1, 1.40 V | none |
 
-C_SN 150 fF is the first in ascending order that serves every measurement, in the stepping deck and after its recompute, so it is adopted and no larger C_SN is tried. The C_SN below it are ended by dfrtp_4 master.q stored 1, the strong-driver node whose double-exponential Qcrit is the grid's largest: every N2 held it past 1 ns at 1.44 V from 10 fF to 70 fF and at 1.35 V at 100 fF. The adopted sizing is the first with no measurement unserved; the landed sizing at 500 fF left ten. Of the ten, nine take a listed candidate at 150 fF, and dlclkp_1 latch.q (stored 0, 1.76 V) a refined width.
+C_SN 150 fF is the first in ascending order that serves every measurement, in the stepping deck and after its recompute, so it is adopted and no larger C_SN is tried. The C_SN below it are ended by dfrtp_4 master.q stored 1, the strong-driver node whose double-exponential Qcrit is the grid's largest: every N2 held it past 1 ns at 1.76 V from 10 fF to 50 fF, at 1.44 V at 70 fF and at 1.40 V at 100 fF. The sizing takes the measurements in descending order of the double-exponential Qcrit of section 4.1, so the first unserved measurement is the one that `make derive` finds on the committed tables; the counts and sizes are those of the run. The adopted sizing is the first with no measurement unserved; the landed sizing at 500 fF left ten. Of the ten, nine take a listed candidate at 150 fF, and dlclkp_1 latch.q (stored 0, 1.76 V) a refined width.
 
 The run's decks are given in the following table, by the pass of the sizing that ran them (`build/sizing/sc_sizing_log.csv`, not committed).
 
@@ -270,51 +270,51 @@ The switched-capacitor table of the whole grid, `results/qcrit_sc.csv`, was made
 
 | VDD (V) | dfxtp_1 | dfrtp_4 | dlxtn_1 | sdfxtp_1 | edfxtp_1 | dlclkp_1 |
 |---|---|---|---|---|---|---|
-| 1.80 | 10.50 (7.101) | 11.74 (7.889) | 10.48 (7.007) | 10.47 (6.990) | 10.66 (7.041) | 10.53 (7.170) |
-| 1.76 | 10.45 (6.940) | 11.43 (7.663) | 10.23 (6.840) | 10.23 (6.823) | 10.41 (6.873) | 10.29 (7.007) |
-| 1.65 | 9.680 (6.478) | 10.79 (7.058) | 9.660 (6.384) | 9.658 (6.369) | 9.638 (6.408) | 9.724 (6.556) |
-| 1.60 | 9.440 (6.262) | 10.44 (6.790) | 9.418 (6.172) | 9.416 (6.164) | 9.396 (6.194) | 9.487 (6.354) |
+| 1.80 | 10.50 (7.110) | 11.74 (7.889) | 10.48 (7.007) | 10.47 (6.999) | 10.66 (7.050) | 10.53 (7.179) |
+| 1.76 | 10.45 (6.940) | 11.43 (7.663) | 10.23 (6.848) | 10.23 (6.832) | 10.41 (6.881) | 10.29 (7.016) |
+| 1.65 | 9.680 (6.478) | 10.79 (7.058) | 9.660 (6.384) | 9.658 (6.377) | 9.638 (6.408) | 9.724 (6.564) |
+| 1.60 | 9.440 (6.270) | 10.44 (6.790) | 9.418 (6.179) | 9.416 (6.164) | 9.396 (6.194) | 9.487 (6.354) |
 | 1.56 | 9.271 (6.098) | 10.18 (6.572) | 9.115 (6.010) | 9.112 (5.995) | 9.225 (6.024) | 9.322 (6.187) |
-| 1.44 | 8.558 (5.589) | 9.345 (5.923) | 8.434 (5.502) | 8.432 (5.489) | 8.511 (5.509) | 8.612 (5.692) |
-| 1.40 | 8.342 (5.416) | 9.052 (5.712) | 8.230 (5.332) | 8.227 (5.326) | 8.209 (5.338) | 8.400 (5.522) |
-| 1.35 | 8.064 (5.205) | 8.746 (5.449) | 7.964 (5.123) | 7.961 (5.117) | 7.942 (5.123) | 8.124 (5.313) |
-| 1.28 | 7.613 (4.905) | 8.272 (5.080) | 7.527 (4.829) | 7.524 (4.823) | 7.507 (4.823) | 7.736 (5.025) |
+| 1.44 | 8.558 (5.589) | 9.345 (5.923) | 8.434 (5.502) | 8.432 (5.496) | 8.511 (5.516) | 8.612 (5.692) |
+| 1.40 | 8.342 (5.416) | 9.052 (5.712) | 8.230 (5.338) | 8.227 (5.326) | 8.209 (5.338) | 8.400 (5.522) |
+| 1.35 | 8.064 (5.205) | 8.746 (5.449) | 7.964 (5.123) | 7.961 (5.117) | 7.942 (5.130) | 8.124 (5.319) |
+| 1.28 | 7.613 (4.911) | 8.272 (5.080) | 7.527 (4.835) | 7.524 (4.823) | 7.507 (4.829) | 7.736 (5.025) |
 
 The least switched-capacitor Qcrit of every cell and supply is an NMOS injection, on the node that gives the double-exponential least in five cells. In dfrtp_4 it is master.qb stored 1, where the double-exponential least is master.qb stored 0. Against the table of the landed 500 fF sizing, the least values moved by 1.5% at most (edfxtp_1 at 1.80 V, 10.50 fC to 10.66 fC).
 
-The ratio of the switched-capacitor Qcrit to the double-exponential Qcrit of the same node, state and supply is summarised in the following table (`results/ratio_summary.csv`, made by `make sc-reports` from the committed tables). The marked rows are those whose struck node went more than 0.6 V beyond a rail under the double-exponential source (section 4.3).
+The ratio of the switched-capacitor Qcrit to the double-exponential Qcrit of the same node, state and supply is summarised in the following table (`results/ratio_summary.csv`, made by `make sc-reports` on 2026-12-23 from the committed tables). The marked rows are those whose struck node went more than 0.6 V beyond a rail under the double-exponential source (section 4.3).
 
 | VDD (V) | strike | pairs | least | median | greatest | unmarked: pairs, median | marked: pairs, median |
 |---|---|---|---|---|---|---|---|
-| 1.80 | nmos | 20 | 0.05445 | 1.407 | 1.618 | 11, 1.496 | 9, 0.1547 |
-| 1.80 | pmos | 20 | 0.4757 | 2.889 | 3.769 | 11, 2.811 | 9, 3.258 |
-| 1.76 | nmos | 20 | 0.05522 | 1.411 | 1.623 | 11, 1.499 | 9, 0.1673 |
-| 1.76 | pmos | 20 | 0.4447 | 2.621 | 7.361 | 11, 2.571 | 9, 3.096 |
-| 1.65 | nmos | 20 | 0.05832 | 1.434 | 1.643 | 11, 1.505 | 9, 0.1674 |
-| 1.65 | pmos | 20 | 0.7907 | 2.196 | 5.929 | 11, 2.168 | 9, 5.767 |
-| 1.60 | nmos | 20 | 0.06085 | 1.451 | 1.653 | 11, 1.517 | 9, 0.1570 |
-| 1.60 | pmos | 20 | 0.6917 | 2.048 | 5.496 | 11, 2.034 | 9, 5.277 |
-| 1.56 | nmos | 20 | 0.06442 | 1.461 | 1.658 | 11, 1.520 | 9, 0.1618 |
-| 1.56 | pmos | 20 | 0.6281 | 1.953 | 5.223 | 11, 1.950 | 9, 4.976 |
-| 1.44 | nmos | 20 | 0.04525 | 1.471 | 1.676 | 11, 1.536 | 9, 0.1310 |
-| 1.44 | pmos | 20 | 0.3564 | 3.155 | 5.928 | 11, 3.201 | 9, 3.008 |
-| 1.40 | nmos | 20 | 0.04618 | 1.478 | 1.681 | 11, 1.544 | 9, 0.1325 |
-| 1.40 | pmos | 20 | 0.3001 | 2.701 | 4.808 | 11, 4.581 | 9, 2.633 |
-| 1.35 | nmos | 20 | 0.04831 | 1.483 | 1.687 | 11, 1.555 | 9, 0.1359 |
-| 1.35 | pmos | 20 | 0.2524 | 2.469 | 3.478 | 11, 3.149 | 9, 2.322 |
-| 1.28 | nmos | 20 | 0.04098 | 1.342 | 1.692 | 11, 1.557 | 9, 0.1365 |
-| 1.28 | pmos | 20 | 0.2029 | 2.472 | 3.876 | 12, 2.408 | 8, 3.444 |
+| 1.80 | nmos | 20 | 0.05419 | 1.407 | 1.616 | 11, 1.496 | 9, 0.1547 |
+| 1.80 | pmos | 20 | 0.4773 | 2.887 | 3.765 | 11, 2.811 | 9, 3.271 |
+| 1.76 | nmos | 20 | 0.05489 | 1.411 | 1.623 | 11, 1.497 | 9, 0.1637 |
+| 1.76 | pmos | 20 | 0.4461 | 2.621 | 7.370 | 11, 2.569 | 9, 3.101 |
+| 1.65 | nmos | 20 | 0.05804 | 1.434 | 1.640 | 11, 1.504 | 9, 0.1674 |
+| 1.65 | pmos | 20 | 0.7932 | 2.196 | 5.937 | 11, 2.168 | 9, 5.775 |
+| 1.60 | nmos | 20 | 0.06064 | 1.449 | 1.653 | 11, 1.517 | 9, 0.1572 |
+| 1.60 | pmos | 20 | 0.6933 | 2.049 | 5.511 | 11, 2.034 | 9, 5.290 |
+| 1.56 | nmos | 20 | 0.06411 | 1.461 | 1.658 | 11, 1.520 | 9, 0.1620 |
+| 1.56 | pmos | 20 | 0.6291 | 1.953 | 5.231 | 11, 1.948 | 9, 4.979 |
+| 1.44 | nmos | 20 | 0.04509 | 1.471 | 1.676 | 11, 1.534 | 9, 0.1310 |
+| 1.44 | pmos | 20 | 0.3567 | 3.161 | 5.938 | 11, 3.201 | 9, 3.013 |
+| 1.40 | nmos | 20 | 0.04601 | 1.477 | 1.681 | 11, 1.542 | 9, 0.1325 |
+| 1.40 | pmos | 20 | 0.3001 | 2.706 | 4.808 | 11, 4.581 | 9, 2.635 |
+| 1.35 | nmos | 20 | 0.04819 | 1.481 | 1.685 | 11, 1.555 | 9, 0.1358 |
+| 1.35 | pmos | 20 | 0.2520 | 2.472 | 3.478 | 11, 3.149 | 9, 2.327 |
+| 1.28 | nmos | 20 | 0.04084 | 1.341 | 1.692 | 11, 1.555 | 9, 0.1365 |
+| 1.28 | pmos | 20 | 0.2028 | 2.472 | 3.876 | 12, 2.408 | 8, 3.453 |
 
-The ratios fall into the groups of the following table, over all supplies (`results/ratio_sc_de.csv`).
+The ratios fall into the groups of the following table, over all supplies (`results/ratio_sc_de.csv`, of the same run).
 
 | group | pairs | ratio | on-time (ps) | cause |
 |---|---|---|---|---|
 | NMOS injection, unmarked | 99 | 1.24 to 1.69 | 113 to 885 | the injection lasts far longer than the 5 ps source, and the restoring stage returns part of the charge meanwhile; the switch's drain and the on half-dummy add capacitance to the node (review table, finding 4.10) |
-| NMOS injection, marked | 81 | 0.041 to 0.232 | 315 to 974 | the double-exponential source drives the node far below ground, while N2 cannot pull the node below C_SN's voltage, which starts at 0 V |
-| PMOS injection, unmarked | 100 | 1.49 to 5.93 | 125 to 904 | the least W_pass of the g5v0d10v5 chain is 107 ps, and the rule gives long on-times |
-| PMOS injection, marked | 80 | 0.20 to 7.36 | 139 to 747 | as above; below 1 only on dfrtp_4 master.q (stored 0), at every supply, where the double-exponential source needs 122 fC to 143 fC |
+| NMOS injection, marked | 81 | 0.041 to 0.231 | 315 to 974 | the double-exponential source drives the node far below ground, while N2 cannot pull the node below C_SN's voltage, which starts at 0 V |
+| PMOS injection, unmarked | 100 | 1.49 to 5.94 | 125 to 904 | the least W_pass of the g5v0d10v5 chain is 107 ps, and the rule gives long on-times |
+| PMOS injection, marked | 80 | 0.20 to 7.37 | 139 to 747 | as above; below 1 only on dfrtp_4 master.q (stored 0), at every supply, where the double-exponential source needs 122 fC to 143 fC |
 
-The ratio follows the on-time more than the supply, as `ratio_on_time.png` of `make sc-reports` shows (copied in `doc/figures/`, from the committed tables at the commit that added them). On the PMOS side the switched-capacitor Qcrit of one node steps where its sizing changes switch from one supply to the next, as `doc/figures/qcrit_vdd_dfxtp_1.png` shows for dfxtp_1: a slower switch gives a longer on-time and a larger Qcrit. No ratio bound is a pass mark: the ratios are reported, not judged. The switched-capacitor paper reports ratios within 25% for its 65 nm cells at C_SN of 30 fF to 70 fF and on-times of 10 ps to 40 ps; here the chains of kit devices and the on-time rule give on-times several times as long, and Qcrit from a slow injection is the larger.
+The ratio follows the on-time more than the supply, as `ratio_on_time.png` of `make sc-reports` shows (copied in `doc/figures/`, from the run of 2026-12-23 above). On the PMOS side the switched-capacitor Qcrit of one node steps where its sizing changes switch from one supply to the next, as `doc/figures/qcrit_vdd_dfxtp_1.png` shows for dfxtp_1: a slower switch gives a longer on-time and a larger Qcrit. No ratio bound is a pass mark: the ratios are reported, not judged. The switched-capacitor paper reports ratios within 25% for its 65 nm cells at C_SN of 30 fF to 70 fF and on-times of 10 ps to 40 ps; here the chains of kit devices and the on-time rule give on-times several times as long, and Qcrit from a slow injection is the larger.
 
 ![Ratio against the on-time](doc/figures/ratio_on_time.png)
 
