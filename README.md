@@ -324,38 +324,38 @@ The CI sample (dfxtp_1 and dlxtn_1 at 1.80 V and 1.28 V, 24 measurements, all wi
 
 ### 4.8 Fall-time sweep
 
-The sweep table, `results/qcrit_sweep.csv`, was made on 2026-12-21 by `python -m siqra --workers 7 sweep --scope full` (the command of `make sweep`) in 321 s on 7 workers; 8 of its 840 bisections came from the cache of a sample run. The run used the code committed minutes later as 5166a75. When the verdict window grew to 512 ns (item 7), the same command made the table again in 287 s with the decks of 6e3c715; every column but the deck hash came out equal, and every deck hash equals the deck that the current code renders (`python -m siqra hashes`). All 840 points have a value, and `results/sweep_no_value.csv` is empty. The replay of `signoff/sweep.toml` played every row back at its own tau_f with no miss (section 5). The reports below were made by `make sweep-reports` from the committed tables at a37e0e0.
+The sweep table, `results/qcrit_sweep.csv`, was made on 2026-12-23 by `python -m siqra --workers 6 sweep --scope full` (the command of `make sweep`) with the decks of 334eab6, in 475 s on 6 workers; 120 of its 840 bisections, the points at 5 ps, came from the cache of the supply table's run. All 840 points have a value, and `results/sweep_no_value.csv` is empty. The reports below were made on 2026-12-23 by the recipe of `make sweep-reports` from the same tables.
 
-The largest Qcrit of the sweep is that of the supply table, dfrtp_4 master.q stored 1 at 5 ps (806.9 fC to 810.8 fC); at 10 ps it needs 175.3 fC at 1.80 V, and no point beyond 5 ps needs more than 350.0 fC (dlclkp_1 latch.q stored 1, 1.28 V, 15 ps). The strong-driver nodes are not monotonic in tau_f: dfxtp_1 slave.qb stored 1 at 1.28 V needs 223.7 fC at 5 ps, 311.6 fC at 10 ps, 105.6 fC at 20 ps and 21.52 fC at 50 ps. Of the 840 rows, 182 are marked as driven more than 0.6 V beyond a rail.
+The largest Qcrit of the sweep is that of the supply table, dfrtp_4 master.q stored 1 at 5 ps (809.8 fC to 814.7 fC); at 10 ps it needs 176.3 fC at 1.80 V, and no point beyond 5 ps needs more than 350.8 fC (dlclkp_1 latch.q stored 1, 1.28 V, 15 ps). The strong-driver nodes are not monotonic in tau_f: dfxtp_1 slave.qb stored 1 at 1.28 V needs 223.7 fC at 5 ps, 312.0 fC at 10 ps, 105.7 fC at 20 ps and 21.52 fC at 50 ps. Of the 840 rows, 182 are marked as driven more than 0.6 V beyond a rail.
 
 The ratio of the switched-capacitor Qcrit to the double-exponential Qcrit at 5 ps and at 50 ps, and the matching fall times in ps by node (stored state in brackets), are given for each cell and supply in the following table (`results/sweep_summary.csv` and `results/matching_fall_time.csv`).
 
 | cell | VDD (V) | ratio at 5 ps | ratio at 50 ps | matching fall time (ps) |
 |---|---|---|---|---|
-| dfxtp_1 | 1.80 | 0.151 to 3.34 | 1.19 to 2.19 | master.q (1) 9.490; slave.qb (1) 27.32 |
-| dfxtp_1 | 1.56 | 0.0934 to 4.99 | 1.12 to 2.91 | master.q (1) 12.07; slave.qb (1) 24.76 |
-| dfxtp_1 | 1.28 | 0.0987 to 3.46 | 1.38 to 2.20 | master.q (1) 12.36; slave.qb (1) 34.83 |
-| dfrtp_4 | 1.80 | 0.0545 to 3.77 | 1.15 to 2.73 | master.q (1) 16.17; master.q (0) 7.346 |
-| dfrtp_4 | 1.56 | 0.0644 to 3.20 | 1.28 to 2.75 | master.q (1) 13.83; master.q (0) 6.280 |
-| dfrtp_4 | 1.28 | 0.0410 to 3.88 | 1.17 to 2.71 | master.q (1) 14.90; master.q (0) 11.90 |
-| dlxtn_1 | 1.80 | 0.176 to 3.35 | 1.20 to 1.88 | latch.qb (1) 26.90 |
-| dlxtn_1 | 1.56 | 0.211 to 4.98 | 1.12 to 2.90 | latch.qb (1) 24.55 |
-| dlxtn_1 | 1.28 | 0.169 to 3.44 | 1.38 to 2.18 | latch.qb (1) 29.58 |
-| sdfxtp_1 | 1.80 | 0.154 to 3.36 | 1.20 to 2.16 | master.q (1) 9.417; slave.qb (1) 26.74 |
-| sdfxtp_1 | 1.56 | 0.0972 to 5.03 | 1.12 to 2.90 | master.q (1) 11.85; slave.qb (1) 24.20 |
-| sdfxtp_1 | 1.28 | 0.102 to 3.49 | 1.38 to 2.19 | master.q (1) 12.17; slave.qb (1) 29.16 |
-| edfxtp_1 | 1.80 | 0.144 to 3.29 | 1.19 to 1.85 | master.q (1) 18.66; slave.q (1) 22.41 |
-| edfxtp_1 | 1.56 | 0.133 to 5.22 | 1.12 to 2.93 | master.q (1) 23.92; slave.q (1) 19.85 |
-| edfxtp_1 | 1.28 | 0.107 to 3.52 | 1.32 to 2.14 | master.q (1) 24.69; slave.q (1) 25.16 |
-| dlclkp_1 | 1.80 | 0.155 to 3.26 | 1.18 to 1.87 | latch.q (1) 29.72 |
-| dlclkp_1 | 1.56 | 0.183 to 5.05 | 1.14 to 2.98 | latch.q (1) 28.02 |
-| dlclkp_1 | 1.28 | 0.146 to 3.44 | 1.37 to 2.19 | latch.q (1) 35.23 |
+| dfxtp_1 | 1.80 | 0.147 to 3.34 | 1.19 to 2.19 | master.q (1) 9.492; slave.qb (1) 27.32 |
+| dfxtp_1 | 1.56 | 0.0909 to 5.00 | 1.12 to 2.91 | master.q (1) 12.07; slave.qb (1) 24.76 |
+| dfxtp_1 | 1.28 | 0.0957 to 3.47 | 1.38 to 2.20 | master.q (1) 12.36; slave.qb (1) 34.83 |
+| dfrtp_4 | 1.80 | 0.0542 to 3.77 | 1.15 to 2.73 | master.q (1) 16.16; master.q (0) 7.341 |
+| dfrtp_4 | 1.56 | 0.0641 to 3.20 | 1.28 to 2.75 | master.q (1) 13.83; master.q (0) 6.276 |
+| dfrtp_4 | 1.28 | 0.0408 to 3.88 | 1.17 to 2.71 | master.q (1) 14.90; master.q (0) 11.89 |
+| dlxtn_1 | 1.80 | 0.176 to 3.36 | 1.20 to 1.88 | latch.qb (1) 26.89 |
+| dlxtn_1 | 1.56 | 0.211 to 4.98 | 1.12 to 2.90 | latch.qb (1) 24.54 |
+| dlxtn_1 | 1.28 | 0.169 to 3.45 | 1.38 to 2.18 | latch.qb (1) 29.58 |
+| sdfxtp_1 | 1.80 | 0.151 to 3.36 | 1.20 to 2.16 | master.q (1) 9.419; slave.qb (1) 26.74 |
+| sdfxtp_1 | 1.56 | 0.0946 to 5.04 | 1.12 to 2.90 | master.q (1) 11.84; slave.qb (1) 24.19 |
+| sdfxtp_1 | 1.28 | 0.0995 to 3.50 | 1.38 to 2.19 | master.q (1) 12.17; slave.qb (1) 29.15 |
+| edfxtp_1 | 1.80 | 0.144 to 3.29 | 1.19 to 1.85 | master.q (1) 18.64; slave.q (1) 22.40 |
+| edfxtp_1 | 1.56 | 0.133 to 5.23 | 1.12 to 2.93 | master.q (1) 23.91; slave.q (1) 19.84 |
+| edfxtp_1 | 1.28 | 0.107 to 3.52 | 1.32 to 2.14 | master.q (1) 24.68; slave.q (1) 25.15 |
+| dlclkp_1 | 1.80 | 0.155 to 3.27 | 1.18 to 1.87 | latch.q (1) 29.72 |
+| dlclkp_1 | 1.56 | 0.183 to 5.07 | 1.14 to 2.98 | latch.q (1) 28.00 |
+| dlclkp_1 | 1.28 | 0.146 to 3.45 | 1.37 to 2.19 | latch.q (1) 35.23 |
 
 At 50 ps every ratio lies between 1.12 and 2.98, so the switched-capacitor Qcrit stays above the double-exponential one on every node even at the longest strike. The longer strike closes most of the gap on the weak nodes: dfxtp_1 slave.q stored 1 at 1.80 V goes from 1.48 at 5 ps to 1.19 at 50 ps. The 30 node states with a matching fall time are exactly those whose ratio at 5 ps lies below 1, and every one of them is a strong-driver node whose 5 ps row is marked as driven beyond a rail; their double-exponential Qcrit falls steeply with tau_f and crosses the switched-capacitor Qcrit once, between 6.28 ps and 35.2 ps. The other 90 node states have none, each because the switched-capacitor Qcrit lies above the whole curve from 5 ps to 50 ps; none is crossed twice. A double-exponential strike therefore stands in for the switched-capacitor injection only on the strong-driver nodes, at the fall time that the file gives for each; on every other node the two methods differ by more than the fall time can explain over this range.
 
-Every matching fall time is checked by a second simulation, `tests/test_sweep_probe.py`: a bisection at the interpolated fall time must give the switched-capacitor Qcrit within 10%. In the run of that test on 2026-12-21 at e300413, the 30 bisections gave errors from -8.6% (dfrtp_4 master.q stored 0 at 1.80 V, 7.346 ps) to +5.9% (the same node at 1.56 V, 6.280 ps); 29 of the 30 are low, because the curves are convex between their bracketing points and the interpolation overestimates the fall time a little. For dfxtp_1 master.q stored 1 at 1.28 V, the bisection at 12.36 ps gives 25.67 fC against 27.30 fC (6.0% low), between 36.89 fC at 10 ps and 20.75 fC at 15 ps.
+Every matching fall time is checked by a second simulation, `tests/test_sweep_probe.py`: a bisection at the interpolated fall time must give the switched-capacitor Qcrit within 10%. In the run of that test on 2026-12-23 with the decks of 334eab6, the 30 bisections gave errors from -8.7% (dfrtp_4 master.q stored 0 at 1.80 V, 7.341 ps) to +5.0% (the same node at 1.56 V, 6.276 ps); 29 of the 30 are low, because the curves are convex between their bracketing points and the interpolation overestimates the fall time a little. For dfxtp_1 master.q stored 1 at 1.28 V, the bisection at 12.36 ps gives 25.67 fC against 27.30 fC (6.0% low), between 36.89 fC at 10 ps and 20.75 fC at 15 ps.
 
-The figures below are `qcrit_tau_f_dfxtp_1_1v28.png` and `ratio_tau_f_dlxtn_1_1v28.png` of `make sweep-reports` at a37e0e0, copied into `doc/figures/`. The dotted lines in the first are the switched-capacitor Qcrit of each node, and the crosses the matching fall times.
+The figures below are `qcrit_tau_f_dfxtp_1_1v28.png` and `ratio_tau_f_dlxtn_1_1v28.png` of `make sweep-reports` of 2026-12-23, copied into `doc/figures/`. The dotted lines in the first are the switched-capacitor Qcrit of each node, and the crosses the matching fall times.
 
 ![Qcrit against tau_f, dfxtp_1 at 1.28 V](doc/figures/qcrit_tau_f_dfxtp_1_1v28.png)
 
