@@ -633,24 +633,24 @@ The model answers only for the node states of its files. The third form now writ
 
 ### 4.13 Plain netlist against extracted
 
-The plain table, `results/qcrit_de_plain.csv`, was made on 2026-12-22 by `make plain` (`python -m siqra --workers 6 plain`) with the code of 2011ebe, in 76 s on 6 workers: 119 of the 120 measurements have a value. The ratio of the plain to the extracted Qcrit, from `results/ratio_plain_extracted.csv` made by `make plain-reports` from the committed tables, is given in the following table as its least, median and greatest over the rows whose double-exponential strike kept the node within 0.6 V of the rails on both netlists, and over the rest.
+The plain table, `results/qcrit_de_plain.csv`, was made on 2026-12-23 by `python -m siqra --workers 6 plain --out build/plain` (the command of `make plain`) with the decks of 334eab6, in 100 s on 6 workers: 119 of the 120 measurements have a value. The ratio of the plain to the extracted Qcrit, from `results/ratio_plain_extracted.csv` made by `make plain-reports` on 2026-12-23 from the committed tables, is given in the following table as its least, median and greatest over the rows whose double-exponential strike kept the node within 0.6 V of the rails on both netlists, and over the rest.
 
 | VDD (V) | strike | unmarked rows | ratio, unmarked | rows beyond a rail | ratio, beyond a rail |
 |---|---|---|---|---|---|
-| 1.80 | nmos | 11 | 0.6026, 0.6549, 0.7213 | 8 | 0.1769, 0.7954, 0.8485 |
-| 1.56 | nmos | 11 | 0.5939, 0.6447, 0.7205 | 9 | 0.1861, 0.8161, 0.8471 |
-| 1.28 | nmos | 11 | 0.5672, 0.6257, 0.7161 | 9 | 0.2521, 0.7037, 0.8234 |
-| 1.80 | pmos | 10 | 0.6439, 0.6788, 0.7482 | 10 | 0.2730, 0.6871, 1.368 |
-| 1.56 | pmos | 10 | 0.6348, 0.6679, 0.7417 | 10 | 0.2855, 0.684, 0.9551 |
-| 1.28 | pmos | 11 | 0.5592, 0.6486, 0.7287 | 9 | 0.3810, 0.6631, 0.7171 |
+| 1.80 | nmos | 11 | 0.6033, 0.6549, 0.7213 | 8 | 0.1733, 0.7966, 0.8495 |
+| 1.56 | nmos | 11 | 0.5947, 0.6447, 0.7205 | 9 | 0.1818, 0.8179, 0.8486 |
+| 1.28 | nmos | 11 | 0.5672, 0.6257, 0.7161 | 9 | 0.2533, 0.7042, 0.8243 |
+| 1.80 | pmos | 10 | 0.6439, 0.6788, 0.7485 | 10 | 0.2739, 0.689, 1.367 |
+| 1.56 | pmos | 10 | 0.6348, 0.6674, 0.7420 | 10 | 0.2848, 0.6851, 0.9540 |
+| 1.28 | pmos | 11 | 0.5585, 0.6486, 0.7287 | 9 | 0.3775, 0.6627, 0.7134 |
 
-For a user who simulates the cells from the kit's plain SPICE without extraction, the plain figure is about two thirds of the extracted one on every node that stays within the rails: 0.56 to 0.75, falling slightly with the supply. The missing drain and wire capacitance is what the strike has to charge, so a plain simulation understates the charge that flips a node by a quarter to nearly a half, and the extracted table is the one to trust. On dfxtp_1 slave.q (stored 1) at 1.80 V the plain netlist gives 4.777 fC against 7.101 fC. The strong-driver nodes that a 5 ps strike drives far beyond a rail (item 6) spread from 0.18 to 1.37 and carry the caveat of item 6 on both netlists.
+For a user who simulates the cells from the kit's plain SPICE without extraction, the plain figure is about two thirds of the extracted one on every node that stays within the rails: 0.56 to 0.75, falling slightly with the supply. The missing drain and wire capacitance is what the strike has to charge, so a plain simulation understates the charge that flips a node by a quarter to nearly a half, and the extracted table is the one to trust. On dfxtp_1 slave.q (stored 1) at 1.80 V the plain netlist gives 4.777 fC against 7.110 fC. The strong-driver nodes that a 5 ps strike drives far beyond a rail (item 6) spread from 0.17 to 1.37 and carry the caveat of item 6 on both netlists.
 
 The one measurement without a value is edfxtp_1 slave.q (stored 1) at 1.80 V: the bisection's halving at 290 fC stops ngspice ("transient stopped") on the plain netlist, where the extracted row needs 261.2 fC with the node driven to -8.7 V; its plain rows at 1.56 V and 1.28 V have values. It stands on `signoff/pending`.
 
 ![Plain over extracted Qcrit of every node](doc/figures/ratio_plain_extracted.png)
 
-The figure above is `ratio_plain_extracted.png` of `make plain-reports` from the committed tables at 2011ebe, copied into `doc/figures/`.
+The figure above is `ratio_plain_extracted.png` of `make plain-reports` of 2026-12-23 from the committed tables, copied into `doc/figures/`.
 
 ### 4.14 SET release on sg13g2 gates
 
