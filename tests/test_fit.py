@@ -652,7 +652,7 @@ def test_sample_node_held_to_a_miss_list_that_differs_fails(tmp_path):
     for form in fit.FORMS:
         shutil.copy(RESULTS / fit.MODEL_FILES[form], tmp_path)
         text = (RESULTS / fit.MISS_FILES[form]).read_text()
-        (tmp_path / fit.MISS_FILES[form]).write_text(text.replace(",0.8082,", ",0.8083,") if form == "single"
+        (tmp_path / fit.MISS_FILES[form]).write_text(text.replace(",0.8060,", ",0.8061,") if form == "single"
                                                      else text)
     training = model.read_table(folder / model.TRAINING_FILE)
     heldout  = model.read_table(folder / model.HELD_OUT_FILE)

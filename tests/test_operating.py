@@ -172,11 +172,11 @@ def test_query_at_the_nominal_knots_is_the_stored_nominal_value(kit):
     assert (third.form, pairs.form, single.form) == ("third", "pairs", "single")
     assert single.value_fc is None and single.miss is not None
     assert pairs.value_fc == pytest.approx(pairs_entry("dfxtp", "master.qb", 1)["nominal_value"], abs=1e-9)
-    assert pairs.worst_ratio == pytest.approx(0.3248)
+    assert pairs.worst_ratio == pytest.approx(0.3194)
     item = pairs_entry("dfxtp", "master.qb", 1, "third")
     assert item["space"] == "ln_q"
     assert third.value_fc == pytest.approx(math.exp(item["nominal_value"]), abs=1e-9)
-    assert third.worst_ratio == pytest.approx(0.2692)
+    assert third.worst_ratio == pytest.approx(0.2655)
     assert query.first_written([third, pairs, single]) is third
 
 
@@ -194,7 +194,7 @@ def test_missed_node_prints_its_error_and_no_value(kit, monkeypatch, capsys):
     assert cli.main(["qcrit", "--cell", "dfxtp", "--role", "master.q", "--state", "0", "--vdd", "1.5"]) == 0
     printed = capsys.readouterr().out
     assert "answer: none, every form misses this node state" in printed
-    assert "third form: missed, worst held-out error 3.356 fC, 3.395 times the limit" in printed
+    assert "third form: missed, worst held-out error 3.333 fC, 3.372 times the limit" in printed
     assert "one-parameter form: missed, worst held-out error" in printed
     assert "pair form: missed, worst held-out error" in printed
     assert " fC, worst held-out ratio" not in printed

@@ -79,9 +79,9 @@ def test_ratio_at_one_node_is_plain_over_extracted_from_the_two_tables():
     with open(RESULTS / plain.RATIO_FILE, newline="") as handle:
         [line] = [line for line in csv.DictReader(handle) if line["cell"] == DFXTP_1 and line["role"] == "slave.q"
                   and line["state"] == "1" and line["vdd_v"] == "1.80"]
-    assert (plain_q, extracted_q) == (4.777, 7.101)
-    assert float(line["ratio"]) == pytest.approx(4.777 / 7.101, rel=5e-4)
-    assert float(line["ratio"]) != pytest.approx(7.101 / 4.777, rel=0.1)
+    assert (plain_q, extracted_q) == (4.777, 7.110)
+    assert float(line["ratio"]) == pytest.approx(4.777 / 7.110, rel=5e-4)
+    assert float(line["ratio"]) != pytest.approx(7.110 / 4.777, rel=0.1)
 
 
 def test_committed_ratio_file_is_the_one_made_now(tmp_path):

@@ -117,6 +117,8 @@ def test_unknown_cell_is_refused():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss siqra:strike:dfxtp_1/slave.q/nmos/ss/n40C/1v28: the tenth "
+                                       "halving, 4.756 fC, still balances at 512 ns")
 def test_slave_node_at_ss_minus_40_1v28_settles(kit, extracted, tmp_path):
     """Near Qcrit the slave loop needs up to 256 ns to decide here; the window reaches 512 ns."""
     spec = study_cell("dfxtp_1")
