@@ -87,7 +87,7 @@ This section states the method as the code runs it; every rule and figure that i
 4. **Strike.** The current of eq. (1) of the switched-capacitor paper (tau_r 50 fs, tau_f 5 ps) is drawn out of a node at VDD (NMOS drains) or driven into a node at 0 V (PMOS drains), through a 0 V sense source. An idle PWL source forces time points every 25 fs for 0.3 ps, every tau_f/10 out to 5 tau_f, and then every 5 ps for 200 ps, through the recovery of a node driven beyond a rail, during which its loop decides (review table, finding P.29); between and after them the step ceiling is the 10 ps print step. A run whose delivered charge is more than 0.5% off voids the measurement.
 5. **Bisection.** In one ngspice process: 0.05 fC must hold, then 13 halvings in log space between 0.05 fC and 1000 fC. The upper end, 1000 fC, is simulated only when no halving upset, and must then upset; so the final bracket's upper end is always a simulated upset. The final bracket ratio is below 1.0012. Qcrit is the geometric mean of the final bracket, written to four significant digits with both bracket ends. A transient that stops short of its end is an error with its own message, never a verdict.
 6. **Extreme voltage.** Each row carries the struck node's least voltage (NMOS-drain strike) or greatest voltage (PMOS-drain strike) over the run at the upsetting end of the final bracket, and how far that lies beyond the rail on the strike's side. A node that flips without leaving the rails has its flipped level as its extreme, so the distance reads 0. A row whose node went more than 0.6 V beyond a rail is marked, since no collected charge holds a drain junction that far in forward bias; the ideal source is least trustworthy there.
-7. **Verdict.** From the last VDD/2 crossing of both loop nodes, which must lie 1 ns before the end with both nodes within 10% of VDD of a rail; otherwise the stop time doubles from 2 ns, eight times at most (512 ns), and then the run is unsettled, which gives no value. Near Qcrit a loop at -40 C and 1.28 V can take 64 ns (tt) to 256 ns (ss) to decide, which the limit covers (review table, finding P.4). The switched-capacitor decks allow four doublings (32 ns), the double-exponential decks and their replay eight.
+7. **Verdict.** From the last VDD/2 crossing of both loop nodes, which must lie 1 ns before the end with both nodes within 10% of VDD of a rail; otherwise the stop time doubles from 2 ns, eight times at most (512 ns), and then the run is unsettled, which gives no value. Near Qcrit a loop at -40 C and 1.28 V can take 64 ns (tt) to 256 ns (ss) to decide, which the limit covers (review table, finding P.4); a halving within 0.1% of the flip point can balance longer, as dfxtp_1 slave.q stored 1 at ss, -40 C and 1.28 V does, which has no value and stands on `signoff/pending`. The switched-capacitor decks allow four doublings (32 ns), the double-exponential decks and their replay eight.
 8. **Load.** 5 fF on the data output.
 
 The switched-capacitor method follows the switched-capacitor paper (sections II and III), as items 9 to 15 state it.
@@ -565,33 +565,33 @@ The value of a written entry at a point off every knot is computed term by term 
 
 ### 4.11 Which estimate to trust
 
-The split table, `results/split_sc.csv`, was made on 2026-12-22 by `python -m siqra --workers 7 split --scope full` (the command of `make split`) with the deck of b0a97ed, which keeps the capture from its first departure (item 29) and finds Q_wave and Q_load by the ladder of item 31, in 401 s on 7 workers. All 120 rows have factors. The first table, with the deck of 0ca0c81, kept the capture from 0.1 ns before the gate crossing and bisected from 0.05 fC to 1000 fC; it left 18 rows without factors (review table, findings S.1, S.2, 7.1 and 7.2), and on the 102 rows that both tables split the two agree within 0.2% in Q_wave and Q_load, the new window and the ladder together. The summary below is `results/split_summary.csv`, made by `make split-reports` from the committed tables at 41da979. The least, median and greatest of each factor over the unmarked rows, those whose double-exponential strike kept the node within 0.6 V of the rails, are given in the following table.
+The split table, `results/split_sc.csv`, was made on 2026-12-23 by `python -m siqra --workers 6 split --scope full --results results --out build/split` (the command of `make split`) with the deck of b0a97ed, which keeps the capture from its first departure (item 29) and finds Q_wave and Q_load by the ladder of item 31, in 856 s on 6 workers, with no row from the cache. Each row's double-exponential Qcrit is read from `results/qcrit_de.csv`, the supply table of sections 4.1 to 4.3, made on 2026-12-23 with the decks of 334eab6. All 120 rows have factors. The first table, with the deck of 0ca0c81, kept the capture from 0.1 ns before the gate crossing and bisected from 0.05 fC to 1000 fC; it left 18 rows without factors (review table, findings S.1, S.2, 7.1 and 7.2), and on the 102 rows that both tables split the two agree within 0.2% in Q_wave and Q_load, the new window and the ladder together. The summary below is `results/split_summary.csv`, made by `make split-reports` on 2026-12-23 from this table. The least, median and greatest of each factor over the unmarked rows, those whose double-exponential strike kept the node within 0.6 V of the rails, are given in the following table.
 
 | VDD (V) | strike | rows | shape factor | load factor | switching factor | ratio | rows that each factor moves most (shape, load, switching) |
 |---|---|---|---|---|---|---|---|
-| 1.80 | nmos | 11 | 1.108, 1.114, 1.289 | 1.091, 1.317, 1.348 | 1.001, 1.019, 1.030 | 1.406, 1.496, 1.618 | 1, 10, 0 |
+| 1.80 | nmos | 11 | 1.107, 1.114, 1.289 | 1.091, 1.317, 1.348 | 1.001, 1.019, 1.030 | 1.406, 1.496, 1.616 | 1, 10, 0 |
 | 1.56 | nmos | 11 | 1.110, 1.114, 1.373 | 1.091, 1.336, 1.371 | 1.006, 1.021, 1.034 | 1.416, 1.520, 1.658 | 1, 10, 0 |
-| 1.28 | nmos | 11 | 1.100, 1.103, 1.150 | 1.083, 1.379, 1.415 | 1.005, 1.025, 1.039 | 1.244, 1.557, 1.692 | 1, 10, 0 |
-| 1.80 | pmos | 11 | 1.610, 2.652, 3.728 | 1.010, 1.039, 1.080 | 1.001, 1.021, 1.048 | 1.822, 2.811, 3.769 | 11, 0, 0 |
-| 1.56 | pmos | 11 | 1.684, 1.710, 2.999 | 1.028, 1.083, 1.109 | 1.011, 1.048, 1.097 | 1.876, 1.950, 3.200 | 11, 0, 0 |
+| 1.28 | nmos | 11 | 1.098, 1.102, 1.150 | 1.083, 1.379, 1.415 | 1.005, 1.025, 1.039 | 1.244, 1.555, 1.692 | 1, 10, 0 |
+| 1.80 | pmos | 11 | 1.610, 2.652, 3.724 | 1.010, 1.039, 1.080 | 1.001, 1.021, 1.048 | 1.822, 2.811, 3.765 | 11, 0, 0 |
+| 1.56 | pmos | 11 | 1.684, 1.710, 2.999 | 1.028, 1.083, 1.109 | 1.011, 1.048, 1.097 | 1.876, 1.948, 3.200 | 11, 0, 0 |
 | 1.28 | pmos | 12 | 1.875, 2.105, 3.396 | 1.022, 1.070, 1.081 | 1.013, 1.067, 1.083 | 2.070, 2.407, 3.876 | 12, 0, 0 |
 
 The same figures over the marked rows, those whose double-exponential strike drove the node more than 0.6 V beyond a rail, are given in the following table.
 
 | VDD (V) | strike | rows | shape factor | load factor | switching factor | ratio |
 |---|---|---|---|---|---|---|
-| 1.80 | nmos | 9 | 0.05136, 0.1469, 0.1811 | 1.052, 1.072, 1.109 | 0.9969, 1.002, 1.004 | 0.05445, 0.1547, 0.1970 |
-| 1.56 | nmos | 9 | 0.06134, 0.1462, 0.2001 | 1.046, 1.069, 1.120 | 1.003, 1.004, 1.013 | 0.06442, 0.1618, 0.2132 |
-| 1.28 | nmos | 9 | 0.03463, 0.1109, 0.1369 | 1.075, 1.130, 1.197 | 1.010, 1.018, 1.034 | 0.04098, 0.1365, 0.1695 |
-| 1.80 | pmos | 9 | 0.4196, 2.974, 3.110 | 1.039, 1.056, 1.095 | 1.006, 1.030, 1.038 | 0.4757, 3.258, 3.361 |
-| 1.56 | pmos | 9 | 0.5071, 4.046, 4.188 | 1.086, 1.110, 1.121 | 1.019, 1.113, 1.117 | 0.6281, 4.976, 5.223 |
-| 1.28 | pmos | 8 | 0.1845, 2.859, 2.903 | 1.078, 1.093, 1.108 | 1.021, 1.104, 1.112 | 0.2029, 3.444, 3.518 |
+| 1.80 | nmos | 9 | 0.05111, 0.1439, 0.1809 | 1.052, 1.072, 1.109 | 0.9969, 1.002, 1.004 | 0.05419, 0.1547, 0.1967 |
+| 1.56 | nmos | 9 | 0.06104, 0.1464, 0.2000 | 1.046, 1.069, 1.120 | 1.003, 1.004, 1.013 | 0.06411, 0.1620, 0.2130 |
+| 1.28 | nmos | 9 | 0.03450, 0.1109, 0.1369 | 1.075, 1.130, 1.197 | 1.010, 1.018, 1.034 | 0.04084, 0.1365, 0.1695 |
+| 1.80 | pmos | 9 | 0.4210, 2.977, 3.113 | 1.039, 1.056, 1.095 | 1.006, 1.030, 1.038 | 0.4773, 3.271, 3.365 |
+| 1.56 | pmos | 9 | 0.5079, 4.048, 4.194 | 1.086, 1.110, 1.121 | 1.019, 1.113, 1.117 | 0.6291, 4.979, 5.231 |
+| 1.28 | pmos | 8 | 0.1844, 2.862, 2.910 | 1.078, 1.093, 1.108 | 1.021, 1.104, 1.112 | 0.2028, 3.453, 3.521 |
 
 The answer for each strike type follows from these factors.
 
 1. **What each figure stands for.** The double-exponential Qcrit is the cell's own figure for a 5 ps strike with nothing attached to the node. The switched-capacitor Qcrit is the cell's figure for the injector's pulse, which lasts 113 ps to 974 ps here, with the switch and its half-dummy on the node. The shape factor is what the pulse's length and form alone make of the difference, the load factor what the injector's devices at rest add, and the switching factor what the switch's own turning on and off moves.
 2. **NMOS-drain strikes (a node stored at 1).** On the unmarked rows the switched-capacitor figure is 1.24 to 1.69 times the double-exponential one at all three supplies, and most of that is the injector's load: the load factor is 1.08 to 1.42 (median 1.32 to 1.38) and moves the ratio most on 30 of the 33 rows, the shape factor 1.10 to 1.37, the switching factor 1.00 to 1.04. The load grows as the supply falls. For a register struck by a particle, where nothing is attached to the node, the double-exponential figure is the one to trust; the switched-capacitor figure overstates it by the capacitance that the test structure adds, 30% to 40%, and by a further 10% for the long pulse.
-3. **PMOS-drain strikes (a node stored at 0).** On the unmarked rows the ratio is 1.82 to 3.88, and on every one of the 34 rows the pulse's shape moves it most: the shape factor is 1.61 to 3.73, the load factor 1.01 to 1.11, the switching factor 1.00 to 1.10. The g5v0d10v5 chain passes nothing shorter than an on-time of 79.8 ps at W_pass at any supply (`results/split_on_time.csv`), against 10 ps to 40 ps in the switched-capacitor paper, and the rule of item 11 gives on-times of 125 ps to 762 ps; during so long a pulse the restoring stage returns much of the charge. The double-exponential figure is again the one for a particle strike, and the switched-capacitor figure is that of a pulse two to four times as costly, not of a heavier load.
+3. **PMOS-drain strikes (a node stored at 0).** On the unmarked rows the ratio is 1.82 to 3.88, and on every one of the 34 rows the pulse's shape moves it most: the shape factor is 1.61 to 3.72, the load factor 1.01 to 1.11, the switching factor 1.00 to 1.10. The g5v0d10v5 chain passes nothing shorter than an on-time of 79.8 ps at W_pass at any supply (`results/split_on_time.csv`), against 10 ps to 40 ps in the switched-capacitor paper, and the rule of item 11 gives on-times of 125 ps to 762 ps; during so long a pulse the restoring stage returns much of the charge. The double-exponential figure is again the one for a particle strike, and the switched-capacitor figure is that of a pulse two to four times as costly, not of a heavier load.
 4. **Marked rows.** Where the double-exponential source drove the node more than 0.6 V beyond a rail, the shape factor is 0.035 to 0.20 on the NMOS side: the injector's waveform upsets the bare node with a thirtieth to a fifth of the double-exponential charge. On the PMOS side the marked rows follow the unmarked ones, except dfrtp_4 master.q (stored 0), whose shape factor is 0.42 at 1.80 V, 0.51 at 1.56 V and 0.18 at 1.28 V. These are the strong-driver nodes, on which the ideal 5 ps source pushes the node far below ground while its stage restores it (item 6); the double-exponential figure there is least trustworthy, and the switched-capacitor one, whose switch cannot drive the node below C_SN's voltage, is nearer a collected charge. The matching fall times of section 4.8, which exist only on such nodes, lie at 6.3 ps to 35 ps against on-times of 168 ps to 974 ps on the 30 split rows that have one, as `split_matching.png` shows.
 5. **Switching.** The switching factor stays within 0.997 to 1.117, so the charge that the switch's gate edges move is a small part of every ratio.
 6. **Holds above the least upsetting charge.** The ladder runs every rung to 1000 fC, and 170 of the 240 ladders (Q_wave and Q_load of each row) held again at some rung above the first upset, at 3.3 to 41 times the row's figure (`results/split_ladder.csv`). Every rung between the first upset and 3.3 times its charge upset, so each figure is the least upsetting charge of its waveform at the ladder's resolution, and the holds far above it do not move the answer. Their cause was not examined (review table, finding S.5).
@@ -602,10 +602,10 @@ The answer at each supply is given in the following table, from the same split r
 |---|---|---|---|---|---|---|---|
 | 1.80 | nmos | 11 | double-exponential | 1.50, load (10 of 11) | 9 | switched-capacitor, nearer a collected charge | 0.155, shape (9 of 9) |
 | 1.56 | nmos | 11 | double-exponential | 1.52, load (10 of 11) | 9 | switched-capacitor, nearer a collected charge | 0.162, shape (9 of 9) |
-| 1.28 | nmos | 11 | double-exponential | 1.56, load (10 of 11) | 9 | switched-capacitor, nearer a collected charge | 0.137, shape (9 of 9) |
-| 1.80 | pmos | 11 | double-exponential | 2.81, shape (11 of 11) | 9 | double-exponential, but for dfrtp_4 master.q | 3.26, shape (9 of 9) |
+| 1.28 | nmos | 11 | double-exponential | 1.55, load (10 of 11) | 9 | switched-capacitor, nearer a collected charge | 0.137, shape (9 of 9) |
+| 1.80 | pmos | 11 | double-exponential | 2.81, shape (11 of 11) | 9 | double-exponential, but for dfrtp_4 master.q | 3.27, shape (9 of 9) |
 | 1.56 | pmos | 11 | double-exponential | 1.95, shape (11 of 11) | 9 | double-exponential, but for dfrtp_4 master.q | 4.98, shape (9 of 9) |
-| 1.28 | pmos | 12 | double-exponential | 2.41, shape (12 of 12) | 8 | double-exponential, but for dfrtp_4 master.q | 3.44, shape (8 of 8) |
+| 1.28 | pmos | 12 | double-exponential | 2.41, shape (12 of 12) | 8 | double-exponential, but for dfrtp_4 master.q | 3.45, shape (8 of 8) |
 
 The factors do not cover process corners (the split runs at tt only), temperatures other than 25 C, loads other than 5 fF, or the strike's timing against the clock: every row holds its state with the inputs at the hold vector, as item 3 sets it. Each node and supply has its own injector (section 4.6), so a row's load factor belongs to its own switch.
 
@@ -613,7 +613,7 @@ The factors do not cover process corners (the split runs at tt only), temperatur
 
 ![Factors against the on-time, NMOS-drain strikes](doc/figures/split_factors_nmos.png)
 
-The figures above are `split_factors_pmos.png` and `split_factors_nmos.png` of `make split-reports` from the committed tables at 41da979, copied into `doc/figures/`.
+The figures above are `split_factors_pmos.png` and `split_factors_nmos.png` of `make split-reports` of 2026-12-23 from this table, copied into `doc/figures/`.
 
 ### 4.12 Qcrit at an operating point
 
