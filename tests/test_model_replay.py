@@ -121,7 +121,7 @@ def test_worst_written_point_of_the_third_form_against_a_second_simulation(tmp_p
 
 def test_worst_written_point_of_the_third_form_is_the_one_named():
     """dlclkp latch.q (stored 0) at dlclkp_1, 45.49 fF, 1.419 V, 110.4 C, 18.93 ps: the model gives 14.93 fC
-    against 15.66 fC direct, 4.68% under it, 0.936 of the limit; the second simulation above holds at both
+    against 15.66 fC direct, 4.64% under it, 0.927 of the limit; the second simulation above holds at both
     0.98 and 1.02 of the model's value, so the model lies below the direct figure by more than 2%."""
     check, entry, row = worst_written_third()
     assert (entry.family, entry.role, entry.state) == ("dlclkp", "latch.q", 0)

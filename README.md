@@ -363,9 +363,9 @@ The figures below are `qcrit_tau_f_dfxtp_1_1v28.png` and `ratio_tau_f_dlxtn_1_1v
 
 ### 4.9 Data of the superposition model
 
-The training and held-out tables, `results/model_training.csv` and `results/model_heldout.csv`, were first made on 2026-12-21 by `python -m siqra --workers 7 model-runs --scope full` (the command of `make model-runs`) in 826 s on 7 workers, with the code committed minutes later as 64c4d04. The design's draws were then moved to Python's `random()` alone, whose sequence Python keeps across versions, which moved the Latin-hypercube and seed-2 held-out points, and the same command on 6 workers made the committed tables in 466 s: 1066 bisections ran and 1758 came from the cache of the first run, the supply table and the sweep. Every deck hash of both tables equals the deck that 5e60014 renders (`python -m siqra hashes`). A bisection took 2.5 s on average in both runs and 54.3 s at most.
+The training and held-out tables, `results/model_training.csv` and `results/model_heldout.csv`, were made on 2026-12-23 by `python -m siqra --workers 6 model-runs --scope full` (the command of `make model-runs`) with the decks of 334eab6, in 1570 s on 6 workers: 2768 bisections ran and 632 came from the cache of the supply table's and the sweep's runs. A bisection took 3.2 s on average and 45.0 s at most.
 
-The drive grids of item 21 were added on 2026-12-23: the same command on 7 workers, at 8572c3b and with an empty cache, ran all 3400 points in 953 s. Every one of the 2054 earlier training rows, all 768 held-out rows and both points without a value came back equal to the committed ones in every column but `design`, which now also names the drive grids where a point belongs to them; the 576 new points all have a value, and 86 of them are marked. Of the 3400 points, 3398 have a value: 2630 training rows and 768 held-out rows, of which 288 are the bench's points of the dfxtp family. 662 training rows and 117 held-out rows are marked as driven more than 0.6 V beyond a rail; Qcrit spans 4.731 fC to 870.7 fC, as before.
+The drive grids of item 21 give 576 of the training points, on the 32 node states of the five families with more than one drive; all have a value, and 86 of them are marked. Of the 3400 points, 3398 have a value: 2630 training rows and 768 held-out rows, of which 288 are the bench's points of the dfxtp family. 662 training rows and 117 held-out rows are marked as driven more than 0.6 V beyond a rail; Qcrit spans 4.731 fC to 875.0 fC.
 
 The two points without a value are given in the following table; each stands on `signoff/pending` by name.
 
@@ -374,68 +374,68 @@ The two points without a value are given in the following table; each stands on 
 | dfrtp_1 master.q stored 1, 1.80 V, 85 C, 5 fF, 5 ps (one at a time) | the transient stopped at 0.100 ns of 2 ns at bisection step 4, 538.5 fC, which drives the node near -5 V |
 | dfrtp_1 master.q stored 1, 1.80 V, 125 C, 5 fF, 5 ps (one at a time and both pair grids on temperature) | the same, at 125 C |
 
-The same node gives 830.6 fC at the nominal point and 729.0 fC at 125 C and 1.28 V or 1.56 V, with the node near -4.5 V; it is a strong-driver node of the kind that item 6 marks, whose rows are least trustworthy.
+The same node gives 834.7 fC at the nominal point, and 729.8 fC at 125 C and 1.28 V and 731.6 fC at 125 C and 1.56 V, with the node near -4.5 V; it is a strong-driver node of the kind that item 6 marks, whose rows are least trustworthy.
 
-The tables below give the Qcrit of the least-Qcrit node of each family (the node state of least Qcrit at the nominal point; stored state in brackets) against each parameter, through the nominal point. They were made by `make model-reports` from the committed tables (`results/model_one_at_a_time.csv` holds every node state); a value marked * was driven beyond a rail, and '-' is a drive that the kit lacks.
+The tables below give the Qcrit of the least-Qcrit node of each family (the node state of least Qcrit at the nominal point; stored state in brackets) against each parameter, through the nominal point. They were made on 2026-12-23 by `make model-reports` from these tables (`results/model_one_at_a_time.csv` holds every node state); a value marked * was driven beyond a rail, and '-' is a drive that the kit lacks.
 
 Qcrit in fC against drive, the other parameters nominal, is given in the following table.
 
 | family | node | 1 | 2 | 4 |
 |---|---|---|---|---|
-| dfxtp | slave.q (1) | 7.101 | 7.444 | 7.860 |
-| dfrtp | slave.q (1) | 7.444 | 7.917 | 8.753 |
+| dfxtp | slave.q (1) | 7.110 | 7.453 | 7.860 |
+| dfrtp | slave.q (1) | 7.444 | 7.927 | 8.763 |
 | dlxtn | latch.q (1) | 7.007 | 7.390 | 7.927 |
-| sdfxtp | slave.q (1) | 6.990 | 7.337 | 7.879 |
-| edfxtp | master.qb (1) | 7.041 | - | - |
-| dlclkp | latch.qb (1) | 7.170 | 7.170 | 7.067 |
+| sdfxtp | slave.q (1) | 6.999 | 7.337 | 7.889 |
+| edfxtp | master.qb (1) | 7.050 | - | - |
+| dlclkp | latch.qb (1) | 7.179 | 7.179 | 7.067 |
 
 Qcrit in fC against load (fF), the other parameters nominal, is given in the following table.
 
 | family | node | 1 | 5 | 20 | 50 |
 |---|---|---|---|---|---|
-| dfxtp | slave.q (1) | 7.110 | 7.101 | 7.101 | 7.101 |
-| dfrtp | slave.q (1) | 7.444 | 7.444 | 7.444 | 7.444 |
-| dlxtn | latch.q (1) | 7.007 | 7.007 | 7.007 | 7.007 |
-| sdfxtp | slave.q (1) | 6.999 | 6.990 | 6.990 | 6.990 |
-| edfxtp | master.qb (1) | 7.041 | 7.041 | 7.041 | 7.041 |
-| dlclkp | latch.qb (1) | 7.170 | 7.170 | 7.170 | 7.170 |
+| dfxtp | slave.q (1) | 7.110 | 7.110 | 7.110 | 7.110 |
+| dfrtp | slave.q (1) | 7.453 | 7.444 | 7.444 | 7.444 |
+| dlxtn | latch.q (1) | 7.016 | 7.007 | 7.007 | 7.007 |
+| sdfxtp | slave.q (1) | 6.999 | 6.999 | 6.999 | 6.999 |
+| edfxtp | master.qb (1) | 7.050 | 7.050 | 7.050 | 7.050 |
+| dlclkp | latch.qb (1) | 7.179 | 7.179 | 7.179 | 7.179 |
 
 Qcrit in fC against VDD (V), the other parameters nominal, is given in the following table.
 
 | family | node | 1.28 | 1.35 | 1.40 | 1.44 | 1.56 | 1.60 | 1.65 | 1.76 | 1.80 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfxtp | slave.q (1) | 4.905 | 5.205 | 5.416 | 5.589 | 6.098 | 6.262 | 6.478 | 6.940 | 7.101 |
-| dfrtp | slave.q (1) | 4.917 | 5.255 | 5.496 | 5.692 | 6.277 | 6.470 | 6.717 | 7.248 | 7.444 |
-| dlxtn | latch.q (1) | 4.829 | 5.123 | 5.332 | 5.502 | 6.010 | 6.172 | 6.384 | 6.840 | 7.007 |
-| sdfxtp | slave.q (1) | 4.823 | 5.117 | 5.326 | 5.489 | 5.995 | 6.164 | 6.369 | 6.823 | 6.990 |
-| edfxtp | master.qb (1) | 4.823 | 5.123 | 5.338 | 5.509 | 6.024 | 6.194 | 6.408 | 6.873 | 7.041 |
-| dlclkp | latch.qb (1) | 5.025 | 5.313 | 5.522 | 5.692 | 6.187 | 6.354 | 6.556 | 7.007 | 7.170 |
+| dfxtp | slave.q (1) | 4.911 | 5.205 | 5.416 | 5.589 | 6.098 | 6.270 | 6.478 | 6.940 | 7.110 |
+| dfrtp | slave.q (1) | 4.923 | 5.255 | 5.502 | 5.692 | 6.277 | 6.470 | 6.717 | 7.248 | 7.444 |
+| dlxtn | latch.q (1) | 4.835 | 5.123 | 5.338 | 5.502 | 6.010 | 6.179 | 6.384 | 6.848 | 7.007 |
+| sdfxtp | slave.q (1) | 4.823 | 5.117 | 5.326 | 5.496 | 5.995 | 6.164 | 6.377 | 6.832 | 6.999 |
+| edfxtp | master.qb (1) | 4.829 | 5.130 | 5.338 | 5.516 | 6.024 | 6.194 | 6.408 | 6.881 | 7.050 |
+| dlclkp | latch.qb (1) | 5.025 | 5.319 | 5.522 | 5.692 | 6.187 | 6.354 | 6.564 | 7.016 | 7.179 |
 
 Qcrit in fC against temperature (C), the other parameters nominal, is given in the following table.
 
 | family | node | -40 | 25 | 85 | 125 |
 |---|---|---|---|---|---|
-| dfxtp | slave.q (1) | 7.092 | 7.101 | 7.127 | 7.135 |
-| dfrtp | slave.q (1) | 7.275 | 7.444 | 7.580 | 7.654 |
-| dlxtn | latch.q (1) | 6.990 | 7.007 | 7.033 | 7.041 |
-| sdfxtp | slave.q (1) | 6.973 | 6.990 | 7.024 | 7.033 |
-| edfxtp | master.qb (1) | 7.007 | 7.041 | 7.092 | 7.118 |
-| dlclkp | latch.qb (1) | 7.179 | 7.170 | 7.187 | 7.187 |
+| dfxtp | slave.q (1) | 7.092 | 7.110 | 7.135 | 7.144 |
+| dfrtp | slave.q (1) | 7.284 | 7.444 | 7.589 | 7.654 |
+| dlxtn | latch.q (1) | 6.999 | 7.007 | 7.041 | 7.041 |
+| sdfxtp | slave.q (1) | 6.982 | 6.999 | 7.024 | 7.033 |
+| edfxtp | master.qb (1) | 7.007 | 7.050 | 7.101 | 7.118 |
+| dlclkp | latch.qb (1) | 7.187 | 7.179 | 7.196 | 7.187 |
 
 Qcrit in fC against tau_f (ps), the other parameters nominal, is given in the following table.
 
 | family | node | 5 | 10 | 20 | 35 | 50 |
 |---|---|---|---|---|---|---|
-| dfxtp | slave.q (1) | 7.101 | 7.292 | 7.682 | 8.259 | 8.817 |
-| dfrtp | slave.q (1) | 7.444 | 7.635 | 8.023 | 8.596 | 9.142 |
+| dfxtp | slave.q (1) | 7.110 | 7.301 | 7.682 | 8.259 | 8.817 |
+| dfrtp | slave.q (1) | 7.444 | 7.645 | 8.023 | 8.596 | 9.142 |
 | dlxtn | latch.q (1) | 7.007 | 7.205 | 7.589 | 8.170 | 8.732 |
-| sdfxtp | slave.q (1) | 6.990 | 7.187 | 7.571 | 8.150 | 8.711 |
-| edfxtp | master.qb (1) | 7.041 | 7.231 | 7.608 | 8.170 | 8.721 |
-| dlclkp | latch.qb (1) | 7.170 | 7.363 | 7.756 | 8.340 | 8.902 |
+| sdfxtp | slave.q (1) | 6.999 | 7.187 | 7.571 | 8.150 | 8.711 |
+| edfxtp | master.qb (1) | 7.050 | 7.231 | 7.608 | 8.170 | 8.721 |
+| dlclkp | latch.qb (1) | 7.179 | 7.372 | 7.756 | 8.340 | 8.902 |
 
-On these weak nodes the load on the data output moves Qcrit by 0.13% at most, since the output buffer stands between the loop and the pin. From 25 C, temperature moves it by 2.8% at most (dfrtp slave.q, 7.275 fC at -40 C to 7.654 fC at 125 C). Drive 4 raises it by 10.7% to 17.6%, except in dlclkp, whose latch.qb falls by 1.4%. From 1.80 V to 1.28 V it falls by 29.9% to 33.9%, and from 5 ps to 50 ps it rises by 22.8% to 24.6%.
+On these weak nodes the load on the data output moves Qcrit by 0.13% at most, since the output buffer stands between the loop and the pin. From 25 C, temperature moves it by 2.8% at most (dfrtp slave.q, 7.284 fC at -40 C to 7.654 fC at 125 C). Drive 4 raises it by 10.5% to 17.7%, except in dlclkp, whose latch.qb falls by 1.6%. From 1.80 V to 1.28 V it falls by 30.0% to 33.9%, and from 5 ps to 50 ps it rises by 22.8% to 24.6%.
 
-The figures below give, for each family, Qcrit of every node state against temperature and against load at drive 1 and the other parameters nominal (`qcrit_temp_load_FAMILY.png` of `make model-reports`, run on the committed tables at 5e60014 and copied into `doc/figures/`). Hollow markers were driven beyond a rail, and a point without a value is named in its panel. Over -40 C to 125 C, the 19 node states whose Qcrit lies below 10 fC at the nominal point move by 7.2% at most, while the other 21 move by 0.5% (dfrtp slave.qb stored 0, 10.8 fC) to 61% (dfxtp master.q stored 0, 20.4 fC).
+The figures below give, for each family, Qcrit of every node state against temperature and against load at drive 1 and the other parameters nominal (`qcrit_temp_load_FAMILY.png` of `make model-reports` of 2026-12-23, copied into `doc/figures/`). Hollow markers were driven beyond a rail, and a point without a value is named in its panel. Over -40 C to 125 C, the 19 node states whose Qcrit lies below 10 fC at the nominal point move by 7.2% at most, while the other 21 move by 0.6% (dfrtp slave.qb stored 0, 10.8 fC) to 61% (dfxtp master.q stored 0, 20.4 fC).
 
 ![Qcrit against temperature and load, dfxtp](doc/figures/qcrit_temp_load_dfxtp.png)
 
@@ -449,7 +449,7 @@ The figures below give, for each family, Qcrit of every node state against tempe
 
 ![Qcrit against temperature and load, dlclkp](doc/figures/qcrit_temp_load_dlclkp.png)
 
-Two held-out rows were played back by the replay script run directly, outside signoff (`tests/test_model_replay.py`, run on 2026-12-21 at 5e60014), each at 0.98 and 1.02 of its Qcrit in ngspice runs of their own, with the kit's `.lib` and the row's `.temp` in the header. The results are given in the following table. Since 59f86e3 the test writes the lines of the kit's tt section into the header instead, as signoff's header has them, because the `.lib` line takes about 10 s a run; at 400894b both rows gave the same verdicts. No held-out point lies at -40 C, since the 2% exclusion keeps every point 3.3 C from it, so the coldest held-out rows, the bench's points at -35 C, stand in for it.
+Two held-out rows were played back by the replay script run directly, outside signoff (`tests/test_model_replay.py`, run on 2026-12-23 with the decks of 334eab6), each at 0.98 and 1.02 of its Qcrit in ngspice runs of their own, with the lines of the kit's tt section and the row's `.temp` in the header, as signoff's header has them. The results are given in the following table. No held-out point lies at -40 C, since the 2% exclusion keeps every point 3.3 C from it, so the coldest held-out rows, the bench's points at -35 C, stand in for it.
 
 | row | Qcrit | at 0.98 | at 1.02 |
 |---|---|---|---|
@@ -458,15 +458,15 @@ Two held-out rows were played back by the replay script run directly, outside si
 
 ### 4.10 Superposition model
 
-The model files and miss lists in `results/` were made by `make model` on 2026-12-23 at aee504b from the committed training and held-out tables of section 4.9, without ngspice (15 s on one core of this machine, the six plots included); the tables below are its `model_fit.md`. CI makes the six files again and holds them equal to the committed ones. The three forms side by side over the 40 node states are given in the following table; the worst ratio of a form is over the node states that it writes, and the median is over all 40 node states, written or missed.
+The model files and miss lists in `results/` were made on 2026-12-23 by `make model` (`python -m siqra model --results results --out build/reports/model`) from the training and held-out tables of section 4.9, without ngspice; the tables below are its `model_fit.md`. CI makes the six files again and holds them equal to the committed ones. The three forms side by side over the 40 node states are given in the following table; the worst ratio of a form is over the node states that it writes, and the median is over all 40 node states, written or missed.
 
 | form | written within the rails (of 22) | written marked (of 18) | written in all | worst held-out ratio written | median worst ratio |
 |---|---|---|---|---|---|
-| one-parameter | 1 | 0 | 1 | 0.849 | 2.81 |
+| one-parameter | 1 | 0 | 1 | 0.844 | 2.80 |
 | pair | 15 | 1 | 16 | 0.963 | 1.48 |
-| third | 21 | 5 | 26 | 0.936 | 0.629 |
+| third | 21 | 5 | 26 | 0.927 | 0.625 |
 
-On the table before the drive grids, the pair form wrote 11 node states (10 within the rails and one marked). The new training points alone lift it to 16; the third form writes 26, among them the sample node dfxtp slave.q stored 1. The node states that each form writes and misses are given for each family in the following table.
+Among the 26 node states that the third form writes is the sample node, dfxtp slave.q stored 1. The node states that each form writes and misses are given for each family in the following table.
 
 | family | node states | one-parameter: written | missed | pair: written | missed | third: written | missed |
 |---|---|---|---|---|---|---|---|
@@ -481,65 +481,65 @@ The third form's choice by the rule of item 25 is given in the following table. 
 
 | chosen candidate | node states | written |
 |---|---|---|
-| ln Q, three pairs | 16 | 10 |
-| ln Q, five pairs | 21 | 14 |
+| ln Q, three pairs | 17 | 11 |
+| ln Q, five pairs | 20 | 13 |
 | Q / VDD, five pairs | 3 | 2 |
 
 The worst held-out error ratio of every node state in every form, with its error and the third form's choice and leave-one-out score, is given in the following table.
 
 | family | node (stored) | one-parameter: ratio | error (fC) | pair: ratio | error (fC) | third: ratio | error (fC) | third form's choice | its leave-one-out ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| dfxtp | master.q (0) | 3.47* | 3.37 | 3.71* | 3.66 | 3.39* | 3.36 | ln Q, 3 pairs | 1.66 |
-| dfxtp | master.q (1) | 74.0* | 94.7 | 28.5* | 29.8 | 7.86* | 16.4 | ln Q, 3 pairs | 10.6 |
-| dfxtp | master.qb (0) | 2.94* | 1.24 | 1.14* | 0.484 | 0.214 | 0.0907 | ln Q, 3 pairs | 0.294 |
-| dfxtp | master.qb (1) | 2.08* | 0.575 | 0.325 | 0.0897 | 0.269 | 0.0743 | ln Q, 3 pairs | 0.237 |
-| dfxtp | slave.q (0) | 3.88* | 1.70 | 1.82* | 0.797 | 0.642 | 0.282 | ln Q, 5 pairs | 0.393 |
-| dfxtp | slave.q (1) | 2.85* | 0.808 | 0.963 | 0.244 | 0.845 | 0.240 | ln Q, 5 pairs | 0.749 |
-| dfxtp | slave.qb (0) | 2.33* | 1.54 | 2.64* | 1.75 | 1.74* | 1.64 | Q / VDD, 5 pairs | 1.91 |
-| dfxtp | slave.qb (1) | 71.5* | 91.3 | 133* | 170 | 12.0* | 28.3 | ln Q, 5 pairs | 30.4 |
-| dfrtp | master.q (0) | 10.8* | 12.3 | 5.52* | 7.68 | 3.82* | 5.31 | ln Q, 5 pairs | 6.55 |
-| dfrtp | master.q (1) | 44.3* | 56.9 | 18.6* | 80.2 | 7.26* | 300 | ln Q, 5 pairs | 6.50 |
+| dfxtp | master.q (0) | 3.39* | 3.30 | 3.67* | 3.63 | 3.37* | 3.33 | ln Q, 3 pairs | 1.73 |
+| dfxtp | master.q (1) | 74.2* | 64.0 | 29.7* | 31.1 | 8.16* | 17.0 | ln Q, 3 pairs | 11.0 |
+| dfxtp | master.qb (0) | 2.94* | 1.24 | 1.15* | 0.485 | 0.214 | 0.0904 | ln Q, 3 pairs | 0.301 |
+| dfxtp | master.qb (1) | 2.09* | 0.576 | 0.319 | 0.0882 | 0.265 | 0.0733 | ln Q, 3 pairs | 0.201 |
+| dfxtp | slave.q (0) | 3.88* | 1.70 | 1.81* | 0.796 | 0.640 | 0.281 | ln Q, 5 pairs | 0.394 |
+| dfxtp | slave.q (1) | 2.84* | 0.806 | 0.963 | 0.244 | 0.846 | 0.240 | ln Q, 5 pairs | 0.762 |
+| dfxtp | slave.qb (0) | 2.28* | 1.52 | 2.63* | 1.75 | 1.64* | 1.55 | Q / VDD, 5 pairs | 1.89 |
+| dfxtp | slave.qb (1) | 71.6* | 91.5 | 133* | 170 | 12.1* | 28.4 | ln Q, 5 pairs | 30.5 |
+| dfrtp | master.q (0) | 11.1* | 12.6 | 5.55* | 7.72 | 3.81* | 5.30 | ln Q, 5 pairs | 6.61 |
+| dfrtp | master.q (1) | 44.8* | 57.5 | 19.0* | 81.8 | 7.35* | 307 | ln Q, 5 pairs | 6.52 |
 | dfrtp | master.qb (0) | 2.24* | 0.815 | 0.955 | 0.347 | 0.254 | 0.0923 | ln Q, 3 pairs | 0.418 |
-| dfrtp | master.qb (1) | 1.58* | 0.469 | 0.264 | 0.0782 | 0.213 | 0.0632 | ln Q, 5 pairs | 0.206 |
-| dfrtp | slave.q (0) | 3.72* | 1.73 | 1.82* | 0.845 | 0.726 | 0.337 | ln Q, 5 pairs | 1.12 |
-| dfrtp | slave.q (1) | 2.77* | 0.802 | 0.941 | 0.272 | 0.616 | 0.178 | ln Q, 5 pairs | 0.851 |
-| dfrtp | slave.qb (0) | 2.85* | 2.37 | 1.48* | 0.694 | 1.17* | 0.976 | ln Q, 5 pairs | 0.737 |
-| dfrtp | slave.qb (1) | 1.05* | 0.875 | 2.03* | 1.12 | 1.09* | 1.19 | ln Q, 3 pairs | 2.60 |
-| dlxtn | latch.q (0) | 3.41* | 1.48 | 1.36* | 0.590 | 0.411 | 0.178 | ln Q, 5 pairs | 0.348 |
-| dlxtn | latch.q (1) | 2.34* | 0.677 | 0.739 | 0.214 | 0.599 | 0.173 | ln Q, 5 pairs | 0.698 |
-| dlxtn | latch.qb (0) | 2.09* | 4.24 | 2.06* | 1.66 | 0.847 | 0.684 | Q / VDD, 5 pairs | 1.93 |
-| dlxtn | latch.qb (1) | 67.2* | 85.5 | 113* | 144 | 8.70* | 16.3 | ln Q, 5 pairs | 31.0 |
-| sdfxtp | master.q (0) | 3.48* | 3.38 | 1.59* | 1.52 | 0.550 | 0.421 | ln Q, 3 pairs | 1.72 |
-| sdfxtp | master.q (1) | 73.5* | 89.9 | 24.8* | 26.0 | 7.40* | 45.3 | ln Q, 3 pairs | 9.64 |
-| sdfxtp | master.qb (0) | 2.74* | 1.11 | 0.885 | 0.358 | 0.148 | 0.0656 | ln Q, 5 pairs | 0.312 |
-| sdfxtp | master.qb (1) | 1.72* | 0.475 | 0.274 | 0.0758 | 0.220 | 0.0610 | ln Q, 5 pairs | 0.263 |
-| sdfxtp | slave.q (0) | 3.57* | 1.52 | 1.48* | 0.631 | 0.472 | 0.201 | ln Q, 5 pairs | 0.391 |
-| sdfxtp | slave.q (1) | 2.38* | 0.682 | 0.752 | 0.215 | 0.614 | 0.176 | ln Q, 5 pairs | 0.690 |
-| sdfxtp | slave.qb (0) | 2.03* | 4.15 | 1.92* | 1.54 | 0.822 | 1.21 | Q / VDD, 5 pairs | 1.63 |
-| sdfxtp | slave.qb (1) | 71.3* | 91.6 | 118* | 151 | 9.12* | 17.3 | ln Q, 5 pairs | 31.7 |
-| edfxtp | master.q (0) | 1.62* | 2.25 | 0.783 | 0.720 | 0.490 | 0.365 | ln Q, 3 pairs | 1.90 |
-| edfxtp | master.q (1) | 18.6* | 13.9 | 6.03* | 8.25 | 4.83* | 6.61 | ln Q, 3 pairs | 9.62 |
-| edfxtp | master.qb (0) | 2.10* | 0.848 | 0.464 | 0.187 | 0.129 | 0.0522 | ln Q, 3 pairs | 0.583 |
-| edfxtp | master.qb (1) | 1.19* | 0.322 | 0.143 | 0.0387 | 0.151 | 0.0409 | ln Q, 3 pairs | 0.613 |
-| edfxtp | slave.q (0) | 1.47* | 1.10 | 0.435 | 0.325 | 0.182 | 0.136 | ln Q, 3 pairs | 0.765 |
-| edfxtp | slave.q (1) | 15.2* | 18.1 | 9.13* | 15.8 | 6.13* | 10.6 | ln Q, 3 pairs | 6.66 |
-| edfxtp | slave.qb (0) | 1.77* | 0.907 | 0.336 | 0.172 | 0.114 | 0.0559 | ln Q, 3 pairs | 0.456 |
-| edfxtp | slave.qb (1) | 0.849 | 0.301 | 0.133 | 0.0459 | 0.0798 | 0.0276 | ln Q, 3 pairs | 0.472 |
-| dlclkp | latch.q (0) | 2.11* | 2.18 | 2.22* | 1.74 | 0.936 | 0.733 | ln Q, 5 pairs | 3.46 |
-| dlclkp | latch.q (1) | 19.1* | 28.6 | 22.4* | 31.1 | 5.39* | 85.5 | ln Q, 5 pairs | 2.48 |
-| dlclkp | latch.qb (0) | 2.99* | 1.25 | 1.28* | 0.537 | 0.242 | 0.102 | ln Q, 5 pairs | 0.361 |
-| dlclkp | latch.qb (1) | 1.71* | 0.471 | 0.385 | 0.106 | 0.324 | 0.0891 | ln Q, 5 pairs | 0.246 |
+| dfrtp | master.qb (1) | 1.58* | 0.468 | 0.245 | 0.0727 | 0.188 | 0.0558 | ln Q, 3 pairs | 0.312 |
+| dfrtp | slave.q (0) | 3.71* | 1.72 | 1.82* | 0.844 | 0.728 | 0.338 | ln Q, 5 pairs | 1.11 |
+| dfrtp | slave.q (1) | 2.76* | 0.800 | 0.929 | 0.269 | 0.610 | 0.177 | ln Q, 5 pairs | 0.753 |
+| dfrtp | slave.qb (0) | 2.85* | 2.38 | 1.47* | 0.688 | 1.19* | 0.990 | ln Q, 5 pairs | 0.730 |
+| dfrtp | slave.qb (1) | 1.06* | 0.883 | 2.01* | 1.11 | 1.09* | 1.19 | ln Q, 3 pairs | 2.56 |
+| dlxtn | latch.q (0) | 3.41* | 1.47 | 1.36* | 0.588 | 0.408 | 0.177 | ln Q, 5 pairs | 0.348 |
+| dlxtn | latch.q (1) | 2.33* | 0.674 | 0.717 | 0.207 | 0.571 | 0.165 | ln Q, 5 pairs | 0.691 |
+| dlxtn | latch.qb (0) | 2.08* | 4.22 | 2.02* | 1.63 | 0.827 | 0.669 | Q / VDD, 5 pairs | 1.89 |
+| dlxtn | latch.qb (1) | 67.4* | 85.7 | 114* | 144 | 8.70* | 16.3 | ln Q, 5 pairs | 31.1 |
+| sdfxtp | master.q (0) | 3.40* | 3.31 | 1.58* | 1.51 | 0.542 | 0.518 | ln Q, 3 pairs | 1.73 |
+| sdfxtp | master.q (1) | 73.4* | 89.7 | 26.1* | 27.3 | 7.63* | 47.1 | ln Q, 3 pairs | 9.88 |
+| sdfxtp | master.qb (0) | 2.74* | 1.11 | 0.886 | 0.358 | 0.145 | 0.0585 | ln Q, 5 pairs | 0.307 |
+| sdfxtp | master.qb (1) | 1.71* | 0.472 | 0.266 | 0.0736 | 0.222 | 0.0616 | ln Q, 5 pairs | 0.217 |
+| sdfxtp | slave.q (0) | 3.57* | 1.52 | 1.49* | 0.632 | 0.471 | 0.200 | ln Q, 5 pairs | 0.382 |
+| sdfxtp | slave.q (1) | 2.39* | 0.684 | 0.765 | 0.219 | 0.607 | 0.174 | ln Q, 5 pairs | 0.692 |
+| sdfxtp | slave.qb (0) | 2.03* | 4.13 | 1.88* | 1.51 | 0.805 | 1.19 | Q / VDD, 5 pairs | 1.56 |
+| sdfxtp | slave.qb (1) | 71.3* | 91.6 | 118* | 151 | 9.08* | 17.2 | ln Q, 5 pairs | 31.8 |
+| edfxtp | master.q (0) | 1.61* | 2.24 | 0.763 | 0.702 | 0.454 | 0.338 | ln Q, 3 pairs | 1.80 |
+| edfxtp | master.q (1) | 18.5* | 13.9 | 6.01* | 8.21 | 4.84* | 6.62 | ln Q, 3 pairs | 9.66 |
+| edfxtp | master.qb (0) | 2.09* | 0.846 | 0.464 | 0.188 | 0.135 | 0.0484 | ln Q, 3 pairs | 0.532 |
+| edfxtp | master.qb (1) | 1.19* | 0.322 | 0.139 | 0.0377 | 0.144 | 0.0390 | ln Q, 3 pairs | 0.630 |
+| edfxtp | slave.q (0) | 1.48* | 1.11 | 0.440 | 0.329 | 0.189 | 0.141 | ln Q, 3 pairs | 0.788 |
+| edfxtp | slave.q (1) | 15.3* | 18.1 | 9.08* | 15.7 | 6.16* | 73.4 | ln Q, 3 pairs | 6.62 |
+| edfxtp | slave.qb (0) | 1.77* | 0.904 | 0.339 | 0.174 | 0.107 | 0.0526 | ln Q, 3 pairs | 0.450 |
+| edfxtp | slave.qb (1) | 0.844 | 0.300 | 0.133 | 0.0459 | 0.0798 | 0.0276 | ln Q, 3 pairs | 0.483 |
+| dlclkp | latch.q (0) | 2.09* | 3.10 | 2.17* | 1.70 | 0.927 | 0.726 | ln Q, 5 pairs | 3.44 |
+| dlclkp | latch.q (1) | 19.1* | 28.5 | 22.3* | 31.0 | 5.41* | 86.1 | ln Q, 5 pairs | 2.52 |
+| dlclkp | latch.qb (0) | 2.99* | 1.25 | 1.27* | 0.534 | 0.253 | 0.117 | ln Q, 5 pairs | 0.360 |
+| dlclkp | latch.qb (1) | 1.71* | 0.471 | 0.391 | 0.108 | 0.336 | 0.0925 | ln Q, 5 pairs | 0.257 |
 
 A ratio marked * belongs to a node state that the form misses. A model that gives zero or less on its knot grid is missed whatever its ratio. A ratio of 1 is an error of 5% of the direct Qcrit, or 0.2 fC below 4 fC; no held-out Qcrit lies below 4.7 fC, so every point here was judged on its 5%.
 
 The misses fall into two groups.
 
-- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the third form writes 21. The one it misses, dfrtp slave.qb stored 0, fails at one of its 12 held-out points, dfrtp_4 at 47.44 fF, 1.309 V, -26 C and 42.6 ps, by 1.169 times the limit. The pair form misses 7 of the 22; 13 of their 14 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps, where the effects of drive, supply and fall time multiply, which only the third form's space and drive pairs follow (review table, finding 7.5). The one-parameter form misses 21 of the 22.
-- *Node states marked beyond a rail.* Of the 18 node states whose nominal row is marked, the third form writes five, all PMOS-drain states (stored 0); the pair form writes one and the one-parameter form none. The ten marked NMOS-drain states miss every form, by up to 299.5 fC (dfrtp master.q stored 1, third form), and 14 of the 80 fits of the other two forms give zero or less on their knot grid, all on those states (finding 4.11). Their double-exponential Qcrit falls by an order of magnitude from 5 ps to 20 ps, which no sum of these terms follows in any of the three spaces.
+- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the third form writes 21. The one it misses, dfrtp slave.qb stored 0, fails at one of its 12 held-out points, dfrtp_4 at 47.44 fF, 1.309 V, -26 C and 42.6 ps, by 1.187 times the limit. The pair form misses 7 of the 22; 13 of their 14 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps, where the effects of drive, supply and fall time multiply, which only the third form's space and drive pairs follow (review table, finding 7.5). The one-parameter form misses 21 of the 22.
+- *Node states marked beyond a rail.* Of the 18 node states whose nominal row is marked, the third form writes five, all PMOS-drain states (stored 0); the pair form writes one and the one-parameter form none. The ten marked NMOS-drain states miss every form, by up to 306.6 fC (dfrtp master.q stored 1, third form), and 14 of the 80 fits of the other two forms give zero or less on their knot grid, all on those states (finding 4.11). Their double-exponential Qcrit falls by an order of magnitude from 5 ps to 20 ps, which no sum of these terms follows in any of the three spaces.
 
 So the model stands in for a direct run on the node states of its files within 5% at their held-out points; between them it is not bounded, and `python -m siqra qcrit --check` or `python -m siqra strike` measures a point directly. `python -m siqra qcrit` answers from the third form first (section 4.12); for every other node state, `python -m siqra strike` is the answer.
 
-The figures below give, for each family, the model over the direct Qcrit at every held-out point in the three forms, with the band of the limit (`model_heldout_FAMILY.png` of `make model` at aee504b, copied into `doc/figures/`). Filled markers belong to node states that the form writes, hollow ones to node states that it misses, and points beyond the axis are drawn as triangles at its edge.
+The figures below give, for each family, the model over the direct Qcrit at every held-out point in the three forms, with the band of the limit (`model_heldout_FAMILY.png` of `make model` of 2026-12-23, copied into `doc/figures/`). Filled markers belong to node states that the form writes, hollow ones to node states that it misses, and points beyond the axis are drawn as triangles at its edge.
 
 ![Model against direct Qcrit, dfxtp](doc/figures/model_heldout_dfxtp.png)
 
@@ -553,15 +553,15 @@ The figures below give, for each family, the model over the direct Qcrit at ever
 
 ![Model against direct Qcrit, dlclkp](doc/figures/model_heldout_dlclkp.png)
 
-Figures that signoff does not play back are checked by a second calculation. The error of the worst point of one node state on each of two miss lists, and the worst written point of the third form, are checked by the replay script run directly (`tests/test_model_replay.py`, run on 2026-12-23 at aee504b), each as two ngspice runs of their own. A miss-list row is struck at 0.98 and 1.02 of its committed direct Qcrit; the third form's worst written point is struck at 0.98 and 1.02 of the model's value, where both hold when the model lies more than 2% under the direct figure. The results are given in the following table.
+Figures that signoff does not play back are checked by a second calculation. The error of the worst point of one node state on each of two miss lists, and the worst written point of the third form, are checked by the replay script run directly (`tests/test_model_replay.py`, run on 2026-12-23 with the decks of 334eab6), each as two ngspice runs of their own. A miss-list row is struck at 0.98 and 1.02 of its committed direct Qcrit; the third form's worst written point is struck at 0.98 and 1.02 of the model's value, where both hold when the model lies more than 2% under the direct figure. The results are given in the following table.
 
 | check | node state | point | direct Qcrit | model | at 0.98 | at 1.02 |
 |---|---|---|---|---|---|---|
-| one-parameter miss list | dfxtp slave.q stored 1 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 5.678 fC | 6.486 fC | held | upset |
-| pair miss list | dfxtp slave.q stored 0 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 8.774 fC | 9.571 fC | held | upset |
-| third form, worst written | dlclkp latch.q stored 0 | dlclkp_1, 45.49 fF, 1.419 V, 110.4 C, 18.93 ps | 15.66 fC | 14.93 fC (4.68% under) | held (of the model's value) | held (of the model's value) |
+| one-parameter miss list | dfxtp slave.q stored 1 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 5.678 fC | 6.484 fC | held | upset |
+| pair miss list | dfxtp slave.q stored 0 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 8.774 fC | 9.570 fC | held | upset |
+| third form, worst written | dlclkp latch.q stored 0 | dlclkp_1, 45.49 fF, 1.419 V, 110.4 C, 18.93 ps | 15.66 fC | 14.93 fC (4.64% under) | held (of the model's value) | held (of the model's value) |
 
-The value of a written entry at a point off every knot is computed term by term from its JSON file in `tests/test_fit.py`: dfxtp master.qb stored 1 in the pair form gives 6.378 fC at drive 2, 12 fF, 1.50 V, 60 C and 15 ps; in the third form, dfxtp slave.q stored 1 (ln Q, five pairs) gives 7.137 fC and dlxtn latch.qb stored 0 (Q / VDD, five pairs) 28.02 fC at drive 3, 30 fF, 1.50 V, 100 C and 42 ps, off the knots of every parameter and in the last interval of tau_f. The package's evaluation and the held-out bench's own reading of each file give the same values to 1e-12 of them.
+The value of a written entry at a point off every knot is computed term by term from its JSON file in `tests/test_fit.py`: dfxtp master.qb stored 1 in the pair form gives 6.377 fC at drive 2, 12 fF, 1.50 V, 60 C and 15 ps; in the third form, dfxtp slave.q stored 1 (ln Q, five pairs) gives 7.140 fC and dlxtn latch.qb stored 0 (Q / VDD, five pairs) 28.04 fC at drive 3, 30 fF, 1.50 V, 100 C and 42 ps, off the knots of every parameter and in the last interval of tau_f. The package's evaluation and the held-out bench's own reading of each file give the same values to 1e-12 of them.
 
 ### 4.11 Which estimate to trust
 
@@ -622,12 +622,12 @@ Our user's registers run at their own supply, temperature and load, so the study
 1. **Direct bisection.** `python -m siqra strike` takes the cell as a family with `--drive` (for example `--cell dfxtp --drive 2`) or as one of its cells, and the point as `--vdd` from the grid's lowest to its highest supply (1.28 V to 1.80 V, item 1), `--temp` from -40 C to 125 C, `--load` from 1 fF to 50 fF on the data output, `--tau-f` from 5 ps to 50 ps and `--process` of tt, ss, ff, sf and fs. A value outside its range, a drive that the family lacks (edfxtp has drive 1 only) or another corner is refused with the range or the names before any node search or simulation. The node search runs at the nominal point, as everywhere in the study, and the bisection of items 4 to 8 runs at the asked point; its deck is the supply table's deck with the point's values, so at 1.80 V, 25 C, 5 fF, 5 ps and tt it is the committed row's own deck, with the same hash. The output names the point and marks a node driven more than 0.6 V beyond a rail (item 6). `--all` measures every node and state of the cell into a CSV file with the supply table's columns, the supply to the millivolt, and lists a node without a value, with its reason, in a file beside it.
 2. **Model query.** `python -m siqra qcrit` evaluates the three committed model files (section 4.10) at the same options without `--process`, since the model is fitted at tt. For each node state it tries the third form first, then the pair form, then the one-parameter form, and prints the answer of the first that writes the node state, naming that form and the node state's worst held-out ratio in it, or says that every form misses it. Below that it prints each form's value with its worst held-out ratio, or, where the form's miss list holds the node state, the worst held-out error and its ratio to the limit and no value. A point outside the box is refused. The evaluation takes milliseconds; `--check` adds the direct bisection at the point and prints each value's difference from it.
 
-One worked case of each command is given in the following table; the first ran on 2026-12-22 with the code of 6e1d213, the second on 2026-12-23 with the model files of aee504b.
+One worked case of each command is given in the following table; both ran on 2026-12-23 with the decks of 334eab6, the second with the model files of section 4.10.
 
 | command | node | point | output |
 |---|---|---|---|
 | `python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.30 --temp 70 --load 10` | dfxtp_1 slave.q (stored 1, NMOS-drain strike) | 1.30 V, 70 C, tt, 10 fF, 5 ps | Qcrit 5.013 fC, bracket 5.01016 fC to 5.01623 fC, struck node reached 0.000 V |
-| `python -m siqra qcrit --cell dfxtp --drive 2 --role master.qb --state 1 --vdd 1.30 --temp 70 --load 10 --tau-f 20 --check` | dfxtp_2 master.qb (stored 1, NMOS-drain strike) | 1.30 V, 70 C, 10 fF, 20 ps | answer 5.408 fC from the third form, worst held-out ratio 0.269; pair form 5.421 fC, worst held-out ratio 0.325; one-parameter form missed (worst held-out error 0.5748 fC, 2.082 times the limit); direct bisection 5.436 fC, the third form 0.51% and the pair form 0.28% under it |
+| `python -m siqra qcrit --cell dfxtp --drive 2 --role master.qb --state 1 --vdd 1.30 --temp 70 --load 10 --tau-f 20 --check` | dfxtp_2 master.qb (stored 1, NMOS-drain strike) | 1.30 V, 70 C, 10 fF, 20 ps | answer 5.408 fC from the third form, worst held-out ratio 0.266; pair form 5.420 fC, worst held-out ratio 0.319; one-parameter form missed (worst held-out error 0.5762 fC, 2.087 times the limit); direct bisection 5.436 fC, the third form 0.53% and the pair form 0.30% under it |
 
 The model answers only for the node states of its files. The third form now writes the sample node, dfxtp slave.q stored 1, and 25 others; for the 14 node states that every form misses (section 4.10), `strike` is the answer.
 
