@@ -1251,10 +1251,17 @@ document, followed by the finding of the fit on the enlarged table (M.1). The da
        ``test_fit.py::test_choice_takes_the_least_score_given_in_either_order``,
        ``::test_choice_on_equal_scores_takes_the_first_and_simpler_candidate``,
        ``::test_drive_pair_knot_that_no_training_row_reaches_stops_the_third_fit``,
-       ``::test_committed_third_form_entry_off_every_knot_against_a_hand_calculation`` (ln Q and
+       ``::test_third_form_entry_off_every_knot_against_a_hand_calculation`` (ln Q and
        Q / VDD); ``test_model_replay.py::test_worst_written_point_of_the_third_form_against_a_second_simulation``;
        ``signoff run signoff/model.toml`` in ``.ci/run``, which plays the third form's four dfxtp
        entries back at 144 bench points.
+   * - 7.6
+     - Written node states missed the limit between their 12 seeded held-out points, at hot,
+       short-tau_f points and at the box's corners (dlclkp latch.q stored 0, third form, 2.72 times).
+     - high
+     - 48 seeded points, 32 box corners and three probe points held out.
+     - ``test_fit.py::test_probe_point_alone_moves_its_node_state_off_its_form``;
+       ``test_design.py::test_box_corners_take_both_inner_ends_of_every_axis_at_the_least_and_greatest_drive``.
    * - M.1
      - The first statement of the choice rule refused a candidate with a rank-deficient fold.
        On edfxtp, which has no drive axis and so no drive grids, the pair grid's point at

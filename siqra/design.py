@@ -2,6 +2,8 @@
 # design.py: training and held-out points of the superposition model
 # ----------------------------------------------------------------------------
 
+import itertools
+import math
 import random
 from dataclasses import dataclass, replace
 
@@ -23,7 +25,7 @@ FALL_TIMES_PS  = (5.0, 10.0, 20.0, 35.0, 50.0)
 
 LHS_POINTS     = 16
 LHS_SEED       = 1
-HELD_OUT_COUNT = 12
+HELD_OUT_COUNT = 48
 HELD_OUT_SEED  = 2
 EXCLUSION      = 0.02
 DRAW_LIMIT     = 10000
@@ -50,6 +52,8 @@ FIELDS     = {"drive": "drive", "load": "load_ff", "vdd": "vdd", "temp": "temp_c
 NOMINAL_LABEL  = "nominal"
 LHS_LABEL      = "latin hypercube"
 HELD_OUT_LABEL = "held-out"
+BOX_LABEL      = "box corner"
+PROBE_LABEL    = "probe"
 
 
 class DesignError(RuntimeError):
@@ -106,6 +110,15 @@ class Design:
     nominal: Point
     training: list      # (Point, labels), each point once
     heldout: list       # (Point, label)
+
+
+# Held-out points of one node state each, where a direct bisection found a
+# written model over the limit between the seeded points; they stay.
+PROBE_POINTS = (
+    ("dlclkp", "latch.q",   0, Point(4, 18.5, 1.700, 104.8, 6.73)),
+    ("dfrtp",  "master.qb", 0, Point(4, 48.5, 1.291, -36.5, 48.5)),
+    ("edfxtp", "slave.qb",  1, Point(1, 48.5, 1.291, -36.5, 48.5)),
+)
 
 
 # ----------------------------------------------------------------------------
@@ -253,6 +266,40 @@ def held_out_points(axes: dict[str, Axis], count: int = HELD_OUT_COUNT, seed: in
     return found
 
 
+def inner_ends(axis: Axis) -> tuple[float, float]:
+    """The axis's two ends moved inwards by the clearance, rounded inwards to the axis's unit."""
+    unit = 10.0 ** -axis.digits
+    low  = round(math.ceil(round((axis.low + axis.exclusion) / unit, 6)) * unit, axis.digits)
+    high = round(math.floor(round((axis.high - axis.exclusion) / unit, 6)) * unit, axis.digits)
+    for value in (low, high):
+        if not axis.clear(value):
+            raise DesignError(f"{axis.name} {value:g} lies within {EXCLUSION:.0%} of the range of a training value")
+    return low, high
+
+
+def box_corners(axes: dict[str, Axis]) -> list[Point]:
+    """Every corner of the box just inside the clearance, at the family's least and greatest drive."""
+    drives = sorted({int(axes["drive"].low), int(axes["drive"].high)})
+    ends   = [inner_ends(axes[name]) for name in ("load", "vdd", "temp", "tau_f")]
+    return [Point(drive, *values) for drive in drives for values in itertools.product(*ends)]
+
+
+def probe_points(axes: dict[str, Axis], family: str, role: str, state: int) -> list[Point]:
+    """The probe points of one node state, each held to the clearance and to the family's drives."""
+    found = []
+    for owner, own_role, own_state, point in PROBE_POINTS:
+        if (owner, own_role, own_state) != (family, role, state):
+            continue
+        if float(point.drive) not in axes["drive"].values:
+            raise DesignError(f"probe point {point.text} of {family} {role} has a drive the family lacks")
+        for name in ("load", "vdd", "temp", "tau_f"):
+            if not axes[name].clear(point.value(name)):
+                raise DesignError(f"probe point {point.text} of {family} {role}: {name} lies within "
+                                  f"{EXCLUSION:.0%} of the range of a training value")
+        found.append(point)
+    return found
+
+
 def bench_points(axes: dict[str, Axis]) -> list[tuple[Point, str]]:
     """The held-out bench's points: six a drive at each corner's supply and temperature, load and tau_f drawn."""
     for corner, vdd, temp in BENCH_CORNERS:
@@ -277,7 +324,8 @@ def design(family: str, supplies) -> Design:
     axes     = axes_of(family, supplies)
     nominal  = nominal_point(axes)
     training = training_points(axes, nominal)
-    heldout  = [(point, HELD_OUT_LABEL) for point in held_out_points(axes)]
+    heldout  = [(point, HELD_OUT_LABEL) for point in held_out_points(axes)] + \
+               [(point, BOX_LABEL) for point in box_corners(axes)]
     if family == BENCH_FAMILY:
         heldout += bench_points(axes)
     trained, held = {point for point, _ in training}, set()

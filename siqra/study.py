@@ -468,7 +468,9 @@ def model_points(loops: dict[str, CellLoops], families, supplies, chosen=None) -
         for own in family_strikes(study):
             if chosen and (own.node.role, own.state) not in chosen:
                 continue
-            for kind, point, label in sets:
+            probes = [(HELD_OUT, point, design.PROBE_LABEL)
+                      for point in design.probe_points(plan.axes, family, own.node.role, own.state)]
+            for kind, point, label in sets + probes:
                 entry = cells[point.drive]
                 planned.append(ModelPoint(family, kind, label, point, entry,
                                           variant_strike(entry, own.node.role, own.state)))

@@ -130,7 +130,7 @@ def test_edfxtp_has_no_drive_axis():
 def test_family_with_every_drive_draws_every_drive():
     found = design.design("dlxtn", GRID)
     assert {point.drive for point, _ in found.training} == {1, 2, 4}
-    assert len(found.training) == 70 and len(found.heldout) == 12
+    assert len(found.training) == 70 and len(found.heldout) == 48 + 32
 
 
 def test_unknown_family_fails():
@@ -190,7 +190,7 @@ def test_held_out_coordinate_outside_the_range_is_refused(axes):
 
 def test_held_out_points_lie_clear_of_every_training_value(axes):
     found = design.design("dfxtp", GRID)
-    assert len(found.heldout) == 12 + 36
+    assert len(found.heldout) == 48 + 32 + 36
     for point, label in found.heldout:
         for name in ("load", "vdd", "temp", "tau_f"):
             assert axes[name].clear(point.value(name)), (label, point, name)
@@ -200,6 +200,67 @@ def test_held_out_points_lie_clear_of_every_training_value(axes):
 def test_held_out_draw_of_seed_2_is_the_same_on_every_run(axes):
     assert design.held_out_points(axes) == design.held_out_points(axes)
     assert design.held_out_points(axes)[0] == Point(4, 47.44, 1.309, -26.0, 42.6)
+
+
+def test_seeded_draw_grown_to_48_keeps_its_first_12_points(axes):
+    assert design.held_out_points(axes)[:12] == design.held_out_points(axes, count=12)
+    assert len(set(design.held_out_points(axes))) == 48
+
+
+# ----------------------------------------------------------------------------
+# Box corners and probe points
+# ----------------------------------------------------------------------------
+
+def test_inner_ends_lie_at_the_clearance_rounded_inwards(axes):
+    assert design.inner_ends(axes["load"]) == (1.98, 49.02)
+    assert design.inner_ends(axes["vdd"]) == (1.291, 1.789)
+    assert design.inner_ends(axes["temp"]) == (-36.7, 121.7)
+    assert design.inner_ends(axes["tau_f"]) == (5.9, 49.1)
+
+
+def test_inner_end_that_a_training_value_crowds_fails():
+    crowded = design.Axis("vdd", (1.28, 1.29, 1.80), 1.28, 1.80, 3)
+    with pytest.raises(DesignError, match="vdd 1.291"):
+        design.inner_ends(crowded)
+
+
+def test_box_corners_take_both_inner_ends_of_every_axis_at_the_least_and_greatest_drive(axes):
+    corners = design.box_corners(axes)
+    assert len(corners) == len(set(corners)) == 32
+    assert {point.drive for point in corners} == {1, 4}
+    for name in ("load", "vdd", "temp", "tau_f"):
+        assert Counter(point.value(name) for point in corners) == \
+            {value: 16 for value in design.inner_ends(axes[name])}, name
+    assert Point(4, 49.02, 1.291, -36.7, 49.1) in corners
+
+
+def test_family_of_one_drive_has_16_box_corners():
+    assert len(design.box_corners(design.axes_of("edfxtp", GRID))) == 16
+
+
+def test_probe_points_belong_to_their_node_state_alone():
+    dlclkp = design.axes_of("dlclkp", GRID)
+    assert design.probe_points(dlclkp, "dlclkp", "latch.q", 0) == [Point(4, 18.5, 1.700, 104.8, 6.73)]
+    assert design.probe_points(dlclkp, "dlclkp", "latch.q", 1) == []
+    assert design.probe_points(dlclkp, "dlclkp", "latch.qb", 0) == []
+    edfxtp = design.axes_of("edfxtp", GRID)
+    assert design.probe_points(edfxtp, "edfxtp", "slave.qb", 1) == [Point(1, 48.5, 1.291, -36.5, 48.5)]
+
+
+@pytest.mark.parametrize("point, match", [
+    (Point(4, 48.5, 1.291, -36.5, 48.5), "drive the family lacks"),
+    (Point(1, 48.5, 1.290, -36.5, 48.5), "vdd lies within"),
+    (Point(1, 49.5, 1.291, -36.5, 48.5), "load lies within"),
+])
+def test_probe_point_off_the_family_or_inside_the_clearance_fails(monkeypatch, point, match):
+    monkeypatch.setattr(design, "PROBE_POINTS", (("edfxtp", "slave.qb", 1, point),))
+    with pytest.raises(DesignError, match=match):
+        design.probe_points(design.axes_of("edfxtp", GRID), "edfxtp", "slave.qb", 1)
+
+
+def test_every_probe_point_clears_its_family():
+    for family, role, state, point in design.PROBE_POINTS:
+        assert design.probe_points(design.axes_of(family, GRID), family, role, state) == [point]
 
 
 def test_bench_points_sit_at_their_corners_six_a_drive():
@@ -214,7 +275,7 @@ def test_bench_points_sit_at_their_corners_six_a_drive():
 
 def test_only_the_bench_family_gets_bench_points():
     found = design.design("sdfxtp", GRID)
-    assert {label for _, label in found.heldout} == {"held-out"}
+    assert {label for _, label in found.heldout} == {"held-out", "box corner"}
 
 
 def test_bench_corner_inside_the_exclusion_fails(monkeypatch, axes):

@@ -573,14 +573,34 @@ def linear(knots: list, values: list, at: float) -> float:
     raise AssertionError(f"{at} lies outside {knots}")
 
 
-@pytest.mark.parametrize("family, role, state, space", [("dfxtp", "slave.q", 1, "ln_q"),
-                                                        ("dlxtn", "latch.qb", 0, "q_per_vdd")])
-def test_committed_third_form_entry_off_every_knot_against_a_hand_calculation(family, role, state, space):
+def third_form_file(tmp_path, family: str, role: str, state: int, strike: str):
+    """The committed third-form file where it writes the node state; otherwise a file of the node state's entry
+    alone, fitted here to the committed training rows with its misses set aside, since the committed file
+    holds no entry in the Q / VDD space."""
+    committed = RESULTS / fit.MODEL_FILES["third"]
+    _, models = fit.read_model_file(committed)
+    if any((one.family, one.role, one.state) == (family, role, state) for one in models):
+        return committed
+    node     = (role, state, strike)
+    training = [record for record in model.read_table(RESULTS / model.TRAINING_FILE)
+                if (record.family, record.node) == (family, node)]
+    heldout  = model.read_table(RESULTS / model.HELD_OUT_FILE)
+    outcome  = fit.decide(fit.fit_third(design.design(family, SUPPLIES), node, training), heldout)
+    outcome.reasons.clear()
+    path = tmp_path / fit.MODEL_FILES["third"]
+    path.write_text(fit.model_text("third", [outcome]))
+    return path
+
+
+@pytest.mark.parametrize("family, role, state, strike, space", [("dfxtp", "slave.q", 1, "nmos", "ln_q"),
+                                                                ("dlxtn", "latch.qb", 0, "pmos", "q_per_vdd")])
+def test_third_form_entry_off_every_knot_against_a_hand_calculation(tmp_path, family, role, state, strike, space):
     """Drive 3, 30 fF, 1.50 V, 100 C and 42 ps: off the knots of every parameter, and in the last interval of
     tau_f on both its own knots (35 to 50 ps) and the pair knots (20 to 50 ps). Each term is a line or a line
     of lines on its knots; the sum is ln Q, or Q / VDD, which the test takes back to fC with its own exp() or
     product."""
-    document = json.loads((RESULTS / fit.MODEL_FILES["third"]).read_text())
+    source   = third_form_file(tmp_path, family, role, state, strike)
+    document = json.loads(source.read_text())
     item = next(one for one in document["entries"] if (one["family"], one["role"], one["state"]) ==
                 (family, role, state))
     assert item["space"] == space
@@ -596,10 +616,10 @@ def test_committed_third_form_entry_off_every_knot_against_a_hand_calculation(fa
             total += linear(knots[0], [linear(knots[1], row, at[names[1]]) for row in values], at[names[0]])
     hand = math.exp(total) if space == "ln_q" else total * 1.50
 
-    _, models = fit.read_model_file(RESULTS / fit.MODEL_FILES["third"])
+    _, models = fit.read_model_file(source)
     found = next(one for one in models if (one.family, one.role, one.state) == (family, role, state))
     assert fit.evaluate(found, at) == pytest.approx(hand, rel=1e-12)
-    _, entries = bench.read_models(RESULTS / fit.MODEL_FILES["third"])
+    _, entries = bench.read_models(source)
     other = next(one for one in entries if (one.family, one.role, one.state) == (family, role, state))
     assert bench.model_value(other, at) == pytest.approx(hand, rel=1e-12)
     # both nodes lie between 4.7 fC and 30 fC over the box, so a sum left in its space would fail here
@@ -652,7 +672,7 @@ def test_sample_node_held_to_a_miss_list_that_differs_fails(tmp_path):
     for form in fit.FORMS:
         shutil.copy(RESULTS / fit.MODEL_FILES[form], tmp_path)
         text = (RESULTS / fit.MISS_FILES[form]).read_text()
-        (tmp_path / fit.MISS_FILES[form]).write_text(text.replace(",0.8060,", ",0.8061,") if form == "single"
+        (tmp_path / fit.MISS_FILES[form]).write_text(text.replace(",0.8457,", ",0.8458,") if form == "single"
                                                      else text)
     training = model.read_table(folder / model.TRAINING_FILE)
     heldout  = model.read_table(folder / model.HELD_OUT_FILE)
@@ -751,3 +771,31 @@ def test_bench_row_stands_exactly_while_both_forms_miss_the_sample_node(listed, 
 
 def test_committed_list_holds_every_committed_miss():
     assert cli.main(["pending", "--method", "fit", "--study", str(RESULTS)]) == 0
+
+
+# ----------------------------------------------------------------------------
+# Probe points (review table, finding 7.6)
+# ----------------------------------------------------------------------------
+
+PROBED = [("third", "dlclkp", "latch.q", 0, "pmos"), ("pairs", "dfrtp", "master.qb", 0, "pmos"),
+          ("single", "edfxtp", "slave.qb", 1, "nmos")]
+
+
+@pytest.mark.parametrize("form, family, role, state, strike", PROBED, ids=[case[0] for case in PROBED])
+def test_probe_point_alone_moves_its_node_state_off_its_form(form, family, role, state, strike):
+    """The node state's form, fitted to the committed training rows, misses its probe point, and the node state
+    stands on the form's miss list and not in its model file."""
+    training = [record for record in model.read_table(RESULTS / model.TRAINING_FILE)
+                if (record.family, record.node) == (family, (role, state, strike))]
+    probes   = [record for record in model.read_table(RESULTS / model.HELD_OUT_FILE)
+                if (record.family, record.node) == (family, (role, state, strike)) and "probe" in record.design]
+    plan     = design.design(family, SUPPLIES)
+    node     = (role, state, strike)
+    fitted   = fit.fit_third(plan, node, training) if form == "third" else fit.fit_node(plan, node, training, form)
+    [check]  = fit.judge(fitted, probes)
+    assert check.ratio > 1, f"{form} {family} {role} ({state}) meets the limit at its probe point"
+
+    missed = {(row["family"], row["role"], row["state"]) for row in fit.read_misses(RESULTS / fit.MISS_FILES[form])}
+    assert (family, role, str(state)) in missed
+    _, entries = fit.read_model_file(RESULTS / fit.MODEL_FILES[form])
+    assert (family, role, state) not in {(one.family, one.role, one.state) for one in entries}

@@ -81,7 +81,7 @@ def test_committed_tables_match_the_decks_rendered_now(grid, results):
     assert checked[2].rows + checked[2].without == 36
     assert checked[3].rows + checked[3].without == 4 * len(sweep.SUPPLIES) * len(sweep.FALL_TIMES_PS)
     assert checked[4].rows + checked[4].without == 4 * len(split.SUPPLIES)
-    assert (checked[5].rows, checked[5].without, checked[6].rows) == (4 * 70, 0, 4 * 12)
+    assert (checked[5].rows, checked[5].without, checked[6].rows) == (4 * 70, 0, 4 * (48 + 32))
 
 
 def test_one_character_change_to_a_template_fails_and_names_a_row(grid, results, tmp_path, monkeypatch):

@@ -249,7 +249,7 @@ def committed_sample(folder):
 
 def test_sample_equal_to_the_committed_rows_passes(tmp_path):
     count = committed_sample(tmp_path / "sample")
-    assert count == 118
+    assert count == 186
     assert hashes.compare_model(tmp_path / "sample", RESULTS) == count
 
 

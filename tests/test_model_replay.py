@@ -23,7 +23,8 @@ def held_out_rows() -> list[dict]:
 
 def coldest_row() -> dict:
     """The first dfxtp_1 slave.q (stored 1) row at the least held-out temperature; no held-out point lies at
-    -40 C, since the 2% exclusion keeps every point 3.3 C from it, so the bench corner at -35 C is the coldest."""
+    -40 C, since the 2% exclusion keeps every point 3.3 C from it, so the box corners at -36.7 C are the
+    coldest."""
     rows  = [row for row in held_out_rows() if (row["cell"], row["role"], row["state"]) ==
              ("sky130_fd_sc_hd__dfxtp_1", "slave.q", "1")]
     least = min(float(row["temp_c"]) for row in rows)
@@ -83,7 +84,8 @@ def test_worst_error_of_a_miss_stands_on_a_replay_of_its_point(tmp_path, form, f
 
 def test_the_rows_played_back_are_the_ones_named():
     cold, strong = coldest_row(), drive_4_row()
-    assert (cold["temp_c"], cold["vdd_v"], cold["design"]) == ("-35", "1.300", "bench tt_n35C_1v30")
+    assert (cold["temp_c"], cold["vdd_v"], cold["load_ff"], cold["tau_f_ps"], cold["design"]) == \
+        ("-36.7", "1.291", "1.98", "5.9", "box corner")
     assert (strong["drive"], strong["net"]) == ("4", "a_561_413")
 
 
@@ -120,11 +122,11 @@ def test_worst_written_point_of_the_third_form_against_a_second_simulation(tmp_p
 
 
 def test_worst_written_point_of_the_third_form_is_the_one_named():
-    """dlclkp latch.q (stored 0) at dlclkp_1, 45.49 fF, 1.419 V, 110.4 C, 18.93 ps: the model gives 14.93 fC
-    against 15.66 fC direct, 4.64% under it, 0.927 of the limit; the second simulation above holds at both
-    0.98 and 1.02 of the model's value, so the model lies below the direct figure by more than 2%."""
+    """dfxtp slave.q (stored 1) at the box corner dfxtp_4, 1.98 fF, 1.291 V, -36.7 C, 49.1 ps: the model gives
+    5.881 fC against 5.617 fC direct, 4.70% over it, 0.940 of the limit; the second simulation above upsets at
+    both 0.98 and 1.02 of the model's value, so the model lies above the direct figure by more than 2%."""
     check, entry, row = worst_written_third()
-    assert (entry.family, entry.role, entry.state) == ("dlclkp", "latch.q", 0)
-    assert (row["cell"], row["load_ff"], row["vdd_v"], row["temp_c"], row["tau_f_ps"]) == \
-        ("sky130_fd_sc_hd__dlclkp_1", "45.49", "1.419", "110.4", "18.93")
-    assert check.q_model == pytest.approx(14.93, abs=5e-3) and check.record.qcrit_fc == 15.66
+    assert (entry.family, entry.role, entry.state) == ("dfxtp", "slave.q", 1)
+    assert (row["cell"], row["load_ff"], row["vdd_v"], row["temp_c"], row["tau_f_ps"], row["design"]) == \
+        ("sky130_fd_sc_hd__dfxtp_4", "1.98", "1.291", "-36.7", "49.1", "box corner")
+    assert check.q_model == pytest.approx(5.881, abs=5e-4) and check.record.qcrit_fc == 5.617

@@ -172,11 +172,11 @@ def test_query_at_the_nominal_knots_is_the_stored_nominal_value(kit):
     assert (third.form, pairs.form, single.form) == ("third", "pairs", "single")
     assert single.value_fc is None and single.miss is not None
     assert pairs.value_fc == pytest.approx(pairs_entry("dfxtp", "master.qb", 1)["nominal_value"], abs=1e-9)
-    assert pairs.worst_ratio == pytest.approx(0.3194)
+    assert pairs.worst_ratio == pytest.approx(0.3818)
     item = pairs_entry("dfxtp", "master.qb", 1, "third")
     assert item["space"] == "ln_q"
     assert third.value_fc == pytest.approx(math.exp(item["nominal_value"]), abs=1e-9)
-    assert third.worst_ratio == pytest.approx(0.2655)
+    assert third.worst_ratio == pytest.approx(0.3493)
     assert query.first_written([third, pairs, single]) is third
 
 

@@ -53,7 +53,7 @@ The commands below run from the repository's root.
 | `make nodes` | the node search of all 16 cells, with each drive variant's roles matched to its family's study cell, into `build/reports/nodes.md` |
 | `make model-runs` | the training and held-out runs of the model (2824 bisections) into `build/model/full/`, copied into `results/` with the pending check of the points without a value, then `make model-reports`, whose `model_one_at_a_time.csv` is copied into `results/`, and `make model` |
 | `make model-reports` | from the committed model tables, without ngspice, into `build/reports/model/`: `model_one_at_a_time.csv`, the tables of section 4.9 (`one_at_a_time.md`) and one `qcrit_temp_load_FAMILY.png` a family |
-| `make model-sample` | the training and held-out points of the dfxtp family's slave.q stored 1 (118 bisections over the three drives) into `build/model/sample/`, each held equal to the committed row with the same keys (`python -m siqra compare --table model`), then the three forms fitted afresh on them and held equal to the committed entry or miss row (`python -m siqra model --hold results`) |
+| `make model-sample` | the training and held-out points of the dfxtp family's slave.q stored 1 (186 bisections over the three drives) into `build/model/sample/`, each held equal to the committed row with the same keys (`python -m siqra compare --table model`), then the three forms fitted afresh on them and held equal to the committed entry or miss row (`python -m siqra model --hold results`) |
 | `make model` | the three forms of the superposition model fitted on the committed training table and judged on the held-out table, without ngspice, into `build/reports/model/`: the three model files and three miss lists, copied into `results/`, `model_fit.md` (the tables of section 4.10) and one `model_heldout_FAMILY.png` a family; then the pending check of the misses |
 | `make model-check` | the model files and miss lists made again into `build/reports/model/`, the held-out gate on the committed files (`python -m siqra model-gate`) and the pending check of the misses; CI runs it, and `signoff/model.toml` holds the made files equal to the committed ones |
 | `make study` | `make de-table`, `make sc-table` with the committed sizing, `make sc-reports`, `make sc-sample`, `make sweep`, `make model-runs` (with `make model`), `make split`, then the node report `results/nodes.md` |
@@ -119,12 +119,14 @@ The data of the superposition model are items 20 to 23.
     - *One at a time.* Each parameter through the nominal point over its training values: 21 points with the nominal one (19 for edfxtp, which has no drive axis).
     - *Latin hypercube.* 16 points drawn with seed 1 over the training values. Each axis takes its values in a shuffled order, repeated to 16 entries and shuffled again, so each value of an axis is used equally often, to within one where the count of values does not divide 16.
     - *Pair grids.* The pair terms' own knots: VDD 1.28, 1.56 and 1.80 V (the grid's ends and the grid value nearest its middle), temperature -40, 25 and 125 C, tau_f 5, 10, 20 and 50 ps; 3 by 4 for VDD with tau_f and for temperature with tau_f, 3 by 3 for VDD with temperature.
-    - *Held out.* 12 points drawn with seed 2 uniformly in the box, drive from the family's set, load, VDD, temperature and tau_f rounded to 0.01 fF, 1 mV, 0.1 C and 0.01 ps, each at least 2% of its range away from every training value of its axis (0.98 fF, 10.4 mV, 3.3 C, 0.9 ps). A coordinate is drawn again until it clears, at most 10000 times.
+    - *Held out.* 48 points drawn with seed 2 uniformly in the box, drive from the family's set, load, VDD, temperature and tau_f rounded to 0.01 fF, 1 mV, 0.1 C and 0.01 ps, each at least 2% of its range away from every training value of its axis (0.98 fF, 10.4 mV, 3.3 C, 0.9 ps). A coordinate is drawn again until it clears, at most 10000 times.
+    - *Box corners.* Every corner of the box just inside that clearance, at the family's least and greatest drive: load 1.98 and 49.02 fF, VDD 1.291 and 1.789 V, -36.7 and 121.7 C, tau_f 5.9 and 49.1 ps, each end moved inwards by the clearance and rounded inwards; 32 points a node state, 16 for edfxtp. They are held out, where drive, supply, temperature and fall time act together (review table, finding 7.6).
+    - *Probe points.* Three held-out points of one node state each, where direct bisections found a written entry over the limit between the seeded points: dlclkp latch.q stored 0 at drive 4, 18.5 fF, 1.700 V, 104.8 C and 6.73 ps; dfrtp master.qb stored 0 at drive 4, 48.5 fF, 1.291 V, -36.5 C and 48.5 ps; edfxtp slave.qb stored 1 at drive 1 and the same load, supply, temperature and fall time. Each clears every training value like the seeded points, and they stay.
     - *Drive grids.* For the five families with three drives, drive 1, 2 and 4 with VDD 1.28, 1.56 and 1.80 V and with tau_f 5, 10, 20 and 50 ps on the pair knots, the other parameters nominal (10 new points), and a corner grid of drive 2 and 4 with VDD 1.28 and 1.40 V and tau_f 35 and 50 ps at nominal load and temperature (8 points), where the worst held-out points of the earlier forms lay and the table had none. They set the drive pair terms of the third form (item 24).
     - *Bench points.* For the dfxtp family, six points a drive at each of `tt_n35C_1v30` and `tt_120C_1v78`, load and tau_f drawn with seed 3 under the same exclusion; they belong to the held-out set (review table, finding 4.7).
-    - *Points.* A point asked for by several designs is run once and carries every design's name. Each family draws its points afresh with these seeds, so every node state of a family shares them, and the five families with three drives draw the same Latin-hypercube and held-out points: 70 training and 12 held-out points a node state (49 and 12 for edfxtp), and 36 more held-out points for dfxtp, 3400 in all.
+    - *Points.* A point asked for by several designs is run once and carries every design's name. Each family draws its points afresh with these seeds, so every node state of a family shares them, and the five families with three drives draw the same Latin-hypercube and held-out points: 70 training and 80 held-out points a node state (49 and 64 for edfxtp), 36 more held-out points for dfxtp and the three probe points, 5995 in all.
 22. **Model runs.** Every point is one bisection of items 4 to 8 with the supply table's deck, the load on the data output, `.temp` and tau_f set by the point. A point of the supply table or of the fall-time sweep is the same deck and comes from the cache. `results/model_training.csv` and `results/model_heldout.csv` hold the rows with the family, drive and design in front of the supply table's columns, VDD in volts to the millivolt. A point without a value is listed in `results/model_no_value.csv` with its set and reason and stands on `signoff/pending` as `siqra:model:CELL/ROLE/STRIKE/SUPPLY/TEMPC/LOADff/TAUps`.
-23. **Checks of the model tables.** `python -m siqra hashes` renders the deck of every row again and holds it to its hash; every point of the design must stand in the table of its set or in the list without a value, and in no other; net, loop, strike and design must equal the node search's and the design's; and a row whose deck is also a row of the supply table or the sweep must give the same Qcrit, bracket, delivered charge, extreme voltage and mark. `make model-sample` rebuilds the 118 points of dfxtp slave.q stored 1 and holds each row equal to the committed row with the same keys.
+23. **Checks of the model tables.** `python -m siqra hashes` renders the deck of every row again and holds it to its hash; every point of the design must stand in the table of its set or in the list without a value, and in no other; net, loop, strike and design must equal the node search's and the design's; and a row whose deck is also a row of the supply table or the sweep must give the same Qcrit, bracket, delivered charge, extreme voltage and mark. `make model-sample` rebuilds the 186 points of dfxtp slave.q stored 1 and holds each row equal to the committed row with the same keys.
 
 The superposition model, items 24 to 28, follows eq. (1) of the SET-generation paper.
 
@@ -830,11 +832,11 @@ The fault of the switched-capacitor method is given in the following table.
 | row | figure | limit |
 |---|---|---|
 | model_worst_ratio_pairs_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_worst_ratio_pairs | at most 1 |
-| model_rows_pairs_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_rows_pairs | at least 12 |
+| model_rows_pairs_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_rows_pairs | at least 6 |
 | model_worst_ratio_third_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_worst_ratio_third | at most 1 |
 | model_rows_third_dfxtp_1, _2, _4 | heldout_dfxtp_N.model_rows_third | at least 24 |
 
-The third form writes four node states of the dfxtp family (master.qb and slave.q, each stored 0 and 1) and the pair form two (master.qb and slave.q stored 1), so the bench measures 24 rows a drive and corner, 144 in all, and checks the third form at all of them and the pair form at 72. The one-parameter form writes none, so it has no rows; its eight misses stand on `signoff/pending`. The sample node, dfxtp slave.q stored 1, is written by the third and pair forms, so the bench checks it, and `siqra:model-bench` has left the list. `[[rebuilt]]` holds the three model files and the three miss lists equal to the files that `make model-check` makes again from the committed tables in the same CI run. Before signoff, CI runs the held-out gate on the committed files, and `make model-sample` rebuilds the 118 points of dfxtp slave.q stored 1, holds each equal to the committed row and fits the three forms on them afresh.
+The third form writes four node states of the dfxtp family (master.qb and slave.q, each stored 0 and 1) and the pair form one (master.qb stored 1), so the bench measures 24 rows a drive and corner, 144 in all, and checks the third form at all of them and the pair form at 36. The one-parameter form writes none, so it has no rows; its eight misses stand on `signoff/pending`. The sample node, dfxtp slave.q stored 1, is written by the third form, so the bench checks it, and `siqra:model-bench` has left the list. `[[rebuilt]]` holds the three model files and the three miss lists equal to the files that `make model-check` makes again from the committed tables in the same CI run. Before signoff, CI runs the held-out gate on the committed files, and `make model-sample` rebuilds the 186 points of dfxtp slave.q stored 1, holds each equal to the committed row and fits the three forms on them afresh.
 
 `signoff/split.toml` (kind `models`, kit `sky130`, no Liberty) replays the committed split at `tt_025C_1v80`, `tt_025C_1v56` and `tt_025C_1v28`, with one bench a cell. The bench `replay/replay_split.py` imports nothing from `siqra` and builds its decks from the split row alone. For every row at the corner it runs the row's injector at the upsetting width, keeps the current through C_SN from its first departure from rest, by the rule of item 29 with code of its own, to 1.2 ns after the last gate crossing, and holds its charge within 1% of the row's captured charge; it then thins and normalises the waveform in Python and runs it as a PWL source at 0.98 and 1.02 of Q_wave on the bare cell and of Q_load on the cell with the injector at rest, each a deck and an ngspice run of its own, with the delivered charge within 0.5%. 0.98 must hold and 1.02 must upset in both pairs. The spec rows are given in the following table; since every split row has factors, each cell's floor is every node and state of the cell at each corner, and a test holds the floors to the committed table.
 
