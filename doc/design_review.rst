@@ -1257,7 +1257,7 @@ document, followed by the finding of the fit on the enlarged table (M.1). The da
        entries back at 144 bench points.
    * - 7.6
      - Written node states missed the limit between their 12 seeded held-out points, at hot,
-       short-tau_f points and at the box's corners (dlclkp latch.q stored 0, third form, 2.72 times).
+       short-tau_f points and at the box's corners (dlclkp latch.q stored 0, third form, 2.62 times).
      - high
      - 48 seeded points, 32 box corners and three probe points held out.
      - ``test_fit.py::test_probe_point_alone_moves_its_node_state_off_its_form``;

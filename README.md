@@ -365,9 +365,9 @@ The figures below are `qcrit_tau_f_dfxtp_1_1v28.png` and `ratio_tau_f_dlxtn_1_1v
 
 ### 4.9 Data of the superposition model
 
-The training and held-out tables, `results/model_training.csv` and `results/model_heldout.csv`, were made on 2026-12-23 by `python -m siqra --workers 6 model-runs --scope full` (the command of `make model-runs`) with the decks of 334eab6, in 1570 s on 6 workers: 2768 bisections ran and 632 came from the cache of the supply table's and the sweep's runs. A bisection took 3.2 s on average and 45.0 s at most.
+The training and held-out tables, `results/model_training.csv` and `results/model_heldout.csv`, were made on 2026-12-23 by `python -m siqra --workers 6 model-runs --scope full` (the command of `make model-runs`) with the decks of 334eab6, in 1887 s on 6 workers: 2597 bisections ran, the two points without a value among them, and 3398 came from the cache, each a point of the earlier model run that has a value. A bisection took 4.3 s on average and 65.6 s at most.
 
-The drive grids of item 21 give 576 of the training points, on the 32 node states of the five families with more than one drive; all have a value, and 86 of them are marked. Of the 3400 points, 3398 have a value: 2630 training rows and 768 held-out rows, of which 288 are the bench's points of the dfxtp family. 662 training rows and 117 held-out rows are marked as driven more than 0.6 V beyond a rail; Qcrit spans 4.731 fC to 875.0 fC.
+The drive grids of item 21 give 576 of the training points, on the 32 node states of the five families with more than one drive; all have a value, and 86 of them are marked. Of the 5995 points, 5993 have a value: 2630 training rows and 3363 held-out rows, of which 1920 are seeded points, 1152 box corners, 288 the bench's points of the dfxtp family and 3 probe points. 662 training rows and 590 held-out rows are marked as driven more than 0.6 V beyond a rail; Qcrit spans 4.731 fC to 904.0 fC.
 
 The two points without a value are given in the following table; each stands on `signoff/pending` by name.
 
@@ -451,95 +451,97 @@ The figures below give, for each family, Qcrit of every node state against tempe
 
 ![Qcrit against temperature and load, dlclkp](doc/figures/qcrit_temp_load_dlclkp.png)
 
-Two held-out rows were played back by the replay script run directly, outside signoff (`tests/test_model_replay.py`, run on 2026-12-23 with the decks of 334eab6), each at 0.98 and 1.02 of its Qcrit in ngspice runs of their own, with the lines of the kit's tt section and the row's `.temp` in the header, as signoff's header has them. The results are given in the following table. No held-out point lies at -40 C, since the 2% exclusion keeps every point 3.3 C from it, so the coldest held-out rows, the bench's points at -35 C, stand in for it.
+Two held-out rows were played back by the replay script run directly, outside signoff (`tests/test_model_replay.py`, run on 2026-12-23 with the decks of 334eab6), each at 0.98 and 1.02 of its Qcrit in ngspice runs of their own, with the lines of the kit's tt section and the row's `.temp` in the header, as signoff's header has them. The results are given in the following table. No held-out point lies at -40 C, since the 2% exclusion keeps every point 3.3 C from it, so the coldest held-out rows, the box corners at -36.7 C, stand in for it.
 
 | row | Qcrit | at 0.98 | at 1.02 |
 |---|---|---|---|
-| dfxtp_1 slave.q stored 1, bench `tt_n35C_1v30`: 1.300 V, -35 C, 12.66 fF, 29.49 ps | 5.300 fC | held (5.195 fC delivered, settled by 4 ns) | upset (5.407 fC delivered) |
+| dfxtp_1 slave.q stored 1, box corner: 1.291 V, -36.7 C, 1.98 fF, 5.9 ps | 4.953 fC | held (4.854 fC delivered, settled by 4 ns) | upset (5.053 fC delivered) |
 | dlxtn_4 latch.q stored 1 (net a_561_413), seed 2: 1.309 V, -26 C, 47.44 fF, 42.6 ps | 5.782 fC | held (5.667 fC delivered, settled by 4 ns) | upset (5.898 fC delivered) |
 
 ### 4.10 Superposition model
 
-The model files and miss lists in `results/` were made on 2026-12-23 by `make model` (`python -m siqra model --results results --out build/reports/model`) from the training and held-out tables of section 4.9, without ngspice; the tables below are its `model_fit.md`. CI makes the six files again and holds them equal to the committed ones. The three forms side by side over the 40 node states are given in the following table; the worst ratio of a form is over the node states that it writes, and the median is over all 40 node states, written or missed.
+The model files and miss lists in `results/` were made on 2026-12-23 by `make model` (`python -m siqra model --results results --out build/reports/model`) from the training and held-out tables of section 4.9, without ngspice; the tables below are its `model_fit.md`. CI makes the six files again and holds them equal to the committed ones. The three forms side by side over the 40 node states are given in the following table; the worst ratio of a form is over the node states that it writes ('-' where it writes none), and the median is over all 40 node states, written or missed.
 
 | form | written within the rails (of 22) | written marked (of 18) | written in all | worst held-out ratio written | median worst ratio |
 |---|---|---|---|---|---|
-| one-parameter | 1 | 0 | 1 | 0.844 | 2.80 |
-| pair | 15 | 1 | 16 | 0.963 | 1.48 |
-| third | 21 | 5 | 26 | 0.927 | 0.625 |
+| one-parameter | 0 | 0 | 0 | - | 4.02 |
+| pair | 9 | 0 | 9 | 0.863 | 2.00 |
+| third | 20 | 0 | 20 | 0.940 | 1.07 |
 
-Among the 26 node states that the third form writes is the sample node, dfxtp slave.q stored 1. The node states that each form writes and misses are given for each family in the following table.
+Among the 20 node states that the third form writes is the sample node, dfxtp slave.q stored 1. The node states that each form writes and misses are given for each family in the following table.
 
 | family | node states | one-parameter: written | missed | pair: written | missed | third: written | missed |
 |---|---|---|---|---|---|---|---|
-| dfxtp | 8 | 0 | 8 | 2 | 6 | 4 | 4 |
-| dfrtp | 8 | 0 | 8 | 3 | 5 | 4 | 4 |
-| dlxtn | 4 | 0 | 4 | 1 | 3 | 3 | 1 |
-| sdfxtp | 8 | 0 | 8 | 3 | 5 | 6 | 2 |
-| edfxtp | 8 | 1 | 7 | 6 | 2 | 6 | 2 |
-| dlclkp | 4 | 0 | 4 | 1 | 3 | 3 | 1 |
+| dfxtp | 8 | 0 | 8 | 1 | 7 | 4 | 4 |
+| dfrtp | 8 | 0 | 8 | 1 | 7 | 3 | 5 |
+| dlxtn | 4 | 0 | 4 | 0 | 4 | 2 | 2 |
+| sdfxtp | 8 | 0 | 8 | 1 | 7 | 4 | 4 |
+| edfxtp | 8 | 0 | 8 | 5 | 3 | 5 | 3 |
+| dlclkp | 4 | 0 | 4 | 1 | 3 | 2 | 2 |
 
-The third form's choice by the rule of item 25 is given in the following table. Ln Q is chosen for 37 of the 40 node states; Q / VDD wins only on three PMOS-drain states of the marked kind (dfxtp slave.qb, dlxtn latch.qb and sdfxtp slave.qb, each stored 0). Twelve Q / VDD candidates were refused for going to zero or less on their knot grid, and no chosen candidate was. The leave-one-out score of the chosen candidate lies within the limit on 21 node states, and 26 are written on the held-out points; the probe of finding 7.5, on the table without drive grids, had found 16 and 15 within the limit for ln Q and Q / VDD with three pairs.
+The third form's choice by the rule of item 25 is given in the following table. Ln Q is chosen for 37 of the 40 node states; Q / VDD wins only on three PMOS-drain states of the marked kind (dfxtp slave.qb, dlxtn latch.qb and sdfxtp slave.qb, each stored 0). Twelve Q / VDD candidates were refused for going to zero or less on their knot grid, and no chosen candidate was. The leave-one-out score of the chosen candidate lies within the limit on 21 node states, and 20 are written on the held-out points; the probe of finding 7.5, on the table without drive grids, had found 16 and 15 within the limit for ln Q and Q / VDD with three pairs.
 
 | chosen candidate | node states | written |
 |---|---|---|
-| ln Q, three pairs | 17 | 11 |
-| ln Q, five pairs | 20 | 13 |
-| Q / VDD, five pairs | 3 | 2 |
+| ln Q, three pairs | 17 | 9 |
+| ln Q, five pairs | 20 | 11 |
+| Q / VDD, five pairs | 3 | 0 |
 
 The worst held-out error ratio of every node state in every form, with its error and the third form's choice and leave-one-out score, is given in the following table.
 
 | family | node (stored) | one-parameter: ratio | error (fC) | pair: ratio | error (fC) | third: ratio | error (fC) | third form's choice | its leave-one-out ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| dfxtp | master.q (0) | 3.39* | 3.30 | 3.67* | 3.63 | 3.37* | 3.33 | ln Q, 3 pairs | 1.73 |
-| dfxtp | master.q (1) | 74.2* | 64.0 | 29.7* | 31.1 | 8.16* | 17.0 | ln Q, 3 pairs | 11.0 |
-| dfxtp | master.qb (0) | 2.94* | 1.24 | 1.15* | 0.485 | 0.214 | 0.0904 | ln Q, 3 pairs | 0.301 |
-| dfxtp | master.qb (1) | 2.09* | 0.576 | 0.319 | 0.0882 | 0.265 | 0.0733 | ln Q, 3 pairs | 0.201 |
-| dfxtp | slave.q (0) | 3.88* | 1.70 | 1.81* | 0.796 | 0.640 | 0.281 | ln Q, 5 pairs | 0.394 |
-| dfxtp | slave.q (1) | 2.84* | 0.806 | 0.963 | 0.244 | 0.846 | 0.240 | ln Q, 5 pairs | 0.762 |
-| dfxtp | slave.qb (0) | 2.28* | 1.52 | 2.63* | 1.75 | 1.64* | 1.55 | Q / VDD, 5 pairs | 1.89 |
-| dfxtp | slave.qb (1) | 71.6* | 91.5 | 133* | 170 | 12.1* | 28.4 | ln Q, 5 pairs | 30.5 |
-| dfrtp | master.q (0) | 11.1* | 12.6 | 5.55* | 7.72 | 3.81* | 5.30 | ln Q, 5 pairs | 6.61 |
-| dfrtp | master.q (1) | 44.8* | 57.5 | 19.0* | 81.8 | 7.35* | 307 | ln Q, 5 pairs | 6.52 |
-| dfrtp | master.qb (0) | 2.24* | 0.815 | 0.955 | 0.347 | 0.254 | 0.0923 | ln Q, 3 pairs | 0.418 |
-| dfrtp | master.qb (1) | 1.58* | 0.468 | 0.245 | 0.0727 | 0.188 | 0.0558 | ln Q, 3 pairs | 0.312 |
-| dfrtp | slave.q (0) | 3.71* | 1.72 | 1.82* | 0.844 | 0.728 | 0.338 | ln Q, 5 pairs | 1.11 |
-| dfrtp | slave.q (1) | 2.76* | 0.800 | 0.929 | 0.269 | 0.610 | 0.177 | ln Q, 5 pairs | 0.753 |
-| dfrtp | slave.qb (0) | 2.85* | 2.38 | 1.47* | 0.688 | 1.19* | 0.990 | ln Q, 5 pairs | 0.730 |
-| dfrtp | slave.qb (1) | 1.06* | 0.883 | 2.01* | 1.11 | 1.09* | 1.19 | ln Q, 3 pairs | 2.56 |
-| dlxtn | latch.q (0) | 3.41* | 1.47 | 1.36* | 0.588 | 0.408 | 0.177 | ln Q, 5 pairs | 0.348 |
-| dlxtn | latch.q (1) | 2.33* | 0.674 | 0.717 | 0.207 | 0.571 | 0.165 | ln Q, 5 pairs | 0.691 |
-| dlxtn | latch.qb (0) | 2.08* | 4.22 | 2.02* | 1.63 | 0.827 | 0.669 | Q / VDD, 5 pairs | 1.89 |
-| dlxtn | latch.qb (1) | 67.4* | 85.7 | 114* | 144 | 8.70* | 16.3 | ln Q, 5 pairs | 31.1 |
-| sdfxtp | master.q (0) | 3.40* | 3.31 | 1.58* | 1.51 | 0.542 | 0.518 | ln Q, 3 pairs | 1.73 |
-| sdfxtp | master.q (1) | 73.4* | 89.7 | 26.1* | 27.3 | 7.63* | 47.1 | ln Q, 3 pairs | 9.88 |
-| sdfxtp | master.qb (0) | 2.74* | 1.11 | 0.886 | 0.358 | 0.145 | 0.0585 | ln Q, 5 pairs | 0.307 |
-| sdfxtp | master.qb (1) | 1.71* | 0.472 | 0.266 | 0.0736 | 0.222 | 0.0616 | ln Q, 5 pairs | 0.217 |
-| sdfxtp | slave.q (0) | 3.57* | 1.52 | 1.49* | 0.632 | 0.471 | 0.200 | ln Q, 5 pairs | 0.382 |
-| sdfxtp | slave.q (1) | 2.39* | 0.684 | 0.765 | 0.219 | 0.607 | 0.174 | ln Q, 5 pairs | 0.692 |
-| sdfxtp | slave.qb (0) | 2.03* | 4.13 | 1.88* | 1.51 | 0.805 | 1.19 | Q / VDD, 5 pairs | 1.56 |
-| sdfxtp | slave.qb (1) | 71.3* | 91.6 | 118* | 151 | 9.08* | 17.2 | ln Q, 5 pairs | 31.8 |
-| edfxtp | master.q (0) | 1.61* | 2.24 | 0.763 | 0.702 | 0.454 | 0.338 | ln Q, 3 pairs | 1.80 |
-| edfxtp | master.q (1) | 18.5* | 13.9 | 6.01* | 8.21 | 4.84* | 6.62 | ln Q, 3 pairs | 9.66 |
-| edfxtp | master.qb (0) | 2.09* | 0.846 | 0.464 | 0.188 | 0.135 | 0.0484 | ln Q, 3 pairs | 0.532 |
-| edfxtp | master.qb (1) | 1.19* | 0.322 | 0.139 | 0.0377 | 0.144 | 0.0390 | ln Q, 3 pairs | 0.630 |
-| edfxtp | slave.q (0) | 1.48* | 1.11 | 0.440 | 0.329 | 0.189 | 0.141 | ln Q, 3 pairs | 0.788 |
-| edfxtp | slave.q (1) | 15.3* | 18.1 | 9.08* | 15.7 | 6.16* | 73.4 | ln Q, 3 pairs | 6.62 |
-| edfxtp | slave.qb (0) | 1.77* | 0.904 | 0.339 | 0.174 | 0.107 | 0.0526 | ln Q, 3 pairs | 0.450 |
-| edfxtp | slave.qb (1) | 0.844 | 0.300 | 0.133 | 0.0459 | 0.0798 | 0.0276 | ln Q, 3 pairs | 0.483 |
-| dlclkp | latch.q (0) | 2.09* | 3.10 | 2.17* | 1.70 | 0.927 | 0.726 | ln Q, 5 pairs | 3.44 |
-| dlclkp | latch.q (1) | 19.1* | 28.5 | 22.3* | 31.0 | 5.41* | 86.1 | ln Q, 5 pairs | 2.52 |
-| dlclkp | latch.qb (0) | 2.99* | 1.25 | 1.27* | 0.534 | 0.253 | 0.117 | ln Q, 5 pairs | 0.360 |
-| dlclkp | latch.qb (1) | 1.71* | 0.471 | 0.391 | 0.108 | 0.336 | 0.0925 | ln Q, 5 pairs | 0.257 |
+| dfxtp | master.q (0) | 5.63* | 4.72 | 3.94* | 3.71 | 3.37* | 3.33 | ln Q, 3 pairs | 1.73 |
+| dfxtp | master.q (1) | 97.1* | 82.9 | 79.9* | 76.5 | 9.09* | 52.8 | ln Q, 3 pairs | 11.0 |
+| dfxtp | master.qb (0) | 3.38* | 0.931 | 1.31* | 0.548 | 0.317 | 0.133 | ln Q, 3 pairs | 0.301 |
+| dfxtp | master.qb (1) | 2.24* | 0.616 | 0.382 | 0.105 | 0.349 | 0.103 | ln Q, 3 pairs | 0.201 |
+| dfxtp | slave.q (0) | 3.96* | 1.72 | 2.00* | 0.867 | 0.743 | 0.323 | ln Q, 5 pairs | 0.394 |
+| dfxtp | slave.q (1) | 3.01* | 0.846 | 1.07* | 0.300 | 0.940 | 0.264 | ln Q, 5 pairs | 0.762 |
+| dfxtp | slave.qb (0) | 4.10* | 2.69 | 4.50* | 4.30 | 2.60* | 3.47 | Q / VDD, 5 pairs | 1.89 |
+| dfxtp | slave.qb (1) | 77.7* | 97.1 | 137* | 173 | 21.1* | 39.4 | ln Q, 5 pairs | 30.5 |
+| dfrtp | master.q (0) | 18.3* | 49.8 | 10.4* | 11.4 | 7.24* | 19.7 | ln Q, 5 pairs | 6.61 |
+| dfrtp | master.q (1) | 54.2* | 62.8 | 26.8* | 147 | 8.83* | 246 | ln Q, 5 pairs | 6.52 |
+| dfrtp | master.qb (0) | 2.68* | 0.995 | 1.46* | 0.544 | 0.496 | 0.184 | ln Q, 3 pairs | 0.418 |
+| dfrtp | master.qb (1) | 2.09* | 0.613 | 0.393 | 0.115 | 0.330 | 0.0964 | ln Q, 3 pairs | 0.312 |
+| dfrtp | slave.q (0) | 9.75* | 11.0 | 10.1* | 11.4 | 9.02* | 10.2 | ln Q, 5 pairs | 1.11 |
+| dfrtp | slave.q (1) | 3.51* | 0.990 | 1.45* | 0.376 | 0.907 | 0.256 | ln Q, 5 pairs | 0.753 |
+| dfrtp | slave.qb (0) | 4.87* | 1.83 | 3.33* | 1.71 | 1.38* | 1.17 | ln Q, 5 pairs | 0.730 |
+| dfrtp | slave.qb (1) | 2.30* | 1.07 | 4.82* | 2.56 | 3.42* | 3.76 | ln Q, 3 pairs | 2.56 |
+| dlxtn | latch.q (0) | 3.81* | 1.69 | 1.86* | 0.825 | 0.682 | 0.302 | ln Q, 5 pairs | 0.348 |
+| dlxtn | latch.q (1) | 2.98* | 0.847 | 1.04* | 0.270 | 0.872 | 0.248 | ln Q, 5 pairs | 0.691 |
+| dlxtn | latch.qb (0) | 4.06* | 2.67 | 4.50* | 4.28 | 2.47* | 3.29 | Q / VDD, 5 pairs | 1.89 |
+| dlxtn | latch.qb (1) | 75.6* | 93.1 | 133* | 166 | 21.9* | 27.3 | ln Q, 5 pairs | 31.1 |
+| sdfxtp | master.q (0) | 5.68* | 4.78 | 3.66* | 3.45 | 2.72* | 3.28 | ln Q, 3 pairs | 1.73 |
+| sdfxtp | master.q (1) | 90.9* | 77.8 | 85.9* | 82.2 | 8.57* | 48.6 | ln Q, 3 pairs | 9.88 |
+| sdfxtp | master.qb (0) | 3.45* | 0.948 | 1.30* | 0.545 | 0.328 | 0.137 | ln Q, 5 pairs | 0.307 |
+| sdfxtp | master.qb (1) | 2.25* | 0.615 | 0.406 | 0.111 | 0.378 | 0.103 | ln Q, 5 pairs | 0.217 |
+| sdfxtp | slave.q (0) | 3.98* | 1.73 | 2.00* | 0.872 | 0.747 | 0.325 | ln Q, 5 pairs | 0.382 |
+| sdfxtp | slave.q (1) | 3.02* | 0.851 | 1.05* | 0.270 | 0.883 | 0.249 | ln Q, 5 pairs | 0.692 |
+| sdfxtp | slave.qb (0) | 4.37* | 2.82 | 4.22* | 4.00 | 2.24* | 2.99 | Q / VDD, 5 pairs | 1.56 |
+| sdfxtp | slave.qb (1) | 77.5* | 96.3 | 137* | 172 | 20.7* | 25.8 | ln Q, 5 pairs | 31.8 |
+| edfxtp | master.q (0) | 4.09* | 2.63 | 1.71* | 1.04 | 1.20* | 1.09 | ln Q, 3 pairs | 1.80 |
+| edfxtp | master.q (1) | 24.7* | 18.0 | 22.2* | 44.4 | 6.10* | 6.25 | ln Q, 3 pairs | 9.66 |
+| edfxtp | master.qb (0) | 4.44* | 1.21 | 0.863 | 0.361 | 0.291 | 0.122 | ln Q, 3 pairs | 0.532 |
+| edfxtp | master.qb (1) | 1.61* | 0.431 | 0.262 | 0.0702 | 0.272 | 0.0729 | ln Q, 3 pairs | 0.630 |
+| edfxtp | slave.q (0) | 3.23* | 1.75 | 0.752 | 0.583 | 0.319 | 0.247 | ln Q, 3 pairs | 0.788 |
+| edfxtp | slave.q (1) | 50.1* | 83.5 | 42.4* | 70.7 | 13.2* | 80.5 | ln Q, 3 pairs | 6.62 |
+| edfxtp | slave.qb (0) | 3.32* | 1.30 | 0.809 | 0.429 | 0.342 | 0.181 | ln Q, 3 pairs | 0.450 |
+| edfxtp | slave.qb (1) | 1.48* | 0.525 | 0.498 | 0.177 | 0.414 | 0.147 | ln Q, 3 pairs | 0.483 |
+| dlclkp | latch.q (0) | 4.72* | 4.33 | 5.77* | 5.69 | 4.70* | 4.64 | ln Q, 5 pairs | 3.44 |
+| dlclkp | latch.q (1) | 28.9* | 29.0 | 27.6* | 26.8 | 5.86* | 13.3 | ln Q, 5 pairs | 2.52 |
+| dlclkp | latch.qb (0) | 3.82* | 1.11 | 1.80* | 0.777 | 0.462 | 0.200 | ln Q, 5 pairs | 0.360 |
+| dlclkp | latch.qb (1) | 2.19* | 0.597 | 0.599 | 0.163 | 0.536 | 0.146 | ln Q, 5 pairs | 0.257 |
 
-A ratio marked * belongs to a node state that the form misses. A model that gives zero or less on its knot grid is missed whatever its ratio. A ratio of 1 is an error of 5% of the direct Qcrit, or 0.2 fC below 4 fC; no held-out Qcrit lies below 4.7 fC, so every point here was judged on its 5%.
+A ratio marked * belongs to a node state that the form misses. A model that gives zero or less on its knot grid is missed whatever its ratio. A ratio of 1 is an error of 5% of the direct Qcrit, or 0.2 fC below 4 fC; no held-out Qcrit lies below 4.8 fC, so every point here was judged on its 5%.
+
+The worst point of a node state is a box corner for 35 of the 40 node states in the one-parameter form, 37 in the pair form and 35 in the third; the others are seeded points (5, 3 and 4) and, for dfxtp master.q stored 0 in the third form, a bench point. No worst point is a probe point, and every node state that a form writes has its worst point at a box corner. At the probe points of item 21, dlclkp latch.q stored 0 lies over the limit in the third form by 2.347 fC (2.623 times the limit; 20.25 fC against 17.90 fC), dfrtp master.qb stored 0 in the pair form by 0.5170 fC (1.397 times) and edfxtp slave.qb stored 1 in the one-parameter form by 0.3940 fC (1.125 times), so each of these forms misses its node state; the third form writes the last two, at 0.470 and 0.120 of the limit at their probe points.
 
 The misses fall into two groups.
 
-- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the third form writes 21. The one it misses, dfrtp slave.qb stored 0, fails at one of its 12 held-out points, dfrtp_4 at 47.44 fF, 1.309 V, -26 C and 42.6 ps, by 1.187 times the limit. The pair form misses 7 of the 22; 13 of their 14 failing points have drive 2 or 4 with VDD below 1.45 V and tau_f above 25 ps, where the effects of drive, supply and fall time multiply, which only the third form's space and drive pairs follow (review table, finding 7.5). The one-parameter form misses 21 of the 22.
-- *Node states marked beyond a rail.* Of the 18 node states whose nominal row is marked, the third form writes five, all PMOS-drain states (stored 0); the pair form writes one and the one-parameter form none. The ten marked NMOS-drain states miss every form, by up to 306.6 fC (dfrtp master.q stored 1, third form), and 14 of the 80 fits of the other two forms give zero or less on their knot grid, all on those states (finding 4.11). Their double-exponential Qcrit falls by an order of magnitude from 5 ps to 20 ps, which no sum of these terms follows in any of the three spaces.
+- *Node states within the rails.* Of the 22 node states whose nominal row lies within the rails, the third form writes 20. The two it misses, dfrtp slave.q stored 0 and dfrtp slave.qb stored 0, fail at 5 and 3 of their 80 held-out points, each worst at a box corner of dfrtp_4: at 1.98 fF, 1.789 V, 121.7 C and 5.9 ps by 9.017 times the limit (12.42 fC against 22.61 fC, where the strike drives the node 1.459 V beyond a rail), and at 49.02 fF, 1.291 V, -36.7 C and 49.1 ps by 1.383 times. The pair form misses 13 of the 22, each worst at a box corner; 69 of their 99 failing points have VDD below 1.45 V and tau_f above 25 ps, 44 of them with drive 2 or 4, where the effects of drive, supply and fall time multiply, which only the third form's space and drive pairs follow (review table, finding 7.5). The one-parameter form misses all 22.
+- *Node states marked beyond a rail.* Of the 18 node states whose nominal row is marked, no form writes one. The eight PMOS-drain states (stored 0) come nearest in the third form, at 1.204 (edfxtp master.q) to 7.236 (dfrtp master.q) times the limit, with the worst point at a box corner for seven of them and at a bench point for dfxtp master.q. The ten NMOS-drain states miss by up to 245.7 fC (dfrtp master.q stored 1, third form), and 14 of the 80 fits of the other two forms give zero or less on their knot grid, all on those states (finding 4.11). Their double-exponential Qcrit falls by an order of magnitude from 5 ps to 20 ps, which no sum of these terms follows in any of the three spaces.
 
-So the model stands in for a direct run on the node states of its files within 5% at their held-out points; between them it is not bounded, and `python -m siqra qcrit --check` or `python -m siqra strike` measures a point directly. `python -m siqra qcrit` answers from the third form first (section 4.12); for every other node state, `python -m siqra strike` is the answer.
+So the model stands in for a direct run on the node states of its files within 5% at their held-out points, 80 a node state (64 for edfxtp and 116 for dfxtp, whose bench adds 36, and one more for each probed node state); between them it is not bounded, and `python -m siqra qcrit --check` or `python -m siqra strike` measures a point directly. `python -m siqra qcrit` answers from the third form first (section 4.12); for every other node state, `python -m siqra strike` is the answer.
 
 The figures below give, for each family, the model over the direct Qcrit at every held-out point in the three forms, with the band of the limit (`model_heldout_FAMILY.png` of `make model` of 2026-12-23, copied into `doc/figures/`). Filled markers belong to node states that the form writes, hollow ones to node states that it misses, and points beyond the axis are drawn as triangles at its edge.
 
@@ -555,15 +557,15 @@ The figures below give, for each family, the model over the direct Qcrit at ever
 
 ![Model against direct Qcrit, dlclkp](doc/figures/model_heldout_dlclkp.png)
 
-Figures that signoff does not play back are checked by a second calculation. The error of the worst point of one node state on each of two miss lists, and the worst written point of the third form, are checked by the replay script run directly (`tests/test_model_replay.py`, run on 2026-12-23 with the decks of 334eab6), each as two ngspice runs of their own. A miss-list row is struck at 0.98 and 1.02 of its committed direct Qcrit; the third form's worst written point is struck at 0.98 and 1.02 of the model's value, where both hold when the model lies more than 2% under the direct figure. The results are given in the following table.
+Figures that signoff does not play back are checked by a second calculation. The error of the worst point of one node state on each of two miss lists, and the worst written point of the third form, are checked by the replay script run directly (`tests/test_model_replay.py`, run on 2026-12-23 with the decks of 334eab6), each as two ngspice runs of their own. A miss-list row is struck at 0.98 and 1.02 of its committed direct Qcrit; the third form's worst written point is struck at 0.98 and 1.02 of the model's value, where both upset when the model lies more than 2% over the direct figure. All three points are the same box corner. The results are given in the following table.
 
 | check | node state | point | direct Qcrit | model | at 0.98 | at 1.02 |
 |---|---|---|---|---|---|---|
-| one-parameter miss list | dfxtp slave.q stored 1 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 5.678 fC | 6.484 fC | held | upset |
-| pair miss list | dfxtp slave.q stored 0 | dfxtp_4, 43.17 fF, 1.300 V, -35 C, 48.41 ps | 8.774 fC | 9.570 fC | held | upset |
-| third form, worst written | dlclkp latch.q stored 0 | dlclkp_1, 45.49 fF, 1.419 V, 110.4 C, 18.93 ps | 15.66 fC | 14.93 fC (4.64% under) | held (of the model's value) | held (of the model's value) |
+| one-parameter miss list | dfxtp slave.q stored 1 | dfxtp_4, 1.98 fF, 1.291 V, -36.7 C, 49.1 ps | 5.617 fC | 6.463 fC | held | upset |
+| pair miss list | dfxtp slave.q stored 0 | dfxtp_4, 1.98 fF, 1.291 V, -36.7 C, 49.1 ps | 8.690 fC | 9.557 fC | held | upset |
+| third form, worst written | dfxtp slave.q stored 1 | dfxtp_4, 1.98 fF, 1.291 V, -36.7 C, 49.1 ps | 5.617 fC | 5.881 fC (4.70% over) | upset (of the model's value) | upset (of the model's value) |
 
-The value of a written entry at a point off every knot is computed term by term from its JSON file in `tests/test_fit.py`: dfxtp master.qb stored 1 in the pair form gives 6.377 fC at drive 2, 12 fF, 1.50 V, 60 C and 15 ps; in the third form, dfxtp slave.q stored 1 (ln Q, five pairs) gives 7.140 fC and dlxtn latch.qb stored 0 (Q / VDD, five pairs) 28.04 fC at drive 3, 30 fF, 1.50 V, 100 C and 42 ps, off the knots of every parameter and in the last interval of tau_f. The package's evaluation and the held-out bench's own reading of each file give the same values to 1e-12 of them.
+The value of an entry at a point off every knot is computed term by term from its JSON file in `tests/test_fit.py`: dfxtp master.qb stored 1 in the pair form gives 6.377 fC at drive 2, 12 fF, 1.50 V, 60 C and 15 ps; in the third form, dfxtp slave.q stored 1 (ln Q, five pairs) gives 7.140 fC and dlxtn latch.qb stored 0 (Q / VDD, five pairs) 28.04 fC at drive 3, 30 fF, 1.50 V, 100 C and 42 ps, off the knots of every parameter and in the last interval of tau_f. The third form writes no Q / VDD entry, so the test fits dlxtn latch.qb stored 0 to the committed training rows and writes its entry alone to a file of its own; the other two entries are read from the committed files. The package's evaluation and the held-out bench's own reading of each file give the same values to 1e-12 of them.
 
 ### 4.11 Which estimate to trust
 
@@ -629,9 +631,9 @@ One worked case of each command is given in the following table; both ran on 202
 | command | node | point | output |
 |---|---|---|---|
 | `python -m siqra strike --cell dfxtp_1 --role slave.q --state 1 --vdd 1.30 --temp 70 --load 10` | dfxtp_1 slave.q (stored 1, NMOS-drain strike) | 1.30 V, 70 C, tt, 10 fF, 5 ps | Qcrit 5.013 fC, bracket 5.01016 fC to 5.01623 fC, struck node reached 0.000 V |
-| `python -m siqra qcrit --cell dfxtp --drive 2 --role master.qb --state 1 --vdd 1.30 --temp 70 --load 10 --tau-f 20 --check` | dfxtp_2 master.qb (stored 1, NMOS-drain strike) | 1.30 V, 70 C, 10 fF, 20 ps | answer 5.408 fC from the third form, worst held-out ratio 0.266; pair form 5.420 fC, worst held-out ratio 0.319; one-parameter form missed (worst held-out error 0.5762 fC, 2.087 times the limit); direct bisection 5.436 fC, the third form 0.53% and the pair form 0.30% under it |
+| `python -m siqra qcrit --cell dfxtp --drive 2 --role master.qb --state 1 --vdd 1.30 --temp 70 --load 10 --tau-f 20 --check` | dfxtp_2 master.qb (stored 1, NMOS-drain strike) | 1.30 V, 70 C, 10 fF, 20 ps | answer 5.408 fC from the third form, worst held-out ratio 0.349; pair form 5.420 fC, worst held-out ratio 0.382; one-parameter form missed (worst held-out error 0.6158 fC, 2.241 times the limit); direct bisection 5.436 fC, the third form 0.53% and the pair form 0.30% under it |
 
-The model answers only for the node states of its files. The third form now writes the sample node, dfxtp slave.q stored 1, and 25 others; for the 14 node states that every form misses (section 4.10), `strike` is the answer.
+The model answers only for the node states of its files. The third form now writes the sample node, dfxtp slave.q stored 1, and 19 others; for the 20 node states that every form misses (section 4.10), `strike` is the answer.
 
 ### 4.13 Plain netlist against extracted
 
